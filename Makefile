@@ -1,0 +1,85 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all xschem test clean
+
+all: xschem core-logic cosim
+
+include flow/core/core.mk
+
+# CTRL CO-SIMULATION
+COSIM_SOURCES := bench/cosim/estrel_ctrl_cosim.sv bench/cosim/ctrl_host.sv rtl/estrel_ctrl.sv
+
+.PHONY: cosim cosim-verilator logic-bench
+
+cosim: build/cosim/estrel_ctrl_cosim.vvp build/cosim/loop_logic_cosim.vvp
+
+build/cosim/estrel_ctrl_cosim.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(COSIM_SOURCES)
+
+# vlnggen names its library after the first .v file and leaves its work in the current folder
+cosim-verilator: build/cosim/estrel_ctrl_cosim.so
+
+build/cosim/estrel_ctrl_cosim.so: $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	rm -rf build/cosim/estrel_ctrl_cosim_obj_dir $@
+	cat $(COSIM_SOURCES) > build/cosim/estrel_ctrl_cosim.v
+	cd build/cosim && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- --top-module estrel_ctrl_cosim -Wno-fatal estrel_ctrl_cosim.v >vlnggen.log 2>&1
+	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# LOOP LOGIC CO-SIMULATION
+LOOP_COSIM_SOURCES := bench/cosim/loop_logic_cosim.sv bench/cosim/ctrl_host.sv rtl/estrel_ctrl.sv rtl/core/half_logic.sv
+
+build/cosim/loop_logic_cosim.vvp: $(LOOP_COSIM_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(LOOP_COSIM_SOURCES) >build/cosim/loop_logic_cosim.log 2>&1 || { cat build/cosim/loop_logic_cosim.log; exit 1; }
+
+# LOGIC BENCH
+logic-bench:
+	@bash tb/ctrl/run.sh
+
+
+# XSCHEM NETLISTS
+xschem: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+# MODEL
+.PHONY: model model-steps
+model:
+	tb/model/run.sh
+
+model-steps:
+	@for step in 300 350 400 450 500; do tb/model/run.sh --out build/model/step$$step +step_ps=$$step || exit 1; done
+
+# MAIN JOB
+# The closed loop at tt. Its bench is too long for CI yet, so make adds it to a copy of the
+# configuration in build/.
+.PHONY: setup loop
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+build/loop.toml: signoff/estrel.toml
+	@mkdir -p build
+	cp signoff/estrel.toml $@
+	printf '\n[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\nminutes = 240\n' >> $@
+
+loop: setup all build/loop.toml
+	signoff sim build/loop.toml loop --corner tt_025C_1v80
+
+# TESTS
+test: setup all core-logic-bench core-logic-netlist-test
+	$(PYTHON) -m pytest -q tests tb/model/test_model_fit.py
+	bash tests/cases/ctrl_mutants/run.sh
+
+clean:
+	rm -rf build

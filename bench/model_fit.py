@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+SUPPLY_STEP = 1.02
+
+
+class FitError(Exception):
+    pass
+
+
+def figures(text):
+    """Every 'name = number' line of a text, as floats."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            found[match.group(1)] = value
+    return found
+
+
+def includes(header, netlist, blocks):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'spice' / (block + '.sp')}" for block in blocks]
+    return "\n".join(lines)
+
+
+# FINE PATH DECK
+# REFBUF at 200 MHz, then picks into each half's SEL and MIX (H at 2.5 and 8.5 ns, L at
+# 5.5 ns), the combiner and DRV into 50 fF, so COMB is cleared, set and cleared again whatever
+# its state at power-up. SEL is timed to the first crossing of its tap, whatever its
+# direction, and MIX from there to its rising output. The L half runs at codes (0, 0) and the H half at (7, 7); both
+# halves are the same cells, so the two give SEL and MIX at both ends.
+def fine_deck(header, netlist, vdd):
+    return f"""fit of REFBUF, SEL, MIX, COMB and DRV
+{includes(header, netlist, ["bias", "refbuf", "sel", "mix", "comb", "drv"])}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vbn vbp vdd vss bias
+
+vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rref ref_src ckref 50
+vrun run 0 {vdd}
+xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+cck ck vss 15f
+cckb ckb vss 10f
+chalf clk_half vss 5f
+xload_h gate_h load_h vbn vbp vdd vss ring_inv
+xload_l gate_l load_l vbn vbp vdd vss ring_inv
+
+* picks from kit inverters, as the pick flop's output stage
+vpl src_l 0 pulse({vdd} 0 5.5n 50p 50p 1n 20n)
+vph src_h 0 pulse({vdd} 0 2.5n 50p 50p 1n 6n)
+rpl src_l mid_l 50
+rph src_h mid_h 50
+xpl mid_l vss vss vdd vdd pick_l sky130_fd_sc_hd__inv_2
+xph mid_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
+
+vcode_l code_l 0 0
+vcode_h code_h 0 {vdd}
+vbyp bypass 0 0
+
+xsel_l pick_l code_l code_l code_l la lb vbn vbp vdd vss sel
+xmix_l la lb code_l code_l code_l set vdd vss mix
+xsel_h pick_h code_h code_h code_h ha hb vbn vbp vdd vss sel
+xmix_h ha hb code_h code_h code_h clr vdd vss mix
+xcomb set clr comb_out vdd vss comb
+xdrv comb_out ck bypass ckdll vdd vss drv
+cload ckdll vss 50f
+
+.options method=trap
+.tran 10p 12n
+
+.control
+set num_threads=1
+let vh = {vdd}/2
+run
+meas tran sel_l trig v(pick_l) val=$&vh rise=1 targ v(la) val=$&vh cross=1 td=5n
+meas tran sel_h trig v(pick_h) val=$&vh rise=1 targ v(ha) val=$&vh cross=1 td=2n
+meas tran mix_l trig v(la) val=$&vh cross=1 td=5n targ v(set) val=$&vh rise=1 td=5n
+meas tran mix_h trig v(ha) val=$&vh cross=1 td=2n targ v(clr) val=$&vh rise=1 td=2n
+meas tran comb_set trig v(set) val=$&vh rise=1 td=5n targ v(comb_out) val=$&vh rise=1 td=5n
+meas tran comb_clr trig v(clr) val=$&vh rise=1 td=8n targ v(comb_out) val=$&vh fall=1 td=8n
+meas tran drv_rise trig v(comb_out) val=$&vh rise=1 td=5n targ v(ckdll) val=$&vh rise=1 td=5n
+meas tran drv_fall trig v(comb_out) val=$&vh fall=1 td=8n targ v(ckdll) val=$&vh fall=1 td=8n
+meas tran in_rise trig v(ckref) val=$&vh rise=1 targ v(ck) val=$&vh rise=1
+meas tran in_fall trig v(ckref) val=$&vh fall=1 targ v(ck) val=$&vh fall=1
+meas tran div trig v(ck) val=$&vh rise=1 targ v(clk_half) val=$&vh cross=1
+meas tran gate trig v(ck) val=$&vh rise=1 targ v(gate_h) val=$&vh fall=1
+echo "sel_l_0 = $&sel_l"
+echo "sel_h_7 = $&sel_h"
+echo "mix_l_0 = $&mix_l"
+echo "mix_h_7 = $&mix_h"
+echo "comb_set = $&comb_set"
+echo "comb_clr = $&comb_clr"
+echo "drv_rise = $&drv_rise"
+echo "drv_fall = $&drv_fall"
+echo "in_rise = $&in_rise"
+echo "in_fall = $&in_fall"
+echo "div = $&div"
+echo "gate = $&gate"
+.endc
+.end
+"""
+
+
+# RING DECK
+# One ring half gated for 3.5 ns windows 2.25 ns apart, with held target t = 20 (period 3,
+# tap 2) and live target t = 23 (period 3, tap 5), and the strobe line on its posclk. The
+# second window is measured.
+def ring_deck(header, netlist, vdd):
+    hi, lo = "vdd", "vss"
+    held = [hi, hi, lo, lo, lo] + [lo, hi, lo, lo, lo, lo]
+    live = [hi, hi, lo, lo, lo] + [lo, lo, lo, lo, hi, lo]
+    outputs = "pick_held pick_live taps0 taps1 taps2 parity fired count0 count1 count2 count3 count4 overflow posclk"
+    loads = "\n".join(f"c{name} {name} vss 2f" for name in outputs.split())
+    return f"""fit of the ring half and the strobe line
+{includes(header, netlist, ["bias", "ring_half", "half_clocks"])}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vbn vbp vdd vss bias
+
+vgs gsrc 0 pulse({vdd} 0 1n 50p 50p 3.45n 5.75n)
+rgs gsrc g0 50
+xg1 g0 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
+xg2 g1 vss vss vdd vdd gate sky130_fd_sc_hd__inv_2
+
+xring gate {" ".join(held)} {" ".join(live)}
++ {outputs} vbn vbp vdd vss ring_half
+{loads}
+xclocks posclk strobe vbn vbp vdd vss half_clocks
+cstrobe strobe vss 5f
+
+.options method=trap
+.tran 10p 16n
+
+.control
+set num_threads=1
+let vh = {vdd}/2
+run
+meas tran open when v(gate)=$&vh fall=2
+meas tran first when v(xring.n0)=$&vh rise=1 td=6.5n
+meas tran fifth when v(xring.n0)=$&vh rise=5 td=6.5n
+meas tran tap20 when v(xring.n1)=$&vh fall=4 td=6.5n
+meas tran pick when v(pick_held)=$&vh rise=1 td=6.5n
+meas tran close when v(gate)=$&vh rise=2
+meas tran reset when v(pick_held)=$&vh fall=1 td=10n
+meas tran posclk_at when v(posclk)=$&vh rise=1 td=10n
+meas tran strobe_at when v(strobe)=$&vh rise=1 td=10n
+let step = (fifth - first)/24
+let t_first = first - open
+let pick_delay = pick - tap20
+let pick_reset = reset - close
+let posclk_delay = posclk_at - close
+let strobe_delay = strobe_at - posclk_at
+echo "step = $&step"
+echo "t_first = $&t_first"
+echo "pick_delay = $&pick_delay"
+echo "pick_reset = $&pick_reset"
+echo "posclk_delay = $&posclk_delay"
+echo "strobe_delay = $&strobe_delay"
+.endc
+.end
+"""
+
+
+# SUPPLY DECK
+# The bare ring (gating NOR2 and two starved inverters, each node loaded as in the ring half)
+# runs free at vdd and 2% above it, for the supply sensitivity of the starved stages.
+def supply_deck(header, netlist, vdd):
+    return f"""fit of the starved stages' supply sensitivity
+{includes(header, netlist, ["bias"])}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vbn vbp vdd vss bias
+vgate gate 0 pulse({vdd} 0 1n 50p 50p 10n 20n)
+xnor n2 gate n0 vbn vbp vdd vss ring_nor
+xinv1 n0 n1 vbn vbp vdd vss ring_inv
+xinv2 n1 n2 vbn vbp vdd vss ring_inv
+xt0 n0 vss vss vdd vdd t0 sky130_fd_sc_hd__inv_1
+xt1 n1 vss vss vdd vdd t1 sky130_fd_sc_hd__inv_1
+xt2 n2 vss vss vdd vdd t2 sky130_fd_sc_hd__inv_1
+cw0 n0 vss 4f
+cw1 n1 vss 4f
+cw2 n2 vss 4f
+
+.options method=trap
+.tran 5p 6n
+
+.control
+set num_threads=1
+let vh = {vdd}/2
+run
+meas tran early when v(n0)=$&vh rise=3
+meas tran late when v(n0)=$&vh rise=8
+let period = (late - early)/5
+echo "period = $&period"
+alter vsup dc = {vdd * SUPPLY_STEP:.6f}
+let vh = {vdd * SUPPLY_STEP:.6f}/2
+run
+meas tran early when v(n0)=$&vh rise=3
+meas tran late when v(n0)=$&vh rise=8
+let period_up = (late - early)/5
+echo "period_up = $&period_up"
+.endc
+.end
+"""
+
+
+def simulate(name, text, workdir):
+    deck = workdir / f"fit_{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"fit_{name}.log"
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    errors = re.findall(r"^\s*error.*$", result.stdout + result.stderr, re.I | re.M)
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"ngspice exited with {result.returncode}"
+        raise FitError(f"{name} deck failed ({first}), see {log}")
+    return figures(result.stdout)
+
+
+def need(found, names, deck):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"{deck} deck gave no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def ps(seconds):
+    return seconds * 1e12
+
+
+def fit(header, netlist, vdd, workdir):
+    """Block figures at the corner, as model plusargs in ps."""
+    fine = simulate("fine", fine_deck(header, netlist, vdd), workdir)
+    ring = simulate("ring", ring_deck(header, netlist, vdd), workdir)
+    supply = simulate("supply", supply_deck(header, netlist, vdd), workdir)
+    values = {}
+
+    sel0, sel7, mix0, mix7 = need(fine, ["sel_l_0", "sel_h_7", "mix_l_0", "mix_h_7"], "fine")
+    values["sel_min_ps"] = ps(sel0)
+    values["sel_step_ps"] = ps(sel7 - sel0) / 7
+    values["mix_min_ps"] = ps(mix0)
+    values["mix_step_ps"] = ps(mix7 - mix0) / 7
+
+    comb_set, comb_clr, drv_rise, drv_fall, in_rise, in_fall, div, gate = need(
+        fine, ["comb_set", "comb_clr", "drv_rise", "drv_fall", "in_rise", "in_fall", "div", "gate"], "fine")
+    values["t_comb_ps"] = ps(comb_set + comb_clr) / 2
+    values["t_drv_ps"] = ps(drv_rise + drv_fall) / 2
+    values["t_in_ps"] = ps(in_rise)
+    values["t_in_skew_ps"] = ps(in_fall - in_rise)
+    values["t_div_ps"] = ps(div)
+    values["t_gate_ps"] = ps(gate)
+
+    step, first, pick, reset, posclk, strobe = need(
+        ring, ["step", "t_first", "pick_delay", "pick_reset", "posclk_delay", "strobe_delay"], "ring")
+    low, high = need(supply, ["period", "period_up"], "supply")
+    values["s_ps"] = ps(step)
+    values["t_first_ps"] = ps(first)
+    values["supply_sensitivity"] = -math.log(high / low) / math.log(SUPPLY_STEP)
+    values["t_pick_ps"] = ps(pick)
+    values["t_pick_reset_ps"] = ps(reset)
+    values["t_posclk_ps"] = ps(posclk)
+    values["t_capture_ps"] = ps(posclk) / 2
+    values["t_strobe_ps"] = ps(strobe)
+
+    for name, value in values.items():
+        if not math.isfinite(value) or (name != "t_in_skew_ps" and name != "supply_sensitivity" and value <= 0):
+            raise FitError(f"fitted {name} = {value} is not a delay")
+    return values
+
+
+def run_model(values, workdir, k, extra):
+    plusargs = [f"+{name}={value:.4f}" for name, value in values.items()] + extra
+    command = [str(ROOT / "tb" / "model" / "run.sh"), "--out", str(workdir / "model"), "--k", str(k)] + plusargs
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (workdir / "model.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    return result.returncode, result.stdout, result.stderr
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the model's blocks at a corner, then run the model.")
+    parser.add_argument("what", choices=["fit", "model"])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--k", type=int, default=14, help="K_PICK of the core logic")
+    parser.add_argument("plusargs", nargs="*", help="more model plusargs, +name=value")
+    args = parser.parse_args()
+    if not args.header or not args.netlist or not args.dir or not math.isfinite(args.vdd):
+        parser.error("needs the corner's header, netlist, vdd and a work folder (SIGNOFF_* or options)")
+    for plusarg in args.plusargs:
+        if not plusarg.startswith("+"):
+            parser.error(f"{plusarg} is not a plusarg")
+
+    workdir = Path(args.dir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        values = fit(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd, workdir)
+    except FitError as error:
+        print(f"model_fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"fit_{name} = {value:.4f}")
+    if args.what == "fit":
+        return 0
+
+    code, out, err = run_model(values, workdir, args.k, args.plusargs + [f"+vdd={args.vdd}"])
+    sys.stdout.write(out)
+    sys.stderr.write(err)
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

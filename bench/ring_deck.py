@@ -1,0 +1,424 @@
+"""Writes bench/ring.sp: the schedule of reference phases, the pick targets and the measuring script."""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+K_PICK = 14
+
+# MEASURING SCRIPT
+# The part of the control section that does not depend on the schedule.
+CONTROL_BODY = r'''
+* LEVELS
+let vnom = v(vdd)[length(v(vdd))-1]
+let vh = vnom/2
+let big = 1e9
+let kpick = v(kref)[0]
+
+* FIGURES GATHERED OVER THE WINDOWS
+let a_max = -1
+let p_min = big
+let p_prev = -1
+let p_drops = 0
+let p_list_n = 0
+let ovf_err = 0
+let pick_n = 0
+let pick_err = 0
+let d_sum = 0
+let d_min = big
+let d_max = -1
+let tosc_nom = -1
+let tfirst_nom = -1
+let tosc_plus = -1
+let tosc_minus = -1
+
+let i = 0
+while i lt nwin
+  let to = wopen[i]
+  let tc = wclose[i]
+  let kind = wkind[i]
+  let tstart = to - 0.2n
+
+  * window edges at the ring half's gate pin
+  let tg = -1
+  meas tran tg when v(gate)=vh fall=1 td=$&tstart
+  let tgc = -1
+  meas tran tgc when v(gate)=vh rise=1 td=$&tg
+
+  * ring period and first edge
+  if (kind = 1) | (kind = 2) | (kind = 3)
+    let r2 = -1
+    let r7 = -1
+    let r1 = -1
+    meas tran r1 when v(xhalf.n0)=vh rise=1 td=$&tg
+    meas tran r2 when v(xhalf.n0)=vh rise=2 td=$&tg
+    meas tran r7 when v(xhalf.n0)=vh rise=7 td=$&tg
+    let tosc = (r7 - r2)/5
+    if (r2 lt 0) | (r7 lt 0) | (r7 gt tgc)
+      let tosc = -1
+    end
+    if (kind = 1) & (i = 1)
+      let tosc_nom = tosc
+      let tfirst_nom = r1 - tg
+    end
+    if kind = 2
+      let tosc_plus = tosc
+    end
+    if kind = 3
+      let tosc_minus = tosc
+    end
+  end
+
+  * captured outputs, read just after posclk
+  let tpc = -1
+  meas tran tpc when v(posclk)=vh rise=1 td=$&tgc
+  let ts = tpc + 0.1n
+  let q0 = 0
+  let q1 = 0
+  let q2 = 0
+  let q3 = 0
+  let q4 = 0
+  let n0 = 0
+  let n1 = 0
+  let n2 = 0
+  let par = 0
+  let ovf = 0
+  meas tran q0 find v(count0) at=$&ts
+  meas tran q1 find v(count1) at=$&ts
+  meas tran q2 find v(count2) at=$&ts
+  meas tran q3 find v(count3) at=$&ts
+  meas tran q4 find v(count4) at=$&ts
+  meas tran n0 find v(taps0) at=$&ts
+  meas tran n1 find v(taps1) at=$&ts
+  meas tran n2 find v(taps2) at=$&ts
+  meas tran par find v(parity) at=$&ts
+  meas tran ovf find v(overflow) at=$&ts
+  let acount = (q0 gt vh) + 2*(q1 gt vh) + 4*(q2 gt vh) + 8*(q3 gt vh) + 16*(q4 gt vh)
+  let code = 4*(n0 gt vh) + 2*(n1 gt vh) + (n2 gt vh)
+  let pb = (par gt vh)
+  let ovb = (ovf gt vh)
+
+  * position from count, taps and parity
+  let c = 0
+  if code = 6
+    let c = 1
+  end
+  if code = 4
+    let c = 2
+  end
+  if code = 5
+    let c = 3
+  end
+  if code = 1
+    let c = 4
+  end
+  if code = 3
+    let c = 5
+  end
+  if code = 2
+    let c = 6
+  end
+  let pos = -1
+  if (c ge 3) & (c le 5)
+    let pos = 6*(acount - 1) + c
+  end
+  if (c = 6) | (c = 1) | (c = 2)
+    let bcount = acount
+    if pb ne (acount - 2*floor(acount/2))
+      let bcount = acount - 1
+    end
+    let pos = 6*bcount + c
+    if c = 6
+      let pos = 6*bcount
+    end
+  end
+  if tpc lt 0
+    let pos = -1
+  end
+  echo "window $&i kind $&kind count $&acount taps $&code parity $&pb overflow $&ovb position $&pos"
+
+  * counter headroom and reach
+  if kind = 1
+    if acount gt a_max
+      let a_max = acount
+    end
+  end
+  if (kind = 4) | (kind = 7)
+    if (pos lt p_min)
+      let p_min = pos
+    end
+  end
+
+  * window stepped across a period boundary: the raw position must never fall
+  if kind = 5
+    if (p_prev ge 0) & (pos lt p_prev)
+      let p_drops = p_drops + 1
+    end
+    let p_prev = pos
+  end
+
+  * overflow: never in range, always for the reference stopped high
+  if (kind = 1) | (kind = 4) | (kind = 5) | (kind = 6) | (kind = 7)
+    if ovb = 1
+      let ovf_err = ovf_err + 1
+    end
+  end
+  if kind = 8
+    let tov = -1
+    meas tran tov when v(overflow)=vh rise=1 td=$&tg
+    if (tov lt 0) | (tov gt tgc)
+      let ovf_err = ovf_err + 1
+    end
+  end
+
+  * picks: the first pick edge must follow transition t by the pick delay
+  let j = 0
+  while j lt 2
+    let tt = theld[i]
+    if j = 1
+      let tt = tlive[i]
+    end
+    if tt gt 0
+      let m = tt - 3*floor((tt - 1)/3)
+      let kc = ceil(tt/3)
+      let ttr = -1
+      if m = 1
+        meas tran ttr when v(xhalf.n0)=vh cross=$&kc td=$&tg
+      end
+      if m = 2
+        meas tran ttr when v(xhalf.n1)=vh cross=$&kc td=$&tg
+      end
+      if m = 3
+        meas tran ttr when v(xhalf.n2)=vh cross=$&kc td=$&tg
+      end
+      let tp = -1
+      if j = 0
+        meas tran tp when v(pick_held)=vh rise=1 td=$&tg
+      end
+      if j = 1
+        meas tran tp when v(pick_live)=vh rise=1 td=$&tg
+      end
+      let dly = tp - ttr
+      let pick_n = pick_n + 1
+      if (ttr lt 0) | (tp lt 0) | (tp gt tgc + 0.5n) | (dly lt 0)
+        let pick_err = pick_err + 1
+        echo "pick miss: window $&i pick $&j target $&tt"
+      else
+        let d_sum = d_sum + dly
+        if dly lt d_min
+          let d_min = dly
+        end
+        if dly gt d_max
+          let d_max = dly
+        end
+      end
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+
+* A pick on the wrong transition moves its delay by a step or more from the mean of the others.
+let d_mean = d_sum/(pick_n - pick_err)
+let step = tosc_nom/6
+let pick_far = 0
+if ((d_max - d_mean) gt 0.75*step) | ((d_mean - d_min) gt 0.75*step)
+  let pick_far = 1
+end
+
+* FIGURES
+let t_osc_ps = tosc_nom*1e12
+let t_first_ps = tfirst_nom*1e12
+let step_ps = step*1e12
+let supply_sensitivity = ln(tosc_plus/tosc_minus)/ln((1 + 0.02)/(1 - 0.02))
+let pick_delay_ps = d_mean*1e12
+let pick_delay_max_ps = d_max*1e12
+let pick_delay_spread_ps = (d_max - d_min)*1e12
+let pick_errors = pick_err + pick_far
+let positions_200m45 = p_min
+let periods_100m55 = a_max
+let headroom_counts = 31 - a_max
+let reach_counts = p_min - (kpick + 2)
+let overflow_errors = ovf_err
+let raw_position_drops = p_drops
+if (tosc_nom gt 0) & (tfirst_nom gt 0)
+  echo "t_osc_ps = $&t_osc_ps"
+  echo "t_first_ps = $&t_first_ps"
+  echo "step_ps = $&step_ps"
+end
+if (tosc_plus gt 0) & (tosc_minus gt 0)
+  echo "supply_sensitivity = $&supply_sensitivity"
+end
+if pick_n gt pick_err
+  echo "pick_delay_ps = $&pick_delay_ps"
+  echo "pick_delay_max_ps = $&pick_delay_max_ps"
+  echo "pick_delay_spread_ps = $&pick_delay_spread_ps"
+end
+echo "pick_errors = $&pick_errors"
+if p_min lt big
+  echo "positions_200m45 = $&positions_200m45"
+  echo "reach_counts = $&reach_counts"
+end
+if a_max ge 0
+  echo "periods_100m55 = $&periods_100m55"
+  echo "headroom_counts = $&headroom_counts"
+end
+echo "overflow_errors = $&overflow_errors"
+echo "raw_position_drops = $&raw_position_drops"
+.endc
+.end
+'''
+
+VDD_STEP = 0.02
+# Targets are (q, c) for transition t = 6q + c, c in 1..6; the period input is q, or q + 1 for c = 6.
+# A window is the high phase of ck (gate low). Targets apply to the window they precede.
+sched = []
+t = 20.0  # power-up, ring gated
+def win(high, low, tag, held=None, live=None, vscale=1.0):
+    global t
+    sched.append(dict(start=t, high=high, low=low, tag=tag, held=held, live=live, vscale=vscale))
+    t += high + low
+
+# 100 MHz, 55 %; the first window after power-up only clears the counters
+win(5.5, 4.5, 'start')
+win(5.5, 4.5, 'a')
+win(5.5, 4.5, 'a')
+# supply at +2 % and -2 % for S (ramped in the gap before)
+win(5.5, 4.5, 'sp', vscale=1 + VDD_STEP)
+win(5.5, 4.5, 'sm', vscale=1 - VDD_STEP)
+# 200 MHz, 45 %, with picks
+for held, live in [((0, 2), (1, 6)), ((1, 3), (1, 1)), ((2, 1), (1, 4)), ((0, 6), (0, 5))]:
+    win(2.25, 2.75, 'b', held, live)
+# window stepped across a period boundary
+picks_c = [((1, 2), (0, 3)), ((1, 5), (0, 2)), ((1, 4), (0, 4)), ((0, 3), (1, 6)),
+           ((0, 6), (1, 2)), ((1, 1), (0, 6)), ((1, 5), (1, 3)), ((2, 1), (1, 6))]
+for i, (held, live) in enumerate(picks_c):
+    win(2.0 + 0.075 * i, 2.8, 'c', held, live)
+# 1.2 GHz
+for i in range(6):
+    win(0.4167, 0.4167, 'd')
+# reference stopped low, then one window at 200 MHz, 45 %
+t += 10.0
+win(2.25, 2.75, 'e', (2, 1), (1, 5))
+# reference stopped high (also the far-slow case), then the close
+win(30.0, 5.0, 'f')
+t_end = t
+
+def ck_pwl():
+    pts = ['0 0']
+    edge = 0.05
+    for w in sched:
+        pts.append('%.4fn 0' % w['start'])
+        pts.append('%.4fn {vdd}' % (w['start'] + edge))
+        pts.append('%.4fn {vdd}' % (w['start'] + w['high']))
+        pts.append('%.4fn 0' % (w['start'] + w['high'] + edge))
+    return pts
+
+def vdd_pwl():
+    pts = ['0 0', '1n {vdd}']
+    cur = 1.0
+    for w in sched:
+        if w['vscale'] != cur:
+            a = w['start'] - 4.0
+            pts.append('%.3fn {%g*vdd}' % (a, cur))
+            pts.append('%.3fn {%g*vdd}' % (a + 2.0, w['vscale']))
+            cur = w['vscale']
+    if cur != 1.0:
+        a = sched[-1]['start'] - 9.0
+    return pts, cur
+
+def target_pwl(which, bit_of):
+    # value of a target bit for each window, switched 1 ns before the window opens
+    pts = ['0 0']
+    cur = 0
+    for w in sched:
+        tgt = w[which]
+        if tgt is None:
+            continue
+        val = bit_of(tgt)
+        if val != cur:
+            a = w['start'] - 1.0
+            pts.append('%.3fn %s' % (a, '{vdd}' if cur else '0'))
+            pts.append('%.3fn %s' % (a + 0.05, '{vdd}' if val else '0'))
+            cur = val
+    return pts
+
+def wrap(name, nodes, pts):
+    out = []
+    line = '%s %s pwl(' % (name, nodes)
+    for p in pts:
+        if len(line) + len(p) > 100:
+            out.append(line)
+            line = '+'
+        line += ' ' + p if line not in ('+',) and not line.endswith('(') else p if line.endswith('(') else ' ' + p
+    out.append(line + ')')
+    return '\n'.join(out)
+
+lines = []
+lines.append('Estrel ring half: BIAS from power-up, windows, picks and flags')
+lines.append('* Written by bench/ring_deck.py; change the script, not this deck.')
+lines.append('.include $ROOT/spice/bias.sp')
+lines.append('.include $ROOT/spice/ring_half.sp')
+lines.append('.options method=trap')
+lines.append('.param k=%d' % K_PICK)
+lines.append('vk kref 0 {k}')
+lines.append('')
+lines.append('* SUPPLY')
+vp, _ = vdd_pwl()
+lines.append(wrap('vdd', 'vdd 0', vp))
+lines.append('vss vss 0 0')
+lines.append('xbias vbn vbp vdd vss bias')
+lines.append('')
+lines.append('* REFERENCE')
+lines.append('* ck drives gate through 50 ohm and a kit inverter, as REFBUF would: the ring runs while ck is high.')
+lines.append(wrap('vck', 'ck0 0', ck_pwl()))
+lines.append('rck ck0 ck 50')
+lines.append('xdrv ck vss vss vdd vdd gate sky130_fd_sc_hd__inv_4')
+lines.append('')
+lines.append('* TARGETS')
+for which in ('held', 'live'):
+    for b in range(5):
+        lines.append(wrap('v%s_p%d' % (which, b), '%s_period%d 0' % (which, b),
+                          target_pwl(which, lambda tg, b=b: ((tg[0] + (tg[1] == 6)) >> b) & 1)))
+    for j in range(6):
+        lines.append(wrap('v%s_t%d' % (which, j), '%s_tap%d 0' % (which, j),
+                          target_pwl(which, lambda tg, j=j: tg[1] == j + 1)))
+lines.append('')
+lines.append('* RING HALF')
+lines.append('xhalf gate held_period0 held_period1 held_period2 held_period3 held_period4')
+lines.append('+ held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5')
+lines.append('+ live_period0 live_period1 live_period2 live_period3 live_period4')
+lines.append('+ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5')
+lines.append('+ pick_held pick_live taps0 taps1 taps2 parity fired')
+lines.append('+ count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half')
+lines.append('* next-stage loads: a SEL input stage on each pick, a flop input on each registered output')
+lines.append('xlh pick_held lh vbn vbp vdd vss ring_inv')
+lines.append('xll pick_live ll vbn vbp vdd vss ring_inv')
+for n in ['taps0', 'taps1', 'taps2', 'parity', 'fired', 'count0', 'count1', 'count2', 'count3', 'count4', 'overflow', 'posclk']:
+    lines.append('c_%s %s 0 3f' % (n, n))
+lines.append('')
+lines.append('.save v(kref) v(vdd) v(gate) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live) v(posclk)')
+lines.append('+ v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)')
+lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)')
+lines.append('.tran 20p %gn' % t_end)
+lines.append('')
+
+# measuring script
+c = []
+c.append('.control')
+c.append('option klu')
+c.append('run')
+c.append('')
+c.append('* SCHEDULE')
+c.append('compose wopen values ' + ' '.join('%.4fn' % (w['start'] + 0.05) for w in sched))
+c.append('compose wclose values ' + ' '.join('%.4fn' % (w['start'] + w['high'] + 0.05) for w in sched))
+kinds = {'start': 0, 'a': 1, 'sp': 2, 'sm': 3, 'b': 4, 'c': 5, 'd': 6, 'e': 7, 'f': 8}
+c.append('compose wkind values ' + ' '.join(str(kinds[w['tag']]) for w in sched))
+def enc(tg):
+    return 0 if tg is None else 6 * tg[0] + tg[1]
+c.append('* target transition of each pick, 0 where none')
+c.append('compose theld values ' + ' '.join(str(enc(w['held'])) for w in sched))
+c.append('compose tlive values ' + ' '.join(str(enc(w['live'])) for w in sched))
+c.append('let nwin = %d' % len(sched))
+body = CONTROL_BODY
+deck = '\n'.join(lines) + '\n' + '\n'.join(c) + '\n' + body
+Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / 'bench' / 'ring.sp').write_text(deck)

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. Each fault below was shown with a failing case, worked by hand from the kit's standard-cell Liberty tables. The plan was fixed before sizing began. A second reading of the fixed plan found six more cases (S1 to S6), which we worked through against the design as it now stands.
+
+The last column names the test or run that covers each case. "Exists" means the bench is in the project and runs in CI now. "To come" means the bench or part is not built yet, and the case is listed in signoff/pending until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Three standard NOR2 stages run at 0.43 to 0.47 ns at tt and up to 0.89 ns at ss cold, so a 2.25 ns window at 200 MHz and 45% holds 3 or 4 periods against the 5 needed, and no k fits.
+     - Breaks lock
+     - Coarse step of one ring stage (P = 6·periods + phase), a ring of one gating NOR2 and two starved inverters, fine-path rules measured from the ring tap, reach rule costed first at ss cold. Slow corner cold, fast corner hot.
+     - Ring bench, ring_reach at every corner (exists). ring_flags needs the short flag from the core logic in the ring bench (to come). Slow-hot crossing outside CI (to come).
+   * - R2
+     - Unstarved gates have a supply sensitivity of 1.5 to 3.3, so 20 mV of ripple over 5.1 ns of held delay reaches 170 to 210 ps at slow-cold.
+     - Breaks ripple_jitter
+     - Rings, SEL, TDC and TDU lines lightly starved from one supply-independent bias. Slow-cold is a CI corner.
+     - Ring bench prints S (exists). Ripple bench (to come).
+   * - R3
+     - Three SAR thresholds built from independent step delays add their errors to 3τ/16, and the mixer nonlinearity was not budgeted.
+     - Breaks phase_error at ss
+     - Each tunable delay unit is built from mixer copies, so its threshold tracks the mixer.
+     - Replica design bench bench/repl.sp, run outside CI (exists). Fine bench with the mismatch sweep (to come).
+   * - R4
+     - The fine-path rules left out the pick and had no high-end bound, so a held count one off lands the edge up to 170 ps late or 124 ps early.
+     - Breaks phase_error and lock in track
+     - Two-sided rules from the ring tap to the pin, SEL of the ring's own stage with a (6 + 7/8)·τ range, acquisition clears the held position.
+     - Costing in doc/costing.md from the ring and fine-path benches (exists). Fine bench stepping the picked edge (to come).
+   * - R5
+     - Reloading the period count alone while holding the phase makes the composed count jump, so slip and reacquisition loop at one count step in five.
+     - Breaks lock
+     - The bubble rule acts on the whole position P.
+     - Core logic bench and model bench, period-boundary cases (exist). Ring bench ring_monotonic with the core logic (to come).
+   * - R6
+     - A reference that stops high leaves clk_half stopped and lock high, and the L-half flags change inside CTRL's sampling window.
+     - Breaks flag sampling
+     - Set-only latches for overflow, short and slip, L-half status timed on the falling edge, ref_fault from the latches, lock gated outside the clocked logic.
+     - Logic bench with the stopped reference (to come).
+   * - R7
+     - Bypass changes inside the high phase and leaves a runt on ckdll.
+     - Breaks "no glitch"
+     - The output multiplexer switches only in the low phase, when both inputs are low.
+     - Loop bench across every mode change, glitch row (to come).
+   * - R8
+     - A 400 ps phase step moves the count by two in 38 to 48% of positions, so whether the loop realigns or reacquires depends on a 1% fit.
+     - Breaks agree_relock
+     - A held pick that never fires is a slip at once; a difference of two or more is a slip only if it repeats.
+     - Core logic bench, one-window disturbance, and model bench, 400 ps steps (exist). Agree bench (to come).
+   * - R9
+     - The plan's bench budgets add to about 250 CPU-minutes.
+     - Breaks CI
+     - 180 CPU-minutes for the whole run with no run over 25 minutes.
+     - CPU time per bench in the README, from the CI log.
+   * - R10
+     - With K = 40 a 25 MHz reference never overflows at ss.
+     - Breaks ring_flags
+     - K = 32 and far-slow and far-fast cases at 10 MHz and 1.2 GHz.
+     - Ring bench, far-slow and far-fast cases of the overflow flag (exists). ring_flags with the short flag (to come).
+   * - R11
+     - A registered run makes enable-to-run 0 or 2 cycles.
+     - Risks lock
+     - run is the enable register itself.
+     - Logic bench (exists). Loop bench (exists, too long for CI yet, see doc/loop.md).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - S1
+     - At ff and 100 MHz, 20 mV of ripple moves P over a 5.5 ns window by about 2.3 steps, so a fixed slip threshold of two steps drops lock on ripple and slow drift.
+     - Breaks lock in hold and track
+     - Partly fixed. A track refresh now takes the position of its own window, so slow drift no longer slips (core logic bench, drift case). Still open: the repeated-difference threshold is two steps, and the rule that scales it with the position (two steps plus P/16) is not built.
+     - Core logic bench, drift case (exists). Ripple case in the model and core logic benches (to come).
+   * - S2
+     - Disabling stops the rings with COMB possibly set, so the multiplexer waiting for both inputs low never switches, or the next enable starts with a short low pulse.
+     - Breaks glitch
+     - Partly built. CTRL keeps run high one more clk_half cycle after a disable, so the multiplexer reaches the reference first. COMB is not yet held cleared while run is low.
+     - Loop bench with a second enable (to come).
+   * - S3
+     - A reference far above range drives CTRL at a clock rate it was never timed for, so the short flag may never drop lock.
+     - Breaks ring_flags at the pin
+     - Partly built. The loop deck gates lock with the short and overflow latches in kit gates outside the clocked logic, but the gate is not in the core netlist yet, and the latches are set-dominant. Not tested.
+     - Logic bench and ring bench far-fast case (to come).
+   * - S4
+     - A reference that stops while clear is high keeps the overflow latch cleared, so ref_fault never rises.
+     - Breaks ref_fault
+     - Latches are set-dominant in the core logic, and overflow is caught by an edge flop that needs no posclk. Not tested yet with a reference that stops while clear is high.
+     - Logic bench with the reference stopped during clear (to come).
+   * - S5
+     - In track mode with refreshes every 32 or 48 cycles, codes measured at one ripple extreme are used at the other, so ripple jitter nearly doubles.
+     - Breaks ripple_jitter in track
+     - Not built yet. Rule: the ripple figure includes the refresh and its measurement delay, and refresh intervals that fail it are removed.
+     - Ripple bench in track mode (to come).
+   * - S6
+     - With the plan's target delays no fixed k meets the low-end rule at ff and the high-end rule at tt and ss.
+     - Breaks phase_error at ff
+     - k is chosen from the measured d, t_in and s at all three corners, ff included.
+     - Costing in doc/costing.md (exists).

@@ -1,0 +1,497 @@
+// Core logic of one ring half: position, edge selection, code generators and bank.
+`timescale 1ns / 1ps
+
+module half_logic #(
+  parameter int K_PICK = 14,
+  parameter int RESTART_LIMIT = 4,
+  parameter bit FAST_LIVE = 1'b1   // live target straight from the capture at a start
+) (
+  input  logic       rst_n,
+  input  logic       posclk,
+  input  logic       strobe,
+  input  logic       acquire,
+  input  logic       load,
+  input  logic       clear,
+  input  logic [2:0] taps,
+  input  logic       parity,
+  input  logic [4:0] count,
+  input  logic       overflow,
+  input  logic       fired,
+  input  logic [7:0] tdc_q,
+  input  logic [2:0] sar_f,
+  input  logic       preset = 1'b0,            // left open where no preset is wired
+  input  logic [7:0] preset_position = 8'd0,
+  input  logic [2:0] preset_d = 3'd0,
+  input  logic [2:0] preset_f = 3'd0,
+  output logic [4:0] held_period,
+  output logic [5:0] held_tap,
+  output logic [4:0] live_period,
+  output logic [5:0] live_tap,
+  output logic [2:0] d_main,
+  output logic [2:0] f_main,
+  output logic [2:0] d_repl,
+  output logic [7:0] held_position,
+  output logic       valid,
+  output logic       busy,             // a measurement is running and needs the replicas
+  /* verilator lint_off SYMRSVDWORD */
+  output logic       short,
+  /* verilator lint_on SYMRSVDWORD */
+  output logic       slip,
+  output logic       overflow_flag,
+  output logic       calfail
+);
+
+  // Positions are kept as (periods, phase) with P = 6 * periods + phase.
+  // A target is t - 1 = P - (K_PICK + 1) = 6 * (periods - PICK_Q) + (phase - PICK_C).
+  localparam int PICK_Q  = (K_PICK + 1) / 6;
+  localparam int PICK_C  = (K_PICK + 1) % 6;
+  localparam int SHORT_Q = (K_PICK + 2) / 6;
+  localparam int SHORT_C = (K_PICK + 2) % 6;
+
+  typedef enum logic [1:0] {
+    IDLE      = 2'd0,
+    MEASURE_D = 2'd1,
+    MEASURE_F = 2'd2
+  } measure_state_t;
+
+  // CAPTURE
+
+  // Every input is taken at posclk and the decisions on it are registered at the next
+  // posclk, so the slow logic has a whole reference cycle. Only the live targets while no
+  // position is held and d_repl in a D window are combinational from these flops.
+  logic [2:0] window_taps;
+  logic       window_parity;
+  logic [4:0] window_count;
+  logic       window_overflow;
+  logic       overflow_toggle;  // flips on every overflow, see FLAGS
+  logic       overflow_seen;    // its value at the last posclk
+  logic       window_fired;
+  logic [7:0] window_tdc;
+  logic [2:0] window_sar;
+  logic       acquire_now, acquire_last;
+  logic       load_now, load_last;
+  logic       clear_now;
+  logic       preset_now, preset_last;
+
+  // The combinational live target has its own copy of the capture, so the flops that
+  // start it drive nothing else. The copy is stored inverted, which keeps synthesis from
+  // merging it with the main capture.
+  logic [2:0] fast_taps_n;
+  logic       fast_parity_n;
+  logic [4:0] fast_count_n;
+  logic [2:0] fast_taps;
+  logic       fast_parity;
+  logic [4:0] fast_count;
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      fast_taps_n   <= 3'b000;
+      fast_parity_n <= 1'b0;
+      fast_count_n  <= 5'd0;
+    end else begin
+      fast_taps_n   <= ~taps;
+      fast_parity_n <= ~parity;
+      fast_count_n  <= ~count;
+    end
+  end
+
+  assign fast_taps   = ~fast_taps_n;
+  assign fast_parity = ~fast_parity_n;
+  assign fast_count  = ~fast_count_n;
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_taps     <= 3'b000;
+      window_parity   <= 1'b0;
+      window_count    <= 5'd0;
+      window_overflow <= 1'b0;
+      overflow_seen   <= 1'b0;
+      window_fired    <= 1'b0;
+      window_tdc      <= 8'd0;
+      window_sar      <= 3'd0;
+      acquire_now     <= 1'b0;
+      acquire_last    <= 1'b0;
+      load_now        <= 1'b0;
+      load_last       <= 1'b0;
+      clear_now       <= 1'b0;
+      preset_now      <= 1'b0;
+      preset_last     <= 1'b0;
+    end else begin
+      window_taps     <= taps;
+      window_parity   <= parity;
+      window_count    <= count;
+      window_overflow <= overflow || (overflow_toggle ^ overflow_seen);
+      overflow_seen   <= overflow_toggle;
+      window_fired    <= fired;
+      window_tdc      <= tdc_q;
+      window_sar      <= sar_f;
+      acquire_now     <= acquire;
+      acquire_last    <= acquire_now;
+      load_now        <= load;
+      load_last       <= load_now;
+      clear_now       <= clear;
+      preset_now      <= preset;
+      preset_last     <= preset_now;
+    end
+  end
+
+  logic start;
+  logic refresh;
+  logic preset_go;
+
+  assign start   = acquire_now && !acquire_last;
+  assign refresh = load_now && !load_last;
+
+  // The preset words come from CTRL's registers, written before the preset, so they
+  // are read directly. A position word is {period count, phase}, P = 6 * [7:3] + [2:0].
+  assign preset_go = preset_now && !preset_last && !start;
+
+  logic [4:0] preset_periods;
+  logic [2:0] preset_phase;
+  logic [4:0] preset_period;
+  logic [5:0] preset_tap;
+  logic       preset_short;
+
+  assign preset_periods = preset_position[7:3];
+  assign preset_phase   = preset_position[2:0];
+
+  always_comb begin : preset_target
+    logic       borrow;
+    logic [2:0] pick_phase;
+    /* verilator lint_off UNSIGNED */
+    borrow = (preset_phase < 3'(PICK_C));
+    /* verilator lint_on UNSIGNED */
+    pick_phase    = borrow ? preset_phase + 3'(6 - PICK_C) : preset_phase - 3'(PICK_C);
+    preset_period = preset_periods - 5'(PICK_Q) - {4'd0, borrow} + {4'd0, pick_phase == 3'd5};
+    /* verilator lint_off UNSIGNED */
+    preset_short  = (preset_periods < 5'(SHORT_Q)) ||
+                    ((preset_periods == 5'(SHORT_Q)) && (preset_phase < 3'(SHORT_C))) ||
+                    (preset_phase > 3'd5);
+    /* verilator lint_on UNSIGNED */
+    preset_tap    = preset_short ? 6'd0 : 6'b000001 << pick_phase;
+  end
+
+  // POSITION
+
+  logic [5:0] phase_hot;      // one-hot transitions mod 6
+  logic [2:0] phase;
+  logic       phase_ok;
+  logic       late_phase;     // phase 3, 4 or 5: counter A is safe
+  logic       early_borrow;   // B is A - 1
+  logic [4:0] periods;
+  logic       periods_ok;
+  logic       idle_window;    // ring never left its gated state
+  logic       usable;
+
+  always_comb begin
+    phase_hot[1] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b110);
+    phase_hot[2] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b100);
+    phase_hot[3] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b101);
+    phase_hot[4] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b001);
+    phase_hot[5] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b011);
+    phase_hot[0] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b010);
+    phase_ok     = |phase_hot;
+    phase        = {|phase_hot[5:4], |phase_hot[3:2], phase_hot[1] | phase_hot[3] | phase_hot[5]};
+  end
+
+  // Early phases take B, which is A or A - 1 as the parities say.
+  assign late_phase   = |phase_hot[5:3];
+  assign early_borrow = window_count[0] ^ window_parity;
+  assign periods      = window_count - {4'd0, late_phase || early_borrow};
+  assign periods_ok   = (window_count != 5'd0) || (!late_phase && !early_borrow);
+  assign idle_window  = phase_hot[0] && (window_count == 5'd0) && !window_parity;
+  assign usable       = phase_ok && periods_ok && !window_overflow && !idle_window;
+
+  // PICK TARGETS
+
+  // The target period is A less PICK_Q - 1 + less, where less (0 to 3) comes from the
+  // phase and the parities, so the four differences are formed side by side.
+  localparam logic [5:0] BORROW_PHASES = 6'((1 << PICK_C) - 1);
+
+  logic [4:0] new_period;
+  logic [5:0] new_tap;
+  logic       new_short;
+
+  always_comb begin : encode
+    logic [5:0] hot;
+    logic       borrow;
+    logic       wraps;
+    logic       late;
+    logic [1:0] less;
+    hot[1] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b110);
+    hot[2] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b100);
+    hot[3] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b101);
+    hot[4] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b001);
+    hot[5] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b011);
+    hot[0] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b010);
+    borrow = |(hot & BORROW_PHASES);
+    wraps  = hot[(PICK_C + 5) % 6];
+    late   = |hot[5:3];
+    less   = {1'b0, borrow} + {1'b0, late || (fast_count[0] ^ fast_parity)} + {1'b0, !wraps};
+    case (less)
+      2'd0:    new_period = fast_count - 5'(PICK_Q - 1);
+      2'd1:    new_period = fast_count - 5'(PICK_Q);
+      2'd2:    new_period = fast_count - 5'(PICK_Q + 1);
+      default: new_period = fast_count - 5'(PICK_Q + 2);
+    endcase
+    for (int j = 0; j < 6; j++) new_tap[j] = hot[(j + PICK_C) % 6];
+  end
+
+  /* verilator lint_off UNSIGNED */
+  assign new_short = (periods < 5'(SHORT_Q)) || ((periods == 5'(SHORT_Q)) && (phase < 3'(SHORT_C)));
+  /* verilator lint_on UNSIGNED */
+
+  // EDGE SELECTION
+
+  logic       live_valid;
+  logic [4:0] live_periods;
+  logic [2:0] live_phase;
+  logic [4:0] live_period_held;
+  logic [5:0] live_tap_held;
+  logic       live_stale;     // the last window still ran the previous live target
+  logic       held_valid;
+  measure_state_t state;
+  logic [4:0] held_periods;
+  logic [2:0] held_phase;
+
+  // True when two positions are within one step of each other.
+  function automatic logic near(input logic [4:0] a_periods, input logic [2:0] a_phase,
+                                input logic [4:0] b_periods, input logic [2:0] b_phase);
+    logic [2:0] step;
+    step = a_phase - b_phase;
+    return ((a_periods == b_periods) && (step == 3'd0 || step == 3'd1 || step == 3'd7)) ||
+           ((a_periods == b_periods + 5'd1) && a_phase == 3'd0 && b_phase == 3'd5) ||
+           ((a_periods == b_periods - 5'd1) && a_phase == 3'd5 && b_phase == 3'd0);
+  endfunction
+
+  logic recenter;
+  logic fast_live;
+  logic replace_live;
+  logic far_from_held;
+
+  // Each measurement starts from the window's own position, so a refresh lets the held
+  // position follow a slow drift one step at a time instead of slipping at two.
+  assign recenter      = start || (refresh && (state == IDLE) && held_valid);
+  assign fast_live     = FAST_LIVE && (start || !live_valid);
+  assign replace_live  = usable && (recenter || !live_valid ||
+                                    !near(periods, phase, live_periods, live_phase));
+  assign far_from_held = usable && held_valid && !near(periods, phase, held_periods, held_phase);
+
+  // At the start of an acquisition, or while no position is held, the live pick follows
+  // the last window at once. A refresh takes its position through the register instead.
+  assign live_period = fast_live ? new_period : live_period_held;
+  assign live_tap    = fast_live ? new_tap : live_tap_held;
+
+  // TDC
+
+  // The first zero gives D. A bubble at the edge (a zero before a one) can then only make D
+  // one low, which the mixer's seven steps above D nearly cover.
+  logic [2:0] tdc_code;
+  logic       tdc_over;
+  logic       d_moved;        // this window's D is two or more from the one in use
+  logic [2:0] d_code;
+  logic       take_d;
+
+  always_comb begin
+    tdc_code = 3'd7;
+    for (int i = 6; i >= 0; i--) if (!window_tdc[i]) tdc_code = 3'(i);
+  end
+
+  assign tdc_over = &window_tdc;
+
+  // After a D window that ran on the combinational live target, the F window's reading
+  // must match exactly, because a target that settled late at the slow corner gives a
+  // wrong D that no later check would see.
+  logic d_strict;
+
+  always_comb begin
+    if (d_strict) d_moved = (tdc_code != d_code);
+    else d_moved = ({1'b0, tdc_code} > {1'b0, d_code} + 4'd1) ||
+                   ({1'b0, d_code} > {1'b0, tdc_code} + 4'd1);
+  end
+
+  // MEASUREMENT
+
+  logic [2:0] restarts;
+  logic       measuring;      // this window's live pick fired at the held live target
+  logic       restart;
+  logic       commit;
+  logic       bank_changed;   // the held pick in this window still ran the previous bank
+  logic       far_last;
+  logic       fast_used;      // this window's live pick ran on the combinational target
+  logic [4:0] shadow_period;
+  logic [5:0] shadow_tap;
+  logic [2:0] shadow_d;
+  logic [2:0] shadow_f;
+  logic [7:0] shadow_position;
+
+  // A measurement restarts when its live position moves, when a window gives no
+  // position, when the TDC runs off its line, or when D moves during F.
+  assign measuring = live_valid && !live_stale && (live_tap_held != 6'd0);
+  assign restart   = (live_valid && replace_live && !recenter) ||
+                     (measuring && (!usable || tdc_over || ((state == MEASURE_F) && d_moved)));
+  assign commit    = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
+  assign take_d    = (state == MEASURE_D);
+  assign busy      = (state != IDLE) || recenter;
+  assign d_repl    = take_d ? tdc_code : d_code;
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      live_valid       <= 1'b0;
+      live_periods     <= 5'd0;
+      live_phase       <= 3'd0;
+      live_period_held <= 5'd0;
+      live_tap_held    <= 6'd0;
+      live_stale       <= 1'b0;
+      d_code           <= 3'd0;
+    end else begin
+      d_code     <= d_repl;
+      live_stale <= replace_live && !fast_live;
+      if (recenter && !usable) begin
+        live_valid    <= 1'b0;
+        live_tap_held <= 6'd0;
+      end else if (replace_live) begin
+        live_valid       <= 1'b1;
+        live_periods     <= periods;
+        live_phase       <= phase;
+        live_period_held <= new_period;
+        live_tap_held    <= new_short ? 6'd0 : new_tap;
+      end
+    end
+  end
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      restarts        <= 3'd0;
+      held_valid      <= 1'b0;
+      held_periods    <= 5'd0;
+      held_phase      <= 3'd0;
+      shadow_period   <= 5'd0;
+      shadow_tap      <= 6'd0;
+      shadow_d        <= 3'd0;
+      shadow_f        <= 3'd0;
+      shadow_position <= 8'd0;
+      bank_changed    <= 1'b0;
+      far_last        <= 1'b0;
+      fast_used       <= 1'b0;
+      d_strict        <= 1'b0;
+    end else begin
+      bank_changed <= start || commit || preset_go;
+      far_last     <= far_from_held && !bank_changed;
+      fast_used    <= fast_live;
+      if (take_d) d_strict <= fast_used;
+      if (start) begin
+        state      <= MEASURE_D;
+        restarts   <= 3'd0;
+        held_valid <= 1'b0;
+        shadow_tap <= 6'd0;
+      end else if (preset_go) begin
+        state           <= IDLE;
+        held_valid      <= 1'b1;
+        held_periods    <= preset_periods;
+        held_phase      <= preset_phase;
+        shadow_period   <= preset_period;
+        shadow_tap      <= preset_tap;
+        shadow_d        <= preset_d;
+        shadow_f        <= preset_f;
+        shadow_position <= preset_position;
+      end else if (state == IDLE) begin
+        if (refresh && held_valid) begin
+          state    <= MEASURE_D;
+          restarts <= 3'd0;
+        end
+      end else if (idle_window) begin
+        state <= state;
+      end else if (restart) begin
+        state <= MEASURE_D;
+        if (restarts != 3'(RESTART_LIMIT)) restarts <= restarts + 3'd1;
+      end else if (!measuring) begin
+        state <= MEASURE_D;
+      end else if (commit) begin
+        state           <= IDLE;
+        held_valid      <= 1'b1;
+        held_periods    <= live_periods;
+        held_phase      <= live_phase;
+        shadow_period   <= live_period_held;
+        shadow_tap      <= live_tap_held;
+        shadow_d        <= d_code;
+        shadow_f        <= window_sar;
+        shadow_position <= {live_periods, live_phase};
+      end else begin
+        state <= MEASURE_F;
+      end
+    end
+  end
+
+  // FLAGS
+
+  logic slip_set;
+  logic short_set;
+  logic calfail_set;
+
+  assign slip_set    = held_valid && !bank_changed && !idle_window &&
+                       (!window_fired || (far_from_held && far_last));
+  assign short_set   = usable && new_short;
+  assign calfail_set = (state != IDLE) && !start && !idle_window &&
+                       ((restarts == 3'(RESTART_LIMIT)) || (measuring && tdc_over));
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      short   <= 1'b0;
+      slip    <= 1'b0;
+      calfail <= 1'b0;
+    end else begin
+      short   <= short_set   || (short   && !clear_now);
+      slip    <= slip_set    || (slip    && !clear_now);
+      calfail <= calfail_set || (calfail && !clear_now);
+    end
+  end
+
+  // The ring clears overflow before posclk, so an edge flop catches it. The toggle differs
+  // from its acknowledged copy from the overflow until the sticky flag has taken it over,
+  // so the flag needs no posclk and a stopped reference still raises it.
+  logic overflow_ack;
+  logic overflow_event;
+  logic overflow_sticky;
+
+  always_ff @(posedge overflow or negedge rst_n) begin
+    if (!rst_n) overflow_toggle <= 1'b0;
+    else overflow_toggle <= !overflow_toggle;
+  end
+
+  assign overflow_event = overflow_toggle ^ overflow_ack;
+
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      overflow_ack    <= 1'b0;
+      overflow_sticky <= 1'b0;
+    end else begin
+      if (overflow_sticky) overflow_ack <= overflow_toggle;
+      overflow_sticky <= overflow_event || overflow || (overflow_sticky && !clear_now);
+    end
+  end
+
+  assign overflow_flag = overflow_sticky || overflow_event || overflow;
+
+  // BANK ON THE SAFE STROBE
+
+  always_ff @(posedge strobe or negedge rst_n) begin
+    if (!rst_n) begin
+      held_period   <= 5'd0;
+      held_tap      <= 6'd0;
+      d_main        <= 3'd0;
+      f_main        <= 3'd0;
+      held_position <= 8'd0;
+      valid         <= 1'b0;
+    end else begin
+      held_period   <= shadow_period;
+      held_tap      <= shadow_tap;
+      d_main        <= shadow_d;
+      f_main        <= shadow_f;
+      held_position <= shadow_position;
+      valid         <= held_valid;
+    end
+  end
+
+endmodule

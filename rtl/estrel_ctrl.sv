@@ -1,0 +1,287 @@
+// Estrel control: start-up sequencer, modes, lock flag, flag sampling and register block on clk_half.
+module estrel_ctrl #(
+  parameter int unsigned LOCK_BLANK = 1,  // clk_half cycles after acquire or preset in which valid is ignored
+  parameter int unsigned REPL_LEAD  = 3   // clk_half cycles of replica run ending with each refresh
+) (
+  input  logic        clk_half,
+  input  logic        rst_n,
+
+  // REGISTER PORT
+  input  logic        reg_en,
+  input  logic        reg_we,
+  input  logic [1:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+
+  // TO THE CORE
+  output logic        run,
+  output logic        acquire,
+  output logic        load,
+  output logic        repl_en,
+  output logic        bypass,
+  output logic        clear,
+  output logic        preset,
+  output logic [13:0] preset_h,    // {F, D, position}
+  output logic [13:0] preset_l,
+  output logic        lock_flag,   // gated by the core's latches outside this block
+
+  // FROM THE CORE
+  input  logic        valid_h,
+  input  logic        valid_l,
+  input  logic        overflow_h,
+  input  logic        overflow_l,
+  input  logic        short_h,
+  input  logic        short_l,
+  input  logic        slip_h,
+  input  logic        slip_l,
+  input  logic        calfail_h,
+  input  logic        calfail_l,
+  input  logic [13:0] held_h,
+  input  logic [13:0] held_l
+);
+
+  // REGISTER MAP
+  localparam logic [1:0] ADDR_CTRL   = 2'd0;
+  localparam logic [1:0] ADDR_STATUS = 2'd1;
+  localparam logic [1:0] ADDR_CODE_H = 2'd2;
+  localparam logic [1:0] ADDR_CODE_L = 2'd3;
+
+  localparam logic [1:0] MODE_BYPASS = 2'd0;
+  localparam logic [1:0] MODE_LOCK   = 2'd1;
+  localparam logic [1:0] MODE_HOLD   = 2'd2;
+  localparam logic [1:0] MODE_TRACK  = 2'd3;
+
+  localparam int unsigned CTRL_EN     = 0;
+  localparam int unsigned CTRL_PRESET = 3;
+  localparam int unsigned CTRL_CLEAR  = 4;
+
+  // RESET SYNCHRONIZER
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk_half or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // REGISTER WRITES
+  logic       en;
+  logic [1:0] mode;
+  logic [3:0] track;
+  logic       write_ctrl, write_code_h, write_code_l, read_access;
+
+  assign write_ctrl   = reg_en && reg_we && reg_addr == ADDR_CTRL;
+  assign write_code_h = reg_en && reg_we && reg_addr == ADDR_CODE_H;
+  assign write_code_l = reg_en && reg_we && reg_addr == ADDR_CODE_L;
+  assign read_access  = reg_en && !reg_we;
+
+  logic       en_next;
+  logic [1:0] mode_next;
+
+  assign en_next   = write_ctrl ? reg_wdata[CTRL_EN] : en;
+  assign mode_next = write_ctrl ? reg_wdata[2:1] : mode;
+
+  // CTRL REGISTER
+  // run rises with en itself, on the very edge that writes it.
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      en    <= 1'b0;
+      mode  <= MODE_BYPASS;
+      track <= 4'd0;
+    end else if (write_ctrl) begin
+      en    <= reg_wdata[CTRL_EN];
+      mode  <= reg_wdata[2:1];
+      track <= reg_wdata[11:8];
+    end
+
+  // Disabling keeps the rings running one more clk_half cycle, so the output multiplexer reaches the
+  // reference in a low phase before COMB stops. Enabling is not delayed.
+  logic run_tail;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) run_tail <= 1'b0;
+    else          run_tail <= en && !en_next;
+
+  assign run = en || run_tail;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      preset_h <= '0;
+      preset_l <= '0;
+    end else begin
+      if (write_code_h) preset_h <= reg_wdata[13:0];
+      if (write_code_l) preset_l <= reg_wdata[13:0];
+    end
+
+  // MODE DECODE
+  logic active, active_next, locking, locking_next, holding, holding_next;
+
+  assign active       = en && mode != MODE_BYPASS;
+  assign active_next  = en_next && mode_next != MODE_BYPASS;
+  assign locking      = en && (mode == MODE_LOCK || mode == MODE_TRACK);
+  assign locking_next = en_next && (mode_next == MODE_LOCK || mode_next == MODE_TRACK);
+  assign holding      = en && mode == MODE_HOLD;
+  assign holding_next = en_next && mode_next == MODE_HOLD;
+
+  // FLAG SAMPLING
+  // Status moves only after ck falls (the core retimes L there), so it is read directly. Overflow can
+  // set anywhere in a long window and goes through two flops. A sample taken before a clear then
+  // restarts acquisition a second time, which is harmless while the reference is out of range.
+  logic [1:0] overflow_h_sync, overflow_l_sync;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      overflow_h_sync <= 2'b00;
+      overflow_l_sync <= 2'b00;
+    end else begin
+      overflow_h_sync <= {overflow_h_sync[0], overflow_h};
+      overflow_l_sync <= {overflow_l_sync[0], overflow_l};
+    end
+
+  logic range_lo_h_now, range_lo_l_now, range_hi_h_now, range_hi_l_now, slip_now, calfail_now, fault;
+
+  assign range_lo_h_now = active && overflow_h_sync[1];
+  assign range_lo_l_now = active && overflow_l_sync[1];
+  assign range_hi_h_now = active && short_h;
+  assign range_hi_l_now = active && short_l;
+  assign slip_now       = active && (slip_h || slip_l);
+  assign calfail_now    = active && (calfail_h || calfail_l);
+  assign fault = range_lo_h_now || range_lo_l_now || range_hi_h_now || range_hi_l_now || slip_now || calfail_now;
+
+  // SEQUENCER
+  logic       preset_next, acquire_next, clear_request;
+  logic [1:0] settle;
+  logic       fresh, valid_ok;
+
+  assign preset_next   = write_ctrl && reg_wdata[CTRL_PRESET] && holding_next;
+  assign clear_request = write_ctrl && reg_wdata[CTRL_CLEAR];
+
+  // Entering lock or track acquires, except from a locked hold, and so does any flag while locking.
+  assign acquire_next = (locking_next && !locking && !(holding && lock_flag))
+                     || (locking_next && locking && fault);
+
+  // The core drops valid on acquire and preset, but may take up to LOCK_BLANK cycles to do so.
+  assign fresh    = settle >= 2'(LOCK_BLANK);
+  assign valid_ok = valid_h && valid_l && fresh;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)                          settle <= 2'd0;
+    else if (acquire_next || preset_next)  settle <= 2'd0;
+    else if (settle != 2'd3)               settle <= settle + 2'd1;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      acquire <= 1'b0;
+      preset  <= 1'b0;
+      clear   <= 1'b1;
+    end else begin
+      acquire <= acquire_next;
+      preset  <= preset_next;
+      clear   <= !active_next || fault;
+    end
+
+  // LOCK FLAG
+  logic lock_next, lock_rise;
+
+  always_comb begin
+    lock_next = lock_flag;
+    if (fault)
+      lock_next = 1'b0;
+    else if (locking && !lock_flag && valid_ok && !bypass)   // DRV has left the reference
+      lock_next = 1'b1;
+    if (!(locking_next || holding_next) || acquire_next || preset_next)
+      lock_next = 1'b0;
+  end
+
+  assign lock_rise = lock_next && !lock_flag;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) lock_flag <= 1'b0;
+    else          lock_flag <= lock_next;
+
+  // BYPASS
+  // bypass falls once both halves hold fresh sets with no flag, and rises only when the mode leaves.
+  logic valid_seen, valid_seen_next;
+
+  assign valid_seen_next = active_next && (valid_seen || (active && valid_ok && !fault));
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) valid_seen <= 1'b0;
+    else          valid_seen <= valid_seen_next;
+
+  assign bypass = !valid_seen;
+
+  // TRACK REFRESH
+  // One load every 8 * (1 + track) clk_half cycles, which is 16 * (1 + track) reference cycles.
+  logic [7:0] refresh_count, refresh_interval;
+  logic       tracking_next, load_next, repl_next;
+
+  assign refresh_interval = {1'b0, track, 3'b000} + 8'd8;
+  assign tracking_next    = en_next && mode_next == MODE_TRACK && lock_next && lock_flag;
+  assign load_next        = tracking_next && refresh_count >= refresh_interval - 8'd1;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)                        refresh_count <= 8'd0;
+    else if (!tracking_next || load_next) refresh_count <= 8'd0;
+    else                                 refresh_count <= refresh_count + 8'd1;
+
+  // Replicas run through acquisition, and in track from each load for REPL_LEAD cycles, while the
+  // core logic measures D and F.
+  assign repl_next = (locking_next && !lock_next)
+                  || (tracking_next && (load_next || refresh_count < 8'(REPL_LEAD)));
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      load    <= 1'b0;
+      repl_en <= 1'b0;
+    end else begin
+      load    <= load_next;
+      repl_en <= repl_next;
+    end
+
+  // STATUS
+  logic       range_lo_h, range_lo_l, range_hi_h, range_hi_l, slip, cal_fail;
+  logic [7:0] lock_cycles;
+
+  // Range and slip flags hold until the next lock or a clear; cal_fail holds until a clear.
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      range_lo_h <= 1'b0;
+      range_lo_l <= 1'b0;
+      range_hi_h <= 1'b0;
+      range_hi_l <= 1'b0;
+      slip       <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      range_lo_h <= range_lo_h_now || (range_lo_h && !lock_rise && !clear_request);
+      range_lo_l <= range_lo_l_now || (range_lo_l && !lock_rise && !clear_request);
+      range_hi_h <= range_hi_h_now || (range_hi_h && !lock_rise && !clear_request);
+      range_hi_l <= range_hi_l_now || (range_hi_l && !lock_rise && !clear_request);
+      slip       <= slip_now       || (slip       && !lock_rise && !clear_request);
+      cal_fail   <= calfail_now    || (cal_fail   && !clear_request);
+    end
+
+  // Reference cycles from the latest acquire to lock, two per clk_half cycle, saturating.
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)                     lock_cycles <= 8'd0;
+    else if (acquire_next)            lock_cycles <= 8'd0;
+    else if (locking && !lock_flag)   lock_cycles <= lock_cycles >= 8'd254 ? 8'd255 : lock_cycles + 8'd2;
+
+  // REGISTER READ
+  logic [15:0] ctrl_word, status_word;
+
+  assign ctrl_word   = {4'b0000, track, 5'b00000, mode, en};
+  assign status_word = {lock_cycles, 1'b0, cal_fail, slip, range_hi_l, range_hi_h, range_lo_l, range_lo_h, lock_flag};
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) reg_rdata <= 16'd0;
+    else if (read_access)
+      case (reg_addr)
+        ADDR_CTRL:   reg_rdata <= ctrl_word;
+        ADDR_STATUS: reg_rdata <= status_word;
+        ADDR_CODE_H: reg_rdata <= {2'b00, held_h};
+        ADDR_CODE_L: reg_rdata <= {2'b00, held_l};
+      endcase
+
+endmodule

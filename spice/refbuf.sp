@@ -1,0 +1,22 @@
+.subckt refbuf ckref run ck ckb clk_half gate_h gate_l vdd vss
+
+* INPUT BUFFER
+xin ckref ck ckb vdd vss fine_ckbuf
+
+* DIVIDE BY TWO
+xdiv ck half_n vss vss vdd vdd clk_half half_n sky130_fd_sc_hd__dfxbp_1
+
+* RING GATES
+* Each half takes run through a latch that is open only while that half is gated, so a change
+* of run can never shorten a window.
+xrunh run ck vss vss vdd vdd run_h sky130_fd_sc_hd__dlxtn_1
+xrunl run ck vss vss vdd vdd run_l sky130_fd_sc_hd__dlxtp_1
+xgh ck run_h vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_2
+xgl ckb run_l vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_2
+
+* WIRE LOADS (estimates)
+cwck ck vss 2f
+cwckb ckb vss 2f
+cwrh run_h vss 1f
+cwrl run_l vss 1f
+.ends

@@ -1,0 +1,261 @@
+.subckt ring_half gate
++ held_period0 held_period1 held_period2 held_period3 held_period4
++ held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
++ live_period0 live_period1 live_period2 live_period3 live_period4
++ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
++ pick_held pick_live taps0 taps1 taps2 parity fired
++ count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss
+
+* RING
+* The feedback enters the NOR next to its output, which gives the faster running period.
+xnor n2 gate n0 vbn vbp vdd vss ring_nor
+xinv1 n0 n1 vbn vbp vdd vss ring_inv
+xinv2 n1 n2 vbn vbp vdd vss ring_inv
+cw_n0 n0 vss 2f $ wire-load estimate
+cw_n1 n1 vss 2f $ wire-load estimate
+cw_n2 n2 vss 2f $ wire-load estimate
+
+* TAP BUFFERS
+* Each ring node sees two inverters and one capture flop, so the three steps stay alike. t0
+* clocks the Johnson stage alone and t0p the period enables.
+xtb0 n0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_2
+xtb1 n1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2
+xtb2 n2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2
+xtc0 n0 vss vss vdd vdd tc0b sky130_fd_sc_hd__inv_2
+xck0 tc0b vss vss vdd vdd t0 sky130_fd_sc_hd__inv_4
+* t0p lags t0 by a buffer: the tap path to the pick flop is slower than the enable path, and the
+* lag keeps a tap-6 pick off the tap edge one period before its target.
+xck1d t0b vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
+xck1 t0bd vss vss vdd vdd t0p sky130_fd_sc_hd__inv_4
+xdm1 n1 vss vss vdd vdd dm1 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
+xdm2 n2 vss vss vdd vdd dm2 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
+cw_t0 t0 vss 2f $ wire-load estimate
+cw_t0p t0p vss 3f $ wire-load estimate
+
+* CAPTURE AT THE CLOSE
+* Clocked from the gate pin itself: the ring collapses to its gated state one NOR delay after the close.
+* B's parity is registered with the count instead, because B lags n0 by up to three steps.
+xcap0 gate n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
+xcap1 gate n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
+xcap2 gate n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
+xcapf gate pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
+
+* COUNTER A
+* Two-flop Johnson stage (mod 4) on n0 rising, then a synchronous 3-bit binary stage on its wrap.
+xj1 j2b t0 clr j1 j1b vdd vss tspc_dffr
+xj2 j1 t0 clr j2 j2b vdd vss tspc_dffr
+* kclk = j2b or clr: it rises at the start of the clear and stays high through it, so clearing j2
+* cannot clock the binary stage after its own clear has ended.
+xkc j2 clrb vss vss vdd vdd kclk sky130_fd_sc_hd__nand2_2
+cw_kclk kclk vss 2f $ wire-load estimate
+xk0 k0b kclk clr k0 k0b vdd vss tspc_dffr
+xk1x k1 k0 vss vss vdd vdd k1d sky130_fd_sc_hd__xor2_1
+xk1 k1d kclk clr k1 k1b vdd vss tspc_dffr
+xk2a k0 k1 vss vss vdd vdd k01 sky130_fd_sc_hd__and2_1
+xk2x k2 k01 vss vss vdd vdd k2d sky130_fd_sc_hd__xor2_1
+xk2 k2d kclk clr k2 k2b vdd vss tspc_dffr
+
+* A one-hot state decode and buffered copies feed the compares, so the counter's own loop stays
+* light.
+xs00 j1 j2 vss vss vdd vdd s00 sky130_fd_sc_hd__nor2_2
+xs10 j1b j2 vss vss vdd vdd s10 sky130_fd_sc_hd__nor2_2
+xs11 j1b j2b vss vss vdd vdd s11 sky130_fd_sc_hd__nor2_2
+xs01 j1 j2b vss vss vdd vdd s01 sky130_fd_sc_hd__nor2_2
+xbj2 j2 vss vss vdd vdd jb2 sky130_fd_sc_hd__buf_2
+xbk0 k0 vss vss vdd vdd kb0 sky130_fd_sc_hd__buf_2
+xbk1 k1 vss vss vdd vdd kb1 sky130_fd_sc_hd__buf_2
+xbk2 k2 vss vss vdd vdd kb2 sky130_fd_sc_hd__buf_2
+
+* OVERFLOW
+* Set by the binary stage's wrap (A passing 31), cleared one buffer after the counters.
+xovf k2b vdd ovfclrb vss vss vdd vdd overflow sky130_fd_sc_hd__dfrtp_1
+
+* COUNTER B
+* Clocked by fb = NOR(n0, gate), which also rises once as the window opens, so B is cleared to 1
+* and reads 0 after that first edge. bpar is then the parity of the n0 falling edges in the window.
+xgb gate vss vss vdd vdd gateb sky130_fd_sc_hd__inv_2
+xfbn tc0b gateb vss vss vdd vdd fbn sky130_fd_sc_hd__nand2_1
+xfb fbn vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
+cw_fb fb vss 2f $ wire-load estimate
+xbp bpar fb clr bq bpar vdd vss tspc_dffr
+
+* FALLING-EDGE ENABLE CLOCK
+* fe = NOR(n2, gate) rises as the window opens and on every n2 falling, for the picks.
+xfen t2b gateb vss vss vdd vdd fen sky130_fd_sc_hd__nand2_1
+xfe fen vss vss vdd vdd fe sky130_fd_sc_hd__inv_2
+
+* COUNT REGISTER
+* TSPC registers on a clock pulse, so they hold through a long gated time with the clock low.
+xa0r j1 j2 vss vss vdd vdd a0r sky130_fd_sc_hd__xor2_1
+xcnt0 a0r cntclk vss count0 cnt0b vdd vss tspc_dffr
+xcnt1 j2 cntclk vss count1 cnt1b vdd vss tspc_dffr
+xcnt2 k0 cntclk vss count2 cnt2b vdd vss tspc_dffr
+xcnt3 k1 cntclk vss count3 cnt3b vdd vss tspc_dffr
+xcnt4 k2 cntclk vss count4 cnt4b vdd vss tspc_dffr
+xcntp bpar cntclk vss parity parb vdd vss tspc_dffr
+
+* CLOSE SEQUENCE
+* A chain of kit buffers times the sequence, because what it waits for is kit and TSPC logic:
+* count register pulse from 8 to 12 buffers after the close, posclk at 14, counter clear from
+* 16 to 20 and overflow clear from 16 to 21. The count register waits for a Johnson wrap on the
+* last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
+* and every clear must end within the shortest gated time (2.25 ns) at the slow corner.
+* Each pulse spans four buffers or more, because the gates that form it take a buffer off it.
+xdl1 gate vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
+xdl2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
+xdl3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
+xdl4 b3 vss vss vdd vdd b4 sky130_fd_sc_hd__buf_1
+xdl5 b4 vss vss vdd vdd b5 sky130_fd_sc_hd__buf_1
+xdl6 b5 vss vss vdd vdd b6 sky130_fd_sc_hd__buf_1
+xdl7 b6 vss vss vdd vdd b7 sky130_fd_sc_hd__buf_1
+xdl8 b7 vss vss vdd vdd b8 sky130_fd_sc_hd__buf_1
+xdl9 b8 vss vss vdd vdd b9 sky130_fd_sc_hd__buf_1
+xdl10 b9 vss vss vdd vdd b10 sky130_fd_sc_hd__buf_1
+xdl11 b10 vss vss vdd vdd b11 sky130_fd_sc_hd__buf_1
+xdl12 b11 vss vss vdd vdd b12 sky130_fd_sc_hd__buf_1
+xdl13 b12 vss vss vdd vdd b13 sky130_fd_sc_hd__buf_1
+xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
+xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
+xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
+xdl17 b16 vss vss vdd vdd b17 sky130_fd_sc_hd__buf_1
+xdl18 b17 vss vss vdd vdd b18 sky130_fd_sc_hd__buf_1
+xdl19 b18 vss vss vdd vdd b19 sky130_fd_sc_hd__buf_1
+xdl20 b19 vss vss vdd vdd b20 sky130_fd_sc_hd__buf_1
+xdl21 b20 vss vss vdd vdd b21 sky130_fd_sc_hd__buf_1
+xcp b12 b8 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
+xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ six TSPC clocks
+xpos b14 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
+xc20 b20 vss vss vdd vdd b20b sky130_fd_sc_hd__inv_1
+xclrb b16 b20b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
+xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ twelve TSPC clears, 60 fF
+xc21 b21 vss vss vdd vdd b21b sky130_fd_sc_hd__inv_1
+xovfr b16 b21b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
+cw_clr clr vss 3f $ wire-load estimate
+cw_cnt cntclk vss 2f $ wire-load estimate
+
+* PICK CLEAR
+* The picks clear two buffers after the close so that fired catches pick_held first, and
+* release as soon as the window opens.
+xprst gate b2 vss vss vdd vdd pickrst sky130_fd_sc_hd__and2_1
+
+* HELD PICK
+xph held_period0 held_period1 held_period2 held_period3 held_period4
++ held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_held vdd vss ring_pick
+
+* LIVE PICK
+xpl live_period0 live_period1 live_period2 live_period3 live_period4
++ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_live vdd vss ring_pick
+
+.ends ring_half
+
+
+.subckt ring_pick p0 p1 p2 p3 p4 s1 s2 s3 s4 s5 s6
++ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr pick vdd vss
+
+* TAP DECODE
+* Taps 1, 2 and 6 compare against target - 1 (usef); taps 1 and 2 take the falling-edge
+* enable (ub), the others the rising one (ua). Taps 1, 3 and 5 come from rising nodes.
+xuf s1 s2 s6 vss vss vdd vdd usef sky130_fd_sc_hd__or3_1
+xub s1 s2 vss vss vdd vdd ub sky130_fd_sc_hd__or2_1
+xua s3 s4 s5 s6 vss vss vdd vdd ua sky130_fd_sc_hd__or4_1
+xpol s1 s3 s5 vss vss vdd vdd pol sky130_fd_sc_hd__or3_1
+xsel0 s1 s4 vss vss vdd vdd sel0 sky130_fd_sc_hd__or2_1
+xsel1 s2 s5 vss vss vdd vdd sel1 sky130_fd_sc_hd__or2_1
+xsel2 s3 s6 vss vss vdd vdd sel2 sky130_fd_sc_hd__or2_1
+
+* COMPARE VALUE
+* v = period - 1 for taps 1, 2 and 6. Tap 6 is served by the rising enable of its own period, and
+* taps 1 and 2 by the falling enable that follows the rising one of the period before.
+xm0 p0 vss vss vdd vdd m0 sky130_fd_sc_hd__inv_1
+xm1 p1 p0 vss vss vdd vdd m1 sky130_fd_sc_hd__xnor2_1
+xz2 p0 p1 vss vss vdd vdd z2 sky130_fd_sc_hd__nor2_1
+xm2 p2 z2 vss vss vdd vdd m2 sky130_fd_sc_hd__xor2_1
+xz3 p0 p1 p2 vss vss vdd vdd z3 sky130_fd_sc_hd__nor3_1
+xm3 p3 z3 vss vss vdd vdd m3 sky130_fd_sc_hd__xor2_1
+xz4 p0 p1 p2 p3 vss vss vdd vdd z4 sky130_fd_sc_hd__nor4_1
+xm4 p4 z4 vss vss vdd vdd m4 sky130_fd_sc_hd__xor2_1
+xv0 p0 m0 usef vss vss vdd vdd v0 sky130_fd_sc_hd__mux2_1
+xv1 p1 m1 usef vss vss vdd vdd v1 sky130_fd_sc_hd__mux2_1
+xv2 p2 m2 usef vss vss vdd vdd v2 sky130_fd_sc_hd__mux2_1
+xv3 p3 m3 usef vss vss vdd vdd v3 sky130_fd_sc_hd__mux2_1
+xv4 p4 m4 usef vss vss vdd vdd v4 sky130_fd_sc_hd__mux2_1
+
+* LOW PART, ONE-HOT ON THE JOHNSON STATES 00, 10, 11, 01
+xnv0 v0 vss vss vdd vdd nv0 sky130_fd_sc_hd__inv_1
+xnv1 v1 vss vss vdd vdd nv1 sky130_fd_sc_hd__inv_1
+xh0 v0 v1 vss vss vdd vdd h0 sky130_fd_sc_hd__nor2_1
+xh1 v0 nv1 vss vss vdd vdd h1 sky130_fd_sc_hd__and2_1
+xh2 nv0 v1 vss vss vdd vdd h2 sky130_fd_sc_hd__and2_1
+xh3 v0 v1 vss vss vdd vdd h3 sky130_fd_sc_hd__and2_1
+
+* HIGH PART
+* khit serves the states 10, 11 and 01, two or more periods after k moves. The state 00 comes one
+* period after the wrap, too soon for a compare of the new k, so it takes kreg = [k == v_hi - 1]
+* caught on j2 rising in the group before, preset to [v_hi == 0] while gated. The preset holds
+* until the window opens, so a target that changes after the clear still takes it.
+xk0 k0 v2 vss vss vdd vdd kq0 sky130_fd_sc_hd__xnor2_1
+xk1 k1 v3 vss vss vdd vdd kq1 sky130_fd_sc_hd__xnor2_1
+xk2 k2 v4 vss vss vdd vdd kq2 sky130_fd_sc_hd__xnor2_1
+xkh kq0 kq1 kq2 vss vss vdd vdd khit sky130_fd_sc_hd__and3_1
+xw2 v2 vss vss vdd vdd w2 sky130_fd_sc_hd__inv_1
+xw3 v3 v2 vss vss vdd vdd w3 sky130_fd_sc_hd__xnor2_1
+xy4 v2 v3 vss vss vdd vdd y4 sky130_fd_sc_hd__nor2_1
+xw4 v4 y4 vss vss vdd vdd w4 sky130_fd_sc_hd__xor2_1
+xl0 k0 w2 vss vss vdd vdd lq0 sky130_fd_sc_hd__xnor2_1
+xl1 k1 w3 vss vss vdd vdd lq1 sky130_fd_sc_hd__xnor2_1
+xl2 k2 w4 vss vss vdd vdd lq2 sky130_fd_sc_hd__xnor2_1
+xkm lq0 lq1 lq2 vss vss vdd vdd khm1 sky130_fd_sc_hd__and3_1
+xzh v2 v3 v4 vss vss vdd vdd zhi sky130_fd_sc_hd__nor3_1
+xks pickrst zhi vss vss vdd vdd kset sky130_fd_sc_hd__and2_1
+xkr zhi pickrst vss vss vdd vdd kclr sky130_fd_sc_hd__and2b_1
+xkreg khm1 j2 kset kclr kreg kregb vdd vss tspc_dffsr
+
+* COMPARE
+* One compare per enable, selected by static gating of the one-hot low part. Johnson states
+* s00, s10, s11 and s01 come decoded from the counter.
+xha0 h0 ua vss vss vdd vdd ha0 sky130_fd_sc_hd__and2_1
+xha1 h1 ua vss vss vdd vdd ha1 sky130_fd_sc_hd__and2_1
+xha2 h2 ua vss vss vdd vdd ha2 sky130_fd_sc_hd__and2_1
+xha3 h3 ua vss vss vdd vdd ha3 sky130_fd_sc_hd__and2_1
+xta00 s00 ha0 kreg vss vss vdd vdd ta00 sky130_fd_sc_hd__nand3_1
+xta10 s10 ha1 khit vss vss vdd vdd ta10 sky130_fd_sc_hd__nand3_1
+xta11 s11 ha2 khit vss vss vdd vdd ta11 sky130_fd_sc_hd__nand3_1
+xta01 s01 ha3 khit vss vss vdd vdd ta01 sky130_fd_sc_hd__nand3_1
+xeqa ta00 ta10 ta11 ta01 vss vss vdd vdd eqa sky130_fd_sc_hd__nand4_1
+xhb0 h0 ub vss vss vdd vdd hb0 sky130_fd_sc_hd__and2_1
+xhb1 h1 ub vss vss vdd vdd hb1 sky130_fd_sc_hd__and2_1
+xhb2 h2 ub vss vss vdd vdd hb2 sky130_fd_sc_hd__and2_1
+xhb3 h3 ub vss vss vdd vdd hb3 sky130_fd_sc_hd__and2_1
+xtb00 s00 hb0 kreg vss vss vdd vdd tb00 sky130_fd_sc_hd__nand3_1
+xtb10 s10 hb1 khit vss vss vdd vdd tb10 sky130_fd_sc_hd__nand3_1
+xtb11 s11 hb2 khit vss vss vdd vdd tb11 sky130_fd_sc_hd__nand3_1
+xtb01 s01 hb3 khit vss vss vdd vdd tb01 sky130_fd_sc_hd__nand3_1
+xeqb tb00 tb10 tb11 tb01 vss vss vdd vdd eqb sky130_fd_sc_hd__nand4_1
+
+* PERIOD ENABLES
+* The enables only rise within a window, and the pick is the first selected tap edge after its
+* enable. era = [A == v] caught on n0 rising serves taps 3 to 6. ef follows erb on n2 falling
+* for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0.
+xera eqa vss t0 clr era vdd vss tspc_pick
+xerb eqb vss t0 clr erb vdd vss tspc_pick
+xz234 p2 p3 p4 vss vss vdd vdd z234 sky130_fd_sc_hd__nor3_1
+xpz z2 z234 ub vss vss vdd vdd pzu sky130_fd_sc_hd__and3_1
+xef erb pzu fe clr ef vdd vss tspc_pick
+
+* TAP MUX
+* The selected input rises on its tap edge, and so does pclk.
+xx0 t0b pol vss vss vdd vdd x0 sky130_fd_sc_hd__xor2_1
+xx1 t1b pol vss vss vdd vdd x1 sky130_fd_sc_hd__xor2_1
+xx2 t2b pol vss vss vdd vdd x2 sky130_fd_sc_hd__xor2_1
+xy0 x0 sel0 vss vss vdd vdd y0 sky130_fd_sc_hd__nand2_1
+xy1 x1 sel1 vss vss vdd vdd y1 sky130_fd_sc_hd__nand2_1
+xy2 x2 sel2 vss vss vdd vdd y2 sky130_fd_sc_hd__nand2_1
+xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_1
+cw_pclk pclk vss 1f $ wire-load estimate
+
+* PICK FLOP
+xpf era ef pclk pickrst pick vdd vss tspc_pick
+
+.ends ring_pick

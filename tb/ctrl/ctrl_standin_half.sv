@@ -1,0 +1,185 @@
+// Behavioural stand-in of one ring half, its state machine and its bank, for the CTRL logic bench.
+`timescale 1ps/1ps
+
+module ctrl_standin_half #(
+  parameter bit  LOW          = 1'b0,   // 0 traces the high phase (H), 1 the low phase (L)
+  parameter real T_OSC        = 450.0,  // ring period, ps
+  parameter int  PERIODS_MAX  = 32,     // counter length K
+  parameter int  PICK         = 11,     // k
+  parameter int  ACQ_WINDOWS  = 4,      // live position, D, F, bank load
+  parameter real STATUS_DELAY = 600.0   // status change after ck falls, ps
+) (
+  input  logic        ck,
+  input  logic        run,
+  input  logic        acquire,
+  input  logic        load,
+  input  logic        clear,
+  input  logic        preset,
+  input  logic [13:0] preset_word,
+  input  logic        cal_limit,        // the code generator runs off its range in every acquisition
+  input  logic        slip_inject,      // a rising edge makes the next window a slip
+  output logic        valid,
+  output logic        overflow,
+  output logic        short_count,
+  output logic        slip,
+  output logic        calfail,
+  output logic [13:0] held,
+  output int          loads             // bank reloads on refresh requests
+);
+
+  localparam real STEP = T_OSC / 6.0;
+
+  logic    window_open;
+  realtime t_open;
+  int      periods;
+  int      stage;                       // 0 idle, then windows into the acquisition
+  int      far_windows;
+  logic    acquire_seen, load_seen, preset_seen, slip_seen;
+  logic    result_ready;
+  logic    next_valid, next_short, next_slip, next_calfail;
+  logic [13:0] next_held;
+
+  initial begin
+    window_open  = 1'b0;
+    t_open       = 0;
+    periods      = 0;
+    stage        = 0;
+    far_windows  = 0;
+    acquire_seen = 1'b0;
+    load_seen    = 1'b0;
+    preset_seen  = 1'b0;
+    slip_seen    = 1'b0;
+    result_ready = 1'b0;
+    next_valid   = 1'b0;
+    next_short   = 1'b0;
+    next_slip    = 1'b0;
+    next_calfail = 1'b0;
+    next_held    = 14'd0;
+    valid        = 1'b0;
+    overflow     = 1'b0;
+    short_count  = 1'b0;
+    slip         = 1'b0;
+    calfail      = 1'b0;
+    held         = 14'd0;
+    loads        = 0;
+  end
+
+  // REQUESTS FROM CTRL
+  // valid drops only with the second window after acquire, which is the latest that CTRL allows, so
+  // the bench sees a stale valid for one clk_half edge after every acquire.
+  always @(posedge acquire) acquire_seen = 1'b1;
+
+  always @(posedge preset) begin
+    preset_seen = 1'b1;
+    valid       = 1'b0;
+  end
+
+  always @(posedge load) load_seen = 1'b1;
+  always @(posedge slip_inject) slip_seen = 1'b1;
+
+  // SET-ONLY LATCHES
+  // Overflow is set-dominant: a window still past the counter's end keeps it set through clear.
+  always @(posedge clear) begin
+    if (!(window_open && periods >= PERIODS_MAX)) overflow = 1'b0;
+    short_count = 1'b0;
+    slip        = 1'b0;
+  end
+
+  // WINDOWS
+  // run is read when the window opens; it moves just after ck rises, so a half that opens on that edge
+  // takes it one window later, which is the retiming the core does while the half is gated.
+  always @(ck) begin
+    if (ck ^ LOW) begin
+      if (run) begin
+        window_open = 1'b1;
+        t_open      = $realtime;
+        periods     = 0;
+      end
+    end else if (window_open) begin
+      window_open = 1'b0;
+      if (clear) overflow = 1'b0;
+      close_window($realtime - t_open);
+    end
+  end
+
+  // The counter overflows inside a long window, with no ck edge, and the latch holds it. Counting on
+  // a free tick is late by up to one period, which the flag does not mind.
+  initial forever begin
+    #(T_OSC);
+    if (window_open) begin
+      periods = periods + 1;
+      if (periods >= PERIODS_MAX) overflow = 1'b1;
+    end
+  end
+
+  task automatic close_window(input realtime length);
+    int position;
+    position = int'($floor(length / STEP));
+
+    next_short = position < PICK + 2;
+    next_slip  = 1'b0;
+    next_held  = held;
+    next_valid = valid;
+    next_calfail = calfail;
+
+    if (acquire_seen) begin
+      acquire_seen = 1'b0;
+      stage        = 1;
+      far_windows  = 0;
+      next_calfail = 1'b0;
+    end else if (preset_seen) begin
+      preset_seen = 1'b0;
+      stage       = ACQ_WINDOWS;
+      next_held   = preset_word;
+      next_valid  = 1'b1;
+      far_windows = 0;
+    end else if (stage > 0 && stage < ACQ_WINDOWS) begin
+      stage = stage + 1;
+      next_valid = 1'b0;
+      if (stage == ACQ_WINDOWS - 1 && cal_limit) next_calfail = 1'b1;
+      if (stage == ACQ_WINDOWS) begin
+        next_held  = {6'd0, 8'(position)};
+        next_valid = 1'b1;
+      end
+    end else if (stage == ACQ_WINDOWS) begin
+      if (position < int'(held[7:0]) - PICK) begin
+        next_slip = 1'b1;
+      end else if (position >= int'(held[7:0]) + 2 || position <= int'(held[7:0]) - 2) begin
+        far_windows = far_windows + 1;
+        if (far_windows >= 2) next_slip = 1'b1;
+      end else begin
+        far_windows = 0;
+      end
+      if (load_seen) begin
+        load_seen = 1'b0;
+        next_held = {6'd0, 8'(position)};
+        loads     = loads + 1;
+      end
+    end
+
+    if (slip_seen) begin
+      slip_seen = 1'b0;
+      next_slip = 1'b1;
+    end
+
+    result_ready = 1'b1;
+  endtask
+
+  // STATUS
+  // H closes on ck falling and reports after STATUS_DELAY; L closes on ck rising and is retimed to
+  // the next ck falling, so both halves change away from the clk_half edge.
+  always @(negedge ck) begin
+    #(STATUS_DELAY);
+    if (result_ready) begin
+      result_ready = 1'b0;
+      valid   = next_valid;
+      calfail = next_calfail;
+      held    = next_held;
+      if (!clear) begin
+        if (next_short) short_count = 1'b1;
+        if (next_slip)  slip        = 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,15 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -700 -400 0 0 {name=p1 lab=in}
+C {opin.sym} 700 -360 0 0 {name=p2 lab=out}
+C {iopin.sym} -900 -320 0 0 {name=p3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -200 0 0 {name=MP1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -520 -200 0 0 {name=l2 lab=in}
+C {lab_pin.sym} -480 -170 0 0 {name=l3 lab=out}
+C {lab_pin.sym} -480 -200 0 0 {name=l4 lab=vdd}
+T {restores the bus between picks, off as the pick rises, weaker than the pull-down} -560 -150 0 0 0.2 0.2 {}

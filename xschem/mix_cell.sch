@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -700 -400 0 0 {name=p1 lab=in}
+C {ipin.sym} -700 -360 0 0 {name=p2 lab=enb}
+C {opin.sym} 700 -320 0 0 {name=p3 lab=out}
+C {iopin.sym} -900 -280 0 0 {name=p4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -200 0 0 {name=MP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -520 -200 0 0 {name=l2 lab=in}
+C {lab_pin.sym} -480 -170 0 0 {name=l3 lab=pm}
+C {lab_pin.sym} -480 -200 0 0 {name=l4 lab=vdd}
+T {Wp 0.42 stacked: eight cells on set an output slew near tau} -560 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=MP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -230 0 0 {name=l5 lab=pm}
+C {lab_pin.sym} -320 -200 0 0 {name=l6 lab=enb}
+C {lab_pin.sym} -280 -170 0 0 {name=l7 lab=out}
+C {lab_pin.sym} -280 -200 0 0 {name=l8 lab=vdd}
+T {enable next to the output} -360 -150 0 0 0.2 0.2 {}

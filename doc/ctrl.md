@@ -1,0 +1,156 @@
+# CTRL
+
+CTRL is the DLL's control logic (rtl/estrel_ctrl.sv), clocked by clk_half, the buffered reference divided by two. It holds the register block, the start-up sequencer, the modes, the lock flag and the sampling of the core's flags. Acquisition itself runs in the core. CTRL starts it, watches it, decides when the output may leave bypass and asks for the track refreshes.
+
+The reset pin rst_n is asynchronous and is released through two flops, so every other flop leaves reset on a clk_half edge.
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk_half | in | ck ÷ 2 from REFBUF, rising with ck |
+| rst_n | in | asynchronous reset, active low |
+| reg_en, reg_we, reg_addr[1:0], reg_wdata[15:0] | in | register port, sampled on the rising edge of clk_half |
+| reg_rdata[15:0] | out | read data, registered on the edge that takes the read |
+| run | out | rings enabled |
+| acquire | out | one clk_half cycle: both halves start a new acquisition |
+| load | out | one clk_half cycle: track refresh request |
+| repl_en | out | replicas and code generators on |
+| bypass | out | output multiplexer on the reference |
+| clear | out | clears the core's overflow, short and slip latches while high |
+| preset | out | one clk_half cycle: load preset_h and preset_l into the banks |
+| preset_h[13:0], preset_l[13:0] | out | preset sets {F[2:0], D[2:0], position[7:0]} from CODE_H and CODE_L |
+| lock_flag | out | CTRL's lock flag, gated outside the clocked logic to make the lock pin |
+| valid_h, valid_l | in | the half's bank holds a set loaded since the last acquire or preset |
+| overflow_h, overflow_l | in | overflow latches (reference too slow or stopped) |
+| short_h, short_l | in | short-count latches (reference too fast) |
+| slip_h, slip_l | in | slip latches |
+| calfail_h, calfail_l | in | a code generator ran off its range |
+| held_h[13:0], held_l[13:0] | in | the banks' held sets, read back as CODE_H and CODE_L |
+
+## Registers
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 en, 2:1 mode, 3 preset (write 1), 4 clear (write 1), 11:8 track |
+| 1 | STATUS | 0 lock, 1 range_lo_h, 2 range_lo_l, 3 range_hi_h, 4 range_hi_l, 5 slip, 6 cal_fail, 15:8 lock_cycles |
+| 2 | CODE_H | a write sets the H preset {F, D, position} in bits 13:0, a read gives the H bank's held set |
+| 3 | CODE_L | as CODE_H for the L bank |
+
+Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle, and saturates at 255.
+
+## Operation
+
+Writing en = 1 with mode lock or track raises run and acquire on the very clk_half edge that takes the write, because run is the en register itself (design review R11). The core's windows then give live positions, D, F and the bank loads, and each half raises valid.
+
+- lock_flag is set on the first edge that sees valid_h and valid_l with no flag, but never on the first edge after an acquire or a preset. The core may keep a stale valid for that one cycle. The earliest lock is therefore 4 reference cycles after the enabling edge.
+- bypass falls on the same edge as the first lock (or, in hold, on the first edge that sees both preset sets valid). It rises again only when the mode leaves, that is en = 0, mode bypass, or reset. A relock after a slip keeps the output on COMB.
+- repl_en is high from acquire until lock. In track it is also high for the three clk_half cycles that end with each load.
+- load pulses every 8·(1 + track) clk_half cycles, which is 16·(1 + track) reference cycles, while locked in track. The count restarts at each lock, so two loads are never closer than 16 reference cycles.
+- clear is high while CTRL is disabled or in bypass, and for the one clk_half cycle after any flag is seen. Reset also holds it high.
+- Disabling keeps run high one more clk_half cycle after the write that clears en, so the output multiplexer reaches the reference in a low phase before the rings stop (design review S2). Enabling is not delayed.
+
+A flag seen in lock or track drops lock_flag, pulses clear and restarts acquisition on the same edge. Flags are read only while CTRL is enabled and out of bypass.
+
+| Mode | run | acquire | repl_en | load | lock_flag |
+|---|---|---|---|---|---|
+| bypass | en | never | 0 | 0 | 0 |
+| lock | 1 | on entry and on each flag | until lock | 0 | set after acquisition |
+| hold | 1 | never | 0 | 0 | kept from lock or track, 0 after a preset, dropped by a flag |
+| track | 1 | on entry and on each flag | until lock, then before each load | every 16·(1 + track) reference cycles | set after acquisition |
+
+Entering lock or track from hold with lock_flag set does not acquire, so a locked DLL can be held and released without a relock. A preset write takes effect only when the same write leaves CTRL in hold.
+
+## Timing contract with the core
+
+CTRL reads every input on the rising edge of clk_half, which is also a rising edge of ck. The core keeps its status away from that edge.
+
+| Input | Changes | CTRL reads it |
+|---|---|---|
+| valid, short, slip, calfail (H) | after ck falls, when the H window closes | directly |
+| valid, short, slip, calfail (L) | retimed by the core to ck falling | directly |
+| overflow (both) | at any time in a long window | through two flops |
+| held words | on each bank load | directly, on a read |
+
+- valid must drop within one clk_half cycle of acquire or preset.
+- calfail must hold from the failed measurement until the next acquire, because CTRL may sample only every other reference cycle.
+- A flag set while clear is high is lost. Every clear follows a flag that has already dropped lock and restarted acquisition, so a persisting fault is seen again two reference cycles later. The overflow latch is set-dominant in the core, so a reference that stops during clear still raises ref_fault (design review S4).
+- An overflow sampled before its latch was cleared is seen on two edges in a row and restarts acquisition twice.
+- The held words are not synchronized, so a read that coincides with a bank load can mix two sets.
+
+The lock pin is formed in spice/ctrl_io.sp as lock_flag AND NOT (ref_fault OR short_h OR short_l), with kit gates outside the clocked logic. A stopped reference drops the pin with clk_half stopped (design review R6), and a reference far above range drops it without relying on CTRL's timing (design review S3).
+
+## Co-simulation with ngspice
+
+The loop bench runs CTRL in ngspice through XSPICE d_cosim. The wrapper bench/cosim/estrel_ctrl_cosim.sv holds CTRL and a scripted register host (bench/cosim/ctrl_host.sv). Its ports are one input vector and two output vectors.
+
+| Vector | Bits, first SPICE node first |
+|---|---|
+| core_in[11:0] | clk_half, rst_n, valid_h, valid_l, overflow_h, overflow_l, short_h, short_l, slip_h, slip_l, calfail_h, calfail_l |
+| control[7:0] | run, acquire, load, repl_en, bypass, clear, preset, lock_flag |
+| code[27:0] | preset_h[13:0], then preset_l[13:0], most significant bit first |
+
+Both shims map the first node of a bracket list to the most significant bit of the first port. Icarus takes ports in declaration order. The Verilator shim takes them by width class, byte-wide before word-wide, so control must stay narrower than code and come first. Neither shim handles a port wider than 32 bits. CODE_H and CODE_L read back zero through the wrapper, because the held words are not in the input vector.
+
+- `make cosim` builds build/cosim/estrel_ctrl_cosim.vvp for `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/estrel_ctrl_cosim.vvp"]`.
+- `make cosim-verilator` builds build/cosim/estrel_ctrl_cosim.so with ngspice's vlnggen script, for `simulation="$ROOT/build/cosim/estrel_ctrl_cosim.so"`. That model is two-state and takes no plusargs.
+- The host writes eight scripted slots, each {clk_half edge[15:0], address[3:0], data[15:0]} in hex. The defaults write en with mode track on edge 4 and disable on edge 40. Under Icarus a slot is replaced by a plusarg in sim_args, for example `+write0=000400007`. Under Verilator the parameters WRITE0 to WRITE7 are set at build time.
+- The adc_bridge has one threshold at 0.9 V. Verilog takes a change from 0 to x as a rising edge, so a band between two thresholds clocks CTRL twice.
+- d_cosim's delay (300 ps) stands for CTRL's clock insertion and clock-to-output time. The adc_bridge delay is 10 ps and the dac_bridge edges are 50 ps. XSPICE defaults all three to 1 ns.
+- spice/ctrl_io.sp puts kit buffers between the dac_bridge nodes and the core (buf_4 on run and acquire, buf_2 on the other controls, buf_1 on the preset words), a buf_1 input load on every core net that CTRL reads, the lock-pin gates, and a 2 to 3 fF wire-load estimate on each net that crosses to the core.
+
+bench/cosim/ctrl_cosim.sp shows the hook on its own: a 200 MHz reference through 50 Ω and kit inverters, a kit flop dividing to clk_half, kit flops standing in for the valid flags, and one slip.
+
+## Logic bench
+
+tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs four windows per acquisition (live position, D, F, bank load), and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the second window after acquire, the latest that CTRL allows. CTRL's outputs reach it 300 ps after the clk_half edge.
+
+The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, two knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip) and the bank reload counts loads_h and loads_l.
+
+| Case | Checked |
+|---|---|
+| enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles, lock_cycles equal to the measured count, bypass and repl_en off after lock, CTRL read back |
+| track refresh | loads every 16 reference cycles with track 0 and every 64 with track 3, never closer than 16, only when locked with repl_en on, bank reloads in both halves |
+| slip | lock drops, STATUS shows the slip, relock in 4 to 8 cycles, slip bit cleared by the relock |
+| calibration that cannot succeed | lock and bypass never move in 60 cycles, cal_fail set, lock once calibration succeeds, cal_fail held until a clear write |
+| reference at 1.2 GHz and at 10 MHz | lock pin drops through the latches alone, lock_flag drops, range flags in both halves, relock at 200 MHz clears them |
+| reference stopped high and low, 1 µs, both clk_half parities | lock pin drops with clk_half stopped, lock_flag drops once the reference returns, relock |
+| reference stopped during clear | clear stays high through the stop, ref_fault and the lock pin still act, relock |
+| hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, acquisition from an unlocked hold, hold from lock keeps lock quietly, bypass and disable (run one cycle longer) |
+| reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus) |
+
+A monitor on every clk_half edge also fails the bench if bypass falls or lock_flag rises without both halves valid, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
+
+`make -s logic-bench` runs tb/ctrl/run.sh, which builds and runs the bench under Verilator (--binary, no -march option) and Icarus (-g2012), keeps the logs in build/logic, and prints exactly three lines: `failures = N` (Verilator), `icarus_failures = N` and `reset_unknowns = N` (Icarus). A tool that fails to build or run, or prints no count, makes it exit non-zero with no figure for that tool.
+
+tests/cases/ctrl_mutants holds planted bugs in CTRL, each a patch whose first line says that it is a deliberate test bug. Its run.sh applies each to a copy, runs the Icarus bench and requires a non-zero failure count. It also requires zero failures from the unchanged design, and a non-zero exit with no figure from the bench command when a core source is missing. It closes with a line `N passed, N failed`.
+
+## Results
+
+Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core:
+
+| Figure | Value |
+|---|---|
+| failures (Verilator) | 0 |
+| icarus_failures | 0 |
+| reset_unknowns | 0 |
+| lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 6 reference cycles |
+| planted bugs caught (tests/cases/ctrl_mutants) | 8 of 8 |
+
+The bench also passes under Icarus 12.0. It takes about 40 s, most of it the Verilator build.
+
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (about 3.5 CPU-minutes each). The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| run_delay_ps (clk_half edge to run at the core) | 474.5 | 513.9 | 440.3 |
+| write_edge (scripted 4) | 4.00 | 4.00 | 4.00 |
+| lock_ref_cycles | 6.01 | 6.03 | 6.01 |
+| bypass_ref_cycles | 6.00 | 6.01 | 6.00 |
+| relock_ref_cycles after the slip | 6.00 | 5.99 | 6.00 |
+| load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 |
+| run_off_edge (disable scripted on 40) | 41.00 | 41.00 | 41.00 |
+
+The same deck with the Verilator library (`make cosim-verilator`) gives the same figures at tt to the printed digits.
+
+Yosys (read_slang, generic synth) maps CTRL to 88 flops and 250 gates. The OpenROAD flow has not been run on it here.

@@ -1,0 +1,87 @@
+# Fine path and output
+
+The fine path takes each half's pick through the selector (SEL) and the mixer (MIX) into the latching combiner (COMB), and the output multiplexer and driver (DRV) put the combiner or the buffered reference on `ckdll`. REFBUF buffers the reference, divides it by two and gates the rings. Every timed edge in the path is a single transition from the pick's rising edge, and the opposite edges only restore the path between picks, so most stages are skewed toward their timed edge.
+
+## Blocks
+
+| Block | Ports | File |
+|---|---|---|
+| refbuf | ckref run ck ckb clk_half gate_h gate_l vdd vss | spice/refbuf.sp |
+| sel | in d0 d1 d2 tap_a tap_b vbn vbp vdd vss | spice/sel.sp |
+| mix | a b f0 f1 f2 out vdd vss | spice/mix.sp |
+| comb | set_in clr_in out vdd vss | spice/comb.sp |
+| drv | comb_in ck bypass ckdll vdd vss | spice/drv.sp |
+
+Codes are binary with d0 and f0 the least significant bits. D and F must only change while the half is idle (its pick low and its edges through), because a code change with an edge in flight can put a false rising edge on the combiner.
+
+| Leaf cell | Ports | Use |
+|---|---|---|
+| fine_split | in c vdd vss | complement at the head of the SEL lines |
+| fine_xc | a b vdd vss | minimum cross-coupler between the two lines |
+| fine_tri | in en out vss | SEL bus pull-down (input at the rail, enable at the bus) |
+| fine_load | in vss | dummy with the gate load of one fine_tri input |
+| fine_reset | in out vdd | bus restore, gated by the pick |
+| mix_cell | in enb out vdd | gated MIX pull-up |
+| mix_reset | a b out vss | MIX restore while both inputs are high |
+| comb_latch | set_in clr_in out vdd vss | the whole combiner |
+| drv_nand | a b y vdd vss | first level of the output multiplexer |
+| drv_out | a b y vdd vss | output NAND into 50 fF |
+| fine_ckbuf | in out outb vdd vss | reference buffer with ck and ckb |
+
+## REFBUF
+
+The reference goes through two standard-Vt inverters to `ck`, and a third gives `ckb`. A kit flop clocked by `ck` toggles `clk_half`, so it rises on `ck` rising. It has no reset and starts in either state, which only sets the parity of `clk_half`.
+
+`gate_h` is NAND(`ck`, `run_h`) and `gate_l` is NAND(`ckb`, `run_l`). `run_h` comes from a latch that is open while `ck` is low and `run_l` from one open while `ck` is high, so each copy of `run` only changes while its own ring is gated. A change of `run` can therefore neither open nor close a window early. `run` changes just after a `clk_half` edge, inside a high phase, so `run_l` follows it at once and `run_h` at the next falling edge.
+
+## SEL
+
+The selector must step in exactly the ring's stage delay, so it is a line of `ring_inv` stages under the same `vbn` and `vbp`. An inverting stage gives taps of alternating polarity, while MIX needs both of its inputs rising. Two lines therefore run in antiphase: line a starts at `in` itself and line b at its complement from `fine_split`, and a minimum cross-coupler at every node keeps them together. Tap i is a(i) for even i and b(i) for odd i, so every tap is a rising edge one stage after the one before. Each line has a ninth, dummy stage so that tap 8 sees the same load as the others, and every line node carries two tristate-input loads (real or `fine_load`), so both lines are loaded alike.
+
+The bus `tap_a` is pulled down by the fine_tri of tap D and `tap_b` by that of tap D + 1, decoded from D by kit gates. Both buses are restored by a pfet while the pick is low. The pfet is weaker than the pull-down, because it turns on when the pick falls while the selected tap may still be high. Taking line a from `in` directly keeps D = 0 lean, at the cost of a longer first step, because `b0` trails `in` by one inverter.
+
+## MIX
+
+MIX has eight gated pull-up cells on each input, driven by a thermometer code decoded from F. Cell j of the A side is on for F ≤ j and cell j of the B side for F > j, and one dummy per side completes the eight: always on for A and always off for B. Eight cells are therefore on at every code, and the output rises from the edge of `a` toward that of `b` in eighths of the tap spacing as F goes from 0 to 7.
+
+The cells only pull up. The output is restored by a weak two-transistor stack that conducts while both inputs are high, so it turns off as `a` falls and no cell fights it while the two edges are mixed. The stack is still partly on early in the fall of `a`, where it takes much of the charge of the lone A cell at F = 7, so the last step (F = 7 to the next tap at F = 0) is short. It is drawn at L = 0.5 µm as a compromise with the restore time.
+
+## COMB
+
+The combiner is one latch node with a weak keeper. The rising edge of `set_in` drives a NAND whose other input is `set_in` delayed and inverted by three L = 0.3 µm inverters. Its output is a short low pulse on a single pfet that pulls the output up. The rising edge of `clr_in` drives a two-nfet stack whose other gate is the delayed inverse of `clr_in`, which pulls the output down. Both inputs act on their rising edge only, so the levels they hold afterwards do not matter, and a pulse ends before the other half's edge can arrive.
+
+## DRV
+
+`bypass` is taken by a kit flop on the falling edge of `ck`. The select therefore changes just after `ck` falls. `ck` is then low, and so is the combiner, whose falling edge leads the reference's falling edge by the DRV delay while `ck` trails it by t_in. The multiplexer is a NAND-NAND pair, and the second NAND drives `ckdll`. The combiner's path through it has only nfet stacks on its timed falling edges and single pfets on its rising ones.
+
+## Measured figures
+
+From bench/fine_path.sp on the schematic, through `signoff sim` with a scratch configuration, with the ring's own `ring_inv` and `bias`. Each pick is driven by a kit inv_2 standing for the pick flop's output, `ck` carries DRV plus an estimated 15 fF of core clock load (10 fF on `ckb`), and `ckdll` drives 50 fF. fine_min runs from the SEL input to `ckdll` at D = 0 and F = 0. Its rising edge comes through the L path and the combiner's set, the falling edge through the H path and its clear. S is d ln t / d ln V from runs at vdd ± 2%, of the SEL delay from D = 0 to D = 7 and of fine_min's rising edge.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| t_in, ckref pin to ck, worse edge (ps) | 116 | 144 | 103 |
+| fine_min rise / fall (ps) | 370 / 354 | 529 / 502 | 283 / 274 |
+| fine_min + t_in (ps) | 486 | 673 | 386 |
+| SEL step τ, mean of D = 0..7 (ps) | 86.4 | 132.0 | 65.3 |
+| SEL range, D = 0 to 7 (ps) | 605 | 924 | 457 |
+| SEL worst step deviation (ps) | 16.6 | 21.0 | 17.3 |
+| MIX step, mean (ps) | 10.3 | 16.0 | 7.8 |
+| MIX worst step deviation (ps) | 10.0 | 12.1 | 7.1 |
+| Fine range, D = 0 F = 0 to D = 7 F = 7 (ps) | 692 | 1066 | 522 |
+| S of SEL (D = 0 to 7) | -1.18 | -1.35 | -1.23 |
+| S of fine_min | -2.15 | -3.14 | -1.69 |
+| Shortest ckdll phase through bypass on and off (ns) | 3.48 | 3.47 | 3.49 |
+
+The SEL step is within 6% of the stage delay measured for the ring (86, 125 and 64 ps at tt, ss and ff). The worst SEL step is the first one, because `b0` trails `in` by an inverter and the cross-couplers only pull the lines together over the next two stages. The worst MIX step is the last one, which is close to zero for the reason given above. The other seven MIX steps lie between τ/8 and τ/7, so the largest quantization error is about τ/14 rather than τ/16.
+
+The ring gates were checked in the same run: `run` rises inside a high phase and falls inside a low phase, which gives exactly three H and four L windows, each within 12 ps (tt), 26 ps (ss) and 7 ps (ff) of the `ck` phase it follows, and `clk_half` toggles at half the reference. The bypass run switches `bypass` inside a high phase of `ck`, and `ckdll` moves between the combiner and the reference with ten clean edges. Its shortest phase is the combiner's own high time in this bench (3.5 ns).
+
+d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in therefore leaves 164 ps for the pick at tt against the 0.65 ns target and 427 ps at ss against 1.1 ns. The ff wish of 0.40 ns is not met (386 ps before the pick), but the ring is not as fast there as feared (64 ps against 45 ps).
+
+## Limits and open points
+
+- The SEL input carries about 17 µm of gate (one `ring_inv`, `fine_split`, one cross-coupler and two tristate inputs) plus 1 fF of wire, so fine_min holds only for a pick driver at least as strong as a kit inv_2.
+- Restore time sets how soon a half can pick again. At ss with D = 0 the bus is high 0.32 ns and the MIX output is below half the supply 1.04 ns after the pick falls (scratch deck, same cells). With D = 7 the falling edge needs up to 0.94 ns more to reach the bus. At 200 MHz with a 45% reference the next L pick comes at least 2.25 ns after its window closed, which leaves about 0.3 ns.
+- Before the first `ck` edge after power-up the `run` latches hold an unknown state, so one partial L window can open with `run` low. The combiner and the DRV select also power up in either state until the first pick and the first `ck` fall.
+- The DRV select and `clk_half` come from kit flops without reset. Both settle on the first `ck` edges.
