@@ -24,15 +24,15 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz | ≤ 8 cycles | 8 | assertion fails (see below) | 8 | model fitted at the corner to schematic blocks, `model` bench through `signoff sim` |
-| Static phase error at 200 MHz | ≤ 40 ps | 2.2 ps | | 3.8 ps | the same model runs |
-| Relock after a 100 to 200 MHz step | ≤ 10 cycles | 8 | | 8 | the same model runs (row relock_model) |
+| Lock from enable at 200 MHz | ≤ 8 cycles | 8 | 8 | 8 | model fitted at the corner to schematic blocks, `model` bench in CI's `signoff run` |
+| Static phase error at 200 MHz | ≤ 40 ps | 2.2 ps | 4.3 ps | 3.8 ps | the same model runs |
+| Relock after a 100 to 200 MHz step | ≤ 10 cycles | 8 | 8, run failed (see below) | 8 | the same model runs (row relock_model) |
 | Relock after a 400 ps phase step | | 1 cycle | | 1 cycle | the same model runs |
 | Ring step s | | 85 ps | 127 ps | 64 ps | schematic, `ring` bench |
 | Supply sensitivity of the ring, d ln T / d ln V | ≤ 1.8 (plan) | -1.52 | -1.82 | -1.32 | schematic, `ring` bench |
 | Positions at 200 MHz, 45% | ≥ k + 2 = 16 | 25 | 16 | 34 | schematic, `ring` bench |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 16 | schematic, `ring` bench |
-| Tap to pick delay | | 425 ps | 599 ps | 354 ps | schematic, `ring` bench |
+| Tap to pick delay | | 425 ps | 598 ps | 354 ps | schematic, `ring` bench |
 | t_in + SEL, MIX, COMB and DRV at minimum | | 486 ps | 673 ps | 386 ps | schematic, bench/fine_path.sp |
 | SEL step τ / MIX step | | 86 / 10.3 ps | 132 / 16.0 ps | 65 / 7.8 ps | schematic, bench/fine_path.sp |
 | MIX worst step error | 5 ps (plan's budget) | 10.0 ps | 12.1 ps | 7.1 ps | schematic, bench/fine_path.sp |
@@ -41,7 +41,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 | Closed loop on transistors | lock ≤ 8 cycles | not run to lock | | | schematic, bench/loop.sp; see doc/loop.md |
 
-k = 14, from the costing in doc/costing.md. At ss the model fails its assertion on a 400 ps phase step that comes early, because ss has no spare position at 200 MHz with 45% duty, so the model bench gives no figure there. The ring, fine-path and replica figures come from the block designers' runs on this revision and are rerun by CI where a bench is in signoff/estrel.toml (`ring`, `model`, `logic`). The loop rows, the ripple, fine, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md. At ss the model run stops on its own assertion after a 400 ps phase step that comes early (the edges stay over 40 ps off), so signoff takes no figure from that run; the cause is not found yet. The `ring`, `model` and `logic` figures are from a CI run of `signoff run signoff/estrel.toml` on this revision. The fine-path and replica figures are from their design benches (bench/fine_path.sp, bench/repl.sp) run through `signoff sim` while the blocks were designed; they are not in CI yet. The loop rows, the ripple, fine, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 

@@ -36,7 +36,7 @@ The fine delay needed is k·s + r − D0, where r in [0, s) is where the referen
 | high end, k ≤ | 15.5 | 15.0 | 16.3 |
 | reach, P at 200 MHz 45% | 25 | 16 | 34 |
 
-Only k = 14 meets all three at every corner, so the core logic is built with K_PICK = 14. Its margins are:
+Only k = 14 meets all three at every corner (plots/costing_k.png, written by plots/costing_k.py), so the core logic is built with K_PICK = 14. Its margins are:
 
 | Margin at k = 14 | tt | ss | ff |
 |---|---|---|---|

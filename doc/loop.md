@@ -10,6 +10,11 @@ The synthesized core logic is 670 kit cells and 6,820 transistors a half. A scra
 
 ## Run time
 
-The analog core alone is about 5,000 devices. A first run at tt through `signoff sim` on a scratch configuration spent over 29 CPU-minutes without finishing 20 ns of transient, on a machine shared with other runs. The 120 ns that a lock and eight settled cycles need is therefore well over an hour a corner, against the 25-minute limit on one run, so the `loop` bench is not in signoff/estrel.toml yet and the loop rows stand in signoff/pending. `make loop` runs it at tt on its own.
+The analog core alone is about 5,000 devices. No run has reached lock yet.
 
-The ways out are a smaller netlist (most of the ring half's 2,000 devices are kit gates in the picks and the close sequence, and the replicas copy whole blocks), fewer timepoints, or the two-run scheme that the specification allows for a loop over 30 minutes: a settling run with behavioural oscillators fitted at the corner, and ten reference cycles on transistors started in lock.
+- The first 20 ns run at tt took 30 CPU-minutes and showed every core net near 0 V. ngspice turns a node named like a parameter (`vdd`, which signoff defines as a parameter) into that parameter's value in an instance line of about 90 nodes or more, so the core's 117-node instance was left unpowered. The deck now feeds the core through a 0 V source on a node of another name (doc/failures/loop-supply-node.md).
+- With the core powered, the operating point at tt needs gmin and source stepping, and source stepping fails, so the transient starts from its own ramp. A 25 ns run with KLU had not finished after 13 CPU-minutes.
+
+120 ns of loop (a lock and eight settled cycles) is therefore far over the 25-minute limit on one run, so the `loop` bench is not in signoff/estrel.toml yet and the loop rows stand in signoff/pending. `make loop` runs it at tt on its own.
+
+The ways out are a smaller netlist (most of the ring half's 2,000 devices are kit gates in the picks and the close sequence, and the replicas copy whole blocks), a quiet start from preset codes so that the run begins in lock, or the two-run scheme that the specification allows for a loop over 30 minutes: a settling run with behavioural oscillators fitted at the corner, and ten reference cycles on transistors started in lock.

@@ -69,30 +69,22 @@ The counters are cleared only by a close, so the first window after power-up giv
 
 ## Results
 
-All figures are from bench/ring.sp on the schematic, with BIAS started from a 1 ns supply ramp, k = 11. All three rows are from the run before the last two changes (kreg preset held until the window opens, stopped-high window lengthened from 25 to 30 ns).
+Figures from bench/ring.sp on the schematic, BIAS started from power-up, k = 14, from the `ring` bench in a CI run of `signoff run signoff/estrel.toml` on this revision.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
 | t_osc_ps | 510 | 761 | 383 |
 | t_first_ps | 125 | 197 | 86 |
-| step_ps (s) | 85 | 127 | 64 |
-| supply_sensitivity (S) | -1.52 | -1.82 | 64S |
-| pick_delay_ps, mean / max | 425 / 444 | 599 / 628 | 354 / 371 |
-| positions_200m45 | 25 | 16 | 34 |
-| reach_counts | 12 | 3 | 21 |
-| periods_100m55 | 11 | 7 | 15 |
-| headroom_counts | 20 | 24 | 16 |
-| overflow_errors | 0 | 1 | 0 |
+| step_ps | 85 | 127 | 64 |
+| supply_sensitivity | -1.52 | -1.82 | -1.32 |
+| pick_delay_ps, mean / max | 425 / 444 | 598 / 628 | 354 / 371 |
+| positions_200m45 / reach_counts | 25 / 9 | 16 / 0 | 34 / 18 |
+| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 15 / 16 |
+| overflow_errors | 0 | 0 | 0 |
 | raw_position_drops | 0 | 0 | 0 |
-| pick_errors | 1 | 3 | 1 |
-| CPU time | 11.1 min | 11.4 min | 11.5 min |
+| pick_errors | 0 | 1 | 0 |
 
-The pick errors are explained below and are not wrong transitions:
-- A tap-4 target in period 0 missed at every corner in the window after a target change. Its state-00 compare used a kreg preset taken during the clear, before the new target arrived. The preset now holds until the window opens (checked in a scratch deck at tt: the same change then picks transition 4, 404 ps later).
-- At ss two picks on transition 13 of 16 rose 70 ps after the close. The bench now accepts a pick up to 0.5 ns after the close.
-- The ss overflow error is the stopped-high case: with a 25 ns window the count reached 32 only at the close. The window is now 30 ns.
-
-Note that S at ss is at the plan's limit of 1.8, and the pick delay (tap edge to pick_held, through an inverter, XOR, NAND-NAND mux and TSPC) is 0.42 ns at tt and 0.60 ns at ss, which is far more of d than the plan assumed.
+The supply sensitivity at ss is just past the plan's 1.8. The one pick error at ss is not analysed yet. An earlier round, before the enable preset was made to hold until the window opens, missed a tap-4 target in period 0 at every corner.
 
 ## Open items
 
