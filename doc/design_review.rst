@@ -88,8 +88,8 @@ Second review
    * - S1
      - At ff and 100 MHz, 20 mV of ripple moves P over a 5.5 ns window by about 2.3 steps, so a fixed slip threshold of two steps drops lock on ripple and slow drift.
      - Breaks lock in hold and track
-     - Partly fixed. A track refresh now takes the position of its own window, so slow drift no longer slips (core logic bench, drift case). Still open: the repeated-difference threshold is two steps, and the rule that scales it with the position (two steps plus P/16) is not built.
-     - Core logic bench, drift case (exists). Ripple case in the model and core logic benches (to come).
+     - Fixed in the core logic. A position is far from the held one at 2 + Ph/16 steps or more, which clears ripple on long windows and still catches a reference step, and a track refresh takes the position of its own window, so slow drift follows the held position without a slip.
+     - Core logic bench, ripple and drift cases (exist). Ripple case in the model bench (to come).
    * - S2
      - Disabling stops the rings with COMB possibly set, so the multiplexer waiting for both inputs low never switches, or the next enable starts with a short low pulse.
      - Breaks glitch

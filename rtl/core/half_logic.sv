@@ -275,7 +275,20 @@ module half_logic #(
   assign fast_live     = FAST_LIVE && (start || !live_valid);
   assign replace_live  = usable && (recenter || !live_valid ||
                                     !near(periods, phase, live_periods, live_phase));
-  assign far_from_held = usable && held_valid && !near(periods, phase, held_periods, held_phase);
+  // The slip threshold grows with the position, because supply ripple and drift move a long
+  // window by a share of its length: two steps, and one more for every 16.
+  // The bounds come from the held registers alone, which keeps them off the window's path.
+  logic [7:0] position_now, position_held, slip_limit;
+  logic [8:0] far_above, far_below;
+
+  assign position_now  = {2'd0, periods, 1'b0} + {1'b0, periods, 2'd0} + {5'd0, phase};
+  assign position_held = {2'd0, held_periods, 1'b0} + {1'b0, held_periods, 2'd0} + {5'd0, held_phase};
+  assign slip_limit    = {4'd0, position_held[7:4]} + 8'd2;
+  assign far_above     = {1'b0, position_held} + {1'b0, slip_limit};
+  assign far_below     = {1'b0, position_held} - {1'b0, slip_limit};
+  assign far_from_held = usable && held_valid &&
+                         (({1'b0, position_now} >= far_above) ||
+                          (!far_below[8] && {1'b0, position_now} <= far_below));
 
   // At the start of an acquisition, or while no position is held, the live pick follows
   // the last window at once. A refresh takes its position through the register instead.

@@ -409,21 +409,38 @@ module half_logic_tb;
     check_aligned(0.126, "step during a refresh");
   endtask
 
-  // A move of two or more is a slip only when it repeats.
+  // A move past the threshold (two steps, plus one for every 16) is a slip only when it repeats.
   task automatic case_repeated_move();
     int taken;
     reset_dut();
     acquire_at(60.3, taken);
     // Flags show the decision on a window one posclk later.
-    window(63.3);
+    window(66.3);
     window(60.3);
     check(!slip, "slip after one moved window");
-    window(63.3);
-    window(63.3);
+    window(66.3);
+    window(66.3);
     window(60.3);
     check(slip, "no slip after two moved windows");
     clear_flags(60.3);
     check(!slip, "slip not cleared");
+  endtask
+
+  // Ripple on a long window: P held three steps away for many windows is below the threshold
+  // of 2 + 120 / 16 steps, so it is no slip. Short windows keep the two-step threshold.
+  task automatic case_ripple();
+    int taken;
+    reset_dut();
+    acquire_at(120.3, taken);
+    for (int i = 0; i < 40; i++) window(i % 20 < 10 ? 123.3 : 117.3);
+    window(120.3);
+    check(!slip && valid, "ripple of three steps on a 120-step window caused a slip");
+    reset_dut();
+    acquire_at(20.3, taken);
+    window(23.3);
+    window(23.3);
+    window(20.3);
+    check(slip, "repeated three-step move on a 20-step window is not a slip");
   endtask
 
   task automatic case_unfired();
@@ -710,6 +727,7 @@ module half_logic_tb;
     case_period_boundary();
     case_one_window_step();
     case_repeated_move();
+    case_ripple();
     case_unfired();
     case_tdc();
     case_short();

@@ -18,7 +18,7 @@ The position follows the core note exactly. The taps give the phase c (state 110
 Positions are kept as (period count, phase), so the distance rule is a comparison of equal period counts and adjacent phases. Two rules use it:
 
 - The live position is replaced only when P is two or more from it. An acquisition clears it, and a refresh takes the position of the window in which it starts.
-- A held position that is two or more from P in two windows in a row is a slip. A held pick that did not fire (`fired` low) is a slip at once.
+- A held position that is far from P in two windows in a row is a slip. Far means at least 2 + Ph/16 steps, where Ph is the held position, because supply ripple and drift move a long window by a share of its length (20 mV of ripple moves P by about 1.5% at S = 1.4). A held pick that did not fire (`fired` low) is a slip at once.
 
 A window whose taps are 000 or 111, whose counter overflowed, or whose ring never left the gated state (taps 010, A = 0, parity 0) gives no position. The last case is a window with `run` off, and it raises no flag.
 
@@ -90,13 +90,13 @@ Static timing of the netlist from the kit's Liberty, ideal clocks, 10 fF on each
 
 | Path | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
-| posclk to the decision flops (needs < 5 ns less setup) | 2.24 ns | 3.51 ns | 4.75 ns | 1.46 ns |
-| posclk to the live target (combinational) | 1.51 ns | 2.45 ns | 3.32 ns | 0.96 ns |
-| posclk to `d_repl` (combinational) | 1.14 ns | 1.83 ns | 2.51 ns | 0.73 ns |
-| posclk to the bank inputs (must beat the strobe) | 0.41 ns | 0.62 ns | 0.82 ns | 0.29 ns |
+| posclk to the decision flops (needs < 5 ns less setup) | 2.87 ns | 4.56 ns | 6.22 ns | 1.82 ns |
+| posclk to the live target (combinational) | 2.24 ns | 3.68 ns | 5.13 ns | 1.34 ns |
+| posclk to `d_repl` (combinational) | 1.15 ns | 1.91 ns | 2.65 ns | 0.72 ns |
+| posclk to the bank inputs (must beat the strobe) | 0.46 ns | 0.75 ns | 0.89 ns | 0.33 ns |
 | strobe clock to the bank outputs | 0.38 ns | 0.58 ns | 0.78 ns | 0.25 ns |
 
-The kit has no Liberty at 1.71 V and -40 °C, so the slow corner lies between the two ss columns. These figures set what the ring half must give:
+The kit has no Liberty at 1.71 V and -40 °C, so the slow corner lies between the two ss columns. The slip threshold that grows with the position (a position and two comparisons on the window's path) lengthened the decision path from 2.24 ns to 2.87 ns at tt and from 4.75 ns to 6.22 ns at ss 1.60 V, past the 5 ns window, so the slow corner misses at 200 MHz until that path is pipelined. These figures set what the ring half must give:
 
 - The live target must settle before the ring's first n0 edge in the next window, that is within the gated time plus t_first after `posclk`. At 200 MHz and 55% duty at the slow corner this is about 2 ns, and the combinational path may miss it. A late target makes the D window's pick misfire, the exact check in the F window then restarts the measurement, and acquisition takes two windows more. `FAST_LIVE = 0` avoids the misfire at the cost of one window at every corner.
 - `d_repl` has until the replica pick reaches REPL2's selector mux, which is later than the live target by the pick's own transitions.
@@ -107,11 +107,11 @@ The ring half raises `posclk` ten of its delay stages after the close. The live 
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells) and flow/core/netlist.py, which writes build/core/half_logic.spice with the kit cells' own SPICE port order and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 670 kit cells (130 of them dfrtp_1 flops) and 6820 transistors. ngspice needs about 3.7 GB and 80 s to load it with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells) and flow/core/netlist.py, which writes build/core/half_logic.spice with the kit cells' own SPICE port order and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 868 kit cells and 7,790 transistors. ngspice needs about 3.7 GB and 80 s to load it with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 
-A scratch deck ran the netlist with `half_clocks` through one acquisition at tt_025C_1v80 (`signoff sim` with a scratch configuration listing the 56 kit cells and `ring_inv`): 5 ns windows, a capture of P = 40 with `acquire`, a clean TDC word of three ones and F = 6, inputs through 50 Ω with 50 ps edges, 5 fF on each output, and vbn and vbp from sources at the bias's operating point. Every output matched the RTL window by window. The live target appeared in the window after the capture of `acquire`, `d_repl` = 3 in the next, and the bank loaded (period 4, tap 5, D = 3, F = 6, position word 52) on the fourth strobe, with `busy` high for the three windows between.
+A scratch deck ran the netlist, before the slip threshold grew with the position, with `half_clocks` through one acquisition at tt_025C_1v80 (`signoff sim` with a scratch configuration listing the 56 kit cells and `ring_inv`): 5 ns windows, a capture of P = 40 with `acquire`, a clean TDC word of three ones and F = 6, inputs through 50 Ω with 50 ps edges, 5 fF on each output, and vbn and vbp from sources at the bias's operating point. Every output matched the RTL window by window. The live target appeared in the window after the capture of `acquire`, `d_repl` = 3 in the next, and the bank loaded (period 4, tap 5, D = 3, F = 6, position word 52) on the fourth strobe, with `busy` high for the three windows between.
 
 | Delay at tt_025C_1v80 | Transistors |
 |---|---|
@@ -134,7 +134,8 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 | acquisition | four windows from the capture of `acquire`, edge error under τ/8 over window lengths of 20 to 150 steps |
 | period boundary (R5) | windows on both sides of A = 9 to 10 with random capture, refreshes, no flag, pick kept |
 | one-window step (R8) | ±5.3 steps for one window, no slip, pick kept, and the same step during a refresh |
-| repeated move | slip on the second window two steps away, not the first |
+| repeated move | slip on the second window six steps from a held 60, not the first |
+| ripple | a held 120 with P three steps either side for 40 windows gives no slip; a held 20 with P three steps away twice gives one |
 | unfired pick | slip at once, forced and from a short window |
 | TDC bubbles | the edge within 0.05 steps of each stage boundary, bubbles and flops caught at the edge, edge error under 0.18 steps |
 | D hysteresis | one-code move in F kept, two-code move restarts, late live target in the D window recovers |
