@@ -39,9 +39,9 @@ Every figure names the run that made it and whether it comes from the schematic 
 | TDC code errors over 32 gaps | | 0 | 0 | not run | schematic, bench/repl.sp, L half |
 | SAR worst residual | | no valid figure | 68.6 ps | not run | schematic, bench/repl.sp, L half |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
-| Closed loop on transistors | lock ≤ 8 cycles | not run to lock | | | schematic, bench/loop.sp; see doc/loop.md |
+| Closed loop on transistors | lock ≤ 8 cycles | not run to lock | | | schematic, bench/loop.sp: about 5,000 transistors in the analog core, and a 25 ns run at tt did not finish in 30 CPU-minutes; see doc/loop.md |
 
-k = 14, from the costing in doc/costing.md. At ss the model run stops on its own assertion after a 400 ps phase step that comes early (the edges stay over 40 ps off), so signoff takes no figure from that run; the cause is not found yet. The `ring`, `model` and `logic` figures are from a CI run of `signoff run signoff/estrel.toml` on this revision. The fine-path and replica figures are from their design benches (bench/fine_path.sp, bench/repl.sp) run through `signoff sim` while the blocks were designed; they are not in CI yet. The loop rows, the ripple, fine, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md. The model rounds its lock time to the nearest cycle, where the loop's measurement (bench/edges.py) counts the cycle that holds the rise of `lock`, so the model's 8 may read 9 by that count. At ss the model run stops on its own assertion after a 400 ps phase step that comes early (the edges stay over 40 ps off), so signoff takes no figure from that run; the cause is not found yet. The `ring`, `model` and `logic` figures are from a CI run of `signoff run signoff/estrel.toml` on this revision, whose whole .ci/run took 18 minutes on 8 cores (the spec check 730 s of it, with the `ring` bench at about 11 CPU-minutes a corner and the `model` bench at about 6). The fine-path and replica figures are from their design benches (bench/fine_path.sp, bench/repl.sp) run through `signoff sim` while the blocks were designed; they are not in CI yet. The loop rows, the ripple, fine, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 

@@ -13,7 +13,7 @@ The synthesized core logic is 868 kit cells and 7,790 transistors a half. A scra
 The analog core alone is about 5,000 devices. No run has reached lock yet.
 
 - The first 20 ns run at tt took 30 CPU-minutes and showed every core net near 0 V. ngspice turns a node named like a parameter (`vdd`, which signoff defines as a parameter) into that parameter's value in an instance line of about 90 nodes or more, so the core's 117-node instance was left unpowered. The deck now feeds the core through a 0 V source on a node of another name (doc/failures/loop-supply-node.md).
-- With the core powered, the operating point at tt needs gmin and source stepping, and source stepping fails, so the transient starts from its own ramp. A 25 ns run with KLU had not finished after 13 CPU-minutes.
+- With the core powered, a 25 ns run at tt with the default sparse solver found its operating point and was stopped by `signoff sim` at its 30-minute limit without finishing. With KLU the operating point fails gmin and source stepping and falls back to a transient ramp, and a 25 ns run had not finished after 25 CPU-minutes.
 
 120 ns of loop (a lock and eight settled cycles) is therefore far over the 25-minute limit on one run, so the `loop` bench is not in signoff/estrel.toml yet and the loop rows stand in signoff/pending. `make loop` runs it at tt on its own.
 
