@@ -158,7 +158,7 @@ adac [o_run o_bypass o_lock_flag
 .model logic_model d_cosim delay=0.5n simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp" "+write0=000100007"]
 
-.options method=trap klu
+.options method=trap
 .tran 5p {stop_time} 0 20p
 
 .control

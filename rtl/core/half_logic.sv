@@ -264,6 +264,11 @@ module half_logic #(
            ((a_periods == b_periods - 5'd1) && a_phase == 3'd5 && b_phase == 3'd0);
   endfunction
 
+  // P = 6 * periods + phase, as one word.
+  function automatic logic [7:0] position_of(input logic [4:0] of_periods, input logic [2:0] of_phase);
+    return {2'd0, of_periods, 1'b0} + {1'b0, of_periods, 2'd0} + {5'd0, of_phase};
+  endfunction
+
   logic recenter;
   logic fast_live;
   logic replace_live;
@@ -281,8 +286,8 @@ module half_logic #(
   logic [7:0] position_now, position_held, slip_limit;
   logic [8:0] far_above, far_below;
 
-  assign position_now  = {2'd0, periods, 1'b0} + {1'b0, periods, 2'd0} + {5'd0, phase};
-  assign position_held = {2'd0, held_periods, 1'b0} + {1'b0, held_periods, 2'd0} + {5'd0, held_phase};
+  assign position_now  = position_of(periods, phase);
+  assign position_held = position_of(held_periods, held_phase);
   assign slip_limit    = {4'd0, position_held[7:4]} + 8'd2;
   assign far_above     = {1'b0, position_held} + {1'b0, slip_limit};
   assign far_below     = {1'b0, position_held} - {1'b0, slip_limit};

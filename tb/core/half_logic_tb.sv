@@ -427,7 +427,8 @@ module half_logic_tb;
   endtask
 
   // Ripple on a long window: P held three steps away for many windows is below the threshold
-  // of 2 + 120 / 16 steps, so it is no slip. Short windows keep the two-step threshold.
+  // of 2 + 120 / 16 steps, so it is no slip. A 20-step window has a threshold of three steps,
+  // so a repeated three-step move there is a slip.
   task automatic case_ripple();
     int taken;
     reset_dut();

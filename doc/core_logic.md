@@ -90,13 +90,13 @@ Static timing of the netlist from the kit's Liberty, ideal clocks, 10 fF on each
 
 | Path | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
-| posclk to the decision flops (needs < 5 ns less setup) | 2.87 ns | 4.56 ns | 6.22 ns | 1.82 ns |
-| posclk to the live target (combinational) | 2.24 ns | 3.68 ns | 5.13 ns | 1.34 ns |
-| posclk to `d_repl` (combinational) | 1.15 ns | 1.91 ns | 2.65 ns | 0.72 ns |
+| posclk to the decision flops (needs < 5 ns less setup) | 2.74 ns | 4.42 ns | 6.08 ns | 1.76 ns |
+| posclk to the live target (combinational) | 2.29 ns | 3.93 ns | 5.56 ns | 1.38 ns |
+| posclk to `d_repl` (combinational) | 1.17 ns | 1.80 ns | 2.46 ns | 0.78 ns |
 | posclk to the bank inputs (must beat the strobe) | 0.46 ns | 0.75 ns | 0.89 ns | 0.33 ns |
 | strobe clock to the bank outputs | 0.38 ns | 0.58 ns | 0.78 ns | 0.25 ns |
 
-The kit has no Liberty at 1.71 V and -40 °C, so the slow corner lies between the two ss columns. The slip threshold that grows with the position (a position and two comparisons on the window's path) lengthened the decision path from 2.24 ns to 2.87 ns at tt and from 4.75 ns to 6.22 ns at ss 1.60 V, past the 5 ns window, so the slow corner misses at 200 MHz until that path is pipelined. These figures set what the ring half must give:
+The kit has no Liberty at 1.71 V and -40 °C, so the slow corner lies between the two ss columns. The slip threshold that grows with the position (a position and two comparisons on the window's path) lengthened the decision path from 2.24 ns to 2.74 ns at tt and from 4.75 ns to 6.08 ns at ss 1.60 V, past the 5 ns window, so the slow corner misses at 200 MHz until that path is pipelined. These figures set what the ring half must give:
 
 - The live target must settle before the ring's first n0 edge in the next window, that is within the gated time plus t_first after `posclk`. At 200 MHz and 55% duty at the slow corner this is about 2 ns, and the combinational path may miss it. A late target makes the D window's pick misfire, the exact check in the F window then restarts the measurement, and acquisition takes two windows more. `FAST_LIVE = 0` avoids the misfire at the cost of one window at every corner.
 - `d_repl` has until the replica pick reaches REPL2's selector mux, which is later than the live target by the pick's own transitions.
@@ -107,7 +107,7 @@ The ring half raises `posclk` ten of its delay stages after the close. The live 
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells) and flow/core/netlist.py, which writes build/core/half_logic.spice with the kit cells' own SPICE port order and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 868 kit cells and 7,790 transistors. ngspice needs about 3.7 GB and 80 s to load it with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells) and flow/core/netlist.py, which writes build/core/half_logic.spice with the kit cells' own SPICE port order and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 846 kit cells and 7,764 transistors. ngspice needs about 3.7 GB and 80 s to load it with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 

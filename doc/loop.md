@@ -6,7 +6,7 @@ The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scr
 
 ## Why the logic is RTL in this run
 
-The synthesized core logic is 868 kit cells and 7,790 transistors a half. A scratch run of it alone on transistors at tt took about 40 CPU-minutes for one acquisition (doc/core_logic.md), and in the loop it would more than double the device count. The logic is therefore checked on transistors in its own bench, against its RTL window by window, and the loop uses the RTL. This is listed in signoff/pending until the loop runs with the netlist.
+The synthesized core logic is 846 kit cells and 7,764 transistors a half. A scratch run of it alone on transistors at tt took about 40 CPU-minutes for one acquisition (doc/core_logic.md), and in the loop it would more than double the device count. The logic is therefore checked on transistors in its own bench, against its RTL window by window, and the loop uses the RTL. This is listed in signoff/pending until the loop runs with the netlist.
 
 ## Run time
 
