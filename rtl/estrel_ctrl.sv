@@ -202,15 +202,22 @@ module estrel_ctrl #(
 
   // BYPASS
   // bypass falls once both halves hold fresh sets with no flag, and rises only when the mode leaves.
-  logic valid_seen, valid_seen_next;
+  // The falling edge of clk_half is a ck rising edge too, so valid is also taken there. bypass then
+  // falls half a clk_half cycle sooner, DRV leaves the reference on the next ck falling edge, and
+  // lock can rise on the following rising edge of clk_half.
+  logic valid_seen, valid_seen_next, valid_early;
 
-  assign valid_seen_next = active_next && (valid_seen || (active && valid_ok && !fault));
+  always_ff @(negedge clk_half or negedge reset_n)
+    if (!reset_n) valid_early <= 1'b0;
+    else          valid_early <= active && (valid_early || (valid_ok && !fault));
+
+  assign valid_seen_next = active_next && (valid_seen || valid_early || (active && valid_ok && !fault));
 
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) valid_seen <= 1'b0;
     else          valid_seen <= valid_seen_next;
 
-  assign bypass = !valid_seen;
+  assign bypass = !(valid_seen || (valid_early && active));
 
   // TRACK REFRESH
   // One load every 8 * (1 + track) clk_half cycles, which is 16 * (1 + track) reference cycles.

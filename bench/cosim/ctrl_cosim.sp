@@ -31,7 +31,8 @@ rslip slip_source slip_event 50
 xslip slip_event vdd clear_n vss vss vdd vdd slip_h sky130_fd_sc_hd__dfrtp_1
 
 * CTRL
-* The host's default script writes en with mode track on clk_half edge 4 and disables on edge 40.
+* The host's default script writes en with mode track on clk_half edge 3, the first that CTRL takes,
+* and disables on edge 40.
 xio cosim_run cosim_acquire cosim_load cosim_repl_en cosim_bypass cosim_clear cosim_preset
 + cosim_lock_flag cosim_preset_h13 cosim_preset_h12 cosim_preset_h11 cosim_preset_h10
 + cosim_preset_h9 cosim_preset_h8 cosim_preset_h7 cosim_preset_h6 cosim_preset_h5 cosim_preset_h4

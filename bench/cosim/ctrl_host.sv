@@ -3,7 +3,7 @@
 
 module ctrl_host #(
   // Each write is {clk_half cycle[15:0], address[3:0], data[15:0]}; cycle 0 leaves the slot empty.
-  parameter logic [35:0] WRITE0 = 36'h0004_0_0007,  // cycle 4: en, mode track
+  parameter logic [35:0] WRITE0 = 36'h0003_0_0007,  // cycle 3, the first that CTRL takes: en, mode track
   parameter logic [35:0] WRITE1 = 36'h0028_0_0000,  // cycle 40: disable
   parameter logic [35:0] WRITE2 = 36'h0,
   parameter logic [35:0] WRITE3 = 36'h0,
@@ -22,6 +22,7 @@ module ctrl_host #(
 );
 
   localparam int SLOTS = 8;
+  localparam int FIRST_WRITE = 3;  // CTRL's reset synchronizer holds the first two edges after rst_n rises
 
   logic [35:0] script [SLOTS];
   logic [15:0] cycle;
@@ -46,6 +47,10 @@ module ctrl_host #(
       if ($value$plusargs($sformatf("write%0d=%%h", slot), word)) script[slot] = word;
     end
 `endif
+    for (int slot = 0; slot < SLOTS; slot++)
+      if (script[slot][35:20] != 16'd0 && script[slot][35:20] < FIRST_WRITE)
+        $display("ctrl_host: write %0d on cycle %0d comes before cycle %0d and CTRL ignores it",
+                 slot, script[slot][35:20], FIRST_WRITE);
   end
 
   // CYCLE COUNT

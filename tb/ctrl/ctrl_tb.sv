@@ -14,6 +14,7 @@ module ctrl_tb;
   localparam int  LOCK_MAX    = 8;      // reference cycles from the enabling edge
   localparam int  LOCK_MIN    = 4;      // live position, D, F and bank load take a window each
   localparam int  REFRESH_MIN = 16;
+  localparam int  FIRST_WRITE_EDGE = 3;  // clk_half rising edges from the release of rst_n
 
   localparam logic [1:0] MODE_BYPASS = 2'd0;
   localparam logic [1:0] MODE_LOCK   = 2'd1;
@@ -145,6 +146,18 @@ module ctrl_tb;
         last_load_edge = ref_edges;
       end
       if (load) check(!load_before, "refresh longer than one clk_half cycle");
+    end
+  end
+
+  // bypass may also fall on the falling edge of clk_half, never rise there.
+  always @(negedge clk_half) begin
+    logic valid_both, bypass_before;
+    valid_both    = valid_h && valid_l;
+    bypass_before = bypass;
+    #1;
+    if (rst_n) begin
+      if (bypass_before && !bypass) check(valid_both, "bypass fell without both halves valid");
+      if (!bypass_before && bypass) check(1'b0, "bypass rose on a falling edge of clk_half");
     end
   end
 
@@ -449,6 +462,66 @@ module ctrl_tb;
     check(!run, "rings still on a clk_half cycle after disable");
   endtask
 
+  // Writes on the two clk_half edges after the release are ignored, and the third edge takes one.
+  task automatic case_first_write(input bit early_writes);
+    int          cycles;
+    logic [15:0] data;
+    $display("case first_write%s", early_writes ? " after ignored writes" : "");
+    set_reference(5000.0, 0.5);
+    if (rst_n) begin
+      rst_n = 1'b0;
+      wait_ref(4);
+    end
+    @(negedge clk_half);
+    rst_n     = 1'b1;
+    reg_en    = early_writes;
+    reg_we    = early_writes;
+    reg_addr  = 2'd0;
+    reg_wdata = ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0);
+    for (int edge_index = 1; edge_index < FIRST_WRITE_EDGE; edge_index++) begin
+      @(posedge clk_half);
+      #2;
+      check(!run && !acquire && bypass && reg_rdata == 16'd0,
+            $sformatf("a write on clk_half edge %0d after reset was taken", edge_index));
+    end
+    @(negedge clk_half);
+    reg_en = 1'b1;
+    reg_we = 1'b1;
+    @(posedge clk_half);
+    t_write = $realtime;
+    mode_written = MODE_TRACK;
+    #2;
+    reg_en = 1'b0;
+    reg_we = 1'b0;
+    check(run && acquire, $sformatf("a write on clk_half edge %0d after reset did not raise run", FIRST_WRITE_EDGE));
+    read_reg(2'd0, data);
+    check(data == ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0), "CTRL does not read back the first write");
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after the first write took %0d cycles", cycles));
+  endtask
+
+  // Design review S2: bypass rises before run falls on a disable, and a second enable starts with
+  // run high and bypass still on until both halves hold fresh sets.
+  task automatic case_second_enable(input int gap);
+    int cycles;
+    $display("case second_enable after %0d clk_half cycles", gap);
+    case_enable_lock(5000.0, 0.5, MODE_TRACK);
+    write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    check(bypass && run && !lock_flag, "disable did not take the reference through before the rings stop");
+    repeat (gap) begin
+      @(negedge clk_half);
+      check(bypass, "bypass fell while disabled");
+    end
+    if (gap > 1) check(!run, "rings still on after disable");
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    check(run && acquire && bypass, "second enable did not start with run and acquire in bypass");
+    @(posedge clk_half);
+    #2;
+    check(bypass, "bypass fell on the first edge after the second enable");
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after a second enable took %0d cycles", cycles));
+  endtask
+
   task automatic case_reset_while_locked();
     $display("case reset_while_locked");
     case_enable_lock(5000.0, 0.5, MODE_TRACK);
@@ -464,6 +537,8 @@ module ctrl_tb;
 
   // SEQUENCE
   initial begin
+    case_first_write(1'b1);
+    case_first_write(1'b0);
     reset_ctrl();
     case_enable_lock(5000.0, 0.45, MODE_TRACK);
     case_enable_lock(5000.0, 0.55, MODE_LOCK);
@@ -480,6 +555,9 @@ module ctrl_tb;
     case_stopped(1'b0, 1'b1);
     case_stop_during_clear();
     case_hold_preset();
+    case_second_enable(0);
+    case_second_enable(1);
+    case_second_enable(4);
     case_reset_while_locked();
 `ifdef VERILATOR
     $display("failures = %0d", failures);
