@@ -77,7 +77,7 @@ loop: setup all build/loop.toml
 	signoff sim build/loop.toml loop --corner tt_025C_1v80
 
 # TESTS
-test: setup all core-logic-bench core-logic-netlist-test
+test: setup all core-logic-bench core-logic-netlist-test core-logic-sta
 	$(PYTHON) -m pytest -q tests tb/model/test_model_fit.py
 	bash tests/cases/ctrl_mutants/run.sh
 

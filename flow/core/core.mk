@@ -21,20 +21,16 @@ build/core/half_logic.spice: $(CORE_RTL) flow/core/synth.tcl flow/core/netlist.p
 	$(PYTHON) flow/core/netlist.py build/core/half_logic.json $(CORE_KIT_SPICE) $@ \
 	  $(CORE_BUFFERS) --ports build/core/half_logic.ports
 
-# Each run must print failures = 0, or the target fails. Icarus also runs the variant
-# whose live target is always registered.
+# Each run must print failures = 0, or the target fails.
 core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	@mkdir -p build/core/icarus build/core/verilator
 	iverilog -g2012 -o build/core/icarus/half_logic_tb.vvp $(CORE_RTL) $(CORE_TB)
 	vvp -n build/core/icarus/half_logic_tb.vvp | tee build/core/icarus/run.log
-	iverilog -g2012 -DFAST_LIVE=0 -o build/core/icarus/half_logic_tb_registered.vvp $(CORE_RTL) $(CORE_TB)
-	vvp -n build/core/icarus/half_logic_tb_registered.vvp | tee build/core/icarus/run_registered.log
 	verilator --binary --timing -j 2 -Wno-fatal --top-module half_logic_tb \
 	  -Mdir build/core/verilator $(CORE_RTL) $(CORE_TB) >build/core/verilator/build.log 2>&1 \
 	  || { cat build/core/verilator/build.log; exit 1; }
 	build/core/verilator/Vhalf_logic_tb | tee build/core/verilator/run.log
 	@grep -qx 'failures = 0' build/core/icarus/run.log
-	@grep -qx 'failures = 0' build/core/icarus/run_registered.log
 	@grep -qx 'failures = 0' build/core/verilator/run.log
 
 # Timing of the synthesized netlist at the kit's typical, slow and fast Liberty corners.
@@ -47,6 +43,42 @@ core-logic-timing: build/core/half_logic.spice
 	    sta -exit flow/core/timing.tcl >build/core/timing_$$corner.log 2>&1 || exit 1; \
 	  grep '_ns = ' build/core/timing_$$corner.log || exit 1; \
 	done
+
+# SIGN-OFF TIMING
+# Each corner is NAME:LIBERTY:STROBE_NS:D_REPL_NS. The strobe follows posclk by the half_clocks delay
+# measured on transistors at the nearest loop corner. d_repl must settle before the next window's live
+# pick reaches REPL2's selector: gated time less t_posclk, plus t_first, one ring step and t_pick, from
+# the model's fits at 200 MHz and 55% duty. ss_n40C_1v71 lies between the two slow Liberty corners.
+CORE_STA_SLOW := ss_n40C_1v60:ss_n40C_1v60:0.84:1.83 ss_n40C_1v76:ss_n40C_1v76:0.84:1.83
+CORE_STA_FAST := ff_100C_1v95:ff_100C_1v95:0.44:1.97
+CORE_STA_TYPICAL := tt_025C_1v80:tt_025C_1v80:0.58:1.95
+CORE_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+.PHONY: core-logic-sta core-logic-cosim-delay
+
+define core_sta_run
+	@for item in $(1); do \
+	  IFS=: read -r name lib strobe repl <<< "$$item"; \
+	  LIBERTY=$(CORE_LIB_DIR)/sky130_fd_sc_hd__$$lib.lib STROBE_NS=$$strobe D_REPL_NS=$$repl \
+	    sta -exit flow/core/sta.tcl >build/core/sta_$$name.log 2>&1 \
+	    || { echo "sta failed at $$name (build/core/sta_$$name.log)"; exit 1; }; \
+	done
+endef
+
+# Worst setup and hold slack at the slow and fast corners, with a 5% derate. Fails on a negative
+# slack or a log it cannot read.
+core-logic-sta: SHELL := /bin/bash
+core-logic-sta: build/core/half_logic.spice flow/core/sta.tcl flow/core/slack.py
+	$(call core_sta_run,$(CORE_STA_SLOW) $(CORE_STA_FAST))
+	@$(PYTHON) flow/core/slack.py $(foreach item,$(CORE_STA_SLOW) $(CORE_STA_FAST),$(word 1,$(subst :, ,$(item)))=build/core/sta_$(word 1,$(subst :, ,$(item))).log)
+
+# Clock-to-output times for the loop's d_cosim delay, one row for each loop corner.
+core-logic-cosim-delay: SHELL := /bin/bash
+core-logic-cosim-delay: build/core/half_logic.spice flow/core/sta.tcl
+	$(call core_sta_run,$(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST))
+	$(PYTHON) flow/core/cosim_delay.py tt_025C_1v80=build/core/sta_tt_025C_1v80.log \
+	  ss_n40C_1v71=build/core/sta_ss_n40C_1v60.log ff_125C_1v89=build/core/sta_ff_100C_1v95.log \
+	  > flow/core/cosim_delay.txt
 
 # The netlist writer on a known two-cell case, and on inputs it must refuse.
 core-logic-netlist-test: flow/core/netlist.py

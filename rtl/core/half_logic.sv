@@ -3,8 +3,7 @@
 
 module half_logic #(
   parameter int K_PICK = 14,
-  parameter int RESTART_LIMIT = 4,
-  parameter bit FAST_LIVE = 1'b1   // live target straight from the capture at a start
+  parameter int RESTART_LIMIT = 4
 ) (
   input  logic       rst_n,
   input  logic       posclk,
@@ -57,8 +56,8 @@ module half_logic #(
   // CAPTURE
 
   // Every input is taken at posclk and the decisions on it are registered at the next
-  // posclk, so the slow logic has a whole reference cycle. Only the live targets while no
-  // position is held and d_repl in a D window are combinational from these flops.
+  // posclk, so the slow logic has a whole reference cycle. Only d_repl in a D window is
+  // combinational from these flops.
   logic [2:0] window_taps;
   logic       window_parity;
   logic [4:0] window_count;
@@ -72,32 +71,6 @@ module half_logic #(
   logic       load_now, load_last;
   logic       clear_now;
   logic       preset_now, preset_last;
-
-  // The combinational live target has its own copy of the capture, so the flops that
-  // start it drive nothing else. The copy is stored inverted, which keeps synthesis from
-  // merging it with the main capture.
-  logic [2:0] fast_taps_n;
-  logic       fast_parity_n;
-  logic [4:0] fast_count_n;
-  logic [2:0] fast_taps;
-  logic       fast_parity;
-  logic [4:0] fast_count;
-
-  always_ff @(posedge posclk or negedge rst_n) begin
-    if (!rst_n) begin
-      fast_taps_n   <= 3'b000;
-      fast_parity_n <= 1'b0;
-      fast_count_n  <= 5'd0;
-    end else begin
-      fast_taps_n   <= ~taps;
-      fast_parity_n <= ~parity;
-      fast_count_n  <= ~count;
-    end
-  end
-
-  assign fast_taps   = ~fast_taps_n;
-  assign fast_parity = ~fast_parity_n;
-  assign fast_count  = ~fast_count_n;
 
   always_ff @(posedge posclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -218,21 +191,21 @@ module half_logic #(
     logic       wraps;
     logic       late;
     logic [1:0] less;
-    hot[1] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b110);
-    hot[2] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b100);
-    hot[3] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b101);
-    hot[4] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b001);
-    hot[5] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b011);
-    hot[0] = ({fast_taps[0], fast_taps[1], fast_taps[2]} == 3'b010);
+    hot[1] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b110);
+    hot[2] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b100);
+    hot[3] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b101);
+    hot[4] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b001);
+    hot[5] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b011);
+    hot[0] = ({window_taps[0], window_taps[1], window_taps[2]} == 3'b010);
     borrow = |(hot & BORROW_PHASES);
     wraps  = hot[(PICK_C + 5) % 6];
     late   = |hot[5:3];
-    less   = {1'b0, borrow} + {1'b0, late || (fast_count[0] ^ fast_parity)} + {1'b0, !wraps};
+    less   = {1'b0, borrow} + {1'b0, late || (window_count[0] ^ window_parity)} + {1'b0, !wraps};
     case (less)
-      2'd0:    new_period = fast_count - 5'(PICK_Q - 1);
-      2'd1:    new_period = fast_count - 5'(PICK_Q);
-      2'd2:    new_period = fast_count - 5'(PICK_Q + 1);
-      default: new_period = fast_count - 5'(PICK_Q + 2);
+      2'd0:    new_period = window_count - 5'(PICK_Q - 1);
+      2'd1:    new_period = window_count - 5'(PICK_Q);
+      2'd2:    new_period = window_count - 5'(PICK_Q + 1);
+      default: new_period = window_count - 5'(PICK_Q + 2);
     endcase
     for (int j = 0; j < 6; j++) new_tap[j] = hot[(j + PICK_C) % 6];
   end
@@ -270,35 +243,53 @@ module half_logic #(
   endfunction
 
   logic recenter;
-  logic fast_live;
   logic replace_live;
   logic far_from_held;
 
   // Each measurement starts from the window's own position, so a refresh lets the held
   // position follow a slow drift one step at a time instead of slipping at two.
   assign recenter      = start || (refresh && (state == IDLE) && held_valid);
-  assign fast_live     = FAST_LIVE && (start || !live_valid);
   assign replace_live  = usable && (recenter || !live_valid ||
                                     !near(periods, phase, live_periods, live_phase));
   // The slip threshold grows with the position, because supply ripple and drift move a long
   // window by a share of its length: two steps, and one more for every 16.
-  // The bounds come from the held registers alone, which keeps them off the window's path.
+  // The check takes a second cycle: the window's position and the bounds from the held set it
+  // ran against are registered first, so a far window is seen one window later.
   logic [7:0] position_now, position_held, slip_limit;
   logic [8:0] far_above, far_below;
+  logic       bank_changed;   // the held pick in this window still ran the previous bank
+  logic [7:0] checked_position;
+  logic [8:0] checked_above, checked_below;
+  logic       checked;
 
   assign position_now  = position_of(periods, phase);
   assign position_held = position_of(held_periods, held_phase);
   assign slip_limit    = {4'd0, position_held[7:4]} + 8'd2;
   assign far_above     = {1'b0, position_held} + {1'b0, slip_limit};
   assign far_below     = {1'b0, position_held} - {1'b0, slip_limit};
-  assign far_from_held = usable && held_valid &&
-                         (({1'b0, position_now} >= far_above) ||
-                          (!far_below[8] && {1'b0, position_now} <= far_below));
 
-  // At the start of an acquisition, or while no position is held, the live pick follows
-  // the last window at once. A refresh takes its position through the register instead.
-  assign live_period = fast_live ? new_period : live_period_held;
-  assign live_tap    = fast_live ? new_tap : live_tap_held;
+  always_ff @(posedge posclk or negedge rst_n) begin
+    if (!rst_n) begin
+      checked          <= 1'b0;
+      checked_position <= 8'd0;
+      checked_above    <= 9'd0;
+      checked_below    <= 9'd0;
+    end else begin
+      checked          <= usable && held_valid && !bank_changed && !idle_window;
+      checked_position <= position_now;
+      checked_above    <= far_above;
+      checked_below    <= far_below;
+    end
+  end
+
+  assign far_from_held = checked &&
+                         (({1'b0, checked_position} >= checked_above) ||
+                          (!checked_below[8] && {1'b0, checked_position} <= checked_below));
+
+  // The live target leaves from flops, so it settles within a clock-to-output time of posclk. A
+  // new live position therefore runs in the second window after its own.
+  assign live_period = live_period_held;
+  assign live_tap    = live_tap_held;
 
   // TDC
 
@@ -317,16 +308,9 @@ module half_logic #(
 
   assign tdc_over = &window_tdc;
 
-  // After a D window that ran on the combinational live target, the F window's reading
-  // must match exactly, because a target that settled late at the slow corner gives a
-  // wrong D that no later check would see.
-  logic d_strict;
-
-  always_comb begin
-    if (d_strict) d_moved = (tdc_code != d_code);
-    else d_moved = ({1'b0, tdc_code} > {1'b0, d_code} + 4'd1) ||
+  // Reference jitter moves D by one code between windows, which the mixer's steps take up.
+  assign d_moved = ({1'b0, tdc_code} > {1'b0, d_code} + 4'd1) ||
                    ({1'b0, d_code} > {1'b0, tdc_code} + 4'd1);
-  end
 
   // MEASUREMENT
 
@@ -334,9 +318,7 @@ module half_logic #(
   logic       measuring;      // this window's live pick fired at the held live target
   logic       restart;
   logic       commit;
-  logic       bank_changed;   // the held pick in this window still ran the previous bank
   logic       far_last;
-  logic       fast_used;      // this window's live pick ran on the combinational target
   logic [4:0] shadow_period;
   logic [5:0] shadow_tap;
   logic [2:0] shadow_d;
@@ -364,7 +346,7 @@ module half_logic #(
       d_code           <= 3'd0;
     end else begin
       d_code     <= d_repl;
-      live_stale <= replace_live && !fast_live;
+      live_stale <= replace_live;
       if (recenter && !usable) begin
         live_valid    <= 1'b0;
         live_tap_held <= 6'd0;
@@ -392,13 +374,9 @@ module half_logic #(
       shadow_position <= 8'd0;
       bank_changed    <= 1'b0;
       far_last        <= 1'b0;
-      fast_used       <= 1'b0;
-      d_strict        <= 1'b0;
     end else begin
       bank_changed <= start || commit || preset_go;
-      far_last     <= far_from_held && !bank_changed;
-      fast_used    <= fast_live;
-      if (take_d) d_strict <= fast_used;
+      far_last     <= far_from_held;
       if (start) begin
         state      <= MEASURE_D;
         restarts   <= 3'd0;
@@ -448,8 +426,8 @@ module half_logic #(
   logic short_set;
   logic calfail_set;
 
-  assign slip_set    = held_valid && !bank_changed && !idle_window &&
-                       (!window_fired || (far_from_held && far_last));
+  assign slip_set    = held_valid && ((!bank_changed && !idle_window && !window_fired) ||
+                                    (far_from_held && far_last));
   assign short_set   = usable && new_short;
   assign calfail_set = (state != IDLE) && !start && !idle_window &&
                        ((restarts == 3'(RESTART_LIMIT)) || (measuring && tdc_over));

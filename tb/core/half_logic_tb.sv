@@ -3,13 +3,8 @@
 
 module half_logic_tb;
 
-`ifndef FAST_LIVE
-`define FAST_LIVE 1
-`endif
-
   localparam int  K_PICK = 11;
-  localparam bit  FAST_LIVE = `FAST_LIVE;
-  localparam int  ACQUIRE_WINDOWS = FAST_LIVE ? 4 : 5;
+  localparam int  ACQUIRE_WINDOWS = 5;
   localparam real FIXED_STEPS = 7.5;  // pick to pin with SEL and MIX at zero, in ring steps
 
   logic       rst_n = 1'b1;
@@ -35,7 +30,7 @@ module half_logic_tb;
   logic [2:0] d_main, f_main, d_repl;
   logic       valid, busy, short, slip, overflow_flag, calfail;
 
-  half_logic #(.K_PICK(K_PICK), .FAST_LIVE(FAST_LIVE)) dut (.*);
+  half_logic #(.K_PICK(K_PICK)) dut (.*);
 
   int failures = 0;
   int checks = 0;
@@ -47,6 +42,7 @@ module half_logic_tb;
   bit  random_capture = 0;    // resolve the in-flight transition at random
   bit  tdc_bubbles = 0;       // flip one flop next to the TDC edge at random
   int  tdc_offset = 0;        // added to the TDC reading
+  bit  alternate_d = 0;       // reference jitter: the TDC reads one code low in every other window
   real fixed_steps = FIXED_STEPS;
   bit  force_unfired = 0;
   bit  live_misfire = 0;      // the live pick does not fire in this window
@@ -157,6 +153,7 @@ module half_logic_tb;
 
     window_steps = steps;
     m = int'($floor(steps));
+    if (alternate_d) tdc_offset = (tdc_offset == 0) ? -1 : 0;
     live_target = live_misfire ? 0 : target_of(live_period, live_tap);
     held_target = target_of(held_period, held_tap);
     d_used = d_repl;
@@ -259,6 +256,7 @@ module half_logic_tb;
     random_capture = 0;
     tdc_bubbles = 0;
     tdc_offset = 0;
+    alternate_d = 0;
     fixed_steps = FIXED_STEPS;
     force_unfired = 0;
     live_misfire = 0;
@@ -414,12 +412,15 @@ module half_logic_tb;
     int taken;
     reset_dut();
     acquire_at(60.3, taken);
-    // Flags show the decision on a window one posclk later.
+    // The far check on a window is registered two posclk later.
     window(66.3);
+    window(60.3);
     window(60.3);
     check(!slip, "slip after one moved window");
     window(66.3);
     window(66.3);
+    window(60.3);
+    check(!slip, "slip before the far check of the second moved window");
     window(60.3);
     check(slip, "no slip after two moved windows");
     clear_flags(60.3);
@@ -440,6 +441,7 @@ module half_logic_tb;
     acquire_at(20.3, taken);
     window(23.3);
     window(23.3);
+    window(20.3);
     window(20.3);
     check(slip, "repeated three-step move on a 20-step window is not a slip");
   endtask
@@ -507,7 +509,7 @@ module half_logic_tb;
     for (int i = 0; i < 4; i++) window(50.3);
     check_aligned(0.126, "two-code move in a refresh");
 
-    // A D window that ran on the combinational target must be confirmed exactly.
+    // A live pick that misfires in the D window restarts the measurement.
     reset_dut();
     acquire = 1'b1;
     window(50.3);
@@ -521,6 +523,33 @@ module half_logic_tb;
       taken++;
     end
     check_aligned(0.126, "live pick that settled late in the D window");
+  endtask
+
+  real jitter_windows [4] = '{30.3, 50.55, 77.8, 120.15};
+
+  // Jitter of one code between windows: D alternates in every window, from either phase, and the
+  // acquisition still takes its own number of windows with no restart.
+  task automatic case_d_jitter();
+    int taken;
+    for (int phase = 0; phase < 2; phase++)
+      foreach (jitter_windows[i]) begin
+        reset_dut();
+        alternate_d = 1;
+        tdc_offset = phase ? -1 : 0;
+        acquire_at(jitter_windows[i], taken);
+        check(taken == ACQUIRE_WINDOWS,
+              $sformatf("%0.1f steps, jitter phase %0d: acquisition took %0d windows", jitter_windows[i], phase, taken));
+        check(!calfail && !slip && dut.restarts == 3'd0, "restart or flag with one code of jitter");
+        for (int j = 0; j < 20; j++) begin
+          load = (j % 8 < 2);
+          window(jitter_windows[i]);
+        end
+        load = 1'b0;
+        window(jitter_windows[i]);
+        check(valid && !slip && !calfail, "refreshes with one code of jitter lost the lock");
+        alternate_d = 0;
+        tdc_offset = 0;
+      end
   endtask
 
   task automatic case_short();
@@ -731,6 +760,7 @@ module half_logic_tb;
     case_ripple();
     case_unfired();
     case_tdc();
+    case_d_jitter();
     case_short();
     case_overflow();
     case_track();
