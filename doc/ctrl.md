@@ -4,6 +4,21 @@ CTRL is the DLL's control logic (rtl/estrel_ctrl.sv), clocked by clk_half, the b
 
 The reset pin rst_n is asynchronous and is released through two flops, so every other flop leaves reset on a clk_half edge.
 
+## Start-up timing
+
+Edges are rising edges of clk_half, counted from the release of rst_n. A release closer to an edge than the synchronizer flop's recovery time may count one edge later, so a host that cannot align its release to clk_half should wait one edge more.
+
+| Event | clk_half edge |
+|---|---|
+| rst_n rises | 0 |
+| synchronizer, registers still in reset: a write is ignored and CTRL reads back zero | 1 and 2 |
+| first edge that accepts a write | 3 |
+| run and acquire, with a write of en and mode lock or track on that edge | 3 |
+| bypass falls, model at 200 MHz | 6, or the falling edge before it when valid comes early enough |
+| lock_flag, model at 200 MHz | 7, which is 8 reference cycles after the write |
+
+bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prints a line for any scripted write before edge 3, which CTRL ignores. A deck that writes on edge 1 or 2 (`+write0=000100007`) never raises run.
+
 ## Ports
 
 | Port | Dir | Meaning |
@@ -43,12 +58,12 @@ Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back a
 
 Writing en = 1 with mode lock or track raises run and acquire on the very clk_half edge that takes the write, because run is the en register itself (design review R11). The core's windows then give live positions, D, F and the bank loads, and each half raises valid.
 
-- lock_flag is set on the first edge that sees valid_h and valid_l with no flag, but never on the first edge after an acquire or a preset. The core may keep a stale valid for that one cycle. The earliest lock is therefore 4 reference cycles after the enabling edge.
-- bypass falls on the same edge as the first lock (or, in hold, on the first edge that sees both preset sets valid). It rises again only when the mode leaves, that is en = 0, mode bypass, or reset. A relock after a slip keeps the output on COMB.
+- bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid. It rises again only when the mode leaves (en = 0, mode bypass, or reset), on the rising edge of that write. A relock after a slip keeps the output on COMB.
+- lock_flag is set on the first rising edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. Taking valid on the falling edge as well saves one clk_half cycle whenever the core's valid arrives in the second half of a clk_half cycle.
 - repl_en is high from acquire until lock. In track it is also high for the three clk_half cycles that end with each load.
 - load pulses every 8·(1 + track) clk_half cycles, which is 16·(1 + track) reference cycles, while locked in track. The count restarts at each lock, so two loads are never closer than 16 reference cycles.
 - clear is high while CTRL is disabled or in bypass, and for the one clk_half cycle after any flag is seen. Reset also holds it high.
-- Disabling keeps run high one more clk_half cycle after the write that clears en, so the output multiplexer reaches the reference in a low phase before the rings stop (design review S2). Enabling is not delayed.
+- Disabling keeps run high one more clk_half cycle after the write that clears en, so the output multiplexer reaches the reference in a low phase before the rings stop (design review S2). Enabling is not delayed, and bypass stays high after a second enable until both halves hold fresh sets. COMB itself must be held cleared while run is low, so that a second enable starts from a cleared latch. That clear is on the analog side (from run, through a kit gate), not in CTRL.
 
 A flag seen in lock or track drops lock_flag, pulses clear and restarts acquisition on the same edge. Flags are read only while CTRL is enabled and out of bypass.
 
@@ -109,6 +124,8 @@ The real-number model of the core can replace the stand-in without editing the b
 
 | Case | Checked |
 |---|---|
+| first write | writes held on edges 1 and 2 after the release are ignored (run, acquire low, bypass high, CTRL reads zero), the write on edge 3 raises run and acquire on that edge and locks in 4 to 8 cycles; also with no early write |
+| second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles |
 | enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles, lock_cycles equal to the measured count, bypass and repl_en off after lock, CTRL read back |
 | track refresh | loads every 16 reference cycles with track 0 and every 64 with track 3, never closer than 16, only when locked with repl_en on, bank reloads in both halves |
 | slip | lock drops, STATUS shows the slip, relock in 4 to 8 cycles, slip bit cleared by the relock |
@@ -119,7 +136,7 @@ The real-number model of the core can replace the stand-in without editing the b
 | hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, acquisition from an unlocked hold, hold from lock keeps lock quietly, bypass and disable (run one cycle longer) |
 | reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus) |
 
-A monitor on every clk_half edge also fails the bench if bypass falls or lock_flag rises without both halves valid, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
+A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, bypass rises on a falling edge, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
 
 `make -s logic-bench` runs tb/ctrl/run.sh, which builds and runs the bench under Verilator (--binary, no -march option) and Icarus (-g2012), keeps the logs in build/logic, and prints exactly three lines: `failures = N` (Verilator), `icarus_failures = N` and `reset_unknowns = N` (Icarus). A tool that fails to build or run, or prints no count, makes it exit non-zero with no figure for that tool.
 
@@ -127,7 +144,7 @@ tests/cases/ctrl_mutants holds planted bugs in CTRL, each a patch whose first li
 
 ## Results
 
-Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core:
+Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core, after bypass was made to take valid on both edges:
 
 | Figure | Value |
 |---|---|
@@ -135,11 +152,13 @@ Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the 
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
 | lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 6 reference cycles |
-| planted bugs caught (tests/cases/ctrl_mutants) | 8 of 8 |
+| planted bugs caught (tests/cases/ctrl_mutants) | 10 of 10 |
 
 The bench also passes under Icarus 12.0. It takes about 40 s, most of it the Verilator build.
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (about 3.5 CPU-minutes each). The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time.
+The real-number model (tb/model/run.sh under Icarus, read only, with the current core logic) locks in 8 reference cycles at 200 MHz with 0, 3 and 5 ps of reference jitter. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
+
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (about 3.5 CPU-minutes each), before the falling-edge bypass and with the write on edge 4. It has not been run again since. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
