@@ -162,7 +162,27 @@ module estrel_ctrl #(
                      || (locking_next && locking && fault);
 
   // The core drops valid on acquire and preset, but may take up to LOCK_BLANK cycles to do so.
-  assign fresh    = settle >= 2'(LOCK_BLANK);
+  // After an acquire each half's valid must also have been seen low once, because a half whose
+  // rings were stopped keeps its old set until its first windows have run, which can take two
+  // clk_half cycles. A preset may leave valid high throughout, so it has no such wait.
+  logic dropped_h, dropped_l;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) begin
+      dropped_h <= 1'b1;
+      dropped_l <= 1'b1;
+    end else if (acquire_next && !acquire) begin   // the core starts on the rising edge only
+      dropped_h <= 1'b0;
+      dropped_l <= 1'b0;
+    end else if (preset_next) begin
+      dropped_h <= 1'b1;
+      dropped_l <= 1'b1;
+    end else begin
+      dropped_h <= dropped_h || !valid_h;
+      dropped_l <= dropped_l || !valid_l;
+    end
+
+  assign fresh    = settle >= 2'(LOCK_BLANK) && dropped_h && dropped_l;
   assign valid_ok = valid_h && valid_l && fresh;
 
   always_ff @(posedge clk_half or negedge reset_n)

@@ -15,11 +15,18 @@ CORE_BUFFERS := --buffer posclk=sky130_fd_sc_hd__clkbuf_16 \
 
 core-logic: build/core/half_logic.spice
 
-build/core/half_logic.spice: $(CORE_RTL) flow/core/synth.tcl flow/core/netlist.py
+# Yosys maps to kit cells, OpenROAD sizes the gates against the slow corner's constraints, and
+# Yosys reads the sized netlist back for the SPICE writer.
+CORE_FLOW := flow/core/synth.tcl flow/core/size.tcl flow/core/constraints.tcl flow/core/json.tcl flow/core/netlist.py
+
+build/core/half_logic.spice: $(CORE_RTL) $(CORE_FLOW)
 	@mkdir -p build/core
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/synth.log -c flow/core/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) STROBE_LEAD_NS=0.2 D_REPL_NS=1.83 openroad -exit -no_init flow/core/size.tcl \
+	  >build/core/size.log 2>&1 || { tail -n 20 build/core/size.log; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/json.log -c flow/core/json.tcl
 	$(PYTHON) flow/core/netlist.py build/core/half_logic.json $(CORE_KIT_SPICE) $@ \
-	  $(CORE_BUFFERS) --ports build/core/half_logic.ports
+	  $(CORE_BUFFERS) --order build/core/half_logic_synth.json --ports build/core/half_logic.ports
 
 # Each run must print failures = 0, or the target fails.
 core-logic-bench: $(CORE_RTL) $(CORE_TB)
@@ -33,48 +40,46 @@ core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	@grep -qx 'failures = 0' build/core/icarus/run.log
 	@grep -qx 'failures = 0' build/core/verilator/run.log
 
-# Timing of the synthesized netlist at the kit's typical, slow and fast Liberty corners.
-CORE_TIMING_CORNERS := tt_025C_1v80 ss_n40C_1v76 ss_n40C_1v60 ff_100C_1v95
-
-core-logic-timing: build/core/half_logic.spice
-	@for corner in $(CORE_TIMING_CORNERS); do \
-	  echo "corner = $$corner"; \
-	  LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$corner.lib \
-	    sta -exit flow/core/timing.tcl >build/core/timing_$$corner.log 2>&1 || exit 1; \
-	  grep '_ns = ' build/core/timing_$$corner.log || exit 1; \
-	done
-
 # SIGN-OFF TIMING
-# Each corner is NAME:LIBERTY:STROBE_NS:D_REPL_NS. The strobe follows posclk by the half_clocks delay
-# measured on transistors at the nearest loop corner. d_repl must settle before the next window's live
-# pick reaches REPL2's selector: gated time less t_posclk, plus t_first, one ring step and t_pick, from
-# the model's fits at 200 MHz and 55% duty. ss_n40C_1v71 lies between the two slow Liberty corners.
-CORE_STA_SLOW := ss_n40C_1v60:ss_n40C_1v60:0.84:1.83 ss_n40C_1v76:ss_n40C_1v76:0.84:1.83
-CORE_STA_FAST := ff_100C_1v95:ff_100C_1v95:0.44:1.97
-CORE_STA_TYPICAL := tt_025C_1v80:tt_025C_1v80:0.58:1.95
+# Each corner is NAME:LIBERTY:STROBE_LEAD_NS:D_REPL_NS. The strobe must lead posclk by at least
+# 0.2 ns. d_repl must settle before the next window's live pick reaches REPL2's selector: gated time
+# less t_posclk, plus t_first, one ring step and t_pick, from the model's fits at 200 MHz and 55% duty.
+# ss_n40C_1v71 lies between the two slow Liberty corners.
+CORE_STA_SLOW := ss_n40C_1v60:ss_n40C_1v60:0.2:1.83 ss_n40C_1v76:ss_n40C_1v76:0.2:1.83
+CORE_STA_FAST := ff_100C_1v95:ff_100C_1v95:0.2:1.97
+CORE_STA_TYPICAL := tt_025C_1v80:tt_025C_1v80:0.2:1.95
 CORE_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 .PHONY: core-logic-sta core-logic-cosim-delay
 
 define core_sta_run
 	@for item in $(1); do \
-	  IFS=: read -r name lib strobe repl <<< "$$item"; \
-	  LIBERTY=$(CORE_LIB_DIR)/sky130_fd_sc_hd__$$lib.lib STROBE_NS=$$strobe D_REPL_NS=$$repl \
+	  IFS=: read -r name lib lead repl <<< "$$item"; \
+	  LIBERTY=$(CORE_LIB_DIR)/sky130_fd_sc_hd__$$lib.lib STROBE_LEAD_NS=$$lead D_REPL_NS=$$repl \
 	    sta -exit flow/core/sta.tcl >build/core/sta_$$name.log 2>&1 \
 	    || { echo "sta failed at $$name (build/core/sta_$$name.log)"; exit 1; }; \
 	done
 endef
 
+# Slack and clock-to-output times at every corner, for the notes.
+core-logic-timing: SHELL := /bin/bash
+core-logic-timing: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl
+	$(call core_sta_run,$(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST))
+	@for item in $(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST); do \
+	  name=$${item%%:*}; echo "corner = $$name"; \
+	  grep -E '^worst slack|_ns = ' build/core/sta_$$name.log || exit 1; \
+	done
+
 # Worst setup and hold slack at the slow and fast corners, with a 5% derate. Fails on a negative
 # slack or a log it cannot read.
 core-logic-sta: SHELL := /bin/bash
-core-logic-sta: build/core/half_logic.spice flow/core/sta.tcl flow/core/slack.py
+core-logic-sta: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl flow/core/slack.py
 	$(call core_sta_run,$(CORE_STA_SLOW) $(CORE_STA_FAST))
 	@$(PYTHON) flow/core/slack.py $(foreach item,$(CORE_STA_SLOW) $(CORE_STA_FAST),$(word 1,$(subst :, ,$(item)))=build/core/sta_$(word 1,$(subst :, ,$(item))).log)
 
 # Clock-to-output times for the loop's d_cosim delay, one row for each loop corner.
 core-logic-cosim-delay: SHELL := /bin/bash
-core-logic-cosim-delay: build/core/half_logic.spice flow/core/sta.tcl
+core-logic-cosim-delay: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl flow/core/cosim_delay.py
 	$(call core_sta_run,$(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST))
 	$(PYTHON) flow/core/cosim_delay.py tt_025C_1v80=build/core/sta_tt_025C_1v80.log \
 	  ss_n40C_1v71=build/core/sta_ss_n40C_1v60.log ff_125C_1v89=build/core/sta_ff_100C_1v95.log \

@@ -45,10 +45,16 @@ def parse_buffers(items):
     return buffers
 
 
-def build(module, top, cells, buffers):
+def build(module, top, cells, buffers, order=None):
     ports = []
     names = {}
-    for port, info in module["ports"].items():
+    port_items = list(module["ports"].items())
+    if order is not None:
+        if sorted(order) != sorted(port for port, _ in port_items):
+            raise SystemExit("the port order names other ports than the netlist")
+        position = {port: index for index, port in enumerate(order)}
+        port_items.sort(key=lambda item: position[item[0]])
+    for port, info in port_items:
         if len(info["bits"]) != 1:
             raise SystemExit(f"port {port} is not split into bits (run splitnets -ports)")
         bit = info["bits"][0]
@@ -132,15 +138,20 @@ def main():
     parser.add_argument("--top", default="half_logic")
     parser.add_argument("--buffer", action="append", default=[], metavar="PORT=CELL")
     parser.add_argument("--ports", help="write the port order here")
+    parser.add_argument("--order", help="yosys JSON whose module gives the port order")
     args = parser.parse_args()
 
     with open(args.json) as handle:
         design = json.load(handle)
     if args.top not in design["modules"]:
         raise SystemExit(f"no module {args.top} in {args.json}")
+    order = None
+    if args.order:
+        with open(args.order) as handle:
+            order = list(json.load(handle)["modules"][args.top]["ports"])
     cells = kit_cells(args.kit_spice)
     lines, cell_count, transistors, ports = build(
-        design["modules"][args.top], args.top, cells, parse_buffers(args.buffer))
+        design["modules"][args.top], args.top, cells, parse_buffers(args.buffer), order)
 
     with open(args.output, "w") as handle:
         handle.write(f"* {args.top}: {cell_count} kit cells, {transistors} transistors\n")

@@ -23,6 +23,5 @@ splitnets -ports
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
 opt_clean -purge
 
-tee -o $out/half_logic.stat stat -liberty $liberty
-write_json $out/half_logic.json
-write_verilog -noattr $out/half_logic.v
+write_json $out/half_logic_synth.json
+write_verilog -noattr $out/half_logic_synth.v

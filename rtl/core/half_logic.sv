@@ -227,15 +227,43 @@ module half_logic #(
   logic [4:0] held_periods;
   logic [2:0] held_phase;
 
-  // True when two positions are within one step of each other.
-  function automatic logic near(input logic [4:0] a_periods, input logic [2:0] a_phase,
-                                input logic [4:0] b_periods, input logic [2:0] b_phase);
-    logic [2:0] step;
-    step = a_phase - b_phase;
-    return ((a_periods == b_periods) && (step == 3'd0 || step == 3'd1 || step == 3'd7)) ||
-           ((a_periods == b_periods + 5'd1) && a_phase == 3'd0 && b_phase == 3'd5) ||
-           ((a_periods == b_periods - 5'd1) && a_phase == 3'd5 && b_phase == 3'd0);
-  endfunction
+  // NEAR CHECK
+  // A window is near the live position when it is within one step of it. The check runs on the
+  // raw count, against the count that each phase would need, so no subtraction is on its path.
+  // For every phase the live position leaves at most one period count within a step, and
+  // near_period holds it with near_period_next one above, for the windows whose B is A - 1.
+  logic [5:0] near_phase;
+  logic [4:0] near_period [6];
+  logic [4:0] near_period_next [6];
+  logic [5:0] near_phase_new;
+  logic [4:0] near_period_new [6];
+  logic       live_near;
+
+  always_comb begin : near_expect
+    for (int c = 0; c < 6; c++) begin
+      near_phase_new[c]  = 1'b0;
+      near_period_new[c] = periods;
+      if (32'(phase) == c || 32'(phase) == c + 1 || 32'(phase) + 1 == c)
+        near_phase_new[c] = 1'b1;
+      else if (phase == 3'd5 && c == 0) begin
+        near_phase_new[c]  = 1'b1;
+        near_period_new[c] = periods + 5'd1;
+      end else if (phase == 3'd0 && c == 5) begin
+        near_phase_new[c]  = (periods != 5'd0);
+        near_period_new[c] = periods - 5'd1;
+      end
+    end
+  end
+
+  always_comb begin : near_match
+    logic borrow_now;
+    borrow_now = window_count[0] ^ window_parity;
+    live_near = 1'b0;
+    for (int c = 0; c < 6; c++)
+      if (phase_hot[c] && near_phase[c] &&
+          ((c >= 3 || borrow_now) ? (window_count == near_period_next[c]) : (window_count == near_period[c])))
+        live_near = 1'b1;
+  end
 
   // P = 6 * periods + phase, as one word.
   function automatic logic [7:0] position_of(input logic [4:0] of_periods, input logic [2:0] of_phase);
@@ -249,21 +277,28 @@ module half_logic #(
   // Each measurement starts from the window's own position, so a refresh lets the held
   // position follow a slow drift one step at a time instead of slipping at two.
   assign recenter      = start || (refresh && (state == IDLE) && held_valid);
-  assign replace_live  = usable && (recenter || !live_valid ||
-                                    !near(periods, phase, live_periods, live_phase));
+  assign replace_live  = usable && (recenter || !live_valid || !live_near);
   // The slip threshold grows with the position, because supply ripple and drift move a long
   // window by a share of its length: two steps, and one more for every 16.
   // The check takes a second cycle: the window's position and the bounds from the held set it
-  // ran against are registered first, so a far window is seen one window later.
+  // ran against are registered first, so a far window is seen one window later. The held
+  // position itself is registered once more, which is safe because no window is checked in the
+  // two windows after the bank moves.
   logic [7:0] position_now, position_held, slip_limit;
   logic [8:0] far_above, far_below;
   logic       bank_changed;   // the held pick in this window still ran the previous bank
+  logic       bank_settling;  // the same one window later, for a strobe that comes before posclk
+  logic       bank_moved;
   logic [7:0] checked_position;
   logic [8:0] checked_above, checked_below;
   logic       checked;
 
+  assign bank_moved    = bank_changed || bank_settling;
   assign position_now  = position_of(periods, phase);
-  assign position_held = position_of(held_periods, held_phase);
+  always_ff @(posedge posclk or negedge rst_n)
+    if (!rst_n) position_held <= 8'd0;
+    else        position_held <= position_of(held_periods, held_phase);
+
   assign slip_limit    = {4'd0, position_held[7:4]} + 8'd2;
   assign far_above     = {1'b0, position_held} + {1'b0, slip_limit};
   assign far_below     = {1'b0, position_held} - {1'b0, slip_limit};
@@ -275,7 +310,7 @@ module half_logic #(
       checked_above    <= 9'd0;
       checked_below    <= 9'd0;
     end else begin
-      checked          <= usable && held_valid && !bank_changed && !idle_window;
+      checked          <= usable && held_valid && !bank_moved && !idle_window;
       checked_position <= position_now;
       checked_above    <= far_above;
       checked_below    <= far_below;
@@ -308,6 +343,20 @@ module half_logic #(
 
   assign tdc_over = &window_tdc;
 
+  // d_repl has its own copy of the TDC word, so the flops behind its short path drive nothing
+  // else. The copy is stored inverted, which keeps synthesis from merging it with window_tdc.
+  logic [6:0] repl_tdc_n;
+  logic [2:0] repl_code;
+
+  always_ff @(posedge posclk or negedge rst_n)
+    if (!rst_n) repl_tdc_n <= 7'h00;
+    else        repl_tdc_n <= ~tdc_q[6:0];
+
+  always_comb begin
+    repl_code = 3'd7;
+    for (int i = 6; i >= 0; i--) if (repl_tdc_n[i]) repl_code = 3'(i);
+  end
+
   // Reference jitter moves D by one code between windows, which the mixer's steps take up.
   assign d_moved = ({1'b0, tdc_code} > {1'b0, d_code} + 4'd1) ||
                    ({1'b0, d_code} > {1'b0, tdc_code} + 4'd1);
@@ -331,13 +380,34 @@ module half_logic #(
   assign restart   = (live_valid && replace_live && !recenter) ||
                      (measuring && (!usable || tdc_over || ((state == MEASURE_F) && d_moved)));
   assign commit    = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
-  assign take_d    = (state == MEASURE_D);
+  // take_d is a copy of (state == MEASURE_D) in a flop of its own, off the state's fanout,
+  // because it selects d_repl on the short path to REPL2.
+  logic d_window_next;
+
+  always_comb begin
+    if (start)                      d_window_next = 1'b1;
+    else if (preset_go)             d_window_next = 1'b0;
+    else if (state == IDLE)         d_window_next = refresh && held_valid;
+    else if (idle_window)           d_window_next = (state == MEASURE_D);
+    else if (restart || !measuring) d_window_next = 1'b1;
+    else                            d_window_next = 1'b0;
+  end
+
+  always_ff @(posedge posclk or negedge rst_n)
+    if (!rst_n) take_d <= 1'b0;
+    else        take_d <= d_window_next;
+
   assign busy      = (state != IDLE) || recenter;
-  assign d_repl    = take_d ? tdc_code : d_code;
+  assign d_repl    = take_d ? repl_code : d_code;
 
   always_ff @(posedge posclk or negedge rst_n) begin
     if (!rst_n) begin
       live_valid       <= 1'b0;
+      near_phase       <= 6'd0;
+      for (int c = 0; c < 6; c++) begin
+        near_period[c]      <= 5'd0;
+        near_period_next[c] <= 5'd0;
+      end
       live_periods     <= 5'd0;
       live_phase       <= 3'd0;
       live_period_held <= 5'd0;
@@ -352,6 +422,11 @@ module half_logic #(
         live_tap_held <= 6'd0;
       end else if (replace_live) begin
         live_valid       <= 1'b1;
+        near_phase       <= near_phase_new;
+        for (int c = 0; c < 6; c++) begin
+          near_period[c]      <= near_period_new[c];
+          near_period_next[c] <= near_period_new[c] + 5'd1;
+        end
         live_periods     <= periods;
         live_phase       <= phase;
         live_period_held <= new_period;
@@ -373,9 +448,11 @@ module half_logic #(
       shadow_f        <= 3'd0;
       shadow_position <= 8'd0;
       bank_changed    <= 1'b0;
+      bank_settling   <= 1'b0;
       far_last        <= 1'b0;
     end else begin
-      bank_changed <= start || commit || preset_go;
+      bank_changed  <= start || commit || preset_go;
+      bank_settling <= bank_changed;
       far_last     <= far_from_held;
       if (start) begin
         state      <= MEASURE_D;
@@ -426,7 +503,7 @@ module half_logic #(
   logic short_set;
   logic calfail_set;
 
-  assign slip_set    = held_valid && ((!bank_changed && !idle_window && !window_fired) ||
+  assign slip_set    = held_valid && ((!bank_moved && !idle_window && !window_fired) ||
                                     (far_from_held && far_last));
   assign short_set   = usable && new_short;
   assign calfail_set = (state != IDLE) && !start && !idle_window &&

@@ -4,7 +4,7 @@
 module half_logic_tb;
 
   localparam int  K_PICK = 11;
-  localparam int  ACQUIRE_WINDOWS = 5;
+  localparam int  ACQUIRE_WINDOWS = 6;  // the strobe loads the bank before the posclk of its window
   localparam real FIXED_STEPS = 7.5;  // pick to pin with SEL and MIX at zero, in ring steps
 
   logic       rst_n = 1'b1;
@@ -47,7 +47,7 @@ module half_logic_tb;
   bit  force_unfired = 0;
   bit  live_misfire = 0;      // the live pick does not fire in this window
   int  windows = 0;
-  int  early_bank_changes = 0;  // bank outputs that moved between posclk and the strobe
+  int  early_bank_changes = 0;  // bank outputs that moved on posclk rather than the strobe
   bit  replicas_follow_busy = 0;
   bit  busy_last = 0;
 
@@ -140,6 +140,13 @@ module half_logic_tb;
     return needed(t) - (real'(d_main) + real'(f_main) / 8.0);
   endfunction
 
+  // The copy of the D-window state that selects d_repl must follow the state itself.
+  always @(negedge posclk)
+    if (rst_n && dut.take_d !== (dut.state == 2'd1)) begin
+      failures++;
+      $display("FAIL in window %0d: take_d %b with state %0d", windows, dut.take_d, dut.state);
+    end
+
   // CYCLE
 
   // One reference cycle: the window runs with the targets and codes that the logic shows
@@ -187,21 +194,22 @@ module half_logic_tb;
       sar_f = 3'd0;
     end
 
-    bank = {held_period, held_tap, d_main, f_main, valid};
-    // The ring raises overflow inside the window and clears it with the counters.
+    // The strobe follows the close and comes before posclk. The ring raises overflow inside the
+    // window and clears it with the counters.
+    #0.3 strobe = 1'b1;
+    #0.1 bank = {held_period, held_tap, d_main, f_main, valid};
     if (rises(m) > 31) begin
-      #0.2 overflow = 1'b1;
-      #0.3 overflow = 1'b0;
-      #0.5 posclk = 1'b1;
+      overflow = 1'b1;
+      #0.2 overflow = 1'b0;
+      #0.4 posclk = 1'b1;
     end else begin
-      #1 posclk = 1'b1;
+      #0.6 posclk = 1'b1;
     end
     #0.3;
     if ({held_period, held_tap, d_main, f_main, valid} != bank) early_bank_changes++;
-    #0.3 strobe = 1'b1;
     #1 posclk = 1'b0;
     strobe = 1'b0;
-    #2.4;
+    #2.7;
     windows++;
   endtask
 
@@ -212,11 +220,11 @@ module half_logic_tb;
     overflow = 1'b0;
     fired = 1'b0;
     tdc_q = 8'd0;
-    #1 posclk = 1'b1;
-    #0.6 strobe = 1'b1;
-    #1 posclk = 1'b0;
+    #0.3 strobe = 1'b1;
+    #0.7 posclk = 1'b1;
+    #1.3 posclk = 1'b0;
     strobe = 1'b0;
-    #2.4;
+    #2.7;
     windows++;
   endtask
 
@@ -229,12 +237,14 @@ module half_logic_tb;
   endtask
 
   // Acquire and return the windows taken until valid.
+  // valid from an earlier set stays up until the strobe of the third window.
   task automatic acquire_at(input real steps, output int taken);
     acquire = 1'b1;
     window(steps);
     acquire = 1'b0;
     window(steps);
-    taken = 2;
+    window(steps);
+    taken = 3;
     while (!valid && taken < 30) begin
       window(steps);
       taken++;
@@ -640,7 +650,7 @@ module half_logic_tb;
     check({d_main, f_main, held_tap[4:0]} != codes_before, "refresh did not load new codes");
     check_aligned(0.126, "refresh with new codes");
     check(early_bank_changes == 0,
-          $sformatf("bank changed before the strobe %0d times", early_bank_changes));
+          $sformatf("bank changed on posclk %0d times", early_bank_changes));
   endtask
 
   task automatic case_calfail();
@@ -676,6 +686,7 @@ module half_logic_tb;
     fixed_steps = FIXED_STEPS - 0.3;
     window(50.3);
     fixed_steps = FIXED_STEPS;
+    window(50.3);
     check_aligned(0.126, "F taken from the F window");
   endtask
 

@@ -6,7 +6,7 @@ module ctrl_standin_half #(
   parameter real T_OSC        = 450.0,  // ring period, ps
   parameter int  PERIODS_MAX  = 32,     // counter length K
   parameter int  PICK         = 11,     // k
-  parameter int  ACQ_WINDOWS  = 4,      // live position, D, F, bank load
+  parameter int  ACQ_WINDOWS  = 6,      // live position, a window for the registered target, D, F, bank load on the next close
   parameter real STATUS_DELAY = 600.0   // status change after ck falls, ps
 ) (
   input  logic        ck,
@@ -65,8 +65,8 @@ module ctrl_standin_half #(
   end
 
   // REQUESTS FROM CTRL
-  // valid drops only with the second window after acquire, which is the latest that CTRL allows, so
-  // the bench sees a stale valid for one clk_half edge after every acquire.
+  // valid drops only with the third window after acquire, as in a core whose rings were stopped, so
+  // the bench sees a stale valid for up to two clk_half edges after every acquire.
   always @(posedge acquire) acquire_seen = 1'b1;
 
   always @(posedge preset) begin
@@ -135,7 +135,7 @@ module ctrl_standin_half #(
       far_windows = 0;
     end else if (stage > 0 && stage < ACQ_WINDOWS) begin
       stage = stage + 1;
-      next_valid = 1'b0;
+      if (stage > 2) next_valid = 1'b0;
       if (stage == ACQ_WINDOWS - 1 && cal_limit) next_calfail = 1'b1;
       if (stage == ACQ_WINDOWS) begin
         next_held  = {6'd0, 8'(position)};
