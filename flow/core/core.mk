@@ -13,7 +13,7 @@ CORE_BUFFERS := --buffer posclk=sky130_fd_sc_hd__clkbuf_16 \
 
 .PHONY: core-logic core-logic-bench core-logic-timing core-logic-netlist-test
 
-core-logic: build/core/half_logic.spice
+core-logic: build/core/half_logic.spice build/core/estrel_ctrl.v
 
 # Yosys maps to kit cells, OpenROAD sizes the gates against the slow corner's constraints, and
 # Yosys reads the sized netlist back for the SPICE writer.
@@ -40,6 +40,15 @@ core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	@grep -qx 'failures = 0' build/core/icarus/run.log
 	@grep -qx 'failures = 0' build/core/verilator/run.log
 
+# CTRL is mapped and sized the same way, for its timing only.
+CTRL_FLOW := flow/core/ctrl_synth.tcl flow/core/ctrl_size.tcl flow/core/ctrl_constraints.tcl
+
+build/core/estrel_ctrl.v: rtl/estrel_ctrl.sv $(CTRL_FLOW)
+	@mkdir -p build/core
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/ctrl_synth.log -c flow/core/ctrl_synth.tcl
+	PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init flow/core/ctrl_size.tcl \
+	  >build/core/ctrl_size.log 2>&1 || { tail -n 20 build/core/ctrl_size.log; exit 1; }
+
 # SIGN-OFF TIMING
 # Each corner is NAME:LIBERTY:STROBE_LEAD_NS:D_REPL_NS. The strobe must lead posclk by at least
 # 0.2 ns. d_repl must settle before the next window's live pick reaches REPL2's selector: gated time
@@ -58,32 +67,43 @@ define core_sta_run
 	  LIBERTY=$(CORE_LIB_DIR)/sky130_fd_sc_hd__$$lib.lib STROBE_LEAD_NS=$$lead D_REPL_NS=$$repl \
 	    sta -exit flow/core/sta.tcl >build/core/sta_$$name.log 2>&1 \
 	    || { echo "sta failed at $$name (build/core/sta_$$name.log)"; exit 1; }; \
+	  LIBERTY=$(CORE_LIB_DIR)/sky130_fd_sc_hd__$$lib.lib sta -exit flow/core/ctrl_sta.tcl \
+	    >build/core/ctrl_sta_$$name.log 2>&1 \
+	    || { echo "sta failed on CTRL at $$name (build/core/ctrl_sta_$$name.log)"; exit 1; }; \
 	done
 endef
 
+CORE_STA_ALL := $(CORE_STA_SLOW) $(CORE_STA_FAST)
+CORE_STA_NAMES := $(foreach item,$(CORE_STA_ALL),$(word 1,$(subst :, ,$(item))))
+
 # Slack and clock-to-output times at every corner, for the notes.
 core-logic-timing: SHELL := /bin/bash
-core-logic-timing: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl
+core-logic-timing: build/core/half_logic.spice build/core/estrel_ctrl.v flow/core/sta.tcl flow/core/ctrl_sta.tcl \
+                   flow/core/constraints.tcl
 	$(call core_sta_run,$(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST))
 	@for item in $(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST); do \
 	  name=$${item%%:*}; echo "corner = $$name"; \
 	  grep -E '^worst slack|_ns = ' build/core/sta_$$name.log || exit 1; \
+	  grep -E '^worst slack|_ns = ' build/core/ctrl_sta_$$name.log | sed 's/^/ctrl /' || exit 1; \
 	done
 
 # Worst setup and hold slack at the slow and fast corners, with a 5% derate. Fails on a negative
 # slack or a log it cannot read.
 core-logic-sta: SHELL := /bin/bash
-core-logic-sta: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl flow/core/slack.py
-	$(call core_sta_run,$(CORE_STA_SLOW) $(CORE_STA_FAST))
-	@$(PYTHON) flow/core/slack.py $(foreach item,$(CORE_STA_SLOW) $(CORE_STA_FAST),$(word 1,$(subst :, ,$(item)))=build/core/sta_$(word 1,$(subst :, ,$(item))).log)
+core-logic-sta: build/core/half_logic.spice build/core/estrel_ctrl.v flow/core/sta.tcl flow/core/ctrl_sta.tcl \
+                flow/core/constraints.tcl flow/core/slack.py
+	$(call core_sta_run,$(CORE_STA_ALL))
+	@$(PYTHON) flow/core/slack.py $(foreach name,$(CORE_STA_NAMES),$(name)=build/core/sta_$(name).log) \
+	  $(foreach name,$(CORE_STA_NAMES),ctrl_$(name)=build/core/ctrl_sta_$(name).log)
 
 # Clock-to-output times for the loop's d_cosim delay, one row for each loop corner.
 core-logic-cosim-delay: SHELL := /bin/bash
-core-logic-cosim-delay: build/core/half_logic.spice flow/core/sta.tcl flow/core/constraints.tcl flow/core/cosim_delay.py
+core-logic-cosim-delay: build/core/half_logic.spice build/core/estrel_ctrl.v flow/core/sta.tcl \
+                        flow/core/ctrl_sta.tcl flow/core/constraints.tcl flow/core/cosim_delay.py
 	$(call core_sta_run,$(CORE_STA_TYPICAL) $(CORE_STA_SLOW) $(CORE_STA_FAST))
-	$(PYTHON) flow/core/cosim_delay.py tt_025C_1v80=build/core/sta_tt_025C_1v80.log \
-	  ss_n40C_1v71=build/core/sta_ss_n40C_1v60.log ff_125C_1v89=build/core/sta_ff_100C_1v95.log \
-	  > flow/core/cosim_delay.txt
+	$(PYTHON) flow/core/cosim_delay.py tt_025C_1v80=tt_025C_1v80 ss_n40C_1v71=ss_n40C_1v60 \
+	  ff_125C_1v89=ff_100C_1v95 > build/core/cosim_delay.txt
+	cp build/core/cosim_delay.txt flow/core/cosim_delay.txt
 
 # The netlist writer on a known two-cell case, and on inputs it must refuse.
 core-logic-netlist-test: flow/core/netlist.py
