@@ -1,15 +1,15 @@
 # Core logic of a ring half
 
-Each ring half has one `half_logic` block (rtl/core/half_logic.sv). It turns the ring's capture into a position, keeps the live and held positions with the edge-selecting rule, runs the D and F measurements with the replicas, and holds the bank that drives the main selector and mixer. The RTL is synthesized to kit standard cells for the transistor simulations of the core. `half_clocks` (spice/half_clocks.sp) makes the safe strobe from `posclk`.
+Each ring half has one `half_logic` block (rtl/core/half_logic.sv). It turns the ring's capture into a position, keeps the live and held positions with the edge-selecting rule, runs the D and F measurements with the replicas, and holds the bank that drives the main selector and mixer. The RTL is synthesized to kit standard cells for the transistor simulations of the core.
 
 ## Pipeline
 
-Every input is caught at `posclk`, once a window, and the decisions on that window are registered at the next `posclk`. The slow logic therefore has a whole reference cycle, which it needs at the slow corner (see Timing). Two outputs are combinational from the capture flops, because a measurement step must reach the next window:
+Every input is caught at `posclk`, once a window, and the decisions on that window are registered at the next `posclk`, so the decision logic has a whole reference cycle. Every output except `d_repl` leaves from a flop:
 
-- the live target, while no live position is held or in the window after an acquisition starts, so the window after the first position already runs the live pick;
-- `d_repl` in a D window, so the next window's REPL2 already runs at the new D.
+- the live target is registered, so it settles within a clock-to-output time of `posclk`. A new live position therefore runs in the second window after its own;
+- `d_repl` in a D window is the TDC word of that window, decoded from a copy of the capture that drives nothing else and selected by a copy of the state flop, so that the next window's REPL2 already runs at the new D.
 
-The bank is loaded from a shadow copy, registered at `posclk`, on the rising edge of `strobe`. The held targets, `d_main`, `f_main` and `valid` therefore change only while the ring is gated and the main SEL and MIX are idle.
+The bank is loaded from a shadow copy, registered at `posclk`, on the rising edge of `strobe`. The held targets, `d_main`, `f_main` and `valid` therefore change only while the ring is gated and the main SEL and MIX are idle. The logic is timed for a strobe that follows the close and leads `posclk` by at least 0.2 ns, so the bank takes the shadow written at the previous `posclk` and the held targets settle early in the gated time. The strobe of the current `half_clocks` (`posclk` delayed by twelve `ring_inv` stages) comes later than that. The RTL works with either order, because the slip check skips the two windows after every bank change, but with the late strobe the shadow-to-bank path is a race at the slow corner and the bank reaches the ring after its next window has opened (see Timing).
 
 ## Position and edge selection
 
@@ -18,7 +18,7 @@ The position follows the core note exactly. The taps give the phase c (state 110
 Positions are kept as (period count, phase), so the distance rule is a comparison of equal period counts and adjacent phases. Two rules use it:
 
 - The live position is replaced only when P is two or more from it. An acquisition clears it, and a refresh takes the position of the window in which it starts.
-- A held position that is far from P in two windows in a row is a slip. Far means at least 2 + Ph/16 steps, where Ph is the held position, because supply ripple and drift move a long window by a share of its length (20 mV of ripple moves P by about 1.5% at S = 1.4). A held pick that did not fire (`fired` low) is a slip at once.
+- A held position that is far from P in two windows in a row is a slip. Far means at least 2 + Ph/16 steps, where Ph is the held position, because supply ripple and drift move a long window by a share of its length (20 mV of ripple moves P by about 1.5% at S = 1.4). The comparison takes a second cycle, so the slip flag rises one window later than the decision on the second far window. A held pick that did not fire (`fired` low) is a slip at once. Neither check runs in the two windows after the bank changes, because those windows may still have run the previous set.
 
 A window whose taps are 000 or 111, whose counter overflowed, or whose ring never left the gated state (taps 010, A = 0, parity 0) gives no position. The last case is a window with `run` off, and it raises no flag.
 
@@ -34,9 +34,11 @@ The pick target of a position X is t = X − k with k = `K_PICK` = 14 (doc/costi
 
 An edge on `preset` loads the bank from `preset_position`, `preset_d` and `preset_f` without a measurement and leaves the state IDLE. The words come from CTRL's registers and are read directly, so they must be written before the preset.
 
-The replicas must run in every window of a measurement. CTRL can keep `repl_en` on while `busy` is high, or for at least three `clk_half` cycles after each `load`. An edge on `acquire` clears the held set and starts MEASURE_D. The window that saw the edge gives the first live position. The set reaches the bank on the strobe after the fourth `posclk` from the one that caught `acquire`, so `valid` rises about 3.1 reference cycles after that `posclk`.
+The replicas must run in every window of a measurement. CTRL can keep `repl_en` on while `busy` is high, or for at least three `clk_half` cycles after each `load`. An edge on `acquire` clears the held set and starts MEASURE_D. The window that saw the edge gives the first live position, the next still runs the old live target, then come the D and F windows. The set is in the shadow at the fifth `posclk` from the one that caught `acquire`. With the strobe before `posclk` it reaches the bank at the close of the window after, so `valid` rises about 4.4 reference cycles after that `posclk` at tt (3.1 with the late strobe of the model). `valid` from an earlier set stays up until the strobe of the third window, which CTRL allows for (doc/ctrl.md).
 
-A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, when the TDC runs off its line (all eight ones, which also sets `calfail`), or when the D read in the F window differs by two or more from the D in use. A D read one away is kept, as the plan asks. The exception is the first D after an acquisition, which ran on the combinational live target: its F window must read exactly the same D, because a target that settled late gives a wrong D that no later window would catch. `calfail` is also set when a measurement has restarted four times (`RESTART_LIMIT`) without loading.
+A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, when the TDC runs off its line (all eight ones, which also sets `calfail`), or when the D read in the F window differs by two or more from the D in use. A D read one away is kept, so a few ps of reference jitter that moves D by one code between windows does not restart the measurement. `calfail` is also set when a measurement has restarted four times (`RESTART_LIMIT`) without loading.
+
+A window is near the live position when it is within one step of it. Rather than subtract to form the window's period count, the logic keeps, for each of the six phases, the count A that a near window of that phase would show (and that count plus one, for windows whose B is A − 1). These are registered with the live position, and the check is then an equality of the raw count, which keeps the decision path short.
 
 D is the position of the first zero in the thermometer word. A bubble at the edge (a zero left just before a one) then makes D one low and never high. The mixer's steps above D take up all of a low D but about τ/8, while a high D would leave the edge a whole step late.
 
@@ -76,42 +78,57 @@ The SPICE subcircuit `half_logic` has its ports in this order, one node a bit, b
 
 A position word (`preset_position`, `held_position`) is {period count, phase}, so P = 6·[7:3] + [2:0]. This needs no division, and a phase above 5 or a position below k + 2 presets an empty tap.
 
-`half_clocks posclk strobe vbn vbp vdd vss` delays `posclk` by twelve `ring_inv` stages with an estimated 2 fF of wire on each node. From the `posclk` pin to `strobe`, loaded by a clkbuf_8, with vbn and vbp from sources at the bias's own operating point, a scratch deck measured 0.58 ns at tt_025C_1v80, 0.84 ns at ss_n40C_1v71 and 0.44 ns at ff_125C_1v89.
-
 | Parameter | Default | Meaning |
 |---|---|---|
 | K_PICK | 14 | k, the pick offset |
 | RESTART_LIMIT | 4 | restarts of one measurement before `calfail` |
-| FAST_LIVE | 1 | 0 registers the live target always, one window slower to lock |
+
+The live target is always registered. The earlier FAST_LIVE option, which drove it straight from the capture, is gone, because that path took 2.3 ns at tt and 3.9 to 5.6 ns at the slow corner against a gated time of 2.25 ns.
 
 ## Timing
 
-Static timing of the netlist from the kit's Liberty, ideal clocks, 10 fF on each output, 5 ns between `posclk` edges (200 MHz). Run by `make core-logic-timing`.
+`make core-logic-sta` times the synthesized and sized netlists of `half_logic` and CTRL with OpenSTA at the slow (ss_n40C_1v60, ss_n40C_1v76) and fast (ff_100C_1v95) Liberty corners and prints `setup_slack_CORNER` and `hold_slack_CORNER` for each, with `ctrl_` before the corner for CTRL. It fails on a negative slack or on a log that it cannot read, and `make test` runs it. The constraints are in flow/core/constraints.tcl and flow/core/ctrl_constraints.tcl:
 
-| Path | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
+- `posclk` at 5 ns (200 MHz), the strobe 0.2 ns before `posclk`, a 5% derate both ways, ideal clocks, 10 fF on each output;
+- the ring's captures valid at `posclk`, changing no sooner than 0.1 ns after it (hold);
+- `d_repl` settled 1.83 ns after `posclk` (1.95 ns at tt, 1.97 ns at ff). This is the gated time at 200 MHz and 55% less t_posclk, plus t_first, one ring step and t_pick, from the model's fits at ss_n40C_1v71: the earliest that the next window's live pick can reach REPL2's selector;
+- CTRL on `clk_half` at 10 ns, the register port driven on the falling edge, the core's status taken as arriving with the edge.
+
+The kit has no Liberty at 1.71 V and -40 °C, so the loop's slow corner lies between the two ss columns. `make core-logic-sta` on this revision:
+
+| Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
+|---|---|---|---|
+| half_logic setup | 0.134 | 0.575 | 1.436 |
+| half_logic hold | 0.190 | 0.184 | 0.128 |
+| CTRL setup | 1.791 | 2.623 | 4.027 |
+| CTRL hold | 0.090 | 0.084 | 0.029 |
+
+The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns. Between registers the worst slack there is 0.40 ns. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
+
+| Path (ns) | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
-| posclk to the decision flops (needs < 5 ns less setup) | 2.74 ns | 4.42 ns | 6.08 ns | 1.76 ns |
-| posclk to the live target (combinational) | 2.29 ns | 3.93 ns | 5.56 ns | 1.38 ns |
-| posclk to `d_repl` (combinational) | 1.17 ns | 1.80 ns | 2.46 ns | 0.78 ns |
-| posclk to the bank inputs (must beat the strobe) | 0.46 ns | 0.75 ns | 0.89 ns | 0.33 ns |
-| strobe clock to the bank outputs | 0.38 ns | 0.58 ns | 0.78 ns | 0.25 ns |
+| `posclk` to the live target | 0.42 | 0.65 | 0.86 | 0.29 |
+| `posclk` to `d_repl` | 0.80 | 1.26 | 1.70 | 0.53 |
+| strobe to the bank outputs | 0.39 | 0.61 | 0.82 | 0.27 |
+| `clk_half` to CTRL's core controls | 0.77 | 1.27 | 1.74 | 0.49 |
 
-The kit has no Liberty at 1.71 V and -40 °C, so the slow corner lies between the two ss columns. The slip threshold that grows with the position (a position and two comparisons on the window's path) lengthened the decision path from 2.24 ns to 2.74 ns at tt and from 4.75 ns to 6.08 ns at ss 1.60 V, past the 5 ns window, so the slow corner misses at 200 MHz until that path is pipelined. These figures set what the ring half must give:
+`make core-logic-cosim-delay` writes flow/core/cosim_delay.txt, a generated table of the latest and earliest clock-to-output time of each output group, for the loop's d_cosim delay. Its rows map the loop's corners to the nearest Liberty: tt_025C_1v80 to tt_025C_1v80, ss_n40C_1v71 to ss_n40C_1v60 (the slower of the two ss files, so its delays are upper bounds) and ff_125C_1v89 to ff_100C_1v95.
 
-- The live target must settle before the ring's first n0 edge in the next window, that is within the gated time plus t_first after `posclk`. At 200 MHz and 55% duty at the slow corner this is about 2 ns, and the combinational path may miss it. A late target makes the D window's pick misfire, the exact check in the F window then restarts the measurement, and acquisition takes two windows more. `FAST_LIVE = 0` avoids the misfire at the cost of one window at every corner.
-- `d_repl` has until the replica pick reaches REPL2's selector mux, which is later than the live target by the pick's own transitions.
-- The decision path fits 5 ns at ss_n40C_1v76 and only just at ss_n40C_1v60, where less than 0.1 ns remains after setup.
-- The strobe must come after the bank inputs settle: 0.58 ns against 0.41 ns at tt, 0.84 ns against 0.62 to 0.82 ns at the slow corner, 0.44 ns against 0.29 ns at the fast corner.
+`half_clocks posclk strobe vbn vbp vdd vss` (spice/half_clocks.sp) delays `posclk` by twelve `ring_inv` stages with an estimated 2 fF of wire on each node. From the `posclk` pin to `strobe`, loaded by a clkbuf_8, with vbn and vbp from sources at the bias's own operating point, a scratch deck measured 0.58 ns at tt_025C_1v80, 0.84 ns at ss_n40C_1v71 and 0.44 ns at ff_125C_1v89.
 
-The ring half raises `posclk` ten of its delay stages after the close. The live target then settles about 2.2 ns after the close at tt, which is just inside the 2.25 ns gated time at 200 MHz and 55% duty, and later than it at the slow corner.
+What the ring half must give, at 200 MHz with the short gated time of 2.25 ns (55% duty for H, 45% for L) less REFBUF's skew:
+
+- The held and live targets must settle about 0.75 ns (tt) before the window opens (Ring half and bias, section Open items). With a strobe 0.2 to 0.5 ns after the close, the bank settles 0.6 to 0.9 ns after the close at tt and 1.0 to 1.3 ns after it at the slow corner. That meets tt and is close at ss. The current `half_clocks` strobe comes about 1.5 ns (tt) and 2.25 ns (ss, model fit) after the close, past the deadline at every corner.
+- The live target leaves a `posclk` flop. `posclk` comes 0.94 ns (tt) and 1.34 ns (ss) after the close in the model's fits, so the live target settles 1.36 ns after the close at tt, 0.14 ns inside the deadline, and 2.0 to 2.2 ns after it at ss, which misses. The logic cannot mend this, because the count is not ready before `posclk`. `posclk` must come earlier at the slow corner.
+- `d_repl` meets its 1.83 ns from `posclk` at both ss Liberty corners.
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells) and flow/core/netlist.py, which writes build/core/half_logic.spice with the kit cells' own SPICE port order and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 846 kit cells and 7,764 transistors. ngspice needs about 3.7 GB and 80 s to load it with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 983 kit cells and 9,838 transistors. CTRL goes through the same two steps (flow/core/ctrl_synth.tcl, ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 
-A scratch deck ran the netlist, before the slip threshold grew with the position, with `half_clocks` through one acquisition at tt_025C_1v80 (`signoff sim` with a scratch configuration listing the 56 kit cells and `ring_inv`): 5 ns windows, a capture of P = 40 with `acquire`, a clean TDC word of three ones and F = 6, inputs through 50 Ω with 50 ps edges, 5 fF on each output, and vbn and vbp from sources at the bias's operating point. Every output matched the RTL window by window. The live target appeared in the window after the capture of `acquire`, `d_repl` = 3 in the next, and the bank loaded (period 4, tap 5, D = 3, F = 6, position word 52) on the fourth strobe, with `busy` high for the three windows between.
+A scratch deck ran the netlist of an earlier revision (combinational live target, strobe after `posclk`, before the slip threshold grew with the position), with `half_clocks` through one acquisition at tt_025C_1v80 (`signoff sim` with a scratch configuration listing the 56 kit cells and `ring_inv`): 5 ns windows, a capture of P = 40 with `acquire`, a clean TDC word of three ones and F = 6, inputs through 50 Ω with 50 ps edges, 5 fF on each output, and vbn and vbp from sources at the bias's operating point. Every output matched the RTL window by window. The live target appeared in the window after the capture of `acquire`, `d_repl` = 3 in the next, and the bank loaded (period 4, tap 5, D = 3, F = 6, position word 52) on the fourth strobe, with `busy` high for the three windows between.
 
 | Delay at tt_025C_1v80 | Transistors |
 |---|---|
@@ -120,30 +137,31 @@ A scratch deck ran the netlist, before the slip threshold grew with the position
 | `posclk` pin to `d_repl` | 0.884 ns |
 | `strobe` to `valid` and `f_main` | 0.345 ns |
 
-The deck's measure of the live period failed, because the period bit it watched was already high from reset, so the period path is known from static timing only. The slow and fast corners were not simulated on transistors. The run took about 40 CPU-minutes and 4.2 GB.
+The deck's measure of the live period failed, because the period bit it watched was already high from reset, so the period path is known from static timing only. The slow and fast corners were not simulated on transistors. The run took about 40 CPU-minutes and 4.2 GB. The current netlist has not been run on transistors.
 
 ## Verification
 
-tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. `make core-logic-bench` runs it under Icarus (twice, with `FAST_LIVE` 1 and 0) and Verilator, and each run prints `failures = N`.
+tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the D-window state behind `d_repl` follows the state.
 
 | Case | Checks |
 |---|---|
 | reset | no unknown output, registered outputs and the live tap zero |
 | position rule | every window length 1 to 185 with every resolution of the transition in flight, idle and impossible tap states |
 | targets | t = P − k for every position in range, short below k + 2 |
-| acquisition | four windows from the capture of `acquire`, edge error under τ/8 over window lengths of 20 to 150 steps |
+| acquisition | six windows from the capture of `acquire` to `valid`, edge error under τ/8 over window lengths of 20 to 150 steps |
 | period boundary (R5) | windows on both sides of A = 9 to 10 with random capture, refreshes, no flag, pick kept |
 | one-window step (R8) | ±5.3 steps for one window, no slip, pick kept, and the same step during a refresh |
-| repeated move | slip on the second window six steps from a held 60, not the first |
+| repeated move | slip two `posclk` after the second window six steps from a held 60, none after one such window |
 | ripple | a held 120 with P three steps either side for 40 windows gives no slip; a held 20 with P three steps away twice gives one |
 | unfired pick | slip at once, forced and from a short window |
 | TDC bubbles | the edge within 0.05 steps of each stage boundary, bubbles and flops caught at the edge, edge error under 0.18 steps |
-| D hysteresis | one-code move in F kept, two-code move restarts, late live target in the D window recovers |
+| D hysteresis | one-code move in F kept, two-code move restarts, a live pick that misfires in the D window recovers |
+| D jitter | D one code low in every other window, from either phase, at 30 to 120 steps: acquisition in six windows with no restart, then refreshes with no flag |
 | short | set-only, set wins over clear, idle windows raise nothing |
 | overflow | a pulse cleared before posclk, a stopped reference with no posclk, overflowing windows give no position and no other flag |
 | preset | loads the bank, reads back, no slip when the window matches, targets over the whole range |
 | replicas off outside `busy` | refreshes with the replicas on only while `busy` still load good codes |
-| track | four-step drift over 400 cycles with refreshes every 16, no slip, bank never moves between `posclk` and the strobe |
+| track | four-step drift over 400 cycles with refreshes every 16, no slip, bank never moves on `posclk` |
 | calfail | TDC off its line, a position that never holds |
 | F window | F taken from the F window, not the next |
-| reacquisition, idle start | frequency step gives a slip, reacquisition takes four windows, idle windows before the ring starts cost one window, also when the old live position is near the new one |
+| reacquisition, idle start | frequency step gives a slip, reacquisition takes six windows, idle windows before the ring starts cost one window, also when the old live position is near the new one |

@@ -58,7 +58,7 @@ Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back a
 
 Writing en = 1 with mode lock or track raises run and acquire on the very clk_half edge that takes the write, because run is the en register itself (design review R11). The core's windows then give live positions, D, F and the bank loads, and each half raises valid.
 
-- bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid. It rises again only when the mode leaves (en = 0, mode bypass, or reset), on the rising edge of that write. A relock after a slip keeps the output on COMB.
+- bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. After an acquire, CTRL also waits until it has seen each half's valid low on a rising edge. A half whose rings were stopped (a second enable) keeps its old set until its first windows have run, which takes up to two clk_half cycles, and an acquire held over several edges by a persisting flag starts the core only once. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid. It rises again only when the mode leaves (en = 0, mode bypass, or reset), on the rising edge of that write. A relock after a slip keeps the output on COMB.
 - lock_flag is set on the first rising edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. Taking valid on the falling edge as well saves one clk_half cycle whenever the core's valid arrives in the second half of a clk_half cycle.
 - repl_en is high from acquire until lock. In track it is also high for the three clk_half cycles that end with each load.
 - load pulses every 8·(1 + track) clk_half cycles, which is 16·(1 + track) reference cycles, while locked in track. The count restarts at each lock, so two loads are never closer than 16 reference cycles.
@@ -87,7 +87,7 @@ CTRL reads every input on the rising edge of clk_half, which is also a rising ed
 | overflow (both) | at any time in a long window | through two flops |
 | held words | on each bank load | directly, on a read |
 
-- valid must drop within one clk_half cycle of acquire or preset.
+- After a preset, valid must be fresh within one clk_half cycle. After an acquire, valid must drop and stay low for at least one clk_half cycle before the new set is loaded. The core logic keeps it low for three windows at least.
 - calfail must hold from the failed measurement until the next acquire, because CTRL may sample only every other reference cycle.
 - A flag set while clear is high is lost. Every clear follows a flag that has already dropped lock and restarted acquisition, so a persisting fault is seen again two reference cycles later. The overflow latch is set-dominant in the core, so a reference that stops during clear still raises ref_fault (design review S4).
 - An overflow sampled before its latch was cleared is seen on two edges in a row and restarts acquisition twice.
@@ -172,4 +172,11 @@ bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (about 3.5 CP
 
 The same deck with the Verilator library (`make cosim-verilator`) gives the same figures at tt to the printed digits.
 
-Yosys (read_slang, generic synth) maps CTRL to 88 flops and 250 gates. The OpenROAD flow has not been run on it here.
+`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks:
+
+| Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
+|---|---|---|---|
+| setup | 1.791 | 2.623 | 4.027 |
+| hold | 0.090 | 0.084 | 0.029 |
+
+The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.
