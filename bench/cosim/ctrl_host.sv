@@ -48,7 +48,7 @@ module ctrl_host #(
     end
 `endif
     for (int slot = 0; slot < SLOTS; slot++)
-      if (script[slot][35:20] != 16'd0 && script[slot][35:20] < FIRST_WRITE)
+      if (script[slot][35:20] != 16'd0 && script[slot][35:20] < 16'(FIRST_WRITE))
         $display("ctrl_host: write %0d on cycle %0d comes before cycle %0d and CTRL ignores it",
                  slot, script[slot][35:20], FIRST_WRITE);
   end

@@ -295,6 +295,7 @@ module half_logic #(
 
   assign bank_moved    = bank_changed || bank_settling;
   assign position_now  = position_of(periods, phase);
+
   always_ff @(posedge posclk or negedge rst_n)
     if (!rst_n) position_held <= 8'd0;
     else        position_held <= position_of(held_periods, held_phase);
@@ -453,7 +454,7 @@ module half_logic #(
     end else begin
       bank_changed  <= start || commit || preset_go;
       bank_settling <= bank_changed;
-      far_last     <= far_from_held;
+      far_last      <= far_from_held;
       if (start) begin
         state      <= MEASURE_D;
         restarts   <= 3'd0;

@@ -118,7 +118,7 @@ bench/cosim/ctrl_cosim.sp shows the hook on its own: a 200 MHz reference through
 
 ## Logic bench
 
-tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs four windows per acquisition (live position, D, F, bank load), and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the second window after acquire, the latest that CTRL allows. CTRL's outputs reach it 300 ps after the clk_half edge.
+tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs six windows per acquisition (live position, the window that still runs the old live target, D, F, the shadow and the bank load), as the core logic does, and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. CTRL's outputs reach it 300 ps after the clk_half edge.
 
 The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, two knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip) and the bank reload counts loads_h and loads_l.
 
@@ -144,33 +144,33 @@ tests/cases/ctrl_mutants holds planted bugs in CTRL, each a patch whose first li
 
 ## Results
 
-Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core, after bypass was made to take valid on both edges:
+Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core of six windows, on this revision:
 
 | Figure | Value |
 |---|---|
 | failures (Verilator) | 0 |
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
-| lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 6 reference cycles |
-| planted bugs caught (tests/cases/ctrl_mutants) | 10 of 10 |
+| lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 8 reference cycles |
+| planted bugs caught (tests/cases/ctrl_mutants) | 11 of 11 |
 
 The bench also passes under Icarus 12.0. It takes about 40 s, most of it the Verilator build.
 
 The real-number model (tb/model/run.sh under Icarus, read only, with the current core logic) locks in 8 reference cycles at 200 MHz with 0, 3 and 5 ps of reference jitter. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (about 3.5 CPU-minutes each), before the falling-edge bypass and with the write on edge 4. It has not been run again since. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time.
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner on this revision (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| run_delay_ps (clk_half edge to run at the core) | 474.5 | 513.9 | 440.3 |
-| write_edge (scripted 4) | 4.00 | 4.00 | 4.00 |
-| lock_ref_cycles | 6.01 | 6.03 | 6.01 |
-| bypass_ref_cycles | 6.00 | 6.01 | 6.00 |
+| run_delay_ps (clk_half edge to run at the core) | 474.5 | 515.1 | 440.3 |
+| write_edge (scripted 3) | 3.00 | 3.00 | 3.00 |
+| lock_ref_cycles | 6.01 | 6.03 | 6.02 |
+| bypass_ref_cycles | 5.00 | 5.00 | 5.00 |
 | relock_ref_cycles after the slip | 6.00 | 5.99 | 6.00 |
 | load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 |
 | run_off_edge (disable scripted on 40) | 41.00 | 41.00 | 41.00 |
 
-The same deck with the Verilator library (`make cosim-verilator`) gives the same figures at tt to the printed digits.
+The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. The library still builds, but that run was not repeated.
 
 `make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks:
 
