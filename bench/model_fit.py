@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -223,6 +224,96 @@ echo "period_up = $&period_up"
 """
 
 
+# REPLICA DECKS
+# One deck a half, so that each parses in reasonable time. REFBUF at 200 MHz through 50 ohm as
+# in the fine deck. The half's pick source drives a held pick into the main path (SEL and MIX
+# at code 0, COMB, DRV into 50 fF) and a live pick into REPL1 at D = 0, each from its own kit
+# inverter as the two pick flops are. The other COMB input takes kit-inverter pulses. Picks
+# come twice, 5 ns apart, so every combiner is in a known state before the second pick, which
+# is measured together with the TDC's line taps and its close copy. REPL2 is left out: its path
+# is the same cells, and its detectors make the deck too slow to parse.
+TDC_TAPS = ["b2", "a3", "b4", "a5", "b6", "a7", "b8", "a9"]   # compared with ca1 for bits 0 to 7
+
+
+def replica_deck(header, netlist, vdd, half):
+    if half == "l":
+        start, other, close, out_edge, suffix, comb = 1.5, 3.2, "ck", "rise", "", "mixed other"
+    else:
+        start, other, close, out_edge, suffix, comb = 3.2, 1.5, "ckb", "fall", "_h", "other mixed"
+    after = start + 3.5
+    far = "ckb" if half == "l" else "ck"
+    other_close = "\n".join(f"xoc{n} {far} vss vss vdd vdd other_close{n} sky130_fd_sc_hd__inv_2" for n in range(8))
+    outputs = " ".join(f"q{i}" for i in range(8))
+    loads = "\n".join(f"xlq{i} q{i} vss vss vdd vdd lq{i} sky130_fd_sc_hd__inv_1" for i in range(8))
+    measures = []
+    for bit, tap in enumerate(TDC_TAPS):
+        measures += [
+            f"meas tran tap{bit} when v(xr1.xtdc.{tap})=$&vh rise=1 td={after}n",
+            f"let tdc_{half}_{bit} = (tap{bit} - edge) - (copy - pin)",
+            f'echo "tdc_{half}_{bit} = $&tdc_{half}_{bit}"',
+        ]
+    measure_text = "\n".join(measures)
+    return f"""fit of the {half.upper()} replica path and TDC thresholds
+{includes(header, netlist, ["bias", "refbuf", "sel", "mix", "comb", "drv", "tdc", "repl1"])}
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vbn vbp vdd vss bias
+
+vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+rref ref_src ckref 50
+vrun run 0 {vdd}
+xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+cck ck vss 15f
+cckb ckb vss 10f
+chalf clk_half vss 5f
+xload_h gate_h load_h vbn vbp vdd vss ring_inv
+xload_l gate_l load_l vbn vbp vdd vss ring_inv
+
+vpick src 0 pulse({vdd} 0 {start}n 50p 50p 1.5n 5n)
+rpick src mid 50
+xheld mid vss vss vdd vdd held sky130_fd_sc_hd__inv_2
+xlive mid vss vss vdd vdd live sky130_fd_sc_hd__inv_2
+xsel held vss vss vss tap_a tap_b vbn vbp vdd vss sel
+xmix tap_a tap_b vss vss vss mixed vdd vss mix
+xr1 live {close} {outputs} vbn vbp vdd vss repl1{suffix}
+{loads}
+
+* REPL2's close inputs (its first detector's front and its DRV or clock copy) on this half's
+* close, and the other half's TDC close on the other clock, as kit inverters
+xcr2a {close} vss vss vdd vdd close_load_a sky130_fd_sc_hd__inv_1
+xcr2b {close} vss vss vdd vdd close_load_b sky130_fd_sc_hd__inv_1
+{other_close}
+
+vother other_src 0 pulse({vdd} 0 {other}n 50p 50p 1.5n 5n)
+rother other_src other_mid 50
+xother other_mid vss vss vdd vdd other sky130_fd_sc_hd__inv_2
+xcomb {comb} comb_out vdd vss comb
+xdrv comb_out ck vss ckdll vdd vss drv
+cload ckdll vss 50f
+
+.options method=trap
+.tran 10p {after + 6.5}n
+
+.control
+set num_threads=1
+let vh = {vdd}/2
+run
+meas tran close trig v(ckref) val=$&vh {"rise" if half == "l" else "fall"}=2 targ v({close}) val=$&vh rise=2
+meas tran main trig v(mid) val=$&vh fall=1 td={after}n targ v(ckdll) val=$&vh {out_edge}=1 td={after}n
+meas tran repl trig v(mid) val=$&vh fall=1 td={after}n targ v(xr1.edge) val=$&vh rise=1 td={after}n
+meas tran edge when v(xr1.edge)=$&vh rise=1 td={after}n
+meas tran pin when v({close})=$&vh rise=1 td={after}n
+meas tran copy when v(xr1.xtdc.ca1)=$&vh rise=1 td={after}n
+echo "close_{half} = $&close"
+echo "main_{half} = $&main"
+echo "repl_{half} = $&repl"
+{measure_text}
+.endc
+.end
+"""
+
+
 def simulate(name, text, workdir):
     deck = workdir / f"fit_{name}.sp"
     deck.write_text(text)
@@ -248,10 +339,20 @@ def ps(seconds):
 
 
 def fit(header, netlist, vdd, workdir):
-    """Block figures at the corner, as model plusargs in ps."""
-    fine = simulate("fine", fine_deck(header, netlist, vdd), workdir)
-    ring = simulate("ring", ring_deck(header, netlist, vdd), workdir)
-    supply = simulate("supply", supply_deck(header, netlist, vdd), workdir)
+    """Block figures at the corner as model plusargs in ps, and the replica errors."""
+    decks = {
+        "ring": ring_deck(header, netlist, vdd),
+        "replica_l": replica_deck(header, netlist, vdd, "l"),
+        "replica_h": replica_deck(header, netlist, vdd, "h"),
+        "fine": fine_deck(header, netlist, vdd),
+        "supply": supply_deck(header, netlist, vdd),
+    }
+    # Two decks at a time, each on one thread.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        running = {name: pool.submit(simulate, name, text, workdir) for name, text in decks.items()}
+        done = {name: job.result() for name, job in running.items()}
+    fine, ring, supply = done["fine"], done["ring"], done["supply"]
+    replica = {**done["replica_l"], **done["replica_h"]}
     values = {}
 
     sel0, sel7, mix0, mix7 = need(fine, ["sel_l_0", "sel_h_7", "mix_l_0", "mix_h_7"], "fine")
@@ -262,8 +363,10 @@ def fit(header, netlist, vdd, workdir):
 
     comb_set, comb_clr, drv_rise, drv_fall, in_rise, in_fall, div, gate = need(
         fine, ["comb_set", "comb_clr", "drv_rise", "drv_fall", "in_rise", "in_fall", "div", "gate"], "fine")
-    values["t_comb_ps"] = ps(comb_set + comb_clr) / 2
-    values["t_drv_ps"] = ps(drv_rise + drv_fall) / 2
+    values["t_comb_set_ps"] = ps(comb_set)
+    values["t_comb_clear_ps"] = ps(comb_clr)
+    values["t_drv_rise_ps"] = ps(drv_rise)
+    values["t_drv_fall_ps"] = ps(drv_fall)
     values["t_in_ps"] = ps(in_rise)
     values["t_in_skew_ps"] = ps(in_fall - in_rise)
     values["t_div_ps"] = ps(div)
@@ -284,7 +387,28 @@ def fit(header, netlist, vdd, workdir):
     for name, value in values.items():
         if not math.isfinite(value) or (name != "t_in_skew_ps" and name != "supply_sensitivity" and value <= 0):
             raise FitError(f"fitted {name} = {value} is not a delay")
-    return values
+
+    # Replica offset: replica delay less the main path's and REFBUF's from the pin to the close,
+    # so a positive offset puts the output edge early. REPL2 takes REPL1's figure.
+    errors = {}
+    for half in ("l", "h"):
+        close, main, repl = need(replica, [f"close_{half}", f"main_{half}", f"repl_{half}"], "replica")
+        offset = ps(repl - main - close)
+        values[f"repl1_offset_{half}_ps"] = offset
+        values[f"repl2_offset_{half}_ps"] = offset
+        errors[f"repl_offset_{half}_ps"] = offset
+        thresholds = need(replica, [f"tdc_{half}_{bit}" for bit in range(8)], "replica")
+        worst = 0.0
+        for bit, threshold in enumerate(thresholds):
+            values[f"tdc_threshold_{bit}_{half}_ps"] = ps(threshold)
+            error = ps(threshold) - (bit + 1) * values["sel_step_ps"]
+            if bit < 7 and abs(error) > abs(worst):
+                worst = error
+        errors[f"tdc_threshold_error_{half}_ps"] = worst
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise FitError(f"fitted {name} = {value} is not a number")
+    return values, errors
 
 
 def run_model(values, workdir, k, extra):
@@ -314,12 +438,14 @@ def main():
     workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        values = fit(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd, workdir)
+        values, errors = fit(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd, workdir)
     except FitError as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"fit_{name} = {value:.4f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.2f}")
     if args.what == "fit":
         return 0
 

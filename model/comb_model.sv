@@ -8,7 +8,7 @@ module comb_model (
   import estrel_model_pkg::*;
 
   task automatic launch(input logic level);
-    #(t_comb) out = level;
+    #(level ? t_comb_set : t_comb_clear) out = level;
   endtask
 
   always @(posedge set_in) fork launch(1'b1); join_none

@@ -20,7 +20,7 @@ module drv_model (
   // An edge is dropped when the multiplexer moved again at the same instant, so a
   // zero-width glitch of the event order never reaches the pin.
   task automatic launch(input logic level, input int index, input real launched);
-    #(t_drv);
+    #(level ? t_drv_rise : t_drv_fall);
     if (edge_count > index + 1 && edge_time[(index + 1) % 64] == launched) return;
     ckdll = level;
   endtask

@@ -30,14 +30,20 @@ package estrel_model_pkg;
   real mix_code [2][8];               // delay per MIX code
   real t_comb = 80.0;
   real t_drv = 120.0;
+  real t_comb_set = 80.0;             // L path sets, output rises
+  real t_comb_clear = 80.0;           // H path clears, output falls
+  real t_drv_rise = 120.0;
+  real t_drv_fall = 120.0;
   real t_select = 250.0;              // ck falling to the DRV select
 
   // REPLICAS
-  real repl_offset [2] = '{0.0, 0.0}; // replica path minus main path
+  real repl1_offset [2] = '{0.0, 0.0};  // replica path less main path and REFBUF to the close
+  real repl2_offset [2] = '{0.0, 0.0};
   real tdc_step [2] = '{75.0, 75.0};
   real tdu_step [2] = '{9.375, 9.375};
   real bbpd_offset [2] = '{0.0, 0.0};
-  real sar_round = 0.5;               // half a mixer step added ahead of the SAR, so F rounds
+  real tdc_threshold [2][8];          // gap at which TDC bit i sets, from tdc_step unless fitted
+  real sar_threshold [2][8];          // residual at which F reaches code k (k = 1 to 7)
   real t_tdc = 150.0;                 // close to tdc_q
   real t_sar = 250.0;                 // close to sar_f
 
@@ -78,8 +84,11 @@ package estrel_model_pkg;
     strobe_width = get("strobe_width_ps", strobe_width);
     t_comb = get("t_comb_ps", t_comb);
     t_drv = get("t_drv_ps", t_drv);
+    t_comb_set = get("t_comb_set_ps", t_comb);
+    t_comb_clear = get("t_comb_clear_ps", t_comb);
+    t_drv_rise = get("t_drv_rise_ps", t_drv);
+    t_drv_fall = get("t_drv_fall_ps", t_drv);
     t_select = get("t_select_ps", t_select);
-    sar_round = get("sar_round", sar_round);
     t_tdc = get("t_tdc_ps", t_tdc);
     t_sar = get("t_sar_ps", t_sar);
     for (int half = 0; half < 2; half++) begin
@@ -89,10 +98,16 @@ package estrel_model_pkg;
       sel_step[half] = get_half("sel_step", half, get_half("s", half, sel_step[half]));
       mix_min[half] = get_half("mix_min", half, mix_min[half]);
       mix_step[half] = get_half("mix_step", half, sel_step[half] / 8.0);
-      repl_offset[half] = get_half("repl_offset", half, repl_offset[half]);
+      repl1_offset[half] = get_half("repl1_offset", half, get_half("repl_offset", half, repl1_offset[half]));
+      repl2_offset[half] = get_half("repl2_offset", half, get_half("repl_offset", half, repl2_offset[half]));
       tdc_step[half] = get_half("tdc_step", half, sel_step[half]);
       tdu_step[half] = get_half("tdu_step", half, mix_step[half]);
       bbpd_offset[half] = get_half("bbpd_offset", half, bbpd_offset[half]);
+      for (int i = 0; i < 8; i++) begin
+        tdc_threshold[half][i] = get_half($sformatf("tdc_threshold_%0d", i), half, (i + 1) * tdc_step[half]);
+        sar_threshold[half][i] = get_half($sformatf("sar_threshold_%0d", i), half,
+                                          i * tdu_step[half] + bbpd_offset[half]);
+      end
       for (int code = 0; code < 8; code++) begin
         sel_tap[half][code] = get($sformatf("sel_%s_%0d_ps", half ? "l" : "h", code),
                                   sel_min[half] + code * sel_step[half]);

@@ -16,18 +16,22 @@ module repl1_model #(parameter int HALF = 0) (
     #(t_tdc) q = value;
   endtask
 
-  // The replica's REFBUF copy is taken to pass the edge of the same direction as this
-  // half's close, so the H half adds the falling skew.
+  // The replica copies the main path of its half to the pin and REFBUF to the close, so the
+  // H half takes the clearing and falling delays and the falling skew. repl1_offset holds
+  // what the copy leaves over.
   function automatic real chain();
-    return sel_tap[HALF][0] * starved_scale() + mix_code[HALF][0] + t_comb + t_drv + t_in
-           + (HALF == 0 ? t_in_skew : 0.0) + repl_offset[HALF];
+    if (HALF == 0)
+      return sel_tap[HALF][0] * starved_scale() + mix_code[HALF][0] + t_comb_clear + t_drv_fall
+             + t_in + t_in_skew + repl1_offset[HALF];
+    return sel_tap[HALF][0] * starved_scale() + mix_code[HALF][0] + t_comb_set + t_drv_rise
+           + t_in + repl1_offset[HALF];
   endfunction
 
   always @(posedge pick) t_pick_edge = $realtime;
 
   // TDC
-  // Stage i has passed when the replica edge is (i + 1) tau ahead of the close; a flop
-  // caught in its window resolves at random, which makes the bubbles. A pick that is not
+  // Bit i sets when the replica edge leads the close by its threshold, about (i + 1) tau;
+  // an arbiter caught in its window resolves at random, which makes the bubbles. A pick that is not
   // high at the close fired after it or in an earlier window and has left the line, and a
   // disabled replica sees no edge at all.
   always @(posedge close) begin
@@ -35,7 +39,7 @@ module repl1_model #(parameter int HALF = 0) (
     if (enable && pick) begin
       gap = $realtime - (t_pick_edge + chain());
       for (int i = 0; i < 8; i++) begin
-        threshold = (i + 1) * tdc_step[HALF] * starved_scale();
+        threshold = tdc_threshold[HALF][i] * starved_scale();
         if (gap - threshold > t_meta / 2.0 || threshold - gap > t_meta / 2.0)
           word[i] = gap >= threshold;
         else

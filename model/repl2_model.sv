@@ -12,7 +12,7 @@ module repl2_model #(parameter int HALF = 0) (
   real  t_pick_edge = 0.0;
   real  chain = 0.0;
   logic [2:0] decision;
-  real  residual, unit;
+  real  residual;
 
   task automatic present(input logic [2:0] value);
     #(t_sar) f = value;
@@ -20,22 +20,27 @@ module repl2_model #(parameter int HALF = 0) (
 
   always @(posedge pick) begin
     t_pick_edge = $realtime;
-    chain = sel_tap[HALF][d] * starved_scale() + mix_code[HALF][0] + t_comb + t_drv + t_in
-            + (HALF == 0 ? t_in_skew : 0.0) + repl_offset[HALF];
+    if (HALF == 0)
+      chain = sel_tap[HALF][d] * starved_scale() + mix_code[HALF][0] + t_comb_clear + t_drv_fall
+              + t_in + t_in_skew + repl2_offset[HALF];
+    else
+      chain = sel_tap[HALF][d] * starved_scale() + mix_code[HALF][0] + t_comb_set + t_drv_rise
+              + t_in + repl2_offset[HALF];
   end
 
   // SAR
-  // Each unit delays the leading edge by its step and its detector decides one bit.
+  // Each decision compares the residual with the threshold of the code it would reach, so
+  // the word is the highest code whose threshold the residual passes. The circuit truncates.
+  int code;
+
   always @(posedge close) begin
     decision = 3'd0;
     if (enable && pick) begin
-      unit = tdu_step[HALF];
-      residual = $realtime - (t_pick_edge + chain) + sar_round * unit - bbpd_offset[HALF];
+      residual = $realtime - (t_pick_edge + chain);
+      code = 0;
       for (int bit_index = 2; bit_index >= 0; bit_index--)
-        if (residual >= (1 << bit_index) * unit) begin
-          decision[bit_index] = 1'b1;
-          residual = residual - (1 << bit_index) * unit;
-        end
+        if (residual >= sar_threshold[HALF][code + (1 << bit_index)]) code = code + (1 << bit_index);
+      decision = code[2:0];
     end
     fork present(decision); join_none
   end

@@ -249,6 +249,15 @@ module model_tb #(parameter int K_PICK = 14);
     return -1;
   endfunction
 
+  // The figure printed when there is no relock: the time to the last edge, so rounded, plus one.
+  function automatic int no_relock(input real disturbed, input real stop);
+    real last;
+    last = disturbed;
+    for (int i = 0; i < refs; i++)
+      if (ref_time[i] >= disturbed && ref_time[i] <= stop) last = ref_time[i];
+    return int'($ceil((last - disturbed) / period - 0.01)) + 1;
+  endfunction
+
   // Mean delay from each reference edge of the last 4 cycles to the opposite output edge it launches.
   function automatic real settled_delay(input real stop);
     real start, finish, sum, gap;
@@ -352,6 +361,8 @@ module model_tb #(parameter int K_PICK = 14);
     if (relock_cycles >= 0)
       check(unaligned(disturbed + (relock_cycles + 0.5) * period, stop) == 0,
             {name, ": edges off by more than 40 ps after relock"});
+    else
+      relock_cycles = no_relock(disturbed, stop);
     if (verbose) $display("%s: relock %0d cycles, settled delay %0.1f ps", name, relock_cycles, delay_ps);
   endtask
 
@@ -450,6 +461,7 @@ module model_tb #(parameter int K_PICK = 14);
     verify(relock(25000.0, 97500.0), 3.0, "relock after six late edges");
     synthetic(5.0, 5.0, 10, 40);
     verify(relock(25000.0, 97500.0), -1.0, "no relock");
+    verify(no_relock(25000.0, 97500.0), 16.0, "figure with no relock");
     outs = 0;
     verify(phase_error(97500.0, 8), MISSING, "phase error with no output");
     verify(settled_delay(97500.0), MISSING, "settled delay with no output");
@@ -566,8 +578,8 @@ module model_tb #(parameter int K_PICK = 14);
     cycles(2);
     edge_relock_cycles = relock(edge_step_disturbed, t_stop);
     check(edge_relock_cycles >= 0, "early step on one edge: no relock");
-    edge_unaligned = (edge_relock_cycles >= 0) ?
-        unaligned(edge_step_disturbed + (edge_relock_cycles + 0.5) * period, t_stop) : -1;
+    edge_unaligned = unaligned(edge_step_disturbed + (edge_relock_cycles + 0.5) * period, t_stop);
+    if (edge_relock_cycles < 0) edge_relock_cycles = no_relock(edge_step_disturbed, t_stop);
     check(unaligned_in(edge_step_disturbed + period, t_stop, 1'b1) == 0,
           "early step on one edge: edges off by more than 40 ps while lock is high");
     check(lock === 1'b1, "early step on one edge: no lock at the end");
