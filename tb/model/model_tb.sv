@@ -157,7 +157,7 @@ module model_tb #(parameter int K_PICK = 14);
   always @(posedge ckdll or negedge ckdll)
     if (edge_file != 0) $fdisplay(edge_file, "ckdll %0d %0.4f", ckdll, $realtime);
   always @(posedge lock or negedge lock)
-    if (edge_file != 0) $fdisplay(edge_file, "lock %0d %0.4f", lock, $realtime);
+    if (edge_file != 0 && watching) $fdisplay(edge_file, "lock %0d %0.4f", lock, $realtime);
 
   // EDGE ANALYSIS
   bit verbose = 1'b0;
@@ -523,8 +523,8 @@ module model_tb #(parameter int K_PICK = 14);
     lock_time = (t_lock >= 0.0) ? int'($ceil((t_lock - t_enable) / period - 0.01)) : 41;
     cycles(run_cycles);
     t_stop = $realtime;
-    if (edge_file != 0) $fdisplay(edge_file, "window %0.4f %0d", t_enable, rises_between(t_enable, t_stop));
     cycles(2);
+    if (edge_file != 0) $fdisplay(edge_file, "window %0.4f %0d", t_enable, rises_between(t_enable, t_stop));
     phase_error_ps = phase_error(t_stop, 8);
     check(lock === 1'b1 && lock_drops == 0, "lock dropped");
 

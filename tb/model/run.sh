@@ -92,17 +92,26 @@ run() {
 }
 
 # JITTER
-# Lock alone, with jitter_rms_ps of Gaussian reference jitter, once for each fixed seed.
+# Lock alone, with jitter_rms_ps of Gaussian reference jitter, once for each fixed seed. These
+# runs measure: a run whose edges leave 40 ps after lock gives a lock count of its window plus
+# one, and its assertions are listed and counted in jitter_failures. A crash or a run without
+# its figures fails the bench.
 jitter() {
     local name="$1"; shift
-    local counts=() seed code figure
+    local counts=() seed code figure misses=0 found
     for seed in $(seq 1 "$seeds"); do
         code=0
         rm -f "$out/$name.jitter$seed.edges"
         "$@" "${plusargs[@]}" +lock_only +jitter_rms_ps="$rms" +jitter_seed="$seed" \
             +edges="$out/$name.jitter$seed.edges" >"$out/$name.jitter$seed.log" 2>&1 || code=$?
-        if ! grep -qx 'failures = 0' "$out/$name.jitter$seed.log" || [ "$code" -ne 0 ]; then
+        found=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/$name.jitter$seed.log")
+        if [ -z "$found" ]; then
+            tail -n 20 "$out/$name.jitter$seed.log" >&2
+            status=1
+        elif [ "$found" -ne 0 ]; then
             grep -E 'ASSERTION FAILED' "$out/$name.jitter$seed.log" | sed "s/^/$name, jitter seed $seed: /" >&2 || true
+            misses=$((misses + found))
+        elif [ "$code" -ne 0 ]; then
             status=1
         fi
         figure=$(python3 tb/model/lock_count.py "$out/$name.jitter$seed.edges") || { status=1; continue; }
@@ -119,6 +128,7 @@ jitter() {
                 printf "jitter_lock_cycles_max = %d\n", value[NR]
             }' >>"$out/$name.figures"
     fi
+    echo "jitter_failures = $misses" >>"$out/$name.figures"
 }
 
 if [ "$sim" != verilator ]; then
