@@ -32,7 +32,7 @@ Each block also checks the timing that the digital picture takes for granted. SE
 
 ## Parameters
 
-Defaults are that tt budget (s = 75 ps, t_first = 1.2·s, d + t_in = 0.65 ns, k = 11, τ = s). Plusargs take the name shown with `_ps` appended. A per-half value takes `_h_ps` or `_l_ps` after the name, and a per-code delay is `+sel_h_3_ps=...` or `+mix_l_5_ps=...`.
+Defaults are that tt budget (s = 75 ps, t_first = 1.2·s, d + t_in = 0.65 ns, τ = s), with K_PICK = 14 as in the RTL. Plusargs take the name shown with `_ps` appended. A per-half value takes `_h_ps` or `_l_ps` after the name, and a per-code delay is `+sel_h_3_ps=...` or `+mix_l_5_ps=...`.
 
 | Name | Default | Meaning |
 |---|---|---|
@@ -171,7 +171,7 @@ The default parameters give lock_cycles = 9 and, with jitter, 9 for nine seeds a
 
 ### Earlier runs
 
-Run at the default (tt budget) parameters unless a row names a fit. CTRL "mended" is a scratch copy of `rtl/estrel_ctrl.sv` with the two changes given under the faults below, kept outside the project.
+Run at the default (tt budget) parameters unless a row names a fit, with the rounding SAR and no replica errors. lock_cycles in these rows is the rounded lock time, now printed as lock_time_cycles. CTRL "mended" is a scratch copy of `rtl/estrel_ctrl.sv` with the two changes given under the faults below, kept outside the project.
 
 | Case | Result |
 |---|---|
