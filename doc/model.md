@@ -130,6 +130,8 @@ t_capture is taken as half of t_posclk. The script prints each fitted value as `
 
 It fails, with the deck and its log named, when a deck errs or a measure is missing, and it never prints a figure it did not measure.
 
+At ss the whole bench took 9.4 CPU-minutes (5.4 minutes of wall time with two decks at a time), timed outside signoff on the ss netlists, and each replica deck about 2.2 CPU-minutes of it. Note that a deck run outside signoff lacks its `.spiceinit` (`ngbehavior=hsa` among others): that run gave an L replica offset of +52.3 ps against +54.9 ps under signoff, so figures are taken from signoff runs only.
+
 The command bench receives only the cells named in its `cell` list, kit standard cells included, so that list must hold every xschem leaf and every sky130_fd_sc_hd cell that REFBUF, SEL, MIX, COMB, DRV, BIAS, the ring half, the strobe line, REPL1 and the TDC use.
 
 ## Results
