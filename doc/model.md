@@ -152,8 +152,9 @@ Each column is one run of `signoff sim signoff/estrel.toml model --corner NAME` 
 | lock_time_cycles | 10 | 8 | 10 |
 | relock_cycles | 9 | 31 (no relock) | 9 |
 | jitter_lock_cycles_min, _median, _max (3 ps rms, seeds 1 to 10) | 50, 52, 52 | 50, 50, 50 | 11, 50, 52 |
+| jitter_failures | 15 | 20 | 7 |
 | failures (main sequence) | 9 | 13 | 0 |
-| bench | fails | fails | see below |
+| relock_model | not measured (bench fails) | not measured (bench fails) | met, 9 cycles |
 
 The replica offset of the L half (rising output) is the largest error: REPL1 is 24 to 55 ps slower than the main path and REFBUF, so the rising output edge is early by that much. Most of it is the replica's REFBUF copy, driven by the replica's DRV through a pin that carries the copy's input as well as 50 fF, against the main REFBUF driven by the reference through 50 Ω with 50 ps edges. The TDC line steps about 4% longer than SEL (138 against 133 ps at ss), so its thresholds fall behind (I + 1)·sel_step by up to 46 ps at bit 6, D reads one low near a threshold, and F saturates at 7. At tt the L half sits on its bit-2 threshold and its D alternates between 2 and 3 across refreshes.
 
