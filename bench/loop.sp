@@ -1,5 +1,7 @@
 Estrel loop: the whole DLL at 200 MHz, analog blocks on transistors, logic by d_cosim
+.include $ROOT/spice/estrel.sp
 .include $ROOT/spice/estrel_core.sp
+.include $ROOT/spice/lock_pin.sp
 .include $ROOT/spice/refbuf.sp
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/ring_half.sp
@@ -15,104 +17,74 @@ Estrel loop: the whole DLL at 200 MHz, analog blocks on transistors, logic by d_
 .include $ROOT/spice/repl2.sp
 .include $ROOT/spice/half_io.sp
 .param period=5n
-.param stop_time=120n
+.param stop_time=105n
 
-vdd vdd 0 {vdd}
+* SUPPLY
+* The run starts from every node at 0 V (uic) and ramps the supply, because KLU cannot find the
+* operating point once d_cosim is in the deck.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
 * REFERENCE
 * 50 ohm source with 50 ps edges, 50% duty, and an estimated pad and wire load at the pin
-vref ref_source 0 pulse(0 {vdd} 2n 50p 50p {period/2-50p} {period})
+vref ref_source 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
 rref ref_source ckref 50
 cpad ckref vss 20f
 
+* CORNER LEVELS
+* The three corners differ in supply, which tells the logic which row of its delay table to use.
+vslow slow_corner 0 {vdd < 1.75 ? vdd : 0}
+vfast fast_corner 0 {vdd > 1.85 ? vdd : 0}
+
 * RESET
-vreset reset_source 0 pwl(0 0 4n 0 4.05n {vdd})
+vreset reset_source 0 pwl(0 0 2n 0 2.05n {vdd})
 rreset reset_source rst_n 50
 
-* CORE
-xcore ckref ckdll clk_half run bypass
+* DLL
+xdll ckref ckdll clk_half lock ref_fault
++ logic_run logic_bypass logic_repl_en logic_lock_flag
++ logic_overflow_h logic_overflow_l logic_short_h logic_short_l
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
 + overflow_h fired_h tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 sar_h0 sar_h1 sar_h2
-+ held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
-+ held_tap_h0 held_tap_h1 held_tap_h2 held_tap_h3 held_tap_h4 held_tap_h5
-+ live_period_h0 live_period_h1 live_period_h2 live_period_h3 live_period_h4
-+ live_tap_h0 live_tap_h1 live_tap_h2 live_tap_h3 live_tap_h4 live_tap_h5
-+ d_main_h0 d_main_h1 d_main_h2 f_main_h0 f_main_h1 f_main_h2 d_repl_h0 d_repl_h1 d_repl_h2
 + posclk_l strobe_l taps_l0 taps_l1 taps_l2 parity_l count_l0 count_l1 count_l2 count_l3 count_l4
 + overflow_l fired_l tdc_l0 tdc_l1 tdc_l2 tdc_l3 tdc_l4 tdc_l5 tdc_l6 tdc_l7 sar_l0 sar_l1 sar_l2
-+ held_period_l0 held_period_l1 held_period_l2 held_period_l3 held_period_l4
-+ held_tap_l0 held_tap_l1 held_tap_l2 held_tap_l3 held_tap_l4 held_tap_l5
-+ live_period_l0 live_period_l1 live_period_l2 live_period_l3 live_period_l4
-+ live_tap_l0 live_tap_l1 live_tap_l2 live_tap_l3 live_tap_l4 live_tap_l5
-+ d_main_l0 d_main_l1 d_main_l2 f_main_l0 f_main_l1 f_main_l2 d_repl_l0 d_repl_l1 d_repl_l2
-+ vdd_core vss estrel_core
-cload ckdll vss 50f
-
-* CORE SUPPLY
-* ngspice turns a node named like a parameter (vdd) into that parameter's value in an instance
-* line of about 90 nodes or more, so the core takes its supply through a 0 V source.
-vcore vdd vdd_core 0
-
-* LOGIC OUTPUTS TO THE CORE
-xrun logic_run vss vss vdd vdd run sky130_fd_sc_hd__buf_4
-xbypass logic_bypass vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
-cw_run run vss 3f
-cw_bypass bypass vss 3f
-xio_h logic_held_period_h0 logic_held_period_h1 logic_held_period_h2 logic_held_period_h3 logic_held_period_h4
++ logic_held_period_h0 logic_held_period_h1 logic_held_period_h2 logic_held_period_h3 logic_held_period_h4
 + logic_held_tap_h0 logic_held_tap_h1 logic_held_tap_h2 logic_held_tap_h3 logic_held_tap_h4 logic_held_tap_h5
 + logic_live_period_h0 logic_live_period_h1 logic_live_period_h2 logic_live_period_h3 logic_live_period_h4
 + logic_live_tap_h0 logic_live_tap_h1 logic_live_tap_h2 logic_live_tap_h3 logic_live_tap_h4 logic_live_tap_h5
 + logic_d_main_h0 logic_d_main_h1 logic_d_main_h2 logic_f_main_h0 logic_f_main_h1 logic_f_main_h2
 + logic_d_repl_h0 logic_d_repl_h1 logic_d_repl_h2
-+ held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
-+ held_tap_h0 held_tap_h1 held_tap_h2 held_tap_h3 held_tap_h4 held_tap_h5
-+ live_period_h0 live_period_h1 live_period_h2 live_period_h3 live_period_h4
-+ live_tap_h0 live_tap_h1 live_tap_h2 live_tap_h3 live_tap_h4 live_tap_h5
-+ d_main_h0 d_main_h1 d_main_h2 f_main_h0 f_main_h1 f_main_h2 d_repl_h0 d_repl_h1 d_repl_h2
-+ vdd vss half_io
-xio_l logic_held_period_l0 logic_held_period_l1 logic_held_period_l2 logic_held_period_l3 logic_held_period_l4
++ logic_held_period_l0 logic_held_period_l1 logic_held_period_l2 logic_held_period_l3 logic_held_period_l4
 + logic_held_tap_l0 logic_held_tap_l1 logic_held_tap_l2 logic_held_tap_l3 logic_held_tap_l4 logic_held_tap_l5
 + logic_live_period_l0 logic_live_period_l1 logic_live_period_l2 logic_live_period_l3 logic_live_period_l4
 + logic_live_tap_l0 logic_live_tap_l1 logic_live_tap_l2 logic_live_tap_l3 logic_live_tap_l4 logic_live_tap_l5
 + logic_d_main_l0 logic_d_main_l1 logic_d_main_l2 logic_f_main_l0 logic_f_main_l1 logic_f_main_l2
 + logic_d_repl_l0 logic_d_repl_l1 logic_d_repl_l2
-+ held_period_l0 held_period_l1 held_period_l2 held_period_l3 held_period_l4
-+ held_tap_l0 held_tap_l1 held_tap_l2 held_tap_l3 held_tap_l4 held_tap_l5
-+ live_period_l0 live_period_l1 live_period_l2 live_period_l3 live_period_l4
-+ live_tap_l0 live_tap_l1 live_tap_l2 live_tap_l3 live_tap_l4 live_tap_l5
-+ d_main_l0 d_main_l1 d_main_l2 f_main_l0 f_main_l1 f_main_l2 d_repl_l0 d_repl_l1 d_repl_l2
-+ vdd vss half_io
-
-* LOCK PIN
-* lock is CTRL's flag gated by the overflow and short latches outside the clocked logic, and
-* ref_fault comes from the overflow latches alone.
-xflags_lo logic_overflow_h vss vss vdd vdd overflow_flag_h sky130_fd_sc_hd__buf_1
-xflags_ll logic_overflow_l vss vss vdd vdd overflow_flag_l sky130_fd_sc_hd__buf_1
-xflags_sh logic_short_h vss vss vdd vdd short_flag_h sky130_fd_sc_hd__buf_1
-xflags_sl logic_short_l vss vss vdd vdd short_flag_l sky130_fd_sc_hd__buf_1
-xfault overflow_flag_h overflow_flag_l short_flag_h short_flag_l vss vss vdd vdd in_range sky130_fd_sc_hd__nor4_1
-xlock logic_lock_flag in_range vss vss vdd vdd lock sky130_fd_sc_hd__and2_1
-xfault_n overflow_flag_h overflow_flag_l vss vss vdd vdd ref_fault_n sky130_fd_sc_hd__nor2_1
-xref_fault ref_fault_n vss vss vdd vdd ref_fault sky130_fd_sc_hd__inv_1
++ vdd_core vss estrel
+cload ckdll vss 50f
 clock lock vss 20f
 cref_fault ref_fault vss 20f
+
+* CORE SUPPLY
+* ngspice turns a node named like a parameter (vdd) into that parameter's value in an instance
+* line of about 90 nodes or more, so the DLL takes its supply through a 0 V source.
+vcore vdd vdd_core 0
 
 * LOGIC
 * CTRL with its scripted host and both halves' logic run as RTL in one Icarus process. The host
 * writes CTRL with en and mode track on the first clk_half edge after reset.
-aadc [clk_half rst_n
+aadc [clk_half rst_n slow_corner fast_corner
 + posclk_h strobe_h taps_h2 taps_h1 taps_h0 parity_h count_h4 count_h3 count_h2 count_h1 count_h0
 + overflow_h fired_h tdc_h7 tdc_h6 tdc_h5 tdc_h4 tdc_h3 tdc_h2 tdc_h1 tdc_h0 sar_h2 sar_h1 sar_h0
 + posclk_l strobe_l taps_l2 taps_l1 taps_l0 parity_l count_l4 count_l3 count_l2 count_l1 count_l0
 + overflow_l fired_l tdc_l7 tdc_l6 tdc_l5 tdc_l4 tdc_l3 tdc_l2 tdc_l1 tdc_l0 sar_l2 sar_l1 sar_l0]
-+ [d_clk_half d_rst_n
++ [d_clk_half d_rst_n d_slow d_fast
 + d_posclk_h d_strobe_h d_taps_h2 d_taps_h1 d_taps_h0 d_parity_h d_count_h4 d_count_h3 d_count_h2 d_count_h1 d_count_h0
 + d_overflow_h d_fired_h d_tdc_h7 d_tdc_h6 d_tdc_h5 d_tdc_h4 d_tdc_h3 d_tdc_h2 d_tdc_h1 d_tdc_h0 d_sar_h2 d_sar_h1 d_sar_h0
 + d_posclk_l d_strobe_l d_taps_l2 d_taps_l1 d_taps_l0 d_parity_l d_count_l4 d_count_l3 d_count_l2 d_count_l1 d_count_l0
 + d_overflow_l d_fired_l d_tdc_l7 d_tdc_l6 d_tdc_l5 d_tdc_l4 d_tdc_l3 d_tdc_l2 d_tdc_l1 d_tdc_l0 d_sar_l2 d_sar_l1 d_sar_l0]
 + logic_in
-alogic [d_clk_half d_rst_n
+alogic [d_clk_half d_rst_n d_slow d_fast
 + d_posclk_h d_strobe_h d_taps_h2 d_taps_h1 d_taps_h0 d_parity_h d_count_h4 d_count_h3 d_count_h2 d_count_h1 d_count_h0
 + d_overflow_h d_fired_h d_tdc_h7 d_tdc_h6 d_tdc_h5 d_tdc_h4 d_tdc_h3 d_tdc_h2 d_tdc_h1 d_tdc_h0 d_sar_h2 d_sar_h1 d_sar_h0
 + d_posclk_l d_strobe_l d_taps_l2 d_taps_l1 d_taps_l0 d_parity_l d_count_l4 d_count_l3 d_count_l2 d_count_l1 d_count_l0
@@ -127,14 +99,14 @@ alogic [d_clk_half d_rst_n
 + o_dm_l2 o_dm_l1 o_dm_l0 o_fm_l2 o_fm_l1 o_fm_l0
 + o_dr_l2 o_dr_l1 o_dr_l0 o_valid_l o_short_l o_slip_l o_overflow_l o_calfail_l]
 + logic_model
-adac [o_run o_bypass o_lock_flag
+adac [o_run o_bypass o_repl_en o_lock_flag
 + o_hp_h4 o_hp_h3 o_hp_h2 o_hp_h1 o_hp_h0 o_ht_h5 o_ht_h4 o_ht_h3 o_ht_h2 o_ht_h1 o_ht_h0
 + o_lp_h4 o_lp_h3 o_lp_h2 o_lp_h1 o_lp_h0 o_lt_h5 o_lt_h4 o_lt_h3 o_lt_h2 o_lt_h1 o_lt_h0
 + o_dm_h2 o_dm_h1 o_dm_h0 o_fm_h2 o_fm_h1 o_fm_h0 o_dr_h2 o_dr_h1 o_dr_h0 o_valid_h o_short_h o_overflow_h
 + o_hp_l4 o_hp_l3 o_hp_l2 o_hp_l1 o_hp_l0 o_ht_l5 o_ht_l4 o_ht_l3 o_ht_l2 o_ht_l1 o_ht_l0
 + o_lp_l4 o_lp_l3 o_lp_l2 o_lp_l1 o_lp_l0 o_lt_l5 o_lt_l4 o_lt_l3 o_lt_l2 o_lt_l1 o_lt_l0
 + o_dm_l2 o_dm_l1 o_dm_l0 o_fm_l2 o_fm_l1 o_fm_l0 o_dr_l2 o_dr_l1 o_dr_l0 o_valid_l o_short_l o_overflow_l]
-+ [logic_run logic_bypass logic_lock_flag
++ [logic_run logic_bypass logic_repl_en logic_lock_flag
 + logic_held_period_h4 logic_held_period_h3 logic_held_period_h2 logic_held_period_h1 logic_held_period_h0
 + logic_held_tap_h5 logic_held_tap_h4 logic_held_tap_h3 logic_held_tap_h2 logic_held_tap_h1 logic_held_tap_h0
 + logic_live_period_h4 logic_live_period_h3 logic_live_period_h2 logic_live_period_h1 logic_live_period_h0
@@ -152,26 +124,33 @@ adac [o_run o_bypass o_lock_flag
 * A single input threshold, because Verilog takes 0 to x as a rising edge.
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
-* The output delay stands for the clock-to-output time of the synthesized logic's flops, about
-* 0.4 ns at tt by the kit's Liberty. Its combinational live target at acquisition start takes
-* 1.5 ns there, so this run is optimistic on that one path.
-.model logic_model d_cosim delay=0.5n simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp" "+write0=000100007"]
+* Each logic output group leaves with its own clock-to-output time from STA at the run's corner
+* (flow/core/cosim_delay.txt), so the model's own delay is only a bridge step.
+.model logic_model d_cosim delay=10p simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp" "+delays:$ROOT/flow/core/cosim_delay.txt"]
 
 .options method=trap
-.tran 5p {stop_time} 0 20p
+* XSPICE elements cut trtol to 1 unless xtrtol keeps it at the usual 7
+.options xtrtol=7 klu
+.tran 5p {stop_time} uic
+.save v(ckref) v(ckdll) v(lock) i(vdd) v(vdd) v(xdll.run) v(clk_half) v(posclk_h) v(posclk_l) v(valid_h) v(valid_l) v(xdll.bypass)
+* for reading the lock transient
+.save v(xdll.xcore.pick_held_h) v(xdll.xcore.pick_held_l) v(xdll.xcore.pick_live_h) v(xdll.xcore.pick_live_l) v(xdll.xcore.path_h) v(xdll.xcore.path_l) v(xdll.xcore.gate_h) v(xdll.xcore.gate_l) v(logic_lock_flag) v(logic_short_h) v(logic_short_l) v(logic_overflow_h) v(logic_overflow_l) v(logic_repl_en) v(strobe_h) v(strobe_l)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_wave.txt v(ckref) v(ckdll) v(lock) i(vdd) v(vdd) v(run) v(clk_half) v(posclk_h) v(posclk_l) v(valid_h) v(valid_l) v(bypass)
+rusage all
+wrdata loop_wave.txt v(ckref) v(ckdll) v(lock) i(vdd) v(vdd) v(xdll.run) v(clk_half) v(posclk_h) v(posclk_l) v(valid_h) v(valid_l) v(xdll.bypass)
+wrdata loop_detail.txt v(xdll.xcore.pick_held_h) v(xdll.xcore.pick_held_l) v(xdll.xcore.pick_live_h) v(xdll.xcore.pick_live_l) v(xdll.xcore.path_h) v(xdll.xcore.path_l) v(xdll.xcore.gate_h) v(xdll.xcore.gate_l) v(logic_lock_flag) v(logic_short_h) v(logic_short_l) v(logic_overflow_h) v(logic_overflow_l) v(logic_repl_en) v(strobe_h) v(strobe_l)
 
 * ENABLE EDGE
 * run follows the clk_half edge that writes en by the logic's output delay, so the enabling edge
-* is the last clk_half rise in the 4 ns before run rises.
-meas tran t_run when v(run)=0.9 rise=1
+* is the last clk_half rise in the 4 ns before run rises. The search skips the supply ramp, and
+* a run that never rises fails the measure and with it the run.
+meas tran t_run when v(xdll.run)=0.9 rise=1 td=5n
 let t_look = t_run - 4n
 meas tran t_enable when v(clk_half)=0.9 rise=1 td=$&t_look
 shell python3 $ROOT/bench/loop_figures.py loop_wave.txt --enable-time $&t_enable --cycles 16 --ckref "v(ckref)" --ckdll "v(ckdll)" --lock "v(lock)" --current "i(vdd)" --vdd-column "v(vdd)"

@@ -115,3 +115,78 @@ Second review
      - Breaks phase_error at ff
      - k is chosen from the measured d, t_in and s at all three corners, ff included.
      - Costing in doc/costing.md (exists).
+
+Review of the first build
+-------------------------
+
+The first build was read netlist by netlist, bench by bench and through the loop deck and the model, and the loop deck's run time was measured. Each finding below was shown with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - L1
+     - The loop deck holds 9,502 MOSFETs and 51,808 equations and takes 6.8 GB before its first step. ngspice cuts trtol to 1 with XSPICE present, so 120 ns of loop costs about 120 CPU-minutes, far over the 25-minute run limit.
+     - Breaks CI
+     - @L1@
+     - @L1T@
+   * - L2
+     - repl_en never reaches the core and the live pick fires every window, so the four replica lines take an estimated 3 to 5 mW and the DLL 6 to 9 mW against 5.
+     - Breaks power
+     - @L2@
+     - @L2T@
+   * - L3
+     - Each replica's REFBUF copy drives 10 to 15 fF where the real ck carries about 92 fF and ckb about 50 fF, so REPL2's edge leads the real one by 30 to 60 ps at tt against a 10 ps budget, and the replica bench measures against the copy's own edge.
+     - Breaks phase_error
+     - @L3@
+     - @L3T@
+   * - L4
+     - TDC thresholds are 27 ps late at tt and 40 ps at ss, the SAR residual is 68.6 ps at ss, and the mixer steps are 10 to 12 ps off their mean. The model sets replica offsets to zero and adds a rounding the circuit does not have.
+     - Breaks phase_error and agree_delay
+     - @L4@
+     - @L4T@
+   * - L5
+     - ring_reach is met with no spare position at ss (16 against k + 2 = 16) on a bench with an ideal gate drive and 2 fF pick loads, so 10 to 20 ps of skew or mismatch gives a short flag and no lock.
+     - Breaks lock at ss
+     - @L5@
+     - @L5T@
+   * - L6
+     - By STA at ss the live-target path takes 3.9 ns against a 2.25 ns gated time, the decision path 4.4 ns against a 5 ns window, and the bank's strobe lands after the next window opens. The loop's fixed 0.5 ns logic delay hides all three.
+     - Breaks lock at ss
+     - @L6@
+     - @L6T@
+   * - L7
+     - The model locks in exactly 8 cycles. With a few ps rms of reference jitter the F window must read exactly the first D, so acquisition restarts and lock takes 10 cycles for most seeds.
+     - Breaks lock
+     - @L7@
+     - @L7T@
+   * - L8
+     - The model at ss stops on its own assertion after the early 400 ps phase step.
+     - Breaks relock_model at ss
+     - @L8@
+     - @L8T@
+   * - L9
+     - sel.sp, tdc.sp, tdu.sp, bbpd.sp and repl2.sp are written by scripts that make never runs.
+     - Product blocks not hand-written
+     - @L9@
+     - @L9T@
+   * - L10
+     - The ring and fine-path benches drive codes, targets, run and bypass straight from PWL sources, and the ring's gate from an ideal source.
+     - Optimistic benches
+     - @L10@
+     - @L10T@
+   * - L11
+     - The gating of lock by ref_fault and the short latches exists only in the loop deck.
+     - Benches and datasheet miss the product
+     - @L11@
+     - @L11T@
+   * - L12
+     - The loop deck's register host writes en while CTRL's reset synchronizer still holds reset, so run never rises.
+     - Breaks lock
+     - @L12@
+     - @L12T@
