@@ -1,86 +1,203 @@
 Estrel ring half: BIAS from power-up, windows, picks and flags
 * Written by bench/ring_deck.py; change the script, not this deck.
 .include $ROOT/spice/bias.sp
+.include $ROOT/spice/refbuf.sp
 .include $ROOT/spice/ring_half.sp
+.include $ROOT/spice/half_clocks.sp
+.include $ROOT/spice/sel.sp
 .options method=trap
 .param k=14
 vk kref 0 {k}
 
 * SUPPLY
-vdd vdd 0 pwl(0 0 1n {vdd} 46.000n {1*vdd} 48.000n {1.02*vdd} 56.000n {1.02*vdd} 58.000n {0.98*vdd}
-+ 66.000n {0.98*vdd} 68.000n {1*vdd})
+vdd vdd 0 pwl(0 0 1n {vdd} 126.000n {1*vdd} 128.000n {1.02*vdd} 136.000n {1.02*vdd}
++ 138.000n {0.98*vdd} 146.000n {0.98*vdd} 148.000n {1*vdd})
 vss vss 0 0
 xbias vbn vbp vdd vss bias
 
 * REFERENCE
-* ck drives gate through 50 ohm and a kit inverter, as REFBUF would: the ring runs while ck is high.
-vck ck0 0 pwl(0 0 20.0000n 0 20.0500n {vdd} 25.5000n {vdd} 25.5500n 0 30.0000n 0 30.0500n {vdd}
-+ 35.5000n {vdd} 35.5500n 0 40.0000n 0 40.0500n {vdd} 45.5000n {vdd} 45.5500n 0 50.0000n 0
-+ 50.0500n {vdd} 55.5000n {vdd} 55.5500n 0 60.0000n 0 60.0500n {vdd} 65.5000n {vdd} 65.5500n 0
-+ 70.0000n 0 70.0500n {vdd} 72.2500n {vdd} 72.3000n 0 75.0000n 0 75.0500n {vdd} 77.2500n {vdd}
-+ 77.3000n 0 80.0000n 0 80.0500n {vdd} 82.2500n {vdd} 82.3000n 0 85.0000n 0 85.0500n {vdd}
-+ 87.2500n {vdd} 87.3000n 0 90.0000n 0 90.0500n {vdd} 92.0000n {vdd} 92.0500n 0 94.8000n 0
-+ 94.8500n {vdd} 96.8750n {vdd} 96.9250n 0 99.6750n 0 99.7250n {vdd} 101.8250n {vdd} 101.8750n 0
-+ 104.6250n 0 104.6750n {vdd} 106.8500n {vdd} 106.9000n 0 109.6500n 0 109.7000n {vdd} 111.9500n {vdd}
-+ 112.0000n 0 114.7500n 0 114.8000n {vdd} 117.1250n {vdd} 117.1750n 0 119.9250n 0 119.9750n {vdd}
-+ 122.3750n {vdd} 122.4250n 0 125.1750n 0 125.2250n {vdd} 127.7000n {vdd} 127.7500n 0 130.5000n 0
-+ 130.5500n {vdd} 130.9167n {vdd} 130.9667n 0 131.3334n 0 131.3834n {vdd} 131.7501n {vdd} 131.8001n 0
-+ 132.1668n 0 132.2168n {vdd} 132.5835n {vdd} 132.6335n 0 133.0002n 0 133.0502n {vdd} 133.4169n {vdd}
-+ 133.4669n 0 133.8336n 0 133.8836n {vdd} 134.2503n {vdd} 134.3003n 0 134.6670n 0 134.7170n {vdd}
-+ 135.0837n {vdd} 135.1337n 0 145.5004n 0 145.5504n {vdd} 147.7504n {vdd} 147.8004n 0 150.5004n 0
-+ 150.5504n {vdd} 180.5004n {vdd} 180.5504n 0)
-rck ck0 ck 50
-xdrv ck vss vss vdd vdd gate sky130_fd_sc_hd__inv_4
+* A 50 ohm source with 50 ps edges and a 20 fF pad drives REFBUF, whose gate_h gates the ring.
+vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.0000n 0 110.0500n {vdd}
++ 115.5000n {vdd} 115.5500n 0 120.0000n 0 120.0500n {vdd} 125.5000n {vdd} 125.5500n 0 130.0000n 0
++ 130.0500n {vdd} 135.5000n {vdd} 135.5500n 0 140.0000n 0 140.0500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 150.0000n 0 150.0500n {vdd} 152.2500n {vdd} 152.3000n 0 155.0000n 0 155.0500n {vdd} 157.2500n {vdd}
++ 157.3000n 0 160.0000n 0 160.0500n {vdd} 162.2500n {vdd} 162.3000n 0 165.0000n 0 165.0500n {vdd}
++ 167.2500n {vdd} 167.3000n 0 170.0000n 0 170.0500n {vdd} 172.2500n {vdd} 172.3000n 0 175.0000n 0
++ 175.0500n {vdd} 177.2500n {vdd} 177.3000n 0 180.0000n 0 180.0500n {vdd} 182.2500n {vdd} 182.3000n 0
++ 185.0000n 0 185.0500n {vdd} 187.0000n {vdd} 187.0500n 0 189.8000n 0 189.8500n {vdd} 191.8750n {vdd}
++ 191.9250n 0 194.6750n 0 194.7250n {vdd} 196.8250n {vdd} 196.8750n 0 199.6250n 0 199.6750n {vdd}
++ 201.8500n {vdd} 201.9000n 0 204.6500n 0 204.7000n {vdd} 206.9500n {vdd} 207.0000n 0 209.7500n 0
++ 209.8000n {vdd} 212.1250n {vdd} 212.1750n 0 214.9250n 0 214.9750n {vdd} 217.3750n {vdd} 217.4250n 0
++ 220.1750n 0 220.2250n {vdd} 222.7000n {vdd} 222.7500n 0 225.5000n 0 225.5500n {vdd} 228.2500n {vdd}
++ 228.3000n 0 230.5000n 0 230.5500n {vdd} 233.2500n {vdd} 233.3000n 0 235.5000n 0 235.5500n {vdd}
++ 235.9167n {vdd} 235.9667n 0 236.3334n 0 236.3834n {vdd} 236.7501n {vdd} 236.8001n 0 237.1668n 0
++ 237.2168n {vdd} 237.5835n {vdd} 237.6335n 0 238.0002n 0 238.0502n {vdd} 238.4169n {vdd} 238.4669n 0
++ 238.8336n 0 238.8836n {vdd} 239.2503n {vdd} 239.3003n 0 239.6670n 0 239.7170n {vdd} 240.0837n {vdd}
++ 240.1337n 0 250.5004n 0 250.5504n {vdd} 252.7504n {vdd} 252.8004n 0 255.5004n 0 255.5504n {vdd}
++ 285.5004n {vdd} 285.5504n 0)
+rck ck0 ckref 50
+cpad ckref 0 20f
+vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
+rrun run_src run_in 200
+xbrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_1
+cwrun run vss 2f
+xref ckref run ck ckb clk_half gate gate_l vdd vss refbuf
+* ck carries about 92 fF (TDC close line, main DRV, two DRV copies) and ckb about 50 fF,
+* as kit inverter inputs of the same capacitance. gate_l carries the L half gate pin load.
+xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16
+xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_16
+xlck3 ck vss vss vdd vdd lck3 sky130_fd_sc_hd__inv_8
+xlck4 ck vss vss vdd vdd lck4 sky130_fd_sc_hd__inv_4
+xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_16
+xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_8
+xlgl1 gate_l vss vss vdd vdd lgl1 sky130_fd_sc_hd__inv_8
+xlgl2 gate_l vss vss vdd vdd lgl2 sky130_fd_sc_hd__inv_4
+xlclk clk_half vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_16
 
-* TARGETS
-vheld_p0 held_period0 0 pwl(0 0 74.000n 0 74.050n {vdd} 79.000n {vdd} 79.050n 0 84.000n 0
-+ 84.050n {vdd} 103.625n {vdd} 103.675n 0 108.650n 0 108.700n {vdd} 124.175n {vdd} 124.225n 0)
-vheld_p1 held_period1 0 pwl(0 0 79.000n 0 79.050n {vdd} 84.000n {vdd} 84.050n 0 124.175n 0
-+ 124.225n {vdd})
-vheld_p2 held_period2 0 pwl(0 0)
-vheld_p3 held_period3 0 pwl(0 0)
-vheld_p4 held_period4 0 pwl(0 0)
-vheld_t0 held_tap0 0 pwl(0 0 79.000n 0 79.050n {vdd} 84.000n {vdd} 84.050n 0 113.750n 0
-+ 113.800n {vdd} 118.925n {vdd} 118.975n 0 124.175n 0 124.225n {vdd})
-vheld_t1 held_tap1 0 pwl(0 0 69.000n 0 69.050n {vdd} 74.000n {vdd} 74.050n 0 89.000n 0 89.050n {vdd}
-+ 93.800n {vdd} 93.850n 0)
-vheld_t2 held_tap2 0 pwl(0 0 74.000n 0 74.050n {vdd} 79.000n {vdd} 79.050n 0 103.625n 0
-+ 103.675n {vdd} 108.650n {vdd} 108.700n 0)
-vheld_t3 held_tap3 0 pwl(0 0 98.675n 0 98.725n {vdd} 103.625n {vdd} 103.675n 0)
-vheld_t4 held_tap4 0 pwl(0 0 93.800n 0 93.850n {vdd} 98.675n {vdd} 98.725n 0 118.925n 0
-+ 118.975n {vdd} 124.175n {vdd} 124.225n 0)
-vheld_t5 held_tap5 0 pwl(0 0 84.000n 0 84.050n {vdd} 89.000n {vdd} 89.050n 0 108.650n 0
-+ 108.700n {vdd} 113.750n {vdd} 113.800n 0)
-vlive_p0 live_period0 0 pwl(0 0 74.000n 0 74.050n {vdd} 84.000n {vdd} 84.050n 0 108.650n 0
-+ 108.700n {vdd} 124.175n {vdd} 124.225n 0 144.500n 0 144.550n {vdd})
-vlive_p1 live_period1 0 pwl(0 0 69.000n 0 69.050n {vdd} 74.000n {vdd} 74.050n 0 103.625n 0
-+ 103.675n {vdd} 108.650n {vdd} 108.700n 0 124.175n 0 124.225n {vdd} 144.500n {vdd} 144.550n 0)
-vlive_p2 live_period2 0 pwl(0 0)
-vlive_p3 live_period3 0 pwl(0 0)
-vlive_p4 live_period4 0 pwl(0 0)
-vlive_t0 live_tap0 0 pwl(0 0 74.000n 0 74.050n {vdd} 79.000n {vdd} 79.050n 0)
-vlive_t1 live_tap1 0 pwl(0 0 93.800n 0 93.850n {vdd} 98.675n {vdd} 98.725n 0 108.650n 0
-+ 108.700n {vdd} 113.750n {vdd} 113.800n 0)
-vlive_t2 live_tap2 0 pwl(0 0 89.000n 0 89.050n {vdd} 93.800n {vdd} 93.850n 0 118.925n 0
-+ 118.975n {vdd} 124.175n {vdd} 124.225n 0)
-vlive_t3 live_tap3 0 pwl(0 0 79.000n 0 79.050n {vdd} 84.000n {vdd} 84.050n 0 98.675n 0 98.725n {vdd}
-+ 103.625n {vdd} 103.675n 0)
-vlive_t4 live_tap4 0 pwl(0 0 84.000n 0 84.050n {vdd} 89.000n {vdd} 89.050n 0 144.500n 0
-+ 144.550n {vdd})
-vlive_t5 live_tap5 0 pwl(0 0 69.000n 0 69.050n {vdd} 74.000n {vdd} 74.050n 0 103.625n 0
-+ 103.675n {vdd} 108.650n {vdd} 108.700n 0 113.750n 0 113.800n {vdd} 118.925n {vdd} 118.975n 0
-+ 124.175n 0 124.225n {vdd} 144.500n {vdd} 144.550n 0)
+* TARGETS AND LIVE PICK ENABLE
+vheld_period0 held_period0_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0
++ 164.000n 0 164.050n {vdd} 174.000n {vdd} 174.050n 0 179.000n 0 179.050n {vdd} 198.625n {vdd}
++ 198.675n 0 203.650n 0 203.700n {vdd} 219.175n {vdd} 219.225n 0)
+rheld_period0 held_period0_src held_period0_in 200
+xbheld_period0 held_period0_in vss vss vdd vdd held_period0 sky130_fd_sc_hd__buf_1
+cwheld_period0 held_period0 vss 2f
+vheld_period1 held_period1_src 0 pwl(0 0 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.050n 0
++ 219.175n 0 219.225n {vdd})
+rheld_period1 held_period1_src held_period1_in 200
+xbheld_period1 held_period1_in vss vss vdd vdd held_period1 sky130_fd_sc_hd__buf_1
+cwheld_period1 held_period1 vss 2f
+vheld_period2 held_period2_src 0 pwl(0 0)
+rheld_period2 held_period2_src held_period2_in 200
+xbheld_period2 held_period2_in vss vss vdd vdd held_period2 sky130_fd_sc_hd__buf_1
+cwheld_period2 held_period2 vss 2f
+vheld_period3 held_period3_src 0 pwl(0 0)
+rheld_period3 held_period3_src held_period3_in 200
+xbheld_period3 held_period3_in vss vss vdd vdd held_period3 sky130_fd_sc_hd__buf_1
+cwheld_period3 held_period3 vss 2f
+vheld_period4 held_period4_src 0 pwl(0 0)
+rheld_period4 held_period4_src held_period4_in 200
+xbheld_period4 held_period4_in vss vss vdd vdd held_period4 sky130_fd_sc_hd__buf_1
+cwheld_period4 held_period4 vss 2f
+vheld_tap0 held_tap0_src 0 pwl(0 0 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.050n 0 179.000n 0
++ 179.050n {vdd} 184.000n {vdd} 184.050n 0 208.750n 0 208.800n {vdd} 213.925n {vdd} 213.975n 0
++ 219.175n 0 219.225n {vdd})
+rheld_tap0 held_tap0_src held_tap0_in 200
+xbheld_tap0 held_tap0_in vss vss vdd vdd held_tap0 sky130_fd_sc_hd__buf_1
+cwheld_tap0 held_tap0 vss 2f
+vheld_tap1 held_tap1_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 169.000n 0
++ 169.050n {vdd} 174.000n {vdd} 174.050n 0 184.000n 0 184.050n {vdd} 188.800n {vdd} 188.850n 0)
+rheld_tap1 held_tap1_src held_tap1_in 200
+xbheld_tap1 held_tap1_in vss vss vdd vdd held_tap1 sky130_fd_sc_hd__buf_1
+cwheld_tap1 held_tap1 vss 2f
+vheld_tap2 held_tap2_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0 198.625n 0
++ 198.675n {vdd} 203.650n {vdd} 203.700n 0)
+rheld_tap2 held_tap2_src held_tap2_in 200
+xbheld_tap2 held_tap2_in vss vss vdd vdd held_tap2 sky130_fd_sc_hd__buf_1
+cwheld_tap2 held_tap2 vss 2f
+vheld_tap3 held_tap3_src 0 pwl(0 0 174.000n 0 174.050n {vdd} 179.000n {vdd} 179.050n 0 193.675n 0
++ 193.725n {vdd} 198.625n {vdd} 198.675n 0)
+rheld_tap3 held_tap3_src held_tap3_in 200
+xbheld_tap3 held_tap3_in vss vss vdd vdd held_tap3 sky130_fd_sc_hd__buf_1
+cwheld_tap3 held_tap3 vss 2f
+vheld_tap4 held_tap4_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0 213.925n 0
++ 213.975n {vdd} 219.175n {vdd} 219.225n 0)
+rheld_tap4 held_tap4_src held_tap4_in 200
+xbheld_tap4 held_tap4_in vss vss vdd vdd held_tap4 sky130_fd_sc_hd__buf_1
+cwheld_tap4 held_tap4 vss 2f
+vheld_tap5 held_tap5_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 203.650n 0
++ 203.700n {vdd} 208.750n {vdd} 208.800n 0)
+rheld_tap5 held_tap5_src held_tap5_in 200
+xbheld_tap5 held_tap5_in vss vss vdd vdd held_tap5 sky130_fd_sc_hd__buf_1
+cwheld_tap5 held_tap5 vss 2f
+vlive_period0 live_period0_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 164.000n {vdd} 164.050n 0
++ 169.000n 0 169.050n {vdd} 179.000n {vdd} 179.050n 0 203.650n 0 203.700n {vdd} 219.175n {vdd}
++ 219.225n 0 249.500n 0 249.550n {vdd})
+rlive_period0 live_period0_src live_period0_in 200
+xblive_period0 live_period0_in vss vss vdd vdd live_period0 sky130_fd_sc_hd__buf_1
+cwlive_period0 live_period0 vss 2f
+vlive_period1 live_period1_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0
++ 179.000n 0 179.050n {vdd} 184.000n {vdd} 184.050n 0 198.625n 0 198.675n {vdd} 203.650n {vdd}
++ 203.700n 0 219.175n 0 219.225n {vdd} 249.500n {vdd} 249.550n 0)
+rlive_period1 live_period1_src live_period1_in 200
+xblive_period1 live_period1_in vss vss vdd vdd live_period1 sky130_fd_sc_hd__buf_1
+cwlive_period1 live_period1 vss 2f
+vlive_period2 live_period2_src 0 pwl(0 0)
+rlive_period2 live_period2_src live_period2_in 200
+xblive_period2 live_period2_in vss vss vdd vdd live_period2 sky130_fd_sc_hd__buf_1
+cwlive_period2 live_period2 vss 2f
+vlive_period3 live_period3_src 0 pwl(0 0)
+rlive_period3 live_period3_src live_period3_in 200
+xblive_period3 live_period3_in vss vss vdd vdd live_period3 sky130_fd_sc_hd__buf_1
+cwlive_period3 live_period3 vss 2f
+vlive_period4 live_period4_src 0 pwl(0 0)
+rlive_period4 live_period4_src live_period4_in 200
+xblive_period4 live_period4_in vss vss vdd vdd live_period4 sky130_fd_sc_hd__buf_1
+cwlive_period4 live_period4 vss 2f
+vlive_tap0 live_tap0_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0)
+rlive_tap0 live_tap0_src live_tap0_in 200
+xblive_tap0 live_tap0_in vss vss vdd vdd live_tap0 sky130_fd_sc_hd__buf_1
+cwlive_tap0 live_tap0 vss 2f
+vlive_tap1 live_tap1_src 0 pwl(0 0 179.000n 0 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0
++ 188.850n {vdd} 193.675n {vdd} 193.725n 0 203.650n 0 203.700n {vdd} 208.750n {vdd} 208.800n 0)
+rlive_tap1 live_tap1_src live_tap1_in 200
+xblive_tap1 live_tap1_in vss vss vdd vdd live_tap1 sky130_fd_sc_hd__buf_1
+cwlive_tap1 live_tap1 vss 2f
+vlive_tap2 live_tap2_src 0 pwl(0 0 169.000n 0 169.050n {vdd} 174.000n {vdd} 174.050n 0 184.000n 0
++ 184.050n {vdd} 188.800n {vdd} 188.850n 0 213.925n 0 213.975n {vdd} 219.175n {vdd} 219.225n 0)
+rlive_tap2 live_tap2_src live_tap2_in 200
+xblive_tap2 live_tap2_in vss vss vdd vdd live_tap2 sky130_fd_sc_hd__buf_1
+cwlive_tap2 live_tap2 vss 2f
+vlive_tap3 live_tap3_src 0 pwl(0 0 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.050n 0 193.675n 0
++ 193.725n {vdd} 198.625n {vdd} 198.675n 0)
+rlive_tap3 live_tap3_src live_tap3_in 200
+xblive_tap3 live_tap3_in vss vss vdd vdd live_tap3 sky130_fd_sc_hd__buf_1
+cwlive_tap3 live_tap3 vss 2f
+vlive_tap4 live_tap4_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 249.500n 0
++ 249.550n {vdd})
+rlive_tap4 live_tap4_src live_tap4_in 200
+xblive_tap4 live_tap4_in vss vss vdd vdd live_tap4 sky130_fd_sc_hd__buf_1
+cwlive_tap4 live_tap4 vss 2f
+vlive_tap5 live_tap5_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 174.000n 0
++ 174.050n {vdd} 179.000n {vdd} 179.050n 0 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0
++ 208.750n 0 208.800n {vdd} 213.925n {vdd} 213.975n 0 219.175n 0 219.225n {vdd} 249.500n {vdd}
++ 249.550n 0)
+rlive_tap5 live_tap5_src live_tap5_in 200
+xblive_tap5 live_tap5_in vss vss vdd vdd live_tap5 sky130_fd_sc_hd__buf_1
+cwlive_tap5 live_tap5 vss 2f
+vrepl_en repl_en_src 0 pwl(0 0 5n 0 5.05n {vdd} 166.000n {vdd} 166.050n 0 176.000n 0 176.050n {vdd})
+rrepl_en repl_en_src repl_en_in 200
+xbrepl_en repl_en_in vss vss vdd vdd repl_en sky130_fd_sc_hd__buf_1
+cwrepl_en repl_en vss 2f
 
 * RING HALF
-xhalf gate held_period0 held_period1 held_period2 held_period3 held_period4
+xhalf gate repl_en held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
 + live_period0 live_period1 live_period2 live_period3 live_period4
 + live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
 + pick_held pick_live taps0 taps1 taps2 parity fired
 + count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half
-* next-stage loads: a SEL input stage on each pick, a flop input on each registered output
-xlh pick_held lh vbn vbp vdd vss ring_inv
-xll pick_live ll vbn vbp vdd vss ring_inv
+xclocks posclk strobe vbn vbp vdd vss half_clocks
+
+* NEXT STAGES
+* The held pick drives the main SEL, the live pick the SEL and return inverter of both
+* replica lines. Each SEL sits at D = 0 from a kit buffer.
+xdlo vss vss vss vdd vdd dlo sky130_fd_sc_hd__buf_1
+cw_pick_held pick_held vss 3f
+cw_pick_live pick_live vss 3f
+xsh pick_held dlo dlo dlo tah tbh vbn vbp vdd vss sel
+xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel
+xsl2 pick_live dlo dlo dlo tal2 tbl2 vbn vbp vdd vss sel
+xrl1 pick_live vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1
+xrl2 pick_live vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1
+c_tah tah 0 5f
+c_tbh tbh 0 5f
+c_tal1 tal1 0 5f
+c_tbl1 tbl1 0 5f
+c_tal2 tal2 0 5f
+c_tbl2 tbl2 0 5f
+* posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.
+xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16
+xlstb strobe vss vss vdd vdd lstb sky130_fd_sc_hd__clkbuf_8
 c_taps0 taps0 0 3f
 c_taps1 taps1 0 3f
 c_taps2 taps2 0 3f
@@ -92,25 +209,24 @@ c_count2 count2 0 3f
 c_count3 count3 0 3f
 c_count4 count4 0 3f
 c_overflow overflow 0 3f
-c_posclk posclk 0 3f
 
-.save v(kref) v(vdd) v(gate) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live) v(posclk)
-+ v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
+.save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
++ v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)
-.tran 20p 185.5n
+.tran 20p 290.5n 0 0.2n
 
 .control
 option klu
 run
 
 * SCHEDULE
-compose wopen values 20.0500n 30.0500n 40.0500n 50.0500n 60.0500n 70.0500n 75.0500n 80.0500n 85.0500n 90.0500n 94.8500n 99.7250n 104.6750n 109.7000n 114.8000n 119.9750n 125.2250n 130.5500n 131.3834n 132.2168n 133.0502n 133.8836n 134.7170n 145.5504n 150.5504n
-compose wclose values 25.5500n 35.5500n 45.5500n 55.5500n 65.5500n 72.3000n 77.3000n 82.3000n 87.3000n 92.0500n 96.9250n 101.8750n 106.9000n 112.0000n 117.1750n 122.4250n 127.7500n 130.9667n 131.8001n 132.6335n 133.4669n 134.3003n 135.1337n 147.8004n 180.5504n
-compose wkind values 0 1 1 2 3 4 4 4 4 5 5 5 5 5 5 5 5 6 6 6 6 6 6 7 8
-* target transition of each pick, 0 where none
-compose theld values 0 0 0 0 0 2 9 13 6 8 11 10 3 6 7 11 13 0 0 0 0 0 0 13 0
-compose tlive values 0 0 0 0 0 12 7 10 5 3 2 4 12 8 6 9 12 0 0 0 0 0 0 11 0
-let nwin = 25
+compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 236.3834n 237.2168n 238.0502n 238.8836n 239.7170n 250.5504n 255.5504n
+compose wclose values 105.5500n 115.5500n 125.5500n 135.5500n 145.5500n 152.3000n 157.3000n 162.3000n 167.3000n 172.3000n 177.3000n 182.3000n 187.0500n 191.9250n 196.8750n 201.9000n 207.0000n 212.1750n 217.4250n 222.7500n 228.3000n 233.3000n 235.9667n 236.8001n 237.6335n 238.4669n 239.3003n 240.1337n 252.8004n 285.5504n
+compose wkind values 0 1 1 2 3 4 4 4 4 9 9 4 5 5 5 5 5 5 5 5 10 10 6 6 6 6 6 6 7 8
+* target transition of each pick, 0 where none or where the live pick is off
+compose theld values 0 0 0 0 0 2 9 13 6 8 4 7 8 11 10 3 6 7 11 13 0 0 0 0 0 0 0 0 13 0
+compose tlive values 0 0 0 0 0 12 7 10 5 0 0 14 3 2 4 12 8 6 9 12 0 0 0 0 0 0 0 0 11 0
+let nwin = 30
 
 * LEVELS
 let vnom = v(vdd)[length(v(vdd))-1]
@@ -134,6 +250,16 @@ let tosc_nom = -1
 let tfirst_nom = -1
 let tosc_plus = -1
 let tosc_minus = -1
+let idle_err = 0
+let dh_sum = 0
+let dh_n = 0
+let dl_sum = 0
+let dl_n = 0
+let lidle_n = 0
+let skew_h = big
+let skew_l = big
+let strobe_max = -1
+let strobe_margin = big
 
 let i = 0
 while i lt nwin
@@ -246,7 +372,7 @@ while i lt nwin
       let a_max = acount
     end
   end
-  if (kind = 4) | (kind = 7)
+  if (kind = 4) | (kind = 7) | (kind = 9)
     if (pos lt p_min)
       let p_min = pos
     end
@@ -261,7 +387,7 @@ while i lt nwin
   end
 
   * overflow: never in range, always for the reference stopped high
-  if (kind = 1) | (kind = 4) | (kind = 5) | (kind = 6) | (kind = 7)
+  if (kind = 1) | (kind = 4) | (kind = 5) | (kind = 6) | (kind = 7) | (kind = 9) | (kind = 10)
     if ovb = 1
       let ovf_err = ovf_err + 1
     end
@@ -271,6 +397,57 @@ while i lt nwin
     meas tran tov when v(overflow)=vh rise=1 td=$&tg
     if (tov lt 0) | (tov gt tgc)
       let ovf_err = ovf_err + 1
+    end
+  end
+
+  * live pick off: pick_live and the live tap mux must stay still
+  if kind = 9
+    let lmax = 0
+    meas tran lmax max v(pick_live) from=$&tg to=$&tgc
+    if lmax gt 0.1*vnom
+      let idle_err = idle_err + 1
+      echo "live pick moved while off: window $&i"
+    end
+    let lclk = -1
+    meas tran lclk when v(xhalf.xpl.pclk)=vh cross=1 td=$&tg
+    if (lclk gt 0) & (lclk lt tgc)
+      let idle_err = idle_err + 1
+      echo "live tap mux toggled while off: window $&i"
+    end
+    let lidle_n = lidle_n + 1
+  end
+
+  * gate width against the reference phase, both halves
+  if kind = 4
+    let gskew = (tgc - tg) - (tc - to)
+    if gskew lt skew_h
+      let skew_h = gskew
+    end
+    let tgl = -1
+    let tglc = -1
+    meas tran tgl when v(gate_l)=vh fall=1 td=$&tgc
+    meas tran tglc when v(gate_l)=vh rise=1 td=$&tgl
+    if (tgl gt 0) & (tglc gt 0)
+      let gskew = (tglc - tgl) - (wopen[i + 1] - tc)
+      if gskew lt skew_l
+        let skew_l = gskew
+      end
+    end
+  end
+
+  * strobe after the close, and its margin to the next window at 200 MHz, 55%
+  if kind = 10
+    let tsb = -1
+    meas tran tsb when v(strobe)=vh rise=1 td=$&tgc
+    let tgn = -1
+    meas tran tgn when v(gate)=vh fall=1 td=$&tgc
+    if (tsb gt 0) & (tgn gt 0)
+      if (tsb - tgc) gt strobe_max
+        let strobe_max = tsb - tgc
+      end
+      if (tgn - tsb) lt strobe_margin
+        let strobe_margin = tgn - tsb
+      end
     end
   end
 
@@ -308,6 +485,13 @@ while i lt nwin
         echo "pick miss: window $&i pick $&j target $&tt"
       else
         let d_sum = d_sum + dly
+        if j = 0
+          let dh_sum = dh_sum + dly
+          let dh_n = dh_n + 1
+        else
+          let dl_sum = dl_sum + dly
+          let dl_n = dl_n + 1
+        end
         if dly lt d_min
           let d_min = dly
         end
@@ -357,6 +541,14 @@ if pick_n gt pick_err
   echo "pick_delay_max_ps = $&pick_delay_max_ps"
   echo "pick_delay_spread_ps = $&pick_delay_spread_ps"
 end
+if (dh_n gt 0) & (dl_n gt 0)
+  let pick_held_ps = dh_sum/dh_n*1e12
+  let pick_live_ps = dl_sum/dl_n*1e12
+  let pick_live_held_ps = pick_live_ps - pick_held_ps
+  echo "pick_held_ps = $&pick_held_ps"
+  echo "pick_live_ps = $&pick_live_ps"
+  echo "pick_live_held_ps = $&pick_live_held_ps"
+end
 echo "pick_errors = $&pick_errors"
 if p_min lt big
   echo "positions_200m45 = $&positions_200m45"
@@ -367,6 +559,24 @@ if a_max ge 0
   echo "headroom_counts = $&headroom_counts"
 end
 echo "overflow_errors = $&overflow_errors"
+if lidle_n gt 0
+  let live_idle_errors = idle_err
+  echo "live_idle_errors = $&live_idle_errors"
+end
+if skew_h lt big
+  let gate_skew_h_ps = skew_h*1e12
+  echo "gate_skew_h_ps = $&gate_skew_h_ps"
+end
+if skew_l lt big
+  let gate_skew_l_ps = skew_l*1e12
+  echo "gate_skew_l_ps = $&gate_skew_l_ps"
+end
+if strobe_max gt 0
+  let strobe_delay_ps = strobe_max*1e12
+  let strobe_margin_ps = strobe_margin*1e12
+  echo "strobe_delay_ps = $&strobe_delay_ps"
+  echo "strobe_margin_ps = $&strobe_margin_ps"
+end
 echo "raw_position_drops = $&raw_position_drops"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Writes bench/ring.sp: the schedule of reference phases, the pick targets and the measuring script."""
+"""Writes the ring half's bench deck: the schedule of reference phases, the pick targets and the measuring script."""
 import sys
 from pathlib import Path
 
@@ -30,6 +30,16 @@ let tosc_nom = -1
 let tfirst_nom = -1
 let tosc_plus = -1
 let tosc_minus = -1
+let idle_err = 0
+let dh_sum = 0
+let dh_n = 0
+let dl_sum = 0
+let dl_n = 0
+let lidle_n = 0
+let skew_h = big
+let skew_l = big
+let strobe_max = -1
+let strobe_margin = big
 
 let i = 0
 while i lt nwin
@@ -142,7 +152,7 @@ while i lt nwin
       let a_max = acount
     end
   end
-  if (kind = 4) | (kind = 7)
+  if (kind = 4) | (kind = 7) | (kind = 9)
     if (pos lt p_min)
       let p_min = pos
     end
@@ -157,7 +167,7 @@ while i lt nwin
   end
 
   * overflow: never in range, always for the reference stopped high
-  if (kind = 1) | (kind = 4) | (kind = 5) | (kind = 6) | (kind = 7)
+  if (kind = 1) | (kind = 4) | (kind = 5) | (kind = 6) | (kind = 7) | (kind = 9) | (kind = 10)
     if ovb = 1
       let ovf_err = ovf_err + 1
     end
@@ -167,6 +177,57 @@ while i lt nwin
     meas tran tov when v(overflow)=vh rise=1 td=$&tg
     if (tov lt 0) | (tov gt tgc)
       let ovf_err = ovf_err + 1
+    end
+  end
+
+  * live pick off: pick_live and the live tap mux must stay still
+  if kind = 9
+    let lmax = 0
+    meas tran lmax max v(pick_live) from=$&tg to=$&tgc
+    if lmax gt 0.1*vnom
+      let idle_err = idle_err + 1
+      echo "live pick moved while off: window $&i"
+    end
+    let lclk = -1
+    meas tran lclk when v(xhalf.xpl.pclk)=vh cross=1 td=$&tg
+    if (lclk gt 0) & (lclk lt tgc)
+      let idle_err = idle_err + 1
+      echo "live tap mux toggled while off: window $&i"
+    end
+    let lidle_n = lidle_n + 1
+  end
+
+  * gate width against the reference phase, both halves
+  if kind = 4
+    let gskew = (tgc - tg) - (tc - to)
+    if gskew lt skew_h
+      let skew_h = gskew
+    end
+    let tgl = -1
+    let tglc = -1
+    meas tran tgl when v(gate_l)=vh fall=1 td=$&tgc
+    meas tran tglc when v(gate_l)=vh rise=1 td=$&tgl
+    if (tgl gt 0) & (tglc gt 0)
+      let gskew = (tglc - tgl) - (wopen[i + 1] - tc)
+      if gskew lt skew_l
+        let skew_l = gskew
+      end
+    end
+  end
+
+  * strobe after the close, and its margin to the next window at 200 MHz, 55%
+  if kind = 10
+    let tsb = -1
+    meas tran tsb when v(strobe)=vh rise=1 td=$&tgc
+    let tgn = -1
+    meas tran tgn when v(gate)=vh fall=1 td=$&tgc
+    if (tsb gt 0) & (tgn gt 0)
+      if (tsb - tgc) gt strobe_max
+        let strobe_max = tsb - tgc
+      end
+      if (tgn - tsb) lt strobe_margin
+        let strobe_margin = tgn - tsb
+      end
     end
   end
 
@@ -204,6 +265,13 @@ while i lt nwin
         echo "pick miss: window $&i pick $&j target $&tt"
       else
         let d_sum = d_sum + dly
+        if j = 0
+          let dh_sum = dh_sum + dly
+          let dh_n = dh_n + 1
+        else
+          let dl_sum = dl_sum + dly
+          let dl_n = dl_n + 1
+        end
         if dly lt d_min
           let d_min = dly
         end
@@ -253,6 +321,14 @@ if pick_n gt pick_err
   echo "pick_delay_max_ps = $&pick_delay_max_ps"
   echo "pick_delay_spread_ps = $&pick_delay_spread_ps"
 end
+if (dh_n gt 0) & (dl_n gt 0)
+  let pick_held_ps = dh_sum/dh_n*1e12
+  let pick_live_ps = dl_sum/dl_n*1e12
+  let pick_live_held_ps = pick_live_ps - pick_held_ps
+  echo "pick_held_ps = $&pick_held_ps"
+  echo "pick_live_ps = $&pick_live_ps"
+  echo "pick_live_held_ps = $&pick_live_held_ps"
+end
 echo "pick_errors = $&pick_errors"
 if p_min lt big
   echo "positions_200m45 = $&positions_200m45"
@@ -263,20 +339,44 @@ if a_max ge 0
   echo "headroom_counts = $&headroom_counts"
 end
 echo "overflow_errors = $&overflow_errors"
+if lidle_n gt 0
+  let live_idle_errors = idle_err
+  echo "live_idle_errors = $&live_idle_errors"
+end
+if skew_h lt big
+  let gate_skew_h_ps = skew_h*1e12
+  echo "gate_skew_h_ps = $&gate_skew_h_ps"
+end
+if skew_l lt big
+  let gate_skew_l_ps = skew_l*1e12
+  echo "gate_skew_l_ps = $&gate_skew_l_ps"
+end
+if strobe_max gt 0
+  let strobe_delay_ps = strobe_max*1e12
+  let strobe_margin_ps = strobe_margin*1e12
+  echo "strobe_delay_ps = $&strobe_delay_ps"
+  echo "strobe_margin_ps = $&strobe_margin_ps"
+end
 echo "raw_position_drops = $&raw_position_drops"
 .endc
 .end
 '''
 
 VDD_STEP = 0.02
+EDGE = 0.05  # reference edges at the pin, ns
 # Targets are (q, c) for transition t = 6q + c, c in 1..6; the period input is q, or q + 1 for c = 6.
-# A window is the high phase of ck (gate low). Targets apply to the window they precede.
+# A window is the high phase of ckref (gate low). Targets apply to the window they precede, and
+# repl_en is the level the window opens with.
 sched = []
-t = 20.0  # power-up, ring gated
+repl_edges = []  # (time in ns, level) of repl_en at the source
+t = 100.0  # power-up, ring gated while BIAS settles with every starved stage on it
+
+
 def win(high, low, tag, held=None, live=None, vscale=1.0):
     global t
     sched.append(dict(start=t, high=high, low=low, tag=tag, held=held, live=live, vscale=vscale))
     t += high + low
+
 
 # 100 MHz, 55 %; the first window after power-up only clears the counters
 win(5.5, 4.5, 'start')
@@ -288,11 +388,21 @@ win(5.5, 4.5, 'sm', vscale=1 - VDD_STEP)
 # 200 MHz, 45 %, with picks
 for held, live in [((0, 2), (1, 6)), ((1, 3), (1, 1)), ((2, 1), (1, 4)), ((0, 6), (0, 5))]:
     win(2.25, 2.75, 'b', held, live)
+# live pick off: repl_en falls inside a window that still picks, and rises inside the second
+# window off, so both changes wait for the gated time
+repl_edges.append((sched[-1]['start'] + 1.0, 0))
+win(2.25, 2.75, 'g', (1, 2), (1, 3))
+win(2.25, 2.75, 'g', (0, 4), (0, 6))
+repl_edges.append((sched[-1]['start'] + 1.0, 1))
+win(2.25, 2.75, 'b', (1, 1), (2, 2))
 # window stepped across a period boundary
 picks_c = [((1, 2), (0, 3)), ((1, 5), (0, 2)), ((1, 4), (0, 4)), ((0, 3), (1, 6)),
            ((0, 6), (1, 2)), ((1, 1), (0, 6)), ((1, 5), (1, 3)), ((2, 1), (1, 6))]
 for i, (held, live) in enumerate(picks_c):
     win(2.0 + 0.075 * i, 2.8, 'c', held, live)
+# 200 MHz, 55 %: the strobe must land before the next window opens
+win(2.75, 2.25, 'h')
+win(2.75, 2.25, 'h')
 # 1.2 GHz
 for i in range(6):
     win(0.4167, 0.4167, 'd')
@@ -303,15 +413,16 @@ win(2.25, 2.75, 'e', (2, 1), (1, 5))
 win(30.0, 5.0, 'f')
 t_end = t
 
+
 def ck_pwl():
     pts = ['0 0']
-    edge = 0.05
     for w in sched:
         pts.append('%.4fn 0' % w['start'])
-        pts.append('%.4fn {vdd}' % (w['start'] + edge))
+        pts.append('%.4fn {vdd}' % (w['start'] + EDGE))
         pts.append('%.4fn {vdd}' % (w['start'] + w['high']))
-        pts.append('%.4fn 0' % (w['start'] + w['high'] + edge))
+        pts.append('%.4fn 0' % (w['start'] + w['high'] + EDGE))
     return pts
+
 
 def vdd_pwl():
     pts = ['0 0', '1n {vdd}']
@@ -322,9 +433,12 @@ def vdd_pwl():
             pts.append('%.3fn {%g*vdd}' % (a, cur))
             pts.append('%.3fn {%g*vdd}' % (a + 2.0, w['vscale']))
             cur = w['vscale']
-    if cur != 1.0:
-        a = sched[-1]['start'] - 9.0
-    return pts, cur
+    return pts
+
+
+def level(val):
+    return '{vdd}' if val else '0'
+
 
 def target_pwl(which, bit_of):
     # value of a target bit for each window, switched 1 ns before the window opens
@@ -337,10 +451,21 @@ def target_pwl(which, bit_of):
         val = bit_of(tgt)
         if val != cur:
             a = w['start'] - 1.0
-            pts.append('%.3fn %s' % (a, '{vdd}' if cur else '0'))
-            pts.append('%.3fn %s' % (a + 0.05, '{vdd}' if val else '0'))
+            pts.append('%.3fn %s' % (a, level(cur)))
+            pts.append('%.3fn %s' % (a + 0.05, level(val)))
             cur = val
     return pts
+
+
+def repl_pwl():
+    pts = ['0 0', '5n 0', '5.05n {vdd}']
+    cur = 1
+    for a, val in repl_edges:
+        pts.append('%.3fn %s' % (a, level(cur)))
+        pts.append('%.3fn %s' % (a + 0.05, level(val)))
+        cur = val
+    return pts
+
 
 def wrap(name, nodes, pts):
     out = []
@@ -349,76 +474,118 @@ def wrap(name, nodes, pts):
         if len(line) + len(p) > 100:
             out.append(line)
             line = '+'
-        line += ' ' + p if line not in ('+',) and not line.endswith('(') else p if line.endswith('(') else ' ' + p
+        line += p if line.endswith('(') else ' ' + p
     out.append(line + ')')
     return '\n'.join(out)
 
-lines = []
-lines.append('Estrel ring half: BIAS from power-up, windows, picks and flags')
-lines.append('* Written by bench/ring_deck.py; change the script, not this deck.')
-lines.append('.include $ROOT/spice/bias.sp')
-lines.append('.include $ROOT/spice/ring_half.sp')
-lines.append('.options method=trap')
-lines.append('.param k=%d' % K_PICK)
-lines.append('vk kref 0 {k}')
-lines.append('')
-lines.append('* SUPPLY')
-vp, _ = vdd_pwl()
-lines.append(wrap('vdd', 'vdd 0', vp))
-lines.append('vss vss 0 0')
-lines.append('xbias vbn vbp vdd vss bias')
-lines.append('')
-lines.append('* REFERENCE')
-lines.append('* ck drives gate through 50 ohm and a kit inverter, as REFBUF would: the ring runs while ck is high.')
-lines.append(wrap('vck', 'ck0 0', ck_pwl()))
-lines.append('rck ck0 ck 50')
-lines.append('xdrv ck vss vss vdd vdd gate sky130_fd_sc_hd__inv_4')
-lines.append('')
-lines.append('* TARGETS')
-for which in ('held', 'live'):
-    for b in range(5):
-        lines.append(wrap('v%s_p%d' % (which, b), '%s_period%d 0' % (which, b),
-                          target_pwl(which, lambda tg, b=b: ((tg[0] + (tg[1] == 6)) >> b) & 1)))
-    for j in range(6):
-        lines.append(wrap('v%s_t%d' % (which, j), '%s_tap%d 0' % (which, j),
-                          target_pwl(which, lambda tg, j=j: tg[1] == j + 1)))
-lines.append('')
-lines.append('* RING HALF')
-lines.append('xhalf gate held_period0 held_period1 held_period2 held_period3 held_period4')
-lines.append('+ held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5')
-lines.append('+ live_period0 live_period1 live_period2 live_period3 live_period4')
-lines.append('+ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5')
-lines.append('+ pick_held pick_live taps0 taps1 taps2 parity fired')
-lines.append('+ count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half')
-lines.append('* next-stage loads: a SEL input stage on each pick, a flop input on each registered output')
-lines.append('xlh pick_held lh vbn vbp vdd vss ring_inv')
-lines.append('xll pick_live ll vbn vbp vdd vss ring_inv')
-for n in ['taps0', 'taps1', 'taps2', 'parity', 'fired', 'count0', 'count1', 'count2', 'count3', 'count4', 'overflow', 'posclk']:
-    lines.append('c_%s %s 0 3f' % (n, n))
-lines.append('')
-lines.append('.save v(kref) v(vdd) v(gate) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live) v(posclk)')
-lines.append('+ v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)')
-lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)')
-lines.append('.tran 20p %gn' % t_end)
-lines.append('')
 
-# measuring script
-c = []
-c.append('.control')
-c.append('option klu')
-c.append('run')
-c.append('')
-c.append('* SCHEDULE')
-c.append('compose wopen values ' + ' '.join('%.4fn' % (w['start'] + 0.05) for w in sched))
-c.append('compose wclose values ' + ' '.join('%.4fn' % (w['start'] + w['high'] + 0.05) for w in sched))
-kinds = {'start': 0, 'a': 1, 'sp': 2, 'sm': 3, 'b': 4, 'c': 5, 'd': 6, 'e': 7, 'f': 8}
-c.append('compose wkind values ' + ' '.join(str(kinds[w['tag']]) for w in sched))
-def enc(tg):
-    return 0 if tg is None else 6 * tg[0] + tg[1]
-c.append('* target transition of each pick, 0 where none')
-c.append('compose theld values ' + ' '.join(str(enc(w['held'])) for w in sched))
-c.append('compose tlive values ' + ' '.join(str(enc(w['live'])) for w in sched))
-c.append('let nwin = %d' % len(sched))
-body = CONTROL_BODY
-deck = '\n'.join(lines) + '\n' + '\n'.join(c) + '\n' + body
-Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / 'bench' / 'ring.sp').write_text(deck)
+def driven(name, pts, lines):
+    # a logic output: source, series resistance, kit buffer and wire, as in half_io
+    lines.append(wrap('v%s' % name, '%s_src 0' % name, pts))
+    lines.append('r%s %s_src %s_in 200' % (name, name, name))
+    lines.append('xb%s %s_in vss vss vdd vdd %s sky130_fd_sc_hd__buf_1' % (name, name, name))
+    lines.append('cw%s %s vss 2f' % (name, name))
+
+
+HALF_PORTS = '''xhalf gate repl_en held_period0 held_period1 held_period2 held_period3 held_period4
++ held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
++ live_period0 live_period1 live_period2 live_period3 live_period4
++ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
++ pick_held pick_live taps0 taps1 taps2 parity fired
++ count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half'''
+
+
+def deck():
+    lines = []
+    lines.append('Estrel ring half: BIAS from power-up, windows, picks and flags')
+    lines.append('* Written by bench/ring_deck.py; change the script, not this deck.')
+    for inc in ('bias', 'refbuf', 'ring_half', 'half_clocks', 'sel'):
+        lines.append('.include $ROOT/spice/%s.sp' % inc)
+    lines.append('.options method=trap')
+    lines.append('.param k=%d' % K_PICK)
+    lines.append('vk kref 0 {k}')
+    lines.append('')
+    lines.append('* SUPPLY')
+    lines.append(wrap('vdd', 'vdd 0', vdd_pwl()))
+    lines.append('vss vss 0 0')
+    lines.append('xbias vbn vbp vdd vss bias')
+    lines.append('')
+    lines.append('* REFERENCE')
+    lines.append('* A 50 ohm source with 50 ps edges and a 20 fF pad drives REFBUF, whose gate_h gates the ring.')
+    lines.append(wrap('vck', 'ck0 0', ck_pwl()))
+    lines.append('rck ck0 ckref 50')
+    lines.append('cpad ckref 0 20f')
+    driven('run', ['0 0', '5n 0', '5.05n {vdd}'], lines)
+    lines.append('xref ckref run ck ckb clk_half gate gate_l vdd vss refbuf')
+    lines.append('* ck carries about 92 fF (TDC close line, main DRV, two DRV copies) and ckb about 50 fF,')
+    lines.append('* as kit inverter inputs of the same capacitance. gate_l carries the L half gate pin load.')
+    lines.append('xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16')
+    lines.append('xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_16')
+    lines.append('xlck3 ck vss vss vdd vdd lck3 sky130_fd_sc_hd__inv_8')
+    lines.append('xlck4 ck vss vss vdd vdd lck4 sky130_fd_sc_hd__inv_4')
+    lines.append('xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_16')
+    lines.append('xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_8')
+    lines.append('xlgl1 gate_l vss vss vdd vdd lgl1 sky130_fd_sc_hd__inv_8')
+    lines.append('xlgl2 gate_l vss vss vdd vdd lgl2 sky130_fd_sc_hd__inv_4')
+    lines.append('xlclk clk_half vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_16')
+    lines.append('')
+    lines.append('* TARGETS AND LIVE PICK ENABLE')
+    for which in ('held', 'live'):
+        for b in range(5):
+            driven('%s_period%d' % (which, b),
+                   target_pwl(which, lambda tg, b=b: ((tg[0] + (tg[1] == 6)) >> b) & 1), lines)
+        for j in range(6):
+            driven('%s_tap%d' % (which, j), target_pwl(which, lambda tg, j=j: tg[1] == j + 1), lines)
+    driven('repl_en', repl_pwl(), lines)
+    lines.append('')
+    lines.append('* RING HALF')
+    lines.append(HALF_PORTS)
+    lines.append('xclocks posclk strobe vbn vbp vdd vss half_clocks')
+    lines.append('')
+    lines.append('* NEXT STAGES')
+    lines.append('* The held pick drives the main SEL, the live pick the SEL and return inverter of both')
+    lines.append('* replica lines. Each SEL sits at D = 0 from a kit buffer.')
+    lines.append('xdlo vss vss vss vdd vdd dlo sky130_fd_sc_hd__buf_1')
+    lines.append('cw_pick_held pick_held vss 3f')
+    lines.append('cw_pick_live pick_live vss 3f')
+    lines.append('xsh pick_held dlo dlo dlo tah tbh vbn vbp vdd vss sel')
+    lines.append('xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel')
+    lines.append('xsl2 pick_live dlo dlo dlo tal2 tbl2 vbn vbp vdd vss sel')
+    lines.append('xrl1 pick_live vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1')
+    lines.append('xrl2 pick_live vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1')
+    for n in ['tah', 'tbh', 'tal1', 'tbl1', 'tal2', 'tbl2']:
+        lines.append('c_%s %s 0 5f' % (n, n))
+    lines.append('* posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.')
+    lines.append('xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16')
+    lines.append('xlstb strobe vss vss vdd vdd lstb sky130_fd_sc_hd__clkbuf_8')
+    for n in ['taps0', 'taps1', 'taps2', 'parity', 'fired', 'count0', 'count1', 'count2', 'count3', 'count4', 'overflow']:
+        lines.append('c_%s %s 0 3f' % (n, n))
+    lines.append('')
+    lines.append('.save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)')
+    lines.append('+ v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)')
+    lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)')
+    lines.append('.tran 20p %gn 0 0.2n' % t_end)
+    lines.append('')
+
+    c = []
+    c.append('.control')
+    c.append('option klu')
+    c.append('run')
+    c.append('')
+    c.append('* SCHEDULE')
+    c.append('compose wopen values ' + ' '.join('%.4fn' % (w['start'] + EDGE) for w in sched))
+    c.append('compose wclose values ' + ' '.join('%.4fn' % (w['start'] + w['high'] + EDGE) for w in sched))
+    kinds = {'start': 0, 'a': 1, 'sp': 2, 'sm': 3, 'b': 4, 'c': 5, 'd': 6, 'e': 7, 'f': 8, 'g': 9, 'h': 10}
+    c.append('compose wkind values ' + ' '.join(str(kinds[w['tag']]) for w in sched))
+
+    def enc(tg):
+        return 0 if tg is None else 6 * tg[0] + tg[1]
+    c.append('* target transition of each pick, 0 where none or where the live pick is off')
+    c.append('compose theld values ' + ' '.join(str(enc(w['held'])) for w in sched))
+    c.append('compose tlive values ' + ' '.join(str(0 if w['tag'] == 'g' else enc(w['live'])) for w in sched))
+    c.append('let nwin = %d' % len(sched))
+    return '\n'.join(lines) + '\n' + '\n'.join(c) + '\n' + CONTROL_BODY
+
+
+if __name__ == '__main__':
+    Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / 'bench' / 'ring.sp').write_text(deck())

@@ -1,4 +1,4 @@
-.subckt ring_half gate
+.subckt ring_half gate repl_en
 + held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
 + live_period0 live_period1 live_period2 live_period3 live_period4
@@ -38,7 +38,7 @@ cw_t0p t0p vss 3f $ wire-load estimate
 xcap0 gate n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
 xcap1 gate n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
 xcap2 gate n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
-xcapf gate pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
+xcapf gate pickq_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
 
 * COUNTER A
 * Two-flop Johnson stage (mod 4) on n0 rising, then a synchronous 3-bit binary stage on its wrap.
@@ -138,21 +138,34 @@ cw_cnt cntclk vss 2f $ wire-load estimate
 * release as soon as the window opens.
 xprst gate b2 vss vss vdd vdd pickrst sky130_fd_sc_hd__and2_1
 
+* LIVE PICK ENABLE
+* repl_en is latched while the picks are held clear, so a change during a window waits for the
+* next gated time and can never cut or start a live pick part-way.
+xenl repl_en pickrst vss vss vdd vdd en_live sky130_fd_sc_hd__dlxtp_1
+
 * HELD PICK
 xph held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_held vdd vss ring_pick
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr vdd pickq_held vdd vss ring_pick
 
 * LIVE PICK
 xpl live_period0 live_period1 live_period2 live_period3 live_period4
 + live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_live vdd vss ring_pick
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr en_live pickq_live vdd vss ring_pick
+
+* PICK DRIVERS
+* The pick flop cannot drive a selector input against its cross-coupler, so each pick leaves
+* through a kit buffer sized to its load: one SEL on the held pick, two SELs and two return
+* inverters on the live pick. Equal fan-out, and equal loads on the two flops (the held flop
+* also feeds the fired capture), keep the two pick delays alike.
+xdph pickq_held vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_4
+xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_8
 
 .ends ring_half
 
 
 .subckt ring_pick p0 p1 p2 p3 p4 s1 s2 s3 s4 s5 s6
-+ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr pick vdd vss
++ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr en pick vdd vss
 
 * TAP DECODE
 * Taps 1, 2 and 6 compare against target - 1 (usef); taps 1 and 2 take the falling-edge
@@ -161,9 +174,10 @@ xuf s1 s2 s6 vss vss vdd vdd usef sky130_fd_sc_hd__or3_1
 xub s1 s2 vss vss vdd vdd ub sky130_fd_sc_hd__or2_1
 xua s3 s4 s5 s6 vss vss vdd vdd ua sky130_fd_sc_hd__or4_1
 xpol s1 s3 s5 vss vss vdd vdd pol sky130_fd_sc_hd__or3_1
-xsel0 s1 s4 vss vss vdd vdd sel0 sky130_fd_sc_hd__or2_1
-xsel1 s2 s5 vss vss vdd vdd sel1 sky130_fd_sc_hd__or2_1
-xsel2 s3 s6 vss vss vdd vdd sel2 sky130_fd_sc_hd__or2_1
+* A low en deselects every tap, so the tap mux and the pick flop stay still.
+xsel0 s1 s4 en vss vss vdd vdd sel0 sky130_fd_sc_hd__o21a_1
+xsel1 s2 s5 en vss vss vdd vdd sel1 sky130_fd_sc_hd__o21a_1
+xsel2 s3 s6 en vss vss vdd vdd sel2 sky130_fd_sc_hd__o21a_1
 
 * COMPARE VALUE
 * v = period - 1 for taps 1, 2 and 6. Tap 6 is served by the rising enable of its own period, and
@@ -238,11 +252,14 @@ xeqb tb00 tb10 tb11 tb01 vss vss vdd vdd eqb sky130_fd_sc_hd__nand4_1
 * The enables only rise within a window, and the pick is the first selected tap edge after its
 * enable. era = [A == v] caught on n0 rising serves taps 3 to 6. ef follows erb on n2 falling
 * for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0.
-xera eqa vss t0 clr era vdd vss tspc_pick
-xerb eqb vss t0 clr erb vdd vss tspc_pick
+* A low en also holds the enables clear, which stops their flops switching.
+xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xrste clr enb vss vss vdd vdd rste sky130_fd_sc_hd__or2_1
+xera eqa vss t0 rste era vdd vss tspc_pick
+xerb eqb vss t0 rste erb vdd vss tspc_pick
 xz234 p2 p3 p4 vss vss vdd vdd z234 sky130_fd_sc_hd__nor3_1
 xpz z2 z234 ub vss vss vdd vdd pzu sky130_fd_sc_hd__and3_1
-xef erb pzu fe clr ef vdd vss tspc_pick
+xef erb pzu fe rste ef vdd vss tspc_pick
 
 * TAP MUX
 * The selected input rises on its tap edge, and so does pclk.
@@ -252,7 +269,7 @@ xx2 t2b pol vss vss vdd vdd x2 sky130_fd_sc_hd__xor2_1
 xy0 x0 sel0 vss vss vdd vdd y0 sky130_fd_sc_hd__nand2_1
 xy1 x1 sel1 vss vss vdd vdd y1 sky130_fd_sc_hd__nand2_1
 xy2 x2 sel2 vss vss vdd vdd y2 sky130_fd_sc_hd__nand2_1
-xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_1
+xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_2 $ four TSPC clock gates
 cw_pclk pclk vss 1f $ wire-load estimate
 
 * PICK FLOP
