@@ -30,11 +30,11 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 209.8000n {vdd} 212.1250n {vdd} 212.1750n 0 214.9250n 0 214.9750n {vdd} 217.3750n {vdd} 217.4250n 0
 + 220.1750n 0 220.2250n {vdd} 222.7000n {vdd} 222.7500n 0 225.5000n 0 225.5500n {vdd} 228.2500n {vdd}
 + 228.3000n 0 230.5000n 0 230.5500n {vdd} 233.2500n {vdd} 233.3000n 0 235.5000n 0 235.5500n {vdd}
-+ 235.9167n {vdd} 235.9667n 0 236.3334n 0 236.3834n {vdd} 236.7501n {vdd} 236.8001n 0 237.1668n 0
-+ 237.2168n {vdd} 237.5835n {vdd} 237.6335n 0 238.0002n 0 238.0502n {vdd} 238.4169n {vdd} 238.4669n 0
-+ 238.8336n 0 238.8836n {vdd} 239.2503n {vdd} 239.3003n 0 239.6670n 0 239.7170n {vdd} 240.0837n {vdd}
-+ 240.1337n 0 250.5004n 0 250.5504n {vdd} 252.7504n {vdd} 252.8004n 0 255.5004n 0 255.5504n {vdd}
-+ 285.5004n {vdd} 285.5504n 0)
++ 238.2500n {vdd} 238.3000n 0 240.5000n 0 240.5500n {vdd} 240.9167n {vdd} 240.9667n 0 241.3334n 0
++ 241.3834n {vdd} 241.7501n {vdd} 241.8001n 0 242.1668n 0 242.2168n {vdd} 242.5835n {vdd} 242.6335n 0
++ 243.0002n 0 243.0502n {vdd} 243.4169n {vdd} 243.4669n 0 243.8336n 0 243.8836n {vdd} 244.2503n {vdd}
++ 244.3003n 0 244.6670n 0 244.7170n {vdd} 245.0837n {vdd} 245.1337n 0 255.5004n 0 255.5504n {vdd}
++ 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -111,13 +111,13 @@ xbheld_tap5 held_tap5_in vss vss vdd vdd held_tap5 sky130_fd_sc_hd__buf_1
 cwheld_tap5 held_tap5 vss 2f
 vlive_period0 live_period0_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 164.000n {vdd} 164.050n 0
 + 169.000n 0 169.050n {vdd} 179.000n {vdd} 179.050n 0 203.650n 0 203.700n {vdd} 219.175n {vdd}
-+ 219.225n 0 249.500n 0 249.550n {vdd})
++ 219.225n 0 254.500n 0 254.550n {vdd})
 rlive_period0 live_period0_src live_period0_in 200
 xblive_period0 live_period0_in vss vss vdd vdd live_period0 sky130_fd_sc_hd__buf_1
 cwlive_period0 live_period0 vss 2f
 vlive_period1 live_period1_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0
 + 179.000n 0 179.050n {vdd} 184.000n {vdd} 184.050n 0 198.625n 0 198.675n {vdd} 203.650n {vdd}
-+ 203.700n 0 219.175n 0 219.225n {vdd} 249.500n {vdd} 249.550n 0)
++ 203.700n 0 219.175n 0 219.225n {vdd} 254.500n {vdd} 254.550n 0)
 rlive_period1 live_period1_src live_period1_in 200
 xblive_period1 live_period1_in vss vss vdd vdd live_period1 sky130_fd_sc_hd__buf_1
 cwlive_period1 live_period1 vss 2f
@@ -152,15 +152,15 @@ vlive_tap3 live_tap3_src 0 pwl(0 0 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.
 rlive_tap3 live_tap3_src live_tap3_in 200
 xblive_tap3 live_tap3_in vss vss vdd vdd live_tap3 sky130_fd_sc_hd__buf_1
 cwlive_tap3 live_tap3 vss 2f
-vlive_tap4 live_tap4_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 249.500n 0
-+ 249.550n {vdd})
+vlive_tap4 live_tap4_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 254.500n 0
++ 254.550n {vdd})
 rlive_tap4 live_tap4_src live_tap4_in 200
 xblive_tap4 live_tap4_in vss vss vdd vdd live_tap4 sky130_fd_sc_hd__buf_1
 cwlive_tap4 live_tap4 vss 2f
 vlive_tap5 live_tap5_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 174.000n 0
 + 174.050n {vdd} 179.000n {vdd} 179.050n 0 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0
-+ 208.750n 0 208.800n {vdd} 213.925n {vdd} 213.975n 0 219.175n 0 219.225n {vdd} 249.500n {vdd}
-+ 249.550n 0)
++ 208.750n 0 208.800n {vdd} 213.925n {vdd} 213.975n 0 219.175n 0 219.225n {vdd} 254.500n {vdd}
++ 254.550n 0)
 rlive_tap5 live_tap5_src live_tap5_in 200
 xblive_tap5 live_tap5_in vss vss vdd vdd live_tap5 sky130_fd_sc_hd__buf_1
 cwlive_tap5 live_tap5 vss 2f
@@ -213,20 +213,20 @@ c_overflow overflow 0 3f
 .save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
 + v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)
-.tran 20p 290.5n 0 0.2n
+.tran 20p 295.5n 0 0.2n
 
 .control
 option klu
 run
 
 * SCHEDULE
-compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 236.3834n 237.2168n 238.0502n 238.8836n 239.7170n 250.5504n 255.5504n
-compose wclose values 105.5500n 115.5500n 125.5500n 135.5500n 145.5500n 152.3000n 157.3000n 162.3000n 167.3000n 172.3000n 177.3000n 182.3000n 187.0500n 191.9250n 196.8750n 201.9000n 207.0000n 212.1750n 217.4250n 222.7500n 228.3000n 233.3000n 235.9667n 236.8001n 237.6335n 238.4669n 239.3003n 240.1337n 252.8004n 285.5504n
-compose wkind values 0 1 1 2 3 4 4 4 4 9 9 4 5 5 5 5 5 5 5 5 10 10 6 6 6 6 6 6 7 8
+compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 240.5500n 241.3834n 242.2168n 243.0502n 243.8836n 244.7170n 255.5504n 260.5504n
+compose wclose values 105.5500n 115.5500n 125.5500n 135.5500n 145.5500n 152.3000n 157.3000n 162.3000n 167.3000n 172.3000n 177.3000n 182.3000n 187.0500n 191.9250n 196.8750n 201.9000n 207.0000n 212.1750n 217.4250n 222.7500n 228.3000n 233.3000n 238.3000n 240.9667n 241.8001n 242.6335n 243.4669n 244.3003n 245.1337n 257.8004n 290.5504n
+compose wkind values 0 1 1 2 3 4 4 4 4 9 9 4 5 5 5 5 5 5 5 5 10 10 10 6 6 6 6 6 6 7 8
 * target transition of each pick, 0 where none or where the live pick is off
-compose theld values 0 0 0 0 0 2 9 13 6 8 4 7 8 11 10 3 6 7 11 13 0 0 0 0 0 0 0 0 13 0
-compose tlive values 0 0 0 0 0 12 7 10 5 0 0 14 3 2 4 12 8 6 9 12 0 0 0 0 0 0 0 0 11 0
-let nwin = 30
+compose theld values 0 0 0 0 0 2 9 13 6 8 4 7 8 11 10 3 6 7 11 13 0 0 0 0 0 0 0 0 0 13 0
+compose tlive values 0 0 0 0 0 12 7 10 5 0 0 14 3 2 4 12 8 6 9 12 0 0 0 0 0 0 0 0 0 11 0
+let nwin = 31
 
 * LEVELS
 let vnom = v(vdd)[length(v(vdd))-1]
@@ -251,6 +251,8 @@ let tfirst_nom = -1
 let tosc_plus = -1
 let tosc_minus = -1
 let idle_err = 0
+let h_first = -1
+let gap_err = 0
 let dh_sum = 0
 let dh_n = 0
 let dl_sum = 0
@@ -435,6 +437,18 @@ while i lt nwin
     end
   end
 
+  * a window after a 2.25 ns gated time must read as the one after a long gated time
+  if kind = 10
+    if h_first lt 0
+      let h_first = pos
+    else
+      if (pos lt 0) | (abs(pos - h_first) gt 1)
+        let gap_err = gap_err + 1
+        echo "position after a short gated time: window $&i"
+      end
+    end
+  end
+
   * strobe after the close, and its margin to the next window at 200 MHz, 55%
   if kind = 10
     let tsb = -1
@@ -559,6 +573,10 @@ if a_max ge 0
   echo "headroom_counts = $&headroom_counts"
 end
 echo "overflow_errors = $&overflow_errors"
+if h_first ge 0
+  let short_gap_errors = gap_err
+  echo "short_gap_errors = $&short_gap_errors"
+end
 if lidle_n gt 0
   let live_idle_errors = idle_err
   echo "live_idle_errors = $&live_idle_errors"

@@ -31,6 +31,8 @@ let tfirst_nom = -1
 let tosc_plus = -1
 let tosc_minus = -1
 let idle_err = 0
+let h_first = -1
+let gap_err = 0
 let dh_sum = 0
 let dh_n = 0
 let dl_sum = 0
@@ -215,6 +217,18 @@ while i lt nwin
     end
   end
 
+  * a window after a 2.25 ns gated time must read as the one after a long gated time
+  if kind = 10
+    if h_first lt 0
+      let h_first = pos
+    else
+      if (pos lt 0) | (abs(pos - h_first) gt 1)
+        let gap_err = gap_err + 1
+        echo "position after a short gated time: window $&i"
+      end
+    end
+  end
+
   * strobe after the close, and its margin to the next window at 200 MHz, 55%
   if kind = 10
     let tsb = -1
@@ -339,6 +353,10 @@ if a_max ge 0
   echo "headroom_counts = $&headroom_counts"
 end
 echo "overflow_errors = $&overflow_errors"
+if h_first ge 0
+  let short_gap_errors = gap_err
+  echo "short_gap_errors = $&short_gap_errors"
+end
 if lidle_n gt 0
   let live_idle_errors = idle_err
   echo "live_idle_errors = $&live_idle_errors"
@@ -400,7 +418,8 @@ picks_c = [((1, 2), (0, 3)), ((1, 5), (0, 2)), ((1, 4), (0, 4)), ((0, 3), (1, 6)
            ((0, 6), (1, 2)), ((1, 1), (0, 6)), ((1, 5), (1, 3)), ((2, 1), (1, 6))]
 for i, (held, live) in enumerate(picks_c):
     win(2.0 + 0.075 * i, 2.8, 'c', held, live)
-# 200 MHz, 55 %: the strobe must land before the next window opens
+# 200 MHz, 55 %: the clears and the strobe must fit in the 2.25 ns gated time
+win(2.75, 2.25, 'h')
 win(2.75, 2.25, 'h')
 win(2.75, 2.25, 'h')
 # 1.2 GHz

@@ -11,8 +11,10 @@ xdiv ck half_n vss vss vdd vdd clk_half half_n sky130_fd_sc_hd__dfxbp_1
 * of run can never shorten a window.
 xrunh run ck vss vss vdd vdd run_h sky130_fd_sc_hd__dlxtn_1
 xrunl run ck vss vss vdd vdd run_l sky130_fd_sc_hd__dlxtp_1
-xgh ck run_h vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_2
-xgl ckb run_l vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_2
+* nand2_4: each gate carries about 35 fF, and a slow close lets the ring run on for several
+* steps after the capture, which the counters then count.
+xgh ck run_h vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_4
+xgl ckb run_l vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_4
 
 * WIRE LOADS (estimates)
 cwck ck vss 2f

@@ -96,11 +96,11 @@ xcntp bpar cntclk vss parity parb vdd vss tspc_dffr
 
 * CLOSE SEQUENCE
 * A chain of kit buffers times the sequence, because what it waits for is kit and TSPC logic:
-* count register pulse from 8 to 12 buffers after the close, posclk at 14, counter clear from
-* 16 to 20 and overflow clear from 16 to 21. The count register waits for a Johnson wrap on the
-* last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
-* and every clear must end within the shortest gated time (2.25 ns) at the slow corner.
-* Each pulse spans four buffers or more, because the gates that form it take a buffer off it.
+* count register clocked 8 buffers after the close (pulse to 12), posclk at 11, counter clear
+* from 12 to 16 and overflow clear from 13 to 17. The count register waits for a Johnson wrap on
+* the last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
+* and every clear must end within the shortest gated time (2.25 ns less REFBUF's skew) at the
+* slow corner. Each pulse spans four buffers, because the gates that form it take a buffer off it.
 xdl1 gate vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xdl2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xdl3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
@@ -118,18 +118,14 @@ xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
 xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
 xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
 xdl17 b16 vss vss vdd vdd b17 sky130_fd_sc_hd__buf_1
-xdl18 b17 vss vss vdd vdd b18 sky130_fd_sc_hd__buf_1
-xdl19 b18 vss vss vdd vdd b19 sky130_fd_sc_hd__buf_1
-xdl20 b19 vss vss vdd vdd b20 sky130_fd_sc_hd__buf_1
-xdl21 b20 vss vss vdd vdd b21 sky130_fd_sc_hd__buf_1
 xcp b12 b8 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
 xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ six TSPC clocks
-xpos b14 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
-xc20 b20 vss vss vdd vdd b20b sky130_fd_sc_hd__inv_1
-xclrb b16 b20b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
+xpos b11 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
+xc16 b16 vss vss vdd vdd b16b sky130_fd_sc_hd__inv_1
+xclrb b12 b16b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
 xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ twelve TSPC clears, 60 fF
-xc21 b21 vss vss vdd vdd b21b sky130_fd_sc_hd__inv_1
-xovfr b16 b21b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
+xc17 b17 vss vss vdd vdd b17b sky130_fd_sc_hd__inv_1
+xovfr b13 b17b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
 cw_clr clr vss 3f $ wire-load estimate
 cw_cnt cntclk vss 2f $ wire-load estimate
 
@@ -154,12 +150,11 @@ xpl live_period0 live_period1 live_period2 live_period3 live_period4
 + s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr en_live pickq_live vdd vss ring_pick
 
 * PICK DRIVERS
-* The pick flop cannot drive a selector input against its cross-coupler, so each pick leaves
-* through a kit buffer sized to its load: one SEL on the held pick, two SELs and two return
-* inverters on the live pick. Equal fan-out, and equal loads on the two flops (the held flop
-* also feeds the fired capture), keep the two pick delays alike.
-xdph pickq_held vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_4
-xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_8
+* The pick flop is far too weak for a selector input, so each pick leaves
+* through a kit clock buffer sized to its load: one SEL on the held pick, two SELs and two
+* return inverters on the live pick.
+xdph pickq_held vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_8
+xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 
 .ends ring_half
 
@@ -269,7 +264,7 @@ xx2 t2b pol vss vss vdd vdd x2 sky130_fd_sc_hd__xor2_1
 xy0 x0 sel0 vss vss vdd vdd y0 sky130_fd_sc_hd__nand2_1
 xy1 x1 sel1 vss vss vdd vdd y1 sky130_fd_sc_hd__nand2_1
 xy2 x2 sel2 vss vss vdd vdd y2 sky130_fd_sc_hd__nand2_1
-xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_2 $ four TSPC clock gates
+xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_1
 cw_pclk pclk vss 1f $ wire-load estimate
 
 * PICK FLOP

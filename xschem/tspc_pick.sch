@@ -76,12 +76,12 @@ C {lab_pin.sym} 820 -330 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l50 lab=b}
 C {lab_pin.sym} 820 -270 0 0 {name=l51 lab=c}
 C {lab_pin.sym} 820 -300 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN4 W=2.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MN4 W=1.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l53 lab=c}
 C {lab_pin.sym} 780 -200 0 0 {name=l54 lab=clk}
 C {lab_pin.sym} 820 -170 0 0 {name=l55 lab=m3}
 C {lab_pin.sym} 820 -200 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MN5 W=2.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MN5 W=1.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l57 lab=m3}
 C {lab_pin.sym} 780 -100 0 0 {name=l58 lab=b}
 C {lab_pin.sym} 820 -70 0 0 {name=l59 lab=vss}
@@ -91,22 +91,22 @@ C {lab_pin.sym} 820 -430 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l62 lab=rstb}
 C {lab_pin.sym} 820 -370 0 0 {name=l63 lab=c}
 C {lab_pin.sym} 820 -400 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPK W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPK W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 780 100 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 820 130 0 0 {name=l67 lab=c}
 C {lab_pin.sym} 820 100 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNK W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNK W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l69 lab=c}
 C {lab_pin.sym} 780 200 0 0 {name=l70 lab=q}
 C {lab_pin.sym} 820 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MPO W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 0 {name=l74 lab=c}
 C {lab_pin.sym} 1120 -270 0 0 {name=l75 lab=q}
 C {lab_pin.sym} 1120 -300 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MNO W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MNO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l77 lab=q}
 C {lab_pin.sym} 1080 -200 0 0 {name=l78 lab=c}
 C {lab_pin.sym} 1120 -170 0 0 {name=l79 lab=vss}

@@ -24,9 +24,10 @@ In the ring the feedback from n2 enters `a` and the gate enters `b`. This gives 
 | Port | Dir | Meaning |
 |---|---|---|
 | gate | in | low while the ring runs (gate_h or gate_l) |
+| repl_en | in | live pick enable, from the core logic through a kit buffer |
 | held_period[4:0], held_tap[5:0] | in | held target: compare value and one-hot tap (bit j-1 for tap rj) |
 | live_period[4:0], live_tap[5:0] | in | live target, same encoding |
-| pick_held, pick_live | out | high from the target transition to two stages after the close |
+| pick_held, pick_live | out | high from the target transition to two buffers after the close |
 | taps[2:0] | out | (n0, n1, n2) caught on the close |
 | parity | out | parity of the n0 falling edges in the window, caught on the close |
 | fired | out | pick_held caught on the close |
@@ -49,12 +50,12 @@ The taps and `fired` are caught by kit flops clocked from the gate pin itself, b
 | Buffers after the close | Event |
 |---|---|
 | 2 | picks cleared |
-| 8 to 12 | count register (TSPC, on a pulse) loads A and B's parity |
-| 14 | posclk rises |
-| 16 to 20 | counters and enables cleared |
-| 16 to 21 | overflow cleared |
+| 8 | count register (TSPC) clocked, pulse to 12 |
+| 11 | posclk rises |
+| 12 to 16 | counters and enables cleared |
+| 13 to 17 | overflow cleared |
 
-The count register waits for a Johnson wrap on the last edge to reach k2. The clears must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
+The count register waits for a Johnson wrap on the last edge to reach k2. It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The clears must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
 
 ### Picks
 
@@ -64,6 +65,12 @@ A pick is the first selected tap edge after its period enable rises. The enables
 - v is the period input for taps 3 to 5 and the period input less one for taps 1, 2 and 6.
 
 The compare works on the Johnson states, one nand3 each after a one-hot decode. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses a register of [k == v_hi - 1] caught in the group before. The tap mux takes each ring node through an inverter, an XOR that sets the polarity and a NAND-NAND selector into a TSPC flop, which holds itself set until two buffers after the close.
+
+Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. `fired` is caught from the held flop's own output.
+
+### Live pick enable
+
+The live pick only serves the replica lines, so it runs only while `repl_en` is high. `repl_en` passes a kit latch (dlxtp) that is open while the picks are held clear, from two buffers after the close until the window opens. A change of `repl_en` inside a window therefore waits for the next gated time, and it can never start or cut a live pick part-way. While the latched enable is low the live tap mux selects no tap (its selects are o21a gates with the enable), so the tap mux and the pick flop stay still, and its three period-enable flops are held clear, which stops their internal nodes switching. The live compare gates still see the shared counter states. The held pick takes the same gates with the enable tied high, so both picks keep the same delay.
 
 The counters are cleared only by a close, so the first window after power-up gives no valid count.
 
