@@ -46,9 +46,39 @@ Only k = 14 meets all three at every corner (plots/costing_k.png, written by plo
 
 The plan's k = 11 fails the low-end rule at tt and ff, as the second review found (S6). With k = 11 the edge lands up to about 125 ps late at ff, and 90 ps late at tt, when the held position is one above.
 
+## With the pick's real loads
+
+The figures above took t_pick from a ring half whose picks drove one ring_inv and 2 fF. In the chip the held pick drives the main SEL and the live pick the SELs of both replica lines, and the pick flop alone is far too weak for them, so each pick now leaves through a kit clock buffer. The `ring` bench (bench/ring.sp, schematic, `signoff sim signoff/estrel.toml ring --corner NAME`) drives the half from REFBUF with its real loads and loads the picks with real `sel` subcircuits. Its figures:
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| ring step s (ps) | 88.8 | 129.8 | 66.3 |
+| t_first (ps) | 144 | 230 | 97 |
+| t_pick, held pick mean (ps) | 563 | 797 | 473 |
+| t_pick, live pick mean (ps) | 580 | 817 | 481 |
+| positions at 200 MHz, 45% | 23 | 15 | 32 |
+
+The ff pick figures come from the run with REFBUF's former nand2_2 gates, which had one pick error. The final run with nand2_4 gates misfired seven picks at ff (mean 524 ps held, 559 ps live) and is not used for the costing. The step is longer than in the block runs because three SELs now share vbn and vbp and kick them when their picks fire.
+
+Putting the held pick delay in place of the old t_pick, and keeping the other terms of D0 from the block runs (t_in and t_gate were not measured again after the gate change), gives:
+
+| At k = 14 | tt | ss | ff |
+|---|---|---|---|
+| D0 (ps) | 1088 | 1521 | 892 |
+| low end, k ≥ | 13.8 | 13.1 | 15.2 |
+| high end, k ≤ | 16.4 | 16.4 | 17.5 |
+| low-end margin beyond the 50 ps (ps) | 17 | 116 | -80 |
+| high-end margin beyond the 50 ps (ps) | 215 | 308 | 234 |
+| reach, positions less (k + 2) | 7 | -1 | 16 |
+
+No k now meets all three rules: ff needs k ≥ 16, and ss reaches only k ≤ 13. k = 14 misses the low end at ff by 80 ps and the reach at ss by one position. The pick path at ff would have to lose about 80 ps, or the ring at ss gain two positions, for k = 14 to hold with one spare position.
+
+We tried a faster tap mux (nand3_2 into the pick flop) and a wider pick flop. The flop's clock then came earlier against the period enables, and picks were missed at ss and ff, so both were taken back. The enables leave almost nothing to spare at ff today: in one missed pick of a probe run the compare rose 27 ps after the counter's n0 clock, and the enable flop, clocked one kit buffer later, did not catch it.
+
+Note that t_first does not enter the low-end and high-end rules. The position and the pick both count transitions from the window's first edge, so t_first cancels between them. What does enter is the time from the last captured transition to the close (the capture flops' setup and the collapse of the ring) and REFBUF's skew of the gate against the pin. The rules above leave both out.
+
 ## What this leaves
 
-- ss has no spare position at 200 MHz with 45% duty. The pick path is the place to win one back: about 590 ps at ss, five ring steps.
-- ff has 17 ps of low-end margin beyond the 50. A faster pick gains there too.
+- With real loads k = 14 fails the low end at ff and the reach at ss (above).
 - The crossings (slow-hot, fast-cold, fast-hot at 1.71 V) are not costed yet.
-- These figures come from block runs at each corner. The ring bench (`bench/ring.sp`) prints the positions and headroom from its own runs and holds ring_reach with this k.
+- The block figures come from block runs at each corner. The ring bench prints the positions, pick delays and headroom from its own runs and holds ring_reach with this k.

@@ -15,7 +15,7 @@ Each ring half is a NOR-gated ring of three starved stages that runs while its `
 
 Each stage has a starving pfet on vbp and a starving nfet on vbn, both at L = 0.3 µm, around minimum-length switches. The starving devices are 5.3 times the width of the bias diodes, so every stage draws about 5.3 times the diode current. The starving is light: S = d ln T_osc / d ln V stays negative, as for an unstarved gate, but its size is roughly halved.
 
-BIAS is a beta multiplier (K = 4, a 4.4 kΩ res_xhigh_po) with a weak pull-up start-up that pulls the pfet gate low until the core conducts. Two diodes at the starving devices' length give vbn and vbp. vbn is decoupled to vss and vbp to vdd with 0.2 pF MIM capacitors, so that the pfet gate drive holds under supply ripple. BIAS starts from a 1 ns supply ramp in about 25 ns at ss_n40C_1v71.
+BIAS is a beta multiplier (K = 4, a 4.4 kΩ res_xhigh_po) with a weak pull-up start-up that pulls the pfet gate low until the core conducts. Two diodes at the starving devices' length give vbn and vbp. vbn is decoupled to vss and vbp to vdd with 0.2 pF MIM capacitors, so that the pfet gate drive holds under supply ripple. BIAS starts from a 1 ns supply ramp in about 25 ns at ss_n40C_1v71 with only the ring and the strobe line on it. Every starved stage adds gate capacitance to vbn and vbp, and with three SELs on them as well (the ring bench) the ring's first edge settles only about 60 ns after power-up at ss: t_first was 750 ps at 50 ns, 360 ps at 60 ns and 252 ps at 85 ns in a probe run of the bench. In the chip roughly 150 starved stages hang on vbn and vbp, so the start-up will be longer still.
 
 In the ring the feedback from n2 enters `a` and the gate enters `b`. This gives the faster running period, at the cost of a slower first edge.
 
@@ -74,28 +74,58 @@ The live pick only serves the replica lines, so it runs only while `repl_en` is 
 
 The counters are cleared only by a close, so the first window after power-up gives no valid count.
 
+## Bench
+
+bench/ring.sp is written by bench/ring_deck.py. `make ring-deck-check`, part of `make test`, writes the deck again into build/ and fails on any difference from the committed copy.
+
+The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, through REFBUF, whose gate_h gates the half. REFBUF carries its real loads: about 92 fF on `ck` (the TDC close line, the main DRV and two DRV copies) and about 50 fF on `ckb`, both as kit inverter inputs of that capacitance, with an inv_8 and an inv_4 on gate_l for the other half's gate pin and a clkbuf_16 on clk_half. `run`, the targets and `repl_en` come from PWL sources through 200 Ω into kit buf_1 cells with 2 fF of wire, as the core logic's outputs reach the core through half_io. The held pick drives a `sel` at D = 0, and the live pick drives two `sel` and two inv_1, the inputs of both replica lines. posclk drives the strobe line (half_clocks) and a clkbuf_16, and strobe drives a clkbuf_8. BIAS starts from power-up and the first window opens at 100 ns.
+
+| Windows | Checks |
+|---|---|
+| 100 MHz, 55%, three windows | t_osc, t_first, counter headroom |
+| 100 MHz at vdd ± 2% | supply sensitivity S |
+| 200 MHz, 45%, with picks | positions (reach), pick delay and errors, gate skew |
+| 200 MHz, 45%, repl_en low for two windows | live pick and its tap mux still, repl_en changes inside a window |
+| 2.0 to 2.525 ns windows | raw position never falls |
+| 200 MHz, 55%, three windows | position after a 2.25 ns gated time, strobe margin to the next window |
+| 1.2 GHz, stopped low, stopped high | overflow never in range, set for the stopped-high reference |
+
 ## Results
 
-Figures from bench/ring.sp on the schematic, BIAS started from power-up, k = 14, from the `ring` bench in a CI run of `signoff run signoff/estrel.toml` on this revision.
+Figures from bench/ring.sp on the schematic, k = 14, from `signoff sim signoff/estrel.toml ring --corner NAME` on this revision (REFBUF gates on nand2_4).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| t_osc_ps | 510 | 761 | 383 |
-| t_first_ps | 125 | 197 | 86 |
-| step_ps | 85 | 127 | 64 |
-| supply_sensitivity | -1.52 | -1.82 | -1.32 |
-| pick_delay_ps, mean / max | 425 / 444 | 598 / 628 | 354 / 371 |
-| positions_200m45 / reach_counts | 25 / 9 | 16 / 0 | 34 / 18 |
-| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 15 / 16 |
-| overflow_errors | 0 | 0 | 0 |
+| t_osc_ps | 533 | 779 | 398 |
+| t_first_ps | 144 | 230 | 97 |
+| step_ps | 88.8 | 129.8 | 66.3 |
+| supply_sensitivity | -1.21 | -1.72 | -1.23 |
+| pick_held_ps / pick_live_ps, mean | 563 / 580 | 797 / 817 | 524 / 559 |
+| pick_delay_max_ps / spread | 612 / 84 | 872 / 138 | 873 / 432 |
+| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 32 / 16 |
+| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 14 / 17 |
+| overflow_errors | 0 | 0 | 1 |
 | raw_position_drops | 0 | 0 | 0 |
-| pick_errors | 0 | 1 | 0 |
+| short_gap_errors | 0 | 0 | 0 |
+| live_idle_errors | 0 | 0 | 0 |
+| pick_errors | 0 | 0 | 7 |
+| gate_skew_h_ps / gate_skew_l_ps | 11.7 / 10.3 | 25.6 / 15.1 | 6.8 / 11.3 |
+| strobe_delay_ps / strobe_margin_ps | 1549 / 685 | 2132 / 101 | 1311 / 928 |
 
-The supply sensitivity at ss is just past the plan's 1.8. The one pick error at ss is not analysed yet. An earlier round, before the enable preset was made to hold until the window opens, missed a tap-4 target in period 0 at every corner.
+gate_skew is the gate's low time less the reference phase it follows, at the pin, for gate_h and gate_l. strobe_delay runs from the close at the gate pin to the strobe's rising edge, and strobe_margin from there to the next window's opening at 200 MHz, 55%.
+
+The same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error, and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on, but seven picks at ff are now missed or late: the period enables leave almost no setup at ff (doc/costing.md, With the pick's real loads). overflow_errors at ff is the first window after the start window, which still reads the overflow.
+
+The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead.
+
+The runs took about 12 to 14 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each.
 
 ## Open items
 
-- flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet. The bench prints overflow_errors and raw_position_drops from the circuits that exist.
-- The bench takes about 11 CPU-minutes a corner, against a target of 2, because the half holds about 2000 transistors and the run is 185 ns long at a 20 ps step limit.
+- No k meets the costing rules with the picks' real loads: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and ff needs k ≥ 16 (doc/costing.md).
+- Seven pick errors and one overflow error at ff in the final run, described above.
+- flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
 - A target must settle about 0.75 ns (tt) before the window opens, because the static target decode (mux2, nor3, and2) feeds the kreg preset and the enable gating. Core logic that updates the targets on posclk must meet this.
+- posclk now rises 11 buffers after the close instead of 14, so the core logic sees it about 0.3 ns earlier at ss.
+- The strobe margin at ss, 200 MHz, 55% is 101 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
