@@ -498,6 +498,8 @@ while i lt nwin
         let pick_err = pick_err + 1
         echo "pick miss: window $&i pick $&j target $&tt"
       else
+        let dly_ps = dly*1e12
+        echo "pick: window $&i pick $&j target $&tt delay_ps $&dly_ps"
         let d_sum = d_sum + dly
         if j = 0
           let dh_sum = dh_sum + dly

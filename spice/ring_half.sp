@@ -23,9 +23,11 @@ xtb1 n1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2
 xtb2 n2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2
 xtc0 n0 vss vss vdd vdd tc0b sky130_fd_sc_hd__inv_2
 xck0 tc0b vss vss vdd vdd t0 sky130_fd_sc_hd__inv_4
-* t0p lags t0 by a buffer: the tap path to the pick flop is slower than the enable path, and the
-* lag keeps a tap-6 pick off the tap edge one period before its target.
-xck1d t0b vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
+* t0p lags t0 by two buffers: the tap path to the pick flop is slower than the enable path, and
+* the lag keeps a tap-6 pick off the tap edge one period before its target. The second buffer
+* is there because the compare settles about one ring period after t0 at ff.
+xck1d t0b vss vss vdd vdd t0bd0 sky130_fd_sc_hd__buf_1
+xck1e t0bd0 vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
 xck1 t0bd vss vss vdd vdd t0p sky130_fd_sc_hd__inv_4
 xdm1 n1 vss vss vdd vdd dm1 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
 xdm2 n2 vss vss vdd vdd dm2 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
