@@ -52,26 +52,26 @@ The figures above took t_pick from a ring half whose picks drove one ring_inv an
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| ring step s (ps) | 88.8 | 129.8 | 66.3 |
-| t_first (ps) | 144 | 230 | 97 |
-| t_pick, held pick mean (ps) | 563 | 797 | 473 |
-| t_pick, live pick mean (ps) | 580 | 817 | 481 |
-| positions at 200 MHz, 45% | 23 | 15 | 32 |
+| ring step s (ps) | 87.5 | 130.1 | 65.9 |
+| t_first (ps) | 145 | 223 | 89 |
+| t_pick, held pick mean (ps) | 562 | 795 | 492 |
+| t_pick, live pick mean (ps) | 581 | 822 | 511 |
+| positions at 200 MHz, 45% | 23 | 15 | 33 |
 
-The ff pick figures come from the run with REFBUF's former nand2_2 gates, which had one pick error. The final run with nand2_4 gates misfired seven picks at ff (mean 524 ps held, 559 ps live) and is not used for the costing. The step is longer than in the block runs because three SELs now share vbn and vbp and kick them when their picks fire.
+The ff mean includes two picks that fired a period late. The step is longer than in the block runs because three SELs now share vbn and vbp and kick them when their picks fire.
 
-Putting the held pick delay in place of the old t_pick, and keeping the other terms of D0 from the block runs (t_in and t_gate were not measured again after the gate change), gives:
+Putting the held pick delay in place of the old t_pick, and keeping the other terms of D0 from the block runs (t_in and t_gate were not measured again after REFBUF's gates went to nand2_4), gives:
 
 | At k = 14 | tt | ss | ff |
 |---|---|---|---|
-| D0 (ps) | 1088 | 1521 | 892 |
-| low end, k ≥ | 13.8 | 13.1 | 15.2 |
-| high end, k ≤ | 16.4 | 16.4 | 17.5 |
-| low-end margin beyond the 50 ps (ps) | 17 | 116 | -80 |
-| high-end margin beyond the 50 ps (ps) | 215 | 308 | 234 |
-| reach, positions less (k + 2) | 7 | -1 | 16 |
+| D0 (ps) | 1088 | 1518 | 910 |
+| low end, k ≥ | 14.0 | 13.1 | 15.6 |
+| high end, k ≤ | 16.7 | 16.3 | 17.9 |
+| low-end margin beyond the 50 ps (ps) | 0 | 123 | -103 |
+| high-end margin beyond the 50 ps (ps) | 235 | 300 | 258 |
+| reach, positions less (k + 2) | 7 | -1 | 17 |
 
-No k now meets all three rules: ff needs k ≥ 16, and ss reaches only k ≤ 13. k = 14 misses the low end at ff by 80 ps and the reach at ss by one position. The pick path at ff would have to lose about 80 ps, or the ring at ss gain two positions, for k = 14 to hold with one spare position.
+No k now meets all three rules: ff needs k ≥ 16, and ss reaches only k ≤ 13. k = 14 misses the low end at ff by about 100 ps, meets it at tt with nothing to spare, and misses the reach at ss by one position. The pick path at ff would have to lose about 100 ps, or the ring at ss gain two positions, for k = 14 to hold with one spare position.
 
 We tried a faster tap mux (nand3_2 into the pick flop) and a wider pick flop. The flop's clock then came earlier against the period enables, and picks were missed at ss and ff, so both were taken back. The enables leave almost nothing to spare at ff today: in one missed pick of a probe run the compare rose 27 ps after the counter's n0 clock, and the enable flop, clocked one kit buffer later, did not catch it.
 

@@ -92,40 +92,42 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 
 ## Results
 
-Figures from bench/ring.sp on the schematic, k = 14, from `signoff sim signoff/estrel.toml ring --corner NAME` on this revision (REFBUF gates on nand2_4).
+Figures from bench/ring.sp on the schematic, k = 14, from `signoff sim signoff/estrel.toml ring --corner NAME` on this revision (REFBUF gates on nand2_4, t0p two buffers behind t0).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| t_osc_ps | 533 | 779 | 398 |
-| t_first_ps | 144 | 230 | 97 |
-| step_ps | 88.8 | 129.8 | 66.3 |
-| supply_sensitivity | -1.21 | -1.72 | -1.23 |
-| pick_held_ps / pick_live_ps, mean | 563 / 580 | 797 / 817 | 524 / 559 |
-| pick_delay_max_ps / spread | 612 / 84 | 872 / 138 | 873 / 432 |
-| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 32 / 16 |
-| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 14 / 17 |
-| overflow_errors | 0 | 0 | 1 |
+| t_osc_ps | 525 | 781 | 396 |
+| t_first_ps | 145 | 223 | 89 |
+| step_ps | 87.5 | 130.1 | 65.9 |
+| supply_sensitivity | -1.20 | -1.23 | -1.23 |
+| pick_held_ps / pick_live_ps, mean | 562 / 581 | 795 / 822 | 492 / 511 |
+| pick_delay_max_ps / spread | 601 / 70 | 851 / 112 | 873 / 428 |
+| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 33 / 17 |
+| periods_100m55 / headroom_counts | 15 / 16 | 7 / 24 | 14 / 17 |
+| overflow_errors | 0 | 0 | 0 |
 | raw_position_drops | 0 | 0 | 0 |
 | short_gap_errors | 0 | 0 | 0 |
 | live_idle_errors | 0 | 0 | 0 |
-| pick_errors | 0 | 0 | 7 |
-| gate_skew_h_ps / gate_skew_l_ps | 11.7 / 10.3 | 25.6 / 15.1 | 6.8 / 11.3 |
-| strobe_delay_ps / strobe_margin_ps | 1549 / 685 | 2132 / 101 | 1311 / 928 |
+| pick_errors | 0 | 0 | 1 |
+| gate_skew_h_ps / gate_skew_l_ps | 12.1 / 9.9 | 26.1 / 15.9 | 8.1 / 11.9 |
+| strobe_delay_ps / strobe_margin_ps | 1534 / 703 | 2172 / 59 | 1261 / 974 |
 
 gate_skew is the gate's low time less the reference phase it follows, at the pin, for gate_h and gate_l. strobe_delay runs from the close at the gate pin to the strobe's rising edge, and strobe_margin from there to the next window's opening at 200 MHz, 55%.
 
-The same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error, and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on, but seven picks at ff are now missed or late: the period enables leave almost no setup at ff (doc/costing.md, With the pick's real loads). overflow_errors at ff is the first window after the start window, which still reads the overflow.
+The pick error at ff is two picks on transition 6 (tap 6 in period 0) that fired a period late, 854 and 873 ps against about 490 ps for the others (per-pick lines of a second ff run of the same revision). The bench counts picks far from the mean as a single error, so pick_errors undercounts them. The extra t0p buffer that cleared the misses below is the likely cause, because it delays the period-0 enable that tap 6 uses. periods_100m55 at tt comes from the first window after the start window, which read a count of 15 where the two windows after it read 11, so the counters are not always clean after the start window.
 
-The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead.
+Before the gate change, the same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on. With one buffer between t0 and t0p, seven picks at ff were then missed or late (doc/failures, period enable missed at ff).
 
-The runs took about 12 to 14 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each.
+The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. An earlier run of this bench gave -1.72 at ss.
+
+The runs took 9 to 14 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each.
 
 ## Open items
 
 - No k meets the costing rules with the picks' real loads: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and ff needs k ≥ 16 (doc/costing.md).
-- Seven pick errors and one overflow error at ff in the final run, described above.
+- One pick error at ff, and an unclean count in the first window after the start window at tt, described above.
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
 - A target must settle about 0.75 ns (tt) before the window opens, because the static target decode (mux2, nor3, and2) feeds the kreg preset and the enable gating. Core logic that updates the targets on posclk must meet this.
 - posclk now rises 11 buffers after the close instead of 14, so the core logic sees it about 0.3 ns earlier at ss.
-- The strobe margin at ss, 200 MHz, 55% is 101 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
+- The strobe margin at ss, 200 MHz, 55% is 59 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
