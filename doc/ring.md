@@ -60,7 +60,7 @@ The count register waits for a Johnson wrap on the last edge to reach k2. It loa
 ### Picks
 
 A pick is the first selected tap edge after its period enable rises. The enables only rise within a window:
-- `era` = [A == v] caught on n0 rising (through t0p, one buffer behind the counter clock), for taps 3 to 6.
+- `era` = [A == v] caught on n0 rising (through t0p, two buffers behind the counter clock), for taps 3 to 6.
 - `ef` follows the same compare on n2 falling, for taps 1 and 2. The window-open edge of its clock sets it at once for a target in period 0.
 - v is the period input for taps 3 to 5 and the period input less one for taps 1, 2 and 6.
 
@@ -116,7 +116,7 @@ gate_skew is the gate's low time less the reference phase it follows, at the pin
 
 The pick error at ff is two picks on transition 6 (tap 6 in period 0) that fired a period late, 854 and 873 ps against about 490 ps for the others (per-pick lines of a second ff run of the same revision). The bench counts picks far from the mean as a single error, so pick_errors undercounts them. The extra t0p buffer that cleared the misses below is the likely cause, because it delays the period-0 enable that tap 6 uses. periods_100m55 at tt comes from the first window after the start window, which read a count of 15 where the two windows after it read 11, so the counters are not always clean after the start window.
 
-Before the gate change, the same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on. With one buffer between t0 and t0p, seven picks at ff were then missed or late (doc/failures, period enable missed at ff).
+Before the gate change, the same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on. With one buffer between t0 and t0p, seven picks at ff were then missed or late (failure note "Ring half: period enable missed at ff").
 
 The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. An earlier run of this bench gave -1.72 at ss.
 
@@ -124,7 +124,7 @@ The runs took 9 to 14 minutes of wall time a corner, two at a time on a shared m
 
 ## Open items
 
-- No k meets the costing rules with the picks' real loads: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and ff needs k ≥ 16 (doc/costing.md).
+- No k meets the costing rules with the picks' real loads: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and ff needs k ≥ 16 ("Costing of the fine path and the choice of k", section With the pick's real loads).
 - One pick error at ff, and an unclean count in the first window after the start window at tt, described above.
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
 - A target must settle about 0.75 ns (tt) before the window opens, because the static target decode (mux2, nor3, and2) feeds the kreg preset and the enable gating. Core logic that updates the targets on posclk must meet this.
