@@ -1,4 +1,4 @@
-.subckt ring_half gate
+.subckt ring_half gate repl_en
 + held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
 + live_period0 live_period1 live_period2 live_period3 live_period4
@@ -23,9 +23,11 @@ xtb1 n1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2
 xtb2 n2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2
 xtc0 n0 vss vss vdd vdd tc0b sky130_fd_sc_hd__inv_2
 xck0 tc0b vss vss vdd vdd t0 sky130_fd_sc_hd__inv_4
-* t0p lags t0 by a buffer: the tap path to the pick flop is slower than the enable path, and the
-* lag keeps a tap-6 pick off the tap edge one period before its target.
-xck1d t0b vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
+* t0p lags t0 by two buffers: the tap path to the pick flop is slower than the enable path, and
+* the lag keeps a tap-6 pick off the tap edge one period before its target. The second buffer
+* is there because the compare settles about one ring period after t0 at ff.
+xck1d t0b vss vss vdd vdd t0bd0 sky130_fd_sc_hd__buf_1
+xck1e t0bd0 vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
 xck1 t0bd vss vss vdd vdd t0p sky130_fd_sc_hd__inv_4
 xdm1 n1 vss vss vdd vdd dm1 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
 xdm2 n2 vss vss vdd vdd dm2 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
@@ -38,7 +40,7 @@ cw_t0p t0p vss 3f $ wire-load estimate
 xcap0 gate n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
 xcap1 gate n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
 xcap2 gate n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
-xcapf gate pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
+xcapf gate pickq_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
 
 * COUNTER A
 * Two-flop Johnson stage (mod 4) on n0 rising, then a synchronous 3-bit binary stage on its wrap.
@@ -96,11 +98,11 @@ xcntp bpar cntclk vss parity parb vdd vss tspc_dffr
 
 * CLOSE SEQUENCE
 * A chain of kit buffers times the sequence, because what it waits for is kit and TSPC logic:
-* count register pulse from 8 to 12 buffers after the close, posclk at 14, counter clear from
-* 16 to 20 and overflow clear from 16 to 21. The count register waits for a Johnson wrap on the
-* last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
-* and every clear must end within the shortest gated time (2.25 ns) at the slow corner.
-* Each pulse spans four buffers or more, because the gates that form it take a buffer off it.
+* count register clocked 8 buffers after the close (pulse to 12), posclk at 11, counter clear
+* from 12 to 16 and overflow clear from 13 to 17. The count register waits for a Johnson wrap on
+* the last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
+* and every clear must end within the shortest gated time (2.25 ns less REFBUF's skew) at the
+* slow corner. Each pulse spans four buffers, because the gates that form it take a buffer off it.
 xdl1 gate vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xdl2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xdl3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
@@ -118,18 +120,14 @@ xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
 xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
 xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
 xdl17 b16 vss vss vdd vdd b17 sky130_fd_sc_hd__buf_1
-xdl18 b17 vss vss vdd vdd b18 sky130_fd_sc_hd__buf_1
-xdl19 b18 vss vss vdd vdd b19 sky130_fd_sc_hd__buf_1
-xdl20 b19 vss vss vdd vdd b20 sky130_fd_sc_hd__buf_1
-xdl21 b20 vss vss vdd vdd b21 sky130_fd_sc_hd__buf_1
 xcp b12 b8 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
 xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ six TSPC clocks
-xpos b14 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
-xc20 b20 vss vss vdd vdd b20b sky130_fd_sc_hd__inv_1
-xclrb b16 b20b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
+xpos b11 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
+xc16 b16 vss vss vdd vdd b16b sky130_fd_sc_hd__inv_1
+xclrb b12 b16b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
 xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ twelve TSPC clears, 60 fF
-xc21 b21 vss vss vdd vdd b21b sky130_fd_sc_hd__inv_1
-xovfr b16 b21b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
+xc17 b17 vss vss vdd vdd b17b sky130_fd_sc_hd__inv_1
+xovfr b13 b17b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
 cw_clr clr vss 3f $ wire-load estimate
 cw_cnt cntclk vss 2f $ wire-load estimate
 
@@ -138,21 +136,33 @@ cw_cnt cntclk vss 2f $ wire-load estimate
 * release as soon as the window opens.
 xprst gate b2 vss vss vdd vdd pickrst sky130_fd_sc_hd__and2_1
 
+* LIVE PICK ENABLE
+* repl_en is latched while the picks are held clear, so a change during a window waits for the
+* next gated time and can never cut or start a live pick part-way.
+xenl repl_en pickrst vss vss vdd vdd en_live sky130_fd_sc_hd__dlxtp_1
+
 * HELD PICK
 xph held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_held vdd vss ring_pick
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr vdd pickq_held vdd vss ring_pick
 
 * LIVE PICK
 xpl live_period0 live_period1 live_period2 live_period3 live_period4
 + live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr pick_live vdd vss ring_pick
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr en_live pickq_live vdd vss ring_pick
+
+* PICK DRIVERS
+* The pick flop is far too weak for a selector input, so each pick leaves
+* through a kit clock buffer sized to its load: one SEL on the held pick, two SELs and two
+* return inverters on the live pick.
+xdph pickq_held vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_8
+xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 
 .ends ring_half
 
 
 .subckt ring_pick p0 p1 p2 p3 p4 s1 s2 s3 s4 s5 s6
-+ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr pick vdd vss
++ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr en pick vdd vss
 
 * TAP DECODE
 * Taps 1, 2 and 6 compare against target - 1 (usef); taps 1 and 2 take the falling-edge
@@ -161,9 +171,10 @@ xuf s1 s2 s6 vss vss vdd vdd usef sky130_fd_sc_hd__or3_1
 xub s1 s2 vss vss vdd vdd ub sky130_fd_sc_hd__or2_1
 xua s3 s4 s5 s6 vss vss vdd vdd ua sky130_fd_sc_hd__or4_1
 xpol s1 s3 s5 vss vss vdd vdd pol sky130_fd_sc_hd__or3_1
-xsel0 s1 s4 vss vss vdd vdd sel0 sky130_fd_sc_hd__or2_1
-xsel1 s2 s5 vss vss vdd vdd sel1 sky130_fd_sc_hd__or2_1
-xsel2 s3 s6 vss vss vdd vdd sel2 sky130_fd_sc_hd__or2_1
+* A low en deselects every tap, so the tap mux and the pick flop stay still.
+xsel0 s1 s4 en vss vss vdd vdd sel0 sky130_fd_sc_hd__o21a_1
+xsel1 s2 s5 en vss vss vdd vdd sel1 sky130_fd_sc_hd__o21a_1
+xsel2 s3 s6 en vss vss vdd vdd sel2 sky130_fd_sc_hd__o21a_1
 
 * COMPARE VALUE
 * v = period - 1 for taps 1, 2 and 6. Tap 6 is served by the rising enable of its own period, and
@@ -238,11 +249,14 @@ xeqb tb00 tb10 tb11 tb01 vss vss vdd vdd eqb sky130_fd_sc_hd__nand4_1
 * The enables only rise within a window, and the pick is the first selected tap edge after its
 * enable. era = [A == v] caught on n0 rising serves taps 3 to 6. ef follows erb on n2 falling
 * for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0.
-xera eqa vss t0 clr era vdd vss tspc_pick
-xerb eqb vss t0 clr erb vdd vss tspc_pick
+* A low en also holds the enables clear, which stops their flops switching.
+xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xrste clr enb vss vss vdd vdd rste sky130_fd_sc_hd__or2_1
+xera eqa vss t0 rste era vdd vss tspc_pick
+xerb eqb vss t0 rste erb vdd vss tspc_pick
 xz234 p2 p3 p4 vss vss vdd vdd z234 sky130_fd_sc_hd__nor3_1
 xpz z2 z234 ub vss vss vdd vdd pzu sky130_fd_sc_hd__and3_1
-xef erb pzu fe clr ef vdd vss tspc_pick
+xef erb pzu fe rste ef vdd vss tspc_pick
 
 * TAP MUX
 * The selected input rises on its tap edge, and so does pclk.
