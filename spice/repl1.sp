@@ -1,44 +1,72 @@
-* REPLICA PATHS
-* pick through copies of SEL at D, MIX at F = 0, COMB, DRV into 50 fF and REFBUF. The output
-* edge rises where the pin edge of the half would fall, later by REFBUF's own delay, so it
-* compares directly with close. The L path sets the combiner copy and the H path clears it; the
-* other combiner input is the inverted pick, which returns the copy when the pick drops after
-* the close.
-.subckt repl_path_l pick d0 d1 d2 edge close vbn vbp vdd vss
-xsel pick d0 d1 d2 tap_a tap_b vbn vbp vdd vss sel
-xmix tap_a tap_b vss vss vss mixed vdd vss mix
-xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
-xcomb mixed ret comb_out vdd vss comb
-xdrv comb_out close vss pin vdd vss drv
-cpin pin vss 50f
-xref pin vss edge edge_n half gate_h gate_l vdd vss refbuf
-* same clock load as the core's ck and ckb (estimate)
-cedge edge vss 15f
-cedge_n edge_n vss 10f
+* REFBUF COPY
+* fine_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
+* that the replica itself hangs on the edge it uses. Each path adds that inv_1 and a dummy for
+* the other output. Keep this list equal to the loads of ck and ckb in estrel_core.
+.subckt repl_ref pin ck ckb vdd vss
+xbuf pin ck ckb vdd vss fine_ckbuf
+
+* CK: REFBUF
+* An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables).
+xdiv ck vss vss vdd vdd div_pin sky130_fd_sc_hd__inv_1
+xrun_h ck vss vss vdd vdd run_h_pin sky130_fd_sc_hd__inv_1
+xrun_l ck vss vss vdd vdd run_l_pin sky130_fd_sc_hd__inv_1
+xgate_h ck vdd vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_2
+cwck ck vss 2f
+
+* CK: DRV AND THE OTHER REPLICA OF THE HALF
+xdrv_ckn ck vss vss vdd vdd drv_ckn sky130_fd_sc_hd__inv_1
+xdrv_nand ck vss drv_ck_n vdd vss drv_nand
+xck_other ck vss vss vdd vdd ck_other sky130_fd_sc_hd__inv_1
+
+* CKB
+xgate_l ckb vdd vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_2
+xckb_other ckb vss vss vdd vdd ckb_other sky130_fd_sc_hd__inv_1
+cwckb ckb vss 2f
 .ends
 
-.subckt repl_path_h pick d0 d1 d2 edge close vbn vbp vdd vss
-xsel pick d0 d1 d2 tap_a tap_b vbn vbp vdd vss sel
+* REPLICA PATHS
+* From SEL's buses through MIX at F = 0, COMB, DRV into 50 fF and the REFBUF copy. The copy's
+* edge is inverted by the same inv_1 as the close, so edge_n and close_n compare directly. The L
+* path sets the combiner copy and the H path clears it. The other combiner input is ret, the
+* inverted pick, which returns the copy when the pick drops after the close.
+.subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b vss vss vss mixed vdd vss mix
-xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
-xcomb ret mixed comb_out vdd vss comb
-* DRV sees ck high at the H edge, as in the main path
-xck close vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
+xcomb mixed ret comb_out vdd vss comb
+xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy vss pin vdd vss drv
 cpin pin vss 50f
-xref pin vss edge_p edge half gate_h gate_l vdd vss refbuf
-cedge_p edge_p vss 15f
-cedge edge vss 10f
+xref pin edge edge_b vdd vss repl_ref
+xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
+xedge_b edge_b vss vss vdd vdd edge_b_load sky130_fd_sc_hd__inv_1
+xmatch edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xck on close_n
+.ends
+
+.subckt repl_path_h tap_a tap_b ret close_n edge_n vdd vss
+xmix tap_a tap_b vss vss vss mixed vdd vss mix
+xcomb ret mixed comb_out vdd vss comb
+* close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
+xdrv comb_out close_n vss pin vdd vss drv
+cpin pin vss 50f
+xref pin edge_ck edge vdd vss repl_ref
+xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
+xedge_ck edge_ck vss vss vdd vdd edge_ck_load sky130_fd_sc_hd__inv_1
+xmatch_ckn edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as DRV's ck input
+xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on close_n
 .ends
 
 * REPL1
-* close is ck for the L half and ckb for the H half.
-.subckt repl1 pick close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
-xpath pick vss vss vss edge close vbn vbp vdd vss repl_path_l
-xtdc edge close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
+* close is ck for the L half and ckb for the H half, and its only load here is one inv_1. tap0 is
+* tap 0 of REPL2's selector and ret REPL2's inverted pick, so REPL1 puts no load on the pick.
+* MIX's B input stays high: at F = 0 its cells are off, and tap 1 would fall only after the A
+* input has turned the restore off.
+.subckt repl1 ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
+xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
+xpath tap0 vdd ret close_n edge_n vdd vss repl_path_l
+xtdc edge_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
 .ends
 
-.subckt repl1_h pick close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
-xpath pick vss vss vss edge close vbn vbp vdd vss repl_path_h
-xtdc edge close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
+.subckt repl1_h ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
+xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
+xpath tap0 vdd ret close_n edge_n vdd vss repl_path_h
+xtdc edge_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
 .ends

@@ -1,38 +1,34 @@
-* Written by spice/tdu_netlist.py; change the script, not this file.
-.subckt repl2 pick close d0 d1 d2 f2 f1 f0 vbn vbp vdd vss
-
-* REPLICA AND SUCCESSIVE APPROXIMATION
-* The first unit always delays the replica by four mixer steps, so its detector tells
-* whether the residual exceeds four steps. Each decision then steers the next unit.
-xpath pick d0 d1 d2 o0 close vbn vbp vdd vss repl_path_l
-xu4 o0 close o1 r1 vdd vss vbn vbp vdd vss tdu4
+* SUCCESSIVE APPROXIMATION
+* The first unit always delays the replica by four mixer steps, so its detector tells whether
+* the residual exceeds four steps. Each decision then steers the next unit. The slow delays
+* ahead of units 2 and 3 let the detector settle before the unit's buses fall.
+.subckt repl2_sar edge_n close_n f2 f1 f0 vbn vbp vdd vss
+xo0 edge_n vss vss vdd vdd o0 sky130_fd_sc_hd__inv_1
+xr0 close_n vss vss vdd vdd r0 sky130_fd_sc_hd__inv_1
+xu4 o0 r0 o1 r1 vdd vss vbn vbp vdd vss tdu4
 xd4 o1 r1 s4 s4b vdd vss bbpd
-xu2 o1 r1 o2 r2 s4 s4b vbn vbp vdd vss tdu2
+xwait2o o1 o1_late vdd vss slow_delay size=2
+xwait2r r1 r1_late vdd vss slow_delay size=2
+xu2 o1_late r1_late o2 r2 s4 s4b vbn vbp vdd vss tdu2
 xd2 o2 r2 s2 s2b vdd vss bbpd
-xu1 o2 r2 o3 r3 s2 s2b vbn vbp vdd vss tdu1
+xwait1o o2 o2_late vdd vss slow_delay size=2
+xwait1r r2 r2_late vdd vss slow_delay size=2
+xu1 o2_late r2_late o3 r3 s2 s2b vbn vbp vdd vss tdu1
 xd1 o3 r3 s1 s1b vdd vss bbpd
 
 * RETIMING
-* Taken after the last detector has settled and before the replica edge falls, which would
-* hand every grant to the close. The last units' outputs load like a next unit.
-xk1 r3 vss vss vdd vdd k1 sky130_fd_sc_hd__inv_1
-xk2 k1 vss vss vdd vdd k2 sky130_fd_sc_hd__inv_1
-xk3 k2 vss vss vdd vdd k3 sky130_fd_sc_hd__inv_1
-xk4 k3 vss vss vdd vdd k4 sky130_fd_sc_hd__inv_1
-xk5 k4 vss vss vdd vdd k5 sky130_fd_sc_hd__inv_1
-xk6 k5 vss vss vdd vdd k6 sky130_fd_sc_hd__inv_1
-xk7 k6 vss vss vdd vdd k7 sky130_fd_sc_hd__inv_1
-xk8 k7 vss vss vdd vdd k8 sky130_fd_sc_hd__inv_1
-xk9 k8 vss vss vdd vdd k9 sky130_fd_sc_hd__inv_1
-xk10 k9 vss vss vdd vdd k10 sky130_fd_sc_hd__inv_1
-xk11 k10 vss vss vdd vdd k11 sky130_fd_sc_hd__inv_1
-xk12 k11 vss vss vdd vdd k12 sky130_fd_sc_hd__inv_1
-xk13 k12 vss vss vdd vdd k13 sky130_fd_sc_hd__inv_1
-xk14 k13 vss vss vdd vdd sample sky130_fd_sc_hd__inv_2
-xko o3 vss vss vdd vdd o3_load sky130_fd_sc_hd__inv_1
-xf2 sample s4 vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1
-xf1 sample s2 vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
-xf0 sample s1 vss vss vdd vdd f0 sky130_fd_sc_hd__dfxtp_1
+* Each decision is taken a slow delay after its own close-path edge, which leaves a near tie
+* time to resolve, and long before the replica's fall can reach that detector and hand the grant
+* to the close. The replica outputs carry the same loads as the close outputs.
+xsample4 r1 sample4 vdd vss slow_delay
+xsample2 r2 sample2 vdd vss slow_delay
+xsample1 r3 sample1 vdd vss slow_delay
+xo1_load o1 vss vss vdd vdd o1_load sky130_fd_sc_hd__inv_1    $ as xsample4 on r1
+xo2_load o2 vss vss vdd vdd o2_load sky130_fd_sc_hd__inv_1
+xo3_load o3 vss vss vdd vdd o3_load sky130_fd_sc_hd__inv_1
+xf2 sample4 s4 vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1
+xf1 sample2 s2 vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
+xf0 sample1 s1 vss vss vdd vdd f0 sky130_fd_sc_hd__dfxtp_1
 
 * WIRE LOADS (estimates)
 cwo1 o1 vss 2f
@@ -41,50 +37,26 @@ cwo2 o2 vss 2f
 cwr2 r2 vss 2f
 cwo3 o3 vss 2f
 cwr3 r3 vss 2f
-cwsample sample vss 3f
 .ends
 
-.subckt repl2_h pick close d0 d1 d2 f2 f1 f0 vbn vbp vdd vss
+* REPL2
+* close is ck for the L half and ckb for the H half, and its only load here is one inv_1. The
+* selector and the inverted pick ret also serve REPL1, so the live pick drives one selector and
+* one inv_1.
+.subckt repl2 pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
+xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
+xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
+xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+cwret ret vss 3f    $ to REPL1
+xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_l
+xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
+.ends
 
-* REPLICA AND SUCCESSIVE APPROXIMATION
-* The first unit always delays the replica by four mixer steps, so its detector tells
-* whether the residual exceeds four steps. Each decision then steers the next unit.
-xpath pick d0 d1 d2 o0 close vbn vbp vdd vss repl_path_h
-xu4 o0 close o1 r1 vdd vss vbn vbp vdd vss tdu4
-xd4 o1 r1 s4 s4b vdd vss bbpd
-xu2 o1 r1 o2 r2 s4 s4b vbn vbp vdd vss tdu2
-xd2 o2 r2 s2 s2b vdd vss bbpd
-xu1 o2 r2 o3 r3 s2 s2b vbn vbp vdd vss tdu1
-xd1 o3 r3 s1 s1b vdd vss bbpd
-
-* RETIMING
-* Taken after the last detector has settled and before the replica edge falls, which would
-* hand every grant to the close. The last units' outputs load like a next unit.
-xk1 r3 vss vss vdd vdd k1 sky130_fd_sc_hd__inv_1
-xk2 k1 vss vss vdd vdd k2 sky130_fd_sc_hd__inv_1
-xk3 k2 vss vss vdd vdd k3 sky130_fd_sc_hd__inv_1
-xk4 k3 vss vss vdd vdd k4 sky130_fd_sc_hd__inv_1
-xk5 k4 vss vss vdd vdd k5 sky130_fd_sc_hd__inv_1
-xk6 k5 vss vss vdd vdd k6 sky130_fd_sc_hd__inv_1
-xk7 k6 vss vss vdd vdd k7 sky130_fd_sc_hd__inv_1
-xk8 k7 vss vss vdd vdd k8 sky130_fd_sc_hd__inv_1
-xk9 k8 vss vss vdd vdd k9 sky130_fd_sc_hd__inv_1
-xk10 k9 vss vss vdd vdd k10 sky130_fd_sc_hd__inv_1
-xk11 k10 vss vss vdd vdd k11 sky130_fd_sc_hd__inv_1
-xk12 k11 vss vss vdd vdd k12 sky130_fd_sc_hd__inv_1
-xk13 k12 vss vss vdd vdd k13 sky130_fd_sc_hd__inv_1
-xk14 k13 vss vss vdd vdd sample sky130_fd_sc_hd__inv_2
-xko o3 vss vss vdd vdd o3_load sky130_fd_sc_hd__inv_1
-xf2 sample s4 vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1
-xf1 sample s2 vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
-xf0 sample s1 vss vss vdd vdd f0 sky130_fd_sc_hd__dfxtp_1
-
-* WIRE LOADS (estimates)
-cwo1 o1 vss 2f
-cwr1 r1 vss 2f
-cwo2 o2 vss 2f
-cwr2 r2 vss 2f
-cwo3 o3 vss 2f
-cwr3 r3 vss 2f
-cwsample sample vss 3f
+.subckt repl2_h pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
+xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
+xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
+xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+cwret ret vss 3f    $ to REPL1
+xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_h
+xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .ends

@@ -1,11 +1,8 @@
-* Written by spice/sel_netlist.py; change the script, not this file.
-.subckt sel in d0 d1 d2 tap_a tap_b vbn vbp vdd vss
+.subckt sel_line in d0 d1 d2 tap_a tap_b vbn vbp vdd vss
 
-* COMPLEMENTARY LINES
-* Two lines of the ring's own stage run in antiphase, so every tap has a rising copy one stage
-* (one ring step) after the one before. Line a starts at the input itself to keep D = 0 lean.
-* Stage 9 of each line is a dummy load for tap 8.
-xsplit in b0 vdd vss fine_split
+* LINE A
+* The ring's own starved stage, so the step tracks the ring. Line a starts at the pick itself
+* to keep D = 0 lean. Stage 9 is a dummy that loads tap 8 like the others.
 xa1 in a1 vbn vbp vdd vss ring_inv
 xa2 a1 a2 vbn vbp vdd vss ring_inv
 xa3 a2 a3 vbn vbp vdd vss ring_inv
@@ -15,6 +12,10 @@ xa6 a5 a6 vbn vbp vdd vss ring_inv
 xa7 a6 a7 vbn vbp vdd vss ring_inv
 xa8 a7 a8 vbn vbp vdd vss ring_inv
 xa9 a8 a9 vbn vbp vdd vss ring_inv
+
+* LINE B
+* Antiphase copy of line a, so that every tap has a rising edge one step after the one before.
+xsplit in b0 vdd vss fine_split
 xb1 b0 b1 vbn vbp vdd vss ring_inv
 xb2 b1 b2 vbn vbp vdd vss ring_inv
 xb3 b2 b3 vbn vbp vdd vss ring_inv
@@ -24,6 +25,8 @@ xb6 b5 b6 vbn vbp vdd vss ring_inv
 xb7 b6 b7 vbn vbp vdd vss ring_inv
 xb8 b7 b8 vbn vbp vdd vss ring_inv
 xb9 b8 b9 vbn vbp vdd vss ring_inv
+
+* CROSS-COUPLERS
 xc0 in b0 vdd vss fine_xc
 xc1 a1 b1 vdd vss fine_xc
 xc2 a2 b2 vdd vss fine_xc
@@ -35,6 +38,7 @@ xc7 a7 b7 vdd vss fine_xc
 xc8 a8 b8 vdd vss fine_xc
 
 * TAP DECODER
+* Unit-size gates: each output drives two tristate enables.
 xdn0 d0 vss vss vdd vdd dn0 sky130_fd_sc_hd__inv_1
 xdn1 d1 vss vss vdd vdd dn1 sky130_fd_sc_hd__inv_1
 xdn2 d2 vss vss vdd vdd dn2 sky130_fd_sc_hd__inv_1
@@ -48,8 +52,7 @@ xe6 d0 dn1 dn2 vss vss vdd vdd e6 sky130_fd_sc_hd__nor3_1
 xe7 dn0 dn1 dn2 vss vss vdd vdd e7 sky130_fd_sc_hd__nor3_1
 
 * BUS RESTORE
-* The buses are pulled down by the selected tap and restored while the pick is low, so only
-* the falling edge at tap_a and tap_b is timed.
+* Only the falling edge of each bus is timed. The buses are restored while the pick is low.
 xra in tap_a vdd fine_reset
 xrb in tap_b vdd fine_reset
 
@@ -63,7 +66,7 @@ xta5 b5 e5 tap_a vss fine_tri
 xta6 a6 e6 tap_a vss fine_tri
 xta7 b7 e7 tap_a vss fine_tri
 
-* TAP D+1 TO TAP_B
+* TAP D + 1 TO TAP_B
 xtb1 b1 e0 tap_b vss fine_tri
 xtb2 a2 e1 tap_b vss fine_tri
 xtb3 b3 e2 tap_b vss fine_tri
@@ -74,29 +77,21 @@ xtb7 b7 e6 tap_b vss fine_tri
 xtb8 a8 e7 tap_b vss fine_tri
 
 * DUMMY TAP LOADS
-* Every line node carries two tristate inputs, so both lines see the same load at every stage.
-xd_in_0 in vss fine_load
-xd_a1_0 a1 vss fine_load
-xd_a1_1 a1 vss fine_load
-xd_a3_0 a3 vss fine_load
-xd_a3_1 a3 vss fine_load
-xd_a5_0 a5 vss fine_load
-xd_a5_1 a5 vss fine_load
-xd_a7_0 a7 vss fine_load
-xd_a7_1 a7 vss fine_load
-xd_a8_0 a8 vss fine_load
-xd_b0_0 b0 vss fine_load
-xd_b0_1 b0 vss fine_load
-xd_b2_0 b2 vss fine_load
-xd_b2_1 b2 vss fine_load
-xd_b4_0 b4 vss fine_load
-xd_b4_1 b4 vss fine_load
-xd_b6_0 b6 vss fine_load
-xd_b6_1 b6 vss fine_load
-xd_b8_0 b8 vss fine_load
-xd_b8_1 b8 vss fine_load
+* Two tristate inputs on every line node, real or dummy, so both lines step alike. The second
+* one on the input is added by sel or sel_repl.
+xla1 a1 vss fine_load m=2
+xla3 a3 vss fine_load m=2
+xla5 a5 vss fine_load m=2
+xla7 a7 vss fine_load m=2
+xla8 a8 vss fine_load
+xlb0 b0 vss fine_load m=2
+xlb2 b2 vss fine_load m=2
+xlb4 b4 vss fine_load m=2
+xlb6 b6 vss fine_load m=2
+xlb8 b8 vss fine_load m=2
 
 * WIRE LOADS (estimates)
+cwin in vss 1f      $ 10 um stage to stage
 cwa1 a1 vss 1f
 cwa2 a2 vss 1f
 cwa3 a3 vss 1f
@@ -116,7 +111,26 @@ cwb6 b6 vss 1f
 cwb7 b7 vss 1f
 cwb8 b8 vss 1f
 cwb9 b9 vss 1f
-cwin in vss 1f
-cwtapa tap_a vss 3f
-cwtapb tap_b vss 3f
+cwtap_a tap_a vss 3f    $ bus along eight taps
+cwtap_b tap_b vss 3f
+.ends
+
+.subckt sel in d0 d1 d2 tap_a tap_b vbn vbp vdd vss
+xsel in d0 d1 d2 tap_a tap_b vbn vbp vdd vss sel_line
+xlin in vss fine_load
+.ends
+
+* SEL WITH THE REPL1 BUS
+* REPL2's selector also serves REPL1, so the live pick drives one selector as the held pick
+* does. Taps D and D + 1 go to REPL2 as in sel, and tap 0 goes to REPL1 on its own bus. The tap-0
+* tristate stands where sel has the dummy on its input, so the line is loaded exactly as sel's.
+* Keep it in step with sel.
+.subckt sel_repl in d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss
+xsel in d0 d1 d2 tap_a tap_b vbn vbp vdd vss sel_line
+
+* REPL1 BUS
+xr0 in tap0 vdd fine_reset
+xt0 in vdd tap0 vss fine_tri
+xt0_idle vss vss tap0 vss fine_tri m=7
+cwtap0 tap0 vss 3f
 .ends

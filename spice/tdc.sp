@@ -1,39 +1,53 @@
-* Written by spice/tdc_netlist.py; change the script, not this file.
-.subckt tdc in close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
+.subckt tdc in_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
+
+* INPUT DRIVERS
+* Both edges arrive inverted by the replica's one inv_1. The close then drives eight parallel
+* copies of the line head through eight inv_2, and the replica edge drives one through the same
+* inv_2 with seven dummies beside it, so both heads see the same edge.
+xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_4      $ fans out to eight inv_2
+xin x vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
+xdummy1 x vss vss vdd vdd dummy1 sky130_fd_sc_hd__inv_2
+xdummy2 x vss vss vdd vdd dummy2 sky130_fd_sc_hd__inv_2
+xdummy3 x vss vss vdd vdd dummy3 sky130_fd_sc_hd__inv_2
+xdummy4 x vss vss vdd vdd dummy4 sky130_fd_sc_hd__inv_2
+xdummy5 x vss vss vdd vdd dummy5 sky130_fd_sc_hd__inv_2
+xdummy6 x vss vss vdd vdd dummy6 sky130_fd_sc_hd__inv_2
+xdummy7 x vss vss vdd vdd dummy7 sky130_fd_sc_hd__inv_2
+
+* ngspice does not scale kit cells by m, so the close has eight separate inv_2.
+xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_4
+xcin0 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin1 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin2 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin3 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin4 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin5 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin6 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin7 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
 
 * REPLICA LINE
-* SEL's own line behind a kit inverter: line a starts at the inverter's output x, line b at its
-* complement, with cross-couplers at every node. Tap k rises on a(k) for odd k and on b(k) for
-* even k. Taps 2 to 9 are sampled, and stage 10 loads tap 9. Seven dummy inverters give in the
-* load that close sees.
-xin in vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
-xindummy0 in vss vss vdd vdd in_dummy0 sky130_fd_sc_hd__inv_2
-xindummy1 in vss vss vdd vdd in_dummy1 sky130_fd_sc_hd__inv_2
-xindummy2 in vss vss vdd vdd in_dummy2 sky130_fd_sc_hd__inv_2
-xindummy3 in vss vss vdd vdd in_dummy3 sky130_fd_sc_hd__inv_2
-xindummy4 in vss vss vdd vdd in_dummy4 sky130_fd_sc_hd__inv_2
-xindummy5 in vss vss vdd vdd in_dummy5 sky130_fd_sc_hd__inv_2
-xindummy6 in vss vss vdd vdd in_dummy6 sky130_fd_sc_hd__inv_2
+* SEL's own line, a from the driver and b from its complement. Tap k rises on a(k) for odd k
+* and on b(k) for even k. Taps 2 to 9 are compared, and stage 10 loads tap 9.
 xsplit a0 b0 vdd vss fine_split
 xa1 a0 a1 vbn vbp vdd vss ring_inv
-xb1 b0 b1 vbn vbp vdd vss ring_inv
 xa2 a1 a2 vbn vbp vdd vss ring_inv
-xb2 b1 b2 vbn vbp vdd vss ring_inv
 xa3 a2 a3 vbn vbp vdd vss ring_inv
-xb3 b2 b3 vbn vbp vdd vss ring_inv
 xa4 a3 a4 vbn vbp vdd vss ring_inv
-xb4 b3 b4 vbn vbp vdd vss ring_inv
 xa5 a4 a5 vbn vbp vdd vss ring_inv
-xb5 b4 b5 vbn vbp vdd vss ring_inv
 xa6 a5 a6 vbn vbp vdd vss ring_inv
-xb6 b5 b6 vbn vbp vdd vss ring_inv
 xa7 a6 a7 vbn vbp vdd vss ring_inv
-xb7 b6 b7 vbn vbp vdd vss ring_inv
 xa8 a7 a8 vbn vbp vdd vss ring_inv
-xb8 b7 b8 vbn vbp vdd vss ring_inv
 xa9 a8 a9 vbn vbp vdd vss ring_inv
-xb9 b8 b9 vbn vbp vdd vss ring_inv
 xa10 a9 a10 vbn vbp vdd vss ring_inv
+xb1 b0 b1 vbn vbp vdd vss ring_inv
+xb2 b1 b2 vbn vbp vdd vss ring_inv
+xb3 b2 b3 vbn vbp vdd vss ring_inv
+xb4 b3 b4 vbn vbp vdd vss ring_inv
+xb5 b4 b5 vbn vbp vdd vss ring_inv
+xb6 b5 b6 vbn vbp vdd vss ring_inv
+xb7 b6 b7 vbn vbp vdd vss ring_inv
+xb8 b7 b8 vbn vbp vdd vss ring_inv
+xb9 b8 b9 vbn vbp vdd vss ring_inv
 xb10 b9 b10 vbn vbp vdd vss ring_inv
 xc0 a0 b0 vdd vss fine_xc
 xc1 a1 b1 vdd vss fine_xc
@@ -47,19 +61,8 @@ xc8 a8 b8 vdd vss fine_xc
 xc9 a9 b9 vdd vss fine_xc
 
 * CLOSE LINE
-* The close runs through the same inverter and one stage of the same line, so its edge at the
-* arbiters has the shape of a tap edge. Everything here is eight copies in parallel (m = 8),
-* because close tap 1 drives eight arbiters. Against it, replica tap k wins exactly when the
-* gap exceeds (k - 1) steps.
-* ngspice does not scale kit cells by m, so the input inverter is eight instances.
-xcin0 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin1 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin2 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin3 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin4 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin5 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin6 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin7 close vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+* Head and first stage of the same line, eight copies in parallel because close tap 1 meets
+* eight arbiters. Replica tap k wins exactly when the gap exceeds k - 1 steps.
 xcsplit ca0 cb0 vdd vss fine_split m=8
 xca1 ca0 ca1 vbn vbp vdd vss ring_inv m=8
 xcb1 cb0 cb1 vbn vbp vdd vss ring_inv m=8
@@ -79,38 +82,38 @@ xm6 b8 ca1 win6 lose6 vdd vss bbpd_mutex
 xm7 a9 ca1 win7 lose7 vdd vss bbpd_mutex
 
 * NODE LOADS
-* From stage 1 on, every node of both lines carries an arbiter input and a fine_load, as the
-* close line's stage 1 does, so the two lines match stage for stage. A node that is not
-* compared gets an arbiter whose other input is held low. Node 0 carries two fine_loads.
+* From stage 1 on, every node of both lines carries an arbiter input and a fine_load, as each
+* copy of the close line's stage 1 does. Nodes that are not compared get an arbiter with its
+* other input held low. Node 0 carries two fine_loads, as SEL's input does.
 xla0 a0 vss fine_load m=2
 xlb0 b0 vss fine_load m=2
 xla1 a1 vss fine_load
-xd1a a1 vss dwin1a dlose1a vdd vss bbpd_mutex
 xlb1 b1 vss fine_load
-xd1b b1 vss dwin1b dlose1b vdd vss bbpd_mutex
 xla2 a2 vss fine_load
 xlb2 b2 vss fine_load
-xd2 a2 vss dwin2 dlose2 vdd vss bbpd_mutex
 xla3 a3 vss fine_load
 xlb3 b3 vss fine_load
-xd3 b3 vss dwin3 dlose3 vdd vss bbpd_mutex
 xla4 a4 vss fine_load
 xlb4 b4 vss fine_load
-xd4 a4 vss dwin4 dlose4 vdd vss bbpd_mutex
 xla5 a5 vss fine_load
 xlb5 b5 vss fine_load
-xd5 b5 vss dwin5 dlose5 vdd vss bbpd_mutex
 xla6 a6 vss fine_load
 xlb6 b6 vss fine_load
-xd6 a6 vss dwin6 dlose6 vdd vss bbpd_mutex
 xla7 a7 vss fine_load
 xlb7 b7 vss fine_load
-xd7 b7 vss dwin7 dlose7 vdd vss bbpd_mutex
 xla8 a8 vss fine_load
 xlb8 b8 vss fine_load
-xd8 a8 vss dwin8 dlose8 vdd vss bbpd_mutex
 xla9 a9 vss fine_load
 xlb9 b9 vss fine_load
+xd1a a1 vss dwin1a dlose1a vdd vss bbpd_mutex
+xd1b b1 vss dwin1b dlose1b vdd vss bbpd_mutex
+xd2 a2 vss dwin2 dlose2 vdd vss bbpd_mutex
+xd3 b3 vss dwin3 dlose3 vdd vss bbpd_mutex
+xd4 a4 vss dwin4 dlose4 vdd vss bbpd_mutex
+xd5 b5 vss dwin5 dlose5 vdd vss bbpd_mutex
+xd6 a6 vss dwin6 dlose6 vdd vss bbpd_mutex
+xd7 b7 vss dwin7 dlose7 vdd vss bbpd_mutex
+xd8 a8 vss dwin8 dlose8 vdd vss bbpd_mutex
 xd9 b9 vss dwin9 dlose9 vdd vss bbpd_mutex
 xlca0 ca0 vss fine_load m=16
 xlcb0 cb0 vss fine_load m=16
@@ -119,87 +122,80 @@ xlcb1 cb1 vss fine_load m=8
 xdcb1 cb1 vss cdwin cdlose vdd vss bbpd_mutex m=8
 
 * LOAD TRIM
-* Arbiter inputs load a node about 1.9 fF less than SEL's tristate inputs do, so every line
-* node gets a trim capacitor to keep the TDC step equal to SEL's.
-xtrima1 a1 vss tdc_trim
-xtrimb1 b1 vss tdc_trim
-xtrima2 a2 vss tdc_trim
-xtrimb2 b2 vss tdc_trim
-xtrima3 a3 vss tdc_trim
-xtrimb3 b3 vss tdc_trim
-xtrima4 a4 vss tdc_trim
-xtrimb4 b4 vss tdc_trim
-xtrima5 a5 vss tdc_trim
-xtrimb5 b5 vss tdc_trim
-xtrima6 a6 vss tdc_trim
-xtrimb6 b6 vss tdc_trim
-xtrima7 a7 vss tdc_trim
-xtrimb7 b7 vss tdc_trim
-xtrima8 a8 vss tdc_trim
-xtrimb8 b8 vss tdc_trim
-xtrima9 a9 vss tdc_trim
-xtrimb9 b9 vss tdc_trim
-xtrima10 a10 vss tdc_trim
-xtrimb10 b10 vss tdc_trim
-xtrimca1 ca1 vss tdc_trim m=8
-xtrimcb1 cb1 vss tdc_trim m=8
+* An arbiter input loads a node about 1.9 fF less than SEL's two tristate inputs, so every
+* node from stage 1 on gets a trim capacitor to keep the TDC step equal to SEL's. Redo the trim
+* whenever SEL's node load changes.
+xta1 a1 vss tdc_trim
+xta2 a2 vss tdc_trim
+xta3 a3 vss tdc_trim
+xta4 a4 vss tdc_trim
+xta5 a5 vss tdc_trim
+xta6 a6 vss tdc_trim
+xta7 a7 vss tdc_trim
+xta8 a8 vss tdc_trim
+xta9 a9 vss tdc_trim
+xta10 a10 vss tdc_trim
+xtb1 b1 vss tdc_trim
+xtb2 b2 vss tdc_trim
+xtb3 b3 vss tdc_trim
+xtb4 b4 vss tdc_trim
+xtb5 b5 vss tdc_trim
+xtb6 b6 vss tdc_trim
+xtb7 b7 vss tdc_trim
+xtb8 b8 vss tdc_trim
+xtb9 b9 vss tdc_trim
+xtb10 b10 vss tdc_trim
+xtca1 ca1 vss tdc_trim m=8
+xtcb1 cb1 vss tdc_trim m=8
 
 * RETIMING
-* The flops take the grants once the arbiters have settled, and before the replica edge falls
-* and hands every grant to the close. The loser outputs carry the flop input load as well.
-xk1 cb2 vss vss vdd vdd k1 sky130_fd_sc_hd__inv_1
-xk2 k1 vss vss vdd vdd k2 sky130_fd_sc_hd__inv_1
-xk3 k2 vss vss vdd vdd k3 sky130_fd_sc_hd__inv_1
-xk4 k3 vss vss vdd vdd k4 sky130_fd_sc_hd__inv_1
-xk5 k4 vss vss vdd vdd k5 sky130_fd_sc_hd__inv_1
-xk6 k5 vss vss vdd vdd k6 sky130_fd_sc_hd__inv_1
-xk7 k6 vss vss vdd vdd k7 sky130_fd_sc_hd__inv_1
-xk8 k7 vss vss vdd vdd k8 sky130_fd_sc_hd__inv_1
-xk9 k8 vss vss vdd vdd k9 sky130_fd_sc_hd__inv_1
-xk10 k9 vss vss vdd vdd k10 sky130_fd_sc_hd__inv_1
-xk11 k10 vss vss vdd vdd k11 sky130_fd_sc_hd__inv_1
-xk12 k11 vss vss vdd vdd sample sky130_fd_sc_hd__inv_2
+* The flops must take the grants after a close call has resolved and before the replica edge
+* falls, which would hand every grant to the close. The losers carry the flop input load too.
+xwait cb2 wait vdd vss slow_delay size=3
+xsample wait vss vss vdd vdd sample sky130_fd_sc_hd__buf_2    $ eight flop clocks
 xf0 sample win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
-xlose0 lose0 vss vss vdd vdd lose_load0 sky130_fd_sc_hd__inv_1
 xf1 sample win1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-xlose1 lose1 vss vss vdd vdd lose_load1 sky130_fd_sc_hd__inv_1
 xf2 sample win2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-xlose2 lose2 vss vss vdd vdd lose_load2 sky130_fd_sc_hd__inv_1
 xf3 sample win3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
-xlose3 lose3 vss vss vdd vdd lose_load3 sky130_fd_sc_hd__inv_1
 xf4 sample win4 vss vss vdd vdd q4 sky130_fd_sc_hd__dfxtp_1
-xlose4 lose4 vss vss vdd vdd lose_load4 sky130_fd_sc_hd__inv_1
 xf5 sample win5 vss vss vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
-xlose5 lose5 vss vss vdd vdd lose_load5 sky130_fd_sc_hd__inv_1
 xf6 sample win6 vss vss vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
-xlose6 lose6 vss vss vdd vdd lose_load6 sky130_fd_sc_hd__inv_1
 xf7 sample win7 vss vss vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
+xlose0 lose0 vss vss vdd vdd lose_load0 sky130_fd_sc_hd__inv_1
+xlose1 lose1 vss vss vdd vdd lose_load1 sky130_fd_sc_hd__inv_1
+xlose2 lose2 vss vss vdd vdd lose_load2 sky130_fd_sc_hd__inv_1
+xlose3 lose3 vss vss vdd vdd lose_load3 sky130_fd_sc_hd__inv_1
+xlose4 lose4 vss vss vdd vdd lose_load4 sky130_fd_sc_hd__inv_1
+xlose5 lose5 vss vss vdd vdd lose_load5 sky130_fd_sc_hd__inv_1
+xlose6 lose6 vss vss vdd vdd lose_load6 sky130_fd_sc_hd__inv_1
 xlose7 lose7 vss vss vdd vdd lose_load7 sky130_fd_sc_hd__inv_1
 
 * WIRE LOADS (estimates)
+cwx x vss 2f
+cwcx cx vss 2f
 cwa0 a0 vss 1f
-cwb0 b0 vss 1f
 cwa1 a1 vss 1f
-cwb1 b1 vss 1f
 cwa2 a2 vss 1f
-cwb2 b2 vss 1f
 cwa3 a3 vss 1f
-cwb3 b3 vss 1f
 cwa4 a4 vss 1f
-cwb4 b4 vss 1f
 cwa5 a5 vss 1f
-cwb5 b5 vss 1f
 cwa6 a6 vss 1f
-cwb6 b6 vss 1f
 cwa7 a7 vss 1f
-cwb7 b7 vss 1f
 cwa8 a8 vss 1f
-cwb8 b8 vss 1f
 cwa9 a9 vss 1f
-cwb9 b9 vss 1f
 cwa10 a10 vss 1f
+cwb0 b0 vss 1f
+cwb1 b1 vss 1f
+cwb2 b2 vss 1f
+cwb3 b3 vss 1f
+cwb4 b4 vss 1f
+cwb5 b5 vss 1f
+cwb6 b6 vss 1f
+cwb7 b7 vss 1f
+cwb8 b8 vss 1f
+cwb9 b9 vss 1f
 cwb10 b10 vss 1f
-cwca0 ca0 vss 8f
+cwca0 ca0 vss 8f    $ eight copies, 1 fF each
 cwcb0 cb0 vss 8f
 cwca1 ca1 vss 8f
 cwcb1 cb1 vss 8f

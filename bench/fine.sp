@@ -1,0 +1,315 @@
+fine path: L half's SEL, MIX, COMB and DRV with its replicas setting the codes, picked edge swept
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/refbuf.sp
+.include $ROOT/spice/sel.sp
+.include $ROOT/spice/mix.sp
+.include $ROOT/spice/comb.sp
+.include $ROOT/spice/drv.sp
+.include $ROOT/spice/tdc.sp
+.include $ROOT/spice/repl1.sp
+.include $ROOT/spice/tdu.sp
+.include $ROOT/spice/bbpd.sp
+.include $ROOT/spice/repl2.sp
+
+* Each lead from the pick to the reference edge is held for two windows: REPL1 codes D in the
+* first, REPL2 codes F with that D in the second, and the bank loads both after it. The held
+* pick runs two windows behind the live pick, so the main path meets each lead with its own
+* codes in the window after. A short first run with the codes held at zero measures the fine
+* path's minimum and the SEL step, which place the leads across the fine path's whole window.
+.param period=5n lead0=1n lead_step=0 first=1 held_shift=0 release=1
+.param source_delay=0.2n pick_width=0.2n load_after=2.9n
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vbn vbp vdd vss bias
+
+* REFERENCE
+* 50 ohm source with 50 ps edges and an estimated pad and wire load, rising at 2.5 ns + n*period
+vref ref_src 0 pulse(0 {vdd} 2.5n 50p 50p {period/2-50p} {period})
+rref ref_src ckref 50
+cpad ckref vss 20f
+xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
+
+* H HALF ON CKB
+* The inputs of the H half's two replicas.
+xh1 ckb vss vss vdd vdd h1_close_n sky130_fd_sc_hd__inv_1
+xh2 ckb vss vss vdd vdd h2_close_n sky130_fd_sc_hd__inv_1
+
+* PICK FLOPS
+* A kit flop with its output stage stands for each pick flop. It fires on the picked edge and is
+* cleared from just after the close until ck falls, as the ring's picks are. Trains a and b fire
+* in alternate windows with the same lead, which steps every second window.
+va live_a 0 pulse(0 {vdd} {2.5n + first*period - lead0 - source_delay} 50p 50p {pick_width} {2*period - lead_step})
+vb live_b 0 pulse(0 {vdd} {2.5n + (first + 1)*period - lead0 - source_delay} 50p 50p {pick_width} {2*period - lead_step})
+vc held_a 0 pulse(0 {vdd} {2.5n + first*period + held_shift - lead0 - source_delay} 50p 50p {pick_width} {2*period - lead_step})
+vd held_b 0 pulse(0 {vdd} {2.5n + (first + 1)*period + held_shift - lead0 - source_delay} 50p 50p {pick_width} {2*period - lead_step})
+vclear clear_src 0 pulse({vdd} 0 2.6n 50p 50p 2.3n {period})
+rclear clear_src clear_in 50
+xclear1 clear_in vss vss vdd vdd clear_n sky130_fd_sc_hd__inv_1
+xclear2 clear_n vss vss vdd vdd clear_b sky130_fd_sc_hd__inv_2
+
+xlive_or live_a live_b vss vss vdd vdd live_nor sky130_fd_sc_hd__nor2_1
+xlive_clk live_nor vss vss vdd vdd live_clk sky130_fd_sc_hd__inv_1
+xlive_ff live_clk vdd clear_b vss vss vdd vdd live_q sky130_fd_sc_hd__dfrtp_1
+xlive_n live_q vss vss vdd vdd live_qn sky130_fd_sc_hd__inv_1
+xlive live_qn vss vss vdd vdd pick_live sky130_fd_sc_hd__inv_2
+cwire_live pick_live vss 3f
+
+xheld_or held_a held_b vss vss vdd vdd held_nor sky130_fd_sc_hd__nor2_1
+xheld_clk held_nor vss vss vdd vdd held_clk sky130_fd_sc_hd__inv_1
+xheld_ff held_clk vdd clear_b vss vss vdd vdd held_q sky130_fd_sc_hd__dfrtp_1
+xheld_n held_q vss vss vdd vdd held_qn sky130_fd_sc_hd__inv_1
+xheld held_qn vss vss vdd vdd pick_held sky130_fd_sc_hd__inv_2
+cwire_held pick_held vss 3f
+xfired vss pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1    $ the ring's fired flop
+
+* MAIN PATH
+xsel pick_held dm0 dm1 dm2 tap_a tap_b vbn vbp vdd vss sel
+xmix tap_a tap_b fm0 fm1 fm2 path_l vdd vss mix
+cwire_path path_l vss 3f
+xcomb path_l path_h comb_out vdd vss comb
+xdrv comb_out ck vss ckdll vdd vss drv
+cckdll ckdll vss 50f
+
+* H PATH STAND-IN
+* Clears the combiner 1.5 ns after each reference edge, inside the high phase.
+vh_path h_src 0 pulse(0 {vdd} 4n 50p 50p 1n {period})
+rh_path h_src h_in 50
+xh_path1 h_in vss vss vdd vdd h_n sky130_fd_sc_hd__inv_1
+xh_path2 h_n vss vss vdd vdd path_h sky130_fd_sc_hd__inv_2
+
+* REPLICAS
+xr1 ret tap0 ck q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
+xr2 pick_live ck dr0 dr1 dr2 f2 f1 f0 tap0 ret vbn vbp vdd vss repl2
+
+* THERMOMETER TO BINARY
+* Count of ones, at most 7, without the core logic's bubble correction.
+xn1 q1 vss vss vdd vdd q1n sky130_fd_sc_hd__inv_1
+xn3 q3 vss vss vdd vdd q3n sky130_fd_sc_hd__inv_1
+xn5 q5 vss vss vdd vdd q5n sky130_fd_sc_hd__inv_1
+xe2 q3 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_1
+xe1 q1 q3n q5 vss vss vdd vdd d1 sky130_fd_sc_hd__a21o_1
+xe0a q0 q1n q2 q3n vss vss vdd vdd d0a sky130_fd_sc_hd__a22o_1
+xe0b q4 q5n q6 vss vss vdd vdd d0b sky130_fd_sc_hd__a21o_1
+xe0 d0a d0b vss vss vdd vdd d0 sky130_fd_sc_hd__or2_1
+xq0 q0 vss vss vdd vdd q0_load sky130_fd_sc_hd__inv_1
+xq2 q2 vss vss vdd vdd q2_load sky130_fd_sc_hd__inv_1
+xq4 q4 vss vss vdd vdd q4_load sky130_fd_sc_hd__inv_1
+xq6 q6 vss vss vdd vdd q6_load sky130_fd_sc_hd__inv_1
+xq7 q7 vss vss vdd vdd q7_load sky130_fd_sc_hd__inv_1
+
+* BANK
+* Loaded after every reference edge once REPL2 has retimed F, while both replicas and the main
+* path are idle.
+* REPL2's D shifts into the main bank with REPL2's F on the same edge.
+vload load_src 0 pulse(0 {vdd} {2.5n + load_after} 50p 50p 1n {period})
+rload load_src load_in 50
+xload1 load_in vss vss vdd vdd load_n sky130_fd_sc_hd__inv_1
+xload2 load_n vss vss vdd vdd load sky130_fd_sc_hd__inv_4
+vrst rst_src 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
+rrst rst_src rst_in 50
+xrst1 rst_in vss vss vdd vdd rst_n_n sky130_fd_sc_hd__inv_1
+xrst2 rst_n_n vss vss vdd vdd rst_n sky130_fd_sc_hd__inv_2
+xdr0 load d0 rst_n vss vss vdd vdd dr0 sky130_fd_sc_hd__dfrtp_1
+xdr1 load d1 rst_n vss vss vdd vdd dr1 sky130_fd_sc_hd__dfrtp_1
+xdr2 load d2 rst_n vss vss vdd vdd dr2 sky130_fd_sc_hd__dfrtp_1
+xdm0 load dr0 rst_n vss vss vdd vdd dm0 sky130_fd_sc_hd__dfrtp_1
+xdm1 load dr1 rst_n vss vss vdd vdd dm1 sky130_fd_sc_hd__dfrtp_1
+xdm2 load dr2 rst_n vss vss vdd vdd dm2 sky130_fd_sc_hd__dfrtp_1
+xfm0 load f0 rst_n vss vss vdd vdd fm0 sky130_fd_sc_hd__dfrtp_1
+xfm1 load f1 rst_n vss vss vdd vdd fm1 sky130_fd_sc_hd__dfrtp_1
+xfm2 load f2 rst_n vss vss vdd vdd fm2 sky130_fd_sc_hd__dfrtp_1
+
+.options method=trap
+
+.control
+set num_threads=1
+save v(vdd) v(ckref) v(ck) v(ckdll) v(pick_live) v(pick_held) v(live_b) v(xr1.xpath.edge) v(xr1.xpath.pin)
+save v(xr2.xsar.sample4) v(xr2.xsar.o1) v(xr1.xtdc.sample) v(xr1.xtdc.ca1) v(xr2.xsar.sample1) v(xr2.xsar.r3) v(xr2.xsar.o3)
+save v(xr1.xtdc.b2) v(xr1.xtdc.a3) v(xr1.xtdc.b4) v(xr1.xtdc.a5) v(xr1.xtdc.b6) v(xr1.xtdc.a7) v(xr1.xtdc.b8) v(xr1.xtdc.a9)
+save v(xsel.xsel.b1) v(xsel.xsel.a2) v(xsel.xsel.b3) v(xsel.xsel.a4) v(xsel.xsel.b5) v(xsel.xsel.a6) v(xsel.xsel.b7) v(xsel.xsel.a8)
+save v(xr2.xpath.edge) v(xsel.xsel.a2) v(xsel.xsel.a8) v(dm0) v(dm1) v(dm2) v(fm0) v(fm1) v(fm2) v(dr0) v(dr1) v(dr2)
+
+* CALIBRATION RUN
+* Codes held at zero, both picks in windows 0 and 1 with a 1 ns lead. The picks of window 0
+* only clear the combiners, which may start in either state.
+alterparam release=1
+alterparam first=0
+alterparam held_shift=0
+reset
+tran 2p 11n 0 50p
+let vh = mean(v(vdd))/2
+meas tran t_ref when v(ckref)=$&vh rise=1 td=6n
+meas tran t_ck when v(ck)=$&vh rise=1 td=6n
+meas tran t_live when v(pick_live)=$&vh rise=1 td=5n
+meas tran t_held when v(pick_held)=$&vh rise=1 td=5n
+meas tran t_source when v(live_b)=$&vh rise=1 td=5n
+meas tran t_edge when v(xr1.xpath.edge)=$&vh rise=1 td=5n
+meas tran t_pin when v(xr1.xpath.pin)=$&vh rise=1 td=5n
+meas tran t_dll when v(ckdll)=$&vh rise=1 td=5n
+meas tran t_a2 when v(xsel.xsel.a2)=$&vh rise=1 td=5n
+meas tran t_a8 when v(xsel.xsel.a8)=$&vh rise=1 td=5n
+let t_in = t_ck - t_ref
+let fine_min = t_dll - t_held
+let tau = (t_a8 - t_a2)/6
+let source_to_pick = t_live - t_source
+let replica_offset = (t_edge - t_live) - t_in - fine_min
+let path_offset_ps = ((t_pin - t_live) - fine_min)*1e12
+let refbuf_offset_ps = ((t_edge - t_pin) - t_in)*1e12
+let pick_skew_ps = (t_live - t_held)*1e12
+echo "path_offset_ps = $&path_offset_ps"
+echo "refbuf_offset_ps = $&refbuf_offset_ps"
+echo "pick_skew_ps = $&pick_skew_ps"
+let t_in_ps = t_in*1e12
+let fine_min_ps = fine_min*1e12
+let tau_ps = tau*1e12
+let source_to_pick_ps = source_to_pick*1e12
+let replica_offset_ps = replica_offset*1e12
+echo "t_in_ps = $&t_in_ps"
+echo "fine_min_ps = $&fine_min_ps"
+echo "tau_ps = $&tau_ps"
+echo "source_to_pick_ps = $&source_to_pick_ps"
+echo "replica_offset_ps = $&replica_offset_ps"
+
+* TDC THRESHOLDS
+* Replica tap j + 2 and close tap 1 meet at arbiter j when the gap equals the difference of
+* their delays from the replica edge and from ck. The ideal threshold is SEL's own tap j + 1,
+* from the main SEL at D = 0, whose tap 0 is its input. Positive is late.
+meas tran t_ca1 when v(xr1.xtdc.ca1)=$&vh rise=1 td=5n
+meas tran t_tdc0 when v(xr1.xtdc.b2)=$&vh rise=1 td=5n
+meas tran t_sel1 when v(xsel.xsel.b1)=$&vh rise=1 td=5n
+meas tran t_tdc1 when v(xr1.xtdc.a3)=$&vh rise=1 td=5n
+meas tran t_sel2 when v(xsel.xsel.a2)=$&vh rise=1 td=5n
+meas tran t_tdc2 when v(xr1.xtdc.b4)=$&vh rise=1 td=5n
+meas tran t_sel3 when v(xsel.xsel.b3)=$&vh rise=1 td=5n
+meas tran t_tdc3 when v(xr1.xtdc.a5)=$&vh rise=1 td=5n
+meas tran t_sel4 when v(xsel.xsel.a4)=$&vh rise=1 td=5n
+meas tran t_tdc4 when v(xr1.xtdc.b6)=$&vh rise=1 td=5n
+meas tran t_sel5 when v(xsel.xsel.b5)=$&vh rise=1 td=5n
+meas tran t_tdc5 when v(xr1.xtdc.a7)=$&vh rise=1 td=5n
+meas tran t_sel6 when v(xsel.xsel.a6)=$&vh rise=1 td=5n
+meas tran t_tdc6 when v(xr1.xtdc.b8)=$&vh rise=1 td=5n
+meas tran t_sel7 when v(xsel.xsel.b7)=$&vh rise=1 td=5n
+meas tran t_tdc7 when v(xr1.xtdc.a9)=$&vh rise=1 td=5n
+meas tran t_sel8 when v(xsel.xsel.a8)=$&vh rise=1 td=5n
+let late0 = t_tdc0 - t_edge - (t_ca1 - t_ck) - (t_sel1 - t_held)
+let late1 = t_tdc1 - t_edge - (t_ca1 - t_ck) - (t_sel2 - t_held)
+let late2 = t_tdc2 - t_edge - (t_ca1 - t_ck) - (t_sel3 - t_held)
+let late3 = t_tdc3 - t_edge - (t_ca1 - t_ck) - (t_sel4 - t_held)
+let late4 = t_tdc4 - t_edge - (t_ca1 - t_ck) - (t_sel5 - t_held)
+let late5 = t_tdc5 - t_edge - (t_ca1 - t_ck) - (t_sel6 - t_held)
+let late6 = t_tdc6 - t_edge - (t_ca1 - t_ck) - (t_sel7 - t_held)
+let late7 = t_tdc7 - t_edge - (t_ca1 - t_ck) - (t_sel8 - t_held)
+compose lates values $&late0 $&late1 $&late2 $&late3 $&late4 $&late5 $&late6 $&late7
+let lates_ps = lates*1e12
+print lates_ps
+let tdc_late_min_ps = vecmin(lates)*1e12
+let tdc_late_max_ps = vecmax(lates)*1e12
+echo "tdc_late_min_ps = $&tdc_late_min_ps"
+echo "tdc_late_max_ps = $&tdc_late_max_ps"
+
+* RETIMING MARGINS
+* From the close (ck rising) to the TDC's sample and to the fall of REPL1's edge, from REPL2's
+* last close-path edge to its sample, and from the first decision's sample to the fall of the
+* replica input of that detector, which must come later.
+meas tran t_tdc_sample when v(xr1.xtdc.sample)=$&vh rise=1 td=$&t_ck
+meas tran t_edge_fall when v(xr1.xpath.edge)=$&vh fall=1 td=$&t_ck
+meas tran t_r3 when v(xr2.xsar.r3)=$&vh rise=1 td=$&t_ck
+meas tran t_sar_sample when v(xr2.xsar.sample1)=$&vh rise=1 td=$&t_r3
+meas tran t_sample4 when v(xr2.xsar.sample4)=$&vh rise=1 td=$&t_ck
+meas tran t_o1_fall when v(xr2.xsar.o1)=$&vh fall=1 td=$&t_ck
+let tdc_sample_ps = (t_tdc_sample - t_ck)*1e12
+let repl1_fall_ps = (t_edge_fall - t_ck)*1e12
+let sar_sample_ps = (t_sar_sample - t_r3)*1e12
+let sar_done_ps = (t_sar_sample - t_ck)*1e12
+let sar_margin_ps = (t_o1_fall - t_sample4)*1e12
+echo "tdc_sample_ps = $&tdc_sample_ps"
+echo "repl1_fall_ps = $&repl1_fall_ps"
+echo "sar_sample_ps = $&sar_sample_ps"
+echo "sar_done_ps = $&sar_done_ps"
+echo "sar_margin_ps = $&sar_margin_ps"
+let load_after = t_sar_sample - t_ref + 0.3n
+set keep_load = "$&load_after"
+
+* SWEEP
+* Leads from the pick to the reference pin at fine_min + (m + 1/2)*(6 + 7/8)*tau/8, m = 0..7.
+* Lead m is live in windows 2 + 2m and 3 + 2m and held in window 4 + 2m, where it is measured.
+let leads = 8
+let step = 6.875*tau/leads
+let lead_first = fine_min + step/2
+set keep_step = "$&step"
+set keep_tau = "$&tau"
+set keep_first = "$&lead_first"
+alterparam lead0=$&lead_first
+alterparam lead_step=$&step
+alterparam first=2
+alterparam held_shift=10n
+alterparam source_delay=$&source_to_pick
+alterparam pick_width=0.2n
+alterparam load_after=$keep_load
+alterparam release=5n
+reset
+tran 2p 95n 0 50p
+let vh = mean(v(vdd))/2
+let step = $keep_step
+let lead_first = $keep_first
+let worst = 0
+let sar_low = 1
+let sar_high = -1
+let tau = $keep_tau
+let m = 0
+while m < 8
+  let t_window = 2.5n + (4 + 2*m)*5n
+  let t_from = t_window - 1n
+  meas tran t_ref when v(ckref)=$&vh rise=1 td=$&t_from
+  meas tran t_dll when v(ckdll)=$&vh rise=1 td=$&t_from
+  let t_from = t_window - 2.5n
+  meas tran t_pick when v(pick_held)=$&vh rise=1 td=$&t_from
+  let t_code = t_window - 0.5n
+  let code_d = 0
+  let weight = 1
+  foreach node dm0 dm1 dm2
+    meas tran level find v($node) at=$&t_code
+    if level > vh
+      let code_d = code_d + weight
+    end
+    let weight = 2*weight
+  end
+  let code_f = 0
+  let weight = 1
+  foreach node fm0 fm1 fm2
+    meas tran level find v($node) at=$&t_code
+    if level > vh
+      let code_f = code_f + weight
+    end
+    let weight = 2*weight
+  end
+  let t_from = t_window - 5n - 2.5n
+  meas tran t_ck2 when v(ck)=$&vh rise=1 td=$&t_from
+  meas tran t_edge2 when v(xr2.xpath.edge)=$&vh rise=1 td=$&t_from
+  let sar_residual = (t_ck2 - t_edge2) - code_f*tau/8
+  if sar_residual < sar_low
+    let sar_low = sar_residual
+  end
+  if sar_residual > sar_high
+    let sar_high = sar_residual
+  end
+  let sar_residual_ps = sar_residual*1e12
+  let error = t_dll - t_ref
+  let lead = t_ref - t_pick
+  if abs(error) > worst
+    let worst = abs(error)
+  end
+  let error_ps = error*1e12
+  let lead_ps = lead*1e12
+  echo "lead $&m lead_ps $&lead_ps D $&code_d F $&code_f sar_residual_ps $&sar_residual_ps error_ps $&error_ps"
+  let m = m + 1
+end
+let worst_error_ps = worst*1e12
+let sar_residual_min_ps = sar_low*1e12
+let sar_residual_max_ps = sar_high*1e12
+echo "sar_residual_min_ps = $&sar_residual_min_ps"
+echo "sar_residual_max_ps = $&sar_residual_max_ps"
+echo "worst_error_ps = $&worst_error_ps"
+.endc
+.end
