@@ -128,6 +128,7 @@ save v(vdd) v(ckref) v(ck) v(ckdll) v(pick_live) v(pick_held) v(live_b) v(xr1.xp
 save v(xr2.xsar.sample4) v(xr2.xsar.o1) v(xr1.xtdc.sample) v(xr1.xtdc.ca1) v(xr2.xsar.sample1) v(xr2.xsar.r3) v(xr2.xsar.o3)
 save v(xr1.xtdc.b2) v(xr1.xtdc.a3) v(xr1.xtdc.b4) v(xr1.xtdc.a5) v(xr1.xtdc.b6) v(xr1.xtdc.a7) v(xr1.xtdc.b8) v(xr1.xtdc.a9)
 save v(xsel.xsel.b1) v(xsel.xsel.a2) v(xsel.xsel.b3) v(xsel.xsel.a4) v(xsel.xsel.b5) v(xsel.xsel.a6) v(xsel.xsel.b7) v(xsel.xsel.a8)
+save v(f2) v(f1) v(f0) v(xr2.xsar.s4) v(xr2.xsar.s2) v(xr2.xsar.s1) v(xr2.xsar.sample4) v(xr2.xsar.sample1)
 save v(xr2.xpath.edge) v(xsel.xsel.a2) v(xsel.xsel.a8) v(dm0) v(dm1) v(dm2) v(fm0) v(fm1) v(fm2) v(dr0) v(dr1) v(dr2)
 
 * CALIBRATION RUN
@@ -200,11 +201,61 @@ let late4 = t_tdc4 - t_edge - (t_ca1 - t_ck) - (t_sel5 - t_held)
 let late5 = t_tdc5 - t_edge - (t_ca1 - t_ck) - (t_sel6 - t_held)
 let late6 = t_tdc6 - t_edge - (t_ca1 - t_ck) - (t_sel7 - t_held)
 let late7 = t_tdc7 - t_edge - (t_ca1 - t_ck) - (t_sel8 - t_held)
-compose lates values $&late0 $&late1 $&late2 $&late3 $&late4 $&late5 $&late6 $&late7
-let lates_ps = lates*1e12
-print lates_ps
-let tdc_late_min_ps = vecmin(lates)*1e12
-let tdc_late_max_ps = vecmax(lates)*1e12
+let late_min = late0
+let late_max = late0
+if late1 < late_min
+  let late_min = late1
+end
+if late1 > late_max
+  let late_max = late1
+end
+if late2 < late_min
+  let late_min = late2
+end
+if late2 > late_max
+  let late_max = late2
+end
+if late3 < late_min
+  let late_min = late3
+end
+if late3 > late_max
+  let late_max = late3
+end
+if late4 < late_min
+  let late_min = late4
+end
+if late4 > late_max
+  let late_max = late4
+end
+if late5 < late_min
+  let late_min = late5
+end
+if late5 > late_max
+  let late_max = late5
+end
+if late6 < late_min
+  let late_min = late6
+end
+if late6 > late_max
+  let late_max = late6
+end
+if late7 < late_min
+  let late_min = late7
+end
+if late7 > late_max
+  let late_max = late7
+end
+let late0_ps = late0*1e12
+let late1_ps = late1*1e12
+let late2_ps = late2*1e12
+let late3_ps = late3*1e12
+let late4_ps = late4*1e12
+let late5_ps = late5*1e12
+let late6_ps = late6*1e12
+let late7_ps = late7*1e12
+echo "tdc_late_each_ps $&late0_ps $&late1_ps $&late2_ps $&late3_ps $&late4_ps $&late5_ps $&late6_ps $&late7_ps"
+let tdc_late_min_ps = late_min*1e12
+let tdc_late_max_ps = late_max*1e12
 echo "tdc_late_min_ps = $&tdc_late_min_ps"
 echo "tdc_late_max_ps = $&tdc_late_max_ps"
 
@@ -234,15 +285,17 @@ set keep_load = "$&load_after"
 * SWEEP
 * Leads from the pick to the reference pin at fine_min + (m + 1/2)*(6 + 7/8)*tau/8, m = 0..7.
 * Lead m is live in windows 2 + 2m and 3 + 2m and held in window 4 + 2m, where it is measured.
+* Windows 0 and 1 carry one lead step less, only to clear the combiner copies.
 let leads = 8
 let step = 6.875*tau/leads
 let lead_first = fine_min + step/2
 set keep_step = "$&step"
 set keep_tau = "$&tau"
 set keep_first = "$&lead_first"
-alterparam lead0=$&lead_first
+let lead_clear = lead_first - step
+alterparam lead0=$&lead_clear
 alterparam lead_step=$&step
-alterparam first=2
+alterparam first=0
 alterparam held_shift=10n
 alterparam source_delay=$&source_to_pick
 alterparam pick_width=0.2n

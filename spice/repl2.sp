@@ -7,12 +7,12 @@ xo0 edge_n vss vss vdd vdd o0 sky130_fd_sc_hd__inv_1
 xr0 close_n vss vss vdd vdd r0 sky130_fd_sc_hd__inv_1
 xu4 o0 r0 o1 r1 vdd vss vbn vbp vdd vss tdu4
 xd4 o1 r1 s4 s4b vdd vss bbpd
-xwait2o o1 o1_late vdd vss slow_delay size=2
-xwait2r r1 r1_late vdd vss slow_delay size=2
+xwait2o o1 o1_late vdd vss slow_delay size=5
+xwait2r r1 r1_late vdd vss slow_delay size=5
 xu2 o1_late r1_late o2 r2 s4 s4b vbn vbp vdd vss tdu2
 xd2 o2 r2 s2 s2b vdd vss bbpd
-xwait1o o2 o2_late vdd vss slow_delay size=2
-xwait1r r2 r2_late vdd vss slow_delay size=2
+xwait1o o2 o2_late vdd vss slow_delay size=5
+xwait1r r2 r2_late vdd vss slow_delay size=5
 xu1 o2_late r2_late o3 r3 s2 s2b vbn vbp vdd vss tdu1
 xd1 o3 r3 s1 s1b vdd vss bbpd
 
@@ -20,9 +20,9 @@ xd1 o3 r3 s1 s1b vdd vss bbpd
 * Each decision is taken a slow delay after its own close-path edge, which leaves a near tie
 * time to resolve, and long before the replica's fall can reach that detector and hand the grant
 * to the close. The replica outputs carry the same loads as the close outputs.
-xsample4 r1 sample4 vdd vss slow_delay
-xsample2 r2 sample2 vdd vss slow_delay
-xsample1 r3 sample1 vdd vss slow_delay
+xsample4 r1 sample4 vdd vss slow_delay size=6
+xsample2 r2 sample2 vdd vss slow_delay size=6
+xsample1 r3 sample1 vdd vss slow_delay size=6
 xo1_load o1 vss vss vdd vdd o1_load sky130_fd_sc_hd__inv_1    $ as xsample4 on r1
 xo2_load o2 vss vss vdd vdd o2_load sky130_fd_sc_hd__inv_1
 xo3_load o3 vss vss vdd vdd o3_load sky130_fd_sc_hd__inv_1

@@ -1,7 +1,10 @@
 * UNIT FRONT
-* Kit buffer into the head of SEL at D = 0, so the buses fall one SEL step apart with the shape
-* that MIX sees in the main path. Every node up to stage 2 carries its load in sel, and seven
-* idle tristates sit on each bus. Keep it in step with sel.
+* Kit buffer into the head of SEL, with taps 1 and 2 on the buses, so the buses fall one SEL
+* step apart with the shape that MIX sees in the main path. Taps 0 and 1 would give SEL's first
+* step, which is about half as long again as the others because b0 trails the input, and REPL2
+* would then resolve in steps that are too long for D of 1 and above. Every node up to stage 2
+* carries two tristate inputs as in sel, stage 3 loads tap 2, and seven idle tristates sit on
+* each bus. Keep it in step with sel.
 .subckt tdu_front in in_n tap_a tap_b vbn vbp vdd vss
 xbuf1 in vss vss vdd vdd in_n sky130_fd_sc_hd__inv_1
 xbuf2 in_n vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2      $ drives the pick load of one SEL
@@ -9,20 +12,23 @@ xbuf2 in_n vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2      $ drives the pick load
 * SEL HEAD
 xa1 a0 a1 vbn vbp vdd vss ring_inv
 xa2 a1 a2 vbn vbp vdd vss ring_inv
+xa3 a2 a3 vbn vbp vdd vss ring_inv
 xsplit a0 b0 vdd vss fine_split
 xb1 b0 b1 vbn vbp vdd vss ring_inv
 xb2 b1 b2 vbn vbp vdd vss ring_inv
+xb3 b2 b3 vbn vbp vdd vss ring_inv
 xc0 a0 b0 vdd vss fine_xc
 xc1 a1 b1 vdd vss fine_xc
+xc2 a2 b2 vdd vss fine_xc
 xra a0 tap_a vdd fine_reset
 xrb a0 tap_b vdd fine_reset
-xta0 a0 vdd tap_a vss fine_tri
-xtb1 b1 vdd tap_b vss fine_tri
+xta1 b1 vdd tap_a vss fine_tri
+xtb2 a2 vdd tap_b vss fine_tri
 xta_idle vss vss tap_a vss fine_tri m=7
 xtb_idle vss vss tap_b vss fine_tri m=7
-xla0 a0 vss fine_load
+xla0 a0 vss fine_load m=2
 xla1 a1 vss fine_load m=2
-xla2 a2 vss fine_load m=2
+xla2 a2 vss fine_load
 xlb0 b0 vss fine_load m=2
 xlb1 b1 vss fine_load
 xlb2 b2 vss fine_load m=2
@@ -32,9 +38,11 @@ cwin_n in_n vss 1f
 cwa0 a0 vss 1f
 cwa1 a1 vss 1f
 cwa2 a2 vss 1f
+cwa3 a3 vss 1f
 cwb0 b0 vss 1f
 cwb1 b1 vss 1f
 cwb2 b2 vss 1f
+cwb3 b3 vss 1f
 cwtap_a tap_a vss 3f
 cwtap_b tap_b vss 3f
 .ends
