@@ -138,7 +138,7 @@ alterparam release=1
 alterparam first=0
 alterparam held_shift=0
 reset
-tran 2p 11n 0 50p
+tran 2p 14n 0 50p
 let vh = mean(v(vdd))/2
 meas tran t_ref when v(ckref)=$&vh rise=1 td=6n
 meas tran t_ck when v(ck)=$&vh rise=1 td=6n
@@ -285,10 +285,23 @@ set keep_load = "$&load_after"
 * SWEEP
 * Leads from the pick to the reference pin at fine_min + (m + 1/2)*(6 + 7/8)*tau/8, m = 0..7.
 * Lead m is live in windows 2 + 2m and 3 + 2m and held in window 4 + 2m, where it is measured.
-* Windows 0 and 1 carry one lead step less, only to clear the combiner copies.
+* Windows 0 and 1 carry one lead step less, only to clear the combiner copies. The bank must
+* load after REPL2's last sample and before the next pick. Where REPL2 is too slow for that at
+* 200 MHz, the sweep runs at 100 MHz and says so in period_ns.
 let leads = 8
 let step = 6.875*tau/leads
 let lead_first = fine_min + step/2
+let lead_last = fine_min + 6.875*tau
+let sweep_period = 5n
+if load_after + 0.4n > 5n - lead_last
+  let sweep_period = 10n
+end
+let period_ns = sweep_period*1e9
+echo "period_ns = $&period_ns"
+let held_shift = 2*sweep_period
+let stop = 2.5n + 19*sweep_period
+set keep_period = "$&sweep_period"
+
 set keep_step = "$&step"
 set keep_tau = "$&tau"
 set keep_first = "$&lead_first"
@@ -296,13 +309,14 @@ let lead_clear = lead_first - step
 alterparam lead0=$&lead_clear
 alterparam lead_step=$&step
 alterparam first=0
-alterparam held_shift=10n
+alterparam held_shift=$&held_shift
+alterparam period=$&sweep_period
 alterparam source_delay=$&source_to_pick
 alterparam pick_width=0.2n
 alterparam load_after=$keep_load
 alterparam release=5n
 reset
-tran 2p 95n 0 50p
+tran 2p $&stop 0 50p
 let vh = mean(v(vdd))/2
 let step = $keep_step
 let lead_first = $keep_first
@@ -310,9 +324,10 @@ let worst = 0
 let sar_low = 1
 let sar_high = -1
 let tau = $keep_tau
+let sweep_period = $keep_period
 let m = 0
 while m < 8
-  let t_window = 2.5n + (4 + 2*m)*5n
+  let t_window = 2.5n + (4 + 2*m)*sweep_period
   let t_from = t_window - 1n
   meas tran t_ref when v(ckref)=$&vh rise=1 td=$&t_from
   meas tran t_dll when v(ckdll)=$&vh rise=1 td=$&t_from
@@ -337,7 +352,7 @@ while m < 8
     end
     let weight = 2*weight
   end
-  let t_from = t_window - 5n - 2.5n
+  let t_from = t_window - sweep_period - 2.5n
   meas tran t_ck2 when v(ck)=$&vh rise=1 td=$&t_from
   meas tran t_edge2 when v(xr2.xpath.edge)=$&vh rise=1 td=$&t_from
   let sar_residual = (t_ck2 - t_edge2) - code_f*tau/8

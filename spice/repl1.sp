@@ -27,14 +27,14 @@ cwckb ckb vss 2f
 * REPLICA PATHS
 * From SEL's buses through MIX at F = 0, COMB, DRV into 50 fF and the REFBUF copy. The copy's
 * edge is inverted by the same inv_1 as the close, so edge_n and close_n compare directly. The L
-* path sets the combiner copy and the H path clears it. The other combiner input is ret, the
-* inverted pick, which returns the copy when the pick drops after the close.
+* path sets the combiner copy and the H path clears it. The other combiner input is ret, which
+* rises a slow delay after the close and returns the copy.
 .subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b vss vss vss mixed vdd vss mix
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy vss pin vdd vss drv
-cpin pin vss 50f
+cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
 xref pin edge edge_b vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_b edge_b vss vss vdd vdd edge_b_load sky130_fd_sc_hd__inv_1
@@ -46,7 +46,7 @@ xmix tap_a tap_b vss vss vss mixed vdd vss mix
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
 xdrv comb_out close_n vss pin vdd vss drv
-cpin pin vss 50f
+cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
 xref pin edge_ck edge vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_ck edge_ck vss vss vdd vdd edge_ck_load sky130_fd_sc_hd__inv_1
@@ -56,7 +56,7 @@ xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on clo
 
 * REPL1
 * close is ck for the L half and ckb for the H half, and its only load here is one inv_1. tap0 is
-* tap 0 of REPL2's selector and ret REPL2's inverted pick, so REPL1 puts no load on the pick.
+* tap 0 of REPL2's selector and ret REPL2's return, so REPL1 puts no load on the pick.
 * MIX's B input stays high: at F = 0 its cells are off, and tap 1 would fall only after the A
 * input has turned the restore off.
 .subckt repl1 ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss

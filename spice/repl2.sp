@@ -41,12 +41,16 @@ cwr3 r3 vss 2f
 
 * REPL2
 * close is ck for the L half and ckb for the H half, and its only load here is one inv_1. The
-* selector and the inverted pick ret also serve REPL1, so the live pick drives one selector and
-* one inv_1.
+* selector also serves REPL1, so the live pick drives one selector, as the held pick does. ret
+* returns both replicas' combiner copies a slow delay after the close. Taking it from the pick
+* would load the live pick with an inv_1 more than the held pick, and the skew between the two
+* picks reaches the output in full.
 .subckt repl2 pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
 xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
 xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
-xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+xret_wait close_n ret_n vdd vss slow_delay size=5
+xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
 cwret ret vss 3f    $ to REPL1
 xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_l
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
@@ -55,7 +59,9 @@ xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .subckt repl2_h pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
 xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
 xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
-xret pick vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+xret_wait close_n ret_n vdd vss slow_delay size=5
+xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
+xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
 cwret ret vss 3f    $ to REPL1
 xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_h
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar

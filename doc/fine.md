@@ -85,3 +85,13 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 - Restore time sets how soon a half can pick again. At ss with D = 0 the bus is high 0.32 ns and the MIX output is below half the supply 1.04 ns after the pick falls (scratch deck, same cells). With D = 7 the falling edge needs up to 0.94 ns more to reach the bus. At 200 MHz with a 45% reference the next L pick comes at least 2.25 ns after its window closed, which leaves about 0.3 ns.
 - Before the first `ck` edge after power-up the `run` latches hold an unknown state, so one partial L window can open with `run` low. The combiner and the DRV select also power up in either state until the first pick and the first `ck` fall.
 - The DRV select and `clk_half` come from kit flops without reset. Both settle on the first `ck` edges.
+
+## Fine bench
+
+bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, COMB and DRV into 50 fF, its REPL1 and REPL2 with their code generators, and REFBUF fed from a 50 Ω source with 50 ps edges and a 20 fF pad load. ck carries the main DRV and both replicas, and ckb the inputs of the H half's two replicas. Each pick comes from a kit flop (dfrtp_1) and two kit inverters, fired by the picked edge and cleared from just after the close until ck falls, as the ring's picks are. The held pick also carries the D input of the ring's fired flop. A bench pulse through two kit inverters stands for the H path and clears the combiner inside each high phase.
+
+The thermometer word goes to D by kit gates (count of ones, at most 7, without the core's bubble correction). A bank of kit flops with reset loads once a window, after REPL2's last sample: REPL1's D into REPL2's register, and that D with REPL2's F into the main path's register.
+
+A first run of 14 ns holds the codes at zero and fires both picks together. It measures t_in, fine_min (held pick to ckdll), τ (SEL taps 2 to 8), the replica figures listed in doc/repl.md, and the time that REPL2 needs, which sets the bank's load time. The sweep then places eight leads from the pick to the reference pin at fine_min + (m + 1/2)·(6 + 7/8)·τ/8, so the picked edge crosses the fine path's whole window, which contains the (k − 1)·s to (k + 2)·s of the costing with its margins. Each lead is held for two windows, REPL1 in the first and REPL2 in the second, and the main path meets it with those codes in the window after. worst_error_ps is the largest |ckdll − ckref| at 50% over the eight leads. Where REPL2 finishes too late for the bank to load between windows at 200 MHz, the sweep runs at 100 MHz, and period_ns says which.
+
+FINE_TABLE

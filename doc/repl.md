@@ -1,77 +1,81 @@
 # Replica lines and code generators
 
-Each half has two replica lines that set its fine codes open-loop, as in Hsieh et al., "A 6.7 MHz to 1.24 GHz 0.0318 mm2 Fast-Locking All-Digital DLL Using Phase-Tracing Delay Unit in 90 nm CMOS" (JSSC 2016), Section III-C. Both start from the half's live pick and run it through copies of the main path: SEL, MIX at F = 0, the combiner, DRV with its 50 fF and a copy of REFBUF. The copy's output edge therefore leads the half's `close` edge (ck for the L half, ckb for the H half) by exactly the delay that the main path still has to add. REPL1 measures that gap with a TDC in SEL steps and gives D. REPL2 applies D and resolves the rest in mixer steps with three tunable delay units and gives F.
+Each half has two replica lines that set its fine codes open-loop, as in Hsieh et al., "A 6.7 MHz to 1.24 GHz 0.0318 mm2 Fast-Locking All-Digital DLL Using Phase-Tracing Delay Unit in 90 nm CMOS" (JSSC 2016), Section III-C. Both start from the half's live pick and run it through copies of the main path: SEL, MIX at F = 0, the combiner, DRV with its 50 fF and a copy of REFBUF. The copy's output edge therefore leads the half's `close` edge (ck for the L half, ckb for the H half) by the delay that the main path still has to add. REPL1 measures that gap with a TDC in SEL steps and gives D. REPL2 applies D and resolves the rest in mixer steps with three tunable delay units and gives F.
 
 ## Blocks
 
 | Block | Ports | File |
 |---|---|---|
-| repl1, repl1_h | pick close q0 .. q7 vbn vbp vdd vss | spice/repl1.sp |
-| repl2, repl2_h | pick close d0 d1 d2 f2 f1 f0 vbn vbp vdd vss | spice/repl2.sp |
-| repl_path_l, repl_path_h | pick d0 d1 d2 edge close vbn vbp vdd vss | spice/repl1.sp |
-| tdc | in close q0 .. q7 vbn vbp vdd vss | spice/tdc.sp |
+| repl1, repl1_h | ret tap0 close q0 .. q7 vbn vbp vdd vss | spice/repl1.sp |
+| repl2, repl2_h | pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss | spice/repl2.sp |
+| repl_path_l, repl_path_h | tap_a tap_b ret close_n edge_n vdd vss | spice/repl1.sp |
+| repl_ref | pin ck ckb vdd vss | spice/repl1.sp |
+| sel_repl | in d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss | spice/sel.sp |
+| tdc | in_n close_n q0 .. q7 vbn vbp vdd vss | spice/tdc.sp |
+| repl2_sar | edge_n close_n f2 f1 f0 vbn vbp vdd vss | spice/repl2.sp |
 | tdu4, tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
+| slow_delay | in out vdd vss (parameter size) | spice/tdu.sp |
 | bbpd | a b s sb vdd vss | spice/bbpd.sp |
 
 | Leaf cell | Ports | Use |
 |---|---|---|
 | bbpd_mutex | a b ga gb vdd vss | arbiter: grants the first rising edge, with a filter on each grant |
-| tdc_trim | node vss | 0.8 µm by 0.8 µm MIM trim on each TDC line node |
+| tdc_trim | node vss | nfet gate (W = 1.15 µm) on each TDC node from stage 1 on |
 
-`repl1` and `repl2` serve the L half and `repl1_h` and `repl2_h` the H half. The L path sets the combiner copy and compares the copy's `ck` with `close`. The H path clears it and compares the copy's `ckb`, and its DRV copy sees an inverted `close` as its `ck`, so that `ck` is high at the H edge as in the main path. In both, the other combiner input is the inverted pick, which returns the copy once the pick drops after the close.
+In the core, REPL2 of each half drives `tap0` and `ret` of REPL1 of the same half, and only REPL2 takes the live pick. REPL1's and REPL2's `close` is ck for the L half and ckb for the H half.
 
-q is a raw thermometer word: q(j) is high when the replica edge has passed j + 1 SEL steps at the close. The core logic removes bubbles and takes D as the position of the first zero. f2 to f0 are the three decisions, F = 4·f2 + 2·f1 + f0. Both are retimed after the close and hold until the same point after the next close. The bench reads q 1.5 ns and f 2.0 ns after the close.
+q is a raw thermometer word: q(j) is high when the replica edge has passed SEL's tap j + 1 at the close. The core logic removes bubbles and takes D as the position of the first zero. f2 to f0 are the three decisions, F = 4·f2 + 2·f1 + f0.
+
+## Loads
+
+Each replica puts exactly one inv_1 on `close`, and its REFBUF copy (`repl_ref`) drives the load that the real ck and ckb carry in estrel_core: REFBUF's own divider, latch and gate inputs (an inv_1 stands for each clock pin), DRV's ck input, and one inv_1 for each replica on that clock. The replica's own inv_1 hangs on the output it compares, and a dummy inv_1 on the other. This list must follow estrel_core whenever a load is added to ck or ckb.
+
+The live pick drives one selector (REPL2's `sel_repl`), one extra bus restore gate and one inv_1 (`ret`, which returns both combiner copies). `sel_repl` is `sel` with REPL1's tap-0 tristate where `sel` has the dummy load on its input, so its line is loaded exactly as the main selector's. Two selector heads on one pick held it at 0.43 V (doc/failures/repl-live-pick-stuck.md).
 
 ## TDC
 
-The TDC line is a copy of SEL's own line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node), so every tap has a rising edge one step after the one before. A kit inv_2 drives it from the replica edge. The close runs through the same inverter and the first stage of the same line, eight copies in parallel because it drives eight arbiters. Replica tap k then beats close tap 1 exactly when the gap exceeds (k − 1) steps, and the edges that meet at each arbiter have the same shape. Taps 2 to 9 give q0 to q7.
+The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter through the replica's inv_1 and an inv_4. The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
 
-From stage 1 on, every node of both lines carries an arbiter input (a real one on a compared rising node, one with its other input held low elsewhere) and a `fine_load`, exactly as each copy of the close line's stage 1 does, so the two lines match stage for stage. A SEL node carries two tristate inputs instead, and an arbiter input loads a node less, so each node has a `tdc_trim` capacitor. The trim was chosen at tt against the SEL of this revision, and the bench prints both steps. It must be redone whenever SEL's node load changes.
+From stage 1 on, every node of both lines carries an arbiter input, a `fine_load` and a `tdc_trim`. The trim is a gate rather than a capacitor so that it follows SEL's gate loads over process and temperature. Its width came from a sweep at tt (TDC step against SEL step, bench build scratch): 82.8, 84.2 and 85.5 ps for 0.6, 0.9 and 1.2 µm against SEL's 85.4 ps, and 86.9 ps with the former 0.8 µm MIM trim.
 
-The arbiter (`bbpd_mutex`) is a pair of cross-coupled NAND gates with a grant filter. It is symmetric, so it has no systematic offset, and its inputs have the gate area of one `fine_load`. Each grant is retimed by a kit flop clocked twelve inverters after the close line's second stage. By then an arbiter has resolved unless its two edges came within a small fraction of a picosecond, and the replica edge has not yet fallen, which would hand every grant to the close. The replica edge falls only after the pick has dropped and crossed the replica path, at least about 0.6 ns after the close.
+The grants are retimed by kit flops clocked by the close line's second stage through a `slow_delay` (a unit inverter into a MIM capacitor) and a buf_2. The sample must come after a near tie has resolved and before the replica edge falls, which hands every grant to the close.
 
 ## REPL2
 
-The replica edge `o0` and the close start two paths through three tunable delay units. Each unit path is a copy of SEL's head at D = 0 (line, buses and their loads, with taps 0 and 1 selected) followed by MIX's own cells at code 0 or code U, so a unit's step is a mixer step and tracks MIX over PVT. A kit buffer ahead of each unit gives the detector before it time to set the next unit's cells.
+The replica edge and the close start two paths through three tunable delay units. Each unit path is a kit buffer into the head of SEL with taps 1 and 2 on its buses, followed by MIX's own cells at code 0 or code U. Taps 0 and 1 would give SEL's first step, which is about half as long again as the others.
 
-- Unit 1 (U = 4) always delays the replica path by four steps. Its detector (`bbpd`) tells whether the residual exceeds four steps, which is f2.
+- Unit 1 (U = 4) always delays the replica path by four steps. Its detector tells whether the residual exceeds four steps, which is f2.
 - With s high the next unit adds its U steps to the replica path, with s low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
 - A residual below zero gives F = 0 and one above seven steps gives F = 7.
 
-The three grants are retimed by kit flops clocked fourteen inverters after the close path's last unit, because the last arbiter compares edges at most one step apart and needs its metastable time.
+Each detector buffers both inputs with a buf_2, because an arbiter fed two slow mixer edges a few ps apart stayed near mid-supply for over 250 ps. A `slow_delay` ahead of units 2 and 3 lets the detector settle before the unit's buses fall, and each decision is retimed a `slow_delay` after its own close-path edge. MIX's weak restore is too slow for three units in series, so each unit output is also cleared by a two-nfet stack that conducts once both of the unit's inputs have fallen (doc/failures/repl-sar-restore.md).
 
-## Bench
+## Size
 
-bench/repl.sp runs the L half at 200 MHz. A short first run measures the replica delay, the SEL step τ (taps 2 to 8 of the replica's SEL), the TDC step and the mixer step (a probe copy of SEL and MIX at F = 7 against REPL1's own MIX output, divided by 7). The main run then moves the pick by τ/4 a window, so the gap between the replica edge and `ck` goes from −τ/2 to 7.25τ over 32 windows. REPL2's pick is REPL1's one window later, so in every window REPL2 meets the gap that REPL1 coded the window before, with that word turned into D by kit gates (count of ones, at most 7, without bubble correction). The gaps are measured, not assumed, between the 50% crossings of the replica's REFBUF copy and `ck`.
-
-| Figure | Meaning |
-|---|---|
-| tau_ps, tau_tdc_ps | SEL step and TDC step |
-| mix_step_ps | MIX step at D = 0 |
-| d_repl_ps | pick to replica edge |
-| tdc_code_errors | windows whose count of ones differs from floor(gap/τ) by more than 1 |
-| bubbles | words that are not a thermometer code |
-| tdc_residual_min_ps, tdc_residual_max_ps | range of gap − count·τ over gaps from 0 to 8τ; [0, τ) is ideal |
-| sar_worst_error_ps | largest \|gap − D·τ − F·step\| over REPL2 windows with gaps from 0 to (6 + 7/8)τ |
-| sar_windows | number of those windows |
+Counted on the expanded netlists (every MOSFET instance, kit cells included, m not multiplied): the four replica lines held 4,524 MOSFETs and now hold 3,714 (repl1 915, repl1_h 917, repl2 940, repl2_h 942). The savings are REPL1's own selector (shared with REPL2), the REFBUF copies' divider, latches and gates (replaced by their input loads), the 12- and 14-inverter retiming chains, and the mixer copies in the units, whose parallel cells are now single instances with m. The TDC trims add one nfet a node. The TDC itself (720 each) is now the largest part.
 
 ## Results
 
-Schematic, bench/repl.sp, L half only. The tt row comes from the run before the last three fixes (retiming of both code generators, stage-1 loads of the TDC, calibration after the first window), so its REPL1 figures stand but REPL2 gave no valid figure there. The ss row is the current design. ff has not been run.
+bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md). It prints the replica figures per corner from its calibration window, where both picks fire together with the codes held at zero:
 
-| Figure | tt_025C_1v80 | ss_n40C_1v71 |
-|---|---|---|
-| tau_ps | 85.1 | 128.4 |
-| tau_tdc_ps | 86.1 | 137.1 |
-| mix_step_ps | 13.2 | 15.9 |
-| d_repl_ps | 529 | 724 |
-| tdc_code_errors | 0 of 32 | 0 of 32 |
-| bubbles | 0 | 0 |
-| tdc_residual_min_ps, max | 16.5, 103.0 | 8.0, 168.2 |
-| sar_worst_error_ps | not valid | 68.6 (29 windows) |
+| Figure | Meaning |
+|---|---|
+| path_offset_ps | replica pick-to-pin delay minus the main pick-to-ckdll delay |
+| refbuf_offset_ps | REFBUF copy delay (pin to edge) minus REFBUF's (ckref to ck) |
+| pick_skew_ps | live pick minus held pick at 50%, from identical drivers |
+| replica_offset_ps | path_offset + refbuf_offset |
+| tdc_late_min_ps, tdc_late_max_ps | TDC threshold minus SEL's tap delay, taps 1 to 8; positive is late |
+| tdc_sample_ps, repl1_fall_ps | TDC sample and REPL1 edge fall after the close |
+| sar_done_ps | REPL2's last sample after the close |
+| sar_margin_ps | first decision's sample to the fall of that detector's replica input |
+| sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-What these show:
+RESULTS_TABLE
 
-- The TDC gives clean thermometer words with no bubble at either corner, and every count is within one of floor(gap/τ). Its thresholds sit late, by about 27 ps at tt and about 40 ps at ss, so D is one low over that part of each step. The trim that matches the TDC step to SEL's at tt leaves it 7% long at ss.
-- At ss REPL2's decisions come out about 25 ps late, so F is one to two codes low. The likely cause is that the detector's grant reaches the next unit's mixer cells after its bus has started to fall. A longer buffer ahead of each unit is the next change.
-- In the first REPL2 window after every change of D, F came out 7 with the residual near −65 ps. D comes from REPL1's word, which changes about 0.5 ns after a close, while REPL2's own return edges from the previous window are still in its SEL. That is the code change with an edge in flight that MIX and COMB must never see. The bench will have to hold D until REPL2 is idle, and so will the core logic, which drives REPL2's D combinationally.
+## Open points
+
+- The REFBUF copy is slower than REFBUF because the replica's pin edge (DRV into 50 fF) is slower than the reference's, and the main output lands early by that much (doc/failures/repl-refbuf-slew.md).
+- The live pick carries one bus restore gate and one inv_1 more than the held pick carries, and leads nothing: the skew reaches the output as an error of the same size. A dummy `fine_reset` and inv_1 on each held pick in estrel_core would match them.
+- REPL2's three units, their waits and the retiming take about 2.8 ns after the close at tt, longer than the half period at 200 MHz at ss.
+- The unit steps come from SEL's second step, which is a few percent shorter than the mean step at tt. It has not been checked at the other corners.
+- The mixer copies in the units follow MIX's cells but not changes to MIX's structure in spice/mix.sp.
