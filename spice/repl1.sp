@@ -31,6 +31,7 @@ cwckb ckb vss 2f
 * rises a slow delay after the close and returns the copy.
 .subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b vss vss vss mixed vdd vss mix
+cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy vss pin vdd vss drv
@@ -43,6 +44,7 @@ xmatch edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xck on 
 
 .subckt repl_path_h tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b vss vss vss mixed vdd vss mix
+cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
 xdrv comb_out close_n vss pin vdd vss drv

@@ -22,7 +22,7 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | bbpd_mutex | a b ga gb vdd vss | arbiter: grants the first rising edge, with a filter on each grant |
 | tdc_trim | node vss | nfet gate (W = 1.15 µm) on each TDC node from stage 1 on |
 
-In the core, REPL2 of each half drives `tap0` and `ret` of REPL1 of the same half, and only REPL2 takes the live pick. REPL1's and REPL2's `close` is ck for the L half and ckb for the H half.
+In the core, REPL2 of each half drives `tap0` and `ret` of REPL1 of the same half, and only REPL2 takes the live pick. REPL1's and REPL2's `close` is ck for the L half and ckb for the H half. `ret` rises a slow delay (about 0.4 ns at tt) after the close and returns both combiner copies, so each replica edge falls at a fixed time after the close whatever the pick does.
 
 q is a raw thermometer word: q(j) is high when the replica edge has passed SEL's tap j + 1 at the close. The core logic removes bubbles and takes D as the position of the first zero. f2 to f0 are the three decisions, F = 4·f2 + 2·f1 + f0.
 
@@ -30,7 +30,7 @@ q is a raw thermometer word: q(j) is high when the replica edge has passed SEL's
 
 Each replica puts exactly one inv_1 on `close`, and its REFBUF copy (`repl_ref`) drives the load that the real ck and ckb carry in estrel_core: REFBUF's own divider, latch and gate inputs (an inv_1 stands for each clock pin), DRV's ck input, and one inv_1 for each replica on that clock. The replica's own inv_1 hangs on the output it compares, and a dummy inv_1 on the other. This list must follow estrel_core whenever a load is added to ck or ckb.
 
-The live pick drives one selector (REPL2's `sel_repl`), one extra bus restore gate and one inv_1 (`ret`, which returns both combiner copies). `sel_repl` is `sel` with REPL1's tap-0 tristate where `sel` has the dummy load on its input, so its line is loaded exactly as the main selector's. Two selector heads on one pick held it at 0.43 V (doc/failures/repl-live-pick-stuck.md).
+The live pick drives one selector, REPL2's `sel_repl`, which is `sel` with REPL1's tap-0 tristate where `sel` has the dummy load on its input, so its line is loaded exactly as the main selector's. Its one extra load is the gate of REPL1's bus restore, against the fired flop's D input on the held pick. Two selector heads on one pick held it at 0.43 V, and an inverter for the combiner return left it 18 ps behind the held pick (doc/failures/repl-live-pick-stuck.md).
 
 ## TDC
 
@@ -52,7 +52,7 @@ Each detector buffers both inputs with a buf_2, because an arbiter fed two slow 
 
 ## Size
 
-Counted on the expanded netlists (every MOSFET instance, kit cells included, m not multiplied): the four replica lines held 4,524 MOSFETs and now hold 3,714 (repl1 915, repl1_h 917, repl2 940, repl2_h 942). The savings are REPL1's own selector (shared with REPL2), the REFBUF copies' divider, latches and gates (replaced by their input loads), the 12- and 14-inverter retiming chains, and the mixer copies in the units, whose parallel cells are now single instances with m. The TDC trims add one nfet a node. The TDC itself (720 each) is now the largest part.
+Counted on the expanded netlists (every MOSFET instance, kit cells included, m not multiplied): the four replica lines held 4,524 MOSFETs and now hold 3,942 (repl1 915, repl1_h 917, repl2 1,054, repl2_h 1,056), so the loop deck drops from 9,502 to about 8,920. The savings are REPL1's own selector (shared with REPL2), the REFBUF copies' divider, latches and gates (replaced by their input loads), the 12- and 14-inverter retiming chains, and the mixer copies in the units, whose parallel cells are now single instances with m. The fixes added back the TDC's gate trims (one nfet a node), the detectors' input buffers, a third stage in each unit front and the units' clear stacks. The TDC (720 each) is now the largest part, and its ten dummy arbiters a line are the next place to save.
 
 ## Results
 
@@ -75,7 +75,6 @@ RESULTS_TABLE
 ## Open points
 
 - The REFBUF copy is slower than REFBUF because the replica's pin edge (DRV into 50 fF) is slower than the reference's, and the main output lands early by that much (doc/failures/repl-refbuf-slew.md).
-- The live pick carries one bus restore gate and one inv_1 more than the held pick carries, and leads nothing: the skew reaches the output as an error of the same size. A dummy `fine_reset` and inv_1 on each held pick in estrel_core would match them.
 - REPL2's three units, their waits and the retiming take about 2.8 ns after the close at tt, longer than the half period at 200 MHz at ss.
 - The unit steps come from SEL's second step, which is a few percent shorter than the mean step at tt. It has not been checked at the other corners.
 - The mixer copies in the units follow MIX's cells but not changes to MIX's structure in spice/mix.sp.

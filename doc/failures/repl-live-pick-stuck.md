@@ -6,4 +6,4 @@ REPL1 and REPL2 each had their own selector copy on the live pick. Every selecto
 
 ## Fix
 
-REPL2's selector (`sel_repl`) also gives REPL1 its tap 0 on a bus of its own, and REPL2 passes REPL1 the inverted pick that returns both combiner copies. The live pick now drives one selector, one extra bus restore gate and one inv_1, against one selector and the fired flop's D input on the held pick. The remaining load difference still shows as a skew between the two picks (pick_skew_ps in bench/fine.sp).
+REPL2's selector (`sel_repl`) also gives REPL1 its tap 0 on a bus of its own, so the live pick drives one selector. The combiner copies were still returned by an inverter on the live pick, which with the extra bus restore left the live pick 18 ps behind the held pick at tt. That skew reaches the output in full, so the copies are now returned by `ret`, which REPL2 makes a slow delay after the close, and the skew fell to 3 ps (bench/fine.sp, pick_skew_ps).
