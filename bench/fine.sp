@@ -99,9 +99,8 @@ xq6 q6 vss vss vdd vdd q6_load sky130_fd_sc_hd__inv_1
 xq7 q7 vss vss vdd vdd q7_load sky130_fd_sc_hd__inv_1
 
 * BANK
-* Loaded after every reference edge once REPL2 has retimed F, while both replicas and the main
-* path are idle.
-* REPL2's D shifts into the main bank with REPL2's F on the same edge.
+* Loaded 0.6 ns after REPL2's last sample, which covers its flop delay at ss, while both replicas
+* and the main path are idle. REPL2's D shifts into the main bank with REPL2's F on one edge.
 vload load_src 0 pulse(0 {vdd} {2.5n + load_after} 50p 50p 1n {period})
 rload load_src load_in 50
 xload1 load_in vss vss vdd vdd load_n sky130_fd_sc_hd__inv_1
@@ -279,7 +278,7 @@ echo "repl1_fall_ps = $&repl1_fall_ps"
 echo "sar_sample_ps = $&sar_sample_ps"
 echo "sar_done_ps = $&sar_done_ps"
 echo "sar_margin_ps = $&sar_margin_ps"
-let load_after = t_sar_sample - t_ref + 0.3n
+let load_after = t_sar_sample - t_ref + 0.6n
 set keep_load = "$&load_after"
 
 * SWEEP
