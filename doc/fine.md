@@ -94,4 +94,27 @@ The thermometer word goes to D by kit gates (count of ones, at most 7, without t
 
 A first run of 14 ns holds the codes at zero and fires both picks together. It measures t_in, fine_min (held pick to ckdll), τ (SEL taps 2 to 8), the replica figures listed in doc/repl.md, and the time that REPL2 needs, which sets the bank's load time. The sweep then places eight leads from the pick to the reference pin at fine_min + (m + 1/2)·(6 + 7/8)·τ/8, so the picked edge crosses the fine path's whole window, which contains the (k − 1)·s to (k + 2)·s of the costing with its margins. Each lead is held for two windows, REPL1 in the first and REPL2 in the second, and the main path meets it with those codes in the window after. worst_error_ps is the largest |ckdll − ckref| at 50% over the eight leads. Where REPL2 finishes too late for the bank to load between windows at 200 MHz, the sweep runs at 100 MHz, and period_ns says which.
 
-FINE_TABLE
+Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| worst_error_ps | 71.5 | 61.0 | 48.5 |
+| period_ns | 5 | 10 | 5 |
+| t_in_ps | 95.4 | 113.8 | 85.3 |
+| fine_min_ps | 404.9 | 563.5 | 300.7 |
+| tau_ps | 85.8 | 128.7 | 65.0 |
+
+| Lead | tt lead (ps) | tt D, F | tt error (ps) | ss lead (ps) | ss D, F | ss error (ps) | ff lead, D, F, error |
+|---|---|---|---|---|---|---|---|
+| 0 | 443 | 0, 0 | -52.9 | 619 | 0, 0 | -56.9 | 324, 0, 0, -25.6 |
+| 1 | 521 | 0, 7 | -34.4 | 736 | 0, 7 | -16.8 | 383, 0, 6, -12.8 |
+| 2 | 593 | 1, 7 | -21.1 | 845 | 1, 4 | -58.5 | 439, 1, 2, -38.1 |
+| 3 | 669 | 2, 6 | -20.6 | 966 | 2, 4 | -48.9 | 501, 2, 0, -48.5 |
+| 4 | 742 | 3, 5 | -20.5 | 1070 | 3, 2 | -58.7 | 551, 2, 7, -35.4 |
+| 5 | 815 | 4, 2 | -51.3 | 1181 | 4, 1 | -61.0 | 609, 3, 7, -31.1 |
+| 6 | 891 | 5, 0 | -71.5 | 1292 | 5, 0 | -56.0 | 667, 4, 7, -25.7 |
+| 7 | 970 | 5, 7 | -41.9 | 1402 | 5, 7 | -44.7 | 726, 5, 6, -29.1 |
+
+Every error is early. About 20 to 35 ps of it is the replica offset (doc/repl.md): each replica's REFBUF copy sees the slower edge of its own pin, not the reference's. The rest comes from windows where REPL2 returned F well below the residual (tt leads 0 and 6, ss leads 2 and 5, ff lead 3). fine_sweep is therefore not met at any corner. An earlier run of the same bench at tt, before the replica MIX outputs got the core's 3 fF wire, gave 26.5 ps, because the missing wire made the replica path about 20 ps fast and hid most of the REFBUF copy's offset.
+
+A whole run took about 8.5 minutes at tt, 7 at ff and 10.5 at ss, where the sweep runs at 100 MHz (wall time, with one other run of ours and other designers' runs on the machine), over the 3 to 8 CPU-minutes planned at tt and ss.

@@ -36,7 +36,7 @@ The live pick drives one selector, REPL2's `sel_repl`, which is `sel` with REPL1
 
 The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter through the replica's inv_1 and an inv_4. The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
 
-From stage 1 on, every node of both lines carries an arbiter input, a `fine_load` and a `tdc_trim`. The trim is a gate rather than a capacitor so that it follows SEL's gate loads over process and temperature. Its width came from a sweep at tt (TDC step against SEL step, bench build scratch): 82.8, 84.2 and 85.5 ps for 0.6, 0.9 and 1.2 µm against SEL's 85.4 ps, and 86.9 ps with the former 0.8 µm MIM trim.
+From stage 1 on, every node of both lines carries an arbiter input, a `fine_load` and a `tdc_trim`. The trim is a gate rather than a capacitor so that it follows SEL's gate loads over process and temperature. Its width came from a scratch deck at tt, not kept, that set TDC steps against the SEL step: 82.8, 84.2 and 85.5 ps for 0.6, 0.9 and 1.2 µm against SEL's 85.4 ps, and 86.9 ps with the former 0.8 µm MIM trim.
 
 The grants are retimed by kit flops clocked by the close line's second stage through a `slow_delay` (a unit inverter into a MIM capacitor) and a buf_2. The sample must come after a near tie has resolved and before the replica edge falls, which hands every grant to the close.
 
@@ -70,11 +70,34 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
 | sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-RESULTS_TABLE
+Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp), L half:
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| replica_offset_ps | 26.7 | 35.2 | 22.1 |
+| path_offset_ps | -3.2 | -6.6 | -1.1 |
+| refbuf_offset_ps | 29.8 | 41.8 | 23.2 |
+| pick_skew_ps | 2.9 | 8.6 | 2.7 |
+| tdc_late_min_ps, max | -2.3, 6.9 | -45.1, -26.8 | -0.6, 10.2 |
+| tdc_sample_ps / repl1_fall_ps | 704 / 1003 | 957 / 1585 | 577 / 826 |
+| sar_done_ps | 2834 | 4619 | 2221 |
+| sar_margin_ps | 1182 | 1203 | 1155 |
+| sar_residual_min_ps, max | 5.0, 35.0 | 12.6, 33.5 | 9.0, 30.2 |
+
+What these show:
+
+- The replicas read the path 22 to 35 ps longer than it is, almost all of it in the REFBUF copy. Its input is the replica's pin, which DRV drives into 50 fF, and that edge is slower than the reference's 50 ps edge. With the codes set by the replicas, the output lands early by about that much at every lead.
+- The live and held picks now agree within 3 ps at tt and ff and 9 ps at ss.
+- At tt and ff every TDC threshold lies within 10 ps of SEL's own tap. At ss all of them are 27 to 45 ps early, so D is one high just below each tap. The same slow replica edge is the likely cause: the replica's inv_1 crosses its threshold earlier on a slow edge than on ck's.
+- REPL2 finishes 2.8 ns after the close at tt and 4.6 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
+- The SAR residual should lie in [0, τ/8). It reaches 35 ps (three to four mixer steps): in some windows F comes out 0 where the residual is two to four steps, which was not traced before this revision closed.
+- Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
 
 - The REFBUF copy is slower than REFBUF because the replica's pin edge (DRV into 50 fF) is slower than the reference's, and the main output lands early by that much (doc/failures/repl-refbuf-slew.md).
-- REPL2's three units, their waits and the retiming take about 2.8 ns after the close at tt, longer than the half period at 200 MHz at ss.
+- REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.6 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
+- In some windows REPL2 returns F two to four codes below the residual. One tt window traced before the last changes showed a detector deciding after its unit's buses had started to fall; the windows that remain have not been traced.
+- The TDC thresholds at ss are 27 to 45 ps early.
 - The unit steps come from SEL's second step, which is a few percent shorter than the mean step at tt. It has not been checked at the other corners.
 - The mixer copies in the units follow MIX's cells but not changes to MIX's structure in spice/mix.sp.

@@ -2,7 +2,9 @@
 
 ## What failed
 
-Once each REFBUF copy carried the load of the real ck, the fine bench still showed the copy about 30 ps slower than REFBUF at tt (refbuf_offset_ps). REFBUF sees the reference pin, driven in the benches from 50 Ω with 50 ps edges. The copy sees the replica's pin, which DRV drives into 50 fF with a much slower edge, and fine_ckbuf's delay from the 50% point grows with the input's transition time. The replica therefore measures the path as longer than it is, and the main output lands early by the same amount.
+Once each REFBUF copy carried the load of the real ck, the fine bench still showed the copy slower than REFBUF: 29.8 ps at tt, 41.8 ps at ss and 23.2 ps at ff (refbuf_offset_ps). REFBUF sees the reference pin, driven in the benches from 50 Ω with 50 ps edges. The copy sees the replica's pin, which DRV drives into 50 fF with a much slower edge, and fine_ckbuf's delay from the 50% point grows with the input's transition time. The replicas therefore read the path as longer than it is, and the main output lands early by about that much. The same slow edge is the likely cause of the TDC thresholds at ss lying 27 to 45 ps early.
+
+An earlier fine run at tt gave a worst error of 26.5 ps only because the replica MIX outputs lacked the core's 3 fF wire to COMB, which made the replica path about 20 ps fast and hid most of this offset. With the wire in place the worst error is 71.5 ps at tt.
 
 ## Status
 
