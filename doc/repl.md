@@ -86,7 +86,7 @@ Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp), L
 
 What these show:
 
-- The replicas read the path 22 to 35 ps longer than it is, almost all of it in the REFBUF copy. Its input is the replica's pin, which DRV drives into 50 fF, and that edge is slower than the reference's 50 ps edge. With the codes set by the replicas, the output lands early by about that much at every lead.
+- The replicas read the path 22 to 35 ps longer than it is, almost all of it in the REFBUF copy. Its input is the replica's pin, which DRV drives into 50 fF and which rises from 20% to 80% in 79 ps at tt, against 30 ps at the reference pin. With the codes set by the replicas, the output lands early by about that much at every lead. A scratch run at tt with a 120 ps reference edge gave a copy offset of −3.8 ps (doc/failures/repl-refbuf-slew.md).
 - The live and held picks now agree within 3 ps at tt and ff and 9 ps at ss.
 - At tt and ff every TDC threshold lies within 10 ps of SEL's own tap. At ss all of them are 27 to 45 ps early, so D is one high just below each tap. The same slow replica edge is the likely cause: the replica's inv_1 crosses its threshold earlier on a slow edge than on ck's.
 - REPL2 finishes 2.8 ns after the close at tt and 4.6 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.

@@ -6,6 +6,8 @@ Once each REFBUF copy carried the load of the real ck, the fine bench still show
 
 An earlier fine run at tt gave a worst error of 26.5 ps only because the replica MIX outputs lacked the core's 3 fF wire to COMB, which made the replica path about 20 ps fast and hid most of this offset. With the wire in place the worst error is 71.5 ps at tt.
 
+A scratch copy of the fine bench's calibration at tt confirms the cause. The replica pin rises from 20% to 80% in 79 ps and the reference pin in 30 ps, and the copy is 29.8 ps slower. With the reference source's edges slowed from 50 ps to 200 ps (120 ps from 20% to 80% at the pin), the copy is 3.8 ps faster than REFBUF, and t_in grows from 95 to 129 ps.
+
 ## Status
 
 Not fixed. The offset depends on the reference's edge rate at the pin, which the PHY sets. Ways out are a first stage in fine_ckbuf whose delay depends less on its input slope, or a replica pin whose edge rate matches the reference's. Either changes REFBUF's own delay and the costing of k, so it needs a decision beyond the replicas.
