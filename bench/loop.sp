@@ -132,7 +132,7 @@ adac [o_run o_bypass o_repl_en o_lock_flag
 .options method=trap
 * XSPICE elements cut trtol to 1 unless xtrtol keeps it at the usual 7
 .options xtrtol=7 klu
-.tran 5p {stop_time} uic
+.tran 5p {stop_time} 0 100p uic
 .save v(ckref) v(ckdll) v(lock) i(vdd) v(vdd) v(xdll.run) v(clk_half) v(posclk_h) v(posclk_l) v(valid_h) v(valid_l) v(xdll.bypass)
 * for reading the lock transient
 .save v(xdll.xcore.pick_held_h) v(xdll.xcore.pick_held_l) v(xdll.xcore.pick_live_h) v(xdll.xcore.pick_live_l) v(xdll.xcore.path_h) v(xdll.xcore.path_l) v(xdll.xcore.gate_h) v(xdll.xcore.gate_l) v(logic_lock_flag) v(logic_short_h) v(logic_short_l) v(logic_overflow_h) v(logic_overflow_l) v(logic_repl_en) v(strobe_h) v(strobe_l)

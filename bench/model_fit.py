@@ -141,7 +141,7 @@ rgs gsrc g0 50
 xg1 g0 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
 xg2 g1 vss vss vdd vdd gate sky130_fd_sc_hd__inv_2
 
-xring gate {" ".join(held)} {" ".join(live)}
+xring gate vdd {" ".join(held)} {" ".join(live)}
 + {outputs} vbn vbp vdd vss ring_half
 {loads}
 xclocks posclk strobe vbn vbp vdd vss half_clocks

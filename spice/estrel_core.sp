@@ -1,4 +1,4 @@
-.subckt estrel_core ckref ckdll clk_half run bypass
+.subckt estrel_core ckref ckdll clk_half run bypass repl_en
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
 + overflow_h fired_h tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 sar_h0 sar_h1 sar_h2
 + held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
@@ -21,7 +21,7 @@ xbias vbn vbp vdd vss bias
 
 * H HALF
 * Traces the high phase, and its pick clears the output.
-xring_h gate_h
+xring_h gate_h repl_en
 + held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
 + held_tap_h0 held_tap_h1 held_tap_h2 held_tap_h3 held_tap_h4 held_tap_h5
 + live_period_h0 live_period_h1 live_period_h2 live_period_h3 live_period_h4
@@ -31,12 +31,12 @@ xring_h gate_h
 xclocks_h posclk_h strobe_h vbn vbp vdd vss half_clocks
 xsel_h pick_held_h d_main_h0 d_main_h1 d_main_h2 tap_a_h tap_b_h vbn vbp vdd vss sel
 xmix_h tap_a_h tap_b_h f_main_h0 f_main_h1 f_main_h2 path_h vdd vss mix
-xrepl1_h pick_live_h ckb tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 vbn vbp vdd vss repl1_h
-xrepl2_h pick_live_h ckb d_repl_h0 d_repl_h1 d_repl_h2 sar_h2 sar_h1 sar_h0 vbn vbp vdd vss repl2_h
+xrepl1_h ret_h tap0_h ckb tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 vbn vbp vdd vss repl1_h
+xrepl2_h pick_live_h ckb d_repl_h0 d_repl_h1 d_repl_h2 sar_h2 sar_h1 sar_h0 tap0_h ret_h vbn vbp vdd vss repl2_h
 
 * L HALF
 * Traces the low phase, and its pick sets the output.
-xring_l gate_l
+xring_l gate_l repl_en
 + held_period_l0 held_period_l1 held_period_l2 held_period_l3 held_period_l4
 + held_tap_l0 held_tap_l1 held_tap_l2 held_tap_l3 held_tap_l4 held_tap_l5
 + live_period_l0 live_period_l1 live_period_l2 live_period_l3 live_period_l4
@@ -46,8 +46,8 @@ xring_l gate_l
 xclocks_l posclk_l strobe_l vbn vbp vdd vss half_clocks
 xsel_l pick_held_l d_main_l0 d_main_l1 d_main_l2 tap_a_l tap_b_l vbn vbp vdd vss sel
 xmix_l tap_a_l tap_b_l f_main_l0 f_main_l1 f_main_l2 path_l vdd vss mix
-xrepl1_l pick_live_l ck tdc_l0 tdc_l1 tdc_l2 tdc_l3 tdc_l4 tdc_l5 tdc_l6 tdc_l7 vbn vbp vdd vss repl1
-xrepl2_l pick_live_l ck d_repl_l0 d_repl_l1 d_repl_l2 sar_l2 sar_l1 sar_l0 vbn vbp vdd vss repl2
+xrepl1_l ret_l tap0_l ck tdc_l0 tdc_l1 tdc_l2 tdc_l3 tdc_l4 tdc_l5 tdc_l6 tdc_l7 vbn vbp vdd vss repl1
+xrepl2_l pick_live_l ck d_repl_l0 d_repl_l1 d_repl_l2 sar_l2 sar_l1 sar_l0 tap0_l ret_l vbn vbp vdd vss repl2
 
 * COMBINER AND OUTPUT
 xcomb path_l path_h comb_out vdd vss comb
