@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module loop_logic_cosim (
-  input  logic [3:0]  clocks,     // {clk_half, rst_n, slow corner, fast corner}
+  input  logic [1:0]  clocks,     // {clk_half, rst_n}
   input  logic [23:0] core_h,     // {posclk, strobe, taps[2:0], parity, count[4:0], overflow, fired, tdc_q[7:0], sar_f[2:0]}
   input  logic [23:0] core_l,
   output logic [7:0]  control,    // {run, acquire, load, repl_en, bypass, clear, preset, lock_flag}
@@ -25,68 +25,8 @@ module loop_logic_cosim (
   logic [5:0]  held_tap_h, held_tap_l;
   logic [2:0]  d_main_h, d_main_l, f_main_h, f_main_l;
 
-  logic        slow, fast;
-  logic [7:0]  control_now;
-  logic [27:0] target_h_now, target_l_now;
-  logic [7:0]  status_h_now, status_l_now;
-
-  assign {clk_half, rst_n, slow, fast} = clocks;
-  assign control_now = {run, acquire, load, repl_en, bypass, clear, preset, lock_flag};
-
-  // OUTPUT DELAYS
-  // Each output group leaves with the latest clock-to-output time that STA gives for it at the
-  // run's corner, from the table that make core-logic-cosim-delay writes (+delays:PATH). The
-  // corner comes in as two level inputs, because sim_args cannot follow the deck's parameters.
-  int delay_live, delay_repl, delay_flags, delay_bank, delay_ctrl, delay_bypass;
-
-  initial begin
-    string path, line, corner, liberty, want;
-    int    file, found;
-    real   live, live_min, repl, repl_min, flags, flags_min, bank, bank_min, ctrl, ctrl_min, byp, byp_min;
-
-    if (!$value$plusargs("delays:%s", path)) $fatal(1, "loop_logic_cosim: no +delays:PATH");
-    wait ((slow === 1'b0 || slow === 1'b1) && (fast === 1'b0 || fast === 1'b1));
-    want = slow ? "ss_n40C_1v71" : fast ? "ff_125C_1v89" : "tt_025C_1v80";
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "loop_logic_cosim: cannot open %s", path);
-    found = 0;
-    while (!$feof(file) && !found) begin
-      if ($fgets(line, file) == 0) break;
-      if (line.len() == 0 || line[0] == "#") continue;
-      if ($sscanf(line, "%s %s %f/%f %f/%f %f/%f %f/%f %f/%f %f/%f", corner, liberty, live, live_min,
-                  repl, repl_min, flags, flags_min, bank, bank_min, ctrl, ctrl_min, byp, byp_min) != 14)
-        $fatal(1, "loop_logic_cosim: unparsed line in %s: %s", path, line);
-      if (corner == want) found = 1;
-    end
-    $fclose(file);
-    if (!found) $fatal(1, "loop_logic_cosim: no row for %s in %s", want, path);
-    delay_live   = int'(live * 1000.0);
-    delay_repl   = int'(repl * 1000.0);
-    delay_flags  = int'(flags * 1000.0);
-    delay_bank   = int'(bank * 1000.0);
-    delay_ctrl   = int'(ctrl * 1000.0);
-    delay_bypass = int'(byp * 1000.0);
-    $display("loop_logic_cosim: %s delays live %0d repl %0d flags %0d bank %0d ctrl %0d bypass %0d ps",
-             want, delay_live, delay_repl, delay_flags, delay_bank, delay_ctrl, delay_bypass);
-  end
-
-  always @(control_now[7:4]) control[7:4] <= #(delay_ctrl) control_now[7:4];
-  always @(control_now[3])   control[3]   <= #(delay_bypass) control_now[3];
-  always @(control_now[2:0]) control[2:0] <= #(delay_ctrl) control_now[2:0];
-  always @(target_h_now[27:17], target_h_now[5:0]) begin
-    target_h[27:17] <= #(delay_bank) target_h_now[27:17];
-    target_h[5:0]   <= #(delay_bank) target_h_now[5:0];
-  end
-  always @(target_h_now[16:6]) target_h[16:6] <= #(delay_live) target_h_now[16:6];
-  always @(target_l_now[27:17], target_l_now[5:0]) begin
-    target_l[27:17] <= #(delay_bank) target_l_now[27:17];
-    target_l[5:0]   <= #(delay_bank) target_l_now[5:0];
-  end
-  always @(target_l_now[16:6]) target_l[16:6] <= #(delay_live) target_l_now[16:6];
-  always @(status_h_now[7:5]) status_h[7:5] <= #(delay_repl) status_h_now[7:5];
-  always @(status_h_now[4:0]) status_h[4:0] <= #(delay_flags) status_h_now[4:0];
-  always @(status_l_now[7:5]) status_l[7:5] <= #(delay_repl) status_l_now[7:5];
-  always @(status_l_now[4:0]) status_l[4:0] <= #(delay_flags) status_l_now[4:0];
+  assign {clk_half, rst_n} = clocks;
+  assign control = {run, acquire, load, repl_en, bypass, clear, preset, lock_flag};
 
   // HOST AND CTRL
   ctrl_host host (
@@ -124,11 +64,11 @@ module loop_logic_cosim (
     .sar_f    (core_h[2:0]),
     .held_period (held_period_h),
     .held_tap    (held_tap_h),
-    .live_period (target_h_now[16:12]),
-    .live_tap    (target_h_now[11:6]),
+    .live_period (target_h[16:12]),
+    .live_tap    (target_h[11:6]),
     .d_main      (d_main_h),
     .f_main      (f_main_h),
-    .d_repl      (status_h_now[7:5]),
+    .d_repl      (status_h[7:5]),
     .valid       (valid_h),
     .short       (short_h),
     .slip        (slip_h),
@@ -149,11 +89,11 @@ module loop_logic_cosim (
     .sar_f    (core_l[2:0]),
     .held_period (held_period_l),
     .held_tap    (held_tap_l),
-    .live_period (target_l_now[16:12]),
-    .live_tap    (target_l_now[11:6]),
+    .live_period (target_l[16:12]),
+    .live_tap    (target_l[11:6]),
     .d_main      (d_main_l),
     .f_main      (f_main_l),
-    .d_repl      (status_l_now[7:5]),
+    .d_repl      (status_l[7:5]),
     .valid       (valid_l),
     .short       (short_l),
     .slip        (slip_l),
@@ -161,13 +101,13 @@ module loop_logic_cosim (
     .calfail     (calfail_l)
   );
 
-  assign target_h_now[27:23] = held_period_h;
-  assign target_h_now[22:17] = held_tap_h;
-  assign target_h_now[5:0]   = {d_main_h, f_main_h};
-  assign target_l_now[27:23] = held_period_l;
-  assign target_l_now[22:17] = held_tap_l;
-  assign target_l_now[5:0]   = {d_main_l, f_main_l};
-  assign status_h_now[4:0]   = {valid_h, short_h, slip_h, overflow_h, calfail_h};
-  assign status_l_now[4:0]   = {valid_l, short_l, slip_l, overflow_l, calfail_l};
+  assign target_h[27:23] = held_period_h;
+  assign target_h[22:17] = held_tap_h;
+  assign target_h[5:0]   = {d_main_h, f_main_h};
+  assign target_l[27:23] = held_period_l;
+  assign target_l[22:17] = held_tap_l;
+  assign target_l[5:0]   = {d_main_l, f_main_l};
+  assign status_h[4:0]   = {valid_h, short_h, slip_h, overflow_h, calfail_h};
+  assign status_l[4:0]   = {valid_l, short_l, slip_l, overflow_l, calfail_l};
 
 endmodule

@@ -11,3 +11,7 @@ signoff defines `vdd` as a parameter, and the deck's supply node is also named `
 ## Fix
 
 The deck feeds the core through a 0 V source onto `vdd_core`, a name that no parameter has. Shorter instance lines, such as every block's own, are not affected.
+
+## Second time
+
+The same fault came back when the DLL's own top-level netlist (spice/estrel.sp) took the core inside it: the core instance line there named the supply `vdd` again, and a 105 ns run at tt showed no supply current and a clk_half that never toggled. Inside that netlist the supply is now named `vpwr`.
