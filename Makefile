@@ -10,6 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 all: xschem core-logic cosim
 
 include flow/core/core.mk
+include bench/fine_path.mk
 
 # CTRL CO-SIMULATION
 COSIM_SOURCES := bench/cosim/estrel_ctrl_cosim.sv bench/cosim/ctrl_host.sv rtl/estrel_ctrl.sv
@@ -77,7 +78,7 @@ loop: setup all build/loop.toml
 	signoff sim build/loop.toml loop --corner tt_025C_1v80
 
 # TESTS
-test: setup all core-logic-bench core-logic-netlist-test
+test: setup all fine-path-deck-check core-logic-bench core-logic-netlist-test
 	$(PYTHON) -m pytest -q tests tb/model/test_model_fit.py
 	bash tests/cases/ctrl_mutants/run.sh
 

@@ -16,7 +16,6 @@ xbias vbn vbp vdd vss bias
 * 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry an estimate of the core's clock load.
 vref ref_src 0 pulse(0 {vdd*vs} 0.5n 50p 50p 3.95n 8n)
 rref ref_src ckref 50
-vrun run 0 pwl(0 0 18n 0 18.05n {vdd*vs} 46.5n {vdd*vs} 46.55n 0)
 xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
 cck ck vss 15f
 cckb ckb vss 10f
@@ -24,35 +23,73 @@ chalf clk_half vss 5f
 xgload_h gate_h gl_h vbn vbp vdd vss ring_inv
 xgload_l gate_l gl_l vbn vbp vdd vss ring_inv
 
+* CONTROL INPUTS
+* run and bypass reach the core through the kit buffers of CTRL's outputs.
+vrun run_src 0 pwl(0 0 18.00n 0 18.05n {vdd*vs} 46.50n {vdd*vs} 46.55n 0)
+rrun run_src run_in 100
+xrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_4
+cwrun run vss 3f
+* bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
+vbyp bypass_src 0 pwl(0 0 154.00n 0 154.05n {vdd*vs} 170.00n {vdd*vs} 170.05n 0)
+rbyp bypass_src bypass_in 100
+xbyp bypass_in vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
+cwbyp bypass vss 3f
+
 * PICK DRIVERS
 * Each pick comes from a kit inverter, which stands for the pick flop's output stage.
-.subckt pick_driver src in_node vdd vss
-rsrc src mid 50
-xinv mid vss vss vdd vdd in_node sky130_fd_sc_hd__inv_2
-.ends
-vpl src_l 0 pulse(0 {vdd*vs} 8.00n 50p 50p 1.45n 8.00n)
-vph src_h 0 pulse(0 {vdd*vs} 11.50n 50p 50p 1.45n 8.00n)
-* the drivers invert, so the sources are inverted copies
-xnl src_l vss vss vdd vdd srcn_l sky130_fd_sc_hd__inv_1
-xnh src_h vss vss vdd vdd srcn_h sky130_fd_sc_hd__inv_1
-xpl_l srcn_l pick_l vdd vss pick_driver
-xpl_h srcn_h pick_h vdd vss pick_driver
+vpl pick_src_l 0 pulse(0 {vdd*vs} 8.00n 50p 50p 1.45n 8.00n)
+rpl pick_src_l pick_in_l 50
+xpnl pick_in_l vss vss vdd vdd pick_n_l sky130_fd_sc_hd__inv_1
+xpl pick_n_l vss vss vdd vdd pick_l sky130_fd_sc_hd__inv_2
+vph pick_src_h 0 pulse(0 {vdd*vs} 11.50n 50p 50p 1.45n 8.00n)
+rph pick_src_h pick_in_h 50
+xpnh pick_in_h vss vss vdd vdd pick_n_h sky130_fd_sc_hd__inv_1
+xph pick_n_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
 
 * CODES
-vd0 d0 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 39.20n {vdd*vs} 39.25n 0 47.20n 0 47.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 63.20n 0 63.25n {vdd*vs} 71.20n {vdd*vs} 71.25n 0 79.20n 0 79.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vd1 d1 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 39.20n 0 39.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 71.20n 0 71.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vd2 d2 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 55.20n 0 55.25n {vdd*vs} 79.20n {vdd*vs} 79.25n 0 135.20n 0 135.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf0 f0 0 pwl(0 0 79.20n 0 79.25n {vdd*vs} 87.20n {vdd*vs} 87.25n 0 95.20n 0 95.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 111.20n 0 111.25n {vdd*vs} 119.20n {vdd*vs} 119.25n 0 127.20n 0 127.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf1 f1 0 pwl(0 0 87.20n 0 87.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 119.20n 0 119.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf2 f2 0 pwl(0 0 103.20n 0 103.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-* bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
-vbyp bypass 0 pwl(0 0 154.00n 0 154.05n {vdd*vs} 170.00n {vdd*vs} 170.05n 0)
+* Each half takes its D and F through its own kit buffers, as from the banks.
+vd0 d0_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 39.20n {vdd*vs} 39.25n 0 47.20n 0 47.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 63.20n 0 63.25n {vdd*vs} 71.20n {vdd*vs} 71.25n 0 79.20n 0 79.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rd0 d0_src d0_in 100
+xd0_l d0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
+cwd0_l d_l0 vss 2f
+xd0_h d0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
+cwd0_h d_h0 vss 2f
+vd1 d1_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 39.20n 0 39.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 71.20n 0 71.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rd1 d1_src d1_in 100
+xd1_l d1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
+cwd1_l d_l1 vss 2f
+xd1_h d1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
+cwd1_h d_h1 vss 2f
+vd2 d2_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 55.20n 0 55.25n {vdd*vs} 79.20n {vdd*vs} 79.25n 0 135.20n 0 135.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rd2 d2_src d2_in 100
+xd2_l d2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
+cwd2_l d_l2 vss 2f
+xd2_h d2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
+cwd2_h d_h2 vss 2f
+vf0 f0_src 0 pwl(0 0 79.20n 0 79.25n {vdd*vs} 87.20n {vdd*vs} 87.25n 0 95.20n 0 95.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 111.20n 0 111.25n {vdd*vs} 119.20n {vdd*vs} 119.25n 0 127.20n 0 127.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rf0 f0_src f0_in 100
+xf0_l f0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
+cwf0_l f_l0 vss 2f
+xf0_h f0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
+cwf0_h f_h0 vss 2f
+vf1 f1_src 0 pwl(0 0 87.20n 0 87.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 119.20n 0 119.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rf1 f1_src f1_in 100
+xf1_l f1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
+cwf1_l f_l1 vss 2f
+xf1_h f1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
+cwf1_h f_h1 vss 2f
+vf2 f2_src 0 pwl(0 0 103.20n 0 103.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
+rf2 f2_src f2_in 100
+xf2_l f2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
+cwf2_l f_l2 vss 2f
+xf2_h f2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
+cwf2_h f_h2 vss 2f
 
 * FINE PATH, BOTH HALVES
-xsel_l pick_l d0 d1 d2 la lb vbn vbp vdd vss sel
-xmix_l la lb f0 f1 f2 set vdd vss mix
-xsel_h pick_h d0 d1 d2 ha hb vbn vbp vdd vss sel
-xmix_h ha hb f0 f1 f2 clr vdd vss mix
+xsel_l pick_l d_l0 d_l1 d_l2 la lb vbn vbp vdd vss sel
+xmix_l la lb f_l0 f_l1 f_l2 set vdd vss mix
+xsel_h pick_h d_h0 d_h1 d_h2 ha hb vbn vbp vdd vss sel
+xmix_h ha hb f_h0 f_h1 f_h2 clr vdd vss mix
 xcomb set clr comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 cload ckdll vss 50f
@@ -134,6 +171,7 @@ meas tran half_period_ns trig v(clk_half) val=$&vh rise=2 targ v(clk_half) val=$
 let half_period_ns = half_period_ns*1e9
 
 * PATH DELAYS
+* Every pick-to-ckdll delay is printed, and bench/fine_figures.py forms the MIX figures.
 let dl0 = -1
 meas tran dl0 trig v(pick_l) val=$&vh rise=1 td=7.70n targ v(ckdll) val=$&vh rise=1 td=7.70n
 let dh0 = -1
@@ -489,72 +527,6 @@ let step = 1e12*(dh2 - dh8) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let mix_step_ps = 1e12*(dl6 + dh6 - dl5 - dh5)/16
-let mix_dnl_ps = 0
-let step = 1e12*(dl9 - dl5) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh9 - dh5) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl10 - dl9) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh10 - dh9) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl11 - dl10) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh11 - dh10) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl12 - dl11) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh12 - dh11) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl13 - dl12) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh13 - dh12) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl14 - dl13) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh14 - dh13) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl15 - dl14) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh15 - dh14) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl6 - dl15) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh6 - dh15) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
 let fine_range_ps = 1e12*(dl16 + dh16 - dl1 - dh1)/2
 echo "t_in_ps = $&t_in_ps"
 echo "t_in_skew_ps = $&t_in_skew_ps"
@@ -567,15 +539,12 @@ echo "fine_min_fall_ps = $&fine_min_fall_ps"
 echo "sel_step_ps = $&sel_step_ps"
 echo "sel_range_ps = $&sel_range_ps"
 echo "sel_dnl_ps = $&sel_dnl_ps"
-echo "mix_step_ps = $&mix_step_ps"
-echo "mix_dnl_ps = $&mix_dnl_ps"
 echo "fine_range_ps = $&fine_range_ps"
 echo "bypass_min_phase_ps = $&bypass_min_phase_ps"
 echo "bypass_edges = $&bypass_edges"
 
 * SUPPLY SENSITIVITY
-* Two short runs at -2% and +2% cover only the D = 0 and D = 7 cycles.
-let tau7 = (dl2 - dl1)
+* Two short runs at -2% and +2% cover only the D = 0 and D = 7 cycles of the L half.
 alterparam vs=0.98
 reset
 tran 5p 32n 0 10p
