@@ -9,8 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fine_path_deck  # noqa: E402
 
-DELAY_LINE = re.compile(r"^(d[lh])(\d+)\s*=\s*(\S+)\s+targ=")
-HALVES = ("dl", "dh")
+DELAY_LINE = re.compile(r"^([dm][lh])(\d+)\s*=\s*(\S+)\s+targ=")
 
 
 class MeasurementError(Exception):
@@ -18,7 +17,7 @@ class MeasurementError(Exception):
 
 
 def parse_delays(text):
-    """Pick-to-ckdll delays in seconds, keyed by (half, cycle)."""
+    """Delays in seconds keyed by (name, cycle): d to ckdll and m to the MIX output, l or h for the half."""
     delays = {}
     for line in text.splitlines():
         match = DELAY_LINE.match(line.strip())
@@ -62,13 +61,17 @@ def mixer_figures(sweep):
 
 
 def figures(text):
+    """MIX figures at its own output (into COMB) and at ckdll, the worse half of each."""
     delays = parse_delays(text)
     cycles = [fine_path_deck.INDEX[code] for code in fine_path_deck.MIX_CODES]
-    results = [mixer_figures(mixer_sweep(delays, half, cycles)) for half in HALVES]
+    mixer = [mixer_figures(mixer_sweep(delays, half, cycles)) for half in ("ml", "mh")]
+    pin = [mixer_figures(mixer_sweep(delays, half, cycles)) for half in ("dl", "dh")]
     return {
-        "mix_error_ps": 1e12 * max(result[0] for result in results),
-        "mix_dnl_ps": 1e12 * max(result[1] for result in results),
-        "mix_step_ps": 1e12 * sum(result[2] for result in results) / len(results),
+        "mix_error_ps": 1e12 * max(result[0] for result in mixer),
+        "mix_dnl_ps": 1e12 * max(result[1] for result in mixer),
+        "mix_step_ps": 1e12 * sum(result[2] for result in mixer) / len(mixer),
+        "mix_error_pin_ps": 1e12 * max(result[0] for result in pin),
+        "mix_dnl_pin_ps": 1e12 * max(result[1] for result in pin),
     }
 
 

@@ -47,43 +47,55 @@ xpnh pick_in_h vss vss vdd vdd pick_n_h sky130_fd_sc_hd__inv_1
 xph pick_n_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
 
 * CODES
-* Each half takes its D and F through its own kit buffers, as from the banks.
-vd0 d0_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 39.20n {vdd*vs} 39.25n 0 47.20n 0 47.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 63.20n 0 63.25n {vdd*vs} 71.20n {vdd*vs} 71.25n 0 79.20n 0 79.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rd0 d0_src d0_in 100
-xd0_l d0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
-cwd0_l d_l0 vss 2f
-xd0_h d0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
-cwd0_h d_h0 vss 2f
-vd1 d1_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 39.20n 0 39.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 71.20n 0 71.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rd1 d1_src d1_in 100
-xd1_l d1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
-cwd1_l d_l1 vss 2f
-xd1_h d1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
-cwd1_h d_h1 vss 2f
-vd2 d2_src 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 55.20n 0 55.25n {vdd*vs} 79.20n {vdd*vs} 79.25n 0 135.20n 0 135.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rd2 d2_src d2_in 100
-xd2_l d2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
-cwd2_l d_l2 vss 2f
-xd2_h d2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
-cwd2_h d_h2 vss 2f
-vf0 f0_src 0 pwl(0 0 79.20n 0 79.25n {vdd*vs} 87.20n {vdd*vs} 87.25n 0 95.20n 0 95.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 111.20n 0 111.25n {vdd*vs} 119.20n {vdd*vs} 119.25n 0 127.20n 0 127.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rf0 f0_src f0_in 100
-xf0_l f0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
-cwf0_l f_l0 vss 2f
-xf0_h f0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
-cwf0_h f_h0 vss 2f
-vf1 f1_src 0 pwl(0 0 87.20n 0 87.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 119.20n 0 119.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rf1 f1_src f1_in 100
-xf1_l f1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
-cwf1_l f_l1 vss 2f
-xf1_h f1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
-cwf1_h f_h1 vss 2f
-vf2 f2_src 0 pwl(0 0 103.20n 0 103.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-rf2 f2_src f2_in 100
-xf2_l f2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
-cwf2_l f_l2 vss 2f
-xf2_h f2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
-cwf2_h f_h2 vss 2f
+* Each half takes its D and F through its own kit buffers, as from its bank.
+vd_l0 d_l0_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 37.00n {vdd*vs} 37.05n 0 45.00n 0 45.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 61.00n 0 61.05n {vdd*vs} 69.00n {vdd*vs} 69.05n 0 77.00n 0 77.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rd_l0 d_l0_src d_l0_in 100
+xd_l0 d_l0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
+cwd_l0 d_l0 vss 2f
+vd_l1 d_l1_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 37.00n 0 37.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 69.00n 0 69.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rd_l1 d_l1_src d_l1_in 100
+xd_l1 d_l1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
+cwd_l1 d_l1 vss 2f
+vd_l2 d_l2_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 53.00n 0 53.05n {vdd*vs} 77.00n {vdd*vs} 77.05n 0 133.00n 0 133.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rd_l2 d_l2_src d_l2_in 100
+xd_l2 d_l2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
+cwd_l2 d_l2 vss 2f
+vf_l0 f_l0_src 0 pwl(0 0 77.00n 0 77.05n {vdd*vs} 85.00n {vdd*vs} 85.05n 0 93.00n 0 93.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 109.00n 0 109.05n {vdd*vs} 117.00n {vdd*vs} 117.05n 0 125.00n 0 125.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rf_l0 f_l0_src f_l0_in 100
+xf_l0 f_l0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
+cwf_l0 f_l0 vss 2f
+vf_l1 f_l1_src 0 pwl(0 0 85.00n 0 85.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 117.00n 0 117.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rf_l1 f_l1_src f_l1_in 100
+xf_l1 f_l1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
+cwf_l1 f_l1 vss 2f
+vf_l2 f_l2_src 0 pwl(0 0 101.00n 0 101.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+rf_l2 f_l2_src f_l2_in 100
+xf_l2 f_l2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
+cwf_l2 f_l2 vss 2f
+vd_h0 d_h0_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 40.50n {vdd*vs} 40.55n 0 48.50n 0 48.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 64.50n 0 64.55n {vdd*vs} 72.50n {vdd*vs} 72.55n 0 80.50n 0 80.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rd_h0 d_h0_src d_h0_in 100
+xd_h0 d_h0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
+cwd_h0 d_h0 vss 2f
+vd_h1 d_h1_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 40.50n 0 40.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 72.50n 0 72.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rd_h1 d_h1_src d_h1_in 100
+xd_h1 d_h1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
+cwd_h1 d_h1 vss 2f
+vd_h2 d_h2_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 56.50n 0 56.55n {vdd*vs} 80.50n {vdd*vs} 80.55n 0 136.50n 0 136.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rd_h2 d_h2_src d_h2_in 100
+xd_h2 d_h2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
+cwd_h2 d_h2 vss 2f
+vf_h0 f_h0_src 0 pwl(0 0 80.50n 0 80.55n {vdd*vs} 88.50n {vdd*vs} 88.55n 0 96.50n 0 96.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 112.50n 0 112.55n {vdd*vs} 120.50n {vdd*vs} 120.55n 0 128.50n 0 128.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rf_h0 f_h0_src f_h0_in 100
+xf_h0 f_h0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
+cwf_h0 f_h0 vss 2f
+vf_h1 f_h1_src 0 pwl(0 0 88.50n 0 88.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 120.50n 0 120.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rf_h1 f_h1_src f_h1_in 100
+xf_h1 f_h1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
+cwf_h1 f_h1 vss 2f
+vf_h2 f_h2_src 0 pwl(0 0 104.50n 0 104.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+rf_h2 f_h2_src f_h2_in 100
+xf_h2 f_h2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
+cwf_h2 f_h2 vss 2f
 
 * FINE PATH, BOTH HALVES
 xsel_l pick_l d_l0 d_l1 d_l2 la lb vbn vbp vdd vss sel
@@ -171,7 +183,7 @@ meas tran half_period_ns trig v(clk_half) val=$&vh rise=2 targ v(clk_half) val=$
 let half_period_ns = half_period_ns*1e9
 
 * PATH DELAYS
-* Every pick-to-ckdll delay is printed, and bench/fine_figures.py forms the MIX figures.
+* Every delay is printed, and bench/fine_figures.py forms the MIX figures.
 let dl0 = -1
 meas tran dl0 trig v(pick_l) val=$&vh rise=1 td=7.70n targ v(ckdll) val=$&vh rise=1 td=7.70n
 let dh0 = -1
@@ -240,6 +252,42 @@ let dl16 = -1
 meas tran dl16 trig v(pick_l) val=$&vh rise=1 td=135.70n targ v(ckdll) val=$&vh rise=1 td=135.70n
 let dh16 = -1
 meas tran dh16 trig v(pick_h) val=$&vh rise=1 td=139.20n targ v(ckdll) val=$&vh fall=1 td=139.20n
+let ml5 = -1
+meas tran ml5 trig v(pick_l) val=$&vh rise=1 td=47.70n targ v(set) val=$&vh rise=1 td=47.70n
+let mh5 = -1
+meas tran mh5 trig v(pick_h) val=$&vh rise=1 td=51.20n targ v(clr) val=$&vh rise=1 td=51.20n
+let ml6 = -1
+meas tran ml6 trig v(pick_l) val=$&vh rise=1 td=55.70n targ v(set) val=$&vh rise=1 td=55.70n
+let mh6 = -1
+meas tran mh6 trig v(pick_h) val=$&vh rise=1 td=59.20n targ v(clr) val=$&vh rise=1 td=59.20n
+let ml9 = -1
+meas tran ml9 trig v(pick_l) val=$&vh rise=1 td=79.70n targ v(set) val=$&vh rise=1 td=79.70n
+let mh9 = -1
+meas tran mh9 trig v(pick_h) val=$&vh rise=1 td=83.20n targ v(clr) val=$&vh rise=1 td=83.20n
+let ml10 = -1
+meas tran ml10 trig v(pick_l) val=$&vh rise=1 td=87.70n targ v(set) val=$&vh rise=1 td=87.70n
+let mh10 = -1
+meas tran mh10 trig v(pick_h) val=$&vh rise=1 td=91.20n targ v(clr) val=$&vh rise=1 td=91.20n
+let ml11 = -1
+meas tran ml11 trig v(pick_l) val=$&vh rise=1 td=95.70n targ v(set) val=$&vh rise=1 td=95.70n
+let mh11 = -1
+meas tran mh11 trig v(pick_h) val=$&vh rise=1 td=99.20n targ v(clr) val=$&vh rise=1 td=99.20n
+let ml12 = -1
+meas tran ml12 trig v(pick_l) val=$&vh rise=1 td=103.70n targ v(set) val=$&vh rise=1 td=103.70n
+let mh12 = -1
+meas tran mh12 trig v(pick_h) val=$&vh rise=1 td=107.20n targ v(clr) val=$&vh rise=1 td=107.20n
+let ml13 = -1
+meas tran ml13 trig v(pick_l) val=$&vh rise=1 td=111.70n targ v(set) val=$&vh rise=1 td=111.70n
+let mh13 = -1
+meas tran mh13 trig v(pick_h) val=$&vh rise=1 td=115.20n targ v(clr) val=$&vh rise=1 td=115.20n
+let ml14 = -1
+meas tran ml14 trig v(pick_l) val=$&vh rise=1 td=119.70n targ v(set) val=$&vh rise=1 td=119.70n
+let mh14 = -1
+meas tran mh14 trig v(pick_h) val=$&vh rise=1 td=123.20n targ v(clr) val=$&vh rise=1 td=123.20n
+let ml15 = -1
+meas tran ml15 trig v(pick_l) val=$&vh rise=1 td=127.70n targ v(set) val=$&vh rise=1 td=127.70n
+let mh15 = -1
+meas tran mh15 trig v(pick_h) val=$&vh rise=1 td=131.20n targ v(clr) val=$&vh rise=1 td=131.20n
 
 * BYPASS SWITCHING
 * Every ckdll phase from the last combiner cycle through bypass and back is timed.

@@ -10,7 +10,11 @@ import sys
 
 CYCLE = 8.0   # ns
 START = 8.0   # ns, first L pick, after the first ck fall has set the DRV select
-CODE_LEAD = 0.8   # ns, codes change this long before a pick
+# Each half's codes change 3 ns before its own pick, 3.5 ns after its previous pick has fallen. With
+# a shared change 0.8 ns before the L pick, the first L pick after a change of D came 3.8 ps early at
+# ss, because the SEL and MIX nodes had not settled.
+CODE_LEAD = 3.0   # ns
+PICK_OFFSET = {"l": 0.0, "h": 3.5}   # ns
 
 # (D, F) per cycle; cycle 0 only sets the combiner to a known state
 CODES = [(0, 0), (0, 0), (7, 0), (1, 0), (2, 0), (3, 0), (4, 0), (5, 0), (6, 0)] \
@@ -34,13 +38,13 @@ def level(value):
     return "{vdd*vs}" if value else "0"
 
 
-def code_pwl(bit, field):
+def code_pwl(bit, field, half):
     codes = CODES + [(0, 0)] * BYPASS_CYCLES
     values = [(code[field] >> bit) & 1 for code in codes]
     points = [f"0 {level(values[0])}"]
     for n in range(1, len(values)):
         if values[n] != values[n - 1]:
-            t = START + CYCLE * n - CODE_LEAD
+            t = START + CYCLE * n + PICK_OFFSET[half] - CODE_LEAD
             points += [f"{t:.2f}n {level(values[n - 1])}", f"{t + 0.05:.2f}n {level(values[n])}"]
     return " ".join(points)
 
@@ -59,12 +63,26 @@ def delay_measures(cycles, prefix=""):
     lines = []
     for n in range(cycles):
         t0 = START + CYCLE * n
-        for half, edge, offset in (("l", "rise", 0.0), ("h", "fall", 3.5)):
-            td = t0 + offset - 0.3
+        for half, edge in (("l", "rise"), ("h", "fall")):
+            td = t0 + PICK_OFFSET[half] - 0.3
             name = f"{prefix}d{half}{n}"
             lines.append(f"let {name} = -1")
             lines.append(f"meas tran {name} trig v(pick_{half}) val=$&vh rise=1 td={td:.2f}n "
                          f"targ v(ckdll) val=$&vh {edge}=1 td={td:.2f}n")
+    return lines
+
+
+def mixer_measures():
+    """Pick to MIX output, loaded by COMB, over the MIX sweep."""
+    lines = []
+    for n in sorted(INDEX[code] for code in MIX_CODES):
+        t0 = START + CYCLE * n
+        for half, net in (("l", "set"), ("h", "clr")):
+            td = t0 + PICK_OFFSET[half] - 0.3
+            name = f"m{half}{n}"
+            lines.append(f"let {name} = -1")
+            lines.append(f"meas tran {name} trig v(pick_{half}) val=$&vh rise=1 td={td:.2f}n "
+                         f"targ v({net}) val=$&vh rise=1 td={td:.2f}n")
     return lines
 
 
@@ -117,7 +135,7 @@ def deck():
 
     w("* PICK DRIVERS")
     w("* Each pick comes from a kit inverter, which stands for the pick flop's output stage.")
-    for half, offset in (("l", 0.0), ("h", 3.5)):
+    for half, offset in PICK_OFFSET.items():
         w(f"vp{half} pick_src_{half} 0 {pulses(offset)}")
         w(f"rp{half} pick_src_{half} pick_in_{half} 50")
         w(f"xpn{half} pick_in_{half} vss vss vdd vdd pick_n_{half} sky130_fd_sc_hd__inv_1")
@@ -125,14 +143,15 @@ def deck():
     w("")
 
     w("* CODES")
-    w("* Each half takes its D and F through its own kit buffers, as from the banks.")
-    for name, field in (("d", 0), ("f", 1)):
-        for bit in range(3):
-            w(f"v{name}{bit} {name}{bit}_src 0 pwl({code_pwl(bit, field)})")
-            w(f"r{name}{bit} {name}{bit}_src {name}{bit}_in 100")
-            for half in "lh":
-                w(f"x{name}{bit}_{half} {name}{bit}_in vss vss vdd vdd {name}_{half}{bit} sky130_fd_sc_hd__buf_1")
-                w(f"cw{name}{bit}_{half} {name}_{half}{bit} vss 2f")
+    w("* Each half takes its D and F through its own kit buffers, as from its bank.")
+    for half in PICK_OFFSET:
+        for name, field in (("d", 0), ("f", 1)):
+            for bit in range(3):
+                net = f"{name}_{half}{bit}"
+                w(f"v{net} {net}_src 0 pwl({code_pwl(bit, field, half)})")
+                w(f"r{net} {net}_src {net}_in 100")
+                w(f"x{net} {net}_in vss vss vdd vdd {net} sky130_fd_sc_hd__buf_1")
+                w(f"cw{net} {net} vss 2f")
     w("")
 
     w("* FINE PATH, BOTH HALVES")
@@ -201,8 +220,9 @@ def deck():
     w("")
 
     w("* PATH DELAYS")
-    w("* Every pick-to-ckdll delay is printed, and bench/fine_figures.py forms the MIX figures.")
+    w("* Every delay is printed, and bench/fine_figures.py forms the MIX figures.")
     out.extend(delay_measures(len(CODES)))
+    out.extend(mixer_measures())
     w("")
 
     w("* BYPASS SWITCHING")
