@@ -44,7 +44,11 @@ The bus `tap_a` is pulled down by the fine_tri of tap D and `tap_b` by that of t
 
 MIX has eight gated pull-up cells on each input, driven by a thermometer code decoded from F. Cell j of the A side is on for F ≤ j and cell j of the B side for F > j, and one dummy per side completes the eight: always on for A and always off for B. Eight cells are therefore on at every code, and the output rises from the edge of `a` toward that of `b` in eighths of the tap spacing as F goes from 0 to 7.
 
-The cells only pull up. The output is restored by a weak two-transistor stack that conducts while both inputs are high, so it turns off as `a` falls and no cell fights it while the two edges are mixed. The stack is still partly on early in the fall of `a`, where it takes much of the charge of the lone A cell at F = 7, so the last step (F = 7 to the next tap at F = 0) is short. It is drawn at L = 0.5 µm as a compromise with the restore time.
+The cells only pull up. The output is restored by a weak two-transistor stack that conducts while both inputs are high, so it turns off as `a` falls and no cell fights it while the two edges are mixed. The stack is drawn at L = 0.5 µm, weak against one cell and still able to restore the output in about 0.7 ns at ss.
+
+The steps are even only while the output is still low when `b` arrives, so the eight cells must take about 7/8 of a tap spacing or more to carry the output to the combiner's threshold. Otherwise the A cells alone reach it at low F and the first steps shrink. The cells are minimum width (0.42 µm) for this reason. Wider cells give a faster mixer at the cost of linearity (see Measured figures).
+
+The mixer spans the two bus edges it is given. If `tap_b` falls later than the next tap brings `tap_a` down, the eighth step (F = 7 to the next tap at F = 0) is short by that skew and the whole sweep bends toward it.
 
 ## COMB
 
@@ -56,24 +60,50 @@ The combiner is one latch node with a weak keeper. The rising edge of `set_in` d
 
 ## Measured figures
 
-From bench/fine_path.sp on the schematic, through `signoff sim` with a scratch configuration, with the ring's own `ring_inv` and `bias`. Each pick is driven by a kit inv_2 standing for the pick flop's output, `ck` carries DRV plus an estimated 15 fF of core clock load (10 fF on `ckb`), and `ckdll` drives 50 fF. fine_min runs from the SEL input to `ckdll` at D = 0 and F = 0. Its rising edge comes through the L path and the combiner's set, the falling edge through the H path and its clear. S is d ln t / d ln V from runs at vdd ± 2%, of the SEL delay from D = 0 to D = 7 and of fine_min's rising edge.
+From bench/fine_path.sp on the schematic, run as the `fine_path` bench of signoff/estrel.toml (`signoff sim signoff/estrel.toml fine_path --corner NAME`), with the ring's own `ring_inv` and `bias`. The reference comes from a 50 Ω source with 50 ps edges. Each pick is driven by a kit inv_2 standing for the pick flop's output, `ck` carries DRV plus an estimated 15 fF of core clock load (10 fF on `ckb`), and `ckdll` drives 50 fF. Each code bit of each half comes through its own kit buf_1, as from its bank, and `run` and `bypass` come through a buf_4 and a buf_2 as from CTRL, all fed from sources through 100 Ω. Each half's codes change 3 ns before its own pick.
+
+fine_min runs from the SEL input to `ckdll` at D = 0 and F = 0. Its rising edge comes through the L path and the combiner's set, the falling edge through the H path and its clear. S is d ln t / d ln V from runs at vdd ± 2%, of the SEL delay from D = 0 to D = 7 and of fine_min's rising edge.
+
+The MIX sweep runs F = 0 to 7 at D = 3 and then D = 4 at F = 0, in both halves. bench/fine_figures.py forms the figures from the printed delays. The MIX error is the largest distance of the delays at F = 0 to 7 from the straight line from F = 0 to the next tap's F = 0, so a short last step counts. It is taken from the pick to the MIX output (loaded by COMB) and again to `ckdll`, and the worse half is printed.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
 | t_in, ckref pin to ck, worse edge (ps) | 116 | 144 | 103 |
 | fine_min rise / fall (ps) | 370 / 354 | 529 / 502 | 283 / 274 |
 | fine_min + t_in (ps) | 486 | 673 | 386 |
-| SEL step τ, mean of D = 0..7 (ps) | 86.4 | 132.0 | 65.3 |
+| SEL step τ, mean of D = 0..7 (ps) | 86.4 | 132.1 | 65.3 |
 | SEL range, D = 0 to 7 (ps) | 605 | 924 | 457 |
-| SEL worst step deviation (ps) | 16.6 | 21.0 | 17.3 |
-| MIX step, mean (ps) | 10.3 | 16.0 | 7.8 |
-| MIX worst step deviation (ps) | 10.0 | 12.1 | 7.1 |
-| Fine range, D = 0 F = 0 to D = 7 F = 7 (ps) | 692 | 1066 | 522 |
-| S of SEL (D = 0 to 7) | -1.18 | -1.35 | -1.23 |
+| SEL worst step deviation (ps) | 16.4 | 20.8 | 17.1 |
+| MIX step, mean (ps) | 10.35 | 16.0 | 7.8 |
+| MIX error at the MIX output, mix_error_ps (ps) | 9.4 | 11.2 | 6.5 |
+| MIX error at `ckdll`, mix_error_pin_ps (ps) | 9.5 | 11.3 | 6.5 |
+| MIX worst step deviation at the MIX output (ps) | 9.4 | 11.2 | 6.5 |
+| Fine range, D = 0 F = 0 to D = 7 F = 7 (ps) | 692 | 1066 | 523 |
+| S of SEL (D = 0 to 7) | -1.18 | -1.36 | -1.23 |
 | S of fine_min | -2.15 | -3.14 | -1.69 |
 | Shortest ckdll phase through bypass on and off (ns) | 3.48 | 3.47 | 3.49 |
+| Run time of the bench (CPU s) | 368 | 363 | 473 |
 
-The SEL step is within 6% of the stage delay measured for the ring (86, 125 and 64 ps at tt, ss and ff). The worst SEL step is the first one, because `b0` trails `in` by an inverter and the cross-couplers only pull the lines together over the next two stages. The worst MIX step is the last one, which is close to zero for the reason given above. The other seven MIX steps lie between τ/8 and τ/7, so the largest quantization error is about τ/14 rather than τ/16.
+The mixer has not changed, so fine_min and d are the same as before this bench was reworked. The SEL step is within 6% of the stage delay measured for the ring (86, 125 and 64 ps at tt, ss and ff). The worst SEL step is the first one, because `b0` trails `in` by an inverter and the cross-couplers only pull the lines together over the next two stages.
+
+The MIX error misses the 5 ps budget at every corner, and at ss also the 10 ps limit that the drawn mixer will be held to. Nearly all of it is the last step, F = 7 to the next tap, which is 0.9 ps at tt and 4.8 ps at ss against means of 10.4 and 16.0 ps. The cause is in SEL: `tap_b` falls about 9 ps (tt) late, because its driver shares a decoder output with the `tap_a` driver and the fall of `tap_a` pulls that output down (see the failure note "MIX: short last step from a late tap_b"). We ran the same bench with a scratch copy of SEL in which the `tap_b` tristates have their own nor3_1 decoder outputs (build/fine_path_seltrial.sp, not kept):
+
+| Trial SEL, tap_b on its own decoder outputs | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| MIX error at the MIX output (ps) | 4.2 | 7.6 | 3.0 |
+| MIX error at `ckdll` (ps) | 3.3 | 4.7 | 2.9 |
+| fine_min (ps) | 371 | 530 | 283 |
+
+What remains is a short first step (6.4 ps against 10.4 ps at tt), where the seven A cells nearly reach the combiner's threshold before `b` falls. Wider cells make it worse. We swept the cell width in a scratch deck of one half (SEL trial copy, MIX and COMB with DRV as load, codes changing 1.5 ns before each pick), with these errors at the combiner output and delay changes against the 0.42 µm cells:
+
+| Cell width (µm, both pfets) | 0.42 | 0.5 | 0.6 | 0.84 |
+|---|---|---|---|---|
+| error at tt (ps) | 1.6 | 3.4 | 4.6 | 7.5 |
+| delay change at tt (ps) | 0 | -15.6 | -21.5 | -28.2 |
+| error at ss (ps) | 1.7 | 3.1 | | |
+| delay change at ss (ps) | 0 | -21.7 | | |
+
+At the MIX output itself the 0.5 µm cells reach 8.9 ps at ss, so the cells stay at 0.42 µm. The scratch deck gives lower errors than the full bench (1.6 against 3.3 ps at tt), which we have not explained yet. One candidate is that the full bench measures F = 0 right after a change of D and F = 1 to 7 right after a change of F.
 
 The ring gates were checked in the same run: `run` rises inside a high phase and falls inside a low phase, which gives exactly three H and four L windows, each within 12 ps (tt), 26 ps (ss) and 7 ps (ff) of the `ck` phase it follows, and `clk_half` toggles at half the reference. The bypass run switches `bypass` inside a high phase of `ck`, and `ckdll` moves between the combiner and the reference with ten clean edges. Its shortest phase is the combiner's own high time in this bench (3.5 ns).
 
@@ -81,6 +111,8 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 
 ## Limits and open points
 
+- The MIX error through the present SEL is 9.4 to 11.2 ps, over the 5 ps budget, because `tap_b` falls late (see Measured figures). The fix is in SEL and was measured only in a scratch copy.
+- The codes need time to settle before a pick. In a scratch run at ss (trial SEL, codes of both halves changing together), the first L pick after a change of D came 3.8 ps early when the change was 0.8 ns before the pick, and 1.0 ps early at 1.5 ns. The first H pick after a change of both D and F (D = 3, F = 7 to D = 4, F = 0) came 3 ps late although its codes had 5 ns to settle, and we have not found why.
 - The SEL input carries about 17 µm of gate (one `ring_inv`, `fine_split`, one cross-coupler and two tristate inputs) plus 1 fF of wire, so fine_min holds only for a pick driver at least as strong as a kit inv_2.
 - Restore time sets how soon a half can pick again. At ss with D = 0 the bus is high 0.32 ns and the MIX output is below half the supply 1.04 ns after the pick falls (scratch deck, same cells). With D = 7 the falling edge needs up to 0.94 ns more to reach the bus. At 200 MHz with a 45% reference the next L pick comes at least 2.25 ns after its window closed, which leaves about 0.3 ns.
 - Before the first `ck` edge after power-up the `run` latches hold an unknown state, so one partial L window can open with `run` low. The combiner and the DRV select also power up in either state until the first pick and the first `ck` fall.
