@@ -30,7 +30,7 @@ rrun run_src run_in 100
 xrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_4
 cwrun run vss 3f
 * bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
-vbyp bypass_src 0 pwl(0 0 154.00n 0 154.05n {vdd*vs} 170.00n {vdd*vs} 170.05n 0)
+vbyp bypass_src 0 pwl(0 0 170.00n 0 170.05n {vdd*vs} 186.00n {vdd*vs} 186.05n 0)
 rbyp bypass_src bypass_in 100
 xbyp bypass_in vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
 cwbyp bypass vss 3f
@@ -48,51 +48,51 @@ xph pick_n_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
 
 * CODES
 * Each half takes its D and F through its own kit buffers, as from its bank.
-vd_l0 d_l0_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 37.00n {vdd*vs} 37.05n 0 45.00n 0 45.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 61.00n 0 61.05n {vdd*vs} 69.00n {vdd*vs} 69.05n 0 77.00n 0 77.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vd_l0 d_l0_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 37.00n {vdd*vs} 37.05n 0 45.00n 0 45.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 61.00n 0 61.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l0 d_l0_src d_l0_in 100
 xd_l0 d_l0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
 cwd_l0 d_l0 vss 2f
-vd_l1 d_l1_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 37.00n 0 37.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 69.00n 0 69.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vd_l1 d_l1_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 37.00n 0 37.05n {vdd*vs} 45.00n {vdd*vs} 45.05n 0 53.00n 0 53.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l1 d_l1_src d_l1_in 100
 xd_l1 d_l1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
 cwd_l1 d_l1 vss 2f
-vd_l2 d_l2_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 53.00n 0 53.05n {vdd*vs} 77.00n {vdd*vs} 77.05n 0 133.00n 0 133.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vd_l2 d_l2_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 45.00n 0 45.05n {vdd*vs} 61.00n {vdd*vs} 61.05n 0 133.00n 0 133.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l2 d_l2_src d_l2_in 100
 xd_l2 d_l2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
 cwd_l2 d_l2 vss 2f
-vf_l0 f_l0_src 0 pwl(0 0 77.00n 0 77.05n {vdd*vs} 85.00n {vdd*vs} 85.05n 0 93.00n 0 93.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 109.00n 0 109.05n {vdd*vs} 117.00n {vdd*vs} 117.05n 0 125.00n 0 125.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vf_l0 f_l0_src 0 pwl(0 0 77.00n 0 77.05n {vdd*vs} 85.00n {vdd*vs} 85.05n 0 93.00n 0 93.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 109.00n 0 109.05n {vdd*vs} 117.00n {vdd*vs} 117.05n 0 125.00n 0 125.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l0 f_l0_src f_l0_in 100
 xf_l0 f_l0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
 cwf_l0 f_l0 vss 2f
-vf_l1 f_l1_src 0 pwl(0 0 85.00n 0 85.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 117.00n 0 117.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vf_l1 f_l1_src 0 pwl(0 0 85.00n 0 85.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 117.00n 0 117.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l1 f_l1_src f_l1_in 100
 xf_l1 f_l1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
 cwf_l1 f_l1 vss 2f
-vf_l2 f_l2_src 0 pwl(0 0 101.00n 0 101.05n {vdd*vs} 141.00n {vdd*vs} 141.05n 0)
+vf_l2 f_l2_src 0 pwl(0 0 101.00n 0 101.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l2 f_l2_src f_l2_in 100
 xf_l2 f_l2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
 cwf_l2 f_l2 vss 2f
-vd_h0 d_h0_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 40.50n {vdd*vs} 40.55n 0 48.50n 0 48.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 64.50n 0 64.55n {vdd*vs} 72.50n {vdd*vs} 72.55n 0 80.50n 0 80.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vd_h0 d_h0_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 40.50n {vdd*vs} 40.55n 0 48.50n 0 48.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 64.50n 0 64.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h0 d_h0_src d_h0_in 100
 xd_h0 d_h0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
 cwd_h0 d_h0 vss 2f
-vd_h1 d_h1_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 40.50n 0 40.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 72.50n 0 72.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vd_h1 d_h1_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 40.50n 0 40.55n {vdd*vs} 48.50n {vdd*vs} 48.55n 0 56.50n 0 56.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h1 d_h1_src d_h1_in 100
 xd_h1 d_h1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
 cwd_h1 d_h1 vss 2f
-vd_h2 d_h2_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 56.50n 0 56.55n {vdd*vs} 80.50n {vdd*vs} 80.55n 0 136.50n 0 136.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vd_h2 d_h2_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 48.50n 0 48.55n {vdd*vs} 64.50n {vdd*vs} 64.55n 0 136.50n 0 136.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h2 d_h2_src d_h2_in 100
 xd_h2 d_h2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
 cwd_h2 d_h2 vss 2f
-vf_h0 f_h0_src 0 pwl(0 0 80.50n 0 80.55n {vdd*vs} 88.50n {vdd*vs} 88.55n 0 96.50n 0 96.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 112.50n 0 112.55n {vdd*vs} 120.50n {vdd*vs} 120.55n 0 128.50n 0 128.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vf_h0 f_h0_src 0 pwl(0 0 80.50n 0 80.55n {vdd*vs} 88.50n {vdd*vs} 88.55n 0 96.50n 0 96.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 112.50n 0 112.55n {vdd*vs} 120.50n {vdd*vs} 120.55n 0 128.50n 0 128.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h0 f_h0_src f_h0_in 100
 xf_h0 f_h0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
 cwf_h0 f_h0 vss 2f
-vf_h1 f_h1_src 0 pwl(0 0 88.50n 0 88.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 120.50n 0 120.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vf_h1 f_h1_src 0 pwl(0 0 88.50n 0 88.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 120.50n 0 120.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h1 f_h1_src f_h1_in 100
 xf_h1 f_h1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
 cwf_h1 f_h1 vss 2f
-vf_h2 f_h2_src 0 pwl(0 0 104.50n 0 104.55n {vdd*vs} 144.50n {vdd*vs} 144.55n 0)
+vf_h2 f_h2_src 0 pwl(0 0 104.50n 0 104.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h2 f_h2_src f_h2_in 100
 xf_h2 f_h2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
 cwf_h2 f_h2 vss 2f
@@ -106,7 +106,7 @@ xcomb set clr comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 cload ckdll vss 50f
 
-.tran 5p 184n 0 10p
+.tran 5p 200n 0 10p
 
 .control
 set num_threads=1
@@ -252,14 +252,18 @@ let dl16 = -1
 meas tran dl16 trig v(pick_l) val=$&vh rise=1 td=135.70n targ v(ckdll) val=$&vh rise=1 td=135.70n
 let dh16 = -1
 meas tran dh16 trig v(pick_h) val=$&vh rise=1 td=139.20n targ v(ckdll) val=$&vh fall=1 td=139.20n
-let ml5 = -1
-meas tran ml5 trig v(pick_l) val=$&vh rise=1 td=47.70n targ v(set) val=$&vh rise=1 td=47.70n
-let mh5 = -1
-meas tran mh5 trig v(pick_h) val=$&vh rise=1 td=51.20n targ v(clr) val=$&vh rise=1 td=51.20n
-let ml6 = -1
-meas tran ml6 trig v(pick_l) val=$&vh rise=1 td=55.70n targ v(set) val=$&vh rise=1 td=55.70n
-let mh6 = -1
-meas tran mh6 trig v(pick_h) val=$&vh rise=1 td=59.20n targ v(clr) val=$&vh rise=1 td=59.20n
+let dl17 = -1
+meas tran dl17 trig v(pick_l) val=$&vh rise=1 td=143.70n targ v(ckdll) val=$&vh rise=1 td=143.70n
+let dh17 = -1
+meas tran dh17 trig v(pick_h) val=$&vh rise=1 td=147.20n targ v(ckdll) val=$&vh fall=1 td=147.20n
+let dl18 = -1
+meas tran dl18 trig v(pick_l) val=$&vh rise=1 td=151.70n targ v(ckdll) val=$&vh rise=1 td=151.70n
+let dh18 = -1
+meas tran dh18 trig v(pick_h) val=$&vh rise=1 td=155.20n targ v(ckdll) val=$&vh fall=1 td=155.20n
+let ml8 = -1
+meas tran ml8 trig v(pick_l) val=$&vh rise=1 td=71.70n targ v(set) val=$&vh rise=1 td=71.70n
+let mh8 = -1
+meas tran mh8 trig v(pick_h) val=$&vh rise=1 td=75.20n targ v(clr) val=$&vh rise=1 td=75.20n
 let ml9 = -1
 meas tran ml9 trig v(pick_l) val=$&vh rise=1 td=79.70n targ v(set) val=$&vh rise=1 td=79.70n
 let mh9 = -1
@@ -288,53 +292,57 @@ let ml15 = -1
 meas tran ml15 trig v(pick_l) val=$&vh rise=1 td=127.70n targ v(set) val=$&vh rise=1 td=127.70n
 let mh15 = -1
 meas tran mh15 trig v(pick_h) val=$&vh rise=1 td=131.20n targ v(clr) val=$&vh rise=1 td=131.20n
+let ml17 = -1
+meas tran ml17 trig v(pick_l) val=$&vh rise=1 td=143.70n targ v(set) val=$&vh rise=1 td=143.70n
+let mh17 = -1
+meas tran mh17 trig v(pick_h) val=$&vh rise=1 td=147.20n targ v(clr) val=$&vh rise=1 td=147.20n
 
 * BYPASS SWITCHING
 * Every ckdll phase from the last combiner cycle through bypass and back is timed.
 let br1 = -1
 let bf1 = -1
-meas tran br1 when v(ckdll)=$&vh rise=1 td=143.50n
-meas tran bf1 when v(ckdll)=$&vh fall=1 td=143.50n
+meas tran br1 when v(ckdll)=$&vh rise=1 td=159.50n
+meas tran bf1 when v(ckdll)=$&vh fall=1 td=159.50n
 let br2 = -1
 let bf2 = -1
-meas tran br2 when v(ckdll)=$&vh rise=2 td=143.50n
-meas tran bf2 when v(ckdll)=$&vh fall=2 td=143.50n
+meas tran br2 when v(ckdll)=$&vh rise=2 td=159.50n
+meas tran bf2 when v(ckdll)=$&vh fall=2 td=159.50n
 let br3 = -1
 let bf3 = -1
-meas tran br3 when v(ckdll)=$&vh rise=3 td=143.50n
-meas tran bf3 when v(ckdll)=$&vh fall=3 td=143.50n
+meas tran br3 when v(ckdll)=$&vh rise=3 td=159.50n
+meas tran bf3 when v(ckdll)=$&vh fall=3 td=159.50n
 let br4 = -1
 let bf4 = -1
-meas tran br4 when v(ckdll)=$&vh rise=4 td=143.50n
-meas tran bf4 when v(ckdll)=$&vh fall=4 td=143.50n
+meas tran br4 when v(ckdll)=$&vh rise=4 td=159.50n
+meas tran bf4 when v(ckdll)=$&vh fall=4 td=159.50n
 let br5 = -1
 let bf5 = -1
-meas tran br5 when v(ckdll)=$&vh rise=5 td=143.50n
-meas tran bf5 when v(ckdll)=$&vh fall=5 td=143.50n
+meas tran br5 when v(ckdll)=$&vh rise=5 td=159.50n
+meas tran bf5 when v(ckdll)=$&vh fall=5 td=159.50n
 let br6 = -1
 let bf6 = -1
-meas tran br6 when v(ckdll)=$&vh rise=6 td=143.50n
-meas tran bf6 when v(ckdll)=$&vh fall=6 td=143.50n
+meas tran br6 when v(ckdll)=$&vh rise=6 td=159.50n
+meas tran bf6 when v(ckdll)=$&vh fall=6 td=159.50n
 let br7 = -1
 let bf7 = -1
-meas tran br7 when v(ckdll)=$&vh rise=7 td=143.50n
-meas tran bf7 when v(ckdll)=$&vh fall=7 td=143.50n
+meas tran br7 when v(ckdll)=$&vh rise=7 td=159.50n
+meas tran bf7 when v(ckdll)=$&vh fall=7 td=159.50n
 let br8 = -1
 let bf8 = -1
-meas tran br8 when v(ckdll)=$&vh rise=8 td=143.50n
-meas tran bf8 when v(ckdll)=$&vh fall=8 td=143.50n
+meas tran br8 when v(ckdll)=$&vh rise=8 td=159.50n
+meas tran bf8 when v(ckdll)=$&vh fall=8 td=159.50n
 let br9 = -1
 let bf9 = -1
-meas tran br9 when v(ckdll)=$&vh rise=9 td=143.50n
-meas tran bf9 when v(ckdll)=$&vh fall=9 td=143.50n
+meas tran br9 when v(ckdll)=$&vh rise=9 td=159.50n
+meas tran bf9 when v(ckdll)=$&vh fall=9 td=159.50n
 let br10 = -1
 let bf10 = -1
-meas tran br10 when v(ckdll)=$&vh rise=10 td=143.50n
-meas tran bf10 when v(ckdll)=$&vh fall=10 td=143.50n
+meas tran br10 when v(ckdll)=$&vh rise=10 td=159.50n
+meas tran bf10 when v(ckdll)=$&vh fall=10 td=159.50n
 let br11 = -1
 let bf11 = -1
-meas tran br11 when v(ckdll)=$&vh rise=11 td=143.50n
-meas tran bf11 when v(ckdll)=$&vh fall=11 td=143.50n
+meas tran br11 when v(ckdll)=$&vh rise=11 td=159.50n
+meas tran bf11 when v(ckdll)=$&vh fall=11 td=159.50n
 let bypass_min_phase_ps = 1e6
 let bypass_edges = 0
 if br1 > 0
@@ -535,11 +543,27 @@ let step = 1e12*(dh4 - dh3) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl5 - dl4) - sel_step_ps
+let step = 1e12*(dl8 - dl4) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dh5 - dh4) - sel_step_ps
+let step = 1e12*(dh8 - dh4) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dl17 - dl8) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dh17 - dh8) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dl5 - dl17) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dh5 - dh17) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
@@ -551,31 +575,15 @@ let step = 1e12*(dh6 - dh5) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl7 - dl6) - sel_step_ps
+let step = 1e12*(dl2 - dl6) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dh7 - dh6) - sel_step_ps
+let step = 1e12*(dh2 - dh6) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl8 - dl7) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dh8 - dh7) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dl2 - dl8) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dh2 - dh8) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let fine_range_ps = 1e12*(dl16 + dh16 - dl1 - dh1)/2
+let fine_range_ps = 1e12*(dl18 + dh18 - dl1 - dh1)/2
 echo "t_in_ps = $&t_in_ps"
 echo "t_in_skew_ps = $&t_in_skew_ps"
 echo "gate_width_err_ps = $&gate_width_err_ps"

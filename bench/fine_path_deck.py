@@ -16,9 +16,11 @@ START = 8.0   # ns, first L pick, after the first ck fall has set the DRV select
 CODE_LEAD = 3.0   # ns
 PICK_OFFSET = {"l": 0.0, "h": 3.5}   # ns
 
-# (D, F) per cycle; cycle 0 only sets the combiner to a known state
-CODES = [(0, 0), (0, 0), (7, 0), (1, 0), (2, 0), (3, 0), (4, 0), (5, 0), (6, 0)] \
-    + [(3, f) for f in range(1, 8)] + [(7, 7)]
+# (D, F) per cycle; cycle 0 only sets the combiner to a known state. Codes 3, 0 and 4, 0 are each
+# held for a second cycle before they are measured, because the first pick after D steps up by one
+# lands late: the tristate just disabled in SEL still holds charge, which loads the new tap.
+CODES = [(0, 0), (0, 0), (7, 0), (1, 0), (2, 0), (5, 0), (6, 0), (3, 0), (3, 0)] \
+    + [(3, f) for f in range(1, 8)] + [(4, 0), (4, 0), (7, 7)]
 INDEX = {code: n for n, code in enumerate(CODES)}
 
 # MIX sweep: codes 0 to 7 of one tap pair and code 0 of the next

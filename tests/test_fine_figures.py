@@ -76,10 +76,11 @@ def test_pin_figures_come_from_the_ckdll_delays():
 
 
 def test_excerpt_of_a_schematic_run():
-    # tt run with the first bench deck: code 7 of the L half lies 10.04 ps above its line at ckdll
+    # tt run with the first bench deck, whose sweep ran in cycles 5 (F = 0), 9 to 15 and 6 (next tap):
+    # code 7 of the L half lies 10.04 ps above its line at ckdll
     with open(CASE) as handle:
         delays = fine_figures.parse_delays(handle.read())
-    cycles = [fine_path_deck.INDEX[code] for code in fine_path_deck.MIX_CODES]
+    cycles = [5, 9, 10, 11, 12, 13, 14, 15, 6]
     error, worst_step, step = fine_figures.mixer_figures(fine_figures.mixer_sweep(delays, "dl", cycles))
     assert error == pytest.approx(10.04e-12, abs=0.01e-12)
     assert step == pytest.approx(10.34e-12, abs=0.01e-12)

@@ -112,7 +112,7 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 ## Limits and open points
 
 - The MIX error through the present SEL is 9.4 to 11.2 ps, over the 5 ps budget, because `tap_b` falls late (see Measured figures). The fix is in SEL and was measured only in a scratch copy.
-- The codes need time to settle before a pick. In a scratch run at ss (trial SEL, codes of both halves changing together), the first L pick after a change of D came 3.8 ps early when the change was 0.8 ns before the pick, and 1.0 ps early at 1.5 ns. The first H pick after a change of both D and F (D = 3, F = 7 to D = 4, F = 0) came 3 ps late although its codes had 5 ns to settle, and we have not found why.
+- The codes need time to settle before a pick, and SEL lags by one pick when D steps up by one (see the failure note "Fine path bench: MIX sweep measured right after code changes"). The first output edge after such a bank load lands about 2 to 3 ps late.
 - The SEL input carries about 17 µm of gate (one `ring_inv`, `fine_split`, one cross-coupler and two tristate inputs) plus 1 fF of wire, so fine_min holds only for a pick driver at least as strong as a kit inv_2.
 - Restore time sets how soon a half can pick again. At ss with D = 0 the bus is high 0.32 ns and the MIX output is below half the supply 1.04 ns after the pick falls (scratch deck, same cells). With D = 7 the falling edge needs up to 0.94 ns more to reach the bus. At 200 MHz with a 45% reference the next L pick comes at least 2.25 ns after its window closed, which leaves about 0.3 ns.
 - Before the first `ck` edge after power-up the `run` latches hold an unknown state, so one partial L window can open with `run` low. The combiner and the DRV select also power up in either state until the first pick and the first `ck` fall.
