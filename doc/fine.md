@@ -64,7 +64,7 @@ From bench/fine_path.sp on the schematic, run as the `fine_path` bench of signof
 
 fine_min runs from the SEL input to `ckdll` at D = 0 and F = 0. Its rising edge comes through the L path and the combiner's set, the falling edge through the H path and its clear. S is d ln t / d ln V from runs at vdd ± 2%, of the SEL delay from D = 0 to D = 7 and of fine_min's rising edge.
 
-The MIX sweep runs F = 0 to 7 at D = 3 and then D = 4 at F = 0, in both halves. bench/fine_figures.py forms the figures from the printed delays. The MIX error is the largest distance of the delays at F = 0 to 7 from the straight line from F = 0 to the next tap's F = 0, so a short last step counts. It is taken from the pick to the MIX output (loaded by COMB) and again to `ckdll`, and the worse half is printed.
+The MIX sweep runs F = 0 to 7 at D = 3 and then D = 4 at F = 0, in both halves, and D = 3, F = 0 and D = 4, F = 0 are each held for a cycle before they are measured. bench/fine_figures.py forms the figures from the printed delays. The MIX error is the largest distance of the delays at F = 0 to 7 from the straight line from F = 0 to the next tap's F = 0, so a short last step counts. It is taken from the pick to the MIX output (loaded by COMB) and again to `ckdll`, and the worse half is printed.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
@@ -74,27 +74,27 @@ The MIX sweep runs F = 0 to 7 at D = 3 and then D = 4 at F = 0, in both halves. 
 | SEL step τ, mean of D = 0..7 (ps) | 86.4 | 132.1 | 65.3 |
 | SEL range, D = 0 to 7 (ps) | 605 | 924 | 457 |
 | SEL worst step deviation (ps) | 16.4 | 20.8 | 17.1 |
-| MIX step, mean (ps) | 10.35 | 16.0 | 7.8 |
-| MIX error at the MIX output, mix_error_ps (ps) | 9.4 | 11.2 | 6.5 |
-| MIX error at `ckdll`, mix_error_pin_ps (ps) | 9.5 | 11.3 | 6.5 |
-| MIX worst step deviation at the MIX output (ps) | 9.4 | 11.2 | 6.5 |
-| Fine range, D = 0 F = 0 to D = 7 F = 7 (ps) | 692 | 1066 | 523 |
+| MIX step, mean (ps) | 10.34 | 16.0 | 7.8 |
+| MIX error at the MIX output, mix_error_ps (ps) | 11.1 | 13.9 | 7.7 |
+| MIX error at `ckdll`, mix_error_pin_ps (ps) | 11.1 | 14.0 | 7.6 |
+| MIX worst step deviation at the MIX output (ps) | 11.1 | 13.9 | 7.7 |
+| Fine range, D = 0 F = 0 to D = 7 F = 7 (ps) | 691 | 1066 | 522 |
 | S of SEL (D = 0 to 7) | -1.18 | -1.36 | -1.23 |
 | S of fine_min | -2.15 | -3.14 | -1.69 |
 | Shortest ckdll phase through bypass on and off (ns) | 3.48 | 3.47 | 3.49 |
-| Run time of the bench (CPU s) | 368 | 363 | 473 |
+| Run time of the bench (CPU s) | 372 | 390 | 442 |
 
 The mixer has not changed, so fine_min and d are the same as before this bench was reworked. The SEL step is within 6% of the stage delay measured for the ring (86, 125 and 64 ps at tt, ss and ff). The worst SEL step is the first one, because `b0` trails `in` by an inverter and the cross-couplers only pull the lines together over the next two stages.
 
-The MIX error misses the 5 ps budget at every corner, and at ss also the 10 ps limit that the drawn mixer will be held to. Nearly all of it is the last step, F = 7 to the next tap, which is 0.9 ps at tt and 4.8 ps at ss against means of 10.4 and 16.0 ps. The cause is in SEL: `tap_b` falls about 9 ps (tt) late, because its driver shares a decoder output with the `tap_a` driver and the fall of `tap_a` pulls that output down (see the failure note "MIX: short last step from a late tap_b"). We ran the same bench with a scratch copy of SEL in which the `tap_b` tristates have their own nor3_1 decoder outputs (build/fine_path_seltrial.sp, not kept):
+The MIX error misses the 5 ps budget at every corner, and at ss also the 10 ps limit that the drawn mixer will be held to. Nearly all of it is the last step, F = 7 to the next tap, which is -0.8 ps at tt (code 7 comes after the next tap's code 0) and 2.1 ps at ss against means of 10.3 and 16.0 ps. The cause is in SEL: `tap_b` falls about 9 ps (tt) late, because its driver shares a decoder output with the `tap_a` driver and the fall of `tap_a` pulls that output down (see the failure note "MIX: short last step from a late tap_b"). We ran the same bench with a scratch copy of SEL in which the `tap_b` tristates have their own nor3_1 decoder outputs (not kept). The tt column comes from a longer scratch version of the bench that holds every code for two cycles and uses the second.
 
 | Trial SEL, tap_b on its own decoder outputs | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| MIX error at the MIX output (ps) | 4.2 | 7.6 | 3.0 |
-| MIX error at `ckdll` (ps) | 3.3 | 4.7 | 2.9 |
+| MIX error at the MIX output (ps) | 2.3 | 4.4 | 1.8 |
+| MIX error at `ckdll` (ps) | 1.3 | 1.4 | 1.8 |
 | fine_min (ps) | 371 | 530 | 283 |
 
-What remains is a short first step (6.4 ps against 10.4 ps at tt), where the seven A cells nearly reach the combiner's threshold before `b` falls. Wider cells make it worse. We swept the cell width in a scratch deck of one half (SEL trial copy, MIX and COMB with DRV as load, codes changing 1.5 ns before each pick), with these errors at the combiner output and delay changes against the 0.42 µm cells:
+What remains is a short first step at the MIX output (8.4 ps against 10.35 ps at tt, 11.7 ps against 16.0 ps at ss), where the seven A cells nearly reach the combiner's threshold before `b` falls. Wider cells make it worse. We swept the cell width in a scratch deck of one half (SEL trial copy, MIX and COMB with DRV as load, codes changing 1.5 ns before each pick), with these errors at the combiner output and delay changes against the 0.42 µm cells:
 
 | Cell width (µm, both pfets) | 0.42 | 0.5 | 0.6 | 0.84 |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ What remains is a short first step (6.4 ps against 10.4 ps at tt), where the sev
 | error at ss (ps) | 1.7 | 3.1 | | |
 | delay change at ss (ps) | 0 | -21.7 | | |
 
-At the MIX output itself the 0.5 µm cells reach 8.9 ps at ss, so the cells stay at 0.42 µm. The scratch deck gives lower errors than the full bench (1.6 against 3.3 ps at tt), which we have not explained yet. One candidate is that the full bench measures F = 0 right after a change of D and F = 1 to 7 right after a change of F.
+At the MIX output itself the 0.5 µm cells reach 8.9 ps at ss, so the cells stay at 0.42 µm. This deck measured the next tap right after D stepped up by one, so its errors may be off by up to about 1.5 ps (see the failure note "Fine path bench: MIX sweep measured right after code changes").
 
 The ring gates were checked in the same run: `run` rises inside a high phase and falls inside a low phase, which gives exactly three H and four L windows, each within 12 ps (tt), 26 ps (ss) and 7 ps (ff) of the `ck` phase it follows, and `clk_half` toggles at half the reference. The bypass run switches `bypass` inside a high phase of `ck`, and `ckdll` moves between the combiner and the reference with ten clean edges. Its shortest phase is the combiner's own high time in this bench (3.5 ns).
 
@@ -111,7 +111,7 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 
 ## Limits and open points
 
-- The MIX error through the present SEL is 9.4 to 11.2 ps, over the 5 ps budget, because `tap_b` falls late (see Measured figures). The fix is in SEL and was measured only in a scratch copy.
+- The MIX error through the present SEL is 7.7 to 13.9 ps, over the 5 ps budget, because `tap_b` falls late (see Measured figures). The fix is in SEL and was measured only in a scratch copy.
 - The codes need time to settle before a pick, and SEL lags by one pick when D steps up by one (see the failure note "Fine path bench: MIX sweep measured right after code changes"). The first output edge after such a bank load lands about 2 to 3 ps late.
 - The SEL input carries about 17 µm of gate (one `ring_inv`, `fine_split`, one cross-coupler and two tristate inputs) plus 1 fF of wire, so fine_min holds only for a pick driver at least as strong as a kit inv_2.
 - Restore time sets how soon a half can pick again. At ss with D = 0 the bus is high 0.32 ns and the MIX output is below half the supply 1.04 ns after the pick falls (scratch deck, same cells). With D = 7 the falling edge needs up to 0.94 ns more to reach the bus. At 200 MHz with a 45% reference the next L pick comes at least 2.25 ns after its window closed, which leaves about 0.3 ns.

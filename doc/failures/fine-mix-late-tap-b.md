@@ -10,4 +10,4 @@ The numbers come from a scratch copy of the mixer sweep (one half, D = 3 at F = 
 
 ## Fix
 
-Each `tap_b` tristate gets its own decoder output (a second set of eight nor3_1 gates in SEL), so the fall of `tap_a` no longer touches the enable of the `tap_b` driver. With that change in a scratch copy of SEL and the mixer unchanged, `tap_b` fell 82.8 ps after `tap_a` against a tap step of 83.9 ps, and the mixer error at the combiner output dropped to 1.6 ps (tt), 1.7 ps (ss_n40C_1v71) and 1.9 ps (ff_125C_1v89). spice/sel.sp does not carry the change yet.
+Each `tap_b` tristate gets its own decoder output (a second set of eight nor3_1 gates in SEL), so the fall of `tap_a` no longer touches the enable of the `tap_b` driver. With that change in a scratch copy of SEL and the mixer unchanged, `tap_b` fell 82.8 ps after `tap_a` against a tap step of 83.9 ps, and the mixer error at the combiner output dropped to 1.6 ps (tt), 1.7 ps (ss_n40C_1v71) and 1.9 ps (ff_125C_1v89). In the fine_path bench with the same copy of SEL the error at the MIX output is 2.3 ps (tt), 4.4 ps (ss) and 1.8 ps (ff), against 11.1, 13.9 and 7.7 ps with spice/sel.sp, which does not carry the change yet.
