@@ -16,7 +16,6 @@ xbias vbn vbp vdd vss bias
 * 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry an estimate of the core's clock load.
 vref ref_src 0 pulse(0 {vdd*vs} 0.5n 50p 50p 3.95n 8n)
 rref ref_src ckref 50
-vrun run 0 pwl(0 0 18n 0 18.05n {vdd*vs} 46.5n {vdd*vs} 46.55n 0)
 xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
 cck ck vss 15f
 cckb ckb vss 10f
@@ -24,40 +23,90 @@ chalf clk_half vss 5f
 xgload_h gate_h gl_h vbn vbp vdd vss ring_inv
 xgload_l gate_l gl_l vbn vbp vdd vss ring_inv
 
+* CONTROL INPUTS
+* run and bypass reach the core through the kit buffers of CTRL's outputs.
+vrun run_src 0 pwl(0 0 18.00n 0 18.05n {vdd*vs} 46.50n {vdd*vs} 46.55n 0)
+rrun run_src run_in 100
+xrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_4
+cwrun run vss 3f
+* bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
+vbyp bypass_src 0 pwl(0 0 170.00n 0 170.05n {vdd*vs} 186.00n {vdd*vs} 186.05n 0)
+rbyp bypass_src bypass_in 100
+xbyp bypass_in vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
+cwbyp bypass vss 3f
+
 * PICK DRIVERS
 * Each pick comes from a kit inverter, which stands for the pick flop's output stage.
-.subckt pick_driver src in_node vdd vss
-rsrc src mid 50
-xinv mid vss vss vdd vdd in_node sky130_fd_sc_hd__inv_2
-.ends
-vpl src_l 0 pulse(0 {vdd*vs} 8.00n 50p 50p 1.45n 8.00n)
-vph src_h 0 pulse(0 {vdd*vs} 11.50n 50p 50p 1.45n 8.00n)
-* the drivers invert, so the sources are inverted copies
-xnl src_l vss vss vdd vdd srcn_l sky130_fd_sc_hd__inv_1
-xnh src_h vss vss vdd vdd srcn_h sky130_fd_sc_hd__inv_1
-xpl_l srcn_l pick_l vdd vss pick_driver
-xpl_h srcn_h pick_h vdd vss pick_driver
+vpl pick_src_l 0 pulse(0 {vdd*vs} 8.00n 50p 50p 1.45n 8.00n)
+rpl pick_src_l pick_in_l 50
+xpnl pick_in_l vss vss vdd vdd pick_n_l sky130_fd_sc_hd__inv_1
+xpl pick_n_l vss vss vdd vdd pick_l sky130_fd_sc_hd__inv_2
+vph pick_src_h 0 pulse(0 {vdd*vs} 11.50n 50p 50p 1.45n 8.00n)
+rph pick_src_h pick_in_h 50
+xpnh pick_in_h vss vss vdd vdd pick_n_h sky130_fd_sc_hd__inv_1
+xph pick_n_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
 
 * CODES
-vd0 d0 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 39.20n {vdd*vs} 39.25n 0 47.20n 0 47.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 63.20n 0 63.25n {vdd*vs} 71.20n {vdd*vs} 71.25n 0 79.20n 0 79.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vd1 d1 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 39.20n 0 39.25n {vdd*vs} 55.20n {vdd*vs} 55.25n 0 71.20n 0 71.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vd2 d2 0 pwl(0 0 23.20n 0 23.25n {vdd*vs} 31.20n {vdd*vs} 31.25n 0 55.20n 0 55.25n {vdd*vs} 79.20n {vdd*vs} 79.25n 0 135.20n 0 135.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf0 f0 0 pwl(0 0 79.20n 0 79.25n {vdd*vs} 87.20n {vdd*vs} 87.25n 0 95.20n 0 95.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 111.20n 0 111.25n {vdd*vs} 119.20n {vdd*vs} 119.25n 0 127.20n 0 127.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf1 f1 0 pwl(0 0 87.20n 0 87.25n {vdd*vs} 103.20n {vdd*vs} 103.25n 0 119.20n 0 119.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-vf2 f2 0 pwl(0 0 103.20n 0 103.25n {vdd*vs} 143.20n {vdd*vs} 143.25n 0)
-* bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
-vbyp bypass 0 pwl(0 0 154.00n 0 154.05n {vdd*vs} 170.00n {vdd*vs} 170.05n 0)
+* Each half takes its D and F through its own kit buffers, as from its bank.
+vd_l0 d_l0_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 37.00n {vdd*vs} 37.05n 0 45.00n 0 45.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 61.00n 0 61.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rd_l0 d_l0_src d_l0_in 100
+xd_l0 d_l0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
+cwd_l0 d_l0 vss 2f
+vd_l1 d_l1_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 37.00n 0 37.05n {vdd*vs} 45.00n {vdd*vs} 45.05n 0 53.00n 0 53.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rd_l1 d_l1_src d_l1_in 100
+xd_l1 d_l1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
+cwd_l1 d_l1 vss 2f
+vd_l2 d_l2_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 45.00n 0 45.05n {vdd*vs} 61.00n {vdd*vs} 61.05n 0 133.00n 0 133.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rd_l2 d_l2_src d_l2_in 100
+xd_l2 d_l2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
+cwd_l2 d_l2 vss 2f
+vf_l0 f_l0_src 0 pwl(0 0 77.00n 0 77.05n {vdd*vs} 85.00n {vdd*vs} 85.05n 0 93.00n 0 93.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 109.00n 0 109.05n {vdd*vs} 117.00n {vdd*vs} 117.05n 0 125.00n 0 125.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rf_l0 f_l0_src f_l0_in 100
+xf_l0 f_l0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
+cwf_l0 f_l0 vss 2f
+vf_l1 f_l1_src 0 pwl(0 0 85.00n 0 85.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 117.00n 0 117.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rf_l1 f_l1_src f_l1_in 100
+xf_l1 f_l1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
+cwf_l1 f_l1 vss 2f
+vf_l2 f_l2_src 0 pwl(0 0 101.00n 0 101.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
+rf_l2 f_l2_src f_l2_in 100
+xf_l2 f_l2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
+cwf_l2 f_l2 vss 2f
+vd_h0 d_h0_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 40.50n {vdd*vs} 40.55n 0 48.50n 0 48.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 64.50n 0 64.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rd_h0 d_h0_src d_h0_in 100
+xd_h0 d_h0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
+cwd_h0 d_h0 vss 2f
+vd_h1 d_h1_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 40.50n 0 40.55n {vdd*vs} 48.50n {vdd*vs} 48.55n 0 56.50n 0 56.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rd_h1 d_h1_src d_h1_in 100
+xd_h1 d_h1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
+cwd_h1 d_h1 vss 2f
+vd_h2 d_h2_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 48.50n 0 48.55n {vdd*vs} 64.50n {vdd*vs} 64.55n 0 136.50n 0 136.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rd_h2 d_h2_src d_h2_in 100
+xd_h2 d_h2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
+cwd_h2 d_h2 vss 2f
+vf_h0 f_h0_src 0 pwl(0 0 80.50n 0 80.55n {vdd*vs} 88.50n {vdd*vs} 88.55n 0 96.50n 0 96.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 112.50n 0 112.55n {vdd*vs} 120.50n {vdd*vs} 120.55n 0 128.50n 0 128.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rf_h0 f_h0_src f_h0_in 100
+xf_h0 f_h0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
+cwf_h0 f_h0 vss 2f
+vf_h1 f_h1_src 0 pwl(0 0 88.50n 0 88.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 120.50n 0 120.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rf_h1 f_h1_src f_h1_in 100
+xf_h1 f_h1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
+cwf_h1 f_h1 vss 2f
+vf_h2 f_h2_src 0 pwl(0 0 104.50n 0 104.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
+rf_h2 f_h2_src f_h2_in 100
+xf_h2 f_h2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
+cwf_h2 f_h2 vss 2f
 
 * FINE PATH, BOTH HALVES
-xsel_l pick_l d0 d1 d2 la lb vbn vbp vdd vss sel
-xmix_l la lb f0 f1 f2 set vdd vss mix
-xsel_h pick_h d0 d1 d2 ha hb vbn vbp vdd vss sel
-xmix_h ha hb f0 f1 f2 clr vdd vss mix
+xsel_l pick_l d_l0 d_l1 d_l2 la lb vbn vbp vdd vss sel
+xmix_l la lb f_l0 f_l1 f_l2 set vdd vss mix
+xsel_h pick_h d_h0 d_h1 d_h2 ha hb vbn vbp vdd vss sel
+xmix_h ha hb f_h0 f_h1 f_h2 clr vdd vss mix
 xcomb set clr comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 cload ckdll vss 50f
 
-.tran 5p 184n 0 10p
+.tran 5p 200n 0 10p
 
 .control
 set num_threads=1
@@ -134,6 +183,7 @@ meas tran half_period_ns trig v(clk_half) val=$&vh rise=2 targ v(clk_half) val=$
 let half_period_ns = half_period_ns*1e9
 
 * PATH DELAYS
+* Every delay is printed, and bench/fine_figures.py forms the MIX figures.
 let dl0 = -1
 meas tran dl0 trig v(pick_l) val=$&vh rise=1 td=7.70n targ v(ckdll) val=$&vh rise=1 td=7.70n
 let dh0 = -1
@@ -202,53 +252,97 @@ let dl16 = -1
 meas tran dl16 trig v(pick_l) val=$&vh rise=1 td=135.70n targ v(ckdll) val=$&vh rise=1 td=135.70n
 let dh16 = -1
 meas tran dh16 trig v(pick_h) val=$&vh rise=1 td=139.20n targ v(ckdll) val=$&vh fall=1 td=139.20n
+let dl17 = -1
+meas tran dl17 trig v(pick_l) val=$&vh rise=1 td=143.70n targ v(ckdll) val=$&vh rise=1 td=143.70n
+let dh17 = -1
+meas tran dh17 trig v(pick_h) val=$&vh rise=1 td=147.20n targ v(ckdll) val=$&vh fall=1 td=147.20n
+let dl18 = -1
+meas tran dl18 trig v(pick_l) val=$&vh rise=1 td=151.70n targ v(ckdll) val=$&vh rise=1 td=151.70n
+let dh18 = -1
+meas tran dh18 trig v(pick_h) val=$&vh rise=1 td=155.20n targ v(ckdll) val=$&vh fall=1 td=155.20n
+let ml8 = -1
+meas tran ml8 trig v(pick_l) val=$&vh rise=1 td=71.70n targ v(set) val=$&vh rise=1 td=71.70n
+let mh8 = -1
+meas tran mh8 trig v(pick_h) val=$&vh rise=1 td=75.20n targ v(clr) val=$&vh rise=1 td=75.20n
+let ml9 = -1
+meas tran ml9 trig v(pick_l) val=$&vh rise=1 td=79.70n targ v(set) val=$&vh rise=1 td=79.70n
+let mh9 = -1
+meas tran mh9 trig v(pick_h) val=$&vh rise=1 td=83.20n targ v(clr) val=$&vh rise=1 td=83.20n
+let ml10 = -1
+meas tran ml10 trig v(pick_l) val=$&vh rise=1 td=87.70n targ v(set) val=$&vh rise=1 td=87.70n
+let mh10 = -1
+meas tran mh10 trig v(pick_h) val=$&vh rise=1 td=91.20n targ v(clr) val=$&vh rise=1 td=91.20n
+let ml11 = -1
+meas tran ml11 trig v(pick_l) val=$&vh rise=1 td=95.70n targ v(set) val=$&vh rise=1 td=95.70n
+let mh11 = -1
+meas tran mh11 trig v(pick_h) val=$&vh rise=1 td=99.20n targ v(clr) val=$&vh rise=1 td=99.20n
+let ml12 = -1
+meas tran ml12 trig v(pick_l) val=$&vh rise=1 td=103.70n targ v(set) val=$&vh rise=1 td=103.70n
+let mh12 = -1
+meas tran mh12 trig v(pick_h) val=$&vh rise=1 td=107.20n targ v(clr) val=$&vh rise=1 td=107.20n
+let ml13 = -1
+meas tran ml13 trig v(pick_l) val=$&vh rise=1 td=111.70n targ v(set) val=$&vh rise=1 td=111.70n
+let mh13 = -1
+meas tran mh13 trig v(pick_h) val=$&vh rise=1 td=115.20n targ v(clr) val=$&vh rise=1 td=115.20n
+let ml14 = -1
+meas tran ml14 trig v(pick_l) val=$&vh rise=1 td=119.70n targ v(set) val=$&vh rise=1 td=119.70n
+let mh14 = -1
+meas tran mh14 trig v(pick_h) val=$&vh rise=1 td=123.20n targ v(clr) val=$&vh rise=1 td=123.20n
+let ml15 = -1
+meas tran ml15 trig v(pick_l) val=$&vh rise=1 td=127.70n targ v(set) val=$&vh rise=1 td=127.70n
+let mh15 = -1
+meas tran mh15 trig v(pick_h) val=$&vh rise=1 td=131.20n targ v(clr) val=$&vh rise=1 td=131.20n
+let ml17 = -1
+meas tran ml17 trig v(pick_l) val=$&vh rise=1 td=143.70n targ v(set) val=$&vh rise=1 td=143.70n
+let mh17 = -1
+meas tran mh17 trig v(pick_h) val=$&vh rise=1 td=147.20n targ v(clr) val=$&vh rise=1 td=147.20n
 
 * BYPASS SWITCHING
 * Every ckdll phase from the last combiner cycle through bypass and back is timed.
 let br1 = -1
 let bf1 = -1
-meas tran br1 when v(ckdll)=$&vh rise=1 td=143.50n
-meas tran bf1 when v(ckdll)=$&vh fall=1 td=143.50n
+meas tran br1 when v(ckdll)=$&vh rise=1 td=159.50n
+meas tran bf1 when v(ckdll)=$&vh fall=1 td=159.50n
 let br2 = -1
 let bf2 = -1
-meas tran br2 when v(ckdll)=$&vh rise=2 td=143.50n
-meas tran bf2 when v(ckdll)=$&vh fall=2 td=143.50n
+meas tran br2 when v(ckdll)=$&vh rise=2 td=159.50n
+meas tran bf2 when v(ckdll)=$&vh fall=2 td=159.50n
 let br3 = -1
 let bf3 = -1
-meas tran br3 when v(ckdll)=$&vh rise=3 td=143.50n
-meas tran bf3 when v(ckdll)=$&vh fall=3 td=143.50n
+meas tran br3 when v(ckdll)=$&vh rise=3 td=159.50n
+meas tran bf3 when v(ckdll)=$&vh fall=3 td=159.50n
 let br4 = -1
 let bf4 = -1
-meas tran br4 when v(ckdll)=$&vh rise=4 td=143.50n
-meas tran bf4 when v(ckdll)=$&vh fall=4 td=143.50n
+meas tran br4 when v(ckdll)=$&vh rise=4 td=159.50n
+meas tran bf4 when v(ckdll)=$&vh fall=4 td=159.50n
 let br5 = -1
 let bf5 = -1
-meas tran br5 when v(ckdll)=$&vh rise=5 td=143.50n
-meas tran bf5 when v(ckdll)=$&vh fall=5 td=143.50n
+meas tran br5 when v(ckdll)=$&vh rise=5 td=159.50n
+meas tran bf5 when v(ckdll)=$&vh fall=5 td=159.50n
 let br6 = -1
 let bf6 = -1
-meas tran br6 when v(ckdll)=$&vh rise=6 td=143.50n
-meas tran bf6 when v(ckdll)=$&vh fall=6 td=143.50n
+meas tran br6 when v(ckdll)=$&vh rise=6 td=159.50n
+meas tran bf6 when v(ckdll)=$&vh fall=6 td=159.50n
 let br7 = -1
 let bf7 = -1
-meas tran br7 when v(ckdll)=$&vh rise=7 td=143.50n
-meas tran bf7 when v(ckdll)=$&vh fall=7 td=143.50n
+meas tran br7 when v(ckdll)=$&vh rise=7 td=159.50n
+meas tran bf7 when v(ckdll)=$&vh fall=7 td=159.50n
 let br8 = -1
 let bf8 = -1
-meas tran br8 when v(ckdll)=$&vh rise=8 td=143.50n
-meas tran bf8 when v(ckdll)=$&vh fall=8 td=143.50n
+meas tran br8 when v(ckdll)=$&vh rise=8 td=159.50n
+meas tran bf8 when v(ckdll)=$&vh fall=8 td=159.50n
 let br9 = -1
 let bf9 = -1
-meas tran br9 when v(ckdll)=$&vh rise=9 td=143.50n
-meas tran bf9 when v(ckdll)=$&vh fall=9 td=143.50n
+meas tran br9 when v(ckdll)=$&vh rise=9 td=159.50n
+meas tran bf9 when v(ckdll)=$&vh fall=9 td=159.50n
 let br10 = -1
 let bf10 = -1
-meas tran br10 when v(ckdll)=$&vh rise=10 td=143.50n
-meas tran bf10 when v(ckdll)=$&vh fall=10 td=143.50n
+meas tran br10 when v(ckdll)=$&vh rise=10 td=159.50n
+meas tran bf10 when v(ckdll)=$&vh fall=10 td=159.50n
 let br11 = -1
 let bf11 = -1
-meas tran br11 when v(ckdll)=$&vh rise=11 td=143.50n
-meas tran bf11 when v(ckdll)=$&vh fall=11 td=143.50n
+meas tran br11 when v(ckdll)=$&vh rise=11 td=159.50n
+meas tran bf11 when v(ckdll)=$&vh fall=11 td=159.50n
 let bypass_min_phase_ps = 1e6
 let bypass_edges = 0
 if br1 > 0
@@ -449,11 +543,27 @@ let step = 1e12*(dh4 - dh3) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl5 - dl4) - sel_step_ps
+let step = 1e12*(dl8 - dl4) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dh5 - dh4) - sel_step_ps
+let step = 1e12*(dh8 - dh4) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dl17 - dl8) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dh17 - dh8) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dl5 - dl17) - sel_step_ps
+if abs(step) > sel_dnl_ps
+  let sel_dnl_ps = abs(step)
+end
+let step = 1e12*(dh5 - dh17) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
@@ -465,97 +575,15 @@ let step = 1e12*(dh6 - dh5) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl7 - dl6) - sel_step_ps
+let step = 1e12*(dl2 - dl6) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dh7 - dh6) - sel_step_ps
+let step = 1e12*(dh2 - dh6) - sel_step_ps
 if abs(step) > sel_dnl_ps
   let sel_dnl_ps = abs(step)
 end
-let step = 1e12*(dl8 - dl7) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dh8 - dh7) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dl2 - dl8) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let step = 1e12*(dh2 - dh8) - sel_step_ps
-if abs(step) > sel_dnl_ps
-  let sel_dnl_ps = abs(step)
-end
-let mix_step_ps = 1e12*(dl6 + dh6 - dl5 - dh5)/16
-let mix_dnl_ps = 0
-let step = 1e12*(dl9 - dl5) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh9 - dh5) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl10 - dl9) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh10 - dh9) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl11 - dl10) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh11 - dh10) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl12 - dl11) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh12 - dh11) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl13 - dl12) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh13 - dh12) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl14 - dl13) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh14 - dh13) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl15 - dl14) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh15 - dh14) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dl6 - dl15) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let step = 1e12*(dh6 - dh15) - mix_step_ps
-if abs(step) > mix_dnl_ps
-  let mix_dnl_ps = abs(step)
-end
-let fine_range_ps = 1e12*(dl16 + dh16 - dl1 - dh1)/2
+let fine_range_ps = 1e12*(dl18 + dh18 - dl1 - dh1)/2
 echo "t_in_ps = $&t_in_ps"
 echo "t_in_skew_ps = $&t_in_skew_ps"
 echo "gate_width_err_ps = $&gate_width_err_ps"
@@ -567,15 +595,12 @@ echo "fine_min_fall_ps = $&fine_min_fall_ps"
 echo "sel_step_ps = $&sel_step_ps"
 echo "sel_range_ps = $&sel_range_ps"
 echo "sel_dnl_ps = $&sel_dnl_ps"
-echo "mix_step_ps = $&mix_step_ps"
-echo "mix_dnl_ps = $&mix_dnl_ps"
 echo "fine_range_ps = $&fine_range_ps"
 echo "bypass_min_phase_ps = $&bypass_min_phase_ps"
 echo "bypass_edges = $&bypass_edges"
 
 * SUPPLY SENSITIVITY
-* Two short runs at -2% and +2% cover only the D = 0 and D = 7 cycles.
-let tau7 = (dl2 - dl1)
+* Two short runs at -2% and +2% cover only the D = 0 and D = 7 cycles of the L half.
 alterparam vs=0.98
 reset
 tran 5p 32n 0 10p
