@@ -17,14 +17,17 @@ Estrel loop: the whole DLL at 200 MHz, analog blocks on transistors, logic by d_
 .include $ROOT/spice/repl2.sp
 .include $ROOT/spice/half_io.sp
 .param period=5n
-.param stop_time=105n
+.param stop_time=110n
 
 * SUPPLY AND START STATE
-* The run starts from a powered DLL held in reset, every node at 0 V (uic) but BIAS, which
-* starts at its operating point of the corner (a bias-only operating point at tt, ss and ff).
+* The run starts from a powered DLL held in reset, every node at 0 V (uic) but the supply and
+* BIAS, which starts at its operating point of the corner (a bias-only operating point at tt,
+* ss and ff). The core supply starts charged, or the step through BIAS's decoupling would throw
+* vbp above the rail and switch BIAS off.
 * KLU cannot find the whole deck's operating point once d_cosim is in it, and BIAS alone
 * takes 25 to 60 ns to start with every starved stage on it.
 vdd vdd 0 {vdd}
+.ic v(vdd_core)={vdd}
 .ic v(xdll.xcore.vbn)={vdd < 1.75 ? 0.9486 : (vdd > 1.85 ? 1.1809 : 1.0058)}
 .ic v(xdll.xcore.vbp)={vdd < 1.75 ? 0.3643 : (vdd > 1.85 ? 0.4842 : 0.4449)}
 .ic v(xdll.xcore.xbias.vbc)={vdd < 1.75 ? 0.8947 : (vdd > 1.85 ? 1.1883 : 0.9679)}

@@ -38,7 +38,8 @@ xc7 a7 b7 vdd vss fine_xc
 xc8 a8 b8 vdd vss fine_xc
 
 * TAP DECODER
-* Unit-size gates: each output drives two tristate enables.
+* Unit-size gates. tap_a and tap_b take separate copies, because a shared enable is dragged
+* down by the tap_a tristate as it switches and made tap_b about 9 ps late at tt.
 xdn0 d0 vss vss vdd vdd dn0 sky130_fd_sc_hd__inv_1
 xdn1 d1 vss vss vdd vdd dn1 sky130_fd_sc_hd__inv_1
 xdn2 d2 vss vss vdd vdd dn2 sky130_fd_sc_hd__inv_1
@@ -50,6 +51,14 @@ xe4 d0 d1 dn2 vss vss vdd vdd e4 sky130_fd_sc_hd__nor3_1
 xe5 dn0 d1 dn2 vss vss vdd vdd e5 sky130_fd_sc_hd__nor3_1
 xe6 d0 dn1 dn2 vss vss vdd vdd e6 sky130_fd_sc_hd__nor3_1
 xe7 dn0 dn1 dn2 vss vss vdd vdd e7 sky130_fd_sc_hd__nor3_1
+xf0 d0 d1 d2 vss vss vdd vdd f0 sky130_fd_sc_hd__nor3_1
+xf1 dn0 d1 d2 vss vss vdd vdd f1 sky130_fd_sc_hd__nor3_1
+xf2 d0 dn1 d2 vss vss vdd vdd f2 sky130_fd_sc_hd__nor3_1
+xf3 dn0 dn1 d2 vss vss vdd vdd f3 sky130_fd_sc_hd__nor3_1
+xf4 d0 d1 dn2 vss vss vdd vdd f4 sky130_fd_sc_hd__nor3_1
+xf5 dn0 d1 dn2 vss vss vdd vdd f5 sky130_fd_sc_hd__nor3_1
+xf6 d0 dn1 dn2 vss vss vdd vdd f6 sky130_fd_sc_hd__nor3_1
+xf7 dn0 dn1 dn2 vss vss vdd vdd f7 sky130_fd_sc_hd__nor3_1
 
 * BUS RESTORE
 * Only the falling edge of each bus is timed. The buses are restored while the pick is low.
@@ -67,14 +76,14 @@ xta6 a6 e6 tap_a vss fine_tri
 xta7 b7 e7 tap_a vss fine_tri
 
 * TAP D + 1 TO TAP_B
-xtb1 b1 e0 tap_b vss fine_tri
-xtb2 a2 e1 tap_b vss fine_tri
-xtb3 b3 e2 tap_b vss fine_tri
-xtb4 a4 e3 tap_b vss fine_tri
-xtb5 b5 e4 tap_b vss fine_tri
-xtb6 a6 e5 tap_b vss fine_tri
-xtb7 b7 e6 tap_b vss fine_tri
-xtb8 a8 e7 tap_b vss fine_tri
+xtb1 b1 f0 tap_b vss fine_tri
+xtb2 a2 f1 tap_b vss fine_tri
+xtb3 b3 f2 tap_b vss fine_tri
+xtb4 a4 f3 tap_b vss fine_tri
+xtb5 b5 f4 tap_b vss fine_tri
+xtb6 a6 f5 tap_b vss fine_tri
+xtb7 b7 f6 tap_b vss fine_tri
+xtb8 a8 f7 tap_b vss fine_tri
 
 * DUMMY TAP LOADS
 * Two tristate inputs on every line node, real or dummy, so both lines step alike. The second
