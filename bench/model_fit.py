@@ -39,6 +39,23 @@ def includes(header, netlist, blocks):
     return "\n".join(lines)
 
 
+# Every deck starts from its operating point, where BIAS has settled already, because the supply
+# is steady from the start. The drift of vbn and vbp up to the measured window shows it. 5 mV on
+# vbn moves a starved stage's current by about 1%.
+BIAS_DRIFT = 5e-3
+
+
+def bias_measures(at):
+    return f"""meas tran vbn_start find v(vbn) at=10p
+meas tran vbp_start find v(vbp) at=10p
+meas tran vbn_then find v(vbn) at={at}
+meas tran vbp_then find v(vbp) at={at}
+let bias_drift_n = abs(vbn_then - vbn_start)
+let bias_drift_p = abs(vbp_then - vbp_start)
+echo "bias_drift_n = $&bias_drift_n"
+echo "bias_drift_p = $&bias_drift_p\""""
+
+
 # FINE PATH DECK
 # REFBUF at 200 MHz, then picks into each half's SEL and MIX (H at 2.5 and 8.5 ns, L at
 # 5.5 ns), the combiner and DRV into 50 fF, so COMB is cleared, set and cleared again whatever
@@ -102,6 +119,7 @@ meas tran in_rise trig v(ckref) val=$&vh rise=1 targ v(ck) val=$&vh rise=1
 meas tran in_fall trig v(ckref) val=$&vh fall=1 targ v(ck) val=$&vh fall=1
 meas tran div trig v(ck) val=$&vh rise=1 targ v(clk_half) val=$&vh cross=1
 meas tran gate trig v(ck) val=$&vh rise=1 targ v(gate_h) val=$&vh fall=1
+{bias_measures("5n")}
 echo "sel_l_0 = $&sel_l"
 echo "sel_h_7 = $&sel_h"
 echo "mix_l_0 = $&mix_l"
@@ -121,16 +139,17 @@ echo "gate = $&gate"
 
 # RING DECK
 # One ring half gated for 3.5 ns windows 2.25 ns apart, with held target t = 20 (period 3,
-# tap 2) and live target t = 23 (period 3, tap 5), and the strobe line on its posclk. The
-# second window is measured.
+# tap 2) and live target t = 23 (period 3, tap 5), and the strobe line on its posclk. The held
+# pick drives a SEL and the live pick REPL2's selector, as in the core. The second window is
+# measured.
 def ring_deck(header, netlist, vdd):
     hi, lo = "vdd", "vss"
     held = [hi, hi, lo, lo, lo] + [lo, hi, lo, lo, lo, lo]
     live = [hi, hi, lo, lo, lo] + [lo, lo, lo, lo, hi, lo]
-    outputs = "pick_held pick_live taps0 taps1 taps2 parity fired count0 count1 count2 count3 count4 overflow posclk"
+    outputs = "taps0 taps1 taps2 parity fired count0 count1 count2 count3 count4 overflow posclk"
     loads = "\n".join(f"c{name} {name} vss 2f" for name in outputs.split())
     return f"""fit of the ring half and the strobe line
-{includes(header, netlist, ["bias", "ring_half", "half_clocks"])}
+{includes(header, netlist, ["bias", "ring_half", "half_clocks", "sel"])}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -141,11 +160,22 @@ rgs gsrc g0 50
 xg1 g0 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
 xg2 g1 vss vss vdd vdd gate sky130_fd_sc_hd__inv_2
 
+* repl_en high, so the live pick runs
 xring gate vdd {" ".join(held)} {" ".join(live)}
-+ {outputs} vbn vbp vdd vss ring_half
++ pick_held pick_live {outputs} vbn vbp vdd vss ring_half
 {loads}
 xclocks posclk strobe vbn vbp vdd vss half_clocks
 cstrobe strobe vss 5f
+
+* pick loads
+xsel_held pick_held vss vss vss held_a held_b vbn vbp vdd vss sel
+xsel_live pick_live vss vss vss live_a live_b live_0 vbn vbp vdd vss sel_repl
+cwire_held pick_held vss 3f
+cwire_live pick_live vss 3f
+cheld_a held_a vss 5f
+cheld_b held_b vss 5f
+clive_a live_a vss 5f
+clive_b live_b vss 5f
 
 .options method=trap
 .tran 10p 16n
@@ -158,20 +188,25 @@ meas tran open when v(gate)=$&vh fall=2
 meas tran first when v(xring.n0)=$&vh rise=1 td=6.5n
 meas tran fifth when v(xring.n0)=$&vh rise=5 td=6.5n
 meas tran tap20 when v(xring.n1)=$&vh fall=4 td=6.5n
+meas tran tap23 when v(xring.n1)=$&vh rise=4 td=6.5n
 meas tran pick when v(pick_held)=$&vh rise=1 td=6.5n
+meas tran pick_l when v(pick_live)=$&vh rise=1 td=6.5n
 meas tran close when v(gate)=$&vh rise=2
 meas tran reset when v(pick_held)=$&vh fall=1 td=10n
 meas tran posclk_at when v(posclk)=$&vh rise=1 td=10n
 meas tran strobe_at when v(strobe)=$&vh rise=1 td=10n
+{bias_measures("$&open")}
 let step = (fifth - first)/24
 let t_first = first - open
 let pick_delay = pick - tap20
+let pick_live_delay = pick_l - tap23
 let pick_reset = reset - close
 let posclk_delay = posclk_at - close
 let strobe_delay = strobe_at - posclk_at
 echo "step = $&step"
 echo "t_first = $&t_first"
 echo "pick_delay = $&pick_delay"
+echo "pick_live_delay = $&pick_live_delay"
 echo "pick_reset = $&pick_reset"
 echo "posclk_delay = $&posclk_delay"
 echo "strobe_delay = $&strobe_delay"
@@ -212,6 +247,7 @@ meas tran early when v(n0)=$&vh rise=3
 meas tran late when v(n0)=$&vh rise=8
 let period = (late - early)/5
 echo "period = $&period"
+{bias_measures("$&early")}
 alter vsup dc = {vdd * SUPPLY_STEP:.6f}
 let vh = {vdd * SUPPLY_STEP:.6f}/2
 run
@@ -225,24 +261,24 @@ echo "period_up = $&period_up"
 
 
 # REPLICA DECKS
-# One deck a half, so that each parses in reasonable time. REFBUF at 200 MHz through 50 ohm as
-# in the fine deck. The half's pick source drives a held pick into the main path (SEL and MIX
-# at code 0, COMB, DRV into 50 fF) and a live pick into REPL1 at D = 0, each from its own kit
-# inverter as the two pick flops are. The other COMB input takes kit-inverter pulses. Picks
-# come twice, 5 ns apart, so every combiner is in a known state before the second pick, which
-# is measured together with the TDC's line taps and its close copy. REPL2 is left out: its path
-# is the same cells, and its detectors make the deck too slow to parse.
+# One deck a half. REFBUF at 200 MHz from 50 ohm with 50 ps edges and a 20 fF pad, as in the
+# fine bench. One pick source drives the ring's two pick buffers, the held pick into the main
+# path (SEL and MIX at code 0, COMB, DRV into 50 fF) and the live pick into REPL2, whose selector
+# gives REPL1 its tap 0, both at D = 0. The other COMB input takes kit-inverter pulses, and the
+# other half's replica closes hang on the other clock. Picks come twice, 5 ns apart, so every
+# combiner is in a known state before the second pick, which is measured with the TDC's line taps,
+# its close copy and the first SAR unit.
 TDC_TAPS = ["b2", "a3", "b4", "a5", "b6", "a7", "b8", "a9"]   # compared with ca1 for bits 0 to 7
 
 
 def replica_deck(header, netlist, vdd, half):
     if half == "l":
-        start, other, close, out_edge, suffix, comb = 1.5, 3.2, "ck", "rise", "", "mixed other"
+        start, other, close, far, out_edge, ref_edge, suffix, comb, stop = \
+            1.45, 4.0, "ck", "ckb", "rise", "rise", "", "path other", 11.0
     else:
-        start, other, close, out_edge, suffix, comb = 3.2, 1.5, "ckb", "fall", "_h", "other mixed"
+        start, other, close, far, out_edge, ref_edge, suffix, comb, stop = \
+            3.9, 1.2, "ckb", "ck", "fall", "fall", "_h", "other path", 12.5
     after = start + 3.5
-    far = "ckb" if half == "l" else "ck"
-    other_close = "\n".join(f"xoc{n} {far} vss vss vdd vdd other_close{n} sky130_fd_sc_hd__inv_2" for n in range(8))
     outputs = " ".join(f"q{i}" for i in range(8))
     loads = "\n".join(f"xlq{i} q{i} vss vss vdd vdd lq{i} sky130_fd_sc_hd__inv_1" for i in range(8))
     measures = []
@@ -253,61 +289,83 @@ def replica_deck(header, netlist, vdd, half):
             f'echo "tdc_{half}_{bit} = $&tdc_{half}_{bit}"',
         ]
     measure_text = "\n".join(measures)
-    return f"""fit of the {half.upper()} replica path and TDC thresholds
-{includes(header, netlist, ["bias", "refbuf", "sel", "mix", "comb", "drv", "tdc", "repl1"])}
+    return f"""fit of the {half.upper()} replica paths and TDC thresholds
+{includes(header, netlist, ["bias", "refbuf", "sel", "mix", "comb", "drv", "tdc", "repl1", "tdu", "bbpd", "repl2"])}
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 xbias vbn vbp vdd vss bias
 
-vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vref ref_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rref ref_src ckref 50
-vrun run 0 {vdd}
-xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
-cck ck vss 15f
-cckb ckb vss 10f
-chalf clk_half vss 5f
-xload_h gate_h load_h vbn vbp vdd vss ring_inv
-xload_l gate_l load_l vbn vbp vdd vss ring_inv
+cpad ckref vss 20f
+xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 
-vpick src 0 pulse({vdd} 0 {start}n 50p 50p 1.5n 5n)
+* the other half's replica closes
+xfar1 {far} vss vss vdd vdd far1 sky130_fd_sc_hd__inv_1
+xfar2 {far} vss vss vdd vdd far2 sky130_fd_sc_hd__inv_1
+
+* PICKS
+* Both buffers as at the ring's pick outputs, each from its own kit inverter as from its flop.
+* The picks fall just after the close, as the ring clears them.
+vpick src 0 pulse({vdd} 0 {start}n 50p 50p 1.3n 5n)
 rpick src mid 50
-xheld mid vss vss vdd vdd held sky130_fd_sc_hd__inv_2
-xlive mid vss vss vdd vdd live sky130_fd_sc_hd__inv_2
-xsel held vss vss vss tap_a tap_b vbn vbp vdd vss sel
-xmix tap_a tap_b vss vss vss mixed vdd vss mix
-xr1 live {close} {outputs} vbn vbp vdd vss repl1{suffix}
-{loads}
+xheld_q mid vss vss vdd vdd held_q sky130_fd_sc_hd__inv_2
+xlive_q mid vss vss vdd vdd live_q sky130_fd_sc_hd__inv_2
+xheld held_q vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_8
+xlive live_q vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
+xfired vss pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1    $ the ring's fired flop
+cwire_held pick_held vss 3f
+cwire_live pick_live vss 3f
 
-* REPL2's close inputs (its first detector's front and its DRV or clock copy) on this half's
-* close, and the other half's TDC close on the other clock, as kit inverters
-xcr2a {close} vss vss vdd vdd close_load_a sky130_fd_sc_hd__inv_1
-xcr2b {close} vss vss vdd vdd close_load_b sky130_fd_sc_hd__inv_1
-{other_close}
-
-vother other_src 0 pulse({vdd} 0 {other}n 50p 50p 1.5n 5n)
-rother other_src other_mid 50
-xother other_mid vss vss vdd vdd other sky130_fd_sc_hd__inv_2
+* MAIN PATH
+xsel pick_held vss vss vss tap_a tap_b vbn vbp vdd vss sel
+xmix tap_a tap_b vss vss vss path vdd vss mix
+cwire_path path vss 3f
+vother other_src 0 pulse(0 {vdd} {other}n 50p 50p 1n 5n)
+rother other_src other_in 50
+xother1 other_in vss vss vdd vdd other_n sky130_fd_sc_hd__inv_1
+xother2 other_n vss vss vdd vdd other sky130_fd_sc_hd__inv_2
 xcomb {comb} comb_out vdd vss comb
 xdrv comb_out ck vss ckdll vdd vss drv
 cload ckdll vss 50f
 
+* REPLICAS
+xr1 ret tap0 {close} {outputs} vbn vbp vdd vss repl1{suffix}
+xr2 pick_live {close} vss vss vss f2 f1 f0 tap0 ret vbn vbp vdd vss repl2{suffix}
+{loads}
+xlf2 f2 vss vss vdd vdd lf2 sky130_fd_sc_hd__inv_1
+xlf1 f1 vss vss vdd vdd lf1 sky130_fd_sc_hd__inv_1
+xlf0 f0 vss vss vdd vdd lf0 sky130_fd_sc_hd__inv_1
+
 .options method=trap
-.tran 10p {after + 6.5}n
+.tran 5p {stop}n 0 50p
 
 .control
 set num_threads=1
 let vh = {vdd}/2
 run
-meas tran close trig v(ckref) val=$&vh {"rise" if half == "l" else "fall"}=2 targ v({close}) val=$&vh rise=2
+meas tran close trig v(ckref) val=$&vh {ref_edge}=2 targ v({close}) val=$&vh rise=2
 meas tran main trig v(mid) val=$&vh fall=1 td={after}n targ v(ckdll) val=$&vh {out_edge}=1 td={after}n
-meas tran repl trig v(mid) val=$&vh fall=1 td={after}n targ v(xr1.edge) val=$&vh rise=1 td={after}n
-meas tran edge when v(xr1.edge)=$&vh rise=1 td={after}n
+meas tran repl trig v(mid) val=$&vh fall=1 td={after}n targ v(xr1.xpath.edge) val=$&vh rise=1 td={after}n
+meas tran repl2 trig v(mid) val=$&vh fall=1 td={after}n targ v(xr2.xpath.edge) val=$&vh rise=1 td={after}n
+meas tran held_at when v(pick_held)=$&vh rise=1 td={after}n
+meas tran live_at when v(pick_live)=$&vh rise=1 td={after}n
+meas tran edge when v(xr1.xpath.edge)=$&vh rise=1 td={after}n
+meas tran edge2 when v(xr2.xpath.edge)=$&vh rise=1 td={after}n
 meas tran pin when v({close})=$&vh rise=1 td={after}n
 meas tran copy when v(xr1.xtdc.ca1)=$&vh rise=1 td={after}n
+meas tran unit_o when v(xr2.xsar.o1)=$&vh cross=1 td=$&edge2
+meas tran unit_r when v(xr2.xsar.r1)=$&vh cross=1 td=$&pin
+{bias_measures("$&pin")}
+let pick_skew = live_at - held_at
+let sar_4 = (unit_o - edge2) - (unit_r - pin)
 echo "close_{half} = $&close"
 echo "main_{half} = $&main"
 echo "repl_{half} = $&repl"
+echo "repl2_{half} = $&repl2"
+echo "pick_skew_{half} = $&pick_skew"
+echo "sar_{half}_4 = $&sar_4"
 {measure_text}
 .endc
 .end
@@ -351,6 +409,10 @@ def fit(header, netlist, vdd, workdir):
     with ThreadPoolExecutor(max_workers=2) as pool:
         running = {name: pool.submit(simulate, name, text, workdir) for name, text in decks.items()}
         done = {name: job.result() for name, job in running.items()}
+    for name, found in done.items():
+        drift = max(need(found, ["bias_drift_n", "bias_drift_p"], name))
+        if drift > BIAS_DRIFT:
+            raise FitError(f"{name} deck: BIAS drifts {drift * 1e3:.1f} mV before the measured window")
     fine, ring, supply = done["fine"], done["ring"], done["supply"]
     replica = {**done["replica_l"], **done["replica_h"]}
     values = {}
@@ -379,6 +441,7 @@ def fit(header, netlist, vdd, workdir):
     values["t_first_ps"] = ps(first)
     values["supply_sensitivity"] = -math.log(high / low) / math.log(SUPPLY_STEP)
     values["t_pick_ps"] = ps(pick)
+    live_pick, = need(ring, ["pick_live_delay"], "ring")
     values["t_pick_reset_ps"] = ps(reset)
     values["t_posclk_ps"] = ps(posclk)
     values["t_capture_ps"] = ps(posclk) / 2
@@ -389,14 +452,17 @@ def fit(header, netlist, vdd, workdir):
             raise FitError(f"fitted {name} = {value} is not a delay")
 
     # Replica offset: replica delay less the main path's and REFBUF's from the pin to the close,
-    # so a positive offset puts the output edge early. REPL2 takes REPL1's figure.
-    errors = {}
+    # so a positive offset puts the output edge early. Both are timed from the common pick source,
+    # so the skew of the two pick buffers counts in the offset.
+    # The model gives both picks t_pick, so the ring's own skew between them is only reported.
+    errors = {"ring_pick_skew_ps": ps(live_pick - pick)}
     for half in ("l", "h"):
-        close, main, repl = need(replica, [f"close_{half}", f"main_{half}", f"repl_{half}"], "replica")
-        offset = ps(repl - main - close)
-        values[f"repl1_offset_{half}_ps"] = offset
-        values[f"repl2_offset_{half}_ps"] = offset
-        errors[f"repl_offset_{half}_ps"] = offset
+        close, main, repl1, repl2, sar_4 = need(
+            replica, [f"close_{half}", f"main_{half}", f"repl_{half}", f"repl2_{half}", f"sar_{half}_4"], "replica")
+        values[f"repl1_offset_{half}_ps"] = ps(repl1 - main - close)
+        values[f"repl2_offset_{half}_ps"] = ps(repl2 - main - close)
+        errors[f"repl_offset_{half}_ps"] = values[f"repl1_offset_{half}_ps"]
+        errors[f"repl2_offset_{half}_ps"] = values[f"repl2_offset_{half}_ps"]
         thresholds = need(replica, [f"tdc_{half}_{bit}" for bit in range(8)], "replica")
         worst = 0.0
         for bit, threshold in enumerate(thresholds):
@@ -405,6 +471,9 @@ def fit(header, netlist, vdd, workdir):
             if bit < 7 and abs(error) > abs(worst):
                 worst = error
         errors[f"tdc_threshold_error_{half}_ps"] = worst
+        # Only the first SAR unit is timed, so the thresholds of the other codes keep K*mix_step.
+        values[f"sar_threshold_4_{half}_ps"] = ps(sar_4)
+        errors[f"sar_threshold_error_4_{half}_ps"] = ps(sar_4) - 4 * values["mix_step_ps"]
     for name, value in values.items():
         if not math.isfinite(value):
             raise FitError(f"fitted {name} = {value} is not a number")

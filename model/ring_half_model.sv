@@ -90,20 +90,27 @@ module ring_half_model #(parameter int HALF = 0) (
   // CAPTURE AND CLEAR
   task automatic finish(input int id, input int m, input int seen, input logic held_caught);
     int a;
-    #(t_pick_reset);
-    pick_held = 1'b0;
-    pick_live = 1'b0;
-    #(t_capture - t_pick_reset);
-    a = count_a(m);
-    taps = tap_state(seen);
-    parity = count_b(m) % 2;
-    count = a[4:0];
-    fired = held_caught;
-    #(t_posclk - t_capture);
-    posclk = 1'b1;
-    #(posclk_width);
-    posclk = 1'b0;
-    if (window == id && closed) overflow = 1'b0;
+    // The pick reset and the capture run apart, because either can come first.
+    fork
+      begin
+        #(t_pick_reset);
+        pick_held = 1'b0;
+        pick_live = 1'b0;
+      end
+      begin
+        #(t_capture);
+        a = count_a(m);
+        taps = tap_state(seen);
+        parity = count_b(m) % 2;
+        count = a[4:0];
+        fired = held_caught;
+        #(t_posclk - t_capture);
+        posclk = 1'b1;
+        #(posclk_width);
+        posclk = 1'b0;
+        if (window == id && closed) overflow = 1'b0;
+      end
+    join
   endtask
 
   // WINDOW

@@ -15,24 +15,27 @@ FINE = {
     "in_rise": 100e-12, "in_fall": 130e-12, "div": 235e-12, "gate": 48e-12,
 }
 RING = {
-    "step": 70e-12, "t_first": 118e-12, "pick_delay": 200e-12, "pick_reset": 150e-12,
-    "posclk_delay": 1100e-12, "strobe_delay": 600e-12,
+    "step": 70e-12, "t_first": 118e-12, "pick_delay": 200e-12, "pick_live_delay": 212e-12,
+    "pick_reset": 150e-12, "posclk_delay": 1100e-12, "strobe_delay": 600e-12,
 }
 SUPPLY = {"period": 420e-12, "period_up": 420e-12 / 1.02 ** 1.5}
-# L replica 15 ps slow, H replica 10 ps fast; TDC bit 2 of L 4 ps high and bit 5 6 ps low,
-# H the other way round, so the worst must be picked by magnitude in both orders.
+SETTLED = {"bias_drift_n": 0.3e-3, "bias_drift_p": 0.2e-3}
+# L replica 15 ps slow, H replica 10 ps fast, REPL2 5 ps slower than REPL1 in each half; TDC bit 2
+# of L 4 ps high and bit 5 6 ps low, H the other way round, so the worst must be picked by
+# magnitude in both orders. The first SAR unit is 3 ps high in L and 2 ps low in H.
 REPLICA = {
-    "close_l": 120e-12, "main_l": 800e-12, "repl_l": 935e-12,
-    "close_h": 140e-12, "main_h": 850e-12, "repl_h": 980e-12,
+    "close_l": 120e-12, "main_l": 800e-12, "repl_l": 935e-12, "repl2_l": 940e-12, "sar_l_4": 43e-12,
+    "close_h": 140e-12, "main_h": 850e-12, "repl_h": 980e-12, "repl2_h": 985e-12, "sar_h_4": 38e-12,
 }
 REPLICA.update({f"tdc_l_{bit}": ((bit + 1) * 75 + {2: 4, 5: -6}.get(bit, 0)) * 1e-12 for bit in range(8)})
 REPLICA.update({f"tdc_h_{bit}": ((bit + 1) * 75 + {2: 6, 5: -4}.get(bit, 0)) * 1e-12 for bit in range(8)})
 
 
-def fake(monkeypatch, fine=FINE, ring=RING, supply=SUPPLY, replica=REPLICA):
+def fake(monkeypatch, fine=FINE, ring=RING, supply=SUPPLY, replica=REPLICA, settled=SETTLED):
     halves = {half: {name: value for name, value in replica.items() if name.split("_")[1] == half}
               for half in ("l", "h")}
     decks = {"fine": fine, "ring": ring, "supply": supply, "replica_l": halves["l"], "replica_h": halves["h"]}
+    decks = {name: {**settled, **found} for name, found in decks.items()}
     monkeypatch.setattr(model_fit, "simulate", lambda name, text, workdir: dict(decks[name]))
 
 
@@ -60,13 +63,18 @@ def test_fit_gives_known_values(monkeypatch, tmp_path):
     assert values["t_capture_ps"] == pytest.approx(550.0)
     assert values["supply_sensitivity"] == pytest.approx(1.5)
     assert values["repl1_offset_l_ps"] == pytest.approx(15.0)
-    assert values["repl2_offset_l_ps"] == pytest.approx(15.0)
+    assert values["repl2_offset_l_ps"] == pytest.approx(20.0)
     assert values["repl1_offset_h_ps"] == pytest.approx(-10.0)
+    assert values["repl2_offset_h_ps"] == pytest.approx(-5.0)
     assert values["tdc_threshold_2_l_ps"] == pytest.approx(229.0)
     assert errors["repl_offset_l_ps"] == pytest.approx(15.0)
     assert errors["repl_offset_h_ps"] == pytest.approx(-10.0)
     assert errors["tdc_threshold_error_l_ps"] == pytest.approx(-6.0)
     assert errors["tdc_threshold_error_h_ps"] == pytest.approx(6.0)
+    assert values["sar_threshold_4_l_ps"] == pytest.approx(43.0)
+    assert errors["sar_threshold_error_4_l_ps"] == pytest.approx(3.0)
+    assert errors["sar_threshold_error_4_h_ps"] == pytest.approx(-2.0)
+    assert errors["ring_pick_skew_ps"] == pytest.approx(12.0)
 
 
 def test_skew_keeps_its_sign(monkeypatch, tmp_path):
@@ -83,12 +91,25 @@ def test_slower_at_higher_supply_gives_negative_sensitivity(monkeypatch, tmp_pat
 
 
 @pytest.mark.parametrize("deck, name", [("fine", "sel_h_7"), ("ring", "pick_delay"), ("supply", "period_up"),
-                                        ("replica", "repl_h"), ("replica", "tdc_l_7")])
+                                        ("replica", "repl_h"), ("replica", "repl2_l"), ("replica", "sar_h_4"),
+                                        ("replica", "tdc_l_7"), ("ring", "pick_live_delay")])
 def test_missing_figure_fails(monkeypatch, tmp_path, deck, name):
     outputs = {"fine": dict(FINE), "ring": dict(RING), "supply": dict(SUPPLY), "replica": dict(REPLICA)}
     del outputs[deck][name]
     fake(monkeypatch, **outputs)
     with pytest.raises(model_fit.FitError, match=name):
+        model_fit.fit(Path("h"), Path("n"), 1.8, tmp_path)
+
+
+def test_unsettled_bias_fails(monkeypatch, tmp_path):
+    fake(monkeypatch, settled={"bias_drift_n": 0.3e-3, "bias_drift_p": 6e-3})
+    with pytest.raises(model_fit.FitError, match="BIAS drifts 6.0 mV"):
+        model_fit.fit(Path("h"), Path("n"), 1.8, tmp_path)
+
+
+def test_missing_bias_check_fails(monkeypatch, tmp_path):
+    fake(monkeypatch, settled={"bias_drift_n": 0.3e-3})
+    with pytest.raises(model_fit.FitError, match="bias_drift_p"):
         model_fit.fit(Path("h"), Path("n"), 1.8, tmp_path)
 
 
