@@ -20,7 +20,7 @@ Delays are in ps (`timescale 1ps/1fs`). Each block reads its parameters from the
 | `estrel_core_model.sv` | core | both halves, the main paths, COMB, DRV, the `ref_fault` latch, the preset words into the core logic and the held words back to CTRL |
 | `estrel_model.sv` | top | core and CTRL, `lock` = CTRL's flag gated by `ref_fault` |
 
-The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. `fired` is pick_held as seen at the close.
+The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. The picks are reset t_pick_reset after the close, timed apart from the capture, so either can come first. `fired` is pick_held as seen at the close.
 
 Two effects that a free-running ring would hide are kept:
 - every window starts from the gated state, so the count and the first edge are set by the restart, not by the previous window;
@@ -115,64 +115,89 @@ Plusargs of the bench: `duty`, `jitter_ps`, `jitter_rms_ps`, `jitter_seed`, `ste
 | Deck | Circuit | Fitted |
 |---|---|---|
 | fine | REFBUF at 200 MHz through 50 Ω with 50 ps edges, ck loads, one ring_inv on each gate; picks from kit inverters into each half's SEL and MIX (H, L, H), COMB, DRV into 50 fF; the L half at codes (0, 0), the H half at (7, 7) | t_in, t_in_skew, t_div, t_gate, sel_min, sel_step, mix_min, mix_step, t_comb_set, t_comb_clear, t_drv_rise, t_drv_fall |
-| ring | one ring half with BIAS, its gate from kit inverters, 3.5 ns windows 2.25 ns apart, held target t = 20 (period 3, tap 2), live target t = 23, the strobe line on posclk; the second window is measured | s (from n0 rises 1 to 5), t_first, t_pick (transition 20 to pick_held), t_pick_reset, t_posclk, t_strobe |
+| ring | one ring half (`repl_en` high) with BIAS, its gate from kit inverters, 3.5 ns windows 2.25 ns apart, held target t = 20 (period 3, tap 2) into a SEL, live target t = 23 (period 3, tap 5) into a `sel_repl`, the strobe line on posclk; the second window is measured | s (from n0 rises 1 to 5), t_first, t_pick (transition 20 to pick_held), t_pick_reset, t_posclk, t_strobe |
 | supply | the bare ring with its node loads, free running at vdd and 2% above | supply_sensitivity |
-| replica_l, replica_h | REFBUF as in the fine deck; one pick source into a held pick (kit inverter) driving SEL and MIX at code 0, COMB and DRV into 50 fF, and a live pick (kit inverter) driving REPL1 (`repl1` or `repl1_h`, TDC included) at D = 0; the other COMB input from kit inverters; REPL2's close inputs and the other half's TDC close as kit inverters on ck and ckb; the second pick is measured | repl1_offset and repl2_offset of the half, tdc_threshold_0 to 7 of the half |
+| replica_l, replica_h | REFBUF through 50 Ω with a 20 fF pad; one pick source into the ring's two pick buffers (clkbuf_8 for the held pick, clkbuf_16 for the live pick, each from a kit inv_2); the held pick into SEL and MIX at code 0, COMB and DRV into 50 fF; the live pick into REPL2 (`repl2` or `repl2_h`, SAR included), whose selector gives REPL1 (`repl1` or `repl1_h`, TDC included) its tap 0, both at D = 0; the other COMB input from kit inverters; the other half's two replica closes as kit inverters on the other clock; the second pick is measured | repl1_offset, repl2_offset, tdc_threshold_0 to 7 and sar_threshold_4 of the half |
 
-The replica offset of a half is its REPL1 delay from the pick source to the replica edge, less the main path's from the same source to the pin, less REFBUF's from the ckref pin to that half's close (ck rising for L, ckb rising for H). A positive offset is a slow replica, and it puts the half's output edge early by that much. REPL2's path is the same cells with the SAR's first unit in place of the TDC as its load, and it is taken to have REPL1's offset; it is left out of the decks because its detectors make a deck too slow to parse. A TDC threshold is the time from the TDC input to the crossing of its compared tap (b2, a3, ... a9), less the time from the close to its close copy (ca1), with the arbiter taken as free of offset as its symmetric layout intends. The SAR keeps thresholds of K·mix_step, since the TDU units are mixer copies, and it truncates as the circuit does: there is no rounding ahead of it, and its residual is not fitted.
+The replica offset of a half is the replica's delay from the pick source to its REFBUF copy's edge (`xpath.edge`), less the main path's from the same source to the pin, less REFBUF's from the ckref pin to that half's close (ck rising for L, ckb rising for H). A positive offset is a slow replica, and it puts the half's output edge early. Both paths are timed from the common source, so the skew between the two pick buffers under their own loads is part of the offset. REPL1 and REPL2 are fitted apart, because REPL2's path runs through its own MIX from taps 0 and 1 while REPL1's MIX has its B input high. A TDC threshold is the time from the replica edge to the crossing of its compared tap (b2, a3, ... a9), less the time from the close to its close copy (ca1), with the arbiter taken as free of offset as its symmetric layout intends. The first SAR unit's threshold is found the same way, from REPL2's edge to the unit's replica output (o1) less the close to its close output (r1). Only that unit is timed, so the other SAR thresholds keep K·mix_step, and the SAR truncates as the circuit does.
+
+The decks start from their operating point with the supply already on, so BIAS has settled before the first window. The ring bench ramps its supply from zero, which is why it must wait about 60 ns at ss. Each deck prints the drift of vbn and vbp from its operating point to the start of its measured window, and the fit fails if either drifts by more than 5 mV (about 1% of a starved stage's current). The ring deck takes it at the opening of its measured window, the replica decks at the close of theirs and the supply deck at the first timed rise, so the figure holds the kickback of the running stages as well. The largest in the runs under Results was 4.3 mV (vbp, L replica deck at ss), and every other was below 3.8 mV.
 
 t_capture is taken as half of t_posclk. The script prints each fitted value as `fit_NAME = value`, then the replica errors as figures, then the model's figures:
 
 | Figure | Meaning |
 |---|---|
-| repl_offset_l_ps, repl_offset_h_ps | replica offset of each half, as fitted |
+| repl_offset_l_ps, repl_offset_h_ps | REPL1 offset of each half, as fitted |
+| repl2_offset_l_ps, repl2_offset_h_ps | REPL2 offset of each half, as fitted |
 | tdc_threshold_error_l_ps, tdc_threshold_error_h_ps | the largest (by magnitude) of tdc_threshold_I − (I + 1)·sel_step over the bits that set D (0 to 6) |
+| sar_threshold_error_4_l_ps, sar_threshold_error_4_h_ps | sar_threshold_4 − 4·mix_step |
+| ring_pick_skew_ps | live pick delay (transition 23 to pick_live) less the held pick delay, from the ring deck; the model gives both picks t_pick, so this is reported only |
 
 It fails, with the deck and its log named, when a deck errs or a measure is missing, and it never prints a figure it did not measure.
 
-At ss the whole bench took 9.4 CPU-minutes (5.4 minutes of wall time with two decks at a time), timed outside signoff on the ss netlists, and each replica deck about 2.2 CPU-minutes of it. Note that a deck run outside signoff lacks its `.spiceinit` (`ngbehavior=hsa` among others): that run gave an L replica offset of +52.3 ps against +54.9 ps under signoff, so figures are taken from signoff runs only.
+Note that a deck run outside signoff lacks its `.spiceinit` (`ngbehavior=hsa` among others), so figures are taken from signoff runs only.
 
-The command bench receives only the cells named in its `cell` list, kit standard cells included, so that list must hold every xschem leaf and every sky130_fd_sc_hd cell that REFBUF, SEL, MIX, COMB, DRV, BIAS, the ring half, the strobe line, REPL1 and the TDC use.
+The command bench receives only the cells named in its `cell` list, kit standard cells included, so that list must hold every xschem leaf and every sky130_fd_sc_hd cell that REFBUF, SEL, MIX, COMB, DRV, BIAS, the ring half, the strobe line, REPL1, REPL2, the TDC and the SAR use (the ring's clkbuf_8, clkbuf_16 and o21a_1 among them).
 
 ## Results
 
 ### Model bench at the three corners
 
-Each column is one run of `signoff sim signoff/estrel.toml model --corner NAME` on the schematic netlists (estimated wire loads, no layout), with the replica decks of this version, K_PICK = 14, 200 MHz and 50% duty. The replica errors are fitted from the present REPL1 and TDC.
+Each column is one run of `signoff sim signoff/estrel.toml model --corner NAME` on the schematic netlists (estimated wire loads, no layout) with the rewritten REPL1 and REPL2, the shared replica selector and the clock-buffered picks, K_PICK = 14, 200 MHz and 50% duty. Every replica error in the table is fitted in the same run and fed to the model. CPU time is user plus system time of the whole bench (`/usr/bin/time` around `signoff sim`), with two decks at a time.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| repl_offset_l_ps | +30.24 | +54.89 | +24.03 |
-| repl_offset_h_ps | −14.03 | −1.52 | −15.98 |
-| tdc_threshold_error_l_ps | +14.09 | +34.97 | +21.07 |
-| tdc_threshold_error_h_ps | +19.15 | +45.65 | +22.89 |
+| repl_offset_l_ps, repl_offset_h_ps (REPL1) | +7.12, −2.94 | +18.20, −6.34 | +15.04, −0.57 |
+| repl2_offset_l_ps, repl2_offset_h_ps | +20.73, +0.86 | +36.72, −1.53 | +19.36, +4.34 |
+| tdc_threshold_error_l_ps, _h_ps | +36.92, +34.47 | +29.38, +19.75 | +51.52, +46.41 |
+| sar_threshold_error_4_l_ps, _h_ps | −6.29, −14.47 | −16.18, −7.31 | −5.73, −4.28 |
+| ring_pick_skew_ps | −38.97 | −51.27 | −33.58 |
+| s_ps, t_pick_ps | 85.73, 550.27 | 128.61, 769.73 | 64.13, 460.83 |
 | sel_step_ps, mix_step_ps | 86.85, 11.91 | 132.69, 20.21 | 65.78, 8.81 |
-| phase_error_ps | 47.14 | 65.94 | 32.38 |
-| lock_cycles (loop's count) | 52 (edges off after lock) | 50 (edges off after lock) | 11 |
-| lock_time_cycles | 10 | 8 | 10 |
-| relock_cycles | 9 | 31 (no relock) | 9 |
-| jitter_lock_cycles_min, _median, _max (3 ps rms, seeds 1 to 10) | 50, 52, 52 | 50, 50, 50 | 11, 50, 52 |
-| jitter_failures | 15 | 20 | 7 |
-| failures (main sequence) | 9 | 13 | 0 |
-| relock_model | not measured (bench fails) | not measured (bench fails) | met, 9 cycles |
-
-The replica offset of the L half (rising output) is the largest error: REPL1 is 24 to 55 ps slower than the main path and REFBUF, so the rising output edge is early by that much. Most of it is the replica's REFBUF copy, driven by the replica's DRV through a pin that carries the copy's input as well as 50 fF, against the main REFBUF driven by the reference through 50 Ω with 50 ps edges. The TDC line steps about 4% longer than SEL (138 against 133 ps at ss), so its thresholds fall behind (I + 1)·sel_step by up to 46 ps at bit 6, D reads one low near a threshold, and F saturates at 7. At tt the L half sits on its bit-2 threshold and its D alternates between 2 and 3 across refreshes.
-
-With these errors the fitted model misses 40 ps at tt and ss, and relock_model is not measured there because the bench stops on its own assertions. At ff the main sequence passes with relock_cycles = 9, lock_cycles = 11 and a phase error of 32 ps, and 7 of the 10 jitter runs leave 40 ps after lock.
-
-The same fits with the replica offsets and TDC thresholds left at zero error (Icarus, `tb/model/run.sh --sim icarus` with each corner's other fitted values, truncating SAR) pass at every corner:
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| phase_error_ps | 7.93 | 14.74 | 1.84 |
+| phase_error_ps | 28.60 | 39.94 | 17.36 |
 | lock_cycles (loop's count), lock_time_cycles | 9, 8 | 9, 8 | 9, 8 |
-| relock_cycles | 8 | 8 | 8 |
-| edge_step_unaligned_edges | 0 | 4 | 0 |
-| jitter lock_cycles, seeds 1 to 10 | 9 for every seed | 9 for every seed | 9 for every seed |
+| relock_cycles | 9 | 9 | 9 |
+| relock_down_cycles, boundary_relock_cycles | 9, 9 | 31, 31 (no relock) | 9, 9 |
+| edge_step_unaligned_edges | 0 | 6 | 0 |
+| jitter_lock_cycles_min, _median, _max (3 ps rms, seeds 1 to 10) | 9, 9, 9 | 50, 50, 50 | 9, 9, 50 |
+| jitter_failures | 0 | 19 | 1 |
+| failures (main sequence) | 0 | 2 | 0 |
+| bench exit, relock_model | 0, met (9 cycles) | 1, not measured | 0, met (9 cycles) |
+| CPU time (min), wall time (min) | 6.8, 3.8 | 6.4, 3.6 (5.3, 3.1 in a second run with the same figures) | 7.0, 4.0 |
 
-The default parameters give lock_cycles = 9 and, with jitter, 9 for nine seeds and 11 for one.
+REPL2's offset in the L half is the error that matters. REPL2 is 4 to 19 ps slower than REPL1 there. The two paths differ in MIX's inputs (taps 0 and 1 from the selector's buses in REPL2, tap 0 with B held high in REPL1), but which difference costs the time was not measured. The model no longer takes REPL2 to have REPL1's offset. At ss its +36.7 ps puts the phase error at 39.9 ps, the 200 to 100 MHz and period-boundary steps do not relock within the run, and every jitter seed leaves edges over 40 ps. At tt and ff the main sequence passes, and one ff jitter seed leaves edges off after lock.
+
+We checked the share of each error on the ss fit with Icarus (`tb/model/run.sh --sim icarus --jitter-seeds 3`, the bench's plusargs less the named ones):
+
+| Fit at ss_n40C_1v71 | phase_error_ps | relock_down_cycles | failures | jitter_failures (3 seeds) |
+|---|---|---|---|---|
+| every value fitted | 39.94 | 31 | 2 | 6 |
+| TDC thresholds at (I + 1)·sel_step | 39.94 | 31 | 2 | 6 |
+| sar_threshold_4 at 4·mix_step | 39.94 | 31 | 2 | 6 |
+| REPL2 offsets set to REPL1's | 19.72 | 9 | 0 | 2 |
+| both replica offsets at zero | 19.72 | 9 | 0 | 0 |
+| no replica error at all | 8.32 | 9 | 0 | 0 |
+
+The TDC thresholds still set late, by 23 to 37 ps in the L half at tt and by up to 52 ps at ff, bit 0 the most, but in this sequence they move no figure on their own.
+
+ring_pick_skew_ps is the live pick's delay less the held pick's in the ring deck, each into its own selector. The live pick's clkbuf_16 is 34 to 51 ps faster than the held pick's clkbuf_8. The replica decks time both buffers from one source and so carry their part of this skew in the offsets, but not any skew from the two pick flops, and the model gives both picks the held pick's t_pick.
+
+t_pick (transition 20 to pick_held, 6.4 steps at tt) and t_pick_reset (612 ps at tt) grew with the clock-buffered picks. The reset now comes after the model's capture time, which exposed an ordering fault in the ring model (design-failure note on the pick reset after the capture).
 
 ### Earlier runs
+
+The runs below were made before the replica rewrite, on REPL1 with its own selector and REPL2 left out of the fit, with the replica offsets and TDC thresholds fitted at the corner (K_PICK = 14, 200 MHz, 50%):
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| repl_offset_l_ps, repl_offset_h_ps | +30.24, −14.03 | +54.89, −1.52 | +24.03, −15.98 |
+| tdc_threshold_error_l_ps, _h_ps | +14.09, +19.15 | +34.97, +45.65 | +21.07, +22.89 |
+| phase_error_ps | 47.14 | 65.94 | 32.38 |
+| lock_cycles (loop's count) | 52 (edges off after lock) | 50 (edges off after lock) | 11 |
+| relock_cycles | 9 | 31 (no relock) | 9 |
+| failures (main sequence), jitter_failures | 9, 15 | 13, 20 | 0, 7 |
+
+The same fits with the replica offsets and TDC thresholds left at zero error (Icarus) passed at every corner with phase_error_ps of 7.93, 14.74 and 1.84, lock_cycles = 9 and relock_cycles = 8. The default parameters give lock_cycles = 9 and, with jitter, 9 for nine seeds and 11 for one.
 
 Run at the default (tt budget) parameters unless a row names a fit, with the rounding SAR and no replica errors. lock_cycles in these rows is the rounded lock time, now printed as lock_time_cycles. CTRL "mended" is a scratch copy of `rtl/estrel_ctrl.sv` with the two changes given under the faults below, kept outside the project.
 
@@ -218,4 +243,4 @@ t_pick is timed from transition 20 to pick_held. It is close to one ring period 
 - At ss_n40C_1v71 the ring half's posclk (1.34 ns after the close) and the strobe line (0.91 ns more) put the bank load 2.25 ns after the close. At 200 MHz and 55% the H half's gated time is 2.25 ns less the REFBUF skew, so the held target moves inside the next window. posclk must come earlier, or the strobe line be shorter, at the slow corner.
 - The model used to give its lock time rounded to whole periods. Waveform measurements (section Cycles) counts the cycle that holds the rise of `lock`, and the enabling edge and `lock` both follow a ckref rising edge by REFBUF, the divider and CTRL, so that count is one higher for the same run. The model now counts lock_cycles with `bench/edges.py`: the committed logic takes 9 cycles by that count (8 rounded) with the default parameters, over the 8 that the transistor loop must meet.
 - A phase step that moves one reference edge 400 ps early leaves one low phase of 2.1 ns. At ss with K_PICK = 14 that window holds 15 positions against k + 2 = 16, so the core logic raises `short`, CTRL acquires again, both banks load an empty tap and ckdll has no edge for two cycles while `lock` is low. The sequence is in the design-failure note on the short window after an early phase step.
-- With the replica offsets and TDC thresholds fitted from the present REPL1 and TDC (figures under Results), the output edges are early by about the replica offset, which at ss is more than 40 ps.
+- With every replica error fitted from the rewritten replicas (figures under Results), REPL2's L-half offset (+36.7 ps at ss, 18.5 ps over REPL1's) leaves the rising edges early at ss, close to 40 ps, and the 200 to 100 MHz and period-boundary steps do not relock within the run. Setting REPL2's offsets to REPL1's clears both at ss.
