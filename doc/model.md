@@ -121,7 +121,7 @@ Plusargs of the bench: `duty`, `jitter_ps`, `jitter_rms_ps`, `jitter_seed`, `ste
 
 The replica offset of a half is the replica's delay from the pick source to its REFBUF copy's edge (`xpath.edge`), less the main path's from the same source to the pin, less REFBUF's from the ckref pin to that half's close (ck rising for L, ckb rising for H). A positive offset is a slow replica, and it puts the half's output edge early. Both paths are timed from the common source, so the skew between the two pick buffers under their own loads is part of the offset. REPL1 and REPL2 are fitted apart, because REPL2's path runs through its own MIX from taps 0 and 1 while REPL1's MIX has its B input high. A TDC threshold is the time from the replica edge to the crossing of its compared tap (b2, a3, ... a9), less the time from the close to its close copy (ca1), with the arbiter taken as free of offset as its symmetric layout intends. The first SAR unit's threshold is found the same way, from REPL2's edge to the unit's replica output (o1) less the close to its close output (r1). Only that unit is timed, so the other SAR thresholds keep K·mix_step, and the SAR truncates as the circuit does.
 
-The decks start from their operating point with the supply already on, so BIAS has settled before the first window. The ring bench ramps its supply from zero, which is why it must wait about 60 ns at ss. Each deck prints the drift of vbn and vbp from its operating point to the start of its measured window, and the fit fails if either drifts by more than 5 mV (about 1% of a starved stage's current). The ring deck takes it at the opening of its measured window, the replica decks at the close of theirs and the supply deck at the first timed rise, so the figure holds the kickback of the running stages as well. The largest in the runs under Results was 4.3 mV (vbp, L replica deck at ss), and every other was below 3.8 mV.
+The decks start from their operating point with the supply already on, so BIAS has settled before the first window. The ring bench ramps its supply from zero, which is why it must wait about 60 ns at ss. Each deck prints the drift of vbn and vbp from its operating point to a point in its measured window, and the fit fails if either drifts by more than 5 mV, which we estimate at about 1% of a starved stage's current. The ring deck takes it at the opening of its measured window, the replica decks at the close of theirs and the supply deck at the first timed rise, so the figure holds the kickback of the running stages as well. The largest in the runs under Results was 4.3 mV (vbp, L replica deck at ss), and every other was below 3.8 mV.
 
 t_capture is taken as half of t_posclk. The script prints each fitted value as `fit_NAME = value`, then the replica errors as figures, then the model's figures:
 
@@ -240,7 +240,7 @@ t_pick is timed from transition 20 to pick_held. It is close to one ring period 
 - In track mode CTRL enables the replicas for the cycles that end with the `load` pulse, but the core logic measures D and F in the windows after it, with the replicas off. The refresh then commits D = 0 and F = 0 (or restarts until calfail when the TDC word is stale). Keeping `repl_en` high from `load` for the following REPL_LEAD cycles mends it.
 - After a small frequency step (200 to 195 MHz) the position moves by less than two steps, so there is no slip and the edges stay off until the next track refresh: up to 16·(1 + TRACK) cycles. This is the open-loop design working as planned, and the sweep shows it.
 - k is set by the ratio (d + t_in + t_gate)/s, which the fits move a lot: 15.7 steps at tt with the first fine path (every edge about 300 ps late at k = 11, closed at k = 16 or 17), then 11.0 at tt, 10.3 at ss and 12.0 at ff. The ring step slows 1.5 times from tt to ss and d only 1.4 times, so the ratio is largest at ff and a k that suits ff must still leave k + 2 positions at ss (k = 16 fails there at 45%). With the later fits k = 11 leaves ff up to 60 ps late and k = 12 closes at every corner. The model bench at each corner shows where k stands, and k must be checked again whenever the pick or the fine path changes.
-- At ss_n40C_1v71 the ring half's posclk (1.34 ns after the close) and the strobe line (0.91 ns more) put the bank load 2.25 ns after the close. At 200 MHz and 55% the H half's gated time is 2.25 ns less the REFBUF skew, so the held target moves inside the next window. posclk must come earlier, or the strobe line be shorter, at the slow corner.
+- At ss_n40C_1v71 the ring half's posclk (1.34 ns after the close) and the strobe line (0.91 ns more) used to put the bank load 2.25 ns after the close, later than the H half's next window at 200 MHz and 55%, so the held target moved inside that window. With the clock-buffered picks the ss fit gives 1.09 ns and 0.90 ns, 1.98 ns in all, which leaves about 0.25 ns of the 2.25 ns gated time less the REFBUF skew. The model sequence runs at 50% duty only, so this margin is computed from the fit, not simulated.
 - The model used to give its lock time rounded to whole periods. Waveform measurements (section Cycles) counts the cycle that holds the rise of `lock`, and the enabling edge and `lock` both follow a ckref rising edge by REFBUF, the divider and CTRL, so that count is one higher for the same run. The model now counts lock_cycles with `bench/edges.py`: the committed logic takes 9 cycles by that count (8 rounded) with the default parameters, over the 8 that the transistor loop must meet.
 - A phase step that moves one reference edge 400 ps early leaves one low phase of 2.1 ns. At ss with K_PICK = 14 that window holds 15 positions against k + 2 = 16, so the core logic raises `short`, CTRL acquires again, both banks load an empty tap and ckdll has no edge for two cycles while `lock` is low. The sequence is in the design-failure note on the short window after an early phase step.
 - With every replica error fitted from the rewritten replicas (figures under Results), REPL2's L-half offset (+36.7 ps at ss, 18.5 ps over REPL1's) leaves the rising edges early at ss, close to 40 ps, and the 200 to 100 MHz and period-boundary steps do not relock within the run. Setting REPL2's offsets to REPL1's clears both at ss.
