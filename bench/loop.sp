@@ -42,7 +42,7 @@ rref ref_source ckref 50
 cpad ckref vss 20f
 
 * RESET
-vreset reset_source 0 pwl(0 0 2n 0 2.05n {vdd})
+vreset reset_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 rreset reset_source rst_n 50
 
 * DLL

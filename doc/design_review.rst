@@ -93,12 +93,12 @@ Second review
    * - S2
      - Disabling stops the rings with COMB possibly set, so the multiplexer waiting for both inputs low never switches, or the next enable starts with a short low pulse.
      - Breaks glitch
-     - Partly built. CTRL keeps run high one more clk_half cycle after a disable, so the multiplexer reaches the reference first. COMB is not yet held cleared while run is low.
-     - Loop bench with a second enable (to come).
+     - Partly built. CTRL keeps run high one more clk_half cycle after a disable, so the multiplexer reaches the reference first, and waits to see each half's valid drop after an acquire before it trusts it. COMB is not yet held cleared while run is low.
+     - Logic bench, second enable after 0, 1 and 4 idle cycles (exists). Loop bench with a second enable (to come).
    * - S3
      - A reference far above range drives CTRL at a clock rate it was never timed for, so the short flag may never drop lock.
      - Breaks ring_flags at the pin
-     - Partly built. The loop deck gates lock with the short and overflow latches in kit gates outside the clocked logic, but the gate is not in the core netlist yet, and the latches are set-dominant. Not tested.
+     - Partly built. lock is gated by the short and overflow latches in kit gates outside the clocked logic (spice/lock_pin.sp, inside the DLL's top-level netlist), and the latches are set-dominant. Not tested with a reference far above range.
      - Logic bench and ring bench far-fast case (to come).
    * - S4
      - A reference that stops while clear is high keeps the overflow latch cleared, so ref_fault never rises.
@@ -133,60 +133,60 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L1
      - The loop deck holds 9,502 MOSFETs and 51,808 equations and takes 6.8 GB before its first step. ngspice cuts trtol to 1 with XSPICE present, so 120 ns of loop costs about 120 CPU-minutes, far over the 25-minute run limit.
      - Breaks CI
-     - @L1@
-     - @L1T@
+     - Partly fixed. The loop runs with KLU from a preset start (uic, core supply charged, BIAS at its operating point), trtol kept at 7, only measured nets saved and a 100 ps largest step. The replicas fell from 4,524 to 3,942 MOSFETs. 110 ns at tt takes 19 CPU-minutes, but 6.6 GB, over the 6 GB a run may use. d_cosim cannot abandon a time step and prints time-reversal errors after rejected steps, which void the run in signoff.
+     - Loop bench at tt by make loop (exists, outside CI). In CI at every corner (to come).
    * - L2
      - repl_en never reaches the core and the live pick fires every window, so the four replica lines take an estimated 3 to 5 mW and the DLL 6 to 9 mW against 5.
      - Breaks power
-     - @L2@
-     - @L2T@
+     - Fixed in the circuit. repl_en reaches both ring halves through a kit buffer and a latch that opens only while the picks are held clear, and stops the live pick and so the replica lines. The loop at tt still draws 10.2 mW locked with the replicas idle, and 4.7 mW before enable that is not traced.
+     - Ring bench, live_idle_errors (exists). Power row from the loop at tt (run, over the limit); breakdown by block (to come).
    * - L3
      - Each replica's REFBUF copy drives 10 to 15 fF where the real ck carries about 92 fF and ckb about 50 fF, so REPL2's edge leads the real one by 30 to 60 ps at tt against a 10 ps budget, and the replica bench measures against the copy's own edge.
      - Breaks phase_error
-     - @L3@
-     - @L3T@
+     - Partly fixed. Each replica takes its clock through its own inv_1 and each REFBUF copy drives the original's remaining load. The copies still read 23 to 42 ps slow, because the replica pin's edge is slower than the reference's.
+     - Fine bench, ckref to ckdll with replica codes, replica_offset_ps (exists, fine_sweep not met).
    * - L4
      - TDC thresholds are 27 ps late at tt and 40 ps at ss, the SAR residual is 68.6 ps at ss, and the mixer steps are 10 to 12 ps off their mean. The model sets replica offsets to zero and adds a rounding the circuit does not have.
      - Breaks phase_error and agree_delay
-     - @L4@
-     - @L4T@
+     - Partly fixed. The TDC trim is an nfet gate that no longer follows the MIM corner, REPL2 resolves and retimes each decision in turn, and the selector's tap_b has its own decoder (MIX error 2.4 ps at tt). The model drops the SAR rounding and fits the replica offsets, TDC thresholds and the first SAR unit at each corner. REPL2 still returns F low in some windows and takes 4.6 ns at ss.
+     - Fine bench and fine_path bench in CI (exist). Model bench printing the fitted errors (exists).
    * - L5
      - ring_reach is met with no spare position at ss (16 against k + 2 = 16) on a bench with an ideal gate drive and 2 fF pick loads, so 10 to 20 ps of skew or mismatch gives a short flag and no lock.
      - Breaks lock at ss
-     - @L5@
-     - @L5T@
+     - Not met. With REFBUF behind the real clock loads and SEL on the picks, the picks needed kit clock buffers, and ss now gives 15 positions against 16. k = 14 also misses the low-end rule at ff.
+     - Ring bench with REFBUF and SEL loads, ring_reach at every corner (exists, fails at ss).
    * - L6
      - By STA at ss the live-target path takes 3.9 ns against a 2.25 ns gated time, the decision path 4.4 ns against a 5 ns window, and the bank's strobe lands after the next window opens. The loop's fixed 0.5 ns logic delay hides all three.
      - Breaks lock at ss
-     - @L6@
-     - @L6T@
+     - Fixed in the logic. The live target is registered, the slip compare is pipelined and d_repl has its own flops, and the gates are sized by OpenROAD. Worst setup slack +0.134 ns at ss_n40C_1v60 Liberty. The loop delays each output group by its STA clock-to-output time at the corner. posclk and the strobe at ss still leave the live target late against the ring's settle deadline.
+     - make core-logic-sta in make test, failing on negative slack (exists). Loop at ss (to come).
    * - L7
      - The model locks in exactly 8 cycles. With a few ps rms of reference jitter the F window must read exactly the first D, so acquisition restarts and lock takes 10 cycles for most seeds.
      - Breaks lock
-     - @L7@
-     - @L7T@
+     - Partly fixed. A D that moves by one code no longer restarts the measurement, and bypass may fall on either clk_half edge. The registered live target costs one window, so the model locks in 9 cycles by the loop's count, with or without 3 ps rms of reference jitter.
+     - Core logic bench alternating-D case and model bench with seeded jitter (exist). Stretch row from the loop (to come).
    * - L8
      - The model at ss stops on its own assertion after the early 400 ps phase step.
      - Breaks relock_model at ss
-     - @L8@
-     - @L8T@
+     - Cause found in the logic: the early step leaves one low phase of 2.1 ns, which at ss holds 15 positions, raises short and restarts acquisition with both banks empty. The bench now spreads the step over one cycle and keeps the one-edge step as its own case. relock_model is met at tt and ff; at ss the run stops on the fitted REPL2 offset.
+     - Model bench, relock_model at every corner (exists, fails at ss).
    * - L9
      - sel.sp, tdc.sp, tdu.sp, bbpd.sp and repl2.sp are written by scripts that make never runs.
      - Product blocks not hand-written
-     - @L9@
-     - @L9T@
+     - Fixed. sel.sp, tdc.sp, tdu.sp, bbpd.sp, repl1.sp and repl2.sp are hand-written with their reasons beside the devices, and the generators are gone. The two generated bench decks are written by make and checked against the committed copies.
+     - make test runs ring-deck-check and fine-path-deck-check (exist).
    * - L10
      - The ring and fine-path benches drive codes, targets, run and bypass straight from PWL sources, and the ring's gate from an ideal source.
      - Optimistic benches
-     - @L10@
-     - @L10T@
+     - Fixed. The ring and fine-path benches drive codes, targets, run, repl_en and bypass through kit cells, and the ring's gate through REFBUF from a 50 Ω source.
+     - Ring and fine_path benches (exist).
    * - L11
      - The gating of lock by ref_fault and the short latches exists only in the loop deck.
      - Benches and datasheet miss the product
-     - @L11@
-     - @L11T@
+     - Fixed. The lock and ref_fault pins are in spice/lock_pin.sp inside the DLL's top-level netlist spice/estrel.sp, which the loop deck instantiates.
+     - Loop bench (exists). A far-fast reference into the lock pin (to come).
    * - L12
      - The loop deck's register host writes en while CTRL's reset synchronizer still holds reset, so run never rises.
      - Breaks lock
-     - @L12@
-     - @L12T@
+     - Fixed. CTRL ignores writes on the first two clk_half edges after reset, the start-up table in doc/ctrl.md gives edge 3 as the first accepted write, and the host writes there. The loop deck fails its measure when run never rises.
+     - Logic bench first-write cases (exist). Loop bench (exists, run rises 0.9 ns after the enabling edge at tt).

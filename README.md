@@ -24,24 +24,25 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz | ≤ 8 cycles | 8 | 8 | 8 | model fitted at the corner to schematic blocks, `model` bench in CI's `signoff run` |
-| Static phase error at 200 MHz | ≤ 40 ps | 2.2 ps | 4.3 ps | 3.8 ps | the same model runs |
-| Relock after a 100 to 200 MHz step | ≤ 10 cycles | 8 | 8, run failed (see below) | 8 | the same model runs (row relock_model) |
-| Relock after a 400 ps phase step | | 1 cycle | | 1 cycle | the same model runs |
-| Ring step s | | 85 ps | 127 ps | 64 ps | schematic, `ring` bench |
-| Supply sensitivity of the ring, d ln T / d ln V | ≤ 1.8 (plan) | -1.52 | -1.82 | -1.32 | schematic, `ring` bench |
-| Positions at 200 MHz, 45% | ≥ k + 2 = 16 | 25 | 16 | 34 | schematic, `ring` bench |
-| Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 16 | schematic, `ring` bench |
-| Tap to pick delay | | 425 ps | 598 ps | 354 ps | schematic, `ring` bench |
-| t_in + SEL, MIX, COMB and DRV at minimum | | 486 ps | 673 ps | 386 ps | schematic, bench/fine_path.sp |
-| SEL step τ / MIX step | | 86 / 10.3 ps | 132 / 16.0 ps | 65 / 7.8 ps | schematic, bench/fine_path.sp |
-| MIX worst step error | 5 ps (plan's budget) | 10.0 ps | 12.1 ps | 7.1 ps | schematic, bench/fine_path.sp |
-| TDC code errors over 32 gaps | | 0 | 0 | not run | schematic, bench/repl.sp, L half |
-| SAR worst residual | | no valid figure | 68.6 ps | not run | schematic, bench/repl.sp, L half |
+| Lock from enable at 200 MHz, transistors | ≤ 8 cycles | not met: lock rises 10.2 cycles after the enabling edge, and with falling edges up to 49 ps off the measurement reads 16 (the run's length plus one) | not recorded | not recorded | schematic, bench/loop.sp by `make loop`; the run printed six d_cosim time-reversal errors, so signoff voids it (doc/loop.md) |
+| Output edges after lock, against the reference | ≤ 40 ps | rising -22 to +3 ps, falling +28 to +49 ps | | | the same loop run |
+| Power at 200 MHz, locked, replicas idle | ≤ 5 mW | 10.2 mW (4.7 mW before enable) | | | the same loop run |
+| Loop run cost, 110 ns | ≤ 25 CPU-min, 6 GB | 19 CPU-min, 6.6 GB | | | the same loop run, one thread |
+| Lock, model, loop's count | | 9 | 9 | 9 | model fitted at the corner, `model` bench |
+| Relock after a 100 to 200 MHz step, model | ≤ 10 cycles | 9 | 9, run stops on its own assertions | 9 | `model` bench |
+| Static phase error, model | ≤ 40 ps | 28.6 ps | 39.9 ps | 17.4 ps | `model` bench |
+| Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
+| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
+| Counter headroom at 100 MHz, 55% | ≥ 1 count | 16 | 24 | 17 | schematic, `ring` bench |
+| Held pick delay, tap to pick | | 562 ps | 795 ps | 492 ps | schematic, `ring` bench |
+| Strobe margin to the next window, 200 MHz, 55% | > 0 | 703 ps | 59 ps | 974 ps | schematic, `ring` bench |
+| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | printed by CI | 1.8 ps | schematic, `fine_path` bench, after the SEL decoder fix |
+| Fine path minimum delay, rise / fall | | 371 / 355 ps | 529 / 502 ps | 283 / 274 ps | schematic, `fine_path` bench |
+| Fine sweep worst static error | ≤ 40 ps | 71.5 ps | 61.0 ps (at 100 MHz) | 48.5 ps | schematic, `fine` bench, before the SEL decoder fix |
+| Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.134 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.436 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
-| Closed loop on transistors | lock ≤ 8 cycles | not run to lock | | | schematic, bench/loop.sp: about 5,000 transistors in the analog core, and a 25 ns run at tt did not finish in 30 CPU-minutes; see doc/loop.md |
 
-k = 14, from the costing in doc/costing.md. The model rounds its lock time to the nearest cycle, where the loop's measurement (bench/edges.py) counts the cycle that holds the rise of `lock`, so the model's 8 may read 9 by that count. At ss the model run stops on its own assertion after a 400 ps phase step that comes early (the edges stay over 40 ps off), so signoff takes no figure from that run; the cause is not found yet. The `ring`, `model` and `logic` figures are from a CI run of `signoff run signoff/estrel.toml` on this revision, whose whole .ci/run took 18 minutes on 8 cores (the spec check 730 s of it, with the `ring` bench at about 11 CPU-minutes a corner and the `model` bench at about 6). The fine-path and replica figures are from their design benches (bench/fine_path.sp, bench/repl.sp) run through `signoff sim` while the blocks were designed; they are not in CI yet. The loop rows, the ripple, fine, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at tt through `signoff sim`, outside CI, whose waveform was read (doc/loop.md). The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed; each of those benches also runs in CI's `signoff run`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 
@@ -49,7 +50,7 @@ The project needs the tools of this machine's kind (ngspice with XSPICE and d_co
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (bench/loop.sp) |
+| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (bench/loop.sp, about 20 CPU-minutes and 6.6 GB) |
 | `make test` | installs the Python packages, builds everything and runs the tests |
 | `bash .ci/run` | what CI runs: the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 

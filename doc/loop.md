@@ -1,20 +1,27 @@
 # The closed loop on transistors
 
-bench/loop.sp holds the whole DLL at 200 MHz and 50% duty. Every analog block is its transistor netlist (spice/estrel_core.sp: REFBUF, BIAS, both ring halves, the strobe lines, the main SEL and MIX of each half, both replica lines of each half with their TDC and tunable delay units, COMB and DRV). The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad load, and ckdll drives 50 fF.
+bench/loop.sp holds the whole DLL at 200 MHz and 50% duty. The DLL is its own top-level netlist (spice/estrel.sp): the analog core (spice/estrel_core.sp with REFBUF, BIAS, both ring halves, the strobe lines, the main SEL and MIX of each half, the replica lines with their TDC and tunable delay units, COMB and DRV), the kit buffers that carry the logic's outputs into the core, and the lock and ref_fault pins (spice/lock_pin.sp). The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad load, and ckdll drives 50 fF.
 
-The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scripted register host that enables track mode on the first clk_half edge after reset, and both halves' core logic (rtl/core/half_logic.sv). Every logic output reaches the core through a kit buffer (spice/half_io.sp), and every core net that the logic reads goes through an adc_bridge with a single 0.9 V threshold. The d_cosim output delay of 0.5 ns stands for the clock-to-output time of the synthesized logic's flops. The lock pin is CTRL's flag gated by the overflow and short latches in kit gates outside the clocked logic.
+The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scripted register host that writes en with mode track on the first clk_half edge that CTRL accepts (the third after reset), and both halves' core logic. Each group of logic outputs leaves through an XSPICE digital buffer whose delay is the latest clock-to-output time that STA gives for that group at the run's corner (flow/core/cosim_delay.txt), and tests/test_loop_delays.py holds the deck's delays equal to that table.
+
+## Start state and solver
+
+- The run uses KLU, which costs about 2.65 times less a time point than the default solver. KLU cannot find the operating point once d_cosim is in the deck, so the run starts from `uic`: the core supply charged, BIAS at its operating point of the corner (taken from a bias-only operating point at tt, ss and ff and typed into the deck), every other node at 0 V, and reset held.
+- BIAS alone takes 25 to 60 ns to start with every starved stage on it, which is why it is preset. A first try that ramped the supply left vbp thrown above the rail through its decoupling capacitor and BIAS off, so no ring ran (doc/failures/loop-bias-preset.md).
+- trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. An earlier version with the step limited to 5 ps by `.tran`'s default ran 200 time points a ns and did not finish 120 ns in 88 CPU-minutes with the default solver.
+
+## Run at tt
+
+One 110 ns run at tt through `signoff sim`, with rst_n released at 2 ns (the deck now releases it at 0.5 ns, one clk_half period earlier, so that 16 cycles fit), took 19 CPU-minutes and 6.6 GB for about 9,000 MOSFETs and 51,768 equations, with 3,706 time points of which 665 were rejected. We read its waveform:
+
+- run rises 0.9 ns after the enabling clk_half edge at 31.3 ns. Both rings open and close their windows from the next phase, the live picks fire from 48 ns (H) and 50 ns (L), valid_l rises at 63.7 ns and valid_h at 76.1 ns.
+- bypass falls at 77.1 ns, in a low phase, and ckdll moves from the buffered reference (240 ps late) to the combiner with no runt. lock rises at 82.3 ns, 10.2 reference cycles after the enabling edge, against 8.
+- From then on the rising edges sit -22 to +3 ps from the reference's and the falling edges +28 to +49 ps. The falling edges, launched from the H half, miss 40 ps by up to 9 ps.
+- The supply draws 4.7 mW while the rings are still gated before enable, 11.6 mW during acquisition and 10.2 mW locked with the replicas idle, against 5 mW. The standing 4.7 mW is not traced yet.
+- ngspice printed six "time reversal" errors from the Icarus shim. d_cosim cannot abandon a time step, and when the analog solver rejects a step after the logic has run ahead, the logic is called with an earlier time. The logic's inputs in those steps differ by picoseconds, but signoff voids a run that prints an error, so the run gives no signoff figure and the loop bench stays out of signoff/estrel.toml. `make loop` runs it at tt.
+
+The measurement (bench/loop_figures.py) counts 16 cycles from the enabling edge, so the deck runs to 110 ns. Run on this waveform with 15 cycles (the run was one cycle short), it gives lock_cycles = 16, the run's length plus one, because falling edges after lock lie more than 40 ps off, and phase_error_ps = 120.6, because lock came so late that the last 8 cycles still hold bypass edges. It also counts two runt pulses, both from the power-up of the `uic` start before the reference's first edge. The edge figures above were read edge by edge from the same waveform.
 
 ## Why the logic is RTL in this run
 
-The synthesized core logic is 846 kit cells and 7,764 transistors a half. A scratch run of it alone on transistors at tt took about 40 CPU-minutes for one acquisition (doc/core_logic.md), and in the loop it would more than double the device count. The logic is therefore checked on transistors in its own bench, against its RTL window by window, and the loop uses the RTL. This is listed in signoff/pending until the loop runs with the netlist.
-
-## Run time
-
-The analog core alone is about 5,000 devices. No run has reached lock yet.
-
-- The first 20 ns run at tt took 30 CPU-minutes and showed every core net near 0 V. ngspice turns a node named like a parameter (`vdd`, which signoff defines as a parameter) into that parameter's value in an instance line of about 90 nodes or more, so the core's 117-node instance was left unpowered. The deck now feeds the core through a 0 V source on a node of another name (doc/failures/loop-supply-node.md).
-- With the core powered, a 25 ns run at tt with the default sparse solver found its operating point and was stopped by `signoff sim` at its 30-minute limit without finishing. With KLU the operating point fails gmin and source stepping and falls back to a transient ramp, and a 25 ns run had not finished after 25 CPU-minutes.
-
-120 ns of loop (a lock and eight settled cycles) is therefore far over the 25-minute limit on one run, so the `loop` bench is not in signoff/estrel.toml yet and the loop rows stand in signoff/pending. `make loop` runs it at tt on its own.
-
-The ways out are a smaller netlist (most of the ring half's 2,000 devices are kit gates in the picks and the close sequence, and the replicas copy whole blocks), a quiet start from preset codes so that the run begins in lock, or the two-run scheme that the specification allows for a loop over 30 minutes: a settling run with behavioural oscillators fitted at the corner, and ten reference cycles on transistors started in lock.
+The synthesized core logic is about 850 kit cells and 7,800 transistors a half. In the loop it would nearly double the device count and the memory, which is already over the 6 GB a run may use, so the logic is checked on transistors in its own bench and by STA, and the loop uses the RTL with STA's delays.
