@@ -24,10 +24,10 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz, transistors | ≤ 8 cycles | not met: lock rises 10.2 cycles after the enabling edge, and with falling edges up to 49 ps off the measurement reads 16 (the run's length plus one) | not recorded | not recorded | schematic, bench/loop.sp by `make loop`; the run printed six d_cosim time-reversal errors, so signoff voids it (doc/loop.md) |
-| Output edges after lock, against the reference | ≤ 40 ps | rising -22 to +3 ps, falling +28 to +49 ps | | | the same loop run |
+| Lock from enable at 200 MHz, transistors | ≤ 8 cycles | not met: lock rises 10.2 cycles after the enabling edge, and with falling edges up to 49 ps off the measurement reads 16 (the run's length plus one) | no lock: short rises in both halves (15 positions), reads 17 | 11 (lock rises 10.1 cycles after the enabling edge) | schematic, bench/loop.sp by `make loop`; the run printed six d_cosim time-reversal errors, so signoff voids it (doc/loop.md) |
+| Output edges after lock, against the reference | ≤ 40 ps | rising -22 to +3 ps, falling +28 to +49 ps | still in bypass at 110 ns | rising -27 to +5 ps, falling -8 to +9 ps | the same loop run |
 | Power at 200 MHz, locked, replicas idle | ≤ 5 mW | 10.2 mW (4.7 mW before enable) | | | the same loop run |
-| Loop run cost, 110 ns | ≤ 25 CPU-min, 6 GB | 19 CPU-min, 6.6 GB | | | the same loop run, one thread |
+| Loop run cost, 110 ns | ≤ 25 CPU-min, 6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | the same loop runs, one thread each |
 | Lock, model, loop's count | | 9 | 9 | 9 | model fitted at the corner, `model` bench |
 | Relock after a 100 to 200 MHz step, model | ≤ 10 cycles | 9 | 9, run stops on its own assertions | 9 | `model` bench |
 | Static phase error, model | ≤ 40 ps | 28.6 ps | 39.9 ps | 17.4 ps | `model` bench |
@@ -42,7 +42,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.134 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.436 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
-k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at tt through `signoff sim`, outside CI, whose waveform was read (doc/loop.md). The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed; each of those benches also runs in CI's `signoff run`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at each corner through `signoff sim`, outside CI, whose waveforms were read (doc/loop.md); each run printed d_cosim time-reversal errors, so signoff voids it. The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed; each of those benches also runs in CI's `signoff run`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 

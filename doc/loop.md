@@ -22,6 +22,13 @@ One 110 ns run at tt through `signoff sim`, with rst_n released at 2 ns (the dec
 
 The measurement (bench/loop_figures.py) counts 16 cycles from the enabling edge, so the deck runs to 110 ns. Run on this waveform with 15 cycles (the run was one cycle short), it gives lock_cycles = 16, the run's length plus one, because falling edges after lock lie more than 40 ps off, and phase_error_ps = 120.6, because lock came so late that the last 8 cycles still hold bypass edges. It also counts two runt pulses, both from the power-up of the `uic` start before the reference's first edge. The edge figures above were read edge by edge from the same waveform.
 
+## Runs at ss and ff
+
+The deck as committed (rst_n released at 0.5 ns, enable on the clk_half edge at about 21 ns) ran 110 ns at ss and ff, each in about 18 CPU-minutes and 6.6 GB, and each printed time-reversal errors (4 at ss, 16 at ff).
+
+- ff: bypass falls at 66.8 ns and lock rises at 72.0 ns, 10.1 cycles after the enabling edge, so the measurement reads lock_cycles = 11 against 8. After the switch every edge lies within 40 ps: rising edges -27 to +5 ps, falling edges -8 to +9 ps. The supply draws 17.4 mW over the last 8 cycles.
+- ss: both halves raise short in their first windows (H at 42 ns, L at 39.6 ns), because the window at 200 MHz holds 15 positions against the 16 that k = 14 needs (ring bench, reach -1). CTRL restarts acquisition, valid_l rises only at 105 ns, and the output is still in bypass at 110 ns.
+
 ## Why the logic is RTL in this run
 
 The synthesized core logic is about 850 kit cells and 7,800 transistors a half. In the loop it would nearly double the device count and the memory, which is already over the 6 GB a run may use, so the logic is checked on transistors in its own bench and by STA, and the loop uses the RTL with STA's delays.
