@@ -24,6 +24,9 @@ The measurement (bench/loop_figures.py) counts 16 cycles from the enabling edge,
 
 ## Runs at ss and ff
 
+doc/plots/loop_lock.png shows the edge offsets of the three runs and where lock rises. doc/plots/loop_lock.py writes it from the runs' waveform files, which are not committed.
+
+
 The deck as committed (rst_n released at 0.5 ns, enable on the clk_half edge at about 21 ns) ran 110 ns at ss and ff, each in about 18 CPU-minutes and 6.6 GB, and each printed time-reversal errors (4 at ss, 16 at ff).
 
 - ff: bypass falls at 66.8 ns and lock rises at 72.0 ns, 10.1 cycles after the enabling edge, so the measurement reads lock_cycles = 11 against 8. After the switch every edge lies within 40 ps: rising edges -27 to +5 ps, falling edges -8 to +9 ps. The supply draws 17.4 mW over the last 8 cycles.
