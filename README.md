@@ -33,16 +33,16 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Static phase error, model | ≤ 40 ps | 28.6 ps | 39.9 ps | 17.4 ps | `model` bench |
 | Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
-| Counter headroom at 100 MHz, 55% | ≥ 1 count | 16 | 24 | 17 | schematic, `ring` bench |
+| Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 0 in CI (first window not cleared), 17 in design runs | schematic, `ring` bench in CI's `signoff run` |
 | Held pick delay, tap to pick | | 562 ps | 795 ps | 492 ps | schematic, `ring` bench |
 | Strobe margin to the next window, 200 MHz, 55% | > 0 | 703 ps | 59 ps | 974 ps | schematic, `ring` bench |
-| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | printed by CI | 1.8 ps | schematic, `fine_path` bench, after the SEL decoder fix |
+| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench, after the SEL decoder fix |
 | Fine path minimum delay, rise / fall | | 371 / 355 ps | 529 / 502 ps | 283 / 274 ps | schematic, `fine_path` bench |
 | Fine sweep worst static error | ≤ 40 ps | 71.5 ps | 61.0 ps (at 100 MHz) | 48.5 ps | schematic, `fine` bench, before the SEL decoder fix |
 | Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.134 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.436 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
-k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at each corner through `signoff sim`, outside CI, whose waveforms were read (doc/loop.md); each run printed d_cosim time-reversal errors, so signoff voids it. The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed; each of those benches also runs in CI's `signoff run`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at each corner through `signoff sim`, outside CI, whose waveforms were read (doc/loop.md); each run printed d_cosim time-reversal errors, so signoff voids it. The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed, except where a row names CI. The `ring`, `model`, `fine` and `logic` benches also run in CI's `signoff run`; signoff runs no bench that no row uses, so `fine_path` runs only by `signoff sim`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 
