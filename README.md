@@ -28,9 +28,9 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Output edges after lock, against the reference | ≤ 40 ps | rising -22 to +3 ps, falling +28 to +49 ps | still in bypass at 110 ns | rising -27 to +5 ps, falling -8 to +9 ps | the same loop run |
 | Power at 200 MHz, locked, replicas idle | ≤ 5 mW | 10.2 mW (4.7 mW before enable) | | | the same loop run |
 | Loop run cost, 110 ns | ≤ 25 CPU-min, 6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | the same loop runs, one thread each |
-| Lock, model, loop's count | | 9 | 9 | 9 | model fitted at the corner, `model` bench |
-| Relock after a 100 to 200 MHz step, model | ≤ 10 cycles | 9 | 9, run stops on its own assertions | 9 | `model` bench |
-| Static phase error, model | ≤ 40 ps | 28.6 ps | 39.9 ps | 17.4 ps | `model` bench |
+| Lock, model, loop's count | | 9 | 9 | 9 | model fitted at the corner, `model` bench in CI's `signoff run` |
+| Relock after a 100 to 200 MHz step, model | ≤ 10 cycles | 9, run stops on its own assertions | 9, run stops on its own assertions | 9 | `model` bench in CI's `signoff run` |
+| Static phase error, model | ≤ 40 ps | 25.8 ps | 32.6 ps | 15.9 ps | `model` bench in CI's `signoff run` |
 | Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 0 in CI (first window not cleared), 17 in design runs | schematic, `ring` bench in CI's `signoff run` |
@@ -38,7 +38,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Strobe margin to the next window, 200 MHz, 55% | > 0 | 703 ps | 59 ps | 974 ps | schematic, `ring` bench |
 | MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench, after the SEL decoder fix |
 | Fine path minimum delay, rise / fall | | 371 / 355 ps | 529 / 502 ps | 283 / 274 ps | schematic, `fine_path` bench |
-| Fine sweep worst static error | ≤ 40 ps | 71.5 ps | 61.0 ps (at 100 MHz) | 48.5 ps | schematic, `fine` bench, before the SEL decoder fix |
+| Fine sweep worst static error | ≤ 40 ps | 47.4 ps | 58.5 ps (at 100 MHz) | 49.1 ps | schematic, `fine` bench in CI's `signoff run` |
 | Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.134 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.436 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
