@@ -21,7 +21,7 @@ CORE_FLOW := flow/core/synth.tcl flow/core/size.tcl flow/core/constraints.tcl fl
 
 build/core/half_logic.spice: $(CORE_RTL) $(CORE_FLOW)
 	@mkdir -p build/core
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/synth.log -c flow/core/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) SYNTH_TOP=half_logic SYNTH_SOURCE=$(CORE_RTL) yosys -q -l build/core/synth.log -c flow/core/synth.tcl
 	PDK_ROOT=$(PDK_ROOT) STROBE_LEAD_NS=0.2 D_REPL_NS=1.83 openroad -exit -no_init flow/core/size.tcl \
 	  >build/core/size.log 2>&1 || { tail -n 20 build/core/size.log; exit 1; }
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/json.log -c flow/core/json.tcl
@@ -41,11 +41,11 @@ core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	@grep -qx 'failures = 0' build/core/verilator/run.log
 
 # CTRL is mapped and sized the same way, for its timing only.
-CTRL_FLOW := flow/core/ctrl_synth.tcl flow/core/ctrl_size.tcl flow/core/ctrl_constraints.tcl
+CTRL_FLOW := flow/core/synth.tcl flow/core/ctrl_size.tcl flow/core/ctrl_constraints.tcl
 
 build/core/estrel_ctrl.v: rtl/estrel_ctrl.sv $(CTRL_FLOW)
 	@mkdir -p build/core
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/core/ctrl_synth.log -c flow/core/ctrl_synth.tcl
+	PDK_ROOT=$(PDK_ROOT) SYNTH_TOP=estrel_ctrl SYNTH_SOURCE=rtl/estrel_ctrl.sv yosys -q -l build/core/ctrl_synth.log -c flow/core/synth.tcl
 	PDK_ROOT=$(PDK_ROOT) openroad -exit -no_init flow/core/ctrl_size.tcl \
 	  >build/core/ctrl_size.log 2>&1 || { tail -n 20 build/core/ctrl_size.log; exit 1; }
 
