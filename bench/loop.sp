@@ -77,7 +77,7 @@ vcore vdd vdd_core 0
 
 * LOGIC
 * CTRL with its scripted host and both halves' logic run as RTL in one Icarus process. The host
-* writes CTRL with en and mode track on the first clk_half edge after reset.
+* writes CTRL with en and mode track on the first clk_half edge that CTRL accepts, the third after reset.
 aadc [clk_half rst_n
 + posclk_h strobe_h taps_h2 taps_h1 taps_h0 parity_h count_h4 count_h3 count_h2 count_h1 count_h0
 + overflow_h fired_h tdc_h7 tdc_h6 tdc_h5 tdc_h4 tdc_h3 tdc_h2 tdc_h1 tdc_h0 sar_h2 sar_h1 sar_h0
@@ -105,10 +105,10 @@ alogic [d_clk_half d_rst_n
 + o_dr_l2 o_dr_l1 o_dr_l0 o_valid_l o_short_l o_slip_l o_overflow_l o_calfail_l]
 + logic_model
 * CLOCK-TO-OUTPUT TIMES
-* Each group of logic outputs leaves through a digital buffer with the latest clock-to-output
-* time that STA gives for it at the run's corner (flow/core/cosim_delay.txt, latest figures,
-* tests/test_loop_delays.py holds the two equal). The three corners differ in supply.
-* d_buffer takes one bit an instance.
+* Each group of logic outputs takes the latest clock-to-output time that STA gives for it at the
+* run's corner (flow/core/cosim_delay.txt, latest figures), as the co-simulation's own 120 ps plus
+* a digital buffer of the rest. tests/test_loop_delays.py holds the sums equal to the table. The
+* three corners differ in supply. d_buffer takes one bit an instance.
 arun o_run q_run delay_ctrl
 arepl_en o_repl_en q_repl_en delay_ctrl
 alock_flag o_lock_flag q_lock_flag delay_ctrl
@@ -181,18 +181,18 @@ adr_l0 o_dr_l0 q_dr_l0 delay_repl
 avalid_l o_valid_l q_valid_l delay_flags
 ashort_l o_short_l q_short_l delay_flags
 aoverflow_l o_overflow_l q_overflow_l delay_flags
-.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.860n : (vdd > 1.85 ? 0.291n : 0.424n)}
-+ fall_delay={vdd < 1.75 ? 0.860n : (vdd > 1.85 ? 0.291n : 0.424n)})
-.model delay_repl d_buffer(rise_delay={vdd < 1.75 ? 1.696n : (vdd > 1.85 ? 0.534n : 0.801n)}
-+ fall_delay={vdd < 1.75 ? 1.696n : (vdd > 1.85 ? 0.534n : 0.801n)})
-.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 2.021n : (vdd > 1.85 ? 0.607n : 0.932n)}
-+ fall_delay={vdd < 1.75 ? 2.021n : (vdd > 1.85 ? 0.607n : 0.932n)})
-.model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.817n : (vdd > 1.85 ? 0.266n : 0.394n)}
-+ fall_delay={vdd < 1.75 ? 0.817n : (vdd > 1.85 ? 0.266n : 0.394n)})
-.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.735n : (vdd > 1.85 ? 0.490n : 0.772n)}
-+ fall_delay={vdd < 1.75 ? 1.735n : (vdd > 1.85 ? 0.490n : 0.772n)})
-.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.415n : (vdd > 1.85 ? 0.415n : 0.641n)}
-+ fall_delay={vdd < 1.75 ? 1.415n : (vdd > 1.85 ? 0.415n : 0.641n)})
+.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)}
++ fall_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)})
+.model delay_repl d_buffer(rise_delay={vdd < 1.75 ? 1.576n : (vdd > 1.85 ? 0.414n : 0.681n)}
++ fall_delay={vdd < 1.75 ? 1.576n : (vdd > 1.85 ? 0.414n : 0.681n)})
+.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.901n : (vdd > 1.85 ? 0.487n : 0.812n)}
++ fall_delay={vdd < 1.75 ? 1.901n : (vdd > 1.85 ? 0.487n : 0.812n)})
+.model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
++ fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
+.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.615n : (vdd > 1.85 ? 0.370n : 0.652n)}
++ fall_delay={vdd < 1.75 ? 1.615n : (vdd > 1.85 ? 0.370n : 0.652n)})
+.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.295n : (vdd > 1.85 ? 0.295n : 0.521n)}
++ fall_delay={vdd < 1.75 ? 1.295n : (vdd > 1.85 ? 0.295n : 0.521n)})
 
 adac [q_run q_bypass q_repl_en q_lock_flag
 + q_hp_h4 q_hp_h3 q_hp_h2 q_hp_h1 q_hp_h0 q_ht_h5 q_ht_h4 q_ht_h3 q_ht_h2 q_ht_h1 q_ht_h0
@@ -219,8 +219,10 @@ adac [q_run q_bypass q_repl_en q_lock_flag
 * A single input threshold, because Verilog takes 0 to x as a rising edge.
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
-* The logic's own step is short, because the buffers above carry its clock-to-output times.
-.model logic_model d_cosim delay=10p simulation="ivlng"
+* d_cosim cannot take back a step that the logic has already run, so its output delay is longer
+* than the largest time step (100 ps). Output then never cuts the analog step short, and a step
+* rejected after such a cut can no longer send the logic back in time.
+.model logic_model d_cosim delay=120p simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp"]
 
 .options method=trap

@@ -25,12 +25,24 @@ def deck():
     return found
 
 
+def cosim_delay():
+    found = re.findall(r"^\.model logic_model d_cosim delay=(\d+)p", (ROOT / "bench/loop.sp").read_text(), re.M)
+    assert len(found) == 1
+    return int(found[0]) / 1000
+
+
 def test_every_group_has_its_buffer_model():
     assert sorted(deck()) == sorted(GROUPS)
 
 
 def test_buffer_delays_follow_the_timing_table():
-    rows, models = table(), deck()
+    rows, models, step = table(), deck(), cosim_delay()
     for corner in CORNERS:
         for group in GROUPS:
-            assert models[group][corner] == rows[corner][group], (group, corner)
+            assert round(models[group][corner] + step, 3) == rows[corner][group], (group, corner)
+
+
+def test_cosim_delay_exceeds_the_largest_step():
+    step = re.findall(r"^\.tran \S+ \S+ \S+ (\d+)p", (ROOT / "bench/loop.sp").read_text(), re.M)
+    assert len(step) == 1
+    assert cosim_delay() * 1000 > int(step[0])
