@@ -105,6 +105,25 @@ module estrel_ctrl #(
 
   assign run = en || run_tail;
 
+  // RING START
+  // The overflow flags seen when the rings start are stale: the ring's latch comes up set, and
+  // the core keeps its flags through a disable. clear is held over each half's first posclk, so
+  // the core drops a stale flag by its second posclk, 2.5 ck cycles after the enabling edge.
+  // Overflow is ignored until the next sample has passed both synchronizer flops, three rising
+  // edges in all. A real overflow is set-dominant in the core and is still seen then.
+  logic       rings_start;
+  logic [1:0] waking;
+  logic       flags_blank;
+
+  assign rings_start = en_next && !run;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)            waking <= 2'd0;
+    else if (rings_start)    waking <= 2'd3;
+    else if (waking != 2'd0) waking <= waking - 2'd1;
+
+  assign flags_blank = waking != 2'd0;
+
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) begin
       preset_h <= '0;
@@ -141,8 +160,8 @@ module estrel_ctrl #(
 
   logic range_lo_h_now, range_lo_l_now, range_hi_h_now, range_hi_l_now, slip_now, calfail_now, fault;
 
-  assign range_lo_h_now = active && overflow_h_sync[1];
-  assign range_lo_l_now = active && overflow_l_sync[1];
+  assign range_lo_h_now = active && overflow_h_sync[1] && !flags_blank;
+  assign range_lo_l_now = active && overflow_l_sync[1] && !flags_blank;
   assign range_hi_h_now = active && short_h;
   assign range_hi_l_now = active && short_l;
   assign slip_now       = active && (slip_h || slip_l);
@@ -198,7 +217,7 @@ module estrel_ctrl #(
     end else begin
       acquire <= acquire_next;
       preset  <= preset_next;
-      clear   <= !active_next || fault;
+      clear   <= !active_next || fault || rings_start;
     end
 
   // LOCK FLAG

@@ -47,14 +47,14 @@ module ctrl_core_standin #(
 
   // RING HALVES
   ctrl_standin_half #(.LOW(1'b0), .T_OSC(T_OSC)) half_h (
-    .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_h),
+    .rst_n, .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_h),
     .cal_limit, .slip_inject,
     .valid (valid_h), .overflow (overflow_h), .short_count (short_h), .slip (slip_h),
     .calfail (calfail_h), .held (held_h), .loads (loads_h)
   );
 
   ctrl_standin_half #(.LOW(1'b1), .T_OSC(T_OSC)) half_l (
-    .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_l),
+    .rst_n, .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_l),
     .cal_limit, .slip_inject (1'b0),
     .valid (valid_l), .overflow (overflow_l), .short_count (short_l), .slip (slip_l),
     .calfail (calfail_l), .held (held_l), .loads (loads_l)
@@ -62,8 +62,8 @@ module ctrl_core_standin #(
 
   assign ref_fault = overflow_h || overflow_l;
 
-  // repl_en, bypass and rst_n act inside the core only; the bench checks them at CTRL.
+  // repl_en and bypass act inside the core only; the bench checks them at CTRL.
   logic unused;
-  assign unused = repl_en ^ bypass ^ rst_n;
+  assign unused = repl_en ^ bypass;
 
 endmodule

@@ -7,8 +7,10 @@ module ctrl_standin_half #(
   parameter int  PERIODS_MAX  = 32,     // counter length K
   parameter int  PICK         = 11,     // k
   parameter int  ACQ_WINDOWS  = 6,      // live position, a window for the registered target, D, F, bank load on the next close
-  parameter real STATUS_DELAY = 600.0   // status change after ck falls, ps
+  parameter real STATUS_DELAY = 600.0,  // status change after ck falls, ps
+  parameter real POSCLK_DELAY = 800.0   // window close to posclk, ps
 ) (
+  input  logic        rst_n,
   input  logic        ck,
   input  logic        run,
   input  logic        acquire,
@@ -38,6 +40,9 @@ module ctrl_standin_half #(
   logic    result_ready;
   logic    next_valid, next_short, next_slip, next_calfail;
   logic [13:0] next_held;
+  logic    window_long;
+  logic    posclk = 1'b0;
+  logic    overflow_raw, overflow_toggle, overflow_ack, overflow_sticky, clear_now;
 
   initial begin
     window_open  = 1'b0;
@@ -55,8 +60,8 @@ module ctrl_standin_half #(
     next_slip    = 1'b0;
     next_calfail = 1'b0;
     next_held    = 14'd0;
+    window_long  = 1'b0;
     valid        = 1'b0;
-    overflow     = 1'b0;
     short_count  = 1'b0;
     slip         = 1'b0;
     calfail      = 1'b0;
@@ -78,12 +83,46 @@ module ctrl_standin_half #(
   always @(posedge slip_inject) slip_seen = 1'b1;
 
   // SET-ONLY LATCHES
-  // Overflow is set-dominant: a window still past the counter's end keeps it set through clear.
   always @(posedge clear) begin
-    if (!(window_open && periods >= PERIODS_MAX)) overflow = 1'b0;
     short_count = 1'b0;
     slip        = 1'b0;
   end
+
+  // OVERFLOW
+  // As in the ring and the core logic: the ring's latch comes up set at power-up and is cleared
+  // by the ring just after each posclk, a toggle catches every rise, and the core's sticky copy
+  // holds the flag until a posclk that sees clear (taken at the posclk before).
+  initial begin
+    overflow_raw    = 1'b1;
+    overflow_toggle = 1'b0;
+    overflow_ack    = 1'b0;
+    overflow_sticky = 1'b0;
+    clear_now       = 1'b0;
+  end
+
+  always @(negedge rst_n) begin
+    overflow_toggle = 1'b0;
+    overflow_ack    = 1'b0;
+    overflow_sticky = 1'b0;
+    clear_now       = 1'b0;
+  end
+
+  always @(posedge overflow_raw) if (rst_n) overflow_toggle = !overflow_toggle;
+
+  always @(posclk) begin
+    logic sticky_next;
+    if ($realtime > 0.0) begin
+      if (rst_n) begin
+        sticky_next = (overflow_toggle ^ overflow_ack) || overflow_raw || (overflow_sticky && !clear_now);
+        if (overflow_sticky) overflow_ack = overflow_toggle;
+        overflow_sticky = sticky_next;
+        clear_now       = clear;
+      end
+      overflow_raw = 1'b0;
+    end
+  end
+
+  assign overflow = overflow_sticky || (overflow_toggle ^ overflow_ack) || overflow_raw;
 
   // WINDOWS
   // run is read when the window opens; it moves just after ck rises, so a half that opens on that edge
@@ -97,8 +136,9 @@ module ctrl_standin_half #(
       end
     end else if (window_open) begin
       window_open = 1'b0;
-      if (clear) overflow = 1'b0;
+      window_long = periods >= PERIODS_MAX;
       close_window($realtime - t_open);
+      posclk <= #(POSCLK_DELAY) !posclk;
     end
   end
 
@@ -108,7 +148,7 @@ module ctrl_standin_half #(
     #(T_OSC);
     if (window_open) begin
       periods = periods + 1;
-      if (periods >= PERIODS_MAX) overflow = 1'b1;
+      if (periods >= PERIODS_MAX) overflow_raw = 1'b1;
     end
   end
 
@@ -122,6 +162,7 @@ module ctrl_standin_half #(
     next_valid = valid;
     next_calfail = calfail;
 
+    // An overflowed window is not used, so acquisition waits for the next one.
     if (acquire_seen) begin
       acquire_seen = 1'b0;
       stage        = 1;
@@ -133,6 +174,8 @@ module ctrl_standin_half #(
       next_held   = preset_word;
       next_valid  = 1'b1;
       far_windows = 0;
+    end else if (window_long) begin
+      next_held = held;
     end else if (stage > 0 && stage < ACQ_WINDOWS) begin
       stage = stage + 1;
       if (stage > 2) next_valid = 1'b0;

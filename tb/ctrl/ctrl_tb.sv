@@ -164,6 +164,9 @@ module ctrl_tb;
   realtime t_lock_pin_fall = 0;
   always @(negedge lock_pin) t_lock_pin_fall = $realtime;
 
+  int acquire_rises = 0;
+  always @(posedge acquire) acquire_rises++;
+
   // HOST
   realtime t_write = 0;
 
@@ -264,7 +267,7 @@ module ctrl_tb;
 
   // CASES
   task automatic case_enable_lock(input real period, input real duty, input logic [1:0] mode);
-    int          cycles;
+    int          cycles, acquires;
     logic [15:0] status;
     logic        run_before;
     $display("case enable_lock period %0.0f ps duty %0.2f mode %0d", period, duty, mode);
@@ -273,6 +276,7 @@ module ctrl_tb;
     wait_ref(4);
     @(negedge clk_half);
     run_before = run;
+    acquires = acquire_rises;
     write_reg(2'd0, ctrl_word(1'b1, mode, 4'd0, 1'b0, 1'b0));
     check(!run_before && run, "run did not move on the edge that wrote en");
     check(acquire, "no acquire on the enabling edge");
@@ -281,6 +285,7 @@ module ctrl_tb;
     wait_lock(LOCK_MAX + 8, cycles);
     $display("  lock after %0d reference cycles", cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after %0d reference cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted before lock");
     check(!bypass, "bypass still on after lock");
     check(!repl_en, "replicas still on after lock");
     read_reg(2'd1, status);
@@ -463,8 +468,10 @@ module ctrl_tb;
   endtask
 
   // Writes on the two clk_half edges after the release are ignored, and the third edge takes one.
+  int  first_write_stale = 0;
+
   task automatic case_first_write(input bit early_writes);
-    int          cycles;
+    int          cycles, acquires;
     logic [15:0] data;
     $display("case first_write%s", early_writes ? " after ignored writes" : "");
     set_reference(5000.0, 0.5);
@@ -487,9 +494,14 @@ module ctrl_tb;
     @(negedge clk_half);
     reg_en = 1'b1;
     reg_we = 1'b1;
+    acquires = acquire_rises;
     @(posedge clk_half);
     t_write = $realtime;
     mode_written = MODE_TRACK;
+    if (overflow_h && overflow_l) begin
+      first_write_stale++;
+      $display("  both overflow flags high at enable");
+    end
     #2;
     reg_en = 1'b0;
     reg_we = 1'b0;
@@ -498,12 +510,13 @@ module ctrl_tb;
     check(data == ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0), "CTRL does not read back the first write");
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after the first write took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted after the first write");
   endtask
 
   // Design review S2: bypass rises before run falls on a disable, and a second enable starts with
   // run high and bypass still on until both halves hold fresh sets.
   task automatic case_second_enable(input int gap);
-    int cycles;
+    int cycles, acquires;
     $display("case second_enable after %0d clk_half cycles", gap);
     case_enable_lock(5000.0, 0.5, MODE_TRACK);
     write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
@@ -513,6 +526,7 @@ module ctrl_tb;
       check(bypass, "bypass fell while disabled");
     end
     if (gap > 1) check(!run, "rings still on after disable");
+    acquires = acquire_rises;
     write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
     check(run && acquire && bypass, "second enable did not start with run and acquire in bypass");
     @(posedge clk_half);
@@ -520,6 +534,75 @@ module ctrl_tb;
     check(bypass, "bypass fell on the first edge after the second enable");
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after a second enable took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted after a second enable");
+  endtask
+
+  // Overflow flags raised by a slow reference are still held by the core after the disable.
+  task automatic case_stale_after_disable();
+    int          cycles, acquires;
+    logic [15:0] status;
+    $display("case stale flags after a disable");
+    case_enable_lock(5000.0, 0.5, MODE_TRACK);
+    set_reference(100000.0, 0.5);
+    wait_ref(4);
+    write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    wait_ref(2);
+    set_reference(5000.0, 0.5);
+    wait_ref(6);
+    check(!run && overflow_h && overflow_l, "no overflow flag held over the disable");
+    write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b1));
+    read_reg(2'd1, status);
+    check(status[2:1] == 2'd0, "a clear write kept the range flags");
+    acquires = acquire_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    for (int read_count = 0; read_count < 3; read_count++) begin
+      read_reg(2'd1, status);
+      check(status[2:1] == 2'd0, "stale flags taken as a slow reference after enable");
+    end
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after an enable with stale flags took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "stale flags restarted acquisition");
+    read_reg(2'd1, status);
+    check(status[0] && status[4:1] == 4'd0, "range flags set after an enable with stale flags");
+  endtask
+
+  // The high phase after the enabling edge's own is the H half's first window. It stretches to
+  // 1 us, so the flag rises while CTRL still ignores overflow.
+  task automatic case_stopped_at_enable(input bit after_disable);
+    int          cycles, acquires, rises;
+    logic [15:0] status;
+    $display("case reference stopped at enable%s", after_disable ? " after a disable" : "");
+    if (after_disable) begin
+      case_enable_lock(5000.0, 0.5, MODE_TRACK);
+      write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+      wait_ref(6);
+    end else begin
+      set_reference(5000.0, 0.5);
+      reset_ctrl();
+      wait_ref(4);
+    end
+    acquires = acquire_rises;
+    rises    = lock_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    stop_level   = 1'b1;
+    stop_parity  = 1'b0;
+    stop_length  = 1.0e6;
+    stop_request = 1'b1;
+    wait (t_stop > t_write);
+    check(t_stop - t_write < 2.0 * ref_period, "the reference did not stop in the first cycle after enable");
+    #(32.0 * T_OSC + 1000.0);
+    check(ref_fault && !lock_pin, "no ref_fault while the reference is stopped at enable");
+    wait (!stop_request);
+
+    // The flag must restart acquisition before any lock.
+    for (int edge_count = 0; edge_count < 16 && acquire_rises - acquires < 2; edge_count++) @(posedge ckref);
+    check(acquire_rises - acquires >= 2, "a reference stopped at enable did not restart acquisition");
+    check(lock_rises == rises, "lock rose before the stopped reference was flagged");
+    read_reg(2'd1, status);
+    check(!status[0] && status[1], "range_lo_h not set for a reference stopped at enable");
+    t_write = $realtime;
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("relock after a stop at enable took %0d cycles", cycles));
   endtask
 
   task automatic case_reset_while_locked();
@@ -538,6 +621,7 @@ module ctrl_tb;
   // SEQUENCE
   initial begin
     case_first_write(1'b1);
+    check(first_write_stale == 1, "overflow flags not high at the first enable after power-up");
     case_first_write(1'b0);
     reset_ctrl();
     case_enable_lock(5000.0, 0.45, MODE_TRACK);
@@ -558,6 +642,9 @@ module ctrl_tb;
     case_second_enable(0);
     case_second_enable(1);
     case_second_enable(4);
+    case_stale_after_disable();
+    case_stopped_at_enable(1'b0);
+    case_stopped_at_enable(1'b1);
     case_reset_while_locked();
 `ifdef VERILATOR
     $display("failures = %0d", failures);

@@ -14,6 +14,7 @@ Edges are rising edges of clk_half, counted from the release of rst_n. A release
 | synchronizer, registers still in reset: a write is ignored and CTRL reads back zero | 1 and 2 |
 | first edge that accepts a write | 3 |
 | run and acquire, with a write of en and mode lock or track on that edge | 3 |
+| clear held high, and overflow ignored, after a write that starts the rings | clear until 4, overflow ignored on 4 to 6 |
 | bypass falls, model at 200 MHz | 6, or the falling edge before it when valid comes early enough |
 | lock_flag, model at 200 MHz | 7, which is 8 reference cycles after the write |
 
@@ -62,10 +63,28 @@ Writing en = 1 with mode lock or track raises run and acquire on the very clk_ha
 - lock_flag is set on the first rising edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. Taking valid on the falling edge as well saves one clk_half cycle whenever the core's valid arrives in the second half of a clk_half cycle.
 - repl_en is high from acquire until lock. In track it is also high for the three clk_half cycles that end with each load.
 - load pulses every 8·(1 + track) clk_half cycles, which is 16·(1 + track) reference cycles, while locked in track. The count restarts at each lock, so two loads are never closer than 16 reference cycles.
-- clear is high while CTRL is disabled or in bypass, and for the one clk_half cycle after any flag is seen. Reset also holds it high.
+- clear is high while CTRL is disabled or in bypass, for the one clk_half cycle after any flag is seen, and for the first clk_half cycle after the rings start. Reset also holds it high.
 - Disabling keeps run high one more clk_half cycle after the write that clears en, so the output multiplexer reaches the reference in a low phase before the rings stop (design review S2). Enabling is not delayed, and bypass stays high after a second enable until both halves hold fresh sets. COMB itself must be held cleared while run is low, so that a second enable starts from a cleared latch. That clear is on the analog side (from run, through a kit gate), not in CTRL.
 
 A flag seen in lock or track drops lock_flag, pulses clear and restarts acquisition on the same edge. Flags are read only while CTRL is enabled and out of bypass.
+
+### Stale overflow at enable
+
+The overflow flags that CTRL sees when the rings start are not the reference's. The ring's overflow latch can come up set at power-up (it did in the transistor loop at tt), and the core keeps its overflow flags while the rings are stopped, so after a disable they hold whatever the last windows left. None of them can clear before the ring has closed a window, which needs run. Taken at face value, such a flag restarts acquisition two clk_half cycles after the enable and costs about two reference cycles (design-failure note on stale overflow flags at enable).
+
+On the edge that starts the rings (en written while run is low, after reset or after a disable that has let run fall), CTRL therefore keeps clear high for one more clk_half cycle and ignores overflow_h and overflow_l on the next three rising edges. With the enabling edge at time 0 and T the reference period:
+
+| Event | Time |
+|---|---|
+| first window, L half (opens on ck falling) | T/2 to T |
+| first window, H half (run comes after the ck rising edge at 0) | T to 1.5T |
+| each half's first posclk, which takes clear | T and 1.5T, plus t_posclk |
+| clear falls | 2T, plus CTRL's clock-to-output |
+| a stale flag drops, at each half's second posclk at the latest | 2.5T, plus t_posclk and the flag's delay (3.1 ns at ss) |
+| first clean sample (second rising edge after the enable) | 4T |
+| that sample through both flops and acted on (fourth rising edge) | 8T |
+
+A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes on the fourth rising edge at the earliest, which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or below range at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
 
 | Mode | run | acquire | repl_en | load | lock_flag |
 |---|---|---|---|---|---|
@@ -91,6 +110,7 @@ CTRL reads every input on the rising edge of clk_half, which is also a rising ed
 - calfail must hold from the failed measurement until the next acquire, because CTRL may sample only every other reference cycle.
 - A flag set while clear is high is lost. Every clear follows a flag that has already dropped lock and restarted acquisition, so a persisting fault is seen again two reference cycles later. The overflow latch is set-dominant in the core, so a reference that stops during clear still raises ref_fault (design review S4).
 - An overflow sampled before its latch was cleared is seen on two edges in a row and restarts acquisition twice.
+- When the rings start, each half must drop a stale overflow flag by its second posclk once clear has been high at its first (see Stale overflow at enable). The core logic does this with its sticky flag, which is cleared at a posclk whose clear_now (clear taken at the posclk before) is high.
 - The held words are not synchronized, so a read that coincides with a bank load can mix two sets.
 
 The lock pin is formed in spice/ctrl_io.sp as lock_flag AND NOT (ref_fault OR short_h OR short_l), with kit gates outside the clocked logic. A stopped reference drops the pin with clk_half stopped (design review R6), and a reference far above range drops it without relying on CTRL's timing (design review S3).
@@ -118,15 +138,17 @@ bench/cosim/ctrl_cosim.sp shows the hook on its own: a 200 MHz reference through
 
 ## Logic bench
 
-tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs six windows per acquisition (live position, the window that still runs the old live target, D, F, the shadow and the bank load), as the core logic does, and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. CTRL's outputs reach it 300 ps after the clk_half edge.
+tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs six windows per acquisition (live position, the window that still runs the old live target, D, F, the shadow and the bank load), as the core logic does, and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. An overflowed window is not used. Overflow follows the ring and the core logic: the ring's latch comes up set at power-up and is cleared just after each posclk (800 ps after the close), a toggle catches each rise, and a sticky flag holds it until a posclk whose clear, taken at the posclk before, is high. CTRL's outputs reach it 300 ps after the clk_half edge.
 
 The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, two knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip) and the bank reload counts loads_h and loads_l.
 
 | Case | Checked |
 |---|---|
-| first write | writes held on edges 1 and 2 after the release are ignored (run, acquire low, bypass high, CTRL reads zero), the write on edge 3 raises run and acquire on that edge and locks in 4 to 8 cycles; also with no early write |
-| second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles |
-| enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles, lock_cycles equal to the measured count, bypass and repl_en off after lock, CTRL read back |
+| first write | writes held on edges 1 and 2 after the release are ignored (run, acquire low, bypass high, CTRL reads zero), the write on edge 3 raises run and acquire on that edge and locks in 4 to 8 cycles with one acquisition; also with no early write. The first run starts from power-up with both overflow flags high at the enable, and the bench fails if they are not |
+| second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles with one acquisition |
+| stale flags after a disable | a 10 MHz reference raises both overflow flags, CTRL is disabled, the reference returns to 200 MHz and both flags are still high with run low; after a clear write, the enable sets no range flag on the next three edges and locks in 4 to 8 cycles with one acquisition |
+| reference stopped at enable, from reset and after a disable | the high phase after the enabling edge's own (the H half's first window) stretches to 1 µs: ref_fault and the lock pin act, and once the reference returns CTRL acquires again before any lock, STATUS shows range_lo_h, and it relocks in 4 to 8 cycles |
+| enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles with one acquisition, lock_cycles equal to the measured count, bypass and repl_en off after lock, CTRL read back |
 | track refresh | loads every 16 reference cycles with track 0 and every 64 with track 3, never closer than 16, only when locked with repl_en on, bank reloads in both halves |
 | slip | lock drops, STATUS shows the slip, relock in 4 to 8 cycles, slip bit cleared by the relock |
 | calibration that cannot succeed | lock and bypass never move in 60 cycles, cal_fail set, lock once calibration succeeds, cal_fail held until a clear write |
@@ -152,13 +174,13 @@ Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the 
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
 | lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 8 reference cycles |
-| planted bugs caught (tests/cases/ctrl_mutants) | 11 of 11 |
+| planted bugs caught (tests/cases/ctrl_mutants) | 14 of 14 |
 
-The bench also passes under Icarus 12.0. It takes about 40 s, most of it the Verilator build.
+The bench takes about 60 s, most of it the Verilator build. The three planted bugs added with the ring-start blank (a blank of two edges, no clear at the ring start, overflow ignored until lock) are each caught. With the CTRL of the previous revision the bench gives 4 failures: the power-up case restarts acquisition and locks in 12 cycles, and stale flags after a disable set range flags.
 
 The real-number model (tb/model/run.sh under Icarus, read only, with the current core logic) locks in 8 reference cycles at 200 MHz with 0, 3 and 5 ps of reference jitter. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner on this revision (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank, and gave the same figures to the printed digits. The ss and ff columns are from the revision before it. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
@@ -172,11 +194,13 @@ bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner on this revis
 
 The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. The library still builds, but that run was not repeated.
 
-`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks:
+`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the ring-start blank included):
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| setup | 1.791 | 2.623 | 4.027 |
+| setup | 1.632 | 2.510 | 3.945 |
 | hold | 0.090 | 0.084 | 0.029 |
+
+The blank's counter took 0.16 ns of setup slack at ss_n40C_1v60 (1.791 ns before). The sizing moved CTRL's latest clock-to-output time from the rising edge to 0.625, 1.375 and 0.429 ns at tt, ss and ff (0.772, 1.735 and 0.490 ns before), and `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
 
 The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.
