@@ -221,7 +221,8 @@ module estrel_ctrl #(
     end
 
   // LOCK FLAG
-  logic lock_next, lock_rise;
+  logic lock_next, lock_rise, lock_rising, lock_falling, lock_settled, lock_early;
+  logic valid_seen, valid_seen_next, valid_early, valid_rise;
 
   always_comb begin
     lock_next = lock_flag;
@@ -233,19 +234,34 @@ module estrel_ctrl #(
       lock_next = 1'b0;
   end
 
-  assign lock_rise = lock_next && !lock_flag;
+  // When bypass has fallen on a rising edge with valid seen there, DRV takes the select on the ck
+  // falling edge after it, so lock may rise on the next falling edge of clk_half, a reference cycle
+  // sooner. lock_flag is the XOR of a rising-edge and a falling-edge flop, and only one of them
+  // changes on each edge, so it cannot glitch. It is dropped on rising edges only.
+  assign lock_early = lock_flag || (locking && valid_seen && valid_rise && valid_ok && !fault);
+  assign lock_flag  = lock_rising ^ lock_falling;
+  assign lock_rise  = lock_next && !lock_settled;
 
   always_ff @(posedge clk_half or negedge reset_n)
-    if (!reset_n) lock_flag <= 1'b0;
-    else          lock_flag <= lock_next;
+    if (!reset_n) begin
+      lock_rising  <= 1'b0;
+      lock_settled <= 1'b0;
+      valid_rise   <= 1'b0;
+    end else begin
+      valid_rise   <= valid_ok && !fault;
+      lock_rising  <= lock_next ^ lock_falling;
+      lock_settled <= lock_next;
+    end
+
+  always_ff @(negedge clk_half or negedge reset_n)
+    if (!reset_n) lock_falling <= 1'b0;
+    else          lock_falling <= lock_early ^ lock_rising;
 
   // BYPASS
   // bypass falls once both halves hold fresh sets with no flag, and rises only when the mode leaves.
   // The falling edge of clk_half is a ck rising edge too, so valid is also taken there. bypass then
   // falls half a clk_half cycle sooner, DRV leaves the reference on the next ck falling edge, and
   // lock can rise on the following rising edge of clk_half.
-  logic valid_seen, valid_seen_next, valid_early;
-
   always_ff @(negedge clk_half or negedge reset_n)
     if (!reset_n) valid_early <= 1'b0;
     else          valid_early <= active && (valid_early || (valid_ok && !fault));
@@ -264,7 +280,7 @@ module estrel_ctrl #(
   logic       tracking_next, load_next, repl_next;
 
   assign refresh_interval = {1'b0, track, 3'b000} + 8'd8;
-  assign tracking_next    = en_next && mode_next == MODE_TRACK && lock_next && lock_flag;
+  assign tracking_next    = en_next && mode_next == MODE_TRACK && lock_next && lock_settled;
   assign load_next        = tracking_next && refresh_count >= refresh_interval - 8'd1;
 
   always_ff @(posedge clk_half or negedge reset_n)
@@ -312,7 +328,7 @@ module estrel_ctrl #(
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n)                     lock_cycles <= 8'd0;
     else if (acquire_next)            lock_cycles <= 8'd0;
-    else if (locking && !lock_flag)   lock_cycles <= lock_cycles >= 8'd254 ? 8'd255 : lock_cycles + 8'd2;
+    else if (locking && !lock_settled) lock_cycles <= lock_cycles >= 8'd254 ? 8'd255 : lock_cycles + (lock_flag ? 8'd1 : 8'd2);
 
   // REGISTER READ
   logic [15:0] ctrl_word, status_word;

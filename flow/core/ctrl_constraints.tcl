@@ -1,6 +1,6 @@
 # CLOCK
-# clk_half at 100 MHz, for a 200 MHz reference. bypass takes valid on the falling edge too, so
-# paths from rising-edge flops into it have half a cycle.
+# clk_half at 100 MHz, for a 200 MHz reference. bypass and lock take valid on the falling edge
+# too, so paths from rising-edge flops into them have half a cycle.
 create_clock -name clk_half -period 10.0 [get_ports clk_half]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95

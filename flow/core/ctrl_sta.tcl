@@ -16,12 +16,12 @@ proc arrival {ports kind} {
   return [format "%.3f" [get_property $last arrival]]
 }
 
-# Clock to output for the loop's d_cosim delay. bypass can also move on the falling edge, and its
-# time is given from that edge.
-puts "ctrl_max_ns = [arrival {run acquire load repl_en clear preset preset_h* preset_l* lock_flag} max]"
-puts "ctrl_min_ns = [arrival {run acquire load repl_en clear preset preset_h* preset_l* lock_flag} min]"
-set fall_max [arrival bypass max]
-set fall_min [arrival bypass min]
+# Clock to output for the loop's d_cosim delay. bypass and lock_flag can also move on the falling
+# edge, and their time is given from that edge.
+puts "ctrl_max_ns = [arrival {run acquire load repl_en clear preset preset_h* preset_l*} max]"
+puts "ctrl_min_ns = [arrival {run acquire load repl_en clear preset preset_h* preset_l*} min]"
+set fall_max [arrival {bypass lock_flag} max]
+set fall_min [arrival {bypass lock_flag} min]
 puts "bypass_max_ns = [expr {$fall_max eq "none" ? "none" : [format %.3f [expr {$fall_max > 5.0 ? $fall_max - 5.0 : $fall_max}]]}]"
 puts "bypass_min_ns = [expr {$fall_min eq "none" ? "none" : [format %.3f [expr {$fall_min > 5.0 ? $fall_min - 5.0 : $fall_min}]]}]"
 

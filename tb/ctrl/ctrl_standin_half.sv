@@ -6,7 +6,7 @@ module ctrl_standin_half #(
   parameter real T_OSC        = 450.0,  // ring period, ps
   parameter int  PERIODS_MAX  = 32,     // counter length K
   parameter int  PICK         = 11,     // k
-  parameter int  ACQ_WINDOWS  = 6,      // live position, a window for the registered target, D, F, bank load on the next close
+  parameter int  ACQ_WINDOWS  = 5,      // live position, a window for the registered target, D, F, bank load
   parameter real STATUS_DELAY = 600.0,  // status change after ck falls, ps
   parameter real POSCLK_DELAY = 800.0   // window close to posclk, ps
 ) (
@@ -20,6 +20,7 @@ module ctrl_standin_half #(
   input  logic [13:0] preset_word,
   input  logic        cal_limit,        // the code generator runs off its range in every acquisition
   input  logic        slip_inject,      // a rising edge makes the next window a slip
+  input  logic        slow_load,        // one more window before the bank load, as in the earlier core logic
   output logic        valid,
   output logic        overflow,
   output logic        short_count,
@@ -41,6 +42,7 @@ module ctrl_standin_half #(
   logic    next_valid, next_short, next_slip, next_calfail;
   logic [13:0] next_held;
   logic    window_long;
+  logic    extra_window;
   logic    posclk = 1'b0;
   logic    overflow_raw, overflow_toggle, overflow_ack, overflow_sticky, clear_now;
 
@@ -61,6 +63,7 @@ module ctrl_standin_half #(
     next_calfail = 1'b0;
     next_held    = 14'd0;
     window_long  = 1'b0;
+    extra_window = 1'b0;
     valid        = 1'b0;
     short_count  = 1'b0;
     slip         = 1'b0;
@@ -165,6 +168,7 @@ module ctrl_standin_half #(
     // An overflowed window is not used, so acquisition waits for the next one.
     if (acquire_seen) begin
       acquire_seen = 1'b0;
+      extra_window = slow_load;
       stage        = 1;
       far_windows  = 0;
       next_calfail = 1'b0;
@@ -177,7 +181,8 @@ module ctrl_standin_half #(
     end else if (window_long) begin
       next_held = held;
     end else if (stage > 0 && stage < ACQ_WINDOWS) begin
-      stage = stage + 1;
+      if (extra_window && stage == 2) extra_window = 1'b0;
+      else                            stage = stage + 1;
       if (stage > 2) next_valid = 1'b0;
       if (stage == ACQ_WINDOWS - 1 && cal_limit) next_calfail = 1'b1;
       if (stage == ACQ_WINDOWS) begin

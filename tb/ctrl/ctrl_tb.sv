@@ -43,7 +43,7 @@ module ctrl_tb;
   logic        slip_h, slip_l, calfail_h, calfail_l, ref_fault;
   logic [13:0] held_h, held_l;
   int          loads_h, loads_l;
-  logic        cal_limit = 1'b0, slip_inject = 1'b0;
+  logic        cal_limit = 1'b0, slip_inject = 1'b0, slow_load = 1'b0;
   logic        lock_pin;
 
   logic [35:0] to_core, to_core_wire = '0;
@@ -72,7 +72,7 @@ module ctrl_tb;
     .preset      (to_core_wire[29]),
     .preset_h    (to_core_wire[27:14]),
     .preset_l    (to_core_wire[13:0]),
-    .cal_limit, .slip_inject,
+    .cal_limit, .slip_inject, .slow_load,
     .ck, .clk_half, .ckdll, .valid_h, .valid_l, .overflow_h, .overflow_l, .short_h, .short_l,
     .slip_h, .slip_l, .calfail_h, .calfail_l, .held_h, .held_l, .ref_fault, .loads_h, .loads_l
   );
@@ -118,6 +118,7 @@ module ctrl_tb;
   logic       leave_written = 1'b0;
   logic [1:0] mode_written  = MODE_BYPASS;
   int         lock_rises = 0, loads_seen = 0, last_load_edge = -1, last_load_spacing = 0;
+  int         falling_lock_rises = 0;
 
   always @(posedge clk_half) begin
     logic valid_both, bypass_before, lock_before, load_before;
@@ -149,15 +150,24 @@ module ctrl_tb;
     end
   end
 
-  // bypass may also fall on the falling edge of clk_half, never rise there.
+  // bypass may also fall on the falling edge of clk_half, never rise there. Lock may rise there only
+  // when bypass fell on a rising edge before it, and never fall there.
   always @(negedge clk_half) begin
-    logic valid_both, bypass_before;
+    logic valid_both, bypass_before, lock_before;
     valid_both    = valid_h && valid_l;
     bypass_before = bypass;
+    lock_before   = lock_flag;
     #1;
     if (rst_n) begin
       if (bypass_before && !bypass) check(valid_both, "bypass fell without both halves valid");
       if (!bypass_before && bypass) check(1'b0, "bypass rose on a falling edge of clk_half");
+      if (!lock_before && lock_flag) begin
+        lock_rises++;
+        falling_lock_rises++;
+        check(valid_both, "lock rose on a falling edge without both halves valid");
+        check(!bypass_before, "lock rose on the falling edge that dropped bypass");
+      end
+      if (lock_before && !lock_flag) check(1'b0, "lock fell on a falling edge of clk_half");
     end
   end
 
@@ -287,6 +297,12 @@ module ctrl_tb;
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after %0d reference cycles", cycles));
     check(acquire_rises - acquires == 1, "acquisition restarted before lock");
     check(!bypass, "bypass still on after lock");
+
+    // A lock on a falling edge leaves the replicas on until the next rising edge.
+    if (repl_en && !clk_half) begin
+      @(posedge clk_half);
+      #2;
+    end
     check(!repl_en, "replicas still on after lock");
     read_reg(2'd1, status);
     check(status[0], "STATUS.lock low after lock");
@@ -431,7 +447,7 @@ module ctrl_tb;
   endtask
 
   task automatic case_hold_preset();
-    int          cycles;
+    int          cycles, rises;
     logic [15:0] status;
     $display("case hold_preset");
     set_reference(5000.0, 0.5);
@@ -458,8 +474,11 @@ module ctrl_tb;
     write_reg(2'd0, ctrl_word(1'b1, MODE_BYPASS, 4'd0, 1'b0, 1'b0));
     check(bypass && !lock_flag && !repl_en && run, "bypass mode did not take the reference through");
     write_reg(2'd0, ctrl_word(1'b1, MODE_LOCK, 4'd0, 1'b0, 1'b0));
+    rises = falling_lock_rises;
     wait_lock(LOCK_MAX + 8, cycles);
+    $display("  lock from bypass after %0d reference cycles", cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock from bypass after %0d cycles", cycles));
+    check(falling_lock_rises == rises + 1, "lock from bypass did not rise on the falling edge after bypass fell");
     write_reg(2'd0, ctrl_word(1'b0, MODE_LOCK, 4'd0, 1'b0, 1'b0));
     check(run && bypass && !lock_flag && clear, "disable did not take the reference through with the rings still on");
     @(posedge clk_half);
@@ -535,6 +554,18 @@ module ctrl_tb;
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after a second enable took %0d cycles", cycles));
     check(acquire_rises - acquires == 1, "acquisition restarted after a second enable");
+  endtask
+
+  // With one more window before the bank load, valid comes before a falling edge, bypass falls
+  // there and lock must wait for the rising edge after it.
+  task automatic case_slow_load();
+    int cycles, rises;
+    $display("case slow_load");
+    slow_load = 1'b1;
+    rises = falling_lock_rises;
+    case_enable_lock(5000.0, 0.5, MODE_TRACK);
+    check(falling_lock_rises == rises, "lock rose on a falling edge after a falling-edge bypass");
+    slow_load = 1'b0;
   endtask
 
   // Overflow flags raised by a slow reference are still held by the core after the disable.
@@ -628,6 +659,7 @@ module ctrl_tb;
     case_enable_lock(5000.0, 0.55, MODE_LOCK);
     case_enable_lock(10000.0, 0.55, MODE_LOCK);
     case_enable_lock(10000.0, 0.45, MODE_TRACK);
+    case_slow_load();
     case_track_refresh();
     case_slip();
     case_calfail();

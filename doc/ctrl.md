@@ -16,7 +16,7 @@ Edges are rising edges of clk_half, counted from the release of rst_n. A release
 | run and acquire, with a write of en and mode lock or track on that edge | 3 |
 | clear held high, and overflow ignored, after a write that starts the rings | clear until 4, overflow ignored on 4 to 6 |
 | bypass falls, model at 200 MHz | 6, or the falling edge before it when valid comes early enough |
-| lock_flag, model at 200 MHz | 7, which is 8 reference cycles after the write |
+| lock_flag, model at 200 MHz | the falling edge after 6, which is 7 reference cycles after the write (8 by the loop's count) |
 
 bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prints a line for any scripted write before edge 3, which CTRL ignores. A deck that writes on edge 1 or 2 (`+write0=000100007`) never raises run.
 
@@ -36,7 +36,7 @@ bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prin
 | clear | out | clears the core's overflow, short and slip latches while high |
 | preset | out | one clk_half cycle: load preset_h and preset_l into the banks |
 | preset_h[13:0], preset_l[13:0] | out | preset sets {F[2:0], D[2:0], position[7:0]} from CODE_H and CODE_L |
-| lock_flag | out | CTRL's lock flag, gated outside the clocked logic to make the lock pin |
+| lock_flag | out | CTRL's lock flag, gated outside the clocked logic to make the lock pin; rises on either edge of clk_half, falls on rising edges |
 | valid_h, valid_l | in | the half's bank holds a set loaded since the last acquire or preset |
 | overflow_h, overflow_l | in | overflow latches (reference too slow or stopped) |
 | short_h, short_l | in | short-count latches (reference too fast) |
@@ -53,15 +53,16 @@ bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prin
 | 2 | CODE_H | a write sets the H preset {F, D, position} in bits 13:0, a read gives the H bank's held set |
 | 3 | CODE_L | as CODE_H for the L bank |
 
-Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle, and saturates at 255.
+Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle and one for the last half cycle when lock rose on a falling edge, and saturates at 255.
 
 ## Operation
 
 Writing en = 1 with mode lock or track raises run and acquire on the very clk_half edge that takes the write, because run is the en register itself (design review R11). The core's windows then give live positions, D, F and the bank loads, and each half raises valid.
 
 - bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. After an acquire, CTRL also waits until it has seen each half's valid low on a rising edge. A half whose rings were stopped (a second enable) keeps its old set until its first windows have run, which takes up to two clk_half cycles, and an acquire held over several edges by a persisting flag starts the core only once. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid. It rises again only when the mode leaves (en = 0, mode bypass, or reset), on the rising edge of that write. A relock after a slip keeps the output on COMB.
-- lock_flag is set on the first rising edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. Taking valid on the falling edge as well saves one clk_half cycle whenever the core's valid arrives in the second half of a clk_half cycle.
-- repl_en is high from acquire until lock. In track it is also high for the three clk_half cycles that end with each load.
+- lock_flag is set on the first edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. When bypass fell on a rising edge, that is the falling edge after it, provided valid was also seen on that rising edge. When bypass fell on a falling edge (valid in the second half of a clk_half cycle), it is the rising edge after it. Either way lock follows bypass by one reference cycle, and taking valid on both edges saves one clk_half cycle wherever the core's valid arrives. A relock with bypass already low sets lock on the first rising edge that sees valid, as before, because a falling-edge lock there came before the new codes had reached both output edges in the model (period-boundary case).
+- lock_flag is the XOR of a rising-edge flop and a falling-edge flop. In steady state neither toggles, and every change of lock toggles exactly one of them, so the pin cannot glitch. lock falls on rising edges only.
+- repl_en is high from acquire until the first rising edge at or after lock. In track it is also high for the three clk_half cycles that end with each load.
 - load pulses every 8·(1 + track) clk_half cycles, which is 16·(1 + track) reference cycles, while locked in track. The count restarts at each lock, so two loads are never closer than 16 reference cycles.
 - clear is high while CTRL is disabled or in bypass, for the one clk_half cycle after any flag is seen, and for the first clk_half cycle after the rings start. Reset also holds it high.
 - Disabling keeps run high one more clk_half cycle after the write that clears en, so the output multiplexer reaches the reference in a low phase before the rings stop (design review S2). Enabling is not delayed, and bypass stays high after a second enable until both halves hold fresh sets. COMB itself must be held cleared while run is low, so that a second enable starts from a cleared latch. That clear is on the analog side (from run, through a kit gate), not in CTRL.
@@ -82,9 +83,9 @@ On the edge that starts the rings (en written while run is low, after reset or a
 | clear falls | 2T, plus CTRL's clock-to-output |
 | a stale flag drops, at each half's second posclk at the latest | 2.5T, plus t_posclk and the flag's delay (3.1 ns at ss) |
 | first clean sample (second rising edge after the enable) | 4T |
-| that sample through both flops and acted on (fourth rising edge) | 8T |
+| that sample in the second flop (third rising edge), read by a lock on the falling edge after it, acted on by the flag logic (fourth rising edge) | 6T, 7T, 8T |
 
-A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes on the fourth rising edge at the earliest, which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or below range at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
+A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes at the earliest on the falling edge after the third rising edge (7T), which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or below range at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
 
 | Mode | run | acquire | repl_en | load | lock_flag |
 |---|---|---|---|---|---|
@@ -103,6 +104,7 @@ CTRL reads every input on the rising edge of clk_half, which is also a rising ed
 |---|---|---|
 | valid, short, slip, calfail (H) | after ck falls, when the H window closes | directly |
 | valid, short, slip, calfail (L) | retimed by the core to ck falling | directly |
+| valid (both), for bypass and lock | as above | also on the falling edge of clk_half |
 | overflow (both) | at any time in a long window | through two flops |
 | held words | on each bank load | directly, on a read |
 
@@ -138,9 +140,9 @@ bench/cosim/ctrl_cosim.sp shows the hook on its own: a 200 MHz reference through
 
 ## Logic bench
 
-tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs six windows per acquisition (live position, the window that still runs the old live target, D, F, the shadow and the bank load), as the core logic does, and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. An overflowed window is not used. Overflow follows the ring and the core logic: the ring's latch comes up set at power-up and is cleared just after each posclk (800 ps after the close), a toggle catches each rise, and a sticky flag holds it until a posclk whose clear, taken at the posclk before, is high. CTRL's outputs reach it 300 ps after the clk_half edge.
+tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs five windows per acquisition (live position, the window that still runs the old live target, D, F and the bank load), as the core logic does (the model and the transistor loop both load the bank four posclks after the one that takes acquire), and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. An overflowed window is not used. Overflow follows the ring and the core logic: the ring's latch comes up set at power-up and is cleared just after each posclk (800 ps after the close), a toggle catches each rise, and a sticky flag holds it until a posclk whose clear, taken at the posclk before, is high. CTRL's outputs reach it 300 ps after the clk_half edge. A knob (slow_load) adds one window before the bank load, as the earlier core logic had, so that valid comes in the other half of the clk_half cycle.
 
-The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, two knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip) and the bank reload counts loads_h and loads_l.
+The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, three knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip, slow_load adds a window before each bank load) and the bank reload counts loads_h and loads_l.
 
 | Case | Checked |
 |---|---|
@@ -148,17 +150,18 @@ The real-number model of the core can replace the stand-in without editing the b
 | second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles with one acquisition |
 | stale flags after a disable | a 10 MHz reference raises both overflow flags, CTRL is disabled, the reference returns to 200 MHz and both flags are still high with run low; after a clear write, the enable sets no range flag on the next three edges and locks in 4 to 8 cycles with one acquisition |
 | reference stopped at enable, from reset and after a disable | the high phase after the enabling edge's own (the H half's first window) stretches to 1 µs: ref_fault and the lock pin act, and once the reference returns CTRL acquires again before any lock, STATUS shows range_lo_h, and it relocks in 4 to 8 cycles |
-| enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles with one acquisition, lock_cycles equal to the measured count, bypass and repl_en off after lock, CTRL read back |
+| enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles with one acquisition, lock_cycles equal to the measured count, bypass off after lock and repl_en off by the next rising edge, CTRL read back |
+| slow bank load | with one more window, bypass falls on a falling edge and lock rises on the rising edge after it, never on a falling edge, in 4 to 8 cycles |
 | track refresh | loads every 16 reference cycles with track 0 and every 64 with track 3, never closer than 16, only when locked with repl_en on, bank reloads in both halves |
 | slip | lock drops, STATUS shows the slip, relock in 4 to 8 cycles, slip bit cleared by the relock |
 | calibration that cannot succeed | lock and bypass never move in 60 cycles, cal_fail set, lock once calibration succeeds, cal_fail held until a clear write |
 | reference at 1.2 GHz and at 10 MHz | lock pin drops through the latches alone, lock_flag drops, range flags in both halves, relock at 200 MHz clears them |
 | reference stopped high and low, 1 µs, both clk_half parities | lock pin drops with clk_half stopped, lock_flag drops once the reference returns, relock |
 | reference stopped during clear | clear stays high through the stop, ref_fault and the lock pin still act, relock |
-| hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, acquisition from an unlocked hold, hold from lock keeps lock quietly, bypass and disable (run one cycle longer) |
+| hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, acquisition from an unlocked hold, hold from lock keeps lock quietly, lock from bypass mode on the falling edge after bypass falls, disable (run one cycle longer) |
 | reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus) |
 
-A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, bypass rises on a falling edge, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
+A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, lock rises on the edge that drops bypass, bypass rises or lock falls on a falling edge, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
 
 `make -s logic-bench` runs tb/ctrl/run.sh, which builds and runs the bench under Verilator (--binary, no -march option) and Icarus (-g2012), keeps the logs in build/logic, and prints exactly three lines: `failures = N` (Verilator), `icarus_failures = N` and `reset_unknowns = N` (Icarus). A tool that fails to build or run, or prints no count, makes it exit non-zero with no figure for that tool.
 
@@ -166,19 +169,19 @@ tests/cases/ctrl_mutants holds planted bugs in CTRL, each a patch whose first li
 
 ## Results
 
-Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core of six windows, on this revision:
+Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the stand-in core of five windows, on this revision:
 
 | Figure | Value |
 |---|---|
 | failures (Verilator) | 0 |
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
-| lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 8 reference cycles |
-| planted bugs caught (tests/cases/ctrl_mutants) | 14 of 14 |
+| lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 7 reference cycles (8 with slow_load) |
+| planted bugs caught (tests/cases/ctrl_mutants) | 15 of 15 |
 
-The bench takes about 60 s, most of it the Verilator build. The three planted bugs added with the ring-start blank (a blank of two edges, no clear at the ring start, overflow ignored until lock) are each caught. With the CTRL of the previous revision the bench gives 4 failures: the power-up case restarts acquisition and locks in 12 cycles, and stale flags after a disable set range flags.
+The bench takes about 60 s, most of it the Verilator build. The planted bugs added with this revision (a blank of two edges, no clear at the ring start, overflow ignored until lock, lock on the falling edge that drops bypass) are each caught. A falling-edge lock in a relock is not caught here, because the stand-in has no output edges to misalign; the model bench catches it. With the CTRL of the revision before the ring-start blank, the bench gives 5 failures under Icarus: the power-up case restarts acquisition and locks in 12 cycles, stale flags after a disable set range flags on two edges, and lock from bypass mode waits for a rising edge.
 
-The real-number model (tb/model/run.sh under Icarus, read only, with the current core logic) locks in 8 reference cycles at 200 MHz with 0, 3 and 5 ps of reference jitter. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
+The real-number model (tb/model/run.sh under Icarus, default parameters and the tt fit, this revision) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0. With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
 bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank, and gave the same figures to the printed digits. The ss and ff columns are from the revision before it. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
@@ -198,9 +201,9 @@ The same deck with the Verilator library (`make cosim-verilator`) gave the same 
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| setup | 1.632 | 2.510 | 3.945 |
+| setup | 1.277 | 2.283 | 3.921 |
 | hold | 0.090 | 0.084 | 0.029 |
 
-The blank's counter took 0.16 ns of setup slack at ss_n40C_1v60 (1.791 ns before). The sizing moved CTRL's latest clock-to-output time from the rising edge to 0.625, 1.375 and 0.429 ns at tt, ss and ff (0.772, 1.735 and 0.490 ns before), and `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
+The worst setup path at ss_n40C_1v60 now starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle (1.791 ns before the ring-start blank and the falling-edge lock, 1.632 ns with the blank alone). lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.796, 1.692 and 0.526 ns at tt, ss and ff, and the other outputs from the rising edge take 0.648, 1.375 and 0.432 ns (0.772, 1.735 and 0.490 ns before this revision's sizing). `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
 
 The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.
