@@ -81,6 +81,10 @@ module ring_half_model #(parameter int HALF = 0) (
     else pick_held = 1'b1;
   endtask
 
+  // The kit flop came up set in the transistor loop, and the ring's own close sequence cleared it
+  // a nanosecond later. +ring_overflow_up keeps it set until the first close instead.
+  initial if ($test$plusargs("ring_overflow_up")) overflow = 1'b1;
+
   // Overflow needs no close, so a stopped reference still raises it.
   task automatic arm_overflow(input int id);
     #(first + 192 * step);

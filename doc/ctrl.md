@@ -183,7 +183,7 @@ The bench takes about 60 s, most of it the Verilator build. The planted bugs add
 
 The real-number model (tb/model/run.sh under Icarus, default parameters and the tt fit, this revision) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0. With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank, and gave the same figures to the printed digits. The ss and ff columns are from the revision before it. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|

@@ -20,7 +20,7 @@ Delays are in ps (`timescale 1ps/1fs`). Each block reads its parameters from the
 | `estrel_core_model.sv` | core | both halves, the main paths, COMB, DRV, the `ref_fault` latch, the preset words into the core logic and the held words back to CTRL |
 | `estrel_model.sv` | top | core and CTRL, `lock` = CTRL's flag gated by `ref_fault` |
 
-The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. The picks are reset t_pick_reset after the close, timed apart from the capture, so either can come first. `fired` is pick_held as seen at the close.
+The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. It is cleared after each posclk. It comes up clear, which is where the transistor ring stood a nanosecond after power-up: its kit flop came up set and the ring's close sequence, which pulses once as the supply rises, cleared it. With `+ring_overflow_up` it stays set until the ring's first close, the worst case for a product whose close sequence does not pulse at power-up. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. The picks are reset t_pick_reset after the close, timed apart from the capture, so either can come first. `fired` is pick_held as seen at the close.
 
 Two effects that a free-running ring would hide are kept:
 - every window starts from the gated state, so the count and the first edge are set by the restart, not by the previous window;
@@ -100,7 +100,7 @@ Reference jitter comes in two forms: `jitter_ps` moves every edge by a uniform s
 
 The edge analysis is checked by `+selftest` on edge lists with known answers before every run: a 123 ps late rising edge against a 30 ps early falling one in both orders, a 45 ps early edge, the settled delay taken from the opposite output edge (2487.5 ps), edges 39 ps and 41 ps off, relock after five and after six late edges (3 cycles both, the second on the 1% margin), no relock at all (and its figure, 16 cycles), and an output with no edges, which must give no figure. `tb/model/test_model_fit.py` (pytest) checks the fit arithmetic on made-up deck outputs, the sign of the skew, of the supply sensitivity and of the replica offsets, the worst TDC threshold error picked by magnitude in both orders, and that a missing figure, a negative delay or a missing include fails. It also checks the lock count from edge files with known answers (lock in cycle 3 and 4, edges 39 and 41 ps off, one late edge before and after lock) and that a garbled line, a missing window or a missing file fails.
 
-Plusargs of the bench: `duty`, `jitter_ps`, `jitter_rms_ps`, `jitter_seed`, `step_ps` (phase step, 400), `start_mhz` (200), `run_cycles` (40), `sweep_steps`, `ripple_mv`, `ripple_mhz`, `vdd`, `seed`, `lock_only`, `edges` and `verbose`, which lists every unaligned edge.
+Plusargs of the bench: `duty`, `jitter_ps`, `jitter_rms_ps`, `jitter_seed`, `step_ps` (phase step, 400), `start_mhz` (200), `run_cycles` (40), `sweep_steps`, `ripple_mv`, `ripple_mhz`, `vdd`, `seed`, `lock_only`, `edges`, `ring_overflow_up` and `verbose`, which lists every unaligned edge.
 
 ## Running
 
@@ -141,9 +141,46 @@ The command bench receives only the cells named in its `cell` list, kit standard
 
 ## Results
 
+### Lock sequence
+
+The table follows one enable from idle at 200 MHz (T = 5 ns), timed from the enabling clk_half edge. The model column is one Icarus run of the bench at the default parameters with a VCD (`+lock_only`, this revision). The two loop columns are the closed loop at tt on transistors with the logic as RTL under d_cosim (its logic VCD, in Verilog times, before the logic's output delays). That run acquired twice because of a stale overflow flag (design-failure note on stale overflow flags at enable), so its later steps are taken from the second acquisition, which started 20.0 ns after the enable with the rings already running (the L window that closed on the acquiring edge and the H window open on it took acquire).
+
+| Step | Model, from the enable, L / H (ns) | Loop, first acquisition, from the enable | Loop, second acquisition, from its acquire |
+|---|---|---|---|
+| run and acquire | 0 | 0 | 0 (rings running) |
+| first window used | 2.5 to 5.0 / 5.0 to 7.5 | the same ck phases | −2.5 to 0 / 0 to 2.5 |
+| posclk that takes acquire (first live position) | 5.3 / 7.8 | 5.8 / 8.3 | 0.8 / 3.2 |
+| registered live target, D and F windows | the next three posclks, 5 ns apart | cut by the second acquisition | the same |
+| bank load (held_valid, fifth posclk) | 25.3 / 27.8 | | 20.8 / 23.2 |
+| valid at CTRL | 27.4 (L retimed to ck falling) / 28.4 | | 21.4 / 23.8 |
+| bypass falls | 30.0, a rising edge | | 25.0, a falling edge |
+| lock_flag, rising-edge rule | 40.0 | none, the stale flag restarted acquisition at 20.0 | 30.0 |
+| lock_flag, falling-edge rule (this revision) | 35.0 | not run | not run |
+
+From the posclk that takes acquire to valid the two agree: 20.6 ns in the model's H half, 20.64 and 20.59 ns in the loop's halves. What sets the lock time is where that posclk falls. After an enable from idle, H's first window is the one after the enabling edge, and its valid (28.4 ns in the model, about 28.9 ns for the loop's first acquisition, whose posclk came at 8.3 ns) misses the falling clk_half edge at 25 ns by 0.5T plus the posclk and strobe delays. bypass then falls at 30 ns and a rising-edge lock comes at 40 ns, 9 by the loop's count. The loop's second acquisition locked in 6 cycles only because its rings were running: the H window already open on the acquiring edge took acquire, one reference cycle sooner. So the stale flag does not explain the model's 9 (the model's ring latch came up clear and CTRL acquired once), and we found no model mismatch that does. CTRL now lets lock rise on the falling edge after a rising-edge bypass, which puts it at 35 ns, 8 by the loop's count, and the loop should gain the same cycle from an idle enable.
+
+With `+ring_overflow_up` the ring's latch is still set at the first posclk, the core logic takes that window as overflowed and does not use it, and the bank load comes one window later. valid_h then comes at 33.4 ns, bypass falls on the falling edge at 35 ns and lock rises at 40 ns, 9 by the loop's count with either lock rule. This costs a cycle only when a ring's latch is still set at the enable.
+
+One more difference: in the loop, the L half's status reaches CTRL at the L strobe, about 1.4 ns after a clk_half edge (valid_l at 62.74 ns against the edge at 61.37 ns), not retimed to ck falling as the model's core and CTRL's timing contract have it. At 200 MHz and 50% it is off the lock path, because H comes later.
+
+### Lock count on this revision
+
+One run of `signoff sim signoff/estrel.toml model --corner NAME` per corner on this revision (schematic netlists, estimated wire loads, K_PICK = 14, 200 MHz, 50% duty), with CTRL's ring-start blank and falling-edge lock and the ring's latch coming up clear. The replica fits have moved since the runs in the next table, so only the lock figures and the failures are given here.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| lock_cycles (loop's count), lock_time_cycles | 8, 7 | 8, 7 | 8, 7 |
+| jitter_lock_cycles_min, _median, _max (3 ps rms, seeds 1 to 10) | 8, 8, 49 | 8, 49, 49 | 8, 8, 8 |
+| jitter_failures | 4 | 10 | 0 |
+| phase_error_ps | 15.59 | 32.59 | 21.61 |
+| failures (main sequence), bench exit | 0, 0 | 2, 1 | 0, 0 |
+| CPU time (min), wall time (min) | 8.7, 4.9 | 8.4, 4.8 | 7.9, 4.5 |
+
+The failing jitter seeds leave output falling edges 41 to 44 ps early for the whole run, which is the steady error of the codes they measured, not the lock time. Seeds 3 and 5 at the tt fit fail the same way with CTRL as it was before this revision (Icarus, `+lock_only +jitter_rms_ps=3`). At ss the two main-sequence failures are the 200 to 100 MHz step without relock and the period-boundary step, as in the table below.
+
 ### Model bench at the three corners
 
-Each column is one run of `signoff sim signoff/estrel.toml model --corner NAME` on the schematic netlists (estimated wire loads, no layout) with the rewritten REPL1 and REPL2, the shared replica selector and the clock-buffered picks, K_PICK = 14, 200 MHz and 50% duty. Every replica error in the table is fitted in the same run and fed to the model. CPU time is user plus system time of the whole bench (`/usr/bin/time` around `signoff sim`), with two decks at a time.
+Each column is one run of `signoff sim signoff/estrel.toml model --corner NAME`, made before CTRL's falling-edge lock, on the schematic netlists (estimated wire loads, no layout) with the rewritten REPL1 and REPL2, the shared replica selector and the clock-buffered picks, K_PICK = 14, 200 MHz and 50% duty. Every replica error in the table is fitted in the same run and fed to the model. CPU time is user plus system time of the whole bench (`/usr/bin/time` around `signoff sim`), with two decks at a time.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
@@ -241,6 +278,6 @@ t_pick is timed from transition 20 to pick_held. It is close to one ring period 
 - After a small frequency step (200 to 195 MHz) the position moves by less than two steps, so there is no slip and the edges stay off until the next track refresh: up to 16·(1 + TRACK) cycles. This is the open-loop design working as planned, and the sweep shows it.
 - k is set by the ratio (d + t_in + t_gate)/s, which the fits move a lot: 15.7 steps at tt with the first fine path (every edge about 300 ps late at k = 11, closed at k = 16 or 17), then 11.0 at tt, 10.3 at ss and 12.0 at ff. The ring step slows 1.5 times from tt to ss and d only 1.4 times, so the ratio is largest at ff and a k that suits ff must still leave k + 2 positions at ss (k = 16 fails there at 45%). With the later fits k = 11 leaves ff up to 60 ps late and k = 12 closes at every corner. The model bench at each corner shows where k stands, and k must be checked again whenever the pick or the fine path changes.
 - At ss_n40C_1v71 the ring half's posclk (1.34 ns after the close) and the strobe line (0.91 ns more) used to put the bank load 2.25 ns after the close, later than the H half's next window at 200 MHz and 55%, so the held target moved inside that window. With the clock-buffered picks the ss fit gives 1.09 ns and 0.90 ns, 1.98 ns in all, which leaves about 0.25 ns of the 2.25 ns gated time less the REFBUF skew. The model sequence runs at 50% duty only, so this margin is computed from the fit, not simulated.
-- The model used to give its lock time rounded to whole periods. Waveform measurements (section Cycles) counts the cycle that holds the rise of `lock`, and the enabling edge and `lock` both follow a ckref rising edge by REFBUF, the divider and CTRL, so that count is one higher for the same run. The model now counts lock_cycles with `bench/edges.py`: the committed logic takes 9 cycles by that count (8 rounded) with the default parameters, over the 8 that the transistor loop must meet.
+- The model used to give its lock time rounded to whole periods. Waveform measurements (section Cycles) counts the cycle that holds the rise of `lock`, and the enabling edge and `lock` both follow a ckref rising edge by REFBUF, the divider and CTRL, so that count is one higher for the same run. The model now counts lock_cycles with `bench/edges.py`. With CTRL's rising-edge lock the logic took 9 cycles by that count (8 rounded), over the 8 that the transistor loop must meet. With the falling-edge lock it takes 8 (7 rounded); see Lock sequence.
 - A phase step that moves one reference edge 400 ps early leaves one low phase of 2.1 ns. At ss with K_PICK = 14 that window holds 15 positions against k + 2 = 16, so the core logic raises `short`, CTRL acquires again, both banks load an empty tap and ckdll has no edge for two cycles while `lock` is low. The sequence is in the design-failure note on the short window after an early phase step.
 - With every replica error fitted from the rewritten replicas (figures under Results), REPL2's L-half offset (+36.7 ps at ss, 18.5 ps over REPL1's) leaves the rising edges early at ss, close to 40 ps, and the 200 to 100 MHz and period-boundary steps do not relock within the run. Setting REPL2's offsets to REPL1's clears both at ss.
