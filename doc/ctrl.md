@@ -69,9 +69,18 @@ Writing en = 1 with mode lock or track raises run and acquire on the very clk_ha
 
 A flag seen in lock or track drops lock_flag, pulses clear and restarts acquisition on the same edge. Flags are read only while CTRL is enabled and out of bypass.
 
+| Mode | run | acquire | repl_en | load | lock_flag |
+|---|---|---|---|---|---|
+| bypass | en | never | 0 | 0 | 0 |
+| lock | 1 | on entry and on each flag | until lock | 0 | set after acquisition |
+| hold | 1 | never | 0 | 0 | kept from lock or track, 0 after a preset, dropped by a flag |
+| track | 1 | on entry and on each flag | until lock, then before each load | every 16·(1 + track) reference cycles | set after acquisition |
+
+Entering lock or track from hold with lock_flag set does not acquire, so a locked DLL can be held and released without a relock. A preset write takes effect only when the same write leaves CTRL in hold.
+
 ### Stale overflow at enable
 
-The overflow flags that CTRL sees when the rings start are not the reference's. The ring's overflow latch can come up set at power-up (it did in the transistor loop at tt), and the core keeps its overflow flags while the rings are stopped, so after a disable they hold whatever the last windows left. None of them can clear before the ring has closed a window, which needs run. Taken at face value, such a flag restarts acquisition two clk_half cycles after the enable and costs about two reference cycles (design-failure note on stale overflow flags at enable).
+The overflow flags that CTRL sees when the rings start are not the reference's. The ring's overflow latch can come up set at power-up, and in the transistor loop at tt the core's sticky copy took it on a posclk pulse of the power-up transient that came after rst_n was released. The core also keeps its overflow flags while the rings are stopped, so after a disable they hold whatever the last windows left. None of them can clear before the ring has closed a window, which needs run. Taken at face value, such a flag restarts acquisition two clk_half cycles after the enable and costs about two reference cycles (design-failure note on stale overflow flags at enable).
 
 On the edge that starts the rings (en written while run is low, after reset or after a disable that has let run fall), CTRL therefore keeps clear high for one more clk_half cycle and ignores overflow_h and overflow_l on the next three rising edges. With the enabling edge at time 0 and T the reference period:
 
@@ -86,15 +95,6 @@ On the edge that starts the rings (en written while run is low, after reset or a
 | that sample in the second flop (third rising edge), read by a lock on the falling edge after it, acted on by the flag logic (fourth rising edge) | 6T, 7T, 8T |
 
 A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes at the earliest on the falling edge after the third rising edge (7T), which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or below range at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
-
-| Mode | run | acquire | repl_en | load | lock_flag |
-|---|---|---|---|---|---|
-| bypass | en | never | 0 | 0 | 0 |
-| lock | 1 | on entry and on each flag | until lock | 0 | set after acquisition |
-| hold | 1 | never | 0 | 0 | kept from lock or track, 0 after a preset, dropped by a flag |
-| track | 1 | on entry and on each flag | until lock, then before each load | every 16·(1 + track) reference cycles | set after acquisition |
-
-Entering lock or track from hold with lock_flag set does not acquire, so a locked DLL can be held and released without a relock. A preset write takes effect only when the same write leaves CTRL in hold.
 
 ## Timing contract with the core
 
@@ -197,13 +197,13 @@ bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim
 
 The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. The library still builds, but that run was not repeated.
 
-`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the ring-start blank included):
+`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the ring-start blank and the falling-edge lock included):
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
 | setup | 1.277 | 2.283 | 3.921 |
 | hold | 0.090 | 0.084 | 0.029 |
 
-The worst setup path at ss_n40C_1v60 now starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle (1.791 ns before the ring-start blank and the falling-edge lock, 1.632 ns with the blank alone). lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.796, 1.692 and 0.526 ns at tt, ss and ff, and the other outputs from the rising edge take 0.648, 1.375 and 0.432 ns (0.772, 1.735 and 0.490 ns before this revision's sizing). `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
+The worst setup path at ss_n40C_1v60 now starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle. The setup slack there was 1.791 ns before this revision and 1.632 ns with the blank alone. lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.796, 1.692 and 0.526 ns at tt, ss and ff, and the other outputs from the rising edge take 0.648, 1.375 and 0.432 ns (0.772, 1.735 and 0.490 ns before this revision's sizing). `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
 
 The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.
