@@ -597,6 +597,26 @@ module ctrl_tb;
     check(status[0] && status[4:1] == 4'd0, "range flags set after an enable with stale flags");
   endtask
 
+  // A reference below range from the enable on is flagged once the blank is over, with no lock.
+  task automatic case_slow_at_enable();
+    int          cycles, rises;
+    logic [15:0] status;
+    $display("case reference below range at enable");
+    set_reference(100000.0, 0.5);
+    reset_ctrl();
+    wait_ref(2);
+    rises = lock_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    wait_ref(12);
+    read_reg(2'd1, status);
+    check(!status[0] && status[2:1] == 2'b11, "range_lo not set in both halves for a reference below range at enable");
+    check(lock_rises == rises && bypass, "lock or bypass moved with a reference below range at enable");
+    set_reference(5000.0, 0.5);
+    t_write = $realtime;
+    wait_lock(4 * LOCK_MAX, cycles);
+    check(cycles >= LOCK_MIN, $sformatf("relock after a slow reference at enable took %0d cycles", cycles));
+  endtask
+
   // The high phase after the enabling edge's own is the H half's first window. It stretches to
   // 1 us, so the flag rises while CTRL still ignores overflow.
   task automatic case_stopped_at_enable(input bit after_disable);
@@ -675,6 +695,7 @@ module ctrl_tb;
     case_second_enable(1);
     case_second_enable(4);
     case_stale_after_disable();
+    case_slow_at_enable();
     case_stopped_at_enable(1'b0);
     case_stopped_at_enable(1'b1);
     case_reset_while_locked();

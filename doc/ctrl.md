@@ -149,6 +149,7 @@ The real-number model of the core can replace the stand-in without editing the b
 | first write | writes held on edges 1 and 2 after the release are ignored (run, acquire low, bypass high, CTRL reads zero), the write on edge 3 raises run and acquire on that edge and locks in 4 to 8 cycles with one acquisition; also with no early write. The first run starts from power-up with both overflow flags high at the enable, and the bench fails if they are not |
 | second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles with one acquisition |
 | stale flags after a disable | a 10 MHz reference raises both overflow flags, CTRL is disabled, the reference returns to 200 MHz and both flags are still high with run low; after a clear write, the enable sets no range flag on the next three edges and locks in 4 to 8 cycles with one acquisition |
+| reference at 10 MHz from the enable on | after 12 reference cycles (6 clk_half cycles, past the blank) STATUS shows range_lo in both halves, lock and bypass have not moved; relock at 200 MHz |
 | reference stopped at enable, from reset and after a disable | the high phase after the enabling edge's own (the H half's first window) stretches to 1 µs: ref_fault and the lock pin act, and once the reference returns CTRL acquires again before any lock, STATUS shows range_lo_h, and it relocks in 4 to 8 cycles |
 | enable at 200 MHz (45%, 55%) and 100 MHz (45%, 55%), lock and track | run and acquire on the writing edge, lock in 4 to 8 reference cycles with one acquisition, lock_cycles equal to the measured count, bypass off after lock and repl_en off by the next rising edge, CTRL read back |
 | slow bank load | with one more window, bypass falls on a falling edge and lock rises on the rising edge after it, never on a falling edge, in 4 to 8 cycles |
