@@ -105,6 +105,25 @@ module estrel_ctrl #(
 
   assign run = en || run_tail;
 
+  // RING START
+  // The overflow flags seen when the rings start are stale: the ring's latch comes up set, and
+  // the core keeps its flags through a disable. clear is held over each half's first posclk, so
+  // the core drops a stale flag by its second posclk, 2.5 ck cycles after the enabling edge.
+  // Overflow is ignored until the next sample has passed both synchronizer flops, three rising
+  // edges in all. A real overflow is set-dominant in the core and is still seen then.
+  logic       rings_start;
+  logic [1:0] waking;
+  logic       flags_blank;
+
+  assign rings_start = en_next && !run;
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)            waking <= 2'd0;
+    else if (rings_start)    waking <= 2'd3;
+    else if (waking != 2'd0) waking <= waking - 2'd1;
+
+  assign flags_blank = waking != 2'd0;
+
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) begin
       preset_h <= '0;
@@ -141,8 +160,8 @@ module estrel_ctrl #(
 
   logic range_lo_h_now, range_lo_l_now, range_hi_h_now, range_hi_l_now, slip_now, calfail_now, fault;
 
-  assign range_lo_h_now = active && overflow_h_sync[1];
-  assign range_lo_l_now = active && overflow_l_sync[1];
+  assign range_lo_h_now = active && overflow_h_sync[1] && !flags_blank;
+  assign range_lo_l_now = active && overflow_l_sync[1] && !flags_blank;
   assign range_hi_h_now = active && short_h;
   assign range_hi_l_now = active && short_l;
   assign slip_now       = active && (slip_h || slip_l);
@@ -198,11 +217,12 @@ module estrel_ctrl #(
     end else begin
       acquire <= acquire_next;
       preset  <= preset_next;
-      clear   <= !active_next || fault;
+      clear   <= !active_next || fault || rings_start;
     end
 
   // LOCK FLAG
-  logic lock_next, lock_rise;
+  logic lock_next, lock_rise, lock_rising, lock_falling, lock_settled, lock_early;
+  logic valid_seen, valid_seen_next, valid_early, valid_rise;
 
   always_comb begin
     lock_next = lock_flag;
@@ -214,19 +234,34 @@ module estrel_ctrl #(
       lock_next = 1'b0;
   end
 
-  assign lock_rise = lock_next && !lock_flag;
+  // When bypass has fallen on a rising edge with valid seen there, DRV takes the select on the ck
+  // falling edge after it, so lock may rise on the next falling edge of clk_half, a reference cycle
+  // sooner. lock_flag is the XOR of a rising-edge and a falling-edge flop, and only one of them
+  // changes on each edge, so it cannot glitch. It is dropped on rising edges only.
+  assign lock_early = lock_flag || (locking && valid_seen && valid_rise && valid_ok && !fault);
+  assign lock_flag  = lock_rising ^ lock_falling;
+  assign lock_rise  = lock_next && !lock_settled;
 
   always_ff @(posedge clk_half or negedge reset_n)
-    if (!reset_n) lock_flag <= 1'b0;
-    else          lock_flag <= lock_next;
+    if (!reset_n) begin
+      lock_rising  <= 1'b0;
+      lock_settled <= 1'b0;
+      valid_rise   <= 1'b0;
+    end else begin
+      valid_rise   <= valid_ok && !fault;
+      lock_rising  <= lock_next ^ lock_falling;
+      lock_settled <= lock_next;
+    end
+
+  always_ff @(negedge clk_half or negedge reset_n)
+    if (!reset_n) lock_falling <= 1'b0;
+    else          lock_falling <= lock_early ^ lock_rising;
 
   // BYPASS
   // bypass falls once both halves hold fresh sets with no flag, and rises only when the mode leaves.
   // The falling edge of clk_half is a ck rising edge too, so valid is also taken there. bypass then
   // falls half a clk_half cycle sooner, DRV leaves the reference on the next ck falling edge, and
   // lock can rise on the following rising edge of clk_half.
-  logic valid_seen, valid_seen_next, valid_early;
-
   always_ff @(negedge clk_half or negedge reset_n)
     if (!reset_n) valid_early <= 1'b0;
     else          valid_early <= active && (valid_early || (valid_ok && !fault));
@@ -245,7 +280,7 @@ module estrel_ctrl #(
   logic       tracking_next, load_next, repl_next;
 
   assign refresh_interval = {1'b0, track, 3'b000} + 8'd8;
-  assign tracking_next    = en_next && mode_next == MODE_TRACK && lock_next && lock_flag;
+  assign tracking_next    = en_next && mode_next == MODE_TRACK && lock_next && lock_settled;
   assign load_next        = tracking_next && refresh_count >= refresh_interval - 8'd1;
 
   always_ff @(posedge clk_half or negedge reset_n)
@@ -293,7 +328,7 @@ module estrel_ctrl #(
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n)                     lock_cycles <= 8'd0;
     else if (acquire_next)            lock_cycles <= 8'd0;
-    else if (locking && !lock_flag)   lock_cycles <= lock_cycles >= 8'd254 ? 8'd255 : lock_cycles + 8'd2;
+    else if (locking && !lock_settled) lock_cycles <= lock_cycles >= 8'd254 ? 8'd255 : lock_cycles + (lock_flag ? 8'd1 : 8'd2);
 
   // REGISTER READ
   logic [15:0] ctrl_word, status_word;

@@ -43,7 +43,7 @@ module ctrl_tb;
   logic        slip_h, slip_l, calfail_h, calfail_l, ref_fault;
   logic [13:0] held_h, held_l;
   int          loads_h, loads_l;
-  logic        cal_limit = 1'b0, slip_inject = 1'b0;
+  logic        cal_limit = 1'b0, slip_inject = 1'b0, slow_load = 1'b0;
   logic        lock_pin;
 
   logic [35:0] to_core, to_core_wire = '0;
@@ -72,7 +72,7 @@ module ctrl_tb;
     .preset      (to_core_wire[29]),
     .preset_h    (to_core_wire[27:14]),
     .preset_l    (to_core_wire[13:0]),
-    .cal_limit, .slip_inject,
+    .cal_limit, .slip_inject, .slow_load,
     .ck, .clk_half, .ckdll, .valid_h, .valid_l, .overflow_h, .overflow_l, .short_h, .short_l,
     .slip_h, .slip_l, .calfail_h, .calfail_l, .held_h, .held_l, .ref_fault, .loads_h, .loads_l
   );
@@ -118,6 +118,7 @@ module ctrl_tb;
   logic       leave_written = 1'b0;
   logic [1:0] mode_written  = MODE_BYPASS;
   int         lock_rises = 0, loads_seen = 0, last_load_edge = -1, last_load_spacing = 0;
+  int         falling_lock_rises = 0;
 
   always @(posedge clk_half) begin
     logic valid_both, bypass_before, lock_before, load_before;
@@ -149,20 +150,32 @@ module ctrl_tb;
     end
   end
 
-  // bypass may also fall on the falling edge of clk_half, never rise there.
+  // bypass may also fall on the falling edge of clk_half, never rise there. Lock may rise there only
+  // when bypass fell on a rising edge before it, and never fall there.
   always @(negedge clk_half) begin
-    logic valid_both, bypass_before;
+    logic valid_both, bypass_before, lock_before;
     valid_both    = valid_h && valid_l;
     bypass_before = bypass;
+    lock_before   = lock_flag;
     #1;
     if (rst_n) begin
       if (bypass_before && !bypass) check(valid_both, "bypass fell without both halves valid");
       if (!bypass_before && bypass) check(1'b0, "bypass rose on a falling edge of clk_half");
+      if (!lock_before && lock_flag) begin
+        lock_rises++;
+        falling_lock_rises++;
+        check(valid_both, "lock rose on a falling edge without both halves valid");
+        check(!bypass_before, "lock rose on the falling edge that dropped bypass");
+      end
+      if (lock_before && !lock_flag) check(1'b0, "lock fell on a falling edge of clk_half");
     end
   end
 
   realtime t_lock_pin_fall = 0;
   always @(negedge lock_pin) t_lock_pin_fall = $realtime;
+
+  int acquire_rises = 0;
+  always @(posedge acquire) acquire_rises++;
 
   // HOST
   realtime t_write = 0;
@@ -264,7 +277,7 @@ module ctrl_tb;
 
   // CASES
   task automatic case_enable_lock(input real period, input real duty, input logic [1:0] mode);
-    int          cycles;
+    int          cycles, acquires;
     logic [15:0] status;
     logic        run_before;
     $display("case enable_lock period %0.0f ps duty %0.2f mode %0d", period, duty, mode);
@@ -273,6 +286,7 @@ module ctrl_tb;
     wait_ref(4);
     @(negedge clk_half);
     run_before = run;
+    acquires = acquire_rises;
     write_reg(2'd0, ctrl_word(1'b1, mode, 4'd0, 1'b0, 1'b0));
     check(!run_before && run, "run did not move on the edge that wrote en");
     check(acquire, "no acquire on the enabling edge");
@@ -281,7 +295,14 @@ module ctrl_tb;
     wait_lock(LOCK_MAX + 8, cycles);
     $display("  lock after %0d reference cycles", cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after %0d reference cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted before lock");
     check(!bypass, "bypass still on after lock");
+
+    // A lock on a falling edge leaves the replicas on until the next rising edge.
+    if (repl_en && !clk_half) begin
+      @(posedge clk_half);
+      #2;
+    end
     check(!repl_en, "replicas still on after lock");
     read_reg(2'd1, status);
     check(status[0], "STATUS.lock low after lock");
@@ -426,7 +447,7 @@ module ctrl_tb;
   endtask
 
   task automatic case_hold_preset();
-    int          cycles;
+    int          cycles, rises;
     logic [15:0] status;
     $display("case hold_preset");
     set_reference(5000.0, 0.5);
@@ -453,8 +474,11 @@ module ctrl_tb;
     write_reg(2'd0, ctrl_word(1'b1, MODE_BYPASS, 4'd0, 1'b0, 1'b0));
     check(bypass && !lock_flag && !repl_en && run, "bypass mode did not take the reference through");
     write_reg(2'd0, ctrl_word(1'b1, MODE_LOCK, 4'd0, 1'b0, 1'b0));
+    rises = falling_lock_rises;
     wait_lock(LOCK_MAX + 8, cycles);
+    $display("  lock from bypass after %0d reference cycles", cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock from bypass after %0d cycles", cycles));
+    check(falling_lock_rises == rises + 1, "lock from bypass did not rise on the falling edge after bypass fell");
     write_reg(2'd0, ctrl_word(1'b0, MODE_LOCK, 4'd0, 1'b0, 1'b0));
     check(run && bypass && !lock_flag && clear, "disable did not take the reference through with the rings still on");
     @(posedge clk_half);
@@ -463,8 +487,10 @@ module ctrl_tb;
   endtask
 
   // Writes on the two clk_half edges after the release are ignored, and the third edge takes one.
+  int  first_write_stale = 0;
+
   task automatic case_first_write(input bit early_writes);
-    int          cycles;
+    int          cycles, acquires;
     logic [15:0] data;
     $display("case first_write%s", early_writes ? " after ignored writes" : "");
     set_reference(5000.0, 0.5);
@@ -487,9 +513,14 @@ module ctrl_tb;
     @(negedge clk_half);
     reg_en = 1'b1;
     reg_we = 1'b1;
+    acquires = acquire_rises;
     @(posedge clk_half);
     t_write = $realtime;
     mode_written = MODE_TRACK;
+    if (overflow_h && overflow_l) begin
+      first_write_stale++;
+      $display("  both overflow flags high at enable");
+    end
     #2;
     reg_en = 1'b0;
     reg_we = 1'b0;
@@ -498,12 +529,13 @@ module ctrl_tb;
     check(data == ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0), "CTRL does not read back the first write");
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after the first write took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted after the first write");
   endtask
 
   // Design review S2: bypass rises before run falls on a disable, and a second enable starts with
   // run high and bypass still on until both halves hold fresh sets.
   task automatic case_second_enable(input int gap);
-    int cycles;
+    int cycles, acquires;
     $display("case second_enable after %0d clk_half cycles", gap);
     case_enable_lock(5000.0, 0.5, MODE_TRACK);
     write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
@@ -513,6 +545,7 @@ module ctrl_tb;
       check(bypass, "bypass fell while disabled");
     end
     if (gap > 1) check(!run, "rings still on after disable");
+    acquires = acquire_rises;
     write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
     check(run && acquire && bypass, "second enable did not start with run and acquire in bypass");
     @(posedge clk_half);
@@ -520,6 +553,107 @@ module ctrl_tb;
     check(bypass, "bypass fell on the first edge after the second enable");
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after a second enable took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "acquisition restarted after a second enable");
+  endtask
+
+  // With one more window before the bank load, valid comes before a falling edge, bypass falls
+  // there and lock must wait for the rising edge after it.
+  task automatic case_slow_load();
+    int cycles, rises;
+    $display("case slow_load");
+    slow_load = 1'b1;
+    rises = falling_lock_rises;
+    case_enable_lock(5000.0, 0.5, MODE_TRACK);
+    check(falling_lock_rises == rises, "lock rose on a falling edge after a falling-edge bypass");
+    slow_load = 1'b0;
+  endtask
+
+  // Overflow flags raised by a slow reference are still held by the core after the disable.
+  task automatic case_stale_after_disable();
+    int          cycles, acquires;
+    logic [15:0] status;
+    $display("case stale flags after a disable");
+    case_enable_lock(5000.0, 0.5, MODE_TRACK);
+    set_reference(100000.0, 0.5);
+    wait_ref(4);
+    write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    wait_ref(2);
+    set_reference(5000.0, 0.5);
+    wait_ref(6);
+    check(!run && overflow_h && overflow_l, "no overflow flag held over the disable");
+    write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b1));
+    read_reg(2'd1, status);
+    check(status[2:1] == 2'd0, "a clear write kept the range flags");
+    acquires = acquire_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    for (int read_count = 0; read_count < 3; read_count++) begin
+      read_reg(2'd1, status);
+      check(status[2:1] == 2'd0, "stale flags taken as a slow reference after enable");
+    end
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after an enable with stale flags took %0d cycles", cycles));
+    check(acquire_rises - acquires == 1, "stale flags restarted acquisition");
+    read_reg(2'd1, status);
+    check(status[0] && status[4:1] == 4'd0, "range flags set after an enable with stale flags");
+  endtask
+
+  // A reference below range from the enable on is flagged once the blank is over, with no lock.
+  task automatic case_slow_at_enable();
+    int          cycles, rises;
+    logic [15:0] status;
+    $display("case reference below range at enable");
+    set_reference(100000.0, 0.5);
+    reset_ctrl();
+    wait_ref(2);
+    rises = lock_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    wait_ref(12);
+    read_reg(2'd1, status);
+    check(!status[0] && status[2:1] == 2'b11, "range_lo not set in both halves for a reference below range at enable");
+    check(lock_rises == rises && bypass, "lock or bypass moved with a reference below range at enable");
+    set_reference(5000.0, 0.5);
+    t_write = $realtime;
+    wait_lock(4 * LOCK_MAX, cycles);
+    check(cycles >= LOCK_MIN, $sformatf("relock after a slow reference at enable took %0d cycles", cycles));
+  endtask
+
+  // The high phase after the enabling edge's own is the H half's first window. It stretches to
+  // 1 us, so the flag rises while CTRL still ignores overflow.
+  task automatic case_stopped_at_enable(input bit after_disable);
+    int          cycles, acquires, rises;
+    logic [15:0] status;
+    $display("case reference stopped at enable%s", after_disable ? " after a disable" : "");
+    if (after_disable) begin
+      case_enable_lock(5000.0, 0.5, MODE_TRACK);
+      write_reg(2'd0, ctrl_word(1'b0, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+      wait_ref(6);
+    end else begin
+      set_reference(5000.0, 0.5);
+      reset_ctrl();
+      wait_ref(4);
+    end
+    acquires = acquire_rises;
+    rises    = lock_rises;
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    stop_level   = 1'b1;
+    stop_parity  = 1'b0;
+    stop_length  = 1.0e6;
+    stop_request = 1'b1;
+    wait (t_stop > t_write);
+    check(t_stop - t_write < 2.0 * ref_period, "the reference did not stop in the first cycle after enable");
+    #(32.0 * T_OSC + 1000.0);
+    check(ref_fault && !lock_pin, "no ref_fault while the reference is stopped at enable");
+    wait (!stop_request);
+
+    // The flag must restart acquisition before any lock.
+    for (int edge_count = 0; edge_count < 16 && acquire_rises - acquires < 2; edge_count++) @(posedge ckref);
+    check(acquire_rises - acquires >= 2, "a reference stopped at enable did not restart acquisition");
+    check(lock_rises == rises, "lock rose before the stopped reference was flagged");
+    read_reg(2'd1, status);
+    check(!status[0] && status[1], "range_lo_h not set for a reference stopped at enable");
+    t_write = $realtime;
+    wait_lock(LOCK_MAX + 8, cycles);
+    check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("relock after a stop at enable took %0d cycles", cycles));
   endtask
 
   task automatic case_reset_while_locked();
@@ -538,12 +672,14 @@ module ctrl_tb;
   // SEQUENCE
   initial begin
     case_first_write(1'b1);
+    check(first_write_stale == 1, "overflow flags not high at the first enable after power-up");
     case_first_write(1'b0);
     reset_ctrl();
     case_enable_lock(5000.0, 0.45, MODE_TRACK);
     case_enable_lock(5000.0, 0.55, MODE_LOCK);
     case_enable_lock(10000.0, 0.55, MODE_LOCK);
     case_enable_lock(10000.0, 0.45, MODE_TRACK);
+    case_slow_load();
     case_track_refresh();
     case_slip();
     case_calfail();
@@ -558,6 +694,10 @@ module ctrl_tb;
     case_second_enable(0);
     case_second_enable(1);
     case_second_enable(4);
+    case_stale_after_disable();
+    case_slow_at_enable();
+    case_stopped_at_enable(1'b0);
+    case_stopped_at_enable(1'b1);
     case_reset_while_locked();
 `ifdef VERILATOR
     $display("failures = %0d", failures);
