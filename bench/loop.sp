@@ -17,7 +17,7 @@ Estrel loop: the whole DLL at 200 MHz, analog blocks on transistors, logic by d_
 .include $ROOT/spice/repl2.sp
 .include $ROOT/spice/half_io.sp
 .param period=5n
-.param stop_time=110n
+.param stop_time=103n
 
 * SUPPLY AND START STATE
 * The run starts from a powered DLL held in reset, every node at 0 V (uic) but the supply and
@@ -111,7 +111,7 @@ alogic [d_clk_half d_rst_n
 * three corners differ in supply. d_buffer takes one bit an instance.
 arun o_run q_run delay_ctrl
 arepl_en o_repl_en q_repl_en delay_ctrl
-alock_flag o_lock_flag q_lock_flag delay_ctrl
+alock_flag o_lock_flag q_lock_flag delay_bypass
 abypass o_bypass q_bypass delay_bypass
 ahp_h4 o_hp_h4 q_hp_h4 delay_bank
 ahp_h3 o_hp_h3 q_hp_h3 delay_bank
@@ -189,10 +189,10 @@ aoverflow_l o_overflow_l q_overflow_l delay_flags
 + fall_delay={vdd < 1.75 ? 1.901n : (vdd > 1.85 ? 0.487n : 0.812n)})
 .model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
 + fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
-.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.615n : (vdd > 1.85 ? 0.370n : 0.652n)}
-+ fall_delay={vdd < 1.75 ? 1.615n : (vdd > 1.85 ? 0.370n : 0.652n)})
-.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.295n : (vdd > 1.85 ? 0.295n : 0.521n)}
-+ fall_delay={vdd < 1.75 ? 1.295n : (vdd > 1.85 ? 0.295n : 0.521n)})
+.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)}
++ fall_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)})
+.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.572n : (vdd > 1.85 ? 0.406n : 0.676n)}
++ fall_delay={vdd < 1.75 ? 1.572n : (vdd > 1.85 ? 0.406n : 0.676n)})
 
 adac [q_run q_bypass q_repl_en q_lock_flag
 + q_hp_h4 q_hp_h3 q_hp_h2 q_hp_h1 q_hp_h0 q_ht_h5 q_ht_h4 q_ht_h3 q_ht_h2 q_ht_h1 q_ht_h0
