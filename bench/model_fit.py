@@ -144,8 +144,9 @@ echo "gate = $&gate"
 # measured.
 def ring_deck(header, netlist, vdd):
     hi, lo = "vdd", "vss"
-    held = [hi, hi, lo, lo, lo] + [lo, hi, lo, lo, lo, lo]
-    live = [hi, hi, lo, lo, lo] + [lo, lo, lo, lo, hi, lo]
+    # compare value v, then {sel0, sel1, sel2, pol, ub, pz}: held v = 2, tap 2; live v = 3, tap 5
+    held = [lo, hi, lo, lo, lo] + [lo, hi, lo, lo, hi, lo]
+    live = [hi, hi, lo, lo, lo] + [lo, hi, lo, hi, lo, lo]
     outputs = "taps0 taps1 taps2 parity fired count0 count1 count2 count3 count4 overflow posclk"
     loads = "\n".join(f"c{name} {name} vss 2f" for name in outputs.split())
     return f"""fit of the ring half and the strobe line

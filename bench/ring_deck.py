@@ -384,12 +384,25 @@ echo "raw_position_drops = $&raw_position_drops"
 
 VDD_STEP = 0.02
 EDGE = 0.05  # reference edges at the pin, ns
-# Targets are (q, c) for transition t = 6q + c, c in 1..6; the period input is q, or q + 1 for c = 6.
+# Targets are (q, c) for transition t = 6q + c, c in 1..6. They reach the half as the core logic
+# sends them: the compare value v (q, or q - 1 for taps 1 and 2) and the tap word.
 # A window is the high phase of ckref (gate low). Targets apply to the window they precede, and
 # repl_en is the level the window opens with.
 sched = []
 repl_edges = []  # (time in ns, level) of repl_en at the source
 t = 100.0  # power-up, ring gated while BIAS settles with every starved stage on it
+
+
+def compare_value(target):
+    q, c = target
+    return (q - (c <= 2)) % 32
+
+
+def tap_word(target):
+    # bits sel0, sel1, sel2, pol, ub, pz
+    q, c = target
+    return (((c - 1) % 3 == 0) | ((c - 1) % 3 == 1) << 1 | ((c - 1) % 3 == 2) << 2 | (c % 2 == 1) << 3
+            | (c <= 2) << 4 | (c <= 2 and q == 0) << 5)
 
 
 def win(high, low, tag, held=None, live=None, vscale=1.0):
@@ -553,10 +566,9 @@ def deck():
     lines.append('* TARGETS AND LIVE PICK ENABLE')
     for which in ('held', 'live'):
         for b in range(5):
-            driven('%s_period%d' % (which, b),
-                   target_pwl(which, lambda tg, b=b: ((tg[0] + (tg[1] == 6)) >> b) & 1), lines)
+            driven('%s_period%d' % (which, b), target_pwl(which, lambda tg, b=b: (compare_value(tg) >> b) & 1), lines)
         for j in range(6):
-            driven('%s_tap%d' % (which, j), target_pwl(which, lambda tg, j=j: tg[1] == j + 1), lines)
+            driven('%s_tap%d' % (which, j), target_pwl(which, lambda tg, j=j: (tap_word(tg) >> j) & 1), lines)
     driven('repl_en', repl_pwl(), lines)
     lines.append('')
     lines.append('* RING HALF')

@@ -56,15 +56,26 @@ module ring_half_model #(parameter int HALF = 0) (
   endfunction
 
   // PICK TARGETS
-  // The one-hot tap gives ct, and period is qt (qt + 1 for ct = 6); the pick fires on t = 6 qt + ct.
-  function automatic int target(input logic [4:0] period, input logic [5:0] tap);
+  // The period word is the compare value v and the tap word {pz, ub, pol, sel2, sel1, sel0}.
+  // sel and pol give ct, and v is qt (qt - 1 for ct = 1 or 2); the pick fires on t = 6 qt + ct.
+  // A word that the pick circuit would read otherwise fails.
+  function automatic int target(input logic [4:0] v, input logic [5:0] word);
     int ct, qt;
-    ct = 0;
-    for (int j = 0; j < 6; j++)
-      if (tap[j]) ct = (ct == 0) ? j + 1 : -1;
-    if (ct <= 0) return 0;
-    qt = period;
-    if (ct == 6) qt = qt - 1;
+    if (word == 6'd0) return 0;
+    case ({word[3], word[2:0]})
+      4'b1001: ct = 1;
+      4'b0010: ct = 2;
+      4'b1100: ct = 3;
+      4'b0001: ct = 4;
+      4'b1010: ct = 5;
+      4'b0100: ct = 6;
+      default: ct = 0;
+    endcase
+    qt = (ct == 1 || ct == 2) ? (int'(v) + 1) % 32 : int'(v);
+    if (ct == 0 || word[4] != (ct <= 2) || word[5] != (ct <= 2 && qt == 0)) begin
+      fail($sformatf("ring %s target word %b %b not decodable", HALF ? "L" : "H", word, v));
+      return 0;
+    end
     return 6 * qt + ct;
   endfunction
 

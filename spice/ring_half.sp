@@ -138,18 +138,27 @@ xprst gate b2 vss vss vdd vdd pickrst sky130_fd_sc_hd__and2_1
 
 * LIVE PICK ENABLE
 * repl_en is latched while the picks are held clear, so a change during a window waits for the
-* next gated time and can never cut or start a live pick part-way.
+* next gated time and can never cut or start a live pick part-way. A low enable deselects every
+* live tap and holds the live enables clear, so the tap mux and the flops stay still.
 xenl repl_en pickrst vss vss vdd vdd en_live sky130_fd_sc_hd__dlxtp_1
+xlrun clrb en_live vss vss vdd vdd run_live sky130_fd_sc_hd__and2_1
+xls0 live_tap0 en_live vss vss vdd vdd lsel0 sky130_fd_sc_hd__and2_1
+xls1 live_tap1 en_live vss vss vdd vdd lsel1 sky130_fd_sc_hd__and2_1
+xls2 live_tap2 en_live vss vss vdd vdd lsel2 sky130_fd_sc_hd__and2_1
 
 * HELD PICK
+* Targets come decoded from the core logic: the period word is the compare value v and the tap
+* word is (sel0, sel1, sel2, pol, ub, pz).
 xph held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr vdd pickq_held vdd vss ring_pick
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst clrb pickq_held vdd vss
++ ring_pick
 
 * LIVE PICK
 xpl live_period0 live_period1 live_period2 live_period3 live_period4
-+ live_tap0 live_tap1 live_tap2 live_tap3 live_tap4 live_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 t0p fe t0b t1b t2b pickrst clr en_live pickq_live vdd vss ring_pick
++ lsel0 lsel1 lsel2 live_tap3 live_tap4 live_tap5
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst run_live pickq_live vdd vss
++ ring_pick
 
 * PICK DRIVERS
 * The pick flop is far too weak for a selector input, so each pick leaves
@@ -161,102 +170,53 @@ xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 .ends ring_half
 
 
-.subckt ring_pick p0 p1 p2 p3 p4 s1 s2 s3 s4 s5 s6
-+ s00 s10 s11 s01 j2 k0 k1 k2 t0 fe t0b t1b t2b pickrst clr en pick vdd vss
+.subckt ring_pick v0 v1 v2 v3 v4 sel0 sel1 sel2 pol ub pz
++ s00 s10 s11 s01 j2 k0 k1 k2 kn1 kn2 t0 fe t0b t1b t2b pickrst run pick vdd vss
 
-* TAP DECODE
-* Taps 1, 2 and 6 compare against target - 1 (usef); taps 1 and 2 take the falling-edge
-* enable (ub), the others the rising one (ua). Taps 1, 3 and 5 come from rising nodes.
-xuf s1 s2 s6 vss vss vdd vdd usef sky130_fd_sc_hd__or3_1
-xub s1 s2 vss vss vdd vdd ub sky130_fd_sc_hd__or2_1
-xua s3 s4 s5 s6 vss vss vdd vdd ua sky130_fd_sc_hd__or4_1
-xpol s1 s3 s5 vss vss vdd vdd pol sky130_fd_sc_hd__or3_1
-* A low en deselects every tap, so the tap mux and the pick flop stay still.
-xsel0 s1 s4 en vss vss vdd vdd sel0 sky130_fd_sc_hd__o21a_1
-xsel1 s2 s5 en vss vss vdd vdd sel1 sky130_fd_sc_hd__o21a_1
-xsel2 s3 s6 en vss vss vdd vdd sel2 sky130_fd_sc_hd__o21a_1
-
-* COMPARE VALUE
-* v = period - 1 for taps 1, 2 and 6. Tap 6 is served by the rising enable of its own period, and
-* taps 1 and 2 by the falling enable that follows the rising one of the period before.
-xm0 p0 vss vss vdd vdd m0 sky130_fd_sc_hd__inv_1
-xm1 p1 p0 vss vss vdd vdd m1 sky130_fd_sc_hd__xnor2_1
-xz2 p0 p1 vss vss vdd vdd z2 sky130_fd_sc_hd__nor2_1
-xm2 p2 z2 vss vss vdd vdd m2 sky130_fd_sc_hd__xor2_1
-xz3 p0 p1 p2 vss vss vdd vdd z3 sky130_fd_sc_hd__nor3_1
-xm3 p3 z3 vss vss vdd vdd m3 sky130_fd_sc_hd__xor2_1
-xz4 p0 p1 p2 p3 vss vss vdd vdd z4 sky130_fd_sc_hd__nor4_1
-xm4 p4 z4 vss vss vdd vdd m4 sky130_fd_sc_hd__xor2_1
-xv0 p0 m0 usef vss vss vdd vdd v0 sky130_fd_sc_hd__mux2_1
-xv1 p1 m1 usef vss vss vdd vdd v1 sky130_fd_sc_hd__mux2_1
-xv2 p2 m2 usef vss vss vdd vdd v2 sky130_fd_sc_hd__mux2_1
-xv3 p3 m3 usef vss vss vdd vdd v3 sky130_fd_sc_hd__mux2_1
-xv4 p4 m4 usef vss vss vdd vdd v4 sky130_fd_sc_hd__mux2_1
-
-* LOW PART, ONE-HOT ON THE JOHNSON STATES 00, 10, 11, 01
-xnv0 v0 vss vss vdd vdd nv0 sky130_fd_sc_hd__inv_1
-xnv1 v1 vss vss vdd vdd nv1 sky130_fd_sc_hd__inv_1
-xh0 v0 v1 vss vss vdd vdd h0 sky130_fd_sc_hd__nor2_1
-xh1 v0 nv1 vss vss vdd vdd h1 sky130_fd_sc_hd__and2_1
-xh2 nv0 v1 vss vss vdd vdd h2 sky130_fd_sc_hd__and2_1
-xh3 v0 v1 vss vss vdd vdd h3 sky130_fd_sc_hd__and2_1
+* ENABLE CLEARS
+* run is low during the counter clear and while the pick is off. Taps 1 and 2 (ub) take the
+* falling-edge enable, the others the rising one, and the unused enable is held clear.
+xua ub vss vss vdd vdd ua sky130_fd_sc_hd__inv_1
+xrsta run ua vss vss vdd vdd rsta sky130_fd_sc_hd__nand2_1
+xrstf run ub vss vss vdd vdd rstf sky130_fd_sc_hd__nand2_1
 
 * HIGH PART
 * khit serves the states 10, 11 and 01, two or more periods after k moves. The state 00 comes one
-* period after the wrap, too soon for a compare of the new k, so it takes kreg = [k == v_hi - 1]
-* caught on j2 rising in the group before, preset to [v_hi == 0] while gated. The preset holds
-* until the window opens, so a target that changes after the clear still takes it.
+* period after the wrap, too soon for a compare of the new k, so it takes kreg = [k + 1 == v_hi]
+* caught on j2 rising in the group before, preset to [v_hi == 0] while gated. k + 1 is the binary
+* stage's own next state (k0 inverted, k1d, k2d). The preset holds until the window opens, so a
+* target that changes after the clear still takes it.
 xk0 k0 v2 vss vss vdd vdd kq0 sky130_fd_sc_hd__xnor2_1
 xk1 k1 v3 vss vss vdd vdd kq1 sky130_fd_sc_hd__xnor2_1
 xk2 k2 v4 vss vss vdd vdd kq2 sky130_fd_sc_hd__xnor2_1
 xkh kq0 kq1 kq2 vss vss vdd vdd khit sky130_fd_sc_hd__and3_1
-xw2 v2 vss vss vdd vdd w2 sky130_fd_sc_hd__inv_1
-xw3 v3 v2 vss vss vdd vdd w3 sky130_fd_sc_hd__xnor2_1
-xy4 v2 v3 vss vss vdd vdd y4 sky130_fd_sc_hd__nor2_1
-xw4 v4 y4 vss vss vdd vdd w4 sky130_fd_sc_hd__xor2_1
-xl0 k0 w2 vss vss vdd vdd lq0 sky130_fd_sc_hd__xnor2_1
-xl1 k1 w3 vss vss vdd vdd lq1 sky130_fd_sc_hd__xnor2_1
-xl2 k2 w4 vss vss vdd vdd lq2 sky130_fd_sc_hd__xnor2_1
-xkm lq0 lq1 lq2 vss vss vdd vdd khm1 sky130_fd_sc_hd__and3_1
+xl0 k0 v2 vss vss vdd vdd lq0 sky130_fd_sc_hd__xor2_1
+xl1 kn1 v3 vss vss vdd vdd lq1 sky130_fd_sc_hd__xnor2_1
+xl2 kn2 v4 vss vss vdd vdd lq2 sky130_fd_sc_hd__xnor2_1
+xkm lq0 lq1 lq2 vss vss vdd vdd knext sky130_fd_sc_hd__and3_1
 xzh v2 v3 v4 vss vss vdd vdd zhi sky130_fd_sc_hd__nor3_1
 xks pickrst zhi vss vss vdd vdd kset sky130_fd_sc_hd__and2_1
 xkr zhi pickrst vss vss vdd vdd kclr sky130_fd_sc_hd__and2b_1
-xkreg khm1 j2 kset kclr kreg kregb vdd vss tspc_dffsr
+xkreg knext j2 kset kclr kreg kregb vdd vss tspc_dffsr
 
 * COMPARE
-* One compare per enable, selected by static gating of the one-hot low part. Johnson states
-* s00, s10, s11 and s01 come decoded from the counter.
-xha0 h0 ua vss vss vdd vdd ha0 sky130_fd_sc_hd__and2_1
-xha1 h1 ua vss vss vdd vdd ha1 sky130_fd_sc_hd__and2_1
-xha2 h2 ua vss vss vdd vdd ha2 sky130_fd_sc_hd__and2_1
-xha3 h3 ua vss vss vdd vdd ha3 sky130_fd_sc_hd__and2_1
-xta00 s00 ha0 kreg vss vss vdd vdd ta00 sky130_fd_sc_hd__nand3_1
-xta10 s10 ha1 khit vss vss vdd vdd ta10 sky130_fd_sc_hd__nand3_1
-xta11 s11 ha2 khit vss vss vdd vdd ta11 sky130_fd_sc_hd__nand3_1
-xta01 s01 ha3 khit vss vss vdd vdd ta01 sky130_fd_sc_hd__nand3_1
-xeqa ta00 ta10 ta11 ta01 vss vss vdd vdd eqa sky130_fd_sc_hd__nand4_1
-xhb0 h0 ub vss vss vdd vdd hb0 sky130_fd_sc_hd__and2_1
-xhb1 h1 ub vss vss vdd vdd hb1 sky130_fd_sc_hd__and2_1
-xhb2 h2 ub vss vss vdd vdd hb2 sky130_fd_sc_hd__and2_1
-xhb3 h3 ub vss vss vdd vdd hb3 sky130_fd_sc_hd__and2_1
-xtb00 s00 hb0 kreg vss vss vdd vdd tb00 sky130_fd_sc_hd__nand3_1
-xtb10 s10 hb1 khit vss vss vdd vdd tb10 sky130_fd_sc_hd__nand3_1
-xtb11 s11 hb2 khit vss vss vdd vdd tb11 sky130_fd_sc_hd__nand3_1
-xtb01 s01 hb3 khit vss vss vdd vdd tb01 sky130_fd_sc_hd__nand3_1
-xeqb tb00 tb10 tb11 tb01 vss vss vdd vdd eqb sky130_fd_sc_hd__nand4_1
+* One nand4 per Johnson state, with the state on the input next to the output and the low part
+* of v as static gating.
+xnv0 v0 vss vss vdd vdd nv0 sky130_fd_sc_hd__inv_1
+xnv1 v1 vss vss vdd vdd nv1 sky130_fd_sc_hd__inv_1
+xt00 s00 kreg nv0 nv1 vss vss vdd vdd t00 sky130_fd_sc_hd__nand4_1
+xt10 s10 khit v0 nv1 vss vss vdd vdd t10 sky130_fd_sc_hd__nand4_1
+xt11 s11 khit nv0 v1 vss vss vdd vdd t11 sky130_fd_sc_hd__nand4_1
+xt01 s01 khit v0 v1 vss vss vdd vdd t01 sky130_fd_sc_hd__nand4_1
+xeq t00 t10 t11 t01 vss vss vdd vdd eq sky130_fd_sc_hd__nand4_1
 
 * PERIOD ENABLES
 * The enables only rise within a window, and the pick is the first selected tap edge after its
 * enable. era = [A == v] caught on n0 rising serves taps 3 to 6. ef follows erb on n2 falling
-* for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0.
-* A low en also holds the enables clear, which stops their flops switching.
-xenb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xrste clr enb vss vss vdd vdd rste sky130_fd_sc_hd__or2_1
-xera eqa vss t0 rste era vdd vss tspc_pick
-xerb eqb vss t0 rste erb vdd vss tspc_pick
-xz234 p2 p3 p4 vss vss vdd vdd z234 sky130_fd_sc_hd__nor3_1
-xpz z2 z234 ub vss vss vdd vdd pzu sky130_fd_sc_hd__and3_1
-xef erb pzu fe rste ef vdd vss tspc_pick
+* for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0 (pz).
+xera eq vss t0 rsta era vdd vss tspc_pick
+xerb eq vss t0 rstf erb vdd vss tspc_pick
+xef erb pz fe rstf ef vdd vss tspc_pick
 
 * TAP MUX
 * The selected input rises on its tap edge, and so does pclk.

@@ -214,6 +214,27 @@ module half_logic #(
   assign new_short = (periods < 5'(SHORT_Q)) || ((periods == 5'(SHORT_Q)) && (phase < 3'(SHORT_C)));
   /* verilator lint_on UNSIGNED */
 
+  // TARGET WORDS
+  // The picks take their targets decoded, and the live and held target registers hold them so.
+  // The period word is the compare value v, which is the period less one for taps 1, 2 and 6.
+  // The tap word is {pz, ub, pol, sel2, sel1, sel0}: sel picks the ring node (n0 for taps 1
+  // and 4, n1 for 2 and 5, n2 for 3 and 6), pol is set for the rising nodes (taps 1, 3 and 5), ub
+  // for the falling-edge enable (taps 1 and 2), and pz for taps 1 and 2 in period 0. An empty
+  // tap gives an empty word.
+  function automatic logic [10:0] target_word(input logic [4:0] period, input logic [5:0] tap);
+    logic ub, pz;
+    ub = tap[0] || tap[1];
+    pz = ub && (period == 5'd0);
+    return {pz, ub, tap[0] || tap[2] || tap[4], tap[2] || tap[5], tap[1] || tap[4], tap[0] || tap[3],
+            period - {4'd0, ub || tap[5]}};
+  endfunction
+
+  logic [10:0] new_word;
+  logic [10:0] preset_word;
+
+  assign new_word    = target_word(new_period, new_short ? 6'd0 : new_tap);
+  assign preset_word = target_word(preset_period, preset_tap);
+
   // EDGE SELECTION
 
   logic       live_valid;
@@ -430,8 +451,8 @@ module half_logic #(
         end
         live_periods     <= periods;
         live_phase       <= phase;
-        live_period_held <= new_period;
-        live_tap_held    <= new_short ? 6'd0 : new_tap;
+        live_period_held <= new_word[4:0];
+        live_tap_held    <= new_word[10:5];
       end
     end
   end
@@ -465,8 +486,8 @@ module half_logic #(
         held_valid      <= 1'b1;
         held_periods    <= preset_periods;
         held_phase      <= preset_phase;
-        shadow_period   <= preset_period;
-        shadow_tap      <= preset_tap;
+        shadow_period   <= preset_word[4:0];
+        shadow_tap      <= preset_word[10:5];
         shadow_d        <= preset_d;
         shadow_f        <= preset_f;
         shadow_position <= preset_position;

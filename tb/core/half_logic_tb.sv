@@ -88,13 +88,34 @@ module half_logic_tb;
     return (m >= 4) ? (m - 4) / 6 + 1 : 0;
   endfunction
 
-  // Target transition of a pick, 0 when its tap is empty or not one-hot.
-  function automatic int target_of(input logic [4:0] period, input logic [5:0] tap);
+  // Target transition of the logic's own (period, one-hot tap), 0 when its tap is empty or not
+  // one-hot.
+  function automatic int target_of_tap(input logic [4:0] period, input logic [5:0] tap);
     int phase;
     phase = 0;
     for (int i = 0; i < 6; i++) if (tap[i]) phase = i + 1;
     if (phase == 0 || tap != (6'b1 << (phase - 1))) return 0;
     return 6 * (phase == 6 ? int'(period) - 1 : int'(period)) + phase;
+  endfunction
+
+  // Target transition of a pick from the words the ring half takes: compare value v and
+  // {pz, ub, pol, sel2, sel1, sel0}. An empty word gives 0, and a word the pick would read
+  // differently (two selects, ub or pz at odds with the tap) gives -1.
+  function automatic int target_of(input logic [4:0] v, input logic [5:0] word);
+    int phase, q;
+    if (word == 6'd0) return 0;
+    case ({word[3], word[2:0]})
+      4'b1001: phase = 1;
+      4'b0010: phase = 2;
+      4'b1100: phase = 3;
+      4'b0001: phase = 4;
+      4'b1010: phase = 5;
+      4'b0100: phase = 6;
+      default: return -1;
+    endcase
+    q = (phase <= 2) ? (int'(v) + 1) % 32 : int'(v);
+    if (word[4] != (phase <= 2) || word[5] != (phase <= 2 && q == 0)) return -1;
+    return 6 * q + phase;
   endfunction
 
   // Capture of a window that ran m transitions, with transition m + 1 in flight.
@@ -163,6 +184,11 @@ module half_logic_tb;
     if (alternate_d) tdc_offset = (tdc_offset == 0) ? -1 : 0;
     live_target = live_misfire ? 0 : target_of(live_period, live_tap);
     held_target = target_of(held_period, held_tap);
+    if (live_target < 0 || held_target < 0) begin
+      failures++;
+      $display("FAIL in window %0d: target word the pick reads otherwise (held %b %b, live %b %b)",
+               windows, held_tap, held_period, live_tap, live_period);
+    end
     d_used = d_repl;
 
     capture_near(steps);
@@ -334,14 +360,26 @@ module half_logic_tb;
       capture(p, 3'd0);
       #0.1 posclk = 1'b1;
       #0.1 posclk = 1'b0;
-      check(target_of(dut.new_period, dut.new_tap) == p - K_PICK,
-            $sformatf("position %0d: target %0d", p, target_of(dut.new_period, dut.new_tap)));
+      check(target_of_tap(dut.new_period, dut.new_tap) == p - K_PICK,
+            $sformatf("position %0d: target %0d", p, target_of_tap(dut.new_period, dut.new_tap)));
       check(!dut.new_short, $sformatf("position %0d taken as short", p));
     end
     capture(K_PICK + 1, 3'd0);
     #0.1 posclk = 1'b1;
     #0.1 posclk = 1'b0;
     check(dut.new_short, "position k + 1 not short");
+    // The same targets as the live words that leave for the ring half.
+    for (int p = K_PICK + 2; p <= 186; p++) begin
+      reset_dut();
+      capture(p, 3'd0);
+      repeat (2) begin
+        #0.1 posclk = 1'b1;
+        #0.1 posclk = 1'b0;
+      end
+      check(target_of(live_period, live_tap) == p - K_PICK,
+            $sformatf("position %0d: live words %b %b give target %0d", p, live_tap, live_period,
+                      target_of(live_period, live_tap)));
+    end
     reset_dut();
   endtask
 

@@ -22,7 +22,21 @@ Positions are kept as (period count, phase), so the distance rule is a compariso
 
 A window whose taps are 000 or 111, whose counter overflowed, or whose ring never left the gated state (taps 010, A = 0, parity 0) gives no position. The last case is a window with `run` off, and it raises no flag.
 
-The pick target of a position X is t = X − k with k = `K_PICK` = 14 (doc/costing.md), written as t = 6·qt + ct with ct in 1 to 6. `*_tap` is one-hot with bit ct − 1 set. `*_period` is qt for ct of 1 to 5 and qt + 1 for ct = 6. A position below k + 2 is short and gets an empty tap.
+The pick target of a position X is t = X − k with k = `K_PICK` = 14 (doc/costing.md), written as t = 6·qt + ct with ct in 1 to 6. A position below k + 2 is short and gets an empty tap.
+
+The ring half takes each target already decoded, so that its picks keep only the compares against the running counter. The logic forms the target as a period and a one-hot tap (the period is qt, or qt + 1 for ct = 6) and registers it in the live and held target registers as two words:
+
+| Word | Bits | Meaning |
+|---|---|---|
+| `*_period` | 4:0 | compare value v: qt for ct of 3 to 6, qt − 1 (mod 32) for ct of 1 and 2 |
+| `*_tap` | 0 | sel0, node n0 (ct = 1 or 4) |
+| | 1 | sel1, node n1 (ct = 2 or 5) |
+| | 2 | sel2, node n2 (ct = 3 or 6) |
+| | 3 | pol, a rising node (ct = 1, 3 or 5) |
+| | 4 | ub, the falling-edge enable (ct = 1 or 2) |
+| | 5 | pz, ct = 1 or 2 with qt = 0 |
+
+An empty tap gives an all-zero tap word, and no tap edge is then selected. The words are formed before the target registers, so their timing at the outputs is that of the registers.
 
 ## Measurement
 
@@ -67,8 +81,8 @@ The SPICE subcircuit `half_logic` has its ports in this order, one node a bit, b
 | sar_f[2:0] | in | REPL2 decisions, F = 4·f2 + 2·f1 + f0 |
 | preset | in | from CTRL, an edge loads the preset set |
 | preset_position[7:0], preset_d[2:0], preset_f[2:0] | in | the preset set |
-| held_period[4:0], held_tap[5:0] | out | held pick target, from the bank |
-| live_period[4:0], live_tap[5:0] | out | live pick target |
+| held_period[4:0], held_tap[5:0] | out | held pick target words (above), from the bank |
+| live_period[4:0], live_tap[5:0] | out | live pick target words |
 | d_main[2:0], f_main[2:0] | out | main SEL and MIX codes, from the bank |
 | d_repl[2:0] | out | REPL2's SEL code |
 | held_position[7:0] | out | held position, from the bank |
@@ -147,7 +161,7 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 |---|---|
 | reset | no unknown output, registered outputs and the live tap zero |
 | position rule | every window length 1 to 185 with every resolution of the transition in flight, idle and impossible tap states |
-| targets | t = P − k for every position in range, short below k + 2 |
+| targets | t = P − k for every position in range, from the internal target and from the live words, short below k + 2; every window checks that both target words decode as the pick reads them |
 | acquisition | six windows from the capture of `acquire` to `valid`, edge error under τ/8 over window lengths of 20 to 150 steps |
 | period boundary (R5) | windows on both sides of A = 9 to 10 with random capture, refreshes, no flag, pick kept |
 | one-window step (R8) | ±5.3 steps for one window, no slip, pick kept, and the same step during a refresh |
