@@ -36,7 +36,7 @@ cw_t0p t0p vss 3f $ wire-load estimate
 
 * CAPTURE AT THE CLOSE
 * Clocked from the gate pin itself: the ring collapses to its gated state one NOR delay after the close.
-* B's parity is registered with the count instead, because B lags n0 by up to three steps.
+* B's parity is registered after the close instead, because B lags n0 by up to three steps.
 xcap0 gate n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
 xcap1 gate n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
 xcap2 gate n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
@@ -69,7 +69,9 @@ xbk1 k1 vss vss vdd vdd kb1 sky130_fd_sc_hd__buf_2
 xbk2 k2 vss vss vdd vdd kb2 sky130_fd_sc_hd__buf_2
 
 * OVERFLOW
-* Set by the binary stage's wrap (A passing 31), cleared one buffer after the counters.
+* Set by the binary stage's wrap (A passing 31). Its clear starts one buffer after the counters'
+* and lasts until 13 buffers into the next window, so the clock edge from clearing k2 always
+* falls inside it. A real wrap needs 32 ring periods of the window, far later.
 xovf k2b vdd ovfclrb vss vss vdd vdd overflow sky130_fd_sc_hd__dfrtp_1
 
 * COUNTER B
@@ -94,15 +96,18 @@ xcnt1 j2 cntclk vss count1 cnt1b vdd vss tspc_dffr
 xcnt2 k0 cntclk vss count2 cnt2b vdd vss tspc_dffr
 xcnt3 k1 cntclk vss count3 cnt3b vdd vss tspc_dffr
 xcnt4 k2 cntclk vss count4 cnt4b vdd vss tspc_dffr
-xcntp bpar cntclk vss parity parb vdd vss tspc_dffr
+xcntp bpar parclk vss parity parb vdd vss tspc_dffr
 
 * CLOSE SEQUENCE
 * A chain of kit buffers times the sequence, because what it waits for is kit and TSPC logic:
-* count register clocked 8 buffers after the close (pulse to 12), posclk at 11, counter clear
-* from 12 to 16 and overflow clear from 13 to 17. The count register waits for a Johnson wrap on
-* the last edge to reach k2. overflow is still high two buffers after posclk, for the core logic,
-* and every clear must end within the shortest gated time (2.25 ns less REFBUF's skew) at the
-* slow corner. Each pulse spans four buffers, because the gates that form it take a buffer off it.
+* count register clocked 6 buffers after the close (pulse to 10), parity 8 buffers after it
+* (pulse to 12), posclk at 11, counter clear from 12 to 16 and overflow clear from 13 on. The
+* count register waits for a Johnson wrap on the last edge to reach k2, and its TSPC outputs need
+* about 0.3 ns at ss to rise, so it loads well before posclk. The parity waits longer, because an
+* n0 fall that comes with the close can clip fb, and B then needs time to settle. overflow is
+* still high two buffers after posclk, for the core logic, and the counter clear must end within
+* the shortest gated time (2.25 ns less REFBUF's skew) at the slow corner. Each pulse spans four
+* buffers, because the gates that form it take a buffer off it.
 xdl1 gate vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xdl2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xdl3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
@@ -119,15 +124,16 @@ xdl13 b12 vss vss vdd vdd b13 sky130_fd_sc_hd__buf_1
 xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
 xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
 xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
-xdl17 b16 vss vss vdd vdd b17 sky130_fd_sc_hd__buf_1
-xcp b12 b8 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
-xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ six TSPC clocks
+xcp b10 b6 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
+xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ five TSPC clocks
+xpp b12 b8 vss vss vdd vdd parp sky130_fd_sc_hd__and2b_1
+xpc parp vss vss vdd vdd parclk sky130_fd_sc_hd__buf_2
+cw_par parclk vss 1f $ wire-load estimate
 xpos b11 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
 xc16 b16 vss vss vdd vdd b16b sky130_fd_sc_hd__inv_1
 xclrb b12 b16b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
-xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ twelve TSPC clears, 60 fF
-xc17 b17 vss vss vdd vdd b17b sky130_fd_sc_hd__inv_1
-xovfr b13 b17b vss vss vdd vdd ovfclrb sky130_fd_sc_hd__nand2_1
+xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ six TSPC clears; the picks take clrb
+xovfr b13 vss vss vdd vdd ovfclrb sky130_fd_sc_hd__inv_1
 cw_clr clr vss 3f $ wire-load estimate
 cw_cnt cntclk vss 2f $ wire-load estimate
 
@@ -151,13 +157,13 @@ xls2 live_tap2 en_live vss vss vdd vdd lsel2 sky130_fd_sc_hd__and2_1
 * word is (sel0, sel1, sel2, pol, ub, pz).
 xph held_period0 held_period1 held_period2 held_period3 held_period4
 + held_tap0 held_tap1 held_tap2 held_tap3 held_tap4 held_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst clrb pickq_held vdd vss
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst clrb pickq_held pick_held vdd vss
 + ring_pick
 
 * LIVE PICK
 xpl live_period0 live_period1 live_period2 live_period3 live_period4
 + lsel0 lsel1 lsel2 live_tap3 live_tap4 live_tap5
-+ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst run_live pickq_live vdd vss
++ s00 s10 s11 s01 jb2 kb0 kb1 kb2 k1d k2d t0p fe t0b t1b t2b pickrst run_live pickq_live pick_live vdd vss
 + ring_pick
 
 * PICK DRIVERS
@@ -171,7 +177,7 @@ xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 
 
 .subckt ring_pick v0 v1 v2 v3 v4 sel0 sel1 sel2 pol ub pz
-+ s00 s10 s11 s01 j2 k0 k1 k2 kn1 kn2 t0 fe t0b t1b t2b pickrst run pick vdd vss
++ s00 s10 s11 s01 j2 k0 k1 k2 kn1 kn2 t0 fe t0b t1b t2b pickrst run pick pickfb vdd vss
 
 * ENABLE CLEARS
 * run is low during the counter clear and while the pick is off. Taps 1 and 2 (ub) take the
@@ -214,9 +220,9 @@ xeq t00 t10 t11 t01 vss vss vdd vdd eq sky130_fd_sc_hd__nand4_1
 * The enables only rise within a window, and the pick is the first selected tap edge after its
 * enable. era = [A == v] caught on n0 rising serves taps 3 to 6. ef follows erb on n2 falling
 * for taps 1 and 2, and the window-open edge of fe sets it at once for a target in period 0 (pz).
-xera eq vss t0 rsta era vdd vss tspc_pick
-xerb eq vss t0 rstf erb vdd vss tspc_pick
-xef erb pz fe rstf ef vdd vss tspc_pick
+xera eq vss t0 rsta era era vdd vss tspc_pick
+xerb eq vss t0 rstf erb erb vdd vss tspc_pick
+xef erb pz fe rstf ef ef vdd vss tspc_pick
 
 * TAP MUX
 * The selected input rises on its tap edge, and so does pclk.
@@ -230,6 +236,8 @@ xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_1
 cw_pclk pclk vss 1f $ wire-load estimate
 
 * PICK FLOP
-xpf era ef pclk pickrst pick vdd vss tspc_pick
+* The keeper and the set feedback come from the buffered pick, which leaves q with the buffer
+* input alone and shortens the flop's clock-to-output time.
+xpf era ef pclk pickrst pickfb pick vdd vss tspc_pick
 
 .ends ring_pick

@@ -8,6 +8,7 @@ C {ipin.sym} -600 -400 0 0 {name=p1 lab=da}
 C {ipin.sym} -600 -360 0 0 {name=p2 lab=db}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=clk}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=rst}
+C {ipin.sym} -600 -240 0 0 {name=p8 lab=fb}
 C {opin.sym} 800 -240 0 0 {name=p5 lab=q}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=vss}
@@ -23,7 +24,7 @@ C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=p1b}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1C W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=p1b}
-C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=q}
+C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=p1}
 C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 220 -70 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 220 -100 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1C W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l25 lab=a}
-C {lab_pin.sym} 180 0 0 0 {name=l26 lab=q}
+C {lab_pin.sym} 180 0 0 0 {name=l26 lab=fb}
 C {lab_pin.sym} 220 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP3R W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -93,12 +94,12 @@ C {lab_pin.sym} 820 -370 0 0 {name=l63 lab=c}
 C {lab_pin.sym} 820 -400 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPK W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 780 100 0 0 {name=l66 lab=q}
+C {lab_pin.sym} 780 100 0 0 {name=l66 lab=fb}
 C {lab_pin.sym} 820 130 0 0 {name=l67 lab=c}
 C {lab_pin.sym} 820 100 0 0 {name=l68 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNK W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l69 lab=c}
-C {lab_pin.sym} 780 200 0 0 {name=l70 lab=q}
+C {lab_pin.sym} 780 200 0 0 {name=l70 lab=fb}
 C {lab_pin.sym} 820 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -121,6 +122,6 @@ C {lab_pin.sym} 20 170 0 0 {name=l85 lab=rstb}
 C {lab_pin.sym} -20 200 0 0 {name=l86 lab=rst}
 C {lab_pin.sym} 20 230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l88 lab=vss}
-T {q is fed back into the input NOR, so the flop stays set until rst} 0 -580 0 0 0.2 0.2 {}
+T {fb (q or a buffered copy of it) is fed back into the input NOR, so the flop stays set until rst} 0 -580 0 0 0.2 0.2 {}
 T {rst also stops the precharge and drains b, so the clear holds with the clock high or low} 400 -480 0 0 0.2 0.2 {}
-T {wide last stage and output: this flop is in the tap-to-pin delay} 1100 -380 0 0 0.2 0.2 {}
+T {wide last stage and output: this flop is in the tap-to-pin delay. The keeper and the set feedback take fb, so a pick flop can take them from its buffered output and leave q with the buffer alone} 1100 -380 0 0 0.2 0.2 {}

@@ -25,7 +25,7 @@ In the ring the feedback from n2 enters `a` and the gate enters `b`. This gives 
 |---|---|---|
 | gate | in | low while the ring runs (gate_h or gate_l) |
 | repl_en | in | live pick enable, from the core logic through a kit buffer |
-| held_period[4:0], held_tap[5:0] | in | held target: compare value and one-hot tap (bit j-1 for tap rj) |
+| held_period[4:0], held_tap[5:0] | in | held target: compare value v and tap word |
 | live_period[4:0], live_tap[5:0] | in | live target, same encoding |
 | pick_held, pick_live | out | high from the target transition to two buffers after the close |
 | taps[2:0] | out | (n0, n1, n2) caught on the close |
@@ -37,7 +37,19 @@ In the ring the feedback from n2 enters `a` and the gate enters `b`. This gives 
 | vbn, vbp | in | from BIAS |
 | vdd, vss | supply | |
 
-Buses are separate nodes (`held_period0` to `held_period4`). The targets may only change while the ring is gated. A target on transition t = 6·q + c (c = 1 to 6) is given as tap c and period q, or q + 1 for c = 6.
+Buses are separate nodes (`held_period0` to `held_period4`). The targets may only change while the ring is gated. The core logic sends each target already decoded, so that the picks keep only what must change within a window. A target on transition t = 6·q + c (c = 1 to 6) is given as:
+
+| Word | Bit | Meaning |
+|---|---|---|
+| period | 4:0 | compare value v: q for c of 3 to 6, q − 1 (mod 32) for c of 1 and 2 |
+| tap | 0 | sel0, node n0 (c = 1 or 4) |
+| | 1 | sel1, node n1 (c = 2 or 5) |
+| | 2 | sel2, node n2 (c = 3 or 6) |
+| | 3 | pol, a rising node (c = 1, 3 or 5) |
+| | 4 | ub, the falling-edge enable (c = 1 or 2) |
+| | 5 | pz, c = 1 or 2 with q = 0 |
+
+An all-zero tap word selects no tap, and its pick never fires.
 
 ### Counting
 
@@ -45,32 +57,33 @@ Counter A is a two-flop TSPC Johnson stage (mod 4) clocked on n0 rising, followe
 
 ### Close sequence
 
-The taps and `fired` are caught by kit flops clocked from the gate pin itself, because the ring collapses to its gated state one NOR delay after the close. B lags n0 by up to three steps, so its parity is registered with the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
+The taps and `fired` are caught by kit flops clocked from the gate pin itself, because the ring collapses to its gated state one NOR delay after the close. B lags n0 by up to three steps, so its parity is registered after the close, beside the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
 
 | Buffers after the close | Event |
 |---|---|
 | 2 | picks cleared |
-| 8 | count register (TSPC) clocked, pulse to 12 |
+| 6 | count register (TSPC) clocked, pulse to 10 |
+| 8 | parity register (TSPC) clocked, pulse to 12 |
 | 11 | posclk rises |
 | 12 to 16 | counters and enables cleared |
-| 13 to 17 | overflow cleared |
+| 13 to 13 after the next opening | overflow cleared |
 
-The count register waits for a Johnson wrap on the last edge to reach k2. It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The clears must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
+The count register waits for a Johnson wrap on the last edge to reach k2, and its TSPC outputs take about 0.3 ns to rise at ss, so it loads five buffers before posclk (failure note "Ring half: count register settled after posclk at ss"). It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
 
 ### Picks
 
 A pick is the first selected tap edge after its period enable rises. The enables only rise within a window:
 - `era` = [A == v] caught on n0 rising (through t0p, two buffers behind the counter clock), for taps 3 to 6.
-- `ef` follows the same compare on n2 falling, for taps 1 and 2. The window-open edge of its clock sets it at once for a target in period 0.
-- v is the period input for taps 3 to 5 and the period input less one for taps 1, 2 and 6.
+- `ef` follows the same compare (caught in `erb`) on n2 falling, for taps 1 and 2. The window-open edge of its clock sets it at once when pz is set.
+- ub holds the enable that the tap does not use clear, so one compare serves both.
 
-The compare works on the Johnson states, one nand3 each after a one-hot decode. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses a register of [k == v_hi - 1] caught in the group before. The tap mux takes each ring node through an inverter, an XOR that sets the polarity and a NAND-NAND selector into a TSPC flop, which holds itself set until two buffers after the close.
+The compare works on the Johnson states, one nand4 each with the state on the input next to the output and the low two bits of v as static gating. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses kreg = [k + 1 == v_hi], caught on j2 rising in the group before and preset to [v_hi == 0] while the picks are clear. k + 1 is taken from the binary stage's own next-state gates (k0 inverted, k1d and k2d). The tap mux takes each ring node through an inverter, an XOR that sets the polarity (pol) and a NAND-NAND selector (sel) into a TSPC flop, which holds itself set until two buffers after the close.
 
-Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. `fired` is caught from the held flop's own output.
+Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,372 (1,958 before), counted with the kit cells expanded.
 
 ### Live pick enable
 
-The live pick only serves the replica lines, so it runs only while `repl_en` is high. `repl_en` passes a kit latch (dlxtp) that is open while the picks are held clear, from two buffers after the close until the window opens. A change of `repl_en` inside a window therefore waits for the next gated time, and it can never start or cut a live pick part-way. While the latched enable is low the live tap mux selects no tap (its selects are o21a gates with the enable), so the tap mux and the pick flop stay still, and its three period-enable flops are held clear, which stops their internal nodes switching. The live compare gates still see the shared counter states. The held pick takes the same gates with the enable tied high, so both picks keep the same delay.
+The live pick only serves the replica lines, so it runs only while `repl_en` is high. `repl_en` passes a kit latch (dlxtp) that is open while the picks are held clear, from two buffers after the close until the window opens. A change of `repl_en` inside a window therefore waits for the next gated time, and it can never start or cut a live pick part-way. While the latched enable is low the live tap mux selects no tap (the ring half gates the three live selects with the enable), so the tap mux and the pick flop stay still, and its three period-enable flops are held clear, which stops their internal nodes switching. The live compare gates still see the shared counter states. The selects are static within a window, so the gating adds nothing to the pick delay, and the held pick takes its selects directly.
 
 The counters are cleared only by a close, so the first window after power-up gives no valid count.
 
@@ -92,42 +105,63 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 
 ## Results
 
-Figures from bench/ring.sp on the schematic, k = 14, from `signoff sim signoff/estrel.toml ring --corner NAME` on this revision (REFBUF gates on nand2_4, t0p two buffers behind t0).
+Figures from bench/ring.sp on the schematic, k = 14, on this revision (lean picks, pick flop keeper from the buffered pick, count register at 6 buffers and parity at 8, overflow clear into the next window). Each corner ran as `signoff sim build/ring_CORNER.toml ring --corner NAME`, where build/ring_CORNER.toml is an unchanged copy of signoff/estrel.toml, so that two corners could run at once.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| t_osc_ps | 525 | 781 | 396 |
-| t_first_ps | 145 | 223 | 89 |
-| step_ps | 87.5 | 130.1 | 65.9 |
-| supply_sensitivity | -1.20 | -1.23 | -1.23 |
-| pick_held_ps / pick_live_ps, mean | 562 / 581 | 795 / 822 | 492 / 511 |
-| pick_delay_max_ps / spread | 601 / 70 | 851 / 112 | 873 / 428 |
-| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 33 / 17 |
-| periods_100m55 / headroom_counts | 15 / 16 | 7 / 24 | 14 / 17 |
+| t_osc_ps | 530 | 784 | 395 |
+| t_first_ps | 143 | 219 | 104 |
+| step_ps | 88.3 | 130.7 | 65.8 |
+| supply_sensitivity | -1.33 | -1.19 | -1.23 |
+| pick_held_ps / pick_live_ps, mean | 535 / 550 | 757 / 780 | 463 / 485 |
+| pick_delay_max_ps / spread | 575 / 80 | 816 / 124 | 836 / 415 |
+| positions_200m45 / reach_counts | 24 / 8 | 15 / -1 | 33 / 17 |
+| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 14 / 17 |
 | overflow_errors | 0 | 0 | 0 |
 | raw_position_drops | 0 | 0 | 0 |
 | short_gap_errors | 0 | 0 | 0 |
 | live_idle_errors | 0 | 0 | 0 |
 | pick_errors | 0 | 0 | 1 |
-| gate_skew_h_ps / gate_skew_l_ps | 12.1 / 9.9 | 26.1 / 15.9 | 8.1 / 11.9 |
-| strobe_delay_ps / strobe_margin_ps | 1534 / 703 | 2172 / 59 | 1261 / 974 |
+| gate_skew_h_ps / gate_skew_l_ps | 12.2 / 10.0 | 25.9 / 14.9 | 8.2 / 12.0 |
+| strobe_delay_ps / strobe_margin_ps | 1577 / 660 | 2188 / 46 | 1284 / 951 |
 
 gate_skew is the gate's low time less the reference phase it follows, at the pin, for gate_h and gate_l. strobe_delay runs from the close at the gate pin to the strobe's rising edge, and strobe_margin from there to the next window's opening at 200 MHz, 55%.
 
-The pick error at ff is two picks on transition 6 (tap 6 in period 0) that fired a period late, 854 and 873 ps against about 490 ps for the others (per-pick lines of a second ff run of the same revision). The bench counts picks far from the mean as a single error, so pick_errors undercounts them. The extra t0p buffer that cleared the misses below is the likely cause, because it delays the period-0 enable that tap 6 uses. periods_100m55 at tt comes from the first window after the start window, which read a count of 15 where the two windows after it read 11, so the counters are not always clean after the start window.
+Against the revision before the lean pick (held and live picks of 562 / 581, 795 / 822 and 492 / 511 ps at tt, ss and ff), the held pick is 27, 38 and 29 ps faster and the live pick 32, 42 and 26 ps. The saving comes from the pick flop's keeper and set feedback, which now hang on the buffered pick instead of the flop's output. The lean pick alone left the delays as they were (794 / 831 ps at ss and 488 / 511 ps at ff in a probe run), because the tap path did not change.
 
-Before the gate change, the same bench with REFBUF's former nand2_2 gates gave at ff: held and live picks of 473 and 481 ps, one pick error and two raw position drops. Its gate rose in about 220 ps (10 to 90%), and the ring ran on for up to four transitions after the close at the gate pin, which the counters counted and the tap capture did not. The first window after the start then read a count of 31 with overflow set, which left no headroom. nand2_4 cut the run-on. With one buffer between t0 and t0p, seven picks at ff were then missed or late (failure note "Ring half: period enable missed at ff").
+The pick error at ff is a tap-4 target in period 0 that fired a period late, on the held pick in one window and on the live pick in another (823 and 836 ps), failure note "Ring half: period-0 picks a period late at ff". The bench counts picks far from the mean as a single error, so pick_errors undercounts them.
 
-The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. An earlier run of this bench gave -1.72 at ss.
+The first 100 MHz, 55% window after the start window now reads the same count as the windows after it at ss and ff (7 and 14), and at tt a count of 10 at position 60 against 11 at position 61 in the next window, the same position within one. At ss it read 3 for 7 periods before the count register moved (failure note "Ring half: count register settled after posclk at ss"). A scratch copy of the deck with the start window stretched to 9.5 ns (start count 25, so k2 is cleared after it) read 14 with no overflow in the next window at ff, 17 counts of headroom. It ran on the step before the parity got its own pulse.
 
-The runs took 9 to 14 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each.
+The strobe margin at ss was 59 ps before this work, 46 ps in the run above and 41 to 69 ps across its probe runs at ss. We did not trace how much of the change is the extra gate inputs on b6 and b10 and how much is run-to-run noise of BIAS.
+
+The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. It moved between -1.19 and -1.63 at ss and between -0.73 and -1.23 at ff across the probe runs of this work, and t_first between 211 and 236 ps at ss, so both carry noise of the settling.
+
+The runs took 8 to 12 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each. ngspice took time steps of about 40 to 60 ps at ff under the deck's 0.2 ns limit, which is coarse against a 66 ps ring step, so figures near single edges are rough.
+
+## Choice of k
+
+k enters three rules ("Costing of the fine path and the choice of k", section Rules). D0 is the costing note's D0 with its held pick delay replaced by the one above, and τ is taken from the costing note's block runs.
+
+| At k = 14 | tt | ss | ff |
+|---|---|---|---|
+| s (ps), this bench | 88.3 | 130.7 | 65.8 |
+| D0 (ps) | 1061 | 1480 | 881 |
+| low end, k ≥ | 13.6 | 12.7 | 15.1 |
+| high end, k ≤ | 16.2 | 15.9 | 17.5 |
+| low-end margin beyond the 50 ps (ps) | 36 | 169 | -75 |
+| high-end margin beyond the 50 ps (ps) | 196 | 251 | 230 |
+| positions at 200 MHz, 45% | 24 | 15 | 33 |
+| reach, positions less (k + 2) | 8 | -1 | 17 |
+
+k stays at 14. No k meets all three rules at every corner: ff needs k ≥ 15.1, and ss reaches only k ≤ 13. k = 15 would meet the low end at ff within 10 ps but miss the reach at ss by two positions. The low end at ff is 75 ps short (103 ps before this revision). The reach at ss is set by the ring and the tap capture, not the pick. In a probe run at ss (same ring and capture) each window at 200 MHz, 45% held 16 transitions before the close at the gate pin, the last 83 to 111 ps before it, and the capture flops (dfxtp_1 clocked by the gate pin) caught 15.
 
 ## Open items
 
-- No k meets the costing rules with the picks' real loads: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and ff needs k ≥ 16 ("Costing of the fine path and the choice of k", section With the pick's real loads).
-- One pick error at ff, and an unclean count in the first window after the start window at tt, described above.
+- No k meets the costing rules: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and the low end at ff needs k ≥ 15.1 (section Choice of k).
+- One pick error at ff: period-0 targets whose first pclk pulse is a runt (failure note "Ring half: period-0 picks a period late at ff").
+- An n0 fall that comes with the close can clip fb at ff. The parity waits 8 buffers for B to settle, and its TSPC output then rises close to posclk at ss, as the count did before it moved (failure notes "Ring half: parity misread at ff after the count register moved earlier" and "Ring half: count register settled after posclk at ss").
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
-- A target must settle about 0.75 ns (tt) before the window opens, because the static target decode (mux2, nor3, and2) feeds the kreg preset and the enable gating. Core logic that updates the targets on posclk must meet this.
-- posclk now rises 11 buffers after the close instead of 14, so the core logic sees it about 0.3 ns earlier at ss.
-- The strobe margin at ss, 200 MHz, 55% is 59 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
+- The strobe margin at ss, 200 MHz, 55% is 46 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
+- A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). That time was not measured on this revision.

@@ -1,0 +1,15 @@
+# Ring half: parity misread at ff after the count register moved earlier
+
+## What failed
+
+With the count register and the parity flop both loading 6 buffers after the close (the fix in "Ring half: count register settled after posclk at ss"), probe runs of the ring bench at ff_125C_1v89 read a wrong parity in windows of the stepped series: two windows in one run, one in another. Each read B one higher than the n0 falls before the close, which put the position 6 too high or too low (raw_position_drops 2 and 1). The run with both registers at 8 buffers read every window right.
+
+## Cause
+
+In the failing windows an n0 fall came within about 50 ps of the close. fb = NOR(n0, gate) is formed from tc0b and gateb, so the gate blocks it only one inverter after the pin, while the n0 fall reaches fb through the ring's NOR and an inverter. The two paths are close at ff, and fb then carries a clipped pulse that leaves counter B's TSPC nodes part way. B settled later than the 6-buffer clock in those windows.
+
+We tried taking fb as a nor2_2 of t0 and the gate pin, so that the gate blocks at the pin. The NOR's slow rise then narrowed the first fb pulse of a window to about 74 ps at ff, and B missed the first n0 fall (one position drop), so it was taken back.
+
+## Fix
+
+The parity flop now has its own pulse, 8 buffers after the close as before, and the five count bits keep the 6-buffer pulse. The clipped fb pulse itself remains: a clean fix needs the gate to block fb at the pin without slowing its rising edge.
