@@ -164,4 +164,4 @@ k stays at 14. No k meets all three rules at every corner: ff needs k ≥ 15.1, 
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
 - The strobe margin at ss, 200 MHz, 55% is 46 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
-- A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). That time was not measured on this revision.
+- A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). The bench changes the targets 1 ns before the window opens and every pick at tt and ss fired on its target, but the least settling time was not measured.
