@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all xschem test clean
 
-all: xschem core-logic cosim
+all: xschem core-logic cosim build/loop_ic.sp
 
 include flow/core/core.mk
 include bench/ring.mk
@@ -63,20 +63,18 @@ model-steps:
 	@for step in 300 350 400 450 500; do tb/model/run.sh --out build/model/step$$step +step_ps=$$step || exit 1; done
 
 # MAIN JOB
-# The closed loop at tt. Its bench is too long for CI yet, so make adds it to a copy of the
-# configuration in build/.
+# The closed loop at tt, the loop bench of signoff/estrel.toml.
 .PHONY: setup loop
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build/loop.toml: signoff/estrel.toml
+build/loop_ic.sp: bench/loop_ic.py $(wildcard spice/*.sp)
 	@mkdir -p build
-	cp signoff/estrel.toml $@
-	printf '\n[[bench]]\nname = "loop"\ndeck = "bench/loop.sp"\nminutes = 240\n' >> $@
+	$(PYTHON) bench/loop_ic.py $(wildcard spice/*.sp) > $@.tmp && mv $@.tmp $@
 
-loop: setup all build/loop.toml
-	signoff sim build/loop.toml loop --corner tt_025C_1v80
+loop: setup all
+	signoff sim signoff/estrel.toml loop --corner tt_025C_1v80
 
 # TESTS
 test: setup all ring-deck-check fine-path-deck-check core-logic-bench core-logic-netlist-test core-logic-sta

@@ -26,6 +26,10 @@ Estrel loop: the whole DLL at 200 MHz, analog blocks on transistors, logic by d_
 * vbp above the rail and switch BIAS off.
 * KLU cannot find the whole deck's operating point once d_cosim is in it, and BIAS alone
 * takes 25 to 60 ns to start with every starved stage on it.
+* The starving pfets' drains start at the supply too (build/loop_ic.sp, written by
+* bench/loop_ic.py). From 0 V they would kick vbp up by 130 mV through the gates of some 220
+* stages, and BIAS would take over 100 ns to work it off, through the whole acquisition.
+.include $ROOT/build/loop_ic.sp
 vdd vdd 0 {vdd}
 .ic v(vdd_core)={vdd}
 .ic v(xdll.xcore.vbn)={vdd < 1.75 ? 0.9486 : (vdd > 1.85 ? 1.1809 : 1.0058)}
@@ -181,12 +185,12 @@ adr_l0 o_dr_l0 q_dr_l0 delay_repl
 avalid_l o_valid_l q_valid_l delay_flags
 ashort_l o_short_l q_short_l delay_flags
 aoverflow_l o_overflow_l q_overflow_l delay_flags
-.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)}
-+ fall_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)})
+.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.739n : (vdd > 1.85 ? 0.171n : 0.303n)}
++ fall_delay={vdd < 1.75 ? 0.739n : (vdd > 1.85 ? 0.171n : 0.303n)})
 .model delay_repl d_buffer(rise_delay={vdd < 1.75 ? 1.576n : (vdd > 1.85 ? 0.414n : 0.681n)}
 + fall_delay={vdd < 1.75 ? 1.576n : (vdd > 1.85 ? 0.414n : 0.681n)})
-.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.901n : (vdd > 1.85 ? 0.487n : 0.812n)}
-+ fall_delay={vdd < 1.75 ? 1.901n : (vdd > 1.85 ? 0.487n : 0.812n)})
+.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.997n : (vdd > 1.85 ? 0.506n : 0.843n)}
++ fall_delay={vdd < 1.75 ? 1.997n : (vdd > 1.85 ? 0.506n : 0.843n)})
 .model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
 + fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
 .model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)}
