@@ -397,22 +397,30 @@ module half_logic #(
   logic [7:0] shadow_position;
 
   // A measurement restarts when its live position moves, when a window gives no
-  // position, when the TDC runs off its line, or when D moves during F.
+  // position or when the TDC runs off its line. A D that moves during F is a retry instead.
+  // REPL2 in the next window already runs at this window's D, so that window is judged as F
+  // again and no window is lost.
+  logic f_judged;
+  logic retry;
+
   assign measuring = live_valid && !live_stale && (live_tap_held != 6'd0);
   assign restart   = (live_valid && replace_live && !recenter) ||
-                     (measuring && (!usable || tdc_over || ((state == MEASURE_F) && d_moved)));
-  assign commit    = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
-  // take_d is a copy of (state == MEASURE_D) in a flop of its own, off the state's fanout,
-  // because it selects d_repl on the short path to REPL2.
+                     (measuring && (!usable || tdc_over));
+  assign f_judged  = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
+  assign retry     = f_judged && d_moved;
+  assign commit    = f_judged && !d_moved;
+
+  // take_d is a copy of (state != IDLE) in a flop of its own, off the state's fanout, because
+  // it selects d_repl on the short path to REPL2. In every window of a measurement REPL2 runs
+  // at the D read in the window before, so an F window is always judged against the newest D of
+  // a window that ran the held live target.
   logic d_window_next;
 
   always_comb begin
-    if (start)                      d_window_next = 1'b1;
-    else if (preset_go)             d_window_next = 1'b0;
-    else if (state == IDLE)         d_window_next = refresh && held_valid;
-    else if (idle_window)           d_window_next = (state == MEASURE_D);
-    else if (restart || !measuring) d_window_next = 1'b1;
-    else                            d_window_next = 1'b0;
+    if (start)              d_window_next = 1'b1;
+    else if (preset_go)     d_window_next = 1'b0;
+    else if (state == IDLE) d_window_next = refresh && held_valid;
+    else                    d_window_next = !commit;
   end
 
   always_ff @(posedge posclk or negedge rst_n)
@@ -500,6 +508,9 @@ module half_logic #(
         state <= state;
       end else if (restart) begin
         state <= MEASURE_D;
+        if (restarts != 3'(RESTART_LIMIT)) restarts <= restarts + 3'd1;
+      end else if (retry) begin
+        state <= MEASURE_F;
         if (restarts != 3'(RESTART_LIMIT)) restarts <= restarts + 3'd1;
       end else if (!measuring) begin
         state <= MEASURE_D;

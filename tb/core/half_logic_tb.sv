@@ -46,6 +46,7 @@ module half_logic_tb;
   real fixed_steps = FIXED_STEPS;
   bit  force_unfired = 0;
   bit  live_misfire = 0;      // the live pick does not fire in this window
+  bit  tdc_blank = 0;         // the live pick fires but the TDC word reads all zeros
   int  windows = 0;
   int  early_bank_changes = 0;  // bank outputs that moved on posclk rather than the strobe
   bit  replicas_follow_busy = 0;
@@ -161,9 +162,9 @@ module half_logic_tb;
     return needed(t) - (real'(d_main) + real'(f_main) / 8.0);
   endfunction
 
-  // The copy of the D-window state that selects d_repl must follow the state itself.
+  // The copy of the measuring state that selects d_repl must follow the state itself.
   always @(negedge posclk)
-    if (rst_n && dut.take_d !== (dut.state == 2'd1)) begin
+    if (rst_n && dut.take_d !== (dut.state != 2'd0)) begin
       failures++;
       $display("FAIL in window %0d: take_d %b with state %0d", windows, dut.take_d, dut.state);
     end
@@ -199,7 +200,7 @@ module half_logic_tb;
     if (live_target >= 1 && live_target <= m && replicas_on) begin
       need  = needed(live_target);
       ones  = clamp(int'($floor(need)) + tdc_offset, 0, 8);
-      tdc_q = thermometer(ones);
+      tdc_q = tdc_blank ? 8'd0 : thermometer(ones);
       // A flop caught at the edge reads the stage before or after it, or leaves a bubble.
       boundary = int'($floor(need + 0.5));
       if (tdc_bubbles && need - boundary < 0.05 && boundary - need < 0.05 &&
@@ -296,6 +297,7 @@ module half_logic_tb;
     fixed_steps = FIXED_STEPS;
     force_unfired = 0;
     live_misfire = 0;
+    tdc_blank = 0;
     #2 rst_n = 1'b1;
     #2;
   endtask
@@ -544,7 +546,8 @@ module half_logic_tb;
     window(50.3);
     check_aligned(0.126, "one-code move in a refresh");
 
-    // A two-code move in the F window restarts the refresh.
+    // A two-code move in the F window is a retry: REPL2 already runs at the new D, so the next
+    // window is judged as F against it, and the one after it moves D back, so F comes again.
     reset_dut();
     acquire_at(50.3, taken);
     refresh_at(50.3);
@@ -553,9 +556,15 @@ module half_logic_tb;
     window(50.3);
     tdc_offset = 0;
     window(50.3);
-    check(dut.state == 2'd1, "two-code move in F did not restart");
-    for (int i = 0; i < 4; i++) window(50.3);
+    check(dut.state == 2'd2 && dut.restarts == 3'd1, "two-code move in F not taken as a retry");
+    check(dut.d_code == 3'd5, $sformatf("REPL2 ran at D = %0d after the move", dut.d_code));
+    window(50.3);
+    check(dut.state == 2'd2 && dut.restarts == 3'd2, "the move back is not a second retry");
+    window(50.3);
+    check(dut.state == 2'd0 && dut.held_valid, "refresh not loaded after the move back");
+    for (int i = 0; i < 2; i++) window(50.3);
     check_aligned(0.126, "two-code move in a refresh");
+    check(!calfail, "two retries raised calfail");
 
     // A live pick that misfires in the D window restarts the measurement.
     reset_dut();
@@ -797,6 +806,53 @@ module half_logic_tb;
     check_aligned(0.126, "restart from idle windows");
   endtask
 
+  // First readings after an acquisition. The window that still ran the previous live target
+  // reads all zeros (no live target yet), and the first window on the new target gives D.
+  // Then that first window also reads all zeros although its live pick fired, and the TDC reads
+  // D = 3 from the next window on.
+  task automatic case_first_reading();
+    int taken;
+    bit back_to_d;
+    reset_dut();
+    acquire = 1'b1;
+    window(50.3);
+    acquire = 1'b0;
+    window(50.3);
+    check(dut.live_stale && tdc_q == 8'd0 && dut.state == 2'd1, "stale window not judged as stale");
+    taken = 2;
+    while (!valid && taken < 30) begin
+      window(50.3);
+      taken++;
+    end
+    check(taken == ACQUIRE_WINDOWS, $sformatf("stale zeros then D: acquisition took %0d windows", taken));
+    check(dut.restarts == 3'd0 && d_main == 3'd3, $sformatf("stale zeros then D: %0d restarts, D = %0d",
+                                                           dut.restarts, d_main));
+    check_aligned(0.126, "stale zeros then D");
+
+    reset_dut();
+    acquire = 1'b1;
+    window(50.3);
+    acquire = 1'b0;
+    window(50.3);
+    tdc_blank = 1;
+    window(50.3);
+    tdc_blank = 0;
+    check(dut.state == 2'd1 && !dut.live_stale && dut.tdc_code == 3'd0,
+          "blank first reading not judged as the D window");
+    taken = 3;
+    back_to_d = 0;
+    while (!valid && taken < 30) begin
+      window(50.3);
+      if (dut.state == 2'd1) back_to_d = 1;
+      taken++;
+    end
+    check(taken == ACQUIRE_WINDOWS + 1,
+          $sformatf("blank first reading: acquisition took %0d windows", taken));
+    check(!back_to_d && dut.restarts == 3'd1 && d_main == 3'd3,
+          $sformatf("blank first reading: back to D %0d, %0d retries, D = %0d", back_to_d, dut.restarts, d_main));
+    check_aligned(0.126, "blank first reading");
+  endtask
+
   initial begin
     #1;
     case_reset();
@@ -818,6 +874,7 @@ module half_logic_tb;
     case_preset();
     case_reacquire();
     case_idle_start();
+    case_first_reading();
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

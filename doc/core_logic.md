@@ -7,7 +7,7 @@ Each ring half has one `half_logic` block (rtl/core/half_logic.sv). It turns the
 Every input is caught at `posclk`, once a window, and the decisions on that window are registered at the next `posclk`, so the decision logic has a whole reference cycle. Every output except `d_repl` leaves from a flop:
 
 - the live target is registered, so it settles within a clock-to-output time of `posclk`. A new live position therefore runs in the second window after its own;
-- `d_repl` in a D window is the TDC word of that window, decoded from a copy of the capture that drives nothing else and selected by a copy of the state flop, so that the next window's REPL2 already runs at the new D.
+- `d_repl` in every window of a measurement is the TDC word of the window just captured, decoded from a copy of the capture that drives nothing else and selected by a copy of the state flop (set while the state is not IDLE), so that the next window's REPL2 already runs at the newest D. Outside a measurement it holds the D in use.
 
 The bank is loaded from a shadow copy, registered at `posclk`, on the rising edge of `strobe`. The held targets, `d_main`, `f_main` and `valid` therefore change only while the ring is gated and the main SEL and MIX are idle. The logic is timed for a strobe that follows the close and leads `posclk` by at least 0.2 ns, so the bank takes the shadow written at the previous `posclk` and the held targets settle early in the gated time. The strobe of the current `half_clocks` (`posclk` delayed by twelve `ring_inv` stages) comes later than that. The RTL works with either order, because the slip check skips the two windows after every bank change, but with the late strobe the shadow-to-bank path is a race at the slow corner and the bank reaches the ring after its next window has opened (see Timing).
 
@@ -43,14 +43,16 @@ An empty tap gives an all-zero tap word, and no tap edge is then selected. The w
 | State | Window judged | Action |
 |---|---|---|
 | MEASURE_D | live pick at the live target | D from the TDC word, `d_repl` follows at once |
-| MEASURE_F | REPL2 at `d_repl` = D | F from the three decisions, the set (live position, D, F) goes to the shadow bank |
+| MEASURE_F | REPL2 at `d_repl` = D | F from the three decisions, the set (live position, D, F) goes to the shadow bank; a D read two or more from the one in use is a retry, and the next window is judged as F again |
 | IDLE | none | a refresh edge on `load` starts MEASURE_D, when the bank is valid |
 
 An edge on `preset` loads the bank from `preset_position`, `preset_d` and `preset_f` without a measurement and leaves the state IDLE. The words come from CTRL's registers and are read directly, so they must be written before the preset.
 
 The replicas must run in every window of a measurement. CTRL can keep `repl_en` on while `busy` is high, or for at least three `clk_half` cycles after each `load`. An edge on `acquire` clears the held set and starts MEASURE_D. The window that saw the edge gives the first live position, the next still runs the old live target, then come the D and F windows. The set is in the shadow at the fifth `posclk` from the one that caught `acquire`. With the strobe before `posclk` it reaches the bank at the close of the window after, so `valid` rises about 4.4 reference cycles after that `posclk` at tt (3.1 with the late strobe of the model). `valid` from an earlier set stays up until the strobe of the third window, which CTRL allows for (doc/ctrl.md).
 
-A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, when the TDC runs off its line (all eight ones, which also sets `calfail`), or when the D read in the F window differs by two or more from the D in use. A D read one away is kept, so a few ps of reference jitter that moves D by one code between windows does not restart the measurement. `calfail` is also set when a measurement has restarted four times (`RESTART_LIMIT`) without loading.
+A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, or when the TDC runs off its line (all eight ones, which also sets `calfail`). A D read one away from the D in use is kept, so a few ps of reference jitter that moves D by one code between windows does not disturb the measurement. When the D read in the F window differs by two or more, the F window is not loaded, but its live pick ran the held live target and REPL2 in the next window already runs at its D, so that window is judged as F against it (a retry). The D that REPL2 uses in an F window is therefore always the one read in the window before, which ran the held live target, and never the reading of a window that still ran the previous target. `calfail` is also set when a measurement has restarted or retried four times (`RESTART_LIMIT`) without loading.
+
+A retry rather than a restart saves one window. In a transistor run of the whole DLL at tt (logic as RTL), the H half's first window on its new live target read a TDC word of all zeros although its live pick fired, and every later window read D = 3. The F window after it, run at D = 0, read 3, and the restart that followed cost two windows: `valid_h` rose 30.6 ns after the `posclk` that caught `acquire`, against 20.6 ns for L, whose first window read D = 2. The testbench repeats that sequence, and with the retry the acquisition takes seven windows instead of eight.
 
 A window is near the live position when it is within one step of it. Rather than subtract to form the window's period count, the logic keeps, for each of the six phases, the count A that a near window of that phase would show (and that count plus one, for windows whose B is A − 1). These are registered with the live position, and the check is then an equality of the raw count, which keeps the decision path short.
 
@@ -112,17 +114,17 @@ The kit has no Liberty at 1.71 V and -40 °C, so the loop's slow corner lies bet
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| half_logic setup | 0.134 | 0.575 | 1.436 |
+| half_logic setup | 0.153 | 0.590 | 1.441 |
 | half_logic hold | 0.190 | 0.184 | 0.128 |
-| CTRL setup | 1.791 | 2.623 | 4.027 |
+| CTRL setup | 1.277 | 2.283 | 3.921 |
 | CTRL hold | 0.090 | 0.084 | 0.029 |
 
-The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns. Between registers the worst slack there is 0.40 ns. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
+The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns (a flop, four gates and the output mux, 1.68 ns). Between registers the worst slack there is 0.28 ns. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
 
 | Path (ns) | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
 | `posclk` to the live target | 0.42 | 0.65 | 0.86 | 0.29 |
-| `posclk` to `d_repl` | 0.80 | 1.26 | 1.70 | 0.53 |
+| `posclk` to `d_repl` | 0.79 | 1.24 | 1.68 | 0.53 |
 | strobe to the bank outputs | 0.39 | 0.61 | 0.82 | 0.27 |
 | `clk_half` to CTRL's core controls | 0.77 | 1.27 | 1.74 | 0.49 |
 
@@ -138,7 +140,7 @@ What the ring half must give, at 200 MHz with the short gated time of 2.25 ns (5
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 983 kit cells and 9,838 transistors. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 1,030 kit cells and 10,342 transistors. ABC's `buffer -p` can stop on a mapped node that has no fanout ("node has no fanout", then "ABC script did not complete successfully"); it did so once when the commit and retry terms were written out separately, and writing them from one shared term avoided it. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 
@@ -155,7 +157,7 @@ The deck's measure of the live period failed, because the period bit it watched 
 
 ## Verification
 
-tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the D-window state behind `d_repl` follows the state.
+tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the measuring state behind `d_repl` follows the state.
 
 | Case | Checks |
 |---|---|
@@ -169,7 +171,7 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 | ripple | a held 120 with P three steps either side for 40 windows gives no slip; a held 20 with P three steps away twice gives one |
 | unfired pick | slip at once, forced and from a short window |
 | TDC bubbles | the edge within 0.05 steps of each stage boundary, bubbles and flops caught at the edge, edge error under 0.18 steps |
-| D hysteresis | one-code move in F kept, two-code move restarts, a live pick that misfires in the D window recovers |
+| D hysteresis | one-code move in F kept, a two-code move in F is a retry at the new D (and the move back a second one) with no calfail, a live pick that misfires in the D window recovers |
 | D jitter | D one code low in every other window, from either phase, at 30 to 120 steps: acquisition in six windows with no restart, then refreshes with no flag |
 | short | set-only, set wins over clear, idle windows raise nothing |
 | overflow | a pulse cleared before posclk, a stopped reference with no posclk, overflowing windows give no position and no other flag |
@@ -179,3 +181,4 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 | calfail | TDC off its line, a position that never holds |
 | F window | F taken from the F window, not the next |
 | reacquisition, idle start | frequency step gives a slip, reacquisition takes six windows, idle windows before the ring starts cost one window, also when the old live position is near the new one |
+| first readings | a stale window reading all zeros, then D = 3: six windows, no restart; the first window on the new target reading all zeros although its pick fired, then D = 3: seven windows, one retry, never back to MEASURE_D |
