@@ -52,7 +52,7 @@ The replicas must run in every window of a measurement. CTRL can keep `repl_en` 
 
 A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, or when the TDC runs off its line (all eight ones, which also sets `calfail`). A D read one away from the D in use is kept, so a few ps of reference jitter that moves D by one code between windows does not disturb the measurement. When the D read in the F window differs by two or more, the F window is not loaded, but its live pick ran the held live target and REPL2 in the next window already runs at its D, so that window is judged as F against it (a retry). The D that REPL2 uses in an F window is therefore always the one read in the window before, which ran the held live target, and never the reading of a window that still ran the previous target. `calfail` is also set when a measurement has restarted or retried four times (`RESTART_LIMIT`) without loading.
 
-A retry rather than a restart saves one window. In a transistor run of the whole DLL at tt (logic as RTL), the H half's first window on its new live target read a TDC word of all zeros although its live pick fired, and every later window read D = 3. The F window after it, run at D = 0, read 3, and the restart that followed cost two windows: `valid_h` rose 30.6 ns after the `posclk` that caught `acquire`, against 20.6 ns for L, whose first window read D = 2. The testbench repeats that sequence, and with the retry the acquisition takes seven windows instead of eight.
+A retry rather than a restart saves one window. In a transistor run of the whole DLL at tt (logic as RTL), the H half's first window on its new live target read a TDC word of all zeros although its live pick fired (the word of the window before it, see Timing), and every later window read D = 3. The F window after it, run at D = 0, read 3, and the restart that followed cost two windows: `valid_h` rose 30.6 ns after the `posclk` that caught `acquire`, against 20.6 ns for L, whose first window read D = 2. The testbench repeats that sequence, and with the retry the acquisition takes seven windows instead of eight.
 
 A window is near the live position when it is within one step of it. Rather than subtract to form the window's period count, the logic keeps, for each of the six phases, the count A that a near window of that phase would show (and that count plus one, for windows whose B is A − 1). These are registered with the live position, and the check is then an equality of the raw count, which keeps the decision path short.
 
@@ -127,6 +127,15 @@ The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns 
 | `posclk` to `d_repl` | 0.79 | 1.24 | 1.68 | 0.53 |
 | strobe to the bank outputs | 0.39 | 0.61 | 0.82 | 0.27 |
 | `clk_half` to CTRL's core controls | 0.77 | 1.27 | 1.74 | 0.49 |
+
+The transistor run of the whole DLL at tt with the logic as RTL (the loop deck under d_cosim, first 100 ns) shows two inputs that settle at or after `posclk`, which the logic is not timed for:
+
+| Input | L half | H half |
+|---|---|---|
+| `tdc_q`, last change against `posclk` | 73 to 90 ps before | 0 to 48 ps after |
+| `sar_f`, first and last decision against `posclk` | 0.27 and 2.1 ns after | 0.37 and 2.2 ns after |
+
+In the H half `posclk` therefore took the previous window's TDC word at each change of D (the first window on a new live target read the all-zero word of the window before it, and the first window without a live pick still read D = 3). In both halves `posclk` took the previous window's F, because REPL2's retimed decisions come 2.3 to 3.3 ns after the close. Both halves loaded F = 7, the F of the D window, in which REPL2 still ran at D = 0, instead of the F window's own (2 in the L half). The logic's flops need setup time as well, so even the L half's TDC margin is short.
 
 `make core-logic-cosim-delay` writes flow/core/cosim_delay.txt, a generated table of the latest and earliest clock-to-output time of each output group, for the loop's d_cosim delay. Its rows map the loop's corners to the nearest Liberty: tt_025C_1v80 to tt_025C_1v80, ss_n40C_1v71 to ss_n40C_1v60 (the slower of the two ss files, so its delays are upper bounds) and ff_125C_1v89 to ff_100C_1v95.
 

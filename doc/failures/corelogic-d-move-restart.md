@@ -8,4 +8,4 @@ The logic's stale-window rule was not at fault. The window that still ran the pr
 
 ## Fix
 
-A D that moves during F is now a retry rather than a restart. `d_repl` follows the TDC word in every window of a measurement, so REPL2 in the window after a failed F window already runs at that window's D, and that window is judged as F again. The D used in an F window is always the reading of the window before, which ran the held live target. A retry counts towards `RESTART_LIMIT` as a restart does. The testbench repeats the H sequence (a stale window of zeros, a first window of zeros, then D = 3) and loads in seven windows with one retry. The old logic took eight. The all-zero reading itself comes from the replica path, not the logic, and still costs the one window.
+A D that moves during F is now a retry rather than a restart. `d_repl` follows the TDC word in every window of a measurement, so REPL2 in the window after a failed F window already runs at that window's D, and that window is judged as F again. The D used in an F window is always the reading of the window before, which ran the held live target. A retry counts towards `RESTART_LIMIT` as a restart does. The testbench repeats the H sequence (a stale window of zeros, a first window of zeros, then D = 3) and loads in seven windows with one retry. The old logic took eight. The all-zero reading itself was the previous window's word: the H half's TDC word settled up to 48 ps after `posclk_h`, so `posclk_h` caught the word of the window that had no live pick. That is a timing fault between REPL1 and `posclk`, not a logic one, and it still costs the one window.
