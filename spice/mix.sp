@@ -47,3 +47,14 @@ xreset a b out vss mix_reset
 * WIRE LOADS (estimates)
 cwout out vss 2f
 .ends
+
+* MIX AT F = 0 FOR THE REPLICAS
+* With F held at zero the decoder outputs are constants, so the eight A cells are always on and
+* the eight B cells always off. Each group is one instance with m, with the same loads on a, b
+* and out as mix. Keep it in step with mix.
+.subckt mix_f0 a b out vdd vss
+xa_on a vss out vdd mix_cell m=8
+xb_off b vdd out vdd mix_cell m=8
+xreset a b out vss mix_reset
+cwout out vss 2f
+.ends

@@ -41,28 +41,29 @@ cwr3 r3 vss 2f
 
 * REPL2
 * close is ck for the L half and ckb for the H half, and its only load here is one inv_1. The
-* selector also serves REPL1, so the live pick drives one selector, as the held pick does. ret
+* selector also serves REPL1, so the live pick drives one selector, as the held pick does. MIX
+* runs at F = 0, so its B input stays high as in REPL1 and the selector has no tap_b. ret
 * returns both replicas' combiner copies a slow delay after the close. Taking it from the pick
 * would load the live pick with an inv_1 more than the held pick, and the skew between the two
 * picks reaches the output in full.
 .subckt repl2 pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
 xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
-xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
+xsel pick d0 d1 d2 tap_a tap0 vbn vbp vdd vss sel_repl_a
 xret_wait close_n ret_n vdd vss slow_delay size=5
 xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
 xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
 cwret ret vss 3f    $ to REPL1
-xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_l
+xpath tap_a vdd ret close_n edge_n vdd vss repl_path_l
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .ends
 
 .subckt repl2_h pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss
 xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
-xsel pick d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss sel_repl
+xsel pick d0 d1 d2 tap_a tap0 vbn vbp vdd vss sel_repl_a
 xret_wait close_n ret_n vdd vss slow_delay size=5
 xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
 xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
 cwret ret vss 3f    $ to REPL1
-xpath tap_a tap_b ret close_n edge_n vdd vss repl_path_h
+xpath tap_a vdd ret close_n edge_n vdd vss repl_path_h
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .ends

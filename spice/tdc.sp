@@ -1,29 +1,26 @@
+* KIT INV_2, MULTIPLIED
+* The kit's own inv_2 netlist with m=1 on each device. ngspice applies an instance m to a kit
+* cell only in some decks, and to a cell whose devices carry m in every deck we tried.
+.subckt tdc_inv2 a y vdd vss
+x0 y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+x1 vdd a y vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+x2 vss a y vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+x3 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+.ends
+
 .subckt tdc in_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
 
 * INPUT DRIVERS
 * Both edges arrive inverted by the replica's one inv_1. The close then drives eight parallel
 * copies of the line head through eight inv_2, and the replica edge drives one through the same
-* inv_2 with seven dummies beside it, so both heads see the same edge.
+* inv_2 with seven dummies beside it, so both heads see the same edge. The eight close drivers
+* and the seven dummies are each one instance of the kit's inv_2 netlist with m.
 xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_4      $ fans out to eight inv_2
 xin x vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
-xdummy1 x vss vss vdd vdd dummy1 sky130_fd_sc_hd__inv_2
-xdummy2 x vss vss vdd vdd dummy2 sky130_fd_sc_hd__inv_2
-xdummy3 x vss vss vdd vdd dummy3 sky130_fd_sc_hd__inv_2
-xdummy4 x vss vss vdd vdd dummy4 sky130_fd_sc_hd__inv_2
-xdummy5 x vss vss vdd vdd dummy5 sky130_fd_sc_hd__inv_2
-xdummy6 x vss vss vdd vdd dummy6 sky130_fd_sc_hd__inv_2
-xdummy7 x vss vss vdd vdd dummy7 sky130_fd_sc_hd__inv_2
+xdummy x dummy vdd vss tdc_inv2 m=7
 
-* ngspice does not scale kit cells by m, so the close has eight separate inv_2.
 xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_4
-xcin0 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin1 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin2 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin3 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin4 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin5 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin6 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
-xcin7 cx vss vss vdd vdd ca0 sky130_fd_sc_hd__inv_2
+xcin cx ca0 vdd vss tdc_inv2 m=8
 
 * REPLICA LINE
 * SEL's own line, a from the driver and b from its complement. Tap k rises on a(k) for odd k
