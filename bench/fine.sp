@@ -119,6 +119,8 @@ xfm0 load f0 rst_n vss vss vdd vdd fm0 sky130_fd_sc_hd__dfrtp_1
 xfm1 load f1 rst_n vss vss vdd vdd fm1 sky130_fd_sc_hd__dfrtp_1
 xfm2 load f2 rst_n vss vss vdd vdd fm2 sky130_fd_sc_hd__dfrtp_1
 
+* A 10 ps maximum step keeps every calibration figure within 0.6 ps of a 5 ps step. With 50 ps
+* the path delays came out up to 22 ps long and moved with unrelated breakpoints.
 .options method=trap
 
 .control
@@ -137,7 +139,7 @@ alterparam release=1
 alterparam first=0
 alterparam held_shift=0
 reset
-tran 2p 14n 0 50p
+tran 2p 14n 0 10p
 let vh = mean(v(vdd))/2
 meas tran t_ref when v(ckref)=$&vh rise=1 td=6n
 meas tran t_ck when v(ck)=$&vh rise=1 td=6n
@@ -315,7 +317,7 @@ alterparam pick_width=0.2n
 alterparam load_after=$keep_load
 alterparam release=5n
 reset
-tran 2p $&stop 0 50p
+tran 2p $&stop 0 10p
 let vh = mean(v(vdd))/2
 let step = $keep_step
 let lead_first = $keep_first

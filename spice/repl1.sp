@@ -6,6 +6,16 @@ x0 vss a y vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 x1 vdd a y vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 .ends
 
+* KIT NAND2_4, MERGED
+* The kit's nand2_4 netlist, whose four fingers are alike, as one finger with m=4 on each device.
+* It stands for REFBUF's ring gates on ck and ckb, with B held high.
+.subckt repl_nand2_4 a b y vdd vss
+x0 y a mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
+x1 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
+x2 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
+x3 y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
+.ends
+
 * DRV AT BYPASS LOW
 * DRV with its select held: the combiner NAND enabled and the ck NAND blocked. The retiming flop
 * is left out, and an inv_1 stands for its clock pin on DRV's ck inverter. Keep it in step with drv.
@@ -20,24 +30,40 @@ cwck ck_n vss 1f
 cwout ckdll vss 3f
 .ends
 
+* REFBUF COPY BUFFER
+* fine_ckbuf with a wider first nfet. The copy is driven by the replica's pin, whose edge DRV
+* makes into 50 fF (79 ps from 20% to 80% at tt), while REFBUF sees the reference pin (30 ps).
+* With fine_ckbuf's own 1 um nfet the copy read 22 ps slow on the rising pin of the L path at tt.
+* 1.4 um brings that within 1 ps (doc/failures/repl-refbuf-slew.md). The pfet, which times the
+* falling pin of the H path, stays at 2 um: the H copy read within 8 ps with it, and the delay
+* moves about 16 ps per 0.6 um of pfet. Stages 2 and 3 are fine_ckbuf's.
+.subckt repl_ckbuf in out outb vdd vss
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 m=1
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 m=1
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 m=1
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 m=1
+xmp3 outb out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 m=1
+xmn3 outb out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
+.ends
+
 * REFBUF COPY
-* fine_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
+* repl_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
 * that the replica itself hangs on the edge it uses. Each path adds that inv_1 and a dummy for
 * the other output. Keep this list equal to the loads of ck and ckb in estrel_core.
 .subckt repl_ref pin ck ckb vdd vss
-xbuf pin ck ckb vdd vss fine_ckbuf
+xbuf pin ck ckb vdd vss repl_ckbuf
 
 * CK
 * An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables): REFBUF's
 * divider and two latches, DRV's ck inverter and the other replica of the half. Their outputs
 * go nowhere, so the five are one instance.
 xpins ck pins_n vdd vss repl_inv1 m=5
-xgate_h ck vdd vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_2
+xgate_h ck vdd gate_h vdd vss repl_nand2_4
 xdrv_nand ck vss drv_ck_n vdd vss drv_nand
 cwck ck vss 2f
 
 * CKB
-xgate_l ckb vdd vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_2
+xgate_l ckb vdd gate_l vdd vss repl_nand2_4
 xckb_other ckb vss vss vdd vdd ckb_other sky130_fd_sc_hd__inv_1
 cwckb ckb vss 2f
 .ends
@@ -53,7 +79,7 @@ cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy pin vdd vss drv_fixed
-cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge edge_b vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_b edge_b vss vss vdd vdd edge_b_load sky130_fd_sc_hd__inv_1
@@ -66,7 +92,7 @@ cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
 xdrv comb_out close_n pin vdd vss drv_fixed
-cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge_ck edge vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_ck edge_ck vss vss vdd vdd edge_ck_load sky130_fd_sc_hd__inv_1
