@@ -31,12 +31,12 @@ cwout ckdll vss 3f
 .ends
 
 * REFBUF COPY BUFFER
-* fine_ckbuf with a wider first nfet. The copy is driven by the replica's pin, whose edge DRV
-* makes into 50 fF (79 ps from 20% to 80% at tt), while REFBUF sees the reference pin (30 ps).
-* With fine_ckbuf's own 1 um nfet the copy read 22 ps slow on the rising pin of the L path at tt.
-* 1.4 um brings that within 1 ps (doc/failures/repl-refbuf-slew.md). The pfet, which times the
-* falling pin of the H path, stays at 2 um: the H copy read within 8 ps with it, and the delay
-* moves about 16 ps per 0.6 um of pfet. Stages 2 and 3 are fine_ckbuf's.
+* fine_ckbuf with a wider first stage. The copy is driven by the replica's pin, whose edge DRV
+* makes into 50 fF (79 ps from 20% to 80% at tt), while REFBUF sees the reference pin (30 ps),
+* and the first stage's delay grows with its input's transition time. Its nfet, which times the
+* rising pin of the L path, is 1.45 um against 1 um, and its pfet, which times the falling pin of
+* the H path, 2.5 um against 2 um. That brings both replica offsets within 2 ps at tt. Stages 2
+* and 3 are fine_ckbuf's.
 .subckt repl_ckbuf in out outb vdd vss
 xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 m=1
 xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 m=1

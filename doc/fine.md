@@ -126,27 +126,34 @@ The thermometer word goes to D by kit gates (count of ones, at most 7, without t
 
 A first run of 14 ns holds the codes at zero and fires both picks together. It measures t_in, fine_min (held pick to ckdll), τ (SEL taps 2 to 8), the replica figures listed in doc/repl.md, and the time that REPL2 needs, which sets the bank's load time. The sweep then places eight leads from the pick to the reference pin at fine_min + (m + 1/2)·(6 + 7/8)·τ/8, so the picked edge crosses the fine path's whole window, which contains the (k − 1)·s to (k + 2)·s of the costing with its margins. Each lead is held for two windows, REPL1 in the first and REPL2 in the second, and the main path meets it with those codes in the window after. worst_error_ps is the largest |ckdll − ckref| at 50% over the eight leads. Where REPL2 finishes too late for the bank to load between windows at 200 MHz, the sweep runs at 100 MHz, and period_ns says which.
 
-Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+The transients run with a 10 ps maximum step. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (doc/failures/fine-bench-time-step.md).
+
+Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision (the same configuration copied to build/, one corner a run). The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| worst_error_ps | 71.5 | 61.0 | 48.5 |
+| worst_error_ps | 56.7 | 46.0 | 37.4 |
 | period_ns | 5 | 10 | 5 |
-| t_in_ps | 95.4 | 113.8 | 85.3 |
-| fine_min_ps | 404.9 | 563.5 | 300.7 |
-| tau_ps | 85.8 | 128.7 | 65.0 |
+| t_in_ps | 98.8 | 117.5 | 87.8 |
+| fine_min_ps | 386.8 | 559.3 | 292.3 |
+| tau_ps | 84.5 | 128.4 | 62.9 |
+| replica_offset_ps (L) | 1.7 | 7.6 | 0.9 |
 
-| Lead | tt lead (ps) | tt D, F | tt error (ps) | ss lead (ps) | ss D, F | ss error (ps) | ff lead, D, F, error |
-|---|---|---|---|---|---|---|---|
-| 0 | 443 | 0, 0 | -52.9 | 619 | 0, 0 | -56.9 | 324, 0, 0, -25.6 |
-| 1 | 521 | 0, 7 | -34.4 | 736 | 0, 7 | -16.8 | 383, 0, 6, -12.8 |
-| 2 | 593 | 1, 7 | -21.1 | 845 | 1, 4 | -58.5 | 439, 1, 2, -38.1 |
-| 3 | 669 | 2, 6 | -20.6 | 966 | 2, 4 | -48.9 | 501, 2, 0, -48.5 |
-| 4 | 742 | 3, 5 | -20.5 | 1070 | 3, 2 | -58.7 | 551, 2, 7, -35.4 |
-| 5 | 815 | 4, 2 | -51.3 | 1181 | 4, 1 | -61.0 | 609, 3, 7, -31.1 |
-| 6 | 891 | 5, 0 | -71.5 | 1292 | 5, 0 | -56.0 | 667, 4, 7, -25.7 |
-| 7 | 970 | 5, 7 | -41.9 | 1402 | 5, 7 | -44.7 | 726, 5, 6, -29.1 |
+| Lead | tt lead (ps) | tt D, F | tt residual, error (ps) | ss lead (ps) | ss D, F | ss residual, error (ps) | ff lead (ps) | ff D, F | ff residual, error (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 423 | 0, 0 | 31.8, -36.5 | 619 | 0, 1 | 26.4, -41.4 | 319 | 0, 0 | 25.1, -27.1 |
+| 1 | 496 | 0, 7 | 30.7, -19.4 | 729 | 0, 7 | 39.9, -36.2 | 374 | 0, 7 | 24.2, -8.5 |
+| 2 | 567 | 1, 6 | 11.7, -21.1 | 845 | 1, 6 | 18.0, -39.7 | 425 | 1, 4 | 17.0, -19.4 |
+| 3 | 644 | 2, 6 | 8.5, -12.8 | 956 | 2, 5 | 20.0, -34.9 | 485 | 2, 4 | 12.7, -15.3 |
+| 4 | 716 | 3, 4 | 16.7, -24.9 | 1066 | 3, 4 | 14.4, -31.9 | 539 | 3, 0 | 35.4, -37.4 |
+| 5 | 789 | 4, 0 | 48.4, -56.7 | 1176 | 4, 2 | 27.8, -46.0 | 593 | 4, 0 | 26.3, -28.7 |
+| 6 | 862 | 5, 2 | 17.1, -25.5 | 1287 | 5, 1 | 24.6, -43.2 | 648 | 5, 0 | 17.6, -20.3 |
+| 7 | 934 | 6, 1 | 16.4, -24.8 | 1397 | 6, 0 | 21.0, -40.3 | 702 | 5, 7 | 16.8, -20.2 |
 
-Every error is early. About 20 to 35 ps of it is the replica offset (doc/repl.md): each replica's REFBUF copy sees the slower edge of its own pin, not the reference's. The rest comes from windows where REPL2 returned F well below the residual (tt leads 0 and 6, ss leads 2 and 5, ff lead 3). fine_sweep is therefore not met at any corner. An earlier run of the same bench at tt, before the replica MIX outputs got the core's 3 fF wire, gave 26.5 ps, because the missing wire made the replica path about 20 ps fast and hid most of the REFBUF copy's offset.
+The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. The replica offset is now small at tt and ff (doc/repl.md), so what is left is REPL2: its F is one to two codes low at most leads, and 0 in windows whose residual is three to four steps (tt lead 5, ff leads 0, 4 and 5). fine_sweep is met at ff and missed at tt and ss. At tt the leads other than 0 and 5 are within 25.5 ps.
 
-A whole run took about 8.5 minutes at tt, 7 at ff and 10.5 at ss, where the sweep runs at 100 MHz (wall time, with one other run of ours and other designers' runs on the machine), over the 3 to 8 CPU-minutes planned at tt and ss.
+At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
+
+Before this revision (the leaner replicas and the REFBUF copy change), CI's run at the 50 ps step read 47.4, 58.5 and 49.1 ps, and the same bench gave 47.4 ps at tt here. After the leaner replicas alone, still at the 50 ps step, it gave 62.1 ps at tt, with the replica calibration figures within 1.4 ps of the run before (doc/repl.md, Size). The difference lies in REPL2's codes at leads 5 and 6 (F = 2 and 0 where the first run had 4 and 2), which at that step also moved with the step sequence.
+
+A whole run took 20 minutes at tt, 26 at ss (at 100 MHz) and 15 at ff (wall time, with one other run of ours and other designers' runs on the machine).

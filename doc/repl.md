@@ -10,7 +10,12 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | repl2, repl2_h | pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss | spice/repl2.sp |
 | repl_path_l, repl_path_h | tap_a tap_b ret close_n edge_n vdd vss | spice/repl1.sp |
 | repl_ref | pin ck ckb vdd vss | spice/repl1.sp |
-| sel_repl | in d0 d1 d2 tap_a tap_b tap0 vbn vbp vdd vss | spice/sel.sp |
+| sel_repl_a | in d0 d1 d2 tap_a tap0 vbn vbp vdd vss | spice/sel.sp |
+| sel_line_a | in d0 d1 d2 tap_a vbn vbp vdd vss | spice/sel.sp |
+| mix_f0 | a b out vdd vss | spice/mix.sp |
+| drv_fixed | comb_in ck ckdll vdd vss | spice/repl1.sp |
+| repl_ckbuf | in out outb vdd vss | spice/repl1.sp |
+| repl_inv1, tdc_inv2, repl_nand2_4 | as the kit's inv_1, inv_2 and nand2_4 | spice/repl1.sp, spice/tdc.sp |
 | tdc | in_n close_n q0 .. q7 vbn vbp vdd vss | spice/tdc.sp |
 | repl2_sar | edge_n close_n f2 f1 f0 vbn vbp vdd vss | spice/repl2.sp |
 | tdu4, tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
@@ -28,13 +33,17 @@ q is a raw thermometer word: q(j) is high when the replica edge has passed SEL's
 
 ## Loads
 
-Each replica puts exactly one inv_1 on `close`, and its REFBUF copy (`repl_ref`) drives the load that the real ck and ckb carry in estrel_core: REFBUF's own divider, latch and gate inputs (an inv_1 stands for each clock pin), DRV's ck input, and one inv_1 for each replica on that clock. The replica's own inv_1 hangs on the output it compares, and a dummy inv_1 on the other. This list must follow estrel_core whenever a load is added to ck or ckb.
+Each replica puts exactly one inv_1 on `close`, and its REFBUF copy (`repl_ref`) drives the load that the real ck and ckb carry in estrel_core: REFBUF's own divider and latch inputs (an inv_1 stands for each clock pin) and its nand2_4 ring gates, DRV's ck input, and one inv_1 for each replica on that clock. The replica's own inv_1 hangs on the output it compares, and a dummy inv_1 on the other. This list must follow estrel_core whenever a load is added to ck or ckb. Until this revision the copy carried nand2_2 ring gates where REFBUF has nand2_4, which made the H copy about 11 ps fast at tt.
 
-The live pick drives one selector, REPL2's `sel_repl`, which is `sel` with REPL1's tap-0 tristate where `sel` has the dummy load on its input, so its line is loaded exactly as the main selector's. Its one extra load is the gate of REPL1's bus restore, against the fired flop's D input on the held pick. Two selector heads on one pick held it at 0.43 V, and an inverter for the combiner return left it 18 ps behind the held pick (doc/failures/repl-live-pick-stuck.md).
+The copy's buffer is `repl_ckbuf`, fine_ckbuf with a wider first stage (nfet 1.45 µm, pfet 2.5 µm against 1 and 2 µm). REFBUF is driven by the reference pin, which rises from 20% to 80% in 30 ps in the benches, while the copy is driven by the replica's pin, which DRV drives into 50 fF in 79 ps at tt, and the first stage's delay grows with its input's transition time. The wider stage makes up for that at the benches' reference edge (see Results and doc/failures/repl-refbuf-slew.md).
+
+The live pick drives one selector, REPL2's `sel_repl_a`. Its line is `sel`'s line with REPL1's tap-0 tristate where `sel` has the dummy load on its input, so the pick sees the same load as the main selector. REPL2's mixer runs at F = 0, where its B cells are off, so `sel_line_a` has no tap_b bus: the tap_b tristates and their decoder are left out, a fine_load stands for each tristate input, and the tap_b restore stays on an idle bus because its gate loads the pick (leaving it out made the live pick 10 ps faster at tt in a scratch run). Its one extra load is the gate of REPL1's bus restore, against the fired flop's D input on the held pick. Two selector heads on one pick held it at 0.43 V, and an inverter for the combiner return left it 18 ps behind the held pick (doc/failures/repl-live-pick-stuck.md). `sel_repl`, with both buses, remains for the model bench.
+
+The mixer copies run at F = 0, so `mix_f0` has MIX's eight A cells as one instance with m = 8 (always on), its eight B cells likewise (always off) and MIX's restore, with the same loads on a, b and the output. The DRV copies (`drv_fixed`) have their select held, with the retiming flop replaced by an inv_1 for its clock pin.
 
 ## TDC
 
-The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter through the replica's inv_1 and an inv_4. The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
+The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter through the replica's inv_1 and an inv_4. The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. The eight close drivers and the seven dummies are each one instance with m. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
 
 From stage 1 on, every node of both lines carries an arbiter input, a `fine_load` and a `tdc_trim`. The trim is a gate rather than a capacitor so that it follows SEL's gate loads over process and temperature. Its width came from a scratch deck at tt, not kept, that set TDC steps against the SEL step: 82.8, 84.2 and 85.5 ps for 0.6, 0.9 and 1.2 µm against SEL's 85.4 ps, and 86.9 ps with the former 0.8 µm MIM trim.
 
@@ -52,7 +61,35 @@ Each detector buffers both inputs with a buf_2, because an arbiter fed two slow 
 
 ## Size
 
-Counted on the expanded netlists (every MOSFET instance, kit cells included, m not multiplied): the four replica lines held 4,524 MOSFETs and now hold 3,942 (repl1 915, repl1_h 917, repl2 1,054, repl2_h 1,056), so the loop deck drops from 9,502 to about 8,920. The savings are REPL1's own selector (shared with REPL2), the REFBUF copies' divider, latches and gates (replaced by their input loads), the 12- and 14-inverter retiming chains, and the mixer copies in the units, whose parallel cells are now single instances with m. The fixes added back the TDC's gate trims (one nfet a node), the detectors' input buffers, a third stage in each unit front and the units' clear stacks. The TDC (720 each) is now the largest part, and its ten dummy arbiters a line are the next place to save.
+Each kit MOSFET instance costs the loop deck about 0.7 MB, whatever its size, so the replicas are counted in MOSFET instances on the expanded netlists, kit cells included. An instance with m counts once, because ngspice multiplies its devices instead of copying them. Lines with a trailing `$` comment are counted too.
+
+| Subcircuit | Before | Now | Change |
+|---|---|---|---|
+| repl1, repl1_h | 916, 918 | 746, 748 | TDC, path |
+| repl2, repl2_h | 1,110, 1,112 | 935, 937 | selector, path |
+| tdc | 721 | 669 | eight close drivers and seven dummies as two instances with m |
+| repl_path_l, repl_path_h | 193, 195 | 75, 77 | mix_f0 (82 to 6), drv_fixed (42 to 16), REFBUF copy |
+| repl_ref | 38 | 22 | five pin loads as one instance; ring gates now nand2_4 (as REFBUF), each one finger with m = 4 |
+| REPL2 selector | 261 (sel_repl) | 204 (sel_repl_a) | no tap_b decoder, fine_loads for the tap_b tristates |
+| repl2_sar | 645 | 645 | |
+| Four lines | 4,056 | 3,366 | -690 |
+
+The project's counting script, which takes a trailing comment's last word for the cell, reads 3,932 before and 3,242 now, also 690 fewer. The kit cells merged with m are written out as the kit's own netlists with m on each device (`repl_inv1`, `tdc_inv2`, `repl_nand2_4`): in a scratch deck an m on a kit inv_2 multiplied its nfets but not its hvt pfets, because ngspice only applies an instance m to a device type that carries m on some instance line of the deck. The TDC (669 each) and the SAR (645 each) are now the largest parts. Their flops (eight and three dfxtp_1 of 24 MOSFETs) and the TDC's ten dummy arbiters a line are the next places to save.
+
+Before and after the change, scratch copies of the fine bench's calibration window at tt with a 5 ps maximum step (schematic) gave:
+
+| Figure (ps) | Before | After |
+|---|---|---|
+| REPL1 delay, live pick to REFBUF copy output | 502.73 | 502.65 |
+| REPL2 delay, same (D = 0) | 506.30 | 506.39 |
+| REPL2 pin | 385.43 | 385.54 |
+| path_offset_ps | -4.34 | -4.40 |
+| refbuf_offset_ps | 22.32 | 22.04 |
+| pick_skew_ps | 3.53 | 3.53 |
+| TDC thresholds, taps 1 to 8 (tdc_late_*) | -4.66 to -1.25 | -4.21 to 0.13 |
+| REPL2 unit 1 output, from the live pick | 1175.88 | 1177.08 |
+
+No delay moved by more than 1.4 ps (the TDC threshold at tap 8, partly the main SEL's step, which moved by 0.13 ps a tap). These runs are of the design before the REFBUF copy's buffer and ring gates were changed (see Loads).
 
 ## Results
 
@@ -70,34 +107,45 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
 | sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp), L half:
+Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp with a 10 ps maximum step), L half.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| replica_offset_ps | 26.7 | 35.2 | 22.1 |
-| path_offset_ps | -3.2 | -6.6 | -1.1 |
-| refbuf_offset_ps | 29.8 | 41.8 | 23.2 |
-| pick_skew_ps | 2.9 | 8.6 | 2.7 |
-| tdc_late_min_ps, max | -2.3, 6.9 | -45.1, -26.8 | -0.6, 10.2 |
-| tdc_sample_ps / repl1_fall_ps | 704 / 1003 | 957 / 1585 | 577 / 826 |
-| sar_done_ps | 2834 | 4619 | 2221 |
-| sar_margin_ps | 1182 | 1203 | 1155 |
-| sar_residual_min_ps, max | 5.0, 35.0 | 12.6, 33.5 | 9.0, 30.2 |
+| replica_offset_ps | 1.7 | 7.6 | 0.9 |
+| path_offset_ps | -4.7 | -7.3 | -2.5 |
+| refbuf_offset_ps | 6.5 | 15.0 | 3.4 |
+| pick_skew_ps | 3.6 | 7.6 | 3.4 |
+| tdc_late_min_ps, max | -2.8, 1.6 | -43.8, -29.3 | 5.2, 17.5 |
+| tdc_sample_ps / repl1_fall_ps | 681 / 985 | 943 / 1567 | 566 / 812 |
+| sar_done_ps | 2831 | 4658 | 2202 |
+| sar_margin_ps | 1169 | 1180 | 1134 |
+| sar_residual_min_ps, max | 8.5, 48.4 | 14.4, 39.9 | 12.7, 35.4 |
+
+The fine bench has no H path of its own. A scratch copy of its calibration window with the H half added (the H picks, SEL and MIX clearing the combiner, repl1_h and repl2_h on ckb) gave for the H half, 10 ps step:
+
+| H half | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| replica offset (ps) | -0.4 | -3.2 | 1.4 |
+| path offset (ps) | -4.8 | -7.4 | -2.5 |
+| REFBUF copy offset (ps) | 4.4 | 4.2 | 3.9 |
+| pick skew (ps) | 3.6 | 7.6 | 3.4 |
+
+Its L half agreed with the table above within 0.2 ps.
 
 What these show:
 
-- The replicas read the path 22 to 35 ps longer than it is, almost all of it in the REFBUF copy. Its input is the replica's pin, which DRV drives into 50 fF and which rises from 20% to 80% in 79 ps at tt, against 30 ps at the reference pin. With the codes set by the replicas, the output lands early by about that much at every lead. A scratch run at tt with a 120 ps reference edge gave a copy offset of −3.8 ps (doc/failures/repl-refbuf-slew.md).
-- The live and held picks now agree within 3 ps at tt and ff and 9 ps at ss.
-- At tt and ff every TDC threshold lies within 10 ps of SEL's own tap. At ss all of them are 27 to 45 ps early, so D is one high just below each tap. The same slow replica edge is the likely cause: the replica's inv_1 crosses its threshold earlier on a slow edge than on ck's.
-- REPL2 finishes 2.8 ns after the close at tt and 4.6 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- The SAR residual should lie in [0, τ/8). It reaches 35 ps (three to four mixer steps): in some windows F comes out 0 where the residual is two to four steps, which was not traced before this revision closed.
+- The L replica offset fell from 18 ps (tt, same 10 ps step, scratch) to 1.7 ps at tt and 0.9 ps at ff, and the H offset lies within 3.2 ps at every corner. At ss the L offset is 7.6 ps: the wider first stage of the REFBUF copy makes up for the slower pin edge by a sizing, which tracks the corners only roughly (doc/failures/repl-refbuf-slew.md).
+- The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
+- The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
+- REPL2 finishes 2.8 ns after the close at tt and 4.7 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
+- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
 
-- The REFBUF copy is slower than REFBUF because the replica's pin edge (DRV into 50 fF) is slower than the reference's, and the main output lands early by that much (doc/failures/repl-refbuf-slew.md).
-- REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.6 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
-- In some windows REPL2 returns F two to four codes below the residual. One tt window traced before the last changes showed a detector deciding after its unit's buses had started to fall; the windows that remain have not been traced.
-- The TDC thresholds at ss are 27 to 45 ps early.
-- The unit steps come from SEL's second step, which is a few percent shorter than the mean step at tt. It has not been checked at the other corners.
-- The mixer copies in the units follow MIX's cells but not changes to MIX's structure in spice/mix.sp.
+- The REFBUF copy's wider first stage holds the replica offsets near zero only for the benches' reference edge (50 Ω, 50 ps ramp), and leaves 7.6 ps at ss (doc/failures/repl-refbuf-slew.md).
+- REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.7 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
+- In the fine bench REPL2 returns F one to two codes below the residual at most leads, and 0 in two tt windows with residuals of three and four steps. The standalone SAR does not show this.
+- The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
+- The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
+- The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.

@@ -6,4 +6,4 @@ The first TDC fed the close into its own copy of the line head (split, stage and
 
 ## Fix
 
-The close now enters through eight kit inverters in parallel, and the replica edge through one inverter of the same kind with seven dummy inverters on its input, so both REFBUF outputs carry the same load and both lines start from the same edge. Note that ngspice does not scale a kit cell by an instance multiplier (m = 8 on sky130_fd_sc_hd__inv_2 gave one inverter), so the eight inverters are separate instances. The project's own xschem cells scale as expected.
+The close now enters through eight kit inverters in parallel, and the replica edge through one inverter of the same kind with seven dummy inverters on its input, so both REFBUF outputs carry the same load and both lines start from the same edge. The eight close drivers and the seven dummies are now one instance each with m (tdc_inv2, the kit's inv_2 netlist with m written on each device). ngspice applies an instance m inside a subcircuit only to a device type that carries m on some instance line of the deck: in a scratch deck an m = 8 on a kit inv_2 multiplied its nfets (the xschem cells carry m on their nfet lines) but left its hvt pfets single, and in a deck with no m anywhere it gave one inverter. A kit cell is therefore never given an m directly.

@@ -8,6 +8,20 @@ An earlier fine run at tt gave a worst error of 26.5 ps only because the replica
 
 A scratch copy of the fine bench's calibration at tt confirms the cause. The replica pin rises from 20% to 80% in 79 ps and the reference pin in 30 ps, and the copy is 29.8 ps slower. With the reference source's edges slowed from 50 ps to 200 ps (120 ps from 20% to 80% at the pin), the copy is 3.8 ps faster than REFBUF, and t_in grows from 95 to 129 ps.
 
-## Status
+## Fix
 
-Not fixed. The offset depends on the reference's edge rate at the pin, which the PHY sets. Ways out are a first stage in fine_ckbuf whose delay depends less on its input slope, or a replica pin whose edge rate matches the reference's. Either changes REFBUF's own delay and the costing of k, so it needs a decision beyond the replicas.
+The copy's buffer is now `repl_ckbuf`, fine_ckbuf with a wider first stage, and its ckb and ck carry nand2_4 ring gates as REFBUF's do (they had nand2_2, which left the H copy about 11 ps fast at tt and had hidden part of its offset). We measured the offsets in a scratch copy of the fine bench's calibration window that also holds the H half (its SEL, MIX and both replicas on ckb, the combiner cleared by the H path), at tt with a 10 ps maximum step, schematic:
+
+| First stage, nfet / pfet (µm) | Ring gates | L replica offset (ps) | H replica offset (ps) |
+|---|---|---|---|
+| 1 / 2 (fine_ckbuf) | nand2_2 | 17.9 | 2.6 |
+| 2 / 2 | nand2_2 | -15.9 | 6.3 |
+| 1.5 / 2 | nand2_2 | -4.3 | 4.5 |
+| 1.4 / 2.6 | nand2_2 | 0.6 | -12.7 |
+| 1.4 / 2 | nand2_4 | 2.2 | 14.1 |
+| 1.5 / 2 | nand2_4 | -0.9 | 14.6 |
+| 1.45 / 2.5 | nand2_4 | 1.7 | -0.4 |
+
+The nfet times the copy's response to the rising pin (L path) and the pfet to the falling pin (H path). Each offset moves by 25 to 45 ps per µm of its device. The sizes therefore hold the offsets only near the benches' reference edge (50 Ω source, 50 ps ramp, 20 fF pad). With a slower reference edge REFBUF itself slows down, and we estimate from the old copy's -3.8 ps at a 120 ps edge (not rerun) that the replicas would then read about 20 ps fast at tt, so the output would land late by about that much.
+
+The lasting fix is still a REFBUF whose delay depends less on its input's slope, or a replica pin with the reference's edge rate. Either changes REFBUF's own delay and the costing of k.
