@@ -57,7 +57,7 @@ The replica edge and the close start two paths through three tunable delay units
 - With s high the next unit adds its U steps to the replica path, with s low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
 - A residual below zero gives F = 0 and one above seven steps gives F = 7.
 
-Each detector buffers both inputs with a buf_2, because an arbiter fed two slow mixer edges a few ps apart stayed near mid-supply for over 250 ps. A `slow_delay` ahead of units 2 and 3 lets the detector settle before the unit's buses fall, and each decision is retimed a `slow_delay` after its own close-path edge. MIX's weak restore is too slow for three units in series, so each unit output is also cleared by a two-nfet stack that conducts once both of the unit's inputs have fallen (doc/failures/repl-sar-restore.md).
+Each detector buffers both inputs with a buf_2, because an arbiter fed two slow mixer edges a few ps apart stayed near mid-supply for over 250 ps. A `slow_delay` ahead of units 2 and 3 lets the detector settle before the unit's buses fall, and each decision is retimed a `slow_delay` after its own close-path edge. A near tie at the first detector can resolve after its flop has sampled and before unit 2 follows it, which returns F = 0 for a gap of four steps (doc/failures/repl-sar-bench-codes.md). MIX's weak restore is too slow for three units in series, so each unit output is also cleared by a two-nfet stack that conducts once both of the unit's inputs have fallen (doc/failures/repl-sar-restore.md).
 
 ## Size
 
@@ -138,14 +138,14 @@ What these show:
 - The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
 - The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
 - REPL2 finishes 2.8 ns after the close at tt and 4.7 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
+- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps (four windows at ff). A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
 
 - The REFBUF copy's wider first stage holds the replica offsets near zero only for the benches' reference edge (50 Ω, 50 ps ramp), and leaves 7.6 ps at ss (doc/failures/repl-refbuf-slew.md).
 - REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.7 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
-- In the fine bench REPL2 returns F one to two codes below the residual at most leads, and 0 in two tt windows with residuals of three and four steps. The standalone SAR does not show this.
+- In the fine bench REPL2 returns F one to two codes below the residual at most leads, and 0 in some windows with residuals of three to four steps. In the one window traced (tt), a near tie at the first detector resolved after its flop had sampled and before unit 2 followed it (doc/failures/repl-sar-bench-codes.md).
 - The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
 - The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
 - The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.
