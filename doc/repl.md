@@ -138,7 +138,7 @@ What these show:
 - The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
 - The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
 - REPL2 finishes 2.8 ns after the close at tt and 4.7 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps (four windows at ff). A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
+- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps (four at ff). A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the replica offsets near zero, REPL2's codes set the fine bench's worst error. At a 10 ps maximum step F came out one to two codes below floor(residual/(τ/8)) at most leads, and 0 in four windows whose residual was three to four mixer steps: tt lead 5 (48 ps), ff leads 0, 4 and 5 (25 to 35 ps). The worst errors, 56.7 ps at tt and 46.0 ps at ss, come from these windows.
+With the replica offsets near zero, REPL2's codes set the fine bench's worst error. At a 10 ps maximum step F came out one to two codes below floor(gap/(τ/8)) at most leads, and 0 in windows whose residual was two to four mixer steps: tt leads 0 and 5 (32 and 48 ps), ff leads 0, 4, 5 and 6 (18 to 35 ps). The worst errors, 56.7 ps at tt and 46.0 ps at ss, come from windows where F is low.
 
 ## What we checked
 
