@@ -150,7 +150,7 @@ Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision (the
 | 6 | 862 | 5, 2 | 17.1, -25.5 | 1287 | 5, 1 | 24.6, -43.2 | 648 | 5, 0 | 17.6, -20.3 |
 | 7 | 934 | 6, 1 | 16.4, -24.8 | 1397 | 6, 0 | 21.0, -40.3 | 702 | 5, 7 | 16.8, -20.2 |
 
-The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. The replica offset is now small at tt and ff (doc/repl.md), so what is left is REPL2: its F is one to two codes low at most leads, and 0 in windows whose residual is three to four steps (tt lead 5, ff leads 0, 4 and 5). In tt lead 5 this is a near tie at the first detector that resolved after its flop had sampled (doc/failures/repl-sar-bench-codes.md). fine_sweep is met at ff and missed at tt and ss. At tt the leads other than 0 and 5 are within 25.5 ps.
+The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. The replica offset is now small at tt and ff (doc/repl.md), so what is left is REPL2: its F is one to two codes low at most leads, and 0 in windows whose residual is two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6). In tt lead 5 this is a near tie at the first detector that resolved after its flop had sampled (doc/failures/repl-sar-bench-codes.md). fine_sweep is met at ff and missed at tt and ss. At tt the leads other than 0 and 5 are within 25.5 ps, and at ss all are early by 32 to 46 ps.
 
 At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
 
