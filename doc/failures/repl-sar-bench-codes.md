@@ -18,7 +18,7 @@ A copy of the fine bench at tt that times REPL2's units in the window of lead 5 
 
 ## Tried, not kept
 
-Clocking the f2 and f1 flops a slow delay after the next unit's close-path input (r1_late and r2_late) instead of after r1 and r2, so that each flop takes the decision after the next unit has used it, in scratch copies of the fine bench (10 ps step, schematic). The first sample moved about 0.4 ns later (sar_margin_ps 793 ps at tt and 698 ps at ss). At tt lead 5 then gave D = 4, F = 4 and an error of −14.3 ps, and the worst error fell from 56.7 to 36.2 ps, with leads 0 and 7 still at F = 0 (residuals 31.6 and 27.2 ps). At ss the worst error rose from 46.0 to 59.4 ps, with F = 0 at leads 0 and 6 (residuals 42.5 and 40.9 ps) and F = 4 at lead 3 (36.2 ps). The change was therefore not kept. The ss windows have not been traced.
+Clocking the f2 and f1 flops a slow delay after the next unit's close-path input (r1_late and r2_late) instead of after r1 and r2, so that each flop takes the decision after the next unit has used it, in scratch copies of the fine bench (10 ps step, schematic). The first sample moved about 0.4 ns later (sar_margin_ps 793 ps at tt and 698 ps at ss). At tt lead 5 then gave D = 4, F = 4 and an error of −14.3 ps, and the worst error fell from 56.7 to 36.2 ps, with leads 0 and 7 still at F = 0 (residuals 31.6 and 27.2 ps). At ss the worst error rose from 46.0 to 59.4 ps, with F = 0 at leads 0 and 6 (residuals 42.5 and 40.9 ps) and F = 4 at lead 3 (36.2 ps). At ff the worst error fell from 37.4 to 27.1 ps (leads 4 and 5 now F = 4 and 2). It helps at tt and ff and hurts at ss, so it was not kept. The ss windows have not been traced.
 
 Mid-range codes in the units (6 against 2, 5 against 3, 4 against 3), against the short steps at the mixer's lowest codes, were tried once in the fine bench at tt: lead 0 came out F = 2 instead of 0, lead 5 stayed at F = 0 and the worst error was 58.9 ps, so they were not kept either.
 
