@@ -1,25 +1,69 @@
+* KIT INV_1, MULTIPLIED
+* The kit's own inv_1 netlist with m=1 on each device. ngspice applies an instance m to a kit
+* cell only in some decks, and to a cell whose devices carry m in every deck we tried.
+.subckt repl_inv1 a y vdd vss
+x0 vss a y vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+x1 vdd a y vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
+.ends
+
+* KIT NAND2_4, MERGED
+* The kit's nand2_4 netlist, whose four fingers are alike, as one finger with m=4 on each device.
+* It stands for REFBUF's ring gates on ck and ckb, with B held high.
+.subckt repl_nand2_4 a b y vdd vss
+x0 y a mid vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
+x1 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
+x2 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
+x3 y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4
+.ends
+
+* DRV AT BYPASS LOW
+* DRV with its select held: the combiner NAND enabled and the ck NAND blocked. The retiming flop
+* is left out, and an inv_1 stands for its clock pin on DRV's ck inverter. Keep it in step with drv.
+.subckt drv_fixed comb_in ck ckdll vdd vss
+xckn ck vss vss vdd vdd ckn sky130_fd_sc_hd__inv_1
+xclk_pin ckn vss vss vdd vdd clk_pin sky130_fd_sc_hd__inv_1
+xcomb_n comb_in vdd comb_n vdd vss drv_nand
+xck_n ck vss ck_n vdd vss drv_nand
+xout comb_n ck_n ckdll vdd vss drv_out
+cwcomb comb_n vss 1f
+cwck ck_n vss 1f
+cwout ckdll vss 3f
+.ends
+
+* REFBUF COPY BUFFER
+* fine_ckbuf with a wider first stage. The copy is driven by the replica's pin, whose edge DRV
+* makes into 50 fF (79 ps from 20% to 80% at tt), while REFBUF sees the reference pin (30 ps),
+* and the first stage's delay grows with its input's transition time. Its nfet, which times the
+* rising pin of the L path, is 1.45 um against 1 um, and its pfet, which times the falling pin of
+* the H path, 2.5 um against 2 um. That brings both replica offsets within 2 ps at tt. Stages 2
+* and 3 are fine_ckbuf's.
+.subckt repl_ckbuf in out outb vdd vss
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 m=1
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.45 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 m=1
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 m=1
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 m=1
+xmp3 outb out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 m=1
+xmn3 outb out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
+.ends
+
 * REFBUF COPY
-* fine_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
+* repl_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
 * that the replica itself hangs on the edge it uses. Each path adds that inv_1 and a dummy for
 * the other output. Keep this list equal to the loads of ck and ckb in estrel_core.
 .subckt repl_ref pin ck ckb vdd vss
-xbuf pin ck ckb vdd vss fine_ckbuf
+xbuf pin ck ckb vdd vss repl_ckbuf
 
-* CK: REFBUF
-* An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables).
-xdiv ck vss vss vdd vdd div_pin sky130_fd_sc_hd__inv_1
-xrun_h ck vss vss vdd vdd run_h_pin sky130_fd_sc_hd__inv_1
-xrun_l ck vss vss vdd vdd run_l_pin sky130_fd_sc_hd__inv_1
-xgate_h ck vdd vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_2
+* CK
+* An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables): REFBUF's
+* divider and two latches, DRV's ck inverter and the other replica of the half. Their outputs
+* go nowhere, so the five are one instance.
+xpins ck pins_n vdd vss repl_inv1 m=5
+xgate_h ck vdd gate_h vdd vss repl_nand2_4
+xdrv_nand ck vss drv_ck_n vdd vss drv_nand
 cwck ck vss 2f
 
-* CK: DRV AND THE OTHER REPLICA OF THE HALF
-xdrv_ckn ck vss vss vdd vdd drv_ckn sky130_fd_sc_hd__inv_1
-xdrv_nand ck vss drv_ck_n vdd vss drv_nand
-xck_other ck vss vss vdd vdd ck_other sky130_fd_sc_hd__inv_1
-
 * CKB
-xgate_l ckb vdd vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_2
+xgate_l ckb vdd gate_l vdd vss repl_nand2_4
 xckb_other ckb vss vss vdd vdd ckb_other sky130_fd_sc_hd__inv_1
 cwckb ckb vss 2f
 .ends
@@ -30,12 +74,12 @@ cwckb ckb vss 2f
 * path sets the combiner copy and the H path clears it. The other combiner input is ret, which
 * rises a slow delay after the close and returns the copy.
 .subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
-xmix tap_a tap_b vss vss vss mixed vdd vss mix
+xmix tap_a tap_b mixed vdd vss mix_f0
 cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
-xdrv comb_out ck_copy vss pin vdd vss drv
-cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
+xdrv comb_out ck_copy pin vdd vss drv_fixed
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge edge_b vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_b edge_b vss vss vdd vdd edge_b_load sky130_fd_sc_hd__inv_1
@@ -43,12 +87,12 @@ xmatch edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xck on 
 .ends
 
 .subckt repl_path_h tap_a tap_b ret close_n edge_n vdd vss
-xmix tap_a tap_b vss vss vss mixed vdd vss mix
+xmix tap_a tap_b mixed vdd vss mix_f0
 cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
-xdrv comb_out close_n vss pin vdd vss drv
-cpin pin vss 46f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 4 fF
+xdrv comb_out close_n pin vdd vss drv_fixed
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge_ck edge vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_ck edge_ck vss vss vdd vdd edge_ck_load sky130_fd_sc_hd__inv_1
