@@ -77,7 +77,7 @@ loop: setup all
 	signoff sim signoff/estrel.toml loop --corner tt_025C_1v80
 
 # TESTS
-test: setup all ring-deck-check fine-path-deck-check core-logic-bench core-logic-netlist-test core-logic-sta
+test: setup all ring-deck-check fine-path-deck-check core-logic-bench core-logic-early-sar-test core-logic-netlist-test core-logic-sta
 	$(PYTHON) -m pytest -q tests tb/model/test_model_fit.py
 	bash tests/cases/ctrl_mutants/run.sh
 

@@ -45,7 +45,7 @@ package estrel_model_pkg;
   real tdc_threshold [2][8];          // gap at which TDC bit i sets, from tdc_step unless fitted
   real sar_threshold [2][8];          // residual at which F reaches code k (k = 1 to 7)
   real t_tdc = 150.0;                 // close to tdc_q
-  real t_sar = 250.0;                 // close to sar_f
+  real t_sar = 3300.0;                // close to sar_f, after posclk as on transistors
 
   // SUPPLY
   real vdd_dev = 0.0;                 // relative supply deviation, driven by the testbench

@@ -13,6 +13,10 @@ set_timing_derate -early 0.95
 set ring_inputs [get_ports {taps* parity count* overflow fired tdc_q* sar_f* acquire load clear preset*}]
 set_input_delay -max 0 -clock posclk $ring_inputs
 set_input_delay -min 0.1 -clock posclk $ring_inputs
+
+# REPL2 retimes its decisions after posclk: the last came 2.2 ns after it at tt in the loop run,
+# and 3.5 ns covers the slow corner. They are taken at the next posclk.
+set_input_delay -max 3.5 -clock posclk [get_ports sar_f*]
 set_input_transition 0.1 [all_inputs]
 
 # OUTPUTS

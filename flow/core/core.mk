@@ -11,7 +11,7 @@ CORE_BUFFERS := --buffer posclk=sky130_fd_sc_hd__clkbuf_16 \
                 --buffer strobe=sky130_fd_sc_hd__clkbuf_8 \
                 --buffer rst_n=sky130_fd_sc_hd__buf_8
 
-.PHONY: core-logic core-logic-bench core-logic-timing core-logic-netlist-test
+.PHONY: core-logic core-logic-bench core-logic-early-sar-test core-logic-timing core-logic-netlist-test
 
 core-logic: build/core/half_logic.spice build/core/estrel_ctrl.v
 
@@ -39,6 +39,17 @@ core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	build/core/verilator/Vhalf_logic_tb | tee build/core/verilator/run.log
 	@grep -qx 'failures = 0' build/core/icarus/run.log
 	@grep -qx 'failures = 0' build/core/verilator/run.log
+
+# The F rule of the earlier logic, planted in a copy, must fail against sar_f that settles after posclk.
+core-logic-early-sar-test: $(CORE_RTL) $(CORE_TB) tests/cases/core_logic_early_sar.patch
+	@mkdir -p build/core/early_sar/rtl/core
+	cp $(CORE_RTL) build/core/early_sar/rtl/core/half_logic.sv
+	patch -s -d build/core/early_sar -p1 < tests/cases/core_logic_early_sar.patch
+	iverilog -g2012 -o build/core/early_sar/half_logic_tb.vvp build/core/early_sar/rtl/core/half_logic.sv $(CORE_TB)
+	vvp -n build/core/early_sar/half_logic_tb.vvp > build/core/early_sar/run.log
+	@grep -q '^failures = [1-9]' build/core/early_sar/run.log \
+	  || { echo "the early F rule passed the bench"; exit 1; }
+	@echo "early F rule caught: $$(grep '^failures' build/core/early_sar/run.log)"
 
 # CTRL is mapped and sized the same way, for its timing only.
 CTRL_FLOW := flow/core/synth.tcl flow/core/ctrl_size.tcl flow/core/ctrl_constraints.tcl

@@ -57,7 +57,9 @@ module half_logic #(
 
   // Every input is taken at posclk and the decisions on it are registered at the next
   // posclk, so the slow logic has a whole reference cycle. Only d_repl in a D window is
-  // combinational from these flops.
+  // combinational from these flops. sar_f is the exception: REPL2 retimes its decisions well
+  // after posclk, so F is taken straight into the shadow at the posclk that judges the F window,
+  // when sar_f still holds that window's decisions.
   logic [2:0] window_taps;
   logic       window_parity;
   logic [4:0] window_count;
@@ -66,7 +68,6 @@ module half_logic #(
   logic       overflow_seen;    // its value at the last posclk
   logic       window_fired;
   logic [7:0] window_tdc;
-  logic [2:0] window_sar;
   logic       acquire_now, acquire_last;
   logic       load_now, load_last;
   logic       clear_now;
@@ -81,7 +82,6 @@ module half_logic #(
       overflow_seen   <= 1'b0;
       window_fired    <= 1'b0;
       window_tdc      <= 8'd0;
-      window_sar      <= 3'd0;
       acquire_now     <= 1'b0;
       acquire_last    <= 1'b0;
       load_now        <= 1'b0;
@@ -97,7 +97,6 @@ module half_logic #(
       overflow_seen   <= overflow_toggle;
       window_fired    <= fired;
       window_tdc      <= tdc_q;
-      window_sar      <= sar_f;
       acquire_now     <= acquire;
       acquire_last    <= acquire_now;
       load_now        <= load;
@@ -522,7 +521,7 @@ module half_logic #(
         shadow_period   <= live_period_held;
         shadow_tap      <= live_tap_held;
         shadow_d        <= d_code;
-        shadow_f        <= window_sar;
+        shadow_f        <= sar_f;
         shadow_position <= {live_periods, live_phase};
       end else begin
         state <= MEASURE_F;

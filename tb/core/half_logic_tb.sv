@@ -178,6 +178,7 @@ module half_logic_tb;
     real need;
     logic [2:0] d_used;
     logic [17:0] bank;
+    logic [2:0] sar_next;
     bit  replicas_on;
 
     window_steps = steps;
@@ -215,10 +216,10 @@ module half_logic_tb;
           end
         endcase
       end
-      sar_f = 3'(clamp(int'($floor((need - real'(d_used)) * 8.0)), 0, 7));
+      sar_next = 3'(clamp(int'($floor((need - real'(d_used)) * 8.0)), 0, 7));
     end else begin
       tdc_q = 8'd0;
-      sar_f = 3'd0;
+      sar_next = 3'd0;
     end
 
     // The strobe follows the close and comes before posclk. The ring raises overflow inside the
@@ -232,7 +233,8 @@ module half_logic_tb;
     end else begin
       #0.6 posclk = 1'b1;
     end
-    #0.3;
+    // REPL2 retimes its decisions after posclk, as in the transistor loop.
+    #0.3 sar_f = sar_next;
     if ({held_period, held_tap, d_main, f_main, valid} != bank) early_bank_changes++;
     #1 posclk = 1'b0;
     strobe = 1'b0;
