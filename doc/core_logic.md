@@ -4,7 +4,7 @@ Each ring half has one `half_logic` block (rtl/core/half_logic.sv). It turns the
 
 ## Pipeline
 
-Every input is caught at `posclk`, once a window, and the decisions on that window are registered at the next `posclk`, so the decision logic has a whole reference cycle. Every output except `d_repl` leaves from a flop:
+Every input is caught at `posclk`, once a window, and the decisions on that window are registered at the next `posclk`, so the decision logic has a whole reference cycle. The exception is `sar_f`. REPL2 retimes its decisions well after `posclk`, so the shadow takes F straight from `sar_f` at the `posclk` that judges the F window, which is the one that ends the window after it. By then `sar_f` has held the F window's decisions for most of a cycle, and REPL2's next decisions come only after that `posclk`. Every output except `d_repl` leaves from a flop:
 
 - the live target is registered, so it settles within a clock-to-output time of `posclk`. A new live position therefore runs in the second window after its own;
 - `d_repl` in every window of a measurement is the TDC word of the window just captured, decoded from a copy of the capture that drives nothing else and selected by a copy of the state flop (set while the state is not IDLE), so that the next window's REPL2 already runs at the newest D. Outside a measurement it holds the D in use.
@@ -43,7 +43,7 @@ An empty tap gives an all-zero tap word, and no tap edge is then selected. The w
 | State | Window judged | Action |
 |---|---|---|
 | MEASURE_D | live pick at the live target | D from the TDC word, `d_repl` follows at once |
-| MEASURE_F | REPL2 at `d_repl` = D | F from the three decisions, the set (live position, D, F) goes to the shadow bank; a D read two or more from the one in use is a retry, and the next window is judged as F again |
+| MEASURE_F | REPL2 at `d_repl` = D | F from `sar_f` at the judging `posclk`, the set (live position, D, F) goes to the shadow bank; a D read two or more from the one in use is a retry, and the next window is judged as F again |
 | IDLE | none | a refresh edge on `load` starts MEASURE_D, when the bank is valid |
 
 An edge on `preset` loads the bank from `preset_position`, `preset_d` and `preset_f` without a measurement and leaves the state IDLE. The words come from CTRL's registers and are read directly, so they must be written before the preset.
@@ -63,6 +63,8 @@ We take the refresh position from the window in which the refresh starts rather 
 ## Flags
 
 `short` (P below k + 2), `slip` and `calfail` are set-only latches that set at `posclk` and clear at the `posclk` after `clear` was caught, with set winning. The ring clears `overflow` with its counters, possibly before `posclk`, so a flop clocked by `overflow` itself toggles on every overflow. `overflow_flag` is high from that edge until a clear, with no `posclk` needed, so a reference that stops high or low still raises it. A window in which the toggle moved gives no position. `acquire`, `load` and `clear` each go through one flop at `posclk` before use, because the L half's `posclk` can meet a change from the `clk_half` domain. A late resolution then moves the action by one window and never splits it.
+
+We checked whether the H half could take the three controls without the flop. Its `posclk` follows the falling edge of ck, so it comes at least 2.25 ns (45% of 5 ns) plus t_posclk after any `clk_half` edge, while CTRL's controls change 0.49 to 1.74 ns after that edge (Timing). The controls would then reach the start, refresh and clear logic with no flop, and that cone is deep. A synthesized and sized H variant timed with the controls arriving 2.35 ns plus CTRL's latest clock-to-output after the `posclk` before (t_posclk taken as 0.5 ns, 0.1 ns of `clk_half` skew) had a setup slack of −2.11 ns at ss_n40C_1v60 and −0.88 ns at ss_n40C_1v76, and +1.15 ns at ff_100C_1v95. Its worst path runs from `acquire` through nine gates (2.65 ns) into a live-target flop. Even with t_posclk at the model's ss fit (1.34 ns) the ss_n40C_1v60 path misses by about 1.3 ns, so both halves keep the flop. The flop also costs no window in the start-up acquisition, because CTRL raises `run` and `acquire` on the same edge: in the transistor loop run the H half's first `posclk` after `run` both caught `acquire` and captured the ring's first window, which is the window the measurement starts from. Only an acquisition or refresh while the ring already runs would gain a window.
 
 ## Ports
 
@@ -107,6 +109,7 @@ The live target is always registered. The earlier FAST_LIVE option, which drove 
 
 - `posclk` at 5 ns (200 MHz), the strobe 0.2 ns before `posclk`, a 5% derate both ways, ideal clocks, 10 fF on each output;
 - the ring's captures valid at `posclk`, changing no sooner than 0.1 ns after it (hold);
+- `sar_f` arriving up to 3.5 ns after `posclk` and taken at the next one (REPL2's last decision came 2.2 ns after `posclk` at tt in the transistor loop run);
 - `d_repl` settled 1.83 ns after `posclk` (1.95 ns at tt, 1.97 ns at ff). This is the gated time at 200 MHz and 55% less t_posclk, plus t_first, one ring step and t_pick, from the model's fits at ss_n40C_1v71: the earliest that the next window's live pick can reach REPL2's selector;
 - CTRL on `clk_half` at 10 ns, the register port driven on the falling edge, the core's status taken as arriving with the edge.
 
@@ -114,12 +117,12 @@ The kit has no Liberty at 1.71 V and -40 °C, so the loop's slow corner lies bet
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| half_logic setup | 0.153 | 0.590 | 1.441 |
+| half_logic setup | 0.066 | 0.590 | 1.296 |
 | half_logic hold | 0.190 | 0.184 | 0.128 |
 | CTRL setup | 1.277 | 2.283 | 3.921 |
 | CTRL hold | 0.090 | 0.084 | 0.029 |
 
-The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns (a flop, four gates and the output mux, 1.68 ns). Between registers the worst slack there is 0.28 ns. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
+The worst half_logic setup path at ss_n40C_1v60 now runs between two registers through ten gates (0.066 ns). `d_repl` settles 1.68 ns after `posclk` there, against its 1.83 ns. The `sar_f` input flop that this revision removed changed the synthesis enough to lose 0.09 ns on that path, and the sizing step cannot reach its 0.4 ns margin. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
 
 | Path (ns) | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
@@ -128,14 +131,14 @@ The worst half_logic setup path at ss_n40C_1v60 is `d_repl` against its 1.83 ns 
 | strobe to the bank outputs | 0.39 | 0.61 | 0.82 | 0.27 |
 | `clk_half` to CTRL's core controls | 0.77 | 1.27 | 1.74 | 0.49 |
 
-The transistor run of the whole DLL at tt with the logic as RTL (the loop deck under d_cosim, first 100 ns) shows two inputs that settle at or after `posclk`, which the logic is not timed for:
+The transistor run of the whole DLL at tt with the logic as RTL (the loop deck under d_cosim, first 100 ns) shows two inputs that settle at or after `posclk`:
 
 | Input | L half | H half |
 |---|---|---|
 | `tdc_q`, last change against `posclk` | 73 to 90 ps before | 0 to 48 ps after |
 | `sar_f`, first and last decision against `posclk` | 0.27 and 2.1 ns after | 0.37 and 2.2 ns after |
 
-In the H half `posclk` therefore took the previous window's TDC word at each change of D (the first window on a new live target read the all-zero word of the window before it, and the first window without a live pick still read D = 3). In both halves `posclk` took the previous window's F, because REPL2's retimed decisions come 2.3 to 3.3 ns after the close. Both halves loaded F = 7, the F of the D window, in which REPL2 still ran at D = 0, instead of the F window's own (2 in the L half). The logic's flops need setup time as well, so even the L half's TDC margin is short.
+In the H half `posclk` therefore took the previous window's TDC word at each change of D (the first window on a new live target read the all-zero word of the window before it, and the first window without a live pick still read D = 3). In both halves `posclk` took the previous window's F, because REPL2's retimed decisions come 2.3 to 3.3 ns after the close. Both halves loaded F = 7, the F of the D window, in which REPL2 still ran at D = 0, instead of the F window's own (2 in the L half). The logic now takes F at the following `posclk`, when `sar_f` in that run held 2 in the L half and 1 in the H half, with the next decisions 2.1 ns (L) and 1.4 ns (H) after it. The earliest decision after a `posclk` came 0.27 ns after it at tt, which is the hold margin of that capture. The TDC word is still caught at its own window's `posclk`, so the H half's TDC reading stays a timing fault, and the logic's flops need setup time as well, so even the L half's TDC margin is short.
 
 `make core-logic-cosim-delay` writes flow/core/cosim_delay.txt, a generated table of the latest and earliest clock-to-output time of each output group, for the loop's d_cosim delay. Its rows map the loop's corners to the nearest Liberty: tt_025C_1v80 to tt_025C_1v80, ss_n40C_1v71 to ss_n40C_1v60 (the slower of the two ss files, so its delays are upper bounds) and ff_125C_1v89 to ff_100C_1v95.
 
@@ -149,7 +152,7 @@ What the ring half must give, at 200 MHz with the short gated time of 2.25 ns (5
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 1,030 kit cells and 10,342 transistors. ABC's `buffer -p` can stop on a mapped node that has no fanout ("node has no fanout", then "ABC script did not complete successfully"); it did so once when the commit and retry terms were written out separately, and writing them from one shared term avoided it. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 1,017 kit cells and 10,158 transistors. ABC's `buffer -p` can stop on a mapped node that has no fanout ("node has no fanout", then "ABC script did not complete successfully"); it did so once when the commit and retry terms were written out separately, and writing them from one shared term avoided it. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 
@@ -166,7 +169,7 @@ The deck's measure of the live period failed, because the period bit it watched 
 
 ## Verification
 
-tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the measuring state behind `d_repl` follows the state.
+tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for, and changes `sar_f` 0.3 ns after `posclk`. `make core-logic-early-sar-test` applies a planted copy of the earlier F rule (F from the flop that caught `sar_f` at the F window's own `posclk`) and requires the bench to fail; it gave 83 failures. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the measuring state behind `d_repl` follows the state.
 
 | Case | Checks |
 |---|---|
@@ -188,6 +191,6 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 | replicas off outside `busy` | refreshes with the replicas on only while `busy` still load good codes |
 | track | four-step drift over 400 cycles with refreshes every 16, no slip, bank never moves on `posclk` |
 | calfail | TDC off its line, a position that never holds |
-| F window | F taken from the F window, not the next |
+| F window | F taken from the F window, not the next, with `sar_f` presented 0.3 ns after `posclk` in every window as REPL2 does on transistors |
 | reacquisition, idle start | frequency step gives a slip, reacquisition takes six windows, idle windows before the ring starts cost one window, also when the old live position is near the new one |
 | first readings | a stale window reading all zeros, then D = 3: six windows, no restart; the first window on the new target reading all zeros although its pick fired, then D = 3: seven windows, one retry, never back to MEASURE_D |

@@ -58,7 +58,7 @@ Defaults are that tt budget (s = 75 ps, t_first = 1.2·s, d + t_in = 0.65 ns, τ
 | tdc_threshold_I | (I + 1)·tdc_step | gap at which TDC bit I sets, per half |
 | sar_threshold_K | K·tdu_step + bbpd_offset | residual at which F reaches K, per half |
 | bbpd_offset | 0 | bang-bang detector offset, per half |
-| t_tdc, t_sar | 150, 250 | close to tdc_q, close to sar_f |
+| t_tdc, t_sar | 150, 3300 | close to tdc_q, close to sar_f (REPL2's last decision came 2.3 to 3.3 ns after the close in the transistor loop run at tt, after `posclk`) |
 
 With these values d = t_pick + sel_min + mix_min + t_comb + t_drv = 500 ps. A per-bit or per-code value takes its index before the half, as in `+tdc_threshold_3_l_ps=...`.
 

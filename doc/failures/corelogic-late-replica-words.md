@@ -11,4 +11,8 @@ Neither the testbench nor the model shows this: both present the words before `p
 
 ## Fix
 
-Not made yet. The logic could load the shadow F straight from `sar_f` at the `posclk` after the F window, when the F window's decisions have had a whole cycle, with no extra window. This needs the testbench and the model to present `sar_f` after `posclk` as the transistors do, else they would take the F of the next window. The TDC word must settle before `posclk` with a flop's setup time to spare, so REPL1's retiming wait must shrink or `posclk` must come later.
+F is now taken straight from `sar_f` into the shadow at the `posclk` that judges the F window, which ends the window after it. REPL2's decisions for the F window have settled by then, and its next decisions come only after that `posclk` (0.27 ns after it at the earliest in the tt run). The flop that caught `sar_f` at the F window's own `posclk` is gone. This costs no window, because the set was already committed at that `posclk`. In the tt loop run `sar_f` held 2 (L) and 1 (H) at the two commit edges, where the old rule took 7 in both.
+
+The logic testbench and the model now present `sar_f` after `posclk` (0.3 ns after it in the testbench, 3.3 ns after the close in the model), and a planted copy of the old rule fails the testbench with 83 misses. Both halves still take `acquire`, `load` and `clear` through a flop: without it the H half's control cone misses setup by 2.1 ns at ss_n40C_1v60, and it would gain no window in the start-up acquisition anyway.
+
+The TDC word is not fixed. It must settle before `posclk` with a flop's setup time to spare, so REPL1's retiming wait must shrink or `posclk` must come later.
