@@ -185,12 +185,12 @@ adr_l0 o_dr_l0 q_dr_l0 delay_repl
 avalid_l o_valid_l q_valid_l delay_flags
 ashort_l o_short_l q_short_l delay_flags
 aoverflow_l o_overflow_l q_overflow_l delay_flags
-.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.303n)}
-+ fall_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.303n)})
+.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)}
++ fall_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)})
 .model delay_repl d_buffer(rise_delay={vdd < 1.75 ? 1.557n : (vdd > 1.85 ? 0.409n : 0.673n)}
 + fall_delay={vdd < 1.75 ? 1.557n : (vdd > 1.85 ? 0.409n : 0.673n)})
-.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.858n : (vdd > 1.85 ? 0.449n : 0.770n)}
-+ fall_delay={vdd < 1.75 ? 1.858n : (vdd > 1.85 ? 0.449n : 0.770n)})
+.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.664n : (vdd > 1.85 ? 0.406n : 0.695n)}
++ fall_delay={vdd < 1.75 ? 1.664n : (vdd > 1.85 ? 0.406n : 0.695n)})
 .model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
 + fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
 .model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)}
