@@ -35,11 +35,16 @@ cw_t0 t0 vss 2f $ wire-load estimate
 cw_t0p t0p vss 3f $ wire-load estimate
 
 * CAPTURE AT THE CLOSE
-* Clocked from the gate pin itself: the ring collapses to its gated state one NOR delay after the close.
-* B's parity is registered after the close instead, because B lags n0 by up to three steps.
-xcap0 gate n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
-xcap1 gate n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
-xcap2 gate n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
+* The tap flops sample two inverters after the close. Clocked from the gate pin, their setup time
+* lost the last transition before the close at ss. A kit buffer (about 150 ps at ss) was too much:
+* the flops then sampled after the forced n0 fall could reach them at ff. B's parity is registered
+* after the close instead, because B lags n0 by up to three steps.
+xcapa gate vss vss vdd vdd capclkb sky130_fd_sc_hd__inv_2
+xcapb capclkb vss vss vdd vdd capclk sky130_fd_sc_hd__inv_2
+cw_cap capclk vss 2f $ wire-load estimate
+xcap0 capclk n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
+xcap1 capclk n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
+xcap2 capclk n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
 xcapf gate pickq_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
 
 * COUNTER A

@@ -75,10 +75,10 @@ No k now meets all three rules: ff needs k ≥ 16, and ss reaches only k ≤ 13.
 
 We tried a faster tap mux (nand3_2 into the pick flop) and a wider pick flop. The flop's clock then came earlier against the period enables, and picks were missed at ss and ff, so both were taken back. The enables leave almost nothing to spare at ff today: in one missed pick of a probe run the compare rose 27 ps after the counter's n0 clock, and the enable flop, clocked one kit buffer later, did not catch it.
 
-Note that t_first does not enter the low-end and high-end rules. The position and the pick both count transitions from the window's first edge, so t_first cancels between them. What does enter is the time from the last captured transition to the close (the capture flops' setup and the collapse of the ring) and REFBUF's skew of the gate against the pin. The rules above leave both out.
+Note that t_first does not enter the low-end and high-end rules. The position and the pick both count transitions from the window's first edge, so t_first cancels between them. What does enter is the time from the last captured transition to the close (the capture flops' setup and the collapse of the ring) and REFBUF's skew of the gate against the pin. The rules above leave both out. Since the taps are sampled two inverters after the close, the first term is within about 35 ps of zero at every corner in the ring bench, where the capture on the gate pin had sampled 75 to 130 ps before the close at ss and 30 to 40 ps before it at ff (ring note, section Results).
 
 ## What this leaves
 
-- With real loads k = 14 fails the low end at ff and the reach at ss (above).
+- With real loads and the capture at the close, k = 14 misses the low end at ff by about 50 ps, and k = 15 misses the reach at ss by one position (ring note, section Choice of k).
 - The crossings (slow-hot, fast-cold, fast-hot at 1.71 V) are not costed yet.
 - The block figures come from block runs at each corner. The ring bench prints the positions, pick delays and headroom from its own runs and holds ring_reach with this k.

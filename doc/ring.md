@@ -57,7 +57,7 @@ Counter A is a two-flop TSPC Johnson stage (mod 4) clocked on n0 rising, followe
 
 ### Close sequence
 
-The taps and `fired` are caught by kit flops clocked from the gate pin itself, because the ring collapses to its gated state one NOR delay after the close. B lags n0 by up to three steps, so its parity is registered after the close, beside the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
+The taps are caught by kit flops (dfxtp_1) clocked from the gate pin through two inv_2, and `fired` by one clocked from the gate pin itself. The two inverters place the taps' sampling point at the close: a flop on the gate pin sampled 75 to 130 ps before it at ss, because of its setup time, and lost the last transition of a 200 MHz, 45% window. The sampling point must still come before the ring collapses to its gated state, because the NOR pulls a high n0 low 38 ps or more after the close at ff and 78 ps or more after it at ss, and a flop that caught that fall would read (0,1,0) for (1,1,0) or the invalid (0,0,0) for (1,0,0) (failure note "Ring half: tap capture lost the last transition at ss"). B lags n0 by up to three steps, so its parity is registered after the close, beside the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
 
 | Buffers after the close | Event |
 |---|---|
@@ -79,7 +79,7 @@ A pick is the first selected tap edge after its period enable rises. The enables
 
 The compare works on the Johnson states, one nand4 each with the state on the input next to the output and the low two bits of v as static gating. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses kreg = [k + 1 == v_hi], caught on j2 rising in the group before and preset to [v_hi == 0] while the picks are clear. k + 1 is taken from the binary stage's own next-state gates (k0 inverted, k1d and k2d). The tap mux takes each ring node through an inverter, an XOR that sets the polarity (pol) and a NAND-NAND selector (sel) into a TSPC flop, which holds itself set until two buffers after the close.
 
-Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,372 (1,958 before), counted with the kit cells expanded.
+Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,380 (1,958 before the lean pick, 1,372 before the two capture inverters), counted with the kit cells expanded. The half keeps its three starved stages on vbn and vbp (the ring itself), and the capture inverters are kit cells.
 
 ### Live pick enable
 
@@ -105,64 +105,86 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 
 ## Results
 
-Figures from bench/ring.sp on the schematic, k = 14, on this revision (lean picks, pick flop keeper from the buffered pick, count register at 6 buffers and parity at 8, overflow clear into the next window). Each corner ran as `signoff sim build/ring_CORNER.toml ring --corner NAME`, where build/ring_CORNER.toml is an unchanged copy of signoff/estrel.toml, so that two corners could run at once.
+Figures from bench/ring.sp on the schematic, k = 14, on this revision (taps sampled two inv_2 after the close). ss and ff ran as `signoff sim signoff/estrel.toml ring --corner NAME` (ff from build/ring_ff.toml, an unchanged copy, so that both could run at once). tt ran as bench `rq` from build/rq_tt.toml: the same deck with three more vectors saved and written to a file for the edge times below. At ss and ff the `rq` runs printed exactly the figures of the bench runs. The last column is the revision before, rerun at ss on the same head as bench `ro` (the old capture, same extra vectors).
 
-| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
-|---|---|---|---|
-| t_osc_ps | 530 | 784 | 395 |
-| t_first_ps | 143 | 219 | 104 |
-| step_ps | 88.3 | 130.7 | 65.8 |
-| supply_sensitivity | -1.33 | -1.19 | -1.23 |
-| pick_held_ps / pick_live_ps, mean | 535 / 550 | 757 / 780 | 463 / 485 |
-| pick_delay_max_ps / spread | 575 / 80 | 816 / 124 | 836 / 415 |
-| positions_200m45 / reach_counts | 24 / 8 | 15 / -1 | 33 / 17 |
-| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 14 / 17 |
-| overflow_errors | 0 | 0 | 0 |
-| raw_position_drops | 0 | 0 | 0 |
-| short_gap_errors | 0 | 0 | 0 |
-| live_idle_errors | 0 | 0 | 0 |
-| pick_errors | 0 | 0 | 1 |
-| gate_skew_h_ps / gate_skew_l_ps | 12.2 / 10.0 | 25.9 / 14.9 | 8.2 / 12.0 |
-| strobe_delay_ps / strobe_margin_ps | 1577 / 660 | 2188 / 46 | 1284 / 951 |
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | ss, capture on the gate pin |
+|---|---|---|---|---|
+| t_osc_ps | 528 | 781 | 399 | 784 |
+| t_first_ps | 144 | 230 | 96 | 219 |
+| step_ps | 88.1 | 130.2 | 66.5 | 130.7 |
+| supply_sensitivity | -1.35 | -1.35 | -0.78 | -1.19 |
+| pick_held_ps / pick_live_ps, mean | 536 / 556 | 751 / 787 | 445 / 462 | 757 / 780 |
+| pick_delay_max_ps / spread | 586 / 92 | 882 / 204 | 495 / 77 | 816 / 124 |
+| positions_200m45 / reach_counts | 24 / 8 | 16 / 0 | 33 / 17 | 15 / -1 |
+| periods_100m55 / headroom_counts | 11 / 20 | 7 / 24 | 14 / 17 | 7 / 24 |
+| overflow_errors | 0 | 0 | 0 | 0 |
+| raw_position_drops | 0 | 0 | 0 | 0 |
+| short_gap_errors | 0 | 0 | 0 | 0 |
+| live_idle_errors | 0 | 0 | 0 | 0 |
+| pick_errors | 0 | 1 | 0 | 0 |
+| gate_skew_h_ps / gate_skew_l_ps | 12.0 / 9.4 | 23.0 / 17.1 | 8.5 / 11.7 | 25.9 / 14.9 |
+| strobe_delay_ps / strobe_margin_ps | 1551 / 685 | 2173 / 60 | 1276 / 961 | 2188 / 46 |
 
 gate_skew is the gate's low time less the reference phase it follows, at the pin, for gate_h and gate_l. strobe_delay runs from the close at the gate pin to the strobe's rising edge, and strobe_margin from there to the next window's opening at 200 MHz, 55%.
 
-Against the revision before the lean pick (held and live picks of 562 / 581, 795 / 822 and 492 / 511 ps at tt, ss and ff), the held pick is 27, 38 and 29 ps faster and the live pick 32, 42 and 26 ps. The saving comes from the pick flop's keeper and set feedback, which now hang on the buffered pick instead of the flop's output. The lean pick alone left the delays as they were (794 / 831 ps at ss and 488 / 511 ps at ff in a probe run), because the tap path did not change.
+### Sampling point of the taps
 
-The pick error at ff is a tap-4 target in period 0 that fired a period late, on the held pick in one window and on the live pick in another (823 and 836 ps), failure note "Ring half: period-0 picks a period late at ff". The bench counts picks far from the mean as a single error, so pick_errors undercounts them.
+We wrote n0, n1, n2, the gate pin and the captured taps to a file in the `rq` and `ro` runs and found, in every window, which ring transitions the capture had taken. The times are from the transition's mid-supply crossing to the gate pin's, negative before the close.
 
-The first 100 MHz, 55% window after the start window now reads the same count as the windows after it at ss and ff (7 and 14), and at tt a count of 10 at position 60 against 11 at position 61 in the next window, the same position within one. At ss it read 3 for 7 periods before the count register moved (failure note "Ring half: count register settled after posclk at ss"). A scratch copy of the deck with the start window stretched to 9.5 ns (start count 25, so k2 is cleared after it) read 14 with no overflow in the next window at ff, 17 counts of headroom. It ran on the step before the parity got its own pulse.
+| | tt (rq) | ss (rq) | ff (rq) | ss, old (ro) | ff, old (ro) |
+|---|---|---|---|---|---|
+| latest transition caught (ps) | +35 | +17 | +6 | -92 | -29 (+34 where n0 rose just before the close) |
+| earliest transition missed (ps) | -21 | +6 | +8 | -131 | -37 |
+| 16th transition, 2.28 ns windows at ss (ps) | | -78 to -143, caught | | -77 to -110, missed | |
+| forced n0 fall of a steady-high n0 (ps) | +47 to +79 | +91 to +96 | +38 to +73 | | |
 
-The strobe margin at ss was 59 ps before this work, 46 ps in the run above and 41 to 69 ps across its probe runs at ss. We did not trace how much of the change is the extra gate inputs on b6 and b10 and how much is run-to-run noise of BIAS.
+A flop takes a falling D later than a rising one and each flop has its own edge, so the caught and missed ranges overlap. With the two inverters the taps are sampled within about 35 ps of the close at every corner, and no forced n0 fall of a steady-high n0 was caught. An n0 that rises just before the close and is pulled down 17 to 35 ps after it (tt) can be read either way. Both readings lie within one position of the transition in flight, as the core logic expects.
 
-The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. It moved between -1.19 and -1.63 at ss and between -0.73 and -1.23 at ff across the probe runs of this work, and t_first between 211 and 236 ps at ss, so both carry noise of the settling.
+The old capture sampled 75 to 130 ps before the close at ss and about 30 to 40 ps before it at ff. A kit buffer in place of the two inverters (147 ps at ss) sampled up to 60 ps after the close at ss and ff and read 17 positions at ss, but at ff it reached the forced n0 fall, and a lighter gate pin clipped counter B's clock in one window (raw_position_drops 1). Latches closed by the gate pin sampled 100 to 200 ps before the close at ss (14 positions). Both are in the failure note "Ring half: tap capture lost the last transition at ss".
 
-The runs took 8 to 12 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each. ngspice took time steps of about 40 to 60 ps at ff under the deck's 0.2 ns limit, which is coarse against a 66 ps ring step, so figures near single edges are rough.
+### Picks
+
+Held and live picks are as before within the noise of the runs. The ff means of the revision before (463 / 485 ps) held two picks that fired a period late; without them they were 440 / 458 ps in the `ro` run at ff.
+
+The pick error at ss is the live pick of a period-0, tap-6 target in the stepped series (window 17, 882 ps against a live mean of 787 ps). It is a slow pick, not a pick on the wrong transition: the same pick took 816 ps in the `ro` run at ss and 884 ps with the kit buffer. The tap-4 picks in period 0 that fired a period late at ff in every earlier run took 476 and 495 ps in the runs of this revision. Both are the first-pulse runt of failure note "Ring half: period-0 picks a period late at ff", whose outcome moves with small changes of the gate pin's load and of the bias state, so neither is fixed.
+
+### Other figures
+
+The first 100 MHz, 55% window after the start window reads the same count as the windows after it at ss and ff (7 and 14), and at tt a count of 10 at position 60 against 11 at position 61 in the next window, the same position within one (failure note "Ring half: count register settled after posclk at ss"). A scratch copy of the deck with the start window stretched to 9.5 ns (start count 25, so k2 is cleared after it) read 14 with no overflow in the next window at ff, 17 counts of headroom, on an earlier revision.
+
+The strobe margin at ss was 46 ps with the old capture on this head and 60 ps on this revision, against 41 to 69 ps across earlier probe runs, so we read it as noise of BIAS's settling, not as an effect of the capture.
+
+The supply sensitivity is lower than in the block runs because BIAS, with every starved stage of the bench on it, has not settled to the new supply in the 2 to 4 ns between the supply step and the window. It is a transient figure (the block runs gave -1.52, -1.82 and -1.32), and the ripple bench should measure S at the ripple frequency instead. Across the runs of this work it moved between -1.19 and -1.78 at ss and between -0.62 and -1.23 at ff, and t_first between 219 and 231 ps at ss, so both carry noise of the settling.
+
+The runs took 8 to 9 minutes of wall time a corner, two at a time on a shared machine, with one ngspice thread each. ngspice took time steps of about 40 to 60 ps at ff under the deck's 0.2 ns limit, which is coarse against a 66 ps ring step, so figures near single edges are rough.
 
 ## Choice of k
 
-k enters three rules ("Costing of the fine path and the choice of k", section Rules). D0 is the costing note's D0 with its held pick delay replaced by the one above, and τ is taken from the costing note's block runs.
+k enters three rules ("Costing of the fine path and the choice of k", section Rules). D0 is the costing note's D0 with its held pick delay replaced by the held pick mean above, and τ is taken from the costing note's block runs. The rules leave out where the taps are sampled against the close: a sampling point e before the close adds e to the low-end margin and takes it from the high-end margin. With the new capture e is within about 35 ps of zero at every corner, so the rules hold as written. The old capture had e of about 75 to 130 ps at ss and 30 to 40 ps at ff, which the margins of the revision before did not show.
 
-| At k = 14 | tt | ss | ff |
+| Margin beyond the 50 ps (ps) | tt | ss | ff |
 |---|---|---|---|
-| s (ps), this bench | 88.3 | 130.7 | 65.8 |
-| D0 (ps) | 1061 | 1480 | 881 |
-| low end, k ≥ | 13.6 | 12.7 | 15.1 |
-| high end, k ≤ | 16.2 | 15.9 | 17.5 |
-| low-end margin beyond the 50 ps (ps) | 36 | 169 | -75 |
-| high-end margin beyond the 50 ps (ps) | 196 | 251 | 230 |
-| positions at 200 MHz, 45% | 24 | 15 | 33 |
-| reach, positions less (k + 2) | 8 | -1 | 17 |
+| s (ps), this bench | 88.1 | 130.2 | 66.5 |
+| D0 (ps) | 1062 | 1475 | 864 |
+| low end, k ≥ | 13.6 | 12.7 | 14.8 |
+| high end, k ≤ | 16.3 | 16.0 | 17.1 |
+| k = 14: low end / high end / reach | 33 / 200 / 8 | 168 / 254 / 0 | -50 / 203 / 17 |
+| k = 15: low end / high end / reach | 121 / 112 / 7 | 298 / 124 / -1 | 17 / 136 / 16 |
+| k = 16: low end / high end / reach | 209 / 24 / 6 | 428 / -6 / -2 | 83 / 70 / 15 |
 
-k stays at 14. No k meets all three rules at every corner: ff needs k ≥ 15.1, and ss reaches only k ≤ 13. k = 15 would meet the low end at ff within 10 ps but miss the reach at ss by two positions. The low end at ff is 75 ps short (103 ps before this revision). The reach at ss is set by the ring and the tap capture, not the pick. In a probe run at ss (same ring and capture) each window at 200 MHz, 45% held 16 transitions before the close at the gate pin, the last 83 to 111 ps before it, and the capture flops (dfxtp_1 clocked by the gate pin) caught 15.
+Reach is positions at 200 MHz, 45% less (k + 2).
+
+No k meets all three rules at every corner. k = 14 meets the reach and the high end at every corner and the low end at tt and ss, and misses the low end at ff by 50 ps. k = 15 meets the low end and the high end at every corner and the reach at tt and ff, and misses the reach at ss by one position (16 against 17). k = 16 misses the high end at ss and the reach at ss by two positions. The ff shortfall at k = 14 is smaller than the 75 ps in the note before because that figure took the ff pick mean with its two late picks. Note that the old capture's e of 30 to 40 ps at ff would have cut the shortfall to about 10 to 20 ps. The new capture gives that up to win the 16th position at ss.
+
+The corners pull the sampling point apart. A later capture reaches 17 positions at ss (the kit buffer did), but it samples 30 to 60 ps after the close at ff, which takes as much from the ff low end at k = 15 (17 ps to spare) and brings the forced n0 fall into reach. An earlier capture would give the ff low end the 50 ps it lacks at k = 14 only by sampling about 50 ps before the close at ff, that is about 100 ps before it at ss, which loses the 16th position again. A delay that scales with the corners cannot do both, so k stays at 14. Either the pick path at ff must lose about 50 ps (k = 14), or the ring at ss must gain one position, about 130 ps of window (k = 15).
 
 ## Open items
 
-- No k meets the costing rules: ss has 15 positions at 200 MHz, 45%, one short of k + 2, and the low end at ff needs k ≥ 15.1 (section Choice of k).
-- One pick error at ff: period-0 targets whose first pclk pulse is a runt (failure note "Ring half: period-0 picks a period late at ff").
-- An n0 fall that comes with the close can clip fb at ff. The parity waits 8 buffers for B to settle, and its TSPC output then rises close to posclk at ss, as the count did before it moved (failure notes "Ring half: parity misread at ff after the count register moved earlier" and "Ring half: count register settled after posclk at ss").
+- No k meets the costing rules. At k = 14 the low end at ff is about 50 ps short, and at k = 15 ss has 16 positions at 200 MHz, 45%, one short of k + 2 (section Choice of k).
+- Period-0 picks whose first pclk pulse is a runt: one slow live pick at ss in this revision, period-late picks at ff before it (failure note "Ring half: period-0 picks a period late at ff").
+- An n0 fall that comes with the close can clip fb at ff. The parity waits 8 buffers for B to settle, and its TSPC output then rises close to posclk at ss (failure notes "Ring half: parity misread at ff after the count register moved earlier" and "Ring half: count register settled after posclk at ss"). fb lags n0 by 120 to 170 ps at ff, so an n0 fall up to about 180 ps before the close already gives a shortened fb pulse, and a slightly lighter gate pin turned this into a wrong parity in one window (failure note "Ring half: tap capture lost the last transition at ss").
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
-- The strobe margin at ss, 200 MHz, 55% is 46 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
+- The strobe margin at ss, 200 MHz, 55% is 60 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
-- A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). The bench changes the targets 1 ns before the window opens and every pick at tt and ss fired on its target, but the least settling time was not measured.
-- The model bench at tt (`signoff sim` with a copy of signoff/estrel.toml, bench `model`) fits t_pick = 519 ps on this revision against 550 ps before, and t_posclk = 792 ps against 763 ps. The model then gives a phase error of 46.7 ps and a relock of 31 cycles, against 25.8 ps and 9 cycles before. The same model run with only t_pick set back to 550 ps gives 26.1 ps and 9 cycles, and the previous revision's fits give the same figures with this revision's logic and model, so the change comes from the fitted pick delay. The model's outcome moves irregularly with t_pick alone (530 ps: 36.2 ps phase error; 540 ps: no relock after the first frequency step; 550 ps: 26.1 ps; icarus, one jitter seed), which points at the model's own margins more than at the pick. It is not traced yet.
+- A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). The bench changes the targets 1 ns before the window opens and every pick fired on its target, but the least settling time was not measured.
+- The model bench at tt (`signoff sim` with a copy of signoff/estrel.toml, bench `model`) fits t_pick = 519 ps on the lean-pick revision against 550 ps before, and t_posclk = 792 ps against 763 ps. The model then gives a phase error of 46.7 ps and a relock of 31 cycles, against 25.8 ps and 9 cycles before. The same model run with only t_pick set back to 550 ps gives 26.1 ps and 9 cycles, and the previous revision's fits give the same figures with this revision's logic and model, so the change comes from the fitted pick delay. The model's outcome moves irregularly with t_pick alone (530 ps: 36.2 ps phase error; 540 ps: no relock after the first frequency step; 550 ps: 26.1 ps; icarus, one jitter seed), which points at the model's own margins more than at the pick. It is not traced yet, and the model was not run on the new capture.

@@ -15,3 +15,7 @@ A second nand3_1 in parallel on pclk (m = 2) with a clkbuf_16 on the held pick m
 ## Still open
 
 The tap mux needs sharper pclk edges without moving pclk earlier against the enables: the tap-1 enable (ef on n2 falling) reaches the pick flop only 4 to 28 ps ahead of pclk at ff in the same probe runs. Note that the ring bench runs with a largest time step of 0.2 ns, and ngspice took steps of about 40 to 60 ps at ff, which is coarse against 200 ps pulses. The figures near these edges are therefore rough.
+
+## With the taps sampled after two inverters
+
+The capture change (failure note "Ring half: tap capture lost the last transition at ss") moved one capture clock load off the gate pin and nothing on the pick path. In its runs at ff the two tap-4 picks in period 0 took 476 and 495 ps, on their own transition, while at ss the live pick of a period-0, tap-6 target in the stepped series took 882 ps against 816 ps in the run of the old capture on the same head, which the bench counts as a pick error. With a kit buffer as the capture clock the same ss pick took 884 ps. The first-pulse runt is still there, and which pick it slows or moves depends on small changes of the gate pin's load and of the bias state. A fix must widen the first pclk pulse or sharpen its edges, as above.
