@@ -6,7 +6,7 @@ At ss_n40C_1v71 every 200 MHz, 45% window of the ring bench held 16 transitions 
 
 ## Cause
 
-The dfxtp_1 setup time at ss is longer than the time from the last transition to the close. A flop takes a falling D later than a rising one, so the sampling point depends on the node and the edge: at ss the old capture sampled more than about 110 ps before the close, at ff about 30 to 40 ps before it.
+The dfxtp_1 setup time at ss is longer than the time from the last transition to the close. A flop takes a falling D later than a rising one, so the sampling point depends on the node and the edge: at ss the old capture sampled 75 to 130 ps before the close, at ff about 30 to 40 ps before it.
 
 The sampling point cannot simply move late. After the close the NOR pulls n0 low within one NOR delay, and a flop that catches this forced fall reads (0,1,0) for (1,1,0), one position low, or the invalid (0,0,0) for (1,0,0). The forced fall of a steady-high n0 crossed mid-supply 38 to 73 ps after the close at ff and 78 to 96 ps after it at ss in the runs below.
 
@@ -21,4 +21,4 @@ The parity error at ff with the buf_1 is counter B's clipped clock (failure note
 
 ## Fix
 
-The tap flops are clocked through two inv_2 (94 ps at ss, 60 ps at ff into the three flop clocks, from a separate run of the candidates with a 97 ps gate edge). The first inv_2 loads the gate pin about as much as the three flop clocks did. `fired` stays on the gate pin. The figures are in the ring note.
+The tap flops are clocked through two inv_2 (94 ps at ss, 60 ps at ff into the three flop clocks, from a separate run of the candidates with a 97 ps gate edge). The first inv_2 loads the gate pin about as much as the three flop clocks did. `fired` stays on the gate pin. The ring bench then read 16 positions at ss (reach 0), 24 at tt and 33 at ff, with no position drop at any corner, and the taps were sampled within about 35 ps of the close. The figures and the runs are in the ring note, section Results.
