@@ -105,7 +105,7 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 
 ## Results
 
-Figures from bench/ring.sp on the schematic, k = 14, on this revision (taps sampled two inv_2 after the close). ss and ff ran as `signoff sim signoff/estrel.toml ring --corner NAME` (ff from build/ring_ff.toml, an unchanged copy, so that both could run at once). tt ran as bench `rq` from build/rq_tt.toml: the same deck with three more vectors saved and written to a file for the edge times below. At ss and ff the `rq` runs printed exactly the figures of the bench runs. The last column is the revision before, rerun at ss on the same head as bench `ro` (the old capture, same extra vectors).
+Figures from bench/ring.sp on the schematic, k = 14, on this revision (taps sampled two inv_2 after the close). Each corner ran as `signoff sim signoff/estrel.toml ring --corner NAME` (ff and tt from build/ring_ff.toml, an unchanged copy, so that two could run at once). The edge times below come from bench `rq` (build/rq_CORNER.toml), the same deck with three more vectors saved and written to a file, which printed exactly the bench's figures at every corner. The last column is the revision before, rerun at ss on the same head as bench `ro` (the old capture, same extra vectors).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | ss, capture on the gate pin |
 |---|---|---|---|---|
