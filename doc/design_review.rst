@@ -133,8 +133,8 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L1
      - The loop deck holds 9,502 MOSFETs and 51,808 equations and takes 6.8 GB before its first step. ngspice cuts trtol to 1 with XSPICE present, so 120 ns of loop costs about 120 CPU-minutes, far over the 25-minute run limit.
      - Breaks CI
-     - Partly fixed. The loop runs with KLU from a preset start (uic, core supply charged, BIAS at its operating point), trtol kept at 7, only measured nets saved and a 100 ps largest step. The replicas fell from 4,524 to 3,942 MOSFETs. 110 ns at tt takes 19 CPU-minutes, but 6.6 GB, over the 6 GB a run may use. d_cosim cannot abandon a time step and prints time-reversal errors after rejected steps, which void the run in signoff.
-     - Loop bench at tt by make loop (exists, outside CI). In CI at every corner (to come).
+     - Fixed. The loop runs with KLU from a preset start (uic, core supply charged, BIAS and the starving pfets' drains at their operating values), trtol kept at 7, only measured nets saved and a 100 ps largest step. d_cosim's output delay is longer than that step, so a rejected step no longer sends the logic back in time. The lean pick and the leaner replicas bring the deck to about 7,500 MOSFET instances and 40,531 equations, and 103 ns takes 16.7 to 17.5 minutes and 5.3 GB a corner.
+     - Loop bench in CI at every corner (exists). Its numerical error at the 100 ps step is not measured (to come).
    * - L2
      - repl_en never reaches the core and the live pick fires every window, so the four replica lines take an estimated 3 to 5 mW and the DLL 6 to 9 mW against 5.
      - Breaks power
@@ -153,8 +153,8 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L5
      - ring_reach is met with no spare position at ss (16 against k + 2 = 16) on a bench with an ideal gate drive and 2 fF pick loads, so 10 to 20 ps of skew or mismatch gives a short flag and no lock.
      - Breaks lock at ss
-     - Not met. With REFBUF behind the real clock loads and SEL on the picks, the picks needed kit clock buffers, and ss now gives 15 positions against 16. k = 14 also misses the low-end rule at ff.
-     - Ring bench with REFBUF and SEL loads, ring_reach at every corner (exists, fails at ss).
+     - Partly fixed. With REFBUF behind the real clock loads and SEL on the picks, ss first gave 15 positions. The pick is now lean (307 MOSFETs from 615) and its flop faster, and the taps are caught within about 35 ps of the close, so ss gives 16 positions again (reach 0) and the loop at ss locks. No spare position was won, and k = 14 misses the low-end rule at ff by 50 ps.
+     - Ring bench with REFBUF and SEL loads, ring_reach at every corner (exists, met). Crossings (to come).
    * - L6
      - By STA at ss the live-target path takes 3.9 ns against a 2.25 ns gated time, the decision path 4.4 ns against a 5 ns window, and the bank's strobe lands after the next window opens. The loop's fixed 0.5 ns logic delay hides all three.
      - Breaks lock at ss
@@ -163,8 +163,8 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L7
      - The model locks in exactly 8 cycles. With a few ps rms of reference jitter the F window must read exactly the first D, so acquisition restarts and lock takes 10 cycles for most seeds.
      - Breaks lock
-     - Partly fixed. A D that moves by one code no longer restarts the measurement, and bypass may fall on either clk_half edge. The registered live target costs one window, so the model locks in 9 cycles by the loop's count, with or without 3 ps rms of reference jitter.
-     - Core logic bench alternating-D case and model bench with seeded jitter (exist). Stretch row from the loop (to come).
+     - Partly fixed. A D that moves by one code no longer restarts the measurement, a D that moves by two retries the F window instead of starting over, CTRL ignores the rings' stale flags after an idle enable, lock may rise on the falling clk_half edge, and F is taken once REPL2 has decided. The transistor loop locks 7.4 to 8.2 cycles after enable. At tt and ff the H half's TDC word settles after posclk and costs one window, so lock comes one cycle late there.
+     - Core logic bench alternating-D, late-F and stale-flag cases and model bench with seeded jitter (exist). lock_tt, lock and the stretch row from the loop in CI (exist, not met).
    * - L8
      - The model at ss stops on its own assertion after the early 400 ps phase step.
      - Breaks relock_model at ss

@@ -24,25 +24,23 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz, transistors | ≤ 8 cycles | not met: lock rises 10.2 cycles after the enabling edge, and with falling edges up to 49 ps off the measurement reads 16 (the run's length plus one) | no lock: short rises in both halves (15 positions), reads 17 | 11 (lock rises 10.1 cycles after the enabling edge) | schematic, bench/loop.sp by `make loop`; the run printed six d_cosim time-reversal errors, so signoff voids it (doc/loop.md) |
-| Output edges after lock, against the reference | ≤ 40 ps | rising -22 to +3 ps, falling +28 to +49 ps | still in bypass at 110 ns | rising -27 to +5 ps, falling -8 to +9 ps | the same loop run |
-| Power at 200 MHz, locked, replicas idle | ≤ 5 mW | 10.2 mW (4.7 mW before enable) | | | the same loop run |
-| Loop run cost, 110 ns | ≤ 25 CPU-min, 6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | 19 CPU-min, 6.6 GB | the same loop runs, one thread each |
-| Lock, model, loop's count | | 9 | 9 | 9 | model fitted at the corner, `model` bench in CI's `signoff run` |
-| Relock after a 100 to 200 MHz step, model | ≤ 10 cycles | 9, run stops on its own assertions | 9, run stops on its own assertions | 9 | `model` bench in CI's `signoff run` |
-| Static phase error, model | ≤ 40 ps | 25.8 ps | 32.6 ps | 15.9 ps | `model` bench in CI's `signoff run` |
+| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 17: lock rises 8.2 cycles after the enabling edge, rising edges after lock up to -51 ps | 17: lock rises 7.4 cycles after the enabling edge, edges after lock up to +77 ps | 9: lock rises 8.1 cycles after the enabling edge, every edge after lock within 40 ps | schematic, `loop` bench, design runs through `signoff sim` on this revision (doc/loop.md) |
+| Static phase error, last 8 cycles | ≤ 40 ps | 37.8 ps | 35.5 ps | 17.6 ps | the same loop runs |
+| Runt pulses at the output | 0 | 2, both from the power-up before the first reference edge | 2, the same | 0 | the same loop runs |
+| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.3 mW | 10.0 mW | 16.9 mW | the same loop runs |
+| Loop run cost, 103 ns, about 7,500 MOSFET instances, 40,531 equations | ≤ 25 min, 6 GB | 16.7 min, 5.3 GB | 17.1 min, 5.3 GB | 17.5 min, 5.3 GB | the same loop runs, one thread each, three side by side |
+| Lock, model, loop's count | | 49 (lock in 7 cycles, steady edges 41 to 47 ps early) | not rerun | not rerun | model fitted at the corner, `model` bench by `signoff sim` |
 | Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
-| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
-| Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 0 in CI (first window not cleared), 17 in design runs | schematic, `ring` bench in CI's `signoff run` |
-| Held pick delay, tap to pick | | 562 ps | 795 ps | 492 ps | schematic, `ring` bench |
-| Strobe margin to the next window, 200 MHz, 55% | > 0 | 703 ps | 59 ps | 974 ps | schematic, `ring` bench |
-| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench, after the SEL decoder fix |
-| Fine path minimum delay, rise / fall | | 371 / 355 ps | 529 / 502 ps | 283 / 274 ps | schematic, `fine_path` bench |
-| Fine sweep worst static error | ≤ 40 ps | 47.4 ps | 58.5 ps (at 100 MHz) | 49.1 ps | schematic, `fine` bench in CI's `signoff run` |
-| Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.134 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.436 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
+| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 24 (8) | 16 (0) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
+| Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 17 | schematic, `ring` bench |
+| Held pick delay, tap to pick | | 536 ps | 751 ps | 445 ps | schematic, `ring` bench |
+| Strobe margin to the next window, 200 MHz, 55% | > 0 | 685 ps | 60 ps | 961 ps | schematic, `ring` bench |
+| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench |
+| Fine sweep worst static error | ≤ 40 ps | 56.7 ps | 46.0 ps (at 100 MHz) | 37.4 ps | schematic, `fine` bench at a 10 ps largest step, design runs |
+| Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.066 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.296 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
-k = 14, from the costing in doc/costing.md; with the real loads of the ring bench no fixed k meets all three fine-path rules yet (ss allows at most 13, ff needs at least 16). The loop figures come from one run of bench/loop.sp at each corner through `signoff sim`, outside CI, whose waveforms were read (doc/loop.md); each run printed d_cosim time-reversal errors, so signoff voids it. The `ring`, `model`, `fine`, `fine_path` and `logic` figures are from their benches through `signoff sim` while the blocks were designed, except where a row names CI. The `ring`, `model`, `fine` and `logic` benches also run in CI's `signoff run`; signoff runs no bench that no row uses, so `fine_path` runs only by `signoff sim`. The loop, ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not met yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md; no fixed k meets all three fine-path rules with the ring bench's real loads (k = 14 misses the ff low end by 50 ps, k = 15 the ss reach by one position). The loop, ring, fine and model figures above come from design runs of their benches through `signoff sim` on this revision; CI's `signoff run` runs the `loop`, `ring`, `fine`, `model` and `logic` benches at every corner and prints its own figures; signoff runs no bench that no row uses, so `fine_path` runs only by `signoff sim`. The ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not built yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 
@@ -50,7 +48,7 @@ The project needs the tools of this machine's kind (ngspice with XSPICE and d_co
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (bench/loop.sp, about 20 CPU-minutes and 6.6 GB) |
+| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (the `loop` bench, about 17 CPU-minutes and 5.3 GB) |
 | `make test` | installs the Python packages, builds everything and runs the tests |
 | `bash .ci/run` | what CI runs: the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 

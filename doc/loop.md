@@ -8,30 +8,36 @@ The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scr
 
 - The run uses KLU, which costs about 2.65 times less a time point than the default solver. KLU cannot find the operating point once d_cosim is in the deck, so the run starts from `uic`: the core supply charged, BIAS at its operating point of the corner (taken from a bias-only operating point at tt, ss and ff and typed into the deck), every other node at 0 V, and reset held.
 - BIAS alone takes 25 to 60 ns to start with every starved stage on it, which is why it is preset. A first try that ramped the supply left vbp thrown above the rail through its decoupling capacitor and BIAS off, so no ring ran (doc/failures/loop-bias-preset.md).
-- trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. An earlier version with the step limited to 5 ps by `.tran`'s default ran 200 time points a ns and did not finish 120 ns in 88 CPU-minutes with the default solver.
+- The drain of every starving pfet starts at the supply as well (build/loop_ic.sp, written by bench/loop_ic.py from the netlists). From 0 V those drains kicked vbp up by 130 mV, and BIAS took over 100 ns to work it off, so codes measured during acquisition no longer fitted the main path a few cycles later (doc/failures/loop-bias-kick.md). vbp now stays within 5 mV of its operating point.
+- trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. The fine bench has shown path delays up to 22 ps long at a 50 ps largest step, so the loop's edge offsets carry a numerical error that is not measured yet.
+- d_cosim's output delay is 120 ps, longer than the largest step. With the earlier 10 ps, an output that came early in a step made d_cosim cut the step short, and when the solver then rejected it the logic was sent back in time ("time reversal" errors that void a run in signoff, doc/failures/loop-cosim-time-reversal.md). The digital buffers carry the rest of each group's STA clock-to-output time.
+- The logic output groups take their latest clock-to-output time from flow/core/cosim_delay.txt, and tests/test_loop_delays.py holds the deck to it.
 
-## Run at tt
+## Runs on this revision
 
-One 110 ns run at tt through `signoff sim`, with rst_n released at 2 ns (the deck now releases it at 0.5 ns, one clk_half period earlier, so that 16 cycles fit), took 19 CPU-minutes and 6.6 GB for about 9,000 MOSFETs and 51,768 equations, with 3,706 time points of which 665 were rejected. We read its waveform:
+One 103 ns run at each corner through `signoff sim`, three side by side, each on one thread. The deck holds about 7,500 MOSFET instances and 40,531 equations. Each run took 16.7 to 17.5 minutes and 5.3 GB, within the 25 minutes and 6 GB that a run may use. doc/plots/loop_lock.png shows the edge offsets of the three runs and where lock rises (doc/plots/loop_lock.py writes it from the runs' waveform files, which are not committed).
 
-- run rises 0.9 ns after the enabling clk_half edge at 31.3 ns. Both rings open and close their windows from the next phase, the live picks fire from 48 ns (H) and 50 ns (L), valid_l rises at 63.7 ns and valid_h at 76.1 ns.
-- bypass falls at 77.1 ns, in a low phase, and ckdll moves from the buffered reference (240 ps late) to the combiner with no runt. lock rises at 82.3 ns, 10.2 reference cycles after the enabling edge, against 8.
-- From then on the rising edges sit -22 to +3 ps from the reference's and the falling edges +28 to +49 ps. The falling edges, launched from the H half, miss 40 ps by up to 9 ps.
-- The supply draws 4.7 mW while the rings are still gated before enable, 11.6 mW during acquisition and 10.2 mW locked with the replicas idle, against 5 mW. The standing 4.7 mW is not traced yet.
-- ngspice printed six "time reversal" errors from the Icarus shim. d_cosim cannot abandon a time step, and when the analog solver rejects a step after the logic has run ahead, the logic is called with an earlier time. The logic's inputs in those steps differ by picoseconds, but signoff voids a run that prints an error, so the run gives no signoff figure and the loop bench stays out of signoff/estrel.toml. `make loop` runs it at tt.
+| | tt | ss | ff |
+|---|---|---|---|
+| Enabling clk_half edge | 21.31 ns | 21.44 ns | 21.26 ns |
+| run rises | 22.13 ns | 23.00 ns | 21.84 ns |
+| valid_l, valid_h | 48.56, 56.01 ns | 50.18, 52.67 ns | 47.96, 55.44 ns |
+| bypass falls | 57.25 ns | 53.33 ns | 56.93 ns |
+| lock rises, cycles after the enabling edge | 62.34 ns, 8.2 | 58.39 ns, 7.4 | 62.00 ns, 8.1 |
+| Rising edges after lock | -16 to -51 ps | +15 to +77 ps | +8 to +34 ps |
+| Falling edges after lock | -9 to +28 ps | -10 to +65 ps | -26 to +5 ps |
+| lock_cycles (the loop's count) | 17 | 17 | 9 |
+| phase_error_ps | 37.8 | 35.5 | 17.6 |
+| runt_pulses | 2 | 2 | 0 |
+| power_mw | 12.3 | 10.0 | 16.9 |
 
-The measurement (bench/loop_figures.py) counts 16 cycles from the enabling edge, so the deck runs to 110 ns. Run on this waveform with 15 cycles (the run was one cycle short), it gives lock_cycles = 16, the run's length plus one, because falling edges after lock lie more than 40 ps off, and phase_error_ps = 120.6, because lock came so late that the last 8 cycles still hold bypass edges. It also counts two runt pulses, both from the power-up of the `uic` start before the reference's first edge. The edge figures above were read edge by edge from the same waveform.
-
-## Runs at ss and ff
-
-doc/plots/loop_lock.png shows the edge offsets of the three runs and where lock rises. doc/plots/loop_lock.py writes it from the runs' waveform files, which are not committed.
-
-
-The deck as committed (rst_n released at 0.5 ns, enable on the clk_half edge at about 21 ns) ran 110 ns at ss and ff, each in about 18 CPU-minutes and 6.6 GB, and each printed time-reversal errors (4 at ss, 16 at ff).
-
-- ff: bypass falls at 66.8 ns and lock rises at 72.0 ns, 10.1 cycles after the enabling edge, so the measurement reads lock_cycles = 11 against 8. After the switch every edge lies within 40 ps: rising edges -27 to +5 ps, falling edges -8 to +9 ps. The supply draws 17.4 mW over the last 8 cycles.
-- ss: both halves raise short in their first windows (H at 42 ns, L at 39.6 ns), because the window at 200 MHz holds 15 positions against the 16 that k = 14 needs (ring bench, reach -1). CTRL restarts acquisition, valid_l rises only at 105 ns, and the output is still in bypass at 110 ns.
+- The enabling write raises `run` 0.6 to 1.6 ns after its clk_half edge, and neither half re-acquires. Before CTRL blanked the rings' flags after an idle enable, the overflow latch that a ring powers up with made CTRL acquire a second time, 20 ns later (doc/failures/ctrl-stale-overflow-enable.md).
+- L loads its set in three windows after it takes `acquire`. At tt and ff the H half needs one window more, because its TDC word settles 0 to 48 ps after posclk_h, so its first D window reads the previous window's word and the measurement retries once (doc/failures/corelogic-late-replica-words.md). That window is the cycle by which tt and ff miss 8. At ss the word settles in time and lock rises 7.4 cycles after enable.
+- F is taken at the posclk after the F window, because REPL2's decisions arrive 0.3 to 2.2 ns after the F window's own posclk. Taken at that earlier posclk, F read 7 in both halves and left every edge 35 to 66 ps late (doc/failures/corelogic-late-replica-words.md).
+- phase_error is met at every corner, but single edges after lock still leave 40 ps at tt and ss, so lock_cycles reads the run's length plus one there. The edges move from window to window within the codes' step, and REPL2 returns F one to two codes low at tt (fine bench, doc/fine.md).
+- The two runts at tt and ss are output phases of 150 to 780 ps in the first 1.3 ns, from the power-up of the `uic` start before the reference's first edge. None comes from the enable or the switch out of bypass.
+- The supply draws about 4.7 mW with the rings still gated before enable, and 10 to 17 mW locked, against 5 mW at tt. There is no breakdown by block yet.
 
 ## Why the logic is RTL in this run
 
-The synthesized core logic is about 850 kit cells and 7,800 transistors a half. In the loop it would nearly double the device count and the memory, which is already over the 6 GB a run may use, so the logic is checked on transistors in its own bench and by STA, and the loop uses the RTL with STA's delays.
+The synthesized core logic is about 1,000 kit cells and 10,000 transistors a half. In the loop it would more than double the device count and take the memory far past the 6 GB a run may use, so the logic is checked on transistors in its own bench and by STA, and the loop uses the RTL with STA's delays.
