@@ -16,6 +16,7 @@ module ring_half_model #(parameter int HALF = 0) (
   output logic       posclk = 1'b0
 );
   import estrel_model_pkg::*;
+  import pick_word_pkg::*;
 
   int   window = 0;
   real  t_open = 0.0;
@@ -56,27 +57,15 @@ module ring_half_model #(parameter int HALF = 0) (
   endfunction
 
   // PICK TARGETS
-  // The period word is the compare value v and the tap word {pz, ub, pol, sel2, sel1, sel0}.
-  // sel and pol give ct, and v is qt (qt - 1 for ct = 1 or 2); the pick fires on t = 6 qt + ct.
   // A word that the pick circuit would read otherwise fails.
   function automatic int target(input logic [4:0] v, input logic [5:0] word);
-    int ct, qt;
-    if (word == 6'd0) return 0;
-    case ({word[3], word[2:0]})
-      4'b1001: ct = 1;
-      4'b0010: ct = 2;
-      4'b1100: ct = 3;
-      4'b0001: ct = 4;
-      4'b1010: ct = 5;
-      4'b0100: ct = 6;
-      default: ct = 0;
-    endcase
-    qt = (ct == 1 || ct == 2) ? (int'(v) + 1) % 32 : int'(v);
-    if (ct == 0 || word[4] != (ct <= 2) || word[5] != (ct <= 2 && qt == 0)) begin
+    int t;
+    t = pick_target(v, word);
+    if (t < 0) begin
       fail($sformatf("ring %s target word %b %b not decodable", HALF ? "L" : "H", word, v));
       return 0;
     end
-    return 6 * qt + ct;
+    return t;
   endfunction
 
   // PICKS

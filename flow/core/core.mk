@@ -4,7 +4,7 @@
 CORE_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CORE_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CORE_RTL := rtl/core/half_logic.sv
-CORE_TB := tb/core/half_logic_tb.sv
+CORE_TB := model/pick_word_pkg.sv tb/core/half_logic_tb.sv
 
 # posclk and strobe reach every flop through one clock buffer each.
 CORE_BUFFERS := --buffer posclk=sky130_fd_sc_hd__clkbuf_16 \

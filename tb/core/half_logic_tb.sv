@@ -2,6 +2,7 @@
 `timescale 1ns / 1ps
 
 module half_logic_tb;
+  import pick_word_pkg::*;
 
   localparam int  K_PICK = 11;
   localparam int  ACQUIRE_WINDOWS = 6;  // the strobe loads the bank before the posclk of its window
@@ -99,26 +100,6 @@ module half_logic_tb;
     return 6 * (phase == 6 ? int'(period) - 1 : int'(period)) + phase;
   endfunction
 
-  // Target transition of a pick from the words the ring half takes: compare value v and
-  // {pz, ub, pol, sel2, sel1, sel0}. An empty word gives 0, and a word the pick would read
-  // differently (two selects, ub or pz at odds with the tap) gives -1.
-  function automatic int target_of(input logic [4:0] v, input logic [5:0] word);
-    int phase, q;
-    if (word == 6'd0) return 0;
-    case ({word[3], word[2:0]})
-      4'b1001: phase = 1;
-      4'b0010: phase = 2;
-      4'b1100: phase = 3;
-      4'b0001: phase = 4;
-      4'b1010: phase = 5;
-      4'b0100: phase = 6;
-      default: return -1;
-    endcase
-    q = (phase <= 2) ? (int'(v) + 1) % 32 : int'(v);
-    if (word[4] != (phase <= 2) || word[5] != (phase <= 2 && q == 0)) return -1;
-    return 6 * q + phase;
-  endfunction
-
   // Capture of a window that ran m transitions, with transition m + 1 in flight.
   // Each bit of which selects the old or new value of taps, A and B.
   task automatic capture(input int m, input logic [2:0] which);
@@ -158,7 +139,7 @@ module half_logic_tb;
   // Error of the output edge from the set in the bank, in ring steps; positive is early.
   function automatic real edge_error();
     int t;
-    t = target_of(held_period, held_tap);
+    t = pick_target(held_period, held_tap);
     return needed(t) - (real'(d_main) + real'(f_main) / 8.0);
   endfunction
 
@@ -184,8 +165,8 @@ module half_logic_tb;
     window_steps = steps;
     m = int'($floor(steps));
     if (alternate_d) tdc_offset = (tdc_offset == 0) ? -1 : 0;
-    live_target = live_misfire ? 0 : target_of(live_period, live_tap);
-    held_target = target_of(held_period, held_tap);
+    live_target = live_misfire ? 0 : pick_target(live_period, live_tap);
+    held_target = pick_target(held_period, held_tap);
     if (live_target < 0 || held_target < 0) begin
       failures++;
       $display("FAIL in window %0d: target word the pick reads otherwise (held %b %b, live %b %b)",
@@ -380,9 +361,9 @@ module half_logic_tb;
         #0.1 posclk = 1'b1;
         #0.1 posclk = 1'b0;
       end
-      check(target_of(live_period, live_tap) == p - K_PICK,
+      check(pick_target(live_period, live_tap) == p - K_PICK,
             $sformatf("position %0d: live words %b %b give target %0d", p, live_tap, live_period,
-                      target_of(live_period, live_tap)));
+                      pick_target(live_period, live_tap)));
     end
     reset_dut();
   endtask
@@ -392,8 +373,8 @@ module half_logic_tb;
     reset_dut();
     acquire_at(40.3, taken);
     check(taken == ACQUIRE_WINDOWS, $sformatf("acquisition took %0d windows", taken));
-    check(target_of(held_period, held_tap) == 40 - K_PICK, "held target wrong");
-    check(target_of(live_period, live_tap) == 40 - K_PICK, "live target wrong");
+    check(pick_target(held_period, held_tap) == 40 - K_PICK, "held target wrong");
+    check(pick_target(live_period, live_tap) == 40 - K_PICK, "live target wrong");
     check(held_position == {5'd6, 3'd4}, $sformatf("held position reads %b", held_position));
     check_aligned(0.126, "clean acquisition");
     check(!slip && !short && !calfail && !overflow_flag, "flag raised in a clean acquisition");
@@ -417,7 +398,7 @@ module half_logic_tb;
       reset_dut();
       random_capture = 1;
       acquire_at(steps, taken);
-      held_target = target_of(held_period, held_tap);
+      held_target = pick_target(held_period, held_tap);
       check(held_target >= int'($floor(steps)) - 1 - K_PICK &&
             held_target <= int'($floor(steps)) + 1 - K_PICK,
             $sformatf("%0.2f steps: held target %0d", steps, held_target));
@@ -439,12 +420,12 @@ module half_logic_tb;
       reset_dut();
       random_capture = 1;
       acquire_at(60.3, taken);
-      held_target = target_of(held_period, held_tap);
+      held_target = pick_target(held_period, held_tap);
       window(60.3 + 5.3 * direction);
       window(60.3);
       window(60.3);
       check(!slip, $sformatf("step %0d: slip after one disturbed window", direction));
-      check(target_of(held_period, held_tap) == held_target,
+      check(pick_target(held_period, held_tap) == held_target,
             $sformatf("step %0d: held pick changed", direction));
       check_aligned(0.126, $sformatf("step %0d", direction));
     end
@@ -649,7 +630,7 @@ module half_logic_tb;
     acquire_at(60.3, taken);
     for (int i = 0; i < 5; i++) window(200.3);
     check(overflow_flag && !short && !slip && !calfail, "overflowing windows raised a wrong flag");
-    check(target_of(live_period, live_tap) == 60 - K_PICK, "overflowing window moved the live pick");
+    check(pick_target(live_period, live_tap) == 60 - K_PICK, "overflowing window moved the live pick");
     window(60.3);
     window(60.3);
     clear_flags(60.3);
@@ -750,7 +731,7 @@ module half_logic_tb;
     window(50.3);
     preset = 1'b0;
     window(50.3);
-    check(valid && target_of(held_period, held_tap) == 50 - K_PICK && d_main == 3'd3 &&
+    check(valid && pick_target(held_period, held_tap) == 50 - K_PICK && d_main == 3'd3 &&
           f_main == 3'd2 && held_position == {5'd8, 3'd2}, "preset not loaded");
     for (int i = 0; i < 4; i++) window(50.3);
     check(!slip, "slip after a preset that matches the window");
@@ -761,9 +742,9 @@ module half_logic_tb;
       window(50.3);
       preset = 1'b0;
       window(50.3);
-      check(target_of(held_period, held_tap) == p - K_PICK &&
+      check(pick_target(held_period, held_tap) == p - K_PICK &&
             held_position == {5'(p / 6), 3'(p % 6)},
-            $sformatf("preset %0d gives target %0d", p, target_of(held_period, held_tap)));
+            $sformatf("preset %0d gives target %0d", p, pick_target(held_period, held_tap)));
     end
   endtask
 

@@ -34,6 +34,7 @@ case "$rms" in ''|*[!0-9.]*) usage ;; esac
 # The package goes first; the core logic and CTRL are the real RTL.
 sources=(
     model/estrel_model_pkg.sv
+    model/pick_word_pkg.sv
     model/refbuf_model.sv
     model/ring_half_model.sv
     model/half_clocks_model.sv
