@@ -230,8 +230,10 @@ adac [q_run q_bypass q_repl_en q_lock_flag
 + sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp"]
 
 .options method=trap
-* XSPICE elements cut trtol to 1 unless xtrtol keeps it at the usual 7
-.options xtrtol=7 klu
+* XSPICE elements cut trtol to 1 unless xtrtol keeps it at the usual 7. bypass skips the model
+* evaluation of a device whose terminals have not moved beyond the tolerances, which most of the
+* deck's idle stages are at any time point: the run at tt fell from 1,002 to 619 s.
+.options xtrtol=7 klu bypass=1
 .tran 5p {stop_time} 0 100p uic
 .save v(ckref) v(ckdll) v(lock) i(vdd) v(vdd) v(xdll.run) v(clk_half) v(posclk_h) v(posclk_l) v(valid_h) v(valid_l) v(xdll.bypass)
 * for reading the lock transient
