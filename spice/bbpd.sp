@@ -7,7 +7,7 @@ xbuf_a a vss vss vdd vdd a_fast sky130_fd_sc_hd__buf_2
 xbuf_b b vss vss vdd vdd b_fast sky130_fd_sc_hd__buf_2
 xarb a_fast b_fast lead lag vdd vss bbpd_mutex
 xs1 lead vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
-xs2 sb vss vss vdd vdd s sky130_fd_sc_hd__inv_2     $ four mixer enables and a flop
+xs2 sb vss vss vdd vdd s sky130_fd_sc_hd__inv_2     $ now only the retiming flop
 xlag lag vss vss vdd vdd lag_n sky130_fd_sc_hd__inv_1
 
 * WIRE LOADS (estimates)

@@ -128,32 +128,40 @@ A first run of 14 ns holds the codes at zero and fires both picks together. It m
 
 The transients run with a 10 ps maximum step. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (doc/failures/fine-bench-time-step.md).
 
-Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision (the same configuration copied to build/, one corner a run). The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+Results, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on this revision (REPL2's units steered by the held decisions, doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| worst_error_ps | 56.7 | 46.0 | 37.4 |
+| worst_error_ps | 25.9 | 46.2 | 20.2 |
+| worst_error_ps, previous revision | 56.7 | 46.0 | 37.4 |
 | period_ns | 5 | 10 | 5 |
-| t_in_ps | 98.8 | 117.5 | 87.8 |
+| t_in_ps | 98.5 | 117.5 | 87.8 |
 | fine_min_ps | 386.8 | 559.3 | 292.3 |
 | tau_ps | 84.5 | 128.4 | 62.9 |
-| replica_offset_ps (L) | 1.7 | 7.6 | 0.9 |
+| replica_offset_ps (L) | 2.0 | 7.6 | 0.9 |
+| sar_done_ps | 2878 | 4725 | 2236 |
 
-| Lead | tt lead (ps) | tt D, F | tt residual, error (ps) | ss lead (ps) | ss D, F | ss residual, error (ps) | ff lead (ps) | ff D, F | ff residual, error (ps) |
+F is followed by floor(gap/(τ/8)) in brackets, at most 7, with the gap at REPL2 taken as the residual plus F·τ/8.
+
+| Lead | tt lead (ps) | tt D, F (floor) | tt residual, error (ps) | ss lead (ps) | ss D, F (floor) | ss residual, error (ps) | ff lead (ps) | ff D, F (floor) | ff residual, error (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 423 | 0, 0 | 31.8, -36.5 | 619 | 0, 1 | 26.4, -41.4 | 319 | 0, 0 | 25.1, -27.1 |
-| 1 | 496 | 0, 7 | 30.7, -19.4 | 729 | 0, 7 | 39.9, -36.2 | 374 | 0, 7 | 24.2, -8.5 |
-| 2 | 567 | 1, 6 | 11.7, -21.1 | 845 | 1, 6 | 18.0, -39.7 | 425 | 1, 4 | 17.0, -19.4 |
-| 3 | 644 | 2, 6 | 8.5, -12.8 | 956 | 2, 5 | 20.0, -34.9 | 485 | 2, 4 | 12.7, -15.3 |
-| 4 | 716 | 3, 4 | 16.7, -24.9 | 1066 | 3, 4 | 14.4, -31.9 | 539 | 3, 0 | 35.4, -37.4 |
-| 5 | 789 | 4, 0 | 48.4, -56.7 | 1176 | 4, 2 | 27.8, -46.0 | 593 | 4, 0 | 26.3, -28.7 |
-| 6 | 862 | 5, 2 | 17.1, -25.5 | 1287 | 5, 1 | 24.6, -43.2 | 648 | 5, 0 | 17.6, -20.3 |
-| 7 | 934 | 6, 1 | 16.4, -24.8 | 1397 | 6, 0 | 21.0, -40.3 | 702 | 5, 7 | 16.8, -20.2 |
+| 0 | 423 | 0, 2 (3) | 10.6, -12.9 | 619 | 0, 1 (2) | 26.5, -41.4 | 319 | 0, 1 (3) | 17.2, -19.1 |
+| 1 | 496 | 0, 7 (7) | 30.7, -19.5 | 729 | 0, 7 (7) | 40.0, -36.2 | 373 | 0, 7 (7) | 24.2, -8.6 |
+| 2 | 567 | 1, 6 (7) | 12.4, -21.8 | 845 | 1, 6 (7) | 18.1, -39.7 | 425 | 1, 4 (6) | 17.0, -19.5 |
+| 3 | 644 | 2, 6 (6) | 9.3, -13.6 | 956 | 2, 5 (6) | 20.1, -35.1 | 485 | 2, 4 (5) | 12.7, -15.3 |
+| 4 | 717 | 3, 4 (5) | 17.7, -25.9 | 1066 | 3, 4 (4) | 14.6, -32.1 | 539 | 3, 3 (4) | 11.7, -14.9 |
+| 5 | 789 | 4, 4 (4) | 7.1, -14.2 | 1176 | 4, 2 (3) | 28.0, -46.2 | 593 | 4, 2 (3) | 10.8, -14.2 |
+| 6 | 862 | 5, 2 (3) | 17.8, -25.7 | 1287 | 5, 1 (2) | 25.1, -43.8 | 647 | 5, 0 (2) | 17.6, -20.2 |
+| 7 | 934 | 6, 1 (2) | 16.9, -25.7 | 1397 | 6, 0 (1) | 21.7, -41.1 | 702 | 5, 7 (7) | 16.5, -19.9 |
 
-The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. The replica offset is now small at tt and ff (doc/repl.md), so what is left is REPL2: its F is one to two codes low at most leads, and 0 in windows whose residual is two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6). In tt lead 5 this is a near tie at the first detector that resolved after its flop had sampled (doc/failures/repl-sar-bench-codes.md). fine_sweep is met at ff and missed at tt and ss. At tt the leads other than 0 and 5 are within 25.5 ps, and at ss all are early by 32 to 46 ps.
+The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. fine_sweep is met at tt and ff and missed at ss.
+
+In the previous revision F was 0 in windows whose residual was two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6), which the window traced at tt lead 5 showed to be a near tie at a detector that resolved after its flop had sampled, with the units following the other decision (doc/failures/repl-sar-bench-codes.md). With the units now following the held decisions, tt lead 5 gives F = 4 (it gave 0, error -56.7 ps) and lead 0 F = 2 (0, -36.5 ps), and ff leads 0, 4 and 5 give 1, 3 and 2 (0 each). ff lead 6 is still 0, two codes low with a residual of 2.2 steps (17.6 ps). Every ss code came out as before (1, 7, 6, 5, 4, 2, 1, 0), and so did the ss worst error within 0.2 ps: no ss window seems to have fallen near a switching point, and the ss figure is still a miss. The replica offsets moved by 0.3 ps or less at every corner.
+
+What is left is a bias: F is one code below floor(gap/(τ/8)) at five of eight leads at tt and six at ss, and at ff one code below at three leads and two below at leads 0, 2 and 6. It lies in REPL2's thresholds, not in a disagreement between the flops and the units (doc/repl.md, Open points).
 
 At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
 
 Before this revision (the leaner replicas and the REFBUF copy change), CI's run at the 50 ps step read 47.4, 58.5 and 49.1 ps, and the same bench gave 47.4 ps at tt here. After the leaner replicas alone, still at the 50 ps step, it gave 62.1 ps at tt, with the replica calibration figures within 1.4 ps of the run before (doc/repl.md, Size). The difference lies in REPL2's codes at leads 5 and 6 (F = 2 and 0 where the first run had 4 and 2), which at that step also moved with the step sequence.
 
-A whole run took 20 minutes at tt, 26 at ss (at 100 MHz) and 15 at ff (wall time, with one other run of ours and other designers' runs on the machine).
+A whole run took about 11 minutes at tt, 19 at ss (at 100 MHz) and 12 at ff (wall time, with one other run of ours and other designers' runs on the machine).

@@ -54,10 +54,27 @@ The grants are retimed by kit flops clocked by the close line's second stage thr
 The replica edge and the close start two paths through three tunable delay units. Each unit path is a kit buffer into the head of SEL with taps 1 and 2 on its buses, followed by MIX's own cells at code 0 or code U. Taps 0 and 1 would give SEL's first step, which is about half as long again as the others.
 
 - Unit 1 (U = 4) always delays the replica path by four steps. Its detector tells whether the residual exceeds four steps, which is f2.
-- With s high the next unit adds its U steps to the replica path, with s low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
+- With the decision before it high the next unit adds its U steps to the replica path, with it low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
 - A residual below zero gives F = 0 and one above seven steps gives F = 7.
 
-Each detector buffers both inputs with a buf_2, because an arbiter fed two slow mixer edges a few ps apart stayed near mid-supply for over 250 ps. A `slow_delay` ahead of units 2 and 3 lets the detector settle before the unit's buses fall, and each decision is retimed a `slow_delay` after its own close-path edge. A near tie at the first detector can resolve after its flop has sampled and before unit 2 follows it, which returns F = 0 for a gap of four steps (doc/failures/repl-sar-bench-codes.md). MIX's weak restore is too slow for three units in series, so each unit output is also cleared by a two-nfet stack that conducts once both of the unit's inputs have fallen (doc/failures/repl-sar-restore.md).
+Each detector buffers both inputs with a buf_2, because an arbiter fed two slow mixer edges a few ps apart stayed near mid-supply for over 250 ps. Each decision is retimed by a kit flop a `slow_delay` (6 µm) after its own close-path edge, and units 2 and 3 follow the flop, not the detector: a unit's mixer enables are the flop's output (f2 or f1) and its complement from a kit inv_1. The `slow_delay` ahead of units 2 and 3 (5.25 µm, 5 µm before) lets that flop sample and its output and complement settle before the unit's buses fall, except with large residuals or a slow flop, where they settle a little late (below).
+
+The stored code is therefore, by construction, the code the units followed. A detector that is still near mid-supply when its flop samples can resolve either way afterwards without reaching a unit, so a near tie costs at most about one code, whichever way the flop falls: with a residual of four steps and f2 = 0, units 2 and 3 resolve three more and F = 3, with f2 = 1 they resolve the rest from 4. Before this revision the units followed the detector directly, and a tie that the flop took as 0 but that resolved toward the replica before unit 2's buses fell returned F = 0 for a gap of four steps (doc/failures/repl-sar-bench-codes.md). The flop's output must settle before the next unit's replica-path bus falls, which comes early by the residual that the replica path carries. In a standalone copy at tt (tests/cases/sar_ties.py, 10 ps step) the flop's output and complement had reached 90% of their swing 84 ps before that bus reached 80% of the supply when f2 fell, 24 ps before it when f2 rose with the replica path 24 ps ahead, 5 and 22 ps after it with the replica path 52 and 69 ps ahead (gaps of 8.7 and 10.4 steps, where every decision is 1 anyway), and 46 ps after it in the window where the flop sampled a detector that was still resolving. Unit 2 then added 19.8 to 20.6 ps to the replica path against 21.0 to 21.3 ps in the other windows, so a late enable costs the unit about 1 ps, far less than a code. Clocking the flops earlier to gain margin costs accuracy instead: an arbiter that has not resolved reads 0, and with the sample at 5.5 µm instead of 6 the first detector's switching point moved from a skew of 3.1 ps to more than 5.3 ps at tt.
+
+MIX's weak restore is too slow for three units in series, so each unit output is also cleared by a two-nfet stack that conducts once both of the unit's inputs have fallen (doc/failures/repl-sar-restore.md).
+
+### Check of the held decisions
+
+A standalone copy of repl2_sar as built (tests/cases/sar_ties.py writes the decks: the replica edge and the close each through 50 Ω, fine_ckbuf and the replica's inv_1 as in REPL2, one window every 5 ns at tt and ff and 10 ns at ss, 10 ps maximum step, schematic) was swept in small steps of the gap across each switching point that steers a unit. The side a unit followed is read from the sign of the change it made to the skew between its two outputs, and compared with the stored f2 and f1.
+
+| Corner, deck | Windows | Stored code equal to the units' decisions | Switching points crossed (skew at the detector's inputs) |
+|---|---|---|---|
+| tt, held decisions | 67, gaps 42.3 to 44.4, 25.4 to 27.4 and 64.3 to 66.4 ps in 0.1 ps steps, and four at 30 to 110 ps | 67 | first detector 3.0 to 3.1 ps (F 3 to 4), second with f2 = 0 2.2 to 2.3 ps (F 1 to 2), second with f2 = 1 3.5 to 3.6 ps (F 5 to 6) |
+| tt, previous revision's repl2_sar (same gaps, --sar, --no-margins) | 67 | 31 | in 36 windows a unit followed another decision than the one stored: F = 0 where unit 2 had followed f2 = 1 (gaps 42.4 to 43.9 ps), F = 0 where unit 3 had followed f1 = 1 (25.3 to 26.5 ps) and F = 4 where unit 3 had followed f1 = 1 (64.5 to 65.4 ps) |
+| ss, held decisions | 53, gaps 63 to 69 (0.25 ps steps), 41.5 to 44.5 and 100 to 102.5 ps, and four at 45 to 170 ps | 53 | first detector 4.3 to 4.5 ps (F 3 to 4), second with f2 = 0 2.9 to 3.0 ps (F 1 to 2) |
+| ff, held decisions | 39, gaps 32.5 to 34.9 (0.2 ps steps), 20.8 to 22.8 and 47.5 to 49.5 ps, and four at 22 to 82 ps | 39 | none: at ff the first detector still read 0 at a skew of 4.6 ps and the second at 4.0 ps |
+
+The previous revision's copy thus shows the bench's fault on its own: over a band of 1.4 ps of gap around four steps it stored F = 0 while unit 2 had followed f2 = 1, as in the bench's lead 5. With the held decisions every window agrees and F steps by one code at each switching point. The clearing moved with the longer waits: units 2 and 3 now clear 3.84 and 4.79 ns after the close at tt (3.80 and 4.71 ns before), and 1.92 and 3.38 ns after the close falls at ss (1.84 and 3.24 ns before; four windows each in scratch copies of the same deck).
 
 ## Size
 
@@ -74,7 +91,9 @@ Each kit MOSFET instance costs the loop deck about 0.7 MB, whatever its size, so
 | repl2_sar | 645 | 645 | |
 | Four lines | 4,056 | 3,366 | -690 |
 
-The project's counting script, which takes a trailing comment's last word for the cell, reads 3,932 before and 3,242 now, also 690 fewer. The kit cells merged with m are written out as the kit's own netlists with m on each device (`repl_inv1`, `tdc_inv2`, `repl_nand2_4`): in a scratch deck an m on a kit inv_2 multiplied its nfets but not its hvt pfets, because ngspice only applies an instance m to a device type that carries m on some instance line of the deck. The TDC (669 each) and the SAR (645 each) are now the largest parts. Their flops (eight and three dfxtp_1 of 24 MOSFETs) and the TDC's ten dummy arbiters a line are the next places to save.
+The held decisions (this revision) add an inv_1 for each of f2 and f1, four MOSFETs a SAR: repl2_sar now counts 649 and repl2 and repl2_h 939 and 941.
+
+The project's counting script, which takes a trailing comment's last word for the cell, reads 3,932 before and 3,242 now, also 690 fewer. The kit cells merged with m are written out as the kit's own netlists with m on each device (`repl_inv1`, `tdc_inv2`, `repl_nand2_4`): in a scratch deck an m on a kit inv_2 multiplied its nfets but not its hvt pfets, because ngspice only applies an instance m to a device type that carries m on some instance line of the deck. The TDC (669 each) and the SAR (645 each, 649 with the held decisions) are now the largest parts. Their flops (eight and three dfxtp_1 of 24 MOSFETs) and the TDC's ten dummy arbiters a line are the next places to save.
 
 Before and after the change, scratch copies of the fine bench's calibration window at tt with a 5 ps maximum step (schematic) gave:
 
@@ -107,19 +126,19 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
 | sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp with a 10 ps maximum step), L half.
+Schematic, the `fine` bench on this revision (bench/fine.sp with a 10 ps maximum step, run from a scratch configuration in build/ with signoff/estrel.toml's cells less three kit cells that the bench does not use), L half. Before the held decisions sar_done_ps was 2831, 4658 and 2202 ps and the residuals 8.5 to 48.4, 14.4 to 39.9 and 12.7 to 35.4 ps; the replica and TDC figures moved by 0.9 ps or less (the largest, tdc_late_min_ps at ss, from -43.8 ps).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| replica_offset_ps | 1.7 | 7.6 | 0.9 |
+| replica_offset_ps | 2.0 | 7.6 | 0.9 |
 | path_offset_ps | -4.7 | -7.3 | -2.5 |
-| refbuf_offset_ps | 6.5 | 15.0 | 3.4 |
+| refbuf_offset_ps | 6.7 | 15.0 | 3.4 |
 | pick_skew_ps | 3.6 | 7.6 | 3.4 |
-| tdc_late_min_ps, max | -2.8, 1.6 | -43.8, -29.3 | 5.2, 17.5 |
-| tdc_sample_ps / repl1_fall_ps | 681 / 985 | 943 / 1567 | 566 / 812 |
-| sar_done_ps | 2831 | 4658 | 2202 |
+| tdc_late_min_ps, max | -3.2, 1.0 | -42.9, -29.3 | 5.2, 17.5 |
+| tdc_sample_ps / repl1_fall_ps | 682 / 985 | 943 / 1567 | 566 / 812 |
+| sar_done_ps | 2878 | 4725 | 2236 |
 | sar_margin_ps | 1169 | 1180 | 1134 |
-| sar_residual_min_ps, max | 8.5, 48.4 | 14.4, 39.9 | 12.7, 35.4 |
+| sar_residual_min_ps, max | 7.1, 30.7 | 14.6, 40.0 | 10.8, 24.2 |
 
 The fine bench has no H path of its own. A scratch copy of its calibration window with the H half added (the H picks, SEL and MIX clearing the combiner, repl1_h and repl2_h on ckb) gave for the H half, 10 ps step:
 
@@ -134,18 +153,18 @@ Its L half agreed with the table above within 0.2 ps.
 
 What these show:
 
-- The L replica offset fell from 18 ps (tt, same 10 ps step, scratch) to 1.7 ps at tt and 0.9 ps at ff, and the H offset lies within 3.2 ps at every corner. At ss the L offset is 7.6 ps: the wider first stage of the REFBUF copy makes up for the slower pin edge by a sizing, which tracks the corners only roughly (doc/failures/repl-refbuf-slew.md).
+- The L replica offset fell from 18 ps (tt, same 10 ps step, scratch) to 2.0 ps at tt and 0.9 ps at ff, and the H offset lies within 3.2 ps at every corner. At ss the L offset is 7.6 ps: the wider first stage of the REFBUF copy makes up for the slower pin edge by a sizing, which tracks the corners only roughly (doc/failures/repl-refbuf-slew.md).
 - The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
 - The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
-- REPL2 finishes 2.8 ns after the close at tt and 4.7 ns at ss. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. It is one to two mixer steps high at most leads, and at tt two windows came out F = 0 with residuals of 32 and 48 ps (four at ff). A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
+- REPL2's last sample comes 2.88 ns after the close at tt, 4.73 ns at ss and 2.24 ns at ff (47, 67 and 34 ps later than before the held decisions, from the longer waits), and f0 settles one flop delay after that: 3.06 to 3.12 ns after the close at tt in the standalone copy, and from the bench's last sample plus the flop's delay in the standalone copies (0.29 to 0.36 ns at ss, 0.17 to 0.19 ns at ff) about 5.0 to 5.1 ns at ss and 2.4 ns at ff, against about 4.95 to 5.02 ns and 2.4 ns before. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
+- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. With the held decisions it is 7.1 to 30.7 ps at tt (the 30.7 ps at D = 0, F = 7, where F runs out), 14.6 to 40.0 ps at ss and 10.8 to 24.2 ps at ff: F is one code low at most leads and two low at three leads at ff. Before, two windows at tt came out F = 0 with residuals of 32 and 48 ps (four at ff). The earlier standalone checks that follow were made before the held decisions. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
 
 - The REFBUF copy's wider first stage holds the replica offsets near zero only for the benches' reference edge (50 Ω, 50 ps ramp), and leaves 7.6 ps at ss (doc/failures/repl-refbuf-slew.md).
-- REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.7 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
-- In the fine bench REPL2 returns F one to two codes below the residual at most leads, and 0 in some windows with residuals of three to four steps. In the one window traced (tt), a near tie at the first detector resolved after its flop had sampled and before unit 2 followed it (doc/failures/repl-sar-bench-codes.md).
+- REPL2's three units, their waits and the retiming take 2.9 ns after the close at tt and 4.7 ns at ss to the last sample, and f0 settles one flop delay (0.17 to 0.36 ns) later, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
+- In the fine bench REPL2 returns F one code below floor(gap/(τ/8)) at most leads, and two below at three leads at ff. The near ties that returned F = 0 are gone (doc/failures/repl-sar-bench-codes.md), so this is a bias of the thresholds. Each detector reads an unresolved arbiter as 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps are short. The switching point of the first detector lies at a skew of 3.0 to 3.1 ps at its inputs at tt, 4.3 to 4.5 ps at ss and above 4.6 ps at ff, where τ/8 is 7.9 ps (standalone copies). Sampling later would lower it and lengthen REPL2 by the same time.
 - The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
 - The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
 - The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.

@@ -22,6 +22,18 @@ Clocking the f2 and f1 flops a slow delay after the next unit's close-path input
 
 Mid-range codes in the units (6 against 2, 5 against 3, 4 against 3), against the short steps at the mixer's lowest codes, were tried once in the fine bench at tt: lead 0 came out F = 2 instead of 0, lead 5 stayed at F = 0 and the worst error was 58.9 ps, so they were not kept either.
 
+## Fix
+
+Units 2 and 3 now follow the held decision instead of the detector: each takes its mixer enables from its flop's output (f2 or f1) and that output's complement from a kit inv_1. The flop samples a slow delay (6 µm) after its close-path edge, as before, and the waits ahead of units 2 and 3 grew from 5 to 5.25 µm so that the held decision has settled before the next unit's buses fall (with a residual of seven steps or more, or after a slow sample, it settles a little late, which costs the unit about 1 ps; doc/repl.md). Whatever a near tie does after the sample no longer reaches a unit, so the stored code is by construction the code the units followed. A near tie now costs at most about a code whichever way the flop falls: if it takes 0 with a residual of four steps, units 2 and 3 resolve up to three more and F is 3; if it takes 1, they resolve the rest from 4.
+
+Checks (schematic, 10 ps maximum step):
+
+- A standalone copy of repl2_sar as built (written by tests/cases/sar_ties.py and driven as in the earlier SAR decks) at tt with the gap swept in 0.1 ps steps across each detector's switching point that steers a unit: 42.3 to 44.4 ps (first detector; f2 goes from 0 to 1 between 43.25 and 43.36 ps), 25.4 to 27.4 ps (second detector with f2 = 0; f1 switches between 26.3 and 26.5 ps) and 64.3 to 66.4 ps (second detector with f2 = 1; f1 switches between 65.2 and 65.3 ps). In all 67 windows the stored f2 and f1 matched the side each unit added its steps to, and F stepped by one code at each switching point (3 to 4, 1 to 2, 5 to 6). In the window where f2 first came out 1 the flop was slow (its input was still moving when it sampled), and its output settled 46 ps after unit 2's replica bus had fallen to 80% of the supply. Unit 2 still added 20.6 ps to the replica path against 21.2 ps in the windows beside it.
+- The previous revision's repl2_sar in the same deck and windows stored a code other than the one its units followed in 36 of the 67 windows: F = 0 for gaps of 42.4 to 43.9 ps where unit 2 had followed f2 = 1, which is the bench's fault reproduced without the bench, and F = 0 and F = 4 at the second detector's two switching points where unit 3 had followed f1 = 1.
+- The same check at ss (53 windows, 10 ns apart) and ff (39 windows): every window agreed. At ss it crossed the first detector's switching point (skew 4.3 to 4.5 ps) and the second's with f2 = 0 (2.9 to 3.0 ps). At ff it crossed none, because the detectors there still read 0 at skews of 4.6 and 4.0 ps.
+- The fine bench (bench/fine.sp as `signoff sim ... fine --corner X` runs it, from a scratch configuration with signoff/estrel.toml's cells less three kit cells that the bench does not use): worst error 25.9 ps at tt (56.7 before), 46.2 ps at ss (46.0 before) and 20.2 ps at ff (37.4 before). Lead 5 at tt now gives F = 4 with a residual of 7.1 ps and lead 0 gives F = 2 (10.6 ps). F is at most one code below floor(gap/(τ/8)) at every lead at tt and ss, and two below at three leads at ff (leads 0, 2 and 6), where it had been up to four below. The replica offsets moved by 0.3 ps or less (replica_offset_ps 2.0, 7.6 and 0.9 ps).
+- Latency: REPL2's last sample (sar_done_ps) moved from 2831, 4658 and 2202 ps after the close to 2878, 4725 and 2236 ps at tt, ss and ff, and f0 settles one flop delay later (3.06 to 3.12 ns at tt in the standalone copy, about 5.0 to 5.1 ns at ss and 2.4 ns at ff).
+
 ## Status
 
-Open. The units themselves are one code low at most (3.8, 1.7 and 0.7 steps of τ/8 for four, two and one at tt). A lasting fix must keep the sampled codes equal to the ones the units followed, for instance by retiming every decision after the last unit has passed, and must be checked at all three corners.
+The near-tie fault is gone from the fine bench at tt and ff. At ss every code came out as before, so no window there seems to have fallen near a switching point, and fine_sweep is still missed at ss with 46.2 ps. What remains is REPL2 returning F about one code below floor(gap/(τ/8)) at most leads at every corner (two at three leads at ff), which is a bias of the thresholds, not a disagreement between the flops and the units: the unit steps are short at the mixer's lowest codes (unit 2 adds 16 ps on the close path and 21 ps on the replica path at tt for two steps of 10.6 ps), the first detector sees the replica path as late by about 1.8 ps at tt, and an arbiter that has not resolved when its flop samples reads 0 (at tt the first detector's output switches for a skew of 3.0 to 3.1 ps at its inputs).
