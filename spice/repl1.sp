@@ -47,25 +47,32 @@ xmn3 outb out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd
 .ends
 
 * REFBUF COPY
-* repl_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one inv_1
-* that the replica itself hangs on the edge it uses. Each path adds that inv_1 and a dummy for
-* the other output. Keep this list equal to the loads of ck and ckb in estrel_core.
-.subckt repl_ref pin ck ckb vdd vss
+* repl_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one gate that
+* the replica itself hangs on the edge it uses. repl_ref_core leaves that gate to the path, and
+* repl_ref adds REPL1_H's TDC head on ck for the paths whose own gate is an inv_1. Keep these
+* lists equal to the loads of ck and ckb in estrel_core.
+.subckt repl_ref_core pin ck ckb vdd vss
 xbuf pin ck ckb vdd vss repl_ckbuf
 
 * CK
 * An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables): REFBUF's
-* divider and two latches, DRV's ck inverter and the other replica of the half. Their outputs
-* go nowhere, so the five are one instance.
-xpins ck pins_n vdd vss repl_inv1 m=5
+* divider and two latches, DRV's ck inverter, the other replica of the L half and the ck
+* inverter of REPL1_H's DRV copy. Their outputs go nowhere, so the six are one instance.
+xpins ck pins_n vdd vss repl_inv1 m=6
 xgate_h ck vdd gate_h vdd vss repl_nand2_4
 xdrv_nand ck vss drv_ck_n vdd vss drv_nand
+xdrv_copy_nand ck vss drv_copy_ck_n vdd vss drv_nand    $ REPL1_H's DRV copy
 cwck ck vss 2f
 
 * CKB
+* The one inv_1 of REPL2_H on ckb is the path's own gate or its dummy.
 xgate_l ckb vdd gate_l vdd vss repl_nand2_4
-xckb_other ckb vss vss vdd vdd ckb_other sky130_fd_sc_hd__inv_1
 cwckb ckb vss 2f
+.ends
+
+.subckt repl_ref pin ck ckb vdd vss
+xcore pin ck ckb vdd vss repl_ref_core
+xtdc_head ck vss vss vdd vdd tdc_head_n sky130_fd_sc_hd__inv_4    $ REPL1_H's TDC head on ck
 .ends
 
 * REPLICA PATHS
@@ -100,6 +107,22 @@ xmatch_ckn edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as DRV
 xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on close_n
 .ends
 
+* H PATH ON CK
+* REPL1_H compares on ck, whose fall closes the H window one inverter before ckb rises, and the
+* TDC head takes both edges straight from ck and the copy's ck. Its DRV copy is clocked by ck as
+* DRV is. The copy's ck carries the TDC head of its own line, an inv_1 for the seventh ck pin
+* and the rest of the core's ck loads, and its ckb carries a dummy for REPL2_H's inv_1.
+.subckt repl_path_hk tap_a tap_b ret close edge_ck vdd vss
+xmix tap_a tap_b mixed vdd vss mix_f0
+cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+xcomb ret mixed comb_out vdd vss comb
+xdrv comb_out close pin vdd vss drv_fixed
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xref pin edge_ck edge vdd vss repl_ref_core
+xpin7 edge_ck vss vss vdd vdd edge_ck_pin sky130_fd_sc_hd__inv_1
+xedge edge vss vss vdd vdd edge_load sky130_fd_sc_hd__inv_1
+.ends
+
 * REPL1
 * close is ck for the L half and ckb for the H half, and its only load here is one inv_1. tap0 is
 * tap 0 of REPL2's selector and ret REPL2's return, so REPL1 puts no load on the pick.
@@ -111,8 +134,9 @@ xpath tap0 vdd ret close_n edge_n vdd vss repl_path_l
 xtdc edge_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
 .ends
 
+* close is ck for REPL1_H, not ckb, and its falling edge closes the window. It drives the TDC
+* head directly, which brings the word 0.1 ns earlier against the H half's posclk.
 .subckt repl1_h ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
-xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
-xpath tap0 vdd ret close_n edge_n vdd vss repl_path_h
-xtdc edge_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
+xpath tap0 vdd ret close edge_ck vdd vss repl_path_hk
+xtdc edge_ck close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
 .ends

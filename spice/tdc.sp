@@ -148,7 +148,9 @@ xtcb1 cb1 vss tdc_trim m=8
 * RETIMING
 * The flops must take the grants after a close call has resolved and before the replica edge
 * falls, which would hand every grant to the close. The losers carry the flop input load too.
-xwait cb2 wait vdd vss slow_delay size=3
+* The wait sets the sample 246 ps after close tap 1 at tt (319 ps at ss, 221 ps at ff), where a
+* tie within 0.3 ps took 190 to 210 ps to resolve. A longer wait leaves the word too late for posclk.
+xwait cb2 wait vdd vss slow_delay size=1.5
 xsample wait vss vss vdd vdd sample sky130_fd_sc_hd__buf_2    $ eight flop clocks
 xf0 sample win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 xf1 sample win1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
@@ -197,4 +199,12 @@ cwcb0 cb0 vss 8f
 cwca1 ca1 vss 8f
 cwcb1 cb1 vss 8f
 cwsample sample vss 3f
+cwq0 q0 vss 5f    $ route to the core logic and its two pins, dfrtp_1 D and inv_1
+cwq1 q1 vss 5f
+cwq2 q2 vss 5f
+cwq3 q3 vss 5f
+cwq4 q4 vss 5f
+cwq5 q5 vss 5f
+cwq6 q6 vss 5f
+cwq7 q7 vss 5f
 .ends
