@@ -82,7 +82,7 @@ xh_path1 h_in vss vss vdd vdd h_n sky130_fd_sc_hd__inv_1
 xh_path2 h_n vss vss vdd vdd path_h sky130_fd_sc_hd__inv_2
 
 * REPLICAS
-xr1 ret tap0 ck q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
+xr1 ret tap0 ckb q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
 xr2 pick_live ck dr0 dr1 dr2 f2 f1 f0 tap0 ret vbn vbp vdd vss repl2
 
 * THERMOMETER TO BINARY

@@ -48,31 +48,33 @@ xmn3 outb out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd
 
 * REFBUF COPY
 * repl_ckbuf with every load that REFBUF's ck and ckb carry in the core, less the one gate that
-* the replica itself hangs on the edge it uses. repl_ref_core leaves that gate to the path, and
-* repl_ref adds REPL1_H's TDC head on ck for the paths whose own gate is an inv_1. Keep these
+* the replica itself hangs on the edge it uses. repl_ref_core leaves the two TDC heads of REPL1
+* to the paths, and repl_ref adds them for the paths whose own gate is an inv_1. Keep these
 * lists equal to the loads of ck and ckb in estrel_core.
 .subckt repl_ref_core pin ck ckb vdd vss
 xbuf pin ck ckb vdd vss repl_ckbuf
 
 * CK
 * An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables): REFBUF's
-* divider and two latches, DRV's ck inverter, the other replica of the L half and the ck
-* inverter of REPL1_H's DRV copy. Their outputs go nowhere, so the six are one instance.
-xpins ck pins_n vdd vss repl_inv1 m=6
+* divider and two latches, DRV's ck inverter and REPL2's inv_1. Their outputs go nowhere, so the
+* five are one instance. The sixth, the ck inverter of REPL1_H's DRV copy, is the path's.
+xpins ck pins_n vdd vss repl_inv1 m=5
 xgate_h ck vdd gate_h vdd vss repl_nand2_4
 xdrv_nand ck vss drv_ck_n vdd vss drv_nand
 xdrv_copy_nand ck vss drv_copy_ck_n vdd vss drv_nand    $ REPL1_H's DRV copy
 cwck ck vss 2f
 
 * CKB
-* The one inv_1 of REPL2_H on ckb is the path's own gate or its dummy.
+* REPL2_H's inv_1 here, and REPL1's DRV copy clock inverter on the path.
 xgate_l ckb vdd gate_l vdd vss repl_nand2_4
+xckb_pin ckb vss vss vdd vdd ckb_pin sky130_fd_sc_hd__inv_1
 cwckb ckb vss 2f
 .ends
 
 .subckt repl_ref pin ck ckb vdd vss
 xcore pin ck ckb vdd vss repl_ref_core
-xtdc_head ck vss vss vdd vdd tdc_head_n sky130_fd_sc_hd__inv_4    $ REPL1_H's TDC head on ck
+xhead_h ck vss vss vdd vdd head_h_n sky130_fd_sc_hd__inv_4    $ REPL1_H's TDC head
+xhead_l ckb vss vss vdd vdd head_l_n sky130_fd_sc_hd__inv_4   $ REPL1's TDC head
 .ends
 
 * REPLICA PATHS
@@ -107,11 +109,24 @@ xmatch_ckn edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as DRV
 xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on close_n
 .ends
 
-* H PATH ON CK
-* REPL1_H compares on ck, whose fall closes the H window one inverter before ckb rises, and the
-* TDC head takes both edges straight from ck and the copy's ck. Its DRV copy is clocked by ck as
-* DRV is. The copy's ck carries the TDC head of its own line, an inv_1 for the seventh ck pin
-* and the rest of the core's ck loads, and its ckb carries a dummy for REPL2_H's inv_1.
+* REPL1 PATHS
+* REPL1 compares on the clock that falls at its half's close, ckb for the L half and ck for the
+* H half, and its TDC head takes that edge and the copy's edge directly. Through an inverter they
+* lagged the ring's gate, which closes on the same edges, by too much for the word to settle
+* before posclk. Each path hangs its other half's TDC head and the missing clock pins on the copy.
+.subckt repl_path_lk tap_a tap_b ret close edge_b vdd vss
+xmix tap_a tap_b mixed vdd vss mix_f0
+cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+xcomb mixed ret comb_out vdd vss comb
+xck close vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
+xdrv comb_out ck_copy pin vdd vss drv_fixed
+cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xref pin edge edge_b vdd vss repl_ref_core
+xck_pin edge vss vss vdd vdd edge_pin sky130_fd_sc_hd__inv_1           $ REPL1_H's DRV copy
+xhead_h edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_4        $ REPL1_H's TDC head
+xck_match edge_b vss vss vdd vdd edge_b_pin sky130_fd_sc_hd__inv_1     $ as xck on close
+.ends
+
 .subckt repl_path_hk tap_a tap_b ret close edge_ck vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
 cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
@@ -119,23 +134,22 @@ xcomb ret mixed comb_out vdd vss comb
 xdrv comb_out close pin vdd vss drv_fixed
 cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge_ck edge vdd vss repl_ref_core
-xpin7 edge_ck vss vss vdd vdd edge_ck_pin sky130_fd_sc_hd__inv_1
-xedge edge vss vss vdd vdd edge_load sky130_fd_sc_hd__inv_1
+xck_pin edge_ck vss vss vdd vdd edge_ck_pin sky130_fd_sc_hd__inv_1     $ as xdrv's ck inverter
+xhead_l edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_4        $ REPL1's TDC head
+xckb_pin edge vss vss vdd vdd edge_pin sky130_fd_sc_hd__inv_1          $ REPL1's DRV copy clock
 .ends
 
 * REPL1
-* close is ck for the L half and ckb for the H half, and its only load here is one inv_1. tap0 is
-* tap 0 of REPL2's selector and ret REPL2's return, so REPL1 puts no load on the pick.
+* close is ckb for the L half and ck for the H half. It carries the TDC head's inv_4 and the DRV
+* copy's clock input. tap0 is tap 0 of REPL2's selector and ret REPL2's return, so REPL1 puts
+* no load on the pick.
 * MIX's B input stays high: at F = 0 its cells are off, and tap 1 would fall only after the A
 * input has turned the restore off.
 .subckt repl1 ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
-xclose close vss vss vdd vdd close_n sky130_fd_sc_hd__inv_1
-xpath tap0 vdd ret close_n edge_n vdd vss repl_path_l
-xtdc edge_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
+xpath tap0 vdd ret close edge_b vdd vss repl_path_lk
+xtdc edge_b close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
 .ends
 
-* close is ck for REPL1_H, not ckb, and its falling edge closes the window. It drives the TDC
-* head directly, which brings the word 0.1 ns earlier against the H half's posclk.
 .subckt repl1_h ret tap0 close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
 xpath tap0 vdd ret close edge_ck vdd vss repl_path_hk
 xtdc edge_ck close q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss tdc
