@@ -33,7 +33,7 @@ xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 * H HALF
 * The inputs of the H half's two replicas: REPL1_H's TDC head and DRV copy on ck, REPL2_H's
 * inv_1 on ckb.
-xh1_head ck vss vss vdd vdd h1_head_n sky130_fd_sc_hd__inv_4
+xh1_head ck vss vss vdd vdd h1_head_n sky130_fd_sc_hd__inv_8
 xh1_drv ck vss vss vdd vdd h1_drv_n sky130_fd_sc_hd__inv_1
 xh1_nand ck vss h1_nand_n vdd vss drv_nand
 xh2 ckb vss vss vdd vdd h2_close_n sky130_fd_sc_hd__inv_1

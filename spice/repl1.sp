@@ -73,8 +73,8 @@ cwckb ckb vss 2f
 
 .subckt repl_ref pin ck ckb vdd vss
 xcore pin ck ckb vdd vss repl_ref_core
-xhead_h ck vss vss vdd vdd head_h_n sky130_fd_sc_hd__inv_4    $ REPL1_H's TDC head
-xhead_l ckb vss vss vdd vdd head_l_n sky130_fd_sc_hd__inv_4   $ REPL1's TDC head
+xhead_h ck vss vss vdd vdd head_h_n sky130_fd_sc_hd__inv_8    $ REPL1_H's TDC head
+xhead_l ckb vss vss vdd vdd head_l_n sky130_fd_sc_hd__inv_8   $ REPL1's TDC head
 .ends
 
 * REPLICA PATHS
@@ -123,7 +123,7 @@ xdrv comb_out ck_copy pin vdd vss drv_fixed
 cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge edge_b vdd vss repl_ref_core
 xck_pin edge vss vss vdd vdd edge_pin sky130_fd_sc_hd__inv_1           $ REPL1_H's DRV copy
-xhead_h edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_4        $ REPL1_H's TDC head
+xhead_h edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_8        $ REPL1_H's TDC head
 xck_match edge_b vss vss vdd vdd edge_b_pin sky130_fd_sc_hd__inv_1     $ as xck on close
 .ends
 
@@ -135,12 +135,12 @@ xdrv comb_out close pin vdd vss drv_fixed
 cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
 xref pin edge_ck edge vdd vss repl_ref_core
 xck_pin edge_ck vss vss vdd vdd edge_ck_pin sky130_fd_sc_hd__inv_1     $ as xdrv's ck inverter
-xhead_l edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_4        $ REPL1's TDC head
+xhead_l edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_8        $ REPL1's TDC head
 xckb_pin edge vss vss vdd vdd edge_pin sky130_fd_sc_hd__inv_1          $ REPL1's DRV copy clock
 .ends
 
 * REPL1
-* close is ckb for the L half and ck for the H half. It carries the TDC head's inv_4 and the DRV
+* close is ckb for the L half and ck for the H half. It carries the TDC head's inv_8 and the DRV
 * copy's clock input. tap0 is tap 0 of REPL2's selector and ret REPL2's return, so REPL1 puts
 * no load on the pick.
 * MIX's B input stays high: at F = 0 its cells are off, and tap 1 would fall only after the A

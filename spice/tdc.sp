@@ -11,15 +11,16 @@ x3 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 .subckt tdc in_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
 
 * INPUT DRIVERS
-* Both edges arrive falling, straight from the clock and from the REFBUF copy. The close then
-* drives eight parallel copies of the line head through eight inv_2, and the replica edge drives
-* one through the same inv_2 with seven dummies beside it, so both heads see the same edge. The eight close drivers
+* Both edges arrive falling, straight from the clock and from the REFBUF copy, into an inv_8,
+* which brought close tap 1 about 50 ps sooner than an inv_4. The close then drives eight
+* parallel copies of the line head through eight inv_2, and the replica edge drives one through
+* the same inv_2 with seven dummies beside it, so both heads see the same edge. The eight close drivers
 * and the seven dummies are each one instance of the kit's inv_2 netlist with m.
-xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_4      $ fans out to eight inv_2
+xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_8      $ fans out to eight inv_2
 xin x vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
 xdummy x dummy vdd vss tdc_inv2 m=7
 
-xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_4
+xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_8
 xcin cx ca0 vdd vss tdc_inv2 m=8
 
 * REPLICA LINE

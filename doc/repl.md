@@ -9,7 +9,8 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | repl1, repl1_h | ret tap0 close q0 .. q7 vbn vbp vdd vss | spice/repl1.sp |
 | repl2, repl2_h | pick close d0 d1 d2 f2 f1 f0 tap0 ret vbn vbp vdd vss | spice/repl2.sp |
 | repl_path_l, repl_path_h | tap_a tap_b ret close_n edge_n vdd vss | spice/repl1.sp |
-| repl_ref | pin ck ckb vdd vss | spice/repl1.sp |
+| repl_path_lk, repl_path_hk | tap_a tap_b ret close edge vdd vss | spice/repl1.sp |
+| repl_ref, repl_ref_core | pin ck ckb vdd vss | spice/repl1.sp |
 | sel_repl_a | in d0 d1 d2 tap_a tap0 vbn vbp vdd vss | spice/sel.sp |
 | sel_line_a | in d0 d1 d2 tap_a vbn vbp vdd vss | spice/sel.sp |
 | mix_f0 | a b out vdd vss | spice/mix.sp |
@@ -27,13 +28,20 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | bbpd_mutex | a b ga gb vdd vss | arbiter: grants the first rising edge, with a filter on each grant |
 | tdc_trim | node vss | nfet gate (W = 1.15 µm) on each TDC node from stage 1 on |
 
-In the core, REPL2 of each half drives `tap0` and `ret` of REPL1 of the same half, and only REPL2 takes the live pick. REPL1's and REPL2's `close` is ck for the L half and ckb for the H half. `ret` rises a slow delay (about 0.4 ns at tt) after the close and returns both combiner copies, so each replica edge falls at a fixed time after the close whatever the pick does.
+In the core, REPL2 of each half drives `tap0` and `ret` of REPL1 of the same half, and only REPL2 takes the live pick. REPL2's `close` is ck for the L half and ckb for the H half, the clock that rises at the half's close. REPL1's `close` is the other one, ckb for the L half and ck for the H half, which falls at the close (see Output timing). `ret` rises a slow delay (about 0.4 ns at tt) after the close and returns both combiner copies, so each replica edge falls at a fixed time after the close whatever the pick does.
 
 q is a raw thermometer word: q(j) is high when the replica edge has passed SEL's tap j + 1 at the close. The core logic removes bubbles and takes D as the position of the first zero. f2 to f0 are the three decisions, F = 4·f2 + 2·f1 + f0.
 
 ## Loads
 
-Each replica puts exactly one inv_1 on `close`, and its REFBUF copy (`repl_ref`) drives the load that the real ck and ckb carry in estrel_core: REFBUF's own divider and latch inputs (an inv_1 stands for each clock pin) and its nand2_4 ring gates, DRV's ck input, and one inv_1 for each replica on that clock. The replica's own inv_1 hangs on the output it compares, and a dummy inv_1 on the other. This list must follow estrel_core whenever a load is added to ck or ckb. Until this revision the copy carried nand2_2 ring gates where REFBUF has nand2_4, which made the H copy about 11 ps fast at tt.
+Each REPL2 puts exactly one inv_1 on `close`. Each REPL1 puts its TDC head (an inv_8) and the clock input of its DRV copy on `close`: an inv_1 in the L half, DRV's ck inverter and ck NAND in the H half. Every REFBUF copy drives the load that the real ck and ckb carry in estrel_core:
+
+| Clock | Loads in the core |
+|---|---|
+| ck | REFBUF's divider and two latches, DRV's ck inverter and ck NAND, the gate_h nand2_4, REPL2's inv_1, REPL1_H's TDC head and its DRV copy's ck inverter and ck NAND |
+| ckb | the gate_l nand2_4, REPL2_H's inv_1, REPL1's TDC head and its DRV copy's clock inverter |
+
+An inv_1 stands for each clock pin. `repl_ref_core` holds every load but the two REPL1 heads, and `repl_ref` adds them. The REPL2 paths use `repl_ref` and hang their own inv_1 on the output they compare and a dummy inv_1 on the other. The REPL1 paths use `repl_ref_core`, compare through their own TDC head, and hang the other half's head and the missing clock pins on the copy. This list must follow estrel_core whenever a load is added to ck or ckb. Until this revision the copy carried nand2_2 ring gates where REFBUF has nand2_4, which made the H copy about 11 ps fast at tt.
 
 The copy's buffer is `repl_ckbuf`, fine_ckbuf with a wider first stage (nfet 1.45 µm, pfet 2.5 µm against 1 and 2 µm). REFBUF is driven by the reference pin, which rises from 20% to 80% in 30 ps in the benches, while the copy is driven by the replica's pin, which DRV drives into 50 fF in 79 ps at tt, and the first stage's delay grows with its input's transition time. The wider stage makes up for that at the benches' reference edge (see Results and doc/failures/repl-refbuf-slew.md).
 
@@ -43,11 +51,11 @@ The mixer copies run at F = 0, so `mix_f0` has MIX's eight A cells as one instan
 
 ## TDC
 
-The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter through the replica's inv_1 and an inv_4. The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. The eight close drivers and the seven dummies are each one instance with m. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
+The TDC line is a copy of SEL's line (`fine_split`, two antiphase lines of `ring_inv`, `fine_xc` at every node). Both edges enter falling, the close from its clock and the replica edge from the REFBUF copy's matching output, each straight into an inv_8 (an inv_4 there put close tap 1 about 50 ps later in a standalone TDC deck at tt). The close then drives eight parallel copies of the line head through eight inv_2, because close tap 1 meets eight arbiters, and the replica edge drives its line through one inv_2 with seven dummies beside it. The eight close drivers and the seven dummies are each one instance with m. Replica tap k beats close tap 1 exactly when the gap exceeds the delay from tap 1 to tap k, which is SEL's tap k − 1.
 
 From stage 1 on, every node of both lines carries an arbiter input, a `fine_load` and a `tdc_trim`. The trim is a gate rather than a capacitor so that it follows SEL's gate loads over process and temperature. Its width came from a scratch deck at tt, not kept, that set TDC steps against the SEL step: 82.8, 84.2 and 85.5 ps for 0.6, 0.9 and 1.2 µm against SEL's 85.4 ps, and 86.9 ps with the former 0.8 µm MIM trim.
 
-The grants are retimed by kit flops clocked by the close line's second stage through a `slow_delay` (a unit inverter into a MIM capacitor) and a buf_2. The sample must come after a near tie has resolved and before the replica edge falls, which hands every grant to the close.
+The grants are retimed by kit flops clocked by the close line's second stage through a `slow_delay` (a unit inverter into a MIM capacitor, size 1.5) and a buf_2. The sample must come after a near tie has resolved and before the replica edge falls, which hands every grant to the close. In a standalone TDC deck at tt (scratch, 1 ps maximum step, not kept) a tie within 0.3 ps of the arbiter's balance point took 190 to 210 ps from close tap 1 to its grant, and the sample now comes 246 ps after close tap 1 there (319 ps at ss and 221 ps at ff, against 321, 431 and 270 ps with the former size 3). Each output carries 5 fF for the route to the core logic and its two pins (dfrtp_1 D and inv_1).
 
 ## REPL2
 
