@@ -57,7 +57,7 @@ xbuf pin ck ckb vdd vss repl_ckbuf
 * CK
 * An inv_1 stands for each clock pin (2.3 fF against 1.8 fF in the Liberty tables): REFBUF's
 * divider and two latches, DRV's ck inverter and REPL2's inv_1. Their outputs go nowhere, so the
-* five are one instance. The sixth, the ck inverter of REPL1_H's DRV copy, is the path's.
+* five are one instance. The sixth, for the ck inverter of REPL1_H's DRV copy, is on the path.
 xpins ck pins_n vdd vss repl_inv1 m=5
 xgate_h ck vdd gate_h vdd vss repl_nand2_4
 xdrv_nand ck vss drv_ck_n vdd vss drv_nand
@@ -78,8 +78,9 @@ xhead_l ckb vss vss vdd vdd head_l_n sky130_fd_sc_hd__inv_8   $ REPL1's TDC head
 .ends
 
 * REPLICA PATHS
-* From SEL's buses through MIX at F = 0, COMB, DRV into 50 fF and the REFBUF copy. The copy's
-* edge is inverted by the same inv_1 as the close, so edge_n and close_n compare directly. The L
+* From SEL's buses through MIX at F = 0, COMB, DRV into 50 fF and the REFBUF copy. In REPL2's
+* paths the copy's edge is inverted by the same inv_1 as the close, so edge_n and close_n
+* compare directly. The L
 * path sets the combiner copy and the H path clears it. The other combiner input is ret, which
 * rises a slow delay after the close and returns the copy.
 .subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
@@ -111,9 +112,9 @@ xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on clo
 
 * REPL1 PATHS
 * REPL1 compares on the clock that falls at its half's close, ckb for the L half and ck for the
-* H half, and its TDC head takes that edge and the copy's edge directly. Through an inverter they
-* lagged the ring's gate, which closes on the same edges, by too much for the word to settle
-* before posclk. Each path hangs its other half's TDC head and the missing clock pins on the copy.
+* H half, and its TDC head takes that edge and the copy's edge directly. The ring's gate closes
+* on the same edge, and through an inverter the word settled too late for posclk. Each path hangs
+* the other half's TDC head and the missing clock pins on the copy.
 .subckt repl_path_lk tap_a tap_b ret close edge_b vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
 cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB

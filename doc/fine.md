@@ -120,7 +120,7 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 
 ## Fine bench
 
-bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, COMB and DRV into 50 fF, its REPL1 and REPL2 with their code generators, and REFBUF fed from a 50 Ω source with 50 ps edges and a 20 fF pad load. ck carries the main DRV and both replicas, and ckb the inputs of the H half's two replicas. Each pick comes from a kit flop (dfrtp_1) and two kit inverters, fired by the picked edge and cleared from just after the close until ck falls, as the ring's picks are. The held pick also carries the D input of the ring's fired flop. A bench pulse through two kit inverters stands for the H path and clears the combiner inside each high phase.
+bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, COMB and DRV into 50 fF, its REPL1 and REPL2 with their code generators, and REFBUF fed from a 50 Ω source with 50 ps edges and a 20 fF pad load. ck carries the main DRV, REPL2 and the inputs of REPL1_H (its TDC head and DRV copy), and ckb carries REPL1 and the input of REPL2_H. Each pick comes from a kit flop (dfrtp_1) and two kit inverters, fired by the picked edge and cleared from just after the close until ck falls, as the ring's picks are. The held pick also carries the D input of the ring's fired flop. A bench pulse through two kit inverters stands for the H path and clears the combiner inside each high phase.
 
 The thermometer word goes to D by kit gates (count of ones, at most 7, without the core's bubble correction). A bank of kit flops with reset loads once a window, after REPL2's last sample: REPL1's D into REPL2's register, and that D with REPL2's F into the main path's register.
 
@@ -151,6 +151,8 @@ Results, schematic, `signoff sim signoff/estrel.toml fine` on this revision (the
 | 7 | 934 | 6, 1 | 16.4, -24.8 | 1397 | 6, 0 | 21.0, -40.3 | 702 | 5, 7 | 16.8, -20.2 |
 
 The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. The replica offset is now small at tt and ff (doc/repl.md), so what is left is REPL2: its F is one to two codes low at most leads, and 0 in windows whose residual is two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6). In tt lead 5 this is a near tie at the first detector that resolved after its flop had sampled (doc/failures/repl-sar-bench-codes.md). fine_sweep is met at ff and missed at tt and ss. At tt the leads other than 0 and 5 are within 25.5 ps, and at ss all are early by 32 to 46 ps.
+
+After REPL1 moved onto the opposite clocks with inv_8 TDC heads ("Replica lines and code generators", Output timing), which adds about 26 fF to ck and 18 fF to ckb, the tt run gave worst_error_ps = 25.59 and fine_sweep met, with no window at F = 0 (leads 0 and 5 gave F = 2 and 4, errors -12.9 and -13.7 ps). REPL2 is unchanged, so we read this as near ties at its first detector that moved with the clock edges, not as a fix. At ff the same revision gave worst_error_ps = 37.37 (met). ss was not rerun.
 
 At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
 

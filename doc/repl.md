@@ -57,6 +57,42 @@ From stage 1 on, every node of both lines carries an arbiter input, a `fine_load
 
 The grants are retimed by kit flops clocked by the close line's second stage through a `slow_delay` (a unit inverter into a MIM capacitor, size 1.5) and a buf_2. The sample must come after a near tie has resolved and before the replica edge falls, which hands every grant to the close. In a standalone TDC deck at tt (scratch, 1 ps maximum step, not kept) a tie within 0.3 ps of the arbiter's balance point took 190 to 210 ps from close tap 1 to its grant, and the sample now comes 246 ps after close tap 1 there (319 ps at ss and 221 ps at ff, against 321, 431 and 270 ps with the former size 3). Each output carries 5 fF for the route to the core logic and its two pins (dfrtp_1 D and inv_1).
 
+## Output timing
+
+The core logic takes the TDC word at `posclk` of the same half, which the ring half raises one REFBUF NAND and eleven kit buffers after the close. The word must settle at the logic's pins a setup time of the logic's capturing flop (dfrtp_1) before that edge. The two edges start from the same clock, so the word's lead on `posclk` does not depend on the reference.
+
+Each REPL1 takes the clock that falls at its half's close, ckb for the L half and ck for the H half, straight into its TDC head. The ring gates close on the same edges (gate_l is a NAND of ckb, gate_h of ck). Before this, each TDC took the clock that rises at its close through an inv_1. That put the L half's close one NAND ahead of its gate, and the H half's one REFBUF inverter behind ck, only about 30 ps ahead of its gate, so the H word came about 0.1 ns later against its `posclk` than the L word (failure note "REPL1: TDC word settled after posclk").
+
+The whole-DLL loop at tt shows where the time goes. The run is a scratch copy of the loop bench through `signoff sim` (not kept), stopped at 55 and 70 ns, with estrel_core's REPL1 instances on the clocks named above, schematic with the logic as RTL. Times are in ps after the TDC's close edge at 50%, over the windows from 27 to 70 ns (27 to 55 ns before the change), and the word is the latest change of any bit at the logic's pins in the windows where it changed:
+
+| Point | H, before | L, before | H, now | L, now |
+|---|---|---|---|---|
+| TDC close edge | ckb rises | ck rises | ck falls | ckb falls |
+| ring gate rises | 32 | 108 | 90 to 93 | 89 to 92 |
+| head input, inv_1 out | 63 | 50 | | |
+| head, inv_4 or inv_8 out | 183 | 155 | 74 to 76 | 73 to 76 |
+| line head (ca0) | 264 | 236 | 139 to 142 | 139 to 142 |
+| close tap 1 (ca1) | 395 | 366 | 269 to 272 | 266 to 272 |
+| sample clock | 729 | 702 | 518 to 530 | 523 to 538 |
+| word settled | 934 | 895 | 732 to 762 | 745 to 769 |
+| posclk | 871 to 903 | 958 to 982 | 924 to 957 | 934 to 968 |
+| word's lead on posclk | -50 | 77 | 182 to 214 | 166 to 218 |
+
+The word's lead comes from four changes: the close taken without the inv_1 (and, in the H half, without REFBUF's inverter), an inv_8 for the head's first stage, the sample 75 ps sooner after close tap 1, and 5 fF of route and pin load on each output, which costs about 35 ps of flop delay.
+
+The same loop copy at each corner (schematic, 70 ns, one run each) gives the lead of the word on `posclk` in the windows where the word changed. The requirement is the setup of dfrtp_1 (setup_rising of D, worst of the rising and falling tables) in the kit's Liberty corner that the core logic's timing uses, at an ideal clock (0.01 ns) and the slowest 20 to 80% transition of the word seen in the run:
+
+| Corner (Liberty) | Word transition | Setup | H lead | L lead | Least margin |
+|---|---|---|---|---|---|
+| tt_025C_1v80 (tt_025C_1v80) | 102 ps | 149 ps | 182 to 214 ps (4 windows) | 166 to 218 ps (5 windows) | 17 ps |
+| ss_n40C_1v71 (ss_n40C_1v60) | 168 ps | 441 ps | 228 ps (1 window) | 270 to 317 ps (2 windows) | -213 ps |
+| ss_n40C_1v71 (ss_n40C_1v76) | 168 ps | 308 ps | as above | as above | -80 ps |
+| ff_125C_1v89 (ff_100C_1v95) | 84 ps | 81 ps | 170 to 189 ps (2 windows) | no change in the run | 89 ps (H) |
+
+At ff the L word did not change in the run. Its sample came 0.34 to 0.36 ns before `posclk_l`, and with the H flops' 0.18 ns from sample to word that is an estimated lead of about 0.17 ns. tt and ff meet the setup, and ss misses it (Open points). The word settles 0.21 to 0.24 ns after the sample at tt, 0.30 to 0.37 ns at ss and 0.17 to 0.18 ns at ff, and the sample comes 0.25 to 0.27, 0.32 to 0.34 and 0.22 to 0.23 ns after close tap 1.
+
+Lock rises 7.2 cycles after the enabling edge at tt (57.36 ns, against 62.34 ns and 8.2 cycles in the loop note's run), where the H half's first D window now reads its own word and d_repl_h moves one reference cycle sooner (40.41 ns against 45.41 ns). At ss it rises at 58.39 ns (7.4 cycles) as before. At ff it rises at 61.98 ns (8.1 cycles) as before, although the H word leads `posclk_h` by 170 ps in the window that moves d_repl_h, so the late lock at ff has another cause, not traced. In the fine bench the replica offsets moved by less than 1 ps and the TDC thresholds by less than 2 ps at tt and ff (Results).
+
 ## REPL2
 
 The replica edge and the close start two paths through three tunable delay units. Each unit path is a kit buffer into the head of SEL with taps 1 and 2 on its buses, followed by MIX's own cells at code 0 or code U. Taps 0 and 1 would give SEL's first step, which is about half as long again as the others.
@@ -83,6 +119,8 @@ Each kit MOSFET instance costs the loop deck about 0.7 MB, whatever its size, so
 | Four lines | 4,056 | 3,366 | -690 |
 
 The project's counting script, which takes a trailing comment's last word for the cell, reads 3,932 before and 3,242 now, also 690 fewer. The kit cells merged with m are written out as the kit's own netlists with m on each device (`repl_inv1`, `tdc_inv2`, `repl_nand2_4`): in a scratch deck an m on a kit inv_2 multiplied its nfets but not its hvt pfets, because ngspice only applies an instance m to a device type that carries m on some instance line of the deck. The TDC (669 each) and the SAR (645 each) are now the largest parts. Their flops (eight and three dfxtp_1 of 24 MOSFETs) and the TDC's ten dummy arbiters a line are the next places to save.
+
+These counts precede the output-timing change (see Output timing), which adds 132 MOSFET instances to the four lines by a hand count: 16 for the inv_8 heads of each TDC, an inv_8 for each REPL1 head on every other REFBUF copy, and a second DRV NAND on every copy.
 
 Before and after the change, scratch copies of the fine bench's calibration window at tt with a 5 ps maximum step (schematic) gave:
 
@@ -115,19 +153,19 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
 | sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-Schematic, `signoff sim` of the `fine` bench on this revision (bench/fine.sp with a 10 ps maximum step), L half.
+Schematic, `signoff sim` of the `fine` bench (bench/fine.sp with a 10 ps maximum step), L half. The tt and ff columns are from this revision, with the figures of the revision before the REPL1 output-timing change in parentheses. The ss column is from that earlier revision and was not rerun.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| replica_offset_ps | 1.7 | 7.6 | 0.9 |
-| path_offset_ps | -4.7 | -7.3 | -2.5 |
-| refbuf_offset_ps | 6.5 | 15.0 | 3.4 |
-| pick_skew_ps | 3.6 | 7.6 | 3.4 |
-| tdc_late_min_ps, max | -2.8, 1.6 | -43.8, -29.3 | 5.2, 17.5 |
-| tdc_sample_ps / repl1_fall_ps | 681 / 985 | 943 / 1567 | 566 / 812 |
-| sar_done_ps | 2831 | 4658 | 2202 |
-| sar_margin_ps | 1169 | 1180 | 1134 |
-| sar_residual_min_ps, max | 8.5, 48.4 | 14.4, 39.9 | 12.7, 35.4 |
+| replica_offset_ps | 1.3 (1.7) | 7.6 | 0.3 (0.9) |
+| path_offset_ps | -4.7 (-4.7) | -7.3 | -2.5 (-2.5) |
+| refbuf_offset_ps | 6.1 (6.5) | 15.0 | 2.7 (3.4) |
+| pick_skew_ps | 3.6 (3.6) | 7.6 | 3.4 (3.4) |
+| tdc_late_min_ps, max | -4.4, -0.1 (-2.8, 1.6) | -43.8, -29.3 | 4.8, 17.1 (5.2, 17.5) |
+| tdc_sample_ps / repl1_fall_ps | 563 / 1007 (681 / 985) | 943 / 1567 | 476 / 831 (566 / 812) |
+| sar_done_ps | 2841 (2831) | 4658 | 2209 (2202) |
+| sar_margin_ps | 1189 (1169) | 1180 | 1152 (1134) |
+| sar_residual_min_ps, max | 6.7, 30.7 (8.5, 48.4) | 14.4, 39.9 | 11.6, 36.1 (12.7, 35.4) |
 
 The fine bench has no H path of its own. A scratch copy of its calibration window with the H half added (the H picks, SEL and MIX clearing the combiner, repl1_h and repl2_h on ckb) gave for the H half, 10 ps step:
 
@@ -155,5 +193,7 @@ What these show:
 - REPL2's three units, their waits and the retiming take 2.8 ns after the close at tt and 4.7 ns at ss, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
 - In the fine bench REPL2 returns F one to two codes below the residual at most leads, and 0 in some windows with residuals of three to four steps. In the one window traced (tt), a near tie at the first detector resolved after its flop had sampled and before unit 2 followed it (doc/failures/repl-sar-bench-codes.md).
 - The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
+- At ss the TDC word settles 0.23 to 0.32 ns before `posclk`, against a setup of 0.44 ns for dfrtp_1 in the kit's ss_n40C_1v60 Liberty corner, which the core logic's timing uses for this corner (0.31 ns at ss_n40C_1v76). Nothing left inside REPL1 gains that much: the close path, the tie's resolution and the flop take about 1.05 ns there against 1.29 to 1.37 ns to `posclk`. The core logic could take the word on a later clock.
+- estrel_core must connect REPL1 to ckb and REPL1_H to ck. The REFBUF loads in the ring bench (92 fF on ck, 50 fF on ckb) are about 26 fF and 18 fF short of the new loads.
 - The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
 - The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.
