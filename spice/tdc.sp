@@ -14,8 +14,8 @@ x3 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 * Both edges arrive falling, straight from the clock and from the REFBUF copy, into an inv_8,
 * which brought close tap 1 about 50 ps sooner than an inv_4. The close then drives eight
 * parallel copies of the line head through eight inv_2, and the replica edge drives one through
-* the same inv_2 with seven dummies beside it, so both heads see the same edge. The eight close drivers
-* and the seven dummies are each one instance of the kit's inv_2 netlist with m.
+* the same inv_2 with seven dummies beside it, so both heads see the same edge. The eight close
+* drivers and the seven dummies are each one instance of the kit's inv_2 netlist with m.
 xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_8      $ fans out to eight inv_2
 xin x vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
 xdummy x dummy vdd vss tdc_inv2 m=7
@@ -149,8 +149,9 @@ xtcb1 cb1 vss tdc_trim m=8
 * RETIMING
 * The flops must take the grants after a close call has resolved and before the replica edge
 * falls, which would hand every grant to the close. The losers carry the flop input load too.
-* The wait sets the sample 246 ps after close tap 1 at tt (319 ps at ss, 221 ps at ff), where a
-* tie within 0.3 ps took 190 to 210 ps to resolve. A longer wait leaves the word too late for posclk.
+* The wait puts the sample about 250 ps after close tap 1 at tt (320 ps at ss, 225 ps at ff),
+* where a tie within 0.3 ps took 190 to 210 ps to resolve. A longer wait leaves the word too
+* late for posclk.
 xwait cb2 wait vdd vss slow_delay size=1.5
 xsample wait vss vss vdd vdd sample sky130_fd_sc_hd__buf_2    $ eight flop clocks
 xf0 sample win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
