@@ -30,9 +30,12 @@ rref ref_src ckref 50
 cpad ckref vss 20f
 xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 
-* H HALF ON CKB
-* The inputs of the H half's two replicas.
-xh1 ckb vss vss vdd vdd h1_close_n sky130_fd_sc_hd__inv_1
+* H HALF
+* The inputs of the H half's two replicas: REPL1_H's TDC head and DRV copy on ck, REPL2_H's
+* inv_1 on ckb.
+xh1_head ck vss vss vdd vdd h1_head_n sky130_fd_sc_hd__inv_8
+xh1_drv ck vss vss vdd vdd h1_drv_n sky130_fd_sc_hd__inv_1
+xh1_nand ck vss h1_nand_n vdd vss drv_nand
 xh2 ckb vss vss vdd vdd h2_close_n sky130_fd_sc_hd__inv_1
 
 * PICK FLOPS
@@ -79,7 +82,7 @@ xh_path1 h_in vss vss vdd vdd h_n sky130_fd_sc_hd__inv_1
 xh_path2 h_n vss vss vdd vdd path_h sky130_fd_sc_hd__inv_2
 
 * REPLICAS
-xr1 ret tap0 ck q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
+xr1 ret tap0 ckb q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
 xr2 pick_live ck dr0 dr1 dr2 f2 f1 f0 tap0 ret vbn vbp vdd vss repl2
 
 * THERMOMETER TO BINARY

@@ -11,15 +11,16 @@ x3 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=1
 .subckt tdc in_n close_n q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss
 
 * INPUT DRIVERS
-* Both edges arrive inverted by the replica's one inv_1. The close then drives eight parallel
-* copies of the line head through eight inv_2, and the replica edge drives one through the same
-* inv_2 with seven dummies beside it, so both heads see the same edge. The eight close drivers
-* and the seven dummies are each one instance of the kit's inv_2 netlist with m.
-xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_4      $ fans out to eight inv_2
+* Both edges arrive falling, straight from the clock and from the REFBUF copy, into an inv_8,
+* which brought close tap 1 about 50 ps sooner than an inv_4. The close then drives eight
+* parallel copies of the line head through eight inv_2, and the replica edge drives one through
+* the same inv_2 with seven dummies beside it, so both heads see the same edge. The eight close
+* drivers and the seven dummies are each one instance of the kit's inv_2 netlist with m.
+xdrive in_n vss vss vdd vdd x sky130_fd_sc_hd__inv_8      $ fans out to eight inv_2
 xin x vss vss vdd vdd a0 sky130_fd_sc_hd__inv_2
 xdummy x dummy vdd vss tdc_inv2 m=7
 
-xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_4
+xcdrive close_n vss vss vdd vdd cx sky130_fd_sc_hd__inv_8
 xcin cx ca0 vdd vss tdc_inv2 m=8
 
 * REPLICA LINE
@@ -148,7 +149,10 @@ xtcb1 cb1 vss tdc_trim m=8
 * RETIMING
 * The flops must take the grants after a close call has resolved and before the replica edge
 * falls, which would hand every grant to the close. The losers carry the flop input load too.
-xwait cb2 wait vdd vss slow_delay size=3
+* The wait puts the sample about 250 ps after close tap 1 at tt (320 ps at ss, 225 ps at ff),
+* where a tie within 0.3 ps took 190 to 210 ps to resolve. A longer wait leaves the word too
+* late for posclk.
+xwait cb2 wait vdd vss slow_delay size=1.5
 xsample wait vss vss vdd vdd sample sky130_fd_sc_hd__buf_2    $ eight flop clocks
 xf0 sample win0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 xf1 sample win1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
@@ -197,4 +201,12 @@ cwcb0 cb0 vss 8f
 cwca1 ca1 vss 8f
 cwcb1 cb1 vss 8f
 cwsample sample vss 3f
+cwq0 q0 vss 5f    $ route to the core logic and its two pins, dfrtp_1 D and inv_1
+cwq1 q1 vss 5f
+cwq2 q2 vss 5f
+cwq3 q3 vss 5f
+cwq4 q4 vss 5f
+cwq5 q5 vss 5f
+cwq6 q6 vss 5f
+cwq7 q7 vss 5f
 .ends

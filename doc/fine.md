@@ -120,7 +120,7 @@ d adds the pick (tap mux, flop and period compare) to fine_min. fine_min + t_in 
 
 ## Fine bench
 
-bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, COMB and DRV into 50 fF, its REPL1 and REPL2 with their code generators, and REFBUF fed from a 50 Ω source with 50 ps edges and a 20 fF pad load. ck carries the main DRV and both replicas, and ckb the inputs of the H half's two replicas. Each pick comes from a kit flop (dfrtp_1) and two kit inverters, fired by the picked edge and cleared from just after the close until ck falls, as the ring's picks are. The held pick also carries the D input of the ring's fired flop. A bench pulse through two kit inverters stands for the H path and clears the combiner inside each high phase.
+bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, COMB and DRV into 50 fF, its REPL1 and REPL2 with their code generators, and REFBUF fed from a 50 Ω source with 50 ps edges and a 20 fF pad load. ck carries the main DRV, REPL2 and the inputs of REPL1_H (its TDC head and DRV copy), and ckb carries REPL1 and the input of REPL2_H. Each pick comes from a kit flop (dfrtp_1) and two kit inverters, fired by the picked edge and cleared from just after the close until ck falls, as the ring's picks are. The held pick also carries the D input of the ring's fired flop. A bench pulse through two kit inverters stands for the H path and clears the combiner inside each high phase.
 
 The thermometer word goes to D by kit gates (count of ones, at most 7, without the core's bubble correction). A bank of kit flops with reset loads once a window, after REPL2's last sample: REPL1's D into REPL2's register, and that D with REPL2's F into the main path's register.
 
@@ -159,6 +159,8 @@ The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an i
 In the previous revision F was 0 in windows whose residual was two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6), which the window traced at tt lead 5 showed to be a near tie at a detector that resolved after its flop had sampled, with the units following the other decision (doc/failures/repl-sar-bench-codes.md). With the units now following the held decisions, tt lead 5 gives F = 4 (it gave 0, error -56.7 ps) and lead 0 F = 2 (0, -36.5 ps), and ff leads 0, 4 and 5 give 1, 3 and 2 (0 each). ff lead 6 is still 0, two codes low with a residual of 2.2 steps (17.6 ps). Every ss code came out as before (1, 7, 6, 5, 4, 2, 1, 0), and so did the ss worst error within 0.2 ps: no ss window seems to have fallen near a switching point, and the ss figure is still a miss. The replica offsets moved by 0.3 ps or less at every corner.
 
 What is left is a bias: F is one code below floor(gap/(τ/8)) at five of eight leads at tt and six at ss, and at ff one code below at three leads and two below at leads 0, 2 and 6. It lies in REPL2's thresholds, not in a disagreement between the flops and the units (doc/repl.md, Open points).
+
+After REPL1 moved onto the opposite clocks with inv_8 TDC heads ("Replica lines and code generators", Output timing), which adds about 26 fF to ck and 18 fF to ckb, the tt run gave worst_error_ps = 25.59 and fine_sweep met, with no window at F = 0 (leads 0 and 5 gave F = 2 and 4, errors -12.9 and -13.7 ps). REPL2 is unchanged, so we read this as near ties at its first detector that moved with the clock edges, not as a fix. At ff the same revision gave worst_error_ps = 37.37 (met). ss was not rerun.
 
 At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
 
