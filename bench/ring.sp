@@ -42,14 +42,17 @@ rrun run_src run_in 200
 xbrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_1
 cwrun run vss 2f
 xref ckref run ck ckb clk_half gate gate_l vdd vss refbuf
-* ck carries about 92 fF (TDC close line, main DRV, two DRV copies) and ckb about 50 fF,
-* as kit inverter inputs of the same capacitance. gate_l carries the L half gate pin load.
+* ck carries about 118 fF (TDC heads, main DRV, DRV copies) and ckb about 68 fF, as kit
+* inverter inputs of the same capacitance. gate_l carries the L half gate pin load.
 xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16
 xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_16
 xlck3 ck vss vss vdd vdd lck3 sky130_fd_sc_hd__inv_8
 xlck4 ck vss vss vdd vdd lck4 sky130_fd_sc_hd__inv_4
+xlck5 ck vss vss vdd vdd lck5 sky130_fd_sc_hd__inv_8
+xlck6 ck vss vss vdd vdd lck6 sky130_fd_sc_hd__inv_4
 xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_16
 xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_8
+xlckb3 ckb vss vss vdd vdd lckb3 sky130_fd_sc_hd__inv_8
 xlgl1 gate_l vss vss vdd vdd lgl1 sky130_fd_sc_hd__inv_8
 xlgl2 gate_l vss vss vdd vdd lgl2 sky130_fd_sc_hd__inv_4
 xlclk clk_half vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_16

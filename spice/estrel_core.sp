@@ -31,7 +31,7 @@ xring_h gate_h repl_en
 xclocks_h posclk_h strobe_h vbn vbp vdd vss half_clocks
 xsel_h pick_held_h d_main_h0 d_main_h1 d_main_h2 tap_a_h tap_b_h vbn vbp vdd vss sel
 xmix_h tap_a_h tap_b_h f_main_h0 f_main_h1 f_main_h2 path_h vdd vss mix
-xrepl1_h ret_h tap0_h ckb tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 vbn vbp vdd vss repl1_h
+xrepl1_h ret_h tap0_h ck tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 vbn vbp vdd vss repl1_h
 xrepl2_h pick_live_h ckb d_repl_h0 d_repl_h1 d_repl_h2 sar_h2 sar_h1 sar_h0 tap0_h ret_h vbn vbp vdd vss repl2_h
 
 * L HALF
@@ -46,7 +46,7 @@ xring_l gate_l repl_en
 xclocks_l posclk_l strobe_l vbn vbp vdd vss half_clocks
 xsel_l pick_held_l d_main_l0 d_main_l1 d_main_l2 tap_a_l tap_b_l vbn vbp vdd vss sel
 xmix_l tap_a_l tap_b_l f_main_l0 f_main_l1 f_main_l2 path_l vdd vss mix
-xrepl1_l ret_l tap0_l ck tdc_l0 tdc_l1 tdc_l2 tdc_l3 tdc_l4 tdc_l5 tdc_l6 tdc_l7 vbn vbp vdd vss repl1
+xrepl1_l ret_l tap0_l ckb tdc_l0 tdc_l1 tdc_l2 tdc_l3 tdc_l4 tdc_l5 tdc_l6 tdc_l7 vbn vbp vdd vss repl1
 xrepl2_l pick_live_l ck d_repl_l0 d_repl_l1 d_repl_l2 sar_l2 sar_l1 sar_l0 tap0_l ret_l vbn vbp vdd vss repl2
 
 * COMBINER AND OUTPUT
