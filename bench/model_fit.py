@@ -266,7 +266,8 @@ echo "period_up = $&period_up"
 # fine bench. One pick source drives the ring's two pick buffers, the held pick into the main
 # path (SEL and MIX at code 0, COMB, DRV into 50 fF) and the live pick into REPL2, whose selector
 # gives REPL1 its tap 0, both at D = 0. The other COMB input takes kit-inverter pulses, and the
-# other half's replica closes hang on the other clock. Picks come twice, 5 ns apart, so every
+# other half's replica closes hang on the clocks they take. REPL1 compares on the clock that
+# falls at its close, REPL2 on the one that rises. Picks come twice, 5 ns apart, so every
 # combiner is in a known state before the second pick, which is measured with the TDC's line taps,
 # its close copy and the first SAR unit.
 TDC_TAPS = ["b2", "a3", "b4", "a5", "b6", "a7", "b8", "a9"]   # compared with ca1 for bits 0 to 7
@@ -302,9 +303,9 @@ rref ref_src ckref 50
 cpad ckref vss 20f
 xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 
-* the other half's replica closes
+* the other half's replica closes: its REPL2 on the other clock, its REPL1's TDC head on this one
 xfar1 {far} vss vss vdd vdd far1 sky130_fd_sc_hd__inv_1
-xfar2 {far} vss vss vdd vdd far2 sky130_fd_sc_hd__inv_1
+xfar2 {close} vss vss vdd vdd far2 sky130_fd_sc_hd__inv_8
 
 * PICKS
 * Both buffers as at the ring's pick outputs, each from its own kit inverter as from its flop.
@@ -332,7 +333,7 @@ xdrv comb_out ck vss ckdll vdd vss drv
 cload ckdll vss 50f
 
 * REPLICAS
-xr1 ret tap0 {close} {outputs} vbn vbp vdd vss repl1{suffix}
+xr1 ret tap0 {far} {outputs} vbn vbp vdd vss repl1{suffix}
 xr2 pick_live {close} vss vss vss f2 f1 f0 tap0 ret vbn vbp vdd vss repl2{suffix}
 {loads}
 xlf2 f2 vss vss vdd vdd lf2 sky130_fd_sc_hd__inv_1

@@ -91,7 +91,7 @@ The counters are cleared only by a close, so the first window after power-up giv
 
 bench/ring.sp is written by bench/ring_deck.py. `make ring-deck-check`, part of `make test`, writes the deck again into build/ and fails on any difference from the committed copy.
 
-The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, through REFBUF, whose gate_h gates the half. REFBUF carries its real loads: about 92 fF on `ck` (the TDC close line, the main DRV and two DRV copies) and about 50 fF on `ckb`, both as kit inverter inputs of that capacitance, with an inv_8 and an inv_4 on gate_l for the other half's gate pin and a clkbuf_16 on clk_half. `run`, the targets and `repl_en` come from PWL sources through 200 Ω into kit buf_1 cells with 2 fF of wire, as the core logic's outputs reach the core through half_io. The held pick drives a `sel` at D = 0, and the live pick drives two `sel` and two inv_1, the inputs of both replica lines. posclk drives the strobe line (half_clocks) and a clkbuf_16, and strobe drives a clkbuf_8. BIAS starts from power-up and the first window opens at 100 ns.
+The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, through REFBUF, whose gate_h gates the half. REFBUF carries its real loads: about 118 fF on `ck` (the TDC heads, the main DRV and the DRV copies) and about 68 fF on `ckb`, both as kit inverter inputs of that capacitance, with an inv_8 and an inv_4 on gate_l for the other half's gate pin and a clkbuf_16 on clk_half. `run`, the targets and `repl_en` come from PWL sources through 200 Ω into kit buf_1 cells with 2 fF of wire, as the core logic's outputs reach the core through half_io. The held pick drives a `sel` at D = 0, and the live pick drives two `sel` and two inv_1, the inputs of both replica lines. posclk drives the strobe line (half_clocks) and a clkbuf_16, and strobe drives a clkbuf_8. BIAS starts from power-up and the first window opens at 100 ns.
 
 | Windows | Checks |
 |---|---|

@@ -15,4 +15,4 @@ F is now taken straight from `sar_f` into the shadow at the `posclk` that judges
 
 The logic testbench and the model now present `sar_f` after `posclk` (0.3 ns after it in the testbench, 3.3 ns after the close in the model), and a planted copy of the old rule fails the testbench with 83 misses. Both halves still take `acquire`, `load` and `clear` through a flop: without it the H half's control cone misses setup by 2.1 ns at ss_n40C_1v60, and it would gain no window in the start-up acquisition anyway.
 
-The TDC word is not fixed. It must settle before `posclk` with a flop's setup time to spare, so REPL1's retiming wait must shrink or `posclk` must come later.
+The TDC word was fixed in REPL1 afterwards: each TDC now closes on the clock that falls at its half's close, with a faster head and a shorter retiming wait, and the word settles 166 to 218 ps before `posclk` at tt. It is still short of the flops' setup time at ss (doc/failures/repl-tdc-word-late.md).
