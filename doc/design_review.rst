@@ -133,22 +133,22 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L1
      - The loop deck holds 9,502 MOSFETs and 51,808 equations and takes 6.8 GB before its first step. ngspice cuts trtol to 1 with XSPICE present, so 120 ns of loop costs about 120 CPU-minutes, far over the 25-minute run limit.
      - Breaks CI
-     - Fixed. The loop runs with KLU from a preset start (uic, core supply charged, BIAS and the starving pfets' drains at their operating values), trtol kept at 7, only measured nets saved and a 100 ps largest step. d_cosim's output delay is longer than that step, so a rejected step no longer sends the logic back in time. The lean pick and the leaner replicas bring the deck to about 7,500 MOSFET instances and 40,531 equations, and 103 ns takes 16.7 to 17.5 minutes and 5.3 GB a corner.
-     - Loop bench in CI at every corner (exists). Its numerical error at the 100 ps step is not measured (to come).
+     - Fixed. The loop runs with KLU from a preset start (uic, core supply charged, BIAS and the starving pfets' drains at their operating values), trtol kept at 7, only measured nets saved and a 100 ps largest step. d_cosim's output delay is longer than that step, so a rejected step no longer sends the logic back in time. The lean pick and the leaner replicas bring the deck to about 7,600 MOSFET instances and 41,243 equations, and device bypass skips the idle stages' evaluation, so 103 ns takes 12.6 to 13.3 minutes and 5.3 GB a corner with three corners side by side (9.5 minutes alone at tt).
+     - Loop bench in CI at every corner (exists). Its numerical error at the 100 ps step and with bypass is not measured (to come).
    * - L2
      - repl_en never reaches the core and the live pick fires every window, so the four replica lines take an estimated 3 to 5 mW and the DLL 6 to 9 mW against 5.
      - Breaks power
-     - Fixed in the circuit. repl_en reaches both ring halves through a kit buffer and a latch that opens only while the picks are held clear, and stops the live pick and so the replica lines. The loop at tt still draws 10.2 mW locked with the replicas idle, and 4.7 mW before enable that is not traced.
+     - Fixed in the circuit. repl_en reaches both ring halves through a kit buffer and a latch that opens only while the picks are held clear, and stops the live pick and so the replica lines. The loop at tt still draws 12.4 mW over its last 8 cycles with the replicas idle, and 4.7 mW before enable that is not traced.
      - Ring bench, live_idle_errors (exists). Power row from the loop at tt (run, over the limit); breakdown by block (to come).
    * - L3
      - Each replica's REFBUF copy drives 10 to 15 fF where the real ck carries about 92 fF and ckb about 50 fF, so REPL2's edge leads the real one by 30 to 60 ps at tt against a 10 ps budget, and the replica bench measures against the copy's own edge.
      - Breaks phase_error
-     - Partly fixed. Each replica takes its clock through its own inv_1 and each REFBUF copy drives the original's remaining load. The copies still read 23 to 42 ps slow, because the replica pin's edge is slower than the reference's.
+     - Fixed. Each REFBUF copy drives the original's remaining load, REPL1 compares on the clock that falls at its close as the ring gate does, and a wider first stage in the copy makes up for the replica pin's slower edge. The replica offsets lie within 8 ps at every corner in the fine bench (L half 1.3 to 7.6 ps, H half -3.2 to 1.4 ps), though the sizing tracks the corners only roughly.
      - Fine bench, ckref to ckdll with replica codes, replica_offset_ps (exists, fine_sweep not met).
    * - L4
      - TDC thresholds are 27 ps late at tt and 40 ps at ss, the SAR residual is 68.6 ps at ss, and the mixer steps are 10 to 12 ps off their mean. The model sets replica offsets to zero and adds a rounding the circuit does not have.
      - Breaks phase_error and agree_delay
-     - Partly fixed. The TDC trim is an nfet gate that no longer follows the MIM corner, REPL2 resolves and retimes each decision in turn, and the selector's tap_b has its own decoder (MIX error 2.4 ps at tt). The model drops the SAR rounding and fits the replica offsets, TDC thresholds and the first SAR unit at each corner. REPL2 still returns F low in some windows and takes 4.6 ns at ss.
+     - Partly fixed. The TDC trim is an nfet gate that no longer follows the MIM corner, REPL2 resolves and retimes each decision in turn and its units follow the held decisions, so a near tie can no longer leave F four codes low, and the selector's tap_b has its own decoder (MIX error 2.4 ps at tt). The model drops the SAR rounding and fits the replica offsets, TDC thresholds and the first SAR unit at each corner. The fine sweep is met at tt and ff; REPL2 still returns F about one code low at most leads, which misses it at ss, and takes about 5 ns at ss.
      - Fine bench and fine_path bench in CI (exist). Model bench printing the fitted errors (exists).
    * - L5
      - ring_reach is met with no spare position at ss (16 against k + 2 = 16) on a bench with an ideal gate drive and 2 fF pick loads, so 10 to 20 ps of skew or mismatch gives a short flag and no lock.
@@ -159,12 +159,12 @@ The first build was read netlist by netlist, bench by bench and through the loop
      - By STA at ss the live-target path takes 3.9 ns against a 2.25 ns gated time, the decision path 4.4 ns against a 5 ns window, and the bank's strobe lands after the next window opens. The loop's fixed 0.5 ns logic delay hides all three.
      - Breaks lock at ss
      - Fixed in the logic. The live target is registered, the slip compare is pipelined and d_repl has its own flops, and the gates are sized by OpenROAD. Worst setup slack +0.134 ns at ss_n40C_1v60 Liberty. The loop delays each output group by its STA clock-to-output time at the corner. posclk and the strobe at ss still leave the live target late against the ring's settle deadline.
-     - make core-logic-sta in make test, failing on negative slack (exists). Loop at ss (to come).
+     - make core-logic-sta in make test, failing on negative slack (exists). Loop at ss (exists, locks 7.4 cycles after enable).
    * - L7
      - The model locks in exactly 8 cycles. With a few ps rms of reference jitter the F window must read exactly the first D, so acquisition restarts and lock takes 10 cycles for most seeds.
      - Breaks lock
-     - Partly fixed. A D that moves by one code no longer restarts the measurement, a D that moves by two retries the F window instead of starting over, CTRL ignores the rings' stale flags after an idle enable, lock may rise on the falling clk_half edge, and F is taken once REPL2 has decided. The transistor loop locks 7.4 to 8.2 cycles after enable. At tt and ff the H half's TDC word settles after posclk and costs one window, so lock comes one cycle late there.
-     - Core logic bench alternating-D, late-F and stale-flag cases and model bench with seeded jitter (exist). lock_tt, lock and the stretch row from the loop in CI (exist, not met).
+     - Partly fixed. A D that moves by one code no longer restarts the measurement, a D that moves by two retries the F window instead of starting over, CTRL ignores the rings' stale flags after an idle enable, lock may rise on the falling clk_half edge, and F is taken once REPL2 has decided, and REPL1's word settles before posclk at tt and ff. The transistor loop locks 7.2 cycles after enable at tt (lock_tt met), 7.4 at ss and 8.1 at ff, where the L half takes one window more for a cause not traced yet.
+     - Core logic bench alternating-D, late-F and stale-flag cases and model bench with seeded jitter (exist). lock_tt, lock and the stretch row from the loop in CI (exist; lock_tt met, lock not met at ss and ff, stretch not met).
    * - L8
      - The model at ss stops on its own assertion after the early 400 ps phase step.
      - Breaks relock_model at ss

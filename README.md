@@ -24,11 +24,11 @@ Every figure names the run that made it and whether it comes from the schematic 
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 17: lock rises 8.2 cycles after the enabling edge, rising edges after lock up to -51 ps | 17: lock rises 7.4 cycles after the enabling edge, edges after lock up to +77 ps | 9: lock rises 8.1 cycles after the enabling edge, every edge after lock within 40 ps | schematic, `loop` bench, design runs through `signoff sim` on this revision (doc/loop.md) |
-| Static phase error, last 8 cycles | ≤ 40 ps | 37.8 ps | 35.5 ps | 17.6 ps | the same loop runs |
+| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge, every edge after lock within 19 ps | 17: lock rises 7.4 cycles after the enabling edge, two rising edges after lock 40 ps early | 9: lock rises 8.1 cycles after the enabling edge, every edge after lock within 23 ps | schematic, `loop` bench, design runs through `signoff sim` on this revision (doc/loop.md) |
+| Static phase error, last 8 cycles | ≤ 40 ps | 10.0 ps | 24.8 ps | 7.7 ps | the same loop runs |
 | Runt pulses at the output | 0 | 2, both from the power-up before the first reference edge | 2, the same | 0 | the same loop runs |
-| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.3 mW | 10.0 mW | 16.9 mW | the same loop runs |
-| Loop run cost, 103 ns, about 7,500 MOSFET instances, 40,531 equations | ≤ 25 min, 6 GB | 16.7 min, 5.3 GB | 17.1 min, 5.3 GB | 17.5 min, 5.3 GB | the same loop runs, one thread each, three side by side |
+| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.4 mW | 10.1 mW | 16.9 mW | the same loop runs |
+| Loop run cost, 103 ns, about 7,600 MOSFET instances, 41,243 equations | ≤ 15 CPU-minutes, 6 GB | 12.6 min, 5.3 GB (9.5 min alone) | 12.8 min, 5.3 GB | 13.3 min, 5.3 GB | the same loop runs, one thread each, three side by side with the ring bench; the tt run alone on the revision before the REPL1 change |
 | Lock, model, loop's count | | 49 (lock in 7 cycles, steady edges 41 to 47 ps early) | not rerun | not rerun | model fitted at the corner, `model` bench by `signoff sim` |
 | Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 24 (8) | 16 (0) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
@@ -48,7 +48,7 @@ The project needs the tools of this machine's kind (ngspice with XSPICE and d_co
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (the `loop` bench, about 17 CPU-minutes and 5.3 GB) |
+| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (the `loop` bench, about 10 to 13 CPU-minutes and 5.3 GB) |
 | `make test` | installs the Python packages, builds everything and runs the tests |
 | `bash .ci/run` | what CI runs: the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
