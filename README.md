@@ -29,12 +29,12 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Runt pulses at the output | 0 | 2, both from the power-up before the first reference edge | 2, the same | 0 | the same loop runs |
 | Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.4 mW | 10.1 mW | 16.9 mW | the same loop runs |
 | Loop run cost, 103 ns, about 7,600 MOSFET instances, 41,243 equations | ≤ 15 CPU-minutes, 6 GB | 12.6 min, 5.3 GB (9.5 min alone) | 12.8 min, 5.3 GB | 13.3 min, 5.3 GB | the same loop runs, one thread each, three side by side with the ring bench; the tt run alone on the revision before the REPL1 change |
-| Lock, model, loop's count | | 49 (lock in 7 cycles, steady edges 41 to 47 ps early) | not rerun | not rerun | model fitted at the corner, `model` bench by `signoff sim` |
-| Ring step s | | 87.5 ps | 130.1 ps | 65.9 ps | schematic, `ring` bench |
+| Lock, model, loop's count (relock after the frequency step) | ≤ 10 cycles relock | 8 (9) | 8 (9) | 49 (31), steady edges leave 40 ps; the bench stops on the model's assertion with jitter seed 10 | model fitted at the corner, `model` bench by `signoff sim` on this revision |
+| Ring step s | | 87.3 ps | 129.5 ps | 65.7 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 24 (8) | 16 (0) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 17 | schematic, `ring` bench |
-| Held pick delay, tap to pick | | 536 ps | 751 ps | 445 ps | schematic, `ring` bench |
-| Strobe margin to the next window, 200 MHz, 55% | > 0 | 685 ps | 60 ps | 961 ps | schematic, `ring` bench |
+| Held pick delay, tap to pick | | 534 ps | 767 ps | 467 ps | schematic, `ring` bench |
+| Strobe margin to the next window, 200 MHz, 55% | > 0 | 624 ps | 77 ps | 962 ps | schematic, `ring` bench |
 | MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench |
 | Fine sweep worst static error | ≤ 40 ps | 56.7 ps | 46.0 ps (at 100 MHz) | 37.4 ps | schematic, `fine` bench at a 10 ps largest step, design runs |
 | Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.066 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.296 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
