@@ -36,7 +36,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Held pick delay, tap to pick | | 534 ps | 767 ps | 467 ps | schematic, `ring` bench |
 | Strobe margin to the next window, 200 MHz, 55% | > 0 | 624 ps | 77 ps | 962 ps | schematic, `ring` bench |
 | MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench |
-| Fine sweep worst static error | ≤ 40 ps | 56.7 ps | 46.0 ps (at 100 MHz) | 37.4 ps | schematic, `fine` bench at a 10 ps largest step, design runs |
+| Fine sweep worst static error | ≤ 40 ps | 27.0 ps | 47.2 ps (at 100 MHz) | 20.3 ps | schematic, `fine` bench at a 10 ps largest step, design runs on this revision |
 | Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.066 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.296 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
