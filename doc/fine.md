@@ -128,7 +128,9 @@ A first run of 14 ns holds the codes at zero and fires both picks together. It m
 
 The transients run with a 10 ps maximum step. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (doc/failures/fine-bench-time-step.md).
 
-Results, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on this revision (REPL2's units steered by the held decisions, doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+The merged revision, with both REPL2's held decisions and REPL1 comparing on the clock that falls at its close, gave a worst error of 27.0 ps at tt, 47.2 ps at ss (100 MHz) and 20.3 ps at ff, with replica offsets of 1.3 to 7.7 ps and REPL2's last sample 4.74 ns after the close at ss (schematic, `signoff sim` of the `fine` bench with copies of signoff/estrel.toml, one corner a run). The tables below are from the revision with the held decisions alone.
+
+Results, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on the revision with REPL2's units steered by the held decisions (doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|

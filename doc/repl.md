@@ -172,7 +172,7 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
 | sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-The two changes of this revision were each run in the `fine` bench without the other, and the merged revision has not been run in it yet.
+The two changes of this revision were each run in the `fine` bench without the other. The merged revision's fine runs are summed up in doc/fine.md (worst error 27.0, 47.2 and 20.3 ps at tt, ss and ff); its figures per window are not tabled here.
 
 With REPL2's units steered by the held decisions, before the REPL1 output-timing change:
 
