@@ -76,6 +76,14 @@ build/loop_ic.sp: bench/loop_ic.py $(wildcard spice/*.sp)
 loop: setup all
 	signoff sim signoff/estrel.toml loop --corner tt_025C_1v80
 
+# Power by block of the analog core: a copy of the loop deck with one supply source a block, at
+# tt, about 10 CPU-minutes and 5.3 GB. Not part of CI; doc/power.md records its runs.
+.PHONY: loop-power
+loop-power: setup all
+	$(PYTHON) bench/loop_power.py deck build/power
+	signoff sim build/power/loop_power.toml loop_power --corner tt_025C_1v80
+	$(PYTHON) bench/loop_power.py table build/signoff/loop_power.sim.loop_power/spec/loop_power/tt_025C_1v80
+
 # TESTS
 test: setup all ring-deck-check fine-path-deck-check core-logic-bench core-logic-early-sar-test core-logic-netlist-test core-logic-sta
 	$(PYTHON) -m pytest -q tests tb/model/test_model_fit.py

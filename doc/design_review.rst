@@ -139,7 +139,7 @@ The first build was read netlist by netlist, bench by bench and through the loop
      - repl_en never reaches the core and the live pick fires every window, so the four replica lines take an estimated 3 to 5 mW and the DLL 6 to 9 mW against 5.
      - Breaks power
      - Fixed in the circuit. repl_en reaches both ring halves through a kit buffer and a latch that opens only while the picks are held clear, and stops the live pick and so the replica lines. The loop at tt still draws 12.4 mW over its last 8 cycles with the replicas idle, and 4.7 mW before enable that is not traced.
-     - Ring bench, live_idle_errors (exists). Power row from the loop at tt (run, over the limit); breakdown by block (to come).
+     - Ring bench, live_idle_errors (exists). Power row from the loop at tt (run, over the limit); breakdown by block, make loop-power and doc/power.md (exists: the replicas' close paths take about 4 mW with no live pick, and gating them is to come).
    * - L3
      - Each replica's REFBUF copy drives 10 to 15 fF where the real ck carries about 92 fF and ckb about 50 fF, so REPL2's edge leads the real one by 30 to 60 ps at tt against a 10 ps budget, and the replica bench measures against the copy's own edge.
      - Breaks phase_error

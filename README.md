@@ -27,7 +27,7 @@ Every figure names the run that made it and whether it comes from the schematic 
 | Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge, every edge after lock within 19 ps | 17: lock rises 7.4 cycles after the enabling edge, two rising edges after lock 40 ps early | 9: lock rises 8.1 cycles after the enabling edge, every edge after lock within 23 ps | schematic, `loop` bench, design runs through `signoff sim` on this revision (doc/loop.md) |
 | Static phase error, last 8 cycles | ≤ 40 ps | 10.0 ps | 24.8 ps | 7.7 ps | the same loop runs |
 | Runt pulses at the output | 0 | 2, both from the power-up before the first reference edge | 2, the same | 0 | the same loop runs |
-| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.4 mW | 10.1 mW | 16.9 mW | the same loop runs |
+| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.4 mW | 10.1 mW | 16.9 mW | the same loop runs; by block in doc/power.md (`make loop-power`, tt) |
 | Loop run cost, 103 ns, about 7,600 MOSFET instances, 41,243 equations | ≤ 15 CPU-minutes, 6 GB | 12.6 min, 5.3 GB (9.5 min alone) | 12.8 min, 5.3 GB | 13.3 min, 5.3 GB | the same loop runs, one thread each, three side by side with the ring bench; the tt run alone on the revision before the REPL1 change |
 | Lock, model, loop's count (relock after the frequency step) | ≤ 10 cycles relock | 8 (9) | 8 (9) | 49 (31), steady edges leave 40 ps; the bench stops on the model's assertion with jitter seed 10 | model fitted at the corner, `model` bench by `signoff sim` on this revision |
 | Ring step s | | 87.3 ps | 129.5 ps | 65.7 ps | schematic, `ring` bench |
@@ -52,7 +52,7 @@ The project needs the tools of this machine's kind (ngspice with XSPICE and d_co
 | `make test` | installs the Python packages, builds everything and runs the tests |
 | `bash .ci/run` | what CI runs: the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make model` (the real-number model around the real logic), `make logic-bench`, `make core-logic-timing`, `make model-steps` (phase steps of 300 to 500 ps).
+Other targets: `make model` (the real-number model around the real logic), `make logic-bench`, `make core-logic-timing`, `make model-steps` (phase steps of 300 to 500 ps), `make loop-power` (the loop's supply power by block, doc/power.md).
 
 ## Layout of the repository
 

@@ -39,7 +39,8 @@ One 103 ns run at each corner through `signoff sim`, three side by side with the
 - F is taken at the posclk after the F window, because REPL2's decisions arrive 0.3 to 2.2 ns after the F window's own posclk (doc/failures/corelogic-late-replica-words.md).
 - At ss two rising edges after lock lie 40 ps early, so lock_cycles reads the run's length plus one there, although phase_error is met at every corner. REPL2 returns F one code low at most leads at ss (fine bench, doc/fine.md).
 - The two runts at tt and ss are output phases in the first 1.3 ns, from the power-up of the `uic` start before the reference's first edge. None comes from the enable or the switch out of bypass.
-- The supply draws about 4.7 mW with the rings still gated before enable, and 10 to 17 mW locked, against 5 mW at tt. There is no breakdown by block yet.
+- The supply draws about 4.5 mW with the rings still gated before enable, and 10 to 17 mW locked, against 5 mW at tt. doc/power.md breaks it down by block: the replica lines' close paths switch on every reference edge and take about 4 mW even with no live pick.
+- The run starts from one power-up state. A copy of the deck whose divider came out of the `uic` start in its other state locked 13.2 cycles after enable at tt (doc/power.md), so lock_tt is met from this start state only.
 
 ## Why the logic is RTL in this run
 
