@@ -1,6 +1,7 @@
 * SUCCESSIVE APPROXIMATION
-* The first unit always delays the replica by four mixer steps, so its detector tells whether
-* the residual exceeds four steps. Each decision then steers the next unit through its flop: the
+* The first unit always delays the replica by four mixer steps and the close by two, so its
+* detector tells whether the residual exceeds about three and a half steps once the detectors'
+* own lag is counted (tdu4). Each decision then steers the next unit through its flop: the
 * unit follows the stored bit (f2 or f1) and its complement from an inv_1, never the detector
 * itself. A near tie that is still unresolved when the flop samples, and resolves the other way
 * later, then changes nothing downstream, so the stored code is always the code the units
@@ -12,7 +13,7 @@
 .subckt repl2_sar edge_n close_n f2 f1 f0 vbn vbp vdd vss
 xo0 edge_n vss vss vdd vdd o0 sky130_fd_sc_hd__inv_1
 xr0 close_n vss vss vdd vdd r0 sky130_fd_sc_hd__inv_1
-xu4 o0 r0 o1 r1 vdd vss vbn vbp vdd vss tdu4
+xu4 o0 r0 o1 r1 vbn vbp vdd vss tdu4
 xd4 o1 r1 s4 s4b vdd vss bbpd
 xwait2o o1 o1_late vdd vss slow_delay size=5.25
 xwait2r r1 r1_late vdd vss slow_delay size=5.25

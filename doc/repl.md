@@ -19,7 +19,8 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | repl_inv1, tdc_inv2, repl_nand2_4 | as the kit's inv_1, inv_2 and nand2_4 | spice/repl1.sp, spice/tdc.sp |
 | tdc | in_n close_n q0 .. q7 vbn vbp vdd vss | spice/tdc.sp |
 | repl2_sar | edge_n close_n f2 f1 f0 vbn vbp vdd vss | spice/repl2.sp |
-| tdu4, tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
+| tdu4 | in_o in_r out_o out_r vbn vbp vdd vss | spice/tdu.sp |
+| tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
 | slow_delay | in out vdd vss (parameter size) | spice/tdu.sp |
 | bbpd | a b s sb vdd vss | spice/bbpd.sp |
 
@@ -97,7 +98,7 @@ Lock rises 7.2 cycles after the enabling edge at tt (57.36 ns, against 62.34 ns 
 
 The replica edge and the close start two paths through three tunable delay units. Each unit path is a kit buffer into the head of SEL with taps 1 and 2 on its buses, followed by MIX's own cells at code 0 or code U. Taps 0 and 1 would give SEL's first step, which is about half as long again as the others.
 
-- Unit 1 (U = 4) always delays the replica path by four steps. Its detector tells whether the residual exceeds four steps, which is f2.
+- Unit 1 (U = 4) always delays the replica path by four steps, and its close path by two (see Threshold offset). Its detector tells whether the residual exceeds four steps, which is f2.
 - With the decision before it high the next unit adds its U steps to the replica path, with it low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
 - A residual below zero gives F = 0 and one above seven steps gives F = 7.
 
@@ -109,7 +110,7 @@ MIX's weak restore is too slow for three units in series, so each unit output is
 
 ### Check of the held decisions
 
-A standalone copy of repl2_sar as built (tests/cases/sar_ties.py writes the decks: the replica edge and the close each through 50 Ω, fine_ckbuf and the replica's inv_1 as in REPL2, one window every 5 ns at tt and ff and 10 ns at ss, 10 ps maximum step, schematic) was swept in small steps of the gap across each switching point that steers a unit. The side a unit followed is read from the sign of the change it made to the skew between its two outputs, and compared with the stored f2 and f1.
+These runs precede the threshold offset below. A standalone copy of repl2_sar as it then stood (tests/cases/sar_ties.py writes the decks: the replica edge and the close each through 50 Ω, fine_ckbuf and the replica's inv_1 as in REPL2, one window every 5 ns at tt and ff and 10 ns at ss, 10 ps maximum step, schematic) was swept in small steps of the gap across each switching point that steers a unit. The side a unit followed is read from the sign of the change it made to the skew between its two outputs, and compared with the stored f2 and f1.
 
 | Corner, deck | Windows | Stored code equal to the units' decisions | Switching points crossed (skew at the detector's inputs) |
 |---|---|---|---|
@@ -119,6 +120,31 @@ A standalone copy of repl2_sar as built (tests/cases/sar_ties.py writes the deck
 | ff, held decisions | 39, gaps 32.5 to 34.9 (0.2 ps steps), 20.8 to 22.8 and 47.5 to 49.5 ps, and four at 22 to 82 ps | 39 | none: at ff the first detector still read 0 at a skew of 4.6 ps and the second at 4.0 ps |
 
 The previous revision's copy thus shows the bench's fault on its own: over a band of 1.4 ps of gap around four steps it stored F = 0 while unit 2 had followed f2 = 1, as in the bench's lead 5. With the held decisions every window agrees and F steps by one code at each switching point. The clearing moved with the longer waits: units 2 and 3 now clear 3.84 and 4.79 ns after the close at tt (3.80 and 4.71 ns before), and 1.92 and 3.38 ns after the close falls at ss (1.84 and 3.24 ns before; four windows each in scratch copies of the same deck).
+
+### Threshold offset
+
+Unit 1's close path runs its mixer at code 2 (tdu_mix2 with its up input high) while the replica path runs at code 4, so every threshold of the SAR sits lower in the gap by the delay of code 2 on the close path. Without it F came out about one code below floor(gap/(τ/8)) at every corner in the fine bench, with residuals (gap minus F·τ/8, leaving out lead 1, where F = 7 runs out) of 7.1 to 17.8 ps at tt, 14.6 to 28.0 ps at ss and 10.8 to 17.6 ps at ff. The bias has three parts: an arbiter that has not resolved when its flop samples reads 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps at the mixer's lowest codes are short.
+
+We aimed for F rounded to the nearest code, because the residual then lies within about ±τ/16 and the worst error is halved against floor. Centring the residuals above on zero takes about 1.2, 1.4 and 1.9 mixer steps at tt, ss and ff. A mixer code on the close path tracks τ over the corners, and the choice is between codes 1 and 2, which moved the bench's residuals at tt by about 0.9 and 1.6 steps on average. Code 1 gave floor at tt (below) and would leave ff about one code low, so we took code 2, which comes out a little past rounding at tt. A finer offset, between the two codes, has not been tried.
+
+Standalone copies of repl2_sar as built (tests/cases/sar_ties.py, gap swept in steps of about τ/64, 5 ns windows at tt and ff, 10 ns at ss, 10 ps maximum step, schematic) put the code boundaries at these gaps, each between the two windows beside it (ps):
+
+| Boundary | tt | (k − 1/2)·τ/8 at tt | ff | (k − 1/2)·τ/8 at ff |
+|---|---|---|---|---|
+| 0 to 1 | -1.8 to -0.5 | 5.3 | 2.0 to 3.0 | 3.9 |
+| 1 to 2 | 5.7 to 7.0 | 15.9 | 7.9 to 8.9 | 11.8 |
+| 2 to 3 | 17.0 to 18.1 | 26.4 | 14.9 to 15.9 | 19.7 |
+| 3 to 4 | 23.1 to 24.4 | 37.0 | 20.8 to 21.8 | 27.5 |
+| 4 to 5 | 37.3 to 38.5 | 47.6 | 31.3 to 32.3 | 35.4 |
+| 5 to 6 | 44.6 to 45.9 | 58.1 | 35.5 to 36.5 | 43.2 |
+| 6 to 7 | 55.9 to 57.2 | 68.7 | 44.2 to 45.2 | 51.1 |
+
+The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie about 10 ps below rounding at tt and 5 ps below at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0, 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ff it had lain above 34.9 ps and now lies at 21.3 ps.
+
+The steps the units applied in these runs, as changes of the skew between their outputs, were 17.1 to 17.5 ps (close path) and 19.8 to 20.2 ps (replica path) for unit 2 and 5.0 to 7.1 ps (close) and 8.3 to 10.6 ps (replica) for unit 3 at tt (τ/8 = 10.6 ps), and 12.4 to 13.3 and 14.3 to 15.0 ps for unit 2 and 3.4 to 5.7 and 5.8 to 8.0 ps for unit 3 at ff (τ/8 = 7.9 ps). The unequal steps spread the boundaries by up to about 4 ps around their mean offset.
+
+In every window (76 at tt, 73 at ff) the stored f2 and f1 matched the side each unit added its steps to, and the held bit and its complement settled 30 to 95 ps before the next unit's first bus fell wherever the bit changed. The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later.
+
 
 ## Size
 
@@ -170,9 +196,23 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | tdc_sample_ps, repl1_fall_ps | TDC sample and REPL1 edge fall after the close |
 | sar_done_ps | REPL2's last sample after the close |
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
-| sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
+| sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [−τ/16, τ/16) for F rounded, [0, τ/8) for F floored |
 
-The two changes of this revision were each run in the `fine` bench without the other, and the merged revision has not been run in it yet.
+With the threshold offset (unit 1's close path at code 2), on the merged revision, tt only. The run is a scratch copy of bench/fine.sp whose tdu.sp has unit 1's close-path mixer at a fixed code, run by `signoff sim` from a scratch configuration in build/ (schematic, 10 ps maximum step), once with code 2 (as built) and once with code 1. ss and ff have not been run in the fine bench with the offset.
+
+| Figure, tt_025C_1v80 | Code 2 (as built) | Code 1 |
+|---|---|---|
+| worst_error_ps | 19.4 (lead 1, D = 0, F = 7) | 19.4 (lead 1) |
+| replica_offset_ps | 1.3 | 1.3 |
+| path_offset_ps, refbuf_offset_ps, pick_skew_ps | -4.7, 6.1, 3.6 | -4.7, 6.1, 3.6 |
+| tdc_late_min_ps, max | -4.5, -0.3 | -4.5, -0.3 |
+| sar_done_ps | 2909 | 2898 |
+| sar_margin_ps | 1169 | 1179 |
+| sar_residual_min_ps, max | -12.9, 30.8 | -2.8, 30.8 |
+
+The replica and TDC figures agree within 0.3 ps with the run after the REPL1 output-timing change (second table below), so the offset does not move them. The merged revision without the offset has not been run in the bench, and from the two changes below (2841 ps, plus 47 ps from the held decisions) we estimate that the offset makes the last sample about 20 ps later at tt. The per-lead codes are in doc/fine.md. Leaving out lead 1, the residuals run from -12.9 to 2.9 ps with code 2 and from -2.8 to 11.1 ps with code 1, against 7.1 to 17.8 ps before.
+
+The two changes before this (held decisions, REPL1 output timing) were each run in the `fine` bench without the other:
 
 With REPL2's units steered by the held decisions, before the REPL1 output-timing change:
 
@@ -230,9 +270,9 @@ What these show:
 
 - The REFBUF copy's wider first stage holds the replica offsets near zero only for the benches' reference edge (50 Ω, 50 ps ramp), and leaves 7.6 ps at ss (doc/failures/repl-refbuf-slew.md).
 - REPL2's three units, their waits and the retiming take 2.9 ns after the close at tt and 4.7 ns at ss to the last sample, and f0 settles one flop delay (0.17 to 0.36 ns) later, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
-- In the fine bench REPL2 returns F one code below floor(gap/(τ/8)) at most leads, and two below at three leads at ff. The near ties that returned F = 0 are gone (doc/failures/repl-sar-bench-codes.md), so this is a bias of the thresholds. Each detector reads an unresolved arbiter as 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps are short. The switching point of the first detector lies at a skew of 3.0 to 3.1 ps at its inputs at tt, 4.3 to 4.5 ps at ss and above 4.6 ps at ff, where τ/8 is 7.9 ps (standalone copies). Sampling later would lower it and lengthen REPL2 by the same time.
+- REPL2's threshold offset (unit 1's close path at code 2) has been run in the fine bench at tt only, where it leaves the thresholds about 0.4 of a step below rounding (residuals -12.9 to 2.9 ps). ss and ff need the fine bench. A finer offset, between codes 1 and 2 at tt, and unit steps true to their weights (unit 2 adds 17 ps on the close path and 20 ps on the replica path at tt for 21 ps) would narrow the residuals further.
 - The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
 - At ss the TDC word settles 0.23 to 0.32 ns before `posclk`, against a setup of 0.44 ns for dfrtp_1 in the kit's ss_n40C_1v60 Liberty corner, which the core logic's timing uses for this corner (0.31 ns at ss_n40C_1v76). Nothing left inside REPL1 gains that much: the close path, the tie's resolution and the flop take about 1.05 ns there against 1.29 to 1.37 ns to `posclk`. The core logic could take the word on a later clock.
 - estrel_core must connect REPL1 to ckb and REPL1_H to ck. The REFBUF loads in the ring bench (92 fF on ck, 50 fF on ckb) are about 26 fF and 18 fF short of the new loads.
-- The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
+- The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: before the offset the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
 - The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.
