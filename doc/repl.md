@@ -127,23 +127,23 @@ Unit 1's close path runs its mixer at code 2 (tdu_mix2 with its up input high) w
 
 We aimed for F rounded to the nearest code, because the residual then lies within about ±τ/16 and the worst error is halved against floor. Centring the residuals above on zero takes about 1.2, 1.4 and 1.9 mixer steps at tt, ss and ff. A mixer code on the close path tracks τ over the corners, and the choice is between codes 1 and 2, which moved the bench's residuals at tt by about 0.9 and 1.6 steps on average. Code 1 gave floor at tt (below) and would leave ff about one code low, so we took code 2, which comes out a little past rounding at tt. A finer offset, between the two codes, has not been tried.
 
-Standalone copies of repl2_sar as built (tests/cases/sar_ties.py, gap swept in steps of about τ/64, 5 ns windows at tt and ff, 10 ns at ss, 10 ps maximum step, schematic) put the code boundaries at these gaps, each between the two windows beside it (ps):
+Standalone copies of repl2_sar as built (tests/cases/sar_ties.py, gap swept in steps of about τ/64, 5 ns windows at tt and ff, 10 ns at ss, 10 ps maximum step, schematic) put the code boundaries at these gaps, each between the two windows beside it, against the gaps (k − 1/2)·τ/8 where a rounding SAR would switch (ps):
 
-| Boundary | tt | (k − 1/2)·τ/8 at tt | ff | (k − 1/2)·τ/8 at ff |
-|---|---|---|---|---|
-| 0 to 1 | -1.8 to -0.5 | 5.3 | 2.0 to 3.0 | 3.9 |
-| 1 to 2 | 5.7 to 7.0 | 15.9 | 7.9 to 8.9 | 11.8 |
-| 2 to 3 | 17.0 to 18.1 | 26.4 | 14.9 to 15.9 | 19.7 |
-| 3 to 4 | 23.1 to 24.4 | 37.0 | 20.8 to 21.8 | 27.5 |
-| 4 to 5 | 37.3 to 38.5 | 47.6 | 31.3 to 32.3 | 35.4 |
-| 5 to 6 | 44.6 to 45.9 | 58.1 | 35.5 to 36.5 | 43.2 |
-| 6 to 7 | 55.9 to 57.2 | 68.7 | 44.2 to 45.2 | 51.1 |
+| Boundary | tt | rounding at tt | ss | rounding at ss | ff | rounding at ff |
+|---|---|---|---|---|---|---|
+| 0 to 1 | -1.8 to -0.5 | 5.3 | -2.0 to 0.0 | 8.0 | 2.0 to 3.0 | 3.9 |
+| 1 to 2 | 5.7 to 7.0 | 15.9 | 11.9 to 13.8 | 24.1 | 7.9 to 8.9 | 11.8 |
+| 2 to 3 | 17.0 to 18.1 | 26.4 | 28.0 to 29.9 | 40.1 | 14.9 to 15.9 | 19.7 |
+| 3 to 4 | 23.1 to 24.4 | 37.0 | 36.2 to 38.1 | 56.2 | 20.8 to 21.8 | 27.5 |
+| 4 to 5 | 37.3 to 38.5 | 47.6 | 60.0 to 62.0 | 72.2 | 31.3 to 32.3 | 35.4 |
+| 5 to 6 | 44.6 to 45.9 | 58.1 | 73.9 to 76.0 | 88.3 | 35.5 to 36.5 | 43.2 |
+| 6 to 7 | 55.9 to 57.2 | 68.7 | 92.2 to 94.2 | 104.3 | 44.2 to 45.2 | 51.1 |
 
-The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie about 10 ps below rounding at tt and 5 ps below at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0, 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ff it had lain above 34.9 ps and now lies at 21.3 ps.
+The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie on average 10.4 ps (1.0 step) below rounding at tt, 12.3 ps (0.8 step) at ss and 4.6 ps (0.6 step) at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0, 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ss it moved from about 68 ps to 37.2 ps (1.9 steps), and at ff from above 34.9 ps to 21.3 ps.
 
-The steps the units applied in these runs, as changes of the skew between their outputs, were 17.1 to 17.5 ps (close path) and 19.8 to 20.2 ps (replica path) for unit 2 and 5.0 to 7.1 ps (close) and 8.3 to 10.6 ps (replica) for unit 3 at tt (τ/8 = 10.6 ps), and 12.4 to 13.3 and 14.3 to 15.0 ps for unit 2 and 3.4 to 5.7 and 5.8 to 8.0 ps for unit 3 at ff (τ/8 = 7.9 ps). The unequal steps spread the boundaries by up to about 4 ps around their mean offset.
+The steps the units applied in these runs, as changes of the skew between their outputs, were 17.1 to 17.5 ps (close path) and 19.8 to 20.2 ps (replica path) for unit 2 and 5.0 to 7.1 ps (close) and 8.3 to 10.6 ps (replica) for unit 3 at tt (τ/8 = 10.6 ps), 23.1 to 24.2 and 34.3 to 34.8 ps for unit 2 and 7.2 to 11.1 and 11.9 to 16.1 ps for unit 3 at ss (τ/8 = 16.0 ps), and 12.4 to 13.3 and 14.3 to 15.0 ps for unit 2 and 3.4 to 5.7 and 5.8 to 8.0 ps for unit 3 at ff (τ/8 = 7.9 ps). The unequal steps spread the boundaries around their mean offset by up to about 4 ps at tt and ff and 7 ps at ss.
 
-In every window (76 at tt, 73 at ff) the stored f2 and f1 matched the side each unit added its steps to, and the held bit and its complement settled 30 to 95 ps before the next unit's first bus fell wherever the bit changed. The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later.
+In every window (76 at tt, 72 at ss, 73 at ff) the stored f2 and f1 matched the side each unit added its steps to, and the held bit and its complement settled 30 to 95 ps (tt and ff) and 220 to 300 ps (ss) before the next unit's first bus fell wherever the bit changed. The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later: about 20 ps at tt in the fine bench (Results), and at ss, where the bench has not been run with the offset, we expect about 30 ps (the first boundary moved by 31 ps there), which would put the last sample near 4.76 ns after the close.
 
 
 ## Size
