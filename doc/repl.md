@@ -145,6 +145,8 @@ The steps the units applied in these runs, as changes of the skew between their 
 
 In every window (76 at tt, 72 at ss, 73 at ff) the stored f2 and f1 matched the side each unit added its steps to, and the held bit and its complement settled 30 to 95 ps (tt and ff) and 220 to 300 ps (ss) before the next unit's first bus fell wherever the bit changed. The same deck with the gap swept in 0.1 ps steps across each switching point that steers a unit at tt (51 windows: 22.8 to 24.5, 5.6 to 7.1 and 44.6 to 46.3 ps) put the first detector's switching point at a skew of 2.4 to 2.5 ps at its inputs (3.0 to 3.1 ps before the offset), the second's at 2.1 to 2.2 ps with f2 = 0 (2.2 to 2.3 ps before) and at 3.4 to 3.5 ps with f2 = 1 (3.5 to 3.6 ps before). The stored f2 and f1 matched the units' decisions in all 51 windows, and the held bit and its complement settled 10 to 95 ps before the next unit's first bus fell wherever the bit changed. Against the gap, F stepped by one code at each switching point, except for one window at 44.6 ps that followed a window with f2 = 0: unit 2 then added 19.3 ps instead of 20.0 ps, so the second detector saw 3.9 ps and F was 6 where the next three windows gave 5. The code still followed the skew at the detector, so this is the units' memory of the window before (Results), not a disagreement between the flops and the units.
 
+At ff the same sweep (45 windows: 20.4 to 21.8, 7.6 to 9.0 and 35.5 to 37.2 ps) put the first detector's switching point at a skew of 4.4 to 4.6 ps (it had read 0 at 4.6 ps before the offset) and the second's at 4.3 ps with f2 = 0. With f2 = 1 every window gave 1, so that point lies below 4.5 ps and was not crossed. All 45 windows agreed. In the window where f2 first came out 1 the flop was slow and its output settled 32 ps after unit 2's first bus fell, and unit 2 then added 14.6 ps to the replica path against 15.0 ps in the windows beside it.
+
 The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later: about 20 ps at tt in the fine bench (Results), and at ss, where the bench has not been run with the offset, we expect about 30 ps (the first boundary moved by 31 ps there), which would put the last sample near 4.76 ns after the close.
 
 
