@@ -139,7 +139,7 @@ Standalone copies of repl2_sar as built (tests/cases/sar_ties.py, gap swept in s
 | 5 to 6 | 44.6 to 45.9 | 58.1 | 73.9 to 76.0 | 88.3 | 35.5 to 36.5 | 43.2 |
 | 6 to 7 | 55.9 to 57.2 | 68.7 | 92.2 to 94.2 | 104.3 | 44.2 to 45.2 | 51.1 |
 
-The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie on average 10.4 ps (1.0 step) below rounding at tt, 12.3 ps (0.8 step) at ss and 4.6 ps (0.6 step) at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0, 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ss it moved from about 68 ps to 37.2 ps (1.9 steps), and at ff from above 34.9 ps to 21.3 ps.
+The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie on average 10.4 ps (1.0 step) below rounding at tt, 12.3 ps (0.8 step) at ss and 4.6 ps (0.6 step) at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0 and 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ss it moved from about 68 ps to 37.2 ps (1.9 steps), and at ff from above 34.9 ps to 21.3 ps.
 
 The steps the units applied in these runs, as changes of the skew between their outputs, were 17.1 to 17.5 ps (close path) and 19.8 to 20.2 ps (replica path) for unit 2 and 5.0 to 7.1 ps (close) and 8.3 to 10.6 ps (replica) for unit 3 at tt (τ/8 = 10.6 ps), 23.1 to 24.2 and 34.3 to 34.8 ps for unit 2 and 7.2 to 11.1 and 11.9 to 16.1 ps for unit 3 at ss (τ/8 = 16.0 ps), and 12.4 to 13.3 and 14.3 to 15.0 ps for unit 2 and 3.4 to 5.7 and 5.8 to 8.0 ps for unit 3 at ff (τ/8 = 7.9 ps). The unequal steps spread the boundaries around their mean offset by up to about 4 ps at tt and ff and 7 ps at ss.
 
@@ -148,7 +148,6 @@ In every window (76 at tt, 72 at ss, 73 at ff) the stored f2 and f1 matched the 
 At ff the same sweep (45 windows: 20.4 to 21.8, 7.6 to 9.0 and 35.5 to 37.2 ps) put the first detector's switching point at a skew of 4.4 to 4.6 ps (it had read 0 at 4.6 ps before the offset) and the second's at 4.3 ps with f2 = 0. With f2 = 1 every window gave 1, so that point lies below 4.5 ps and was not crossed. All 45 windows agreed. In the window where f2 first came out 1 the flop was slow and its output settled 32 ps after unit 2's first bus fell, and unit 2 then added 14.6 ps to the replica path against 15.0 ps in the windows beside it.
 
 The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later: about 20 ps at tt in the fine bench (Results), and at ss, where the bench has not been run with the offset, we expect about 30 ps (the first boundary moved by 31 ps there), which would put the last sample near 4.76 ns after the close.
-
 
 ## Size
 
