@@ -266,7 +266,7 @@ What these show:
 - The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
 - The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
 - REPL2's last sample comes 2.88 ns after the close at tt, 4.73 ns at ss and 2.24 ns at ff (47, 67 and 34 ps later than before the held decisions, from the longer waits), and f0 settles one flop delay after that: 3.06 to 3.12 ns after the close at tt in the standalone copy, and from the bench's last sample plus the flop's delay in the standalone copies (0.29 to 0.36 ns at ss, 0.17 to 0.19 ns at ff) about 5.0 to 5.1 ns at ss and 2.4 ns at ff, against about 4.95 to 5.02 ns and 2.4 ns before. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. With the held decisions it is 7.1 to 30.7 ps at tt (the 30.7 ps at D = 0, F = 7, where F runs out), 14.6 to 40.0 ps at ss and 10.8 to 24.2 ps at ff: F is one code low at most leads and two low at three leads at ff. Before, two windows at tt came out F = 0 with residuals of 32 and 48 ps (four at ff). The earlier standalone checks that follow were made before the held decisions. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
+- Before the threshold offset the SAR residual should have lain in [0, τ/8), which is 10.6 ps at tt. With the held decisions it was 7.1 to 30.7 ps at tt (the 30.7 ps at D = 0, F = 7, where F runs out), 14.6 to 40.0 ps at ss and 10.8 to 24.2 ps at ff: F was one code low at most leads and two low at three leads at ff. With the offset it is -12.9 to 2.9 ps at tt (lead 1 left out). Before, two windows at tt came out F = 0 with residuals of 32 and 48 ps (four at ff). The earlier standalone checks that follow were made before the held decisions. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
