@@ -147,6 +147,8 @@ In every window (76 at tt, 72 at ss, 73 at ff) the stored f2 and f1 matched the 
 
 At ff the same sweep (45 windows: 20.4 to 21.8, 7.6 to 9.0 and 35.5 to 37.2 ps) put the first detector's switching point at a skew of 4.4 to 4.6 ps (it had read 0 at 4.6 ps before the offset) and the second's at 4.3 ps with f2 = 0. With f2 = 1 every window gave 1, so that point lies below 4.5 ps and was not crossed. All 45 windows agreed. In the window where f2 first came out 1 the flop was slow and its output settled 32 ps after unit 2's first bus fell, and unit 2 then added 14.6 ps to the replica path against 15.0 ps in the windows beside it.
 
+At ss (40 windows, 10 ns apart: 36.4 to 38.3 and 11.9 to 13.6 ps) the second detector switched at 2.8 to 2.9 ps with f2 = 0 (2.9 to 3.0 ps before the offset). The first detector read 1 in every window from a skew of 2.9 ps up, and the coarser sweep above read 0 at 2.7 ps, so its switching point lies near 2.8 ps (4.3 to 4.5 ps before). All 40 windows agreed.
+
 The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later: about 20 ps at tt in the fine bench (Results), and at ss, where the bench has not been run with the offset, we expect about 30 ps (the first boundary moved by 31 ps there), which would put the last sample near 4.76 ns after the close.
 
 ## Size
