@@ -163,7 +163,7 @@ The first build was read netlist by netlist, bench by bench and through the loop
    * - L7
      - The model locks in exactly 8 cycles. With a few ps rms of reference jitter the F window must read exactly the first D, so acquisition restarts and lock takes 10 cycles for most seeds.
      - Breaks lock
-     - Partly fixed. A D that moves by one code no longer restarts the measurement, a D that moves by two retries the F window instead of starting over, CTRL ignores the rings' stale flags after an idle enable, lock may rise on the falling clk_half edge, and F is taken once REPL2 has decided, and REPL1's word settles before posclk at tt and ff. The transistor loop locks 7.2 cycles after enable at tt (lock_tt met), 7.4 at ss and 8.1 at ff, where the L half takes one window more for a cause not traced yet.
+     - Partly fixed. A D that moves by one code no longer restarts the measurement, a D that moves by two retries the F window instead of starting over, CTRL ignores the rings' stale flags after an idle enable, lock may rise on the falling clk_half edge, and F is taken once REPL2 has decided, and REPL1's word settles before posclk at tt and ff. The transistor loop locks 7.2 cycles after enable at tt (lock_tt met), 7.4 at ss and 8.1 at ff, where the L half's first window takes the ring's parity after posclk and re-places its live target one window later.
      - Core logic bench alternating-D, late-F and stale-flag cases and model bench with seeded jitter (exist). lock_tt, lock and the stretch row from the loop in CI (exist; lock_tt met, lock not met at ss and ff, stretch not met).
    * - L8
      - The model at ss stops on its own assertion after the early 400 ps phase step.

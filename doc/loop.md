@@ -35,7 +35,7 @@ One 103 ns run at each corner through `signoff sim`, three side by side with the
 
 - lock_tt is met: at tt lock rises 7.2 cycles after the enabling edge and every edge after it lies within 19 ps.
 - The enabling write raises `run` 0.6 to 1.5 ns after its clk_half edge, and neither half re-acquires. Before CTRL blanked the rings' flags after an idle enable, the overflow latch that a ring powers up with made CTRL acquire a second time, 20 ns later (doc/failures/ctrl-stale-overflow-enable.md).
-- Each half loads its set in three windows after it takes `acquire` at tt and ss. Before REPL1 compared on the clock that falls at its close, the H half's TDC word settled up to 48 ps after posclk_h, so its first D window read the previous window's word and retried, which cost the cycle by which tt missed 8 (doc/failures/repl-tdc-word-late.md). At ff the L half now loads one window later than at tt (valid_l at 53.0 ns against 48.6 ns), which is the cycle by which ff misses 8. Its cause is not traced yet.
+- Each half loads its set in three windows after it takes `acquire` at tt and ss. Before REPL1 compared on the clock that falls at its close, the H half's TDC word settled up to 48 ps after posclk_h, so its first D window read the previous window's word and retried, which cost the cycle by which tt missed 8 (doc/failures/repl-tdc-word-late.md). At ff the L half loads one window later than at tt (valid_l at 53.0 ns against 48.6 ns), which is the cycle by which ff misses 8. A rerun of the ff deck with the logic's waveforms dumped shows why: in the L half's first window after `run`, the ring's parity output fell 40 ps after posclk_l, so the logic took the stale parity, counted one ring period short and placed the live target there, and it replaced the target one window later (doc/failures/ring-parity-close-ff.md).
 - F is taken at the posclk after the F window, because REPL2's decisions arrive 0.3 to 2.2 ns after the F window's own posclk (doc/failures/corelogic-late-replica-words.md).
 - At ss two rising edges after lock lie 40 ps early, so lock_cycles reads the run's length plus one there, although phase_error is met at every corner. REPL2 returns F one code low at most leads at ss (fine bench, doc/fine.md).
 - The two runts at tt and ss are output phases in the first 1.3 ns, from the power-up of the `uic` start before the reference's first edge. None comes from the enable or the switch out of bypass.
