@@ -13,3 +13,7 @@ We tried taking fb as a nor2_2 of t0 and the gate pin, so that the gate blocks a
 ## Fix
 
 The parity flop now has its own pulse, 8 buffers after the close as before, and the five count bits keep the 6-buffer pulse. The clipped fb pulse itself remains: a clean fix needs the gate to block fb at the pin without slowing its rising edge.
+
+## In the loop at ff
+
+The whole-DLL run at ff (schematic, logic as RTL, this revision) lost one window to it. In the L half's first window after `run` the parity output fell 40 ps after posclk_l, so the core logic took the stale parity, counted one ring period short and placed the live target there. The next window gave the right position, the target was replaced, and lock rose 8.1 cycles after enable instead of 7.1. A reduced copy of the ring deck with stepped windows read a period off in 12 of 42 windows at ff, from a runt fb pulse at the window's opening and from B being blocked before the last n0 falls that the taps show. A started flop on B, a block one buffer later and a parity register clocked from buffer 5 read every window in sequence in that deck, but they have run in the ring bench at ss and ff only, with the strobe margin at ss down from 60 to 40 ps, and are not in this revision.
