@@ -1,18 +1,18 @@
 * SUCCESSIVE APPROXIMATION
-* The first unit always delays the replica by four mixer steps and the close by two (tdu4), which
-* puts the thresholds near rounding rather than one code below floor. Each decision then steers the
-* next unit through its flop: the unit follows the stored bit (f2 or f1) and its complement from an
-* inv_1, never the detector itself. A near tie that is still unresolved when the flop samples, and
-* resolves the other way later, then changes nothing downstream, so the stored code is always the
-* code the units followed (doc/failures/repl-sar-bench-codes.md). The slow delays ahead of units 2
-* and 3 hold the unit's buses until the flop ahead of it has sampled and its output and complement
-* have settled, except for the replica path's bus with a residual of seven steps or more (it falls
+* The first unit always delays the replica by four mixer steps, so its detector tells whether
+* the residual exceeds four steps. Each decision then steers the next unit through its flop: the
+* unit follows the stored bit (f2 or f1) and its complement from an inv_1, never the detector
+* itself. A near tie that is still unresolved when the flop samples, and resolves the other way
+* later, then changes nothing downstream, so the stored code is always the code the units
+* followed (doc/failures/repl-sar-bench-codes.md). The slow delays ahead of units 2 and 3 hold
+* the unit's buses until the flop ahead of it has sampled and its output and complement have
+* settled, except for the replica path's bus with a residual of seven steps or more (it falls
 * first by the residual it carries) or after a slow sample, where a late enable costs the unit
 * about 1 ps (doc/repl.md).
 .subckt repl2_sar edge_n close_n f2 f1 f0 vbn vbp vdd vss
 xo0 edge_n vss vss vdd vdd o0 sky130_fd_sc_hd__inv_1
 xr0 close_n vss vss vdd vdd r0 sky130_fd_sc_hd__inv_1
-xu4 o0 r0 o1 r1 vbn vbp vdd vss tdu4
+xu4 o0 r0 o1 r1 vdd vss vbn vbp vdd vss tdu4
 xd4 o1 r1 s4 s4b vdd vss bbpd
 xwait2o o1 o1_late vdd vss slow_delay size=5.25
 xwait2r r1 r1_late vdd vss slow_delay size=5.25

@@ -78,23 +78,16 @@ cwout out vss 2f
 .ends
 
 * TUNABLE DELAY UNITS
-* With s high the O path of tdu2 and tdu1 gets U mixer steps more than the R path, with s low
-* the R path does.
+* With s high the O path gets U mixer steps more than the R path, with s low the R path does.
 * MIX's weak restore alone takes about 1 ns a unit, too slow for three units in series within
 * the half period at 200 MHz. Both outputs are therefore also cleared by an nfet stack on the two
 * fronts' inverted inputs, which only conducts once both inputs have fallen: the replica's early
 * fall must not reach a detector while the close is still high.
-
-* FIRST UNIT
-* Four steps on the O (replica) path. The R (close) path runs at code 2 rather than 0, which
-* moves every threshold of the SAR about two steps lower in the gap. At code 0 F came out about one
-* code below floor(gap/(tau/8)), because an unresolved arbiter reads 0 and the replica reaches the
-* first detector a little late. A mixer code tracks tau over the corners.
-.subckt tdu4 in_o in_r out_o out_r vbn vbp vdd vss
+.subckt tdu4 in_o in_r out_o out_r s sb vbn vbp vdd vss
 xfo in_o o_n oa ob vbn vbp vdd vss tdu_front
-xmo oa ob vdd vss out_o vdd vss tdu_mix4    $ code 4
+xmo oa ob s sb out_o vdd vss tdu_mix4
 xfr in_r r_n ra rb vbn vbp vdd vss tdu_front
-xmr ra rb vdd vss out_r vdd vss tdu_mix2    $ code 2, the SAR's offset
+xmr ra rb sb s out_r vdd vss tdu_mix4
 xco1 out_o o_n co vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ beats the mixer pull-ups still on
 xco2 co r_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcr1 out_r r_n cr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

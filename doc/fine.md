@@ -128,24 +128,9 @@ A first run of 14 ns holds the codes at zero and fires both picks together. It m
 
 The transients run with a 10 ps maximum step. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (doc/failures/fine-bench-time-step.md).
 
-With REPL2's threshold offset (unit 1's close path at mixer code 2, doc/repl.md), the fine bench has been run at tt only: a scratch copy of bench/fine.sp whose tdu.sp fixes that code, run by `signoff sim` from a scratch configuration in build/ (schematic, 10 ps maximum step), once at code 2 (as built) and once at code 1. τ/8 is 10.6 ps, and F is followed by round(gap/(τ/8)) in brackets, at most 7.
+The merged revision, with both REPL2's held decisions and REPL1 comparing on the clock that falls at its close, gave a worst error of 27.0 ps at tt, 47.2 ps at ss (100 MHz) and 20.3 ps at ff, with replica offsets of 1.3 to 7.7 ps and REPL2's last sample 4.74 ns after the close at ss (schematic, `signoff sim` of the `fine` bench with copies of signoff/estrel.toml, one corner a run). The tables below are from the revision with the held decisions alone.
 
-| Lead | Lead (ps) | Code 2: D, F (round) | Code 2: residual, error (ps) | Code 1: D, F (round) | Code 1: residual, error (ps) |
-|---|---|---|---|---|---|
-| 0 | 423 | 0, 4 (3) | -10.0, 13.7 | 0, 2 (3) | 11.1, -12.8 |
-| 1 | 496 | 0, 7 (7) | 30.8, -19.4 | 0, 7 (7) | 30.8, -19.4 |
-| 2 | 567 | 1, 7 (7) | 2.9, -12.2 | 1, 7 (7) | 2.7, -12.1 |
-| 3 | 644 | 2, 7 (7) | -0.3, -3.3 | 2, 7 (7) | -0.6, -3.1 |
-| 4 | 717 | 3, 6 (6) | -2.5, -4.7 | 3, 6 (6) | -2.8, -4.5 |
-| 5 | 790 | 4, 6 (5) | -12.9, 7.0 | 4, 4 (5) | 7.9, -15.2 |
-| 6 | 862 | 5, 4 (4) | -2.5, -4.6 | 5, 4 (4) | -2.3, -4.1 |
-| 7 | 935 | 6, 3 (3) | -3.0, -4.6 | 6, 2 (3) | 7.3, -16.0 |
-
-worst_error_ps is 19.4 in both runs, at lead 1 (D = 0 and F = 7, where F runs out), against 25.9 ps before the offset. Leaving out lead 1, code 2 gives F = round(gap/(τ/8)) at five leads and one code above it at two (leads 0 and 5, gaps of 3.1 and 4.8 steps), with errors from +13.7 to -12.2 ps. Code 1 gives floor at every lead but lead 0 (residual 11.1 ps, just over a step), with errors down to -16.0 ps. The errors are no longer all early. replica_offset_ps stayed at 1.3 ps and sar_done_ps is 2909 ps (2898 at code 1).
-
-Before the offset, the merged revision, with both REPL2's held decisions and REPL1 comparing on the clock that falls at its close, gave a worst error of 27.0 ps at tt, 47.2 ps at ss (100 MHz) and 20.3 ps at ff, with replica offsets of 1.3 to 7.7 ps and REPL2's last sample 4.74 ns after the close at ss (schematic, `signoff sim` of the `fine` bench with copies of signoff/estrel.toml, one corner a run). The tables below are from the revision with the held decisions alone.
-
-Results before the offset, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on the revision with REPL2's units steered by the held decisions (doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+Results, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on the revision with REPL2's units steered by the held decisions (doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
@@ -175,7 +160,7 @@ The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an i
 
 In the previous revision F was 0 in windows whose residual was two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6), which the window traced at tt lead 5 showed to be a near tie at a detector that resolved after its flop had sampled, with the units following the other decision (doc/failures/repl-sar-bench-codes.md). With the units now following the held decisions, tt lead 5 gives F = 4 (it gave 0, error -56.7 ps) and lead 0 F = 2 (0, -36.5 ps), and ff leads 0, 4 and 5 give 1, 3 and 2 (0 each). ff lead 6 is still 0, two codes low with a residual of 2.2 steps (17.6 ps). Every ss code came out as before (1, 7, 6, 5, 4, 2, 1, 0), and so did the ss worst error within 0.2 ps: no ss window seems to have fallen near a switching point, and the ss figure is still a miss. The replica offsets moved by 0.3 ps or less at every corner.
 
-What was left was a bias: F was one code below floor(gap/(τ/8)) at five of eight leads at tt and six at ss, and at ff one code below at three leads and two below at leads 0, 2 and 6. It lay in REPL2's thresholds, not in a disagreement between the flops and the units, and the threshold offset above is its fix (doc/repl.md, Threshold offset).
+What is left is a bias: F is one code below floor(gap/(τ/8)) at five of eight leads at tt and six at ss, and at ff one code below at three leads and two below at leads 0, 2 and 6. It lies in REPL2's thresholds, not in a disagreement between the flops and the units (doc/repl.md, Open points).
 
 After REPL1 moved onto the opposite clocks with inv_8 TDC heads ("Replica lines and code generators", Output timing), which adds about 26 fF to ck and 18 fF to ckb, the tt run gave worst_error_ps = 25.59 and fine_sweep met, with no window at F = 0 (leads 0 and 5 gave F = 2 and 4, errors -12.9 and -13.7 ps). REPL2 is unchanged, so we read this as near ties at its first detector that moved with the clock edges, not as a fix. At ff the same revision gave worst_error_ps = 37.37 (met). ss was not rerun.
 

@@ -19,8 +19,7 @@ Each half has two replica lines that set its fine codes open-loop, as in Hsieh e
 | repl_inv1, tdc_inv2, repl_nand2_4 | as the kit's inv_1, inv_2 and nand2_4 | spice/repl1.sp, spice/tdc.sp |
 | tdc | in_n close_n q0 .. q7 vbn vbp vdd vss | spice/tdc.sp |
 | repl2_sar | edge_n close_n f2 f1 f0 vbn vbp vdd vss | spice/repl2.sp |
-| tdu4 | in_o in_r out_o out_r vbn vbp vdd vss | spice/tdu.sp |
-| tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
+| tdu4, tdu2, tdu1 | in_o in_r out_o out_r s sb vbn vbp vdd vss | spice/tdu.sp |
 | slow_delay | in out vdd vss (parameter size) | spice/tdu.sp |
 | bbpd | a b s sb vdd vss | spice/bbpd.sp |
 
@@ -98,7 +97,7 @@ Lock rises 7.2 cycles after the enabling edge at tt (57.36 ns, against 62.34 ns 
 
 The replica edge and the close start two paths through three tunable delay units. Each unit path is a kit buffer into the head of SEL with taps 1 and 2 on its buses, followed by MIX's own cells at code 0 or code U. Taps 0 and 1 would give SEL's first step, which is about half as long again as the others.
 
-- Unit 1 (U = 4) always delays the replica path by four steps, and its close path by two (see Threshold offset). Its detector tells whether the residual exceeds four steps, which is f2.
+- Unit 1 (U = 4) always delays the replica path by four steps. Its detector tells whether the residual exceeds four steps, which is f2.
 - With the decision before it high the next unit adds its U steps to the replica path, with it low to the close path. Units 2 (U = 2) and 3 (U = 1) give f1 and f0.
 - A residual below zero gives F = 0 and one above seven steps gives F = 7.
 
@@ -110,7 +109,7 @@ MIX's weak restore is too slow for three units in series, so each unit output is
 
 ### Check of the held decisions
 
-These runs precede the threshold offset below. A standalone copy of repl2_sar as it then stood (tests/cases/sar_ties.py writes the decks: the replica edge and the close each through 50 Ω, fine_ckbuf and the replica's inv_1 as in REPL2, one window every 5 ns at tt and ff and 10 ns at ss, 10 ps maximum step, schematic) was swept in small steps of the gap across each switching point that steers a unit. The side a unit followed is read from the sign of the change it made to the skew between its two outputs, and compared with the stored f2 and f1.
+A standalone copy of repl2_sar as built (tests/cases/sar_ties.py writes the decks: the replica edge and the close each through 50 Ω, fine_ckbuf and the replica's inv_1 as in REPL2, one window every 5 ns at tt and ff and 10 ns at ss, 10 ps maximum step, schematic) was swept in small steps of the gap across each switching point that steers a unit. The side a unit followed is read from the sign of the change it made to the skew between its two outputs, and compared with the stored f2 and f1.
 
 | Corner, deck | Windows | Stored code equal to the units' decisions | Switching points crossed (skew at the detector's inputs) |
 |---|---|---|---|
@@ -120,36 +119,6 @@ These runs precede the threshold offset below. A standalone copy of repl2_sar as
 | ff, held decisions | 39, gaps 32.5 to 34.9 (0.2 ps steps), 20.8 to 22.8 and 47.5 to 49.5 ps, and four at 22 to 82 ps | 39 | none: at ff the first detector still read 0 at a skew of 4.6 ps and the second at 4.0 ps |
 
 The previous revision's copy thus shows the bench's fault on its own: over a band of 1.4 ps of gap around four steps it stored F = 0 while unit 2 had followed f2 = 1, as in the bench's lead 5. With the held decisions every window agrees and F steps by one code at each switching point. The clearing moved with the longer waits: units 2 and 3 now clear 3.84 and 4.79 ns after the close at tt (3.80 and 4.71 ns before), and 1.92 and 3.38 ns after the close falls at ss (1.84 and 3.24 ns before; four windows each in scratch copies of the same deck).
-
-### Threshold offset
-
-Unit 1's close path runs its mixer at code 2 (tdu_mix2 with its up input high) while the replica path runs at code 4, so every threshold of the SAR sits lower in the gap by the delay of code 2 on the close path. Without it F came out about one code below floor(gap/(τ/8)) at every corner in the fine bench, with residuals (gap minus F·τ/8, leaving out lead 1, where F = 7 runs out) of 7.1 to 17.8 ps at tt, 14.6 to 28.0 ps at ss and 10.8 to 17.6 ps at ff. The bias has three parts: an arbiter that has not resolved when its flop samples reads 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps at the mixer's lowest codes are short.
-
-We aimed for F rounded to the nearest code, because the residual then lies within about ±τ/16 and the worst error is halved against floor. Centring the residuals above on zero takes about 1.2, 1.4 and 1.9 mixer steps at tt, ss and ff. A mixer code on the close path tracks τ over the corners, and the choice is between codes 1 and 2, which moved the bench's residuals at tt by about 0.9 and 1.6 steps on average. Code 1 gave floor at tt (below) and would leave ff about one code low, so we took code 2, which comes out a little past rounding at tt. A finer offset, between the two codes, has not been tried.
-
-Standalone copies of repl2_sar as built (tests/cases/sar_ties.py, gap swept in steps of about τ/64, 5 ns windows at tt and ff, 10 ns at ss, 10 ps maximum step, schematic) put the code boundaries at these gaps, each between the two windows beside it, against the gaps (k − 1/2)·τ/8 where a rounding SAR would switch (ps):
-
-| Boundary | tt | rounding at tt | ss | rounding at ss | ff | rounding at ff |
-|---|---|---|---|---|---|---|
-| 0 to 1 | -1.8 to -0.5 | 5.3 | -2.0 to 0.0 | 8.0 | 2.0 to 3.0 | 3.9 |
-| 1 to 2 | 5.7 to 7.0 | 15.9 | 11.9 to 13.8 | 24.1 | 7.9 to 8.9 | 11.8 |
-| 2 to 3 | 17.0 to 18.1 | 26.4 | 28.0 to 29.9 | 40.1 | 14.9 to 15.9 | 19.7 |
-| 3 to 4 | 23.1 to 24.4 | 37.0 | 36.2 to 38.1 | 56.2 | 20.8 to 21.8 | 27.5 |
-| 4 to 5 | 37.3 to 38.5 | 47.6 | 60.0 to 62.0 | 72.2 | 31.3 to 32.3 | 35.4 |
-| 5 to 6 | 44.6 to 45.9 | 58.1 | 73.9 to 76.0 | 88.3 | 35.5 to 36.5 | 43.2 |
-| 6 to 7 | 55.9 to 57.2 | 68.7 | 92.2 to 94.2 | 104.3 | 44.2 to 45.2 | 51.1 |
-
-The standalone copy drives both inputs through fine_ckbuf and sees none of the bench's own offset between the replica edge and the close, so its boundaries lie on average 10.4 ps (1.0 step) below rounding at tt, 12.3 ps (0.8 step) at ss and 4.6 ps (0.6 step) at ff. In the fine bench at tt the same boundaries lie about 6 ps higher than in the standalone copy (bench leads 0 and 4 to 7), which places them about 4 ps, or 0.4 of a step, below rounding there. Before the offset the first detector's boundary lay at 43.3 ps at tt in the same deck (Check of the held decisions), so code 2 moved it by 19.6 ps, 1.9 steps. At ss it moved from about 68 ps to 37.2 ps (1.9 steps), and at ff from above 34.9 ps to 21.3 ps.
-
-The steps the units applied in these runs, as changes of the skew between their outputs, were 17.1 to 17.5 ps (close path) and 19.8 to 20.2 ps (replica path) for unit 2 and 5.0 to 7.1 ps (close) and 8.3 to 10.6 ps (replica) for unit 3 at tt (τ/8 = 10.6 ps), 23.1 to 24.2 and 34.3 to 34.8 ps for unit 2 and 7.2 to 11.1 and 11.9 to 16.1 ps for unit 3 at ss (τ/8 = 16.0 ps), and 12.4 to 13.3 and 14.3 to 15.0 ps for unit 2 and 3.4 to 5.7 and 5.8 to 8.0 ps for unit 3 at ff (τ/8 = 7.9 ps). The unequal steps spread the boundaries around their mean offset by up to about 4 ps at tt and ff and 7 ps at ss.
-
-In every window (76 at tt, 72 at ss, 73 at ff) the stored f2 and f1 matched the side each unit added its steps to, and the held bit and its complement settled 30 to 95 ps (tt and ff) and 220 to 300 ps (ss) before the next unit's first bus fell wherever the bit changed. The same deck with the gap swept in 0.1 ps steps across each switching point that steers a unit at tt (51 windows: 22.8 to 24.5, 5.6 to 7.1 and 44.6 to 46.3 ps) put the first detector's switching point at a skew of 2.4 to 2.5 ps at its inputs (3.0 to 3.1 ps before the offset), the second's at 2.1 to 2.2 ps with f2 = 0 (2.2 to 2.3 ps before) and at 3.4 to 3.5 ps with f2 = 1 (3.5 to 3.6 ps before). The stored f2 and f1 matched the units' decisions in all 51 windows, and the held bit and its complement settled 10 to 95 ps before the next unit's first bus fell wherever the bit changed. Against the gap, F stepped by one code at each switching point, except for one window at 44.6 ps that followed a window with f2 = 0: unit 2 then added 19.3 ps instead of 20.0 ps, so the second detector saw 3.9 ps and F was 6 where the next three windows gave 5. The code still followed the skew at the detector, so this is the units' memory of the window before (Results), not a disagreement between the flops and the units.
-
-At ff the same sweep (45 windows: 20.4 to 21.8, 7.6 to 9.0 and 35.5 to 37.2 ps) put the first detector's switching point at a skew of 4.4 to 4.6 ps (it had read 0 at 4.6 ps before the offset) and the second's at 4.3 ps with f2 = 0. With f2 = 1 every window gave 1, so that point lies below 4.5 ps and was not crossed. All 45 windows agreed. In the window where f2 first came out 1 the flop was slow and its output settled 32 ps after unit 2's first bus fell, and unit 2 then added 14.6 ps to the replica path against 15.0 ps in the windows beside it.
-
-At ss (40 windows, 10 ns apart: 36.4 to 38.3 and 11.9 to 13.6 ps) the second detector switched at 2.8 to 2.9 ps with f2 = 0 (2.9 to 3.0 ps before the offset). The first detector read 1 in every window from a skew of 2.9 ps up, and the coarser sweep above read 0 at 2.7 ps, so its switching point lies near 2.8 ps (4.3 to 4.5 ps before). All 40 windows agreed.
-
-The close path of unit 1 now carries about two mixer steps more, so every later sample comes that much later: about 20 ps at tt in the fine bench (Results), and at ss, where the bench has not been run with the offset, we expect about 30 ps (the first boundary moved by 31 ps there), which would put the last sample near 4.76 ns after the close.
 
 ## Size
 
@@ -201,23 +170,9 @@ bench/fine.sp runs REPL1 and REPL2 of the L half with the main path (doc/fine.md
 | tdc_sample_ps, repl1_fall_ps | TDC sample and REPL1 edge fall after the close |
 | sar_done_ps | REPL2's last sample after the close |
 | sar_margin_ps | first decision's sample to the fall of that detector's replica input |
-| sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [−τ/16, τ/16) for F rounded, [0, τ/8) for F floored |
+| sar_residual_min_ps, max | gap at REPL2 minus F·τ/8 over the sweep; [0, τ/8) is ideal |
 
-With the threshold offset (unit 1's close path at code 2), on the merged revision, tt only. The run is a scratch copy of bench/fine.sp whose tdu.sp has unit 1's close-path mixer at a fixed code, run by `signoff sim` from a scratch configuration in build/ (schematic, 10 ps maximum step), once with code 2 (as built) and once with code 1. ss and ff have not been run in the fine bench with the offset.
-
-| Figure, tt_025C_1v80 | Code 2 (as built) | Code 1 |
-|---|---|---|
-| worst_error_ps | 19.4 (lead 1, D = 0, F = 7) | 19.4 (lead 1) |
-| replica_offset_ps | 1.3 | 1.3 |
-| path_offset_ps, refbuf_offset_ps, pick_skew_ps | -4.7, 6.1, 3.6 | -4.7, 6.1, 3.6 |
-| tdc_late_min_ps, max | -4.5, -0.3 | -4.5, -0.3 |
-| sar_done_ps | 2909 | 2898 |
-| sar_margin_ps | 1169 | 1179 |
-| sar_residual_min_ps, max | -12.9, 30.8 | -2.8, 30.8 |
-
-The replica and TDC figures agree within 0.3 ps with the run after the REPL1 output-timing change (second table below), so the offset does not move them. The merged revision without the offset put the last sample at 2889 ps at tt (and gave worst errors of 27.0, 47.2 and 20.3 ps at tt, ss and ff, doc/fine.md), so the offset makes it about 20 ps later. The per-lead codes are in doc/fine.md. Leaving out lead 1, the residuals run from -12.9 to 2.9 ps with code 2 and from -2.8 to 11.1 ps with code 1, against 7.1 to 17.8 ps before.
-
-The two changes before this (held decisions, REPL1 output timing) were each run in the `fine` bench without the other:
+The two changes of this revision were each run in the `fine` bench without the other. The merged revision's fine runs are summed up in doc/fine.md (worst error 27.0, 47.2 and 20.3 ps at tt, ss and ff); its figures per window are not tabled here.
 
 With REPL2's units steered by the held decisions, before the REPL1 output-timing change:
 
@@ -268,16 +223,16 @@ What these show:
 - The live and held picks agree within 4 ps at tt and ff and 8 ps at ss.
 - The TDC thresholds sit within 3 ps of SEL's taps at tt. At ss every one is 29 to 44 ps early and at ff 5 to 18 ps late, nearly the same at every tap, so the error is an offset between the replica and close heads rather than the TDC step. It has not been traced.
 - REPL2's last sample comes 2.88 ns after the close at tt, 4.73 ns at ss and 2.24 ns at ff (47, 67 and 34 ps later than before the held decisions, from the longer waits), and f0 settles one flop delay after that: 3.06 to 3.12 ns after the close at tt in the standalone copy, and from the bench's last sample plus the flop's delay in the standalone copies (0.29 to 0.36 ns at ss, 0.17 to 0.19 ns at ff) about 5.0 to 5.1 ns at ss and 2.4 ns at ff, against about 4.95 to 5.02 ns and 2.4 ns before. At ss this is longer than the high phase at 200 MHz, so the fine bench's sweep runs at 100 MHz there. The first decision is read more than 1.1 ns before the replica's fall reaches its detector at every corner.
-- Before the threshold offset the SAR residual should have lain in [0, τ/8), which is 10.6 ps at tt. With the held decisions it was 7.1 to 30.7 ps at tt (the 30.7 ps at D = 0, F = 7, where F runs out), 14.6 to 40.0 ps at ss and 10.8 to 24.2 ps at ff: F was one code low at most leads and two low at three leads at ff. With the offset it is -12.9 to 2.9 ps at tt (lead 1 left out). Before, two windows at tt came out F = 0 with residuals of 32 and 48 ps (four at ff). The earlier standalone checks that follow were made before the held decisions. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
+- The SAR residual should lie in [0, τ/8), which is 10.6 ps at tt. With the held decisions it is 7.1 to 30.7 ps at tt (the 30.7 ps at D = 0, F = 7, where F runs out), 14.6 to 40.0 ps at ss and 10.8 to 24.2 ps at ff: F is one code low at most leads and two low at three leads at ff. Before, two windows at tt came out F = 0 with residuals of 32 and 48 ps (four at ff). The earlier standalone checks that follow were made before the held decisions. A standalone copy of repl2_sar driven by two edges 9 ns apart (scratch, tt, 10 ps step) added 40.0, 18.4 and 7.6 ps in its three units for four, two and one steps, the same on either path within 0.8 ps, from which we estimate thresholds within 6 ps of their places. With the edges 5 ns apart, as in the bench at tt, the same copy swept from −16 to 96 ps in 4 ps steps gave F equal to floor(gap/(τ/8)) at 21 of the 29 gaps, one code below at 7 and two below at one (64 ps gave 4), and never F = 0 above 16 ps. Unit 2 then added 16.2 ps on the R path and 21.1 ps on the O path, so the units also carry some memory of the window before.
 - Each figure above comes from one calibration window, so it holds for that edge only. The whole-path result is the fine bench's worst error in doc/fine.md.
 
 ## Open points
 
 - The REFBUF copy's wider first stage holds the replica offsets near zero only for the benches' reference edge (50 Ω, 50 ps ramp), and leaves 7.6 ps at ss (doc/failures/repl-refbuf-slew.md).
 - REPL2's three units, their waits and the retiming take 2.9 ns after the close at tt and 4.7 ns at ss to the last sample, and f0 settles one flop delay (0.17 to 0.36 ns) later, longer than the half period at 200 MHz at ss. The bank's strobe must come after that.
-- REPL2's threshold offset (unit 1's close path at code 2) has been run in the fine bench at tt only, where it leaves the thresholds about 0.4 of a step below rounding (residuals -12.9 to 2.9 ps). ss and ff need the fine bench. A finer offset, between codes 1 and 2 at tt, and unit steps true to their weights (unit 2 adds 17 ps on the close path and 20 ps on the replica path at tt for 21 ps) would narrow the residuals further.
+- In the fine bench REPL2 returns F one code below floor(gap/(τ/8)) at most leads, and two below at three leads at ff. The near ties that returned F = 0 are gone (doc/failures/repl-sar-bench-codes.md), so this is a bias of the thresholds. Each detector reads an unresolved arbiter as 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps are short. The switching point of the first detector lies at a skew of 3.0 to 3.1 ps at its inputs at tt, 4.3 to 4.5 ps at ss and above 4.6 ps at ff, where τ/8 is 7.9 ps (standalone copies). Sampling later would lower it and lengthen REPL2 by the same time.
 - The TDC thresholds are 29 to 44 ps early at ss and 5 to 18 ps late at ff.
 - At ss the TDC word settles 0.23 to 0.32 ns before `posclk`, against a setup of 0.44 ns for dfrtp_1 in the kit's ss_n40C_1v60 Liberty corner, which the core logic's timing uses for this corner (0.31 ns at ss_n40C_1v76). Nothing left inside REPL1 gains that much: the close path, the tie's resolution and the flop take about 1.05 ns there against 1.29 to 1.37 ns to `posclk`. The core logic could take the word on a later clock.
 - estrel_core must connect REPL1 to ckb and REPL1_H to ck. The REFBUF loads in the ring bench (92 fF on ck, 50 fF on ckb) are about 26 fF and 18 fF short of the new loads.
-- The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: before the offset the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
+- The unit steps come from SEL's second step and MIX's lowest codes, where the mixer's first step is short: the units added 3.8, 1.7 and 0.7 mixer steps of τ/8 for four, two and one at tt.
 - The mixer copies in the units and in the replica paths follow MIX's cells but not changes to MIX's structure in spice/mix.sp.

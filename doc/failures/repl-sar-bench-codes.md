@@ -37,10 +37,3 @@ Checks (schematic, 10 ps maximum step):
 ## Status
 
 The near-tie fault is gone from the fine bench at tt and ff. At ss every code came out as before, so no window there seems to have fallen near a switching point, and fine_sweep is still missed at ss with 46.2 ps. What remains is REPL2 returning F about one code below floor(gap/(τ/8)) at most leads at every corner (two at three leads at ff), which is a bias of the thresholds, not a disagreement between the flops and the units: the unit steps are short at the mixer's lowest codes (unit 2 adds 16 ps on the close path and 21 ps on the replica path at tt for two steps of 10.6 ps), the first detector sees the replica path as late by about 1.8 ps at tt, and an arbiter that has not resolved when its flop samples reads 0 (at tt the first detector's output switches for a skew of 3.0 to 3.1 ps at its inputs).
-
-## Remaining bias and its fix
-
-The held decisions left F about one code below floor(gap/(τ/8)) at most leads at every corner (residuals of 7.1 to 17.8 ps at tt, 14.6 to 28.0 ps at ss and 10.8 to 17.6 ps at ff, leaving out the lead where F = 7 runs out). Each detector reads an unresolved arbiter as 0, the first detector sees the replica path about 1.8 ps late at tt, and the unit steps at the mixer's lowest codes are short, so every threshold sat above its place and the errors were all early.
-
-Unit 1's close path now runs its mixer at code 2 instead of 0 (replica path at code 4 as before), which lowers every threshold by about two mixer steps and tracks τ because it is a mixer step. We aimed for F rounded to the nearest code. Code 1 was also run in the fine bench at tt and gave floor there (residuals -2.8 to 11.1 ps), but ff needs nearly two steps, so code 2 was kept. With code 2 the fine bench at tt gave residuals of -12.9 to 2.9 ps and a worst error of 19.4 ps (25.9 before), set by the lead where F = 7 runs out. F is rounded at five of seven leads and one above at two, so at tt the thresholds now sit about 0.4 of a step below rounding. In standalone copies (tests/cases/sar_ties.py) the stored code still matched the units' decisions in every window at tt, ss and ff, including 51 windows in 0.1 ps steps across the switching points at tt, and the code boundaries lay 0.6 to 1.0 step below rounding on average. That deck lacks the bench's own offset between the replica edge and the close, which puts the boundaries about 6 ps higher in the bench at tt. ss and ff have not been run in the fine bench with the offset (doc/repl.md, Threshold offset).
-
