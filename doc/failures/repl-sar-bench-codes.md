@@ -37,3 +37,7 @@ Checks (schematic, 10 ps maximum step):
 ## Status
 
 The near-tie fault is gone from the fine bench at tt and ff. At ss every code came out as before, so no window there seems to have fallen near a switching point, and fine_sweep is still missed at ss with 46.2 ps. What remains is REPL2 returning F about one code below floor(gap/(τ/8)) at most leads at every corner (two at three leads at ff), which is a bias of the thresholds, not a disagreement between the flops and the units: the unit steps are short at the mixer's lowest codes (unit 2 adds 16 ps on the close path and 21 ps on the replica path at tt for two steps of 10.6 ps), the first detector sees the replica path as late by about 1.8 ps at tt, and an arbiter that has not resolved when its flop samples reads 0 (at tt the first detector's output switches for a skew of 3.0 to 3.1 ps at its inputs).
+
+## Threshold offset, tried and not kept
+
+REPL2's codes stayed about one step low after the held decisions. Running unit 1's close-path mixer copy at code 2 instead of 0 moves every threshold down by a mixer step, which tracks τ. In the fine bench it cut the worst error to 19.4 ps at tt and 19.8 ps at ff (against 25.9 and 20.2 ps), with the stored codes still equal to the units' decisions in standalone near-tie sweeps at all three corners. In the whole-DLL loop (schematic, logic as RTL, 103 ns, one run a corner) it did worse. phase_error rose from 10.0 to 20.5 ps at tt, and at ss the rising edges after lock sat 28 to 73 ps late, so phase_error read 53.3 ps against 40. At ff the run lost the rising edge at 101 ns and gave no phase error. The offset suits the fine bench's L half at 100 MHz at ss, but it over-corrects in the loop at 200 MHz, so it was taken out again, and the loop runs in doc/loop.md are from the revision without it. The fine bench at ss with the offset was not finished.
