@@ -19,6 +19,7 @@ package estrel_model_pkg;
   real posclk_width = 400.0;
   real t_meta = 8.0;                  // capture flop window around a tap edge
   real t_strobe = 600.0;              // posclk to strobe
+  int  count_error [2] = '{0, 0};     // added to counter A at the capture, set by the testbench
   real strobe_width = 300.0;
 
   // FINE PATH

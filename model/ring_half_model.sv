@@ -106,6 +106,7 @@ module ring_half_model #(parameter int HALF = 0) (
         a = count_a(m);
         taps = tap_state(seen);
         parity = count_b(m) % 2;
+        a = a + count_error[HALF];
         count = a[4:0];
         fired = held_caught;
         #(t_posclk - t_capture);

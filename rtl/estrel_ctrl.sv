@@ -181,21 +181,18 @@ module estrel_ctrl #(
                      || (locking_next && locking && fault);
 
   // The core drops valid on acquire and preset, but may take up to LOCK_BLANK cycles to do so.
-  // After an acquire each half's valid must also have been seen low once, because a half whose
-  // rings were stopped keeps its old set until its first windows have run, which can take two
-  // clk_half cycles. A preset may leave valid high throughout, so it has no such wait.
+  // Each half's valid must also have been seen low once, because a half whose rings were stopped
+  // keeps its old set until its first windows have run, which can take two clk_half cycles, and
+  // a preset set is valid only once a window has fired it.
   logic dropped_h, dropped_l;
 
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) begin
       dropped_h <= 1'b1;
       dropped_l <= 1'b1;
-    end else if (acquire_next && !acquire) begin   // the core starts on the rising edge only
+    end else if ((acquire_next && !acquire) || preset_next) begin   // the core starts on the rising edge only
       dropped_h <= 1'b0;
       dropped_l <= 1'b0;
-    end else if (preset_next) begin
-      dropped_h <= 1'b1;
-      dropped_l <= 1'b1;
     end else begin
       dropped_h <= dropped_h || !valid_h;
       dropped_l <= dropped_l || !valid_l;
@@ -258,21 +255,35 @@ module estrel_ctrl #(
     else          lock_falling <= lock_early ^ lock_rising;
 
   // BYPASS
-  // bypass falls once both halves hold fresh sets with no flag, and rises only when the mode leaves.
+  // bypass falls once both halves hold fresh sets with no flag. It rises when the mode leaves, and
+  // on the rising edge that sees either half without a valid set, because the core raises valid
+  // only on a set whose held pick has fired and COMB has no edges without one.
   // The falling edge of clk_half is a ck rising edge too, so valid is also taken there. bypass then
   // falls half a clk_half cycle sooner, DRV leaves the reference on the next ck falling edge, and
   // lock can rise on the following rising edge of clk_half.
+  logic valid_both, valid_lost, early_allowed;
+
+  assign valid_both = valid_h && valid_l;
+  assign valid_lost = (valid_seen || valid_early) && !valid_both;
+
   always_ff @(negedge clk_half or negedge reset_n)
     if (!reset_n) valid_early <= 1'b0;
-    else          valid_early <= active && (valid_early || (valid_ok && !fault));
+    else          valid_early <= active && valid_ok && !fault;
 
-  assign valid_seen_next = active_next && (valid_seen || valid_early || (active && valid_ok && !fault));
+  // A falling-edge release taken before the loss must not hold bypass low past the rising edge
+  // that sees the loss, so that bypass rises on rising edges only.
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n) early_allowed <= 1'b1;
+    else          early_allowed <= !valid_lost;
+
+  assign valid_seen_next = active_next && valid_both &&
+                           (valid_seen || valid_early || (active && valid_ok && !fault));
 
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) valid_seen <= 1'b0;
     else          valid_seen <= valid_seen_next;
 
-  assign bypass = !(valid_seen || (valid_early && active));
+  assign bypass = !(valid_seen || (valid_early && early_allowed && active));
 
   // TRACK REFRESH
   // One load every 8 * (1 + track) clk_half cycles, which is 16 * (1 + track) reference cycles.

@@ -11,7 +11,8 @@ CORE_BUFFERS := --buffer posclk=sky130_fd_sc_hd__clkbuf_16 \
                 --buffer strobe=sky130_fd_sc_hd__clkbuf_8 \
                 --buffer rst_n=sky130_fd_sc_hd__buf_8
 
-.PHONY: core-logic core-logic-bench core-logic-early-sar-test core-logic-timing core-logic-netlist-test
+.PHONY: core-logic core-logic-bench core-logic-early-sar-test core-logic-valid-commit-test core-logic-timing \
+        core-logic-netlist-test
 
 core-logic: build/core/half_logic.spice build/core/estrel_ctrl.v
 
@@ -41,7 +42,8 @@ core-logic-bench: $(CORE_RTL) $(CORE_TB)
 	@grep -qx 'failures = 0' build/core/verilator/run.log
 
 # The F rule of the earlier logic, planted in a copy, must fail against sar_f that settles after posclk.
-core-logic-early-sar-test: $(CORE_RTL) $(CORE_TB) tests/cases/core_logic_early_sar.patch
+# The planted bugs of the core logic run together.
+core-logic-early-sar-test: $(CORE_RTL) $(CORE_TB) tests/cases/core_logic_early_sar.patch core-logic-valid-commit-test
 	@mkdir -p build/core/early_sar/rtl/core
 	cp $(CORE_RTL) build/core/early_sar/rtl/core/half_logic.sv
 	patch -s -d build/core/early_sar -p1 < tests/cases/core_logic_early_sar.patch
@@ -50,6 +52,27 @@ core-logic-early-sar-test: $(CORE_RTL) $(CORE_TB) tests/cases/core_logic_early_s
 	@grep -q '^failures = [1-9]' build/core/early_sar/run.log \
 	  || { echo "the early F rule passed the bench"; exit 1; }
 	@echo "early F rule caught: $$(grep '^failures' build/core/early_sar/run.log)"
+
+# valid raised on the commit, planted in a copy, must fail the core bench's case of a held pick
+# that never fires and the model bench's case of a count read high.
+MODEL_SOURCES := $(wildcard model/*.sv) rtl/estrel_ctrl.sv tb/model/model_tb.sv tb/model/run.sh
+
+core-logic-valid-commit-test: $(CORE_RTL) $(CORE_TB) $(MODEL_SOURCES) tests/faults/core_valid_on_commit.patch
+	@rm -rf build/core/valid_commit
+	@mkdir -p build/core/valid_commit/rtl/core
+	cp $(CORE_RTL) build/core/valid_commit/rtl/core/half_logic.sv
+	patch -s -F0 -d build/core/valid_commit -p1 < tests/faults/core_valid_on_commit.patch
+	iverilog -g2012 -o build/core/valid_commit/half_logic_tb.vvp build/core/valid_commit/rtl/core/half_logic.sv $(CORE_TB)
+	vvp -n build/core/valid_commit/half_logic_tb.vvp > build/core/valid_commit/core.log
+	@grep -q '^FAIL.*valid raised on a set whose held pick never fired' build/core/valid_commit/core.log \
+	  || { echo "valid on the commit passed the core bench"; exit 1; }
+	@! tb/model/run.sh --sim icarus --jitter-seeds 0 --out build/core/valid_commit/model \
+	  --half-logic build/core/valid_commit/rtl/core/half_logic.sv >build/core/valid_commit/model.log 2>&1 \
+	  || { echo "valid on the commit passed the model bench"; exit 1; }
+	@grep -q 'count read high: lock rose' build/core/valid_commit/model/icarus.log \
+	  || { echo "the model bench failed valid on the commit, but not in its count case"; exit 1; }
+	@echo "valid on the commit caught: $$(grep -c '^FAIL' build/core/valid_commit/core.log) core bench failures," \
+	  "$$(grep -c 'count read high' build/core/valid_commit/model/icarus.log) in the model's count case"
 
 # CTRL is mapped and sized the same way, for its timing only.
 CTRL_FLOW := flow/core/synth.tcl flow/core/ctrl_size.tcl flow/core/ctrl_constraints.tcl

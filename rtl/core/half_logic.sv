@@ -394,6 +394,8 @@ module half_logic #(
   logic [2:0] shadow_d;
   logic [2:0] shadow_f;
   logic [7:0] shadow_position;
+  logic       held_fired;     // a window has fired the held set's target
+  logic       preview;        // the held pick takes the live target while no set is held
 
   // A measurement restarts when its live position moves, when a window gives no
   // position or when the TDC runs off its line. A D that moves during F is a retry instead.
@@ -408,6 +410,12 @@ module half_logic #(
   assign f_judged  = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
   assign retry     = f_judged && d_moved;
   assign commit    = f_judged && !d_moved;
+
+  // While acquisition has no set, the held pick runs the live target, so the F window shows
+  // whether the set's own target fires before valid is raised. The F window comes at least two
+  // windows after the live target moves, so its held pick ran that target with the strobe on
+  // either side of posclk.
+  assign preview   = replace_live && (start || (!held_valid && !preset_go));
 
   // take_d is a copy of (state != IDLE) in a flop of its own, off the state's fanout, because
   // it selects d_repl on the short path to REPL2. In every window of a measurement REPL2 runs
@@ -479,6 +487,7 @@ module half_logic #(
       bank_changed    <= 1'b0;
       bank_settling   <= 1'b0;
       far_last        <= 1'b0;
+      held_fired      <= 1'b0;
     end else begin
       bank_changed  <= start || commit || preset_go;
       bank_settling <= bank_changed;
@@ -526,6 +535,21 @@ module half_logic #(
       end else begin
         state <= MEASURE_F;
       end
+
+      if (preview) begin
+        shadow_period <= new_word[4:0];
+        shadow_tap    <= new_word[10:5];
+      end
+
+      // FIRED CHECK
+      // A refresh keeps the flag, because its set is checked by the slip rule. A preset changes
+      // the target, so its flag waits for the first window after the bank has settled.
+      if (start || preset_go)
+        held_fired <= 1'b0;
+      else if (commit && !held_valid)
+        held_fired <= window_fired;
+      else if (held_valid && !bank_moved && !idle_window && window_fired)
+        held_fired <= 1'b1;
     end
   end
 
@@ -595,7 +619,7 @@ module half_logic #(
       d_main        <= shadow_d;
       f_main        <= shadow_f;
       held_position <= shadow_position;
-      valid         <= held_valid;
+      valid         <= held_valid && held_fired;
     end
   end
 

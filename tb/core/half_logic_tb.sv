@@ -7,6 +7,7 @@ module half_logic_tb;
   localparam int  K_PICK = 11;
   localparam int  ACQUIRE_WINDOWS = 6;  // the strobe loads the bank before the posclk of its window
   localparam real FIXED_STEPS = 7.5;  // pick to pin with SEL and MIX at zero, in ring steps
+  localparam int  PRESET_FIRE_WINDOWS = 3;  // from the preset bank load to valid
 
   logic       rst_n = 1'b1;
   logic       posclk = 1'b0;
@@ -46,6 +47,7 @@ module half_logic_tb;
   bit  alternate_d = 0;       // reference jitter: the TDC reads one code low in every other window
   real fixed_steps = FIXED_STEPS;
   bit  force_unfired = 0;
+  int  count_offset = 0;      // counter A caught mid-carry (12 for 8 is 4)
   bit  live_misfire = 0;      // the live pick does not fire in this window
   bit  tdc_blank = 0;         // the live pick fires but the TDC word reads all zeros
   int  windows = 0;
@@ -104,7 +106,7 @@ module half_logic_tb;
   // Each bit of which selects the old or new value of taps, A and B.
   task automatic capture(input int m, input logic [2:0] which);
     taps     = which[0] ? ring_taps(m + 1) : ring_taps(m);
-    count    = 5'(which[1] ? rises(m + 1) : rises(m));
+    count    = 5'((which[1] ? rises(m + 1) : rises(m)) + count_offset);
     parity   = 1'((which[2] ? falls(m + 1) : falls(m)) & 1);
   endtask
 
@@ -279,6 +281,7 @@ module half_logic_tb;
     alternate_d = 0;
     fixed_steps = FIXED_STEPS;
     force_unfired = 0;
+    count_offset = 0;
     live_misfire = 0;
     tdc_blank = 0;
     #2 rst_n = 1'b1;
@@ -493,6 +496,54 @@ module half_logic_tb;
     window(45.3);
     window(80.3);
     check(slip, "window shorter than the held target is not a slip");
+  endtask
+
+  // A count caught mid-carry in every window puts the set's target past the window's end, so the
+  // held pick never fires. The set is loaded, but valid must never rise, and the half must slip.
+  // The same with the count read right from the next acquisition on.
+  task automatic case_never_fired();
+    int taken;
+    bit valid_seen;
+    reset_dut();
+    count_offset = 4;
+    acquire = 1'b1;
+    window(50.3);
+    acquire = 1'b0;
+    valid_seen = 0;
+    for (int i = 0; i < 12; i++) begin
+      window(50.3);
+      valid_seen |= valid;
+    end
+    check(dut.held_valid, "the miscounted set was never loaded");
+    check(pick_target(held_period, held_tap) > 50, "miscounted target inside the window");
+    check(!valid_seen, "valid raised on a set whose held pick never fired");
+    check(slip, "a set whose held pick never fired is not a slip");
+    count_offset = 0;
+    clear_flags(50.3);
+    acquire_at(50.3, taken);
+    check(taken == ACQUIRE_WINDOWS, $sformatf("acquisition after the miscount took %0d windows", taken));
+    check_aligned(0.126, "acquisition after the miscount");
+
+    // A set whose held pick did not fire in its F window waits for a checked window that fires.
+    // The two windows after the bank load are not checked, so valid comes with the fourth.
+    reset_dut();
+    acquire = 1'b1;
+    window(50.3);
+    acquire = 1'b0;
+    window(50.3);
+    window(50.3);
+    force_unfired = 1;
+    window(50.3);
+    window(50.3);
+    check(dut.held_valid && !valid, "valid raised on a set whose F window did not fire");
+    force_unfired = 0;
+    taken = 0;
+    while (!valid && taken < 10) begin
+      window(50.3);
+      taken++;
+    end
+    check(valid && taken == 4, $sformatf("valid %0d windows after the pick fired again", taken));
+    check(!slip, "slip with the held pick firing again");
   endtask
 
   // TDC bubbles at the edge, and the D kept unless it moves by two.
@@ -722,6 +773,7 @@ module half_logic_tb;
 
   // A preset loads the bank without a measurement, and reads back as {period count, phase}.
   task automatic case_preset();
+    int taken;
     reset_dut();
     preset_position = {5'd8, 3'd2};
     preset_d = 3'd3;
@@ -731,8 +783,16 @@ module half_logic_tb;
     window(50.3);
     preset = 1'b0;
     window(50.3);
-    check(valid && pick_target(held_period, held_tap) == 50 - K_PICK && d_main == 3'd3 &&
+    check(pick_target(held_period, held_tap) == 50 - K_PICK && d_main == 3'd3 &&
           f_main == 3'd2 && held_position == {5'd8, 3'd2}, "preset not loaded");
+    // valid waits for the first window after the bank has settled that fires the preset target.
+    check(!valid, "preset valid before a window under it fired");
+    taken = 0;
+    while (!valid && taken < 10) begin
+      window(50.3);
+      taken++;
+    end
+    check(valid && taken == PRESET_FIRE_WINDOWS, $sformatf("preset valid after %0d more windows", taken));
     for (int i = 0; i < 4; i++) window(50.3);
     check(!slip, "slip after a preset that matches the window");
     for (int p = K_PICK + 2; p < 192; p += 7) begin
@@ -847,6 +907,7 @@ module half_logic_tb;
     case_repeated_move();
     case_ripple();
     case_unfired();
+    case_never_fired();
     case_tdc();
     case_d_jitter();
     case_short();

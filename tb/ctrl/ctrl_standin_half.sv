@@ -37,6 +37,7 @@ module ctrl_standin_half #(
   int      periods;
   int      stage;                       // 0 idle, then windows into the acquisition
   int      far_windows;
+  int      preset_windows;              // windows left before a preset set has fired
   logic    acquire_seen, load_seen, preset_seen, slip_seen;
   logic    result_ready;
   logic    next_valid, next_short, next_slip, next_calfail;
@@ -52,6 +53,7 @@ module ctrl_standin_half #(
     periods      = 0;
     stage        = 0;
     far_windows  = 0;
+    preset_windows = 0;
     acquire_seen = 1'b0;
     load_seen    = 1'b0;
     preset_seen  = 1'b0;
@@ -74,13 +76,11 @@ module ctrl_standin_half #(
 
   // REQUESTS FROM CTRL
   // valid drops only with the third window after acquire, as in a core whose rings were stopped, so
-  // the bench sees a stale valid for up to two clk_half edges after every acquire.
+  // the bench sees a stale valid for up to two clk_half edges after every acquire. A preset drops
+  // valid with the next window and raises it with the third, once the preset set has fired.
   always @(posedge acquire) acquire_seen = 1'b1;
 
-  always @(posedge preset) begin
-    preset_seen = 1'b1;
-    valid       = 1'b0;
-  end
+  always @(posedge preset) preset_seen = 1'b1;
 
   always @(posedge load) load_seen = 1'b1;
   always @(posedge slip_inject) slip_seen = 1'b1;
@@ -168,6 +168,7 @@ module ctrl_standin_half #(
     // An overflowed window is not used, so acquisition waits for the next one.
     if (acquire_seen) begin
       acquire_seen = 1'b0;
+      preset_windows = 0;
       extra_window = slow_load;
       stage        = 1;
       far_windows  = 0;
@@ -176,8 +177,9 @@ module ctrl_standin_half #(
       preset_seen = 1'b0;
       stage       = ACQ_WINDOWS;
       next_held   = preset_word;
-      next_valid  = 1'b1;
+      next_valid  = 1'b0;
       far_windows = 0;
+      preset_windows = 2;
     end else if (window_long) begin
       next_held = held;
     end else if (stage > 0 && stage < ACQ_WINDOWS) begin
@@ -189,6 +191,9 @@ module ctrl_standin_half #(
         next_held  = {6'd0, 8'(position)};
         next_valid = 1'b1;
       end
+    end else if (stage == ACQ_WINDOWS && preset_windows > 0) begin
+      preset_windows = preset_windows - 1;
+      if (preset_windows == 0) next_valid = 1'b1;
     end else if (stage == ACQ_WINDOWS) begin
       if (position < int'(held[7:0]) - PICK) begin
         next_slip = 1'b1;

@@ -129,7 +129,8 @@ module ctrl_tb;
     #1;
     if (rst_n) begin
       if (bypass_before && !bypass) check(valid_both, "bypass fell without both halves valid");
-      if (!bypass_before && bypass) check(leave_written, "bypass rose while the mode stayed on");
+      if (!bypass_before && bypass) check(leave_written || !valid_both, "bypass rose with both halves valid while the mode stayed on");
+      if (!valid_both) check(bypass, "output left on COMB without both halves valid");
       if (!lock_before && lock_flag) begin
         lock_rises++;
         check(valid_both, "lock rose without both halves valid");

@@ -417,6 +417,15 @@ module model_tb #(parameter int K_PICK = 14);
   end
   always @(posedge ref_fault) t_fault = $realtime;
 
+  // DEAD SET
+  bit miscount_case = 1'b0;
+  int miscount_lock_rises = 0, miscount_bypass_drops = 0, miscount_acquires = 0;
+  int miscount_lock_cycles;
+
+  always @(posedge lock) if (miscount_case) miscount_lock_rises++;
+  always @(negedge dut.bypass) if (miscount_case) miscount_bypass_drops++;
+  always @(posedge dut.acquire) if (miscount_case) miscount_acquires++;
+
   // SELF-TEST OF THE EDGE ANALYSIS
   // Known edge lists: the reference at 200 MHz and 50%, the output offset per direction.
   task automatic synthetic(input real rise_offset, input real fall_offset, input int late_from,
@@ -637,6 +646,29 @@ module model_tb #(parameter int K_PICK = 14);
     check(t_lock > 0.0, "no lock after the reference returned");
     stop_lock_cycles = (t_lock > 0.0) ? int'($ceil((t_lock - t_stop) / period - 0.01)) : 41;
 
+    // Counter A of the H half read 4 high, as the transistor ring's count caught mid-carry (12
+    // for 8). The set's held target lies past the window's end and its held pick never fires, so
+    // from a second enable the output must stay on the reference with lock low. Once the count
+    // reads right the DLL must lock.
+    write_register(2'd0, CTRL_OFF, t_stop);
+    cycles(4);
+    count_error[0] = 4;
+    miscount_case = 1'b1;
+    write_register(2'd0, CTRL_TRACK, t_enable);
+    cycles(30);
+    miscount_case = 1'b0;
+    check(miscount_acquires >= 2, $sformatf("count read high: %0d acquisitions, the dead set was not dropped",
+                                            miscount_acquires));
+    check(miscount_lock_rises == 0, "count read high: lock rose on a set whose held pick never fires");
+    check(miscount_bypass_drops == 0, "count read high: bypass fell on a set whose held pick never fires");
+    check(edges_between(t_enable + 2.0 * period, $realtime) >= 56, "count read high: ckdll left the reference");
+    count_error[0] = 0;
+    t_stop = $realtime;
+    t_lock = -1.0;
+    for (int n = 0; n < 40 && t_lock < 0.0; n++) cycles(1);
+    check(t_lock > 0.0, "no lock once the count reads right");
+    miscount_lock_cycles = (t_lock > 0.0) ? int'($ceil((t_lock - t_stop) / period - 0.01)) : 41;
+
     // back to bypass: the output must follow the reference with no runt
     write_register(2'd0, CTRL_OFF, t_stop);
     cycles(10);
@@ -661,6 +693,7 @@ module model_tb #(parameter int K_PICK = 14);
     $display("hold_step_relock_cycles = %0d", hold_relock_cycles);
     $display("hold_settled_delay_ps = %0.2f", hold_delay_ps);
     $display("stop_lock_cycles = %0d", stop_lock_cycles);
+    $display("miscount_lock_cycles = %0d", miscount_lock_cycles);
     if (sweep_steps > 0) begin
       $display("sweep_relock_cycles = %0d", sweep_relock_cycles);
       $display("sweep_phase_error_ps = %0.2f", sweep_error_ps);

@@ -4,7 +4,7 @@ cd "$(dirname "$0")/../.."
 
 usage() {
     echo "usage: tb/model/run.sh [--sim both|icarus|verilator] [--out DIR] [--k N]" \
-         "[--jitter-seeds N] [--jitter-rms PS] [+name=value ...]" >&2
+         "[--jitter-seeds N] [--jitter-rms PS] [--half-logic FILE] [+name=value ...]" >&2
     exit 2
 }
 
@@ -13,6 +13,7 @@ out=build/model
 k=14
 seeds=10
 rms=3
+half_logic=rtl/core/half_logic.sv
 plusargs=()
 while [ $# -gt 0 ]; do
     case "$1" in
@@ -21,6 +22,7 @@ while [ $# -gt 0 ]; do
         --k) k="${2:-}"; shift 2 ;;
         --jitter-seeds) seeds="${2:-}"; shift 2 ;;
         --jitter-rms) rms="${2:-}"; shift 2 ;;
+        --half-logic) half_logic="${2:-}"; shift 2 ;;
         +*) plusargs+=("$1"); shift ;;
         *) usage ;;
     esac
@@ -31,7 +33,8 @@ case "$seeds" in ''|*[!0-9]*) usage ;; esac
 case "$rms" in ''|*[!0-9.]*) usage ;; esac
 
 # SOURCES
-# The package goes first; the core logic and CTRL are the real RTL.
+# The package goes first; the core logic and CTRL are the real RTL. --half-logic takes a planted
+# copy of the core logic instead.
 sources=(
     model/estrel_model_pkg.sv
     model/pick_word_pkg.sv
@@ -46,7 +49,7 @@ sources=(
     model/repl2_model.sv
     model/estrel_core_model.sv
     model/estrel_model.sv
-    rtl/core/half_logic.sv
+    "$half_logic"
     rtl/estrel_ctrl.sv
     tb/model/model_tb.sv
 )
