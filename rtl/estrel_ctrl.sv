@@ -255,9 +255,10 @@ module estrel_ctrl #(
     else          lock_falling <= lock_early ^ lock_rising;
 
   // BYPASS
-  // bypass falls once both halves hold fresh sets with no flag. It rises when the mode leaves, and
-  // on the rising edge that sees either half without a valid set, because the core raises valid
-  // only on a set whose held pick has fired and COMB has no edges without one.
+  // bypass falls once both halves hold fresh sets with no flag. It rises when the mode leaves, on
+  // the edge that starts an acquisition, and on the rising edge that sees either half without a
+  // valid set, because the core raises valid only on a set whose held pick fires and COMB has no
+  // edges without one.
   // The falling edge of clk_half is a ck rising edge too, so valid is also taken there. bypass then
   // falls half a clk_half cycle sooner, DRV leaves the reference on the next ck falling edge, and
   // lock can rise on the following rising edge of clk_half.
@@ -274,9 +275,9 @@ module estrel_ctrl #(
   // that sees the loss, so that bypass rises on rising edges only.
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) early_allowed <= 1'b1;
-    else          early_allowed <= !valid_lost;
+    else          early_allowed <= !valid_lost && !acquire_next;
 
-  assign valid_seen_next = active_next && valid_both &&
+  assign valid_seen_next = active_next && !acquire_next && valid_both &&
                            (valid_seen || valid_early || (active && valid_ok && !fault));
 
   always_ff @(posedge clk_half or negedge reset_n)

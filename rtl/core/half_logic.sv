@@ -542,14 +542,15 @@ module half_logic #(
       end
 
       // FIRED CHECK
-      // A refresh keeps the flag, because its set is checked by the slip rule. A preset changes
-      // the target, so its flag waits for the first window after the bank has settled.
+      // The flag follows every window that the slip rule checks, so a held pick that stops firing
+      // drops valid as well as raising slip. A preset changes the target, so its flag waits for
+      // the first window after the bank has settled.
       if (start || preset_go)
         held_fired <= 1'b0;
       else if (commit && !held_valid)
         held_fired <= window_fired;
-      else if (held_valid && !bank_moved && !idle_window && window_fired)
-        held_fired <= 1'b1;
+      else if (held_valid && !bank_moved && !idle_window)
+        held_fired <= window_fired;
     end
   end
 

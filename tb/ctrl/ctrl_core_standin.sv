@@ -18,6 +18,7 @@ module ctrl_core_standin #(
   input  logic        cal_limit,
   input  logic        slip_inject,
   input  logic        slow_load,
+  input  logic        fire_stop,
   output logic        ck,
   output logic        clk_half,
   output logic        ckdll,
@@ -49,14 +50,14 @@ module ctrl_core_standin #(
   // RING HALVES
   ctrl_standin_half #(.LOW(1'b0), .T_OSC(T_OSC)) half_h (
     .rst_n, .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_h),
-    .cal_limit, .slip_inject, .slow_load,
+    .cal_limit, .slip_inject, .slow_load, .fire_stop,
     .valid (valid_h), .overflow (overflow_h), .short_count (short_h), .slip (slip_h),
     .calfail (calfail_h), .held (held_h), .loads (loads_h)
   );
 
   ctrl_standin_half #(.LOW(1'b1), .T_OSC(T_OSC)) half_l (
     .rst_n, .ck (ckref), .run, .acquire, .load, .clear, .preset, .preset_word (preset_l),
-    .cal_limit, .slip_inject (1'b0), .slow_load,
+    .cal_limit, .slip_inject (1'b0), .slow_load, .fire_stop (1'b0),
     .valid (valid_l), .overflow (overflow_l), .short_count (short_l), .slip (slip_l),
     .calfail (calfail_l), .held (held_l), .loads (loads_l)
   );

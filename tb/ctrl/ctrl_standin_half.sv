@@ -21,6 +21,7 @@ module ctrl_standin_half #(
   input  logic        cal_limit,        // the code generator runs off its range in every acquisition
   input  logic        slip_inject,      // a rising edge makes the next window a slip
   input  logic        slow_load,        // one more window before the bank load, as in the earlier core logic
+  input  logic        fire_stop,        // the held pick stops firing: each window a slip, valid low
   output logic        valid,
   output logic        overflow,
   output logic        short_count,
@@ -194,7 +195,11 @@ module ctrl_standin_half #(
     end else if (stage == ACQ_WINDOWS && preset_windows > 0) begin
       preset_windows = preset_windows - 1;
       if (preset_windows == 0) next_valid = 1'b1;
+    end else if (stage == ACQ_WINDOWS && fire_stop) begin
+      next_slip  = 1'b1;
+      next_valid = 1'b0;
     end else if (stage == ACQ_WINDOWS) begin
+      next_valid = 1'b1;
       if (position < int'(held[7:0]) - PICK) begin
         next_slip = 1'b1;
       end else if (position >= int'(held[7:0]) + 2 || position <= int'(held[7:0]) - 2) begin

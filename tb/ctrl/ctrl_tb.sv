@@ -43,7 +43,7 @@ module ctrl_tb;
   logic        slip_h, slip_l, calfail_h, calfail_l, ref_fault;
   logic [13:0] held_h, held_l;
   int          loads_h, loads_l;
-  logic        cal_limit = 1'b0, slip_inject = 1'b0, slow_load = 1'b0;
+  logic        cal_limit = 1'b0, slip_inject = 1'b0, slow_load = 1'b0, fire_stop = 1'b0;
   logic        lock_pin;
 
   logic [35:0] to_core, to_core_wire = '0;
@@ -72,7 +72,7 @@ module ctrl_tb;
     .preset      (to_core_wire[29]),
     .preset_h    (to_core_wire[27:14]),
     .preset_l    (to_core_wire[13:0]),
-    .cal_limit, .slip_inject, .slow_load,
+    .cal_limit, .slip_inject, .slow_load, .fire_stop,
     .ck, .clk_half, .ckdll, .valid_h, .valid_l, .overflow_h, .overflow_l, .short_h, .short_l,
     .slip_h, .slip_l, .calfail_h, .calfail_l, .held_h, .held_l, .ref_fault, .loads_h, .loads_l
   );
@@ -129,8 +129,10 @@ module ctrl_tb;
     #1;
     if (rst_n) begin
       if (bypass_before && !bypass) check(valid_both, "bypass fell without both halves valid");
-      if (!bypass_before && bypass) check(leave_written || !valid_both, "bypass rose with both halves valid while the mode stayed on");
+      if (!bypass_before && bypass)
+        check(leave_written || acquire || !valid_both, "bypass rose with both halves valid, no acquire and the mode on");
       if (!valid_both) check(bypass, "output left on COMB without both halves valid");
+      if (acquire) check(bypass, "output left on COMB through an acquisition");
       if (!lock_before && lock_flag) begin
         lock_rises++;
         check(valid_both, "lock rose without both halves valid");
@@ -448,7 +450,7 @@ module ctrl_tb;
   endtask
 
   task automatic case_hold_preset();
-    int          cycles, rises;
+    int          cycles, rises, acquires;
     logic [15:0] status;
     $display("case hold_preset");
     set_reference(5000.0, 0.5);
@@ -464,6 +466,16 @@ module ctrl_tb;
     check(!lock_flag, "lock set after a preset");
     read_reg(2'd2, status);
     check(status == 16'h0019, "CODE_H does not read the held set");
+
+    // The H set stops firing in hold: valid drops, and the output must return to the reference
+    // with no acquisition until the pick fires again.
+    acquires = acquire_rises;
+    fire_stop = 1'b1;
+    wait_ref(6);
+    check(bypass && !lock_flag, "hold kept the output on COMB with a held pick that stopped firing");
+    fire_stop = 1'b0;
+    wait_ref(6);
+    check(!bypass && !lock_flag && acquire_rises == acquires, "hold did not return to COMB once the pick fired again");
     write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
     check(acquire, "no acquire leaving a preset hold for track");
     wait_lock(LOCK_MAX + 8, cycles);
