@@ -409,7 +409,11 @@ module half_logic #(
                      (measuring && (!usable || tdc_over));
   assign f_judged  = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
   assign retry     = f_judged && d_moved;
-  assign commit    = f_judged && !d_moved;
+  // A refresh never loads a set far from the held one. Its windows then raise a slip, and the
+  // held set, whose pick still fires, stays in the bank until CTRL acquires. far_last judges
+  // the window after the one that started the refresh, which is near the refresh position, and
+  // comes from a flop, because the far compare itself is too slow for the commit's fanout.
+  assign commit    = f_judged && !d_moved && !(held_valid && far_last);
 
   // While acquisition has no set, the held pick runs the live target, so the F window shows
   // whether the set's own target fires before valid is raised. The F window comes at least two

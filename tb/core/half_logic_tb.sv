@@ -544,6 +544,17 @@ module half_logic_tb;
     end
     check(valid && taken == 4, $sformatf("valid %0d windows after the pick fired again", taken));
     check(!slip, "slip with the held pick firing again");
+
+    // A refresh whose windows read the count high is a slip and loads nothing.
+    reset_dut();
+    acquire_at(50.3, taken);
+    for (int i = 0; i < 4; i++) window(50.3);
+    count_offset = 4;
+    refresh_at(50.3);
+    for (int i = 0; i < 6; i++) window(50.3);
+    check(pick_target(held_period, held_tap) == 50 - K_PICK, "a refresh loaded a miscounted set");
+    check(slip, "a refresh on miscounted windows is not a slip");
+    check(valid, "the held set lost valid while its pick fired");
   endtask
 
   // TDC bubbles at the edge, and the D kept unless it moves by two.
