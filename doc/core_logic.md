@@ -48,7 +48,7 @@ An empty tap gives an all-zero tap word, and no tap edge is then selected. The w
 
 An edge on `preset` loads the bank from `preset_position`, `preset_d` and `preset_f` without a measurement and leaves the state IDLE. The words come from CTRL's registers and are read directly, so they must be written before the preset.
 
-The replicas must run in every window of a measurement. CTRL can keep `repl_en` on while `busy` is high, or for at least three `clk_half` cycles after each `load`. An edge on `acquire` clears the held set and starts MEASURE_D. The window that saw the edge gives the first live position, the next still runs the old live target, then come the D and F windows. The set is in the shadow at the fifth `posclk` from the one that caught `acquire`. With the strobe before `posclk` it reaches the bank at the close of the window after, so `valid` rises about 4.4 reference cycles after that `posclk` at tt (3.1 with the late strobe of the model). `valid` from an earlier set stays up until the strobe of the third window, which CTRL allows for (doc/ctrl.md).
+The replicas must run in every window of a measurement. CTRL can keep `repl_en` on while `busy` is high, or for at least three `clk_half` cycles after each `load`. An edge on `acquire` clears the held set and starts MEASURE_D. The window that saw the edge gives the first live position, the next still runs the old live target, then come the D and F windows. The set is in the shadow at the fifth `posclk` from the one that caught `acquire`. With the strobe before `posclk` it reaches the bank at the close of the window after, so `valid` rises about 4.4 reference cycles after that `posclk` at tt (3.1 with the late strobe of the model), provided the held pick fired in the F window (see Valid). `valid` from an earlier set stays up until the strobe of the third window, which CTRL allows for (CTRL, section Timing contract with the core).
 
 A measurement restarts from MEASURE_D when the live position moves, when a window gives no position, or when the TDC runs off its line (all eight ones, which also sets `calfail`). A D read one away from the D in use is kept, so a few ps of reference jitter that moves D by one code between windows does not disturb the measurement. When the D read in the F window differs by two or more, the F window is not loaded, but its live pick ran the held live target and REPL2 in the next window already runs at its D, so that window is judged as F against it (a retry). The D that REPL2 uses in an F window is therefore always the one read in the window before, which ran the held live target, and never the reading of a window that still ran the previous target. `calfail` is also set when a measurement has restarted or retried four times (`RESTART_LIMIT`) without loading.
 
@@ -59,6 +59,18 @@ A window is near the live position when it is within one step of it. Rather than
 D is the position of the first zero in the thermometer word. A bubble at the edge (a zero left just before a one) then makes D one low and never high. The mixer's steps above D take up all of a low D but about τ/8, while a high D would leave the edge a whole step late.
 
 We take the refresh position from the window in which the refresh starts rather than from the live position held since acquisition. Otherwise a held position can only follow a slow drift once P has moved by two, which is exactly when the slip rule fires, and the half would drop lock on a drift of about one ring step. With the refresh position the held position follows the drift one step at a time. The testbench drifts a window by four steps over 400 cycles with a refresh every 16 and sees no slip.
+
+## Valid
+
+`valid` tells CTRL that the bank holds a set whose held pick fires. A set that is committed does not raise it by itself. `valid` rises only once a window has fired the set's own target (`fired` high), so a set whose target lies past the end of its window never reaches CTRL as valid.
+
+While a half holds no set, from `acquire` to the commit, the held pick runs the live target. Every write of the live target register also writes the shadow's target, and the bank takes it at the next strobe. The F window comes at least two windows after the live target last moved, so its held pick has run the set's target with the strobe on either side of `posclk`. The commit therefore takes the flag from the F window's `fired`, and an acquisition whose held pick fires raises `valid` at the same strobe as before, with no cost in lock time. SEL and MIX still run the previous D and F while the held pick runs ahead of them. CTRL keeps bypass high throughout an acquisition, so these edges never reach the output.
+
+After the commit the flag follows every window that the slip rule checks, so a held pick that stops firing drops `valid` together with raising `slip`. The cases that follow differ:
+
+- A preset changes the target without a measurement, so its `valid` waits for the first checked window, the third after the bank load.
+- A refresh keeps `valid` up. A refresh whose second window lies far from the held position (the slip threshold above) is not loaded at all. Its windows raise `slip`, and the held set, whose pick still fires, stays in the bank until CTRL acquires. The guard takes the far flag of that window from its flop rather than the compare itself, which kept the commit path inside the setup budget.
+- A set whose held pick never fires is committed and keeps `valid` low. Its third window after the commit raises `slip`, and CTRL acquires again. A count that is read wrong in every window (the transistor ring caught 12 for 8 mid-carry) gives repeated acquisitions with bypass high and lock low, never a lock on a dead output (design-failure note on valid before the held pick fires).
 
 ## Flags
 
@@ -90,7 +102,7 @@ The SPICE subcircuit `half_logic` has its ports in this order, one node a bit, b
 | d_main[2:0], f_main[2:0] | out | main SEL and MIX codes, from the bank |
 | d_repl[2:0] | out | REPL2's SEL code |
 | held_position[7:0] | out | held position, from the bank |
-| valid | out | the bank holds a set |
+| valid | out | the bank holds a set whose held pick fired in its F window or in the latest window that the slip rule checked |
 | busy | out | a measurement runs and needs the replicas, from the window after the `acquire` or `load` edge is caught until the set is loaded |
 | short, slip, overflow_flag, calfail | out | set-only flags |
 
@@ -117,19 +129,23 @@ The kit has no Liberty at 1.71 V and -40 °C, so the loop's slow corner lies bet
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| half_logic setup | 0.066 | 0.590 | 1.296 |
+| half_logic setup | 0.153 | 0.590 | 1.301 |
 | half_logic hold | 0.190 | 0.184 | 0.128 |
-| CTRL setup | 1.277 | 2.283 | 3.921 |
+| CTRL setup | 0.594 | 1.828 | 3.788 |
 | CTRL hold | 0.090 | 0.084 | 0.029 |
 
-The worst half_logic setup path at ss_n40C_1v60 now runs between two registers through ten gates (0.066 ns). `d_repl` settles 1.68 ns after `posclk` there, against its 1.83 ns. The `sar_f` input flop that this revision removed changed the synthesis enough to lose 0.09 ns on that path, and the sizing step cannot reach its 0.4 ns margin. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
+The worst half_logic setup path at ss_n40C_1v60 now ends at `d_repl`, which settles 1.68 ns after `posclk` there, against its 1.83 ns. The revision before the fired check had 0.066 ns on a path between two registers, and the sizing step still cannot reach its 0.4 ns margin. A refresh guard taken straight from the far compare gave −0.153 ns there, which is why it uses the registered flag. `make core-logic-timing` prints the same logs with tt as well. Latest clock-to-output times from those runs:
 
 | Path (ns) | tt_025C_1v80 | ss_n40C_1v76 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|
-| `posclk` to the live target | 0.42 | 0.65 | 0.86 | 0.29 |
+| `posclk` to the live target | 0.41 | 0.63 | 0.85 | 0.28 |
 | `posclk` to `d_repl` | 0.79 | 1.24 | 1.68 | 0.53 |
+| `posclk` to the flags and `busy` | 0.84 | 1.31 | 1.76 | 0.56 |
 | strobe to the bank outputs | 0.39 | 0.61 | 0.82 | 0.27 |
-| `clk_half` to CTRL's core controls | 0.77 | 1.27 | 1.74 | 0.49 |
+| `clk_half` to CTRL's core controls | 0.64 | 1.01 | 1.38 | 0.44 |
+| `clk_half` to bypass and lock_flag | 0.84 | 1.32 | 1.78 | 0.55 |
+
+These times differ from flow/core/cosim_delay.txt, which this revision leaves as it was, because the loop deck's delays are held equal to it. bypass and lock_flag now leave CTRL up to 0.09 ns later (ss), and the flags group up to 0.03 ns later (ff).
 
 The transistor run of the whole DLL at tt with the logic as RTL (the loop deck under d_cosim, first 100 ns) shows two inputs that settle at or after `posclk`:
 
@@ -152,7 +168,7 @@ What the ring half must give, at 200 MHz with the short gated time of 2.25 ns (5
 
 ## Synthesis
 
-`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 1,017 kit cells and 10,158 transistors. ABC's `buffer -p` can stop on a mapped node that has no fanout ("node has no fanout", then "ABC script did not complete successfully"); it did so once when the commit and retry terms were written out separately, and writing them from one shared term avoided it. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
+`make core-logic` runs flow/core/synth.tcl (yosys with read_slang, ABC with buffering and sizing, no clock-gating, scan, tristate or delay cells), then flow/core/size.tcl, which sizes the gates with OpenROAD's repair_design and repair_timing against the constraints above at ss_n40C_1v60 (asking for a 0.4 ns setup margin, which it cannot fully reach). flow/core/json.tcl reads the sized netlist back into yosys, and flow/core/netlist.py writes build/core/half_logic.spice with the kit cells' own SPICE port order, the RTL's port order, and VPWR, VPB on vdd and VGND, VNB on vss. `posclk`, `strobe` and `rst_n` each enter through one kit buffer (clkbuf_16, clkbuf_8, buf_8). The netlist holds 1,121 kit cells and 10,607 transistors. ABC's `buffer -p` can stop on a mapped node that has no fanout ("node has no fanout", then "ABC script did not complete successfully"); it did so once when the commit and retry terms were written out separately, and writing them from one shared term avoided it. CTRL goes through the same two steps (flow/core/synth.tcl with its own top, then ctrl_size.tcl) to build/core/estrel_ctrl.v, for its timing only. Its synchronized reset drives every flop and needed 31 buffers. ngspice needed about 3.7 GB and 80 s to load the earlier, smaller netlist with the kit's models, so a transient of the whole core with both halves as transistors is long.
 
 ## Transistor simulation
 
@@ -169,7 +185,7 @@ The deck's measure of the live period failed, because the period bit it watched 
 
 ## Verification
 
-tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for, and changes `sar_f` 0.3 ns after `posclk`. `make core-logic-early-sar-test` applies a planted copy of the earlier F rule (F from the flop that caught `sar_f` at the F window's own `posclk`) and requires the bench to fail; it gave 83 failures. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the measuring state behind `d_repl` follows the state.
+tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The replica model derives the TDC word and the SAR decisions from the real geometry of the live pick it is given, so a code that reaches the bank in the wrong window shows as an edge error. Each window raises the strobe 0.3 ns after the close and `posclk` 0.7 ns later, the order that the logic is timed for, and changes `sar_f` 0.3 ns after `posclk`. `make core-logic-early-sar-test` applies a planted copy of the earlier F rule (F from the flop that caught `sar_f` at the F window's own `posclk`) and requires the bench to fail; it gave 83 failures. It first runs `make core-logic-valid-commit-test`, which plants `valid` on the commit (tests/faults/core_valid_on_commit.patch) and requires both the never-fired case here and the model bench's case of a count read high to fail; on this revision they gave 4 failures in this bench and 3 in the model's case, where lock rose, bypass fell and ckdll left the reference on the dead set. `make core-logic-bench` runs it under Icarus and Verilator, and each run prints `failures = N`. A monitor after every `posclk` also checks that the copy of the measuring state behind `d_repl` follows the state.
 
 | Case | Checks |
 |---|---|
@@ -182,12 +198,13 @@ tb/core/half_logic_tb.sv closes around a behavioural ring half and replicas. The
 | repeated move | slip two `posclk` after the second window six steps from a held 60, none after one such window |
 | ripple | a held 120 with P three steps either side for 40 windows gives no slip; a held 20 with P three steps away twice gives one |
 | unfired pick | slip at once, forced and from a short window |
+| never fired | counter A read 4 high in every window: the set is loaded, its target lies past the window's end, `valid` stays low for 12 windows and `slip` rises, then a clean acquisition in six windows; a set whose F window did not fire raises `valid` with the fourth window after the pick fires again; a refresh on windows read 4 high loads nothing, raises `slip` and keeps `valid` |
 | TDC bubbles | the edge within 0.05 steps of each stage boundary, bubbles and flops caught at the edge, edge error under 0.18 steps |
 | D hysteresis | one-code move in F kept, a two-code move in F is a retry at the new D (and the move back a second one) with no calfail, a live pick that misfires in the D window recovers |
 | D jitter | D one code low in every other window, from either phase, at 30 to 120 steps: acquisition in six windows with no restart, then refreshes with no flag |
 | short | set-only, set wins over clear, idle windows raise nothing |
 | overflow | a pulse cleared before posclk, a stopped reference with no posclk, overflowing windows give no position and no other flag |
-| preset | loads the bank, reads back, no slip when the window matches, targets over the whole range |
+| preset | loads the bank, reads back, `valid` low until the third window after the load, no slip when the window matches, targets over the whole range |
 | replicas off outside `busy` | refreshes with the replicas on only while `busy` still load good codes |
 | track | four-step drift over 400 cycles with refreshes every 16, no slip, bank never moves on `posclk` |
 | calfail | TDC off its line, a position that never holds |

@@ -37,7 +37,7 @@ bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prin
 | preset | out | one clk_half cycle: load preset_h and preset_l into the banks |
 | preset_h[13:0], preset_l[13:0] | out | preset sets {F[2:0], D[2:0], position[7:0]} from CODE_H and CODE_L |
 | lock_flag | out | CTRL's lock flag, gated outside the clocked logic to make the lock pin; rises on either edge of clk_half, falls on rising edges |
-| valid_h, valid_l | in | the half's bank holds a set loaded since the last acquire or preset |
+| valid_h, valid_l | in | the half's bank holds a set loaded since the last acquire or preset, whose held pick fires |
 | overflow_h, overflow_l | in | overflow latches (reference too slow or stopped) |
 | short_h, short_l | in | short-count latches (reference too fast) |
 | slip_h, slip_l | in | slip latches |
@@ -59,7 +59,8 @@ Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back a
 
 Writing en = 1 with mode lock or track raises run and acquire on the very clk_half edge that takes the write, because run is the en register itself (design review R11). The core's windows then give live positions, D, F and the bank loads, and each half raises valid.
 
-- bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. After an acquire, CTRL also waits until it has seen each half's valid low on a rising edge. A half whose rings were stopped (a second enable) keeps its old set until its first windows have run, which takes up to two clk_half cycles, and an acquire held over several edges by a persisting flag starts the core only once. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid. It rises again only when the mode leaves (en = 0, mode bypass, or reset), on the rising edge of that write. A relock after a slip keeps the output on COMB.
+- bypass falls on the first edge, rising or falling, that sees valid_h and valid_l with no flag, but never before the first rising edge after an acquire or a preset, because the core may keep a stale valid for that one cycle. After an acquire or a preset, CTRL also waits until it has seen each half's valid low on a rising edge. A half whose rings were stopped (a second enable) keeps its old set until its first windows have run, which takes up to two clk_half cycles, an acquire held over several edges by a persisting flag starts the core only once, and the core drops valid after a preset until a window has fired the preset set. The falling edge of clk_half is also a rising edge of ck, so the core keeps its status away from it as well. In hold, bypass falls on the first edge that sees both preset sets valid.
+- bypass rises when the mode leaves (en = 0, mode bypass, or reset), on every edge that raises or holds acquire, and on every rising edge that sees either half's valid low. The core raises valid only on a set whose held pick fires, and COMB has no edges from a half without one. A relock after a slip therefore runs on the reference, and the output returns to COMB when the new sets have fired, as after an enable. In hold, a held pick that stops firing takes the output back to the reference with no acquisition, and COMB takes it again once the pick fires. bypass rises on rising edges only: a falling-edge release that came before the loss is dropped on the rising edge that sees it.
 - lock_flag is set on the first edge that sees valid_h and valid_l with bypass already low, so DRV has taken the select on a ck falling edge before lock rises. When bypass fell on a rising edge, that is the falling edge after it, provided valid was also seen on that rising edge. When bypass fell on a falling edge (valid in the second half of a clk_half cycle), it is the rising edge after it. Either way lock follows bypass by one reference cycle, and taking valid on both edges saves one clk_half cycle wherever the core's valid arrives. A relock with bypass already low sets lock on the first rising edge that sees valid, as before, because a falling-edge lock there came before the new codes had reached both output edges in the model (period-boundary case).
 - lock_flag is the XOR of a rising-edge flop and a falling-edge flop. In steady state neither toggles, and every change of lock toggles exactly one of them, so the pin cannot glitch. lock falls on rising edges only.
 - repl_en is high from acquire until the first rising edge at or after lock. In track it is also high for the three clk_half cycles that end with each load.
@@ -108,7 +109,8 @@ CTRL reads every input on the rising edge of clk_half, which is also a rising ed
 | overflow (both) | at any time in a long window | through two flops |
 | held words | on each bank load | directly, on a read |
 
-- After a preset, valid must be fresh within one clk_half cycle. After an acquire, valid must drop and stay low for at least one clk_half cycle before the new set is loaded. The core logic keeps it low for three windows at least.
+- After an acquire or a preset, valid must drop and stay low for at least one clk_half cycle before the new set is valid. The core logic keeps it low for three windows at least.
+- valid must be high only while the half's held pick fires, because CTRL keeps the output on COMB on nothing else.
 - calfail must hold from the failed measurement until the next acquire, because CTRL may sample only every other reference cycle.
 - A flag set while clear is high is lost. Every clear follows a flag that has already dropped lock and restarted acquisition, so a persisting fault is seen again two reference cycles later. The overflow latch is set-dominant in the core, so a reference that stops during clear still raises ref_fault (design review S4).
 - An overflow sampled before its latch was cleared is seen on two edges in a row and restarts acquisition twice.
@@ -140,9 +142,9 @@ bench/cosim/ctrl_cosim.sp shows the hook on its own: a 200 MHz reference through
 
 ## Logic bench
 
-tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs five windows per acquisition (live position, the window that still runs the old live target, D, F and the bank load), as the core logic does (the model and the transistor loop both load the bank four posclks after the one that takes acquire), and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. An overflowed window is not used. Overflow follows the ring and the core logic: the ring's latch comes up set at power-up and is cleared just after each posclk (800 ps after the close), a toggle catches each rise, and a sticky flag holds it until a posclk whose clear, taken at the posclk before, is high. CTRL's outputs reach it 300 ps after the clk_half edge. A knob (slow_load) adds one window before the bank load, as the earlier core logic had, so that valid comes in the other half of the clk_half cycle.
+tb/ctrl/ctrl_tb.sv checks CTRL around a behavioural stand-in of the core (tb/ctrl/ctrl_core_standin.sv and ctrl_standin_half.sv). Each half opens a window on its phase of ck when run is set, counts a ring of 450 ps period into positions of T_osc/6, raises short below k + 2 = 13 positions and overflow after 32 periods (even in a window that never ends), runs five windows per acquisition (live position, the window that still runs the old live target, D, F and the bank load), as the core logic does (the model and the transistor loop both load the bank four posclks after the one that takes acquire), and applies the plan's slip rules to the held position. Its status lands 600 ps after ck falls, and valid drops only with the third window after acquire, as in a core whose rings were stopped. An overflowed window is not used. Overflow follows the ring and the core logic: the ring's latch comes up set at power-up and is cleared just after each posclk (800 ps after the close), a toggle catches each rise, and a sticky flag holds it until a posclk whose clear, taken at the posclk before, is high. CTRL's outputs reach it 300 ps after the clk_half edge. A knob (slow_load) adds one window before the bank load, as the earlier core logic had, so that valid comes in the other half of the clk_half cycle. A preset drops valid with the next window and raises it with the third, as the core logic does once a window has fired the preset set.
 
-The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, three knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip, slow_load adds a window before each bank load) and the bank reload counts loads_h and loads_l.
+The real-number model of the core can replace the stand-in without editing the bench. The bench instantiates the module named by CTRL_CORE, built from the files in CTRL_CORE_SOURCES (relative to the project root), for example `CTRL_CORE=estrel_core_model CTRL_CORE_SOURCES="model/..." make -s logic-bench`. That module needs the stand-in's ports: the nets to and from CTRL, ckref, rst_n, ck and ckdll, the preset words, four knobs (cal_limit makes every calibration fail, a rising slip_inject makes the next H window a slip, slow_load adds a window before each bank load, fire_stop makes every locked H window a slip with valid low, as a held pick that stops firing) and the bank reload counts loads_h and loads_l.
 
 | Case | Checked |
 |---|---|
@@ -159,10 +161,10 @@ The real-number model of the core can replace the stand-in without editing the b
 | reference at 1.2 GHz and at 10 MHz | lock pin drops through the latches alone, lock_flag drops, range flags in both halves, relock at 200 MHz clears them |
 | reference stopped high and low, 1 µs, both clk_half parities | lock pin drops with clk_half stopped, lock_flag drops once the reference returns, relock |
 | reference stopped during clear | clear stays high through the stop, ref_fault and the lock pin still act, relock |
-| hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, acquisition from an unlocked hold, hold from lock keeps lock quietly, lock from bypass mode on the falling edge after bypass falls, disable (run one cycle longer) |
+| hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, the H held pick stops firing (fire_stop) and bypass rises with no acquisition, then falls again once it fires, acquisition from an unlocked hold, hold from lock keeps lock quietly, lock from bypass mode on the falling edge after bypass falls, disable (run one cycle longer) |
 | reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus) |
 
-A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, lock rises on the edge that drops bypass, bypass rises or lock falls on a falling edge, bypass rises without a write that leaves the mode, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
+A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, lock rises on the edge that drops bypass, bypass rises or lock falls on a falling edge, bypass rises with both halves valid and no acquire or write that leaves the mode, bypass is low after a rising edge that saw a half without valid or that raised or held acquire, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
 
 `make -s logic-bench` runs tb/ctrl/run.sh, which builds and runs the bench under Verilator (--binary, no -march option) and Icarus (-g2012), keeps the logs in build/logic, and prints exactly three lines: `failures = N` (Verilator), `icarus_failures = N` and `reset_unknowns = N` (Icarus). A tool that fails to build or run, or prints no count, makes it exit non-zero with no figure for that tool.
 
@@ -178,11 +180,11 @@ Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the 
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
 | lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 7 reference cycles (8 with slow_load) |
-| planted bugs caught (tests/cases/ctrl_mutants) | 15 of 15 |
+| planted bugs caught (tests/cases/ctrl_mutants) | 17 of 17 |
 
-The bench takes about 60 s, most of it the Verilator build. The planted bugs added with this revision (a blank of two edges, no clear at the ring start, overflow ignored until lock, lock on the falling edge that drops bypass) are each caught. A falling-edge lock in a relock is not caught here, because the stand-in has no output edges to misalign; the model bench catches it. With the CTRL of the revision before the ring-start blank, the bench gives 5 failures under Icarus: the power-up case restarts acquisition and locks in 12 cycles, stale flags after a disable set range flags on two edges, and lock from bypass mode waits for a rising edge.
+The bench took 30 to 34 s on this revision (two cores, 0.33 GB), most of it the Verilator build. The planted bugs added with this revision (bypass kept low through an acquisition, caught with 23 failures, and bypass kept low when a half loses valid, caught with 4) are each caught. The earlier additions (a blank of two edges, no clear at the ring start, overflow ignored until lock, lock on the falling edge that drops bypass) are still caught. A falling-edge lock in a relock is not caught here, because the stand-in has no output edges to misalign; the model bench catches it. With the CTRL of the revision before the ring-start blank, the bench gives 5 failures under Icarus: the power-up case restarts acquisition and locks in 12 cycles, stale flags after a disable set range flags on two edges, and lock from bypass mode waits for a rising edge.
 
-The real-number model (tb/model/run.sh under Icarus, default parameters and the tt fit, this revision) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0. With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
+The real-number model (`make model`, default parameters, Icarus and Verilator, this revision) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0 and 8 for every jitter seed. The fired check costs no lock cycle, because the F window's held pick already runs the set's target. A relock now runs on the reference (relock_cycles 9, relock_down_cycles and boundary_relock_cycles 10 against 9 on the revision before, preset_relock_cycles 7 against 4), and a count read high in the H half keeps bypass high and lock low for the 30 cycles of its case (doc/model.md). With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
 bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
@@ -196,15 +198,15 @@ bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim
 | load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 |
 | run_off_edge (disable scripted on 40) | 41.00 | 41.00 | 41.00 |
 
-The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. The library still builds, but that run was not repeated.
+The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. Neither deck has been run on the revision that returns to bypass on an acquisition, where the relock after the deck's slip runs on the reference, and the library was not rebuilt.
 
-`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the ring-start blank and the falling-edge lock included):
+`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the return to bypass on an acquisition or a lost valid included):
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| setup | 1.277 | 2.283 | 3.921 |
+| setup | 0.594 | 1.828 | 3.788 |
 | hold | 0.090 | 0.084 | 0.029 |
 
-The worst setup path at ss_n40C_1v60 now starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle. The setup slack there was 1.791 ns before this revision and 1.632 ns with the blank alone. lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.796, 1.692 and 0.526 ns at tt, ss and ff, and the other outputs from the rising edge take 0.648, 1.375 and 0.432 ns (0.772, 1.735 and 0.490 ns before this revision's sizing). `make core-logic-cosim-delay` has rewritten flow/core/cosim_delay.txt.
+The worst setup path at ss_n40C_1v60 starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle. It had 1.277 ns before the return to bypass, whose terms now sit behind lock_flag in the acquire and bypass logic, 1.791 ns before the ring-start blank and 1.632 ns with the blank alone. lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.835, 1.779 and 0.552 ns at tt, ss and ff, and the other outputs from the rising edge take 0.643, 1.375 and 0.442 ns. flow/core/cosim_delay.txt still holds the times before this revision (0.796, 1.692 and 0.526 ns for bypass), because the loop deck's delays are held equal to it.
 
 The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.

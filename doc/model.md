@@ -20,7 +20,7 @@ Delays are in ps (`timescale 1ps/1fs`). Each block reads its parameters from the
 | `estrel_core_model.sv` | core | both halves, the main paths, COMB, DRV, the `ref_fault` latch, the preset words into the core logic and the held words back to CTRL |
 | `estrel_model.sv` | top | core and CTRL, `lock` = CTRL's flag gated by `ref_fault` |
 
-The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. It is cleared after each posclk. It comes up clear, which is where the transistor ring stood a nanosecond after power-up: its kit flop came up set and the ring's close sequence, which pulses once as the supply rises, cleared it. With `+ring_overflow_up` it stays set until the ring's first close, the worst case for a product whose close sequence does not pulse at power-up. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. The picks are reset t_pick_reset after the close, timed apart from the capture, so either can come first. `fired` is pick_held as seen at the close.
+The ring half follows Core nets and timing (section Ring half) exactly in its numbering. At the close it presents taps (n0, n1, n2 in bits 0 to 2), B's parity, A and `fired` after t_capture, then raises posclk after t_posclk. A counts transitions 6q + 1 and B counts 6q + 4. The overflow rises on transition 193 (A would pass 31) whether or not the window closes, so a stopped reference raises it without a clock. It is cleared after each posclk. It comes up clear, which is where the transistor ring stood a nanosecond after power-up: its kit flop came up set and the ring's close sequence, which pulses once as the supply rises, cleared it. With `+ring_overflow_up` it stays set until the ring's first close, the worst case for a product whose close sequence does not pulse at power-up. A pick fires on transition t of the target, and its output rises t_pick later unless the close has already reset it. The picks are reset t_pick_reset after the close, timed apart from the capture, so either can come first. `fired` is pick_held as seen at the close. The testbench can add a count error to A in either half (`count_error` in the package), which stands for a counter caught mid-carry as the transistor ring once was (12 for 8).
 
 Two effects that a free-running ring would hide are kept:
 - every window starts from the gated state, so the count and the first edge are set by the restart, not by the previous window;
@@ -73,7 +73,8 @@ With these values d = t_pick + sel_min + mix_min + t_comb + t_drv = 500 ps. A pe
 5. With `+sweep_steps=N`, steps from 200 MHz down to 100 MHz in N steps, each relocked.
 6. Back at 200 MHz, CTRL is set to bypass, CODE_H and CODE_L are written with the words read back after step 1, and CTRL is written with en, mode hold and preset. It is the kind of start from preset codes that the transistor loop uses. Then a late phase step in hold.
 7. Track again, then the reference stopped high for 1 µs. The assertions: `ref_fault` rises and the `lock` pin falls while the reference is stopped (design review R6), and the DLL locks again once it returns.
-8. CTRL written back to bypass. The assertions: `lock` low and ckdll still toggling.
+8. CTRL disabled, then enabled in track with A of the H half read 4 high in every window. The set's held target then lies past the end of its window, so its held pick never fires. The assertions over 30 cycles: at least two acquisitions, `lock` never rises, bypass never falls, and ckdll keeps at least 56 edges, the reference's. The count is then read right and the DLL must lock.
+9. CTRL written back to bypass. The assertions: `lock` low and ckdll still toggling.
 
 Throughout, SEL and MIX assert that their code never changes while an edge is inside them, and ckdll must have no runt pulse. With `+ripple_mv=20 +ripple_mhz=1` only step 1 runs, the starved stages follow the ripple through S, and the bench prints the spread of the output edges (`dj_pp_ps`) in place of the alignment checks. With `+lock_only` only step 1 runs, with its checks.
 
@@ -94,6 +95,7 @@ Reference jitter comes in two forms: `jitter_ps` moves every edge by a uniform s
 | preset_relock_cycles | from the CTRL write that presets the codes in hold to the first of 4 aligned edges |
 | hold_step_relock_cycles, hold_settled_delay_ps | late phase step in hold after the preset |
 | stop_lock_cycles | reference cycles from the return of a stopped reference to `lock` |
+| miscount_lock_cycles | reference cycles from the end of the count error to `lock` |
 | sweep_relock_cycles, sweep_phase_error_ps | worst over the sweep |
 | runt_pulses | output phases shorter than 40% of the reference's shorter phase |
 | failures | assertions that failed, the blocks' own included |
@@ -104,9 +106,9 @@ Plusargs of the bench: `duty`, `jitter_ps`, `jitter_rms_ps`, `jitter_seed`, `ste
 
 ## Running
 
-    tb/model/run.sh [--sim both|icarus|verilator] [--out DIR] [--k N] [--jitter-seeds N] [--jitter-rms PS] [+name=value ...]
+    tb/model/run.sh [--sim both|icarus|verilator] [--out DIR] [--k N] [--jitter-seeds N] [--jitter-rms PS] [--half-logic FILE] [+name=value ...]
 
-`--k` sets K_PICK of the core logic (14 by default, as in the RTL). `--jitter-seeds` (10) and `--jitter-rms` (3) set the jitter runs, and 0 seeds leaves them out. The script builds with `iverilog -g2012` and `verilator --binary --timing`, runs the bench's self-test (`+selftest`) and then the sequence in both with the given plusargs, and prints the figures as `name = value` lines. It exits non-zero when a build or run fails, when any assertion fails, or when the two simulators disagree on any figure. The runs are deterministic, so a disagreement points to a race in the model or the RTL. Logs stay in `build/model/`. The Verilator build takes about 40 s and each run under a second.
+`--k` sets K_PICK of the core logic (14 by default, as in the RTL). `--jitter-seeds` (10) and `--jitter-rms` (3) set the jitter runs, and 0 seeds leaves them out. `--half-logic` builds the model with another copy of the core logic, which the planted-bug test of the core logic uses. The script builds with `iverilog -g2012` and `verilator --binary --timing`, runs the bench's self-test (`+selftest`) and then the sequence in both with the given plusargs, and prints the figures as `name = value` lines. It exits non-zero when a build or run fails, when any assertion fails, or when the two simulators disagree on any figure. The runs are deterministic, so a disagreement points to a race in the model or the RTL. Logs stay in `build/model/`. The Verilator build takes about 40 s and each run under a second.
 
 ## Fitting at a corner
 
@@ -140,6 +142,23 @@ Note that a deck run outside signoff lacks its `.spiceinit` (`ngbehavior=hsa` am
 The command bench receives only the cells named in its `cell` list, kit standard cells included, so that list must hold every xschem leaf and every sky130_fd_sc_hd cell that REFBUF, SEL, MIX, COMB, DRV, BIAS, the ring half, the strobe line, REPL1, REPL2, the TDC and the SAR use (the ring's clkbuf_8, clkbuf_16 and o21a_1 among them).
 
 ## Results
+
+### Default parameters on this revision
+
+`make model` (Icarus and Verilator, default parameters, 200 MHz, 50%) on the revision that raises `valid` only on a set whose held pick fires and returns CTRL to bypass on every acquisition. It took 55 to 61 s on two cores and 0.3 GB, most of it the Verilator build. The two simulators agree on every figure.
+
+| Figure | This revision | Revision before |
+|---|---|---|
+| lock_time_cycles, lock_cycles (loop's count) | 7, 8 | 7, 8 |
+| jitter_lock_cycles_min, _median, _max (3 ps rms, seeds 1 to 10) | 8, 8, 8 | 8, 8, 8 |
+| relock_cycles | 9 | 9 |
+| relock_down_cycles, boundary_relock_cycles | 10, 10 | 9, 9 |
+| preset_relock_cycles | 7 | 4 |
+| stop_lock_cycles | 14 | 14 |
+| miscount_lock_cycles | 11 | (no case) |
+| failures, runt_pulses | 0, 0 | 0, 0 |
+
+The lock sequence below is unchanged to the picosecond, because the F window's held pick already runs the set's target. A relock now runs on the reference until both new sets have fired, where the revision before left COMB with no edges for 20 to 40 ns (the emptied bank), and this costs one cycle in the down step and on the period boundary. A preset waits for a checked window under its set. `make model-steps` (300 to 500 ps) passes with step_relock_cycles and early_step_relock_cycles of 1. Icarus runs with `+duty=0.45`, `+duty=0.55`, and with part of the tt and ss fits below set by plusarg (ring step, t_pick, SEL and MIX steps, and at tt the replica offsets), gave failures = 0, lock_cycles = 8 and relock_cycles = 9. With the return to bypass only on a lost valid, the 55% run and the ss values failed the step back to 200 MHz: a refresh had realigned the edges just before a slip from the step started an acquisition, and the output left COMB four edges later. Returning on the acquisition itself removed it. The corner fits through `signoff sim` were not repeated on this revision.
 
 ### Lock sequence
 
