@@ -394,6 +394,8 @@ module half_logic #(
   logic [2:0] shadow_d;
   logic [2:0] shadow_f;
   logic [7:0] shadow_position;
+  logic       held_fired;     // a window has fired the held set's target
+  logic       preview;        // the held pick takes the live target while no set is held
 
   // A measurement restarts when its live position moves, when a window gives no
   // position or when the TDC runs off its line. A D that moves during F is a retry instead.
@@ -407,7 +409,17 @@ module half_logic #(
                      (measuring && (!usable || tdc_over));
   assign f_judged  = (state == MEASURE_F) && !start && !idle_window && measuring && !restart;
   assign retry     = f_judged && d_moved;
-  assign commit    = f_judged && !d_moved;
+  // A refresh never loads a set far from the held one. Its windows then raise a slip, and the
+  // held set, whose pick still fires, stays in the bank until CTRL acquires. far_last judges
+  // the window after the one that started the refresh, which is near the refresh position, and
+  // comes from a flop, because the far compare itself is too slow for the commit's fanout.
+  assign commit    = f_judged && !d_moved && !(held_valid && far_last);
+
+  // While acquisition has no set, the held pick runs the live target, so the F window shows
+  // whether the set's own target fires before valid is raised. The F window comes at least two
+  // windows after the live target moves, so its held pick ran that target with the strobe on
+  // either side of posclk.
+  assign preview   = replace_live && (start || (!held_valid && !preset_go));
 
   // take_d is a copy of (state != IDLE) in a flop of its own, off the state's fanout, because
   // it selects d_repl on the short path to REPL2. In every window of a measurement REPL2 runs
@@ -479,6 +491,7 @@ module half_logic #(
       bank_changed    <= 1'b0;
       bank_settling   <= 1'b0;
       far_last        <= 1'b0;
+      held_fired      <= 1'b0;
     end else begin
       bank_changed  <= start || commit || preset_go;
       bank_settling <= bank_changed;
@@ -526,6 +539,22 @@ module half_logic #(
       end else begin
         state <= MEASURE_F;
       end
+
+      if (preview) begin
+        shadow_period <= new_word[4:0];
+        shadow_tap    <= new_word[10:5];
+      end
+
+      // FIRED CHECK
+      // The flag follows every window that the slip rule checks, so a held pick that stops firing
+      // drops valid as well as raising slip. A preset changes the target, so its flag waits for
+      // the first window after the bank has settled.
+      if (start || preset_go)
+        held_fired <= 1'b0;
+      else if (commit && !held_valid)
+        held_fired <= window_fired;
+      else if (held_valid && !bank_moved && !idle_window)
+        held_fired <= window_fired;
     end
   end
 
@@ -595,7 +624,7 @@ module half_logic #(
       d_main        <= shadow_d;
       f_main        <= shadow_f;
       held_position <= shadow_position;
-      valid         <= held_valid;
+      valid         <= held_valid && held_fired;
     end
   end
 
