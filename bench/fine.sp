@@ -28,7 +28,7 @@ xbias vbn vbp vdd vss bias
 vref ref_src 0 pulse(0 {vdd} 2.5n 50p 50p {period/2-50p} {period})
 rref ref_src ckref 50
 cpad ckref vss 20f
-xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref vdd vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 
 * H HALF
 * The inputs of the H half's two replicas: REPL1_H's TDC head and DRV copy on ck, REPL2_H's

@@ -16,7 +16,7 @@ xbias vbn vbp vdd vss bias
 * 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry an estimate of the core's clock load.
 vref ref_src 0 pulse(0 {vdd*vs} 0.5n 50p 50p 3.95n 8n)
 rref ref_src ckref 50
-xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref vdd run ck ckb clk_half gate_h gate_l vdd vss refbuf
 cck ck vss 15f
 cckb ckb vss 10f
 chalf clk_half vss 5f

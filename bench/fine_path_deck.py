@@ -114,7 +114,7 @@ def deck():
     w("* 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry an estimate of the core's clock load.")
     w("vref ref_src 0 pulse(0 {vdd*vs} 0.5n 50p 50p 3.95n 8n)")
     w("rref ref_src ckref 50")
-    w("xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf")
+    w("xrefbuf ckref vdd run ck ckb clk_half gate_h gate_l vdd vss refbuf")
     w("cck ck vss 15f")
     w("cckb ckb vss 10f")
     w("chalf clk_half vss 5f")

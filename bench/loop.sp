@@ -50,7 +50,7 @@ vreset reset_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 rreset reset_source rst_n 50
 
 * DLL
-xdll ckref ckdll clk_half lock ref_fault
+xdll ckref rst_n ckdll clk_half lock ref_fault
 + logic_run logic_bypass logic_repl_en logic_lock_flag
 + logic_overflow_h logic_overflow_l logic_short_h logic_short_l
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4

@@ -73,7 +73,7 @@ xbias vbn vbp vdd vss bias
 vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rref ref_src ckref 50
 vrun run 0 {vdd}
-xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref vdd run ck ckb clk_half gate_h gate_l vdd vss refbuf
 cck ck vss 15f
 cckb ckb vss 10f
 chalf clk_half vss 5f
@@ -301,7 +301,7 @@ xbias vbn vbp vdd vss bias
 vref ref_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
 rref ref_src ckref 50
 cpad ckref vss 20f
-xrefbuf ckref vss ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref vdd vss ck ckb clk_half gate_h gate_l vdd vss refbuf
 
 * the other half's replica closes: its REPL2 on the other clock, its REPL1's TDC head on this one
 xfar1 {far} vss vss vdd vdd far1 sky130_fd_sc_hd__inv_1

@@ -41,7 +41,7 @@ vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
 rrun run_src run_in 200
 xbrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_1
 cwrun run vss 2f
-xref ckref run ck ckb clk_half gate gate_l vdd vss refbuf
+xref ckref vdd run ck ckb clk_half gate gate_l vdd vss refbuf
 * ck carries about 118 fF (TDC heads, main DRV, DRV copies) and ckb about 68 fF, as kit
 * inverter inputs of the same capacitance. gate_l carries the L half gate pin load.
 xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16

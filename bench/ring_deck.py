@@ -550,7 +550,7 @@ def deck():
     lines.append('rck ck0 ckref 50')
     lines.append('cpad ckref 0 20f')
     driven('run', ['0 0', '5n 0', '5.05n {vdd}'], lines)
-    lines.append('xref ckref run ck ckb clk_half gate gate_l vdd vss refbuf')
+    lines.append('xref ckref vdd run ck ckb clk_half gate gate_l vdd vss refbuf')
     lines.append('* ck carries about 118 fF (TDC heads, main DRV, DRV copies) and ckb about 68 fF, as kit')
     lines.append('* inverter inputs of the same capacitance. gate_l carries the L half gate pin load.')
     lines.append('xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16')

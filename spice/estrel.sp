@@ -1,4 +1,4 @@
-.subckt estrel ckref ckdll clk_half lock ref_fault
+.subckt estrel ckref rst_n ckdll clk_half lock ref_fault
 + logic_run logic_bypass logic_repl_en logic_lock_flag
 + logic_overflow_h logic_overflow_l logic_short_h logic_short_l
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
@@ -23,7 +23,7 @@
 * The supply is named vpwr here because ngspice turns a node named like a parameter (vdd) into
 * that parameter's value in an instance line of about 90 nodes or more, which would leave the
 * core unpowered.
-xcore ckref ckdll clk_half run bypass repl_en
+xcore ckref rst_n ckdll clk_half run bypass repl_en
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
 + overflow_h fired_h tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 sar_h0 sar_h1 sar_h2
 + held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4

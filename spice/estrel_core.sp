@@ -1,4 +1,4 @@
-.subckt estrel_core ckref ckdll clk_half run bypass repl_en
+.subckt estrel_core ckref rst_n ckdll clk_half run bypass repl_en
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
 + overflow_h fired_h tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 sar_h0 sar_h1 sar_h2
 + held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
@@ -16,7 +16,7 @@
 + vdd vss
 
 * REFERENCE AND BIAS
-xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref rst_n run ck ckb clk_half gate_h gate_l vdd vss refbuf
 xbias vbn vbp vdd vss bias
 
 * H HALF

@@ -1,10 +1,14 @@
-.subckt refbuf ckref run ck ckb clk_half gate_h gate_l vdd vss
+.subckt refbuf ckref rst_n run ck ckb clk_half gate_h gate_l vdd vss
 
 * INPUT BUFFER
 xin ckref ck ckb vdd vss fine_ckbuf
 
 * DIVIDE BY TWO
-xdiv ck half_n vss vss vdd vdd clk_half half_n sky130_fd_sc_hd__dfxbp_1
+* Reset from the DLL's rst_n, so that clk_half starts low and rises on the first ck rise after
+* the reset. dfrtp_1, the one reset flop among the characterised cells, has no Q_N, so an inv_1
+* closes the loop. clk_half rises 41 ps and falls 68 ps later than from the former dfxbp_1 (tt).
+xdiv ck half_n rst_n vss vss vdd vdd clk_half sky130_fd_sc_hd__dfrtp_1
+xdivn clk_half vss vss vdd vdd half_n sky130_fd_sc_hd__inv_1
 
 * RING GATES
 * Each half takes run through a latch that is open only while that half is gated, so a change
