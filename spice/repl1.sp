@@ -89,7 +89,7 @@ cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy pin vdd vss drv_fixed
-cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xcpin pin vss sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56    $ 44.6 fF (2 fF/um2, 0.19 fF/um), with the copy's 5.4 fF as ckdll's 50 fF
 xref pin edge edge_b vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_b edge_b vss vss vdd vdd edge_b_load sky130_fd_sc_hd__inv_1
@@ -102,7 +102,7 @@ cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
 xdrv comb_out close_n pin vdd vss drv_fixed
-cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xcpin pin vss sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56    $ 44.6 fF (2 fF/um2, 0.19 fF/um), with the copy's 5.4 fF as ckdll's 50 fF
 xref pin edge_ck edge vdd vss repl_ref
 xedge edge vss vss vdd vdd edge_n sky130_fd_sc_hd__inv_1
 xedge_ck edge_ck vss vss vdd vdd edge_ck_load sky130_fd_sc_hd__inv_1
@@ -121,7 +121,7 @@ cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy pin vdd vss drv_fixed
-cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xcpin pin vss sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56    $ 44.6 fF (2 fF/um2, 0.19 fF/um), with the copy's 5.4 fF as ckdll's 50 fF
 xref pin edge edge_b vdd vss repl_ref_core
 xck_pin edge vss vss vdd vdd edge_pin sky130_fd_sc_hd__inv_1           $ REPL1_H's DRV copy
 xhead_h edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_8        $ REPL1_H's TDC head
@@ -133,7 +133,7 @@ xmix tap_a tap_b mixed vdd vss mix_f0
 cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 xdrv comb_out close pin vdd vss drv_fixed
-cpin pin vss 44.6f    $ ckdll carries 50 fF, and the REFBUF copy input here adds about 5.4 fF
+xcpin pin vss sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56    $ 44.6 fF (2 fF/um2, 0.19 fF/um), with the copy's 5.4 fF as ckdll's 50 fF
 xref pin edge_ck edge vdd vss repl_ref_core
 xck_pin edge_ck vss vss vdd vdd edge_ck_pin sky130_fd_sc_hd__inv_1     $ as xdrv's ck inverter
 xhead_l edge vss vss vdd vdd edge_head_n sky130_fd_sc_hd__inv_8        $ REPL1's TDC head
