@@ -13,5 +13,5 @@ xout comb_n ck_n ckdll vdd vss drv_out
 * WIRE LOADS (estimates)
 cwcomb comb_n vss 1f
 cwck ck_n vss 1f
-cwout ckdll vss 3f
+cwout ckdll vss 7f $ 50 um to the core's edge
 .ends

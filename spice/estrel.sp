@@ -45,9 +45,14 @@ xcore ckref rst_n ckdll clk_half run bypass repl_en
 xrun logic_run vss vss vpwr vpwr run sky130_fd_sc_hd__buf_4
 xbypass logic_bypass vss vss vpwr vpwr bypass sky130_fd_sc_hd__buf_2
 xrepl_en logic_repl_en vss vss vpwr vpwr repl_en sky130_fd_sc_hd__buf_2
-cw_run run vss 3f $ wire-load estimate
-cw_bypass bypass vss 3f $ wire-load estimate
-cw_repl_en repl_en vss 3f $ wire-load estimate
+
+* WIRE LOADS (estimates)
+* Lengths from the floorplan (Core nets and timing, Floorplan), with the logic below the core on
+* the side of DRV.
+cw_run run vss 17f $ 130 um to REFBUF
+cw_bypass bypass vss 7f $ 50 um to DRV
+cw_repl_en repl_en vss 33f $ 250 um to both rings
+cw_rst_n rst_n vss 17f $ 130 um to REFBUF's divider
 
 * CODES FROM THE LOGIC
 xio_h logic_held_period_h0 logic_held_period_h1 logic_held_period_h2 logic_held_period_h3 logic_held_period_h4

@@ -54,13 +54,15 @@ xcomb path_l path_h comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 
 * WIRE LOADS (estimates)
-* Picks and mixer outputs cross the block, about 100 um each.
-cwire_pick_h pick_held_h vss 3f
-cwire_pick_l pick_held_l vss 3f
-cwire_live_h pick_live_h vss 3f
-cwire_live_l pick_live_l vss 3f
-cwire_path_h path_h vss 3f
-cwire_path_l path_l vss 3f
-cwire_bias_n vbn vss 10f
-cwire_bias_p vbp vss 10f
+* Lengths from the floorplan (Core nets and timing, Floorplan), at 0.13 fF/um for a minimum
+* met1 or met2 wire with one neighbour at minimum space. The live pick is routed to the held pick's length, because any skew
+* between the two picks reaches the output in full.
+cwire_pick_h pick_held_h vss 9f $ 70 um
+cwire_pick_l pick_held_l vss 9f $ 70 um
+cwire_live_h pick_live_h vss 9f $ 70 um
+cwire_live_l pick_live_l vss 9f $ 70 um
+cwire_path_h path_h vss 4f $ 30 um, MIX beside COMB
+cwire_path_l path_l vss 4f $ 30 um, MIX beside COMB
+cwire_bias_n vbn vss 130f $ 940 um at 1 um wide
+cwire_bias_p vbp vss 130f $ 940 um at 1 um wide
 .ends

@@ -49,35 +49,37 @@ xd_repl1 logic_d_repl1 vss vss vdd vdd d_repl1 sky130_fd_sc_hd__buf_1
 xd_repl2 logic_d_repl2 vss vss vdd vdd d_repl2 sky130_fd_sc_hd__buf_1
 
 * WIRE LOADS (estimates)
-cw_held_period0 held_period0 vss 2f
-cw_held_period1 held_period1 vss 2f
-cw_held_period2 held_period2 vss 2f
-cw_held_period3 held_period3 vss 2f
-cw_held_period4 held_period4 vss 2f
-cw_held_tap0 held_tap0 vss 2f
-cw_held_tap1 held_tap1 vss 2f
-cw_held_tap2 held_tap2 vss 2f
-cw_held_tap3 held_tap3 vss 2f
-cw_held_tap4 held_tap4 vss 2f
-cw_held_tap5 held_tap5 vss 2f
-cw_live_period0 live_period0 vss 2f
-cw_live_period1 live_period1 vss 2f
-cw_live_period2 live_period2 vss 2f
-cw_live_period3 live_period3 vss 2f
-cw_live_period4 live_period4 vss 2f
-cw_live_tap0 live_tap0 vss 2f
-cw_live_tap1 live_tap1 vss 2f
-cw_live_tap2 live_tap2 vss 2f
-cw_live_tap3 live_tap3 vss 2f
-cw_live_tap4 live_tap4 vss 2f
-cw_live_tap5 live_tap5 vss 2f
-cw_d_main0 d_main0 vss 2f
-cw_d_main1 d_main1 vss 2f
-cw_d_main2 d_main2 vss 2f
-cw_f_main0 f_main0 vss 2f
-cw_f_main1 f_main1 vss 2f
-cw_f_main2 f_main2 vss 2f
-cw_d_repl0 d_repl0 vss 2f
-cw_d_repl1 d_repl1 vss 2f
-cw_d_repl2 d_repl2 vss 2f
+* Lengths from the floorplan (Core nets and timing, Floorplan): 150 um to the ring, 80 um to
+* SEL and MIX, 170 um to REPL2.
+cw_held_period0 held_period0 vss 20f
+cw_held_period1 held_period1 vss 20f
+cw_held_period2 held_period2 vss 20f
+cw_held_period3 held_period3 vss 20f
+cw_held_period4 held_period4 vss 20f
+cw_held_tap0 held_tap0 vss 20f
+cw_held_tap1 held_tap1 vss 20f
+cw_held_tap2 held_tap2 vss 20f
+cw_held_tap3 held_tap3 vss 20f
+cw_held_tap4 held_tap4 vss 20f
+cw_held_tap5 held_tap5 vss 20f
+cw_live_period0 live_period0 vss 20f
+cw_live_period1 live_period1 vss 20f
+cw_live_period2 live_period2 vss 20f
+cw_live_period3 live_period3 vss 20f
+cw_live_period4 live_period4 vss 20f
+cw_live_tap0 live_tap0 vss 20f
+cw_live_tap1 live_tap1 vss 20f
+cw_live_tap2 live_tap2 vss 20f
+cw_live_tap3 live_tap3 vss 20f
+cw_live_tap4 live_tap4 vss 20f
+cw_live_tap5 live_tap5 vss 20f
+cw_d_main0 d_main0 vss 10f
+cw_d_main1 d_main1 vss 10f
+cw_d_main2 d_main2 vss 10f
+cw_f_main0 f_main0 vss 10f
+cw_f_main1 f_main1 vss 10f
+cw_f_main2 f_main2 vss 10f
+cw_d_repl0 d_repl0 vss 22f
+cw_d_repl1 d_repl1 vss 22f
+cw_d_repl2 d_repl2 vss 22f
 .ends

@@ -21,8 +21,12 @@ xgh ck run_h vss vss vdd vdd gate_h sky130_fd_sc_hd__nand2_4
 xgl ckb run_l vss vss vdd vdd gate_l sky130_fd_sc_hd__nand2_4
 
 * WIRE LOADS (estimates)
-cwck ck vss 2f
-cwckb ckb vss 2f
+* Lengths from the floorplan (Core nets and timing, Floorplan). ck and ckb reach both halves.
+cwck ck vss 35f $ 270 um: DRV, REPL1_H's TDC head and DRV copy, REPL2_L
+cwckb ckb vss 35f $ 270 um: REPL1_L's TDC head and DRV copy, REPL2_H
 cwrh run_h vss 1f
 cwrl run_l vss 1f
+cwgh gate_h vss 8f $ 60 um to the H ring and its gate fan-out
+cwgl gate_l vss 8f $ 60 um to the L ring and its gate fan-out
+cwhalf clk_half vss 17f $ 130 um to the logic's clock root
 .ends

@@ -27,7 +27,7 @@ xck_n ck vss ck_n vdd vss drv_nand
 xout comb_n ck_n ckdll vdd vss drv_out
 cwcomb comb_n vss 1f
 cwck ck_n vss 1f
-cwout ckdll vss 3f
+cwout ckdll vss 7f
 .ends
 
 * REFBUF COPY BUFFER
@@ -62,13 +62,13 @@ xpins ck pins_n vdd vss repl_inv1 m=5
 xgate_h ck vdd gate_h vdd vss repl_nand2_4
 xdrv_nand ck vss drv_ck_n vdd vss drv_nand
 xdrv_copy_nand ck vss drv_copy_ck_n vdd vss drv_nand    $ REPL1_H's DRV copy
-cwck ck vss 2f
+cwck ck vss 35f
 
 * CKB
 * REPL2_H's inv_1 here, and REPL1's DRV copy clock inverter on the path.
 xgate_l ckb vdd gate_l vdd vss repl_nand2_4
 xckb_pin ckb vss vss vdd vdd ckb_pin sky130_fd_sc_hd__inv_1
-cwckb ckb vss 2f
+cwckb ckb vss 35f
 .ends
 
 .subckt repl_ref pin ck ckb vdd vss
@@ -85,7 +85,7 @@ xhead_l ckb vss vss vdd vdd head_l_n sky130_fd_sc_hd__inv_8   $ REPL1's TDC head
 * rises a slow delay after the close and returns the copy.
 .subckt repl_path_l tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
-cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+cwmixed mixed vss 4f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close_n vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy pin vdd vss drv_fixed
@@ -98,7 +98,7 @@ xmatch edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xck on 
 
 .subckt repl_path_h tap_a tap_b ret close_n edge_n vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
-cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+cwmixed mixed vss 4f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 * close_n has the polarity of ck, so DRV sees ck high at the H edge as in the main path
 xdrv comb_out close_n pin vdd vss drv_fixed
@@ -117,7 +117,7 @@ xmatch_nand edge_n vss edge_n_nand vdd vss drv_nand                     $ on clo
 * the other half's TDC head and the missing clock pins on the copy.
 .subckt repl_path_lk tap_a tap_b ret close edge_b vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
-cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+cwmixed mixed vss 4f    $ as the core's wire from MIX to COMB
 xcomb mixed ret comb_out vdd vss comb
 xck close vss vss vdd vdd ck_copy sky130_fd_sc_hd__inv_1
 xdrv comb_out ck_copy pin vdd vss drv_fixed
@@ -130,7 +130,7 @@ xck_match edge_b vss vss vdd vdd edge_b_pin sky130_fd_sc_hd__inv_1     $ as xck 
 
 .subckt repl_path_hk tap_a tap_b ret close edge_ck vdd vss
 xmix tap_a tap_b mixed vdd vss mix_f0
-cwmixed mixed vss 3f    $ as the core's wire from MIX to COMB
+cwmixed mixed vss 4f    $ as the core's wire from MIX to COMB
 xcomb ret mixed comb_out vdd vss comb
 xdrv comb_out close pin vdd vss drv_fixed
 xcpin pin vss sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56    $ 44.6 fF (2 fF/um2, 0.19 fF/um), with the copy's 5.4 fF as ckdll's 50 fF

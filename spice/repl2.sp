@@ -68,7 +68,7 @@ xsel pick d0 d1 d2 tap_a tap0 vbn vbp vdd vss sel_repl_a
 xret_wait close_n ret_n vdd vss slow_delay size=5
 xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
 xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
-cwret ret vss 3f    $ to REPL1
+cwret ret vss 8f    $ 60 um to REPL1
 xpath tap_a vdd ret close_n edge_n vdd vss repl_path_l
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .ends
@@ -79,7 +79,7 @@ xsel pick d0 d1 d2 tap_a tap0 vbn vbp vdd vss sel_repl_a
 xret_wait close_n ret_n vdd vss slow_delay size=5
 xret ret_n vss vss vdd vdd ret sky130_fd_sc_hd__inv_1
 xret_match edge_n vss vss vdd vdd edge_n_load sky130_fd_sc_hd__inv_1    $ as xret_wait on close_n
-cwret ret vss 3f    $ to REPL1
+cwret ret vss 8f    $ 60 um to REPL1
 xpath tap_a vdd ret close_n edge_n vdd vss repl_path_h
 xsar edge_n close_n f2 f1 f0 vbn vbp vdd vss repl2_sar
 .ends

@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=n1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input gate area equals one fine_load, so a line node sees SEL's load} -60 50 0 0 0.2 0.2 {}
+T {input gate 0.225 um2 against a fine_load's 0.375 um2: tdc_trim makes up a TDC node's load to a SEL node's} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=n2}

@@ -25,7 +25,7 @@ C {lab_pin.sym} -80 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -120 -200 0 0 {name=l10 lab=mid}
 C {lab_pin.sym} -80 -170 0 0 {name=l11 lab=out}
 C {lab_pin.sym} -80 -200 0 0 {name=l12 lab=vdd}
-T {ck drives about 35 fF of core clock load} -160 -150 0 0 0.2 0.2 {}
+T {ck carries about 90 fF in the core: 55 fF of clock pins, 35 fF of wire} -160 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MN2 W=4.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 80 -200 0 0 {name=l14 lab=mid}

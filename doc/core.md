@@ -52,3 +52,85 @@ d is the delay from the pick flop's clock edge to ckdll with SEL and MIX at thei
 ## Core logic
 
 Per half, clocked from the close edge and delayed copies of it: position from the capture, the edge-selecting rule on the whole position (replace the held position only when P differs from it by two or more; acquisition clears it; a held pick that never fired is a slip at once; a difference of two or more is a slip only if it repeats in the next window), targets for both picks, D and F registers, and the bank (position, D, F) loaded only on that half's safe strobe, which falls while its ring is gated and its SEL and MIX are idle. Overflow, short (P < k + 2) and slip are set-only latches that CTRL clears after reading.
+
+## Floorplan
+
+Nothing is drawn yet, so the wire loads of the netlists come from the floorplan below. Each block's size is estimated from its devices: kit cells at their Liberty area, each hand-drawn transistor at (W + 1.0 µm a finger) × (L + 1.2 µm) for its contacts and spacing, and a MIM capacitor at its plates plus 1 µm, all placed at 60% utilization. The H half is on the left and the L half mirrors it on the right. The shared blocks sit in a 30 µm column between them, and the core logic and CTRL are placed below the core on the side of DRV, where ckdll leaves.
+
+| Block (each half) | Hand-drawn transistors | Kit cells | Device area (µm²) | Placed (µm) |
+|---|---|---|---|---|
+| ring_half | 472 | 124 | 2,400 | 65 × 62 |
+| half_clocks | 48 | 0 | 600 | 65 × 16 |
+| SEL | 164 | 19 | 1,320 | 50 × 44 |
+| MIX | 34 | 14 | 124 | 15 × 14 |
+| REPL1 | 933 | 28 | 5,020 | 100 × 84 |
+| REPL2 | 1,045 | 75 | 5,850 | 100 × 98 |
+
+| Block (shared) | Hand-drawn transistors | Kit cells | Device area (µm²) | Placed (µm) |
+|---|---|---|---|---|
+| BIAS | 16 | 0 | 430 | 27 × 27 |
+| REFBUF | 6 | 6 | 125 | 15 × 14 |
+| COMB | 23 | 0 | 67 | 11 × 10 |
+| DRV | 12 | 2 | 136 | 15 × 15 |
+
+```
+ y=182 +-------------+-------------+------+-------------+-------------+
+       |             |   RING_H    | BIAS |   RING_L    |             |
+       |   REPL2_H   |             |      |             |   REPL2_L   |
+       |  100 x 98   +-------------+REFBUF+-------------+             |
+ y=104 |             |  CLOCKS_H   |      |  CLOCKS_L   |             |
+  y=84 +-------------+---------+---+ COMB +---+---------+-------------+
+       |             |  SEL_H  |MIX|      |MIX|  SEL_L  |             |
+       |   REPL1_H   +---------+---+ DRV  +---+---------+   REPL1_L   |
+       |  100 x 84   |  codes in   |      |  codes in   |             |
+   y=0 +-------------+-------------+--+---+-------------+-------------+
+      x=0           100           165 | 195           260           360
+                                    ckdll     core logic and CTRL below
+```
+
+The core is about 360 × 182 µm (0.066 mm²). The ring sits next to the centre column so that gate_h and gate_l are short, SEL below it takes the held pick, and MIX sits against COMB. REPL2's selector faces the ring across the block edge, and REPL1's path head sits at the edge it shares with REPL2, so tap0 is as short as tap_a in the main path.
+
+### Wire loads
+
+A minimum-width wire (0.14 µm) carries 85 aF/µm alone on met1 and 78 aF/µm on met2, from the kit's area and fringe figures, and about 50 aF/µm more for one neighbour at minimum space. We take 0.13 fF/µm for every signal on either layer. vbn and vbp are 1 µm wide on met2, at 0.14 fF/µm. A wire load stands on the net at the level that owns the net, and a replica copy carries the load of the net it copies.
+
+| Net | From, to | Length (µm) | Layer | Load (fF) | In |
+|---|---|---|---|---|---|
+| pick_held_h, pick_held_l | ring's pick driver, SEL's line head | 70 | met2 | 9 | estrel_core |
+| pick_live_h, pick_live_l | ring's pick driver, REPL2's selector, routed to the held pick's length | 70 | met1 | 9 | estrel_core |
+| path_h, path_l | MIX, COMB | 30 | met1 | 4 | estrel_core, and REPL1's four paths |
+| ck | REFBUF, DRV, REPL1_H's TDC head and DRV copy, REPL2_L's close | 270 | met1 trunk, met2 branches | 35 | refbuf, and the REFBUF copy in REPL1 |
+| ckb | REFBUF, REPL1_L's TDC head and DRV copy, REPL2_H's close | 270 | met1 trunk, met2 branches | 35 | refbuf, and the REFBUF copy in REPL1 |
+| gate_h, gate_l | REFBUF, the ring's gate pin and its fan-out in ring_half | 60 | met1 | 8 | refbuf |
+| clk_half | REFBUF, the logic's clock root | 130 | met2 | 17 | refbuf |
+| run | logic, REFBUF's latches | 130 | met2 | 17 | estrel |
+| rst_n | DLL pin, REFBUF's divider | 130 | met2 | 17 | estrel |
+| bypass | logic, DRV | 50 | met2 | 7 | estrel |
+| repl_en | logic, both rings | 250 | met2 trunk, met1 branches | 33 | estrel |
+| held and live period and tap words (22 bits a half) | logic, ring | 150 | met2 | 20 | half_io |
+| d_main, f_main (6 bits a half) | logic, SEL and MIX | 80 | met2 | 10 | half_io |
+| d_repl (3 bits a half) | logic, REPL2 | 170 | met2 | 22 | half_io |
+| ret | REPL2, REPL1's combiner copy | 60 | met2 | 8 | repl2 |
+| ckdll | DRV, the core's edge (the 50 fF pin load comes after) | 50 | met2 | 7 | drv, and the DRV copy in REPL1 |
+| vbn, vbp | BIAS, every starved stage | 940 | met2, 1 µm | 130 each | estrel_core |
+
+ck carries 55 fF of clock pins in the core besides REFBUF's own third stage (about 8 fF): REFBUF's divider, latches and gate_h NAND (14 fF), DRV's ck inverter and NAND (11 fF), REPL1_H's TDC head and DRV copy (28 fF) and REPL2_L's close inverter (2 fF), from the Liberty pin capacitance at tt and 1.4 fF a µm of gate width for the hand-drawn NAND. With its wire, ck carries about 90 fF. ckb carries 31 fF of pins (the gate_l NAND, REPL1_L's TDC head and close inverter, REPL2_H's close inverter) and about 66 fF with its wire.
+
+The core's outputs to the logic (posclk, strobe, taps, parity, counts, overflow and fired from the ring, about 150 µm, and the TDC words and SAR bits from REPL1 and REPL2, about 170 µm) would carry 20 to 22 fF each. They have no wire load in the netlists yet, because the loop bench reads them straight into the logic's bridges.
+
+The nets inside ring_half are that block's own. From its placed size they come to the following, against the netlist's current values.
+
+| Net in ring_half | Fan-out | Length (µm) | Load (fF) | Netlist now (fF) |
+|---|---|---|---|---|
+| n0, n1, n2 | tap buffers and a capture flop | 20 | 3 | 2 |
+| t0 | Johnson stage | 20 | 3 | 2 |
+| t0p | period enables of both picks | 60 | 8 | 3 |
+| t0b, t1b, t2b | tap muxes of both picks, fb and fe gates | 50 | 7 | none |
+| fe | both picks' falling-edge enables | 50 | 7 | none |
+| s00, s10, s11, s01, jb2, kb0, kb1, kb2, k1d, k2d | compares of both picks | 50 | 7 | none |
+| clr | six TSPC clears | 50 | 7 | 3 |
+| clrb, pickrst | both picks and kclk | 50 | 7 | none |
+| cntclk | five count registers | 40 | 5 | 2 |
+| capclk, kclk | four capture flops, binary stage | 25 | 3 | 2 |
+| fb, parclk | counter B, parity register | 20 | 3 | 2, 1 |
+| pclk | pick flop, inside ring_pick | 10 | 1 | 1 |
