@@ -141,7 +141,7 @@ The replica pin load in REPL1's four paths is the kit's MIM capacitor, 4.56 µm 
 
 rst_n resets the clk_half divider, so clk_half is low in reset and rises on the first ck rise after the release. The divider is a dfrtp_1 with an inv_1 from Q to D. In a scratch deck at tt (1 ps step, REFBUF with the core's clk_half wire and a clkbuf_16 for the logic's clock root), clk_half rose 543 ps and fell 496 ps after ck rose, against 501 ps and 427 ps from the former dfxbp_1 on the same loads. A dfrtp_2 would rise 471 ps after ck, but it is not among the characterised cells.
 
-BIAS starts with every node at 0 V. vbp is decoupled to the supply and carries the gates of pfets whose sources are at the supply, so it rides up with the supply ramp to about 1.73 V. BIAS then pulls it down through its output diode against some 13.5 pF, while vbn waits for the beta multiplier's core to start. The last part of vbp's approach has a time constant of about 40 ns at tt, but from 1.7 V it needs far longer than that to come within 1%.
+BIAS starts with every node at 0 V. vbp is decoupled to the supply and carries the gates of pfets whose sources are at the supply, so it rides up with the supply ramp to about 1.73 V. BIAS then pulls it down through its output diode against about 13.5 pF (278 stages, the TDC's eight-fold close stages counted eight times), while vbn waits for the beta multiplier's core to start. The last part of vbp's approach has a time constant of about 40 ns at tt, but from 1.7 V it needs far longer than that to come within 1%.
 
 `make bias-start` runs the `bias_start` bench (bench/bias.sp, `BIAS_CORNER=ss_n40C_1v71` or `ff_125C_1v89` for the other corners) through `signoff sim`. BIAS carries every starved stage of estrel_core as a copy of its gate load, listed from the netlists by bench/bias_start.py: 274 ring_inv stages in two groups (input low and input high, each one instance with m, the first driving the second) and the L ring's gated ring_nor. A 10 ns check at tt against one instance for every stage, in a chain, put vbp within 1% of it. One ring, xring_h's with the loads that ring_half puts on its nodes, runs from power-up with its gate held low, and its step is taken from the time between its n0 rising edges. The supply ramps from 0 V to the corner's supply from 1 ns to 11 ns, and the bench runs 600 ns at an 8 ps largest step (50 points a ring period at ff). Each time below is counted from the start of the ramp, to the point after which the net stays within 1% of its mean over the last 20 ns.
 
@@ -151,4 +151,4 @@ BIAS starts with every node at 0 V. vbp is decoupled to the supply and carries t
 | ss, -40 °C, 1.71 V | 146.1 | 363.6 | 341.0 | 156.5 | 0.9486, 0.3643 | 141.5 |
 | ff, 125 °C, 1.89 V | 94.2 | 184.8 | 128.7 | 48.8 | 1.1809, 0.4842 | 70.3 |
 
-These are schematic runs with the kit cells extracted, on the revision that adds the bench, 2.0 to 2.7 minutes and 120 MB each. A run at tt with a 4 ps step moved every time by 0.16 ns or less and the final step by 0.05 ps. The final vbn and vbp equal the operating points that the loop bench presets. The step is that of the copy ring, which has no pick or counter logic behind its taps, so it differs from the ring bench's figure. Codes taken before the ring's step has settled are wrong by the step's error, so the start-up table must allow about 220 ns at tt and 340 ns at ss from power-up before the first window counts.
+These are schematic runs with the kit cells extracted, on revision 54084d9, 2.0 to 2.7 minutes and 120 MB each. A run at tt with a 4 ps step moved every time by 0.16 ns or less and the final step by 0.05 ps. The final vbn and vbp equal the operating points that the loop bench presets. The step is that of the copy ring, which has no pick or counter logic behind its taps, so it differs from the ring bench's figure. Codes taken before the ring's step has settled are wrong by the step's error, so the start-up table must allow about 220 ns at tt and 340 ns at ss from power-up before the first window counts.

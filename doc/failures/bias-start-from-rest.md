@@ -1,0 +1,13 @@
+# BIAS: start from rest far slower than its time constant
+
+## What failed
+
+The start-up estimate for BIAS was its small-signal time constant on vbp, about 35 ns. Started from rest with the supply ramped in 10 ns and every starved stage of the core on it (bias_start bench), vbp comes within 1% of its final value only 264 ns after the ramp starts at tt, 364 ns at ss and 185 ns at ff, and a ring's step 217, 341 and 129 ns.
+
+## Cause
+
+vbp is decoupled to the supply, and the starving pfets' gates see their sources at the supply, so vbp rides up with the ramp to about 1.73 V. BIAS then pulls it down through one diode-connected pfet against about 13.5 pF, a large-signal slew from near the rail to 0.45 V, before the 40 ns tail starts. vbn waits for the beta multiplier's core, which takes about 100 ns at tt.
+
+## Fix
+
+Open. The start-up time before enable must be held off by CTRL (another block) or shortened in BIAS, for example by a start-up path that pulls vbp down while vbc is low. Neither is done here.
