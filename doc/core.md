@@ -12,7 +12,8 @@ Every subcircuit ends its port list with `vdd vss`. BIAS drives `vbn` and `vbp`,
 |---|---|
 | ckref | reference pin, driven in benches through a source impedance |
 | ck, ckb | buffered reference and its complement |
-| clk_half | ck ÷ 2, rising on ck rising; clocks CTRL |
+| rst_n | the DLL's reset, low to reset; resets the clk_half divider and the logic |
+| clk_half | ck ÷ 2, rising on ck rising; clocks CTRL. Low while rst_n is low, it rises on the first ck rise after the release |
 | run | from CTRL (buffered), changes just after a clk_half edge |
 | gate_h, gate_l | ring gating inputs: gate_h is low exactly while ck is high and run is on, gate_l low while ck is low and run is on. `run` is retimed into each half while that half is gated, so no runt window exists |
 
