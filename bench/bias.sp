@@ -8,8 +8,8 @@ vsup vdd 0 pwl(0 0 1n 0 11n {vdd})
 vgnd vss 0 0
 
 * BIAS AND ITS LOAD
-* bias_load is one copy of every starved stage of estrel_core but xring_h's ring, which runs
-* below. The wire loads are those of vbn and vbp in estrel_core.
+* bias_load holds every starved stage of estrel_core but xring_h's ring, which runs below. The
+* wire loads are those of vbn and vbp in estrel_core.
 xbias vbn vbp vdd vss bias
 xload vbn vbp vdd vss bias_load
 cwire_bias_n vbn vss 130f

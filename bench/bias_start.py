@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """BIAS start-up from rest: the bench's starved-stage load, its configuration, and its figures.
 
-    bias_start.py setup OUT_DIR     writes OUT_DIR/bias_load.sp, one copy of every starved stage of
-                                    estrel_core (an instance with m=N gives N copies), and
-                                    OUT_DIR/bias.toml, the bench bias_start on bench/bias.sp
+    bias_start.py setup OUT_DIR     writes OUT_DIR/bias_load.sp, the starved stages of estrel_core
+                                    as a BIAS load, and OUT_DIR/bias.toml, the bench bias_start
     bias_start.py figures [DIR]     prints the settling figures from DIR/bias_wave.txt (default
                                     $SIGNOFF_DIR), the post script of that bench
 """
