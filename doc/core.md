@@ -117,6 +117,8 @@ A minimum-width wire (0.14 µm) carries 85 aF/µm alone on met1 and 78 aF/µm on
 
 ck carries 55 fF of clock pins in the core besides REFBUF's own third stage (about 8 fF): REFBUF's divider, latches and gate_h NAND (14 fF), DRV's ck inverter and NAND (11 fF), REPL1_H's TDC head and DRV copy (28 fF) and REPL2_L's close inverter (2 fF), from the Liberty pin capacitance at tt and 1.4 fF a µm of gate width for the hand-drawn NAND. With its wire, ck carries about 90 fF. ckb carries 31 fF of pins (the gate_l NAND, REPL1_L's TDC head and close inverter, REPL2_H's close inverter) and about 66 fF with its wire.
 
+The fine_path bench at tt, run through a scratch configuration with a 30-minute limit on this revision and on the revision before these loads (schematic, kit cells extracted), shows what the new loads in REFBUF and DRV do with the bench's own stand-ins unchanged. t_in grew from 119.3 to 139.7 ps, the fine path's minimum from 370.4 to 373.5 ps, and the SEL step and the MIX error did not move (86.4 ps, 2.46 ps). The bench took 20.5 CPU-minutes on the earlier revision and 14.8 on this one, against the 10 minutes that signoff/estrel.toml gives it, so it times out at tt either way.
+
 The core's outputs to the logic (posclk, strobe, taps, parity, counts, overflow and fired from the ring, about 150 µm, and the TDC words and SAR bits from REPL1 and REPL2, about 170 µm) would carry 20 to 22 fF each. They have no wire load in the netlists yet, because the loop bench reads them straight into the logic's bridges.
 
 The nets inside ring_half are that block's own. From its placed size they come to the following, against the netlist's current values.
