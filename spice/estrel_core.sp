@@ -1,4 +1,4 @@
-.subckt estrel_core ckref ckdll clk_half run bypass repl_en
+.subckt estrel_core ckref rst_n ckdll clk_half run bypass repl_en
 + posclk_h strobe_h taps_h0 taps_h1 taps_h2 parity_h count_h0 count_h1 count_h2 count_h3 count_h4
 + overflow_h fired_h tdc_h0 tdc_h1 tdc_h2 tdc_h3 tdc_h4 tdc_h5 tdc_h6 tdc_h7 sar_h0 sar_h1 sar_h2
 + held_period_h0 held_period_h1 held_period_h2 held_period_h3 held_period_h4
@@ -16,7 +16,7 @@
 + vdd vss
 
 * REFERENCE AND BIAS
-xrefbuf ckref run ck ckb clk_half gate_h gate_l vdd vss refbuf
+xrefbuf ckref rst_n run ck ckb clk_half gate_h gate_l vdd vss refbuf
 xbias vbn vbp vdd vss bias
 
 * H HALF
@@ -54,13 +54,15 @@ xcomb path_l path_h comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 
 * WIRE LOADS (estimates)
-* Picks and mixer outputs cross the block, about 100 um each.
-cwire_pick_h pick_held_h vss 3f
-cwire_pick_l pick_held_l vss 3f
-cwire_live_h pick_live_h vss 3f
-cwire_live_l pick_live_l vss 3f
-cwire_path_h path_h vss 3f
-cwire_path_l path_l vss 3f
-cwire_bias_n vbn vss 10f
-cwire_bias_p vbp vss 10f
+* Lengths from the floorplan (Core nets and timing, Floorplan), at 0.13 fF/um for a minimum
+* met1 or met2 wire with one neighbour at minimum space. The live pick is routed to the held pick's length, because any skew
+* between the two picks reaches the output in full.
+cwire_pick_h pick_held_h vss 9f $ 70 um
+cwire_pick_l pick_held_l vss 9f $ 70 um
+cwire_live_h pick_live_h vss 9f $ 70 um
+cwire_live_l pick_live_l vss 9f $ 70 um
+cwire_path_h path_h vss 4f $ 30 um, MIX beside COMB
+cwire_path_l path_l vss 4f $ 30 um, MIX beside COMB
+cwire_bias_n vbn vss 130f $ 940 um at 1 um wide
+cwire_bias_p vbp vss 130f $ 940 um at 1 um wide
 .ends
