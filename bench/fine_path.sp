@@ -13,13 +13,14 @@ vgnd vss 0 0
 xbias vbn vbp vdd vss bias
 
 * REFERENCE AND REFBUF
-* 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry an estimate of the core's clock load.
+* 125 MHz with 50 ps edges through 50 ohm. ck and ckb carry the pins of the core's other clock loads
+* (the floorplan's wires are inside REFBUF).
 vref ref_src 0 pulse(0 {vdd*vs} 0.5n 50p 50p 3.95n 8n)
 rref ref_src ckref 50
 xrefbuf ckref vdd run ck ckb clk_half gate_h gate_l vdd vss refbuf
-cck ck vss 15f
-cckb ckb vss 10f
-chalf clk_half vss 5f
+cck ck vss 30f
+cckb ckb vss 22f
+chalf clk_half vss 7f
 xgload_h gate_h gl_h vbn vbp vdd vss ring_inv
 xgload_l gate_l gl_l vbn vbp vdd vss ring_inv
 
@@ -28,12 +29,12 @@ xgload_l gate_l gl_l vbn vbp vdd vss ring_inv
 vrun run_src 0 pwl(0 0 18.00n 0 18.05n {vdd*vs} 46.50n {vdd*vs} 46.55n 0)
 rrun run_src run_in 100
 xrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_4
-cwrun run vss 3f
+cwrun run vss 17f
 * bypass is switched inside a high phase of ck, so the retime flop must hold it to the next fall
 vbyp bypass_src 0 pwl(0 0 170.00n 0 170.05n {vdd*vs} 186.00n {vdd*vs} 186.05n 0)
 rbyp bypass_src bypass_in 100
 xbyp bypass_in vss vss vdd vdd bypass sky130_fd_sc_hd__buf_2
-cwbyp bypass vss 3f
+cwbyp bypass vss 7f
 
 * PICK DRIVERS
 * Each pick comes from a kit inverter, which stands for the pick flop's output stage.
@@ -41,67 +42,71 @@ vpl pick_src_l 0 pulse(0 {vdd*vs} 8.00n 50p 50p 1.45n 8.00n)
 rpl pick_src_l pick_in_l 50
 xpnl pick_in_l vss vss vdd vdd pick_n_l sky130_fd_sc_hd__inv_1
 xpl pick_n_l vss vss vdd vdd pick_l sky130_fd_sc_hd__inv_2
+cwpl pick_l vss 9f
 vph pick_src_h 0 pulse(0 {vdd*vs} 11.50n 50p 50p 1.45n 8.00n)
 rph pick_src_h pick_in_h 50
 xpnh pick_in_h vss vss vdd vdd pick_n_h sky130_fd_sc_hd__inv_1
 xph pick_n_h vss vss vdd vdd pick_h sky130_fd_sc_hd__inv_2
+cwph pick_h vss 9f
 
 * CODES
 * Each half takes its D and F through its own kit buffers, as from its bank.
 vd_l0 d_l0_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 37.00n {vdd*vs} 37.05n 0 45.00n 0 45.05n {vdd*vs} 53.00n {vdd*vs} 53.05n 0 61.00n 0 61.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l0 d_l0_src d_l0_in 100
 xd_l0 d_l0_in vss vss vdd vdd d_l0 sky130_fd_sc_hd__buf_1
-cwd_l0 d_l0 vss 2f
+cwd_l0 d_l0 vss 10f
 vd_l1 d_l1_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 37.00n 0 37.05n {vdd*vs} 45.00n {vdd*vs} 45.05n 0 53.00n 0 53.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l1 d_l1_src d_l1_in 100
 xd_l1 d_l1_in vss vss vdd vdd d_l1 sky130_fd_sc_hd__buf_1
-cwd_l1 d_l1 vss 2f
+cwd_l1 d_l1 vss 10f
 vd_l2 d_l2_src 0 pwl(0 0 21.00n 0 21.05n {vdd*vs} 29.00n {vdd*vs} 29.05n 0 45.00n 0 45.05n {vdd*vs} 61.00n {vdd*vs} 61.05n 0 133.00n 0 133.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rd_l2 d_l2_src d_l2_in 100
 xd_l2 d_l2_in vss vss vdd vdd d_l2 sky130_fd_sc_hd__buf_1
-cwd_l2 d_l2 vss 2f
+cwd_l2 d_l2 vss 10f
 vf_l0 f_l0_src 0 pwl(0 0 77.00n 0 77.05n {vdd*vs} 85.00n {vdd*vs} 85.05n 0 93.00n 0 93.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 109.00n 0 109.05n {vdd*vs} 117.00n {vdd*vs} 117.05n 0 125.00n 0 125.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l0 f_l0_src f_l0_in 100
 xf_l0 f_l0_in vss vss vdd vdd f_l0 sky130_fd_sc_hd__buf_1
-cwf_l0 f_l0 vss 2f
+cwf_l0 f_l0 vss 10f
 vf_l1 f_l1_src 0 pwl(0 0 85.00n 0 85.05n {vdd*vs} 101.00n {vdd*vs} 101.05n 0 117.00n 0 117.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l1 f_l1_src f_l1_in 100
 xf_l1 f_l1_in vss vss vdd vdd f_l1 sky130_fd_sc_hd__buf_1
-cwf_l1 f_l1 vss 2f
+cwf_l1 f_l1 vss 10f
 vf_l2 f_l2_src 0 pwl(0 0 101.00n 0 101.05n {vdd*vs} 133.00n {vdd*vs} 133.05n 0 149.00n 0 149.05n {vdd*vs} 157.00n {vdd*vs} 157.05n 0)
 rf_l2 f_l2_src f_l2_in 100
 xf_l2 f_l2_in vss vss vdd vdd f_l2 sky130_fd_sc_hd__buf_1
-cwf_l2 f_l2 vss 2f
+cwf_l2 f_l2 vss 10f
 vd_h0 d_h0_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 40.50n {vdd*vs} 40.55n 0 48.50n 0 48.55n {vdd*vs} 56.50n {vdd*vs} 56.55n 0 64.50n 0 64.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h0 d_h0_src d_h0_in 100
 xd_h0 d_h0_in vss vss vdd vdd d_h0 sky130_fd_sc_hd__buf_1
-cwd_h0 d_h0 vss 2f
+cwd_h0 d_h0 vss 10f
 vd_h1 d_h1_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 40.50n 0 40.55n {vdd*vs} 48.50n {vdd*vs} 48.55n 0 56.50n 0 56.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h1 d_h1_src d_h1_in 100
 xd_h1 d_h1_in vss vss vdd vdd d_h1 sky130_fd_sc_hd__buf_1
-cwd_h1 d_h1 vss 2f
+cwd_h1 d_h1 vss 10f
 vd_h2 d_h2_src 0 pwl(0 0 24.50n 0 24.55n {vdd*vs} 32.50n {vdd*vs} 32.55n 0 48.50n 0 48.55n {vdd*vs} 64.50n {vdd*vs} 64.55n 0 136.50n 0 136.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rd_h2 d_h2_src d_h2_in 100
 xd_h2 d_h2_in vss vss vdd vdd d_h2 sky130_fd_sc_hd__buf_1
-cwd_h2 d_h2 vss 2f
+cwd_h2 d_h2 vss 10f
 vf_h0 f_h0_src 0 pwl(0 0 80.50n 0 80.55n {vdd*vs} 88.50n {vdd*vs} 88.55n 0 96.50n 0 96.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 112.50n 0 112.55n {vdd*vs} 120.50n {vdd*vs} 120.55n 0 128.50n 0 128.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h0 f_h0_src f_h0_in 100
 xf_h0 f_h0_in vss vss vdd vdd f_h0 sky130_fd_sc_hd__buf_1
-cwf_h0 f_h0 vss 2f
+cwf_h0 f_h0 vss 10f
 vf_h1 f_h1_src 0 pwl(0 0 88.50n 0 88.55n {vdd*vs} 104.50n {vdd*vs} 104.55n 0 120.50n 0 120.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h1 f_h1_src f_h1_in 100
 xf_h1 f_h1_in vss vss vdd vdd f_h1 sky130_fd_sc_hd__buf_1
-cwf_h1 f_h1 vss 2f
+cwf_h1 f_h1 vss 10f
 vf_h2 f_h2_src 0 pwl(0 0 104.50n 0 104.55n {vdd*vs} 136.50n {vdd*vs} 136.55n 0 152.50n 0 152.55n {vdd*vs} 160.50n {vdd*vs} 160.55n 0)
 rf_h2 f_h2_src f_h2_in 100
 xf_h2 f_h2_in vss vss vdd vdd f_h2 sky130_fd_sc_hd__buf_1
-cwf_h2 f_h2 vss 2f
+cwf_h2 f_h2 vss 10f
 
 * FINE PATH, BOTH HALVES
 xsel_l pick_l d_l0 d_l1 d_l2 la lb vbn vbp vdd vss sel
 xmix_l la lb f_l0 f_l1 f_l2 set vdd vss mix
+cwset set vss 4f
 xsel_h pick_h d_h0 d_h1 d_h2 ha hb vbn vbp vdd vss sel
 xmix_h ha hb f_h0 f_h1 f_h2 clr vdd vss mix
+cwclr clr vss 4f
 xcomb set clr comb_out vdd vss comb
 xdrv comb_out ck bypass ckdll vdd vss drv
 cload ckdll vss 50f

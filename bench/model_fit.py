@@ -74,9 +74,9 @@ vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rref ref_src ckref 50
 vrun run 0 {vdd}
 xrefbuf ckref vdd run ck ckb clk_half gate_h gate_l vdd vss refbuf
-cck ck vss 15f
-cckb ckb vss 10f
-chalf clk_half vss 5f
+cck ck vss 30f
+cckb ckb vss 22f
+chalf clk_half vss 7f
 xload_h gate_h load_h vbn vbp vdd vss ring_inv
 xload_l gate_l load_l vbn vbp vdd vss ring_inv
 
@@ -171,8 +171,8 @@ cstrobe strobe vss 5f
 * pick loads
 xsel_held pick_held vss vss vss held_a held_b vbn vbp vdd vss sel
 xsel_live pick_live vss vss vss live_a live_b live_0 vbn vbp vdd vss sel_repl
-cwire_held pick_held vss 3f
-cwire_live pick_live vss 3f
+cwire_held pick_held vss 9f
+cwire_live pick_live vss 9f
 cheld_a held_a vss 5f
 cheld_b held_b vss 5f
 clive_a live_a vss 5f
@@ -317,13 +317,13 @@ xlive_q mid vss vss vdd vdd live_q sky130_fd_sc_hd__inv_2
 xheld held_q vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_8
 xlive live_q vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 xfired vss pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1    $ the ring's fired flop
-cwire_held pick_held vss 3f
-cwire_live pick_live vss 3f
+cwire_held pick_held vss 9f
+cwire_live pick_live vss 9f
 
 * MAIN PATH
 xsel pick_held vss vss vss tap_a tap_b vbn vbp vdd vss sel
 xmix tap_a tap_b vss vss vss path vdd vss mix
-cwire_path path vss 3f
+cwire_path path vss 4f
 vother other_src 0 pulse(0 {vdd} {other}n 50p 50p 1n 5n)
 rother other_src other_in 50
 xother1 other_in vss vss vdd vdd other_n sky130_fd_sc_hd__inv_1
