@@ -10,3 +10,16 @@ ring-deck-check:
 	@mkdir -p build
 	$(PYTHON) bench/ring_deck.py build/ring.sp
 	@diff -u bench/ring.sp build/ring.sp >build/ring-deck.diff || { cat build/ring-deck.diff; echo "bench/ring.sp differs from bench/ring_deck.py: run make ring-deck and commit both"; exit 1; }
+
+# NUMERICAL ERROR
+# The ring bench's windows before the stepped ones at a quarter of its largest step, at tt, to
+# compare with the ring bench's own run there.
+.PHONY: ring-step-check
+RING_STEP_CORNER ?= tt_025C_1v80
+
+ring-step-check:
+	@mkdir -p build/ring_step
+	$(PYTHON) bench/ring_deck.py build/ring_step/ring.sp --max-step 0.05 --no-wraps
+	sed -e 's#^deck = "bench/ring.sp"#deck = "build/ring_step/ring.sp"#' \
+	    -e '/^post = "python3 bench\/ring_figures.py"/d' signoff/estrel.toml >build/ring_step/estrel.toml
+	signoff sim build/ring_step/estrel.toml ring --corner $(RING_STEP_CORNER) --out build/signoff/ring_step

@@ -1,5 +1,5 @@
 """Writes the ring half's bench deck: the schedule of reference phases, the pick targets and the measuring script."""
-import sys
+import argparse
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -445,7 +445,38 @@ t += 10.0
 win(2.25, 2.75, 'e', (2, 1), (1, 5))
 # reference stopped high (also the far-slow case), then the close
 win(30.0, 5.0, 'f')
-t_end = t
+
+# COUNTER WRAPS
+# Windows stepped in 15 ps across every Johnson wrap that a window in range can end on, each
+# followed by a short gated time. Where the wraps fall depends on the corner, so each corner steps
+# its own and the deck picks the set by its supply. The n0 rise of count n comes
+# t_first + (n - 1) t_osc after the opening, from the ring bench at the corner.
+WRAP_STEPS = 36
+WRAP_STEP = 0.015
+WRAP_GATED = 2.3
+WINDOW_RANGE = (2.25, 5.5)
+RING = {  # supply: t_first, t_osc in ns
+    'ff': (1.89, 0.078, 0.421),
+    'ss': (1.71, 0.230, 0.847),
+    'tt': (1.80, 0.152, 0.568),
+}
+
+
+def wrap_windows(t_first, t_osc):
+    # window lengths that end from 90 ps before the wrap's n0 rise onwards, shared among the wraps
+    wraps = [t_first + (n - 1) * t_osc for n in range(4, 64, 4)]
+    wraps = [edge for edge in wraps if WINDOW_RANGE[0] - 0.1 <= edge <= WINDOW_RANGE[1] + 0.1]
+    lengths = []
+    for number, edge in enumerate(wraps):
+        steps = WRAP_STEPS // len(wraps) + (number < WRAP_STEPS % len(wraps))
+        lengths += [round(edge - 0.09 + WRAP_STEP * step, 4) for step in range(steps)]
+    assert len(lengths) == WRAP_STEPS, 'no wrap in range'
+    return lengths
+
+
+wrap_start = t
+wrap_lengths = {corner: wrap_windows(first, period) for corner, (_, first, period) in RING.items()}
+t_end = wrap_start + max(sum(length + WRAP_GATED for length in lengths) for lengths in wrap_lengths.values())
 
 
 def ck_pwl():
@@ -455,6 +486,18 @@ def ck_pwl():
         pts.append('%.4fn {vdd}' % (w['start'] + EDGE))
         pts.append('%.4fn {vdd}' % (w['start'] + w['high']))
         pts.append('%.4fn 0' % (w['start'] + w['high'] + EDGE))
+    times = {}
+    for corner, lengths in wrap_lengths.items():
+        start = wrap_start
+        times[corner] = []
+        for length in lengths:
+            times[corner] += [start, start + EDGE, start + length, start + length + EDGE]
+            start += length + WRAP_GATED
+    levels = ['0', '{vdd}', '{vdd}', '0']
+    for index in range(len(times['tt'])):
+        when = '{wrap_set == 2 ? %.4fe-9 : wrap_set == 1 ? %.4fe-9 : %.4fe-9}' % tuple(
+            times[corner][index] for corner in ('ff', 'ss', 'tt'))
+        pts.append('%s %s' % (when, levels[index % 4]))
     return pts
 
 
@@ -529,7 +572,7 @@ HALF_PORTS = '''xhalf gate repl_en held_period0 held_period1 held_period2 held_p
 + count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half'''
 
 
-def deck():
+def deck(max_step=0.2, stop=None):
     lines = []
     lines.append('Estrel ring half: BIAS from power-up, windows, picks and flags')
     lines.append('* Written by bench/ring_deck.py; change the script, not this deck.')
@@ -537,6 +580,8 @@ def deck():
         lines.append('.include $ROOT/spice/%s.sp' % inc)
     lines.append('.options method=trap')
     lines.append('.param k=%d' % K_PICK)
+    lines.append('.param wrap_set={vdd > %g ? 2 : vdd < %g ? 1 : 0}' % (
+        (RING['ff'][0] + RING['tt'][0]) / 2, (RING['ss'][0] + RING['tt'][0]) / 2))
     lines.append('vk kref 0 {k}')
     lines.append('')
     lines.append('* SUPPLY')
@@ -600,13 +645,17 @@ def deck():
     lines.append('.save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)')
     lines.append('+ v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)')
     lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)')
-    lines.append('.tran 20p %gn 0 0.2n' % t_end)
+    lines.append('.tran 20p %gn 0 %gn' % (stop or t_end, max_step))
     lines.append('')
 
     c = []
     c.append('.control')
     c.append('option klu')
     c.append('run')
+    c.append('set wr_singlescale')
+    c.append('set wr_vecnames')
+    c.append('wrdata ring_wave.txt v(vdd) v(gate) v(xhalf.n0) v(posclk) v(count0) v(count1) v(count2) v(count3) v(count4)'
+              ' v(taps0) v(taps1) v(taps2)')
     c.append('')
     c.append('* SCHEDULE')
     c.append('compose wopen values ' + ' '.join('%.4fn' % (w['start'] + EDGE) for w in sched))
@@ -624,4 +673,10 @@ def deck():
 
 
 if __name__ == '__main__':
-    Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / 'bench' / 'ring.sp').write_text(deck())
+    # numerical error check: a smaller largest step, ending before the stepped windows
+    parser = argparse.ArgumentParser()
+    parser.add_argument('deck', nargs='?', default=str(ROOT / 'bench' / 'ring.sp'))
+    parser.add_argument('--max-step', type=float, default=0.2, help='largest time step, ns')
+    parser.add_argument('--no-wraps', action='store_true', help='end the run before the stepped windows')
+    args = parser.parse_args()
+    Path(args.deck).write_text(deck(args.max_step, wrap_start if args.no_wraps else None))
