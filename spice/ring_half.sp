@@ -172,9 +172,9 @@ xpl live_period0 live_period1 live_period2 live_period3 live_period4
 + ring_pick
 
 * PICK DRIVERS
-* The pick flop is far too weak for a selector input, so each pick leaves
-* through a kit clock buffer sized to its load: one SEL on the held pick, two SELs and two
-* return inverters on the live pick.
+* The pick flop is far too weak for a selector input, so each pick leaves through a kit clock
+* buffer. The held pick drives the main SEL and the live pick REPL2's copy of it. The live pick's
+* clkbuf_16 was sized when it also drove REPL1's SEL and two return inverters.
 xdph pickq_held vss vss vdd vdd pick_held sky130_fd_sc_hd__clkbuf_8
 xdpl pickq_live vss vss vdd vdd pick_live sky130_fd_sc_hd__clkbuf_16
 

@@ -31,5 +31,5 @@ C {lab_pin.sym} -20 200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vss}
 T {starve pair at twice minimum length for flicker; ratio to the bias diodes sets the stage current} 100 -230 0 0 0.2 0.2 {}
-T {switches at minimum length because the step must stay near 75 ps at tt} 100 -110 0 0 0.2 0.2 {}
+T {switches at minimum length to keep the step short, 94.6 ps at tt on the ring bench} 100 -110 0 0 0.2 0.2 {}
 T {p:n of 2 keeps rise and fall steps equal within the starved current} 100 90 0 0 0.2 0.2 {}
