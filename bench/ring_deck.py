@@ -451,14 +451,15 @@ win(30.0, 5.0, 'f')
 # followed by a short gated time. Where the wraps fall depends on the corner, so each corner steps
 # its own and the deck picks the set by its supply. The n0 rise of count n comes
 # t_first + (n - 1) t_osc after the opening, from the ring bench at the corner.
+# The counter clear ends 2.7 to 3.1 ns after the close at ss, so a shorter gated time there loses
+# the next window's first n0 rise and hides the carry; the ss windows take 3.3 ns (45 to 49% duty).
 WRAP_STEPS = 36
 WRAP_STEP = 0.015
-WRAP_GATED = 2.3
 WINDOW_RANGE = (2.25, 5.5)
-RING = {  # supply: t_first, t_osc in ns
-    'ff': (1.89, 0.078, 0.421),
-    'ss': (1.71, 0.230, 0.847),
-    'tt': (1.80, 0.152, 0.568),
+RING = {  # supply: t_first, t_osc and gated time in ns
+    'ff': (1.89, 0.078, 0.421, 2.3),
+    'ss': (1.71, 0.230, 0.847, 3.3),
+    'tt': (1.80, 0.152, 0.568, 2.3),
 }
 
 
@@ -475,8 +476,9 @@ def wrap_windows(t_first, t_osc):
 
 
 wrap_start = t
-wrap_lengths = {corner: wrap_windows(first, period) for corner, (_, first, period) in RING.items()}
-t_end = wrap_start + max(sum(length + WRAP_GATED for length in lengths) for lengths in wrap_lengths.values())
+wrap_lengths = {corner: wrap_windows(first, period) for corner, (_, first, period, _) in RING.items()}
+t_end = wrap_start + max(sum(length + RING[corner][3] for length in lengths)
+                         for corner, lengths in wrap_lengths.items())
 
 
 def ck_pwl():
@@ -492,7 +494,7 @@ def ck_pwl():
         times[corner] = []
         for length in lengths:
             times[corner] += [start, start + EDGE, start + length, start + length + EDGE]
-            start += length + WRAP_GATED
+            start += length + RING[corner][3]
     levels = ['0', '{vdd}', '{vdd}', '0']
     for index in range(len(times['tt'])):
         when = '{wrap_set == 2 ? %.4fe-9 : wrap_set == 1 ? %.4fe-9 : %.4fe-9}' % tuple(
