@@ -23,3 +23,19 @@ ring-step-check:
 	sed -e 's#^deck = "bench/ring.sp"#deck = "build/ring_step/ring.sp"#' \
 	    -e '/^post = "python3 bench\/ring_figures.py"/d' signoff/estrel.toml >build/ring_step/estrel.toml
 	signoff sim build/ring_step/estrel.toml ring --corner $(RING_STEP_CORNER) --out build/signoff/ring_step
+
+# FULL WRAP STEPPING
+# 36 stepped windows a corner from 90 ps after the wrap's n0 rise, too long for the bench's
+# minutes at ff; each corner runs in its own folder under build/signoff/ring_wraps_CORNER.
+.PHONY: ring-wraps
+RING_WRAP_CORNERS ?= tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89
+
+ring-wraps:
+	@mkdir -p build/ring_wraps
+	$(PYTHON) bench/ring_deck.py build/ring_wraps/ring.sp --wrap-steps 36 --wrap-first -0.09
+	sed -e 's#^deck = "bench/ring.sp"#deck = "build/ring_wraps/ring.sp"#' \
+	    -e 's#^post = "python3 bench/ring_figures.py"#post = "python3 bench/ring_figures.py --wrap-steps 36"#' \
+	    -e '/^name = "ring"/,/^minutes/s/^minutes = .*/minutes = 60/' signoff/estrel.toml >build/ring_wraps/estrel.toml
+	for corner in $(RING_WRAP_CORNERS); do \
+	  signoff sim build/ring_wraps/estrel.toml ring --corner $$corner --out build/signoff/ring_wraps_$$corner || exit 1; \
+	done

@@ -38,148 +38,68 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0
 + {wrap_set == 2 ? 295.5004e-9 : wrap_set == 1 ? 295.5004e-9 : 295.5004e-9} 0
 + {wrap_set == 2 ? 295.5504e-9 : wrap_set == 1 ? 295.5504e-9 : 295.5504e-9} {vdd}
-+ {wrap_set == 2 ? 298.4354e-9 : wrap_set == 1 ? 298.1814e-9 : 299.5384e-9} {vdd}
-+ {wrap_set == 2 ? 298.4854e-9 : wrap_set == 1 ? 298.2314e-9 : 299.5884e-9} 0
-+ {wrap_set == 2 ? 300.7354e-9 : wrap_set == 1 ? 301.4814e-9 : 301.8384e-9} 0
-+ {wrap_set == 2 ? 300.7854e-9 : wrap_set == 1 ? 301.5314e-9 : 301.8884e-9} {vdd}
-+ {wrap_set == 2 ? 303.6854e-9 : wrap_set == 1 ? 304.1774e-9 : 305.8914e-9} {vdd}
-+ {wrap_set == 2 ? 303.7354e-9 : wrap_set == 1 ? 304.2274e-9 : 305.9414e-9} 0
-+ {wrap_set == 2 ? 305.9854e-9 : wrap_set == 1 ? 307.4774e-9 : 308.1914e-9} 0
-+ {wrap_set == 2 ? 306.0354e-9 : wrap_set == 1 ? 307.5274e-9 : 308.2414e-9} {vdd}
-+ {wrap_set == 2 ? 308.9504e-9 : wrap_set == 1 ? 310.1884e-9 : 312.2594e-9} {vdd}
-+ {wrap_set == 2 ? 309.0004e-9 : wrap_set == 1 ? 310.2384e-9 : 312.3094e-9} 0
-+ {wrap_set == 2 ? 311.2504e-9 : wrap_set == 1 ? 313.4884e-9 : 314.5594e-9} 0
-+ {wrap_set == 2 ? 311.3004e-9 : wrap_set == 1 ? 313.5384e-9 : 314.6094e-9} {vdd}
-+ {wrap_set == 2 ? 314.2304e-9 : wrap_set == 1 ? 316.2144e-9 : 318.6424e-9} {vdd}
-+ {wrap_set == 2 ? 314.2804e-9 : wrap_set == 1 ? 316.2644e-9 : 318.6924e-9} 0
-+ {wrap_set == 2 ? 316.5304e-9 : wrap_set == 1 ? 319.5144e-9 : 320.9424e-9} 0
-+ {wrap_set == 2 ? 316.5804e-9 : wrap_set == 1 ? 319.5644e-9 : 320.9924e-9} {vdd}
-+ {wrap_set == 2 ? 319.5254e-9 : wrap_set == 1 ? 322.2554e-9 : 325.0404e-9} {vdd}
-+ {wrap_set == 2 ? 319.5754e-9 : wrap_set == 1 ? 322.3054e-9 : 325.0904e-9} 0
-+ {wrap_set == 2 ? 321.8254e-9 : wrap_set == 1 ? 325.5554e-9 : 327.3404e-9} 0
-+ {wrap_set == 2 ? 321.8754e-9 : wrap_set == 1 ? 325.6054e-9 : 327.3904e-9} {vdd}
-+ {wrap_set == 2 ? 324.8354e-9 : wrap_set == 1 ? 328.3114e-9 : 331.4534e-9} {vdd}
-+ {wrap_set == 2 ? 324.8854e-9 : wrap_set == 1 ? 328.3614e-9 : 331.5034e-9} 0
-+ {wrap_set == 2 ? 327.1354e-9 : wrap_set == 1 ? 331.6114e-9 : 333.7534e-9} 0
-+ {wrap_set == 2 ? 327.1854e-9 : wrap_set == 1 ? 331.6614e-9 : 333.8034e-9} {vdd}
-+ {wrap_set == 2 ? 330.1604e-9 : wrap_set == 1 ? 334.3824e-9 : 337.8814e-9} {vdd}
-+ {wrap_set == 2 ? 330.2104e-9 : wrap_set == 1 ? 334.4324e-9 : 337.9314e-9} 0
-+ {wrap_set == 2 ? 332.4604e-9 : wrap_set == 1 ? 337.6824e-9 : 340.1814e-9} 0
-+ {wrap_set == 2 ? 332.5104e-9 : wrap_set == 1 ? 337.7324e-9 : 340.2314e-9} {vdd}
-+ {wrap_set == 2 ? 335.5004e-9 : wrap_set == 1 ? 340.4684e-9 : 344.3244e-9} {vdd}
-+ {wrap_set == 2 ? 335.5504e-9 : wrap_set == 1 ? 340.5184e-9 : 344.3744e-9} 0
-+ {wrap_set == 2 ? 337.8004e-9 : wrap_set == 1 ? 343.7684e-9 : 346.6244e-9} 0
-+ {wrap_set == 2 ? 337.8504e-9 : wrap_set == 1 ? 343.8184e-9 : 346.6744e-9} {vdd}
-+ {wrap_set == 2 ? 340.8554e-9 : wrap_set == 1 ? 346.5694e-9 : 350.7824e-9} {vdd}
-+ {wrap_set == 2 ? 340.9054e-9 : wrap_set == 1 ? 346.6194e-9 : 350.8324e-9} 0
-+ {wrap_set == 2 ? 343.1554e-9 : wrap_set == 1 ? 349.8694e-9 : 353.0824e-9} 0
-+ {wrap_set == 2 ? 343.2054e-9 : wrap_set == 1 ? 349.9194e-9 : 353.1324e-9} {vdd}
-+ {wrap_set == 2 ? 346.2254e-9 : wrap_set == 1 ? 352.6854e-9 : 357.2554e-9} {vdd}
-+ {wrap_set == 2 ? 346.2754e-9 : wrap_set == 1 ? 352.7354e-9 : 357.3054e-9} 0
-+ {wrap_set == 2 ? 348.5254e-9 : wrap_set == 1 ? 355.9854e-9 : 359.5554e-9} 0
-+ {wrap_set == 2 ? 348.5754e-9 : wrap_set == 1 ? 356.0354e-9 : 359.6054e-9} {vdd}
-+ {wrap_set == 2 ? 351.6104e-9 : wrap_set == 1 ? 358.8164e-9 : 363.7434e-9} {vdd}
-+ {wrap_set == 2 ? 351.6604e-9 : wrap_set == 1 ? 358.8664e-9 : 363.7934e-9} 0
-+ {wrap_set == 2 ? 353.9104e-9 : wrap_set == 1 ? 362.1164e-9 : 366.0434e-9} 0
-+ {wrap_set == 2 ? 353.9604e-9 : wrap_set == 1 ? 362.1664e-9 : 366.0934e-9} {vdd}
-+ {wrap_set == 2 ? 357.0104e-9 : wrap_set == 1 ? 364.9624e-9 : 370.2464e-9} {vdd}
-+ {wrap_set == 2 ? 357.0604e-9 : wrap_set == 1 ? 365.0124e-9 : 370.2964e-9} 0
-+ {wrap_set == 2 ? 359.3104e-9 : wrap_set == 1 ? 368.2624e-9 : 372.5464e-9} 0
-+ {wrap_set == 2 ? 359.3604e-9 : wrap_set == 1 ? 368.3124e-9 : 372.5964e-9} {vdd}
-+ {wrap_set == 2 ? 362.4254e-9 : wrap_set == 1 ? 371.1234e-9 : 376.7644e-9} {vdd}
-+ {wrap_set == 2 ? 362.4754e-9 : wrap_set == 1 ? 371.1734e-9 : 376.8144e-9} 0
-+ {wrap_set == 2 ? 364.7254e-9 : wrap_set == 1 ? 374.4234e-9 : 379.0644e-9} 0
-+ {wrap_set == 2 ? 364.7754e-9 : wrap_set == 1 ? 374.4734e-9 : 379.1144e-9} {vdd}
-+ {wrap_set == 2 ? 367.8554e-9 : wrap_set == 1 ? 377.2994e-9 : 383.2974e-9} {vdd}
-+ {wrap_set == 2 ? 367.9054e-9 : wrap_set == 1 ? 377.3494e-9 : 383.3474e-9} 0
-+ {wrap_set == 2 ? 370.1554e-9 : wrap_set == 1 ? 380.5994e-9 : 385.5974e-9} 0
-+ {wrap_set == 2 ? 370.2054e-9 : wrap_set == 1 ? 380.6494e-9 : 385.6474e-9} {vdd}
-+ {wrap_set == 2 ? 373.3004e-9 : wrap_set == 1 ? 383.4904e-9 : 389.8454e-9} {vdd}
-+ {wrap_set == 2 ? 373.3504e-9 : wrap_set == 1 ? 383.5404e-9 : 389.8954e-9} 0
-+ {wrap_set == 2 ? 375.6004e-9 : wrap_set == 1 ? 386.7904e-9 : 392.1454e-9} 0
-+ {wrap_set == 2 ? 375.6504e-9 : wrap_set == 1 ? 386.8404e-9 : 392.1954e-9} {vdd}
-+ {wrap_set == 2 ? 378.7604e-9 : wrap_set == 1 ? 389.6964e-9 : 396.4084e-9} {vdd}
-+ {wrap_set == 2 ? 378.8104e-9 : wrap_set == 1 ? 389.7464e-9 : 396.4584e-9} 0
-+ {wrap_set == 2 ? 381.0604e-9 : wrap_set == 1 ? 392.9964e-9 : 398.7084e-9} 0
-+ {wrap_set == 2 ? 381.1104e-9 : wrap_set == 1 ? 393.0464e-9 : 398.7584e-9} {vdd}
-+ {wrap_set == 2 ? 384.2354e-9 : wrap_set == 1 ? 395.9174e-9 : 402.9864e-9} {vdd}
-+ {wrap_set == 2 ? 384.2854e-9 : wrap_set == 1 ? 395.9674e-9 : 403.0364e-9} 0
-+ {wrap_set == 2 ? 386.5354e-9 : wrap_set == 1 ? 399.2174e-9 : 405.2864e-9} 0
-+ {wrap_set == 2 ? 386.5854e-9 : wrap_set == 1 ? 399.2674e-9 : 405.3364e-9} {vdd}
-+ {wrap_set == 2 ? 389.7254e-9 : wrap_set == 1 ? 402.1534e-9 : 409.5794e-9} {vdd}
-+ {wrap_set == 2 ? 389.7754e-9 : wrap_set == 1 ? 402.2034e-9 : 409.6294e-9} 0
-+ {wrap_set == 2 ? 392.0254e-9 : wrap_set == 1 ? 405.4534e-9 : 411.8794e-9} 0
-+ {wrap_set == 2 ? 392.0754e-9 : wrap_set == 1 ? 405.5034e-9 : 411.9294e-9} {vdd}
-+ {wrap_set == 2 ? 396.6444e-9 : wrap_set == 1 ? 408.4044e-9 : 416.1874e-9} {vdd}
-+ {wrap_set == 2 ? 396.6944e-9 : wrap_set == 1 ? 408.4544e-9 : 416.2374e-9} 0
-+ {wrap_set == 2 ? 398.9444e-9 : wrap_set == 1 ? 411.7044e-9 : 418.4874e-9} 0
-+ {wrap_set == 2 ? 398.9944e-9 : wrap_set == 1 ? 411.7544e-9 : 418.5374e-9} {vdd}
-+ {wrap_set == 2 ? 403.5784e-9 : wrap_set == 1 ? 414.6704e-9 : 422.8104e-9} {vdd}
-+ {wrap_set == 2 ? 403.6284e-9 : wrap_set == 1 ? 414.7204e-9 : 422.8604e-9} 0
-+ {wrap_set == 2 ? 405.8784e-9 : wrap_set == 1 ? 417.9704e-9 : 425.1104e-9} 0
-+ {wrap_set == 2 ? 405.9284e-9 : wrap_set == 1 ? 418.0204e-9 : 425.1604e-9} {vdd}
-+ {wrap_set == 2 ? 410.5274e-9 : wrap_set == 1 ? 420.9514e-9 : 429.4484e-9} {vdd}
-+ {wrap_set == 2 ? 410.5774e-9 : wrap_set == 1 ? 421.0014e-9 : 429.4984e-9} 0
-+ {wrap_set == 2 ? 412.8274e-9 : wrap_set == 1 ? 424.2514e-9 : 431.7484e-9} 0
-+ {wrap_set == 2 ? 412.8774e-9 : wrap_set == 1 ? 424.3014e-9 : 431.7984e-9} {vdd}
-+ {wrap_set == 2 ? 417.4914e-9 : wrap_set == 1 ? 427.2474e-9 : 436.1014e-9} {vdd}
-+ {wrap_set == 2 ? 417.5414e-9 : wrap_set == 1 ? 427.2974e-9 : 436.1514e-9} 0
-+ {wrap_set == 2 ? 419.7914e-9 : wrap_set == 1 ? 430.5474e-9 : 438.4014e-9} 0
-+ {wrap_set == 2 ? 419.8414e-9 : wrap_set == 1 ? 430.5974e-9 : 438.4514e-9} {vdd}
-+ {wrap_set == 2 ? 424.4704e-9 : wrap_set == 1 ? 433.5584e-9 : 442.7694e-9} {vdd}
-+ {wrap_set == 2 ? 424.5204e-9 : wrap_set == 1 ? 433.6084e-9 : 442.8194e-9} 0
-+ {wrap_set == 2 ? 426.7704e-9 : wrap_set == 1 ? 436.8584e-9 : 445.0694e-9} 0
-+ {wrap_set == 2 ? 426.8204e-9 : wrap_set == 1 ? 436.9084e-9 : 445.1194e-9} {vdd}
-+ {wrap_set == 2 ? 431.4644e-9 : wrap_set == 1 ? 439.8844e-9 : 449.4524e-9} {vdd}
-+ {wrap_set == 2 ? 431.5144e-9 : wrap_set == 1 ? 439.9344e-9 : 449.5024e-9} 0
-+ {wrap_set == 2 ? 433.7644e-9 : wrap_set == 1 ? 443.1844e-9 : 451.7524e-9} 0
-+ {wrap_set == 2 ? 433.8144e-9 : wrap_set == 1 ? 443.2344e-9 : 451.8024e-9} {vdd}
-+ {wrap_set == 2 ? 438.4734e-9 : wrap_set == 1 ? 446.2254e-9 : 456.1504e-9} {vdd}
-+ {wrap_set == 2 ? 438.5234e-9 : wrap_set == 1 ? 446.2754e-9 : 456.2004e-9} 0
-+ {wrap_set == 2 ? 440.7734e-9 : wrap_set == 1 ? 449.5254e-9 : 458.4504e-9} 0
-+ {wrap_set == 2 ? 440.8234e-9 : wrap_set == 1 ? 449.5754e-9 : 458.5004e-9} {vdd}
-+ {wrap_set == 2 ? 445.4974e-9 : wrap_set == 1 ? 452.5814e-9 : 462.8634e-9} {vdd}
-+ {wrap_set == 2 ? 445.5474e-9 : wrap_set == 1 ? 452.6314e-9 : 462.9134e-9} 0
-+ {wrap_set == 2 ? 447.7974e-9 : wrap_set == 1 ? 455.8814e-9 : 465.1634e-9} 0
-+ {wrap_set == 2 ? 447.8474e-9 : wrap_set == 1 ? 455.9314e-9 : 465.2134e-9} {vdd}
-+ {wrap_set == 2 ? 452.5364e-9 : wrap_set == 1 ? 458.9524e-9 : 469.5914e-9} {vdd}
-+ {wrap_set == 2 ? 452.5864e-9 : wrap_set == 1 ? 459.0024e-9 : 469.6414e-9} 0
-+ {wrap_set == 2 ? 454.8364e-9 : wrap_set == 1 ? 462.2524e-9 : 471.8914e-9} 0
-+ {wrap_set == 2 ? 454.8864e-9 : wrap_set == 1 ? 462.3024e-9 : 471.9414e-9} {vdd}
-+ {wrap_set == 2 ? 459.5904e-9 : wrap_set == 1 ? 465.3384e-9 : 476.3344e-9} {vdd}
-+ {wrap_set == 2 ? 459.6404e-9 : wrap_set == 1 ? 465.3884e-9 : 476.3844e-9} 0
-+ {wrap_set == 2 ? 461.8904e-9 : wrap_set == 1 ? 468.6384e-9 : 478.6344e-9} 0
-+ {wrap_set == 2 ? 461.9404e-9 : wrap_set == 1 ? 468.6884e-9 : 478.6844e-9} {vdd}
-+ {wrap_set == 2 ? 466.6594e-9 : wrap_set == 1 ? 471.7394e-9 : 483.0924e-9} {vdd}
-+ {wrap_set == 2 ? 466.7094e-9 : wrap_set == 1 ? 471.7894e-9 : 483.1424e-9} 0
-+ {wrap_set == 2 ? 468.9594e-9 : wrap_set == 1 ? 475.0394e-9 : 485.3924e-9} 0
-+ {wrap_set == 2 ? 469.0094e-9 : wrap_set == 1 ? 475.0894e-9 : 485.4424e-9} {vdd}
-+ {wrap_set == 2 ? 473.7434e-9 : wrap_set == 1 ? 478.1554e-9 : 489.8654e-9} {vdd}
-+ {wrap_set == 2 ? 473.7934e-9 : wrap_set == 1 ? 478.2054e-9 : 489.9154e-9} 0
-+ {wrap_set == 2 ? 476.0434e-9 : wrap_set == 1 ? 481.4554e-9 : 492.1654e-9} 0
-+ {wrap_set == 2 ? 476.0934e-9 : wrap_set == 1 ? 481.5054e-9 : 492.2154e-9} {vdd}
-+ {wrap_set == 2 ? 480.8424e-9 : wrap_set == 1 ? 484.5864e-9 : 496.6534e-9} {vdd}
-+ {wrap_set == 2 ? 480.8924e-9 : wrap_set == 1 ? 484.6364e-9 : 496.7034e-9} 0
-+ {wrap_set == 2 ? 483.1424e-9 : wrap_set == 1 ? 487.8864e-9 : 498.9534e-9} 0
-+ {wrap_set == 2 ? 483.1924e-9 : wrap_set == 1 ? 487.9364e-9 : 499.0034e-9} {vdd}
-+ {wrap_set == 2 ? 487.9564e-9 : wrap_set == 1 ? 491.0324e-9 : 503.4564e-9} {vdd}
-+ {wrap_set == 2 ? 488.0064e-9 : wrap_set == 1 ? 491.0824e-9 : 503.5064e-9} 0
-+ {wrap_set == 2 ? 490.2564e-9 : wrap_set == 1 ? 494.3324e-9 : 505.7564e-9} 0
-+ {wrap_set == 2 ? 490.3064e-9 : wrap_set == 1 ? 494.3824e-9 : 505.8064e-9} {vdd}
-+ {wrap_set == 2 ? 495.0854e-9 : wrap_set == 1 ? 497.4934e-9 : 510.2744e-9} {vdd}
-+ {wrap_set == 2 ? 495.1354e-9 : wrap_set == 1 ? 497.5434e-9 : 510.3244e-9} 0
-+ {wrap_set == 2 ? 497.3854e-9 : wrap_set == 1 ? 500.7934e-9 : 512.5744e-9} 0
-+ {wrap_set == 2 ? 497.4354e-9 : wrap_set == 1 ? 500.8434e-9 : 512.6244e-9} {vdd}
-+ {wrap_set == 2 ? 502.2294e-9 : wrap_set == 1 ? 503.9694e-9 : 517.1074e-9} {vdd}
-+ {wrap_set == 2 ? 502.2794e-9 : wrap_set == 1 ? 504.0194e-9 : 517.1574e-9} 0
-+ {wrap_set == 2 ? 504.5294e-9 : wrap_set == 1 ? 507.2694e-9 : 519.4074e-9} 0
-+ {wrap_set == 2 ? 504.5794e-9 : wrap_set == 1 ? 507.3194e-9 : 519.4574e-9} {vdd}
-+ {wrap_set == 2 ? 509.3884e-9 : wrap_set == 1 ? 510.4604e-9 : 523.9554e-9} {vdd}
-+ {wrap_set == 2 ? 509.4384e-9 : wrap_set == 1 ? 510.5104e-9 : 524.0054e-9} 0
-+ {wrap_set == 2 ? 511.6884e-9 : wrap_set == 1 ? 513.7604e-9 : 526.2554e-9} 0
-+ {wrap_set == 2 ? 511.7384e-9 : wrap_set == 1 ? 513.8104e-9 : 526.3054e-9} {vdd}
-+ {wrap_set == 2 ? 516.5624e-9 : wrap_set == 1 ? 516.9664e-9 : 530.8184e-9} {vdd}
-+ {wrap_set == 2 ? 516.6124e-9 : wrap_set == 1 ? 517.0164e-9 : 530.8684e-9} 0)
++ {wrap_set == 2 ? 298.4954e-9 : wrap_set == 1 ? 298.2414e-9 : 299.5984e-9} {vdd}
++ {wrap_set == 2 ? 298.5454e-9 : wrap_set == 1 ? 298.2914e-9 : 299.6484e-9} 0
++ {wrap_set == 2 ? 300.7954e-9 : wrap_set == 1 ? 301.5414e-9 : 301.8984e-9} 0
++ {wrap_set == 2 ? 300.8454e-9 : wrap_set == 1 ? 301.5914e-9 : 301.9484e-9} {vdd}
++ {wrap_set == 2 ? 303.8054e-9 : wrap_set == 1 ? 304.2974e-9 : 306.0114e-9} {vdd}
++ {wrap_set == 2 ? 303.8554e-9 : wrap_set == 1 ? 304.3474e-9 : 306.0614e-9} 0
++ {wrap_set == 2 ? 306.1054e-9 : wrap_set == 1 ? 307.5974e-9 : 308.3114e-9} 0
++ {wrap_set == 2 ? 306.1554e-9 : wrap_set == 1 ? 307.6474e-9 : 308.3614e-9} {vdd}
++ {wrap_set == 2 ? 309.1304e-9 : wrap_set == 1 ? 310.3684e-9 : 312.4394e-9} {vdd}
++ {wrap_set == 2 ? 309.1804e-9 : wrap_set == 1 ? 310.4184e-9 : 312.4894e-9} 0
++ {wrap_set == 2 ? 311.4304e-9 : wrap_set == 1 ? 313.6684e-9 : 314.7394e-9} 0
++ {wrap_set == 2 ? 311.4804e-9 : wrap_set == 1 ? 313.7184e-9 : 314.7894e-9} {vdd}
++ {wrap_set == 2 ? 314.4704e-9 : wrap_set == 1 ? 316.4544e-9 : 318.8824e-9} {vdd}
++ {wrap_set == 2 ? 314.5204e-9 : wrap_set == 1 ? 316.5044e-9 : 318.9324e-9} 0
++ {wrap_set == 2 ? 316.7704e-9 : wrap_set == 1 ? 319.7544e-9 : 321.1824e-9} 0
++ {wrap_set == 2 ? 316.8204e-9 : wrap_set == 1 ? 319.8044e-9 : 321.2324e-9} {vdd}
++ {wrap_set == 2 ? 319.8254e-9 : wrap_set == 1 ? 322.5554e-9 : 325.3404e-9} {vdd}
++ {wrap_set == 2 ? 319.8754e-9 : wrap_set == 1 ? 322.6054e-9 : 325.3904e-9} 0
++ {wrap_set == 2 ? 322.1254e-9 : wrap_set == 1 ? 325.8554e-9 : 327.6404e-9} 0
++ {wrap_set == 2 ? 322.1754e-9 : wrap_set == 1 ? 325.9054e-9 : 327.6904e-9} {vdd}
++ {wrap_set == 2 ? 325.1954e-9 : wrap_set == 1 ? 328.6714e-9 : 331.8134e-9} {vdd}
++ {wrap_set == 2 ? 325.2454e-9 : wrap_set == 1 ? 328.7214e-9 : 331.8634e-9} 0
++ {wrap_set == 2 ? 327.4954e-9 : wrap_set == 1 ? 331.9714e-9 : 334.1134e-9} 0
++ {wrap_set == 2 ? 327.5454e-9 : wrap_set == 1 ? 332.0214e-9 : 334.1634e-9} {vdd}
++ {wrap_set == 2 ? 330.5804e-9 : wrap_set == 1 ? 334.8024e-9 : 338.3014e-9} {vdd}
++ {wrap_set == 2 ? 330.6304e-9 : wrap_set == 1 ? 334.8524e-9 : 338.3514e-9} 0
++ {wrap_set == 2 ? 332.8804e-9 : wrap_set == 1 ? 338.1024e-9 : 340.6014e-9} 0
++ {wrap_set == 2 ? 332.9304e-9 : wrap_set == 1 ? 338.1524e-9 : 340.6514e-9} {vdd}
++ {wrap_set == 2 ? 335.9804e-9 : wrap_set == 1 ? 340.9484e-9 : 344.8044e-9} {vdd}
++ {wrap_set == 2 ? 336.0304e-9 : wrap_set == 1 ? 340.9984e-9 : 344.8544e-9} 0
++ {wrap_set == 2 ? 338.2804e-9 : wrap_set == 1 ? 344.2484e-9 : 347.1044e-9} 0
++ {wrap_set == 2 ? 338.3304e-9 : wrap_set == 1 ? 344.2984e-9 : 347.1544e-9} {vdd}
++ {wrap_set == 2 ? 342.9594e-9 : wrap_set == 1 ? 347.1094e-9 : 351.3224e-9} {vdd}
++ {wrap_set == 2 ? 343.0094e-9 : wrap_set == 1 ? 347.1594e-9 : 351.3724e-9} 0
++ {wrap_set == 2 ? 345.2594e-9 : wrap_set == 1 ? 350.4094e-9 : 353.6224e-9} 0
++ {wrap_set == 2 ? 345.3094e-9 : wrap_set == 1 ? 350.4594e-9 : 353.6724e-9} {vdd}
++ {wrap_set == 2 ? 349.9534e-9 : wrap_set == 1 ? 353.2854e-9 : 357.8554e-9} {vdd}
++ {wrap_set == 2 ? 350.0034e-9 : wrap_set == 1 ? 353.3354e-9 : 357.9054e-9} 0
++ {wrap_set == 2 ? 352.2534e-9 : wrap_set == 1 ? 356.5854e-9 : 360.1554e-9} 0
++ {wrap_set == 2 ? 352.3034e-9 : wrap_set == 1 ? 356.6354e-9 : 360.2054e-9} {vdd}
++ {wrap_set == 2 ? 356.9624e-9 : wrap_set == 1 ? 359.4764e-9 : 364.4034e-9} {vdd}
++ {wrap_set == 2 ? 357.0124e-9 : wrap_set == 1 ? 359.5264e-9 : 364.4534e-9} 0
++ {wrap_set == 2 ? 359.2624e-9 : wrap_set == 1 ? 362.7764e-9 : 366.7034e-9} 0
++ {wrap_set == 2 ? 359.3124e-9 : wrap_set == 1 ? 362.8264e-9 : 366.7534e-9} {vdd}
++ {wrap_set == 2 ? 363.9864e-9 : wrap_set == 1 ? 365.6824e-9 : 370.9664e-9} {vdd}
++ {wrap_set == 2 ? 364.0364e-9 : wrap_set == 1 ? 365.7324e-9 : 371.0164e-9} 0
++ {wrap_set == 2 ? 366.2864e-9 : wrap_set == 1 ? 368.9824e-9 : 373.2664e-9} 0
++ {wrap_set == 2 ? 366.3364e-9 : wrap_set == 1 ? 369.0324e-9 : 373.3164e-9} {vdd}
++ {wrap_set == 2 ? 371.0254e-9 : wrap_set == 1 ? 371.9034e-9 : 377.5444e-9} {vdd}
++ {wrap_set == 2 ? 371.0754e-9 : wrap_set == 1 ? 371.9534e-9 : 377.5944e-9} 0
++ {wrap_set == 2 ? 373.3254e-9 : wrap_set == 1 ? 375.2034e-9 : 379.8444e-9} 0
++ {wrap_set == 2 ? 373.3754e-9 : wrap_set == 1 ? 375.2534e-9 : 379.8944e-9} {vdd}
++ {wrap_set == 2 ? 378.0794e-9 : wrap_set == 1 ? 378.1394e-9 : 384.1374e-9} {vdd}
++ {wrap_set == 2 ? 378.1294e-9 : wrap_set == 1 ? 378.1894e-9 : 384.1874e-9} 0
++ {wrap_set == 2 ? 380.3794e-9 : wrap_set == 1 ? 381.4394e-9 : 386.4374e-9} 0
++ {wrap_set == 2 ? 380.4294e-9 : wrap_set == 1 ? 381.4894e-9 : 386.4874e-9} {vdd}
++ {wrap_set == 2 ? 385.1484e-9 : wrap_set == 1 ? 384.3904e-9 : 390.7454e-9} {vdd}
++ {wrap_set == 2 ? 385.1984e-9 : wrap_set == 1 ? 384.4404e-9 : 390.7954e-9} 0
++ {wrap_set == 2 ? 387.4484e-9 : wrap_set == 1 ? 387.6904e-9 : 393.0454e-9} 0
++ {wrap_set == 2 ? 387.4984e-9 : wrap_set == 1 ? 387.7404e-9 : 393.0954e-9} {vdd}
++ {wrap_set == 2 ? 392.2324e-9 : wrap_set == 1 ? 390.6564e-9 : 397.3684e-9} {vdd}
++ {wrap_set == 2 ? 392.2824e-9 : wrap_set == 1 ? 390.7064e-9 : 397.4184e-9} 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -365,7 +285,7 @@ c_overflow overflow 0 3f
 .save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
 + v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)
-.tran 20p 533.118n 0 0.2n
+.tran 20p 399.668n 0 0.2n
 
 .control
 option klu

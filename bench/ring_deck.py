@@ -453,7 +453,10 @@ win(30.0, 5.0, 'f')
 # t_first + (n - 1) t_osc after the opening, from the ring bench at the corner.
 # The counter clear ends 2.7 to 3.1 ns after the close at ss, so a shorter gated time there loses
 # the next window's first n0 rise and hides the carry; the ss windows take 3.3 ns (45 to 49% duty).
-WRAP_STEPS = 36
+# The bench steps 16 windows from 30 ps after the wrap's n0 rise, which keeps ff within its minutes;
+# make ring-wraps steps 36 from 90 ps after it.
+WRAP_STEPS = 16
+WRAP_FIRST = -0.03
 WRAP_STEP = 0.015
 WINDOW_RANGE = (2.25, 5.5)
 RING = {  # supply: t_first, t_osc and gated time in ns
@@ -464,21 +467,26 @@ RING = {  # supply: t_first, t_osc and gated time in ns
 
 
 def wrap_windows(t_first, t_osc):
-    # window lengths that end from 90 ps before the wrap's n0 rise onwards, shared among the wraps
+    # window lengths that end from just before the wrap's n0 rise onwards, shared among the wraps
     wraps = [t_first + (n - 1) * t_osc for n in range(4, 64, 4)]
     wraps = [edge for edge in wraps if WINDOW_RANGE[0] - 0.1 <= edge <= WINDOW_RANGE[1] + 0.1]
     lengths = []
     for number, edge in enumerate(wraps):
         steps = WRAP_STEPS // len(wraps) + (number < WRAP_STEPS % len(wraps))
-        lengths += [round(edge - 0.09 + WRAP_STEP * step, 4) for step in range(steps)]
+        lengths += [round(edge + WRAP_FIRST + WRAP_STEP * step, 4) for step in range(steps)]
     assert len(lengths) == WRAP_STEPS, 'no wrap in range'
     return lengths
 
 
+def wrap_schedule():
+    global wrap_lengths, t_end
+    wrap_lengths = {corner: wrap_windows(first, period) for corner, (_, first, period, _) in RING.items()}
+    t_end = wrap_start + max(sum(length + RING[corner][3] for length in lengths)
+                             for corner, lengths in wrap_lengths.items())
+
+
 wrap_start = t
-wrap_lengths = {corner: wrap_windows(first, period) for corner, (_, first, period, _) in RING.items()}
-t_end = wrap_start + max(sum(length + RING[corner][3] for length in lengths)
-                         for corner, lengths in wrap_lengths.items())
+wrap_schedule()
 
 
 def ck_pwl():
@@ -680,5 +688,9 @@ if __name__ == '__main__':
     parser.add_argument('deck', nargs='?', default=str(ROOT / 'bench' / 'ring.sp'))
     parser.add_argument('--max-step', type=float, default=0.2, help='largest time step, ns')
     parser.add_argument('--no-wraps', action='store_true', help='end the run before the stepped windows')
+    parser.add_argument('--wrap-steps', type=int, default=WRAP_STEPS, help='stepped windows a corner')
+    parser.add_argument('--wrap-first', type=float, default=WRAP_FIRST, help='first lead of the close, ns')
     args = parser.parse_args()
+    WRAP_STEPS, WRAP_FIRST = args.wrap_steps, args.wrap_first
+    wrap_schedule()
     Path(args.deck).write_text(deck(args.max_step, wrap_start if args.no_wraps else None))

@@ -179,6 +179,12 @@ def check_counts(waves, tags):
 
 
 def main():
+    # make ring-wraps runs a deck with more stepped windows than the bench's
+    steps = ring_deck.WRAP_STEPS
+    if len(sys.argv) == 3 and sys.argv[1] == "--wrap-steps":
+        steps = int(sys.argv[2])
+    elif len(sys.argv) != 1:
+        sys.exit("usage: ring_figures.py [--wrap-steps N]")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("ring_figures: SIGNOFF_DIR is not set")
@@ -186,7 +192,7 @@ def main():
     try:
         with open(path) as handle:
             waves = read_waves(handle.read())
-        tags = [window["tag"] for window in ring_deck.sched] + ["w"] * ring_deck.WRAP_STEPS
+        tags = [window["tag"] for window in ring_deck.sched] + ["w"] * steps
         results, figures = check_counts(waves, tags)
     except (OSError, MeasurementError) as error:
         sys.exit(f"ring_figures: {path}: {error}")

@@ -203,6 +203,12 @@ def test_missing_file_exits_non_zero(tmp_path):
     assert "ring_wave.txt" in done.stderr
 
 
+def test_unknown_argument_exits_non_zero(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, SCRIPT, "--steps", "36"], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
 def test_no_folder_exits_non_zero():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)

@@ -68,7 +68,7 @@ The taps are caught by kit flops (dfxtp_1) clocked from the gate pin through two
 | 12 to 16 | counters and enables cleared |
 | 13 to 13 after the next opening | overflow cleared |
 
-The count register waits for a Johnson wrap on the last edge to reach k2, and its TSPC outputs take about 0.3 ns to rise at ss, so it loads five buffers before posclk (failure note "Ring half: count register settled after posclk at ss"). It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
+The count register must wait until counter A has settled from the last n0 rise of the window, which may come at the close, and its TSPC outputs take about 0.3 ns to rise at ss, so it loads five buffers before posclk (failure note "Ring half: count register settled after posclk at ss"). The binary stage settles 612 to 729 ps after its n0 rise at tt, 819 to 1036 ps at ss and 517 to 613 ps at ff, and cntclk rises 875 to 973, 1222 to 1450 and 726 to 808 ps after the close, so a wrap at the close leaves 146, 186 and 113 ps less the register's setup time. On plain kit SPICE the buffer chain was faster and the register caught the carry part way (failure note "Ring half: count register caught the binary stage while it carried"). It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
 
 ### Picks
 
@@ -79,7 +79,7 @@ A pick is the first selected tap edge after its period enable rises. The enables
 
 The compare works on the Johnson states, one nand4 each with the state on the input next to the output and the low two bits of v as static gating. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses kreg = [k + 1 == v_hi], caught on j2 rising in the group before and preset to [v_hi == 0] while the picks are clear. k + 1 is taken from the binary stage's own next-state gates (k0 inverted, k1d and k2d). The tap mux takes each ring node through an inverter, an XOR that sets the polarity (pol) and a NAND-NAND selector (sel) into a TSPC flop, which holds itself set until two buffers after the close.
 
-Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (one SEL) and clkbuf_16 for the live pick (two SELs and two return inverters), because the flop alone is far too weak for a SEL input. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,380 (1,958 before the lean pick, 1,372 before the two capture inverters), counted with the kit cells expanded. The half keeps its three starved stages on vbn and vbp (the ring itself), and the capture inverters are kit cells.
+Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (the main SEL) and clkbuf_16 for the live pick (REPL2's copy of SEL), because the flop alone is far too weak for a SEL input. The live pick's buffer was sized when it also drove REPL1's SEL and two return inverters, and the ring bench still loads it that way. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,380 (1,958 before the lean pick, 1,372 before the two capture inverters), counted with the kit cells expanded. The half keeps its three starved stages on vbn and vbp (the ring itself), and the capture inverters are kit cells.
 
 ### Live pick enable
 
@@ -102,10 +102,37 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 | 2.0 to 2.525 ns windows | raw position never falls |
 | 200 MHz, 55%, three windows | position after a 2.25 ns gated time, strobe margin to the next window |
 | 1.2 GHz, stopped low, stopped high | overflow never in range, set for the stopped-high reference |
+| 16 windows stepped in 15 ps across the Johnson wraps in range, 2.3 ns gated time (3.3 ns at ss) | every registered count against the ring's own n0 rises |
+
+The stepped windows come last. A window of 2.25 to 5.5 ns can end on one wrap at tt (count 8) and ss (count 4) and on two at ff (counts 8 and 12), so the wraps fall at different window lengths at each corner. The deck therefore holds one set of windows for each corner and picks it by the supply parameter. Each set starts with the close 30 ps before the wrap's n0 rise, from t_first + (n − 1)·t_osc at the corner on the revision before (tt 152 and 568 ps, ss 230 and 847 ps, ff 78 and 421 ps), and shares its 16 steps among its wraps. This places the wrap edge from 30 ps after the close to 195 ps before it at tt and ss, and to 75 ps before it at ff. `make ring-wraps` runs the same deck with 36 steps from 90 ps after the close (to 435 ps before it at tt and ss, 165 ps at ff) at every corner, which takes longer than the bench's 25 minutes at ff. The counter clear ends 2.7 to 3.1 ns after the close at ss, so the ss windows take 3.3 ns of gated time (45 to 49% duty), and a shorter one would lose the next window's first n0 rise and hide the carry. At tt and ff the clear ends within 2.1 ns and the windows take 2.3 ns, which is above 55% duty for the longer windows but does not matter to the count.
+
+The count check (bench/ring_figures.py) runs after the deck on the waveform that the deck writes (ring_wave.txt). For every window in range after a full clear it counts the n0 rises between the gate pin's falling and rising crossings and reads the count and the taps at posclk's rising crossing. A count or tap bit between 20% and 80% of the supply at that instant is an error. The registered count must equal the ring's, with two exceptions that give the same position in the core logic:
+- an n0 rise within 30 ps of the close may be counted or not,
+- with the taps at 110 or 100 (c = 1, 2) the count may be one short, and at 010 (c = 6) one over, because the core logic then takes B's parity for A's lowest bit.
+
+It prints count_errors, count_windows, wrap_windows (stepped windows whose last n0 rise is a wrap) and the least and greatest lead of such a wrap before the close (wrap_lead_min_ps, wrap_lead_max_ps). A missing or unreadable waveform, or a number of windows other than the deck's, fails the bench.
 
 ## Results
 
-Figures from bench/ring.sp on the schematic, k = 14, on this revision (taps sampled two inv_2 after the close). Each corner ran as `signoff sim signoff/estrel.toml ring --corner NAME` (ff and tt from build/ring_ff.toml, an unchanged copy, so that two could run at once). The edge times below come from bench `rq` (build/rq_CORNER.toml), the same deck with three more vectors saved and written to a file, which printed exactly the bench's figures at every corner. The last column is the revision before, rerun at ss on the same head as bench `ro` (the old capture, same extra vectors).
+Figures from bench/ring.sp on the schematic with the kit cells simulated on their own layout's extracted capacitance, k = 14, on this revision. Each corner ran as `signoff sim signoff/estrel.toml ring --corner NAME`, except tt, which ran through build/ring_old/estrel.toml, a copy whose deck includes the revision before's spice/ring_half.sp (the same netlist, older comments). The tt and ff runs used the deck before the ss windows took their 3.3 ns gated time, which differs from this one only in the ss branch of the stepped windows. The count figures come from bench/ring_figures.py on each run's waveform.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+RESULTS_TABLE
+
+The base figures (every row above count_errors) are the same as those of probe runs of the revision before (bench `probe`, the deck before the stepped windows), because the netlist and the windows before the stepped ones are the same.
+
+### Counter wraps
+
+COUNT_TEXT
+
+### Numerical error
+
+STEP_TEXT
+
+### Revision before the kit cells' layout capacitance
+
+Figures from bench/ring.sp on plain kit SPICE, k = 14, on the revision that moved the tap capture (taps sampled two inv_2 after the close). Each corner ran as `signoff sim signoff/estrel.toml ring --corner NAME` (ff and tt from build/ring_ff.toml, an unchanged copy, so that two could run at once). The edge times below come from bench `rq` (build/rq_CORNER.toml), the same deck with three more vectors saved and written to a file, which printed exactly the bench's figures at every corner. The last column is the revision before, rerun at ss on the same head as bench `ro` (the old capture, same extra vectors).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | ss, capture on the gate pin |
 |---|---|---|---|---|
