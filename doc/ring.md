@@ -114,21 +114,55 @@ It prints count_errors, count_windows, wrap_windows (stepped windows whose last 
 
 ## Results
 
-Figures from bench/ring.sp on the schematic with the kit cells simulated on their own layout's extracted capacitance, k = 14, on this revision. Each corner ran as `signoff sim signoff/estrel.toml ring --corner NAME`, except tt, which ran through build/ring_old/estrel.toml, a copy whose deck includes the revision before's spice/ring_half.sp (the same netlist, older comments). The tt and ff runs used the deck before the ss windows took their 3.3 ns gated time, which differs from this one only in the ss branch of the stepped windows. The count figures come from bench/ring_figures.py on each run's waveform.
+Figures from bench/ring.sp on the schematic with the kit cells simulated on their own layout's extracted capacitance, k = 14, on this revision. The ff column is the bench as committed (`signoff sim signoff/estrel.toml ring --corner ff_125C_1v89`, 16 stepped windows). The tt and ss columns are the 36-step deck of `make ring-wraps`, run as bench `ring` before the bench went to 16 steps: ss through signoff/estrel.toml, tt through build/ring_old/estrel.toml, a copy whose deck includes the revision before's spice/ring_half.sp (the same netlist, older comments) and whose ss windows still had 2.3 ns of gated time. The tt and ss runs of the 16-step bench were not made. The count figures come from bench/ring_figures.py on each run's waveform (with --wrap-steps 36 for tt and ss).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-RESULTS_TABLE
+| t_osc_ps | 567.6 | 846.8 | 420.9 |
+| t_first_ps | 151.9 | 229.9 | 77.7 |
+| step_ps | 94.6 | 141.1 | 70.1 |
+| supply_sensitivity | -1.68 | -1.66 | -1.11 |
+| pick_held_ps / pick_live_ps, mean | 660 / 680 | 953 / 1058 | 540 / 555 |
+| pick_delay_ps / pick_delay_max_ps | 670 / 730 | 999 / 1856 | 548 / 603 |
+| pick_delay_spread_ps | 106 | 979 | 99 |
+| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 24 / 8 |
+| periods_100m55 / headroom_counts | 10 / 21 | 7 / 24 | 13 / 18 |
+| overflow_errors | 0 | 0 | 0 |
+| raw_position_drops | 1 | 0 | 2 |
+| short_gap_errors | 0 | 2 | 0 |
+| live_idle_errors | 0 | 0 | 0 |
+| pick_errors | 0 | 6 | 3 |
+| gate_skew_h_ps / gate_skew_l_ps | 7.9 / 21.5 | -1.3 / 30.3 | 2.0 / 21.7 |
+| strobe_delay_ps / strobe_margin_ps | 1982 / 264 | 2849 / -616 | 1580 / 670 |
+| count_errors / count_windows | 0 / 59 | 9 / 59 | 2 / 39 |
+| wrap_windows | 29 | 28 | 3 |
+| wrap_lead_min_ps / wrap_lead_max_ps | 8 / 465 | 10 / 425 | 11 / 49 |
 
 The base figures (every row above count_errors) are the same as those of probe runs of the revision before (bench `probe`, the deck before the stepped windows), because the netlist and the windows before the stepped ones are the same.
 
 ### Counter wraps
 
-COUNT_TEXT
+No window read the carry bubble at any corner: no count was off by more than one, so the binary stage never showed part of a carry.
+- tt: every count was the ring's own in 59 windows, 29 of them ending on the count-8 wrap with its n0 rise from 8 to 465 ps before the close. Where the rise came within about 70 ps of the close A read 7 with the taps at 010 or 110, which B's parity resolves.
+- ss: 28 windows ended on the count-4 wrap (rise 10 to 425 ps before the close) and none read part of a carry. Five of them (rise 33 to 83 ps before the close) and windows 4 and 12 read one short with the taps at 010: the last n0 rise fell again before the taps sampled, so neither the taps nor A took it and the position is consistent, but the check counts it. Windows 21 and 22 lost their first n0 rise to the counter clear after a 2.25 ns gated time (section Open items). With 2.3 ns of gated time after the stepped windows every stepped window at ss lost its first rise as well (28 errors in a run before the 3.3 ns gated time), which is why ss takes 3.3 ns.
+- ff: the wraps came about 60 ps later in the stepped block than t_first and t_osc from the 100 MHz windows predict, so only 3 of the 16 windows ended on a wrap (rise 11 to 49 ps before the close), and the rest ended one rise short of it. Windows 5 and 29 read one short with the taps at 010 and the rise 31 and 36 ps before the close, as at ss. The 36-step run at ff ran into the 25-minute limit and gave no figures.
+
+The run cost, one ngspice thread and two runs side by side on a shared machine: tt 36 steps 22.9 min wall (22.8 CPU-minutes), ss 36 steps 22.4 min (22.3), ff 16 steps 19.5 min (19.4), ff 36 steps over 25 min; 1.98 GB each. The deck before the stepped windows alone took 10.4, 9.0 and 11.3 min.
 
 ### Numerical error
 
-STEP_TEXT
+The ring bench limits ngspice's time step to 0.2 ns. We ran its windows before the stepped ones at tt with a 0.05 ns limit (`make ring-step-check`, bench `ring` through build/ring_step/estrel.toml, this revision's netlist) and compared them with the tt run above.
+
+| Figure | 0.2 ns | 0.05 ns | Difference |
+|---|---|---|---|
+| t_osc_ps | 567.6 | 555.7 | −11.9 ps (−2.1%) |
+| step_ps | 94.6 | 92.6 | −2.0 ps |
+| pick_held_ps, mean | 660 | 648 | −12 ps |
+| pick_delay_ps / pick_delay_max_ps | 670 / 730 | 654 / 696 | −16 / −34 ps |
+| strobe_delay_ps | 1982 | 1922 | −60 ps |
+| strobe_margin_ps | 264 | 320 | +56 ps |
+
+positions_200m45 (23), pick_errors (0) and raw_position_drops (1) did not move. At the bench's step the ring runs about 2% slow, the pick delays read 12 to 34 ps long and the strobe about 60 ps late, so the strobe margin reads 56 ps short. Figures near single edges are therefore good to about 2% or 30 ps at the bench's step, and the long strobe line to about 60 ps.
 
 ### Revision before the kit cells' layout capacitance
 
@@ -207,11 +241,19 @@ The corners pull the sampling point apart. A later capture reaches 17 positions 
 
 ## Open items
 
+- The count register still waits on the wrap-clocked binary stage. With the kit cells' layout capacitance a wrap at the close settles 113 ps before cntclk at ff, less the register's setup time, and the capture has no fix yet (failure note "Ring half: count register caught the binary stage while it carried").
+- At ss the counter clear ends 2.7 to 3.1 ns after the close, so a window after a 2.25 ns gated time loses its first n0 rise and reads one short (short_gap_errors 2 and two of count_errors at ss, failure note "Ring half: clears ran into the next window at 200 MHz, 55%").
+- At ss an n0 rise 54 and 60 ps before the close (windows 4 and 12) crossed mid-supply and fell again before the taps sampled. Neither the taps (010) nor A took it, so the position is consistent, but the count check counts it and reports the two windows.
+- The ff stepped windows end about 60 ps before the wraps they aim at (t_first and t_osc in the stepped block differ from the 100 MHz windows'), so the bench covers only 3 ff wrap windows. RING in bench/ring_deck.py should take the wrap times from the stepped block itself.
+- The count check reports a last n0 rise that fell before the taps sampled (taps 010, one short) as an error when it lies more than 30 ps before the close: two windows at ff and seven at ss. The position is consistent there, and a rule that accepts them must not hide a first rise lost to the clear, which reads the same way.
+- The bench now takes 19.5 min at ff (16 steps) against its 25 minutes, and 36 steps do not fit.
+- The bench still loads the live pick with two SELs and two return inverters, which the chip no longer has (REPL2's SEL alone), so pick_live_ps reads long against the chip.
+- The bench's figures carry about 2% or 30 ps of numerical error at its 0.2 ns largest step, and the strobe about 60 ps (section Numerical error).
 - No k meets the costing rules. At k = 14 the low end at ff is about 50 ps short, and at k = 15 ss has 16 positions at 200 MHz, 45%, one short of k + 2 (section Choice of k).
 - Period-0 picks whose first pclk pulse is a runt: one slow live pick at ss in this revision, period-late picks at ff before it (failure note "Ring half: period-0 picks a period late at ff").
 - An n0 fall that comes with the close can clip fb at ff. The parity waits 8 buffers for B to settle, and its TSPC output then rises close to posclk at ss (failure notes "Ring half: parity misread at ff after the count register moved earlier" and "Ring half: count register settled after posclk at ss"). fb lags n0 by 120 to 170 ps at ff, so an n0 fall up to about 180 ps before the close already gives a shortened fb pulse, and a slightly lighter gate pin turned this into a wrong parity in one window (failure note "Ring half: tap capture lost the last transition at ss").
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
-- The strobe margin at ss, 200 MHz, 55% is 60 ps. The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
+- The strobe margin at ss, 200 MHz, 55% is −616 ps with the kit cells' layout capacitance (60 ps on plain kit SPICE). The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
 - A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). The bench changes the targets 1 ns before the window opens and every pick fired on its target, but the least settling time was not measured.
 - The model bench at tt (`signoff sim` with a copy of signoff/estrel.toml, bench `model`) fits t_pick = 519 ps on the lean-pick revision against 550 ps before, and t_posclk = 792 ps against 763 ps. The model then gives a phase error of 46.7 ps and a relock of 31 cycles, against 25.8 ps and 9 cycles before. The same model run with only t_pick set back to 550 ps gives 26.1 ps and 9 cycles, and the previous revision's fits give the same figures with this revision's logic and model, so the change comes from the fitted pick delay. The model's outcome moves irregularly with t_pick alone (530 ps: 36.2 ps phase error; 540 ps: no relock after the first frequency step; 550 ps: 26.1 ps; icarus, one jitter seed), which points at the model's own margins more than at the pick. It is not traced yet, and the model was not run on the new capture.
