@@ -7,6 +7,7 @@ Estrel ring half: BIAS from power-up, windows, picks and flags
 .include $ROOT/spice/sel.sp
 .options method=trap
 .param k=14
+.param wrap_set={vdd > 1.845 ? 2 : vdd < 1.755 ? 1 : 0}
 vk kref 0 {k}
 
 * SUPPLY
@@ -34,7 +35,71 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 241.3834n {vdd} 241.7501n {vdd} 241.8001n 0 242.1668n 0 242.2168n {vdd} 242.5835n {vdd} 242.6335n 0
 + 243.0002n 0 243.0502n {vdd} 243.4169n {vdd} 243.4669n 0 243.8336n 0 243.8836n {vdd} 244.2503n {vdd}
 + 244.3003n 0 244.6670n 0 244.7170n {vdd} 245.0837n {vdd} 245.1337n 0 255.5004n 0 255.5504n {vdd}
-+ 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0)
++ 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0
++ {wrap_set == 2 ? 295.5004e-9 : wrap_set == 1 ? 295.5004e-9 : 295.5004e-9} 0
++ {wrap_set == 2 ? 295.5504e-9 : wrap_set == 1 ? 295.5504e-9 : 295.5504e-9} {vdd}
++ {wrap_set == 2 ? 298.4954e-9 : wrap_set == 1 ? 298.2414e-9 : 299.5984e-9} {vdd}
++ {wrap_set == 2 ? 298.5454e-9 : wrap_set == 1 ? 298.2914e-9 : 299.6484e-9} 0
++ {wrap_set == 2 ? 300.7954e-9 : wrap_set == 1 ? 301.5414e-9 : 301.8984e-9} 0
++ {wrap_set == 2 ? 300.8454e-9 : wrap_set == 1 ? 301.5914e-9 : 301.9484e-9} {vdd}
++ {wrap_set == 2 ? 303.8054e-9 : wrap_set == 1 ? 304.2974e-9 : 306.0114e-9} {vdd}
++ {wrap_set == 2 ? 303.8554e-9 : wrap_set == 1 ? 304.3474e-9 : 306.0614e-9} 0
++ {wrap_set == 2 ? 306.1054e-9 : wrap_set == 1 ? 307.5974e-9 : 308.3114e-9} 0
++ {wrap_set == 2 ? 306.1554e-9 : wrap_set == 1 ? 307.6474e-9 : 308.3614e-9} {vdd}
++ {wrap_set == 2 ? 309.1304e-9 : wrap_set == 1 ? 310.3684e-9 : 312.4394e-9} {vdd}
++ {wrap_set == 2 ? 309.1804e-9 : wrap_set == 1 ? 310.4184e-9 : 312.4894e-9} 0
++ {wrap_set == 2 ? 311.4304e-9 : wrap_set == 1 ? 313.6684e-9 : 314.7394e-9} 0
++ {wrap_set == 2 ? 311.4804e-9 : wrap_set == 1 ? 313.7184e-9 : 314.7894e-9} {vdd}
++ {wrap_set == 2 ? 314.4704e-9 : wrap_set == 1 ? 316.4544e-9 : 318.8824e-9} {vdd}
++ {wrap_set == 2 ? 314.5204e-9 : wrap_set == 1 ? 316.5044e-9 : 318.9324e-9} 0
++ {wrap_set == 2 ? 316.7704e-9 : wrap_set == 1 ? 319.7544e-9 : 321.1824e-9} 0
++ {wrap_set == 2 ? 316.8204e-9 : wrap_set == 1 ? 319.8044e-9 : 321.2324e-9} {vdd}
++ {wrap_set == 2 ? 319.8254e-9 : wrap_set == 1 ? 322.5554e-9 : 325.3404e-9} {vdd}
++ {wrap_set == 2 ? 319.8754e-9 : wrap_set == 1 ? 322.6054e-9 : 325.3904e-9} 0
++ {wrap_set == 2 ? 322.1254e-9 : wrap_set == 1 ? 325.8554e-9 : 327.6404e-9} 0
++ {wrap_set == 2 ? 322.1754e-9 : wrap_set == 1 ? 325.9054e-9 : 327.6904e-9} {vdd}
++ {wrap_set == 2 ? 325.1954e-9 : wrap_set == 1 ? 328.6714e-9 : 331.8134e-9} {vdd}
++ {wrap_set == 2 ? 325.2454e-9 : wrap_set == 1 ? 328.7214e-9 : 331.8634e-9} 0
++ {wrap_set == 2 ? 327.4954e-9 : wrap_set == 1 ? 331.9714e-9 : 334.1134e-9} 0
++ {wrap_set == 2 ? 327.5454e-9 : wrap_set == 1 ? 332.0214e-9 : 334.1634e-9} {vdd}
++ {wrap_set == 2 ? 330.5804e-9 : wrap_set == 1 ? 334.8024e-9 : 338.3014e-9} {vdd}
++ {wrap_set == 2 ? 330.6304e-9 : wrap_set == 1 ? 334.8524e-9 : 338.3514e-9} 0
++ {wrap_set == 2 ? 332.8804e-9 : wrap_set == 1 ? 338.1024e-9 : 340.6014e-9} 0
++ {wrap_set == 2 ? 332.9304e-9 : wrap_set == 1 ? 338.1524e-9 : 340.6514e-9} {vdd}
++ {wrap_set == 2 ? 335.9804e-9 : wrap_set == 1 ? 340.9484e-9 : 344.8044e-9} {vdd}
++ {wrap_set == 2 ? 336.0304e-9 : wrap_set == 1 ? 340.9984e-9 : 344.8544e-9} 0
++ {wrap_set == 2 ? 338.2804e-9 : wrap_set == 1 ? 344.2484e-9 : 347.1044e-9} 0
++ {wrap_set == 2 ? 338.3304e-9 : wrap_set == 1 ? 344.2984e-9 : 347.1544e-9} {vdd}
++ {wrap_set == 2 ? 342.9594e-9 : wrap_set == 1 ? 347.1094e-9 : 351.3224e-9} {vdd}
++ {wrap_set == 2 ? 343.0094e-9 : wrap_set == 1 ? 347.1594e-9 : 351.3724e-9} 0
++ {wrap_set == 2 ? 345.2594e-9 : wrap_set == 1 ? 350.4094e-9 : 353.6224e-9} 0
++ {wrap_set == 2 ? 345.3094e-9 : wrap_set == 1 ? 350.4594e-9 : 353.6724e-9} {vdd}
++ {wrap_set == 2 ? 349.9534e-9 : wrap_set == 1 ? 353.2854e-9 : 357.8554e-9} {vdd}
++ {wrap_set == 2 ? 350.0034e-9 : wrap_set == 1 ? 353.3354e-9 : 357.9054e-9} 0
++ {wrap_set == 2 ? 352.2534e-9 : wrap_set == 1 ? 356.5854e-9 : 360.1554e-9} 0
++ {wrap_set == 2 ? 352.3034e-9 : wrap_set == 1 ? 356.6354e-9 : 360.2054e-9} {vdd}
++ {wrap_set == 2 ? 356.9624e-9 : wrap_set == 1 ? 359.4764e-9 : 364.4034e-9} {vdd}
++ {wrap_set == 2 ? 357.0124e-9 : wrap_set == 1 ? 359.5264e-9 : 364.4534e-9} 0
++ {wrap_set == 2 ? 359.2624e-9 : wrap_set == 1 ? 362.7764e-9 : 366.7034e-9} 0
++ {wrap_set == 2 ? 359.3124e-9 : wrap_set == 1 ? 362.8264e-9 : 366.7534e-9} {vdd}
++ {wrap_set == 2 ? 363.9864e-9 : wrap_set == 1 ? 365.6824e-9 : 370.9664e-9} {vdd}
++ {wrap_set == 2 ? 364.0364e-9 : wrap_set == 1 ? 365.7324e-9 : 371.0164e-9} 0
++ {wrap_set == 2 ? 366.2864e-9 : wrap_set == 1 ? 368.9824e-9 : 373.2664e-9} 0
++ {wrap_set == 2 ? 366.3364e-9 : wrap_set == 1 ? 369.0324e-9 : 373.3164e-9} {vdd}
++ {wrap_set == 2 ? 371.0254e-9 : wrap_set == 1 ? 371.9034e-9 : 377.5444e-9} {vdd}
++ {wrap_set == 2 ? 371.0754e-9 : wrap_set == 1 ? 371.9534e-9 : 377.5944e-9} 0
++ {wrap_set == 2 ? 373.3254e-9 : wrap_set == 1 ? 375.2034e-9 : 379.8444e-9} 0
++ {wrap_set == 2 ? 373.3754e-9 : wrap_set == 1 ? 375.2534e-9 : 379.8944e-9} {vdd}
++ {wrap_set == 2 ? 378.0794e-9 : wrap_set == 1 ? 378.1394e-9 : 384.1374e-9} {vdd}
++ {wrap_set == 2 ? 378.1294e-9 : wrap_set == 1 ? 378.1894e-9 : 384.1874e-9} 0
++ {wrap_set == 2 ? 380.3794e-9 : wrap_set == 1 ? 381.4394e-9 : 386.4374e-9} 0
++ {wrap_set == 2 ? 380.4294e-9 : wrap_set == 1 ? 381.4894e-9 : 386.4874e-9} {vdd}
++ {wrap_set == 2 ? 385.1484e-9 : wrap_set == 1 ? 384.3904e-9 : 390.7454e-9} {vdd}
++ {wrap_set == 2 ? 385.1984e-9 : wrap_set == 1 ? 384.4404e-9 : 390.7954e-9} 0
++ {wrap_set == 2 ? 387.4484e-9 : wrap_set == 1 ? 387.6904e-9 : 393.0454e-9} 0
++ {wrap_set == 2 ? 387.4984e-9 : wrap_set == 1 ? 387.7404e-9 : 393.0954e-9} {vdd}
++ {wrap_set == 2 ? 392.2324e-9 : wrap_set == 1 ? 390.6564e-9 : 397.3684e-9} {vdd}
++ {wrap_set == 2 ? 392.2824e-9 : wrap_set == 1 ? 390.7064e-9 : 397.4184e-9} 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -220,11 +285,14 @@ c_overflow overflow 0 3f
 .save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
 + v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)
-.tran 20p 295.5n 0 0.2n
+.tran 20p 399.668n 0 0.2n
 
 .control
 option klu
 run
+set wr_singlescale
+set wr_vecnames
+wrdata ring_wave.txt v(vdd) v(gate) v(xhalf.n0) v(posclk) v(count0) v(count1) v(count2) v(count3) v(count4) v(taps0) v(taps1) v(taps2)
 
 * SCHEDULE
 compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 240.5500n 241.3834n 242.2168n 243.0502n 243.8836n 244.7170n 255.5504n 260.5504n
