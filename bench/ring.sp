@@ -105,19 +105,15 @@ cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
 rrun run_src run_in 200
 xbrun run_in vss vss vdd vdd run sky130_fd_sc_hd__buf_1
-cwrun run vss 2f
+cwrun run vss 17f
 xref ckref vdd run ck ckb clk_half gate gate_l vdd vss refbuf
-* ck carries about 118 fF (TDC heads, main DRV, DRV copies) and ckb about 68 fF, as kit
-* inverter inputs of the same capacitance. gate_l carries the L half gate pin load.
+* REFBUF holds the clock wires. ck carries about 41 fF of other pins (TDC heads, main DRV,
+* DRV copies) and ckb about 22 fF, as kit inverter inputs of the same capacitance. gate_l
+* carries the L half gate pin load.
 xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16
-xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_16
-xlck3 ck vss vss vdd vdd lck3 sky130_fd_sc_hd__inv_8
-xlck4 ck vss vss vdd vdd lck4 sky130_fd_sc_hd__inv_4
-xlck5 ck vss vss vdd vdd lck5 sky130_fd_sc_hd__inv_8
-xlck6 ck vss vss vdd vdd lck6 sky130_fd_sc_hd__inv_4
-xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_16
-xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_8
-xlckb3 ckb vss vss vdd vdd lckb3 sky130_fd_sc_hd__inv_8
+xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_4
+xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_8
+xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_2
 xlgl1 gate_l vss vss vdd vdd lgl1 sky130_fd_sc_hd__inv_8
 xlgl2 gate_l vss vss vdd vdd lgl2 sky130_fd_sc_hd__inv_4
 xlclk clk_half vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_16
@@ -127,57 +123,57 @@ vheld_period0 held_period0_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 164.000n {vdd
 + 188.800n 0 188.850n {vdd} 198.625n {vdd} 198.675n 0 213.925n 0 213.975n {vdd})
 rheld_period0 held_period0_src held_period0_in 200
 xbheld_period0 held_period0_in vss vss vdd vdd held_period0 sky130_fd_sc_hd__buf_1
-cwheld_period0 held_period0 vss 2f
+cwheld_period0 held_period0 vss 20f
 vheld_period1 held_period1_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0)
 rheld_period1 held_period1_src held_period1_in 200
 xbheld_period1 held_period1_in vss vss vdd vdd held_period1 sky130_fd_sc_hd__buf_1
-cwheld_period1 held_period1 vss 2f
+cwheld_period1 held_period1 vss 20f
 vheld_period2 held_period2_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0)
 rheld_period2 held_period2_src held_period2_in 200
 xbheld_period2 held_period2_in vss vss vdd vdd held_period2 sky130_fd_sc_hd__buf_1
-cwheld_period2 held_period2 vss 2f
+cwheld_period2 held_period2 vss 20f
 vheld_period3 held_period3_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0)
 rheld_period3 held_period3_src held_period3_in 200
 xbheld_period3 held_period3_in vss vss vdd vdd held_period3 sky130_fd_sc_hd__buf_1
-cwheld_period3 held_period3 vss 2f
+cwheld_period3 held_period3 vss 20f
 vheld_period4 held_period4_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0)
 rheld_period4 held_period4_src held_period4_in 200
 xbheld_period4 held_period4_in vss vss vdd vdd held_period4 sky130_fd_sc_hd__buf_1
-cwheld_period4 held_period4 vss 2f
+cwheld_period4 held_period4 vss 20f
 vheld_tap0 held_tap0_src 0 pwl(0 0 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.050n 0 174.000n 0
 + 174.050n {vdd} 184.000n {vdd} 184.050n 0 193.675n 0 193.725n {vdd} 198.625n {vdd} 198.675n 0
 + 208.750n 0 208.800n {vdd} 213.925n {vdd} 213.975n 0 219.175n 0 219.225n {vdd})
 rheld_tap0 held_tap0_src held_tap0_in 200
 xbheld_tap0 held_tap0_in vss vss vdd vdd held_tap0 sky130_fd_sc_hd__buf_1
-cwheld_tap0 held_tap0 vss 2f
+cwheld_tap0 held_tap0 vss 20f
 vheld_tap1 held_tap1_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 169.000n 0
 + 169.050n {vdd} 174.000n {vdd} 174.050n 0 184.000n 0 184.050n {vdd} 193.675n {vdd} 193.725n 0
 + 213.925n 0 213.975n {vdd} 219.175n {vdd} 219.225n 0)
 rheld_tap1 held_tap1_src held_tap1_in 200
 xbheld_tap1 held_tap1_in vss vss vdd vdd held_tap1 sky130_fd_sc_hd__buf_1
-cwheld_tap1 held_tap1 vss 2f
+cwheld_tap1 held_tap1 vss 20f
 vheld_tap2 held_tap2_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0 164.000n 0
 + 164.050n {vdd} 169.000n {vdd} 169.050n 0 198.625n 0 198.675n {vdd} 208.750n {vdd} 208.800n 0)
 rheld_tap2 held_tap2_src held_tap2_in 200
 xbheld_tap2 held_tap2_in vss vss vdd vdd held_tap2 sky130_fd_sc_hd__buf_1
-cwheld_tap2 held_tap2 vss 2f
+cwheld_tap2 held_tap2 vss 20f
 vheld_tap3 held_tap3_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 164.000n {vdd} 164.050n 0 179.000n 0
 + 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0
 + 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0 208.750n 0 208.800n {vdd})
 rheld_tap3 held_tap3_src held_tap3_in 200
 xbheld_tap3 held_tap3_in vss vss vdd vdd held_tap3 sky130_fd_sc_hd__buf_1
-cwheld_tap3 held_tap3 vss 2f
+cwheld_tap3 held_tap3 vss 20f
 vheld_tap4 held_tap4_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 159.000n 0
 + 159.050n {vdd} 164.000n {vdd} 164.050n 0 169.000n 0 169.050n {vdd} 174.000n {vdd} 174.050n 0
 + 179.000n 0 179.050n {vdd} 188.800n {vdd} 188.850n 0 208.750n 0 208.800n {vdd} 213.925n {vdd}
 + 213.975n 0 219.175n 0 219.225n {vdd})
 rheld_tap4 held_tap4_src held_tap4_in 200
 xbheld_tap4 held_tap4_in vss vss vdd vdd held_tap4 sky130_fd_sc_hd__buf_1
-cwheld_tap4 held_tap4 vss 2f
+cwheld_tap4 held_tap4 vss 20f
 vheld_tap5 held_tap5_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0)
 rheld_tap5 held_tap5_src held_tap5_in 200
 xbheld_tap5 held_tap5_in vss vss vdd vdd held_tap5 sky130_fd_sc_hd__buf_1
-cwheld_tap5 held_tap5 vss 2f
+cwheld_tap5 held_tap5 vss 20f
 vlive_period0 live_period0_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0
 + 159.000n 0 159.050n {vdd} 164.000n {vdd} 164.050n 0 169.000n 0 169.050n {vdd} 174.000n {vdd}
 + 174.050n 0 179.000n 0 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0 188.850n {vdd}
@@ -185,61 +181,61 @@ vlive_period0 live_period0_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd
 + 213.975n {vdd})
 rlive_period0 live_period0_src live_period0_in 200
 xblive_period0 live_period0_in vss vss vdd vdd live_period0 sky130_fd_sc_hd__buf_1
-cwlive_period0 live_period0 vss 2f
+cwlive_period0 live_period0 vss 20f
 vlive_period1 live_period1_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0)
 rlive_period1 live_period1_src live_period1_in 200
 xblive_period1 live_period1_in vss vss vdd vdd live_period1 sky130_fd_sc_hd__buf_1
-cwlive_period1 live_period1 vss 2f
+cwlive_period1 live_period1 vss 20f
 vlive_period2 live_period2_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0)
 rlive_period2 live_period2_src live_period2_in 200
 xblive_period2 live_period2_in vss vss vdd vdd live_period2 sky130_fd_sc_hd__buf_1
-cwlive_period2 live_period2 vss 2f
+cwlive_period2 live_period2 vss 20f
 vlive_period3 live_period3_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0)
 rlive_period3 live_period3_src live_period3_in 200
 xblive_period3 live_period3_in vss vss vdd vdd live_period3 sky130_fd_sc_hd__buf_1
-cwlive_period3 live_period3 vss 2f
+cwlive_period3 live_period3 vss 20f
 vlive_period4 live_period4_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0)
 rlive_period4 live_period4_src live_period4_in 200
 xblive_period4 live_period4_in vss vss vdd vdd live_period4 sky130_fd_sc_hd__buf_1
-cwlive_period4 live_period4 vss 2f
+cwlive_period4 live_period4 vss 20f
 vlive_tap0 live_tap0_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 164.000n {vdd} 164.050n 0 193.675n 0
 + 193.725n {vdd} 198.625n {vdd} 198.675n 0)
 rlive_tap0 live_tap0_src live_tap0_in 200
 xblive_tap0 live_tap0_in vss vss vdd vdd live_tap0 sky130_fd_sc_hd__buf_1
-cwlive_tap0 live_tap0 vss 2f
+cwlive_tap0 live_tap0 vss 20f
 vlive_tap1 live_tap1_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 179.000n 0
 + 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0
 + 203.650n 0 203.700n {vdd} 208.750n {vdd} 208.800n 0 254.500n 0 254.550n {vdd})
 rlive_tap1 live_tap1_src live_tap1_in 200
 xblive_tap1 live_tap1_in vss vss vdd vdd live_tap1 sky130_fd_sc_hd__buf_1
-cwlive_tap1 live_tap1 vss 2f
+cwlive_tap1 live_tap1 vss 20f
 vlive_tap2 live_tap2_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 169.000n 0
 + 169.050n {vdd} 179.000n {vdd} 179.050n 0 184.000n 0 184.050n {vdd} 188.800n {vdd} 188.850n 0
 + 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0 208.750n 0 208.800n {vdd} 254.500n {vdd}
 + 254.550n 0)
 rlive_tap2 live_tap2_src live_tap2_in 200
 xblive_tap2 live_tap2_in vss vss vdd vdd live_tap2 sky130_fd_sc_hd__buf_1
-cwlive_tap2 live_tap2 vss 2f
+cwlive_tap2 live_tap2 vss 20f
 vlive_tap3 live_tap3_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0 164.000n 0
 + 164.050n {vdd} 174.000n {vdd} 174.050n 0 184.000n 0 184.050n {vdd} 188.800n {vdd} 188.850n 0
 + 213.925n 0 213.975n {vdd} 219.175n {vdd} 219.225n 0 254.500n 0 254.550n {vdd})
 rlive_tap3 live_tap3_src live_tap3_in 200
 xblive_tap3 live_tap3_in vss vss vdd vdd live_tap3 sky130_fd_sc_hd__buf_1
-cwlive_tap3 live_tap3 vss 2f
+cwlive_tap3 live_tap3 vss 20f
 vlive_tap4 live_tap4_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0 179.000n 0
 + 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0
 + 203.650n 0 203.700n {vdd} 208.750n {vdd} 208.800n 0)
 rlive_tap4 live_tap4_src live_tap4_in 200
 xblive_tap4 live_tap4_in vss vss vdd vdd live_tap4 sky130_fd_sc_hd__buf_1
-cwlive_tap4 live_tap4 vss 2f
+cwlive_tap4 live_tap4 vss 20f
 vlive_tap5 live_tap5_src 0 pwl(0 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0)
 rlive_tap5 live_tap5_src live_tap5_in 200
 xblive_tap5 live_tap5_in vss vss vdd vdd live_tap5 sky130_fd_sc_hd__buf_1
-cwlive_tap5 live_tap5 vss 2f
+cwlive_tap5 live_tap5 vss 20f
 vrepl_en repl_en_src 0 pwl(0 0 5n 0 5.05n {vdd} 166.000n {vdd} 166.050n 0 176.000n 0 176.050n {vdd})
 rrepl_en repl_en_src repl_en_in 200
 xbrepl_en repl_en_in vss vss vdd vdd repl_en sky130_fd_sc_hd__buf_1
-cwrepl_en repl_en vss 2f
+cwrepl_en repl_en vss 33f
 
 * RING HALF
 xhalf gate repl_en held_period0 held_period1 held_period2 held_period3 held_period4
@@ -251,22 +247,17 @@ xhalf gate repl_en held_period0 held_period1 held_period2 held_period3 held_peri
 xclocks posclk strobe vbn vbp vdd vss half_clocks
 
 * NEXT STAGES
-* The held pick drives the main SEL, the live pick the SEL and return inverter of both
-* replica lines. Each SEL sits at D = 0 from a kit buffer.
+* The held pick drives the main SEL and the live pick REPL2's SEL copy, each at D = 0 from
+* a kit buffer, over 70 um of wire.
 xdlo vss vss vss vdd vdd dlo sky130_fd_sc_hd__buf_1
-cw_pick_held pick_held vss 3f
-cw_pick_live pick_live vss 3f
+cw_pick_held pick_held vss 9f
+cw_pick_live pick_live vss 9f
 xsh pick_held dlo dlo dlo tah tbh vbn vbp vdd vss sel
-xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel
-xsl2 pick_live dlo dlo dlo tal2 tbl2 vbn vbp vdd vss sel
-xrl1 pick_live vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1
-xrl2 pick_live vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1
+xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel_repl_a
 c_tah tah 0 5f
 c_tbh tbh 0 5f
 c_tal1 tal1 0 5f
 c_tbl1 tbl1 0 5f
-c_tal2 tal2 0 5f
-c_tbl2 tbl2 0 5f
 * posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.
 xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16
 xlstb strobe vss vss vdd vdd lstb sky130_fd_sc_hd__clkbuf_8

@@ -566,12 +566,12 @@ def wrap(name, nodes, pts):
     return '\n'.join(out)
 
 
-def driven(name, pts, lines):
+def driven(name, pts, lines, wire=20):
     # a logic output: source, series resistance, kit buffer and wire, as in half_io
     lines.append(wrap('v%s' % name, '%s_src 0' % name, pts))
     lines.append('r%s %s_src %s_in 200' % (name, name, name))
     lines.append('xb%s %s_in vss vss vdd vdd %s sky130_fd_sc_hd__buf_1' % (name, name, name))
-    lines.append('cw%s %s vss 2f' % (name, name))
+    lines.append('cw%s %s vss %df' % (name, name, wire))
 
 
 HALF_PORTS = '''xhalf gate repl_en held_period0 held_period1 held_period2 held_period3 held_period4
@@ -604,19 +604,15 @@ def deck(max_step=0.2, stop=None):
     lines.append(wrap('vck', 'ck0 0', ck_pwl()))
     lines.append('rck ck0 ckref 50')
     lines.append('cpad ckref 0 20f')
-    driven('run', ['0 0', '5n 0', '5.05n {vdd}'], lines)
+    driven('run', ['0 0', '5n 0', '5.05n {vdd}'], lines, wire=17)
     lines.append('xref ckref vdd run ck ckb clk_half gate gate_l vdd vss refbuf')
-    lines.append('* ck carries about 118 fF (TDC heads, main DRV, DRV copies) and ckb about 68 fF, as kit')
-    lines.append('* inverter inputs of the same capacitance. gate_l carries the L half gate pin load.')
+    lines.append('* REFBUF holds the clock wires. ck carries about 41 fF of other pins (TDC heads, main DRV,')
+    lines.append('* DRV copies) and ckb about 22 fF, as kit inverter inputs of the same capacitance. gate_l')
+    lines.append('* carries the L half gate pin load.')
     lines.append('xlck1 ck vss vss vdd vdd lck1 sky130_fd_sc_hd__inv_16')
-    lines.append('xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_16')
-    lines.append('xlck3 ck vss vss vdd vdd lck3 sky130_fd_sc_hd__inv_8')
-    lines.append('xlck4 ck vss vss vdd vdd lck4 sky130_fd_sc_hd__inv_4')
-    lines.append('xlck5 ck vss vss vdd vdd lck5 sky130_fd_sc_hd__inv_8')
-    lines.append('xlck6 ck vss vss vdd vdd lck6 sky130_fd_sc_hd__inv_4')
-    lines.append('xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_16')
-    lines.append('xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_8')
-    lines.append('xlckb3 ckb vss vss vdd vdd lckb3 sky130_fd_sc_hd__inv_8')
+    lines.append('xlck2 ck vss vss vdd vdd lck2 sky130_fd_sc_hd__inv_4')
+    lines.append('xlckb1 ckb vss vss vdd vdd lckb1 sky130_fd_sc_hd__inv_8')
+    lines.append('xlckb2 ckb vss vss vdd vdd lckb2 sky130_fd_sc_hd__inv_2')
     lines.append('xlgl1 gate_l vss vss vdd vdd lgl1 sky130_fd_sc_hd__inv_8')
     lines.append('xlgl2 gate_l vss vss vdd vdd lgl2 sky130_fd_sc_hd__inv_4')
     lines.append('xlclk clk_half vss vss vdd vdd lclk sky130_fd_sc_hd__clkbuf_16')
@@ -627,24 +623,21 @@ def deck(max_step=0.2, stop=None):
             driven('%s_period%d' % (which, b), target_pwl(which, lambda tg, b=b: (compare_value(tg) >> b) & 1), lines)
         for j in range(6):
             driven('%s_tap%d' % (which, j), target_pwl(which, lambda tg, j=j: (tap_word(tg) >> j) & 1), lines)
-    driven('repl_en', repl_pwl(), lines)
+    driven('repl_en', repl_pwl(), lines, wire=33)
     lines.append('')
     lines.append('* RING HALF')
     lines.append(HALF_PORTS)
     lines.append('xclocks posclk strobe vbn vbp vdd vss half_clocks')
     lines.append('')
     lines.append('* NEXT STAGES')
-    lines.append('* The held pick drives the main SEL, the live pick the SEL and return inverter of both')
-    lines.append('* replica lines. Each SEL sits at D = 0 from a kit buffer.')
+    lines.append('* The held pick drives the main SEL and the live pick REPL2\'s SEL copy, each at D = 0 from')
+    lines.append('* a kit buffer, over 70 um of wire.')
     lines.append('xdlo vss vss vss vdd vdd dlo sky130_fd_sc_hd__buf_1')
-    lines.append('cw_pick_held pick_held vss 3f')
-    lines.append('cw_pick_live pick_live vss 3f')
+    lines.append('cw_pick_held pick_held vss 9f')
+    lines.append('cw_pick_live pick_live vss 9f')
     lines.append('xsh pick_held dlo dlo dlo tah tbh vbn vbp vdd vss sel')
-    lines.append('xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel')
-    lines.append('xsl2 pick_live dlo dlo dlo tal2 tbl2 vbn vbp vdd vss sel')
-    lines.append('xrl1 pick_live vss vss vdd vdd rl1 sky130_fd_sc_hd__inv_1')
-    lines.append('xrl2 pick_live vss vss vdd vdd rl2 sky130_fd_sc_hd__inv_1')
-    for n in ['tah', 'tbh', 'tal1', 'tbl1', 'tal2', 'tbl2']:
+    lines.append('xsl1 pick_live dlo dlo dlo tal1 tbl1 vbn vbp vdd vss sel_repl_a')
+    for n in ['tah', 'tbh', 'tal1', 'tbl1']:
         lines.append('c_%s %s 0 5f' % (n, n))
     lines.append('* posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.')
     lines.append('xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16')

@@ -11,9 +11,9 @@
 xnor n2 gate n0 vbn vbp vdd vss ring_nor
 xinv1 n0 n1 vbn vbp vdd vss ring_inv
 xinv2 n1 n2 vbn vbp vdd vss ring_inv
-cw_n0 n0 vss 2f $ wire-load estimate
-cw_n1 n1 vss 2f $ wire-load estimate
-cw_n2 n2 vss 2f $ wire-load estimate
+cw_n0 n0 vss 3f $ 20 um
+cw_n1 n1 vss 3f $ 20 um
+cw_n2 n2 vss 3f $ 20 um
 
 * TAP BUFFERS
 * Each ring node sees two inverters and one capture flop, so the three steps stay alike. t0
@@ -31,8 +31,11 @@ xck1e t0bd0 vss vss vdd vdd t0bd sky130_fd_sc_hd__buf_1
 xck1 t0bd vss vss vdd vdd t0p sky130_fd_sc_hd__inv_4
 xdm1 n1 vss vss vdd vdd dm1 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
 xdm2 n2 vss vss vdd vdd dm2 sky130_fd_sc_hd__inv_2 $ balances the second n0 buffer
-cw_t0 t0 vss 2f $ wire-load estimate
-cw_t0p t0p vss 3f $ wire-load estimate
+cw_t0 t0 vss 3f $ 20 um
+cw_t0p t0p vss 8f $ 60 um, both picks' period enables
+cw_t0b t0b vss 7f $ 50 um to both tap muxes and the fb gate
+cw_t1b t1b vss 7f $ 50 um
+cw_t2b t2b vss 7f $ 50 um
 
 * CAPTURE AT THE CLOSE
 * The tap flops sample two inverters after the close. Clocked from the gate pin, their setup time
@@ -41,7 +44,7 @@ cw_t0p t0p vss 3f $ wire-load estimate
 * after the close instead, because B lags n0 by up to three steps.
 xcapa gate vss vss vdd vdd capclkb sky130_fd_sc_hd__inv_2
 xcapb capclkb vss vss vdd vdd capclk sky130_fd_sc_hd__inv_2
-cw_cap capclk vss 2f $ wire-load estimate
+cw_cap capclk vss 3f $ 25 um
 xcap0 capclk n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
 xcap1 capclk n1 vss vss vdd vdd taps1 sky130_fd_sc_hd__dfxtp_1
 xcap2 capclk n2 vss vss vdd vdd taps2 sky130_fd_sc_hd__dfxtp_1
@@ -54,7 +57,7 @@ xj2 j1 t0 clr j2 j2b vdd vss tspc_dffr
 * kclk = j2b or clr: it rises at the start of the clear and stays high through it, so clearing j2
 * cannot clock the binary stage after its own clear has ended.
 xkc j2 clrb vss vss vdd vdd kclk sky130_fd_sc_hd__nand2_2
-cw_kclk kclk vss 2f $ wire-load estimate
+cw_kclk kclk vss 3f $ 25 um
 xk0 k0b kclk clr k0 k0b vdd vss tspc_dffr
 xk1x k1 k0 vss vss vdd vdd k1d sky130_fd_sc_hd__xor2_1
 xk1 k1d kclk clr k1 k1b vdd vss tspc_dffr
@@ -72,6 +75,17 @@ xbj2 j2 vss vss vdd vdd jb2 sky130_fd_sc_hd__buf_2
 xbk0 k0 vss vss vdd vdd kb0 sky130_fd_sc_hd__buf_2
 xbk1 k1 vss vss vdd vdd kb1 sky130_fd_sc_hd__buf_2
 xbk2 k2 vss vss vdd vdd kb2 sky130_fd_sc_hd__buf_2
+* 50 um each to the compares of both picks
+cw_s00 s00 vss 7f
+cw_s10 s10 vss 7f
+cw_s11 s11 vss 7f
+cw_s01 s01 vss 7f
+cw_jb2 jb2 vss 7f
+cw_kb0 kb0 vss 7f
+cw_kb1 kb1 vss 7f
+cw_kb2 kb2 vss 7f
+cw_k1d k1d vss 7f
+cw_k2d k2d vss 7f
 
 * OVERFLOW
 * Set by the binary stage's wrap (A passing 31). Its clear starts one buffer after the counters'
@@ -85,13 +99,14 @@ xovf k2b vdd ovfclrb vss vss vdd vdd overflow sky130_fd_sc_hd__dfrtp_1
 xgb gate vss vss vdd vdd gateb sky130_fd_sc_hd__inv_2
 xfbn tc0b gateb vss vss vdd vdd fbn sky130_fd_sc_hd__nand2_1
 xfb fbn vss vss vdd vdd fb sky130_fd_sc_hd__inv_2
-cw_fb fb vss 2f $ wire-load estimate
+cw_fb fb vss 3f $ 20 um
 xbp bpar fb clr bq bpar vdd vss tspc_dffr
 
 * FALLING-EDGE ENABLE CLOCK
 * fe = NOR(n2, gate) rises as the window opens and on every n2 falling, for the picks.
 xfen t2b gateb vss vss vdd vdd fen sky130_fd_sc_hd__nand2_1
 xfe fen vss vss vdd vdd fe sky130_fd_sc_hd__inv_2
+cw_fe fe vss 7f $ 50 um to both picks
 
 * COUNT REGISTER
 * TSPC registers on a clock pulse, so they hold through a long gated time with the clock low.
@@ -133,14 +148,16 @@ xcp b10 b6 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
 xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ five TSPC clocks
 xpp b12 b8 vss vss vdd vdd parp sky130_fd_sc_hd__and2b_1
 xpc parp vss vss vdd vdd parclk sky130_fd_sc_hd__buf_2
-cw_par parclk vss 1f $ wire-load estimate
+cw_par parclk vss 3f $ 20 um
 xpos b11 vss vss vdd vdd posclk sky130_fd_sc_hd__buf_2
 xc16 b16 vss vss vdd vdd b16b sky130_fd_sc_hd__inv_1
 xclrb b12 b16b vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_4
 xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_8 $ six TSPC clears; the picks take clrb
 xovfr b13 vss vss vdd vdd ovfclrb sky130_fd_sc_hd__inv_1
-cw_clr clr vss 3f $ wire-load estimate
-cw_cnt cntclk vss 2f $ wire-load estimate
+cw_clr clr vss 7f $ 50 um
+cw_clrb clrb vss 7f $ 50 um, both picks and kclk
+cw_pickrst pickrst vss 7f $ 50 um
+cw_cnt cntclk vss 5f $ 40 um, five count registers
 
 * PICK CLEAR
 * The picks clear two buffers after the close so that fired catches pick_held first, and
@@ -238,7 +255,7 @@ xy0 x0 sel0 vss vss vdd vdd y0 sky130_fd_sc_hd__nand2_1
 xy1 x1 sel1 vss vss vdd vdd y1 sky130_fd_sc_hd__nand2_1
 xy2 x2 sel2 vss vss vdd vdd y2 sky130_fd_sc_hd__nand2_1
 xmux y0 y1 y2 vss vss vdd vdd pclk sky130_fd_sc_hd__nand3_1
-cw_pclk pclk vss 1f $ wire-load estimate
+cw_pclk pclk vss 1f $ 10 um
 
 * PICK FLOP
 * The keeper and the set feedback come from the buffered pick, which leaves q with the buffer
