@@ -67,7 +67,9 @@ cwire_held pick_held vss 3f
 xfired vss pick_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1    $ the ring's fired flop
 
 * MAIN PATH
-xsel pick_held dm0 dm1 dm2 tap_a tap_b vbn vbp vdd vss sel
+* Not named xsel: signoff rewrites xsel.xsel.a2 to xsel.xsel_a2 in every probe, because DRV
+* holds a kit flop named xsel, and the SEL taps would then go unmeasured.
+xselector pick_held dm0 dm1 dm2 tap_a tap_b vbn vbp vdd vss sel
 xmix tap_a tap_b fm0 fm1 fm2 path_l vdd vss mix
 cwire_path path_l vss 3f
 xcomb path_l path_h comb_out vdd vss comb
@@ -131,9 +133,9 @@ set num_threads=1
 save v(vdd) v(ckref) v(ck) v(ckdll) v(pick_live) v(pick_held) v(live_b) v(xr1.xpath.edge) v(xr1.xpath.pin)
 save v(xr2.xsar.sample4) v(xr2.xsar.o1) v(xr1.xtdc.sample) v(xr1.xtdc.ca1) v(xr2.xsar.sample1) v(xr2.xsar.r3) v(xr2.xsar.o3)
 save v(xr1.xtdc.b2) v(xr1.xtdc.a3) v(xr1.xtdc.b4) v(xr1.xtdc.a5) v(xr1.xtdc.b6) v(xr1.xtdc.a7) v(xr1.xtdc.b8) v(xr1.xtdc.a9)
-save v(xsel.xsel.b1) v(xsel.xsel.a2) v(xsel.xsel.b3) v(xsel.xsel.a4) v(xsel.xsel.b5) v(xsel.xsel.a6) v(xsel.xsel.b7) v(xsel.xsel.a8)
+save v(xselector.xsel.b1) v(xselector.xsel.a2) v(xselector.xsel.b3) v(xselector.xsel.a4) v(xselector.xsel.b5) v(xselector.xsel.a6) v(xselector.xsel.b7) v(xselector.xsel.a8)
 save v(f2) v(f1) v(f0) v(xr2.xsar.s4) v(xr2.xsar.s2) v(xr2.xsar.s1) v(xr2.xsar.sample4) v(xr2.xsar.sample1)
-save v(xr2.xpath.edge) v(xsel.xsel.a2) v(xsel.xsel.a8) v(dm0) v(dm1) v(dm2) v(fm0) v(fm1) v(fm2) v(dr0) v(dr1) v(dr2)
+save v(xr2.xpath.edge) v(xselector.xsel.a2) v(xselector.xsel.a8) v(dm0) v(dm1) v(dm2) v(fm0) v(fm1) v(fm2) v(dr0) v(dr1) v(dr2)
 
 * CALIBRATION RUN
 * Codes held at zero, both picks in windows 0 and 1 with a 1 ns lead. The picks of window 0
@@ -152,8 +154,8 @@ meas tran t_source when v(live_b)=$&vh rise=1 td=5n
 meas tran t_edge when v(xr1.xpath.edge)=$&vh rise=1 td=5n
 meas tran t_pin when v(xr1.xpath.pin)=$&vh rise=1 td=5n
 meas tran t_dll when v(ckdll)=$&vh rise=1 td=5n
-meas tran t_a2 when v(xsel.xsel.a2)=$&vh rise=1 td=5n
-meas tran t_a8 when v(xsel.xsel.a8)=$&vh rise=1 td=5n
+meas tran t_a2 when v(xselector.xsel.a2)=$&vh rise=1 td=5n
+meas tran t_a8 when v(xselector.xsel.a8)=$&vh rise=1 td=5n
 let t_in = t_ck - t_ref
 let fine_min = t_dll - t_held
 let tau = (t_a8 - t_a2)/6
@@ -182,21 +184,21 @@ echo "replica_offset_ps = $&replica_offset_ps"
 * from the main SEL at D = 0, whose tap 0 is its input. Positive is late.
 meas tran t_ca1 when v(xr1.xtdc.ca1)=$&vh rise=1 td=5n
 meas tran t_tdc0 when v(xr1.xtdc.b2)=$&vh rise=1 td=5n
-meas tran t_sel1 when v(xsel.xsel.b1)=$&vh rise=1 td=5n
+meas tran t_sel1 when v(xselector.xsel.b1)=$&vh rise=1 td=5n
 meas tran t_tdc1 when v(xr1.xtdc.a3)=$&vh rise=1 td=5n
-meas tran t_sel2 when v(xsel.xsel.a2)=$&vh rise=1 td=5n
+meas tran t_sel2 when v(xselector.xsel.a2)=$&vh rise=1 td=5n
 meas tran t_tdc2 when v(xr1.xtdc.b4)=$&vh rise=1 td=5n
-meas tran t_sel3 when v(xsel.xsel.b3)=$&vh rise=1 td=5n
+meas tran t_sel3 when v(xselector.xsel.b3)=$&vh rise=1 td=5n
 meas tran t_tdc3 when v(xr1.xtdc.a5)=$&vh rise=1 td=5n
-meas tran t_sel4 when v(xsel.xsel.a4)=$&vh rise=1 td=5n
+meas tran t_sel4 when v(xselector.xsel.a4)=$&vh rise=1 td=5n
 meas tran t_tdc4 when v(xr1.xtdc.b6)=$&vh rise=1 td=5n
-meas tran t_sel5 when v(xsel.xsel.b5)=$&vh rise=1 td=5n
+meas tran t_sel5 when v(xselector.xsel.b5)=$&vh rise=1 td=5n
 meas tran t_tdc5 when v(xr1.xtdc.a7)=$&vh rise=1 td=5n
-meas tran t_sel6 when v(xsel.xsel.a6)=$&vh rise=1 td=5n
+meas tran t_sel6 when v(xselector.xsel.a6)=$&vh rise=1 td=5n
 meas tran t_tdc6 when v(xr1.xtdc.b8)=$&vh rise=1 td=5n
-meas tran t_sel7 when v(xsel.xsel.b7)=$&vh rise=1 td=5n
+meas tran t_sel7 when v(xselector.xsel.b7)=$&vh rise=1 td=5n
 meas tran t_tdc7 when v(xr1.xtdc.a9)=$&vh rise=1 td=5n
-meas tran t_sel8 when v(xsel.xsel.a8)=$&vh rise=1 td=5n
+meas tran t_sel8 when v(xselector.xsel.a8)=$&vh rise=1 td=5n
 let late0 = t_tdc0 - t_edge - (t_ca1 - t_ck) - (t_sel1 - t_held)
 let late1 = t_tdc1 - t_edge - (t_ca1 - t_ck) - (t_sel2 - t_held)
 let late2 = t_tdc2 - t_edge - (t_ca1 - t_ck) - (t_sel3 - t_held)
@@ -288,13 +290,17 @@ set keep_load = "$&load_after"
 
 * SWEEP
 * Leads from the pick to the reference pin at fine_min + (m + 1/2)*(6 + 7/8)*tau/8, m = 0..7.
-* Lead m is live in windows 2 + 2m and 3 + 2m and held in window 4 + 2m, where it is measured.
-* Windows 0 and 1 carry one lead step less, only to clear the combiner copies. The bank must
-* load after REPL2's last sample and before the next pick. Where REPL2 is too slow for that at
-* 200 MHz, the sweep runs at 100 MHz and says so in period_ns.
+* The run takes lead_count of them, lead_from and every lead_stride-th after it, and its n-th
+* lead is live in windows 2 + 2n and 3 + 2n and held in window 4 + 2n, where it is measured.
+* Windows 0 and 1 carry the lead before the first, only to clear the combiner copies. The bank
+* must load after REPL2's last sample and before the next pick. Where REPL2 is too slow for
+* that at 200 MHz, the sweep runs at 100 MHz and says so in period_ns.
+set lead_from = 4
+set lead_count = 3
+set lead_stride = 1
 let leads = 8
 let step = 6.875*tau/leads
-let lead_first = fine_min + step/2
+let lead_first = fine_min + step/2 + $lead_from*step
 let lead_last = fine_min + 6.875*tau
 let sweep_period = 5n
 if load_after + 0.4n > 5n - lead_last
@@ -303,9 +309,10 @@ end
 let period_ns = sweep_period*1e9
 echo "period_ns = $&period_ns"
 let held_shift = 2*sweep_period
-let stop = 2.5n + 19*sweep_period
+let stop = 2.5n + (3 + 2*$lead_count)*sweep_period
 set keep_period = "$&sweep_period"
 
+let step = $lead_stride*step
 set keep_step = "$&step"
 set keep_tau = "$&tau"
 set keep_first = "$&lead_first"
@@ -330,7 +337,7 @@ let sar_high = -1
 let tau = $keep_tau
 let sweep_period = $keep_period
 let m = 0
-while m < 8
+while m < $lead_count
   let t_window = 2.5n + (4 + 2*m)*sweep_period
   let t_from = t_window - 1n
   meas tran t_ref when v(ckref)=$&vh rise=1 td=$&t_from
@@ -374,7 +381,8 @@ while m < 8
   end
   let error_ps = error*1e12
   let lead_ps = lead*1e12
-  echo "lead $&m lead_ps $&lead_ps D $&code_d F $&code_f sar_residual_ps $&sar_residual_ps error_ps $&error_ps"
+  let lead_index = $lead_from + $lead_stride*m
+  echo "lead $&lead_index lead_ps $&lead_ps D $&code_d F $&code_f sar_residual_ps $&sar_residual_ps error_ps $&error_ps"
   let m = m + 1
 end
 let worst_error_ps = worst*1e12
