@@ -126,7 +126,7 @@ xfm2 load f2 rst_n vss vss vdd vdd fm2 sky130_fd_sc_hd__dfrtp_1
 
 * A 10 ps maximum step keeps every calibration figure within 0.6 ps of a 5 ps step. With 50 ps
 * the path delays came out up to 22 ps long and moved with unrelated breakpoints.
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -309,7 +309,8 @@ end
 let period_ns = sweep_period*1e9
 echo "period_ns = $&period_ns"
 let held_shift = 2*sweep_period
-let stop = 2.5n + (3 + 2*$lead_count)*sweep_period
+* The run stops 2 ns into the last measured window, which still finds an output edge 2 ns late.
+let stop = 2.5n + (2 + 2*$lead_count)*sweep_period + 2n
 set keep_period = "$&sweep_period"
 
 let step = $lead_stride*step
