@@ -295,8 +295,8 @@ set keep_load = "$&load_after"
 * Windows 0 and 1 carry the lead before the first, only to clear the combiner copies. The bank
 * must load after REPL2's last sample and before the next pick. Where REPL2 is too slow for
 * that at 200 MHz, the sweep runs at 100 MHz and says so in period_ns.
-set lead_from = 6
-set lead_count = 2
+set lead_from = 5
+set lead_count = 3
 set lead_stride = 1
 let leads = 8
 let step = 6.875*tau/leads
