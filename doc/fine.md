@@ -124,48 +124,99 @@ bench/fine.sp (the `fine` bench, row fine_sweep) holds the L half's SEL, MIX, CO
 
 The thermometer word goes to D by kit gates (count of ones, at most 7, without the core's bubble correction). A bank of kit flops with reset loads once a window, after REPL2's last sample: REPL1's D into REPL2's register, and that D with REPL2's F into the main path's register.
 
-A first run of 14 ns holds the codes at zero and fires both picks together. It measures t_in, fine_min (held pick to ckdll), τ (SEL taps 2 to 8), the replica figures listed in doc/repl.md, and the time that REPL2 needs, which sets the bank's load time. The sweep then places eight leads from the pick to the reference pin at fine_min + (m + 1/2)·(6 + 7/8)·τ/8, so the picked edge crosses the fine path's whole window, which contains the (k − 1)·s to (k + 2)·s of the costing with its margins. Each lead is held for two windows, REPL1 in the first and REPL2 in the second, and the main path meets it with those codes in the window after. worst_error_ps is the largest |ckdll − ckref| at 50% over the eight leads. Where REPL2 finishes too late for the bank to load between windows at 200 MHz, the sweep runs at 100 MHz, and period_ns says which.
+A first run of 14 ns holds the codes at zero and fires both picks together. It measures t_in, fine_min (held pick to ckdll), τ (SEL taps 2 to 8), the replica figures listed in "Replica lines and code generators", and the time that REPL2 needs, which sets the bank's load time. The sweep then places its leads from the pick to the reference pin at fine_min + (m + 1/2)·(6 + 7/8)·τ/8, m = 0 to 7, so that the eight of them cross the fine path's whole window, which contains the (k − 1)·s to (k + 2)·s of the costing with its margins. Each lead is held for two windows, REPL1 in the first and REPL2 in the second, and the main path meets it with those codes in the window after. worst_error_ps is the largest |ckdll − ckref| at 50% over the leads run. Where REPL2 finishes too late for the bank to load between windows at 200 MHz, the sweep runs at 100 MHz, and period_ns says which.
 
-The transients run with a 10 ps maximum step. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (doc/failures/fine-bench-time-step.md).
+The transients run with a 10 ps largest step on KLU. At the former 50 ps step the path delays came out up to 22 ps long, and an unrelated breakpoint moved them by as much (see the failure note "Fine bench: time step too coarse for the path delays"). KLU and SPARSE 1.3 gave the same calibration figures within 0.04 ps at tt and to the printed digit at ss, and KLU ran the calibration run about 1.8 times faster.
 
-The merged revision, with both REPL2's held decisions and REPL1 comparing on the clock that falls at its close, gave a worst error of 27.0 ps at tt, 47.2 ps at ss (100 MHz) and 20.3 ps at ff, with replica offsets of 1.3 to 7.7 ps and REPL2's last sample 4.74 ns after the close at ss (schematic, `signoff sim` of the `fine` bench with copies of signoff/estrel.toml, one corner a run). The tables below are from the revision with the held decisions alone.
+### Leads in CI and the whole sweep
 
-Results, schematic, bench/fine.sp as `signoff sim signoff/estrel.toml fine --corner X` runs it, on the revision with REPL2's units steered by the held decisions (doc/repl.md), from a scratch configuration in build/ with the same cells less three kit cells that the bench does not use, one corner a run. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
+CI runs leads 5 to 7 only (`lead_from` and `lead_count` in the deck's sweep). The whole sweep is run outside CI:
+
+```
+make fine-sweep CORNER=ss_n40C_1v71
+```
+
+It runs copies of the deck and of signoff/estrel.toml in build/fine_sweep/, in which the bench may take 90 minutes, and prints every lead with the run's wall time and peak memory. Peak memory is the largest resident set of ngspice. LEAD_FROM, LEAD_COUNT, LEAD_STRIDE and MAX_STEP run other leads or a smaller largest step. The target fails when the run gives no worst_error_ps.
+
+The leads were chosen from the whole sweeps below. At every corner the worst error of the whole sweep sits at lead 6 or 7, at a boundary of D: F comes out at 0 or 1 just after D steps to 5 or 6, and at ff lead 7 reads D = 5, F = 7 just before the step. The largest error outside leads 6 and 7 is 5.5 ps smaller at tt (lead 1), 4.2 ps smaller at ss (lead 0) and 5.2 ps smaller at ff (lead 3).
+
+Lead 5 runs ahead of them because lead 6 at ss lies within about 0.5 ps of a switching point of F, where the windows run before it matter. CI first ran leads 6 and 7 alone, which gave the whole sweep's worst error at tt (20.95 against 20.9 ps) and ff (16.57 against 16.51 ps) with the same codes, but 31.6 ps against 34.7 ps at ss. There lead 6 read F = 2 where the whole sweep read F = 1 (residual 29.9 ps, 1.87 steps), with a gap at REPL2 0.86 ps longer. With lead 5 ahead of it the gap is 0.34 ps longer than in the whole sweep and F = 1 again. The gaps of the same lead differ by 0.04 to 0.12 ps between runs at tt and ff, while the leads agree within 0.06 ps. The runs differ only in the windows and the time that come before each lead, so we suspect a slow node such as BIAS settling after the operating point, besides the lag of SEL after a step of D (see the failure note "Fine path bench: MIX sweep measured right after code changes"). This is not traced, and a lead this close to a switching point can read one code apart in any run.
+
+CI's three leads give the whole sweep's worst error within 0.2 ps at every corner, at the same lead and with the same codes: 20.94, 34.89 and 16.53 ps against 20.9, 34.7 and 16.5 ps at tt, ss and ff.
+
+The choice rests on these runs only. After a change to SEL, MIX, REPL1, REPL2 or the kit's models, the whole sweep must be run again at every corner to confirm that CI's leads still give its worst error.
+
+### Results
+
+Schematic with every kit cell on its extracted layout capacitance, L half, design runs through `signoff sim` of signoff/estrel.toml and of the `make fine-sweep` copies. The decks of revisions 5f1c481, 3bfc5d7 and 348a488 differ only in the default lead range, which the copies set. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
-| worst_error_ps | 25.9 | 46.2 | 20.2 |
-| worst_error_ps, previous revision | 56.7 | 46.0 | 37.4 |
-| period_ns | 5 | 10 | 5 |
-| t_in_ps | 98.5 | 117.5 | 87.8 |
-| fine_min_ps | 386.8 | 559.3 | 292.3 |
-| tau_ps | 84.5 | 128.4 | 62.9 |
-| replica_offset_ps (L) | 2.0 | 7.6 | 0.9 |
-| sar_done_ps | 2878 | 4725 | 2236 |
+| worst_error_ps, whole sweep (lead) | 20.9 (7) | 34.7 (6) | 16.5 (6) |
+| worst_error_ps, CI's leads 5 to 7 (lead) | 20.94 (7) | 34.89 (6) | 16.53 (6) |
+| worst_error_ps, leads 6 and 7 alone (lead) | 20.95 (7) | 31.58 (7) | 16.57 (6) |
+| period_ns | 10 | 10 | 5 |
+| t_in_ps | 119.7 | 142.8 | 107.4 |
+| fine_min_ps | 387.2 | 560.8 | 292.1 |
+| tau_ps | 84.5 | 128.1 | 62.8 |
+| replica_offset_ps (L) | -0.5 | 4.5 | -1.3 |
+| tdc_late_min_ps / max | -6.6 / -1.2 | -47.7 / -31.8 | 4.2 / 17.2 |
+| sar_done_ps | 3091 | 5044 | 2392 |
 
-F is followed by floor(gap/(τ/8)) in brackets, at most 7, with the gap at REPL2 taken as the residual plus F·τ/8.
+The sweep now runs at 100 MHz at tt as well as at ss, because REPL2's last sample moved from 2.88 to 3.09 ns after the close with the extracted kit cells (see the failure note "Fine bench: sweep at tt falls back to 100 MHz").
+
+F is followed by floor(gap/(τ/8)) in brackets, at most 7, with the gap at REPL2 taken as the residual plus F·τ/8. τ/8 is 10.6, 16.0 and 7.9 ps.
 
 | Lead | tt lead (ps) | tt D, F (floor) | tt residual, error (ps) | ss lead (ps) | ss D, F (floor) | ss residual, error (ps) | ff lead (ps) | ff D, F (floor) | ff residual, error (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 423 | 0, 2 (3) | 10.6, -12.9 | 619 | 0, 1 (2) | 26.5, -41.4 | 319 | 0, 1 (3) | 17.2, -19.1 |
-| 1 | 496 | 0, 7 (7) | 30.7, -19.5 | 729 | 0, 7 (7) | 40.0, -36.2 | 373 | 0, 7 (7) | 24.2, -8.6 |
-| 2 | 567 | 1, 6 (7) | 12.4, -21.8 | 845 | 1, 6 (7) | 18.1, -39.7 | 425 | 1, 4 (6) | 17.0, -19.5 |
-| 3 | 644 | 2, 6 (6) | 9.3, -13.6 | 956 | 2, 5 (6) | 20.1, -35.1 | 485 | 2, 4 (5) | 12.7, -15.3 |
-| 4 | 717 | 3, 4 (5) | 17.7, -25.9 | 1066 | 3, 4 (4) | 14.6, -32.1 | 539 | 3, 3 (4) | 11.7, -14.9 |
-| 5 | 789 | 4, 4 (4) | 7.1, -14.2 | 1176 | 4, 2 (3) | 28.0, -46.2 | 593 | 4, 2 (3) | 10.8, -14.2 |
-| 6 | 862 | 5, 2 (3) | 17.8, -25.7 | 1287 | 5, 1 (2) | 25.1, -43.8 | 647 | 5, 0 (2) | 17.6, -20.2 |
-| 7 | 934 | 6, 1 (2) | 16.9, -25.7 | 1397 | 6, 0 (1) | 21.7, -41.1 | 702 | 5, 7 (7) | 16.5, -19.9 |
+| 0 | 419 | 0, 2 (3) | 12.7, -7.7 | 610 | 0, 1 (2) | 29.7, -30.4 | 315 | 0, 2 (3) | 12.4, -5.4 |
+| 1 | 492 | 0, 7 (7) | 32.3, -15.4 | 720 | 1, 0 (0) | 3.2, -5.7 | 369 | 0, 7 (7) | 27.2, -4.9 |
+| 2 | 564 | 1, 6 (7) | 12.2, -12.8 | 835 | 1, 6 (7) | 23.5, -30.0 | 420 | 1, 5 (6) | 12.5, -7.5 |
+| 3 | 640 | 2, 6 (6) | 8.1, -4.1 | 946 | 2, 5 (6) | 25.3, -25.8 | 480 | 2, 4 (6) | 16.1, -11.3 |
+| 4 | 713 | 3, 4 (5) | 15.2, -13.7 | 1056 | 3, 4 (5) | 19.9, -23.1 | 534 | 3, 3 (4) | 15.3, -11.1 |
+| 5 | 786 | 4, 3 (4) | 15.2, -13.2 | 1166 | 4, 3 (4) | 17.6, -20.8 | 589 | 4, 2 (3) | 14.2, -10.3 |
+| 6 | 858 | 5, 2 (3) | 13.2, -12.1 | 1276 | 5, 1 (2) | 29.9, -34.7 | 642 | 5, 0 (2) | 20.9, -16.5 |
+| 7 | 931 | 6, 0 (2) | 22.4, -20.9 | 1386 | 6, 0 (1) | 26.2, -31.4 | 696 | 5, 7 (7) | 19.5, -15.2 |
 
-The residual is the gap at REPL2 minus F·τ/8, which lies in [0, τ/8) for an ideal SAR (τ/8 is 10.6, 16.0 and 7.9 ps). Every error is early, and each is the residual plus the replica offset plus 1 to 3 ps at ff, 3 to 8 ps at tt and 7 to 14 ps at ss. fine_sweep is met at tt and ff and missed at ss.
+fine_sweep is met at every corner, in the whole sweep and in CI's leads. Every error is early. Apart from lead 1 at tt and ff, each lies within 7 ps of the residual (error plus residual -0.6 to 5.0 ps at tt, -6.5 to -0.5 ps at ss and 3.9 to 7.0 ps at ff). There lead 1 reads D = 0, F = 7, where SEL's first step is about 1.5 τ, so F counts in eighths of a later step and stops at 7, and the main path at D = 0 mixes over the longer step, which leaves the error well below the residual.
 
-In the previous revision F was 0 in windows whose residual was two to four steps (tt leads 0 and 5, ff leads 0, 4, 5 and 6), which the window traced at tt lead 5 showed to be a near tie at a detector that resolved after its flop had sampled, with the units following the other decision (doc/failures/repl-sar-bench-codes.md). With the units now following the held decisions, tt lead 5 gives F = 4 (it gave 0, error -56.7 ps) and lead 0 F = 2 (0, -36.5 ps), and ff leads 0, 4 and 5 give 1, 3 and 2 (0 each). ff lead 6 is still 0, two codes low with a residual of 2.2 steps (17.6 ps). Every ss code came out as before (1, 7, 6, 5, 4, 2, 1, 0), and so did the ss worst error within 0.2 ps: no ss window seems to have fallen near a switching point, and the ss figure is still a miss. The replica offsets moved by 0.3 ps or less at every corner.
+REPL2's bias remains. F is one code below floor(gap/(τ/8)) at five of eight leads at tt, seven at ss and four at ff, and two codes below at tt lead 7 and ff leads 3 and 6. The worst errors come from these windows (tt lead 7, ff lead 6) or from one code low with nearly two steps of residual (ss lead 6).
 
-What is left is a bias: F is one code below floor(gap/(τ/8)) at five of eight leads at tt and six at ss, and at ff one code below at three leads and two below at leads 0, 2 and 6. It lies in REPL2's thresholds, not in a disagreement between the flops and the units (doc/repl.md, Open points).
+On plain kit SPICE, before the kit cells carried their layout capacitance, the last whole sweeps gave 27.0 ps at tt, 47.2 ps at ss (at 100 MHz) and 20.3 ps at ff, so the worst errors are now 3.8 to 12.5 ps smaller. Most codes and residuals are close to what they were. What moved is the part of each error beyond the residual: before, the error was the residual plus 5 to 10 ps at tt, 15 to 22 ps at ss and 2 to 4 ps at ff, so the main path now lands about 8 to 15 ps later against its replicas' codes. The replica offsets fell by 2.2 to 3.1 ps (from 2.0, 7.6 and 0.9 ps), which explains only part of it, and the rest is not traced. The TDC thresholds at ss are now 32 to 48 ps early (29 to 44 ps before).
 
-After REPL1 moved onto the opposite clocks with inv_8 TDC heads ("Replica lines and code generators", Output timing), which adds about 26 fF to ck and 18 fF to ckb, the tt run gave worst_error_ps = 25.59 and fine_sweep met, with no window at F = 0 (leads 0 and 5 gave F = 2 and 4, errors -12.9 and -13.7 ps). REPL2 is unchanged, so we read this as near ties at its first detector that moved with the clock edges, not as a fix. At ff the same revision gave worst_error_ps = 37.37 (met). ss was not rerun.
+### Numerical error
 
-At lead 1 the code is D = 0, F = 7 with a residual of three steps. SEL's first step is about 1.5 τ, so D = 0 covers gaps up to there while F counts in eighths of the later steps and stops at 7. The main path at D = 0 also mixes over the longer step, which leaves the error smaller than the residual.
+Five leads at tt were run again at a 5 ps largest step, each against a run at 10 ps that differs only in the step: leads 6 and 7 against the run of leads 6 and 7 alone, and leads 0 to 2 (`make fine-sweep CORNER=tt_025C_1v80 LEAD_FROM=0 LEAD_COUNT=3 MAX_STEP=5p`) against the whole sweep, whose first three leads fall in the same windows. Every code is the same at both steps, and every error moves by 0.3 ps or less, all toward late. The calibration figures move by up to 0.5 ps, as in the failure note "Fine bench: time step too coarse for the path delays".
 
-Before this revision (the leaner replicas and the REFBUF copy change), CI's run at the 50 ps step read 47.4, 58.5 and 49.1 ps, and the same bench gave 47.4 ps at tt here. After the leaner replicas alone, still at the 50 ps step, it gave 62.1 ps at tt, with the replica calibration figures within 1.4 ps of the run before (doc/repl.md, Size). The difference lies in REPL2's codes at leads 5 and 6 (F = 2 and 0 where the first run had 4 and 2), which at that step also moved with the step sequence.
+| Figure (ps) | 10 ps step | 5 ps step | Change |
+|---|---|---|---|
+| fine_min_ps | 387.17 | 386.69 | -0.48 |
+| tau_ps | 84.51 | 84.45 | -0.06 |
+| replica_offset_ps | -0.51 | -0.94 | -0.43 |
+| refbuf_offset_ps | 3.92 | 3.54 | -0.38 |
+| lead 6 error (D = 5, F = 2 in both) | -12.17 | -11.94 | +0.23 |
+| lead 7 error (D = 6, F = 0 in both) | -20.95 | -20.78 | +0.17 |
+| worst_error_ps of leads 6 and 7 | 20.95 | 20.78 | -0.17 |
+| lead 0 error (D = 0, F = 2 in both) | -7.74 | -7.44 | +0.30 |
+| lead 1 error (D = 0, F = 7 in both) | -15.39 | -15.24 | +0.15 |
+| lead 2 error (D = 1, F = 6 in both) | -12.78 | -12.52 | +0.26 |
 
-A whole run took about 11 minutes at tt, 19 at ss (at 100 MHz) and 12 at ff (wall time, with one other run of ours and other designers' runs on the machine).
+### Run cost
+
+One ngspice thread each, wall time with one other run of ours and other designers' runs on the machine. The CI rows at tt and ff and the rows of leads 6 and 7 alone ran copies of signoff/estrel.toml with only the name changed, as CI runs it. The CI row at ss is the `make fine-sweep` run with LEAD_FROM=5 and LEAD_COUNT=3, which runs the same deck.
+
+| Run | Corner | Leads | Period (ns) | Wall time (min) | Peak memory (GB) |
+|---|---|---|---|---|---|
+| whole sweep | tt_025C_1v80 | 0 to 7 | 10 | 23.5 | 1.93 |
+| whole sweep | ss_n40C_1v71 | 0 to 7 | 10 | 23.9 | 1.93 |
+| whole sweep | ff_125C_1v89 | 0 to 7 | 5 | 15.9 | 1.93 |
+| CI | tt_025C_1v80 | 5 to 7 | 10 | 14.4 | 1.93 |
+| CI | ss_n40C_1v71 | 5 to 7 | 10 | 14.8 | 1.93 |
+| CI | ff_125C_1v89 | 5 to 7 | 5 | 9.9 | 1.93 |
+| leads 6 and 7 alone | tt_025C_1v80 | 6 and 7 | 10 | 9.9 | 1.93 |
+| leads 6 and 7 alone | ss_n40C_1v71 | 6 and 7 | 10 | 10.4 | 1.93 |
+| leads 6 and 7 alone | ff_125C_1v89 | 6 and 7 | 5 | 9.0 | 1.93 |
+| 5 ps step | tt_025C_1v80 | 6 and 7 | 10 | 17.0 | 1.93 |
+| 5 ps step | tt_025C_1v80 | 0 to 2 | 10 | 24.6 | 1.93 |
+
+CI's bench took 14.4 and 14.8 minutes at tt and ss here, a little under 60% of its 25 minutes, because both corners sweep at 100 MHz. The whole sweep at 100 MHz simulates 198.5 ns. The same sweep on SPARSE 1.3 took 3.7 minutes for the 14 ns calibration run alone at tt and ss, against 2.1 minutes on KLU, and two runs of it on revision 3c12cbf at tt and ss were stopped by the failure in the note "Fine bench: SEL taps unmeasured once kit cells were extracted".
