@@ -12,6 +12,7 @@ all: xschem core-logic cosim build/loop_ic.sp
 include flow/core/core.mk
 include bench/ring.mk
 include bench/fine_path.mk
+include bench/loop.mk
 
 # CTRL CO-SIMULATION
 COSIM_SOURCES := bench/cosim/estrel_ctrl_cosim.sv bench/cosim/ctrl_host.sv rtl/estrel_ctrl.sv

@@ -34,6 +34,8 @@ def parse_arguments(argv):
     supply.add_argument("--vdd-column", help="vector of the supply voltage")
     parser.add_argument("--names", help="comma-separated vector names of a file without a header")
     parser.add_argument("--layout", choices=("auto", "pairs", "single"), default="auto")
+    parser.add_argument("--phase-cycles", type=int, default=PHASE_CYCLES,
+                        help=f"last cycles of the window over which phase_error_ps is taken (default {PHASE_CYCLES})")
     parser.add_argument("--power-cycles", type=int, nargs=2, metavar=("FIRST", "LAST"),
                         help="cycles after enable over which power is averaged (default: the last 8)")
     parser.add_argument("--disturb-time", type=float, help="time of the disturbance, seconds (relock_cycles)")
@@ -95,9 +97,9 @@ def figures(arguments):
                                  arguments.enable_time, arguments.cycles, arguments.tolerance)
 
     def phase_figure():
-        if arguments.cycles < PHASE_CYCLES:
-            raise edges.MeasurementError(f"the window holds fewer than {PHASE_CYCLES} cycles")
-        return edges.phase_error_ps(ref_rise, ref_fall, out_rise, out_fall, bounds[-1 - PHASE_CYCLES], stop)
+        if not 1 <= arguments.phase_cycles <= arguments.cycles:
+            raise edges.MeasurementError(f"phase cycles {arguments.phase_cycles} lie outside 1 to {arguments.cycles}")
+        return edges.phase_error_ps(ref_rise, ref_fall, out_rise, out_fall, bounds[-1 - arguments.phase_cycles], stop)
 
     def power_figure():
         first, last = arguments.power_cycles or (arguments.cycles - POWER_CYCLES + 1, arguments.cycles)

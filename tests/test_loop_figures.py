@@ -257,3 +257,22 @@ def test_wrong_current_sign_fails_power(tmp_path, capsys):
     enable = loop_run(path)
     code, values, error = measure(capsys, loop_argv(path, enable, "--current-sign", "1"))
     assert code != 0 and "power_mw" not in values and "power_mw" in error
+
+
+# The late falling edge counts with one eighth of its 70 ps in the mean of eight cycles
+@pytest.mark.parametrize("phase_cycles, expected", [("8", 16.25), ("2", 25)])
+def test_phase_cycles_window(tmp_path, capsys, phase_cycles, expected):
+    path = tmp_path / "loop.txt"
+    enable = loop_run(path, late=70)
+    code, values, _ = measure(capsys, loop_argv(path, enable, "--phase-cycles", phase_cycles,
+                                                "--figures", "phase_error_ps"))
+    assert code == 0 and values["phase_error_ps"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("phase_cycles", ["0", "13"])
+def test_phase_cycles_outside_window_fail(tmp_path, capsys, phase_cycles):
+    path = tmp_path / "loop.txt"
+    enable = loop_run(path)
+    code, values, error = measure(capsys, loop_argv(path, enable, "--phase-cycles", phase_cycles,
+                                                    "--figures", "phase_error_ps"))
+    assert code == 1 and "phase_error_ps" not in values and "phase cycles" in error

@@ -1,0 +1,44 @@
+# LOOP DECK AT OTHER SETTINGS
+# Scratch copies of bench/loop.sp run through signoff sim, each under its own name so that two can
+# run side by side. None is part of CI; doc/loop.md records their runs.
+.PHONY: loop-reference loop-variant loop-locked loop-frequencies
+
+CORNER ?= tt
+STEP ?= 20
+BYPASS ?= 1
+LOOP_CORNER = $(or $(filter $(CORNER)_%,tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89),$(error CORNER must be tt, ss or ff))
+
+# name, largest step (ps), bypass, reference period (ns)
+define loop_run
+	$(PYTHON) bench/loop_variant.py deck build/$(1) $(1) --step $(2) --bypass $(3) --period $(4)
+	signoff sim build/$(1)/$(1).toml $(1) --corner $(LOOP_CORNER)
+	$(PYTHON) bench/loop_variant.py edges build/signoff/$(1).sim.$(1)/spec/$(1)/$(LOOP_CORNER)/loop_wave.txt
+endef
+
+loop-reference: setup all
+	$(call loop_run,loop_ref_$(CORNER),20,0,5)
+
+loop-variant: setup all
+	$(call loop_run,loop_s$(STEP)b$(BYPASS)_$(CORNER),$(STEP),$(BYPASS),5)
+
+# The loop started in lock on the sets that the reference run at the same corner ended with, F of
+# the L half two codes late, then one track refresh. Reference step unless STEP and BYPASS are given.
+LOCKED_NAME = loop_locked_s$(STEP)b$(BYPASS)_$(CORNER)
+LOCKED_RUN = build/signoff/$(LOCKED_NAME).sim.$(LOCKED_NAME)/spec/$(LOCKED_NAME)/$(LOOP_CORNER)
+SETTLED ?= build/signoff/loop_ref_$(CORNER).sim.loop_ref_$(CORNER)/spec/loop_ref_$(CORNER)/$(LOOP_CORNER)/run.log
+
+loop-locked: STEP = 20
+loop-locked: BYPASS = 0
+loop-locked: setup all
+	$(PYTHON) bench/loop_variant.py locked build/$(LOCKED_NAME) $(LOCKED_NAME) $(SETTLED) --step $(STEP) --bypass $(BYPASS)
+	signoff sim build/$(LOCKED_NAME)/$(LOCKED_NAME).toml $(LOCKED_NAME) --corner $(LOOP_CORNER)
+	$(PYTHON) bench/loop_variant.py locked-checks $(LOCKED_RUN) build/$(LOCKED_NAME)/$(LOCKED_NAME).json
+
+# The ring fix for the longer periods is on another branch, so these have been started, not run through.
+LOOP_FREQUENCIES := 110 130 160
+
+loop-frequencies: $(LOOP_FREQUENCIES:%=loop-frequency-%)
+
+loop-frequency-%: CORNER = tt
+loop-frequency-%: setup all
+	$(call loop_run,loop_f$*_tt,100,1,$(shell $(PYTHON) -c 'print(f"{1e3 / $*:.4f}")'))

@@ -1,0 +1,231 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.join(HERE, "..")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, HERE)
+import edges  # noqa: E402
+import loop_variant  # noqa: E402
+from test_edges import PERIOD, PS, VDD, clock, interleave, reference_edges, sample_grid, write_wrdata  # noqa: E402
+from test_loop_figures import CYCLES, loop_run  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "bench", "loop_variant.py")
+DECK = Path(ROOT, "bench", "loop.sp").read_text()
+
+
+# DECK COPIES
+
+def test_deck_settings_replaced():
+    deck = loop_variant.edit_deck(DECK, step_ps=20, bypass=0)
+    assert ".tran 5p {stop_time} 0 20p uic" in deck
+    assert ".options xtrtol=7 klu bypass=0" in deck
+    assert "100p uic" not in deck and "bypass=1" not in deck
+    assert len(deck.splitlines()) == len(DECK.splitlines())
+
+
+def test_deck_period_scales_stop_time():
+    deck = loop_variant.edit_deck(DECK, period_ns=1e3 / 110)
+    assert ".param period=9.09091n" in deck
+    assert ".param stop_time=187.273n" in deck
+
+
+@pytest.mark.parametrize("step, bypass, period", [(120, 1, 5), (0, 1, 5), (20, 2, 5), (20, 0, 4)])
+def test_deck_settings_out_of_range_fail(step, bypass, period):
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.edit_deck(DECK, step, bypass, period)
+
+
+def test_deck_without_its_lines_fails():
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.edit_deck(DECK.replace(".options xtrtol=7 klu bypass=1", ".options klu"))
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.edit_deck(DECK + DECK)
+
+
+# LOCKED EDGES
+
+def test_locked_edges_known(tmp_path):
+    path = tmp_path / "loop.txt"
+    enable = loop_run(path, rise_offset=12, fall_offset=-25)
+    start, result = loop_variant.read_run(path, enable, CYCLES)
+    assert result["rise"][1] == pytest.approx(np.full(result["rise"][1].size, 12e-12), abs=0.1e-12)
+    assert result["fall"][1] == pytest.approx(np.full(result["fall"][1].size, -25e-12), abs=0.1e-12)
+    assert result["rise"][1].size >= 6
+
+
+@pytest.mark.parametrize("first, second, expected", [((12, -25), (15, -20), 5), ((15, -20), (12, -25), 5),
+                                                     ((12, -25), (4, -24), 8), ((4, -24), (12, -25), 8)])
+def test_largest_difference_both_orders(tmp_path, first, second, expected):
+    enable_a = loop_run(tmp_path / "a.txt", rise_offset=first[0], fall_offset=first[1])
+    enable_b = loop_run(tmp_path / "b.txt", rise_offset=second[0], fall_offset=second[1])
+    run = loop_variant.read_run(tmp_path / "a.txt", enable_a, CYCLES)[1]
+    reference = loop_variant.read_run(tmp_path / "b.txt", enable_b, CYCLES)[1]
+    assert loop_variant.largest_difference(run, reference) == pytest.approx(expected * PS, abs=0.1 * PS)
+
+
+def test_largest_difference_single_late_edge(tmp_path):
+    enable_a = loop_run(tmp_path / "a.txt")
+    enable_b = loop_run(tmp_path / "b.txt", late=30)
+    run = loop_variant.read_run(tmp_path / "a.txt", enable_a, CYCLES)[1]
+    reference = loop_variant.read_run(tmp_path / "b.txt", enable_b, CYCLES)[1]
+    assert loop_variant.largest_difference(run, reference) == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert loop_variant.largest_difference(reference, run) == pytest.approx(30 * PS, abs=0.1 * PS)
+
+
+def test_no_lock_fails(tmp_path):
+    enable = loop_run(tmp_path / "a.txt", lock=False)
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.read_run(tmp_path / "a.txt", enable, CYCLES)
+
+
+def test_runs_without_shared_edges_fail():
+    shifted = {direction: (np.array([1e-9, 6e-9]), np.zeros(2)) for direction in ("rise", "fall")}
+    other = {direction: (np.array([2e-9, 7e-9]), np.zeros(2)) for direction in ("rise", "fall")}
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.largest_difference(shifted, other)
+
+
+def test_compare_command_line(tmp_path):
+    loop_run(tmp_path / "a.txt")
+    loop_run(tmp_path / "b.txt", late=30)
+    result = subprocess.run([sys.executable, SCRIPT, "compare", str(tmp_path / "a.txt"), str(tmp_path / "b.txt")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "largest_difference_ps = 30.00"
+
+
+def test_garbled_and_missing_wave_fail(tmp_path):
+    (tmp_path / "bad.txt").write_text("time v(ckref)\n0 0\n1e-9 zero\n")
+    for path in (tmp_path / "bad.txt", tmp_path / "absent.txt"):
+        result = subprocess.run([sys.executable, SCRIPT, "edges", str(path)], capture_output=True, text=True,
+                                timeout=60)
+        assert result.returncode == 1 and "loop_variant:" in result.stderr and not result.stdout
+
+
+# LOCKED START
+
+BANK_LINES = """loop_logic: bank_h periods 3 phase 2 period 0 tap 000100 d 3 f 0 valid 0 at 41000 ps
+loop_logic: bank_h periods 3 phase 2 period 0 tap 000100 d 3 f 4 valid 1 at 51000 ps
+loop_logic: bank_l periods 4 phase 3 period 1 tap 011001 d 2 f 1 valid 1 at 52000 ps
+loop_logic: bank_l periods 4 phase 3 period 1 tap 011001 d 2 f 3 valid 1 at 57000 ps
+"""
+
+
+def test_settled_sets_take_last_valid_bank():
+    sets = loop_variant.settled_sets(BANK_LINES)
+    assert sets == {"h": {"periods": 3, "phase": 2, "period": 0, "tap": 4, "d": 3, "f": 4},
+                    "l": {"periods": 4, "phase": 3, "period": 1, "tap": 25, "d": 2, "f": 3}}
+
+
+@pytest.mark.parametrize("text", ["", BANK_LINES.replace("bank_l", "bank_x"),
+                                  BANK_LINES.replace("valid 1 at 51000", "valid x at 51000")])
+def test_settled_sets_missing_half_fails(text):
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.settled_sets(text)
+
+
+def test_locked_deck_arguments():
+    start = loop_variant.locked_start(loop_variant.settled_sets(BANK_LINES), {"h": 0, "l": 2})
+    assert start["l"]["f"] == 5 and start["h"]["f"] == 4
+    deck = loop_variant.edit_locked(loop_variant.edit_deck(DECK, 20, 0), start)
+    assert '"+locked_edge=2", "+refresh_count=7", "+write0=0"' in deck
+    assert '"+tap_l=25", "+d_l=2", "+f_l=5"]' in deck
+    assert ".param stop_time=74n" in deck
+    assert "--cycles 12 --phase-cycles 4 --power-cycles 11 12 --figures phase_error_ps,power_mw,runt_pulses" in deck
+
+
+def test_locked_offset_off_the_range_fails():
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.locked_start(loop_variant.settled_sets(BANK_LINES), {"h": 4, "l": 0})
+
+
+def locked_run(tmp_path, rise_before=45, rise_after=23, f_after=3, miss=False):
+    """Log and waves of a locked start at 11.331 ns, L's F 5 then f_after from 43.3 ns."""
+    rises, falls = reference_edges(16, duty=0.5)
+    bank = 43.3e-9
+    out_rise = rises + np.where(rises < bank, rise_before, rise_after) * PS
+    out_fall = falls - 5 * PS
+    t = sample_grid(rises[-1] + 2e-9, seed=3, fine=4e-12, coarse=12e-12)
+    columns = [clock(t, interleave(rises, falls)), clock(t, interleave(out_rise, out_fall)), np.full(t.shape, VDD)]
+    write_wrdata(tmp_path / "loop_wave.txt", t, columns, ["v(ckref)", "v(ckdll)", "v(vdd)"], True)
+    log = ["loop_logic: locked start at 11331 ps",
+           "loop_logic: bank_h periods 3 phase 2 period 0 tap 000100 d 3 f 4 valid 1 at 11331 ps",
+           "loop_logic: bank_l periods 4 phase 3 period 1 tap 011001 d 2 f 5 valid 1 at 11331 ps"]
+    for cycle in range(12):
+        held = 27
+        position = 26 if miss and cycle == 6 else held
+        log.append(f"loop_logic: window_l position {position} held {held} usable 1 fired 1 at {12302 + 5000 * cycle} ps")
+        log.append(f"loop_logic: window_h position 20 held 20 usable 1 fired 1 at {14802 + 5000 * cycle} ps")
+    log.append(f"loop_logic: bank_l periods 4 phase 3 period 1 tap 011001 d 2 f {f_after} valid 1 at 43300 ps")
+    (tmp_path / "run.log").write_text("\n".join(sorted(log, key=lambda line: int(line.split()[-2]))) + "\n")
+    start = {"h": {"f": 4}, "l": {"f": 5}}
+    return (tmp_path / "run.log").read_text(), edges.read_wrdata(tmp_path / "loop_wave.txt"), start
+
+
+def test_locked_checks_right_correction(tmp_path):
+    log, waves, start = locked_run(tmp_path)
+    lines, passed = loop_variant.locked_checks(log, waves, start, {"h": 0, "l": 2})
+    values = dict(line.split(" = ") for line in lines)
+    assert passed
+    assert values["count_windows"] == "22" and values["count_misses"] == "0"
+    assert float(values["rise_before_ps"]) == pytest.approx(45, abs=0.1)
+    assert float(values["rise_after_ps"]) == pytest.approx(23, abs=0.1)
+    assert float(values["fall_after_ps"]) == pytest.approx(-5, abs=0.1)
+    assert values["f_step_l"] == "-2" and values["correction"] == "right"
+
+
+@pytest.mark.parametrize("kwargs", [{"f_after": 7}, {"rise_after": 60}, {"rise_before": 10, "rise_after": 23},
+                                    {"miss": True}])
+def test_locked_checks_wrong_correction_or_count(tmp_path, kwargs):
+    log, waves, start = locked_run(tmp_path, **kwargs)
+    lines, passed = loop_variant.locked_checks(log, waves, start, {"h": 0, "l": 2})
+    assert not passed
+
+
+def test_locked_checks_missing_start_or_change_fail(tmp_path):
+    log, waves, start = locked_run(tmp_path)
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.locked_checks(log.replace("locked start", "start"), waves, start, {"h": 0, "l": 2})
+    log, waves, start = locked_run(tmp_path, f_after=5)
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.locked_checks(log, waves, start, {"h": 0, "l": 2})
+
+
+def test_locked_checks_command_line_missing_run(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "locked-checks", str(tmp_path), str(tmp_path / "none.json")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "loop_variant:" in result.stderr
+
+
+# SHIM
+
+def run_shim(tmp_path, plusargs):
+    sources = [os.path.join(HERE, "cases", "loop_locked", "locked_start_tb.sv")] + [
+        os.path.join(ROOT, name) for name in ("bench/cosim/loop_logic_cosim.sv", "bench/cosim/ctrl_host.sv",
+                                              "rtl/estrel_ctrl.sv", "rtl/core/half_logic.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp")] + sources, check=True,
+                   capture_output=True, timeout=120)
+    return subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")] + plusargs, capture_output=True, text=True,
+                          timeout=120).stdout
+
+
+SHIM_ARGS = ["+locked_edge=2", "+refresh_count=7", "+write0=0",
+             "+periods_h=3", "+phase_h=2", "+period_h=0", "+tap_h=4", "+d_h=3", "+f_h=6",
+             "+periods_l=4", "+phase_l=3", "+period_l=1", "+tap_l=25", "+d_l=3", "+f_l=2"]
+
+
+def test_shim_locked_start_refreshes_toward_the_replicas(tmp_path):
+    out = run_shim(tmp_path, SHIM_ARGS)
+    assert "loop_logic: locked start at 11331 ps" in out
+    assert "failures = 0" in out, out
+
+
+def test_shim_locked_start_needs_every_set(tmp_path):
+    out = run_shim(tmp_path, [arg for arg in SHIM_ARGS if not arg.startswith("+d_h")])
+    assert "locked start needs +d_h" in out and "locked start at" not in out
