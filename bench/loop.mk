@@ -34,11 +34,13 @@ loop-locked: setup all
 	signoff sim build/$(LOCKED_NAME)/$(LOCKED_NAME).toml $(LOCKED_NAME) --corner $(LOOP_CORNER)
 	$(PYTHON) bench/loop_variant.py locked-checks $(LOCKED_RUN) build/$(LOCKED_NAME)/$(LOCKED_NAME).json
 
-# The ring fix for the longer periods is on another branch, so these have been started, not run through.
+# The CI setting at tt unless STEP and BYPASS are given. The ring fix for the longer periods is on
+# another branch, so these have been started, not run through.
 LOOP_FREQUENCIES := 110 130 160
 
 loop-frequencies: $(LOOP_FREQUENCIES:%=loop-frequency-%)
 
 loop-frequency-%: CORNER = tt
+loop-frequency-%: STEP = 100
 loop-frequency-%: setup all
-	$(call loop_run,loop_f$*_tt,100,1,$(shell $(PYTHON) -c 'print(f"{1e3 / $*:.4f}")'))
+	$(call loop_run,loop_f$*_s$(STEP)b$(BYPASS)_tt,$(STEP),$(BYPASS),$(shell $(PYTHON) -c 'print(f"{1e3 / $*:.4f}")'))

@@ -9,14 +9,14 @@ The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scr
 - The run uses KLU, which costs about 2.65 times less a time point than the default solver. KLU cannot find the operating point once d_cosim is in the deck, so the run starts from `uic`: the core supply charged, BIAS at its operating point of the corner (taken from a bias-only operating point at tt, ss and ff and typed into the deck), every other node at 0 V, and reset held.
 - BIAS alone takes 25 to 60 ns to start with every starved stage on it, which is why it is preset. A first try that ramped the supply left vbp thrown above the rail through its decoupling capacitor and BIAS off, so no ring ran (doc/failures/loop-bias-preset.md).
 - The drain of every starving pfet starts at the supply as well (build/loop_ic.sp, written by bench/loop_ic.py from the netlists). From 0 V those drains kicked vbp up by 130 mV, and BIAS took over 100 ns to work it off, so codes measured during acquisition no longer fitted the main path a few cycles later (doc/failures/loop-bias-kick.md). vbp now stays within 5 mV of its operating point.
-- trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. The fine bench has shown path delays up to 22 ps long at a 50 ps largest step, so the loop's edge offsets carry a numerical error that is not measured yet.
-- Device bypass is on (`.options bypass=1`): a MOSFET whose terminals have moved less than the tolerances since its last evaluation keeps that evaluation, and most of the deck is idle at any time point. On the revision before REPL2's held decisions it cut the tt run from 1,002 to 619 s. A 45 ns copy of the deck with and without it gave the same ckdll edges within 1.3 ps in bypass mode. The same full run moved the rising edges after lock from -16..-51 ps to -6..-29 ps, because some of REPL2's decisions then lay near a tie and fell either way with the numerics. The held decisions of REPL2 (doc/repl.md) end that failure mode, and the edges of this revision lie within 40 ps at tt either way, but the loop's numerical error is still not measured. Tighter tolerances alone (vntol 1e-3, abstol 1e-9) saved only 6%, so they were not kept.
+- trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. The fine bench has shown path delays up to 22 ps long at a 50 ps largest step, so the loop's edge offsets carry a numerical error, which is measured against a finer run below (Numerical error and run time).
+- Device bypass is on (`.options bypass=1`): a MOSFET whose terminals have moved less than the tolerances since its last evaluation keeps that evaluation, and most of the deck is idle at any time point. On the revision before REPL2's held decisions it cut the tt run from 1,002 to 619 s. A 45 ns copy of the deck with and without it gave the same ckdll edges within 1.3 ps in bypass mode. The same full run moved the rising edges after lock from -16..-51 ps to -6..-29 ps, because some of REPL2's decisions then lay near a tie and fell either way with the numerics. The held decisions of REPL2 (doc/repl.md) end that failure mode, and the edges of this revision lie within 40 ps at tt either way, and the runs below show that the largest step matters more than bypass. Tighter tolerances alone (vntol 1e-3, abstol 1e-9) saved only 6%, so they were not kept.
 - d_cosim's output delay is 120 ps, longer than the largest step. With the earlier 10 ps, an output that came early in a step made d_cosim cut the step short, and when the solver then rejected it the logic was sent back in time ("time reversal" errors that void a run in signoff, doc/failures/loop-cosim-time-reversal.md). The digital buffers carry the rest of each group's STA clock-to-output time.
 - The logic output groups take their latest clock-to-output time from flow/core/cosim_delay.txt, and tests/test_loop_delays.py holds the deck to it.
 
-## Runs on this revision
+## Runs before the layout capacitance
 
-One 103 ns run at each corner through `signoff sim`, three side by side with the ring bench beside them, each on one thread. The DLL netlist holds about 7,600 MOSFET instances, and the deck 41,243 equations. Each run took 12.6 to 13.3 minutes and 5.3 GB, within the 25 minutes and 6 GB that a run may use. The tt deck alone on the machine took 9.5 minutes on the revision before the REPL1 change (571 s). doc/plots/loop_lock.png shows the edge offsets of the three runs and where lock rises (doc/plots/loop_lock.py writes it from the runs' waveform files, which are not committed).
+These runs are from the revision before the kit cells were simulated on their extracted layout capacitance, and are kept for comparison. One 103 ns run at each corner through `signoff sim`, three side by side with the ring bench beside them, each on one thread. The DLL netlist holds about 7,600 MOSFET instances, and the deck 41,243 equations. Each run took 12.6 to 13.3 minutes and 5.3 GB, within the 25 minutes and 6 GB that a run may use. The tt deck alone on the machine took 9.5 minutes on the revision before the REPL1 change (571 s). doc/plots/loop_lock.png shows the edge offsets of the three runs and where lock rises (doc/plots/loop_lock.py writes it from the runs' waveform files, which are not committed).
 
 | | tt | ss | ff |
 |---|---|---|---|
