@@ -23,8 +23,9 @@ def parse_arguments(argv):
                         help="time of the enabling clk_half edge, seconds")
     parser.add_argument("--cycles", type=int, required=True,
                         help="reference cycles after enable that the window spans")
-    parser.add_argument("--figures", default=",".join(LOOP_FIGURES),
-                        help="comma-separated figures to print, from " + ", ".join(LOOP_FIGURES + STEP_FIGURES))
+    # ngspice turns commas into blanks on a shell line, so the list may come either way.
+    parser.add_argument("--figures", nargs="+", default=[",".join(LOOP_FIGURES)],
+                        help="figures to print, separated by commas or blanks, from " + ", ".join(LOOP_FIGURES + STEP_FIGURES))
     parser.add_argument("--ckref", required=True, help="vector of the ckref pin")
     parser.add_argument("--ckdll", required=True, help="vector of the ckdll pin")
     parser.add_argument("--lock", help="vector of the lock pin (lock_cycles)")
@@ -45,7 +46,7 @@ def parse_arguments(argv):
                         help="-1 for an ngspice source branch current, +1 for a current into the core")
     arguments = parser.parse_args(argv)
 
-    arguments.figures = [name.strip() for name in arguments.figures.split(",") if name.strip()]
+    arguments.figures = [name.strip() for part in arguments.figures for name in part.split(",") if name.strip()]
     unknown = [name for name in arguments.figures if name not in LOOP_FIGURES + STEP_FIGURES]
     if unknown or not arguments.figures:
         parser.error(f"unknown or no figures: {', '.join(unknown)}")

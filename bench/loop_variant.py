@@ -115,7 +115,7 @@ def edit_locked(deck, start):
     deck = replace_once(deck, STOP, f".param stop_time={LOCKED_STOP}")
     figures = (f"--cycles {LOCKED_CYCLES} --phase-cycles {LOCKED_PHASE_CYCLES} "
                f"--power-cycles {LOCKED_POWER_CYCLES[0]} {LOCKED_POWER_CYCLES[1]} "
-               "--figures phase_error_ps,power_mw,runt_pulses")
+               "--figures phase_error_ps power_mw runt_pulses")
     return replace_once(deck, SHELL_CYCLES, figures)
 
 

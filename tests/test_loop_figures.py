@@ -276,3 +276,18 @@ def test_phase_cycles_outside_window_fail(tmp_path, capsys, phase_cycles):
     code, values, error = measure(capsys, loop_argv(path, enable, "--phase-cycles", phase_cycles,
                                                     "--figures", "phase_error_ps"))
     assert code == 1 and "phase_error_ps" not in values and "phase cycles" in error
+
+
+def test_figures_separated_by_blanks(tmp_path, capsys):
+    path = tmp_path / "loop.txt"
+    enable = loop_run(path)
+    code, values, error = measure(capsys, loop_argv(path, enable, "--figures", "phase_error_ps", "runt_pulses,power_mw"))
+    assert code == 0, error
+    assert list(values) == ["phase_error_ps", "runt_pulses", "power_mw"]
+
+
+def test_unknown_figure_among_blanks_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    enable = loop_run(path)
+    with pytest.raises(SystemExit):
+        loop_figures.parse_arguments(loop_argv(path, enable, "--figures", "phase_error_ps", "phase_errror_ps"))

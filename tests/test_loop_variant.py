@@ -137,7 +137,7 @@ def test_locked_deck_arguments():
     assert '"+locked_edge=2", "+refresh_count=7", "+write0=0"' in deck
     assert '"+tap_l=25", "+d_l=2", "+f_l=5"]' in deck
     assert ".param stop_time=74n" in deck
-    assert "--cycles 12 --phase-cycles 4 --power-cycles 11 12 --figures phase_error_ps,power_mw,runt_pulses" in deck
+    assert "--cycles 12 --phase-cycles 4 --power-cycles 11 12 --figures phase_error_ps power_mw runt_pulses" in deck
 
 
 def test_locked_offset_off_the_range_fails():
