@@ -42,6 +42,77 @@ These runs are from the revision before the kit cells were simulated on their ex
 - The supply draws about 4.5 mW with the rings still gated before enable, and 10 to 17 mW locked, against 5 mW at tt. doc/power.md breaks it down by block: the replica lines' close paths switch on every reference edge and take about 4 mW even with no live pick.
 - The run starts from one power-up state. A copy of the deck whose divider came out of the `uic` start in its other state locked 13.2 cycles after enable at tt (doc/power.md), so lock_tt is met from this start state only.
 
+## Numerical error and run time
+
+We measure the deck's numerical error with copies of it that differ only in the largest time step and in device bypass. bench/loop.mk runs each copy through `signoff sim` on a configuration that bench/loop_variant.py writes from signoff/estrel.toml, under a name of its own in build/signoff, so two can run side by side. None of them is part of CI.
+
+| Target | Run |
+|---|---|
+| `make loop-reference CORNER=tt` | 20 ps largest step, bypass off, the reference |
+| `make loop-variant CORNER=tt STEP=30 BYPASS=1` | any largest step below d_cosim's 120 ps output delay, bypass on or off |
+| `make loop-locked CORNER=tt` | the locked start (below), at the reference setting unless STEP and BYPASS are given |
+| `make loop-frequencies` | the loop at tt at 110, 130 and 160 MHz, 50% duty, 16 cycles after enable, at the CI setting unless STEP and BYPASS are given |
+
+Each target ends by printing the output edges after lock against their reference edges (`loop_variant.py edges`). `loop_variant.py compare RUN REFERENCE` gives the largest difference between the two runs' output edges at the same reference edge, rising and falling, from lock to the end. A setting agrees with the reference when that difference is 2 ps or less.
+
+### Runs with the layout capacitance
+
+Schematic, tt_025C_1v80, revision 3c12cbf (the commits after it do not change the deck), each run through `signoff sim` on one thread with one other loop run and other benches on the machine. Time and memory are ngspice's `rusage` (total elapsed time, which the CPU time followed within 2% in `ps`, and the largest program size).
+
+| Setting | lock_cycles | phase_error_ps | Rising edges after lock | Falling edges after lock | power_mw | runt_pulses | Largest difference from the reference | Time | Memory |
+|---|---|---|---|---|---|---|---|---|---|
+| 20 ps, bypass off (reference) | 8 | 24.3 | +23.4 to +25.1 ps | +8.8 to +11.3 ps | 13.16 | 2 | | 3,761 s | 5.44 GB |
+| 30 ps, bypass on | 8 | 34.2 | +32.0 to +37.0 ps | +18.7 to +21.4 ps | 13.20 | 2 | 11.9 ps | 3,111 s | 5.44 GB |
+| 100 ps, bypass on (CI) | no figure | | | | | | | stopped after 41 min before 48 ns | 5.5 GB |
+
+- Both finished runs load the same sets: positions of 27 in both halves, D = 0 and F = 0 in L, D = 0 and F = 7 in H. The 30 ps run puts every edge about 10 ps later than the reference on the same codes, so its error is in the analog path's delays and not in a decision. It does not agree, and it saves only 17% of the time.
+- The CI setting did not finish. `make loop` hit the bench's 25-minute time-out before the enable at 21.5 ns, and a copy with a longer limit had not loaded its first bank after 41 CPU-minutes (failure note "Loop: the CI setting no longer finishes at tt").
+- 20 ps with bypass on was not run here. On this revision it is reported at 3,184 s with lock in 8 cycles, rising edges 22.7 to 24.3 ps late, phase_error 23.3 ps and 13.16 mW, within 1 ps of the reference's ranges. Its edges have not been compared with the reference edge by edge.
+
+On the revision before the layout capacitance the same comparison was made at every corner. The CI setting gave lock in 8, 17 and 9 cycles and phase errors of 10.0, 24.8 and 7.7 ps at tt, ss and ff, while the reference gave 8 cycles and 2.4 ps at tt, 8 cycles and 5.1 ps at ss, and no lock in 16 cycles at ff, where every rising edge came 76.5 to 78.2 ps late. At ff, 20 ps with bypass on reproduced the reference's edges within 0.2 ps in 1,676 s, and 40 ps without bypass acquired differently and left the falling edges about 20 ps late. The step sets the error, and bypass does not.
+
+A trusted closed loop therefore takes about an hour a corner on one thread, against the 30 minutes a corner that a bench may take.
+
+### Locked start
+
+Where the closed loop would take over 30 minutes a corner, the specification lets two runs stand in its place: the settling run on the model fitted at the corner, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. `make loop-locked` is the transistor half. It runs a copy of the loop deck whose logic is put in lock on the second clk_half edge after reset (11.5 ns), after the powered DLL has idled as in the CI deck.
+
+The logic shim (bench/cosim/loop_logic_cosim.sv) sets the RTL's state on that edge from plusargs, so the product needs no switch for it:
+
+- Each half holds the set that the reference run at the corner ended with (position, target words, D and F, taken from the shim's bank trace in that run's log), in its bank and its shadow, with `valid` set. F of the L half starts two codes late, which puts the rising edges about 22 ps later.
+- CTRL is enabled in track with lock set, bypass low and the lock flag settled. Its refresh count brings the load on the next rising edge of clk_half (21.5 ns).
+- The ring start keeps its usual clear of one clk_half cycle and overflow blank of three edges, and the first two windows of each half are not checked for a slip, as after a bank move.
+
+The run stops at 74 ns, twelve cycles after the start. `loop_variant.py locked-checks` reads the shim's window trace and the bank trace from run.log and the edges from loop_wave.txt. The count check requires every window after the first of each half to give the held position. The correction check requires that F of the moved half steps back against its offset at the refresh, and that its edges move the same way and end closer to the reference. The edges before the refresh are taken from the second to the sixth cycle after the start, and after it from one cycle after the last bank change to the end.
+
+| Figure | Value |
+|---|---|
+| Windows checked, positions off the held one | 21, 0 |
+| F of L at the refresh (bank load at 43.1 ns) | 2 to 0, a step of -2 |
+| Rising edges, mean before and after the refresh | +47.0 ps, +24.3 ps |
+| H set at the refresh (unmoved half, bank load at 45.5 ns) | D = 0, F = 7 to D = 1, F = 0 |
+| Falling edges, mean before and after the refresh | +8.2 ps, +23.1 ps |
+| correction | right |
+| phase_error_ps, last 4 cycles | 24.5 |
+| power_mw, cycles 11 and 12 (replicas off) | 12.15 |
+| power_mw, cycles 3 to 12 (refresh included) | 13.41 |
+| runt_pulses | 3 |
+| lock pin | high from 21.5 ns to the end |
+| Time, memory | 2,975 s, 5.44 GB |
+
+Schematic, tt_025C_1v80, 20 ps largest step with bypass off, revision 3c12cbf with the shim of this branch.
+
+- The count and the correction are right, and the rising edges end where the reference's are (+23.4 to +25.1 ps).
+- The H half, whose set was not moved, came out of the refresh one mixer step later than its set from acquisition, and its falling edges moved 15 ps later. Its set D = 0, F = 7 lies next to D = 1, F = 0, and the refresh read it as the later one. The phase error after the refresh is still set by the rising edges.
+- Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 488 ps at 13.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
+- The run does not fit 30 minutes. The first 11.5 ns (power-up from `uic` and the idle cycle) took about 26 of the 50 minutes by the shim's trace, although they hold 22% of the time points, and the 62 ns in lock took the other 24. A run that starts in lock at the first clk_half edge saves at most the idle cycle. Another largest step (such as 20 ps with bypass on) needs its own comparison with the reference first.
+
+The settling half is the model bench (`model`, bench/model_fit.py). It fits every block at the corner and runs the model around the real logic, and it prints lock_cycles counted from its edge file by lock_cycles of bench/edges.py, the loop's own measurement. That count can serve as the loop's lock_cycles once the rows name that run (a figure of the model bench, not of the loop). phase_error_ps, power_mw and the count and correction checks would then come from the locked start, and runt_pulses from the model's check over every mode change.
+
+### Other reference frequencies
+
+`make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable. Each prints the loop's figures and its edges after lock. The 160 MHz copy was started on this revision and stopped once its transient had begun. None has been run through, because the ring fix that these runs test is not merged yet. Note that the CI setting did not finish at 200 MHz on this revision, so these runs need STEP and BYPASS set to a setting that does.
+
 ## Why the logic is RTL in this run
 
 The synthesized core logic is about 1,000 kit cells and 10,000 transistors a half. In the loop it would more than double the device count and take the memory far past the 6 GB a run may use, so the logic is checked on transistors in its own bench and by STA, and the loop uses the RTL with STA's delays.
