@@ -14,6 +14,7 @@ include bench/ring.mk
 include bench/fine_path.mk
 include bench/bias.mk
 include bench/fine.mk
+include bench/loop.mk
 
 # CTRL CO-SIMULATION
 COSIM_SOURCES := bench/cosim/estrel_ctrl_cosim.sv bench/cosim/ctrl_host.sv rtl/estrel_ctrl.sv

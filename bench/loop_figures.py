@@ -23,8 +23,9 @@ def parse_arguments(argv):
                         help="time of the enabling clk_half edge, seconds")
     parser.add_argument("--cycles", type=int, required=True,
                         help="reference cycles after enable that the window spans")
-    parser.add_argument("--figures", default=",".join(LOOP_FIGURES),
-                        help="comma-separated figures to print, from " + ", ".join(LOOP_FIGURES + STEP_FIGURES))
+    # ngspice turns commas into blanks on a shell line, so the list may come either way.
+    parser.add_argument("--figures", nargs="+", default=[",".join(LOOP_FIGURES)],
+                        help="figures to print, separated by commas or blanks, from " + ", ".join(LOOP_FIGURES + STEP_FIGURES))
     parser.add_argument("--ckref", required=True, help="vector of the ckref pin")
     parser.add_argument("--ckdll", required=True, help="vector of the ckdll pin")
     parser.add_argument("--lock", help="vector of the lock pin (lock_cycles)")
@@ -34,6 +35,8 @@ def parse_arguments(argv):
     supply.add_argument("--vdd-column", help="vector of the supply voltage")
     parser.add_argument("--names", help="comma-separated vector names of a file without a header")
     parser.add_argument("--layout", choices=("auto", "pairs", "single"), default="auto")
+    parser.add_argument("--phase-cycles", type=int, default=PHASE_CYCLES,
+                        help=f"last cycles of the window over which phase_error_ps is taken (default {PHASE_CYCLES})")
     parser.add_argument("--power-cycles", type=int, nargs=2, metavar=("FIRST", "LAST"),
                         help="cycles after enable over which power is averaged (default: the last 8)")
     parser.add_argument("--disturb-time", type=float, help="time of the disturbance, seconds (relock_cycles)")
@@ -43,7 +46,7 @@ def parse_arguments(argv):
                         help="-1 for an ngspice source branch current, +1 for a current into the core")
     arguments = parser.parse_args(argv)
 
-    arguments.figures = [name.strip() for name in arguments.figures.split(",") if name.strip()]
+    arguments.figures = [name.strip() for part in arguments.figures for name in part.split(",") if name.strip()]
     unknown = [name for name in arguments.figures if name not in LOOP_FIGURES + STEP_FIGURES]
     if unknown or not arguments.figures:
         parser.error(f"unknown or no figures: {', '.join(unknown)}")
@@ -95,9 +98,9 @@ def figures(arguments):
                                  arguments.enable_time, arguments.cycles, arguments.tolerance)
 
     def phase_figure():
-        if arguments.cycles < PHASE_CYCLES:
-            raise edges.MeasurementError(f"the window holds fewer than {PHASE_CYCLES} cycles")
-        return edges.phase_error_ps(ref_rise, ref_fall, out_rise, out_fall, bounds[-1 - PHASE_CYCLES], stop)
+        if not 1 <= arguments.phase_cycles <= arguments.cycles:
+            raise edges.MeasurementError(f"phase cycles {arguments.phase_cycles} lie outside 1 to {arguments.cycles}")
+        return edges.phase_error_ps(ref_rise, ref_fall, out_rise, out_fall, bounds[-1 - arguments.phase_cycles], stop)
 
     def power_figure():
         first, last = arguments.power_cycles or (arguments.cycles - POWER_CYCLES + 1, arguments.cycles)
