@@ -76,8 +76,7 @@ build/loop_ic.sp: bench/loop_ic.py $(wildcard spice/*.sp)
 	@mkdir -p build
 	$(PYTHON) bench/loop_ic.py $(wildcard spice/*.sp) > $@.tmp && mv $@.tmp $@
 
-loop: setup all
-	signoff sim signoff/estrel.toml loop --corner tt_025C_1v80
+loop: loop-reference
 
 # Power by block of the analog core: a copy of the loop deck with one supply source a block, at
 # tt, about 10 CPU-minutes and 5.3 GB. Not part of CI; doc/power.md records its runs.

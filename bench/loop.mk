@@ -6,7 +6,9 @@
 CORNER ?= tt
 STEP ?= 20
 BYPASS ?= 1
-LOOP_CORNER = $(or $(filter $(CORNER)_%,tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89),$(error CORNER must be tt, ss or ff))
+# CORNER may be given short (tt) or whole (tt_025C_1v80), as the fine sweep takes it
+LOOP_CORNER = $(or $(filter $(CORNER) $(CORNER)_%,tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89),$(error CORNER must be tt, ss or ff))
+LOOP_SHORT = $(firstword $(subst _, ,$(CORNER)))
 
 # name, largest step (ps), bypass, reference period (ns)
 define loop_run
@@ -16,16 +18,16 @@ define loop_run
 endef
 
 loop-reference: setup all
-	$(call loop_run,loop_ref_$(CORNER),20,0,5)
+	$(call loop_run,loop_ref_$(LOOP_SHORT),20,0,5)
 
 loop-variant: setup all
-	$(call loop_run,loop_s$(STEP)b$(BYPASS)_$(CORNER),$(STEP),$(BYPASS),5)
+	$(call loop_run,loop_s$(STEP)b$(BYPASS)_$(LOOP_SHORT),$(STEP),$(BYPASS),5)
 
 # The loop started in lock on the sets that the reference run at the same corner ended with, F of
 # the L half two codes late, then one track refresh. Reference step unless STEP and BYPASS are given.
-LOCKED_NAME = loop_locked_s$(STEP)b$(BYPASS)_$(CORNER)
+LOCKED_NAME = loop_locked_s$(STEP)b$(BYPASS)_$(LOOP_SHORT)
 LOCKED_RUN = build/signoff/$(LOCKED_NAME).sim.$(LOCKED_NAME)/spec/$(LOCKED_NAME)/$(LOOP_CORNER)
-SETTLED ?= build/signoff/loop_ref_$(CORNER).sim.loop_ref_$(CORNER)/spec/loop_ref_$(CORNER)/$(LOOP_CORNER)/run.log
+SETTLED ?= build/signoff/loop_ref_$(LOOP_SHORT).sim.loop_ref_$(LOOP_SHORT)/spec/loop_ref_$(LOOP_SHORT)/$(LOOP_CORNER)/run.log
 
 loop-locked: STEP = 20
 loop-locked: BYPASS = 0
@@ -34,13 +36,13 @@ loop-locked: setup all
 	signoff sim build/$(LOCKED_NAME)/$(LOCKED_NAME).toml $(LOCKED_NAME) --corner $(LOOP_CORNER)
 	$(PYTHON) bench/loop_variant.py locked-checks $(LOCKED_RUN) build/$(LOCKED_NAME)/$(LOCKED_NAME).json
 
-# The CI setting at tt unless STEP and BYPASS are given. The ring fix for the longer periods is on
-# another branch, so these have been started, not run through.
+# At tt and the reference step unless STEP and BYPASS are given.
 LOOP_FREQUENCIES := 110 130 160
 
 loop-frequencies: $(LOOP_FREQUENCIES:%=loop-frequency-%)
 
 loop-frequency-%: CORNER = tt
-loop-frequency-%: STEP = 100
+loop-frequency-%: STEP = 20
+loop-frequency-%: BYPASS = 0
 loop-frequency-%: setup all
 	$(call loop_run,loop_f$*_s$(STEP)b$(BYPASS)_tt,$(STEP),$(BYPASS),$(shell $(PYTHON) -c 'print(f"{1e3 / $*:.4f}")'))
