@@ -185,18 +185,18 @@ adr_l0 o_dr_l0 q_dr_l0 delay_repl
 avalid_l o_valid_l q_valid_l delay_flags
 ashort_l o_short_l q_short_l delay_flags
 aoverflow_l o_overflow_l q_overflow_l delay_flags
-.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)}
-+ fall_delay={vdd < 1.75 ? 0.740n : (vdd > 1.85 ? 0.171n : 0.304n)})
+.model delay_live d_buffer(rise_delay={vdd < 1.75 ? 0.726n : (vdd > 1.85 ? 0.163n : 0.294n)}
++ fall_delay={vdd < 1.75 ? 0.726n : (vdd > 1.85 ? 0.163n : 0.294n)})
 .model delay_repl d_buffer(rise_delay={vdd < 1.75 ? 1.557n : (vdd > 1.85 ? 0.409n : 0.673n)}
 + fall_delay={vdd < 1.75 ? 1.557n : (vdd > 1.85 ? 0.409n : 0.673n)})
-.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.664n : (vdd > 1.85 ? 0.406n : 0.695n)}
-+ fall_delay={vdd < 1.75 ? 1.664n : (vdd > 1.85 ? 0.406n : 0.695n)})
+.model delay_flags d_buffer(rise_delay={vdd < 1.75 ? 1.642n : (vdd > 1.85 ? 0.438n : 0.719n)}
++ fall_delay={vdd < 1.75 ? 1.642n : (vdd > 1.85 ? 0.438n : 0.719n)})
 .model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
 + fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
-.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)}
-+ fall_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.312n : 0.528n)})
-.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.572n : (vdd > 1.85 ? 0.406n : 0.676n)}
-+ fall_delay={vdd < 1.75 ? 1.572n : (vdd > 1.85 ? 0.406n : 0.676n)})
+.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.322n : 0.523n)}
++ fall_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.322n : 0.523n)})
+.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.659n : (vdd > 1.85 ? 0.432n : 0.715n)}
++ fall_delay={vdd < 1.75 ? 1.659n : (vdd > 1.85 ? 0.432n : 0.715n)})
 
 adac [q_run q_bypass q_repl_en q_lock_flag
 + q_hp_h4 q_hp_h3 q_hp_h2 q_hp_h1 q_hp_h0 q_ht_h5 q_ht_h4 q_ht_h3 q_ht_h2 q_ht_h1 q_ht_h0
