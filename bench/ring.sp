@@ -599,7 +599,6 @@ end
 let t_osc_ps = tosc_nom*1e12
 let t_first_ps = tfirst_nom*1e12
 let step_ps = step*1e12
-let supply_sensitivity = ln(tosc_plus/tosc_minus)/ln((1 + 0.02)/(1 - 0.02))
 let pick_delay_ps = d_mean*1e12
 let pick_delay_max_ps = d_max*1e12
 let pick_delay_spread_ps = (d_max - d_min)*1e12
@@ -616,6 +615,7 @@ if (tosc_nom gt 0) & (tfirst_nom gt 0)
   echo "step_ps = $&step_ps"
 end
 if (tosc_plus gt 0) & (tosc_minus gt 0)
+  let supply_sensitivity = ln(tosc_plus/tosc_minus)/ln((1 + 0.02)/(1 - 0.02))
   echo "supply_sensitivity = $&supply_sensitivity"
 end
 if pick_n gt pick_err

@@ -190,3 +190,53 @@ The first build was read netlist by netlist, bench by bench and through the loop
      - Breaks lock
      - Fixed. CTRL ignores writes on the first two clk_half edges after reset, the start-up table in doc/ctrl.md gives edge 3 as the first accepted write, and the host writes there. The loop deck fails its measure when run never rises.
      - Logic bench first-write cases (exist). Loop bench (exists, run rises 0.9 ns after the enabling edge at tt).
+
+Review of the figures
+---------------------
+
+The build that first locked on transistors was read again for whether its figures can be trusted: the netlists, the loop deck and its waveforms, the model and the logic, with held-out runs at finer steps, other reference frequencies and the kit cells' own layout capacitance. T1 to T7 are the findings of that reading that concern the figures themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - T1
+     - The loop deck runs at a 100 ps largest step with device bypass, about 13 time points a ring period. At a 20 ps step without bypass, ss locks where the CI run did not, and ff leaves every rising edge 77 to 78 ps late where the CI run met phase_error.
+     - Figures untrusted
+     - Not fixed. With the kit cells' layout capacitance the reference setting (20 ps, no bypass) locks in 8 cycles at tt with phase_error 24.3 ps in 3,761 s, 30 ps with bypass misses its edges by up to 11.9 ps in 3,111 s, and the former CI setting does not reach its first bank in 41 CPU-minutes. The loop started in lock, the transistor half of the specification's two-run scheme, shows the right count and a correction of the right sign at tt but takes 2,975 s. No setting that agrees with the reference fits 30 minutes a corner, so the loop bench is out of CI and its rows stand in signoff/pending. The ring bench's error at a quarter of its step is 2% on the step and 60 ps on the strobe margin, and the fine bench's at half its step is 0.15 to 0.30 ps.
+     - make loop-reference, loop-variant and loop-locked with doc/loop.md (exist; ss and ff not run). make ring-step-check (exists). make fine-sweep MAX_STEP (exists).
+   * - T2
+     - In CI the fine bench ran past its 25 minutes at every corner, so fine_sweep had no figure.
+     - Row unjudged
+     - Fixed. DRV's kit flop named xsel made signoff rename the SEL tap probes, so τ was empty and every lead ran alike; the selector is renamed. The bench runs on KLU, and CI sweeps leads 5 to 7, which find the whole sweep's worst error within 0.2 ps at every corner in 10 to 15 minutes.
+     - Fine bench in CI (exists). make fine-sweep, whole sweep at each corner, recorded in doc/fine.md (exists).
+   * - T3
+     - A held-out loop run at tt between 115 and 142 MHz read a count of 12 for 8, caught while counter A's binary stage carried. The held target lay past the window's end, the pick never fired, and CTRL released bypass and raised lock on a set that never fired, leaving ckdll dead.
+     - Dead output clock
+     - Logic fixed: valid needs a window in which the set's held pick fired, and CTRL returns to bypass on every acquisition and whenever a half has no valid set. Circuit open: on the kit cells' layout capacitance no stepped window reads part of a carry at any corner, but a wrap at the close settles only 113 to 186 ps before the count register's clock, less its setup time, and one fix (a binary stage on t0 through a mux enable) failed the stepped check.
+     - Core-logic bench never-firing case, model bench miscount case and the valid-on-commit planted bug (exist). Ring bench count_errors over windows stepped across every counter wrap, ring_counts row (exists, fails at ss and ff). make loop-frequencies (exists, not run).
+   * - T4
+     - The kit's standard-cell SPICE has no junction areas. With the kit cells' own layout capacitance the ring half at ss loses its reach, six picks fail and the strobe lands 616 ps into the next window.
+     - Margins on light loads
+     - Fixed for the loads: every kit cell in signoff/estrel.toml carries parasitics = "c", so every bench runs on the extracted cells. The ss margins are not restored yet.
+     - Every bench in CI (exists). ring_reach at ss (fails).
+   * - T5
+     - Wire-load estimates were three to six times lighter than the kit's metal, and ck, ckb, gate_h and gate_l carried almost none.
+     - Margins on light loads
+     - Fixed. doc/core.md sketches the core's floorplan, and every net between blocks and inside the ring half carries a load from its length. The size comments of fine_ckbuf, bbpd_mutex, ring_inv and the pick drivers are corrected. The core's outputs to the logic carry no wire load yet.
+     - Ring, fine and model benches on the new loads (exist).
+   * - T6
+     - The replica pin load cpin was an ideal capacitor inside the IP.
+     - Not the kit's device
+     - Fixed. It is the kit's MIM capacitor, 4.56 µm square (44.6 fF). Against the ideal capacitor the replica path's edges moved by 0.3 ps or less.
+     - Fine and model benches (exist).
+   * - T7
+     - The clk_half divider had no reset, and BIAS takes far longer from rest than the first write that CTRL accepts. In the divider's other start state the loop locked 13.2 cycles after enable.
+     - Start-up untested
+     - Partly fixed. The divider resets from rst_n. From rest, vbp comes within 1% at 264.5 ns (tt), 363.6 ns (ss) and 184.8 ns (ff).
+     - make bias-start with doc/core.md, section Start-up (exists).
