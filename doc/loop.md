@@ -51,7 +51,7 @@ We measure the deck's numerical error with copies of it that differ only in the 
 | `make loop-reference CORNER=tt` | 20 ps largest step, bypass off, the reference |
 | `make loop-variant CORNER=tt STEP=30 BYPASS=1` | any largest step below d_cosim's 120 ps output delay, bypass on or off |
 | `make loop-locked CORNER=tt` | the locked start (below), at the reference setting unless STEP and BYPASS are given |
-| `make loop-frequencies` | the loop at tt at 110, 130 and 160 MHz, 50% duty, 16 cycles after enable, at the CI setting unless STEP and BYPASS are given |
+| `make loop-frequencies` | the loop at tt at 110, 130 and 160 MHz, 50% duty, 16 cycles after enable, at the reference setting unless STEP and BYPASS are given |
 
 Each target ends by printing the output edges after lock against their reference edges (`loop_variant.py edges`). `loop_variant.py compare RUN REFERENCE` gives the largest difference between the two runs' output edges at the same reference edge, rising and falling, from lock to the end. A setting agrees with the reference when that difference is 2 ps or less.
 
@@ -111,7 +111,7 @@ The settling half is the model bench (`model`, bench/model_fit.py). It fits ever
 
 ### Other reference frequencies
 
-`make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable. Each prints the loop's figures and its edges after lock. The 160 MHz copy was started on this revision and stopped once its transient had begun. None has been run through, because the ring fix that these runs test is not merged yet. Note that the CI setting did not finish at 200 MHz on this revision, so these runs need STEP and BYPASS set to a setting that does.
+`make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable. Each prints the loop's figures and its edges after lock. The 160 MHz copy was started on this revision and stopped once its transient had begun. None has been run through: each takes over an hour at the reference step, which now is the targets' default because the CI setting did not finish at 200 MHz.
 
 ## Why the logic is RTL in this run
 
