@@ -1,7 +1,8 @@
 // Estrel control: start-up sequencer, modes, lock flag, flag sampling and register block on clk_half.
 module estrel_ctrl #(
   parameter int unsigned LOCK_BLANK = 1,  // clk_half cycles after acquire or preset in which valid is ignored
-  parameter int unsigned REPL_LEAD  = 3   // clk_half cycles of replica run ending with each refresh
+  parameter int unsigned REPL_LEAD  = 3,  // clk_half cycles of replica run ending with each refresh
+  parameter int unsigned HOLDOFF    = 48  // clk_half edges after the synchronizer in which writes are ignored, at most 63
 ) (
   input  logic        clk_half,
   input  logic        rst_n,
@@ -65,15 +66,30 @@ module estrel_ctrl #(
 
   assign reset_n = reset_sync[1];
 
+  // START-UP HOLD-OFF
+  // BIAS started from rest comes within 1% 364 ns after the supply ramp starts (ss), and rst_n may
+  // be released at power-up. Writes are ignored for HOLDOFF edges after the synchronizer, so the
+  // first write is taken on edge 51, at least 500 ns after the release at 200 MHz and 1 us at
+  // 100 MHz. The 136 ns left at 200 MHz is kept for a supply ramp slower than the bench's 10 ns.
+  logic [5:0] holdoff_count;
+  logic       ready;
+
+  assign ready = holdoff_count == 6'(HOLDOFF);
+
+  always_ff @(posedge clk_half or negedge reset_n)
+    if (!reset_n)    holdoff_count <= 6'd0;
+    else if (!ready) holdoff_count <= holdoff_count + 6'd1;
+
   // REGISTER WRITES
   logic       en;
   logic [1:0] mode;
   logic [3:0] track;
-  logic       write_ctrl, write_code_h, write_code_l, read_access;
+  logic       write_taken, write_ctrl, write_code_h, write_code_l, read_access;
 
-  assign write_ctrl   = reg_en && reg_we && reg_addr == ADDR_CTRL;
-  assign write_code_h = reg_en && reg_we && reg_addr == ADDR_CODE_H;
-  assign write_code_l = reg_en && reg_we && reg_addr == ADDR_CODE_L;
+  assign write_taken  = ready && reg_en && reg_we;
+  assign write_ctrl   = write_taken && reg_addr == ADDR_CTRL;
+  assign write_code_h = write_taken && reg_addr == ADDR_CODE_H;
+  assign write_code_l = write_taken && reg_addr == ADDR_CODE_L;
   assign read_access  = reg_en && !reg_we;
 
   logic       en_next;
@@ -346,7 +362,7 @@ module estrel_ctrl #(
   logic [15:0] ctrl_word, status_word;
 
   assign ctrl_word   = {4'b0000, track, 5'b00000, mode, en};
-  assign status_word = {lock_cycles, 1'b0, cal_fail, slip, range_hi_l, range_hi_h, range_lo_l, range_lo_h, lock_flag};
+  assign status_word = {lock_cycles, ready, cal_fail, slip, range_hi_l, range_hi_h, range_lo_l, range_lo_h, lock_flag};
 
   always_ff @(posedge clk_half or negedge reset_n)
     if (!reset_n) reg_rdata <= 16'd0;

@@ -14,7 +14,8 @@ module ctrl_tb;
   localparam int  LOCK_MAX    = 8;      // reference cycles from the enabling edge
   localparam int  LOCK_MIN    = 4;      // live position, D, F and bank load take a window each
   localparam int  REFRESH_MIN = 16;
-  localparam int  FIRST_WRITE_EDGE = 3;  // clk_half rising edges from the release of rst_n
+  localparam int  FIRST_WRITE_EDGE = 51;  // clk_half rising edges from the release of rst_n
+  localparam int  SYNC_EDGES       = 2;   // edges on which the registers are still in reset
 
   localparam logic [1:0] MODE_BYPASS = 2'd0;
   localparam logic [1:0] MODE_LOCK   = 2'd1;
@@ -101,6 +102,13 @@ module ctrl_tb;
   end
 
   always @(posedge ckref) ref_edges <= ref_edges + 1;
+
+  // Rising clk_half edges since the release of rst_n.
+  int release_edges = 0;
+
+  always @(posedge clk_half or negedge rst_n)
+    if (!rst_n) release_edges <= 0;
+    else        release_edges <= release_edges + 1;
 
   // CHECKS
   int failures = 0;
@@ -254,6 +262,7 @@ module ctrl_tb;
   endtask
 
   // Power-up enters with rst_n already low; later resets also check the asynchronous assertion.
+  // The task returns after the last edge of the hold-off, so the next write is the first taken.
   task automatic reset_ctrl();
     if (rst_n) begin
       rst_n = 1'b0;
@@ -266,10 +275,12 @@ module ctrl_tb;
     check_reset_values("in reset");
     @(negedge clk_half);
     rst_n = 1'b1;
-    repeat (3) @(posedge clk_half);
+    repeat (SYNC_EDGES + 1) @(posedge clk_half);
     #2;
     count_unknowns("after reset");
     check_reset_values("after reset");
+    wait (release_edges == FIRST_WRITE_EDGE - 1);
+    #2;
   endtask
 
   task automatic set_reference(input real period, input real duty);
@@ -499,7 +510,8 @@ module ctrl_tb;
     check(!run, "rings still on a clk_half cycle after disable");
   endtask
 
-  // Writes on the two clk_half edges after the release are ignored, and the third edge takes one.
+  // A write held from the release on is ignored through the synchronizer and the hold-off, and the
+  // first edge after the hold-off takes it.
   int  first_write_stale = 0;
 
   task automatic case_first_write(input bit early_writes);
@@ -523,6 +535,7 @@ module ctrl_tb;
       check(!run && !acquire && bypass && reg_rdata == 16'd0,
             $sformatf("a write on clk_half edge %0d after reset was taken", edge_index));
     end
+    check(release_edges == FIRST_WRITE_EDGE - 1, "edge count lost before the first write");
     @(negedge clk_half);
     reg_en = 1'b1;
     reg_we = 1'b1;
@@ -543,6 +556,34 @@ module ctrl_tb;
     wait_lock(LOCK_MAX + 8, cycles);
     check(cycles >= LOCK_MIN && cycles <= LOCK_MAX, $sformatf("lock after the first write took %0d cycles", cycles));
     check(acquire_rises - acquires == 1, "acquisition restarted after the first write");
+  endtask
+
+  // Single writes on the last two edges of the hold-off leave no trace, and STATUS shows ready from
+  // the first edge that takes a write.
+  task automatic case_holdoff_write();
+    logic [15:0] data;
+    $display("case holdoff_write");
+    set_reference(5000.0, 0.5);
+    if (rst_n) begin
+      rst_n = 1'b0;
+      wait_ref(4);
+    end
+    @(negedge clk_half);
+    rst_n = 1'b1;
+    wait (release_edges == FIRST_WRITE_EDGE - 4);
+    #2;
+    read_reg(2'd1, data);
+    check(release_edges == FIRST_WRITE_EDGE - 3, "edge count lost in the hold-off");
+    check(data == 16'd0, "STATUS shows ready three edges before the end of the hold-off");
+    write_reg(2'd2, 16'h0019);
+    write_reg(2'd0, ctrl_word(1'b1, MODE_TRACK, 4'd0, 1'b0, 1'b0));
+    mode_written = MODE_BYPASS;
+    check(!run && !acquire && bypass && preset_h == 14'd0, "a write on the last edges of the hold-off was taken");
+    read_reg(2'd1, data);
+    check(data == 16'h0080, $sformatf("STATUS 0x%04h on the first edge after the hold-off", data));
+    check(!run && !acquire && bypass, "a write in the hold-off took effect after it");
+    read_reg(2'd0, data);
+    check(data == 16'd0, "CTRL reads back a write made in the hold-off");
   endtask
 
   // Design review S2: bypass rises before run falls on a disable, and a second enable starts with
@@ -686,6 +727,7 @@ module ctrl_tb;
   initial begin
     case_first_write(1'b1);
     check(first_write_stale == 1, "overflow flags not high at the first enable after power-up");
+    case_holdoff_write();
     case_first_write(1'b0);
     reset_ctrl();
     case_enable_lock(5000.0, 0.45, MODE_TRACK);
