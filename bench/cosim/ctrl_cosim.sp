@@ -24,15 +24,15 @@ xvalid_l2 ckb valid_l1 acquire_n vss vss vdd vdd valid_l2 sky130_fd_sc_hd__dfrtp
 xvalid_l3 ckb valid_l2 acquire_n vss vss vdd vdd valid_l sky130_fd_sc_hd__dfrtp_1
 
 * STAND-IN SLIP LATCH
-* set once at 252 ns, while locked, and cleared by CTRL
+* set once at 732 ns, while locked, and cleared by CTRL
 xclear_n clear vss vss vdd vdd clear_n sky130_fd_sc_hd__inv_1
-vslip slip_source 0 pwl(0 0 252n 0 252.05n {vdd} 253n {vdd} 253.05n 0)
+vslip slip_source 0 pwl(0 0 732n 0 732.05n {vdd} 733n {vdd} 733.05n 0)
 rslip slip_source slip_event 50
 xslip slip_event vdd clear_n vss vss vdd vdd slip_h sky130_fd_sc_hd__dfrtp_1
 
 * CTRL
-* The host's default script writes en with mode track on clk_half edge 3, the first that CTRL takes,
-* and disables on edge 40.
+* The host's script writes en with mode track on clk_half edge 51, the first that CTRL takes after its
+* start-up hold-off, and disables on edge 88.
 xio cosim_run cosim_acquire cosim_load cosim_repl_en cosim_bypass cosim_clear cosim_preset
 + cosim_lock_flag cosim_preset_h13 cosim_preset_h12 cosim_preset_h11 cosim_preset_h10
 + cosim_preset_h9 cosim_preset_h8 cosim_preset_h7 cosim_preset_h6 cosim_preset_h5 cosim_preset_h4
@@ -75,7 +75,7 @@ adac [d_run d_acquire d_load d_repl_en d_bypass d_clear d_preset d_lock_flag
 .model ctrl_sim d_cosim delay=300p simulation="ivlng" sim_args=["$ROOT/build/cosim/estrel_ctrl_cosim.vvp"]
 
 .options method=trap
-.tran 10p 450n 0 50p
+.tran 10p 930n 0 50p
 
 .control
 set num_threads=1

@@ -3,8 +3,11 @@
 
 module ctrl_host #(
   // Each write is {clk_half cycle[15:0], address[3:0], data[15:0]}; cycle 0 leaves the slot empty.
-  parameter logic [35:0] WRITE0 = 36'h0003_0_0007,  // cycle 3, the first that CTRL takes: en, mode track
-  parameter logic [35:0] WRITE1 = 36'h0028_0_0000,  // cycle 40: disable
+  // CTRL takes edge 3 only with its start-up hold-off preset, as in the loop bench. From power-up
+  // the first edge it takes is 51, which the CTRL deck's wrapper passes as FIRST_WRITE.
+  parameter int unsigned FIRST_WRITE = 3,                              // first clk_half edge that CTRL takes
+  parameter logic [35:0] WRITE0      = {16'(FIRST_WRITE), 20'h0_0007},       // en, mode track
+  parameter logic [35:0] WRITE1      = {16'(FIRST_WRITE + 37), 20'h0_0000},  // disable
   parameter logic [35:0] WRITE2 = 36'h0,
   parameter logic [35:0] WRITE3 = 36'h0,
   parameter logic [35:0] WRITE4 = 36'h0,
@@ -22,7 +25,6 @@ module ctrl_host #(
 );
 
   localparam int SLOTS = 8;
-  localparam int FIRST_WRITE = 3;  // CTRL's reset synchronizer holds the first two edges after rst_n rises
 
   logic [35:0] script [SLOTS];
   logic [15:0] cycle;

@@ -14,7 +14,8 @@ module estrel_ctrl_cosim (
 
   // The port order that vlnggen takes from its model is by width, byte-wide before word-wide, so
   // control must stay narrower than code and be declared first for both simulators to agree.
-  ctrl_host host (
+  // CTRL runs its start-up hold-off here, so the host starts on the first edge after it.
+  ctrl_host #(.FIRST_WRITE(51)) host (
     .clk_half (core_in[11]),
     .rst_n    (core_in[10]),
     .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata

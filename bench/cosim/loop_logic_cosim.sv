@@ -50,6 +50,11 @@ module loop_logic_cosim (
     .held_l ({f_main_l, d_main_l, 8'd0})
   );
 
+  // The transistor loop starts BIAS at its operating point, so CTRL's start-up hold-off is set to its
+  // end from time zero and the host's write on edge 3 is taken. It is forced, because the synchronized
+  // reset would clear a preset count on edges 1 and 2.
+  initial force ctrl.holdoff_count = 6'(ctrl.HOLDOFF);
+
   // CORE LOGIC OF EACH HALF
   half_logic half_h (
     .rst_n, .acquire, .load, .clear,

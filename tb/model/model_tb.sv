@@ -522,7 +522,11 @@ module model_tb #(parameter int K_PICK = 14);
     rst_n = 1'b0;
     cycles(4);
     rst_n = 1'b1;
-    cycles(4);
+
+    // CTRL ignores writes until STATUS shows ready, after its start-up hold-off.
+    status = 16'd0;
+    for (int n = 0; n < 80 && !status[7]; n++) read_register(2'd1, status);
+    check(status[7], "CTRL not ready 80 clk_half cycles after reset");
 
     // lock from enable
     watching = 1'b1;
