@@ -8,17 +8,29 @@ The reset pin rst_n is asynchronous and is released through two flops, so every 
 
 Edges are rising edges of clk_half, counted from the release of rst_n. A release closer to an edge than the synchronizer flop's recovery time may count one edge later, so a host that cannot align its release to clk_half should wait one edge more.
 
+After the synchronizer, CTRL holds off writes for 48 edges (parameter HOLDOFF), so that BIAS has settled before a write can start the rings. Reads are taken through the hold-off, and STATUS bit 7 (ready) reads 1 from the first edge that takes a write. A write made earlier is dropped without a trace. A host must therefore wait for ready, or count 51 edges from the release, before its first write. The lock time is counted from the enabling write and does not include the hold-off.
+
 | Event | clk_half edge |
 |---|---|
 | rst_n rises | 0 |
 | synchronizer, registers still in reset: a write is ignored and CTRL reads back zero | 1 and 2 |
-| first edge that accepts a write | 3 |
-| run and acquire, with a write of en and mode lock or track on that edge | 3 |
-| clear held high, and overflow ignored, after a write that starts the rings | clear until 4, overflow ignored on 4 to 6 |
-| bypass falls, model at 200 MHz | 6, or the falling edge before it when valid comes early enough |
-| lock_flag, model at 200 MHz | the falling edge after 6, which is 7 reference cycles after the write (8 by the loop's count) |
+| hold-off: a read is taken, a write is ignored, STATUS reads ready = 0 | 3 to 50 |
+| first edge that accepts a write, STATUS reads ready = 1 | 51 |
+| run and acquire, with a write of en and mode lock or track on that edge | 51 |
+| clear held high, and overflow ignored, after a write that starts the rings | clear until 52, overflow ignored on 52 to 54 |
+| bypass falls, model at 200 MHz | 54, or the falling edge before it when valid comes early enough |
+| lock_flag, model at 200 MHz | the falling edge after 54, which is 7 reference cycles after the write (8 by the loop's count) |
 
-bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prints a line for any scripted write before edge 3, which CTRL ignores. A deck that writes on edge 1 or 2 (`+write0=000100007`) never raises run.
+clk_half comes from REFBUF's divider, which rst_n resets, so edge 1 comes with the first ck rise after the release. Edge 51 therefore comes at least 50 clk_half periods after the release.
+
+| Reference | clk_half period | Edge 51 after the release, at least |
+|---|---|---|
+| 200 MHz | 10 ns | 500 ns |
+| 100 MHz | 20 ns | 1.0 µs |
+
+The length rests on the `bias_start` bench (Core nets and timing, section Start-up), schematic runs with the kit cells extracted. Counted from the start of a 10 ns supply ramp, vbp came within 1% of its final value at 264.5 ns (tt), 363.6 ns (ss, -40 °C, 1.71 V) and 184.8 ns (ff, 125 °C, 1.89 V), and the ring step at 217.4, 341.0 and 128.7 ns. rst_n may be released as the supply comes up, so the hold-off is sized for 364 ns at the fastest reference, where its edges are shortest. The 136 ns left over at 200 MHz is kept for a slower supply ramp.
+
+bench/cosim/ctrl_host.sv writes on the edges that its wrapper gives it. The CTRL deck's wrapper (bench/cosim/estrel_ctrl_cosim.sv) writes en with mode track on edge 51 and disables on edge 88, and the host prints a line for any scripted write before the first edge that CTRL takes. The loop bench starts BIAS at its operating point, so its shim (bench/cosim/loop_logic_cosim.sv) forces CTRL's hold-off count to its end from time zero, and its host keeps the defaults, en on edge 3 and a disable on edge 40. A force is used because the synchronized reset would clear a preset count on edges 1 and 2.
 
 ## Ports
 
@@ -49,11 +61,11 @@ bench/cosim/ctrl_host.sv writes en with mode track on edge 3 by default and prin
 | Address | Register | Bits |
 |---|---|---|
 | 0 | CTRL | 0 en, 2:1 mode, 3 preset (write 1), 4 clear (write 1), 11:8 track |
-| 1 | STATUS | 0 lock, 1 range_lo_h, 2 range_lo_l, 3 range_hi_h, 4 range_hi_l, 5 slip, 6 cal_fail, 15:8 lock_cycles |
+| 1 | STATUS | 0 lock, 1 range_lo_h, 2 range_lo_l, 3 range_hi_h, 4 range_hi_l, 5 slip, 6 cal_fail, 7 ready, 15:8 lock_cycles |
 | 2 | CODE_H | a write sets the H preset {F, D, position} in bits 13:0, a read gives the H bank's held set |
 | 3 | CODE_L | as CODE_H for the L bank |
 
-Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle and one for the last half cycle when lock rose on a falling edge, and saturates at 255.
+Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. ready is 0 in reset and through the start-up hold-off, and 1 after it. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle and one for the last half cycle when lock rose on a falling edge, and saturates at 255.
 
 ## Operation
 
@@ -133,7 +145,7 @@ Both shims map the first node of a bracket list to the most significant bit of t
 
 - `make cosim` builds build/cosim/estrel_ctrl_cosim.vvp for `.model NAME d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/estrel_ctrl_cosim.vvp"]`.
 - `make cosim-verilator` builds build/cosim/estrel_ctrl_cosim.so with ngspice's vlnggen script, for `simulation="$ROOT/build/cosim/estrel_ctrl_cosim.so"`. That model is two-state and takes no plusargs.
-- The host writes eight scripted slots, each {clk_half edge[15:0], address[3:0], data[15:0]} in hex. The defaults write en with mode track on edge 4 and disable on edge 40. Under Icarus a slot is replaced by a plusarg in sim_args, for example `+write0=000400007`. Under Verilator the parameters WRITE0 to WRITE7 are set at build time.
+- The host writes eight scripted slots, each {clk_half edge[15:0], address[3:0], data[15:0]} in hex. Its parameter FIRST_WRITE (3 by default, 51 in the CTRL deck's wrapper) sets the default edges, en with mode track on FIRST_WRITE and a disable 37 edges later, and the edge before which a scripted write is reported as ignored. Under Icarus a slot is replaced by a plusarg in sim_args, for example `+write0=003300007`. Under Verilator the parameters WRITE0 to WRITE7 are set at build time.
 - The adc_bridge has one threshold at 0.9 V. Verilog takes a change from 0 to x as a rising edge, so a band between two thresholds clocks CTRL twice.
 - d_cosim's delay (300 ps) stands for CTRL's clock insertion and clock-to-output time. The adc_bridge delay is 10 ps and the dac_bridge edges are 50 ps. XSPICE defaults all three to 1 ns.
 - spice/ctrl_io.sp puts kit buffers between the dac_bridge nodes and the core (buf_4 on run and acquire, buf_2 on the other controls, buf_1 on the preset words), a buf_1 input load on every core net that CTRL reads, the lock-pin gates, and a 2 to 3 fF wire-load estimate on each net that crosses to the core.
@@ -148,7 +160,8 @@ The real-number model of the core can replace the stand-in without editing the b
 
 | Case | Checked |
 |---|---|
-| first write | writes held on edges 1 and 2 after the release are ignored (run, acquire low, bypass high, CTRL reads zero), the write on edge 3 raises run and acquire on that edge and locks in 4 to 8 cycles with one acquisition; also with no early write. The first run starts from power-up with both overflow flags high at the enable, and the bench fails if they are not |
+| first write | a write held on every edge from 1 to 50 after the release is ignored (run, acquire low, bypass high, CTRL reads zero), and on edge 51 it raises run and acquire and locks in 4 to 8 cycles with one acquisition; also with a single write on edge 51 alone, the first allowed edge. The first run starts from power-up with both overflow flags high at the enable, and the bench fails if they are not |
+| write in the hold-off | STATUS read on edge 48 gives zero (ready low), single writes of CODE_H on edge 49 and of en with track on edge 50 change nothing, STATUS on edge 51 reads 0x0080 (ready), run stays low and CTRL reads back zero on edge 52 |
 | second enable (S2) | disable gives bypass high with run still on, run low a cycle later; a second enable after 0, 1 and 4 idle clk_half cycles raises run and acquire with bypass still on, bypass does not fall on the next edge, lock in 4 to 8 cycles with one acquisition |
 | stale flags after a disable | a 10 MHz reference raises both overflow flags, CTRL is disabled, the reference returns to 200 MHz and both flags are still high with run low; after a clear write, the enable sets no range flag on the next three edges and locks in 4 to 8 cycles with one acquisition |
 | reference at 10 MHz from the enable on | after 12 reference cycles (6 clk_half cycles, past the blank) STATUS shows range_lo in both halves, lock and bypass have not moved; relock at 200 MHz |
@@ -162,7 +175,7 @@ The real-number model of the core can replace the stand-in without editing the b
 | reference stopped high and low, 1 µs, both clk_half parities | lock pin drops with clk_half stopped, lock_flag drops once the reference returns, relock |
 | reference stopped during clear | clear stays high through the stop, ref_fault and the lock pin still act, relock |
 | hold with preset, then track, hold and bypass | preset pulse, bypass falls on valid presets with lock low, CODE_H reads the held set, the H held pick stops firing (fire_stop) and bypass rises with no acquisition, then falls again once it fires, acquisition from an unlocked hold, hold from lock keeps lock quietly, lock from bypass mode on the falling edge after bypass falls, disable (run one cycle longer) |
-| reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus) |
+| reset | all outputs known and at their reset values just after rst_n falls, in reset and after release (unknown bits counted under Icarus). Every case that resets waits out the hold-off, so its first write lands on edge 51 |
 
 A monitor on every clk_half edge, rising and falling, also fails the bench if bypass falls or lock_flag rises without both halves valid, lock rises on the edge that drops bypass, bypass rises or lock falls on a falling edge, bypass rises with both halves valid and no acquire or write that leaves the mode, bypass is low after a rising edge that saw a half without valid or that raised or held acquire, or a load comes outside track, unlocked, without repl_en, or longer than one cycle.
 
@@ -180,33 +193,33 @@ Logic bench, run by `make -s logic-bench` (Verilator 5.046, Icarus 13.0) on the 
 | icarus_failures | 0 |
 | reset_unknowns | 0 |
 | lock from the enabling edge, 100 and 200 MHz, 45% and 55% | 7 reference cycles (8 with slow_load) |
-| planted bugs caught (tests/cases/ctrl_mutants) | 17 of 17 |
+| planted bugs caught (tests/cases/ctrl_mutants) | 18 of 18 |
 
-The bench took 30 to 34 s on this revision (two cores, 0.33 GB), most of it the Verilator build. The planted bugs added with this revision (bypass kept low through an acquisition, caught with 23 failures, and bypass kept low when a half loses valid, caught with 4) are each caught. The earlier additions (a blank of two edges, no clear at the ring start, overflow ignored until lock, lock on the falling edge that drops bypass) are still caught. A falling-edge lock in a relock is not caught here, because the stand-in has no output edges to misalign; the model bench catches it. With the CTRL of the revision before the ring-start blank, the bench gives 5 failures under Icarus: the power-up case restarts acquisition and locks in 12 cycles, stale flags after a disable set range flags on two edges, and lock from bypass mode waits for a rising edge.
+The bench took 46 s on this revision (two cores, 0.33 GB), most of it the Verilator build, and 42 µs of simulated time. The planted bug added with this revision, a hold-off of zero edges, is caught with 61 failures, among them every check of the write in the hold-off case. The one-flop synchronizer is still caught (6 failures), now because it takes the held write on edge 50. The patches of the other planted bugs and of tests/faults/ctrl_run_late.patch had their context and line numbers refreshed for the hold-off, with the same changes. The bypass kept low through an acquisition (23 failures) and bypass kept low when a half loses valid (4 failures) are still caught, and so are the earlier additions (a blank of two edges, no clear at the ring start, overflow ignored until lock, lock on the falling edge that drops bypass) are still caught. A falling-edge lock in a relock is not caught here, because the stand-in has no output edges to misalign; the model bench catches it. With the CTRL of the revision before the ring-start blank, the bench gives 5 failures under Icarus: the power-up case restarts acquisition and locks in 12 cycles, stale flags after a disable set range flags on two edges, and lock from bypass mode waits for a rising edge.
 
-The real-number model (`make model`, default parameters, Icarus and Verilator, this revision) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0 and 8 for every jitter seed. The fired check costs no lock cycle, because the F window's held pick already runs the set's target. A relock now runs on the reference (relock_cycles 9, relock_down_cycles and boundary_relock_cycles 10 against 9 on the revision before, preset_relock_cycles 7 against 4), and a count read high in the H half keeps bypass high and lock low for the 30 cycles of its case (doc/model.md). With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
+The model bench's host now reads STATUS after the release until ready is set and writes on the second edge after that read, edge 53, 542 ns into the run against 42 ns before. On this revision `make model` printed the same figures as the revision before the hold-off, line for line (both run here, Icarus and Verilator). The real-number model (`make model`, default parameters) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0 and 8 for every jitter seed. The fired check costs no lock cycle, because the F window's held pick already runs the set's target. A relock now runs on the reference (relock_cycles 9, relock_down_cycles and boundary_relock_cycles 10 against 9 on the revision before, preset_relock_cycles 7 against 4), and a count read high in the H half keeps bypass high and lock low for the 30 cycles of its case (doc/model.md). With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The tt run was repeated on this revision, with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The figures below come from the deck before the start-up hold-off, which wrote on edge 3, set its slip at 252 ns and stopped at 450 ns. The deck now writes on edge 51, sets the slip at 732 ns and runs 930 ns, about twice as long, and has not been run since. An Icarus check of the wrapper alone, with an ideal clk_half and reset released at 15 ns, raised run on edge 51 and dropped it after edge 89. The tt run was repeated on this revision, with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
 | run_delay_ps (clk_half edge to run at the core) | 474.5 | 515.1 | 440.3 |
-| write_edge (scripted 3) | 3.00 | 3.00 | 3.00 |
+| write_edge (scripted 3, now 51) | 3.00 | 3.00 | 3.00 |
 | lock_ref_cycles | 6.01 | 6.03 | 6.02 |
 | bypass_ref_cycles | 5.00 | 5.00 | 5.00 |
 | relock_ref_cycles after the slip | 6.00 | 5.99 | 6.00 |
 | load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 |
-| run_off_edge (disable scripted on 40) | 41.00 | 41.00 | 41.00 |
+| run_off_edge (disable scripted on 40, now 88) | 41.00 | 41.00 | 41.00 |
 
 The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. Neither deck has been run on the revision that returns to bypass on an acquisition, where the relock after the deck's slip runs on the reference, and the library was not rebuilt.
 
-`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (31 buffers on the synchronized reset), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision (the return to bypass on an acquisition or a lost valid included):
+`make core-logic` maps CTRL to kit cells with yosys and sizes it with OpenROAD's repair_design and repair_timing (36 buffers inserted on this revision, 480 cells before sizing against 463 without the hold-off), for static timing only. With `clk_half` at 10 ns, a 5% derate and the falling-edge bypass flop, `make core-logic-sta` gives these slacks on this revision, with the start-up hold-off:
 
 | Slack (ns) | ss_n40C_1v60 | ss_n40C_1v76 | ff_100C_1v95 |
 |---|---|---|---|
-| setup | 0.594 | 1.828 | 3.788 |
+| setup | 1.076 | 2.158 | 3.941 |
 | hold | 0.090 | 0.084 | 0.029 |
 
-The worst setup path at ss_n40C_1v60 starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle. It had 1.277 ns before the return to bypass, whose terms now sit behind lock_flag in the acquire and bypass logic, 1.791 ns before the ring-start blank and 1.632 ns with the blank alone. lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.835, 1.779 and 0.552 ns at tt, ss and ff, and the other outputs from the rising edge take 0.643, 1.375 and 0.442 ns. flow/core/cosim_delay.txt still holds the times before this revision (0.796, 1.692 and 0.526 ns for bypass), because the loop deck's delays are held equal to it.
+The revision before the hold-off gave 0.594, 1.828 and 3.788 ns of setup slack and the same hold slacks, run here from the same flow. The hold-off adds a gate to the write decode only, and the change in setup slack comes from different sizing by repair_design, not from a shorter path. The worst setup path at ss_n40C_1v60 still starts at the falling-edge lock flop and runs through lock_flag into the rising-edge flops, with half a cycle. It had 1.277 ns before the return to bypass on an acquisition, 1.791 ns before the ring-start blank and 1.632 ns with the blank alone. lock_flag is timed with bypass from either edge. Its latest clock-to-output time, through the XOR, is 0.888, 2.098 and 0.552 ns at tt, ss and ff (`make core-logic-timing`, against 0.835, 1.779 and 0.552 ns before the hold-off), and the other outputs from the rising edge take 0.656, 1.387 and 0.436 ns. flow/core/cosim_delay.txt still holds older times (0.796, 1.692 and 0.526 ns for bypass), because the loop deck's delays are held equal to it, so the loop deck's bypass and lock_flag at ss are now 0.41 ns earlier than STA gives.
 
 The worst hold path at ff runs from the overflow inputs into their first synchronizer flop, with the input taken as changing on the clock edge itself. Overflow is asynchronous and goes through two flops anyway. The kit's stock OpenROAD flow (placement and routing) has not been run on CTRL here.
