@@ -5,7 +5,7 @@ module ctrl_host #(
   // Each write is {clk_half cycle[15:0], address[3:0], data[15:0]}; cycle 0 leaves the slot empty.
   // CTRL takes edge 3 only with its start-up hold-off preset, as in the loop bench. From power-up
   // the first edge it takes is 51, which the CTRL deck's wrapper passes as FIRST_WRITE.
-  parameter int unsigned FIRST_WRITE = 3,                              // first clk_half edge that CTRL takes
+  parameter int unsigned FIRST_WRITE = 3,                                   // first clk_half edge that CTRL takes
   parameter logic [35:0] WRITE0      = {16'(FIRST_WRITE), 20'h0_0007},       // en, mode track
   parameter logic [35:0] WRITE1      = {16'(FIRST_WRITE + 37), 20'h0_0000},  // disable
   parameter logic [35:0] WRITE2 = 36'h0,

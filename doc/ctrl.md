@@ -199,17 +199,17 @@ The bench took 46 s on this revision (two cores, 0.33 GB), most of it the Verila
 
 The model bench's host now reads STATUS after the release until ready is set and writes on the second edge after that read, edge 53, 542 ns into the run against 42 ns before. On this revision `make model` printed the same figures as the revision before the hold-off, line for line (both run here, Icarus and Verilator). The real-number model (`make model`, default parameters) locks 7 reference cycles after the enabling edge, 8 by the loop's count, with failures = 0 and 8 for every jitter seed. The fired check costs no lock cycle, because the F window's held pick already runs the set's target. A relock now runs on the reference (relock_cycles 9, relock_down_cycles and boundary_relock_cycles 10 against 9 on the revision before, preset_relock_cycles 7 against 4), and a count read high in the H half keeps bypass high and lock low for the 30 cycles of its case (doc/model.md). With the rising-edge lock of the revision before, it took 8, or 9 by the loop's count. Per-corner figures are in doc/model.md. With the earlier core logic, whose live target was combinational, the falling-edge bypass alone brought the model's lock from 8 to 6 cycles. The registered live target costs that window back (doc/core_logic.md).
 
-bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). The figures below come from the deck before the start-up hold-off, which wrote on edge 3, set its slip at 252 ns and stopped at 450 ns. The deck now writes on edge 51, sets the slip at 732 ns and runs 930 ns, about twice as long, and has not been run since. An Icarus check of the wrapper alone, with an ideal clk_half and reset released at 15 ns, raised run on edge 51 and dropped it after edge 89. The tt run was repeated on this revision, with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
+bench/cosim/ctrl_cosim.sp, schematic kit cells, one run per corner (`signoff sim` with a copy of the configuration that adds the deck as a bench, about 3.5 CPU-minutes each). With the start-up hold-off the deck writes on edge 51, sets its slip at 732 ns and runs 930 ns. Its tt run on this revision took 9.1 minutes of wall time and 0.58 GB on a loaded machine and is the first column below. The other columns come from the deck before the hold-off, which wrote on edge 3, set the slip at 252 ns and stopped at 450 ns. The hold-off moved every event by 48 edges and the intervals between them by 0.01 reference cycle at most. run_delay_ps rose from 474.5 to 534.4 ps at tt between the two runs. CTRL's own delay here is d_cosim's fixed 300 ps, so the change comes from the analog side of the deck, and its cause is not traced. The earlier tt run was repeated on the revision with the ring-start blank and the falling-edge lock, and gave the same figures to the printed digits, because the deck's stand-in valid flags bring bypass down on a falling edge, where lock keeps the rising-edge rule. The ss and ff columns are from the revision before the blank. The deck's overflow inputs stay low. The lock, bypass and relock times are set by the stand-in flops, so they show CTRL's sequencing and not the DLL's lock time. bypass now falls on a falling edge of clk_half, one reference cycle before lock.
 
-| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
-|---|---|---|---|
-| run_delay_ps (clk_half edge to run at the core) | 474.5 | 515.1 | 440.3 |
-| write_edge (scripted 3, now 51) | 3.00 | 3.00 | 3.00 |
-| lock_ref_cycles | 6.01 | 6.03 | 6.02 |
-| bypass_ref_cycles | 5.00 | 5.00 | 5.00 |
-| relock_ref_cycles after the slip | 6.00 | 5.99 | 6.00 |
-| load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 |
-| run_off_edge (disable scripted on 40, now 88) | 41.00 | 41.00 | 41.00 |
+| Figure | tt_025C_1v80, this revision | tt_025C_1v80, before | ss_n40C_1v71, before | ff_125C_1v89, before |
+|---|---|---|---|---|
+| run_delay_ps (clk_half edge to run at the core) | 534.4 | 474.5 | 515.1 | 440.3 |
+| write_edge (scripted 51, before 3) | 51 | 3.00 | 3.00 | 3.00 |
+| lock_ref_cycles | 6.02 | 6.01 | 6.03 | 6.02 |
+| bypass_ref_cycles | 5.00 | 5.00 | 5.00 | 5.00 |
+| relock_ref_cycles after the slip | 5.99 | 6.00 | 5.99 | 6.00 |
+| load_spacing_ref_cycles | 16.0 | 16.0 | 16.0 | 16.0 |
+| run_off_edge (disable scripted on 88, before 40) | 89.00 | 41.00 | 41.00 | 41.00 |
 
 The same deck with the Verilator library (`make cosim-verilator`) gave the same figures at tt to the printed digits on the earlier revision. Neither deck has been run on the revision that returns to bypass on an acquisition, where the relock after the deck's slip runs on the reference, and the library was not rebuilt.
 
