@@ -16,6 +16,6 @@ CTRL counts 48 clk_half edges after its synchronizer releases and ignores every 
 
 - The logic bench holds a write on every edge from 1 to 50 and checks that it is ignored, checks that a single write on edge 51 raises run and acquire there, and checks that single writes on edges 49 and 50 leave no trace and that STATUS shows ready only from edge 51. A planted bug with a hold-off of zero edges fails these cases.
 - The model bench's host waits for ready before it enables. Its lock figures did not change.
-- The CTRL deck's host writes on edge 51. The transistor loop starts BIAS at its operating point, so its logic shim forces the hold-off count to its end from time zero, and its host still writes on edge 3.
+- The CTRL deck's host writes on edge 51. Its run at tt on kit cells took the write there and gave the same lock, relock and refresh intervals as before, within 0.01 reference cycle. The transistor loop starts BIAS at its operating point, so its logic shim forces the hold-off count to its end from time zero, and its host still writes on edge 3.
 
 The hold-off is not checked against BIAS on transistors. No bench runs BIAS from rest together with CTRL and the rings, and an extracted BIAS, with its wire loads, has not been simulated.
