@@ -193,10 +193,10 @@ aoverflow_l o_overflow_l q_overflow_l delay_flags
 + fall_delay={vdd < 1.75 ? 1.642n : (vdd > 1.85 ? 0.438n : 0.719n)})
 .model delay_bank d_buffer(rise_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)}
 + fall_delay={vdd < 1.75 ? 0.697n : (vdd > 1.85 ? 0.146n : 0.274n)})
-.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.322n : 0.523n)}
-+ fall_delay={vdd < 1.75 ? 1.255n : (vdd > 1.85 ? 0.322n : 0.523n)})
-.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.659n : (vdd > 1.85 ? 0.432n : 0.715n)}
-+ fall_delay={vdd < 1.75 ? 1.659n : (vdd > 1.85 ? 0.432n : 0.715n)})
+.model delay_ctrl d_buffer(rise_delay={vdd < 1.75 ? 1.267n : (vdd > 1.85 ? 0.316n : 0.536n)}
++ fall_delay={vdd < 1.75 ? 1.267n : (vdd > 1.85 ? 0.316n : 0.536n)})
+.model delay_bypass d_buffer(rise_delay={vdd < 1.75 ? 1.978n : (vdd > 1.85 ? 0.432n : 0.768n)}
++ fall_delay={vdd < 1.75 ? 1.978n : (vdd > 1.85 ? 0.432n : 0.768n)})
 
 adac [q_run q_bypass q_repl_en q_lock_flag
 + q_hp_h4 q_hp_h3 q_hp_h2 q_hp_h1 q_hp_h0 q_ht_h5 q_ht_h4 q_ht_h3 q_ht_h2 q_ht_h1 q_ht_h0
