@@ -238,5 +238,5 @@ The build that first locked on transistors was read again for whether its figure
    * - T7
      - The clk_half divider had no reset, and BIAS takes far longer from rest than the first write that CTRL accepts. In the divider's other start state the loop locked 13.2 cycles after enable.
      - Start-up untested
-     - Partly fixed. The divider resets from rst_n. From rest, vbp comes within 1% at 264.5 ns (tt), 363.6 ns (ss) and 184.8 ns (ff).
-     - make bias-start with doc/core.md, section Start-up (exists).
+     - Fixed in the logic and REFBUF. The divider resets from rst_n. From rest, vbp comes within 1% at 264.5 ns (tt), 363.6 ns (ss) and 184.8 ns (ff), so CTRL ignores writes for 48 clk_half edges after its synchronizer (500 ns at 200 MHz) and shows ready in STATUS. The loop deck starts BIAS at its operating point and forces the hold-off to its end. No transistor run starts BIAS from rest with CTRL and the rings together.
+     - make bias-start with doc/core.md, section Start-up (exists). CTRL bench hold-off case and the hold-off planted bug (exist).

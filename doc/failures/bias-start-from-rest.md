@@ -10,4 +10,4 @@ vbp is decoupled to the supply, and the starving pfets' gates see their sources 
 
 ## Fix
 
-Open. The start-up time before enable must be held off by CTRL (another block) or shortened in BIAS, for example by a start-up path that pulls vbp down while vbc is low. Neither is done here.
+CTRL now ignores writes for 48 clk_half edges after its reset synchronizer, so the first accepted write comes at least 500 ns after the release at 200 MHz, against 363.6 ns at ss (doc/ctrl.md, Start-up timing). No transistor run yet starts BIAS from rest with CTRL and the rings together. A start-up path in BIAS that pulls vbp down while vbc is low would shorten the wait, and is not built.
