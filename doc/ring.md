@@ -241,7 +241,7 @@ The corners pull the sampling point apart. A later capture reaches 17 positions 
 
 ## Open items
 
-- The count register still waits on the wrap-clocked binary stage. With the kit cells' layout capacitance a wrap at the close settles 113 ps before cntclk at ff, less the register's setup time, and the capture has no fix yet (failure note "Ring half: count register caught the binary stage while it carried").
+- The count register still waits on the wrap-clocked binary stage. With the kit cells' layout capacitance a wrap at the close settles 113 ps before cntclk at ff, less the register's setup time. A binary stage on t0 fixed the carry (at least 432 ps before cntclk at ff) but slowed t0 and lost clipped last n0 pulses at ss, so it was taken out (failure note "Ring half: count register caught the binary stage while it carried", section Second attempt).
 - At ss the counter clear ends 2.7 to 3.1 ns after the close, so a window after a 2.25 ns gated time loses its first n0 rise and reads one short (short_gap_errors 2 and two of count_errors at ss, failure note "Ring half: clears ran into the next window at 200 MHz, 55%").
 - At ss an n0 rise 54 and 60 ps before the close (windows 4 and 12) crossed mid-supply and fell again before the taps sampled. Neither the taps (010) nor A took it, so the position is consistent, but the count check counts it and reports the two windows.
 - The ff stepped windows end about 60 ps before the wraps they aim at (t_first and t_osc in the stepped block differ from the 100 MHz windows'), so the bench covers only 3 ff wrap windows. RING in bench/ring_deck.py should take the wrap times from the stepped block itself.

@@ -19,13 +19,52 @@ We measured the carry in probe runs of the ring bench on the revision before (`s
 
 With the kit cells' layout capacitance the buffer chain is slower than it was in the loop run, so in the ring bench a wrap at the close settles 146 ps (tt), 186 ps (ss) and 113 ps (ff) before cntclk, less the register's setup time. An n0 rise in flight at the close settles later still. One buffer more for the count register would cost the ff posclk margin about 90 of its 125 ps, and posclk cannot move, because the strobe and the counter clear follow it.
 
-## Attempted fix
+## First attempt
 
 We clocked the binary stage from t0 as well, each flop taking k + 1 through a kit mux2_1 in the Johnson state 01, so that it would move on the same n0 edge as the wrap. In the ring bench at tt it read a wrong count in 34 of 59 windows (10 for 14, 4 for 0, and 12 or 4 for 8 in the stepped windows). A probe run with the flops' nodes saved showed why: the select s01 settles about 340 ps after t0 (j clock-to-output and a heavily loaded nor2_2) and the mux another 250 ps after that, so the binary flops' inputs arrive about one ring period late at tt, and each binary flop took the enable of the period before. It was taken out.
 
+## Second attempt
+
+We clocked every flop of counter A from t0, with the binary stage loading k + 1 in the state 01 alone, so that its bits would move on the same n0 rise as the Johnson wrap:
+
+| Part | Cells | Purpose |
+|---|---|---|
+| k11n, k11 | nand2_1, inv_1 on j1 and j2 | the state 11, decoded apart from the compares |
+| kup, kupn | two tspc_dffr on t0 | the state 01 in both polarities |
+| k0n to k2n | three nand2_1 a bit | k + 1 (k0 inverted, k1d, k2d) with kup, k with kupn |
+| t0 driver | inv_8 in place of the inv_4 | seven TSPC clocks instead of two |
+
+kclk and its nand2_2 went, because t0 is low and still while the ring is gated. Two earlier versions failed in a probe at ff (bench `probe`, the ring bench's netlist with one 28 ns window and 16 windows stepped across the count-8 wrap, the counter's nodes written to a file). With one enable flop from s11 and a kit mux2_1 a bit, the mux took 127 to 232 ps from its select, and its outputs settled only 82 ps before the next t0 rise. With kup and kupn from s11 and the nand2 selects, the binary stage stuck at 7 in the 28 ns window, because s11 (the loaded nor2_2) rose about 320 ps after t0 and kupn's input, one inverter later, missed the next t0 rise.
+
+The version in the first table ran as bench `rq` at ss and ff, the ring bench's deck with the counter's nodes saved as well (same windows and figures as the bench), on the kit cells' layout capacitance. The carry itself was fixed:
+
+| | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|
+| n0 rise to j2 falling (ps) | 484 to 536 | 295 to 314 |
+| n0 rise to the binary stage settled (ps) | 415 to 510 | 238 to 300 |
+| close to cntclk (ps) | 1249 to 1511 | 732 to 790 |
+| enable decode settled before t0 (ps, least) | 367 | 113 |
+| selects settled before the wrap's t0 (ps, least) | 453 | 163 |
+
+It cost the counter its clipped last pulses, however. n0 rise to t0 took 229 to 283 ps at ss and 113 to 155 ps at ff. The branch point's t0 was not measured, but the inv_8 loads tc0b (an inv_2 on n0) twice as much as the inv_4 did and its seven clocks slow t0's own edge, so a short last n0 pulse is the more likely to die before t0. At ss the bench read 10 count errors in 39 windows against 8 for the branch point: windows 1 and 2 (100 MHz, 55%) read 6 for 7 with the taps at 010 and the last n0 rise 99 and 81 ps before the close, which the branch point counted, so periods_100m55 fell from 7 to 6. At ff the count check passed (0 of 39), but no stepped window ended on a wrap (wrap_windows 0), and seven held and live picks took 933 to 1010 ps, a ring period late (pick_errors 1, pick_delay_max_ps 1009.8 against a mean of 661). The ff branch point was not run on the present loads, so the late picks are not yet traced to the slower t0. The attempt was taken out.
+
+| Figure, ring bench | ss, branch point | ss, second attempt | ff, second attempt |
+|---|---|---|---|
+| t_osc_ps | 860.5 | 860.9 | 431.4 |
+| pick_held_ps / pick_live_ps | 992.9 / 1054.3 | 993.9 / 1053.9 | 692.6 / 624.1 |
+| pick_delay_max_ps | 1843.5 | 1864.7 | 1009.8 |
+| pick_errors | 7 | 7 | 1 |
+| positions_200m45 / reach_counts | 15 / -1 | 15 / -1 | 24 / 8 |
+| periods_100m55 / headroom_counts | 7 / 24 | 6 / 25 | 13 / 18 |
+| strobe_margin_ps | -589.3 | -641.8 | 666.7 |
+| count_errors / count_windows | 8 / 39 | 10 / 39 | 0 / 39 |
+| wrap_windows | 9 | 8 | 0 |
+
+Both ss runs stopped on the supply sensitivity, whose two periods the deck did not measure (ngspice: argument out of range for log), so signoff reported the ring rows as not measured. The figures above come from the deck's log and from bench/ring_figures.py run on the same run folder.
+
 ## Status
 
-Open. The revision keeps the wrap-clocked binary stage. The next step we see is a binary stage on t0 whose enable comes from a flop of its own (the state 01 registered from s11), which removes the nor2_2 from the path and leaves a TSPC clock-to-output time and the mux, about 400 ps at tt against a 568 ps period, and 300 ps at ff against 421 ps. It must also read a clipped last n0 pulse the same way as the Johnson stage does.
+Open. The revision keeps the wrap-clocked binary stage. A binary stage on t0 settles within 300 ps (ff) and 510 ps (ss) of its n0 rise, so a wrap at the close would settle at least 432 ps (ff) and 739 ps (ss) before cntclk, against 113 and 186 ps for the wrap-clocked stage, and its enable and select paths have 113 ps or more to spare at ff. It needs a t0 that keeps its delay from n0 with five more clocks, without more load on tc0b or on n0, before it can be tried again. Driving the binary stage from a separate t0 copy would let a clipped last pulse reach the Johnson and binary stages differently.
 
 ## Check
 
