@@ -7,7 +7,6 @@
                                     $SIGNOFF_DIR), the post script of that bench
 """
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
+from loop_ic import read_subcircuits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STARVED = ("ring_inv", "ring_nor")
@@ -25,38 +25,6 @@ FINAL_SPAN = 20e-9                # final values are the means over the run's la
 
 
 # STARVED STAGES
-
-def read_subcircuits(paths):
-    """Instances (name, cell, multiplier) of every subcircuit, continuation lines joined."""
-    subcircuits = {}
-    for path in paths:
-        lines = []
-        for raw in Path(path).read_text().splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-        current = None
-        for line in lines:
-            words = line.split("$")[0].split()
-            if not words:
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                subcircuits[current] = []
-            elif keyword == ".ends":
-                current = None
-            elif current and keyword.startswith("x"):
-                nodes = [word for word in words[1:] if "=" not in word]
-                multiplier = 1
-                for word in words[1:]:
-                    match = re.fullmatch(r"m=(\d+)", word.lower())
-                    if match:
-                        multiplier = int(match.group(1))
-                subcircuits[current].append((keyword, nodes[-1].lower(), multiplier))
-    return subcircuits
-
 
 def starved_stages(subcircuits, top="estrel_core", prefix="xcore"):
     """(hierarchical name, cell) of every starved stage, one entry for each parallel copy."""

@@ -14,7 +14,7 @@ STARVED = ("ring_inv", "ring_nor")
 
 
 def read_subcircuits(paths):
-    """Instances (name, cell) of every subcircuit in the files, continuation lines joined."""
+    """Instances (name, cell, multiplier) of every subcircuit in the files, continuation lines joined."""
     subcircuits = {}
     for path in paths:
         lines = []
@@ -36,7 +36,12 @@ def read_subcircuits(paths):
                 current = None
             elif current and keyword.startswith("x"):
                 nodes = [word for word in words[1:] if "=" not in word]
-                subcircuits[current].append((keyword, nodes[-1].lower()))
+                multiplier = 1
+                for word in words[1:]:
+                    match = re.fullmatch(r"m=(\d+)", word.lower())
+                    if match:
+                        multiplier = int(match.group(1))
+                subcircuits[current].append((keyword, nodes[-1].lower(), multiplier))
     return subcircuits
 
 
@@ -47,7 +52,7 @@ def starved_paths(subcircuits, top, prefix):
     found = []
 
     def walk(cell, path):
-        for instance, child in subcircuits.get(cell, []):
+        for instance, child, _ in subcircuits.get(cell, []):
             if child in STARVED:
                 found.append(f"{path}.{instance}")
             elif child in subcircuits:

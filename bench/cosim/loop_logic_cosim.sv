@@ -180,6 +180,7 @@ module loop_logic_cosim (
     position = {5'(periods_start[side]), 3'(phase_start[side])};
     if (side == 0) begin
       half_h.held_valid      = 1'b1;
+      half_h.held_fired      = 1'b1;
       half_h.held_periods    = position[7:3];
       half_h.held_phase      = position[2:0];
       half_h.position_held   = 8'(6 * position[7:3] + position[2:0]);
@@ -199,6 +200,7 @@ module loop_logic_cosim (
       half_h.bank_settling   = 1'b1;
     end else begin
       half_l.held_valid      = 1'b1;
+      half_l.held_fired      = 1'b1;
       half_l.held_periods    = position[7:3];
       half_l.held_phase      = position[2:0];
       half_l.position_held   = 8'(6 * position[7:3] + position[2:0]);

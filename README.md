@@ -20,27 +20,31 @@ The design notes are in doc/: the nets between blocks (doc/core.md), each block 
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic (transistor netlists with junction areas and estimated wire loads) or the model. Nothing is drawn yet, so no figure comes from an extracted layout. Rows not met, and parts not built, are listed in signoff/pending.
+Every figure names the run that made it and whether it comes from the schematic (transistor netlists with junction areas and wire loads from the floorplan in doc/core.md, kit cells on their own layout's extracted capacitance) or the model. Nothing is drawn yet, so no figure comes from an extracted layout. Rows not met, and parts not built, are listed in signoff/pending.
+
+The ring, fine, model and logic figures come from one `signoff run` of signoff/estrel.toml on commit d5a6e11, which CI's run repeats on every landing. The closed loop on transistors is no longer in CI. With the kit cells' layout capacitance, the loop deck at the step whose edges can be trusted (20 ps, bypass off) takes about an hour at tt, and the coarser setting that CI used no longer finishes in 30 minutes (doc/loop.md, design review T1). Its figures below come from make targets run outside CI.
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge, every edge after lock within 19 ps | 17: lock rises 7.4 cycles after the enabling edge, two rising edges after lock 40 ps early | 9: lock rises 8.1 cycles after the enabling edge, every edge after lock within 23 ps | schematic, `loop` bench, design runs through `signoff sim` on this revision (doc/loop.md) |
-| Static phase error, last 8 cycles | ≤ 40 ps | 10.0 ps | 24.8 ps | 7.7 ps | the same loop runs |
-| Runt pulses at the output | 0 | 2, both from the power-up before the first reference edge | 2, the same | 0 | the same loop runs |
-| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 12.4 mW | 10.1 mW | 16.9 mW | the same loop runs; by block in doc/power.md (`make loop-power`, tt) |
-| Loop run cost, 103 ns, about 7,600 MOSFET instances, 41,243 equations | ≤ 15 CPU-minutes, 6 GB | 12.6 min, 5.3 GB (9.5 min alone) | 12.8 min, 5.3 GB | 13.3 min, 5.3 GB | the same loop runs, one thread each, three side by side with the ring bench; the tt run alone on the revision before the REPL1 change |
-| Lock, model, loop's count (relock after the frequency step) | ≤ 10 cycles relock | 8 (9) | 8 (9) | 49 (31), steady edges leave 40 ps; the bench stops on the model's assertion with jitter seed 10 | model fitted at the corner, `model` bench by `signoff sim` on this revision |
-| Ring step s | | 87.3 ps | 129.5 ps | 65.7 ps | schematic, `ring` bench |
-| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 24 (8) | 16 (0) | 33 (17) | schematic, `ring` bench with REFBUF, real clock loads and SEL on the picks |
-| Counter headroom at 100 MHz, 55% | ≥ 1 count | 20 | 24 | 17 | schematic, `ring` bench |
-| Held pick delay, tap to pick | | 534 ps | 767 ps | 467 ps | schematic, `ring` bench |
-| Strobe margin to the next window, 200 MHz, 55% | > 0 | 624 ps | 77 ps | 962 ps | schematic, `ring` bench |
-| MIX error against the line to the next tap | 5 ps (plan's budget) | 2.4 ps | not kept | 1.8 ps | schematic, `fine_path` bench |
-| Fine sweep worst static error | ≤ 40 ps | 27.0 ps | 47.2 ps (at 100 MHz) | 20.3 ps | schematic, `fine` bench at a 10 ps largest step, design runs on this revision |
-| Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.066 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.296 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
+| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8 | not run | not run | schematic, `make loop-reference` at tt on 3c12cbf (before the floorplan wire loads), 3,761 s |
+| Static phase error, last 8 cycles | ≤ 40 ps | 24.3 ps (rising edges 23.4 to 25.1 ps late) | not run | not run | the same run |
+| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.16 mW | not run | not run | the same run; by block in doc/power.md (revision before the layout capacitance) |
+| Locked start: count, correction, phase error | right count, right sign | 21 windows on the held position, F of L 2 to 0, 24.5 ps | not run | not run | schematic, `make loop-locked` at tt on 3c12cbf, 2,975 s |
+| Ring step s | | 96.1 ps | 143.4 ps | 72.6 ps | schematic, `ring` bench |
+| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan and SEL on the picks |
+| Counter headroom at 100 MHz, 55% | ≥ 1 count | 21 | 24 | 18 | schematic, `ring` bench |
+| Counts that the ring did not make, windows stepped across the wraps | 0 | 2 of 39 | 8 of 39 | 0 of 39 | schematic, `ring` bench (ring_counts) |
+| Held pick delay, mean and worst | | 682 and 726 ps | 1,021 and 1,844 ps | 604 and 960 ps | schematic, `ring` bench |
+| Pick errors | 0 | 0 | 7 | 1 | schematic, `ring` bench |
+| Strobe margin to the next window, 200 MHz, 55% | > 0 | 273 ps | -589 ps | 667 ps | schematic, `ring` bench |
+| Fine sweep worst static error | ≤ 40 ps | 20.3 ps | 49.5 ps (at 100 MHz) | 7.8 ps | schematic, `fine` bench, leads 5 to 7 at a 10 ps largest step |
+| Model, steady phase error after lock | ≤ 40 ps | 44.0 ps, the bench stops on its assertions | no figure, the ring fit finds no pick | 58.8 ps, the bench stops on its assertions | model fitted at the corner, `model` bench |
+| BIAS from rest, vbp within 1% | before the first accepted write | 264.5 ns | 363.6 ns | 184.8 ns | schematic, `make bias-start`; CTRL holds off its first write for 48 clk_half edges (500 ns at 200 MHz) |
+| Core logic setup / hold slack, 200 MHz, 5% derate | ≥ 0 | | +0.153 / +0.190 ns (ss_n40C_1v60 Liberty) | +1.301 / +0.128 ns (ff_100C_1v95) | OpenSTA on the synthesized and sized netlist, `make core-logic-sta` |
+| CTRL setup / hold slack | ≥ 0 | | +1.076 / +0.090 ns | +3.941 / +0.029 ns | the same |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
-k = 14, from the costing in doc/costing.md; no fixed k meets all three fine-path rules with the ring bench's real loads (k = 14 misses the ff low end by 50 ps, k = 15 the ss reach by one position). The loop, ring, fine and model figures above come from design runs of their benches through `signoff sim` on this revision; CI's `signoff run` runs the `loop`, `ring`, `fine`, `model` and `logic` benches at every corner and prints its own figures; signoff runs no bench that no row uses, so `fine_path` runs only by `signoff sim`. The ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not built yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md. On the floorplan loads no fixed k meets the fine-path rules: at tt the fine path's minimum already lands the loop's rising edges 24 ps late at D = 0 and F = 0 and the fitted model's 44 ps late, while ss has one position too few at k = 14. The ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not built yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 
@@ -48,11 +52,11 @@ The project needs the tools of this machine's kind (ngspice with XSPICE and d_co
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors (the `loop` bench, about 10 to 13 CPU-minutes and 5.3 GB) |
+| `make loop` | installs the Python packages, builds everything and runs the main job: the closed loop at tt on transistors at the reference step (`make loop-reference`, about an hour on one core and 5.4 GB) |
 | `make test` | installs the Python packages, builds everything and runs the tests |
 | `bash .ci/run` | what CI runs: the tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Other targets: `make model` (the real-number model around the real logic), `make logic-bench`, `make core-logic-timing`, `make model-steps` (phase steps of 300 to 500 ps), `make loop-power` (the loop's supply power by block, doc/power.md).
+Other targets: `make model` (the real-number model around the real logic), `make logic-bench`, `make core-logic-timing`, `make model-steps` (phase steps of 300 to 500 ps), `make loop-power` (the loop's supply power by block, doc/power.md), `make loop-variant`, `make loop-locked` and `make loop-frequencies` (the loop at other steps, started in lock, and at 110, 130 and 160 MHz, doc/loop.md), `make fine-sweep` (the fine bench's whole sweep, doc/fine.md), `make ring-wraps` and `make ring-step-check` (the ring bench with every wrap stepped, and at a quarter of its step, doc/ring.md), `make bias-start` (BIAS from rest, doc/core.md).
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Supply power by block
 
-The power row is taken from the `loop` bench at tt, over the last 8 reference cycles, and reads 12.4 mW against 5 mW on this revision (doc/loop.md). To see where it goes, `make loop-power` runs a copy of the loop deck (bench/loop_power.py writes it) in which every block of the analog core takes the supply through its own 0 V source, and prints each block's mean power in three windows: before `run` rises, from `run` to `lock`, and after `lock`.
+The power row is taken from the closed loop at tt, over the last 8 reference cycles. It read 12.4 mW against 5 mW on the revision that this breakdown was run on, before the kit cells were simulated on their layout capacitance, and 13.16 mW on the reference run with that capacitance (doc/loop.md). To see where it goes, `make loop-power` runs a copy of the loop deck (bench/loop_power.py writes it) in which every block of the analog core takes the supply through its own 0 V source, and prints each block's mean power in three windows: before `run` rises, from `run` to `lock`, and after `lock`.
 
 ## Breakdown at tt
 

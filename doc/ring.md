@@ -114,7 +114,25 @@ It prints count_errors, count_windows, wrap_windows (stepped windows whose last 
 
 ## Results
 
-Figures from bench/ring.sp on the schematic with the kit cells simulated on their own layout's extracted capacitance, k = 14, on this revision. The ff column is the bench as committed (`signoff sim signoff/estrel.toml ring --corner ff_125C_1v89`, 16 stepped windows). The tt and ss columns are the 36-step deck of `make ring-wraps`, run as bench `ring` before the bench went to 16 steps: ss through signoff/estrel.toml, tt through build/ring_old/estrel.toml, a copy whose deck includes the revision before's spice/ring_half.sp (the same netlist, older comments) and whose ss windows still had 2.3 ns of gated time. The tt and ss runs of the 16-step bench were not made. The count figures come from bench/ring_figures.py on each run's waveform (with --wrap-steps 36 for tt and ss).
+### Floorplan loads
+
+The `ring` bench at every corner in one `signoff run` of signoff/estrel.toml on commit d5a6e11: ring_half carries the wire loads of its own floorplan, and the bench's stand-ins the clock, pick, target and control loads of the core's floorplan (doc/core.md), with the live pick on REPL2's selector copy alone. Schematic, kit cells on their layout capacitance, 16 stepped windows a corner.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| step_ps | 96.1 | 143.4 | 72.6 |
+| pick_delay_ps / pick_delay_max_ps | 682 / 726 | 1021 / 1844 | 604 / 960 |
+| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 24 / 8 |
+| headroom_counts | 21 | 24 | 18 |
+| pick_errors | 0 | 7 | 1 |
+| strobe_margin_ps | 273 | -589 | 667 |
+| count_errors / count_windows | 2 / 39 | 8 / 39 | 0 / 39 |
+
+The ss margins are lost as on the loads before (reach -1, pick errors, a strobe inside the next window), and restoring them is the next piece of work. The two count errors at tt are one short with the taps at 010, from a last n0 rise 40 to 45 ps before the close.
+
+### Loads before the floorplan
+
+Figures from bench/ring.sp on the schematic with the kit cells simulated on their own layout's extracted capacitance, k = 14, on the revision before the floorplan loads (branch commit 756f05c). The ff column is the bench as committed (`signoff sim signoff/estrel.toml ring --corner ff_125C_1v89`, 16 stepped windows). The tt and ss columns are the 36-step deck of `make ring-wraps`, run as bench `ring` before the bench went to 16 steps: ss through signoff/estrel.toml, tt through build/ring_old/estrel.toml, a copy whose deck includes the revision before's spice/ring_half.sp (the same netlist, older comments) and whose ss windows still had 2.3 ns of gated time. The tt and ss runs of the 16-step bench were not made. The count figures come from bench/ring_figures.py on each run's waveform (with --wrap-steps 36 for tt and ss).
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
 |---|---|---|---|
