@@ -26,9 +26,9 @@ The ring, fine, model and logic figures come from one `signoff run` of signoff/e
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
-| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8 | not run | not run | schematic, `make loop-reference` at tt on 3c12cbf (before the floorplan wire loads), 3,761 s |
-| Static phase error, last 8 cycles | ≤ 40 ps | 24.3 ps (rising edges 23.4 to 25.1 ps late) | not run | not run | the same run |
-| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.16 mW | not run | not run | the same run; by block in doc/power.md (revision before the layout capacitance) |
+| Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge | not run | not run | schematic, `make loop-reference` at tt on d514036, 5,210 s on a loaded machine |
+| Static phase error, last 8 cycles | ≤ 40 ps | 37.2 ps: rising edges 36.7 to 37.8 ps late, falling edges 5.2 to 7.5 ps late (24.3 ps on 3c12cbf, before the floorplan loads) | not run | not run | the same run |
+| Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.34 mW | not run | not run | the same run; by block in doc/power.md (revision before the layout capacitance) |
 | Locked start: count, correction, phase error | right count, right sign | 21 windows on the held position, F of L 2 to 0, 24.5 ps | not run | not run | schematic, `make loop-locked` at tt on 3c12cbf, 2,975 s |
 | Ring step s | | 96.1 ps | 143.4 ps | 72.6 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan and SEL on the picks |
@@ -44,7 +44,7 @@ The ring, fine, model and logic figures come from one `signoff run` of signoff/e
 | CTRL setup / hold slack | ≥ 0 | | +1.076 / +0.090 ns | +3.941 / +0.029 ns | the same |
 | Logic bench failures (Verilator, Icarus, unknowns after reset) | 0 | 0, 0, 0 | | | RTL, `logic` bench |
 
-k = 14, from the costing in doc/costing.md. On the floorplan loads no fixed k meets the fine-path rules: at tt the fine path's minimum already lands the loop's rising edges 24 ps late at D = 0 and F = 0 and the fitted model's 44 ps late, while ss has one position too few at k = 14. The ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not built yet and stand in signoff/pending with their reasons.
+k = 14, from the costing in doc/costing.md. On the floorplan loads no fixed k meets the fine-path rules: at tt the fine path's minimum already lands the loop's rising edges 37 ps late at D = 0 and F = 0 and the fitted model's 44 ps late, while ss has one position too few at k = 14. The ripple, duty and jitter rows, the agreement of model and transistors, and the OpenROAD flow are not built yet and stand in signoff/pending with their reasons.
 
 ## Set-up and use
 

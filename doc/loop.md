@@ -73,6 +73,24 @@ On the revision before the layout capacitance the same comparison was made at ev
 
 A trusted closed loop therefore takes about an hour a corner on one thread, against the 30 minutes a corner that a bench may take.
 
+### Reference on the floorplan loads
+
+`make loop-reference CORNER=tt` on commit d514036, which adds the floorplan's wire loads, the MIM replica pin load, the divider reset and the core logic that raises valid only on a fired set (schematic, tt_025C_1v80, 20 ps largest step, bypass off, one thread on a loaded machine):
+
+| Figure | Value |
+|---|---|
+| Enabling clk_half edge, lock rises | 21.67 ns, 57.74 ns (7.2 cycles) |
+| lock_cycles | 8 |
+| Sets loaded | L: position 25, D = 0, F = 0 at 48.2 ns; H: position 25, D = 1, F = 4 at 50.6 ns |
+| Rising edges after lock | +36.7 to +37.8 ps |
+| Falling edges after lock | +5.2 to +7.5 ps |
+| phase_error_ps | 37.2 |
+| power_mw | 13.34 |
+| runt_pulses | 2 (the uic power-up) |
+| Time, memory | 5,210 s, 5.44 GB |
+
+The L half again settles at D = 0 and F = 0, so the rising edges lie where the fine path's minimum puts them, 13 ps later than on the loads before. phase_error is met with 2.8 ps to spare, and the next load added to the fine path will miss it (ring_k_rules in signoff/pending).
+
 ### Locked start
 
 Where the closed loop would take over 30 minutes a corner, the specification lets two runs stand in its place: the settling run on the model fitted at the corner, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. `make loop-locked` is the transistor half. It runs a copy of the loop deck whose logic is put in lock on the second clk_half edge after reset (11.5 ns), after the powered DLL has idled as in the CI deck.
