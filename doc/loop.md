@@ -98,6 +98,7 @@ Where the closed loop would take over 30 minutes a corner, the specification let
 The logic shim (bench/cosim/loop_logic_cosim.sv) sets the RTL's state on that edge from plusargs, so the product needs no switch for it:
 
 - Each half holds the set that the reference run at the corner ended with (position, target words, D and F, taken from the shim's bank trace in that run's log), in its bank and its shadow, with `valid` set. F of the L half starts two codes late, which puts the rising edges about 22 ps later.
+- Each half's fired flag for its held set is set too, because the core logic raises valid only on a set whose held pick has fired.
 - CTRL is enabled in track with lock set, bypass low and the lock flag settled. Its refresh count brings the load on the next rising edge of clk_half (21.5 ns).
 - The ring start keeps its usual clear of one clk_half cycle and overflow blank of three edges, and the first two windows of each half are not checked for a slip, as after a bank move.
 
