@@ -146,18 +146,7 @@ def locked_edges(time, ckref, ckdll, lock, level, enable_time=None, cycles=CYCLE
         stop = min(stop, edges.cycle_edges(ref_rise, enable_time, cycles)[-1])
     result = {}
     for direction in ("rise", "fall"):
-        ref = edges.crossings(time, ckref, level, direction)
-        out = edges.crossings(time, ckdll, level, direction)
-        ref = ref[(ref > start) & (ref <= stop)]
-        if len(ref) == 0:
-            raise VariantError(f"no reference {direction} edge after lock")
-        offsets = []
-        for edge in ref:
-            near = out[np.abs(out - edge) < half]
-            if len(near) != 1:
-                raise VariantError(f"reference {direction} at {edge * 1e9:.3f} ns has {len(near)} output edges near it")
-            offsets.append(near[0] - edge)
-        result[direction] = (ref, np.array(offsets))
+        result[direction] = edge_offsets(time, ckref, ckdll, level, direction, start, stop)
     return start, result
 
 
@@ -189,7 +178,7 @@ def largest_difference(run, reference):
 
 
 def edge_offsets(time, ckref, ckdll, level, direction, start, stop):
-    """Reference edges in (start, stop] and the offsets of their output edges."""
+    """Reference edges in (start, stop] and the offsets (s) of their output edges."""
     ref = edges.crossings(time, ckref, level, direction)
     out = edges.crossings(time, ckdll, level, direction)
     ref = ref[(ref > start) & (ref <= stop)]
@@ -202,7 +191,7 @@ def edge_offsets(time, ckref, ckdll, level, direction, start, stop):
         if len(near) != 1:
             raise VariantError(f"reference {direction} at {edge * 1e9:.3f} ns has {len(near)} output edges near it")
         offsets.append(near[0] - edge)
-    return np.array(offsets)
+    return ref, np.array(offsets)
 
 
 def locked_checks(log_text, waves, start_sets, offsets):
@@ -249,9 +238,9 @@ def locked_checks(log_text, waves, start_sets, offsets):
     first, last = BEFORE_CYCLES
     right = True
     for side, direction in (("l", "rise"), ("h", "fall")):
-        before = edge_offsets(time, ckref, ckdll, level, direction, start + first * period,
-                              min(start + last * period, bank_time))
-        after = edge_offsets(time, ckref, ckdll, level, direction, last_bank + period, time[-1] - period / 4)
+        _, before = edge_offsets(time, ckref, ckdll, level, direction, start + first * period,
+                                 min(start + last * period, bank_time))
+        _, after = edge_offsets(time, ckref, ckdll, level, direction, last_bank + period, time[-1] - period / 4)
         mean_before, mean_after = float(np.mean(before)), float(np.mean(after))
         lines.append(f"{direction}_before_ps = {mean_before * 1e12:.2f}")
         lines.append(f"{direction}_after_ps = {mean_after * 1e12:.2f}")
