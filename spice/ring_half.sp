@@ -109,25 +109,28 @@ xfe fen vss vss vdd vdd fe sky130_fd_sc_hd__inv_2
 cw_fe fe vss 7f $ 50 um to both picks
 
 * COUNT REGISTER
-* TSPC registers on a clock pulse, so they hold through a long gated time with the clock low.
+* Kit latches, open from 2 to 10 buffers after the close. A Johnson wrap on the last n0 rise of
+* a window moves the binary stage up to about 1 ns after the close at ss, and an edge-triggered
+* register six buffers after the close caught it part way. The latch follows the carry until it
+* closes and gives a settled count long before posclk. It is static, so it holds through a long
+* gated time. The parity keeps its TSPC register.
 xa0r j1 j2 vss vss vdd vdd a0r sky130_fd_sc_hd__xor2_1
-xcnt0 a0r cntclk vss count0 cnt0b vdd vss tspc_dffr
-xcnt1 j2 cntclk vss count1 cnt1b vdd vss tspc_dffr
-xcnt2 k0 cntclk vss count2 cnt2b vdd vss tspc_dffr
-xcnt3 k1 cntclk vss count3 cnt3b vdd vss tspc_dffr
-xcnt4 k2 cntclk vss count4 cnt4b vdd vss tspc_dffr
+xcnt0 a0r cntclk vss vss vdd vdd count0 sky130_fd_sc_hd__dlxtp_1
+xcnt1 j2 cntclk vss vss vdd vdd count1 sky130_fd_sc_hd__dlxtp_1
+xcnt2 k0 cntclk vss vss vdd vdd count2 sky130_fd_sc_hd__dlxtp_1
+xcnt3 k1 cntclk vss vss vdd vdd count3 sky130_fd_sc_hd__dlxtp_1
+xcnt4 k2 cntclk vss vss vdd vdd count4 sky130_fd_sc_hd__dlxtp_1
 xcntp bpar parclk vss parity parb vdd vss tspc_dffr
 
 * CLOSE SEQUENCE
 * A chain of kit buffers times the sequence, because what it waits for is kit and TSPC logic:
-* count register clocked 6 buffers after the close (pulse to 10), parity 8 buffers after it
-* (pulse to 12), posclk at 11, counter clear from 12 to 16 and overflow clear from 13 on. The
-* count register waits for a Johnson wrap on the last edge to reach k2, and its TSPC outputs need
-* about 0.3 ns at ss to rise, so it loads well before posclk. The parity waits longer, because an
-* n0 fall that comes with the close can clip fb, and B then needs time to settle. overflow is
-* still high two buffers after posclk, for the core logic, and the counter clear must end within
-* the shortest gated time (2.25 ns less REFBUF's skew) at the slow corner. Each pulse spans four
-* buffers, because the gates that form it take a buffer off it.
+* count latches open from 2 to 10 buffers after the close, parity register clocked 8 buffers
+* after it (pulse to 12), posclk at 11, counter clear from 12 to 16 and overflow clear from 13 on.
+* The count latches close two buffers before the clear. The parity waits, because an n0 fall
+* that comes with the close can clip fb, and B then needs time to settle. overflow is still high
+* two buffers after posclk, for the core logic, and the counter clear must end within the
+* shortest gated time (2.25 ns less REFBUF's skew) at the slow corner. The parity and clear
+* pulses span four buffers, because the gates that form them take a buffer off each.
 xdl1 gate vss vss vdd vdd b1 sky130_fd_sc_hd__buf_1
 xdl2 b1 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_1
 xdl3 b2 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_1
@@ -144,8 +147,8 @@ xdl13 b12 vss vss vdd vdd b13 sky130_fd_sc_hd__buf_1
 xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
 xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
 xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
-xcp b10 b6 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
-xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ five TSPC clocks
+xcp b10 b2 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
+xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ five latch gates, closing edge as measured
 xpp b12 b8 vss vss vdd vdd parp sky130_fd_sc_hd__and2b_1
 xpc parp vss vss vdd vdd parclk sky130_fd_sc_hd__buf_2
 cw_par parclk vss 3f $ 20 um
@@ -157,7 +160,7 @@ xovfr b13 vss vss vdd vdd ovfclrb sky130_fd_sc_hd__inv_1
 cw_clr clr vss 7f $ 50 um
 cw_clrb clrb vss 7f $ 50 um, both picks and kclk
 cw_pickrst pickrst vss 7f $ 50 um
-cw_cnt cntclk vss 5f $ 40 um, five count registers
+cw_cnt cntclk vss 5f $ 40 um, five count latches
 
 * PICK CLEAR
 * The picks clear two buffers after the close so that fired catches pick_held first, and
