@@ -38,68 +38,68 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0
 + {wrap_set == 2 ? 295.5004e-9 : wrap_set == 1 ? 295.5004e-9 : 295.5004e-9} 0
 + {wrap_set == 2 ? 295.5504e-9 : wrap_set == 1 ? 295.5504e-9 : 295.5504e-9} {vdd}
-+ {wrap_set == 2 ? 298.4954e-9 : wrap_set == 1 ? 298.2414e-9 : 299.5984e-9} {vdd}
-+ {wrap_set == 2 ? 298.5454e-9 : wrap_set == 1 ? 298.2914e-9 : 299.6484e-9} 0
-+ {wrap_set == 2 ? 300.7954e-9 : wrap_set == 1 ? 301.5414e-9 : 301.8984e-9} 0
-+ {wrap_set == 2 ? 300.8454e-9 : wrap_set == 1 ? 301.5914e-9 : 301.9484e-9} {vdd}
-+ {wrap_set == 2 ? 303.8054e-9 : wrap_set == 1 ? 304.2974e-9 : 306.0114e-9} {vdd}
-+ {wrap_set == 2 ? 303.8554e-9 : wrap_set == 1 ? 304.3474e-9 : 306.0614e-9} 0
-+ {wrap_set == 2 ? 306.1054e-9 : wrap_set == 1 ? 307.5974e-9 : 308.3114e-9} 0
-+ {wrap_set == 2 ? 306.1554e-9 : wrap_set == 1 ? 307.6474e-9 : 308.3614e-9} {vdd}
-+ {wrap_set == 2 ? 309.1304e-9 : wrap_set == 1 ? 310.3684e-9 : 312.4394e-9} {vdd}
-+ {wrap_set == 2 ? 309.1804e-9 : wrap_set == 1 ? 310.4184e-9 : 312.4894e-9} 0
-+ {wrap_set == 2 ? 311.4304e-9 : wrap_set == 1 ? 313.6684e-9 : 314.7394e-9} 0
-+ {wrap_set == 2 ? 311.4804e-9 : wrap_set == 1 ? 313.7184e-9 : 314.7894e-9} {vdd}
-+ {wrap_set == 2 ? 314.4704e-9 : wrap_set == 1 ? 316.4544e-9 : 318.8824e-9} {vdd}
-+ {wrap_set == 2 ? 314.5204e-9 : wrap_set == 1 ? 316.5044e-9 : 318.9324e-9} 0
-+ {wrap_set == 2 ? 316.7704e-9 : wrap_set == 1 ? 319.7544e-9 : 321.1824e-9} 0
-+ {wrap_set == 2 ? 316.8204e-9 : wrap_set == 1 ? 319.8044e-9 : 321.2324e-9} {vdd}
-+ {wrap_set == 2 ? 319.8254e-9 : wrap_set == 1 ? 322.5554e-9 : 325.3404e-9} {vdd}
-+ {wrap_set == 2 ? 319.8754e-9 : wrap_set == 1 ? 322.6054e-9 : 325.3904e-9} 0
-+ {wrap_set == 2 ? 322.1254e-9 : wrap_set == 1 ? 325.8554e-9 : 327.6404e-9} 0
-+ {wrap_set == 2 ? 322.1754e-9 : wrap_set == 1 ? 325.9054e-9 : 327.6904e-9} {vdd}
-+ {wrap_set == 2 ? 325.1954e-9 : wrap_set == 1 ? 328.6714e-9 : 331.8134e-9} {vdd}
-+ {wrap_set == 2 ? 325.2454e-9 : wrap_set == 1 ? 328.7214e-9 : 331.8634e-9} 0
-+ {wrap_set == 2 ? 327.4954e-9 : wrap_set == 1 ? 331.9714e-9 : 334.1134e-9} 0
-+ {wrap_set == 2 ? 327.5454e-9 : wrap_set == 1 ? 332.0214e-9 : 334.1634e-9} {vdd}
-+ {wrap_set == 2 ? 330.5804e-9 : wrap_set == 1 ? 334.8024e-9 : 338.3014e-9} {vdd}
-+ {wrap_set == 2 ? 330.6304e-9 : wrap_set == 1 ? 334.8524e-9 : 338.3514e-9} 0
-+ {wrap_set == 2 ? 332.8804e-9 : wrap_set == 1 ? 338.1024e-9 : 340.6014e-9} 0
-+ {wrap_set == 2 ? 332.9304e-9 : wrap_set == 1 ? 338.1524e-9 : 340.6514e-9} {vdd}
-+ {wrap_set == 2 ? 335.9804e-9 : wrap_set == 1 ? 340.9484e-9 : 344.8044e-9} {vdd}
-+ {wrap_set == 2 ? 336.0304e-9 : wrap_set == 1 ? 340.9984e-9 : 344.8544e-9} 0
-+ {wrap_set == 2 ? 338.2804e-9 : wrap_set == 1 ? 344.2484e-9 : 347.1044e-9} 0
-+ {wrap_set == 2 ? 338.3304e-9 : wrap_set == 1 ? 344.2984e-9 : 347.1544e-9} {vdd}
-+ {wrap_set == 2 ? 342.9594e-9 : wrap_set == 1 ? 347.1094e-9 : 351.3224e-9} {vdd}
-+ {wrap_set == 2 ? 343.0094e-9 : wrap_set == 1 ? 347.1594e-9 : 351.3724e-9} 0
-+ {wrap_set == 2 ? 345.2594e-9 : wrap_set == 1 ? 350.4094e-9 : 353.6224e-9} 0
-+ {wrap_set == 2 ? 345.3094e-9 : wrap_set == 1 ? 350.4594e-9 : 353.6724e-9} {vdd}
-+ {wrap_set == 2 ? 349.9534e-9 : wrap_set == 1 ? 353.2854e-9 : 357.8554e-9} {vdd}
-+ {wrap_set == 2 ? 350.0034e-9 : wrap_set == 1 ? 353.3354e-9 : 357.9054e-9} 0
-+ {wrap_set == 2 ? 352.2534e-9 : wrap_set == 1 ? 356.5854e-9 : 360.1554e-9} 0
-+ {wrap_set == 2 ? 352.3034e-9 : wrap_set == 1 ? 356.6354e-9 : 360.2054e-9} {vdd}
-+ {wrap_set == 2 ? 356.9624e-9 : wrap_set == 1 ? 359.4764e-9 : 364.4034e-9} {vdd}
-+ {wrap_set == 2 ? 357.0124e-9 : wrap_set == 1 ? 359.5264e-9 : 364.4534e-9} 0
-+ {wrap_set == 2 ? 359.2624e-9 : wrap_set == 1 ? 362.7764e-9 : 366.7034e-9} 0
-+ {wrap_set == 2 ? 359.3124e-9 : wrap_set == 1 ? 362.8264e-9 : 366.7534e-9} {vdd}
-+ {wrap_set == 2 ? 363.9864e-9 : wrap_set == 1 ? 365.6824e-9 : 370.9664e-9} {vdd}
-+ {wrap_set == 2 ? 364.0364e-9 : wrap_set == 1 ? 365.7324e-9 : 371.0164e-9} 0
-+ {wrap_set == 2 ? 366.2864e-9 : wrap_set == 1 ? 368.9824e-9 : 373.2664e-9} 0
-+ {wrap_set == 2 ? 366.3364e-9 : wrap_set == 1 ? 369.0324e-9 : 373.3164e-9} {vdd}
-+ {wrap_set == 2 ? 371.0254e-9 : wrap_set == 1 ? 371.9034e-9 : 377.5444e-9} {vdd}
-+ {wrap_set == 2 ? 371.0754e-9 : wrap_set == 1 ? 371.9534e-9 : 377.5944e-9} 0
-+ {wrap_set == 2 ? 373.3254e-9 : wrap_set == 1 ? 375.2034e-9 : 379.8444e-9} 0
-+ {wrap_set == 2 ? 373.3754e-9 : wrap_set == 1 ? 375.2534e-9 : 379.8944e-9} {vdd}
-+ {wrap_set == 2 ? 378.0794e-9 : wrap_set == 1 ? 378.1394e-9 : 384.1374e-9} {vdd}
-+ {wrap_set == 2 ? 378.1294e-9 : wrap_set == 1 ? 378.1894e-9 : 384.1874e-9} 0
-+ {wrap_set == 2 ? 380.3794e-9 : wrap_set == 1 ? 381.4394e-9 : 386.4374e-9} 0
-+ {wrap_set == 2 ? 380.4294e-9 : wrap_set == 1 ? 381.4894e-9 : 386.4874e-9} {vdd}
-+ {wrap_set == 2 ? 385.1484e-9 : wrap_set == 1 ? 384.3904e-9 : 390.7454e-9} {vdd}
-+ {wrap_set == 2 ? 385.1984e-9 : wrap_set == 1 ? 384.4404e-9 : 390.7954e-9} 0
-+ {wrap_set == 2 ? 387.4484e-9 : wrap_set == 1 ? 387.6904e-9 : 393.0454e-9} 0
-+ {wrap_set == 2 ? 387.4984e-9 : wrap_set == 1 ? 387.7404e-9 : 393.0954e-9} {vdd}
-+ {wrap_set == 2 ? 392.2324e-9 : wrap_set == 1 ? 390.6564e-9 : 397.3684e-9} {vdd}
-+ {wrap_set == 2 ? 392.2824e-9 : wrap_set == 1 ? 390.7064e-9 : 397.4184e-9} 0)
++ {wrap_set == 2 ? 298.6254e-9 : wrap_set == 1 ? 298.2414e-9 : 299.5984e-9} {vdd}
++ {wrap_set == 2 ? 298.6754e-9 : wrap_set == 1 ? 298.2914e-9 : 299.6484e-9} 0
++ {wrap_set == 2 ? 300.9254e-9 : wrap_set == 1 ? 301.5414e-9 : 301.8984e-9} 0
++ {wrap_set == 2 ? 300.9754e-9 : wrap_set == 1 ? 301.5914e-9 : 301.9484e-9} {vdd}
++ {wrap_set == 2 ? 304.0654e-9 : wrap_set == 1 ? 304.2974e-9 : 306.0114e-9} {vdd}
++ {wrap_set == 2 ? 304.1154e-9 : wrap_set == 1 ? 304.3474e-9 : 306.0614e-9} 0
++ {wrap_set == 2 ? 306.3654e-9 : wrap_set == 1 ? 307.5974e-9 : 308.3114e-9} 0
++ {wrap_set == 2 ? 306.4154e-9 : wrap_set == 1 ? 307.6474e-9 : 308.3614e-9} {vdd}
++ {wrap_set == 2 ? 309.5204e-9 : wrap_set == 1 ? 310.3684e-9 : 312.4394e-9} {vdd}
++ {wrap_set == 2 ? 309.5704e-9 : wrap_set == 1 ? 310.4184e-9 : 312.4894e-9} 0
++ {wrap_set == 2 ? 311.8204e-9 : wrap_set == 1 ? 313.6684e-9 : 314.7394e-9} 0
++ {wrap_set == 2 ? 311.8704e-9 : wrap_set == 1 ? 313.7184e-9 : 314.7894e-9} {vdd}
++ {wrap_set == 2 ? 314.9904e-9 : wrap_set == 1 ? 316.4544e-9 : 318.8824e-9} {vdd}
++ {wrap_set == 2 ? 315.0404e-9 : wrap_set == 1 ? 316.5044e-9 : 318.9324e-9} 0
++ {wrap_set == 2 ? 317.2904e-9 : wrap_set == 1 ? 319.7544e-9 : 321.1824e-9} 0
++ {wrap_set == 2 ? 317.3404e-9 : wrap_set == 1 ? 319.8044e-9 : 321.2324e-9} {vdd}
++ {wrap_set == 2 ? 320.4754e-9 : wrap_set == 1 ? 322.5554e-9 : 325.3404e-9} {vdd}
++ {wrap_set == 2 ? 320.5254e-9 : wrap_set == 1 ? 322.6054e-9 : 325.3904e-9} 0
++ {wrap_set == 2 ? 322.7754e-9 : wrap_set == 1 ? 325.8554e-9 : 327.6404e-9} 0
++ {wrap_set == 2 ? 322.8254e-9 : wrap_set == 1 ? 325.9054e-9 : 327.6904e-9} {vdd}
++ {wrap_set == 2 ? 325.9754e-9 : wrap_set == 1 ? 328.6714e-9 : 331.8134e-9} {vdd}
++ {wrap_set == 2 ? 326.0254e-9 : wrap_set == 1 ? 328.7214e-9 : 331.8634e-9} 0
++ {wrap_set == 2 ? 328.2754e-9 : wrap_set == 1 ? 331.9714e-9 : 334.1134e-9} 0
++ {wrap_set == 2 ? 328.3254e-9 : wrap_set == 1 ? 332.0214e-9 : 334.1634e-9} {vdd}
++ {wrap_set == 2 ? 331.4904e-9 : wrap_set == 1 ? 334.8024e-9 : 338.3014e-9} {vdd}
++ {wrap_set == 2 ? 331.5404e-9 : wrap_set == 1 ? 334.8524e-9 : 338.3514e-9} 0
++ {wrap_set == 2 ? 333.7904e-9 : wrap_set == 1 ? 338.1024e-9 : 340.6014e-9} 0
++ {wrap_set == 2 ? 333.8404e-9 : wrap_set == 1 ? 338.1524e-9 : 340.6514e-9} {vdd}
++ {wrap_set == 2 ? 337.0204e-9 : wrap_set == 1 ? 340.9484e-9 : 344.8044e-9} {vdd}
++ {wrap_set == 2 ? 337.0704e-9 : wrap_set == 1 ? 340.9984e-9 : 344.8544e-9} 0
++ {wrap_set == 2 ? 339.3204e-9 : wrap_set == 1 ? 344.2484e-9 : 347.1044e-9} 0
++ {wrap_set == 2 ? 339.3704e-9 : wrap_set == 1 ? 344.2984e-9 : 347.1544e-9} {vdd}
++ {wrap_set == 2 ? 344.1894e-9 : wrap_set == 1 ? 347.1094e-9 : 351.3224e-9} {vdd}
++ {wrap_set == 2 ? 344.2394e-9 : wrap_set == 1 ? 347.1594e-9 : 351.3724e-9} 0
++ {wrap_set == 2 ? 346.4894e-9 : wrap_set == 1 ? 350.4094e-9 : 353.6224e-9} 0
++ {wrap_set == 2 ? 346.5394e-9 : wrap_set == 1 ? 350.4594e-9 : 353.6724e-9} {vdd}
++ {wrap_set == 2 ? 351.3734e-9 : wrap_set == 1 ? 353.2854e-9 : 357.8554e-9} {vdd}
++ {wrap_set == 2 ? 351.4234e-9 : wrap_set == 1 ? 353.3354e-9 : 357.9054e-9} 0
++ {wrap_set == 2 ? 353.6734e-9 : wrap_set == 1 ? 356.5854e-9 : 360.1554e-9} 0
++ {wrap_set == 2 ? 353.7234e-9 : wrap_set == 1 ? 356.6354e-9 : 360.2054e-9} {vdd}
++ {wrap_set == 2 ? 358.5724e-9 : wrap_set == 1 ? 359.4764e-9 : 364.4034e-9} {vdd}
++ {wrap_set == 2 ? 358.6224e-9 : wrap_set == 1 ? 359.5264e-9 : 364.4534e-9} 0
++ {wrap_set == 2 ? 360.8724e-9 : wrap_set == 1 ? 362.7764e-9 : 366.7034e-9} 0
++ {wrap_set == 2 ? 360.9224e-9 : wrap_set == 1 ? 362.8264e-9 : 366.7534e-9} {vdd}
++ {wrap_set == 2 ? 365.7864e-9 : wrap_set == 1 ? 365.6824e-9 : 370.9664e-9} {vdd}
++ {wrap_set == 2 ? 365.8364e-9 : wrap_set == 1 ? 365.7324e-9 : 371.0164e-9} 0
++ {wrap_set == 2 ? 368.0864e-9 : wrap_set == 1 ? 368.9824e-9 : 373.2664e-9} 0
++ {wrap_set == 2 ? 368.1364e-9 : wrap_set == 1 ? 369.0324e-9 : 373.3164e-9} {vdd}
++ {wrap_set == 2 ? 373.0154e-9 : wrap_set == 1 ? 371.9034e-9 : 377.5444e-9} {vdd}
++ {wrap_set == 2 ? 373.0654e-9 : wrap_set == 1 ? 371.9534e-9 : 377.5944e-9} 0
++ {wrap_set == 2 ? 375.3154e-9 : wrap_set == 1 ? 375.2034e-9 : 379.8444e-9} 0
++ {wrap_set == 2 ? 375.3654e-9 : wrap_set == 1 ? 375.2534e-9 : 379.8944e-9} {vdd}
++ {wrap_set == 2 ? 380.2594e-9 : wrap_set == 1 ? 378.1394e-9 : 384.1374e-9} {vdd}
++ {wrap_set == 2 ? 380.3094e-9 : wrap_set == 1 ? 378.1894e-9 : 384.1874e-9} 0
++ {wrap_set == 2 ? 382.5594e-9 : wrap_set == 1 ? 381.4394e-9 : 386.4374e-9} 0
++ {wrap_set == 2 ? 382.6094e-9 : wrap_set == 1 ? 381.4894e-9 : 386.4874e-9} {vdd}
++ {wrap_set == 2 ? 387.5184e-9 : wrap_set == 1 ? 384.3904e-9 : 390.7454e-9} {vdd}
++ {wrap_set == 2 ? 387.5684e-9 : wrap_set == 1 ? 384.4404e-9 : 390.7954e-9} 0
++ {wrap_set == 2 ? 389.8184e-9 : wrap_set == 1 ? 387.6904e-9 : 393.0454e-9} 0
++ {wrap_set == 2 ? 389.8684e-9 : wrap_set == 1 ? 387.7404e-9 : 393.0954e-9} {vdd}
++ {wrap_set == 2 ? 394.7924e-9 : wrap_set == 1 ? 390.6564e-9 : 397.3684e-9} {vdd}
++ {wrap_set == 2 ? 394.8424e-9 : wrap_set == 1 ? 390.7064e-9 : 397.4184e-9} 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})

@@ -450,7 +450,9 @@ win(30.0, 5.0, 'f')
 # Windows stepped in 15 ps across every Johnson wrap that a window in range can end on, each
 # followed by a short gated time. Where the wraps fall depends on the corner, so each corner steps
 # its own and the deck picks the set by its supply. The n0 rise of count n comes
-# t_first + (n - 1) t_osc after the opening, from the ring bench at the corner.
+# t_first + (n - 1) t_osc after the opening, from the ring bench at the corner. The ff wraps come
+# about 130 and 190 ps later in the stepped windows than the 100 MHz windows predict, so ff takes
+# its figures from the stepped windows themselves.
 # The counter clear ends 2.7 to 3.1 ns after the close at ss, so a shorter gated time there loses
 # the next window's first n0 rise and hides the carry; the ss windows take 3.3 ns (45 to 49% duty).
 # The bench steps 16 windows from 30 ps after the wrap's n0 rise, which keeps ff within its minutes;
@@ -460,7 +462,7 @@ WRAP_FIRST = -0.03
 WRAP_STEP = 0.015
 WINDOW_RANGE = (2.25, 5.5)
 RING = {  # supply: t_first, t_osc and gated time in ns
-    'ff': (1.89, 0.078, 0.421, 2.3),
+    'ff': (1.89, 0.103, 0.436, 2.3),
     'ss': (1.71, 0.230, 0.847, 3.3),
     'tt': (1.80, 0.152, 0.568, 2.3),
 }
