@@ -31,7 +31,7 @@ In the ring the feedback from n2 enters `a` and the gate enters `b`. This gives 
 | taps[2:0] | out | (n0, n1, n2) caught on the close |
 | parity | out | parity of the n0 falling edges in the window, caught on the close |
 | fired | out | pick_held caught on the close |
-| count[4:0] | out | A, the n0 rising edges in the window, registered after the close |
+| count[4:0] | out | A, the n0 rising edges in the window, latched after the close |
 | overflow | out | set when A would pass 31, cleared with the counters |
 | posclk | out | rises once a window, after every registered output is valid |
 | vbn, vbp | in | from BIAS |
@@ -62,13 +62,13 @@ The taps are caught by kit flops (dfxtp_1) clocked from the gate pin through two
 | Buffers after the close | Event |
 |---|---|
 | 2 | picks cleared |
-| 6 | count register (TSPC) clocked, pulse to 10 |
+| 2 to 10 | count latches open |
 | 8 | parity register (TSPC) clocked, pulse to 12 |
 | 11 | posclk rises |
 | 12 to 16 | counters and enables cleared |
 | 13 to 13 after the next opening | overflow cleared |
 
-The count register must wait until counter A has settled from the last n0 rise of the window, which may come at the close, and its TSPC outputs take about 0.3 ns to rise at ss, so it loads five buffers before posclk (failure note "Ring half: count register settled after posclk at ss"). The binary stage settles 612 to 729 ps after its n0 rise at tt, 819 to 1036 ps at ss and 517 to 613 ps at ff, and cntclk rises 875 to 973, 1222 to 1450 and 726 to 808 ps after the close, so a wrap at the close leaves 146, 186 and 113 ps less the register's setup time. On plain kit SPICE the buffer chain was faster and the register caught the carry part way (failure note "Ring half: count register caught the binary stage while it carried"). It loads on the rising edge of its pulse, so posclk and the clears need not wait for the pulse to end. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
+The count register is five kit latches, open from 2 to 10 buffers after the close. Counter A must settle from the last n0 rise of the window, which may come at the close, and a Johnson wrap there moves the binary stage until 517 to 613 ps after its n0 rise at ff and 819 to 1036 ps at ss. An edge-triggered register 6 buffers after the close left only 113 ps (ff) to 186 ps (ss) for that, and on plain kit SPICE it caught the carry part way (failure note "Ring half: count register caught the binary stage while it carried"). The latches follow the counter until they close, 1.1 to 1.2 ns after the close at ff, so a wrap at the close has settled at least 559 ps before. They open two buffers after the close because a latch takes up to 0.56 ns from its gate to its output at ss, and the count must be valid at posclk. They close two buffers before the counter clear. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
 
 ### Picks
 
@@ -79,7 +79,7 @@ A pick is the first selected tap edge after its period enable rises. The enables
 
 The compare works on the Johnson states, one nand4 each with the state on the input next to the output and the low two bits of v as static gating. The binary part moves one period before the state 00 is sampled, too soon for a compare, so that state uses kreg = [k + 1 == v_hi], caught on j2 rising in the group before and preset to [v_hi == 0] while the picks are clear. k + 1 is taken from the binary stage's own next-state gates (k0 inverted, k1d and k2d). The tap mux takes each ring node through an inverter, an XOR that sets the polarity (pol) and a NAND-NAND selector (sel) into a TSPC flop, which holds itself set until two buffers after the close.
 
-Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (the main SEL) and clkbuf_16 for the live pick (REPL2's copy of SEL), because the flop alone is far too weak for a SEL input. The live pick's buffer was sized when it also drove REPL1's SEL and two return inverters, and the ring bench still loads it that way. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,380 (1,958 before the lean pick, 1,372 before the two capture inverters), counted with the kit cells expanded. The half keeps its three starved stages on vbn and vbp (the ring itself), and the capture inverters are kit cells.
+Each pick flop drives its pick through a kit clock buffer, clkbuf_8 for the held pick (the main SEL) and clkbuf_16 for the live pick (REPL2's copy of SEL), because the flop alone is far too weak for a SEL input. The live pick's buffer was sized when it also drove REPL1's SEL and two return inverters, and the ring bench still loads it that way. The flop's keeper and its set feedback take the buffered pick, so the flop's own output drives the buffer and the `fired` capture alone. Each pick (ring_pick) holds 307 MOSFETs (615 before the targets came decoded) and the half 1,370 (1,380 with the TSPC count register, 1,958 before the lean pick), counted with the kit cells expanded. The half keeps its three starved stages on vbn and vbp (the ring itself), and the capture inverters are kit cells.
 
 ### Live pick enable
 
@@ -104,7 +104,7 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 | 1.2 GHz, stopped low, stopped high | overflow never in range, set for the stopped-high reference |
 | 16 windows stepped in 15 ps across the Johnson wraps in range, 2.3 ns gated time (3.3 ns at ss) | every registered count against the ring's own n0 rises |
 
-The stepped windows come last. A window of 2.25 to 5.5 ns can end on one wrap at tt (count 8) and ss (count 4) and on two at ff (counts 8 and 12), so the wraps fall at different window lengths at each corner. The deck therefore holds one set of windows for each corner and picks it by the supply parameter. Each set starts with the close 30 ps before the wrap's n0 rise, from t_first + (n − 1)·t_osc at the corner on the revision before (tt 152 and 568 ps, ss 230 and 847 ps, ff 78 and 421 ps), and shares its 16 steps among its wraps. This places the wrap edge from 30 ps after the close to 195 ps before it at tt and ss, and to 75 ps before it at ff. `make ring-wraps` runs the same deck with 36 steps from 90 ps after the close (to 435 ps before it at tt and ss, 165 ps at ff) at every corner, which takes longer than the bench's 25 minutes at ff. The counter clear ends 2.7 to 3.1 ns after the close at ss, so the ss windows take 3.3 ns of gated time (45 to 49% duty), and a shorter one would lose the next window's first n0 rise and hide the carry. At tt and ff the clear ends within 2.1 ns and the windows take 2.3 ns, which is above 55% duty for the longer windows but does not matter to the count.
+The stepped windows come last. A window of 2.25 to 5.5 ns can end on one wrap at tt (count 8) and ss (count 4) and on two at ff (counts 8 and 12), so the wraps fall at different window lengths at each corner. The deck therefore holds one set of windows for each corner and picks it by the supply parameter. Each set starts with the close 30 ps before the wrap's n0 rise, from t_first + (n − 1)·t_osc at the corner (tt 152 and 568 ps, ss 230 and 847 ps, ff 103 and 436 ps), and shares its 16 steps among its wraps. The tt and ss figures come from the 100 MHz windows of an earlier revision. At ff the wraps came 130 and 190 ps later in the stepped windows than those figures predicted, so no ff window ended on a wrap, and the ff figures now come from the n0 rises of the stepped windows in the ff run on commit 9d480c3. This places the wrap edge from 30 ps after the close to 195 ps before it at tt and ss, and to 75 ps before it at ff. `make ring-wraps` runs the same deck with 36 steps from 90 ps after the close (to 435 ps before it at tt and ss, 165 ps at ff) at every corner, which takes longer than the bench's 25 minutes at ff and runs with a 60-minute limit. The counter clear ends 2.7 to 3.1 ns after the close at ss, so the ss windows take 3.3 ns of gated time (45 to 49% duty), and a shorter one would lose the next window's first n0 rise and hide the carry. At tt and ff the clear ends within 2.1 ns and the windows take 2.3 ns, which is above 55% duty for the longer windows but does not matter to the count.
 
 The count check (bench/ring_figures.py) runs after the deck on the waveform that the deck writes (ring_wave.txt). For every window in range after a full clear it counts the n0 rises between the gate pin's falling and rising crossings and reads the count and the taps at posclk's rising crossing. A count or tap bit between 20% and 80% of the supply at that instant is an error. The registered count must equal the ring's, with two exceptions that give the same position in the core logic:
 - an n0 rise within 30 ps of the close may be counted or not,
@@ -113,6 +113,27 @@ The count check (bench/ring_figures.py) runs after the deck on the waveform that
 It prints count_errors, count_windows, wrap_windows (stepped windows whose last n0 rise is a wrap) and the least and greatest lead of such a wrap before the close (wrap_lead_min_ps, wrap_lead_max_ps). A missing or unreadable waveform, or a number of windows other than the deck's, fails the bench.
 
 ## Results
+
+### Count latches
+
+The `ring` bench at each corner through `signoff sim signoff/estrel.toml ring --corner NAME` on commit 9d480c3, the count register as kit latches open from 2 to 10 buffers after the close, with the bench's 16 stepped windows as they were before the ff wrap times moved (ff first 3.01 ns). Schematic, kit cells on their layout capacitance. The last two columns are `make ring-wraps` (36 stepped windows) at tt on the same commit and at ff on commit 6f1415d, whose ff windows aim at the wrap times measured in the ff column's stepped windows (section Bench). Both commits carry the same netlist.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | tt, 36 steps | ff, 36 steps |
+|---|---|---|---|---|---|
+| t_osc_ps / step_ps | 575.0 / 95.8 | 859.7 / 143.3 | 434.3 / 72.4 | 575.0 / 95.8 | 434.3 / 72.4 |
+| pick_delay_ps / pick_delay_max_ps | 683 / 731 | 1021 / 1854 | 608 / 970 | 683 / 731 | 608 / 970 |
+| positions_200m45 / reach_counts | 23 / 7 | 15 / -1 | 24 / 8 | 23 / 7 | 24 / 8 |
+| periods_100m55 / headroom_counts | 10 / 21 | 7 / 24 | 13 / 18 | 10 / 21 | 13 / 18 |
+| pick_errors | 0 | 7 | 1 | 0 | 1 |
+| short_gap_errors / raw_position_drops | 0 / 0 | 2 / 0 | 0 / 1 | 0 / 0 | 0 / 1 |
+| strobe_margin_ps | 274 | -600 | 666 | 274 | 666 |
+| count_errors / count_windows | 2 / 39 | 10 / 39 | 1 / 39 | 1 / 59 | 1 / 59 |
+| wrap_windows, lead of the wrap (ps) | 10, 8 to 139 | 9, 24 to 138 | 0 | 26, 11 to 382 | 25, 23 to 195 |
+| count outputs settled before posclk, least (ps) | 411 | 568 | 162 | 421 | 162 |
+
+No window at any corner read part of a carry, and no count was off by more than one. Every count error is a last n0 rise that the close cut short (taps 010, one short, the rise 44 to 57 ps before the close at tt, 34 to 96 ps at ss and 33 ps at ff, the last in a window before the stepped ones), except the two ss windows after a 2.25 ns gated time, which lost their first rise to the counter clear. The gate pin rises in about 300 ps at ss, so the NOR starts to pull n0 down well before the pin crosses mid-supply. A probe run at ss saw such an n0 peak at 1.19 V with t0 reaching only 0.5 V, so neither the Johnson stage nor the tap flop took it. No count register can fix these, because the rise never reaches counter A.
+
+Against the floorplan-load runs, reach, headroom and pick errors are the same at every corner, and the strobe margin is within 1 ps at tt and ff and 10 ps lower at ss. The branch point (commit eeadbac) rerun at ss on the same deck, as bench `ring` through a copy of signoff/estrel.toml whose deck includes that revision's spice/ring_half.sp, gave a strobe margin of -589 ps and 8 count errors. They fall in the same windows as here except windows 2 and 39, whose last n0 rise led the close by 105 and 9 ps there (taken, or in flight) and by 87 and 34 ps here. The same window's lead moves by up to 25 ps between the two runs, which is the numerical error of the bench's step (section Numerical error), and the number of cut-short rises moves with it. The count outputs settle at least 411, 568 and 162 ps before posclk, against 210, 309 and 125 ps for the TSPC register (failure note "Ring half: count register caught the binary stage while it carried"). The ss supply sensitivity again stopped on the log argument and is not given. The runs took 19.9 (tt), 17.3 (ss) and 19.0 (ff) minutes, and 26.6 (tt) and 29.6 (ff) minutes with 36 steps, 1.64 GB each, two at a time. The windows before the stepped ones are the same in the 16 and 36-step decks, so those rows repeat.
 
 ### Floorplan loads
 
@@ -259,12 +280,8 @@ The corners pull the sampling point apart. A later capture reaches 17 positions 
 
 ## Open items
 
-- The count register still waits on the wrap-clocked binary stage. With the kit cells' layout capacitance a wrap at the close settles 113 ps before cntclk at ff, less the register's setup time. A binary stage on t0 fixed the carry (at least 432 ps before cntclk at ff) but slowed t0 and lost clipped last n0 pulses at ss, so it was taken out (failure note "Ring half: count register caught the binary stage while it carried", section Second attempt).
+- Every count error left in the ring bench, but for the two after a 2.25 ns gated time at ss, is a last n0 rise that the close cut short. It crossed mid-supply 34 to 96 ps before the close at ss, 44 to 57 ps at tt and 33 ps at ff, then fell before the taps sampled, and neither the taps (010) nor A took it. The gate pin rises in about 300 ps at ss, so the NOR starts to pull n0 down well before the pin crosses mid-supply, and such an n0 peaks at about 1.2 V. The position is consistent, but the count check counts the rise. Removing them needs a faster gate edge at the ring's NOR, which moves the sampling point and the positions, or an in-flight band in the check that follows the gate's edge instead of a fixed 30 ps (section Count latches).
 - At ss the counter clear ends 2.7 to 3.1 ns after the close, so a window after a 2.25 ns gated time loses its first n0 rise and reads one short (short_gap_errors 2 and two of count_errors at ss, failure note "Ring half: clears ran into the next window at 200 MHz, 55%").
-- At ss an n0 rise 54 and 60 ps before the close (windows 4 and 12) crossed mid-supply and fell again before the taps sampled. Neither the taps (010) nor A took it, so the position is consistent, but the count check counts it and reports the two windows.
-- The ff stepped windows end about 60 ps before the wraps they aim at (t_first and t_osc in the stepped block differ from the 100 MHz windows'), so the bench covers only 3 ff wrap windows. RING in bench/ring_deck.py should take the wrap times from the stepped block itself.
-- The count check reports a last n0 rise that fell before the taps sampled (taps 010, one short) as an error when it lies more than 30 ps before the close: two windows at ff and seven at ss. The position is consistent there, and a rule that accepts them must not hide a first rise lost to the clear, which reads the same way.
-- The bench now takes 19.5 min at ff (16 steps) against its 25 minutes, and 36 steps do not fit.
 - The bench still loads the live pick with two SELs and two return inverters, which the chip no longer has (REPL2's SEL alone), so pick_live_ps reads long against the chip.
 - The bench's figures carry about 2% or 30 ps of numerical error at its 0.2 ns largest step, and the strobe about 60 ps (section Numerical error).
 - No k meets the costing rules. At k = 14 the low end at ff is about 50 ps short, and at k = 15 ss has 16 positions at 200 MHz, 45%, one short of k + 2 (section Choice of k).

@@ -62,12 +62,38 @@ It cost the counter its clipped last pulses, however. n0 rise to t0 took 229 to 
 
 Both ss runs stopped on the supply sensitivity, whose two periods the deck did not measure (ngspice: argument out of range for log), so signoff reported the ring rows as not measured. The figures above come from the deck's log and from bench/ring_figures.py run on the same run folder.
 
+## Third attempt
+
+We tried the binary stage on t0 once more, this time through its own clock buffer, so that t0 would keep its load and its delay. kclk became a buf_4 on t0 for the three binary flops, and each flop took k or k + 1 in the Johnson state 01 from a decode of the Johnson flops alone. The probe runs used bench `ring` through a copy of signoff/estrel.toml with the ring deck cut to BIAS's power-up, the start window and two 100 MHz windows, followed by the stepped windows (24 at ff from 70 ps after the predicted wrap, 16 at ss as in the bench) with the counter's nodes written out. The same cut deck on the branch point (16 stepped windows at ff) is the reference, and every run had the kit cells on their layout capacitance. The attempt's netlists were not committed.
+
+| Figure, probe | ff, branch point | ff, nor2 and a22o decode | ff, and2 and nand2 decode | ss, and2 and nand2 decode |
+|---|---|---|---|---|
+| n0 rise to t0 rise (ps) | 98 to 115 | 102 to 121 | 103 to 121 | 182 to 223 |
+| n0 rise to the binary stage settled (ps) | 539 to 594 | 346 to 402 | 351 to 405 | 577 to 593 |
+| next state settled before kclk (ps, least) | | 28 | 27 | 270 |
+| counts wrong by more than one | 0 of 17 | 0 of 17 | 1 of 25 | 0 of 17 |
+
+t0 kept its delay within 3 ps and the carry settled about 190 ps sooner at ff, but the attempt failed twice over at ff. The decode was too slow: j1 fell 172 ps after t0, and the enable and the mux took another 320 ps with either set of gates (215 ps of it in the and2_1 alone), which left 27 ps before kclk. Worse, a window whose last n0 rise came 49 ps before the close read 4 for 8 with the taps at 110. The clipped t0 pulse clocked the Johnson stage into 00, but the buffer did not pass it, so the binary stage kept k = 1. This is the divergence that a separate t0 copy was expected to give, and a buffer on t0 is such a copy. With all six flops on t0 itself, a buf_4 from n0 (with the fb inverter cut to an inv_1, so that n0 keeps its load) gave t0 168 ps after n0 at ff in a small deck, against 112 ps for the present inv_2 and inv_4, which fails the condition that t0 keeps its delay. It was taken out.
+
+## Fourth attempt: count latches
+
+Rather than make the carry faster, we let the count register wait for it. The five count bits are now kit latches (dlxtp_1) on cntclk, which is high from 2 to 10 buffers after the close. Counter A and its clocks are unchanged, so the Johnson and binary stages still agree on every clipped pulse, and the latches follow a late carry until they close, 1.1 to 1.2 ns after the close at ff and 1.9 to 2.2 ns at ss. The latches are static and hold through a long gated time like the TSPC register did.
+
+In the cut deck at ff with the latches open from 6 to 10 buffers, the binary stage settled at least 559 ps before the latches closed in every window, 7 of them ending on a wrap that A took 51 to 103 ps before the close. For a wrap at the close the register it replaces had 113 ps before cntclk rose. They closed at least 273 ps (ff) and 480 ps (ss) before the clear moved a counter bit. A latch takes 440 to 556 ps from its gate to its output at ss, against about 300 ps for the TSPC register, so with the opening at 6 buffers the outputs settled only 95 ps (ff) and 102 ps (ss) before posclk. The latches therefore open 2 buffers after the close, when the ring has stopped and only a late carry can still move a bit.
+
 ## Status
 
-Open. The revision keeps the wrap-clocked binary stage. A binary stage on t0 settles within 300 ps (ff) and 510 ps (ss) of its n0 rise, so a wrap at the close would settle at least 432 ps (ff) and 739 ps (ss) before cntclk, against 113 and 186 ps for the wrap-clocked stage, and its enable and select paths have 113 ps or more to spare at ff. It needs a t0 that keeps its delay from n0 with five more clocks, without more load on tc0b or on n0, before it can be tried again. Driving the binary stage from a separate t0 copy would let a clipped last pulse reach the Johnson and binary stages differently.
+The carry capture is fixed by the fourth attempt at every corner (section Check). The binary stage still settles 517 to 613 ps after a wrap's n0 rise at ff, but the count latches close 1.1 to 1.2 ns after the close there, and the count outputs settle at least 162 ps before posclk at ff and 568 ps at ss. The core logic reads the count as before. A binary stage on t0 stays out, because it needs a t0 that keeps its delay with five more clocks and no more load on tc0b or n0, on one clock net with the Johnson stage.
+
+count_errors is still not zero at any corner, for causes outside the count register (section Check).
 
 ## Check
 
-The ring bench now counts the n0 rises of every window in range from the waveform and compares them with the registered count (count_errors). A count one off is accepted only where the core logic takes B's parity for A's lowest bit (taps 110, 100 or 010) or where the n0 rise lies within 30 ps of the close. Each corner steps windows in 15 ps across every Johnson wrap that a window of 2.25 to 5.5 ns can end on, 16 in the bench and 36 in `make ring-wraps` (ring note, section Bench). The stepped bench caught the attempted fix at once (34 wrong counts at tt).
+The ring bench counts the n0 rises of every window in range from the waveform and compares them with the registered count (count_errors). A count one off is accepted only where the core logic takes B's parity for A's lowest bit (taps 110, 100 or 010) or where the n0 rise lies within 30 ps of the close. Each corner steps windows in 15 ps across every Johnson wrap that a window of 2.25 to 5.5 ns can end on, 16 in the bench and 36 in `make ring-wraps` (ring note, section Bench). The stepped bench caught the first attempt at once (34 wrong counts at tt).
 
-On this revision, with the kit cells' layout capacitance, no window read part of a carry: tt read every count right over 29 windows ending on the count-8 wrap (rise 8 to 465 ps before the close), ss none over 28 windows on the count-4 wrap (10 to 425 ps), and ff none over the 3 windows that ended on a wrap (11 to 49 ps). The remaining count errors are one short with the taps at 010, from a last n0 rise that fell before the taps sampled, and at ss two windows after a 2.25 ns gated time (ring note, section Counter wraps). The margin at ff is the smallest, and the ff stepping missed most of its wraps, so the capture stays open until a fix passes the stepping at every corner.
+With the count latches (commit 9d480c3, kit cells on their layout capacitance) no window read part of a carry and no count was off by more than one:
+- tt: 10 windows ended on the count-8 wrap in the bench (rise 8 to 139 ps before the close) and 26 in `make ring-wraps` (11 to 382 ps),
+- ss: 9 windows ended on the count-4 wrap (24 to 138 ps),
+- ff: none of the bench's windows ended on a wrap, because the ff wrap times in the deck were 130 and 190 ps early. With the deck's ff times taken from that run's stepped windows (commit 6f1415d), `make ring-wraps` at ff ended 25 windows on the count-8 and count-12 wraps (23 to 195 ps before the close).
+
+The count errors left are last n0 rises that the close cut short and two windows at ss whose first rise was lost to the counter clear (ring note, section Count latches). Neither comes from the count register.
