@@ -68,7 +68,7 @@ The taps are caught by kit flops (dfxtp_1) clocked from the gate pin through two
 | 12 to 16 | counters and enables cleared |
 | 13 to 13 after the next opening | overflow cleared |
 
-The count register is five kit latches, open from 2 to 10 buffers after the close. Counter A must settle from the last n0 rise of the window, which may come at the close, and a Johnson wrap there moves the binary stage until 517 to 613 ps after its n0 rise at ff and 819 to 1036 ps at ss. An edge-triggered register 6 buffers after the close left only 113 ps (ff) to 186 ps (ss) for that, and on plain kit SPICE it caught the carry part way (failure note "Ring half: count register caught the binary stage while it carried"). The latches follow the counter until they close, 1.1 to 1.2 ns after the close at ff, so a wrap at the close has settled at least 559 ps before. They open two buffers after the close because a latch takes up to 0.56 ns from its gate to its output at ss, and the count must be valid at posclk. They close two buffers before the counter clear. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
+The count register is five kit latches, open from 2 to 10 buffers after the close. Counter A must settle from the last n0 rise of the window, which may come at the close, and a Johnson wrap there moves the binary stage until 517 to 613 ps after its n0 rise at ff and 819 to 1036 ps at ss. An edge-triggered register 6 buffers after the close left only 113 ps (ff) to 186 ps (ss) for that, and on plain kit SPICE it caught the carry part way (failure note "Ring half: count register caught the binary stage while it carried"). The latches follow the counter until they close, 1.1 to 1.2 ns after the close at ff, at least 460 ps after a wrap at the close has settled. They open two buffers after the close because a latch takes up to 0.56 ns from its gate to its output at ss, and the count must be valid at posclk. They close two buffers before the counter clear. The counter clear must end within the shortest gated time, 2.25 ns at 200 MHz with 55% duty less REFBUF's skew (about 45 ps at ss). The overflow clear lasts into the next window, so the clock edge that clearing k2 gives the overflow flop always falls inside it. A real wrap needs 32 ring periods of a window. Note that `overflow` is a level, not a registered output: it is still high two buffers after posclk, so the core logic takes it on posclk, and it rises without a close when the reference stops high.
 
 ### Picks
 
@@ -116,7 +116,7 @@ It prints count_errors, count_windows, wrap_windows (stepped windows whose last 
 
 ### Count latches
 
-The `ring` bench at each corner through `signoff sim signoff/estrel.toml ring --corner NAME` on commit 9d480c3, the count register as kit latches open from 2 to 10 buffers after the close, with the bench's 16 stepped windows as they were before the ff wrap times moved (ff first 3.01 ns). Schematic, kit cells on their layout capacitance. The last two columns are `make ring-wraps` (36 stepped windows) at tt on the same commit and at ff on commit 6f1415d, whose ff windows aim at the wrap times measured in the ff column's stepped windows (section Bench). Both commits carry the same netlist.
+The `ring` bench at each corner through `signoff sim signoff/estrel.toml ring --corner NAME` on commit 9d480c3, the count register as kit latches open from 2 to 10 buffers after the close, with the bench's 16 stepped windows as they were before the ff wrap times moved (ff windows from 2.995 ns). Schematic, kit cells on their layout capacitance. The last two columns are `make ring-wraps` (36 stepped windows) at tt on the same commit and at ff on commit 6f1415d, whose ff windows aim at the wrap times measured in the ff column's stepped windows (section Bench). Both commits carry the same netlist. The bench itself at ff on commit 6f1415d (16 steps, the new ff windows) ended 14 windows on a wrap (5 to 105 ps before the close) with every other figure as in the ff column, count_errors 1 of 39 from the same window.
 
 | Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | tt, 36 steps | ff, 36 steps |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The `ring` bench at each corner through `signoff sim signoff/estrel.toml ring --
 
 No window at any corner read part of a carry, and no count was off by more than one. Every count error is a last n0 rise that the close cut short (taps 010, one short, the rise 44 to 57 ps before the close at tt, 34 to 96 ps at ss and 33 ps at ff, the last in a window before the stepped ones), except the two ss windows after a 2.25 ns gated time, which lost their first rise to the counter clear. The gate pin rises in about 300 ps at ss, so the NOR starts to pull n0 down well before the pin crosses mid-supply. A probe run at ss saw such an n0 peak at 1.19 V with t0 reaching only 0.5 V, so neither the Johnson stage nor the tap flop took it. No count register can fix these, because the rise never reaches counter A.
 
-Against the floorplan-load runs, reach, headroom and pick errors are the same at every corner, and the strobe margin is within 1 ps at tt and ff and 10 ps lower at ss. The branch point (commit eeadbac) rerun at ss on the same deck, as bench `ring` through a copy of signoff/estrel.toml whose deck includes that revision's spice/ring_half.sp, gave a strobe margin of -589 ps and 8 count errors. They fall in the same windows as here except windows 2 and 39, whose last n0 rise led the close by 105 and 9 ps there (taken, or in flight) and by 87 and 34 ps here. The same window's lead moves by up to 25 ps between the two runs, which is the numerical error of the bench's step (section Numerical error), and the number of cut-short rises moves with it. The count outputs settle at least 411, 568 and 162 ps before posclk, against 210, 309 and 125 ps for the TSPC register (failure note "Ring half: count register caught the binary stage while it carried"). The ss supply sensitivity again stopped on the log argument and is not given. The runs took 19.9 (tt), 17.3 (ss) and 19.0 (ff) minutes, and 26.6 (tt) and 29.6 (ff) minutes with 36 steps, 1.64 GB each, two at a time. The windows before the stepped ones are the same in the 16 and 36-step decks, so those rows repeat.
+Against the floorplan-load runs, reach, headroom and pick errors are the same at every corner, and the strobe margin is within 1 ps at tt and ff and 10 ps lower at ss. The branch point (commit eeadbac) rerun at ss on the same deck, as bench `ring` through a copy of signoff/estrel.toml whose deck includes that revision's spice/ring_half.sp, gave a strobe margin of -589 ps and 8 count errors. They fall in the same windows as here except windows 2 and 39, whose last n0 rise led the close by 105 and 9 ps there (taken, or in flight) and by 87 and 34 ps here. The same window's lead moves by up to 25 ps between the two runs, which is the numerical error of the bench's step (section Numerical error), and the number of cut-short rises moves with it. The branch point rerun the same way at ff read no count error (window 16 led by 47 ps there, taps 110, and by 33 ps here), 2 raw position drops against 1 here, and a strobe margin of 667 ps. Its TSPC count register's outputs settled at least 333 ps (ss) and 145 ps (ff) before posclk, against 568 and 162 ps for the latches (411 ps at tt, where the branch point was not rerun). The ss supply sensitivity again stopped on the log argument and is not given. The runs took 19.9 (tt), 17.3 (ss) and 19.0 (ff) minutes, and 26.6 (tt) and 29.6 (ff) minutes with 36 steps, 1.64 GB each, two at a time. The windows before the stepped ones are the same in the 16 and 36-step decks, so those rows repeat.
 
 ### Floorplan loads
 

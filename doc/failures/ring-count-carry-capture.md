@@ -83,7 +83,7 @@ In the cut deck at ff with the latches open from 6 to 10 buffers, the binary sta
 
 ## Status
 
-The carry capture is fixed by the fourth attempt at every corner (section Check). The binary stage still settles 517 to 613 ps after a wrap's n0 rise at ff, but the count latches close 1.1 to 1.2 ns after the close there, and the count outputs settle at least 162 ps before posclk at ff and 568 ps at ss. The core logic reads the count as before. A binary stage on t0 stays out, because it needs a t0 that keeps its delay with five more clocks and no more load on tc0b or n0, on one clock net with the Johnson stage.
+The carry capture is fixed by the fourth attempt at every corner (section Check). The binary stage still settles 517 to 613 ps after a wrap's n0 rise at ff, but the count latches close 1.1 to 1.2 ns after the close there, and the count outputs settle at least 162 ps before posclk at ff and 568 ps at ss, against 145 and 333 ps for the TSPC register in the same bench (ring note, section Count latches). The core logic reads the count as before. A binary stage on t0 stays out, because it needs a t0 that keeps its delay with five more clocks and no more load on tc0b or n0, on one clock net with the Johnson stage.
 
 count_errors is still not zero at any corner, for causes outside the count register (section Check).
 
@@ -94,6 +94,6 @@ The ring bench counts the n0 rises of every window in range from the waveform an
 With the count latches (commit 9d480c3, kit cells on their layout capacitance) no window read part of a carry and no count was off by more than one:
 - tt: 10 windows ended on the count-8 wrap in the bench (rise 8 to 139 ps before the close) and 26 in `make ring-wraps` (11 to 382 ps),
 - ss: 9 windows ended on the count-4 wrap (24 to 138 ps),
-- ff: none of the bench's windows ended on a wrap, because the ff wrap times in the deck were 130 and 190 ps early. With the deck's ff times taken from that run's stepped windows (commit 6f1415d), `make ring-wraps` at ff ended 25 windows on the count-8 and count-12 wraps (23 to 195 ps before the close).
+- ff: none of the bench's windows ended on a wrap, because the ff wrap times in the deck were 130 and 190 ps early. With the deck's ff times taken from that run's stepped windows (commit 6f1415d), the bench at ff ended 14 windows on the count-8 and count-12 wraps (5 to 105 ps before the close) and `make ring-wraps` at ff 25 (23 to 195 ps).
 
 The count errors left are last n0 rises that the close cut short and two windows at ss whose first rise was lost to the counter clear (ring note, section Count latches). Neither comes from the count register.
