@@ -148,7 +148,7 @@ xdl14 b13 vss vss vdd vdd b14 sky130_fd_sc_hd__buf_1
 xdl15 b14 vss vss vdd vdd b15 sky130_fd_sc_hd__buf_1
 xdl16 b15 vss vss vdd vdd b16 sky130_fd_sc_hd__buf_1
 xcp b10 b2 vss vss vdd vdd cntp sky130_fd_sc_hd__and2b_1
-xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ five latch gates, closing edge as measured
+xcc cntp vss vss vdd vdd cntclk sky130_fd_sc_hd__buf_8 $ kept from the TSPC register, so the latches close where measured
 xpp b12 b8 vss vss vdd vdd parp sky130_fd_sc_hd__and2b_1
 xpc parp vss vss vdd vdd parclk sky130_fd_sc_hd__buf_2
 cw_par parclk vss 3f $ 20 um
