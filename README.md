@@ -30,13 +30,13 @@ The ring, fine, model and logic figures come from one `signoff run` of signoff/e
 | Static phase error, last 8 cycles | ≤ 40 ps | 37.2 ps: rising edges 36.7 to 37.8 ps late, falling edges 5.2 to 7.5 ps late (24.3 ps on 3c12cbf, before the floorplan loads) | not run | not run | the same run |
 | Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.34 mW | not run | not run | the same run; by block in doc/power.md (revision before the layout capacitance) |
 | Locked start: count, correction, phase error | right count, right sign | 21 windows on the held position, F of L 2 to 0, 24.5 ps | not run | not run | schematic, `make loop-locked` at tt on 3c12cbf, 2,975 s |
-| Ring step s | | 96.1 ps | 143.4 ps | 72.6 ps | schematic, `ring` bench |
+| Ring step s | | 95.8 ps | 143.3 ps | 72.4 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan and SEL on the picks |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 21 | 24 | 18 | schematic, `ring` bench |
-| Counts that the ring did not make, windows stepped across the wraps | 0 | 2 of 39 | 8 of 39 | 0 of 39 | schematic, `ring` bench (ring_counts) |
-| Held pick delay, mean and worst | | 682 and 726 ps | 1,021 and 1,844 ps | 604 and 960 ps | schematic, `ring` bench |
+| Counts that the ring did not make, windows stepped across the wraps | 0 | 2 of 39 | 10 of 39 | 1 of 39 | schematic, `ring` bench with the count latches (ring_counts); no window reads part of a carry, every error is a last n0 rise cut short by the close or a counter clear after a 2.25 ns gated time |
+| Held pick delay, mean and worst | | 683 and 731 ps | 1,021 and 1,854 ps | 608 and 970 ps | schematic, `ring` bench |
 | Pick errors | 0 | 0 | 7 | 1 | schematic, `ring` bench |
-| Strobe margin to the next window, 200 MHz, 55% | > 0 | 273 ps | -589 ps | 667 ps | schematic, `ring` bench |
+| Strobe margin to the next window, 200 MHz, 55% | > 0 | 274 ps | -600 ps | 666 ps | schematic, `ring` bench |
 | Fine sweep worst static error | ≤ 40 ps | 20.3 ps | 49.5 ps (at 100 MHz) | 7.8 ps | schematic, `fine` bench, leads 5 to 7 at a 10 ps largest step |
 | Model, steady phase error after lock | ≤ 40 ps | 44.0 ps, the bench stops on its assertions | no figure, the ring fit finds no pick | 58.8 ps, the bench stops on its assertions | model fitted at the corner, `model` bench |
 | BIAS from rest, vbp within 1% | before the first accepted write | 264.5 ns | 363.6 ns | 184.8 ns | schematic, `make bias-start`; CTRL holds off its first write for 48 clk_half edges (500 ns at 200 MHz) |

@@ -60,7 +60,7 @@ Nothing is drawn yet, so the wire loads of the netlists come from the floorplan 
 
 | Block (each half) | Hand-drawn transistors | Kit cells | Device area (µm²) | Placed (µm) |
 |---|---|---|---|---|
-| ring_half | 472 | 124 | 2,400 | 65 × 62 |
+| ring_half | 372 | 129 | 2,170 | 65 × 62 |
 | half_clocks | 48 | 0 | 600 | 65 × 16 |
 | SEL | 164 | 19 | 1,320 | 50 × 44 |
 | MIX | 34 | 14 | 124 | 15 × 14 |
@@ -133,7 +133,7 @@ The nets inside ring_half are that block's own. From its placed size they come t
 | s00, s10, s11, s01, jb2, kb0, kb1, kb2, k1d, k2d | compares of both picks | 50 | 7 | none |
 | clr | six TSPC clears | 50 | 7 | 3 |
 | clrb, pickrst | both picks and kclk | 50 | 7 | none |
-| cntclk | five count registers | 40 | 5 | 2 |
+| cntclk | five count latches | 40 | 5 | 2 |
 | capclk, kclk | four capture flops, binary stage | 25 | 3 | 2 |
 | fb, parclk | counter B, parity register | 20 | 3 | 2, 1 |
 | pclk | pick flop, inside ring_pick | 10 | 1 | 1 |
