@@ -32,9 +32,18 @@ SETTLED ?= build/signoff/loop_ref_$(LOOP_SHORT).sim.loop_ref_$(LOOP_SHORT)/spec/
 loop-locked: STEP = 20
 loop-locked: BYPASS = 0
 loop-locked: setup all
-	$(PYTHON) bench/loop_variant.py locked build/$(LOCKED_NAME) $(LOCKED_NAME) $(SETTLED) --step $(STEP) --bypass $(BYPASS)
+	$(PYTHON) bench/loop_variant.py locked build/$(LOCKED_NAME) $(LOCKED_NAME) $(SETTLED) --step $(STEP) --bypass $(BYPASS) $(LOCKED_OPTIONS)
 	signoff sim build/$(LOCKED_NAME)/$(LOCKED_NAME).toml $(LOCKED_NAME) --corner $(LOOP_CORNER)
 	$(PYTHON) bench/loop_variant.py locked-checks $(LOCKED_RUN) build/$(LOCKED_NAME)/$(LOCKED_NAME).json
+	$(PYTHON) bench/loop_variant.py profile $(LOCKED_RUN)/run.log --stop 52.5
+
+# THE LOOP_LOCKED BENCH
+# signoff/estrel.toml runs the locked start at every corner from this deck, on the held sets of
+# bench/loop_locked_sets.toml, at the setting that agreed with the reference (doc/loop.md).
+LOCKED_BENCH_DECK := build/loop_locked/loop_locked.sp
+
+$(LOCKED_BENCH_DECK): bench/loop.sp bench/loop_variant.py bench/loop_locked_sets.toml
+	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 1
 
 # At tt and the reference step unless STEP and BYPASS are given.
 LOOP_FREQUENCIES := 110 130 160

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,18 +21,32 @@ COSIM_DELAY = 120e-12
 CYCLES = 16
 SHELL_CYCLES = "--cycles 16"
 SIM_ARGS = 'sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp"]'
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v71", "ff_125C_1v89")
+RESET = "vreset reset_source 0 pwl(0 0 0.5n 0 0.55n {vdd})"
+# The shim cannot see the corner, so a deck with every corner's sets releases reset at a time of
+# its own for each (by the supply, as the deck's delays are chosen) and the shim reads that time.
+CORNER_RESET = ("vreset reset_source 0 pwl(0 0 {reset_at} 0 {reset_end} {vdd})\n"
+                ".param reset_at={vdd < 1.75 ? 0.2n : (vdd > 1.85 ? 0.35n : 0.5n)}\n"
+                ".param reset_end={vdd < 1.75 ? 0.25n : (vdd > 1.85 ? 0.4n : 0.55n)}")
+SOLVER_OPTIONS = ("abstol", "vntol", "reltol", "chgtol", "method")
+SET_KEYS = {"periods": 31, "phase": 5, "period": 31, "tap": 63, "d": 7, "f": 7}
 
 # LOCKED START
-# The logic is set in lock on the second clk_half edge after reset (11.3 ns at 200 MHz), after the
-# powered DLL has idled one clk_half cycle as in the CI deck. The refresh count makes the load come
-# on the next rising edge, and the bank takes the refreshed set about 4.5 reference cycles later.
-LOCKED_EDGE = 2
+# The logic is set in lock on the first clk_half edge after reset (1.7 ns at 200 MHz). The refresh
+# count makes the load come on the next rising edge, and the bank takes the refreshed set about 4.5
+# reference cycles later, so the run ends two settled cycles after the refresh.
+LOCKED_EDGE = 1
 LOCKED_REFRESH = 7
-LOCKED_CYCLES = 12
-LOCKED_STOP = "74n"
-LOCKED_PHASE_CYCLES = 4
-LOCKED_POWER_CYCLES = (11, 12)
+LOCKED_CYCLES = 10
+LOCKED_STOP = "52.5n"
+LOCKED_PHASE_CYCLES = 2
+LOCKED_POWER_CYCLES = (3, 10)
 BEFORE_CYCLES = (2, 6)     # cycles after the start that run the moved F, before any bank change
+RUN_LINE = "\nrun\n"
+ENABLE_SEARCH = ("meas tran t_run when v(xdll.run)=0.9 rise=1 td=5n\nlet t_look = t_run - 4n\n")
+PROFILE_TIMES = (0.5, 1, 1.5, 2, 3, 4, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50)   # ns
+PROFILE = re.compile(r"loop_profile at ([0-9.]+)n")
+LOCKED_OFFSETS = {"h": 0, "l": 2}
 BANK = re.compile(r"loop_logic: bank_([hl]) periods (\d+) phase (\d+) period (\d+) tap ([01]{6}) "
                   r"d (\d+) f (\d+) valid ([01x]) at (\d+) ps")
 WINDOW = re.compile(r"loop_logic: window_([hl]) position (\d+) held (\d+) usable ([01x]) fired ([01x]) at (\d+) ps")
@@ -49,7 +65,25 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0):
+def solver_options(text):
+    """Extra solver options as name=value words, limited to the tolerances and the method."""
+    words = text.split()
+    for word in words:
+        name, _, value = word.partition("=")
+        if name not in SOLVER_OPTIONS or not value:
+            raise VariantError(f"solver option '{word}' must be one of {', '.join(SOLVER_OPTIONS)} with a value")
+        if name == "method" and value not in ("trap", "gear"):
+            raise VariantError(f"method must be trap or gear, not {value}")
+        if name != "method":
+            try:
+                if not float(value) > 0:
+                    raise ValueError
+            except ValueError:
+                raise VariantError(f"solver option {name} needs a positive number, not {value}") from None
+    return " ".join(words)
+
+
+def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0, options=""):
     if not 0 < step_ps * 1e-12 < COSIM_DELAY:
         raise VariantError(f"largest step {step_ps} ps must lie below d_cosim's 120 ps output delay")
     if bypass not in (0, 1):
@@ -58,7 +92,8 @@ def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0):
         raise VariantError(f"reference period {period_ns} ns lies outside 5 to 10 ns")
 
     deck = replace_once(deck, TRAN, f".tran 5p {{stop_time}} 0 {step_ps:g}p uic")
-    deck = replace_once(deck, OPTIONS, f".options xtrtol=7 klu bypass={bypass}")
+    extra = solver_options(options)
+    deck = replace_once(deck, OPTIONS, f".options xtrtol=7 klu bypass={bypass}" + (f" {extra}" if extra else ""))
     if period_ns != 5.0:
         # Enable and lock come later in time at a longer period, so the run keeps its cycle count.
         deck = replace_once(deck, PERIOD, f".param period={period_ns:g}n")
@@ -66,10 +101,10 @@ def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0):
     return deck
 
 
-def write_deck(out_dir, name, step_ps, bypass, period_ns):
+def write_deck(out_dir, name, step_ps, bypass, period_ns, options=""):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    deck = edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, period_ns)
+    deck = edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, period_ns, options)
     (out_dir / f"{name}.sp").write_text(deck)
 
     config = (ROOT / "signoff/estrel.toml").read_text()
@@ -106,40 +141,121 @@ def locked_start(settled, offsets):
     return start
 
 
-def edit_locked(deck, start):
-    arguments = [f"+locked_edge={LOCKED_EDGE}", f"+refresh_count={LOCKED_REFRESH}", "+write0=0"]
-    for side in "hl":
-        arguments += [f"+{key}_{side}={start[side][key]}" for key in ("periods", "phase", "period", "tap", "d", "f")]
-    quoted = ", ".join(f'"{argument}"' for argument in arguments)
-    deck = replace_once(deck, SIM_ARGS, SIM_ARGS[:-1] + ", " + quoted + "]")
-    deck = replace_once(deck, STOP, f".param stop_time={LOCKED_STOP}")
-    figures = (f"--cycles {LOCKED_CYCLES} --phase-cycles {LOCKED_PHASE_CYCLES} "
+def profile_block(times, stop_ns):
+    """Stops that print the run's cumulative time and iterations along the transient."""
+    times = [time for time in times if time < stop_ns]
+    lines = ["* RUN TIME PROFILE"] + [f"stop when time = {time:g}n" for time in times] + ["run"]
+    for time in times:
+        lines += [f"echo loop_profile at {time:g}n", "rusage time traniter tranpoints accept rejected loadtime", "resume"]
+    return "\n" + "\n".join(lines) + "\n"
+
+
+def locked_arguments(start, edge, suffix=""):
+    arguments = [f"+{key}_{side}{suffix}={start[side][key]}" for side in "hl" for key in SET_KEYS]
+    return ", ".join(f'"{argument}"' for argument in arguments)
+
+
+def common_arguments(edge, corners=False):
+    arguments = [f"+locked_edge={edge}", f"+refresh_count={LOCKED_REFRESH}", "+write0=0"]
+    return ", ".join(f'"{argument}"' for argument in arguments + (["+corner_sets"] if corners else []))
+
+
+def read_sets(path):
+    """Held sets of each corner from the committed sets file, every field checked."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise VariantError(f"cannot read the held sets: {error}") from None
+    sets = {}
+    for corner in CORNERS:
+        entry = table.get(corner)
+        if not isinstance(entry, dict) or not str(entry.get("run", "")).strip():
+            raise VariantError(f"{path} has no sets, or no run named, for {corner}")
+        sets[corner] = {}
+        for side in "hl":
+            values = entry.get(side)
+            if not isinstance(values, dict) or set(values) != set(SET_KEYS):
+                raise VariantError(f"{corner} half {side} must give exactly {', '.join(SET_KEYS)}")
+            for key, largest in SET_KEYS.items():
+                if not isinstance(values[key], int) or not 0 <= values[key] <= largest:
+                    raise VariantError(f"{corner} half {side}: {key} = {values[key]!r} lies outside 0 to {largest}")
+            sets[corner][side] = dict(values)
+    return sets
+
+
+def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_CYCLES, profile=PROFILE_TIMES):
+    """Locked start on one set of both halves, or on each corner's sets when start maps corners to them."""
+    if set(start) == set("hl"):
+        arguments = f"{common_arguments(edge)}, {locked_arguments(start, edge)}"
+    else:
+        missing = [corner for corner in CORNERS if corner not in start]
+        if missing:
+            raise VariantError(f"no held sets for {', '.join(missing)}")
+        arguments = ", ".join([common_arguments(edge, corners=True)] + [
+            locked_arguments(start[corner], edge, "_" + corner.split("_")[0]) for corner in CORNERS])
+        deck = replace_once(deck, RESET, CORNER_RESET)
+    deck = replace_once(deck, SIM_ARGS, f"{SIM_ARGS[:-1]}, {arguments}]")
+    deck = replace_once(deck, STOP, f".param stop_time={stop}")
+
+    # run rises about 0.7 ns after the first clk_half edge, before the closed loop's 5 ns search start.
+    deck = replace_once(deck, ENABLE_SEARCH, "meas tran t_run when v(xdll.run)=0.9 rise=1 td=1n\n"
+                        "let t_look = t_run - 4n\nif t_look < 1n\n  let t_look = 1n\nend\n")
+    if profile:
+        deck = replace_once(deck, RUN_LINE, profile_block(profile, float(stop.rstrip("n"))))
+    figures = (f"--cycles {cycles} --phase-cycles {LOCKED_PHASE_CYCLES} "
                f"--power-cycles {LOCKED_POWER_CYCLES[0]} {LOCKED_POWER_CYCLES[1]} "
                "--figures phase_error_ps power_mw runt_pulses")
     return replace_once(deck, SHELL_CYCLES, figures)
 
 
-def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets):
-    settled = settled_sets(Path(settled_log).read_text(errors="replace"))
+def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets, options=""):
+    try:
+        settled = settled_sets(Path(settled_log).read_text(errors="replace"))
+    except OSError as error:
+        raise VariantError(f"cannot read the settled run's log: {error}") from None
     start = locked_start(settled, offsets)
-    write_deck(out_dir, name, step_ps, bypass, 5.0)
+    write_deck(out_dir, name, step_ps, bypass, 5.0, options)
     deck_path = Path(out_dir) / f"{name}.sp"
     deck_path.write_text(edit_locked(deck_path.read_text(), start))
     (Path(out_dir) / f"{name}.json").write_text(json.dumps(
         {"settled": settled, "start": start, "offsets": offsets, "from": str(settled_log)}, indent=1) + "\n")
 
 
+def write_bench_deck(path, sets_path, step_ps, bypass, options=""):
+    """The locked start at every corner, for the loop_locked bench."""
+    starts = {corner: locked_start(sets, LOCKED_OFFSETS) for corner, sets in read_sets(sets_path).items()}
+    deck = edit_locked(edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, options=options), starts)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(deck)
+
+
+def bench_post(sets_path, run_dir, corner):
+    """Count and correction figures of a loop_locked run, from the corner's held sets."""
+    sets = read_sets(sets_path)
+    if corner not in sets:
+        raise VariantError(f"no held sets for corner {corner!r}")
+    run_dir = Path(run_dir)
+    try:
+        log_text = (run_dir / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise VariantError(f"cannot read the run's log: {error}") from None
+    start = locked_start(sets[corner], LOCKED_OFFSETS)
+    lines, _ = locked_checks(log_text, edges.read_wrdata(run_dir / "loop_wave.txt"), start, LOCKED_OFFSETS)
+    return lines
+
+
 # LOCKED EDGES
 
-def locked_edges(time, ckref, ckdll, lock, level, enable_time=None, cycles=CYCLES):
-    """Offsets (s) of every output edge from lock to the window's end, rising and falling apart."""
+def locked_edges(time, ckref, ckdll, lock, level, enable_time=None, cycles=CYCLES, after=None):
+    """Offsets (s) of every output edge from lock (or a later time) to the window's end, rising and falling apart."""
     lock_rise = edges.crossings(time, lock, level, "rise")
     if enable_time is not None:
         lock_rise = lock_rise[lock_rise > enable_time]
     if len(lock_rise) == 0:
         raise VariantError("lock never rises")
     ref_rise = edges.crossings(time, ckref, level, "rise")
-    start = lock_rise[0]
+    start = lock_rise[0] if after is None else max(lock_rise[0], after)
     half = edges.period(ref_rise) / 2
     stop = time[-1] - half / 2
     if enable_time is not None:
@@ -150,12 +266,12 @@ def locked_edges(time, ckref, ckdll, lock, level, enable_time=None, cycles=CYCLE
     return start, result
 
 
-def read_run(path, enable_time=None, cycles=CYCLES):
+def read_run(path, enable_time=None, cycles=CYCLES, after=None):
     waves = edges.read_wrdata(path)
     supply = waves.column("v(vdd)")
     level = float(np.median(supply)) / 2
     return locked_edges(waves.time, waves.column("v(ckref)"), waves.column("v(ckdll)"),
-                        waves.column("v(lock)"), level, enable_time, cycles)
+                        waves.column("v(lock)"), level, enable_time, cycles, after)
 
 
 def largest_difference(run, reference):
@@ -250,8 +366,77 @@ def locked_checks(log_text, waves, start_sets, offsets):
             toward = abs(mean_after) < abs(mean_before)
             sign = step * offsets[side] < 0 and (mean_after - mean_before) * offsets[side] < 0
             right = right and toward and sign
-    lines.append(f"correction = {'right' if right else 'wrong'}")
+    lines.append(f"correction_errors = {0 if right else 1}")
     return lines, misses == 0 and right
+
+
+# RUN TIME
+RUSAGE = {
+    "cpu_s": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M),
+    "iterations": re.compile(r"^Transient iterations = (\d+)", re.M),
+    "points": re.compile(r"^Transient timepoints = (\d+)", re.M),
+    "accepted": re.compile(r"^Accepted timepoints = (\d+)", re.M),
+    "rejected": re.compile(r"^Rejected timepoints = (\d+)", re.M),
+    "load_s": re.compile(r"^Matrix load time = ([0-9.eE+-]+)", re.M),
+}
+SETUP = re.compile(r"^(?:Netlist loading|Subckt and Param expansion|Netlist parsing) time = ([0-9.eE+-]+)", re.M)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+MEMORY = re.compile(r"^Maximum ngspice program size = +([0-9.]+) MB", re.M)
+
+
+def rusage_block(text):
+    """The counters of one rusage print, every one required."""
+    values = {}
+    for key, pattern in RUSAGE.items():
+        found = pattern.search(text)
+        if not found:
+            raise VariantError(f"rusage print without '{pattern.pattern[1:].split(' (')[0].split(' =')[0]}'")
+        values[key] = float(found.group(1))
+    return values
+
+
+def run_profile(log_text):
+    """Cumulative counters at each profile stop and at the end, from a run's log."""
+    ends = list(ELAPSED.finditer(log_text))
+    if len(ends) != 1:
+        raise VariantError(f"the log holds {len(ends)} closing rusage prints, not one")
+    stops = list(PROFILE.finditer(log_text))
+    rows = []
+    for index, stop in enumerate(stops):
+        following = stops[index + 1].start() if index + 1 < len(stops) else ends[0].start()
+        rows.append((float(stop.group(1)), rusage_block(log_text[stop.end():following])))
+    total = rusage_block(log_text[ends[0].start():])
+    total["elapsed_s"] = float(ends[0].group(1))
+    total["setup_s"] = sum(float(match.group(1)) for match in SETUP.finditer(log_text[ends[0].start():]))
+    memory = MEMORY.search(log_text[ends[0].start():])
+    if not memory:
+        raise VariantError("the closing rusage print has no program size")
+    total["memory_gb"] = float(memory.group(1)) / 1e3
+    for (time, earlier), (_, later) in zip(rows, rows[1:]):
+        if later["iterations"] < earlier["iterations"] or later["cpu_s"] < earlier["cpu_s"]:
+            raise VariantError(f"rusage counters fall after the stop at {time:g} ns")
+    return rows, total
+
+
+def profile_lines(rows, total, stop_ns):
+    """Time, points and iterations in each window between profile stops."""
+    lines = ["window_ns cpu_s accepted rejected iterations iterations_per_point load_s"]
+    edges_ns = [0.0] + [time for time, _ in rows] + [stop_ns]
+    counters = [dict.fromkeys(RUSAGE, 0.0)] + [values for _, values in rows] + [total]
+    for start, stop, before, after in zip(edges_ns, edges_ns[1:], counters, counters[1:]):
+        points = after["points"] - before["points"]
+        iterations = after["iterations"] - before["iterations"]
+        per_point = iterations / points if points else float("nan")
+        lines.append(f"{start:g}-{stop:g} {after['cpu_s'] - before['cpu_s']:.0f} "
+                     f"{after['accepted'] - before['accepted']:.0f} {after['rejected'] - before['rejected']:.0f} "
+                     f"{iterations:.0f} {per_point:.2f} {after['load_s'] - before['load_s']:.0f}")
+    lines.append(f"cpu_s = {total['cpu_s'] + total['setup_s']:.0f}")
+    lines.append(f"elapsed_s = {total['elapsed_s']:.0f}")
+    lines.append(f"memory_gb = {total['memory_gb']:.2f}")
+    lines.append(f"accepted = {total['accepted']:.0f}")
+    lines.append(f"iterations = {total['iterations']:.0f}")
+    lines.append(f"iterations_per_point = {total['iterations'] / total['points']:.2f}")
+    return lines
 
 
 def main(argv=None):
@@ -270,6 +455,8 @@ def main(argv=None):
     compare = commands.add_parser("compare", help="largest difference between the locked edges of two runs")
     compare.add_argument("wavefile")
     compare.add_argument("reference")
+    compare.add_argument("--after", type=float, help="compare edges after this time only, ns (a locked start's "
+                         "first cycle holds DRV's switch from the reference)")
     locked = commands.add_parser("locked", help="write a copy that starts in lock on the banks a run ended with")
     locked.add_argument("out_dir")
     locked.add_argument("name")
@@ -278,6 +465,18 @@ def main(argv=None):
     locked.add_argument("--bypass", type=int, default=0)
     locked.add_argument("--f-offset-h", type=int, default=0)
     locked.add_argument("--f-offset-l", type=int, default=2)
+    locked.add_argument("--options", default="", help="extra solver options, such as 'abstol=1e-10 vntol=1e-5'")
+    bench = commands.add_parser("bench-deck", help="write the loop_locked bench's deck from the held sets of every corner")
+    bench.add_argument("deck")
+    bench.add_argument("sets")
+    bench.add_argument("--step", type=float, required=True, help="largest time step, ps")
+    bench.add_argument("--bypass", type=int, required=True)
+    bench.add_argument("--options", default="", help="extra solver options")
+    post = commands.add_parser("bench-post", help="count and correction figures of a loop_locked run in $SIGNOFF_DIR")
+    post.add_argument("sets")
+    profile = commands.add_parser("profile", help="run time, points and iterations between the profile stops")
+    profile.add_argument("run_log")
+    profile.add_argument("--stop", type=float, required=True, help="stop time of the run, ns")
     checks = commands.add_parser("locked-checks", help="count and correction checks of a locked start")
     checks.add_argument("run_dir")
     checks.add_argument("start_json")
@@ -294,7 +493,20 @@ def main(argv=None):
                 print(f"{direction}: {len(offsets)} edges, {offsets.min():+.1f} to {offsets.max():+.1f} ps")
         elif arguments.command == "locked":
             write_locked(arguments.out_dir, arguments.name, arguments.settled_log, arguments.step, arguments.bypass,
-                         {"h": arguments.f_offset_h, "l": arguments.f_offset_l})
+                         {"h": arguments.f_offset_h, "l": arguments.f_offset_l}, arguments.options)
+        elif arguments.command == "bench-deck":
+            write_bench_deck(arguments.deck, arguments.sets, arguments.step, arguments.bypass, arguments.options)
+        elif arguments.command == "bench-post":
+            run_dir, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
+            if not run_dir or not corner:
+                raise VariantError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+            print("\n".join(bench_post(arguments.sets, run_dir, corner)))
+        elif arguments.command == "profile":
+            try:
+                log_text = Path(arguments.run_log).read_text(errors="replace")
+            except OSError as error:
+                raise VariantError(f"cannot read the run's log: {error}") from None
+            print("\n".join(profile_lines(*run_profile(log_text), arguments.stop)))
         elif arguments.command == "locked-checks":
             run_dir = Path(arguments.run_dir)
             try:
@@ -307,8 +519,9 @@ def main(argv=None):
             print("\n".join(lines))
             return 0 if passed else 1
         else:
-            run = read_run(arguments.wavefile)[1]
-            reference = read_run(arguments.reference)[1]
+            after = None if arguments.after is None else arguments.after * 1e-9
+            run = read_run(arguments.wavefile, after=after)[1]
+            reference = read_run(arguments.reference, after=after)[1]
             print(f"largest_difference_ps = {largest_difference(run, reference) * 1e12:.2f}")
     except (VariantError, edges.WaveformError, edges.MeasurementError) as error:
         print(f"loop_variant: {error}", file=sys.stderr)

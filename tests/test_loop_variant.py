@@ -134,10 +134,19 @@ def test_locked_deck_arguments():
     start = loop_variant.locked_start(loop_variant.settled_sets(BANK_LINES), {"h": 0, "l": 2})
     assert start["l"]["f"] == 5 and start["h"]["f"] == 4
     deck = loop_variant.edit_locked(loop_variant.edit_deck(DECK, 20, 0), start)
-    assert '"+locked_edge=2", "+refresh_count=7", "+write0=0"' in deck
+    assert '"+locked_edge=1", "+refresh_count=7", "+write0=0"' in deck
     assert '"+tap_l=25", "+d_l=2", "+f_l=5"]' in deck
-    assert ".param stop_time=74n" in deck
-    assert "--cycles 12 --phase-cycles 4 --power-cycles 11 12 --figures phase_error_ps power_mw runt_pulses" in deck
+    assert ".param stop_time=52.5n" in deck
+    assert "--cycles 10 --phase-cycles 2 --power-cycles 3 10 --figures phase_error_ps power_mw runt_pulses" in deck
+    assert "rise=1 td=1n" in deck and "td=5n" not in deck
+    assert deck.count("stop when time = ") == 16 and deck.count("\nresume\n") == 16
+    assert "stop when time = 50n" in deck and "corner_sets" not in deck
+
+
+def test_locked_deck_without_profile():
+    start = loop_variant.locked_start(loop_variant.settled_sets(BANK_LINES), {"h": 0, "l": 2})
+    deck = loop_variant.edit_locked(loop_variant.edit_deck(DECK, 20, 0), start, profile=())
+    assert "stop when" not in deck and "\nrun\n" in deck
 
 
 def test_locked_offset_off_the_range_fails():
@@ -177,7 +186,7 @@ def test_locked_checks_right_correction(tmp_path):
     assert float(values["rise_before_ps"]) == pytest.approx(45, abs=0.1)
     assert float(values["rise_after_ps"]) == pytest.approx(23, abs=0.1)
     assert float(values["fall_after_ps"]) == pytest.approx(-5, abs=0.1)
-    assert values["f_step_l"] == "-2" and values["correction"] == "right"
+    assert values["f_step_l"] == "-2" and values["correction_errors"] == "0"
 
 
 @pytest.mark.parametrize("kwargs", [{"f_after": 7}, {"rise_after": 60}, {"rise_before": 10, "rise_after": 23},
@@ -220,12 +229,181 @@ SHIM_ARGS = ["+locked_edge=2", "+refresh_count=7", "+write0=0",
              "+periods_l=4", "+phase_l=3", "+period_l=1", "+tap_l=25", "+d_l=3", "+f_l=2"]
 
 
-def test_shim_locked_start_refreshes_toward_the_replicas(tmp_path):
-    out = run_shim(tmp_path, SHIM_ARGS)
-    assert "loop_logic: locked start at 11331 ps" in out
+@pytest.mark.parametrize("edge, start", [(1, 1331), (2, 11331)])
+def test_shim_locked_start_refreshes_toward_the_replicas(tmp_path, edge, start):
+    out = run_shim(tmp_path, [f"+locked_edge={edge}"] + SHIM_ARGS[1:])
+    assert f"loop_logic: locked start at {start} ps" in out
     assert "failures = 0" in out, out
+
+
+def corner_arguments(corner):
+    return [f"{argument.split('=')[0]}_{corner}={argument.split('=')[1]}" for argument in SHIM_ARGS[3:]]
+
+
+@pytest.mark.parametrize("reset, corner", [(240, "ss"), (390, "ff"), (540, "tt")])
+def test_shim_takes_the_sets_of_the_corner_by_reset_time(tmp_path, reset, corner):
+    others = [name for name in ("ss", "ff", "tt") if name != corner]
+    wrong = [argument.replace("+f_h_" + others[0] + "=6", "+f_h_" + others[0] + "=0")
+             for argument in corner_arguments(others[0])]
+    out = run_shim(tmp_path, ["+locked_edge=1", "+refresh_count=7", "+write0=0", "+corner_sets", f"+reset_ps={reset}"]
+                   + corner_arguments(corner) + wrong)
+    assert f"loop_logic: sets of corner {corner}, reset released at {reset} ps" in out
+    assert "failures = 0" in out, out
+
+
+def test_shim_corner_sets_missing_fails(tmp_path):
+    out = run_shim(tmp_path, ["+locked_edge=1", "+refresh_count=7", "+write0=0", "+corner_sets", "+reset_ps=540"]
+                   + corner_arguments("ss"))
+    assert "locked start needs +periods_h_tt" in out and "locked start at" not in out
 
 
 def test_shim_locked_start_needs_every_set(tmp_path):
     out = run_shim(tmp_path, [arg for arg in SHIM_ARGS if not arg.startswith("+d_h")])
     assert "locked start needs +d_h" in out and "locked start at" not in out
+
+
+# HELD SETS AND BENCH DECK
+
+SETS = """[tt_025C_1v80]
+run = "reference at tt"
+h = {periods = 4, phase = 1, period = 1, tap = 10, d = 1, f = 4}
+l = {periods = 4, phase = 1, period = 1, tap = 10, d = 0, f = 0}
+
+[ss_n40C_1v71]
+run = "reference at ss"
+h = {periods = 3, phase = 2, period = 0, tap = 4, d = 3, f = 4}
+l = {periods = 4, phase = 3, period = 1, tap = 25, d = 2, f = 3}
+
+[ff_125C_1v89]
+run = "reference at ff"
+h = {periods = 5, phase = 0, period = 2, tap = 33, d = 0, f = 7}
+l = {periods = 5, phase = 4, period = 2, tap = 48, d = 1, f = 5}
+"""
+
+
+def test_sets_known(tmp_path):
+    (tmp_path / "sets.toml").write_text(SETS)
+    sets = loop_variant.read_sets(tmp_path / "sets.toml")
+    assert sets["ss_n40C_1v71"]["l"] == {"periods": 4, "phase": 3, "period": 1, "tap": 25, "d": 2, "f": 3}
+    assert sets["ff_125C_1v89"]["h"]["tap"] == 33 and sets["tt_025C_1v80"]["h"]["d"] == 1
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.split("[ff_125C_1v89]")[0],
+                                  lambda text: text.replace('run = "reference at ss"', 'run = ""'),
+                                  lambda text: text.replace("tap = 48", "tap = 64"),
+                                  lambda text: text.replace("d = 3, f = 4}", "d = 3}"),
+                                  lambda text: text.replace("f = 5}", "f = 5.0}"),
+                                  lambda text: text.replace("[tt_025C_1v80]", "[tt_025C_1v80")])
+def test_sets_garbled_or_missing_fail(tmp_path, edit):
+    (tmp_path / "sets.toml").write_text(edit(SETS))
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.read_sets(tmp_path / "sets.toml")
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.read_sets(tmp_path / "absent.toml")
+
+
+def test_bench_deck_holds_every_corner(tmp_path):
+    (tmp_path / "sets.toml").write_text(SETS)
+    loop_variant.write_bench_deck(tmp_path / "deck" / "loop_locked.sp", tmp_path / "sets.toml", 20, 1)
+    deck = (tmp_path / "deck" / "loop_locked.sp").read_text()
+    assert '"+write0=0", "+corner_sets", "+periods_h_tt=4"' in deck
+    assert '"+f_l_tt=2"' in deck and '"+f_l_ss=5"' in deck and '"+f_l_ff=7"' in deck and '"+tap_h_ff=33"' in deck
+    assert "pwl(0 0 {reset_at} 0 {reset_end} {vdd})" in deck and "0.5n 0 0.55n" not in deck
+    assert ".options xtrtol=7 klu bypass=1" in deck and ".tran 5p {stop_time} 0 20p uic" in deck
+
+
+def test_bench_deck_offset_off_the_range_fails(tmp_path):
+    (tmp_path / "sets.toml").write_text(SETS.replace("d = 1, f = 5}", "d = 1, f = 6}"))
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.write_bench_deck(tmp_path / "loop_locked.sp", tmp_path / "sets.toml", 20, 1)
+
+
+def test_bench_post_figures(tmp_path):
+    log, _, _ = locked_run(tmp_path)
+    sets = SETS.replace("d = 2, f = 3}", "d = 2, f = 3}")
+    (tmp_path / "sets.toml").write_text(sets)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss_n40C_1v71")
+    result = subprocess.run([sys.executable, SCRIPT, "bench-post", str(tmp_path / "sets.toml")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert values["count_misses"] == "0" and values["correction_errors"] == "0" and values["f_step_l"] == "-2"
+
+
+def test_bench_post_wrong_corner_or_missing_run_fails(tmp_path):
+    (tmp_path / "sets.toml").write_text(SETS)
+    for corner, folder in (("xx_000C_0v00", tmp_path), ("ss_n40C_1v71", tmp_path / "none")):
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
+        result = subprocess.run([sys.executable, SCRIPT, "bench-post", str(tmp_path / "sets.toml")], env=environment,
+                                capture_output=True, text=True, timeout=60)
+        assert result.returncode == 1 and "loop_variant:" in result.stderr and not result.stdout
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, SCRIPT, "bench-post", str(tmp_path / "sets.toml")], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+
+
+# RUN TIME PROFILE
+
+def rusage_text(cpu, iterations, points, accepted, rejected, load):
+    return (f"Total analysis time (seconds) = {cpu}\n\nTransient iterations = {iterations}\n\n"
+            f"Transient timepoints = {points}\n\nAccepted timepoints = {accepted}\n\n"
+            f"Rejected timepoints = {rejected}\n\nMatrix load time = {load}\n")
+
+
+def profile_log(second_iterations=900):
+    return ("loop_profile at 1n\n" + rusage_text(100, 1000, 50, 48, 2, 80)
+            + "doAnalyses: pause requested\nloop_profile at 3n\n" + rusage_text(130, second_iterations, 150, 148, 2, 100)
+            + "No. of Data Rows : 300\nTotal elapsed time (seconds) = 200.5 \nMaximum ngspice program size = 5440.473 MB.\n"
+            + "Netlist loading time = 1.5\nSubckt and Param expansion time = 30\nNetlist parsing time = 8.5\n"
+            + "Total iterations = 2000\n" + rusage_text(170.2, 2000, 300, 296, 4, 130))
+
+
+def test_profile_known():
+    rows, total = loop_variant.run_profile(profile_log(1500))
+    lines = loop_variant.profile_lines(rows, total, 5)
+    assert lines[1] == "0-1 100 48 2 1000 20.00 80"
+    assert lines[2] == "1-3 30 100 0 500 5.00 20"
+    assert lines[3] == "3-5 40 148 2 500 3.33 30"
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    assert values == {"cpu_s": "210", "elapsed_s": "200", "memory_gb": "5.44", "accepted": "296",
+                      "iterations": "2000", "iterations_per_point": "6.67"}
+
+
+@pytest.mark.parametrize("text", [profile_log().replace("Matrix load time = 100\n", ""),
+                                  profile_log().split("No. of Data Rows")[0],
+                                  profile_log().replace("Maximum ngspice program size", "Program size"),
+                                  profile_log(second_iterations=900),
+                                  profile_log().replace("Accepted timepoints = 296", "Accepted timepoints = many")])
+def test_profile_garbled_or_missing_fails(text):
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.run_profile(text)
+
+
+def test_profile_command_line_missing_log(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, "profile", str(tmp_path / "run.log"), "--stop", "52.5"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "loop_variant:" in result.stderr
+
+
+def test_compare_after_skips_the_earlier_edges(tmp_path):
+    loop_run(tmp_path / "a.txt")
+    loop_run(tmp_path / "b.txt", late=30)
+    late_edge = reference_edges(CYCLES + 4)[1][9]
+    for after, expected in ((late_edge - 1e-9, "30.00"), (late_edge + 1e-9, "0.00")):
+        result = subprocess.run([sys.executable, SCRIPT, "compare", str(tmp_path / "a.txt"), str(tmp_path / "b.txt"),
+                                 "--after", f"{after * 1e9:.3f}"], capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.strip() == f"largest_difference_ps = {expected}"
+
+
+@pytest.mark.parametrize("text", ["abstol=1e-10 vntol=1e-5", "method=gear", ""])
+def test_solver_options_taken(text):
+    deck = loop_variant.edit_deck(DECK, 20, 1, options=text)
+    assert (".options xtrtol=7 klu bypass=1 " + text).strip() in deck
+
+
+@pytest.mark.parametrize("text", ["itl4=20", "abstol", "abstol=-1", "abstol=small", "method=euler", "vntol=0"])
+def test_solver_options_refused(text):
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.edit_deck(DECK, 20, 1, options=text)

@@ -112,12 +112,17 @@ module loop_logic_cosim (
   // track with lock set and bypass low, and its refresh count is +refresh_count. The ring start
   // keeps its usual clear and overflow blank, and the first two windows are not checked for a slip,
   // as after a bank move. Nothing of this is in the product; it only shortens the bench.
+  // The logic cannot see the corner, so a deck that holds the sets of every corner (+corner_sets)
+  // releases reset at a time of its own for each, and the sets ending in _ss, _ff or _tt are taken
+  // by that time (0.2, 0.35 and 0.5 ns, seen about 40 ps later).
   int locked_edge, refresh_start;
+  string corner;
   int periods_start [2], phase_start [2], period_start [2], tap_start [2], d_start [2], f_start [2];
   logic locked_start;
 
   function automatic int need_plusarg(input string name);
     int value;
+    if (corner != "") name = {name, "_", corner};
     if (!$value$plusargs({name, "=%d"}, value)) begin
       $display("loop_logic: locked start needs +%s", name);
       $finish;
@@ -127,8 +132,14 @@ module loop_logic_cosim (
 
   initial begin
     locked_start = $value$plusargs("locked_edge=%d", locked_edge);
+    corner = "";
+    if (locked_start) refresh_start = need_plusarg("refresh_count");
+    if (locked_start && $test$plusargs("corner_sets")) begin
+      @(posedge rst_n);
+      corner = $time < 315 ? "ss" : ($time < 465 ? "ff" : "tt");
+      $display("loop_logic: sets of corner %s, reset released at %0t ps", corner, $time);
+    end
     if (locked_start) begin
-      refresh_start     = need_plusarg("refresh_count");
       periods_start[0]  = need_plusarg("periods_h");
       phase_start[0]    = need_plusarg("phase_h");
       period_start[0]   = need_plusarg("period_h");

@@ -20,9 +20,13 @@ module locked_start_tb;
   );
 
   // CLOCKS
+  // +reset_ps moves the release of reset, as the bench deck does for each corner.
+  int reset_ps = 500;
+
   initial begin
+    void'($value$plusargs("reset_ps=%d", reset_ps));
     #10 rst_n = 1'b0;
-    #490 rst_n = 1'b1;
+    #(reset_ps - 10) rst_n = 1'b1;
   end
   initial begin
     #1330;
@@ -54,7 +58,7 @@ module locked_start_tb;
   assign sar_f_l = 3'd4;
 
   // MONITOR
-  always @(posedge control[5]) loads++;
+  always @(posedge control[5]) if ($time < 85_000) loads++;   // the second refresh comes 80 ns later
   always @(posedge control[6]) acquires++;
   always @(posedge status_h[2] or posedge status_l[2]) slips++;
   always @(negedge clk_half)
