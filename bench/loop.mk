@@ -24,26 +24,35 @@ loop-variant: setup all
 	$(call loop_run,loop_s$(STEP)b$(BYPASS)_$(LOOP_SHORT),$(STEP),$(BYPASS),5)
 
 # The loop started in lock on the sets that the reference run at the same corner ended with, F of
-# the L half two codes late, then one track refresh. Reference step unless STEP and BYPASS are given.
-LOCKED_NAME = loop_locked_s$(STEP)b$(BYPASS)_$(LOOP_SHORT)
+# the L half two codes late, then one track refresh. Reference step unless STEP and BYPASS are given,
+# and LOOSE=1 adds the current and voltage tolerances of the bench setting.
+LOOSE ?= 0
+LOOSE_TOLERANCES := abstol=1e-10 vntol=1e-5
+LOCKED_NAME = loop_locked_s$(STEP)b$(BYPASS)$(if $(filter 1,$(LOOSE)),t)_$(LOOP_SHORT)
 LOCKED_RUN = build/signoff/$(LOCKED_NAME).sim.$(LOCKED_NAME)/spec/$(LOCKED_NAME)/$(LOOP_CORNER)
 SETTLED ?= build/signoff/loop_ref_$(LOOP_SHORT).sim.loop_ref_$(LOOP_SHORT)/spec/loop_ref_$(LOOP_SHORT)/$(LOOP_CORNER)/run.log
 
 loop-locked: STEP = 20
 loop-locked: BYPASS = 0
 loop-locked: setup all
-	$(PYTHON) bench/loop_variant.py locked build/$(LOCKED_NAME) $(LOCKED_NAME) $(SETTLED) --step $(STEP) --bypass $(BYPASS) $(LOCKED_OPTIONS)
+	$(PYTHON) bench/loop_variant.py locked build/$(LOCKED_NAME) $(LOCKED_NAME) $(SETTLED) --step $(STEP) --bypass $(BYPASS) \
+		$(if $(filter 1,$(LOOSE)),--options "$(LOOSE_TOLERANCES)")
 	signoff sim build/$(LOCKED_NAME)/$(LOCKED_NAME).toml $(LOCKED_NAME) --corner $(LOOP_CORNER)
 	$(PYTHON) bench/loop_variant.py locked-checks $(LOCKED_RUN) build/$(LOCKED_NAME)/$(LOCKED_NAME).json
 	$(PYTHON) bench/loop_variant.py profile $(LOCKED_RUN)/run.log --stop 52.5
 
-# THE LOOP_LOCKED BENCH
-# signoff/estrel.toml runs the locked start at every corner from this deck, on the held sets of
-# bench/loop_locked_sets.toml, at the setting that agreed with the reference (doc/loop.md).
+# LOCKED START BENCH DECK
+# One deck for a loop_locked bench at every corner, on the held sets of bench/loop_locked_sets.toml,
+# at the setting that agreed with the reference. It is not in signoff/estrel.toml yet, because the
+# reference run at ss ended without a valid H set (doc/loop.md, Locked start).
 LOCKED_BENCH_DECK := build/loop_locked/loop_locked.sp
 
+.PHONY: loop-locked-deck
+loop-locked-deck: $(LOCKED_BENCH_DECK)
+
 $(LOCKED_BENCH_DECK): bench/loop.sp bench/loop_variant.py bench/loop_locked_sets.toml
-	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 1
+	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 1 \
+		--options "$(LOOSE_TOLERANCES)"
 
 # At tt and the reference step unless STEP and BYPASS are given.
 LOOP_FREQUENCIES := 110 130 160

@@ -45,7 +45,7 @@ BEFORE_CYCLES = (2, 6)     # cycles after the start that run the moved F, before
 RUN_LINE = "\nrun\n"
 ENABLE_SEARCH = ("meas tran t_run when v(xdll.run)=0.9 rise=1 td=5n\nlet t_look = t_run - 4n\n")
 PROFILE_TIMES = (0.5, 1, 1.5, 2, 3, 4, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50)   # ns
-PROFILE = re.compile(r"loop_profile at ([0-9.]+)n")
+PROFILE = re.compile(r"loop_profile at ([0-9.eE+-]+)(n| s)")     # earlier decks printed the stop in ns
 LOCKED_OFFSETS = {"h": 0, "l": 2}
 BANK = re.compile(r"loop_logic: bank_([hl]) periods (\d+) phase (\d+) period (\d+) tap ([01]{6}) "
                   r"d (\d+) f (\d+) valid ([01x]) at (\d+) ps")
@@ -144,9 +144,15 @@ def locked_start(settled, offsets):
 def profile_block(times, stop_ns):
     """Stops that print the run's cumulative time and iterations along the transient."""
     times = [time for time in times if time < stop_ns]
-    lines = ["* RUN TIME PROFILE"] + [f"stop when time = {time:g}n" for time in times] + ["run"]
-    for time in times:
-        lines += [f"echo loop_profile at {time:g}n", "rusage time traniter tranpoints accept rejected loadtime", "resume"]
+    lines = ["* RUN TIME PROFILE",
+             "* A stop that ngspice passes over must not leave a resume for a finished run, which would start",
+             "* the transient again, so the loop checks the time reached and counts the stops."]
+    lines += [f"stop when time = {time:g}n" for time in times]
+    lines += ["run", "let profile_stops = 0", f"while time[length(time) - 1] < {stop_ns - 0.1:g}n",
+              f"  if profile_stops >= {len(times)}", "    break", "  end",
+              "  let profile_at = time[length(time) - 1]", '  echo "loop_profile at $&profile_at s"',
+              "  rusage time traniter tranpoints accept rejected loadtime",
+              "  let profile_stops = profile_stops + 1", "  resume", "end"]
     return "\n" + "\n".join(lines) + "\n"
 
 
@@ -404,7 +410,8 @@ def run_profile(log_text):
     rows = []
     for index, stop in enumerate(stops):
         following = stops[index + 1].start() if index + 1 < len(stops) else ends[0].start()
-        rows.append((float(stop.group(1)), rusage_block(log_text[stop.end():following])))
+        time_ns = float(stop.group(1)) * (1.0 if stop.group(2) == "n" else 1e9)
+        rows.append((time_ns, rusage_block(log_text[stop.end():following])))
     total = rusage_block(log_text[ends[0].start():])
     total["elapsed_s"] = float(ends[0].group(1))
     total["setup_s"] = sum(float(match.group(1)) for match in SETUP.finditer(log_text[ends[0].start():]))

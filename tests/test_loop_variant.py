@@ -139,8 +139,9 @@ def test_locked_deck_arguments():
     assert ".param stop_time=52.5n" in deck
     assert "--cycles 10 --phase-cycles 2 --power-cycles 3 10 --figures phase_error_ps power_mw runt_pulses" in deck
     assert "rise=1 td=1n" in deck and "td=5n" not in deck
-    assert deck.count("stop when time = ") == 16 and deck.count("\nresume\n") == 16
-    assert "stop when time = 50n" in deck and "corner_sets" not in deck
+    assert deck.count("stop when time = ") == 16 and deck.count("  resume\n") == 1
+    assert "stop when time = 50n" in deck and "if profile_stops >= 16" in deck and "< 52.4n" in deck
+    assert "corner_sets" not in deck
 
 
 def test_locked_deck_without_profile():
@@ -352,8 +353,9 @@ def rusage_text(cpu, iterations, points, accepted, rejected, load):
 
 
 def profile_log(second_iterations=900):
-    return ("loop_profile at 1n\n" + rusage_text(100, 1000, 50, 48, 2, 80)
-            + "doAnalyses: pause requested\nloop_profile at 3n\n" + rusage_text(130, second_iterations, 150, 148, 2, 100)
+    return ("loop_profile at 1E-09 s\n" + rusage_text(100, 1000, 50, 48, 2, 80)
+            + "doAnalyses: pause requested\nloop_profile at 3.000000e-09 s\n"
+            + rusage_text(130, second_iterations, 150, 148, 2, 100)
             + "No. of Data Rows : 300\nTotal elapsed time (seconds) = 200.5 \nMaximum ngspice program size = 5440.473 MB.\n"
             + "Netlist loading time = 1.5\nSubckt and Param expansion time = 30\nNetlist parsing time = 8.5\n"
             + "Total iterations = 2000\n" + rusage_text(170.2, 2000, 300, 296, 4, 130))
@@ -368,6 +370,8 @@ def test_profile_known():
     values = dict(line.split(" = ") for line in lines if " = " in line)
     assert values == {"cpu_s": "210", "elapsed_s": "200", "memory_gb": "5.44", "accepted": "296",
                       "iterations": "2000", "iterations_per_point": "6.67"}
+    earlier = profile_log(1500).replace("1E-09 s", "1n").replace("3.000000e-09 s", "3n")
+    assert loop_variant.profile_lines(*loop_variant.run_profile(earlier), 5) == lines
 
 
 @pytest.mark.parametrize("text", [profile_log().replace("Matrix load time = 100\n", ""),
