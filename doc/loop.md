@@ -44,16 +44,16 @@ These runs are from the revision before the kit cells were simulated on their ex
 
 ## Numerical error and run time
 
-We measure the deck's numerical error with copies of it that differ only in the largest time step and in device bypass. bench/loop.mk runs each copy through `signoff sim` on a configuration that bench/loop_variant.py writes from signoff/estrel.toml, under a name of its own in build/signoff, so two can run side by side. None of them is part of CI.
+We measure the deck's numerical error with copies of it that differ only in the largest time step, in device bypass and, for the locked start, in the current and voltage tolerances. bench/loop.mk runs each copy through `signoff sim` on a configuration that bench/loop_variant.py writes from signoff/estrel.toml, under a name of its own in build/signoff, so two can run side by side. None of them is part of CI.
 
 | Target | Run |
 |---|---|
 | `make loop-reference CORNER=tt` | 20 ps largest step, bypass off, the reference |
 | `make loop-variant CORNER=tt STEP=30 BYPASS=1` | any largest step below d_cosim's 120 ps output delay, bypass on or off |
-| `make loop-locked CORNER=tt` | the locked start (below), at the reference setting unless STEP and BYPASS are given |
+| `make loop-locked CORNER=tt` | the locked start (below), at the reference setting unless STEP and BYPASS are given, with LOOSE=1 for the looser tolerances |
 | `make loop-frequencies` | the loop at tt at 110, 130 and 160 MHz, 50% duty, 16 cycles after enable, at the reference setting unless STEP and BYPASS are given |
 
-Each target ends by printing the output edges after lock against their reference edges (`loop_variant.py edges`). `loop_variant.py compare RUN REFERENCE` gives the largest difference between the two runs' output edges at the same reference edge, rising and falling, from lock to the end. A setting agrees with the reference when that difference is 2 ps or less.
+Each target ends by printing the output edges after lock against their reference edges (`loop_variant.py edges`). `loop_variant.py compare RUN REFERENCE` gives the largest difference between the two runs' output edges at the same reference edge, rising and falling, from lock to the end. A setting agrees with the reference when that difference is 2 ps or less. The locked start's copies print their own run time between stops along the transient (`loop_variant.py profile`), taken from ngspice's `rusage`.
 
 ### Runs with the layout capacitance
 
@@ -91,40 +91,81 @@ A trusted closed loop therefore takes about an hour a corner on one thread, agai
 
 The L half again settles at D = 0 and F = 0, so the rising edges lie where the fine path's minimum puts them, 13 ps later than on the loads before. phase_error is met with 2.8 ps to spare, and the next load added to the fine path will miss it (ring_k_rules in signoff/pending).
 
+### Run time of the locked start
+
+The locked start at the reference setting took 1,763 s at tt (rusage analysis and netlist time, 1,769 s on the clock), over the 25 minutes that leave a loaded CI machine some margin. Its profile shows where the time goes:
+
+| Window (ns) | What runs | Reference: s, iterations a point | Bench setting: s, iterations a point |
+|---|---|---|---|
+| 0 to 0.5 | `uic` power-up, reset held | 19, 7.2 | 12, 5.0 |
+| 0.5 to 1 | reset released, logic outputs leave their undefined level | 181, 34.9 | 14, 6.8 |
+| 1 to 4 | reference's first edge, locked start at 1.67 ns, rings started | 100, 7.6 (4.4 to 15.9) | 42, 4.5 |
+| 4 to 5 | DRV leaves the reference, first picks | 74, 18.8 | 13, 5.1 |
+| 5 to 15 | lock, load at 11.7 ns, replicas running | 459, 12.1 (10.1 to 14.0) | 141, 5.0 |
+| 15 to 52.5 | refresh and settled cycles | 818, 6.8 (6.2 to 8.2) | 547, 5.1 |
+| Transient | | 1,651 s, 26,596 iterations, 2,953 accepted points, 8.9 a point | 769 s, 14,592 iterations, 2,897 accepted points, 5.0 a point |
+| Whole run with the netlist | | 1,763 s, 5.44 GB | 864 s, 5.44 GB |
+
+The windows are separated by `stop when time` points, which every copy of the locked start holds at the same times, so the profile costs the same few extra points in each.
+
+- The number of time points is set by the 20 ps largest step almost everywhere (about 54 a nanosecond), so the run time follows the Newton iterations a point. About 80% of the time is device load.
+- At tt with the default tolerances a point needs 35 iterations around the reset release, 14 to 19 in the first cycles of lock, and still 6 to 8 after 20 ns. The closed-loop references at ss and ff on eeadbac took 5.2 and 5.5 iterations a point (1,886 and 1,943 s), and the one at tt on d514036 11.8, so the slow convergence belongs to tt. It fades over tens of nanoseconds. That fits high-impedance nodes that start at 0 V from `uic` and leak toward their levels, with off devices whose sub-nanoampere currents still move between iterations against the 1 pA current tolerance. The looser tolerances below remove it, which supports that reading, but the nodes were not identified.
+- The bridges and d_cosim add time points, not iterations. A copy of a seven-stage ring deck of kit transistors with seven adc_bridge taps, digital buffers and four dac_bridge outputs took 4.8 iterations a point against 4.9 without them, and 2,352 points against 1,017 over the same 20 ns. In the locked start their breakpoints add about 7% to the 50 points a nanosecond that the largest step sets.
+- This ngspice build does not cut the step when a point fails to converge in itl4 iterations. A seven-stage ring deck gave the same 4,969 iterations and no rejected point with itl4 at 2, 3, 5, 10 (the default) and 50, so a hard point iterates until it converges instead of being retried at a smaller step. chgtol and the integration method act on the truncation error, which does not set the step here, and were not tried.
+- With the current tolerance at 0.1 nA (abstol=1e-10) and the voltage tolerance at 10 uV (vntol=1e-5), and bypass on, every window takes about 5 iterations a point. Both are far below what moves an edge: a switching stage carries tens of microamperes, and an edge slews about 30 mV a picosecond. reltol stays at 1e-3, because it also sets the truncation error.
+- The bench setting's edges lie 0.6 to 1.5 ps earlier than the reference's at every edge of the run (largest difference 1.54 ps), so it agrees. The difference grows slowly over the run, from 0.8 to 1.0 ps on the rising edges and 1.2 to 1.5 ps on the falling edges, so a longer run at this setting needs its own comparison.
+- LEVER_NOTE
+
+Every locked-start run on the floorplan loads, each alone or beside one other loop run and other benches (run time from rusage, analysis and netlist):
+
+| Run | Setting | Corner | Outcome | Run time | Memory | Accepted points | Iterations | Largest difference from the reference |
+|---|---|---|---|---|---|---|---|---|
+| loop_locked_s20b0_tt | 20 ps, bypass off (reference) | tt | checks right | 1,763 s | 5.44 GB | 2,953 | 26,596 | |
+| loop_locked_s20b1t_tt | 20 ps, bypass on, abstol 1e-10, vntol 1e-5 | tt | checks right | 864 s | 5.44 GB | 2,897 | 14,592 | 1.54 ps |
+| loop_locked_s20b1t_ff, first run | the same | ff | void: the stop at 1.5 ns was passed over, and the resume left over started the transient again | 798 s of transient before the restart | 5.44 GB | 2,899 | | |
+| loop_locked_s20b1t_ff | the same | ff | checks right | 803 s | 5.44 GB | 2,899 | 14,833 | |
+| loop_locked_s20b1_tt, first run | 20 ps, bypass on | tt | stopped after a minute to run ff first | | | | | |
+RUNS_TABLE_MORE
+
+The bench setting takes 864 s at tt, 14.4 minutes. The reset release alone cost the reference 181 s because the logic outputs hold the bridges' undefined level (vdd/2) until the logic's reset values arrive 0.4 to 0.9 ns after time zero, with the kit buffers behind them at their switching threshold. That start would be cheaper with the bridges' undefined level at 0 V, but it changes the start state and would need its own reference run, so it was not tried.
+
 ### Locked start
 
-Where the closed loop would take over 30 minutes a corner, the specification lets two runs stand in its place: the settling run on the model fitted at the corner, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. `make loop-locked` is the transistor half. It runs a copy of the loop deck whose logic is put in lock on the second clk_half edge after reset (11.5 ns), after the powered DLL has idled as in the CI deck.
+Where the closed loop would take over 30 minutes a corner, the specification lets two runs stand in its place: the settling run on the model fitted at the corner, and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign. `make loop-locked` is the transistor half. It runs a copy of the loop deck whose logic is put in lock on the first clk_half edge after reset (1.67 ns at tt) and stops at 52.5 ns, ten reference cycles later.
 
 The logic shim (bench/cosim/loop_logic_cosim.sv) sets the RTL's state on that edge from plusargs, so the product needs no switch for it:
 
-- Each half holds the set that the reference run at the corner ended with (position, target words, D and F, taken from the shim's bank trace in that run's log), in its bank and its shadow, with `valid` set. F of the L half starts two codes late, which puts the rising edges about 22 ps later.
+- Each half holds the set that the reference run at the corner ended with (position, target words, D and F, from the shim's bank trace in that run's log), in its bank and its shadow, with `valid` set. F of the L half starts two codes late, which puts the rising edges about 24 ps later.
 - Each half's fired flag for its held set is set too, because the core logic raises valid only on a set whose held pick has fired.
-- CTRL is enabled in track with lock set, bypass low and the lock flag settled. Its refresh count brings the load on the next rising edge of clk_half (21.5 ns).
+- CTRL is enabled in track with lock set, bypass low and the lock flag settled. Its refresh count brings the load on the next rising edge of clk_half (11.7 ns), and the L half's bank takes the refreshed set 21.5 ns later.
 - The ring start keeps its usual clear of one clk_half cycle and overflow blank of three edges, and the first two windows of each half are not checked for a slip, as after a bank move.
 
-The run stops at 74 ns, twelve cycles after the start. `loop_variant.py locked-checks` reads the shim's window trace and the bank trace from run.log and the edges from loop_wave.txt. The count check requires every window after the first of each half to give the held position. The correction check requires that F of the moved half steps back against its offset at the refresh, and that its edges move the same way and end closer to the reference. The edges before the refresh are taken from the second to the sixth cycle after the start, and after it from one cycle after the last bank change to the end.
+The first clk_half edge serves as well as the second did. The clear and the overflow blank count clk_half edges from the start, not from reset, and every window after the first of each half gave the held position. The edge is 10 ns earlier, and so is the refresh, which lets the run end ten cycles after the start with two settled cycles after the last bank change.
 
-| Figure | Value |
-|---|---|
-| Windows checked, positions off the held one | 21, 0 |
-| F of L at the refresh (bank load at 43.1 ns) | 2 to 0, a step of -2 |
-| Rising edges, mean before and after the refresh | +47.0 ps, +24.3 ps |
-| H set at the refresh (unmoved half, bank load at 45.5 ns) | D = 0, F = 7 to D = 1, F = 0 |
-| Falling edges, mean before and after the refresh | +8.2 ps, +23.1 ps |
-| correction | right |
-| phase_error_ps, last 4 cycles | 24.5 |
-| power_mw, cycles 11 and 12 (replicas off) | 12.15 |
-| power_mw, cycles 3 to 12 (refresh included) | 13.41 |
-| runt_pulses | 3 |
-| lock pin | high from 21.5 ns to the end |
-| Time, memory | 2,975 s, 5.44 GB |
+`loop_variant.py locked-checks` reads the shim's window trace and the bank trace from run.log and the edges from loop_wave.txt. The count check requires every window after the first of each half to give the held position. The correction check requires that F of the moved half steps back against its offset at the refresh, and that its edges move the same way and end closer to the reference. The edges before the refresh are taken from the second to the sixth cycle after the start, and after it from one cycle after the last bank change to the end. phase_error_ps is taken over the last two cycles and power_mw over cycles 3 to 10, in which the replicas run throughout.
 
-Schematic, tt_025C_1v80, 20 ps largest step with bypass off, revision 3c12cbf with the shim of this branch.
+| Figure | tt, 20 ps, bypass off (reference) | tt, bench setting | ff, bench setting |
+|---|---|---|---|
+| Held sets (L with F two codes late) | L 25, D 0, F 2; H 25, D 1, F 4 | the same | L 35, D 0, F 2; H 35, D 0, F 0 |
+| Windows checked, positions off the held one | 16, 0 | 16, 0 | 17, 0 |
+| F of L at the refresh | 2 to 0 at 33.2 ns | 2 to 0 at 33.2 ns | 2 to 0 at 32.8 ns |
+| Rising edges, mean before and after the refresh | +60.8 ps, +36.8 ps | +60.1 ps, +35.9 ps | +201.1 ps, +185.0 ps |
+| Falling edges, mean before and after (H unmoved) | +4.6 ps, +6.0 ps | +3.6 ps, +4.6 ps | +42.3 ps, +43.1 ps |
+| correction_errors | 0 | 0 | 0 |
+| phase_error_ps, last 2 cycles | 36.8 | 35.9 | 185.0 |
+| power_mw, cycles 3 to 10 | 13.89 | 13.90 | 18.94 |
+| runt_pulses | 3 | 3 | 2 |
+| Run time (rusage), memory | 1,763 s, 5.44 GB | 864 s, 5.44 GB | 803 s, 5.44 GB |
 
-- The count and the correction are right, and the rising edges end where the reference's are (+23.4 to +25.1 ps).
-- The H half, whose set was not moved, came out of the refresh one mixer step later than its set from acquisition, and its falling edges moved 15 ps later. Its set D = 0, F = 7 lies next to D = 1, F = 0, and the refresh read it as the later one. The phase error after the refresh is still set by the rising edges.
-- Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 488 ps at 13.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
-- The run does not fit 30 minutes. The first 11.5 ns (power-up from `uic` and the idle cycle) took about 26 of the 50 minutes by the shim's trace, although they hold 22% of the time points, and the 62 ns in lock took the other 24. A run that starts in lock at the first clk_half edge saves at most the idle cycle. Another largest step (such as 20 ps with bypass on) needs its own comparison with the reference first.
+Schematic with the floorplan loads, the deck of eeadbac with the locked start of this branch (cc834dc at tt, 87e546b at ff, which changes only the profile's control loop), one thread through `signoff sim`. The held sets come from `make loop-reference` at tt on d514036 and at ff on eeadbac. The bench setting is 20 ps with bypass on and the looser current and voltage tolerances (Run time of the locked start, above).
+
+- The count and the correction are right at tt, and the rising edges end where the closed-loop reference's are (+36.7 to +37.8 ps). The H half was not moved and its refresh kept its set, so the falling edges stay within 2 ps.
+- Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 489 ps at 3.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
+- The lock pin rises one clk_half cycle after the start (11.5 ns at tt, 10.9 ns at ff) and stays high to the end.
+- At ff the count and the correction are right too, but the two codes of F move the rising edges only 16 ps, and they end 185 ps late, where the closed-loop reference at ff on eeadbac ends (+183.8 to +186.4 ps, no lock in 16 cycles, phase_error 185.2 ps). The locked start shows the loop's response, not a met phase error. Its two runts are one partial pulse of the power-up and a low phase of 389 ps at 3.8 ns from DRV's switch.
+- At ss there is no locked start. The reference at ss (make loop-reference CORNER=ss on eeadbac) did not lock in 16 cycles: its L half loaded a valid set at 64.2 ns, but the H half's bank never became valid, so there is no set for H to hold.
+
+`make loop-locked-deck` writes build/loop_locked/loop_locked.sp, one deck for a bench at every corner, from bench/loop_locked_sets.toml, where the held sets of each corner are typed with the run that gave them. The shim cannot see the corner, so that deck releases reset at a time of its own for each corner (0.2, 0.35 and 0.5 ns at ss, ff and tt, chosen by the supply as the deck's delays are) and the shim takes the sets named for the time it sees. The deck is not in signoff/estrel.toml, and its rule fails, until the sets file holds ss.
 
 The settling half is the model bench (`model`, bench/model_fit.py). It fits every block at the corner and runs the model around the real logic, and it prints lock_cycles counted from its edge file by lock_cycles of bench/edges.py, the loop's own measurement. That count can serve as the loop's lock_cycles once the rows name that run (a figure of the model bench, not of the loop). phase_error_ps, power_mw and the count and correction checks would then come from the locked start, and runt_pulses from the model's check over every mode change.
 
