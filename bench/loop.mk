@@ -51,7 +51,7 @@ LOCKED_BENCH_DECK := build/loop_locked/loop_locked.sp
 loop-locked-deck: $(LOCKED_BENCH_DECK)
 
 $(LOCKED_BENCH_DECK): bench/loop.sp bench/loop_variant.py bench/loop_locked_sets.toml
-	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 1 \
+	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 0 \
 		--options "$(LOOSE_TOLERANCES)"
 
 # At tt and the reference step unless STEP and BYPASS are given.

@@ -97,26 +97,37 @@ The locked start at the reference setting took 1,763 s at tt (rusage analysis an
 
 | Window (ns) | What runs | Reference: s, iterations a point | Bench setting: s, iterations a point |
 |---|---|---|---|
-| 0 to 0.5 | `uic` power-up, reset held | 19, 7.2 | 12, 5.0 |
-| 0.5 to 1 | reset released, logic outputs leave their undefined level | 181, 34.9 | 14, 6.8 |
-| 1 to 4 | reference's first edge, locked start at 1.67 ns, rings started | 100, 7.6 (4.4 to 15.9) | 42, 4.5 |
-| 4 to 5 | DRV leaves the reference, first picks | 74, 18.8 | 13, 5.1 |
-| 5 to 15 | lock, load at 11.7 ns, replicas running | 459, 12.1 (10.1 to 14.0) | 141, 5.0 |
-| 15 to 52.5 | refresh and settled cycles | 818, 6.8 (6.2 to 8.2) | 547, 5.1 |
-| Transient | | 1,651 s, 26,596 iterations, 2,953 accepted points, 8.9 a point | 769 s, 14,592 iterations, 2,897 accepted points, 5.0 a point |
-| Whole run with the netlist | | 1,763 s, 5.44 GB | 864 s, 5.44 GB |
+| 0 to 0.5 | `uic` power-up, reset held | 19, 7.2 | 14, 5.0 |
+| 0.5 to 1 | reset released, logic outputs leave their undefined level | 181, 34.9 | 22, 7.9 |
+| 1 to 4 | reference's first edge, locked start at 1.67 ns, rings started | 100, 7.6 (4.4 to 15.9) | 60, 4.6 |
+| 4 to 5 | DRV leaves the reference, first picks | 74, 18.8 | 19, 5.1 |
+| 5 to 15 | lock, load at 11.7 ns, replicas running | 459, 12.1 (10.1 to 14.0) | 185, 5.0 |
+| 15 to 52.5 | refresh and settled cycles | 818, 6.8 (6.2 to 8.2) | 671, 5.0 |
+| Transient | | 1,651 s, 26,596 iterations, 2,953 accepted points, 8.9 a point | 971 s, 14,634 iterations, 2,897 accepted points, 5.0 a point |
+| Whole run with the netlist | | 1,763 s, 5.44 GB | 1,094 s, 5.44 GB |
 
-The windows are separated by `stop when time` points, which every copy of the locked start holds at the same times, so the profile costs the same few extra points in each.
+The windows are separated by `stop when time` points, which every copy of the locked start holds at the same times, so the profile costs the same few extra points in each. A stop that ngspice passes over (the one at 1.5 ns at ff) is skipped, and the loop that prints the profile checks the time reached, because a resume left over after the end starts the transient again.
 
-- The number of time points is set by the 20 ps largest step almost everywhere (about 54 a nanosecond), so the run time follows the Newton iterations a point. About 80% of the time is device load.
+- The number of time points is set by the 20 ps largest step almost everywhere (about 54 a nanosecond), so the run time follows the Newton iterations a point. About 75% of the time is device load, 49 ms an iteration with bypass off.
 - At tt with the default tolerances a point needs 35 iterations around the reset release, 14 to 19 in the first cycles of lock, and still 6 to 8 after 20 ns. The closed-loop references at ss and ff on eeadbac took 5.2 and 5.5 iterations a point (1,886 and 1,943 s), and the one at tt on d514036 11.8, so the slow convergence belongs to tt. It fades over tens of nanoseconds. That fits high-impedance nodes that start at 0 V from `uic` and leak toward their levels, with off devices whose sub-nanoampere currents still move between iterations against the 1 pA current tolerance. The looser tolerances below remove it, which supports that reading, but the nodes were not identified.
 - The bridges and d_cosim add time points, not iterations. A copy of a seven-stage ring deck of kit transistors with seven adc_bridge taps, digital buffers and four dac_bridge outputs took 4.8 iterations a point against 4.9 without them, and 2,352 points against 1,017 over the same 20 ns. In the locked start their breakpoints add about 7% to the 50 points a nanosecond that the largest step sets.
-- This ngspice build does not cut the step when a point fails to converge in itl4 iterations. A seven-stage ring deck gave the same 4,969 iterations and no rejected point with itl4 at 2, 3, 5, 10 (the default) and 50, so a hard point iterates until it converges instead of being retried at a smaller step. chgtol and the integration method act on the truncation error, which does not set the step here, and were not tried.
-- With the current tolerance at 0.1 nA (abstol=1e-10) and the voltage tolerance at 10 uV (vntol=1e-5), and bypass on, every window takes about 5 iterations a point. Both are far below what moves an edge: a switching stage carries tens of microamperes, and an edge slews about 30 mV a picosecond. reltol stays at 1e-3, because it also sets the truncation error.
-- The bench setting's edges lie 0.6 to 1.5 ps earlier than the reference's at every edge of the run (largest difference 1.54 ps), so it agrees. The difference grows slowly over the run, from 0.8 to 1.0 ps on the rising edges and 1.2 to 1.5 ps on the falling edges, so a longer run at this setting needs its own comparison.
-- LEVER_NOTE
+- This ngspice build does not cut the step when a point fails to converge in itl4 iterations. The same ring deck gave 4,969 iterations and no rejected point with itl4 at 2, 3, 5, 10 (the default) and 50, so a hard point iterates until it converges instead of being retried at a smaller step. chgtol and the integration method act on the truncation error, which does not set the step here, and were not tried.
+- With the current tolerance at 0.1 nA (abstol=1e-10) and the voltage tolerance at 10 uV (vntol=1e-5) every window takes about 5 iterations a point. Both are far below what moves an edge: a switching stage carries tens of microamperes, and an edge slews about 30 mV a picosecond. reltol stays at 1e-3, because it also sets the truncation error.
 
-Every locked-start run on the floorplan loads, each alone or beside one other loop run and other benches (run time from rusage, analysis and netlist):
+Each lever on its own and together, at tt on the same locked start:
+
+| Setting | Run time | Iterations a point | Load an iteration | Largest difference from the reference |
+|---|---|---|---|---|
+| 20 ps, bypass off (reference) | 1,763 s | 8.9 | 49 ms | |
+| 20 ps, bypass on | 1,458 s | 9.6 | 32 ms | 1.11 ps |
+| 20 ps, bypass off, abstol 1e-10, vntol 1e-5 (bench setting) | 1,094 s | 5.0 | 51 ms | 0.29 ps |
+| 20 ps, bypass on, abstol 1e-10, vntol 1e-5 | 864 s | 5.0 | 37 ms | 1.54 ps |
+
+- Bypass makes an iteration cheaper but leaves the iterations, and it moves the edges. With bypass on every edge lies 0.5 to 1.1 ps earlier than the reference's, and with the tolerances as well 0.6 to 1.5 ps earlier, a difference that grows over the run.
+- The tolerances alone cut the iterations to 5 a point and leave the edges where they were. Every edge but the first falling one lies within 0.04 ps of the reference's, and that one, at 13.5 ns, differs by 0.29 ps. phase_error_ps, power_mw and the checks come out the same to the printed digits.
+- The bench setting is therefore 20 ps with bypass off and the looser tolerances, 18.2 minutes at tt. Bypass on as well saves another 230 s, but with a difference of 1.54 ps that grows over the run it leaves little of the 2 ps.
+
+Every locked-start run on the floorplan loads, each beside other loop runs and benches on the machine (run time from rusage, analysis and netlist):
 
 | Run | Setting | Corner | Outcome | Run time | Memory | Accepted points | Iterations | Largest difference from the reference |
 |---|---|---|---|---|---|---|---|---|
@@ -125,9 +136,12 @@ Every locked-start run on the floorplan loads, each alone or beside one other lo
 | loop_locked_s20b1t_ff, first run | the same | ff | void: the stop at 1.5 ns was passed over, and the resume left over started the transient again | 798 s of transient before the restart | 5.44 GB | 2,899 | | |
 | loop_locked_s20b1t_ff | the same | ff | checks right | 803 s | 5.44 GB | 2,899 | 14,833 | |
 | loop_locked_s20b1_tt, first run | 20 ps, bypass on | tt | stopped after a minute to run ff first | | | | | |
-RUNS_TABLE_MORE
+| loop_locked_s20b1_tt | 20 ps, bypass on | tt | checks right | 1,458 s | 5.44 GB | 3,020 | 29,482 | 1.11 ps |
+| loop_locked_s20b0t_tt | 20 ps, bypass off, abstol 1e-10, vntol 1e-5 | tt | checks right | 1,094 s | 5.44 GB | 2,897 | 14,634 | 0.29 ps |
+| loop_locked_check | bypass and tolerances, from the bench deck with a stand-in ss entry | ff | stopped after two minutes to run ff at the bench setting | | | | | |
+| loop_locked_s20b0t_ff | 20 ps, bypass off, abstol 1e-10, vntol 1e-5 | ff | checks right | 1,063 s | 5.44 GB | 2,898 | 14,827 | 0.97 ps from bypass on with the same tolerances |
 
-The bench setting takes 864 s at tt, 14.4 minutes. The reset release alone cost the reference 181 s because the logic outputs hold the bridges' undefined level (vdd/2) until the logic's reset values arrive 0.4 to 0.9 ns after time zero, with the kit buffers behind them at their switching threshold. That start would be cheaper with the bridges' undefined level at 0 V, but it changes the start state and would need its own reference run, so it was not tried.
+The reset release alone cost the reference 181 s. The logic's reset values reach the bridges 0.4 to 0.9 ns after time zero (d_cosim's 120 ps and the output buffers' delays), and until then the outputs probably hold the bridges' undefined level (vdd/2), with the kit buffers behind them near their switching threshold. A start with the undefined level at 0 V might be cheaper, but it changes the start state and would need its own reference run, so it was not tried.
 
 ### Locked start
 
@@ -149,20 +163,20 @@ The first clk_half edge serves as well as the second did. The clear and the over
 | Held sets (L with F two codes late) | L 25, D 0, F 2; H 25, D 1, F 4 | the same | L 35, D 0, F 2; H 35, D 0, F 0 |
 | Windows checked, positions off the held one | 16, 0 | 16, 0 | 17, 0 |
 | F of L at the refresh | 2 to 0 at 33.2 ns | 2 to 0 at 33.2 ns | 2 to 0 at 32.8 ns |
-| Rising edges, mean before and after the refresh | +60.8 ps, +36.8 ps | +60.1 ps, +35.9 ps | +201.1 ps, +185.0 ps |
-| Falling edges, mean before and after (H unmoved) | +4.6 ps, +6.0 ps | +3.6 ps, +4.6 ps | +42.3 ps, +43.1 ps |
+| Rising edges, mean before and after the refresh | +60.8 ps, +36.8 ps | +60.8 ps, +36.8 ps | +200.9 ps, +184.9 ps |
+| Falling edges, mean before and after (H unmoved) | +4.6 ps, +6.0 ps | +4.5 ps, +6.0 ps | +42.3 ps, +43.1 ps |
 | correction_errors | 0 | 0 | 0 |
-| phase_error_ps, last 2 cycles | 36.8 | 35.9 | 185.0 |
-| power_mw, cycles 3 to 10 | 13.89 | 13.90 | 18.94 |
+| phase_error_ps, last 2 cycles | 36.8 | 36.8 | 184.9 |
+| power_mw, cycles 3 to 10 | 13.89 | 13.89 | 18.93 |
 | runt_pulses | 3 | 3 | 2 |
-| Run time (rusage), memory | 1,763 s, 5.44 GB | 864 s, 5.44 GB | 803 s, 5.44 GB |
+| Run time (rusage), memory | 1,763 s, 5.44 GB | 1,094 s, 5.44 GB | 1,063 s, 5.44 GB |
 
-Schematic with the floorplan loads, the deck of eeadbac with the locked start of this branch (cc834dc at tt, 87e546b at ff, which changes only the profile's control loop), one thread through `signoff sim`. The held sets come from `make loop-reference` at tt on d514036 and at ff on eeadbac. The bench setting is 20 ps with bypass on and the looser current and voltage tolerances (Run time of the locked start, above).
+Schematic with the floorplan loads, the deck of eeadbac with the locked start of this branch (cc834dc for the reference, 87e546b for the others, which changes only the profile's control loop), one thread through `signoff sim`. The held sets come from `make loop-reference` at tt on d514036 and at ff on eeadbac. The bench setting is 20 ps with bypass off and the looser current and voltage tolerances (Run time of the locked start, above).
 
 - The count and the correction are right at tt, and the rising edges end where the closed-loop reference's are (+36.7 to +37.8 ps). The H half was not moved and its refresh kept its set, so the falling edges stay within 2 ps.
 - Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 489 ps at 3.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
 - The lock pin rises one clk_half cycle after the start (11.5 ns at tt, 10.9 ns at ff) and stays high to the end.
-- At ff the count and the correction are right too, but the two codes of F move the rising edges only 16 ps, and they end 185 ps late, where the closed-loop reference at ff on eeadbac ends (+183.8 to +186.4 ps, no lock in 16 cycles, phase_error 185.2 ps). The locked start shows the loop's response, not a met phase error. Its two runts are one partial pulse of the power-up and a low phase of 389 ps at 3.8 ns from DRV's switch.
+- At ff the count and the correction are right too, but the two codes of F move the rising edges only 16 ps, and they end 185 ps late, where the closed-loop reference at ff on eeadbac ends (+183.8 to +186.4 ps, no lock in 16 cycles, phase_error 185.2 ps). The locked start shows the loop's response there, not a met phase error. Its two runts are one partial pulse of the power-up and a low phase of 389 ps at 3.8 ns from DRV's switch.
 - At ss there is no locked start. The reference at ss (make loop-reference CORNER=ss on eeadbac) did not lock in 16 cycles: its L half loaded a valid set at 64.2 ns, but the H half's bank never became valid, so there is no set for H to hold.
 
 `make loop-locked-deck` writes build/loop_locked/loop_locked.sp, one deck for a bench at every corner, from bench/loop_locked_sets.toml, where the held sets of each corner are typed with the run that gave them. The shim cannot see the corner, so that deck releases reset at a time of its own for each corner (0.2, 0.35 and 0.5 ns at ss, ff and tt, chosen by the supply as the deck's delays are) and the shim takes the sets named for the time it sees. The deck is not in signoff/estrel.toml, and its rule fails, until the sets file holds ss.

@@ -10,8 +10,8 @@ The time points are set by the 20 ps largest step, so the run time follows the N
 
 ## Fix
 
-The locked start runs with bypass on and the current and voltage tolerances at 0.1 nA and 10 uV (`.options abstol=1e-10 vntol=1e-5`), reltol unchanged. At tt it takes 5.0 iterations a point and 864 s, and its output edges lie within 1.54 ps of the reference setting's on the same locked start (doc/loop.md, Run time of the locked start).
+The locked start runs with the current and voltage tolerances at 0.1 nA and 10 uV (`.options abstol=1e-10 vntol=1e-5`), reltol and the 20 ps step unchanged and bypass off. At tt it takes 5.0 iterations a point and 1,094 s, and its output edges lie within 0.29 ps of the reference setting's on the same locked start. Bypass on as well brings it to 864 s, but moves the edges by up to 1.54 ps, and bypass alone leaves the iterations as they were (1,458 s, 1.11 ps). The runs are in doc/loop.md, Run time of the locked start.
 
 ## Status
 
-Fixed for the locked start at tt and ff. At ss there is no locked start, because the reference run at ss ended without a valid H set. The closed loop at the reference setting has not been rerun with the looser tolerances.
+Fixed for the locked start at tt and ff (1,094 s at tt and 1,063 s at ff). At ss there is no locked start, because the reference run at ss ended without a valid H set. The closed loop at the reference setting has not been rerun with the looser tolerances.
