@@ -42,10 +42,12 @@ loop-locked: setup all
 	$(PYTHON) bench/loop_variant.py profile $(LOCKED_RUN)/run.log --stop 52.5
 
 # LOCKED START BENCH DECK
-# One deck for a loop_locked bench at every corner, on the held sets of bench/loop_locked_sets.toml,
-# at the setting that agreed with the reference. It is not in signoff/estrel.toml yet, because the
-# reference run at ss ended without a valid H set (doc/loop.md, Locked start).
+# One deck for the loop_locked bench of signoff/estrel.toml at every corner, on the held sets of
+# bench/loop_locked_sets.toml, at the setting that agreed with the reference. ss has no sets yet,
+# so its run stops and fails (doc/loop.md, Locked start).
 LOCKED_BENCH_DECK := build/loop_locked/loop_locked.sp
+
+all: $(LOCKED_BENCH_DECK)
 
 .PHONY: loop-locked-deck
 loop-locked-deck: $(LOCKED_BENCH_DECK)

@@ -156,6 +156,23 @@ def profile_block(times, stop_ns):
     return "\n" + "\n".join(lines) + "\n"
 
 
+# Supply bands of the corners, as the deck's reset times and STA delays tell them apart
+CORNER_VDD = {"ss_n40C_1v71": "corner_vdd < 1.75", "ff_125C_1v89": "corner_vdd > 1.85",
+              "tt_025C_1v80": "corner_vdd >= 1.75 & corner_vdd <= 1.85"}
+
+
+def no_sets_check(start):
+    """Control lines that end a run at the first stop at a corner that has no held sets."""
+    lines = []
+    for corner in CORNERS:
+        if start[corner] is None:
+            lines += [f"if {CORNER_VDD[corner]}", f'  echo "loop_locked: no held sets at {corner}, run stopped"',
+                      "  quit 1", "end"]
+    if not lines:
+        return ""
+    return "\n".join(["let corner_vdd = v(vdd)[length(time) - 1]"] + lines) + "\n"
+
+
 def locked_arguments(start, edge, suffix=""):
     arguments = [f"+{key}_{side}{suffix}={start[side][key]}" for side in "hl" for key in SET_KEYS]
     return ", ".join(f'"{argument}"' for argument in arguments)
@@ -178,6 +195,13 @@ def read_sets(path):
         entry = table.get(corner)
         if not isinstance(entry, dict) or not str(entry.get("run", "")).strip():
             raise VariantError(f"{path} has no sets, or no run named, for {corner}")
+
+        # A corner whose reference left no set to hold says why, and its run fails in bench-post
+        if "none" in entry:
+            if set(entry) != {"run", "none"} or not str(entry["none"]).strip():
+                raise VariantError(f"{corner}: 'none' must stand alone with the run and give a reason")
+            sets[corner] = None
+            continue
         sets[corner] = {}
         for side in "hl":
             values = entry.get(side)
@@ -198,8 +222,11 @@ def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_C
         missing = [corner for corner in CORNERS if corner not in start]
         if missing:
             raise VariantError(f"no held sets for {', '.join(missing)}")
+        if all(start[corner] is None for corner in CORNERS):
+            raise VariantError("no corner has held sets")
         arguments = ", ".join([common_arguments(edge, corners=True)] + [
-            locked_arguments(start[corner], edge, "_" + corner.split("_")[0]) for corner in CORNERS])
+            locked_arguments(start[corner], edge, "_" + corner.split("_")[0])
+            for corner in CORNERS if start[corner] is not None])
         deck = replace_once(deck, RESET, CORNER_RESET)
     deck = replace_once(deck, SIM_ARGS, f"{SIM_ARGS[:-1]}, {arguments}]")
     deck = replace_once(deck, STOP, f".param stop_time={stop}")
@@ -208,7 +235,10 @@ def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_C
     deck = replace_once(deck, ENABLE_SEARCH, "meas tran t_run when v(xdll.run)=0.9 rise=1 td=1n\n"
                         "let t_look = t_run - 4n\nif t_look < 1n\n  let t_look = 1n\nend\n")
     if profile:
-        deck = replace_once(deck, RUN_LINE, profile_block(profile, float(stop.rstrip("n"))))
+        block = profile_block(profile, float(stop.rstrip("n")))
+        if set(start) != set("hl"):
+            block = block.replace(RUN_LINE, RUN_LINE + no_sets_check(start), 1)
+        deck = replace_once(deck, RUN_LINE, block)
     figures = (f"--cycles {cycles} --phase-cycles {LOCKED_PHASE_CYCLES} "
                f"--power-cycles {LOCKED_POWER_CYCLES[0]} {LOCKED_POWER_CYCLES[1]} "
                "--figures phase_error_ps power_mw runt_pulses")
@@ -230,7 +260,8 @@ def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets, options="
 
 def write_bench_deck(path, sets_path, step_ps, bypass, options=""):
     """The locked start at every corner, for the loop_locked bench."""
-    starts = {corner: locked_start(sets, LOCKED_OFFSETS) for corner, sets in read_sets(sets_path).items()}
+    starts = {corner: None if sets is None else locked_start(sets, LOCKED_OFFSETS)
+              for corner, sets in read_sets(sets_path).items()}
     deck = edit_locked(edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, options=options), starts)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(deck)
@@ -241,6 +272,8 @@ def bench_post(sets_path, run_dir, corner):
     sets = read_sets(sets_path)
     if corner not in sets:
         raise VariantError(f"no held sets for corner {corner!r}")
+    if sets[corner] is None:
+        raise VariantError(f"no held sets at {corner}: the locked start was not run there")
     run_dir = Path(run_dir)
     try:
         log_text = (run_dir / "run.log").read_text(errors="replace")

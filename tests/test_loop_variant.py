@@ -311,6 +311,46 @@ def test_bench_deck_holds_every_corner(tmp_path):
     assert '"+f_l_tt=2"' in deck and '"+f_l_ss=5"' in deck and '"+f_l_ff=7"' in deck and '"+tap_h_ff=33"' in deck
     assert "pwl(0 0 {reset_at} 0 {reset_end} {vdd})" in deck and "0.5n 0 0.55n" not in deck
     assert ".options xtrtol=7 klu bypass=1" in deck and ".tran 5p {stop_time} 0 20p uic" in deck
+    assert "corner_vdd" not in deck
+
+
+NO_SS = SETS.split("[ss_n40C_1v71]")[0] + """[ss_n40C_1v71]
+run = "reference at ss"
+none = "no valid H bank"
+
+[ff_125C_1v89]""" + SETS.split("[ff_125C_1v89]")[1]
+
+
+def test_bench_deck_skips_a_corner_without_sets(tmp_path):
+    (tmp_path / "sets.toml").write_text(NO_SS)
+    assert loop_variant.read_sets(tmp_path / "sets.toml")["ss_n40C_1v71"] is None
+    loop_variant.write_bench_deck(tmp_path / "loop_locked.sp", tmp_path / "sets.toml", 20, 0)
+    deck = (tmp_path / "loop_locked.sp").read_text()
+    assert '"+f_l_tt=2"' in deck and '"+f_l_ff=7"' in deck and "_ss=" not in deck
+    run_at = deck.index("\nrun\n")
+    assert deck.index("if corner_vdd < 1.75\n") > run_at and "quit 1" in deck and "corner_vdd > 1.85" not in deck
+    with pytest.raises(loop_variant.VariantError, match="not run there"):
+        loop_variant.bench_post(tmp_path / "sets.toml", tmp_path, "ss_n40C_1v71")
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace('none = "no valid H bank"', 'none = ""'),
+                                  lambda text: text.replace('none = "no valid H bank"',
+                                                            'none = "no valid H bank"\nh = {periods = 1}')])
+def test_sets_garbled_none_fails(tmp_path, edit):
+    (tmp_path / "sets.toml").write_text(edit(NO_SS))
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.read_sets(tmp_path / "sets.toml")
+
+
+def test_bench_deck_without_any_sets_fails(tmp_path):
+    text = NO_SS
+    for corner in ("tt", "ff"):
+        head, tail = text.split(f"run = \"reference at {corner}\"\n")
+        tail = tail.split("\n", 2)[2]
+        text = head + f'run = "reference at {corner}"\nnone = "none"\n' + tail
+    (tmp_path / "sets.toml").write_text(text)
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.write_bench_deck(tmp_path / "loop_locked.sp", tmp_path / "sets.toml", 20, 0)
 
 
 def test_bench_deck_offset_off_the_range_fails(tmp_path):

@@ -10,7 +10,7 @@ The logic runs as RTL in one Icarus process under ngspice's d_cosim: CTRL, a scr
 - BIAS alone takes 25 to 60 ns to start with every starved stage on it, which is why it is preset. A first try that ramped the supply left vbp thrown above the rail through its decoupling capacitor and BIAS off, so no ring ran (doc/failures/loop-bias-preset.md).
 - The drain of every starving pfet starts at the supply as well (build/loop_ic.sp, written by bench/loop_ic.py from the netlists). From 0 V those drains kicked vbp up by 130 mV, and BIAS took over 100 ns to work it off, so codes measured during acquisition no longer fitted the main path a few cycles later (doc/failures/loop-bias-kick.md). vbp now stays within 5 mV of its operating point.
 - trtol stays at 7 (`.options xtrtol=7`), only the measured nets are saved, and the largest step is 100 ps. The fine bench has shown path delays up to 22 ps long at a 50 ps largest step, so the loop's edge offsets carry a numerical error, which is measured against a finer run below (Numerical error and run time).
-- Device bypass is on (`.options bypass=1`): a MOSFET whose terminals have moved less than the tolerances since its last evaluation keeps that evaluation, and most of the deck is idle at any time point. On the revision before REPL2's held decisions it cut the tt run from 1,002 to 619 s. A 45 ns copy of the deck with and without it gave the same ckdll edges within 1.3 ps in bypass mode. The same full run moved the rising edges after lock from -16..-51 ps to -6..-29 ps, because some of REPL2's decisions then lay near a tie and fell either way with the numerics. The held decisions of REPL2 (doc/repl.md) end that failure mode, and the edges of this revision lie within 40 ps at tt either way, and the runs below show that the largest step matters more than bypass. Tighter tolerances alone (vntol 1e-3, abstol 1e-9) saved only 6%, so they were not kept.
+- Device bypass is on (`.options bypass=1`): a MOSFET whose terminals have moved less than the tolerances since its last evaluation keeps that evaluation, and most of the deck is idle at any time point. On the revision before REPL2's held decisions it cut the tt run from 1,002 to 619 s. A 45 ns copy of the deck with and without it gave the same ckdll edges within 1.3 ps in bypass mode. The same full run moved the rising edges after lock from -16..-51 ps to -6..-29 ps, because some of REPL2's decisions then lay near a tie and fell either way with the numerics. The held decisions of REPL2 (doc/repl.md) end that failure mode, and the edges of this revision lie within 40 ps at tt either way, and the runs below show that the largest step matters more than bypass. Looser tolerances on this deck before the layout capacitance (vntol 1e-3, abstol 1e-9) saved only 6%. On the extracted cells abstol 1e-10 and vntol 1e-5 cut the tt locked start from 8.9 to 5.0 Newton iterations a point and moved no edge by more than 0.29 ps, so the locked start runs with them (Run time of the locked start).
 - d_cosim's output delay is 120 ps, longer than the largest step. With the earlier 10 ps, an output that came early in a step made d_cosim cut the step short, and when the solver then rejected it the logic was sent back in time ("time reversal" errors that void a run in signoff, doc/failures/loop-cosim-time-reversal.md). The digital buffers carry the rest of each group's STA clock-to-output time.
 - The logic output groups take their latest clock-to-output time from flow/core/cosim_delay.txt, and tests/test_loop_delays.py holds the deck to it.
 
@@ -75,21 +75,26 @@ A trusted closed loop therefore takes about an hour a corner on one thread, agai
 
 ### Reference on the floorplan loads
 
-`make loop-reference CORNER=tt` on commit d514036, which adds the floorplan's wire loads, the MIM replica pin load, the divider reset and the core logic that raises valid only on a fired set (schematic, tt_025C_1v80, 20 ps largest step, bypass off, one thread on a loaded machine):
+`make loop-reference` at every corner, with the floorplan's wire loads, the MIM replica pin load, the divider reset and the core logic that raises valid only on a fired set (schematic, 20 ps largest step, bypass off, one thread beside other runs). tt ran on commit d514036, ss and ff on eeadbac, which changes no netlist of the deck. None has the count latches of the ring half, which came later.
 
-| Figure | Value |
-|---|---|
-| Enabling clk_half edge, lock rises | 21.67 ns, 57.74 ns (7.2 cycles) |
-| lock_cycles | 8 |
-| Sets loaded | L: position 25, D = 0, F = 0 at 48.2 ns; H: position 25, D = 1, F = 4 at 50.6 ns |
-| Rising edges after lock | +36.7 to +37.8 ps |
-| Falling edges after lock | +5.2 to +7.5 ps |
-| phase_error_ps | 37.2 |
-| power_mw | 13.34 |
-| runt_pulses | 2 (the uic power-up) |
-| Time, memory | 5,210 s, 5.44 GB |
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 |
+|---|---|---|---|
+| Enabling clk_half edge | 21.67 ns | 21.97 ns | 21.55 ns |
+| Sets loaded | L: position 25, D = 0, F = 0 at 48.2 ns; H: position 25, D = 1, F = 4 at 50.6 ns | L: position 17 at 64.2 ns; H: none | L and H: position 35, D = 0, F = 0 at 47.8 and 50.2 ns |
+| lock rises | 57.74 ns (7.2 cycles) | never | 57.29 ns (7.1 cycles) |
+| lock_cycles | 8 | 17 (no lock) | 17 (edges outside the limit to the end) |
+| Rising edges after lock | +36.7 to +37.8 ps | bypass to the end | +183.8 to +186.4 ps |
+| Falling edges after lock | +5.2 to +7.5 ps | bypass to the end | +42.1 to +44.3 ps |
+| phase_error_ps | 37.2 | 387.5 (the bypass path) | 185.3 |
+| power_mw | 13.34 | 9.49 | 18.25 |
+| runt_pulses | 2 (the uic power-up) | 2 | 1 |
+| Time, memory | 5,210 s, 5.44 GB | 1,953 s, 5.44 GB | 2,013 s, 5.44 GB |
+| Newton iterations a point | 11.8 | 5.2 | 5.5 |
 
-The L half again settles at D = 0 and F = 0, so the rising edges lie where the fine path's minimum puts them, 13 ps later than on the loads before. phase_error is met with 2.8 ps to spare, and the next load added to the fine path will miss it (ring_k_rules in signoff/pending).
+- At tt the L half again settles at D = 0 and F = 0, so the rising edges lie where the fine path's minimum puts them, 13 ps later than on the loads before. phase_error is met with 2.8 ps to spare.
+- At ss the loop does not lock. From 42.4 ns the H half's windows read short (STATUS range_hi_h): its window of 2.46 ns at 50% duty holds fewer than k + 2 = 16 positions with a ring step of 143 ps, which is the ring bench's reach of -1 at 45% (ring_reach). CTRL keeps bypass, as it must with a half flagged.
+- At ff both halves settle at D = 0 and F = 0 and every rising edge comes 184 to 186 ps late, so the fine path's minimum lies far beyond the low-end rule of k = 14 there (ring_k_rules). lock rises on CTRL's own count, but the loop's count finds no cycle from which every edge is within the limit.
+- The failures at ss and ff are the margins that the next piece of work restores. They are trusted figures of the design on these loads, not numerical error, and the locked start at ff (below) reproduces the ff edges within 0.3 ps.
 
 ### Run time of the locked start
 
@@ -185,7 +190,9 @@ The settling half is the model bench (`model`, bench/model_fit.py). It fits ever
 
 ### Other reference frequencies
 
-`make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable. Each prints the loop's figures and its edges after lock. The 160 MHz copy was started on this revision and stopped once its transient had begun. None has been run through: each takes over an hour at the reference step, which now is the targets' default because the CI setting did not finish at 200 MHz.
+`make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable, at the reference setting. Each prints the loop's figures and its edges after lock.
+
+The 160 MHz copy ran at tt on eeadbac, before the count latches, in 6,297 s and 5.44 GB. It did not lock: the H half loaded position 33 with D = 0 and F = 1 at 62.5 ns, but the L half never loaded a set and its picks never fired, so CTRL kept bypass (phase_error_ps 308.4, the bypass path, 10.85 mW). The cause is not traced (failure note "Loop at 160 MHz: the L half never loads a set"). 110 and 130 MHz have not been run.
 
 ## Why the logic is RTL in this run
 
