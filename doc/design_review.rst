@@ -208,8 +208,8 @@ The build that first locked on transistors was read again for whether its figure
    * - T1
      - The loop deck runs at a 100 ps largest step with device bypass, about 13 time points a ring period. At a 20 ps step without bypass, ss locks where the CI run did not, and ff leaves every rising edge 77 to 78 ps late where the CI run met phase_error.
      - Figures untrusted
-     - Not fixed. With the kit cells' layout capacitance the reference setting (20 ps, no bypass) locks in 8 cycles at tt with phase_error 24.3 ps in 3,761 s (37.2 ps in 5,210 s once the floorplan loads are added), 30 ps with bypass misses its edges by up to 11.9 ps in 3,111 s, and the former CI setting does not reach its first bank in 41 CPU-minutes. The loop started in lock, the transistor half of the specification's two-run scheme, shows the right count and a correction of the right sign at tt but takes 2,975 s. No setting that agrees with the reference fits 30 minutes a corner, so the loop bench is out of CI and its rows stand in signoff/pending. The ring bench's error at a quarter of its step is 2% on the step and 60 ps on the strobe margin, and the fine bench's at half its step is 0.15 to 0.30 ps.
-     - make loop-reference, loop-variant and loop-locked with doc/loop.md (exist; ss and ff not run). make ring-step-check (exists). make fine-sweep MAX_STEP (exists).
+     - Fixed by the two runs, open at ss. The closed loop at the reference setting (20 ps, no bypass) is recorded at every corner on the floorplan loads: it locks in 8 cycles at tt with phase_error 37.2 ps in 5,210 s, does not lock at ss (the H half reads short) and leaves every rising edge 184 to 186 ps late at ff, in about 2,000 s at each. That does not fit CI's 220 CPU-minutes beside the other benches, so CI runs the specification's two runs. The transistor half, ten cycles started in lock, runs at 20 ps with bypass off and the current and voltage tolerances at 0.1 nA and 10 µV, which cut the Newton iterations from 8.9 to 5.0 a point and moved no edge of the tt locked start by more than 0.29 ps against the reference setting. It takes 1,094 s at tt and 1,063 s at ff and shows the right count and a correction of the right sign at both. ss has no held set, and the ff run was compared with bypass on only. The ring bench's error at a quarter of its step is 2% on the step and 60 ps on the strobe margin, and the fine bench's at half its step is 0.15 to 0.30 ps.
+     - make loop-reference at every corner, make loop-locked and loop-variant, with doc/loop.md (exist, run). loop_locked bench in CI with the rows locked_count and locked_correction (exists, fails at ss). make ring-step-check (exists). make fine-sweep MAX_STEP (exists).
    * - T2
      - In CI the fine bench ran past its 25 minutes at every corner, so fine_sweep had no figure.
      - Row unjudged

@@ -178,6 +178,12 @@ The first clk_half edge serves as well as the second did. The clear and the over
 
 Schematic with the floorplan loads, the deck of eeadbac with the locked start of this branch (cc834dc for the reference, 87e546b for the others, which changes only the profile's control loop), one thread through `signoff sim`. The held sets come from `make loop-reference` at tt on d514036 and at ff on eeadbac. The bench setting is 20 ps with bypass off and the looser current and voltage tolerances (Run time of the locked start, above).
 
+### The locked start in CI
+
+The `loop_locked` bench of signoff/estrel.toml runs the locked start at every corner at the bench setting. Its deck (build/loop_locked/loop_locked.sp) is written at build time by `loop_variant.py bench-deck` from bench/loop.sp and the held sets of bench/loop_locked_sets.toml, which names the reference run that gave each corner's sets. The shim cannot see the corner, so the deck releases reset at 0.2, 0.35 or 0.5 ns by the supply (ss, ff, tt) and the shim takes the sets of that corner. `loop_variant.py bench-post` prints the count and correction figures, and the project's rows locked_count (count_misses) and locked_correction (correction_errors) hold both at zero. phase_error_ps, power_mw and runt_pulses are printed beside them under the bench's own name, so they never stand in for the closed loop's rows.
+
+ss has no held sets, because its reference did not lock. The sets file says so, and the deck ends the ss run at its first stop (0.5 ns) with a message and a failed exit, so both rows fail at ss and stand in signoff/pending. A trial run of the bench at ss through `signoff sim` stopped there as intended.
+
 - The count and the correction are right at tt, and the rising edges end where the closed-loop reference's are (+36.7 to +37.8 ps). The H half was not moved and its refresh kept its set, so the falling edges stay within 2 ps.
 - Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 489 ps at 3.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
 - The lock pin rises one clk_half cycle after the start (11.5 ns at tt, 10.9 ns at ff) and stays high to the end.
