@@ -182,7 +182,7 @@ Schematic with the floorplan loads, the deck of eeadbac with the locked start of
 
 The `loop_locked` bench of signoff/estrel.toml runs the locked start at every corner at the bench setting. Its deck (build/loop_locked/loop_locked.sp) is written at build time by `loop_variant.py bench-deck` from bench/loop.sp and the held sets of bench/loop_locked_sets.toml, which names the reference run that gave each corner's sets. The shim cannot see the corner, so the deck releases reset at 0.2, 0.35 or 0.5 ns by the supply (ss, ff, tt) and the shim takes the sets of that corner. `loop_variant.py bench-post` prints the count and correction figures, and the project's rows locked_count (count_misses) and locked_correction (correction_errors) hold both at zero. phase_error_ps, power_mw and runt_pulses are printed beside them under the bench's own name, so they never stand in for the closed loop's rows.
 
-ss has no held sets, because its reference did not lock. The sets file says so, and the deck ends the ss run at its first stop (0.5 ns) with a message and a failed exit, so both rows fail at ss and stand in signoff/pending. A trial run of the bench at ss through `signoff sim` stopped there as intended.
+ss has no held sets, because its reference did not lock. The sets file says so, and the deck ends the ss run at its first stop (0.5 ns) with a message and a failed exit, so both rows fail at ss and stand in signoff/pending. A trial run of the bench at ss through `signoff sim` stopped there as intended. The bench at tt through `signoff sim` on 3ce5b7a, with the count latches of the ring half, took 1,032 s on the clock and printed count_misses 0 of 16 windows, correction_errors 0 (F of L 2 to 0, rising edges +61.0 to +37.0 ps), phase_error_ps 37.0, power_mw 13.85 and runt_pulses 3, within 0.2 ps and 0.05 mW of the run before the latches.
 
 - The count and the correction are right at tt, and the rising edges end where the closed-loop reference's are (+36.7 to +37.8 ps). The H half was not moved and its refresh kept its set, so the falling edges stay within 2 ps.
 - Two of the runts are the `uic` power-up before the reference's first edge, as in every loop run. The third is a low phase of 489 ps at 3.8 ns, where DRV leaves the reference for a combiner that has not yet been set by an L pick. It comes from starting with bypass low, not from a mode change of the product. Figures of this run are therefore taken after the start, and runt_pulses of the product comes from the settling run.
