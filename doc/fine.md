@@ -146,6 +146,17 @@ CI's three leads give the whole sweep's worst error within 0.2 ps at every corne
 
 The choice rests on these runs only. After a change to SEL, MIX, REPL1, REPL2 or the kit's models, the whole sweep must be run again at every corner to confirm that CI's leads still give its worst error.
 
+With the floorplan's wire loads the whole sweep was run again at tt and ss (`make fine-sweep` on 010c540, schematic with the extracted kit cells, 10 ps largest step, 100 MHz, 1,883 and 1,831 s, 1.93 GB each). Both find their worst error at lead 7, which CI sweeps, and equal to CI's figure:
+
+| Lead | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | worst |
+|---|---|---|---|---|---|---|---|---|---|
+| tt: D, F | 0, 2 | 0, 7 | 1, 6 | 2, 5 | 3, 4 | 4, 3 | 5, 2 | 6, 0 | |
+| tt: error (ps) | -7.6 | -16.3 | -12.5 | -14.7 | -13.4 | -12.7 | -11.5 | -20.3 | 20.3 |
+| ss: D, F | 0, 0 | 0, 7 | 1, 5 | 2, 4 | 3, 3 | 4, 2 | 5, 1 | 5, 7 | |
+| ss: error (ps) | -47.8 | -29.5 | -40.1 | -44.0 | -40.8 | -38.4 | -35.6 | -49.5 | 49.5 |
+
+At ss five of the eight leads miss the 40 ps of the specification, every one early, so the miss is not confined to a boundary of D. The ff whole sweep has not been rerun on these loads.
+
 ### Results
 
 Schematic with every kit cell on its extracted layout capacitance, L half, design runs through `signoff sim` of signoff/estrel.toml and of the `make fine-sweep` copies. The decks of revisions 5f1c481, 3bfc5d7 and 348a488 differ only in the default lead range, which the copies set. The lead runs from the held pick to the reference pin, and the error is ckdll minus ckref (negative is early).
