@@ -219,7 +219,7 @@ The build that first locked on transistors was read again for whether its figure
      - A held-out loop run at tt between 115 and 142 MHz read a count of 12 for 8, caught while counter A's binary stage carried. The held target lay past the window's end, the pick never fired, and CTRL released bypass and raised lock on a set that never fired, leaving ckdll dead.
      - Dead output clock
      - Logic fixed: valid needs a window in which the set's held pick fired, and CTRL returns to bypass on every acquisition and whenever a half has no valid set. Circuit fixed for the carry: the count register is five kit latches open from two to ten buffers after the close, so a late carry reaches them, and they close 1.1 to 1.2 ns after the close at ff. No stepped window reads part of a carry at any corner. Three fixes with the binary stage on t0 failed first. The ring bench still counts 2, 10 and 1 wrong windows of 39 at tt, ss and ff, each a last n0 rise that the close cut short before counter A or the taps took it, or a counter clear after a 2.25 ns gated time at ss, so ring_counts stays open.
-     - Core-logic bench never-firing case, model bench miscount case and the valid-on-commit planted bug (exist). Ring bench count_errors over windows stepped across every counter wrap, ring_counts row (exists, fails at every corner on cut-short rises). make ring-wraps at tt and ff (exists, run). make loop-frequencies (exists). At 160 MHz, before the count latches, the L half never loaded a set and the loop stayed in bypass (failure note "Loop at 160 MHz: the L half never loads a set"); 110 and 130 MHz not run.
+     - Core-logic bench never-firing case, model bench miscount case and the valid-on-commit planted bug (exist). Ring bench count_errors over windows stepped across every counter wrap, ring_counts row (exists, fails at every corner on cut-short rises). make ring-wraps at tt and ff (exists, run). make loop-frequencies (exists). At 160 MHz the L half's taps read 111 in every window, before and with the count latches, so it never loaded a set and CTRL kept ckdll on the reference through bypass (failure note "Loop at 160 MHz: the L half never loads a set", ring_tap_bubble open); 110 and 130 MHz not run.
    * - T4
      - The kit's standard-cell SPICE has no junction areas. With the kit cells' own layout capacitance the ring half at ss loses its reach, six picks fail and the strobe lands 616 ps into the next window.
      - Margins on light loads

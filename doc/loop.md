@@ -198,7 +198,7 @@ The settling half is the model bench (`model`, bench/model_fit.py). It fits ever
 
 `make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable, at the reference setting. Each prints the loop's figures and its edges after lock.
 
-The 160 MHz copy ran at tt on eeadbac, before the count latches, in 6,297 s and 5.44 GB. It did not lock: the H half loaded position 33 with D = 0 and F = 1 at 62.5 ns, but the L half never loaded a set and its picks never fired, so CTRL kept bypass (phase_error_ps 308.4, the bypass path, 10.85 mW). The cause is not traced (failure note "Loop at 160 MHz: the L half never loads a set"). 110 and 130 MHz have not been run.
+The 160 MHz copy ran at tt on eeadbac, before the count latches, in 6,297 s and 5.44 GB. It did not lock: the H half loaded position 33 with D = 0 and F = 1 at 62.5 ns, but the L half never loaded a set and its picks never fired, so CTRL kept bypass (phase_error_ps 308.4, the bypass path, 10.85 mW). A second run on 05eab5f, with the count latches, bypass on and the looser tolerances (1,870 s), gave the same trace and saved the L half's outputs: its taps read 111 at every posclk_l, a state that a three-stage ring never holds, so the core logic made no position (failure note "Loop at 160 MHz: the L half never loads a set"). CTRL kept ckdll on the reference through bypass for the whole run, as the core logic's valid-on-fired rule intends. 110 and 130 MHz have not been run.
 
 ## Why the logic is RTL in this run
 

@@ -8,8 +8,8 @@ Both rings' gates toggled in every half period (windows of 3.11 to 3.14 ns), and
 
 ## Cause
 
-Not traced. The run saves neither the L half's count and taps nor the logic's window trace, which the deck prints only in a locked start. A window of 3.11 ns at tt ends about 5.4 ring periods after it opens, so a count caught during a carry, which read 12 for 8 in the held-out run at a lower frequency, is one candidate: the live target would then lie past the window's end and the pick would never fire. The run was made on the revision before the count latches, which close after the carry has settled (doc/failures/ring-count-carry-capture.md, fourth attempt).
+The L half's taps read 111 in every window. A second run of the same deck on 05eab5f, with the count latches, bypass on and the locked start's tolerances (abstol 1e-10, vntol 1e-5, 1,870 s), saved the L half's outputs to the logic. It gave the same bank trace and the same figures as the first (phase_error_ps 308.4, 10.80 mW), and at every posclk_l from 33.9 ns to the end the taps read 111, the count 6 and the parity 1. A three-stage ring never holds 111, so the capture took a node still in transition at the close, and the core logic, which knows only the six ring states, found no phase and made no position. The reference period is fixed, so every window ends at the same phase of the ring and the same bubble comes back in each. The count latches therefore did not cause this and do not fix it.
 
 ## Status
 
-Open. The next run of the 160 MHz copy, on the count latches, must save the L half's count, taps and pick nets and print the logic's window trace. 110 and 130 MHz have not been run.
+Open. The fix must make the tap capture give a valid ring state for every window length, either in ring_half (capture flops that settle before the close or sample the nodes at one instant) or in the core logic (a bubble of 111 or 000 mapped to the neighbouring state, checked against the count). The ring bench's stepped windows do not read the taps for validity, so they did not catch it. 110 and 130 MHz have not been run.
