@@ -22,15 +22,15 @@ The design notes are in doc/: the nets between blocks (doc/core.md), each block 
 
 Every figure names the run that made it and whether it comes from the schematic (transistor netlists with junction areas and wire loads from the floorplan in doc/core.md, kit cells on their own layout's extracted capacitance) or the model. Nothing is drawn yet, so no figure comes from an extracted layout. Rows not met, and parts not built, are listed in signoff/pending.
 
-The ring rows come from the `ring` bench with the count latches (`signoff sim` at each corner on 9d480c3, doc/ring.md), the fine, model and logic rows from CI's clean-clone `signoff run` of 0744010, and the locked-start rows from `make loop-locked` at the bench setting (doc/loop.md). CI's `signoff run` repeats every one of these benches on each landing. The closed loop on transistors is not in CI. At the step whose edges can be trusted (20 ps, bypass off) it takes 5,210 s at tt and about 2,000 s at ss and ff, and three such runs beside the other benches would pass CI's 220 CPU-minutes, so CI runs the specification's two runs in its place: the locked start on transistors (`loop_locked` bench, about 18 minutes a corner at a setting within 0.29 ps of the reference at tt) and the settling run on the model (`model` bench). The closed-loop figures below come from make targets run outside CI (doc/loop.md, design review T1).
+The ring, fine, model, logic and `loop_locked` rows come from CI's clean-clone `signoff run` of commit 32965e0, with the count latches in the ring half, and CI repeats them on every landing. The closed loop on transistors is not in CI. At the step whose edges can be trusted (20 ps, bypass off) it takes 5,210 s at tt and about 2,000 s at ss and ff, and three such runs beside the other benches would pass CI's 220 CPU-minutes, so CI runs the specification's two runs in its place: the locked start on transistors (`loop_locked` bench, about 18 minutes a corner at a setting within 0.29 ps of the reference at tt) and the settling run on the model (`model` bench). The closed-loop figures below come from make targets run outside CI (doc/loop.md, design review T1).
 
 | Figure | Limit | tt | ss, -40 °C, 1.71 V | ff, 125 °C, 1.89 V | Source and run |
 |---|---|---|---|---|---|
 | Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge | no lock: the H half's windows read short and CTRL keeps bypass | 17: lock rises 7.1 cycles after the enabling edge, but no edge comes within the limit | schematic, closed loop, `make loop-reference` (20 ps, bypass off), tt on d514036 (5,210 s), ss and ff on eeadbac (1,953 and 2,013 s), all before the count latches |
 | Static phase error, last 8 cycles | ≤ 40 ps | 37.2 ps: rising edges 36.7 to 37.8 ps late, falling edges 5.2 to 7.5 ps late | 387.5 ps (bypass) | 185.3 ps: rising edges 184 to 186 ps late at D = 0, F = 0 | the same runs |
 | Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.34 mW | 9.49 mW (bypass) | 18.25 mW | the same runs; by block in doc/power.md (revision before the layout capacitance) |
-| Locked start: windows off the held position, correction | 0, right sign | 0 of 16, F of L 2 to 0, edges +60.8 to +36.8 ps | no held set (no lock at ss) | 0 of 17, F of L 2 to 0, edges +200.9 to +184.9 ps | schematic, transistor half of the two runs at the `loop_locked` bench's setting (20 ps, bypass off, abstol 1e-10, vntol 1e-5), `make loop-locked LOOSE=1` on 87e546b: 1,094 s at tt, 1,063 s at ff |
-| Locked start: phase error (last 2 cycles), power (cycles 3 to 10) | ≤ 40 ps, ≤ 5 mW | 36.8 ps, 13.89 mW | | 184.9 ps, 18.93 mW | the same runs |
+| Locked start: windows off the held position, correction | 0, right sign | 0 of 16, F of L 2 to 0, edges +61.0 to +37.0 ps | no held set (no lock at ss), the run stops | 0 of 17, F of L 2 to 0, edges +201.0 to +184.9 ps | schematic, transistor half of the two runs, `loop_locked` bench (20 ps, bypass off, abstol 1e-10, vntol 1e-5), about 15.5 minutes of analysis a corner |
+| Locked start: phase error (last 2 cycles), power (cycles 3 to 10) | ≤ 40 ps, ≤ 5 mW | 37.0 ps, 13.84 mW | | 184.9 ps, 18.84 mW | the same runs |
 | Ring step s | | 95.8 ps | 143.3 ps | 72.4 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan and SEL on the picks |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 21 | 24 | 18 | schematic, `ring` bench |
