@@ -29,7 +29,7 @@ The ring, fine, model, logic and `loop_locked` rows come from CI's clean-clone `
 | Lock from enable at 200 MHz, transistors (loop's count) | ≤ 8 cycles | 8: lock rises 7.2 cycles after the enabling edge | no lock: the H half's windows read short and CTRL keeps bypass | 17: lock rises 7.1 cycles after the enabling edge, but no edge comes within the limit | schematic, closed loop, `make loop-reference` (20 ps, bypass off), tt on d514036 (5,210 s), ss and ff on eeadbac (1,953 and 2,013 s), all before the count latches |
 | Static phase error, last 8 cycles | ≤ 40 ps | 37.2 ps: rising edges 36.7 to 37.8 ps late, falling edges 5.2 to 7.5 ps late | 387.5 ps (bypass) | 185.3 ps: rising edges 184 to 186 ps late at D = 0, F = 0 | the same runs |
 | Power at 200 MHz, last 8 cycles | ≤ 5 mW | 13.34 mW | 9.49 mW (bypass) | 18.25 mW | the same runs; by block in doc/power.md (revision before the layout capacitance) |
-| Locked start: windows off the held position, correction | 0, right sign | 0 of 16, F of L 2 to 0, edges +61.0 to +37.0 ps | no held set (no lock at ss), the run stops | 0 of 17, F of L 2 to 0, edges +201.0 to +184.9 ps | schematic, transistor half of the two runs, `loop_locked` bench (20 ps, bypass off, abstol 1e-10, vntol 1e-5), about 15.5 minutes of analysis a corner |
+| Locked start: windows off the held position, correction | 0, right sign | 0 of 16, F of L 2 to 0, edges +61.0 to +37.0 ps | no held set (no lock at ss), the run stops | 0 of 17, F of L 2 to 0, edges +201.0 to +184.9 ps | schematic, transistor half of the two runs, `loop_locked` bench (20 ps, bypass off, abstol 1e-10, vntol 1e-5), about 17 minutes a corner with the netlist |
 | Locked start: phase error (last 2 cycles), power (cycles 3 to 10) | ≤ 40 ps, ≤ 5 mW | 37.0 ps, 13.84 mW | | 184.9 ps, 18.84 mW | the same runs |
 | Ring step s | | 95.8 ps | 143.3 ps | 72.4 ps | schematic, `ring` bench |
 | Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 23 (7) | 15 (-1) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan and SEL on the picks |
