@@ -229,7 +229,11 @@ def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_C
             for corner in CORNERS if start[corner] is not None])
         deck = replace_once(deck, RESET, CORNER_RESET)
     deck = replace_once(deck, SIM_ARGS, f"{SIM_ARGS[:-1]}, {arguments}]")
-    deck = replace_once(deck, STOP, f".param stop_time={stop}")
+    # the deck copy may already carry a stop scaled to its period
+    stops = re.findall(r"^\.param stop_time=\S+$", deck, flags=re.M)
+    if len(stops) != 1:
+        raise VariantError("the loop deck must set stop_time exactly once")
+    deck = deck.replace(stops[0], f".param stop_time={stop}")
 
     # run rises about 0.7 ns after the first clk_half edge, before the closed loop's 5 ns search start.
     deck = replace_once(deck, ENABLE_SEARCH, "meas tran t_run when v(xdll.run)=0.9 rise=1 td=1n\n"
@@ -245,15 +249,16 @@ def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_C
     return replace_once(deck, SHELL_CYCLES, figures)
 
 
-def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets, options=""):
+def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets, options="", period_ns=5.0):
     try:
         settled = settled_sets(Path(settled_log).read_text(errors="replace"))
     except OSError as error:
         raise VariantError(f"cannot read the settled run's log: {error}") from None
     start = locked_start(settled, offsets)
-    write_deck(out_dir, name, step_ps, bypass, 5.0, options)
+    write_deck(out_dir, name, step_ps, bypass, period_ns, options)
     deck_path = Path(out_dir) / f"{name}.sp"
-    deck_path.write_text(edit_locked(deck_path.read_text(), start))
+    stop = f"{float(LOCKED_STOP.rstrip('n')) * period_ns / 5.0:g}n"
+    deck_path.write_text(edit_locked(deck_path.read_text(), start, stop=stop))
     (Path(out_dir) / f"{name}.json").write_text(json.dumps(
         {"settled": settled, "start": start, "offsets": offsets, "from": str(settled_log)}, indent=1) + "\n")
 
@@ -488,6 +493,7 @@ def main(argv=None):
     deck.add_argument("--step", type=float, default=100.0, help="largest time step, ps")
     deck.add_argument("--bypass", type=int, default=1)
     deck.add_argument("--period", type=float, default=5.0, help="reference period, ns")
+    deck.add_argument("--options", default="", help="extra solver options, such as 'abstol=1e-10 vntol=1e-5'")
     show = commands.add_parser("edges", help="print the output edges after lock against the reference")
     show.add_argument("wavefile")
     show.add_argument("--enable-time", type=float)
@@ -506,6 +512,7 @@ def main(argv=None):
     locked.add_argument("--f-offset-h", type=int, default=0)
     locked.add_argument("--f-offset-l", type=int, default=2)
     locked.add_argument("--options", default="", help="extra solver options, such as 'abstol=1e-10 vntol=1e-5'")
+    locked.add_argument("--period", type=float, default=5.0, help="reference period, ns, of the settled run")
     bench = commands.add_parser("bench-deck", help="write the loop_locked bench's deck from the held sets of every corner")
     bench.add_argument("deck")
     bench.add_argument("sets")
@@ -524,7 +531,8 @@ def main(argv=None):
 
     try:
         if arguments.command == "deck":
-            write_deck(arguments.out_dir, arguments.name, arguments.step, arguments.bypass, arguments.period)
+            write_deck(arguments.out_dir, arguments.name, arguments.step, arguments.bypass, arguments.period,
+                       arguments.options)
         elif arguments.command == "edges":
             start, result = read_run(arguments.wavefile, arguments.enable_time, arguments.cycles)
             print(f"lock rises at {start * 1e9:.3f} ns")
@@ -533,7 +541,7 @@ def main(argv=None):
                 print(f"{direction}: {len(offsets)} edges, {offsets.min():+.1f} to {offsets.max():+.1f} ps")
         elif arguments.command == "locked":
             write_locked(arguments.out_dir, arguments.name, arguments.settled_log, arguments.step, arguments.bypass,
-                         {"h": arguments.f_offset_h, "l": arguments.f_offset_l}, arguments.options)
+                         {"h": arguments.f_offset_h, "l": arguments.f_offset_l}, arguments.options, arguments.period)
         elif arguments.command == "bench-deck":
             write_bench_deck(arguments.deck, arguments.sets, arguments.step, arguments.bypass, arguments.options)
         elif arguments.command == "bench-post":
