@@ -86,6 +86,18 @@ xh_path2 h_n vss vss vdd vdd path_h sky130_fd_sc_hd__inv_2
 * REPLICAS
 xr1 ret tap0 ckb q0 q1 q2 q3 q4 q5 q6 q7 vbn vbp vdd vss repl1
 xr2 pick_live ck dr0 dr1 dr2 f2 f1 f0 tap0 ret vbn vbp vdd vss repl2
+* TDC word and SAR bits to the logic, 170 um each
+cwire_q0 q0 vss 22f
+cwire_q1 q1 vss 22f
+cwire_q2 q2 vss 22f
+cwire_q3 q3 vss 22f
+cwire_q4 q4 vss 22f
+cwire_q5 q5 vss 22f
+cwire_q6 q6 vss 22f
+cwire_q7 q7 vss 22f
+cwire_f0 f0 vss 22f
+cwire_f1 f1 vss 22f
+cwire_f2 f2 vss 22f
 
 * THERMOMETER TO BINARY
 * Count of ones, at most 7, without the core logic's bubble correction.

@@ -65,4 +65,55 @@ cwire_path_h path_h vss 4f $ 30 um, MIX beside COMB
 cwire_path_l path_l vss 4f $ 30 um, MIX beside COMB
 cwire_bias_n vbn vss 130f $ 940 um at 1 um wide
 cwire_bias_p vbp vss 130f $ 940 um at 1 um wide
+
+* Outputs to the logic, about 150 um from each ring half and 170 um from the replica lines
+* (Core nets and timing, Floorplan)
+cwire_posclk_h posclk_h vss 20f
+cwire_strobe_h strobe_h vss 20f
+cwire_taps_h0 taps_h0 vss 20f
+cwire_taps_h1 taps_h1 vss 20f
+cwire_taps_h2 taps_h2 vss 20f
+cwire_parity_h parity_h vss 20f
+cwire_count_h0 count_h0 vss 20f
+cwire_count_h1 count_h1 vss 20f
+cwire_count_h2 count_h2 vss 20f
+cwire_count_h3 count_h3 vss 20f
+cwire_count_h4 count_h4 vss 20f
+cwire_overflow_h overflow_h vss 20f
+cwire_fired_h fired_h vss 20f
+cwire_tdc_h0 tdc_h0 vss 22f
+cwire_tdc_h1 tdc_h1 vss 22f
+cwire_tdc_h2 tdc_h2 vss 22f
+cwire_tdc_h3 tdc_h3 vss 22f
+cwire_tdc_h4 tdc_h4 vss 22f
+cwire_tdc_h5 tdc_h5 vss 22f
+cwire_tdc_h6 tdc_h6 vss 22f
+cwire_tdc_h7 tdc_h7 vss 22f
+cwire_sar_h0 sar_h0 vss 22f
+cwire_sar_h1 sar_h1 vss 22f
+cwire_sar_h2 sar_h2 vss 22f
+cwire_posclk_l posclk_l vss 20f
+cwire_strobe_l strobe_l vss 20f
+cwire_taps_l0 taps_l0 vss 20f
+cwire_taps_l1 taps_l1 vss 20f
+cwire_taps_l2 taps_l2 vss 20f
+cwire_parity_l parity_l vss 20f
+cwire_count_l0 count_l0 vss 20f
+cwire_count_l1 count_l1 vss 20f
+cwire_count_l2 count_l2 vss 20f
+cwire_count_l3 count_l3 vss 20f
+cwire_count_l4 count_l4 vss 20f
+cwire_overflow_l overflow_l vss 20f
+cwire_fired_l fired_l vss 20f
+cwire_tdc_l0 tdc_l0 vss 22f
+cwire_tdc_l1 tdc_l1 vss 22f
+cwire_tdc_l2 tdc_l2 vss 22f
+cwire_tdc_l3 tdc_l3 vss 22f
+cwire_tdc_l4 tdc_l4 vss 22f
+cwire_tdc_l5 tdc_l5 vss 22f
+cwire_tdc_l6 tdc_l6 vss 22f
+cwire_tdc_l7 tdc_l7 vss 22f
+cwire_sar_l0 sar_l0 vss 22f
+cwire_sar_l1 sar_l1 vss 22f
+cwire_sar_l2 sar_l2 vss 22f
 .ends

@@ -119,7 +119,7 @@ ck carries 55 fF of clock pins in the core besides REFBUF's own third stage (abo
 
 The fine_path bench at tt, run through a scratch configuration with a 30-minute limit on this revision and on the revision before these loads (schematic, kit cells extracted), shows what the new loads in REFBUF and DRV do with the bench's own stand-ins unchanged. t_in grew from 119.3 to 139.7 ps, the fine path's minimum from 370.4 to 373.5 ps, and the SEL step and the MIX error did not move (86.4 ps, 2.46 ps). The bench took 20.5 CPU-minutes on the earlier revision and 14.8 on this one, against the 10 minutes that signoff/estrel.toml gives it, so it times out at tt either way.
 
-The core's outputs to the logic (posclk, strobe, taps, parity, counts, overflow and fired from the ring, about 150 µm, and the TDC words and SAR bits from REPL1 and REPL2, about 170 µm) would carry 20 to 22 fF each. They have no wire load in the netlists yet, because the loop bench reads them straight into the logic's bridges.
+The core's outputs to the logic (posclk, strobe, taps, parity, counts, overflow and fired from the ring, about 150 µm, and the TDC words and SAR bits from REPL1 and REPL2, about 170 µm) carry 20 and 22 fF each in estrel_core, and the fine bench puts the same 22 fF on its replica outputs.
 
 The nets inside ring_half are that block's own. From its placed size they come to the following, against the netlist's current values.
 
