@@ -23,11 +23,13 @@ SHELL_CYCLES = "--cycles 16"
 SIM_ARGS = 'sim_args=["$ROOT/build/cosim/loop_logic_cosim.vvp"]'
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v71", "ff_125C_1v89")
 RESET = "vreset reset_source 0 pwl(0 0 0.5n 0 0.55n {vdd})"
+# Supply bands that tell the corners apart, as the deck's STA delays are chosen
+SS_BELOW, FF_ABOVE = 1.75, 1.85
 # The shim cannot see the corner, so a deck with every corner's sets releases reset at a time of
-# its own for each (by the supply, as the deck's delays are chosen) and the shim reads that time.
+# its own for each and the shim reads that time.
 CORNER_RESET = ("vreset reset_source 0 pwl(0 0 {reset_at} 0 {reset_end} {vdd})\n"
-                ".param reset_at={vdd < 1.75 ? 0.2n : (vdd > 1.85 ? 0.35n : 0.5n)}\n"
-                ".param reset_end={vdd < 1.75 ? 0.25n : (vdd > 1.85 ? 0.4n : 0.55n)}")
+                f".param reset_at={{vdd < {SS_BELOW} ? 0.2n : (vdd > {FF_ABOVE} ? 0.35n : 0.5n)}}\n"
+                f".param reset_end={{vdd < {SS_BELOW} ? 0.25n : (vdd > {FF_ABOVE} ? 0.4n : 0.55n)}}")
 SOLVER_OPTIONS = ("abstol", "vntol", "reltol", "chgtol", "method")
 SET_KEYS = {"periods": 31, "phase": 5, "period": 31, "tap": 63, "d": 7, "f": 7}
 
@@ -156,9 +158,8 @@ def profile_block(times, stop_ns):
     return "\n" + "\n".join(lines) + "\n"
 
 
-# Supply bands of the corners, as the deck's reset times and STA delays tell them apart
-CORNER_VDD = {"ss_n40C_1v71": "corner_vdd < 1.75", "ff_125C_1v89": "corner_vdd > 1.85",
-              "tt_025C_1v80": "corner_vdd >= 1.75 & corner_vdd <= 1.85"}
+CORNER_VDD = {"ss_n40C_1v71": f"corner_vdd < {SS_BELOW}", "ff_125C_1v89": f"corner_vdd > {FF_ABOVE}",
+              "tt_025C_1v80": f"corner_vdd >= {SS_BELOW} & corner_vdd <= {FF_ABOVE}"}
 
 
 def no_sets_check(start):
@@ -216,7 +217,8 @@ def read_sets(path):
 
 def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_CYCLES, profile=PROFILE_TIMES):
     """Locked start on one set of both halves, or on each corner's sets when start maps corners to them."""
-    if set(start) == set("hl"):
+    single = set(start) == set("hl")
+    if single:
         arguments = f"{common_arguments(edge)}, {locked_arguments(start, edge)}"
     else:
         missing = [corner for corner in CORNERS if corner not in start]
@@ -240,7 +242,7 @@ def edit_locked(deck, start, edge=LOCKED_EDGE, stop=LOCKED_STOP, cycles=LOCKED_C
                         "let t_look = t_run - 4n\nif t_look < 1n\n  let t_look = 1n\nend\n")
     if profile:
         block = profile_block(profile, float(stop.rstrip("n")))
-        if set(start) != set("hl"):
+        if not single:
             block = block.replace(RUN_LINE, RUN_LINE + no_sets_check(start), 1)
         deck = replace_once(deck, RUN_LINE, block)
     figures = (f"--cycles {cycles} --phase-cycles {LOCKED_PHASE_CYCLES} "

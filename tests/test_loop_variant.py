@@ -144,6 +144,16 @@ def test_locked_deck_arguments():
     assert "corner_sets" not in deck
 
 
+def test_locked_deck_at_another_period(tmp_path):
+    (tmp_path / "settled.log").write_text(BANK_LINES)
+    loop_variant.write_locked(tmp_path, "locked", tmp_path / "settled.log", 20, 0, {"h": 0, "l": 2},
+                              "abstol=1e-10 vntol=1e-5", 1e3 / 180)
+    deck = (tmp_path / "locked.sp").read_text()
+    assert ".param period=5.55556n" in deck and ".param stop_time=58.3333n" in deck
+    assert deck.count(".param stop_time=") == 1 and "< 58.2333n" in deck
+    assert ".options xtrtol=7 klu bypass=0 abstol=1e-10 vntol=1e-5" in deck
+
+
 def test_locked_deck_without_profile():
     start = loop_variant.locked_start(loop_variant.settled_sets(BANK_LINES), {"h": 0, "l": 2})
     deck = loop_variant.edit_locked(loop_variant.edit_deck(DECK, 20, 0), start, profile=())
@@ -331,6 +341,18 @@ def test_bench_deck_skips_a_corner_without_sets(tmp_path):
     assert deck.index("if corner_vdd < 1.75\n") > run_at and "quit 1" in deck and "corner_vdd > 1.85" not in deck
     with pytest.raises(loop_variant.VariantError, match="not run there"):
         loop_variant.bench_post(tmp_path / "sets.toml", tmp_path, "ss_n40C_1v71")
+
+
+@pytest.mark.parametrize("corner, condition", [("tt", "if corner_vdd >= 1.75 & corner_vdd <= 1.85\n"),
+                                               ("ff", "if corner_vdd > 1.85\n")])
+def test_bench_deck_stops_each_corner_without_sets(tmp_path, corner, condition):
+    head, tail = SETS.split(f"run = \"reference at {corner}\"\n")
+    tail = tail.split("\n", 2)[2]
+    (tmp_path / "sets.toml").write_text(head + f'run = "reference at {corner}"\nnone = "none"\n' + tail)
+    loop_variant.write_bench_deck(tmp_path / "loop_locked.sp", tmp_path / "sets.toml", 20, 0)
+    deck = (tmp_path / "loop_locked.sp").read_text()
+    assert deck.count("if corner_vdd") == 1 and condition in deck and f"_{corner}=" not in deck
+    assert f'echo "loop_locked: no held sets at {corner}_' in deck
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace('none = "no valid H bank"', 'none = ""'),
