@@ -28,7 +28,7 @@ loop-reference: setup all
 	$(call loop_run,loop_ref$(FREQ_TAG)_$(LOOP_SHORT),20,0,$(LOOP_PERIOD))
 
 loop-variant: setup all
-	$(call loop_run,loop_s$(STEP)b$(BYPASS)_$(LOOP_SHORT),$(STEP),$(BYPASS),5)
+	$(call loop_run,loop$(FREQ_TAG)_s$(STEP)b$(BYPASS)$(if $(filter 1,$(LOOSE)),t)_$(LOOP_SHORT),$(STEP),$(BYPASS),$(LOOP_PERIOD),$(LOOSE_OPTIONS))
 
 # The loop started in lock on the sets that the reference run at the same corner ended with, F of
 # the L half two codes late, then one track refresh. Reference step unless STEP and BYPASS are given,
