@@ -85,15 +85,21 @@ def solver_options(text):
     return " ".join(words)
 
 
-def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0, options=""):
-    if not 0 < step_ps * 1e-12 < COSIM_DELAY:
-        raise VariantError(f"largest step {step_ps} ps must lie below d_cosim's 120 ps output delay")
+def edit_deck(deck, step_ps=100.0, bypass=1, period_ns=5.0, options="", step_ff_ps=None):
+    for step in (step_ps, step_ps if step_ff_ps is None else step_ff_ps):
+        if not 0 < step * 1e-12 < COSIM_DELAY:
+            raise VariantError(f"largest step {step} ps must lie below d_cosim's 120 ps output delay")
     if bypass not in (0, 1):
         raise VariantError(f"bypass must be 0 or 1, not {bypass}")
     if not 5.0 <= period_ns <= 10.0:
         raise VariantError(f"reference period {period_ns} ns lies outside 5 to 10 ns")
 
-    deck = replace_once(deck, TRAN, f".tran 5p {{stop_time}} 0 {step_ps:g}p uic")
+    if step_ff_ps is None:
+        deck = replace_once(deck, TRAN, f".tran 5p {{stop_time}} 0 {step_ps:g}p uic")
+    else:
+        # The fast corner's ring period is the shortest, so it takes a step of its own.
+        deck = replace_once(deck, TRAN, f".param largest_step={{vdd > {FF_ABOVE} ? {step_ff_ps:g}p : {step_ps:g}p}}\n"
+                            ".tran 5p {stop_time} 0 {largest_step} uic")
     extra = solver_options(options)
     deck = replace_once(deck, OPTIONS, f".options xtrtol=7 klu bypass={bypass}" + (f" {extra}" if extra else ""))
     if period_ns != 5.0:
@@ -265,11 +271,12 @@ def write_locked(out_dir, name, settled_log, step_ps, bypass, offsets, options="
         {"settled": settled, "start": start, "offsets": offsets, "from": str(settled_log)}, indent=1) + "\n")
 
 
-def write_bench_deck(path, sets_path, step_ps, bypass, options=""):
+def write_bench_deck(path, sets_path, step_ps, bypass, options="", step_ff_ps=None):
     """The locked start at every corner, for the loop_locked bench."""
     starts = {corner: None if sets is None else locked_start(sets, LOCKED_OFFSETS)
               for corner, sets in read_sets(sets_path).items()}
-    deck = edit_locked(edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, options=options), starts)
+    deck = edit_locked(edit_deck((ROOT / "bench/loop.sp").read_text(), step_ps, bypass, options=options,
+                                 step_ff_ps=step_ff_ps), starts)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(deck)
 
@@ -519,6 +526,7 @@ def main(argv=None):
     bench.add_argument("deck")
     bench.add_argument("sets")
     bench.add_argument("--step", type=float, required=True, help="largest time step, ps")
+    bench.add_argument("--step-ff", type=float, help="largest time step at the fast corner, ps")
     bench.add_argument("--bypass", type=int, required=True)
     bench.add_argument("--options", default="", help="extra solver options")
     post = commands.add_parser("bench-post", help="count and correction figures of a loop_locked run in $SIGNOFF_DIR")
@@ -545,7 +553,8 @@ def main(argv=None):
             write_locked(arguments.out_dir, arguments.name, arguments.settled_log, arguments.step, arguments.bypass,
                          {"h": arguments.f_offset_h, "l": arguments.f_offset_l}, arguments.options, arguments.period)
         elif arguments.command == "bench-deck":
-            write_bench_deck(arguments.deck, arguments.sets, arguments.step, arguments.bypass, arguments.options)
+            write_bench_deck(arguments.deck, arguments.sets, arguments.step, arguments.bypass, arguments.options,
+                             arguments.step_ff)
         elif arguments.command == "bench-post":
             run_dir, corner = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
             if not run_dir or not corner:

@@ -29,6 +29,13 @@ def test_deck_settings_replaced():
     assert len(deck.splitlines()) == len(DECK.splitlines())
 
 
+def test_deck_step_of_the_fast_corner():
+    deck = loop_variant.edit_deck(DECK, step_ps=10, bypass=1, step_ff_ps=8)
+    assert ".param largest_step={vdd > 1.85 ? 8p : 10p}\n.tran 5p {stop_time} 0 {largest_step} uic" in deck
+    with pytest.raises(loop_variant.VariantError):
+        loop_variant.edit_deck(DECK, step_ps=10, step_ff_ps=150)
+
+
 def test_deck_period_scales_stop_time():
     deck = loop_variant.edit_deck(DECK, period_ns=1e3 / 110)
     assert ".param period=9.09091n" in deck
