@@ -49,8 +49,8 @@ loop-locked: setup all
 
 # LOCKED START BENCH DECK
 # One deck for the loop_locked bench of signoff/estrel.toml at every corner, on the held sets of
-# bench/loop_locked_sets.toml, at the setting that agreed with the reference. ss has no sets yet,
-# so its run stops and fails (doc/loop.md, Locked start).
+# bench/loop_locked_sets.toml, at the setting that came within 2 ps of a 5 ps run at tt and ff
+# (doc/loop.md, Time step of the locked start). ss has no sets yet, so its run stops and fails.
 LOCKED_BENCH_DECK := build/loop_locked/loop_locked.sp
 
 all: $(LOCKED_BENCH_DECK)
@@ -58,8 +58,8 @@ all: $(LOCKED_BENCH_DECK)
 .PHONY: loop-locked-deck
 loop-locked-deck: $(LOCKED_BENCH_DECK)
 
-$(LOCKED_BENCH_DECK): bench/loop.sp bench/loop_variant.py bench/loop_locked_sets.toml
-	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 20 --bypass 0 \
+$(LOCKED_BENCH_DECK): bench/loop.sp bench/loop_variant.py bench/loop_locked_sets.toml bench/loop.mk
+	$(PYTHON) bench/loop_variant.py bench-deck $@ bench/loop_locked_sets.toml --step 10 --step-ff 8 --bypass 1 \
 		--options "$(LOOSE_TOLERANCES)"
 
 # At tt and the reference setting unless STEP, BYPASS or LOOSE=1 are given.

@@ -208,8 +208,8 @@ The build that first locked on transistors was read again for whether its figure
    * - T1
      - The loop deck runs at a 100 ps largest step with device bypass, about 13 time points a ring period. At a 20 ps step without bypass, ss locks where the CI run did not, and ff leaves every rising edge 77 to 78 ps late where the CI run met phase_error.
      - Figures untrusted
-     - Fixed by the two runs, open at ss. The closed loop at the reference setting (20 ps, no bypass) is recorded at every corner on the floorplan loads: it locks in 8 cycles at tt with phase_error 37.2 ps in 5,210 s, does not lock at ss (the H half reads short) and leaves every rising edge 184 to 186 ps late at ff, in about 2,000 s at each. That does not fit CI's 220 CPU-minutes beside the other benches, so CI runs the specification's two runs. The transistor half, ten cycles started in lock, runs at 20 ps with bypass off and the current and voltage tolerances at 0.1 nA and 10 µV, which cut the Newton iterations from 8.9 to 5.0 a point and moved no edge of the tt locked start by more than 0.29 ps against the reference setting. It takes 1,094 s at tt and 1,063 s at ff and shows the right count and a correction of the right sign at both. ss has no held set, and the ff run was compared with bypass on only. The ring bench's error at a quarter of its step is 2% on the step and 60 ps on the strobe margin, and the fine bench's at half its step is 0.15 to 0.30 ps.
-     - make loop-reference at every corner, make loop-locked and loop-variant, with doc/loop.md (exist, run). loop_locked bench in CI with the rows locked_count and locked_correction (exists, fails at ss). make ring-step-check (exists). make fine-sweep MAX_STEP (exists).
+     - Fixed by the two runs at tt and ff, open at ss. The closed loop at 20 ps without bypass is recorded at every corner on the floorplan loads: it locks in 8 cycles at tt with phase_error 37.2 ps in 5,210 s, does not lock at ss (the H half reads short) and leaves every rising edge 184 to 186 ps late at ff, in about 2,000 s at each. That does not fit CI's 220 CPU-minutes beside the other benches, so CI runs the specification's two runs. The transistor half, ten cycles started in lock, was first run at 20 ps. The locked start at 10 and 5 ps then showed that 20 ps is not converged either: its edges lie 6 to 7 ps late at tt and about 14 ps late at ff (doc/failures/loop-step-20ps.md). The bench now runs at 10 ps (8 ps at ff) with bypass on and the current and voltage tolerances at 0.1 nA and 10 µV, within 1.8 ps of a 5 ps run at tt and 2.0 ps at ff on the same codes, in 1,204 and 1,404 s, and shows the right count and a correction of the right sign at both. The tolerances moved no edge by more than 0.34 ps at 20 ps (tt and ff). ss has no held set, and a closed-loop run at 180 MHz that would give one did not finish in the time this revision had. The ring bench's error at a quarter of its step is 2% on the step and 60 ps on the strobe margin, and the fine bench's at half its step is 0.15 to 0.30 ps.
+     - make loop-reference at every corner, make loop-locked with STEP, BYPASS and LOOSE, and loop-variant, with doc/loop.md, sections Time step of the locked start and Run time of the locked start (exist, run). loop_locked bench in CI with the rows locked_count and locked_correction (exists, fails at ss). make ring-step-check (exists). make fine-sweep MAX_STEP (exists).
    * - T2
      - In CI the fine bench ran past its 25 minutes at every corner, so fine_sweep had no figure.
      - Row unjudged

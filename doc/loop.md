@@ -130,7 +130,7 @@ Each lever on its own and together, at tt on the same locked start:
 
 - Bypass makes an iteration cheaper but leaves the iterations, and it moves the edges. With bypass on every edge lies 0.5 to 1.1 ps earlier than the reference's, and with the tolerances as well 0.6 to 1.5 ps earlier, a difference that grows over the run.
 - The tolerances alone cut the iterations to 5 a point and leave the edges where they were. Every edge but the first falling one lies within 0.04 ps of the reference's, and that one, at 13.5 ns, differs by 0.29 ps. phase_error_ps, power_mw and the checks come out the same to the printed digits.
-- The bench setting is therefore 20 ps with bypass off and the looser tolerances, 18.2 minutes at tt. Bypass on as well saves another 230 s, but with a difference of 1.54 ps that grows over the run it leaves little of the 2 ps.
+- These comparisons hold the step at 20 ps. On them the bench setting was first 20 ps with bypass off and the looser tolerances, 18.2 minutes at tt. A smaller step then showed that 20 ps itself is not converged (Time step of the locked start, below).
 
 Every locked-start run on the floorplan loads, each beside other loop runs and benches on the machine (run time from rusage, analysis and netlist):
 
@@ -147,6 +147,31 @@ Every locked-start run on the floorplan loads, each beside other loop runs and b
 | loop_locked_s20b0t_ff | 20 ps, bypass off, abstol 1e-10, vntol 1e-5 | ff | checks right | 1,063 s | 5.44 GB | 2,898 | 14,827 | 0.97 ps from bypass on with the same tolerances |
 
 The reset release alone cost the reference 181 s. The logic's reset values reach the bridges 0.4 to 0.9 ns after time zero (d_cosim's 120 ps and the output buffers' delays), and until then the outputs probably hold the bridges' undefined level (vdd/2), with the kit buffers behind them near their switching threshold. A start with the undefined level at 0 V might be cheaper, but it changes the start state and would need its own reference run, so it was not tried.
+
+### Time step of the locked start
+
+At 20 ps the locked start takes about 30 time points a ring period at tt and 22 at ff, below the 50 that an edge measurement needs. We ran it again at smaller steps on the same held sets and netlist, each through `make loop-locked` with STEP, BYPASS and LOOSE (schematic, kit cells on their layout capacitance, floorplan loads with the core's output wires, revision 449d1bb's netlist unless named). Edges are the mean offsets of ckdll from the reference, before the refresh (cycles 2 to 6 after the start) and after it, from bench/loop_variant.py locked-checks.
+
+| Run | Corner | Rising before, after | Falling before, after | phase_error_ps | Accepted points | Iterations a point | Run time |
+|---|---|---|---|---|---|---|---|
+| 20 ps, bypass off, loose (CI on 5447576) | tt | +61.0, +37.0 | +4.5, +5.9 | 37.0 | 2,897 | 5.0 | 967 s |
+| 10 ps, bypass off, loose (6d5d62a) | tt | +54.7, +31.4 | -2.4, -1.1 | 31.5 | 5,490 | 4.27 | 1,655 s |
+| 10 ps, bypass on, loose | tt | +54.4, +30.3 | -2.8, -2.6 | 30.3 | 5,482 | 4.20 | 1,204 s |
+| 5 ps, bypass off, loose | tt | +53.1, +29.9 | -3.9, +6.9 | 29.9 | 10,742 | 3.66 | 2,602 s |
+| 20 ps, bypass off, default tolerances (6d5d62a) | ff | +201.0, +184.9 | +42.2, +43.1 | 184.9 | 2,898 | 5.55 | 1,152 s |
+| 10 ps, bypass off, loose | ff | +188.0, +171.4 | +29.4, +29.8 | 171.4 | 5,480 | 4.16 | 1,505 s |
+| 8 ps, bypass on, loose | ff | +186.6, +169.5 | +28.1, +28.2 | 169.5 | 6,824 | 4.00 | 1,404 s |
+| 5 ps, bypass off, loose | ff | +184.8, +168.0 | +26.3, +26.7 | 168.0 | 10,725 | 3.65 | 2,413 s |
+
+Every run counted every window after the first of each half at its held position (16 at tt, 17 at ff) and moved F of the L half from 2 to 0 at the refresh, with its rising edges toward the reference. Run times are rusage's elapsed time beside two other loop runs and ring benches, and memory is 5.38 GB in each.
+
+- The edges move earlier as the step falls, and the trapezoidal rule's error grows with the square of the step. At tt the same edges moved 6.3 to 7.0 ps from 20 to 10 ps and 1.5 ps from 10 to 5 ps. At ff they moved 13 to 14 ps from 20 to 10 ps, because the ring's period there is the shortest (434 ps).
+- The 20 ps figures, CI's and the closed-loop references', are therefore 6 to 7 ps late at tt and about 14 ps late at ff (doc/failures/loop-step-20ps.md). The tolerance and bypass comparisons above held the step at 20 ps and are not affected.
+- At 5 ps the H half's refresh at tt took F = 5 where every other run kept 4, so its falling edges after 35.7 ns lie one code (about 8 ps) later. REPL2's decision there lies near a tie (repl2_offset). The comparison below is made on the edges that run on the same codes.
+- Against the 5 ps run at tt, 10 ps with bypass on differs by at most 1.8 ps on the rising edges and 1.2 ps on the falling ones before the H refresh. Bypass on costs 0.5 to 1 ps here and saves 27% of the time.
+- At ff every run held the same codes. Against the 5 ps run, 10 ps without bypass differs by up to 3.4 ps, and 8 ps with bypass on by up to 2.0 ps (1.5 to 2.0 ps on every edge), which is at the limit. By the same square law the 5 ps run itself still lies about 0.6 ps late at ff, so that margin is nil. A step of 7 ps would take about 1,600 s alone, too close to the bench's 30 minutes on a loaded machine, and was not run.
+
+The bench setting is therefore 10 ps with bypass on and the looser tolerances, and 8 ps at ff, where the deck's own supply picks the step (`loop_variant.py bench-deck --step 10 --step-ff 8`). That is 57 points a ring period at tt and 54 at ff. ss was not compared on this revision, because its held set needs a closed-loop run at a frequency where ss locks (below).
 
 ### Locked start
 
