@@ -39,3 +39,20 @@ ring-wraps:
 	for corner in $(RING_WRAP_CORNERS); do \
 	  signoff sim build/ring_wraps/estrel.toml ring --corner $$corner --out build/signoff/ring_wraps_$$corner || exit 1; \
 	done
+
+# TAP STEPPING
+# The L half's 160 MHz windows and windows stepped in 15 ps across one whole ring period, one deck
+# a corner; every window's taps must read a ring state. Too long for the bench's minutes at ss.
+.PHONY: ring-taps
+RING_TAP_CORNERS ?= tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89
+
+ring-taps:
+	@mkdir -p build/ring_taps
+	for corner in $(RING_TAP_CORNERS); do \
+	  short=$${corner%%_*}; \
+	  $(PYTHON) bench/ring_deck.py build/ring_taps/ring_$$short.sp --taps $$short || exit 1; \
+	  sed -e "s#^deck = \"bench/ring.sp\"#deck = \"build/ring_taps/ring_$$short.sp\"#" \
+	      -e "s#^post = \"python3 bench/ring_figures.py\"#post = \"python3 bench/ring_figures.py --taps $$short\"#" \
+	      -e '/^name = "ring"/,/^minutes/s/^minutes = .*/minutes = 60/' signoff/estrel.toml >build/ring_taps/estrel_$$short.toml; \
+	  signoff sim build/ring_taps/estrel_$$short.toml ring --corner $$corner --out build/signoff/ring_taps_$$corner || exit 1; \
+	done

@@ -31,75 +31,77 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 209.8000n {vdd} 212.1250n {vdd} 212.1750n 0 214.9250n 0 214.9750n {vdd} 217.3750n {vdd} 217.4250n 0
 + 220.1750n 0 220.2250n {vdd} 222.7000n {vdd} 222.7500n 0 225.5000n 0 225.5500n {vdd} 228.2500n {vdd}
 + 228.3000n 0 230.5000n 0 230.5500n {vdd} 233.2500n {vdd} 233.3000n 0 235.5000n 0 235.5500n {vdd}
-+ 238.2500n {vdd} 238.3000n 0 240.5000n 0 240.5500n {vdd} 240.9167n {vdd} 240.9667n 0 241.3334n 0
-+ 241.3834n {vdd} 241.7501n {vdd} 241.8001n 0 242.1668n 0 242.2168n {vdd} 242.5835n {vdd} 242.6335n 0
-+ 243.0002n 0 243.0502n {vdd} 243.4169n {vdd} 243.4669n 0 243.8336n 0 243.8836n {vdd} 244.2503n {vdd}
-+ 244.3003n 0 244.6670n 0 244.7170n {vdd} 245.0837n {vdd} 245.1337n 0 255.5004n 0 255.5504n {vdd}
-+ 257.7504n {vdd} 257.8004n 0 260.5004n 0 260.5504n {vdd} 290.5004n {vdd} 290.5504n 0
-+ {wrap_set == 2 ? 295.5004e-9 : wrap_set == 1 ? 295.5004e-9 : 295.5004e-9} 0
-+ {wrap_set == 2 ? 295.5504e-9 : wrap_set == 1 ? 295.5504e-9 : 295.5504e-9} {vdd}
-+ {wrap_set == 2 ? 298.6254e-9 : wrap_set == 1 ? 298.2414e-9 : 299.5984e-9} {vdd}
-+ {wrap_set == 2 ? 298.6754e-9 : wrap_set == 1 ? 298.2914e-9 : 299.6484e-9} 0
-+ {wrap_set == 2 ? 300.9254e-9 : wrap_set == 1 ? 301.5414e-9 : 301.8984e-9} 0
-+ {wrap_set == 2 ? 300.9754e-9 : wrap_set == 1 ? 301.5914e-9 : 301.9484e-9} {vdd}
-+ {wrap_set == 2 ? 304.0654e-9 : wrap_set == 1 ? 304.2974e-9 : 306.0114e-9} {vdd}
-+ {wrap_set == 2 ? 304.1154e-9 : wrap_set == 1 ? 304.3474e-9 : 306.0614e-9} 0
-+ {wrap_set == 2 ? 306.3654e-9 : wrap_set == 1 ? 307.5974e-9 : 308.3114e-9} 0
-+ {wrap_set == 2 ? 306.4154e-9 : wrap_set == 1 ? 307.6474e-9 : 308.3614e-9} {vdd}
-+ {wrap_set == 2 ? 309.5204e-9 : wrap_set == 1 ? 310.3684e-9 : 312.4394e-9} {vdd}
-+ {wrap_set == 2 ? 309.5704e-9 : wrap_set == 1 ? 310.4184e-9 : 312.4894e-9} 0
-+ {wrap_set == 2 ? 311.8204e-9 : wrap_set == 1 ? 313.6684e-9 : 314.7394e-9} 0
-+ {wrap_set == 2 ? 311.8704e-9 : wrap_set == 1 ? 313.7184e-9 : 314.7894e-9} {vdd}
-+ {wrap_set == 2 ? 314.9904e-9 : wrap_set == 1 ? 316.4544e-9 : 318.8824e-9} {vdd}
-+ {wrap_set == 2 ? 315.0404e-9 : wrap_set == 1 ? 316.5044e-9 : 318.9324e-9} 0
-+ {wrap_set == 2 ? 317.2904e-9 : wrap_set == 1 ? 319.7544e-9 : 321.1824e-9} 0
-+ {wrap_set == 2 ? 317.3404e-9 : wrap_set == 1 ? 319.8044e-9 : 321.2324e-9} {vdd}
-+ {wrap_set == 2 ? 320.4754e-9 : wrap_set == 1 ? 322.5554e-9 : 325.3404e-9} {vdd}
-+ {wrap_set == 2 ? 320.5254e-9 : wrap_set == 1 ? 322.6054e-9 : 325.3904e-9} 0
-+ {wrap_set == 2 ? 322.7754e-9 : wrap_set == 1 ? 325.8554e-9 : 327.6404e-9} 0
-+ {wrap_set == 2 ? 322.8254e-9 : wrap_set == 1 ? 325.9054e-9 : 327.6904e-9} {vdd}
-+ {wrap_set == 2 ? 325.9754e-9 : wrap_set == 1 ? 328.6714e-9 : 331.8134e-9} {vdd}
-+ {wrap_set == 2 ? 326.0254e-9 : wrap_set == 1 ? 328.7214e-9 : 331.8634e-9} 0
-+ {wrap_set == 2 ? 328.2754e-9 : wrap_set == 1 ? 331.9714e-9 : 334.1134e-9} 0
-+ {wrap_set == 2 ? 328.3254e-9 : wrap_set == 1 ? 332.0214e-9 : 334.1634e-9} {vdd}
-+ {wrap_set == 2 ? 331.4904e-9 : wrap_set == 1 ? 334.8024e-9 : 338.3014e-9} {vdd}
-+ {wrap_set == 2 ? 331.5404e-9 : wrap_set == 1 ? 334.8524e-9 : 338.3514e-9} 0
-+ {wrap_set == 2 ? 333.7904e-9 : wrap_set == 1 ? 338.1024e-9 : 340.6014e-9} 0
-+ {wrap_set == 2 ? 333.8404e-9 : wrap_set == 1 ? 338.1524e-9 : 340.6514e-9} {vdd}
-+ {wrap_set == 2 ? 337.0204e-9 : wrap_set == 1 ? 340.9484e-9 : 344.8044e-9} {vdd}
-+ {wrap_set == 2 ? 337.0704e-9 : wrap_set == 1 ? 340.9984e-9 : 344.8544e-9} 0
-+ {wrap_set == 2 ? 339.3204e-9 : wrap_set == 1 ? 344.2484e-9 : 347.1044e-9} 0
-+ {wrap_set == 2 ? 339.3704e-9 : wrap_set == 1 ? 344.2984e-9 : 347.1544e-9} {vdd}
-+ {wrap_set == 2 ? 344.1894e-9 : wrap_set == 1 ? 347.1094e-9 : 351.3224e-9} {vdd}
-+ {wrap_set == 2 ? 344.2394e-9 : wrap_set == 1 ? 347.1594e-9 : 351.3724e-9} 0
-+ {wrap_set == 2 ? 346.4894e-9 : wrap_set == 1 ? 350.4094e-9 : 353.6224e-9} 0
-+ {wrap_set == 2 ? 346.5394e-9 : wrap_set == 1 ? 350.4594e-9 : 353.6724e-9} {vdd}
-+ {wrap_set == 2 ? 351.3734e-9 : wrap_set == 1 ? 353.2854e-9 : 357.8554e-9} {vdd}
-+ {wrap_set == 2 ? 351.4234e-9 : wrap_set == 1 ? 353.3354e-9 : 357.9054e-9} 0
-+ {wrap_set == 2 ? 353.6734e-9 : wrap_set == 1 ? 356.5854e-9 : 360.1554e-9} 0
-+ {wrap_set == 2 ? 353.7234e-9 : wrap_set == 1 ? 356.6354e-9 : 360.2054e-9} {vdd}
-+ {wrap_set == 2 ? 358.5724e-9 : wrap_set == 1 ? 359.4764e-9 : 364.4034e-9} {vdd}
-+ {wrap_set == 2 ? 358.6224e-9 : wrap_set == 1 ? 359.5264e-9 : 364.4534e-9} 0
-+ {wrap_set == 2 ? 360.8724e-9 : wrap_set == 1 ? 362.7764e-9 : 366.7034e-9} 0
-+ {wrap_set == 2 ? 360.9224e-9 : wrap_set == 1 ? 362.8264e-9 : 366.7534e-9} {vdd}
-+ {wrap_set == 2 ? 365.7864e-9 : wrap_set == 1 ? 365.6824e-9 : 370.9664e-9} {vdd}
-+ {wrap_set == 2 ? 365.8364e-9 : wrap_set == 1 ? 365.7324e-9 : 371.0164e-9} 0
-+ {wrap_set == 2 ? 368.0864e-9 : wrap_set == 1 ? 368.9824e-9 : 373.2664e-9} 0
-+ {wrap_set == 2 ? 368.1364e-9 : wrap_set == 1 ? 369.0324e-9 : 373.3164e-9} {vdd}
-+ {wrap_set == 2 ? 373.0154e-9 : wrap_set == 1 ? 371.9034e-9 : 377.5444e-9} {vdd}
-+ {wrap_set == 2 ? 373.0654e-9 : wrap_set == 1 ? 371.9534e-9 : 377.5944e-9} 0
-+ {wrap_set == 2 ? 375.3154e-9 : wrap_set == 1 ? 375.2034e-9 : 379.8444e-9} 0
-+ {wrap_set == 2 ? 375.3654e-9 : wrap_set == 1 ? 375.2534e-9 : 379.8944e-9} {vdd}
-+ {wrap_set == 2 ? 380.2594e-9 : wrap_set == 1 ? 378.1394e-9 : 384.1374e-9} {vdd}
-+ {wrap_set == 2 ? 380.3094e-9 : wrap_set == 1 ? 378.1894e-9 : 384.1874e-9} 0
-+ {wrap_set == 2 ? 382.5594e-9 : wrap_set == 1 ? 381.4394e-9 : 386.4374e-9} 0
-+ {wrap_set == 2 ? 382.6094e-9 : wrap_set == 1 ? 381.4894e-9 : 386.4874e-9} {vdd}
-+ {wrap_set == 2 ? 387.5184e-9 : wrap_set == 1 ? 384.3904e-9 : 390.7454e-9} {vdd}
-+ {wrap_set == 2 ? 387.5684e-9 : wrap_set == 1 ? 384.4404e-9 : 390.7954e-9} 0
-+ {wrap_set == 2 ? 389.8184e-9 : wrap_set == 1 ? 387.6904e-9 : 393.0454e-9} 0
-+ {wrap_set == 2 ? 389.8684e-9 : wrap_set == 1 ? 387.7404e-9 : 393.0954e-9} {vdd}
-+ {wrap_set == 2 ? 394.7924e-9 : wrap_set == 1 ? 390.6564e-9 : 397.3684e-9} {vdd}
-+ {wrap_set == 2 ? 394.8424e-9 : wrap_set == 1 ? 390.7064e-9 : 397.4184e-9} 0)
++ 238.2500n {vdd} 238.3000n 0 240.5000n 0 240.5500n {vdd} 243.6000n {vdd} 243.6500n 0 246.7250n 0
++ 246.7750n {vdd} 249.8350n {vdd} 249.8850n 0 252.9600n 0 253.0100n {vdd} 256.0800n {vdd} 256.1300n 0
++ 259.2050n 0 259.2550n {vdd} 262.3350n {vdd} 262.3850n 0 265.4600n 0 265.5100n {vdd} 265.8767n {vdd}
++ 265.9267n 0 266.2934n 0 266.3434n {vdd} 266.7101n {vdd} 266.7601n 0 267.1268n 0 267.1768n {vdd}
++ 267.5435n {vdd} 267.5935n 0 267.9602n 0 268.0102n {vdd} 268.3769n {vdd} 268.4269n 0 268.7936n 0
++ 268.8436n {vdd} 269.2103n {vdd} 269.2603n 0 269.6270n 0 269.6770n {vdd} 270.0437n {vdd} 270.0937n 0
++ 280.4604n 0 280.5104n {vdd} 282.7104n {vdd} 282.7604n 0 285.4604n 0 285.5104n {vdd} 315.4604n {vdd}
++ 315.5104n 0 {wrap_set == 2 ? 320.4604e-9 : wrap_set == 1 ? 320.4604e-9 : 320.4604e-9} 0
++ {wrap_set == 2 ? 320.5104e-9 : wrap_set == 1 ? 320.5104e-9 : 320.5104e-9} {vdd}
++ {wrap_set == 2 ? 323.5854e-9 : wrap_set == 1 ? 323.2014e-9 : 324.5584e-9} {vdd}
++ {wrap_set == 2 ? 323.6354e-9 : wrap_set == 1 ? 323.2514e-9 : 324.6084e-9} 0
++ {wrap_set == 2 ? 325.8854e-9 : wrap_set == 1 ? 326.5014e-9 : 326.8584e-9} 0
++ {wrap_set == 2 ? 325.9354e-9 : wrap_set == 1 ? 326.5514e-9 : 326.9084e-9} {vdd}
++ {wrap_set == 2 ? 329.0254e-9 : wrap_set == 1 ? 329.2574e-9 : 330.9714e-9} {vdd}
++ {wrap_set == 2 ? 329.0754e-9 : wrap_set == 1 ? 329.3074e-9 : 331.0214e-9} 0
++ {wrap_set == 2 ? 331.3254e-9 : wrap_set == 1 ? 332.5574e-9 : 333.2714e-9} 0
++ {wrap_set == 2 ? 331.3754e-9 : wrap_set == 1 ? 332.6074e-9 : 333.3214e-9} {vdd}
++ {wrap_set == 2 ? 334.4804e-9 : wrap_set == 1 ? 335.3284e-9 : 337.3994e-9} {vdd}
++ {wrap_set == 2 ? 334.5304e-9 : wrap_set == 1 ? 335.3784e-9 : 337.4494e-9} 0
++ {wrap_set == 2 ? 336.7804e-9 : wrap_set == 1 ? 338.6284e-9 : 339.6994e-9} 0
++ {wrap_set == 2 ? 336.8304e-9 : wrap_set == 1 ? 338.6784e-9 : 339.7494e-9} {vdd}
++ {wrap_set == 2 ? 339.9504e-9 : wrap_set == 1 ? 341.4144e-9 : 343.8424e-9} {vdd}
++ {wrap_set == 2 ? 340.0004e-9 : wrap_set == 1 ? 341.4644e-9 : 343.8924e-9} 0
++ {wrap_set == 2 ? 342.2504e-9 : wrap_set == 1 ? 344.7144e-9 : 346.1424e-9} 0
++ {wrap_set == 2 ? 342.3004e-9 : wrap_set == 1 ? 344.7644e-9 : 346.1924e-9} {vdd}
++ {wrap_set == 2 ? 345.4354e-9 : wrap_set == 1 ? 347.5154e-9 : 350.3004e-9} {vdd}
++ {wrap_set == 2 ? 345.4854e-9 : wrap_set == 1 ? 347.5654e-9 : 350.3504e-9} 0
++ {wrap_set == 2 ? 347.7354e-9 : wrap_set == 1 ? 350.8154e-9 : 352.6004e-9} 0
++ {wrap_set == 2 ? 347.7854e-9 : wrap_set == 1 ? 350.8654e-9 : 352.6504e-9} {vdd}
++ {wrap_set == 2 ? 350.9354e-9 : wrap_set == 1 ? 353.6314e-9 : 356.7734e-9} {vdd}
++ {wrap_set == 2 ? 350.9854e-9 : wrap_set == 1 ? 353.6814e-9 : 356.8234e-9} 0
++ {wrap_set == 2 ? 353.2354e-9 : wrap_set == 1 ? 356.9314e-9 : 359.0734e-9} 0
++ {wrap_set == 2 ? 353.2854e-9 : wrap_set == 1 ? 356.9814e-9 : 359.1234e-9} {vdd}
++ {wrap_set == 2 ? 356.4504e-9 : wrap_set == 1 ? 359.7624e-9 : 363.2614e-9} {vdd}
++ {wrap_set == 2 ? 356.5004e-9 : wrap_set == 1 ? 359.8124e-9 : 363.3114e-9} 0
++ {wrap_set == 2 ? 358.7504e-9 : wrap_set == 1 ? 363.0624e-9 : 365.5614e-9} 0
++ {wrap_set == 2 ? 358.8004e-9 : wrap_set == 1 ? 363.1124e-9 : 365.6114e-9} {vdd}
++ {wrap_set == 2 ? 361.9804e-9 : wrap_set == 1 ? 365.9084e-9 : 369.7644e-9} {vdd}
++ {wrap_set == 2 ? 362.0304e-9 : wrap_set == 1 ? 365.9584e-9 : 369.8144e-9} 0
++ {wrap_set == 2 ? 364.2804e-9 : wrap_set == 1 ? 369.2084e-9 : 372.0644e-9} 0
++ {wrap_set == 2 ? 364.3304e-9 : wrap_set == 1 ? 369.2584e-9 : 372.1144e-9} {vdd}
++ {wrap_set == 2 ? 369.1494e-9 : wrap_set == 1 ? 372.0694e-9 : 376.2824e-9} {vdd}
++ {wrap_set == 2 ? 369.1994e-9 : wrap_set == 1 ? 372.1194e-9 : 376.3324e-9} 0
++ {wrap_set == 2 ? 371.4494e-9 : wrap_set == 1 ? 375.3694e-9 : 378.5824e-9} 0
++ {wrap_set == 2 ? 371.4994e-9 : wrap_set == 1 ? 375.4194e-9 : 378.6324e-9} {vdd}
++ {wrap_set == 2 ? 376.3334e-9 : wrap_set == 1 ? 378.2454e-9 : 382.8154e-9} {vdd}
++ {wrap_set == 2 ? 376.3834e-9 : wrap_set == 1 ? 378.2954e-9 : 382.8654e-9} 0
++ {wrap_set == 2 ? 378.6334e-9 : wrap_set == 1 ? 381.5454e-9 : 385.1154e-9} 0
++ {wrap_set == 2 ? 378.6834e-9 : wrap_set == 1 ? 381.5954e-9 : 385.1654e-9} {vdd}
++ {wrap_set == 2 ? 383.5324e-9 : wrap_set == 1 ? 384.4364e-9 : 389.3634e-9} {vdd}
++ {wrap_set == 2 ? 383.5824e-9 : wrap_set == 1 ? 384.4864e-9 : 389.4134e-9} 0
++ {wrap_set == 2 ? 385.8324e-9 : wrap_set == 1 ? 387.7364e-9 : 391.6634e-9} 0
++ {wrap_set == 2 ? 385.8824e-9 : wrap_set == 1 ? 387.7864e-9 : 391.7134e-9} {vdd}
++ {wrap_set == 2 ? 390.7464e-9 : wrap_set == 1 ? 390.6424e-9 : 395.9264e-9} {vdd}
++ {wrap_set == 2 ? 390.7964e-9 : wrap_set == 1 ? 390.6924e-9 : 395.9764e-9} 0
++ {wrap_set == 2 ? 393.0464e-9 : wrap_set == 1 ? 393.9424e-9 : 398.2264e-9} 0
++ {wrap_set == 2 ? 393.0964e-9 : wrap_set == 1 ? 393.9924e-9 : 398.2764e-9} {vdd}
++ {wrap_set == 2 ? 397.9754e-9 : wrap_set == 1 ? 396.8634e-9 : 402.5044e-9} {vdd}
++ {wrap_set == 2 ? 398.0254e-9 : wrap_set == 1 ? 396.9134e-9 : 402.5544e-9} 0
++ {wrap_set == 2 ? 400.2754e-9 : wrap_set == 1 ? 400.1634e-9 : 404.8044e-9} 0
++ {wrap_set == 2 ? 400.3254e-9 : wrap_set == 1 ? 400.2134e-9 : 404.8544e-9} {vdd}
++ {wrap_set == 2 ? 405.2194e-9 : wrap_set == 1 ? 403.0994e-9 : 409.0974e-9} {vdd}
++ {wrap_set == 2 ? 405.2694e-9 : wrap_set == 1 ? 403.1494e-9 : 409.1474e-9} 0
++ {wrap_set == 2 ? 407.5194e-9 : wrap_set == 1 ? 406.3994e-9 : 411.3974e-9} 0
++ {wrap_set == 2 ? 407.5694e-9 : wrap_set == 1 ? 406.4494e-9 : 411.4474e-9} {vdd}
++ {wrap_set == 2 ? 412.4784e-9 : wrap_set == 1 ? 409.3504e-9 : 415.7054e-9} {vdd}
++ {wrap_set == 2 ? 412.5284e-9 : wrap_set == 1 ? 409.4004e-9 : 415.7554e-9} 0
++ {wrap_set == 2 ? 414.7784e-9 : wrap_set == 1 ? 412.6504e-9 : 418.0054e-9} 0
++ {wrap_set == 2 ? 414.8284e-9 : wrap_set == 1 ? 412.7004e-9 : 418.0554e-9} {vdd}
++ {wrap_set == 2 ? 419.7524e-9 : wrap_set == 1 ? 415.6164e-9 : 422.3284e-9} {vdd}
++ {wrap_set == 2 ? 419.8024e-9 : wrap_set == 1 ? 415.6664e-9 : 422.3784e-9} 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -205,20 +207,20 @@ xblive_tap0 live_tap0_in vss vss vdd vdd live_tap0 sky130_fd_sc_hd__buf_1
 cwlive_tap0 live_tap0 vss 20f
 vlive_tap1 live_tap1_src 0 pwl(0 0 164.000n 0 164.050n {vdd} 169.000n {vdd} 169.050n 0 179.000n 0
 + 179.050n {vdd} 184.000n {vdd} 184.050n 0 188.800n 0 188.850n {vdd} 193.675n {vdd} 193.725n 0
-+ 203.650n 0 203.700n {vdd} 208.750n {vdd} 208.800n 0 254.500n 0 254.550n {vdd})
++ 203.650n 0 203.700n {vdd} 208.750n {vdd} 208.800n 0 279.460n 0 279.510n {vdd})
 rlive_tap1 live_tap1_src live_tap1_in 200
 xblive_tap1 live_tap1_in vss vss vdd vdd live_tap1 sky130_fd_sc_hd__buf_1
 cwlive_tap1 live_tap1 vss 20f
 vlive_tap2 live_tap2_src 0 pwl(0 0 149.000n 0 149.050n {vdd} 154.000n {vdd} 154.050n 0 169.000n 0
 + 169.050n {vdd} 179.000n {vdd} 179.050n 0 184.000n 0 184.050n {vdd} 188.800n {vdd} 188.850n 0
-+ 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0 208.750n 0 208.800n {vdd} 254.500n {vdd}
-+ 254.550n 0)
++ 198.625n 0 198.675n {vdd} 203.650n {vdd} 203.700n 0 208.750n 0 208.800n {vdd} 279.460n {vdd}
++ 279.510n 0)
 rlive_tap2 live_tap2_src live_tap2_in 200
 xblive_tap2 live_tap2_in vss vss vdd vdd live_tap2 sky130_fd_sc_hd__buf_1
 cwlive_tap2 live_tap2 vss 20f
 vlive_tap3 live_tap3_src 0 pwl(0 0 154.000n 0 154.050n {vdd} 159.000n {vdd} 159.050n 0 164.000n 0
 + 164.050n {vdd} 174.000n {vdd} 174.050n 0 184.000n 0 184.050n {vdd} 188.800n {vdd} 188.850n 0
-+ 213.925n 0 213.975n {vdd} 219.175n {vdd} 219.225n 0 254.500n 0 254.550n {vdd})
++ 213.925n 0 213.975n {vdd} 219.175n {vdd} 219.225n 0 279.460n 0 279.510n {vdd})
 rlive_tap3 live_tap3_src live_tap3_in 200
 xblive_tap3 live_tap3_in vss vss vdd vdd live_tap3 sky130_fd_sc_hd__buf_1
 cwlive_tap3 live_tap3 vss 20f
@@ -261,38 +263,41 @@ c_tbl1 tbl1 0 5f
 * posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.
 xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16
 xlstb strobe vss vss vdd vdd lstb sky130_fd_sc_hd__clkbuf_8
-c_taps0 taps0 0 3f
-c_taps1 taps1 0 3f
-c_taps2 taps2 0 3f
-c_parity parity 0 3f
-c_fired fired 0 3f
-c_count0 count0 0 3f
-c_count1 count1 0 3f
-c_count2 count2 0 3f
-c_count3 count3 0 3f
-c_count4 count4 0 3f
-c_overflow overflow 0 3f
+* Every output to the core logic runs about 150 um (20 fF), as in estrel_core.
+cw_posclk posclk vss 20f
+cw_strobe strobe vss 20f
+cw_taps0 taps0 vss 20f
+cw_taps1 taps1 vss 20f
+cw_taps2 taps2 vss 20f
+cw_parity parity vss 20f
+cw_fired fired vss 20f
+cw_count0 count0 vss 20f
+cw_count1 count1 vss 20f
+cw_count2 count2 vss 20f
+cw_count3 count3 vss 20f
+cw_count4 count4 vss 20f
+cw_overflow overflow vss 20f
 
 .save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
 + v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
-+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)
-.tran 20p 399.668n 0 0.2n
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp) v(xhalf.capclk)
+.tran 20p 424.628n 0 0.2n
 
 .control
 option klu
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring_wave.txt v(vdd) v(gate) v(xhalf.n0) v(posclk) v(count0) v(count1) v(count2) v(count3) v(count4) v(taps0) v(taps1) v(taps2)
+wrdata ring_wave.txt v(vdd) v(gate) v(xhalf.n0) v(posclk) v(count0) v(count1) v(count2) v(count3) v(count4) v(taps0) v(taps1) v(taps2) v(xhalf.n1) v(xhalf.n2) v(xhalf.capclk) v(parity)
 
 * SCHEDULE
-compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 240.5500n 241.3834n 242.2168n 243.0502n 243.8836n 244.7170n 255.5504n 260.5504n
-compose wclose values 105.5500n 115.5500n 125.5500n 135.5500n 145.5500n 152.3000n 157.3000n 162.3000n 167.3000n 172.3000n 177.3000n 182.3000n 187.0500n 191.9250n 196.8750n 201.9000n 207.0000n 212.1750n 217.4250n 222.7500n 228.3000n 233.3000n 238.3000n 240.9667n 241.8001n 242.6335n 243.4669n 244.3003n 245.1337n 257.8004n 290.5504n
-compose wkind values 0 1 1 2 3 4 4 4 4 9 9 4 5 5 5 5 5 5 5 5 10 10 10 6 6 6 6 6 6 7 8
+compose wopen values 100.0500n 110.0500n 120.0500n 130.0500n 140.0500n 150.0500n 155.0500n 160.0500n 165.0500n 170.0500n 175.0500n 180.0500n 185.0500n 189.8500n 194.7250n 199.6750n 204.7000n 209.8000n 214.9750n 220.2250n 225.5500n 230.5500n 235.5500n 240.5500n 246.7750n 253.0100n 259.2550n 265.5100n 266.3434n 267.1768n 268.0102n 268.8436n 269.6770n 280.5104n 285.5104n
+compose wclose values 105.5500n 115.5500n 125.5500n 135.5500n 145.5500n 152.3000n 157.3000n 162.3000n 167.3000n 172.3000n 177.3000n 182.3000n 187.0500n 191.9250n 196.8750n 201.9000n 207.0000n 212.1750n 217.4250n 222.7500n 228.3000n 233.3000n 238.3000n 243.6500n 249.8850n 256.1300n 262.3850n 265.9267n 266.7601n 267.5935n 268.4269n 269.2603n 270.0937n 282.7604n 315.5104n
+compose wkind values 0 1 1 2 3 4 4 4 4 9 9 4 5 5 5 5 5 5 5 5 10 10 10 11 11 11 11 6 6 6 6 6 6 7 8
 * target transition of each pick, 0 where none or where the live pick is off
-compose theld values 0 0 0 0 0 2 9 13 6 8 4 7 8 11 10 3 6 7 11 13 0 0 0 0 0 0 0 0 0 13 0
-compose tlive values 0 0 0 0 0 12 7 10 5 0 0 14 3 2 4 12 8 6 9 12 0 0 0 0 0 0 0 0 0 11 0
-let nwin = 31
+compose theld values 0 0 0 0 0 2 9 13 6 8 4 7 8 11 10 3 6 7 11 13 0 0 0 0 0 0 0 0 0 0 0 0 0 13 0
+compose tlive values 0 0 0 0 0 12 7 10 5 0 0 14 3 2 4 12 8 6 9 12 0 0 0 0 0 0 0 0 0 0 0 0 0 11 0
+let nwin = 35
 
 * LEVELS
 let vnom = v(vdd)[length(v(vdd))-1]
@@ -588,11 +593,14 @@ while i lt nwin
 end
 
 * A pick on the wrong transition moves its delay by a step or more from the mean of the others.
-let d_mean = d_sum/(pick_n - pick_err)
+let d_mean = -1
 let step = tosc_nom/6
 let pick_far = 0
-if ((d_max - d_mean) gt 0.75*step) | ((d_mean - d_min) gt 0.75*step)
-  let pick_far = 1
+if pick_n gt pick_err
+  let d_mean = d_sum/(pick_n - pick_err)
+  if ((d_max - d_mean) gt 0.75*step) | ((d_mean - d_min) gt 0.75*step)
+    let pick_far = 1
+  end
 end
 
 * FIGURES

@@ -1,5 +1,6 @@
 """Writes the ring half's bench deck: the schedule of reference phases, the pick targets and the measuring script."""
 import argparse
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -302,11 +303,14 @@ while i lt nwin
 end
 
 * A pick on the wrong transition moves its delay by a step or more from the mean of the others.
-let d_mean = d_sum/(pick_n - pick_err)
+let d_mean = -1
 let step = tosc_nom/6
 let pick_far = 0
-if ((d_max - d_mean) gt 0.75*step) | ((d_mean - d_min) gt 0.75*step)
-  let pick_far = 1
+if pick_n gt pick_err
+  let d_mean = d_sum/(pick_n - pick_err)
+  if ((d_max - d_mean) gt 0.75*step) | ((d_mean - d_min) gt 0.75*step)
+    let pick_far = 1
+  end
 end
 
 * FIGURES
@@ -405,6 +409,11 @@ def tap_word(target):
             | (c <= 2) << 4 | (c <= 2 and q == 0) << 5)
 
 
+# Reference high phases that give the gate pin the L half's windows at 160 MHz; the gate's low
+# time is about 10 ps longer than the phase.
+L160_HIGH = (3.10, 3.11, 3.12, 3.13)
+
+
 def win(high, low, tag, held=None, live=None, vscale=1.0):
     global t
     sched.append(dict(start=t, high=high, low=low, tag=tag, held=held, live=live, vscale=vscale))
@@ -437,6 +446,10 @@ for i, (held, live) in enumerate(picks_c):
 win(2.75, 2.25, 'h')
 win(2.75, 2.25, 'h')
 win(2.75, 2.25, 'h')
+# 160 MHz, 50 %: the L half's windows in the loop (3.11 to 3.14 ns at the gate pin), whose taps
+# once read 111 in every window
+for high in L160_HIGH:
+    win(high, 3.125, 'l')
 # 1.2 GHz
 for i in range(6):
     win(0.4167, 0.4167, 'd')
@@ -490,14 +503,39 @@ def wrap_schedule():
 wrap_start = t
 wrap_schedule()
 
+# TAP STEPPING
+# make ring-taps: after the start window, the L half's 160 MHz windows, then windows stepped
+# across one whole ring period so that the close meets every phase of the ring. The period
+# differs by corner, so each corner has its own deck.
+TAP_FIRST = 3.05
+TAP_STEP = 0.015
+TAP_GATED = 3.125
+TAP_PERIOD = {'tt': 0.575, 'ss': 0.860, 'ff': 0.434}
 
-def ck_pwl():
+
+def taps_schedule(corner):
+    global t
+    sched.clear()
+    repl_edges.clear()
+    t = 100.0
+    win(5.5, 4.5, 'start')
+    for high in L160_HIGH:
+        win(high, TAP_GATED, 'l')
+    steps = math.ceil(TAP_PERIOD[corner] / TAP_STEP) + 1
+    for step in range(steps):
+        win(round(TAP_FIRST + TAP_STEP * step, 4), TAP_GATED, 'p')
+    return [window['tag'] for window in sched]
+
+
+def ck_pwl(wraps=True):
     pts = ['0 0']
     for w in sched:
         pts.append('%.4fn 0' % w['start'])
         pts.append('%.4fn {vdd}' % (w['start'] + EDGE))
         pts.append('%.4fn {vdd}' % (w['start'] + w['high']))
         pts.append('%.4fn 0' % (w['start'] + w['high'] + EDGE))
+    if not wraps:
+        return pts
     times = {}
     for corner, lengths in wrap_lengths.items():
         start = wrap_start
@@ -584,7 +622,7 @@ HALF_PORTS = '''xhalf gate repl_en held_period0 held_period1 held_period2 held_p
 + count0 count1 count2 count3 count4 overflow posclk vbn vbp vdd vss ring_half'''
 
 
-def deck(max_step=0.2, stop=None):
+def deck(max_step=0.2, stop=None, wraps=True):
     lines = []
     lines.append('Estrel ring half: BIAS from power-up, windows, picks and flags')
     lines.append('* Written by bench/ring_deck.py; change the script, not this deck.')
@@ -603,7 +641,7 @@ def deck(max_step=0.2, stop=None):
     lines.append('')
     lines.append('* REFERENCE')
     lines.append('* A 50 ohm source with 50 ps edges and a 20 fF pad drives REFBUF, whose gate_h gates the ring.')
-    lines.append(wrap('vck', 'ck0 0', ck_pwl()))
+    lines.append(wrap('vck', 'ck0 0', ck_pwl(wraps)))
     lines.append('rck ck0 ckref 50')
     lines.append('cpad ckref 0 20f')
     driven('run', ['0 0', '5n 0', '5.05n {vdd}'], lines, wire=17)
@@ -644,12 +682,14 @@ def deck(max_step=0.2, stop=None):
     lines.append('* posclk and strobe enter the core logic through a clkbuf_16 and a clkbuf_8.')
     lines.append('xlpos posclk vss vss vdd vdd lpos sky130_fd_sc_hd__clkbuf_16')
     lines.append('xlstb strobe vss vss vdd vdd lstb sky130_fd_sc_hd__clkbuf_8')
-    for n in ['taps0', 'taps1', 'taps2', 'parity', 'fired', 'count0', 'count1', 'count2', 'count3', 'count4', 'overflow']:
-        lines.append('c_%s %s 0 3f' % (n, n))
+    lines.append('* Every output to the core logic runs about 150 um (20 fF), as in estrel_core.')
+    for n in ['posclk', 'strobe', 'taps0', 'taps1', 'taps2', 'parity', 'fired',
+              'count0', 'count1', 'count2', 'count3', 'count4', 'overflow']:
+        lines.append('cw_%s %s vss 20f' % (n, n))
     lines.append('')
     lines.append('.save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)')
     lines.append('+ v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)')
-    lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp)')
+    lines.append('+ v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp) v(xhalf.capclk)')
     lines.append('.tran 20p %gn 0 %gn' % (stop or t_end, max_step))
     lines.append('')
 
@@ -660,12 +700,13 @@ def deck(max_step=0.2, stop=None):
     c.append('set wr_singlescale')
     c.append('set wr_vecnames')
     c.append('wrdata ring_wave.txt v(vdd) v(gate) v(xhalf.n0) v(posclk) v(count0) v(count1) v(count2) v(count3) v(count4)'
-              ' v(taps0) v(taps1) v(taps2)')
+              ' v(taps0) v(taps1) v(taps2) v(xhalf.n1) v(xhalf.n2) v(xhalf.capclk) v(parity)')
     c.append('')
     c.append('* SCHEDULE')
     c.append('compose wopen values ' + ' '.join('%.4fn' % (w['start'] + EDGE) for w in sched))
     c.append('compose wclose values ' + ' '.join('%.4fn' % (w['start'] + w['high'] + EDGE) for w in sched))
-    kinds = {'start': 0, 'a': 1, 'sp': 2, 'sm': 3, 'b': 4, 'c': 5, 'd': 6, 'e': 7, 'f': 8, 'g': 9, 'h': 10}
+    kinds = {'start': 0, 'a': 1, 'sp': 2, 'sm': 3, 'b': 4, 'c': 5, 'd': 6, 'e': 7, 'f': 8, 'g': 9, 'h': 10,
+             'l': 11, 'p': 12}
     c.append('compose wkind values ' + ' '.join(str(kinds[w['tag']]) for w in sched))
 
     def enc(tg):
@@ -685,7 +726,12 @@ if __name__ == '__main__':
     parser.add_argument('--no-wraps', action='store_true', help='end the run before the stepped windows')
     parser.add_argument('--wrap-steps', type=int, default=WRAP_STEPS, help='stepped windows a corner')
     parser.add_argument('--wrap-first', type=float, default=WRAP_FIRST, help='first lead of the close, ns')
+    parser.add_argument('--taps', choices=sorted(TAP_PERIOD), help='the tap stepping deck of one corner')
     args = parser.parse_args()
-    WRAP_STEPS, WRAP_FIRST = args.wrap_steps, args.wrap_first
-    wrap_schedule()
-    Path(args.deck).write_text(deck(args.max_step, wrap_start if args.no_wraps else None))
+    if args.taps:
+        taps_schedule(args.taps)
+        Path(args.deck).write_text(deck(args.max_step, t, wraps=False))
+    else:
+        WRAP_STEPS, WRAP_FIRST = args.wrap_steps, args.wrap_first
+        wrap_schedule()
+        Path(args.deck).write_text(deck(args.max_step, wrap_start if args.no_wraps else None))

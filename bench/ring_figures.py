@@ -11,7 +11,9 @@ import ring_deck  # noqa: E402
 WAVE_FILE = "ring_wave.txt"
 COLUMNS = ["time", "v(vdd)", "v(gate)", "v(xhalf.n0)", "v(posclk)",
            "v(count0)", "v(count1)", "v(count2)", "v(count3)", "v(count4)",
-           "v(taps0)", "v(taps1)", "v(taps2)"]
+           "v(taps0)", "v(taps1)", "v(taps2)", "v(xhalf.n1)", "v(xhalf.n2)", "v(xhalf.capclk)",
+           "v(parity)"]
+NODES = ["v(xhalf.n0)", "v(xhalf.n1)", "v(xhalf.n2)"]
 # An n0 rise whose mid-supply crossing lies this close to the gate's is in flight at the close,
 # and a count with or without it is the ring's own.
 IN_FLIGHT = 30e-12
@@ -21,7 +23,12 @@ IN_FLIGHT = 30e-12
 PARITY_LOW = {6, 4}
 PARITY_HIGH = {2}
 LOW, HIGH = 0.2, 0.8  # fractions of the supply that read as a clean 0 or 1
-CHECKED = {"a", "sp", "sm", "b", "c", "g", "h", "e", "w"}  # windows in range after a full clear
+CHECKED = {"a", "sp", "sm", "b", "c", "g", "h", "e", "w", "l", "p"}  # windows in range after a full clear
+# At 1.2 GHz posclk comes after the next close, so no instant reads those windows' own taps.
+TAPS_UNREAD = {"d"}
+BUBBLES = {0, 7}  # 000 and 111, states that a three-stage ring never holds
+# Ring transitions within this span of the close are listed with the capture that took or missed them.
+NEAR_CLOSE = 300e-12
 
 
 class MeasurementError(Exception):
@@ -122,26 +129,103 @@ def tap_code(waves, when):
     return read_word(waves, ["v(taps2)", "v(taps1)", "v(taps0)"], when)
 
 
+def followed(rise, n1_falls, n0_rises):
+    """Whether n1 fell through mid-supply after the n0 rise at rise and before n0's next rise."""
+    later = [edge for edge in n0_rises if edge > rise]
+    limit = later[0] if later else math.inf
+    return any(rise < edge < limit for edge in n1_falls)
+
+
 def check_window(waves, start, end, following):
     """The ring's count, the counts accepted, the registered count and the last edge's lead.
 
     following is the next window's opening (or the end of the run), before which posclk must rise.
+    An n0 rise that the close pulls down before n1 follows it is not a step of the ring: its state
+    never moves on, so the rise is left out of the ring's count and listed as cut short.
     """
     times, supply = waves["time"], waves["v(vdd)"]
-    rises = [edge for edge in crossings(times, waves["v(xhalf.n0)"], supply, rising=True)
-             if start < edge < following]
-    before = [edge for edge in rises if edge < end]
+    every = crossings(times, waves["v(xhalf.n0)"], supply, rising=True)
+    n1_falls = crossings(times, waves["v(xhalf.n1)"], supply, rising=False)
+    rises = [edge for edge in every if start < edge < following]
+    made = [edge for edge in rises if followed(edge, n1_falls, every)]
+    cut = [edge for edge in rises if edge not in made and edge < end]
+    before = [edge for edge in made if edge < end]
     ring = len(before)
     least = ring - sum(1 for edge in before if end - edge < IN_FLIGHT)
     most = ring + sum(1 for edge in rises if end <= edge < end + IN_FLIGHT)
-    posclk = [edge for edge in crossings(times, waves["v(posclk)"], supply, rising=True)
-              if end < edge < following]
-    registered = registered_count(waves, posclk[0]) if posclk else None
-    code = tap_code(waves, posclk[0]) if posclk else None
+    most += sum(1 for edge in cut if end - edge < IN_FLIGHT)
+    posclk = first_posclk(waves, end, following)
+    registered = registered_count(waves, posclk) if posclk else None
+    code = tap_code(waves, posclk) if posclk else None
     least -= code in PARITY_LOW
     most += code in PARITY_HIGH
     lead = end - before[-1] if before else None
-    return dict(ring=ring, accepted=range(least, most + 1), registered=registered, taps=code, lead=lead)
+    cut_lead = end - cut[-1] if cut else None
+    return dict(ring=ring, accepted=range(least, most + 1), registered=registered, taps=code, lead=lead,
+                cut=len(cut), cut_lead=cut_lead)
+
+
+def first_posclk(waves, end, limit):
+    """posclk's first rising crossing after the close end and before limit, or None."""
+    times, supply = waves["time"], waves["v(vdd)"]
+    return next((edge for edge in crossings(times, waves["v(posclk)"], supply, rising=True)
+                 if end < edge < limit), None)
+
+
+def close_transitions(waves, end, code):
+    """Each ring node's crossings near the close as (node, time from the close, rising, caught).
+
+    The capture of a node took its crossings up to the one after which the node's level equals
+    its tap; of the possible splits, the one nearest the close is taken. The time of capclk's
+    rising crossing is returned with them.
+    """
+    times, supply = waves["time"], waves["v(vdd)"]
+    sample = next((edge for edge in crossings(times, waves["v(xhalf.capclk)"], supply, rising=True)
+                   if edge > end - NEAR_CLOSE), end)
+    listed = []
+    for node, name in enumerate(NODES):
+        edges = sorted([(edge, True) for edge in crossings(times, waves[name], supply, rising=True)
+                        if abs(edge - end) < NEAR_CLOSE]
+                       + [(edge, False) for edge in crossings(times, waves[name], supply, rising=False)
+                          if abs(edge - end) < NEAR_CLOSE])
+        caught = None
+        if code is not None and edges:
+            tap = (code >> (2 - node)) & 1
+            splits = [index for index in range(len(edges) + 1)
+                      if (edges[index - 1][1] if index else not edges[0][1]) == tap]
+            bounds = [(edges[index - 1][0] if index else -math.inf,
+                       edges[index][0] if index < len(edges) else math.inf) for index in splits]
+            distance = [0 if low <= end <= high else min(abs(end - low), abs(end - high))
+                        for low, high in bounds]
+            caught = splits[distance.index(min(distance))] if splits else None
+        for index, (edge, rising) in enumerate(edges):
+            listed.append((node, edge - end, rising, None if caught is None else index < caught))
+    return sample - end, listed
+
+
+def check_taps(waves, tags):
+    """Per-window tap reads and the figures of the tap check: a bubble or an unreadable tap fails."""
+    windows = gate_windows(waves)
+    if len(windows) != len(tags):
+        raise MeasurementError(f"the gate opened {len(windows)} times, the deck has {len(tags)} windows")
+    results = []
+    for index, (tag, (start, end)) in enumerate(zip(tags, windows)):
+        if tag in TAPS_UNREAD:
+            continue
+        limit = windows[index + 1][1] if index + 1 < len(windows) else waves["time"][-1]
+        posclk = first_posclk(waves, end, limit)
+        code = tap_code(waves, posclk) if posclk else None
+        sample, listed = close_transitions(waves, end, code)
+        results.append(dict(index=index, tag=tag, taps=code, sample=sample, transitions=listed,
+                            error=code is None or code in BUBBLES))
+    caught = [time for result in results for _, time, _, took in result["transitions"] if took]
+    missed = [time for result in results for _, time, _, took in result["transitions"] if took is False]
+    figures = {"tap_errors": sum(result["error"] for result in results), "tap_windows": len(results)}
+    if caught:
+        figures["tap_caught_latest_ps"] = max(caught) * 1e12
+    if missed:
+        figures["tap_missed_earliest_ps"] = min(missed) * 1e12
+    return results, figures
 
 
 def worst_lead(results, pick):
@@ -170,6 +254,7 @@ def check_counts(waves, tags):
         "count_errors": sum(result["error"] for result in results),
         "count_windows": len(results),
         "wrap_windows": sum(1 for result in stepped if result["ring"] > 0 and result["ring"] % 4 == 0),
+        "cut_short_rises": sum(result["cut"] for result in results),
     }
     least, most = worst_lead(stepped, min), worst_lead(stepped, max)
     if least is not None:
@@ -179,12 +264,16 @@ def check_counts(waves, tags):
 
 
 def main():
-    # make ring-wraps runs a deck with more stepped windows than the bench's
-    steps = ring_deck.WRAP_STEPS
-    if len(sys.argv) == 3 and sys.argv[1] == "--wrap-steps":
-        steps = int(sys.argv[2])
+    # make ring-wraps runs a deck with more stepped windows than the bench's, make ring-taps the
+    # tap stepping deck of one corner
+    usage = "usage: ring_figures.py [--wrap-steps N | --taps tt|ss|ff]"
+    tags = [window["tag"] for window in ring_deck.sched] + ["w"] * ring_deck.WRAP_STEPS
+    if len(sys.argv) == 3 and sys.argv[1] == "--wrap-steps" and sys.argv[2].isdigit():
+        tags = [window["tag"] for window in ring_deck.sched] + ["w"] * int(sys.argv[2])
+    elif len(sys.argv) == 3 and sys.argv[1] == "--taps" and sys.argv[2] in ring_deck.TAP_PERIOD:
+        tags = ring_deck.taps_schedule(sys.argv[2])
     elif len(sys.argv) != 1:
-        sys.exit("usage: ring_figures.py [--wrap-steps N]")
+        sys.exit(usage)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("ring_figures: SIGNOFF_DIR is not set")
@@ -192,15 +281,24 @@ def main():
     try:
         with open(path) as handle:
             waves = read_waves(handle.read())
-        tags = [window["tag"] for window in ring_deck.sched] + ["w"] * steps
         results, figures = check_counts(waves, tags)
+        tap_results, tap_figures = check_taps(waves, tags)
     except (OSError, MeasurementError) as error:
         sys.exit(f"ring_figures: {path}: {error}")
+    for result in tap_results:
+        verdict = "bubble" if result["error"] else "ok"
+        listed = " ".join(f"n{node}{'r' if rising else 'f'}{time * 1e12:+.0f}"
+                          f"{'' if took is None else ('c' if took else 'm')}"
+                          for node, time, rising, took in result["transitions"])
+        print(f"tap check: window {result['index']} {result['tag']} taps {result['taps']} "
+              f"capclk_ps {result['sample'] * 1e12:+.0f} {listed} {verdict}")
     for result in results:
         lead = "none" if result["lead"] is None else f"{result['lead'] * 1e12:.0f}"
         verdict = "wrong" if result["error"] else "ok"
+        cut = "" if result["cut_lead"] is None else f" cut_short {result['cut']} at {result['cut_lead'] * 1e12:.0f} ps"
         print(f"count check: window {result['index']} {result['tag']} ring {result['ring']} "
-              f"registered {result['registered']} taps {result['taps']} lead_ps {lead} {verdict}")
+              f"registered {result['registered']} taps {result['taps']} lead_ps {lead}{cut} {verdict}")
+    figures.update(tap_figures)
     for name, value in figures.items():
         print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -37,19 +37,27 @@ def pulses(rises, width):
     return steps
 
 
-def waves_text(windows, end, header=None):
+def waves_text(windows, end, header=None, nodes=None):
     """A wrdata file for windows of (open, close, n0 rises, registered count) or (..., taps), in ns.
 
-    posclk rises 1 ns after each close, and the count register takes its value 0.5 ns after it.
-    The taps read 101 (c = 3) unless given.
+    posclk rises 1 ns after each close, capclk 50 ps after it, and the count register takes its
+    value 0.5 ns after it. The taps read 101 (c = 3) unless given. nodes gives n1 and n2 as
+    (time, level) steps; they stay low otherwise.
     """
-    gate, n0, posclk = [], [], []
+    gate, n0, posclk, capclk = [], [], [], []
+    n1, n2 = ([(at * NS, value) for at, value in steps] for steps in (nodes or ([], [])))
+    follow = nodes is None  # n1 follows every n0 pulse 50 ps later, inverted
+    if follow:
+        n1 = [(0.0, 1.0)]
     bits = [[] for _ in range(8)]
     gate.append((0.0, 1.0))
     for start, close, rises, count, *taps in windows:
         word = count + ((taps[0] if taps else 5) << 5)
         gate += [(start * NS, 0.0), (close * NS, 1.0)]
+        capclk += [((start + 0.05) * NS, 0.0), ((close + 0.05) * NS, 1.0)]
         n0 += pulses([rise * NS for rise in rises], 0.25 * NS)
+        if follow:
+            n1 += [step for rise in rises for step in (((rise + 0.05) * NS, 0.0), ((rise + 0.3) * NS, 1.0))]
         posclk += [((close + 1.0) * NS, 1.0), ((close + 1.3) * NS, 0.0)]
         for bit in range(8):
             bits[bit].append(((close + 0.5) * NS, float((word >> bit) & 1)))
@@ -60,6 +68,7 @@ def waves_text(windows, end, header=None):
         when = index * STEP
         row = [when, VDD, level(gate, when), level(n0, when), level(posclk, when)]
         row += [level(bit, when) for bit in bits]
+        row += [level(n1, when), level(n2, when), level(capclk, when), 0.0]
         lines.append(" ".join(f"{value:.6e}" for value in row))
     return "\n".join(lines) + "\n"
 
@@ -119,7 +128,7 @@ def test_unchecked_windows_are_skipped():
     windows = [(1.0, 3.0, [1.2, 1.8], 7), (5.0, 7.0, [5.2, 5.8], 2)]
     results, figures = run(windows, ["start", "b"])
     assert [result["index"] for result in results] == [1]
-    assert figures == {"count_errors": 0, "count_windows": 1, "wrap_windows": 0}
+    assert figures == {"count_errors": 0, "count_windows": 1, "wrap_windows": 0, "cut_short_rises": 0}
 
 
 def test_wrap_lead_picks_least_and_greatest_in_both_orders():
@@ -213,3 +222,81 @@ def test_no_folder_exits_non_zero():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# TAP CHECK
+def taps_run(taps, tags=("l",), nodes=None):
+    windows = [(1.0 + 5.0 * n, 4.0 + 5.0 * n, [1.2 + 5.0 * n], 1, code) for n, code in enumerate(taps)]
+    waves = ring_figures.read_waves(waves_text(windows, 5.0 * len(taps) + 2.0, nodes=nodes))
+    return ring_figures.check_taps(waves, list(tags))
+
+
+def test_every_ring_state_passes_the_tap_check():
+    states = [6, 4, 5, 1, 3, 2]
+    results, figures = taps_run(states, ["l"] * 6)
+    assert [result["taps"] for result in results] == states
+    assert figures["tap_errors"] == 0
+    assert figures["tap_windows"] == 6
+
+
+def test_bubbles_fail_the_tap_check():
+    for code in (0, 7):
+        results, figures = taps_run([5, code], ["p", "p"])
+        assert [result["error"] for result in results] == [False, True]
+        assert figures["tap_errors"] == 1
+
+
+def test_bubble_fails_in_a_window_outside_the_count_check():
+    assert taps_run([7], ["start"])[1]["tap_errors"] == 1
+    assert taps_run([7], ["d"])[1] == {"tap_errors": 0, "tap_windows": 0}
+
+
+def test_unreadable_taps_fail_the_tap_check():
+    waves = ring_figures.read_waves(waves_text([(1.0, 4.0, [1.2], 1, 5)], 6.0))
+    waves["v(taps0)"] = [0.9 for _ in waves["time"]]
+    results, figures = ring_figures.check_taps(waves, ["l"])
+    assert results[0]["taps"] is None
+    assert figures["tap_errors"] == 1
+
+
+def test_no_posclk_fails_the_tap_check():
+    waves = ring_figures.read_waves(waves_text([(1.0, 4.0, [1.2], 1, 5)], 6.0))
+    waves["v(posclk)"] = [0.0 for _ in waves["time"]]
+    assert ring_figures.check_taps(waves, ["l"])[1]["tap_errors"] == 1
+
+
+def test_capture_split_follows_capclk():
+    # n1 falls 100 ps before the close and n2 rises 100 ps after it: taps 100 (n0 high from its
+    # pulse at 3.9 ns) took the n1 fall and missed the n2 rise, around capclk at +50 ps
+    nodes = ([(0.5, 1.0), (3.9, 0.0)], [(4.1, 1.0)])
+    windows = [(1.0, 4.0, [3.85], 1, 4)]
+    waves = ring_figures.read_waves(waves_text(windows, 6.0, nodes=nodes))
+    results, _ = ring_figures.check_taps(waves, ["l"])
+    listed = {(node, rising): took for node, _, rising, took in results[0]["transitions"]}
+    assert listed[(1, False)] is True
+    assert listed[(2, True)] is False
+    assert results[0]["sample"] == pytest.approx(50 * PS, abs=5 * PS)
+
+
+# CUT-SHORT RISES
+def test_rise_that_n1_never_follows_is_not_a_ring_step():
+    # the last n0 rise, 60 ps before the close, is pulled down before n1 falls: A holds 3
+    nodes = ([(0.0, 1.0), (1.25, 0.0), (1.5, 1.0), (1.85, 0.0), (2.1, 1.0), (2.45, 0.0), (2.7, 1.0)], [])
+    windows = [(1.0, 4.0, [1.2, 1.8, 2.4, 3.94], 3, 2)]
+    waves = ring_figures.read_waves(waves_text(windows, 6.0, nodes=nodes))
+    results, figures = ring_figures.check_counts(waves, ["w"])
+    assert results[0]["ring"] == 3
+    assert figures["cut_short_rises"] == 1
+    assert figures["count_errors"] == 0
+
+
+def test_rise_that_n1_follows_counts_after_the_close():
+    # n1 falls 10 ps after the close: the rise 60 ps before it is a step, and A = 3 is one short
+    nodes = ([(0.0, 1.0), (1.25, 0.0), (1.5, 1.0), (1.85, 0.0), (2.1, 1.0), (2.45, 0.0), (2.7, 1.0),
+              (4.0, 0.0)], [])
+    windows = [(1.0, 4.0, [1.2, 1.8, 2.4, 3.94], 3, 5)]
+    waves = ring_figures.read_waves(waves_text(windows, 6.0, nodes=nodes))
+    results, figures = ring_figures.check_counts(waves, ["w"])
+    assert results[0]["ring"] == 4
+    assert figures["cut_short_rises"] == 0
+    assert figures["count_errors"] == 1
