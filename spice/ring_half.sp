@@ -42,17 +42,17 @@ cw_t2b t2b vss 7f $ 50 um
 * lost the last transition before the close at ss. A kit buffer (about 150 ps at ss) was too much:
 * the flops then sampled after the forced n0 fall could reach them at ff. B's parity is registered
 * after the close instead, because B lags n0 by up to three steps.
-* Each node reaches its flop through an inv_1. The flop's own D inverter switches far below
-* mid-supply, so on the slow ring edges it took a rise about 70 ps (tt) to 170 ps (ss) later than
-* a fall and could read 111 or 000 near the close. The inv_1 loads the node nearly as the D pin
-* did (0.25 against 0.13 um2 of gate, about 0.7 fF more), and Q_N restores the polarity.
+* The kit flop takes a falling D 70 ps (tt) to 170 ps (ss) later than a rising one on these edges,
+* so with a flop on every node a missed fall beside a caught rise read 111. n1 and n2 therefore
+* reach their flops inverted, through an inv_1 and out of Q_N, while n0 keeps its flop: its forced
+* fall after the close must stay a falling D, which the flop never takes, because in state 100 it
+* passes through 000.
 xcapa gate vss vss vdd vdd capclkb sky130_fd_sc_hd__inv_2
 xcapb capclkb vss vss vdd vdd capclk sky130_fd_sc_hd__inv_2
 cw_cap capclk vss 3f $ 25 um
-xcs0 n0 vss vss vdd vdd cs0 sky130_fd_sc_hd__inv_1
 xcs1 n1 vss vss vdd vdd cs1 sky130_fd_sc_hd__inv_1
 xcs2 n2 vss vss vdd vdd cs2 sky130_fd_sc_hd__inv_1
-xcap0 capclk cs0 vss vss vdd vdd capq0 taps0 sky130_fd_sc_hd__dfxbp_1
+xcap0 capclk n0 vss vss vdd vdd taps0 sky130_fd_sc_hd__dfxtp_1
 xcap1 capclk cs1 vss vss vdd vdd capq1 taps1 sky130_fd_sc_hd__dfxbp_1
 xcap2 capclk cs2 vss vss vdd vdd capq2 taps2 sky130_fd_sc_hd__dfxbp_1
 xcapf gate pickq_held vss vss vdd vdd fired sky130_fd_sc_hd__dfxtp_1
