@@ -43,6 +43,9 @@ ring-wraps:
 # TAP STEPPING
 # The L half's 160 MHz windows and windows stepped in 15 ps across one whole ring period, one deck
 # a corner; every window's taps must read a ring state. Too long for the bench's minutes at ss.
+# The deck has none of the bench's other windows, so signoff reports their rows as not measured
+# and exits non-zero; the target passes on the post script's own figures instead, and a missing
+# post log or figure fails it.
 .PHONY: ring-taps
 RING_TAP_CORNERS ?= tt_025C_1v80 ss_n40C_1v71 ff_125C_1v89
 
@@ -54,5 +57,7 @@ ring-taps:
 	  sed -e "s#^deck = \"bench/ring.sp\"#deck = \"build/ring_taps/ring_$$short.sp\"#" \
 	      -e "s#^post = \"python3 bench/ring_figures.py\"#post = \"python3 bench/ring_figures.py --taps $$short\"#" \
 	      -e '/^name = "ring"/,/^minutes/s/^minutes = .*/minutes = 60/' signoff/estrel.toml >build/ring_taps/estrel_$$short.toml; \
-	  signoff sim build/ring_taps/estrel_$$short.toml ring --corner $$corner --out build/signoff/ring_taps_$$corner || exit 1; \
+	  signoff sim build/ring_taps/estrel_$$short.toml ring --corner $$corner --out build/signoff/ring_taps_$$corner; \
+	  post=build/signoff/ring_taps_$$corner/spec/ring/$$corner/post.log; \
+	  grep -q '^tap_errors = 0$$' $$post && grep -q '^count_errors = 0$$' $$post || { echo "ring-taps: $$corner fails, see $$post"; exit 1; }; \
 	done

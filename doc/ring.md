@@ -57,7 +57,7 @@ Counter A is a two-flop TSPC Johnson stage (mod 4) clocked on n0 rising, followe
 
 ### Close sequence
 
-The taps are caught by kit flops (dfxtp_1) clocked from the gate pin through two inv_2, and `fired` by one clocked from the gate pin itself. The two inverters place the taps' sampling point at the close: a flop on the gate pin sampled 75 to 130 ps before it at ss, because of its setup time, and lost the last transition of a 200 MHz, 45% window. The sampling point must still come before the ring collapses to its gated state, because the NOR pulls a high n0 low 38 ps or more after the close at ff and 78 ps or more after it at ss, and a flop that caught that fall would read (0,1,0) for (1,1,0) or the invalid (0,0,0) for (1,0,0) (failure note "Ring half: tap capture lost the last transition at ss"). B lags n0 by up to three steps, so its parity is registered after the close, beside the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
+The taps are caught by kit flops clocked from the gate pin through two inv_2, and `fired` by a dfxtp_1 clocked from the gate pin itself. n0 drives its dfxtp_1 directly, and n1 and n2 each reach a dfxbp_1 through an inv_1, whose Q_N restores the polarity. The kit flop takes a falling D much later than a rising one, and with the same kind of flop on every node a fall missed next to a rise caught read 111 (failure note "Ring half: taps read 111 or 000 near the close"). With the mixed polarity the forced n0 fall after the close still reaches its flop as a falling D, which it never takes. The two inverters place the taps' sampling point at the close: a flop on the gate pin sampled 75 to 130 ps before it at ss, because of its setup time, and lost the last transition of a 200 MHz, 45% window. The sampling point must still come before the ring collapses to its gated state, because the NOR pulls a high n0 low 38 ps or more after the close at ff and 78 ps or more after it at ss, and a flop that caught that fall would read (0,1,0) for (1,1,0) or the invalid (0,0,0) for (1,0,0) (failure note "Ring half: tap capture lost the last transition at ss"). B lags n0 by up to three steps, so its parity is registered after the close, beside the count. A chain of kit buffers times the rest, because what it waits for is kit and TSPC logic:
 
 | Buffers after the close | Event |
 |---|---|
@@ -91,7 +91,7 @@ The counters are cleared only by a close, so the first window after power-up giv
 
 bench/ring.sp is written by bench/ring_deck.py. `make ring-deck-check`, part of `make test`, writes the deck again into build/ and fails on any difference from the committed copy.
 
-The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, through REFBUF, whose gate_h gates the half. REFBUF carries its real loads: about 118 fF on `ck` (the TDC heads, the main DRV and the DRV copies) and about 68 fF on `ckb`, both as kit inverter inputs of that capacitance, with an inv_8 and an inv_4 on gate_l for the other half's gate pin and a clkbuf_16 on clk_half. `run`, the targets and `repl_en` come from PWL sources through 200 Ω into kit buf_1 cells with 2 fF of wire, as the core logic's outputs reach the core through half_io. The held pick drives a `sel` at D = 0, and the live pick drives two `sel` and two inv_1, the inputs of both replica lines. posclk drives the strobe line (half_clocks) and a clkbuf_16, and strobe drives a clkbuf_8. BIAS starts from power-up and the first window opens at 100 ns.
+The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, through REFBUF, whose gate_h gates the half. REFBUF carries its real loads: about 118 fF on `ck` (the TDC heads, the main DRV and the DRV copies) and about 68 fF on `ckb`, both as kit inverter inputs of that capacitance, with an inv_8 and an inv_4 on gate_l for the other half's gate pin and a clkbuf_16 on clk_half. `run`, the targets and `repl_en` come from PWL sources through 200 Ω into kit buf_1 cells with 2 fF of wire, as the core logic's outputs reach the core through half_io. The held pick drives a `sel` at D = 0, and the live pick drives two `sel` and two inv_1, the inputs of both replica lines. posclk drives the strobe line (half_clocks) and a clkbuf_16, and strobe drives a clkbuf_8. Every output to the core logic (posclk, strobe, taps, parity, counts, overflow, fired) carries 20 fF of wire, about 150 µm on the floorplan, as in estrel_core. BIAS starts from power-up and the first window opens at 100 ns.
 
 | Windows | Checks |
 |---|---|
@@ -101,6 +101,7 @@ The reference comes from a 50 Ω source with 50 ps edges and a 20 fF pad, throug
 | 200 MHz, 45%, repl_en low for two windows | live pick and its tap mux still, repl_en changes inside a window |
 | 2.0 to 2.525 ns windows | raw position never falls |
 | 200 MHz, 55%, three windows | position after a 2.25 ns gated time, strobe margin to the next window |
+| 160 MHz, 50%, four windows of 3.11 to 3.14 ns at the gate pin | the L half's windows in the loop, taps |
 | 1.2 GHz, stopped low, stopped high | overflow never in range, set for the stopped-high reference |
 | 16 windows stepped in 15 ps across the Johnson wraps in range, 2.3 ns gated time (3.3 ns at ss) | every registered count against the ring's own n0 rises |
 
@@ -110,9 +111,62 @@ The count check (bench/ring_figures.py) runs after the deck on the waveform that
 - an n0 rise within 30 ps of the close may be counted or not,
 - with the taps at 110 or 100 (c = 1, 2) the count may be one short, and at 010 (c = 6) one over, because the core logic then takes B's parity for A's lowest bit.
 
-It prints count_errors, count_windows, wrap_windows (stepped windows whose last n0 rise is a wrap) and the least and greatest lead of such a wrap before the close (wrap_lead_min_ps, wrap_lead_max_ps). A missing or unreadable waveform, or a number of windows other than the deck's, fails the bench.
+An n0 rise counts as a step of the ring only when n1 falls through mid-supply after it, before n0 rises again. A rise that the close pulls down first (n0 peaks at about 1.2 V at ss) never moves the ring's state on: n1 stays high, the taps read 010 and neither counter A nor the tap flop takes it, so the core logic's position is the ring's own. The check before counted such a rise and called the window one short. It now leaves the rise out of the ring's count (an in-flight rise within 30 ps of the close may still be counted) and prints the number as cut_short_rises, so that none goes out of view.
+
+It prints count_errors, count_windows, wrap_windows (stepped windows whose last n0 rise is a wrap), the least and greatest lead of such a wrap before the close (wrap_lead_min_ps, wrap_lead_max_ps) and cut_short_rises. A missing or unreadable waveform, or a number of windows other than the deck's, fails the bench.
+
+The tap check reads the taps at the first posclk rise after every close but those of the 1.2 GHz windows, whose posclk comes after the next close. Taps of 000 or 111, a tap between 20% and 80% of the supply, or no posclk before the next close is a tap error. It prints tap_errors and tap_windows, and for every window each ring node's crossings within 300 ps of the close with the capture that took or missed them, with the latest crossing taken and the earliest missed (tap_caught_latest_ps, tap_missed_earliest_ps).
+
+`make ring-taps` runs a deck of its own at each corner (`RING_TAP_CORNERS`): the start window, the four 160 MHz windows, and windows stepped in 15 ps across one whole ring period from 3.05 ns, each after a 3.125 ns gated time (40 windows at tt, 59 at ss, 30 at ff for periods of 575, 860 and 434 ps), so that the close meets every phase of the ring. It runs with a 60-minute limit, because the ss deck takes about 22 minutes.
 
 ## Results
+
+### Tap capture
+
+The `ring` bench's deck in its tap stepping form (`make ring-taps`, 15 ps steps across one ring period, section Bench), schematic with the kit cells on their layout capacitance, the floorplan loads and the 20 fF output wires. The first two rows are the capture of commit 5447576 run from this branch's deck, the last the committed capture through `make ring-taps`, and the others scratch copies of ring_half that differ only in the capture (bench `ring` through build/variants/, the same deck with the inverter and hold nodes saved). The ss and ff rows of this revision's capture come from such a copy, whose netlist is that of commit 80b05c0. signoff reports the bench's other rows as not measured on this deck, so `make ring-taps` passes on tap_errors and count_errors alone.
+
+| Capture | Corner | Windows | tap_errors | Latest caught / earliest missed (ps) | count_errors | cut_short_rises | Run |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 on every node (5447576) | tt | 45 | 0 | +62 / -53 | 0 | 4 | 16 min |
+| dfxtp_1 on every node (5447576) | ss | 64 | 0 | +69 / -101 | 2 | 4 | 21 min |
+| inv_1 into dfxbp_1 on every node | ff | 35 | 0 | +5 / -49 | 0 | 1 | 15 min |
+| inv_1 into dfxbp_1 on every node | ss | 64 | 1 (000) | +94 / -42 | 2 | 4 | 21 min |
+| the same, two more inv_2 on the clock | ff | 35 | 2 (000) | +82 / -64 | 0 | 3 | 15 min |
+| the same, two more inv_2 on the clock | ss | 64 | 2 (000) | +98 / +7 | 0 | 5 | 21 min |
+| inv_1, nfet hold, flop four inv_2 after the close | ff | 35 | 4 (111) | -29 / -111 | 0 | 3 | 15 min |
+| n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1 (this revision) | ff | 35 | 0 | +5 / -20 | 0 | 2 | 15 min |
+| n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1 (this revision) | ss | 64 | 0 | +61 / -47 | 0 | 5 | 21 min |
+| n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1 (this revision, `make ring-taps` on commit 80b05c0) | tt | 45 | 0 | -16 / -51 | 0 | 6 | 14 min |
+
+Every run took 1.6 GB on one ngspice thread, two at a time. The times are those of a crossing at mid-supply against the gate pin's, and the caught and missed figures mix every node and both directions. The L half's four 160 MHz windows read 110 at tt, 101 at ss and 011 at ff on the old capture, every one a ring state, so the ring half alone did not repeat the loop's 111 at this step. Its margin against a bubble was smaller than a ring step at ss (failure note "Ring half: taps read 111 or 000 near the close"), and the loop deck's 20 ps step moves these edges by tens of picoseconds (section Numerical error).
+
+The count errors of the old capture at ss are windows 51 and 53, whose last n0 rise (92 and 98 ps before the close) n1 followed, crossing mid-supply 65 and 39 ps after the close before it turned back. The capture took the forced n0 fall that followed (+66 ps), so the taps read 010 with A one short of the ring. The four cut-short rises at each corner are the windows that the count check of the revision before counted as one short.
+
+### Ring bench on this revision
+
+The `ring` bench at each corner through `signoff sim signoff/estrel.toml ring --corner NAME` on commit 80b05c0: n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1, 20 fF on every output to the core logic, the four 160 MHz windows and the tap check. Schematic, kit cells on their layout capacitance, floorplan loads, one ngspice thread, about 1.6 GB. The last column is the count-latch revision below, on the same deck without the output wires and the 160 MHz windows.
+
+| Figure | tt_025C_1v80 | ss_n40C_1v71 | ff_125C_1v89 | before (tt / ss / ff) |
+|---|---|---|---|---|
+| t_osc_ps / step_ps | 588.7 / 98.1 | not printed (fewer than 7 n0 rises in the 5.5 ns window) | 439.9 / 73.3 | 575.0 / 859.7 / 434.3 |
+| positions_200m45 / reach_counts | 22 / 6 | 14 / -2 | 24 / 8 | 23 / 15 / 24 |
+| periods_100m55 / headroom_counts | 10 / 21 | 6 / 25 | 13 / 18 | 10 / 7 / 13, headroom 21 / 24 / 18 |
+| pick_delay_ps / pick_delay_max_ps | 687 / 726 | 1024 / 1852 | 645 / 950 | 683 / 1021 / 608, max 731 / 1854 / 970 |
+| pick_errors | 0 | 7 | 1 | 0 / 7 / 1 |
+| raw_position_drops / short_gap_errors | 0 / 0 | 0 / 2 | 2 / 0 | 0 / 0 / 1, 0 / 2 / 0 |
+| strobe_margin_ps | 156 | -888 | 534 | 274 / -600 / 666 |
+| count_errors / count_windows | 0 / 43 | 2 / 43 | 0 / 43 | 2 / 10 / 1 of 39 |
+| cut_short_rises | 8 | 7 | 5 | |
+| tap_errors / tap_windows | 0 / 45 | 0 / 45 | 0 / 45 | |
+| wrap_windows | 1 | 0 | 0 | 10 / 9 / 14 |
+| run time | 17.4 min | 15.4 min | 18.6 min | |
+
+The tap check passes at every corner, and the count errors left at ss are the two windows after a 2.25 ns gated time (Open items). Three figures moved the wrong way:
+- The inv_1 on n1 and n2 loads each node by about 0.7 fF more than the flop's D pin did, and the ring runs 2.4% slower at tt and 1.3% at ff. The stepped windows aim at the wrap times of the old ring, so no window ended on a wrap at ss or ff and the carry went unchecked. The wrap times in bench/ring_deck.py need the new ring's t_first and t_osc.
+- tt read 22 positions at 200 MHz, 45% against 23, and ss 14 against 15. The inverted n1 and n2 are sampled 30 to 60 ps before the close at ss (ring-taps runs, section Tap capture) where the old flops took a rise up to 69 ps after it, and the slower ring loses about 30 ps over 15 steps at ss and 50 ps over 22 at tt.
+- The strobe margin fell by 118 ps at tt, 288 ps at ss and 132 ps at ff, from the 20 fF wires on posclk and strobe. posclk leaves ring_half through a buf_2.
+
+At ff windows 16 and 17 of the 2.0 to 2.525 ns series read B's parity 0 for 1 (positions 24 and 38 around 30 and 33), and the fourth 160 MHz window read 36 against 42 in the three before it, B's parity again. The parity output settled 67 ps before posclk, so the register took a wrong B: these are the clipped fb of failure note "Ring half: parity misread at ff after the count register moved earlier", whose fix is not in this revision. At ss the first 160 MHz window follows the 2.25 ns gated times and lost its first n0 rise to the counter clear (position 14 against 20).
 
 ### Count latches
 
@@ -260,7 +314,7 @@ The runs took 8 to 9 minutes of wall time a corner, two at a time on a shared ma
 
 ## Choice of k
 
-k enters three rules ("Costing of the fine path and the choice of k", section Rules). D0 is the costing note's D0 with its held pick delay replaced by the held pick mean above, and τ is taken from the costing note's block runs. The rules leave out where the taps are sampled against the close: a sampling point e before the close adds e to the low-end margin and takes it from the high-end margin. With the new capture e is within about 35 ps of zero at every corner, so the rules hold as written. The old capture had e of about 75 to 130 ps at ss and 30 to 40 ps at ff, which the margins of the revision before did not show.
+k enters three rules ("Costing of the fine path and the choice of k", section Rules). D0 is the costing note's D0 with its held pick delay replaced by the held pick mean above, and τ is taken from the costing note's block runs. The rules leave out where the taps are sampled against the close: a sampling point e before the close adds e to the low-end margin and takes it from the high-end margin. With the capture of the revision before e was within about 35 ps of zero at every corner, so the rules hold as written. On this revision n1 and n2 are sampled 30 to 60 ps before the close at ss and within about 20 ps of it at ff (section Tap capture), which the table below does not include yet. The old capture had e of about 75 to 130 ps at ss and 30 to 40 ps at ff, which the margins of the revision before did not show.
 
 | Margin beyond the 50 ps (ps) | tt | ss | ff |
 |---|---|---|---|
@@ -280,8 +334,8 @@ The corners pull the sampling point apart. A later capture reaches 17 positions 
 
 ## Open items
 
-- Every count error left in the ring bench, but for the two after a 2.25 ns gated time at ss, is a last n0 rise that the close cut short. It crossed mid-supply 34 to 96 ps before the close at ss, 44 to 57 ps at tt and 33 ps at ff, then fell before the taps sampled, and neither the taps (010) nor A took it. The gate pin rises in about 300 ps at ss, so the NOR starts to pull n0 down well before the pin crosses mid-supply, and such an n0 peaks at about 1.2 V. The position is consistent, but the count check counts the rise. Removing them needs a faster gate edge at the ring's NOR, which moves the sampling point and the positions, or an in-flight band in the check that follows the gate's edge instead of a fixed 30 ps (section Count latches).
-- At ss the counter clear ends 2.7 to 3.1 ns after the close, so a window after a 2.25 ns gated time loses its first n0 rise and reads one short (short_gap_errors 2 and two of count_errors at ss, failure note "Ring half: clears ran into the next window at 200 MHz, 55%").
+- An n0 rise that the close cuts short before n1 follows it is no longer a count error (section Bench), and the bench prints cut_short_rises. An n0 rise that n1 followed but that the capture then read through the forced n0 fall (taps 010, one short) still is.
+- At ss the counter clear ends 2.8 to 3.1 ns after the close (ring-taps deck on the old capture, the chain unchanged), so a window after a 2.25 ns gated time loses its first n0 rise and reads one short (short_gap_errors 2 and two of count_errors at ss, failure note "Ring half: clears ran into the next window at 200 MHz, 55%"). In those runs the chain's buffers took 157 to 170 ps each at ss and 84 to 88 ps at ff, and counter B settled within 294 ps (ss) and 210 ps (ff) of the close. A sequence that ends within 2.2 ns at ss is drafted but not run: count and overflow latches open from 2 to 9 buffers, closed by a nor2 rather than and2b_1 and buf_8 (which take 250 ps at ff and 440 ps at ss from buffer 10 to the latch gates), parity clocked at 6, posclk at 11 as now, and the overflow and counter clears from an inverter chain on buffer 9, with the overflow flop read through a latch and an or2 so that it can clear before posclk. It needs a run at every corner.
 - The bench still loads the live pick with two SELs and two return inverters, which the chip no longer has (REPL2's SEL alone), so pick_live_ps reads long against the chip.
 - The bench's figures carry about 2% or 30 ps of numerical error at its 0.2 ns largest step, and the strobe about 60 ps (section Numerical error).
 - No k meets the costing rules. At k = 14 the low end at ff is about 50 ps short, and at k = 15 ss has 16 positions at 200 MHz, 45%, one short of k + 2 (section Choice of k).
