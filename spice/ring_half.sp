@@ -42,7 +42,7 @@ cw_t2b t2b vss 7f $ 50 um
 * lost the last transition before the close at ss. A kit buffer (about 150 ps at ss) was too much:
 * the flops then sampled after the forced n0 fall could reach them at ff. B's parity is registered
 * after the close instead, because B lags n0 by up to three steps.
-* The kit flop takes a falling D 70 ps (tt) to 170 ps (ss) later than a rising one on these edges,
+* The kit flop takes a falling D up to 110 ps (tt) and 170 ps (ss) later than a rising one here,
 * so with a flop on every node a missed fall beside a caught rise read 111. n1 and n2 therefore
 * reach their flops inverted, through an inv_1 and out of Q_N, while n0 keeps its flop: its forced
 * fall after the close must stay a falling D, which the flop never takes, because in state 100 it

@@ -138,7 +138,7 @@ The `ring` bench's deck in its tap stepping form (`make ring-taps`, 15 ps steps 
 | n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1 (this revision) | ss | 64 | 0 | +61 / -47 | 0 | 5 | 21 min |
 | n0 on its dfxtp_1, n1 and n2 through an inv_1 into dfxbp_1 (this revision, `make ring-taps` on commit 80b05c0) | tt | 45 | 0 | -16 / -51 | 0 | 6 | 14 min |
 
-Every run took 1.6 GB on one ngspice thread, two at a time. The times are those of a crossing at mid-supply against the gate pin's, and the caught and missed figures mix every node and both directions. The L half's four 160 MHz windows read 110 at tt, 101 at ss and 011 at ff on the old capture, every one a ring state, so the ring half alone did not repeat the loop's 111 at this step. Its margin against a bubble was smaller than a ring step at ss (failure note "Ring half: taps read 111 or 000 near the close"), and the loop deck's 20 ps step moves these edges by tens of picoseconds (section Numerical error).
+Every run took 1.6 GB on one ngspice thread, two at a time. The times are those of a crossing at mid-supply against the gate pin's, and the caught and missed figures mix every node and both directions. The L half's four 160 MHz windows read 110 at tt and 101 at ss on the old capture (ff was not run on it), every one a ring state, so the ring half alone did not repeat the loop's 111 at this step. Its margin against a bubble was smaller than a ring step at ss (failure note "Ring half: taps read 111 or 000 near the close"), and the loop deck's 20 ps step moves these edges by tens of picoseconds (section Numerical error).
 
 The count errors of the old capture at ss are windows 51 and 53, whose last n0 rise (92 and 98 ps before the close) n1 followed, crossing mid-supply 65 and 39 ps after the close before it turned back. The capture took the forced n0 fall that followed (+66 ps), so the taps read 010 with A one short of the ring. The four cut-short rises at each corner are the windows that the count check of the revision before counted as one short.
 

@@ -12,15 +12,15 @@ On the capture of the revision before (dfxtp_1 on each node, clocked two inv_2 a
 
 | | tt | ss |
 |---|---|---|
-| latest rise caught (ps) | +42 | +69 |
-| earliest fall missed (ps) | -30 | -101 (n1), -33 (n0) |
+| latest rise caught (ps) | +62 (n1), +42 (n2) | +69 (n1), +58 (n2) |
+| earliest fall missed (ps) | -52 (n1), -11 (n0) | -101 (n1), -33 (n0) |
 | ring step (ps) | 96 | 143 |
 
-A bubble 111 forms when one node's fall is missed and the next node's rise, one step later, is caught. At ss the gap between the two (170 ps) already exceeds a step, and window 61 of the ss run missed an n1 fall 101 ps before the close while n2's rise came 77 ps after it, just outside the 69 ps that a rise was caught to. The loop deck runs at a 20 ps largest step, and its L half's windows fell inside that margin.
+A bubble 111 forms when one node's fall is missed and the next node's rise, one step later, is caught. At ss the gap between the two (170 ps) already exceeds a step (143 ps), and window 61 of the ss run missed an n1 fall 101 ps before the close while n2's rise came 77 ps after it, just outside the 69 ps that a rise was caught to. The loop deck runs at a 20 ps largest step, and its L half's windows fell inside that margin.
 
 ## Cause
 
-The dfxtp_1 takes D through an inverter of a 0.42 µm hvt pfet and a 0.42 µm nfet, which switches far below mid-supply and pulls its output up slowly. A rising D therefore reaches the master latch early and a falling D late, and on the ring's starved edges the difference grew to 70 ps at tt and 170 ps at ss. n1 makes it worse at ss: its fall slows as the close pulls n0 down, so n1 stays above the flop's threshold long after it has crossed mid-supply.
+The dfxtp_1 takes D through an inverter of a 0.42 µm hvt pfet and a 0.42 µm nfet, which switches far below mid-supply and pulls its output up slowly. A rising D therefore reaches the master latch early and a falling D late, and on the ring's starved edges the difference grew to about 110 ps at tt and 170 ps at ss. n1 makes it worse at ss: its fall slows as the close pulls n0 down, so n1 stays above the flop's threshold long after it has crossed mid-supply.
 
 ## What was tried
 
@@ -38,5 +38,5 @@ n0 keeps its dfxtp_1 on the node, so its forced fall reaches the flop as a falli
 
 ## Still open
 
-- The fix costs the ring about 0.7 fF on n1 and n2 (2.4% on t_osc at tt, 1.3% at ff) and samples them 30 to 60 ps before the close at ss, and the ring bench read 22 positions at tt and 14 at ss, 200 MHz, 45%, against 23 and 15 before. Taking n1 and n2 from the two balancing inv_2 that already sit on them (xdm1, xdm2) would give the load back; it has been run at ss only (ring note).
+- The fix costs the ring about 0.7 fF on n1 and n2 (2.4% on t_osc at tt, 1.3% at ff) and samples them 30 to 60 ps before the close at ss, and the ring bench read 22 positions at tt and 14 at ss, 200 MHz, 45%, against 23 and 15 before. Taking n1 and n2 from the two balancing inv_2 that already sit on them (xdm1, xdm2) gives the load back and more. One ring bench run at ss on a scratch copy read 15 positions, t_osc 822 ps, 5 pick errors and no tap error, but 4 count errors: the three windows after the 2.25 ns gated times, and a stepped window whose last n0 rise 99 ps before the close neither counter A nor the n0 flop took (taps 010, one short). It has not been run at tt or ff.
 - The loop at 160 MHz has not been run on this capture.
