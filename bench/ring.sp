@@ -40,68 +40,68 @@ vck ck0 0 pwl(0 0 100.0000n 0 100.0500n {vdd} 105.5000n {vdd} 105.5500n 0 110.00
 + 280.4604n 0 280.5104n {vdd} 282.7104n {vdd} 282.7604n 0 285.4604n 0 285.5104n {vdd} 315.4604n {vdd}
 + 315.5104n 0 {wrap_set == 2 ? 320.4604e-9 : wrap_set == 1 ? 320.4604e-9 : 320.4604e-9} 0
 + {wrap_set == 2 ? 320.5104e-9 : wrap_set == 1 ? 320.5104e-9 : 320.5104e-9} {vdd}
-+ {wrap_set == 2 ? 323.5854e-9 : wrap_set == 1 ? 323.2014e-9 : 324.5584e-9} {vdd}
-+ {wrap_set == 2 ? 323.6354e-9 : wrap_set == 1 ? 323.2514e-9 : 324.6084e-9} 0
-+ {wrap_set == 2 ? 325.8854e-9 : wrap_set == 1 ? 326.5014e-9 : 326.8584e-9} 0
-+ {wrap_set == 2 ? 325.9354e-9 : wrap_set == 1 ? 326.5514e-9 : 326.9084e-9} {vdd}
-+ {wrap_set == 2 ? 329.0254e-9 : wrap_set == 1 ? 329.2574e-9 : 330.9714e-9} {vdd}
-+ {wrap_set == 2 ? 329.0754e-9 : wrap_set == 1 ? 329.3074e-9 : 331.0214e-9} 0
-+ {wrap_set == 2 ? 331.3254e-9 : wrap_set == 1 ? 332.5574e-9 : 333.2714e-9} 0
-+ {wrap_set == 2 ? 331.3754e-9 : wrap_set == 1 ? 332.6074e-9 : 333.3214e-9} {vdd}
-+ {wrap_set == 2 ? 334.4804e-9 : wrap_set == 1 ? 335.3284e-9 : 337.3994e-9} {vdd}
-+ {wrap_set == 2 ? 334.5304e-9 : wrap_set == 1 ? 335.3784e-9 : 337.4494e-9} 0
-+ {wrap_set == 2 ? 336.7804e-9 : wrap_set == 1 ? 338.6284e-9 : 339.6994e-9} 0
-+ {wrap_set == 2 ? 336.8304e-9 : wrap_set == 1 ? 338.6784e-9 : 339.7494e-9} {vdd}
-+ {wrap_set == 2 ? 339.9504e-9 : wrap_set == 1 ? 341.4144e-9 : 343.8424e-9} {vdd}
-+ {wrap_set == 2 ? 340.0004e-9 : wrap_set == 1 ? 341.4644e-9 : 343.8924e-9} 0
-+ {wrap_set == 2 ? 342.2504e-9 : wrap_set == 1 ? 344.7144e-9 : 346.1424e-9} 0
-+ {wrap_set == 2 ? 342.3004e-9 : wrap_set == 1 ? 344.7644e-9 : 346.1924e-9} {vdd}
-+ {wrap_set == 2 ? 345.4354e-9 : wrap_set == 1 ? 347.5154e-9 : 350.3004e-9} {vdd}
-+ {wrap_set == 2 ? 345.4854e-9 : wrap_set == 1 ? 347.5654e-9 : 350.3504e-9} 0
-+ {wrap_set == 2 ? 347.7354e-9 : wrap_set == 1 ? 350.8154e-9 : 352.6004e-9} 0
-+ {wrap_set == 2 ? 347.7854e-9 : wrap_set == 1 ? 350.8654e-9 : 352.6504e-9} {vdd}
-+ {wrap_set == 2 ? 350.9354e-9 : wrap_set == 1 ? 353.6314e-9 : 356.7734e-9} {vdd}
-+ {wrap_set == 2 ? 350.9854e-9 : wrap_set == 1 ? 353.6814e-9 : 356.8234e-9} 0
-+ {wrap_set == 2 ? 353.2354e-9 : wrap_set == 1 ? 356.9314e-9 : 359.0734e-9} 0
-+ {wrap_set == 2 ? 353.2854e-9 : wrap_set == 1 ? 356.9814e-9 : 359.1234e-9} {vdd}
-+ {wrap_set == 2 ? 356.4504e-9 : wrap_set == 1 ? 359.7624e-9 : 363.2614e-9} {vdd}
-+ {wrap_set == 2 ? 356.5004e-9 : wrap_set == 1 ? 359.8124e-9 : 363.3114e-9} 0
-+ {wrap_set == 2 ? 358.7504e-9 : wrap_set == 1 ? 363.0624e-9 : 365.5614e-9} 0
-+ {wrap_set == 2 ? 358.8004e-9 : wrap_set == 1 ? 363.1124e-9 : 365.6114e-9} {vdd}
-+ {wrap_set == 2 ? 361.9804e-9 : wrap_set == 1 ? 365.9084e-9 : 369.7644e-9} {vdd}
-+ {wrap_set == 2 ? 362.0304e-9 : wrap_set == 1 ? 365.9584e-9 : 369.8144e-9} 0
-+ {wrap_set == 2 ? 364.2804e-9 : wrap_set == 1 ? 369.2084e-9 : 372.0644e-9} 0
-+ {wrap_set == 2 ? 364.3304e-9 : wrap_set == 1 ? 369.2584e-9 : 372.1144e-9} {vdd}
-+ {wrap_set == 2 ? 369.1494e-9 : wrap_set == 1 ? 372.0694e-9 : 376.2824e-9} {vdd}
-+ {wrap_set == 2 ? 369.1994e-9 : wrap_set == 1 ? 372.1194e-9 : 376.3324e-9} 0
-+ {wrap_set == 2 ? 371.4494e-9 : wrap_set == 1 ? 375.3694e-9 : 378.5824e-9} 0
-+ {wrap_set == 2 ? 371.4994e-9 : wrap_set == 1 ? 375.4194e-9 : 378.6324e-9} {vdd}
-+ {wrap_set == 2 ? 376.3334e-9 : wrap_set == 1 ? 378.2454e-9 : 382.8154e-9} {vdd}
-+ {wrap_set == 2 ? 376.3834e-9 : wrap_set == 1 ? 378.2954e-9 : 382.8654e-9} 0
-+ {wrap_set == 2 ? 378.6334e-9 : wrap_set == 1 ? 381.5454e-9 : 385.1154e-9} 0
-+ {wrap_set == 2 ? 378.6834e-9 : wrap_set == 1 ? 381.5954e-9 : 385.1654e-9} {vdd}
-+ {wrap_set == 2 ? 383.5324e-9 : wrap_set == 1 ? 384.4364e-9 : 389.3634e-9} {vdd}
-+ {wrap_set == 2 ? 383.5824e-9 : wrap_set == 1 ? 384.4864e-9 : 389.4134e-9} 0
-+ {wrap_set == 2 ? 385.8324e-9 : wrap_set == 1 ? 387.7364e-9 : 391.6634e-9} 0
-+ {wrap_set == 2 ? 385.8824e-9 : wrap_set == 1 ? 387.7864e-9 : 391.7134e-9} {vdd}
-+ {wrap_set == 2 ? 390.7464e-9 : wrap_set == 1 ? 390.6424e-9 : 395.9264e-9} {vdd}
-+ {wrap_set == 2 ? 390.7964e-9 : wrap_set == 1 ? 390.6924e-9 : 395.9764e-9} 0
-+ {wrap_set == 2 ? 393.0464e-9 : wrap_set == 1 ? 393.9424e-9 : 398.2264e-9} 0
-+ {wrap_set == 2 ? 393.0964e-9 : wrap_set == 1 ? 393.9924e-9 : 398.2764e-9} {vdd}
-+ {wrap_set == 2 ? 397.9754e-9 : wrap_set == 1 ? 396.8634e-9 : 402.5044e-9} {vdd}
-+ {wrap_set == 2 ? 398.0254e-9 : wrap_set == 1 ? 396.9134e-9 : 402.5544e-9} 0
-+ {wrap_set == 2 ? 400.2754e-9 : wrap_set == 1 ? 400.1634e-9 : 404.8044e-9} 0
-+ {wrap_set == 2 ? 400.3254e-9 : wrap_set == 1 ? 400.2134e-9 : 404.8544e-9} {vdd}
-+ {wrap_set == 2 ? 405.2194e-9 : wrap_set == 1 ? 403.0994e-9 : 409.0974e-9} {vdd}
-+ {wrap_set == 2 ? 405.2694e-9 : wrap_set == 1 ? 403.1494e-9 : 409.1474e-9} 0
-+ {wrap_set == 2 ? 407.5194e-9 : wrap_set == 1 ? 406.3994e-9 : 411.3974e-9} 0
-+ {wrap_set == 2 ? 407.5694e-9 : wrap_set == 1 ? 406.4494e-9 : 411.4474e-9} {vdd}
-+ {wrap_set == 2 ? 412.4784e-9 : wrap_set == 1 ? 409.3504e-9 : 415.7054e-9} {vdd}
-+ {wrap_set == 2 ? 412.5284e-9 : wrap_set == 1 ? 409.4004e-9 : 415.7554e-9} 0
-+ {wrap_set == 2 ? 414.7784e-9 : wrap_set == 1 ? 412.6504e-9 : 418.0054e-9} 0
-+ {wrap_set == 2 ? 414.8284e-9 : wrap_set == 1 ? 412.7004e-9 : 418.0554e-9} {vdd}
-+ {wrap_set == 2 ? 419.7524e-9 : wrap_set == 1 ? 415.6164e-9 : 422.3284e-9} {vdd}
-+ {wrap_set == 2 ? 419.8024e-9 : wrap_set == 1 ? 415.6664e-9 : 422.3784e-9} 0)
++ {wrap_set == 2 ? 323.6266e-9 : wrap_set == 1 ? 323.2675e-9 : 324.7023e-9} {vdd}
++ {wrap_set == 2 ? 323.6766e-9 : wrap_set == 1 ? 323.3175e-9 : 324.7523e-9} 0
++ {wrap_set == 2 ? 325.9266e-9 : wrap_set == 1 ? 326.5675e-9 : 327.0023e-9} 0
++ {wrap_set == 2 ? 325.9766e-9 : wrap_set == 1 ? 326.6175e-9 : 327.0523e-9} {vdd}
++ {wrap_set == 2 ? 329.1078e-9 : wrap_set == 1 ? 329.3896e-9 : 331.2592e-9} {vdd}
++ {wrap_set == 2 ? 329.1578e-9 : wrap_set == 1 ? 329.4396e-9 : 331.3092e-9} 0
++ {wrap_set == 2 ? 331.4078e-9 : wrap_set == 1 ? 332.6896e-9 : 333.5592e-9} 0
++ {wrap_set == 2 ? 331.4578e-9 : wrap_set == 1 ? 332.7396e-9 : 333.6092e-9} {vdd}
++ {wrap_set == 2 ? 334.6040e-9 : wrap_set == 1 ? 335.5267e-9 : 337.8311e-9} {vdd}
++ {wrap_set == 2 ? 334.6540e-9 : wrap_set == 1 ? 335.5767e-9 : 337.8811e-9} 0
++ {wrap_set == 2 ? 336.9040e-9 : wrap_set == 1 ? 338.8267e-9 : 340.1311e-9} 0
++ {wrap_set == 2 ? 336.9540e-9 : wrap_set == 1 ? 338.8767e-9 : 340.1811e-9} {vdd}
++ {wrap_set == 2 ? 340.1152e-9 : wrap_set == 1 ? 341.6788e-9 : 344.4180e-9} {vdd}
++ {wrap_set == 2 ? 340.1652e-9 : wrap_set == 1 ? 341.7288e-9 : 344.4680e-9} 0
++ {wrap_set == 2 ? 342.4152e-9 : wrap_set == 1 ? 344.9788e-9 : 346.7180e-9} 0
++ {wrap_set == 2 ? 342.4652e-9 : wrap_set == 1 ? 345.0288e-9 : 346.7680e-9} {vdd}
++ {wrap_set == 2 ? 345.6414e-9 : wrap_set == 1 ? 347.8459e-9 : 351.0199e-9} {vdd}
++ {wrap_set == 2 ? 345.6914e-9 : wrap_set == 1 ? 347.8959e-9 : 351.0699e-9} 0
++ {wrap_set == 2 ? 347.9414e-9 : wrap_set == 1 ? 351.1459e-9 : 353.3199e-9} 0
++ {wrap_set == 2 ? 347.9914e-9 : wrap_set == 1 ? 351.1959e-9 : 353.3699e-9} {vdd}
++ {wrap_set == 2 ? 351.1826e-9 : wrap_set == 1 ? 354.0280e-9 : 357.6368e-9} {vdd}
++ {wrap_set == 2 ? 351.2326e-9 : wrap_set == 1 ? 354.0780e-9 : 357.6868e-9} 0
++ {wrap_set == 2 ? 353.4826e-9 : wrap_set == 1 ? 357.3280e-9 : 359.9368e-9} 0
++ {wrap_set == 2 ? 353.5326e-9 : wrap_set == 1 ? 357.3780e-9 : 359.9868e-9} {vdd}
++ {wrap_set == 2 ? 356.7388e-9 : wrap_set == 1 ? 360.2251e-9 : 364.2687e-9} {vdd}
++ {wrap_set == 2 ? 356.7888e-9 : wrap_set == 1 ? 360.2751e-9 : 364.3187e-9} 0
++ {wrap_set == 2 ? 359.0388e-9 : wrap_set == 1 ? 363.5251e-9 : 366.5687e-9} 0
++ {wrap_set == 2 ? 359.0888e-9 : wrap_set == 1 ? 363.5751e-9 : 366.6187e-9} {vdd}
++ {wrap_set == 2 ? 362.3100e-9 : wrap_set == 1 ? 366.4372e-9 : 370.9156e-9} {vdd}
++ {wrap_set == 2 ? 362.3600e-9 : wrap_set == 1 ? 366.4872e-9 : 370.9656e-9} 0
++ {wrap_set == 2 ? 364.6100e-9 : wrap_set == 1 ? 369.7372e-9 : 373.2156e-9} 0
++ {wrap_set == 2 ? 364.6600e-9 : wrap_set == 1 ? 369.7872e-9 : 373.2656e-9} {vdd}
++ {wrap_set == 2 ? 369.5430e-9 : wrap_set == 1 ? 372.6643e-9 : 377.5775e-9} {vdd}
++ {wrap_set == 2 ? 369.5930e-9 : wrap_set == 1 ? 372.7143e-9 : 377.6275e-9} 0
++ {wrap_set == 2 ? 371.8430e-9 : wrap_set == 1 ? 375.9643e-9 : 379.8775e-9} 0
++ {wrap_set == 2 ? 371.8930e-9 : wrap_set == 1 ? 376.0143e-9 : 379.9275e-9} {vdd}
++ {wrap_set == 2 ? 376.7910e-9 : wrap_set == 1 ? 378.9064e-9 : 384.2544e-9} {vdd}
++ {wrap_set == 2 ? 376.8410e-9 : wrap_set == 1 ? 378.9564e-9 : 384.3044e-9} 0
++ {wrap_set == 2 ? 379.0910e-9 : wrap_set == 1 ? 382.2064e-9 : 386.5544e-9} 0
++ {wrap_set == 2 ? 379.1410e-9 : wrap_set == 1 ? 382.2564e-9 : 386.6044e-9} {vdd}
++ {wrap_set == 2 ? 384.0540e-9 : wrap_set == 1 ? 385.1635e-9 : 390.9463e-9} {vdd}
++ {wrap_set == 2 ? 384.1040e-9 : wrap_set == 1 ? 385.2135e-9 : 390.9963e-9} 0
++ {wrap_set == 2 ? 386.3540e-9 : wrap_set == 1 ? 388.4635e-9 : 393.2463e-9} 0
++ {wrap_set == 2 ? 386.4040e-9 : wrap_set == 1 ? 388.5135e-9 : 393.2963e-9} {vdd}
++ {wrap_set == 2 ? 391.3320e-9 : wrap_set == 1 ? 391.4356e-9 : 397.6532e-9} {vdd}
++ {wrap_set == 2 ? 391.3820e-9 : wrap_set == 1 ? 391.4856e-9 : 397.7032e-9} 0
++ {wrap_set == 2 ? 393.6320e-9 : wrap_set == 1 ? 394.7356e-9 : 399.9532e-9} 0
++ {wrap_set == 2 ? 393.6820e-9 : wrap_set == 1 ? 394.7856e-9 : 400.0032e-9} {vdd}
++ {wrap_set == 2 ? 398.6250e-9 : wrap_set == 1 ? 397.7227e-9 : 404.3751e-9} {vdd}
++ {wrap_set == 2 ? 398.6750e-9 : wrap_set == 1 ? 397.7727e-9 : 404.4251e-9} 0
++ {wrap_set == 2 ? 400.9250e-9 : wrap_set == 1 ? 401.0227e-9 : 406.6751e-9} 0
++ {wrap_set == 2 ? 400.9750e-9 : wrap_set == 1 ? 401.0727e-9 : 406.7251e-9} {vdd}
++ {wrap_set == 2 ? 405.9330e-9 : wrap_set == 1 ? 404.0248e-9 : 411.1120e-9} {vdd}
++ {wrap_set == 2 ? 405.9830e-9 : wrap_set == 1 ? 404.0748e-9 : 411.1620e-9} 0
++ {wrap_set == 2 ? 408.2330e-9 : wrap_set == 1 ? 407.3248e-9 : 413.4120e-9} 0
++ {wrap_set == 2 ? 408.2830e-9 : wrap_set == 1 ? 407.3748e-9 : 413.4620e-9} {vdd}
++ {wrap_set == 2 ? 413.2560e-9 : wrap_set == 1 ? 410.3419e-9 : 417.8639e-9} {vdd}
++ {wrap_set == 2 ? 413.3060e-9 : wrap_set == 1 ? 410.3919e-9 : 417.9139e-9} 0
++ {wrap_set == 2 ? 415.5560e-9 : wrap_set == 1 ? 413.6419e-9 : 420.1639e-9} 0
++ {wrap_set == 2 ? 415.6060e-9 : wrap_set == 1 ? 413.6919e-9 : 420.2139e-9} {vdd}
++ {wrap_set == 2 ? 420.5940e-9 : wrap_set == 1 ? 416.6740e-9 : 424.6308e-9} {vdd}
++ {wrap_set == 2 ? 420.6440e-9 : wrap_set == 1 ? 416.7240e-9 : 424.6808e-9} 0)
 rck ck0 ckref 50
 cpad ckref 0 20f
 vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -281,7 +281,7 @@ cw_overflow overflow vss 20f
 .save v(kref) v(vdd) v(gate) v(gate_l) v(xhalf.n0) v(xhalf.n1) v(xhalf.n2) v(pick_held) v(pick_live)
 + v(posclk) v(strobe) v(xhalf.xpl.pclk) v(taps0) v(taps1) v(taps2) v(parity) v(fired) v(overflow)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(vbn) v(vbp) v(xhalf.capclk)
-.tran 20p 424.628n 0 0.2n
+.tran 20p 426.931n 0 0.2n
 
 .control
 option klu

@@ -474,10 +474,13 @@ WRAP_STEPS = 16
 WRAP_FIRST = -0.03
 WRAP_STEP = 0.015
 WINDOW_RANGE = (2.25, 5.5)
+# The tap capture of n1 and n2 slowed the ring by 2.4% at tt and 1.3% at ff. tt takes its new
+# figures from the ring bench, ff and ss scale their stepped-window figures by the measured ratio
+# (ss by the tt ratio, because ss prints no t_osc).
 RING = {  # supply: t_first, t_osc and gated time in ns
-    'ff': (1.89, 0.103, 0.436, 2.3),
-    'ss': (1.71, 0.230, 0.847, 3.3),
-    'tt': (1.80, 0.152, 0.568, 2.3),
+    'ff': (1.89, 0.1043, 0.4417, 2.3),
+    'ss': (1.71, 0.2355, 0.8672, 3.3),
+    'tt': (1.80, 0.151, 0.5887, 2.3),
 }
 
 

@@ -218,8 +218,8 @@ The build that first locked on transistors was read again for whether its figure
    * - T3
      - A held-out loop run at tt between 115 and 142 MHz read a count of 12 for 8, caught while counter A's binary stage carried. The held target lay past the window's end, the pick never fired, and CTRL released bypass and raised lock on a set that never fired, leaving ckdll dead.
      - Dead output clock
-     - Logic fixed: valid needs a window in which the set's held pick fired, and CTRL returns to bypass on every acquisition and whenever a half has no valid set. Circuit fixed for the carry: the count register is five kit latches open from two to ten buffers after the close, so a late carry reaches them, and they close 1.1 to 1.2 ns after the close at ff. No stepped window reads part of a carry at any corner. Three fixes with the binary stage on t0 failed first. The ring bench still counts 2, 10 and 1 wrong windows of 39 at tt, ss and ff, each a last n0 rise that the close cut short before counter A or the taps took it, or a counter clear after a 2.25 ns gated time at ss, so ring_counts stays open.
-     - Core-logic bench never-firing case, model bench miscount case and the valid-on-commit planted bug (exist). Ring bench count_errors over windows stepped across every counter wrap, ring_counts row (exists, fails at every corner on cut-short rises). make ring-wraps at tt and ff (exists, run). make loop-frequencies (exists). At 160 MHz the L half's taps read 111 in every window, before and with the count latches, so it never loaded a set and CTRL kept ckdll on the reference through bypass (failure note "Loop at 160 MHz: the L half never loads a set", ring_tap_bubble open); 110 and 130 MHz not run.
+     - Logic fixed: valid needs a window in which the set's held pick fired, and CTRL returns to bypass on every acquisition and whenever a half has no valid set. Circuit fixed for the carry: the count register is five kit latches open from two to ten buffers after the close, so a late carry reaches them, and they close 1.1 to 1.2 ns after the close at ff. No stepped window reads part of a carry at any corner. Three fixes with the binary stage on t0 failed first. The ring bench's count check now takes an n0 rise as a ring step only when n1 follows it, because a rise that the close pulls back before n1 falls leaves the taps at 010 and the count one short, which is the ring's own position; such rises are printed as cut_short_rises. At 160 MHz the L half's taps read 111 in every window: the kit flop takes a rising D up to 170 ps (ss) later than a falling one, more than a ring step, so a fall missed and the next node's rise caught made a bubble. n1 and n2 now reach their flops through an inv_1 into a dfxbp_1, and n0 keeps its flop so that its forced fall after the close stays a falling D. Windows stepped in 15 ps across a whole ring period read no 000 or 111 at any corner (make ring-taps), at the cost of one position of reach at tt and ss. The counter clear after a 2.25 ns gated time at ss still overlaps the next window and loses its first rise (ring_clear_ss).
+     - Core-logic bench never-firing case, model bench miscount case and the valid-on-commit planted bug (exist). Ring bench count_errors over windows stepped across every counter wrap, ring_counts row (exists, fails at every corner on cut-short rises). make ring-wraps at tt and ff (exists, run). make loop-frequencies (exists). Ring bench tap_errors on every window, with the L half's 160 MHz windows, and make ring-taps across a whole ring period at every corner (exist, run). At 160 MHz the L half's taps read 111 in every window before the new capture, so it never loaded a set and CTRL kept ckdll on the reference through bypass (failure notes "Loop at 160 MHz: the L half never loads a set" and "Ring half: taps read 111 or 000 near the close"). make loop-frequencies at tt at a 20 ps step with the bench's tolerances (exists, run): 160 MHz on the new capture locks in 8 cycles (phase_error 9.3 ps), 130 MHz on the old capture in 8 (19.5 ps), and 110 MHz on the old capture in 17 with its rising edges 88 ps late at D = 0 and F = 0 (ring_k_rules), doc/loop.md, Other reference frequencies.
    * - T4
      - The kit's standard-cell SPICE has no junction areas. With the kit cells' own layout capacitance the ring half at ss loses its reach, six picks fail and the strobe lands 616 ps into the next window.
      - Margins on light loads
@@ -228,7 +228,7 @@ The build that first locked on transistors was read again for whether its figure
    * - T5
      - Wire-load estimates were three to six times lighter than the kit's metal, and ck, ckb, gate_h and gate_l carried almost none.
      - Margins on light loads
-     - Fixed. doc/core.md sketches the core's floorplan, and every net between blocks and inside the ring half carries a load from its length. The size comments of fine_ckbuf, bbpd_mutex, ring_inv and the pick drivers are corrected. The core's outputs to the logic carry no wire load yet.
+     - Fixed. doc/core.md sketches the core's floorplan, and every net between blocks and inside the ring half carries a load from its length. The size comments of fine_ckbuf, bbpd_mutex, ring_inv and the pick drivers are corrected. The core's outputs to the logic carry 20 fF (ring, 150 µm) and 22 fF (TDC words and SAR bits, 170 µm) in estrel_core and in the ring and fine benches. On the ring half they cost 118 to 288 ps of strobe margin (ring bench on 80b05c0).
      - Ring, fine and model benches on the new loads (exist).
    * - T6
      - The replica pin load cpin was an ideal capacitor inside the IP.

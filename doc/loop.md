@@ -48,9 +48,9 @@ We measure the deck's numerical error with copies of it that differ only in the 
 
 | Target | Run |
 |---|---|
-| `make loop-reference CORNER=tt` | 20 ps largest step, bypass off, the reference |
+| `make loop-reference CORNER=tt` | 20 ps largest step, bypass off, the closed-loop reference; MHZ=180 runs it at another reference frequency |
 | `make loop-variant CORNER=tt STEP=30 BYPASS=1` | any largest step below d_cosim's 120 ps output delay, bypass on or off |
-| `make loop-locked CORNER=tt` | the locked start (below), at the reference setting unless STEP and BYPASS are given, with LOOSE=1 for the looser tolerances |
+| `make loop-locked CORNER=tt` | the locked start (below), at 20 ps without bypass unless STEP and BYPASS are given, with LOOSE=1 for the looser tolerances and MHZ for a reference run at another frequency |
 | `make loop-frequencies` | the loop at tt at 110, 130 and 160 MHz, 50% duty, 16 cycles after enable, at the reference setting unless STEP and BYPASS are given |
 
 Each target ends by printing the output edges after lock against their reference edges (`loop_variant.py edges`). `loop_variant.py compare RUN REFERENCE` gives the largest difference between the two runs' output edges at the same reference edge, rising and falling, from lock to the end. A setting agrees with the reference when that difference is 2 ps or less. The locked start's copies print their own run time between stops along the transient (`loop_variant.py profile`), taken from ngspice's `rusage`.
@@ -205,7 +205,7 @@ Schematic with the floorplan loads, the deck of eeadbac with the locked start of
 
 ### The locked start in CI
 
-The `loop_locked` bench of signoff/estrel.toml runs the locked start at every corner at the bench setting. Its deck (build/loop_locked/loop_locked.sp) is written at build time by `loop_variant.py bench-deck` from bench/loop.sp and the held sets of bench/loop_locked_sets.toml, which names the reference run that gave each corner's sets. The shim cannot see the corner, so the deck releases reset at 0.2, 0.35 or 0.5 ns by the supply (ss, ff, tt) and the shim takes the sets of that corner. `loop_variant.py bench-post` prints the count and correction figures, and the project's rows locked_count (count_misses) and locked_correction (correction_errors) hold both at zero. phase_error_ps, power_mw and runt_pulses are printed beside them under the bench's own name, so they never stand in for the closed loop's rows.
+The `loop_locked` bench of signoff/estrel.toml runs the locked start at every corner at the bench setting, now 10 ps (8 ps at ff) with bypass on and the looser tolerances (Time step of the locked start). The CI figures in this section came from the earlier 20 ps setting. Its deck (build/loop_locked/loop_locked.sp) is written at build time by `loop_variant.py bench-deck` from bench/loop.sp and the held sets of bench/loop_locked_sets.toml, which names the reference run that gave each corner's sets. The shim cannot see the corner, so the deck releases reset at 0.2, 0.35 or 0.5 ns by the supply (ss, ff, tt) and the shim takes the sets of that corner. `loop_variant.py bench-post` prints the count and correction figures, and the project's rows locked_count (count_misses) and locked_correction (correction_errors) hold both at zero. phase_error_ps, power_mw and runt_pulses are printed beside them under the bench's own name, so they never stand in for the closed loop's rows.
 
 ss has no held sets, because its reference did not lock. The sets file says so, and the deck ends the ss run at its first stop (0.5 ns) with a message and a failed exit, so both rows fail at ss and stand in signoff/pending. A trial run of the bench at ss through `signoff sim` stopped there as intended. The bench at tt through `signoff sim` on 3ce5b7a, with the count latches of the ring half, took 1,032 s on the clock and printed count_misses 0 of 16 windows, correction_errors 0 (F of L 2 to 0, rising edges +61.0 to +37.0 ps), phase_error_ps 37.0, power_mw 13.85 and runt_pulses 3, within 0.2 ps and 0.05 mW of the run before the latches.
 
@@ -223,7 +223,19 @@ The settling half is the model bench (`model`, bench/model_fit.py). It fits ever
 
 `make loop-frequencies` runs `loop-frequency-110`, `-130` and `-160`, each a copy of the loop deck with the reference period at 9.09, 7.69 and 6.25 ns and the stop time scaled to keep 16 cycles after enable, at the reference setting. Each prints the loop's figures and its edges after lock.
 
-The 160 MHz copy ran at tt on eeadbac, before the count latches, in 6,297 s and 5.44 GB. It did not lock: the H half loaded position 33 with D = 0 and F = 1 at 62.5 ns, but the L half never loaded a set and its picks never fired, so CTRL kept bypass (phase_error_ps 308.4, the bypass path, 10.85 mW). A second run on 05eab5f, with the count latches, bypass on and the looser tolerances (1,870 s), gave the same trace and saved the L half's outputs: its taps read 111 at every posclk_l, a state that a three-stage ring never holds, so the core logic made no position (failure note "Loop at 160 MHz: the L half never loads a set"). CTRL kept ckdll on the reference through bypass for the whole run, as the core logic's valid-on-fired rule intends. 110 and 130 MHz have not been run.
+The 160 MHz copy ran at tt on eeadbac, before the count latches, in 6,297 s and 5.44 GB. It did not lock: the H half loaded position 33 with D = 0 and F = 1 at 62.5 ns, but the L half never loaded a set and its picks never fired, so CTRL kept bypass (phase_error_ps 308.4, the bypass path, 10.85 mW). A second run on 05eab5f, with the count latches, bypass on and the looser tolerances (1,870 s), gave the same trace and saved the L half's outputs: its taps read 111 at every posclk_l, a state that a three-stage ring never holds, so the core logic made no position (failure note "Loop at 160 MHz: the L half never loads a set"). CTRL kept ckdll on the reference through bypass for the whole run, as the core logic's valid-on-fired rule intends.
+
+The runs since then take the bench's tolerances (LOOSE=1) at a 20 ps largest step, so their edges carry that step's error of about 6 ps at tt (Time step of the locked start). Schematic, tt, one thread beside other runs:
+
+| Frequency | Revision | Setting | Sets loaded | lock_cycles | Rising, falling edges after lock | phase_error_ps | power_mw | Run time |
+|---|---|---|---|---|---|---|---|---|
+| 110 MHz | b7019b3 (output wires, old tap capture) | bypass off | L position 47, D = 0, F = 0 at 85.2 ns; H position 47, D = 1, F = 0 at 89.6 ns | 17 (lock rises at 102.8 ns) | +87.9 to +90.0 ps, +18.8 to +22.1 ps | 88.7 | 8.81 | 3,062 s |
+| 130 MHz | 5b02068 (output wires, old tap capture) | bypass off | L position 39, D = 0, F = 0 at 72.6 ns; H position 40, D = 0, F = 4 at 76.3 ns | 8 (lock rises at 87.4 ns) | +11.9 to +14.0 ps, +18.1 to +20.7 ps | 19.5 | 10.47 | 2,444 s |
+| 160 MHz | merge of 80b05c0 and 5b02068 (new tap capture) | bypass on | L position 31, D = 0, F = 0 at 59.6 ns; H position 32, D = 0, F = 1 at 62.6 ns | 8 (lock rises at 71.5 ns) | +8.7 to +10.6 ps, +1.6 to +4.8 ps | 9.3 | 11.92 | 1,573 s |
+
+- At 160 MHz the new tap capture ends the L half's bubble: both halves load a set and the loop locks within 8 cycles. 130 MHz locks in 8 cycles too, on the old capture. Neither 110 nor 130 MHz has been rerun on the new capture.
+- At 110 MHz both halves settle at D = 0 and F = 0 (H at D = 1) with the rising edges 88 ps late, so the fine path's minimum is too slow for k = 14 there as at ff (ring_k_rules). phase_error is specified at 200 MHz only, but a 110 MHz reference is in range and the output is 88 ps late.
+
 
 ## Why the logic is RTL in this run
 

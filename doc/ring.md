@@ -166,6 +166,8 @@ The tap check passes at every corner, and the count errors left at ss are the tw
 - tt read 22 positions at 200 MHz, 45% against 23, and ss 14 against 15. The inverted n1 and n2 are sampled 30 to 60 ps before the close at ss (ring-taps runs, section Tap capture) where the old flops took a rise up to 69 ps after it, and the slower ring loses about 30 ps over 15 steps at ss and 50 ps over 22 at tt.
 - The strobe margin fell by 118 ps at tt, 288 ps at ss and 132 ps at ff, from the 20 fF wires on posclk and strobe. posclk leaves ring_half through a buf_2.
 
+The wrap times in bench/ring_deck.py then took the new ring's figures: t_first and t_osc of the tt run above (151 and 588.7 ps), and the stepped-window figures of ff and ss scaled by the measured slowdown (1.3% at ff, and the tt ratio of 2.4% at ss, which prints no t_osc). The `ring` bench at each corner on that deck (through `signoff sim` with `--out`, three runs side by side beside two loop runs, 15 to 18 minutes each) repeated every figure of the table above and ended 11 stepped windows on a wrap at tt (the wrap's n0 rise 68 to 207 ps before the close), 5 at ss (95 to 171 ps) and 8 at ff (49 to 99 ps). tt and ff read no wrong count in 43 windows. ss read 3: the two windows after a 2.25 ns gated time, and window 46, whose last n0 rise (the count-4 wrap) came 95 ps before the close. n1 followed that rise through mid-supply 45 ps after the close, so the ring made the step, but the close pulled n0 down before t0 clocked counter A, and A read 3 with the taps at 010, one position short. No tap check failed.
+
 At ff windows 16 and 17 of the 2.0 to 2.525 ns series read B's parity 0 for 1 (positions 24 and 38 around 30 and 33), and the fourth 160 MHz window read 36 against 42 in the three before it, B's parity again. The parity output settled 67 ps before posclk, so the register took a wrong B: these are the clipped fb of failure note "Ring half: parity misread at ff after the count register moved earlier", whose fix is not in this revision. At ss the first 160 MHz window follows the 2.25 ns gated times and lost its first n0 rise to the counter clear (position 14 against 20).
 
 ### Count latches

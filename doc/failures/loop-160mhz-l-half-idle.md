@@ -12,4 +12,4 @@ The L half's taps read 111 in every window. A second run of the same deck on 05e
 
 ## Status
 
-Open. The fix must make the tap capture give a valid ring state for every window length, either in ring_half (capture flops that settle before the close or sample the nodes at one instant) or in the core logic (a bubble of 111 or 000 mapped to the neighbouring state, checked against the count). The ring bench's stepped windows do not read the taps for validity, so they did not catch it. 110 and 130 MHz have not been run.
+Fixed in the ring half: n1 and n2 now reach their capture flops through an inv_1 into a dfxbp_1, and n0 keeps its dfxtp_1 (failure note "Ring half: taps read 111 or 000 near the close"). The ring bench and `make ring-taps`, with windows stepped in 15 ps across a whole ring period, read no 000 or 111 at any corner. The same deck at 160 MHz on the new capture (bypass on, the looser tolerances, 20 ps largest step, 1,573 s) loaded both halves (L position 31, D = 0, F = 0 at 59.6 ns; H position 32, D = 0, F = 1 at 62.6 ns) and locked in 8 cycles with its rising edges 8.7 to 10.6 ps late and its falling edges 1.6 to 4.8 ps late (phase_error 9.3 ps, 11.92 mW), figures that carry the 20 ps step's error of a few picoseconds.
