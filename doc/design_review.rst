@@ -228,7 +228,7 @@ The build that first locked on transistors was read again for whether its figure
    * - T5
      - Wire-load estimates were three to six times lighter than the kit's metal, and ck, ckb, gate_h and gate_l carried almost none.
      - Margins on light loads
-     - Fixed. doc/core.md sketches the core's floorplan, and every net between blocks and inside the ring half carries a load from its length. The size comments of fine_ckbuf, bbpd_mutex, ring_inv and the pick drivers are corrected. The core's outputs to the logic carry 20 fF (ring, 150 µm) and 22 fF (TDC words and SAR bits, 170 µm) in estrel_core and in the ring and fine benches. On the ring half they cost 118 to 288 ps of strobe margin (ring bench on 80b05c0).
+     - Fixed. doc/core.md sketches the core's floorplan, and every net between blocks and inside the ring half carries a load from its length. The size comments of fine_ckbuf, bbpd_mutex, ring_inv and the pick drivers are corrected. The core's outputs to the logic carry 20 fF (ring, 150 µm) and 22 fF (TDC words and SAR bits, 170 µm) in estrel_core and in the ring and fine benches. On the ring half they cost 118 to 288 ps of strobe margin (ring bench on 80b05c0). On REPL2 the SAR bits' wire slows their own steering of the next unit, so the fine bench in CI on e7cecea read F = 0 at every lead at tt and ff (repl2_sar_wire, not fixed yet).
      - Ring, fine and model benches on the new loads (exist).
    * - T6
      - The replica pin load cpin was an ideal capacitor inside the IP.
