@@ -240,3 +240,8 @@ The build that first locked on transistors was read again for whether its figure
      - Start-up untested
      - Fixed in the logic and REFBUF. The divider resets from rst_n. From rest, vbp comes within 1% at 264.5 ns (tt), 363.6 ns (ss) and 184.8 ns (ff), so CTRL ignores writes for 48 clk_half edges after its synchronizer (500 ns at 200 MHz) and shows ready in STATUS. The loop deck starts BIAS at its operating point and forces the hold-off to its end. No transistor run starts BIAS from rest with CTRL and the rings together.
      - make bias-start with doc/core.md, section Start-up (exists). CTRL bench hold-off case and the hold-off planted bug (exist).
+   * - T8
+     - A later reading found six document statements claiming more than the runs show (range flag trip points, crossings, ff's 24 positions, drift in lock and hold, reset release, ring_flags at ss).
+     - Users misled
+     - Documents corrected.
+     - None; documents only.

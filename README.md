@@ -32,7 +32,7 @@ The fine and locked-start rows come from CI's clean-clone `signoff run` of commi
 | Locked start: windows off the held position, correction | 0, right sign | 5 of 16 (sets typed before the new tap capture: L reads 24 for 25), F of L 2 to 0, edges +75.0 to -3.2 ps | no held set (no lock at ss), the run stops | 10 of 17 (34 for 35), F of L 2 to 0, edges +220.0 to +181.1 ps | schematic, transistor half of the two runs, `loop_locked` bench in CI on e7cecea, 10 ps (tt, 1,176 s) and 8 ps (ff, 1,366 s), bypass on, abstol 1e-10, vntol 1e-5 |
 | Locked start: phase error (last 2 cycles), power (cycles 3 to 10) | ≤ 40 ps, ≤ 5 mW | 3.2 ps, 13.73 mW | | 181.1 ps, 19.26 mW | the same runs; before the new tap capture `make loop-locked` gave 30.3 ps at tt (10 ps) and 169.5 ps at ff (8 ps) on the held positions |
 | Ring step s | | 98.1 ps | not printed (ss has fewer than 7 n0 rises in its 5.5 ns window) | 73.3 ps | schematic, `ring` bench |
-| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 22 (6) | 14 (-2) | 24 (8) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan, SEL on the picks and 20 fF on every output to the logic |
+| Positions at 200 MHz, 45% (reach counts) | ≥ k + 2 = 16 (≥ 0) | 22 (6) | 14 (-2) | 24, a misread one ring period short, because the close clips counter B's clock (ring_parity_close) | schematic, `ring` bench with REFBUF, the clock and pick loads of the floorplan, SEL on the picks and 20 fF on every output to the logic |
 | Counter headroom at 100 MHz, 55% | ≥ 1 count | 21 | 25 | 18 | schematic, `ring` bench |
 | Counts that the ring did not make, windows stepped across the wraps | 0 | 0 of 43 | 3 of 43 | 0 of 43 | schematic, `ring` bench (ring_counts); 11, 5 and 8 windows end on a wrap; the ss errors are two windows after a 2.25 ns gated time and one wrap 95 ps before the close that counter A missed |
 | Held pick delay, mean and worst | | 687 and 726 ps | 1,024 and 1,852 ps | 645 and 950 ps | schematic, `ring` bench |

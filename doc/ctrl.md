@@ -28,7 +28,7 @@ clk_half comes from REFBUF's divider, which rst_n resets, so edge 1 comes with t
 | 200 MHz | 10 ns | 500 ns |
 | 100 MHz | 20 ns | 1.0 µs |
 
-The length rests on the `bias_start` bench (Core nets and timing, section Start-up), schematic runs with the kit cells extracted. Counted from the start of a 10 ns supply ramp, vbp came within 1% of its final value at 264.5 ns (tt), 363.6 ns (ss, -40 °C, 1.71 V) and 184.8 ns (ff, 125 °C, 1.89 V), and the ring step at 217.4, 341.0 and 128.7 ns. rst_n may be released as the supply comes up, so the hold-off is sized for 364 ns at the fastest reference, where its edges are shortest. The 136 ns left over at 200 MHz is kept for a slower supply ramp.
+The length rests on the `bias_start` bench (Core nets and timing, section Start-up), schematic runs with the kit cells extracted. Counted from the start of a 10 ns supply ramp, vbp came within 1% of its final value at 264.5 ns (tt), 363.6 ns (ss, -40 °C, 1.71 V) and 184.8 ns (ff, 125 °C, 1.89 V), and the ring step at 217.4, 341.0 and 128.7 ns. The hold-off is sized for 364 ns at the fastest reference, where its edges are shortest, and leaves 136 ns over at 200 MHz. rst_n may be released at the start of a supply ramp of up to about 150 ns. With a slower ramp, hold rst_n low until the supply is within 1.71 to 1.89 V.
 
 bench/cosim/ctrl_host.sv writes on the edges that its wrapper gives it. The CTRL deck's wrapper (bench/cosim/estrel_ctrl_cosim.sv) writes en with mode track on edge 51 and disables on edge 88, and the host prints a line for any scripted write before the first edge that CTRL takes. The loop bench starts BIAS at its operating point, so its shim (bench/cosim/loop_logic_cosim.sv) forces CTRL's hold-off count to its end from time zero, and its host keeps the defaults, en on edge 3 and a disable on edge 40. A force is used because the synchronized reset would clear a preset count on edges 1 and 2.
 
@@ -65,7 +65,7 @@ bench/cosim/ctrl_host.sv writes on the edges that its wrapper gives it. The CTRL
 | 2 | CODE_H | a write sets the H preset {F, D, position} in bits 13:0, a read gives the H bank's held set |
 | 3 | CODE_L | as CODE_H for the L bank |
 
-Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. ready is 0 in reset and through the start-up hold-off, and 1 after it. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle and one for the last half cycle when lock rose on a falling edge, and saturates at 255.
+Mode encoding is 0 bypass, 1 lock, 2 hold, 3 track. Preset and clear read back as 0. ready is 0 in reset and through the start-up hold-off, and 1 after it. The range and slip bits hold from the edge that sees the flag until the next lock or a clear write. range_lo and range_hi mark a reference that the rings cannot serve, not the edges of the 100 to 200 MHz range. range_lo rises when counter A passes 31 in a window and range_hi when P < k + 2, and both points move with PVT. At tt a 50 MHz and a 250 MHz reference raise neither. cal_fail holds until a clear write. lock_cycles counts reference cycles from the edge that started the latest acquisition (the enabling write, or the flag that restarted it) to the edge that set lock, two per clk_half cycle and one for the last half cycle when lock rose on a falling edge, and saturates at 255.
 
 ## Operation
 
@@ -89,6 +89,8 @@ A flag seen in lock or track drops lock_flag, pulses clear and restarts acquisit
 | hold | 1 | never | 0 | 0 | kept from lock or track, 0 after a preset, dropped by a flag |
 | track | 1 | on entry and on each flag | until lock, then before each load | every 16·(1 + track) reference cycles | set after acquisition |
 
+In lock and hold the codes are not refreshed after lock, so the edges follow supply and temperature drift, and lock stays high until the position moves by the slip threshold. Only track keeps the edges aligned as supply and temperature move.
+
 Entering lock or track from hold with lock_flag set does not acquire, so a locked DLL can be held and released without a relock. A preset write takes effect only when the same write leaves CTRL in hold.
 
 ### Stale overflow at enable
@@ -107,7 +109,7 @@ On the edge that starts the rings (en written while run is low, after reset or a
 | first clean sample (second rising edge after the enable) | 4T |
 | that sample in the second flop (third rising edge), read by a lock on the falling edge after it, acted on by the flag logic (fourth rising edge) | 6T, 7T, 8T |
 
-A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes at the earliest on the falling edge after the third rising edge (7T), which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or below range at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
+A flag that the ring latch held at its first posclk is taken into the core's sticky flag there and is cleared only at the second posclk, so the sample on the first edge after the enable (2T) may still be stale, and three ignored edges is the smallest safe blank. Two would leave that sample in. Lock from an idle enable comes at the earliest on the falling edge after the third rising edge (7T), which already reads overflow, so the blank costs no cycle. A real overflow is set-dominant in the core and held until a posclk that sees clear, and clear falls at 2T, so a reference that is stopped or too slow for the counter at enable is still flagged, from the fourth rising edge after the enable on, at most two edges later than without the blank. Only a real overflow in the first window of a ring whose latch came up set merges with the stale one, and it is seen again only if the next window overflows too. Enabling while run is still high (within one clk_half cycle of a disable) is not a ring start, because the flags are then fresh.
 
 ## Timing contract with the core
 

@@ -346,5 +346,6 @@ The corners pull the sampling point apart. A later capture reaches 17 positions 
 - flag_errors and position_jumps are not printed. They need the core logic (short, held position) in the bench, and it is not in it yet.
 - The strobe margin at ss, 200 MHz, 55% is −616 ps with the kit cells' layout capacitance (60 ps on plain kit SPICE). The strobe must also stay after the bank inputs settle (posclk to bank inputs 0.62 to 0.82 ns at the slow corner, against 0.84 ns of strobe line), so it cannot move much earlier.
 - The first window after power-up has no valid count, because only a close clears the counters.
+- The ring half already fails at the crossings: at ss, 125 °C, 1.71 V the H window at 200 MHz, 45% decodes below k + 2 and windows are misread by a ring period; at ss, -40 °C, 1.71 V with low passives and at ff, 125 °C, 1.71 V windows are misread by two positions or more; at both slow crossings the L strobe comes after its next window opens. The other blocks have not been run there.
 - A target must still settle before the window opens, through the kreg preset (nor3 and and2) and the enable clears (inverter and nand2). The bench changes the targets 1 ns before the window opens and every pick fired on its target, but the least settling time was not measured.
 - The model bench at tt (`signoff sim` with a copy of signoff/estrel.toml, bench `model`) fits t_pick = 519 ps on the lean-pick revision against 550 ps before, and t_posclk = 792 ps against 763 ps. The model then gives a phase error of 46.7 ps and a relock of 31 cycles, against 25.8 ps and 9 cycles before. The same model run with only t_pick set back to 550 ps gives 26.1 ps and 9 cycles, and the previous revision's fits give the same figures with this revision's logic and model, so the change comes from the fitted pick delay. The model's outcome moves irregularly with t_pick alone (530 ps: 36.2 ps phase error; 540 ps: no relock after the first frequency step; 550 ps: 26.1 ps; icarus, one jitter seed), which points at the model's own margins more than at the pick. It is not traced yet, and the model was not run on the new capture.
